@@ -1,0 +1,149 @@
+# ==============================================================================
+# spice.tcl  ngspice runs for the command benches
+# ==============================================================================
+
+namespace eval spice {}
+
+# ------------------------------------------------------------------------------
+# Corner environment
+# ------------------------------------------------------------------------------
+
+# Every value that signoff hands a command bench, with a default so that a
+# bench can also be started by hand from a folder with its own .spiceinit.
+proc spice::corner {} {
+    set names {CORNER PROCESS VDD TEMP DIR HEADER NETLIST RES_SCALE CAP_SCALE WIRE_CAP VT_SIGMA_FIN SEED}
+    set result {}
+    foreach name $names {
+        if {[info exists ::env(SIGNOFF_$name)]} {
+            dict set result [string tolower $name] $::env(SIGNOFF_$name)
+        }
+    }
+    foreach name {header netlist dir} {
+        if {![dict exists $result $name]} {
+            error "SIGNOFF_[string toupper $name] is not set: run the bench through signoff sim"
+        }
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Deck run
+# ------------------------------------------------------------------------------
+
+# Write a deck that includes the corner header and the cell netlist, run it in
+# batch mode and return the log. Any error line, a failed measure or a missing
+# analysis raises an error, because ngspice can exit 0 after an abort.
+proc spice::run {corner name body} {
+    set dir [dict get $corner dir]
+    set deck [file join $dir $name.sp]
+    set log  [file join $dir $name.log]
+    set handle [open $deck w]
+    puts $handle "* $name"
+    puts $handle ".include \"[dict get $corner header]\""
+    puts $handle ".include \"[dict get $corner netlist]\""
+    puts $handle $body
+    puts $handle ".end"
+    close $handle
+
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+
+    set problems [spice::problems $text]
+    if {$status != 0 && [llength $problems] == 0} {
+        lappend problems "ngspice exit: $message"
+    }
+    if {[llength $problems] > 0} {
+        error "ngspice run $name failed: [lindex $problems 0] (log $log)"
+    }
+    return $text
+}
+
+# Lines of a log that make its results worthless
+proc spice::problems {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|failed!|no such vector|unable to open|undefined parameter|too (few|many) parameters} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    if {![regexp {Doing analysis at TEMP} $text]} {
+        lappend found "no analysis was run"
+    }
+    return $found
+}
+
+# Value of a .meas or print result "name = number" in a log
+proc spice::value {text name} {
+    set pattern "^\\s*[spice::quote $name]\\s*=\\s*(\\S+)"
+    if {![regexp -line -nocase $pattern $text -> number]} {
+        error "no value $name in the log"
+    }
+    if {![spice::finite $number]} {
+        error "value $name is not a number: $number"
+    }
+    return $number
+}
+
+# Name as a literal regular expression
+proc spice::quote {name} {
+    return [regsub -all {[][\\$^.*+?(){}|]} $name {\\&}]
+}
+
+# A finite number, which string is double alone does not assure (nan, inf)
+proc spice::finite {word} {
+    if {![string is double -strict $word]} {
+        return 0
+    }
+    return [expr {$word == $word && abs($word) < 1e300}]
+}
+
+# Columns of an ngspice wrdata file: a dict of time and each vector by name
+proc spice::read_wrdata {path names} {
+    if {![file exists $path]} {
+        error "no waveform file $path"
+    }
+    set handle [open $path r]
+    set columns {}
+    foreach name [list time {*}$names] {
+        dict set columns $name {}
+    }
+    set width [expr {2 * [llength $names]}]
+    while {[gets $handle line] >= 0} {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+        if {[llength $words] != $width} {
+            close $handle
+            error "wrdata line with [llength $words] columns, expected $width: $line"
+        }
+        foreach word $words {
+            if {![spice::finite $word]} {
+                close $handle
+                error "wrdata value is not a number: $word"
+            }
+        }
+        dict lappend columns time [lindex $words 0]
+        set index 1
+        foreach name $names {
+            dict lappend columns $name [lindex $words $index]
+            incr index 2
+        }
+    }
+    close $handle
+    if {[llength [dict get $columns time]] == 0} {
+        error "waveform file $path holds no data"
+    }
+    return $columns
+}
+
+# CPU seconds used by this process and its finished children
+proc spice::cpu_seconds {} {
+    set handle [open /proc/self/stat r]
+    set fields [split [read $handle] " "]
+    close $handle
+    set ticks 100.0
+    return [expr {([lindex $fields 13] + [lindex $fields 14] + [lindex $fields 15] + [lindex $fields 16]) / $ticks}]
+}

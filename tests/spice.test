@@ -1,0 +1,146 @@
+# ==============================================================================
+# spice.test  known-answer tests of the ngspice log and wrdata readers
+# ==============================================================================
+
+package require tcltest 2
+namespace import tcltest::*
+configure {*}$argv
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root benches lib spice.tcl]
+
+# ------------------------------------------------------------------------------
+# Logs
+# ------------------------------------------------------------------------------
+
+set clean_log {
+Circuit: * dco
+
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+
+Warning: vdd: no DC value, transient time 0 value used
+
+tper                =  1.666667e-10 targ=  3.416667e-10 trig=  1.750000e-10
+freq                =  6.000000e+09
+ivdd                = -1.500000e-03 from=  1.000000e-09 to=  3.000000e-09
+v(out) = 7.000000e-01
+}
+
+set error_log {
+Circuit: * dco
+
+Error on line 12 : m1 out in vss vss nmos_rvt w=1
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+}
+
+set timestep_log {
+Circuit: * loop
+
+Doing analysis at TEMP = 105.000000 and TNOM = 27.000000
+doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node "out"
+tran simulation(s) aborted
+}
+
+set no_analysis_log {
+Circuit: * tdc
+
+Note: No compatibility mode selected!
+}
+
+# ------------------------------------------------------------------------------
+# spice::problems
+# ------------------------------------------------------------------------------
+
+test problems-clean {a clean log with a warning has no problem} -body {
+    spice::problems $clean_log
+} -result {}
+
+test problems-error {an error line is reported} -body {
+    spice::problems $error_log
+} -result {{Error on line 12 : m1 out in vss vss nmos_rvt w=1}}
+
+test problems-timestep {a timestep abort is reported} -body {
+    llength [spice::problems $timestep_log]
+} -result 2
+
+test problems-no-analysis {a log without an analysis is reported} -body {
+    spice::problems $no_analysis_log
+} -result {{no analysis was run}}
+
+test problems-empty {an empty log is reported} -body {
+    spice::problems {}
+} -result {{no analysis was run}}
+
+# ------------------------------------------------------------------------------
+# spice::value
+# ------------------------------------------------------------------------------
+
+test value-measure {a measure with trig and targ fields gives its value} -body {
+    spice::value $clean_log tper
+} -result 1.666667e-10
+
+test value-negative {a negative branch current keeps its sign} -body {
+    spice::value $clean_log ivdd
+} -result -1.500000e-03
+
+test value-case {names match without regard to case} -body {
+    spice::value $clean_log FREQ
+} -result 6.000000e+09
+
+test value-prefix {a name does not match a longer name} -body {
+    spice::value "tper2 = 5.0e-10\ntper = 1.0e-10\n" tper
+} -result 1.0e-10
+
+test value-print {a printed vector with parentheses in its name} -body {
+    spice::value $clean_log v(out)
+} -result 7.000000e-01
+
+test value-missing {a name absent from the log fails} -body {
+    spice::value $clean_log tdelay
+} -returnCodes error -result {no value tdelay in the log}
+
+test value-failed {a failed measure fails} -body {
+    spice::value "tper                =  failed\n" tper
+} -returnCodes error -match glob -result {*tper*}
+
+test value-nan {a measure printed as -nan fails} -body {
+    spice::value "ratio               =  -nan\n" ratio
+} -returnCodes error -match glob -result *
+
+# ------------------------------------------------------------------------------
+# spice::read_wrdata
+# ------------------------------------------------------------------------------
+
+test wrdata-columns {time and each vector by name} -body {
+    set columns [spice::read_wrdata [file join $cases square_6g.data] {out i_vdd}]
+    list [dict keys $columns] [llength [dict get $columns time]] \
+         [lrange [dict get $columns out] 0 3] [lindex [dict get $columns i_vdd] end] \
+         [lindex [dict get $columns time] 1]
+} -result {{time out i_vdd} 48 {0.000000000e+00 7.000000000e-01 7.000000000e-01 0.000000000e+00} -1.500000000e-03 5.000000000e-12}
+
+test wrdata-missing {a missing file fails} -body {
+    spice::read_wrdata [file join $cases absent.data] {out}
+} -returnCodes error -match glob -result {no waveform file *}
+
+test wrdata-short-row {a row with too few columns fails} -body {
+    spice::read_wrdata [file join $cases short_row.data] {out i_vdd}
+} -returnCodes error -match glob -result {wrdata line with 2 columns, expected 4*}
+
+test wrdata-names {more names than columns in the file fails} -body {
+    spice::read_wrdata [file join $cases square_6g.data] {out i_vdd ref}
+} -returnCodes error -match glob -result {wrdata line with 4 columns, expected 6*}
+
+test wrdata-word {a value that is not a number fails} -body {
+    spice::read_wrdata [file join $cases bad_word.data] {out i_vdd}
+} -returnCodes error -match glob -result {wrdata value is not a number: 1.0x0000000e+00}
+
+test wrdata-nan {a -nan value from a diverged run fails} -body {
+    spice::read_wrdata [file join $cases nan_value.data] {out i_vdd}
+} -returnCodes error -match glob -result {wrdata value is not a number: -nan}
+
+test wrdata-empty {an empty file fails} -body {
+    spice::read_wrdata [file join $cases empty.data] {out}
+} -returnCodes error -match glob -result *
+
+cleanupTests
