@@ -32,14 +32,19 @@ proc spice::corner {} {
 
 # Write a deck that includes the corner header and the cell netlist, run it in
 # batch mode and return the log. Any error line, a failed measure or a missing
-# analysis raises an error, because ngspice can exit 0 after an abort.
-proc spice::run {corner name body} {
+# analysis raises an error, because ngspice can exit 0 after an abort. Lines in
+# before go ahead of the cell netlist, because ngspice keeps the first
+# definition of a subcircuit.
+proc spice::run {corner name body {before {}}} {
     set dir [dict get $corner dir]
     set deck [file join $dir $name.sp]
     set log  [file join $dir $name.log]
     set handle [open $deck w]
     puts $handle "* $name"
     puts $handle ".include \"[dict get $corner header]\""
+    if {$before ne ""} {
+        puts $handle $before
+    }
     puts $handle ".include \"[dict get $corner netlist]\""
     puts $handle $body
     puts $handle ".end"

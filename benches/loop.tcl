@@ -1,0 +1,133 @@
+# ==============================================================================
+# loop.tcl  closed woltile loop at 6.0 GHz with the logic in d_cosim
+# ==============================================================================
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here lib spice.tcl]
+source [file join $here lib measure.tcl]
+source [file join $here lib loop_deck.tcl]
+
+# ------------------------------------------------------------------------------
+# Run settings
+# ------------------------------------------------------------------------------
+
+set ratio       7
+set target_hz   6.0e9
+set cycles      40
+set setup       18
+set tolerance   0.001
+set error_min   60e-12
+set error_max   100e-12
+
+# The behavioural loop swaps the DCO, TDC and divider for their behavioural
+# subcircuits. The sign-off bench runs with no argument, on transistors alone.
+set behavioural [expr {[lindex $argv 0] eq "behavioural"}]
+set corner [spice::corner]
+set dir    [dict get $corner dir]
+set vdd    [dict get $corner vdd]
+set half   [expr {$vdd / 2.0}]
+set period [expr {1.0 / $loop::reference_hz}]
+set start_cpu [spice::cpu_seconds]
+
+# d_cosim loads the logic from the folder that ngspice runs in
+cd $dir
+exec iverilog -g2012 -o woltile_cosim.vvp -s woltile_cosim \
+    {*}[lsort [glob [file join $root rtl *.sv]]] [file join $root model woltile_cosim.sv]
+
+# ------------------------------------------------------------------------------
+# DCO preset at this corner
+# ------------------------------------------------------------------------------
+
+set preset [loop::choose_preset $corner $root $behavioural $ratio $target_hz]
+puts [format "preset_band = %d" [dict get $preset band]]
+puts [format "preset_fine = %.4f" [dict get $preset fine]]
+puts [format "kdco_pct = %.4f" [dict get $preset kdco_pct]]
+puts [format "start_trim = %d" [dict get $preset trim]]
+puts [format "dt_open_ps = %.2f" [expr {[dict get $preset dt_start] * 1e12}]]
+set preset_cpu [expr {[spice::cpu_seconds] - $start_cpu}]
+
+# ------------------------------------------------------------------------------
+# Closed loop
+# ------------------------------------------------------------------------------
+
+set stop [expr {$loop::first_edge + ($setup + $cycles + 1) * $period}]
+spice::run $corner loop [loop::closed_deck $corner $root $behavioural $preset $ratio $stop] \
+    [loop::behavioural_blocks $root $behavioural]
+set loop_cpu [expr {[spice::cpu_seconds] - $start_cpu - $preset_cpu}]
+
+set names {v(ref) v(clk_fb) v(clk_out) v(lock_probe) i(vdd) v(tdc_lo) v(tdc_mid) v(tdc_hi) v(fine_probe) v(dco_arm)}
+set wave  [spice::read_wrdata [file join $dir loop.data] $names]
+set times [dict get $wave time]
+
+# ------------------------------------------------------------------------------
+# Per reference cycle
+# ------------------------------------------------------------------------------
+
+set ref_edges [measure::crossings $times [dict get $wave v(ref)] $half rise]
+set fb_edges  [measure::crossings $times [dict get $wave v(clk_fb)] $half rise]
+set arm_edges [measure::crossings $times [dict get $wave v(dco_arm)] $half rise]
+if {[llength $arm_edges] == 0} {
+    error "the logic never armed the ring"
+}
+set fire {}
+foreach edge $ref_edges {
+    if {$edge > [lindex $arm_edges 0]} {
+        set fire $edge
+        break
+    }
+}
+if {$fire eq "" || $fire + ($cycles + 0.9) * $period > $stop} {
+    error "the ring fired too late for $cycles cycles: arm at [lindex $arm_edges 0] s"
+}
+set errors [measure::time_errors $ref_edges $fb_edges $period]
+
+# The first comparison is one reference period after the firing edge.
+set lock_samples {}
+set freq_samples {}
+set trace {}
+set first_error {}
+for {set index 0} {$index < [llength $ref_edges] - 1} {incr index} {
+    set edge [lindex $ref_edges $index]
+    set next [lindex $ref_edges [expr {$index + 1}]]
+    if {$edge < $fire + 0.5 * $period} {
+        continue
+    }
+    set sample [expr {$edge + 0.5 * $period}]
+    set bits 0
+    foreach name {v(tdc_lo) v(tdc_mid) v(tdc_hi)} {
+        incr bits [expr {[loop::sample $times [dict get $wave $name] $sample] > $half}]
+    }
+    set dt [loop::error_at $errors $edge]
+    if {$first_error eq "" && $dt ne ""} {
+        set first_error $dt
+    }
+    set fine [expr {[loop::sample $times [dict get $wave v(fine_probe)] $sample] / $vdd}]
+    lappend trace [list [expr {$edge - $fire}] $dt [expr {2 * $bits - 3}] $fine]
+    lappend lock_samples [list $sample [expr {[loop::sample $times [dict get $wave v(lock_probe)] $sample] / $vdd}]]
+    lappend freq_samples [measure::frequency $times [dict get $wave v(clk_out)] $half $edge $next]
+}
+loop::write_trace [file join $dir loop_trace.csv] $trace
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+set decision [measure::lock_decision $lock_samples $freq_samples $target_hz $tolerance]
+set last_edge [lindex $ref_edges end]
+set power [measure::average_power $times [dict get $wave i(vdd)] $vdd [expr {$last_edge - 16 * $period}] $last_edge]
+set lock_time [dict get $decision lock_time]
+
+puts [format "dt_start_ps = %.2f" [expr {$first_error * 1e12}]]
+puts [format "locked = %d" [dict get $decision locked]]
+puts [format "lock_ns = %.2f" [expr {$lock_time < 0 ? -1 : ($lock_time - $fire) * 1e9}]]
+puts [format "frequency_error_pct = %.4f" [dict get $decision freq_error_pct]]
+puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
+puts [format "cycles = %d" [llength $freq_samples]]
+puts [format "cpu_s = %.1f" [expr {[spice::cpu_seconds] - $start_cpu}]]
+puts [format "cpu_per_cycle_s = %.2f" [expr {$loop_cpu / ($setup + $cycles + 1)}]]
+
+if {abs($first_error) < $error_min || abs($first_error) > $error_max} {
+    puts stderr "the first time error, [format %.1f [expr {$first_error * 1e12}]] ps, lies outside 60 to 100 ps"
+    exit 1
+}

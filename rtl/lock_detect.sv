@@ -1,0 +1,103 @@
+// ==============================================================================
+// lock_detect.sv  lock and loss-of-lock from TDC code statistics
+// ==============================================================================
+module lock_detect (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              run,
+  input  logic signed [2:0] code,
+  input  logic              loss_enable,
+  input  logic [7:0]        lock_threshold,
+  input  logic [9:0]        loss_threshold,
+  output logic              locked
+);
+
+  localparam int LOCK_WINDOW = 16;
+
+  // ----------------------------------------------------------------------------
+  // Lock window
+  // ----------------------------------------------------------------------------
+
+  logic [15:0][2:0]  history;
+  logic signed [6:0] lock_sum;
+  logic signed [6:0] lock_sum_next;
+  logic [13:0]       sign_changes;
+  logic [14:0]       sign_changes_next;
+  logic [4:0]        filled;
+  logic [4:0]        filled_next;
+  logic [6:0]        lock_magnitude;
+  logic              two_changes;
+  logic              lock_found;
+
+  assign lock_sum_next     = lock_sum + 7'(code) - 7'($signed(history[15]));
+  assign sign_changes_next = {sign_changes, code[2] ^ history[0][2]};
+  assign filled_next       = (filled == 5'(LOCK_WINDOW)) ? filled : filled + 5'd1;
+  assign lock_magnitude    = lock_sum_next[6] ? 7'(-lock_sum_next) : 7'(lock_sum_next);
+
+  // At least two bits set
+  assign two_changes = |(sign_changes_next & (sign_changes_next - 15'd1));
+
+  assign lock_found = filled_next == 5'(LOCK_WINDOW)
+                   && two_changes
+                   && {1'b0, lock_magnitude} <= lock_threshold;
+
+  // ----------------------------------------------------------------------------
+  // Loss window
+  // ----------------------------------------------------------------------------
+
+  logic [7:0]         loss_count;
+  logic signed [10:0] loss_sum;
+  logic signed [10:0] loss_sum_next;
+  logic [10:0]        loss_magnitude;
+  logic               loss_found;
+
+  assign loss_sum_next  = loss_sum + 11'(code);
+  assign loss_magnitude = loss_sum_next[10] ? 11'(-loss_sum_next) : 11'(loss_sum_next);
+  assign loss_found     = loss_enable && loss_magnitude > {1'b0, loss_threshold};
+
+  // ----------------------------------------------------------------------------
+  // Registers
+  // ----------------------------------------------------------------------------
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      history      <= '0;
+      lock_sum     <= '0;
+      sign_changes <= '0;
+      filled       <= '0;
+      locked       <= 1'b0;
+      loss_count   <= '0;
+      loss_sum     <= '0;
+    end else if (!run) begin
+      history      <= '0;
+      lock_sum     <= '0;
+      sign_changes <= '0;
+      filled       <= '0;
+      locked       <= 1'b0;
+      loss_count   <= '0;
+      loss_sum     <= '0;
+    end else begin
+      history      <= {history[14:0], code};
+      lock_sum     <= lock_sum_next;
+      sign_changes <= sign_changes_next[13:0];
+      filled       <= filled_next;
+
+      if (!locked) begin
+        locked     <= lock_found;
+        loss_count <= '0;
+        loss_sum   <= '0;
+      end else if (loss_count == 8'hFF) begin
+        loss_count <= '0;
+        loss_sum   <= '0;
+        if (loss_found) begin
+          locked <= 1'b0;
+          filled <= '0;
+        end
+      end else begin
+        loss_count <= loss_count + 8'd1;
+        loss_sum   <= loss_sum_next;
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,158 @@
+// ==============================================================================
+// loop_filter.sv  proportional-integral loop filter with staged gears
+// ==============================================================================
+module loop_filter (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              load,
+  input  logic [19:0]       preset,
+  input  logic              run,
+  input  logic signed [2:0] code,
+  input  logic              locked,
+  input  logic [3:0]        track_shift,
+  output logic [1:0]        gear,
+  output logic [19:0]       fine_word,
+  output logic [62:0]       fine
+);
+
+  localparam int          GEAR1_CYCLES = 48;
+  localparam int          GEAR2_CYCLES = 96;
+  localparam logic [19:0] WORD_MAX     = '1;
+
+  // ----------------------------------------------------------------------------
+  // Gains
+  // ----------------------------------------------------------------------------
+
+  // Shifts are in integrator LSBs (2^-14 of a fine load). The tracking shift k
+  // is limited to 8, because beyond it alpha = 2^-(k+6) falls below the LSB.
+  logic [3:0] track_limited;
+  logic [3:0] proportional_shift;
+  logic [3:0] integral_shift;
+
+  assign track_limited = (track_shift > 4'd8) ? 4'd8 : track_shift;
+
+  always_comb begin
+    case (gear)
+      2'd0:    begin proportional_shift = 4'd14; integral_shift = 4'd10; end
+      2'd1:    begin proportional_shift = 4'd12; integral_shift = 4'd6;  end
+      2'd2:    begin proportional_shift = 4'd9;  integral_shift = 4'd3;  end
+      default: begin
+        proportional_shift = 4'd14 - track_limited;
+        integral_shift     = 4'd8 - track_limited;
+      end
+    endcase
+  end
+
+  // ----------------------------------------------------------------------------
+  // Datapath
+  // ----------------------------------------------------------------------------
+
+  function automatic logic [19:0] saturate(input logic signed [21:0] value);
+    if (value < 0)                               return '0;
+    else if (value > $signed({2'b00, WORD_MAX})) return WORD_MAX;
+    else                                         return value[19:0];
+  endfunction
+
+  function automatic logic [62:0] thermometer(input logic [5:0] count);
+    logic [62:0] loads;
+    for (int index = 0; index < 63; index++)
+      loads[index] = (index < count);
+    return loads;
+  endfunction
+
+  logic [19:0]        integrator;
+  logic signed [21:0] code_wide;
+  logic signed [21:0] proportional;
+  logic signed [21:0] integral;
+  logic [19:0]        fine_next;
+  logic [19:0]        integrator_next;
+
+  assign code_wide       = 22'(code);
+  assign proportional    = code_wide <<< proportional_shift;
+  assign integral        = code_wide <<< integral_shift;
+  assign fine_next       = saturate($signed({2'b00, integrator}) - proportional);
+  assign integrator_next = saturate($signed({2'b00, integrator}) - integral);
+
+  // Mean of the last 16 fine words. In the first gear the proportional path
+  // carries the frequency error, so the integrator alone lags the ring.
+  logic [15:0][19:0] history;
+  logic [23:0]       history_sum;
+  logic [19:0]       history_mean;
+  logic [23:0]       history_rounded;
+
+  assign history_rounded = history_sum + 24'd8;
+  assign history_mean    = history_rounded[23:4];
+
+  // ----------------------------------------------------------------------------
+  // Gear sequence
+  // ----------------------------------------------------------------------------
+
+  logic [6:0] gear_count;
+  logic [6:0] gear_count_next;
+  logic [1:0] gear_next;
+  logic       gear_step;
+
+  always_comb begin
+    gear_next       = gear;
+    gear_count_next = (gear_count == 7'd0) ? 7'd0 : gear_count - 7'd1;
+    gear_step       = 1'b0;
+    if (gear != 2'd0 && !locked) begin
+      gear_next = 2'd0;
+      gear_step = 1'b1;
+    end else begin
+      case (gear)
+        2'd0: if (locked) begin
+          gear_next       = 2'd1;
+          gear_count_next = 7'(GEAR1_CYCLES - 1);
+          gear_step       = 1'b1;
+        end
+        2'd1: if (gear_count == 7'd0) begin
+          gear_next       = 2'd2;
+          gear_count_next = 7'(GEAR2_CYCLES - 1);
+          gear_step       = 1'b1;
+        end
+        2'd2: if (gear_count == 7'd0) begin
+          gear_next = 2'd3;
+          gear_step = 1'b1;
+        end
+        default: ;
+      endcase
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Registers
+  // ----------------------------------------------------------------------------
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gear        <= 2'd0;
+      gear_count  <= 7'd0;
+      integrator  <= '0;
+      fine_word   <= '0;
+      fine        <= '0;
+      history     <= '0;
+      history_sum <= '0;
+    end else if (load) begin
+      gear        <= 2'd0;
+      gear_count  <= 7'd0;
+      integrator  <= preset;
+      fine_word   <= preset;
+      fine        <= thermometer(preset[19:14]);
+      history     <= {16{preset}};
+      history_sum <= {preset, 4'b0000};
+    end else if (run) begin
+      gear        <= gear_next;
+      gear_count  <= gear_count_next;
+      integrator  <= gear_step ? history_mean : integrator_next;
+      fine_word   <= fine_next;
+      fine        <= thermometer(fine_next[19:14]);
+      history     <= {history[14:0], fine_next};
+      history_sum <= history_sum + 24'(fine_next) - 24'(history[15]);
+    end else begin
+      gear       <= 2'd0;
+      gear_count <= 7'd0;
+    end
+  end
+
+endmodule
