@@ -46,8 +46,6 @@ xref1     vdd_driver  0 ref_drive ref_middle bench_inverter
 xref2     vdd_driver  0 ref_middle ref bench_inverter
 
 * control inputs
-varm      arm_source  0 {vdd}
-rarm      arm_source  arm {1000*res_scale}
 vtrim     trim_source 0 0
 rtrim0    trim_source trim0 {1000*res_scale}
 rtrim1    trim_source trim1 {1000*res_scale}
@@ -71,13 +69,12 @@ cw_run    run      0 {wire_cap}
 cw_vbp    vbp      0 {wire_cap}
 }
 
-# Every run starts from the stopped ring with the bias settled, because the
-# operating point of a stopped ring and its flops is ambiguous. vbp comes
-# from an operating point of the bias alone, since its filter settles in
-# microseconds.
-proc initial_state {vdd vbp} {
-    set nodes [list vbp $vbp xdco.vring $vdd xdco.vgate $vdd xdco.ring1 0 \
-        xdco.ring2 $vdd xdco.ring3 0 xdco.fire_n $vdd xdco.fire 0 \
+# Every run starts from the stopped ring. The operating point is solved
+# with these nodes held, because a stopped ring and its flops have more than
+# one.
+proc initial_state {vdd} {
+    set nodes [list xdco.vring $vdd xdco.vgate $vdd xdco.ring1 0 xdco.ring2 $vdd \
+        xdco.ring3 0 xdco.armed_n $vdd xdco.fire 0 xdco.fire_n $vdd \
         xdco.stop_n $vdd run 0 xdco.run_n $vdd]
     set line ".ic"
     foreach {node value} $nodes {
@@ -145,14 +142,19 @@ proc timed {codes} {
     return $segments
 }
 
-proc code_run {corner fixture vdd vbp name segments step} {
-    set stop [format %.4e [lindex $segments end 5]]
+proc deck_run {corner fixture vdd name sources stop step} {
     set data [file join [dict get $corner dir] $name.txt]
-    set body "$fixture\n[code_sources $vdd $segments]\n[initial_state $vdd $vbp]\n"
-    append body ".options klu\n.tran $step $stop 0 $step uic\n"
+    set body "$fixture\n$sources\n[initial_state $vdd]\n"
+    append body ".options klu\n.tran $step [format %.4e $stop] 0 $step\n"
     append body ".control\nrun\nwrdata $data v(osc) i(vdco) v(xdco.vring) v(ref)\n.endc\n"
     spice::run $corner $name $body
     return [spice::read_wrdata $data {v(osc) i(vdco) v(xdco.vring) v(ref)}]
+}
+
+# The ring runs through every segment, armed from the start.
+proc code_run {corner fixture vdd name segments step} {
+    set sources "[code_sources $vdd $segments]\n[stepped_source arm arm [list [list 0 $vdd]]]"
+    return [deck_run $corner $fixture $vdd $name $sources [lindex $segments end 5] $step]
 }
 
 # Frequency of each segment from the rising crossings of osc after it settled
@@ -184,20 +186,6 @@ proc mean_between {times values from to} {
 }
 
 # ------------------------------------------------------------------------------
-# Bias point
-# ------------------------------------------------------------------------------
-
-set log [spice::run $corner dco_bias {
-vdco     vdd_dco 0 {vdd}
-xbias    vdd_dco 0 vbp bias
-.control
-op
-print v(vbp)
-.endc
-}]
-set vbp [spice::value $log v(vbp)]
-
-# ------------------------------------------------------------------------------
 # Band sweep
 # ------------------------------------------------------------------------------
 # A band change settles in 300 ps and a fine change in 150 ps. The four
@@ -211,8 +199,8 @@ set segments [timed {
     {63 0  0 300e-12 0.6e-9}
     {63 63 1 150e-12 0.6e-9}
 }]
-set wave [code_run $corner $fixture $vdd $vbp dco_ends $segments 2p]
-lassign [segment_frequencies $wave $vdd $segments] low(1) low(0) high(0) high(1)
+set wave [code_run $corner $fixture $vdd dco_ends $segments 2.5p]
+lassign [segment_frequencies $wave $vdd $segments] bottom(1) bottom(0) top(0) top(1)
 
 # Snake order, so that a band change never comes with a fine change
 set codes {}
@@ -223,7 +211,7 @@ for {set band 0} {$band < 64} {incr band} {
         set order {1 0}
     }
     foreach loaded $order {
-        set guess [expr {0.93 * ($low($loaded) + ($high($loaded) - $low($loaded)) * $band / 63.0)}]
+        set guess [expr {0.93 * ($bottom($loaded) + ($top($loaded) - $bottom($loaded)) * $band / 63.0)}]
         if {$band == 0 && $loaded} {
             set settle 800e-12
         } elseif {$loaded == [lindex $order 0]} {
@@ -235,7 +223,7 @@ for {set band 0} {$band < 64} {incr band} {
     }
 }
 set segments [timed $codes]
-set wave [code_run $corner $fixture $vdd $vbp dco_sweep $segments 2p]
+set wave [code_run $corner $fixture $vdd dco_sweep $segments 2.5p]
 
 set fmin [lrepeat 64 0]
 set fmax [lrepeat 64 0]
@@ -289,7 +277,7 @@ set segments [timed [list \
     [list $band6g [expr {$code - 4}] 0 800e-12 1.2e-9] \
     [list $band6g $code              0 300e-12 1.2e-9] \
     [list $band6g [expr {$code + 4}] 0 300e-12 1.2e-9]]]
-set wave [code_run $corner $fixture $vdd $vbp dco_fine $segments 1p]
+set wave [code_run $corner $fixture $vdd dco_fine $segments 1p]
 lassign [segment_frequencies $wave $vdd $segments] f_before f_code f_after
 set step [expr {($f_before - $f_after) / 8.0}]
 if {$step <= 0} {
@@ -310,6 +298,80 @@ set from  [lindex $edges 0]
 set to    [lindex $edges end]
 set power [measure::average_power $times [dict get $wave i(vdco)] $vdd $from $to]
 set drop  [expr {$vdd - [mean_between $times [dict get $wave v(xdco.vring)] $from $to]}]
+
+# ------------------------------------------------------------------------------
+# Stop, band change and restart
+# ------------------------------------------------------------------------------
+# The ring runs in band 19, is stopped, moved to band 4 with its bits 10 ps
+# apart, started again, and taken back the same way. arm changes 300 ps
+# after a reference edge, as the logic drives it, so the ring starts on edges
+# 0, 2 and 4 and stops after edges 1 and 3.
+
+set first_edge 100e-12
+set period     2.5e-9
+set arm_steps [list [list 0 $vdd]]
+foreach edge {0 1 2 3} level [list 0 $vdd 0 $vdd] {
+    lappend arm_steps [list [expr {$first_edge + $edge * $period + 300e-12}] $level]
+}
+set sources [list [stepped_source arm arm $arm_steps]]
+for {set bit 0} {$bit < 6} {incr bit} {
+    set steps {}
+    foreach time [list 0 [expr {$first_edge + $period + 1e-9}] [expr {$first_edge + 3 * $period + 1e-9}]] \
+            band {19 4 19} {
+        lappend steps [list [expr {$time > 0 ? $time + $bit * 10e-12 : 0}] [expr {($band >> $bit) & 1 ? $vdd : 0}]]
+    }
+    lappend sources [stepped_source band$bit band$bit $steps]
+}
+for {set load 0} {$load < 63} {incr load} {
+    lappend sources [stepped_source fine$load fine$load [list [list 0 [expr {$load < 32 ? $vdd : 0}]]]]
+}
+lappend sources [stepped_source dither dither {{0 0}}]
+set wave [deck_run $corner $fixture $vdd dco_restart [join $sources \n] \
+    [expr {$first_edge + 4 * $period + 1.4e-9}] 2.5p]
+
+# Output edges split into bursts at gaps longer than a reference half period
+set times [dict get $wave time]
+set level [expr {$vdd / 2.0}]
+set rises [measure::crossings $times [dict get $wave v(osc)] $level rise]
+set falls [measure::crossings $times [dict get $wave v(osc)] $level fall]
+set bursts {}
+set burst {}
+foreach rise $rises {
+    if {[llength $burst] > 0 && $rise - [lindex $burst end] > $period / 2.0} {
+        lappend bursts $burst
+        set burst {}
+    }
+    lappend burst $rise
+}
+lappend bursts $burst
+if {[llength $bursts] != 3} {
+    error "dco: the output ran in [llength $bursts] bursts, not 3, over two stops and restarts"
+}
+set shortest inf
+set overspeed 0.0
+foreach burst $bursts {
+    if {[llength $burst] < 4} {
+        error "dco: a burst of [llength $burst] output edges is too short to judge"
+    }
+    set steady [expr {[lindex $burst end] - [lindex $burst end-1]}]
+    foreach rise0 [lrange $burst 0 end-1] rise1 [lrange $burst 1 end] {
+        set shortest  [expr {min($shortest, $rise1 - $rise0)}]
+        set overspeed [expr {max($overspeed, $steady / ($rise1 - $rise0))}]
+    }
+}
+
+# narrowest high or low pulse, idle gaps left out
+set edges [lsort -real -index 0 [concat [lmap rise $rises {list $rise 1}] [lmap fall $falls {list $fall 0}]]]
+set narrowest inf
+foreach edge0 [lrange $edges 0 end-1] edge1 [lrange $edges 1 end] {
+    set width [expr {[lindex $edge1 0] - [lindex $edge0 0]}]
+    if {[lindex $edge0 1] == [lindex $edge1 1]} {
+        error "dco: two [expr {[lindex $edge0 1] ? {rising} : {falling}}] output edges in a row"
+    }
+    if {$width < $period / 2.0} {
+        set narrowest [expr {min($narrowest, $width)}]
+    }
+}
 
 # ------------------------------------------------------------------------------
 # Figures
@@ -334,4 +396,7 @@ puts [format "header_drop_mv = %.1f" [expr {$drop * 1e3}]]
 puts [format "fine_step_mhz = %.3f" [expr {$step / 1e6}]]
 puts [format "fine_step_pct = %.4f" [expr {$step / $f_code * 100.0}]]
 puts [format "start_delay_ps = %.1f" [expr {($osc_edge - $ref_edge) * 1e12}]]
+puts [format "restart_period_min_ps = %.1f" [expr {$shortest * 1e12}]]
+puts [format "restart_overspeed = %.4f" $overspeed]
+puts [format "restart_pulse_min_ps = %.1f" [expr {$narrowest * 1e12}]]
 puts [format "cpu_s = %.1f" [spice::cpu_seconds]]

@@ -20,9 +20,10 @@ set tolerance   0.001
 set error_min   60e-12
 set error_max   100e-12
 
-# The behavioural loop swaps the DCO, TDC and divider for their behavioural
-# subcircuits. The sign-off bench runs with no argument, on transistors alone.
-set behavioural [expr {[lindex $argv 0] eq "behavioural"}]
+# The behavioural loop swaps the named blocks (dco, tdc, divider) for their
+# behavioural subcircuits. The sign-off bench runs with no argument, on
+# transistors alone.
+set behavioural $argv
 set corner [spice::corner]
 set dir    [dict get $corner dir]
 set vdd    [dict get $corner vdd]

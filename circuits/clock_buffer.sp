@@ -14,7 +14,7 @@ Np2       stage2   stage1   vdd  vdd  pmos_lvt  l=20n nfin=4
 Nn2       stage2   stage1   vss  vss  nmos_lvt  l=20n nfin=4
 Np3       stage3   stage2   vdd  vdd  pmos_lvt  l=20n nfin=22   $ p wider: equal edges, duty near 50 %
 Nn3       stage3   stage2   vss  vss  nmos_lvt  l=20n nfin=18
-Np4       out      stage3   vdd  vdd  pmos_lvt  l=20n nfin=88   $ about 18 ps into 100 fF at tt
+Np4       out      stage3   vdd  vdd  pmos_lvt  l=20n nfin=88   $ sets the edges into 100 fF
 Nn4       out      stage3   vss  vss  nmos_lvt  l=20n nfin=72
 
 * ------------------------------------------------------------------------------

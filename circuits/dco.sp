@@ -13,7 +13,7 @@
 * ------------------------------------------------------------------------------
 * Supply header
 * ------------------------------------------------------------------------------
-* Lightly starved: the bias puts the header in triode, below 80 mV drop.
+* The bias holds the header in triode, where it drops about 25 mV at 6 GHz.
 Nheader    vring     vbp       vdd       vdd   pmos_lvt  l=20n   nfin=3750
 Cdecap     vring     vss       {20p*cap_scale}
 Cw_vring   vring     vss       {wire_cap}
@@ -48,8 +48,9 @@ Cw_bandb5  bandb5    vss       {wire_cap}
 Ngate      vgate     run_n     vring     vdd   pmos_lvt  l=20n   nfin=1200
 Cw_vgate   vgate     vss       {wire_cap}
 Nkeep      ring1     run_n     vss       vss   nmos_lvt  l=40n   nfin=2      $ holds ring1 low while stopped
-Ncoren1    ring1     ring3     vss       vss   nmos_lvt  l=40n   nfin=175    $ 2x Lmin: flicker
-Ncorep1    ring1     ring3     vgate     vdd   pmos_lvt  l=40n   nfin=175
+Ncoren1    ring1     ring3     vss       vss   nmos_lvt  l=40n   nfin=186    $ 2x Lmin: flicker
+Ncorep1    ring1     ring3     vgate     vdd   pmos_lvt  l=40n   nfin=186
+* band drivers, weights 1 to 32
 Nswp1_0    up1_0     bandb0    vgate     vdd   pmos_lvt  l=20n   nfin=15
 Ninp1_0    ring1     ring3     up1_0     vdd   pmos_lvt  l=40n   nfin=10
 Ninn1_0    ring1     ring3     dn1_0     vss   nmos_lvt  l=40n   nfin=10
@@ -92,8 +93,9 @@ Cw_ring1   ring1     vss       {wire_cap}
 * ------------------------------------------------------------------------------
 * Stage 2
 * ------------------------------------------------------------------------------
-Ncoren2    ring2     ring1     vss       vss   nmos_lvt  l=40n   nfin=175    $ 2x Lmin: flicker
-Ncorep2    ring2     ring1     vring     vdd   pmos_lvt  l=40n   nfin=175
+Ncoren2    ring2     ring1     vss       vss   nmos_lvt  l=40n   nfin=186
+Ncorep2    ring2     ring1     vring     vdd   pmos_lvt  l=40n   nfin=186
+* band drivers, weights 1 to 32
 Nswp2_0    up2_0     bandb0    vring     vdd   pmos_lvt  l=20n   nfin=15
 Ninp2_0    ring2     ring1     up2_0     vdd   pmos_lvt  l=40n   nfin=10
 Ninn2_0    ring2     ring1     dn2_0     vss   nmos_lvt  l=40n   nfin=10
@@ -130,14 +132,15 @@ Ninn2_5    ring2     ring1     dn2_5     vss   nmos_lvt  l=40n   nfin=320
 Nswn2_5    dn2_5     band5     vss       vss   nmos_lvt  l=20n   nfin=480
 Cw_up2_5   up2_5     vss       {wire_cap}
 Cw_dn2_5   dn2_5     vss       {wire_cap}
-Nload2     vss       ring2     vss       vss   nmos_lvt  l=60n   nfin=4500   $ noise sets the node capacitance
+Nload2     vss       ring2     vss       vss   nmos_lvt  l=60n   nfin=4500
 Cw_ring2   ring2     vss       {wire_cap}
 
 * ------------------------------------------------------------------------------
 * Stage 3
 * ------------------------------------------------------------------------------
-Ncoren3    ring3     ring2     vss       vss   nmos_lvt  l=40n   nfin=175    $ 2x Lmin: flicker
-Ncorep3    ring3     ring2     vring     vdd   pmos_lvt  l=40n   nfin=175
+Ncoren3    ring3     ring2     vss       vss   nmos_lvt  l=40n   nfin=186
+Ncorep3    ring3     ring2     vring     vdd   pmos_lvt  l=40n   nfin=186
+* band drivers, weights 1 to 32
 Nswp3_0    up3_0     bandb0    vring     vdd   pmos_lvt  l=20n   nfin=15
 Ninp3_0    ring3     ring2     up3_0     vdd   pmos_lvt  l=40n   nfin=10
 Ninn3_0    ring3     ring2     dn3_0     vss   nmos_lvt  l=40n   nfin=10
@@ -174,127 +177,133 @@ Ninn3_5    ring3     ring2     dn3_5     vss   nmos_lvt  l=40n   nfin=320
 Nswn3_5    dn3_5     band5     vss       vss   nmos_lvt  l=20n   nfin=480
 Cw_up3_5   up3_5     vss       {wire_cap}
 Cw_dn3_5   dn3_5     vss       {wire_cap}
-Nload3     vss       ring3     vss       vss   nmos_lvt  l=60n   nfin=4500   $ noise sets the node capacitance
+Nload3     vss       ring3     vss       vss   nmos_lvt  l=60n   nfin=4500
 Cw_ring3   ring3     vss       {wire_cap}
 
 * ------------------------------------------------------------------------------
 * Fine and dither loads
 * ------------------------------------------------------------------------------
-* A load is a MOS capacitor on one ring node, round robin. With its channel
-* terminals high it inverts over the low part of the swing and slows the ring.
-Nfine0     fine0     ring1     fine0     vdd   pmos_lvt  l=60n   nfin=21
-Nfine1     fine1     ring2     fine1     vdd   pmos_lvt  l=60n   nfin=21
-Nfine2     fine2     ring3     fine2     vdd   pmos_lvt  l=60n   nfin=21
-Nfine3     fine3     ring1     fine3     vdd   pmos_lvt  l=60n   nfin=21
-Nfine4     fine4     ring2     fine4     vdd   pmos_lvt  l=60n   nfin=21
-Nfine5     fine5     ring3     fine5     vdd   pmos_lvt  l=60n   nfin=21
-Nfine6     fine6     ring1     fine6     vdd   pmos_lvt  l=60n   nfin=21
-Nfine7     fine7     ring2     fine7     vdd   pmos_lvt  l=60n   nfin=21
-Nfine8     fine8     ring3     fine8     vdd   pmos_lvt  l=60n   nfin=21
-Nfine9     fine9     ring1     fine9     vdd   pmos_lvt  l=60n   nfin=21
-Nfine10    fine10    ring2     fine10    vdd   pmos_lvt  l=60n   nfin=21
-Nfine11    fine11    ring3     fine11    vdd   pmos_lvt  l=60n   nfin=21
-Nfine12    fine12    ring1     fine12    vdd   pmos_lvt  l=60n   nfin=21
-Nfine13    fine13    ring2     fine13    vdd   pmos_lvt  l=60n   nfin=21
-Nfine14    fine14    ring3     fine14    vdd   pmos_lvt  l=60n   nfin=21
-Nfine15    fine15    ring1     fine15    vdd   pmos_lvt  l=60n   nfin=21
-Nfine16    fine16    ring2     fine16    vdd   pmos_lvt  l=60n   nfin=21
-Nfine17    fine17    ring3     fine17    vdd   pmos_lvt  l=60n   nfin=21
-Nfine18    fine18    ring1     fine18    vdd   pmos_lvt  l=60n   nfin=21
-Nfine19    fine19    ring2     fine19    vdd   pmos_lvt  l=60n   nfin=21
-Nfine20    fine20    ring3     fine20    vdd   pmos_lvt  l=60n   nfin=21
-Nfine21    fine21    ring1     fine21    vdd   pmos_lvt  l=60n   nfin=21
-Nfine22    fine22    ring2     fine22    vdd   pmos_lvt  l=60n   nfin=21
-Nfine23    fine23    ring3     fine23    vdd   pmos_lvt  l=60n   nfin=21
-Nfine24    fine24    ring1     fine24    vdd   pmos_lvt  l=60n   nfin=21
-Nfine25    fine25    ring2     fine25    vdd   pmos_lvt  l=60n   nfin=21
-Nfine26    fine26    ring3     fine26    vdd   pmos_lvt  l=60n   nfin=21
-Nfine27    fine27    ring1     fine27    vdd   pmos_lvt  l=60n   nfin=21
-Nfine28    fine28    ring2     fine28    vdd   pmos_lvt  l=60n   nfin=21
-Nfine29    fine29    ring3     fine29    vdd   pmos_lvt  l=60n   nfin=21
-Nfine30    fine30    ring1     fine30    vdd   pmos_lvt  l=60n   nfin=21
-Nfine31    fine31    ring2     fine31    vdd   pmos_lvt  l=60n   nfin=21
-Nfine32    fine32    ring3     fine32    vdd   pmos_lvt  l=60n   nfin=21
-Nfine33    fine33    ring1     fine33    vdd   pmos_lvt  l=60n   nfin=21
-Nfine34    fine34    ring2     fine34    vdd   pmos_lvt  l=60n   nfin=21
-Nfine35    fine35    ring3     fine35    vdd   pmos_lvt  l=60n   nfin=21
-Nfine36    fine36    ring1     fine36    vdd   pmos_lvt  l=60n   nfin=21
-Nfine37    fine37    ring2     fine37    vdd   pmos_lvt  l=60n   nfin=21
-Nfine38    fine38    ring3     fine38    vdd   pmos_lvt  l=60n   nfin=21
-Nfine39    fine39    ring1     fine39    vdd   pmos_lvt  l=60n   nfin=21
-Nfine40    fine40    ring2     fine40    vdd   pmos_lvt  l=60n   nfin=21
-Nfine41    fine41    ring3     fine41    vdd   pmos_lvt  l=60n   nfin=21
-Nfine42    fine42    ring1     fine42    vdd   pmos_lvt  l=60n   nfin=21
-Nfine43    fine43    ring2     fine43    vdd   pmos_lvt  l=60n   nfin=21
-Nfine44    fine44    ring3     fine44    vdd   pmos_lvt  l=60n   nfin=21
-Nfine45    fine45    ring1     fine45    vdd   pmos_lvt  l=60n   nfin=21
-Nfine46    fine46    ring2     fine46    vdd   pmos_lvt  l=60n   nfin=21
-Nfine47    fine47    ring3     fine47    vdd   pmos_lvt  l=60n   nfin=21
-Nfine48    fine48    ring1     fine48    vdd   pmos_lvt  l=60n   nfin=21
-Nfine49    fine49    ring2     fine49    vdd   pmos_lvt  l=60n   nfin=21
-Nfine50    fine50    ring3     fine50    vdd   pmos_lvt  l=60n   nfin=21
-Nfine51    fine51    ring1     fine51    vdd   pmos_lvt  l=60n   nfin=21
-Nfine52    fine52    ring2     fine52    vdd   pmos_lvt  l=60n   nfin=21
-Nfine53    fine53    ring3     fine53    vdd   pmos_lvt  l=60n   nfin=21
-Nfine54    fine54    ring1     fine54    vdd   pmos_lvt  l=60n   nfin=21
-Nfine55    fine55    ring2     fine55    vdd   pmos_lvt  l=60n   nfin=21
-Nfine56    fine56    ring3     fine56    vdd   pmos_lvt  l=60n   nfin=21
-Nfine57    fine57    ring1     fine57    vdd   pmos_lvt  l=60n   nfin=21
-Nfine58    fine58    ring2     fine58    vdd   pmos_lvt  l=60n   nfin=21
-Nfine59    fine59    ring3     fine59    vdd   pmos_lvt  l=60n   nfin=21
-Nfine60    fine60    ring1     fine60    vdd   pmos_lvt  l=60n   nfin=21
-Nfine61    fine61    ring2     fine61    vdd   pmos_lvt  l=60n   nfin=21
-Nfine62    fine62    ring3     fine62    vdd   pmos_lvt  l=60n   nfin=21
-Ndither    dither    ring1     dither    vdd   pmos_lvt  l=60n   nfin=21
+* Each load is a MOS capacitor on one ring node, taken in turn. With its
+* channel terminals high it inverts over the low part of the swing. Loads on
+* ring1 are 10 % smaller because the gate switch makes that node slower, so
+* every code step is within 1 % of the others.
+Nfine0     fine0     ring1     fine0     vdd   pmos_lvt  l=60n   nfin=20
+Nfine1     fine1     ring2     fine1     vdd   pmos_lvt  l=60n   nfin=22
+Nfine2     fine2     ring3     fine2     vdd   pmos_lvt  l=60n   nfin=22
+Nfine3     fine3     ring1     fine3     vdd   pmos_lvt  l=60n   nfin=20
+Nfine4     fine4     ring2     fine4     vdd   pmos_lvt  l=60n   nfin=22
+Nfine5     fine5     ring3     fine5     vdd   pmos_lvt  l=60n   nfin=22
+Nfine6     fine6     ring1     fine6     vdd   pmos_lvt  l=60n   nfin=20
+Nfine7     fine7     ring2     fine7     vdd   pmos_lvt  l=60n   nfin=22
+Nfine8     fine8     ring3     fine8     vdd   pmos_lvt  l=60n   nfin=22
+Nfine9     fine9     ring1     fine9     vdd   pmos_lvt  l=60n   nfin=20
+Nfine10    fine10    ring2     fine10    vdd   pmos_lvt  l=60n   nfin=22
+Nfine11    fine11    ring3     fine11    vdd   pmos_lvt  l=60n   nfin=22
+Nfine12    fine12    ring1     fine12    vdd   pmos_lvt  l=60n   nfin=20
+Nfine13    fine13    ring2     fine13    vdd   pmos_lvt  l=60n   nfin=22
+Nfine14    fine14    ring3     fine14    vdd   pmos_lvt  l=60n   nfin=22
+Nfine15    fine15    ring1     fine15    vdd   pmos_lvt  l=60n   nfin=20
+Nfine16    fine16    ring2     fine16    vdd   pmos_lvt  l=60n   nfin=22
+Nfine17    fine17    ring3     fine17    vdd   pmos_lvt  l=60n   nfin=22
+Nfine18    fine18    ring1     fine18    vdd   pmos_lvt  l=60n   nfin=20
+Nfine19    fine19    ring2     fine19    vdd   pmos_lvt  l=60n   nfin=22
+Nfine20    fine20    ring3     fine20    vdd   pmos_lvt  l=60n   nfin=22
+Nfine21    fine21    ring1     fine21    vdd   pmos_lvt  l=60n   nfin=20
+Nfine22    fine22    ring2     fine22    vdd   pmos_lvt  l=60n   nfin=22
+Nfine23    fine23    ring3     fine23    vdd   pmos_lvt  l=60n   nfin=22
+Nfine24    fine24    ring1     fine24    vdd   pmos_lvt  l=60n   nfin=20
+Nfine25    fine25    ring2     fine25    vdd   pmos_lvt  l=60n   nfin=22
+Nfine26    fine26    ring3     fine26    vdd   pmos_lvt  l=60n   nfin=22
+Nfine27    fine27    ring1     fine27    vdd   pmos_lvt  l=60n   nfin=20
+Nfine28    fine28    ring2     fine28    vdd   pmos_lvt  l=60n   nfin=22
+Nfine29    fine29    ring3     fine29    vdd   pmos_lvt  l=60n   nfin=22
+Nfine30    fine30    ring1     fine30    vdd   pmos_lvt  l=60n   nfin=20
+Nfine31    fine31    ring2     fine31    vdd   pmos_lvt  l=60n   nfin=22
+Nfine32    fine32    ring3     fine32    vdd   pmos_lvt  l=60n   nfin=22
+Nfine33    fine33    ring1     fine33    vdd   pmos_lvt  l=60n   nfin=20
+Nfine34    fine34    ring2     fine34    vdd   pmos_lvt  l=60n   nfin=22
+Nfine35    fine35    ring3     fine35    vdd   pmos_lvt  l=60n   nfin=22
+Nfine36    fine36    ring1     fine36    vdd   pmos_lvt  l=60n   nfin=20
+Nfine37    fine37    ring2     fine37    vdd   pmos_lvt  l=60n   nfin=22
+Nfine38    fine38    ring3     fine38    vdd   pmos_lvt  l=60n   nfin=22
+Nfine39    fine39    ring1     fine39    vdd   pmos_lvt  l=60n   nfin=20
+Nfine40    fine40    ring2     fine40    vdd   pmos_lvt  l=60n   nfin=22
+Nfine41    fine41    ring3     fine41    vdd   pmos_lvt  l=60n   nfin=22
+Nfine42    fine42    ring1     fine42    vdd   pmos_lvt  l=60n   nfin=20
+Nfine43    fine43    ring2     fine43    vdd   pmos_lvt  l=60n   nfin=22
+Nfine44    fine44    ring3     fine44    vdd   pmos_lvt  l=60n   nfin=22
+Nfine45    fine45    ring1     fine45    vdd   pmos_lvt  l=60n   nfin=20
+Nfine46    fine46    ring2     fine46    vdd   pmos_lvt  l=60n   nfin=22
+Nfine47    fine47    ring3     fine47    vdd   pmos_lvt  l=60n   nfin=22
+Nfine48    fine48    ring1     fine48    vdd   pmos_lvt  l=60n   nfin=20
+Nfine49    fine49    ring2     fine49    vdd   pmos_lvt  l=60n   nfin=22
+Nfine50    fine50    ring3     fine50    vdd   pmos_lvt  l=60n   nfin=22
+Nfine51    fine51    ring1     fine51    vdd   pmos_lvt  l=60n   nfin=20
+Nfine52    fine52    ring2     fine52    vdd   pmos_lvt  l=60n   nfin=22
+Nfine53    fine53    ring3     fine53    vdd   pmos_lvt  l=60n   nfin=22
+Nfine54    fine54    ring1     fine54    vdd   pmos_lvt  l=60n   nfin=20
+Nfine55    fine55    ring2     fine55    vdd   pmos_lvt  l=60n   nfin=22
+Nfine56    fine56    ring3     fine56    vdd   pmos_lvt  l=60n   nfin=22
+Nfine57    fine57    ring1     fine57    vdd   pmos_lvt  l=60n   nfin=20
+Nfine58    fine58    ring2     fine58    vdd   pmos_lvt  l=60n   nfin=22
+Nfine59    fine59    ring3     fine59    vdd   pmos_lvt  l=60n   nfin=22
+Nfine60    fine60    ring1     fine60    vdd   pmos_lvt  l=60n   nfin=20
+Nfine61    fine61    ring2     fine61    vdd   pmos_lvt  l=60n   nfin=22
+Nfine62    fine62    ring3     fine62    vdd   pmos_lvt  l=60n   nfin=22
+Ndither    dither    ring1     dither    vdd   pmos_lvt  l=60n   nfin=20
 
 * ------------------------------------------------------------------------------
 * Output buffer
 * ------------------------------------------------------------------------------
-Nbuf1n     ring1_n   ring1     vss       vss   nmos_lvt  l=20n   nfin=4
-Nbuf1p     ring1_n   ring1     vdd       vdd   pmos_lvt  l=20n   nfin=4
+* The first inverter runs from vring so that its threshold follows the ring
+* swing, and its wider pmos evens out the slower rise of ring1.
+Nbuf1n     ring1_n   ring1     vss       vss   nmos_lvt  l=20n   nfin=2
+Nbuf1p     ring1_n   ring1     vring     vdd   pmos_lvt  l=20n   nfin=3
 Cw_ring1_n ring1_n   vss       {wire_cap}
-Nbuf2n     osc       ring1_n   vss       vss   nmos_lvt  l=20n   nfin=12
-Nbuf2p     osc       ring1_n   vdd       vdd   pmos_lvt  l=20n   nfin=12
+Nbuf2n     osc       ring1_n   vss       vss   nmos_lvt  l=20n   nfin=4
+Nbuf2p     osc       ring1_n   vdd       vdd   pmos_lvt  l=20n   nfin=4
 
 * ------------------------------------------------------------------------------
-* Start trim
+* Start flop
 * ------------------------------------------------------------------------------
-Ntrim1n    ref_n     ref       vss       vss   nmos_lvt  l=20n   nfin=2
-Ntrim1p    ref_n     ref       vdd       vdd   pmos_lvt  l=20n   nfin=2
-Cw_ref_n   ref_n     vss       {wire_cap}
-Ntrim0     trim0     ref_n     trim0     vdd   pmos_lvt  l=60n   nfin=12
-Ntrim1     trim1     ref_n     trim1     vdd   pmos_lvt  l=60n   nfin=24
-Ntrim2     trim2     ref_n     trim2     vdd   pmos_lvt  l=60n   nfin=48
-Ntrim2n    ref_d     ref_n     vss       vss   nmos_lvt  l=20n   nfin=2
-Ntrim2p    ref_d     ref_n     vdd       vdd   pmos_lvt  l=20n   nfin=2
-Cw_ref_d   ref_d     vss       {wire_cap}
-
-* ------------------------------------------------------------------------------
-* Start flop, arm sampled on the delayed reference
-* ------------------------------------------------------------------------------
+* arm is sampled on the ref pin itself, so that the trim below adds no hold
+* time for the logic.
 Nstart1    start_a   arm       vdd       vdd   pmos_lvt  l=20n   nfin=2
-Nstart2    start_x   ref_d     start_a   vdd   pmos_lvt  l=20n   nfin=2
+Nstart2    start_x   ref       start_a   vdd   pmos_lvt  l=20n   nfin=2
 Nstart3    start_x   arm       vss       vss   nmos_lvt  l=20n   nfin=2
-Nstart4    start_y   ref_d     vdd       vdd   pmos_lvt  l=20n   nfin=2
+Nstart4    start_y   ref       vdd       vdd   pmos_lvt  l=20n   nfin=2
 Nstart5    start_y   start_x   start_b   vss   nmos_lvt  l=20n   nfin=2
-Nstart6    start_b   ref_d     vss       vss   nmos_lvt  l=20n   nfin=2
-Nstart7    fire_n    start_y   vdd       vdd   pmos_lvt  l=20n   nfin=3
-Nstart8    fire_n    ref_d     start_c   vss   nmos_lvt  l=20n   nfin=3
+Nstart6    start_b   ref       vss       vss   nmos_lvt  l=20n   nfin=2
+Nstart7    armed_n   start_y   vdd       vdd   pmos_lvt  l=20n   nfin=3
+Nstart8    armed_n   ref       start_c   vss   nmos_lvt  l=20n   nfin=3
 Nstart9    start_c   start_y   vss       vss   nmos_lvt  l=20n   nfin=3
-Nstartk    fire_n    fire      vdd       vdd   pmos_lvt  l=40n   nfin=1      $ static hold of the idle state
+Nstartk    armed_n   fire      vdd       vdd   pmos_lvt  l=40n   nfin=1      $ static hold of the idle state
 Cw_start_a start_a   vss       {wire_cap}
 Cw_start_x start_x   vss       {wire_cap}
 Cw_start_y start_y   vss       {wire_cap}
 Cw_start_b start_b   vss       {wire_cap}
 Cw_start_c start_c   vss       {wire_cap}
-Cw_fire_n  fire_n    vss       {wire_cap}
-Nfiren     fire      fire_n    vss       vss   nmos_lvt  l=20n   nfin=2
-Nfirep     fire      fire_n    vdd       vdd   pmos_lvt  l=20n   nfin=2
-Cw_fire    fire      vss       {wire_cap}
+Cw_armed_n armed_n   vss       {wire_cap}
 
 * ------------------------------------------------------------------------------
-* Stop flop, fire sampled on the rising output
+* Start trim
 * ------------------------------------------------------------------------------
+* Binary loads on fire delay the start by about 12 ps a code.
+Nfirein    fire      armed_n   vss       vss   nmos_lvt  l=20n   nfin=2
+Nfireip    fire      armed_n   vdd       vdd   pmos_lvt  l=20n   nfin=2
+Cw_fire    fire      vss       {wire_cap}
+Ntrim0     trim0     fire      trim0     vdd   pmos_lvt  l=60n   nfin=17
+Ntrim1     trim1     fire      trim1     vdd   pmos_lvt  l=60n   nfin=34
+Ntrim2     trim2     fire      trim2     vdd   pmos_lvt  l=60n   nfin=68
+Nfiren     fire_n    fire      vss       vss   nmos_lvt  l=20n   nfin=2
+Nfirep     fire_n    fire      vdd       vdd   pmos_lvt  l=20n   nfin=2
+Cw_fire_n  fire_n    vss       {wire_cap}
+
+* ------------------------------------------------------------------------------
+* Stop flop
+* ------------------------------------------------------------------------------
+* fire is sampled on the rising output, so run falls while ring1 is high and
+* the gate opens before ring3 falls again.
 Nstop1     stop_a    fire      vdd       vdd   pmos_lvt  l=20n   nfin=2
 Nstop2     stop_x    osc       stop_a    vdd   pmos_lvt  l=20n   nfin=2
 Nstop3     stop_x    fire      vss       vss   nmos_lvt  l=20n   nfin=2

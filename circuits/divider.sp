@@ -18,8 +18,10 @@ Nrstn      rst      run      vss      vss  nmos_slvt  l=20n nfin=1
 * ------------------------------------------------------------------------------
 * Cell 0
 * ------------------------------------------------------------------------------
-* State 10 -> 00 (-> 01 -> 00 when swallowing) -> 10, so the cell output
-* q1 is high for one input period. Reset puts every cell in state 00.
+* The state (q1 q2) runs 10, 00 or, in a swallow cycle, 10, 01, 00. The
+* output q1 is high for one input period. Reset puts cells 0 and 1 in 01 and
+* cell 2 in 10, which joins the cycle at clk edge 2 as if the chain had
+* wrapped on clk edge 0. Every cell clock is then low during reset.
 
 * state bit 1, a1 = nand(q1b, q2b)
 Nc0xap1    a1p_0    q1b_0    vdd      vdd  pmos_slvt  l=20n nfin=2     $ loop through cell 1 closes in one clk period
@@ -33,7 +35,7 @@ Nc0xbn2    b1_0n    ck       vss      vss  nmos_slvt  l=20n nfin=3
 Nc0xqp     q1b_0    b1_0     vdd      vdd  pmos_slvt  l=20n nfin=2
 Nc0xqn1    q1b_0    ck       q1b_0n   vss  nmos_slvt  l=20n nfin=2
 Nc0xqn2    q1b_0n   b1_0     vss      vss  nmos_slvt  l=20n nfin=2
-Nc0xset    q1b_0    run      vdd      vdd  pmos_lvt   l=20n nfin=1     $ reset only acts while ck is low
+Nc0xset    q1b_0    run      vdd      vdd  pmos_lvt   l=20n nfin=1     $ reset acts while the cell clock is low
 
 * state bit 2, a2 = nor(q1b, mcb)
 Nc0yap1    a2p_0    q1b_0    vdd      vdd  pmos_slvt  l=20n nfin=2
@@ -47,7 +49,7 @@ Nc0ybn2    b2_0n    ck       vss      vss  nmos_slvt  l=20n nfin=3
 Nc0yqp     q2_0     b2_0     vdd      vdd  pmos_slvt  l=20n nfin=2
 Nc0yqn1    q2_0     ck       q2_0n    vss  nmos_slvt  l=20n nfin=2
 Nc0yqn2    q2_0n    b2_0     vss      vss  nmos_slvt  l=20n nfin=2
-Nc0yclr    q2_0     rst      vss      vss  nmos_lvt   l=20n nfin=1
+Nc0yset    q2_0     run      vdd      vdd  pmos_lvt   l=20n nfin=1     $ min: the clocked stack wins at a late release
 
 * outputs
 Nc0q1p     q1_0     q1b_0    vdd      vdd  pmos_slvt  l=20n nfin=2     $ clocks the next cell
@@ -71,7 +73,7 @@ Nc1xbn2    b1_1n    q1_0     vss      vss  nmos_lvt   l=20n nfin=2
 Nc1xqp     q1b_1    b1_1     vdd      vdd  pmos_lvt   l=20n nfin=1
 Nc1xqn1    q1b_1    q1_0     q1b_1n   vss  nmos_lvt   l=20n nfin=1
 Nc1xqn2    q1b_1n   b1_1     vss      vss  nmos_lvt   l=20n nfin=1
-Nc1xset    q1b_1    run      vdd      vdd  pmos_lvt   l=20n nfin=1     $ reset only acts while ck is low
+Nc1xset    q1b_1    run      vdd      vdd  pmos_lvt   l=20n nfin=1     $ reset acts while the cell clock is low
 
 * state bit 2, a2 = nor(q1b, mcb)
 Nc1yap1    a2p_1    q1b_1    vdd      vdd  pmos_lvt   l=20n nfin=1
@@ -85,7 +87,7 @@ Nc1ybn2    b2_1n    q1_0     vss      vss  nmos_lvt   l=20n nfin=2
 Nc1yqp     q2_1     b2_1     vdd      vdd  pmos_lvt   l=20n nfin=1
 Nc1yqn1    q2_1     q1_0     q2_1n    vss  nmos_lvt   l=20n nfin=1
 Nc1yqn2    q2_1n    b2_1     vss      vss  nmos_lvt   l=20n nfin=1
-Nc1yclr    q2_1     rst      vss      vss  nmos_lvt   l=20n nfin=1
+Nc1yset    q2_1     run      vdd      vdd  pmos_lvt   l=20n nfin=1
 
 * outputs
 Nc1q1p     q1_1     q1b_1    vdd      vdd  pmos_lvt   l=20n nfin=1     $ clocks the next cell
@@ -109,7 +111,7 @@ Nc2xbn2    b1_2n    q1_1     vss      vss  nmos_lvt   l=20n nfin=2
 Nc2xqp     q1b_2    b1_2     vdd      vdd  pmos_lvt   l=20n nfin=1
 Nc2xqn1    q1b_2    q1_1     q1b_2n   vss  nmos_lvt   l=20n nfin=1
 Nc2xqn2    q1b_2n   b1_2     vss      vss  nmos_lvt   l=20n nfin=1
-Nc2xset    q1b_2    run      vdd      vdd  pmos_lvt   l=20n nfin=1     $ reset only acts while ck is low
+Nc2xclr    q1b_2    rst      vss      vss  nmos_lvt   l=20n nfin=1     $ reset acts while the cell clock is low
 
 * state bit 2, a2 = nor(q1b, mcb)
 Nc2yap1    a2p_2    q1b_2    vdd      vdd  pmos_lvt   l=20n nfin=1
@@ -168,30 +170,24 @@ Nmc0n3     mc0m     sel      vss      vss  nmos_slvt  l=20n nfin=2
 * ------------------------------------------------------------------------------
 * Feedback output
 * ------------------------------------------------------------------------------
-* Reset state 00 wraps on clk edge 1. The arm flop sets on the first fall of
-* q1_2 and masks that pulse, so fb first rises on clk edge N + 1.
+* The reset state holds q1_2 high. The arm latch sets on the first fall of
+* q1_2 and masks the output until then, so fb first rises on clk edge N.
 
-* arm flop, clocked by q1b_2
-Narmap     arma     q1b_2    vdd      vdd  pmos_lvt   l=20n nfin=1     $ min: one event a start
-Narmclr    arma     rst      vss      vss  nmos_lvt   l=20n nfin=1     $ clears a and b, not the output, because
-Narmset    armb     run      vdd      vdd  pmos_lvt   l=20n nfin=1     $ q1b_2 is high during reset
-Narmbp     armb     q1b_2    vdd      vdd  pmos_lvt   l=20n nfin=1
-Narmbn1    armb     arma     armbn    vss  nmos_lvt   l=20n nfin=1
-Narmbn2    armbn    q1b_2    vss      vss  nmos_lvt   l=20n nfin=1
-Narmqp     armed    armb     vdd      vdd  pmos_lvt   l=20n nfin=1
-Narmqn1    armed    q1b_2    armqn    vss  nmos_lvt   l=20n nfin=1
-Narmqn2    armqn    armb     vss      vss  nmos_lvt   l=20n nfin=1
-Narmip     armedb   armed    vdd      vdd  pmos_lvt   l=20n nfin=1
-Narmin     armedb   armed    vss      vss  nmos_lvt   l=20n nfin=1
-Narmkeep   armed    armedb   vdd      vdd  pmos_lvt   l=40n nfin=1     $ weak keeper: armed is held for microseconds
+* arm latch
+Narmp      armedb   run      vdd      vdd  pmos_lvt   l=20n nfin=1     $ min: one event a start
+Narmn1     armedb   q1b_2    armn     vss  nmos_lvt   l=20n nfin=1     $ min: armed must rise after q1_2 has fallen
+Narmkeep   armedb   armed    armn     vss  nmos_lvt   l=20n nfin=1     $ holds armed for microseconds
+Narmn2     armn     run      vss      vss  nmos_lvt   l=20n nfin=1     $ off in reset, to avoid a fight with Narmp
+Narmip     armed    armedb   vdd      vdd  pmos_lvt   l=20n nfin=1
+Narmin     armed    armedb   vss      vss  nmos_lvt   l=20n nfin=1
 
 * output driver
 Nfbap1     fbb      q1_2     vdd      vdd  pmos_lvt   l=20n nfin=1
 Nfbap2     fbb      armed    vdd      vdd  pmos_lvt   l=20n nfin=1
 Nfban1     fbb      q1_2     fban     vss  nmos_lvt   l=20n nfin=1
 Nfban2     fban     armed    vss      vss  nmos_lvt   l=20n nfin=1
-Nfbop      fb       fbb      vdd      vdd  pmos_lvt   l=20n nfin=3     $ about 20 ps into 5 fF
-Nfbon      fb       fbb      vss      vss  nmos_lvt   l=20n nfin=3
+Nfbop      fb       fbb      vdd      vdd  pmos_lvt   l=20n nfin=2     $ sized for the TDC and logic inputs
+Nfbon      fb       fbb      vss      vss  nmos_lvt   l=20n nfin=2
 
 * ------------------------------------------------------------------------------
 * Divide by four
@@ -219,13 +215,11 @@ Nd2bn2     db2n     t1       vss      vss  nmos_lvt   l=20n nfin=2
 Nd2qp      t2       db2      vdd      vdd  pmos_lvt   l=20n nfin=1
 Nd2qn1     t2       t1       t2n      vss  nmos_lvt   l=20n nfin=1
 Nd2qn2     t2n      db2      vss      vss  nmos_lvt   l=20n nfin=1
-Nd2clr     t2       rst      vss      vss  nmos_lvt   l=20n nfin=1
+Nd2set     t2       run      vdd      vdd  pmos_lvt   l=20n nfin=1     $ set in reset because the driver inverts
 
 * output driver
-Nsd1p      sdb      t2       vdd      vdd  pmos_lvt   l=20n nfin=1
-Nsd1n      sdb      t2       vss      vss  nmos_lvt   l=20n nfin=1
-Nsd2p      sd       sdb      vdd      vdd  pmos_lvt   l=20n nfin=2     $ about 15 ps into 2 fF
-Nsd2n      sd       sdb      vss      vss  nmos_lvt   l=20n nfin=2
+Nsdp       sd       t2       vdd      vdd  pmos_lvt   l=40n nfin=1     $ 2x Lmin: keeps edges real into one logic input
+Nsdn       sd       t2       vss      vss  nmos_lvt   l=40n nfin=1
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -249,12 +243,9 @@ Cw_a2p_2     a2p_2    vss {wire_cap}
 Cw_a2q_0     a2q_0    vss {wire_cap}
 Cw_a2q_1     a2q_1    vss {wire_cap}
 Cw_a2q_2     a2q_2    vss {wire_cap}
-Cw_arma      arma     vss {wire_cap}
-Cw_armb      armb     vss {wire_cap}
-Cw_armbn     armbn    vss {wire_cap}
 Cw_armed     armed    vss {wire_cap}
+Cw_armn      armn     vss {wire_cap}
 Cw_armedb    armedb   vss {wire_cap}
-Cw_armqn     armqn    vss {wire_cap}
 Cw_b1_0      b1_0     vss {wire_cap}
 Cw_b1_0n     b1_0n    vss {wire_cap}
 Cw_b1_1      b1_1     vss {wire_cap}
@@ -306,7 +297,6 @@ Cw_q2b_0     q2b_0    vss {wire_cap}
 Cw_q2b_1     q2b_1    vss {wire_cap}
 Cw_q2b_2     q2b_2    vss {wire_cap}
 Cw_rst       rst      vss {wire_cap}
-Cw_sdb       sdb      vss {wire_cap}
 Cw_sel       sel      vss {wire_cap}
 Cw_selb      selb     vss {wire_cap}
 Cw_sl0n      sl0n     vss {wire_cap}

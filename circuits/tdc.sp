@@ -9,12 +9,12 @@
 * ------------------------------------------------------------------------------
 Nref_in_p           ref_bar         ref             vdd             vdd  pmos_lvt  l=20n  nfin=4         $ centre offset against port load
 Nref_in_n           ref_bar         ref             vss             vss  nmos_lvt  l=20n  nfin=4
-Nref_drive_p        ref_mid         ref_bar         vdd             vdd  pmos_lvt  l=20n  nfin=8         $ centre offset, two cells and an arbiter
-Nref_drive_n        ref_mid         ref_bar         vss             vss  nmos_lvt  l=20n  nfin=8
+Nref_drive_p        ref_mid         ref_bar         vdd             vdd  pmos_lvt  l=20n  nfin=12        $ centre offset, two cells and an arbiter
+Nref_drive_n        ref_mid         ref_bar         vss             vss  nmos_lvt  l=20n  nfin=12
 Nfb_in_p            fb_bar          fb              vdd             vdd  pmos_lvt  l=20n  nfin=4         $ as ref
 Nfb_in_n            fb_bar          fb              vss             vss  nmos_lvt  l=20n  nfin=4
-Nfb_drive_p         fb_mid          fb_bar          vdd             vdd  pmos_lvt  l=20n  nfin=8         $ as ref
-Nfb_drive_n         fb_mid          fb_bar          vss             vss  nmos_lvt  l=20n  nfin=8
+Nfb_drive_p         fb_mid          fb_bar          vdd             vdd  pmos_lvt  l=20n  nfin=12        $ as ref
+Nfb_drive_n         fb_mid          fb_bar          vss             vss  nmos_lvt  l=20n  nfin=12
 Nclock_in_p         clock_bar       ref             vdd             vdd  pmos_lvt  l=20n  nfin=2         $ small port load
 Nclock_in_n         clock_bar       ref             vss             vss  nmos_lvt  l=20n  nfin=2
 Nclock_out_p        clk_ref         clock_bar       vdd             vdd  pmos_lvt  l=20n  nfin=6         $ 5 fF of logic clock
@@ -70,7 +70,7 @@ Cw_bit6             bit6            vss  {wire_cap}
 * ------------------------------------------------------------------------------
 
 * ref_hi: switched loads
-Nref_hi_drive_p     ref_hi_node     ref_mid         vdd             vdd  pmos_lvt  l=20n  nfin=5         $ sets the Tres range with the unit size
+Nref_hi_drive_p     ref_hi_node     ref_mid         vdd             vdd  pmos_lvt  l=20n  nfin=15        $ n sets the Tres range with the unit size, p restores fast
 Nref_hi_drive_n     ref_hi_node     ref_mid         vss             vss  nmos_lvt  l=20n  nfin=5
 Nref_hi_unit0       bit0            ref_hi_node     bit0            vss  nmos_lvt  l=20n  nfin=2         $ 2 fins a unit
 Nref_hi_unit1       bit1            ref_hi_node     bit1            vss  nmos_lvt  l=20n  nfin=4
@@ -85,7 +85,7 @@ Nref_hi_out_n       ref_hi          ref_hi_node     vss             vss  nmos_lv
 Cw_ref_hi_node      ref_hi_node     vss  {wire_cap}
 
 * ref_flag: switched loads, sized as ref_hi
-Nref_flag_drive_p   ref_flag_node   ref_hi          vdd             vdd  pmos_lvt  l=20n  nfin=5
+Nref_flag_drive_p   ref_flag_node   ref_hi          vdd             vdd  pmos_lvt  l=20n  nfin=15
 Nref_flag_drive_n   ref_flag_node   ref_hi          vss             vss  nmos_lvt  l=20n  nfin=5
 Nref_flag_unit0     bit0            ref_flag_node   bit0            vss  nmos_lvt  l=20n  nfin=2
 Nref_flag_unit1     bit1            ref_flag_node   bit1            vss  nmos_lvt  l=20n  nfin=4
@@ -100,7 +100,7 @@ Nref_flag_out_n     ref_flag        ref_flag_node   vss             vss  nmos_lv
 Cw_ref_flag_node    ref_flag_node   vss  {wire_cap}
 
 * ref_lo: loads held off
-Nref_lo_drive_p     ref_lo_node     ref_mid         vdd             vdd  pmos_lvt  l=20n  nfin=5         $ as the switched cells
+Nref_lo_drive_p     ref_lo_node     ref_mid         vdd             vdd  pmos_lvt  l=20n  nfin=15        $ as the switched cells
 Nref_lo_drive_n     ref_lo_node     ref_mid         vss             vss  nmos_lvt  l=20n  nfin=5
 Nref_lo_units       vdd             ref_lo_node     vdd             vss  nmos_lvt  l=20n  nfin=254       $ all 127 units, channel held off
 Nref_lo_out_p       ref_lo          ref_lo_node     vdd             vdd  pmos_lvt  l=20n  nfin=4         $ restores the edge
@@ -108,7 +108,7 @@ Nref_lo_out_n       ref_lo          ref_lo_node     vss             vss  nmos_lv
 Cw_ref_lo_node      ref_lo_node     vss  {wire_cap}
 
 * fb_hi: loads held off, sized as ref_lo
-Nfb_hi_drive_p      fb_hi_node      fb_mid          vdd             vdd  pmos_lvt  l=20n  nfin=5
+Nfb_hi_drive_p      fb_hi_node      fb_mid          vdd             vdd  pmos_lvt  l=20n  nfin=15
 Nfb_hi_drive_n      fb_hi_node      fb_mid          vss             vss  nmos_lvt  l=20n  nfin=5
 Nfb_hi_units        vdd             fb_hi_node      vdd             vss  nmos_lvt  l=20n  nfin=254
 Nfb_hi_out_p        fb_hi           fb_hi_node      vdd             vdd  pmos_lvt  l=20n  nfin=4
@@ -116,7 +116,7 @@ Nfb_hi_out_n        fb_hi           fb_hi_node      vss             vss  nmos_lv
 Cw_fb_hi_node       fb_hi_node      vss  {wire_cap}
 
 * fb_flag: loads held off, sized as ref_lo
-Nfb_flag_drive_p    fb_flag_node    fb_hi           vdd             vdd  pmos_lvt  l=20n  nfin=5
+Nfb_flag_drive_p    fb_flag_node    fb_hi           vdd             vdd  pmos_lvt  l=20n  nfin=15
 Nfb_flag_drive_n    fb_flag_node    fb_hi           vss             vss  nmos_lvt  l=20n  nfin=5
 Nfb_flag_units      vdd             fb_flag_node    vdd             vss  nmos_lvt  l=20n  nfin=254
 Nfb_flag_out_p      fb_flag         fb_flag_node    vdd             vdd  pmos_lvt  l=20n  nfin=4
@@ -124,7 +124,7 @@ Nfb_flag_out_n      fb_flag         fb_flag_node    vss             vss  nmos_lv
 Cw_fb_flag_node     fb_flag_node    vss  {wire_cap}
 
 * fb_lo: switched loads, sized as ref_hi
-Nfb_lo_drive_p      fb_lo_node      fb_mid          vdd             vdd  pmos_lvt  l=20n  nfin=5
+Nfb_lo_drive_p      fb_lo_node      fb_mid          vdd             vdd  pmos_lvt  l=20n  nfin=15
 Nfb_lo_drive_n      fb_lo_node      fb_mid          vss             vss  nmos_lvt  l=20n  nfin=5
 Nfb_lo_unit0        bit0            fb_lo_node      bit0            vss  nmos_lvt  l=20n  nfin=2
 Nfb_lo_unit1        bit1            fb_lo_node      bit1            vss  nmos_lvt  l=20n  nfin=4

@@ -31,9 +31,27 @@ module loop_filter (
 
   assign track_limited = (track_shift > 4'd8) ? 4'd8 : track_shift;
 
+  // For at most 8 cycles after a start, until the code first changes sign, the
+  // first gear runs proportional only with beta = 2, so the approach from the
+  // start error winds up no integral. A relock after loss of lock keeps the
+  // integral, because it may have a frequency error to remove.
+  logic       approach;
+  logic       integrate;
+  logic       last_sign;
+  logic       seen;
+  logic [2:0] approach_count;
+
+  logic integrate_after;
+
+  assign integrate       = !(gear == 2'd0 && approach);
+  assign integrate_after = (seen && code[2] != last_sign) || approach_count == 3'd0 || gear != 2'd0;
+
   always_comb begin
     case (gear)
-      2'd0:    begin proportional_shift = 4'd14; integral_shift = 4'd10; end
+      2'd0:    begin
+        proportional_shift = approach ? 4'd15 : 4'd14;
+        integral_shift     = 4'd10;
+      end
       2'd1:    begin proportional_shift = 4'd12; integral_shift = 4'd6;  end
       2'd2:    begin proportional_shift = 4'd9;  integral_shift = 4'd3;  end
       default: begin
@@ -71,7 +89,7 @@ module loop_filter (
   assign proportional    = code_wide <<< proportional_shift;
   assign integral        = code_wide <<< integral_shift;
   assign fine_next       = saturate($signed({2'b00, integrator}) - proportional);
-  assign integrator_next = saturate($signed({2'b00, integrator}) - integral);
+  assign integrator_next = integrate ? saturate($signed({2'b00, integrator}) - integral) : integrator;
 
   // Mean of the last 16 fine words. In the first gear the proportional path
   // carries the frequency error, so the integrator alone lags the ring.
@@ -126,6 +144,10 @@ module loop_filter (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      approach       <= 1'b1;
+      approach_count <= 3'd7;
+      last_sign   <= 1'b0;
+      seen        <= 1'b0;
       gear        <= 2'd0;
       gear_count  <= 7'd0;
       integrator  <= '0;
@@ -134,6 +156,10 @@ module loop_filter (
       history     <= '0;
       history_sum <= '0;
     end else if (load) begin
+      approach       <= 1'b1;
+      approach_count <= 3'd7;
+      last_sign   <= 1'b0;
+      seen        <= 1'b0;
       gear        <= 2'd0;
       gear_count  <= 7'd0;
       integrator  <= preset;
@@ -142,13 +168,25 @@ module loop_filter (
       history     <= {16{preset}};
       history_sum <= {preset, 4'b0000};
     end else if (run) begin
+      seen        <= 1'b1;
+      last_sign   <= code[2];
+      approach_count <= approach_count - 3'd1;
+      if (integrate_after)
+        approach <= 1'b0;
       gear        <= gear_next;
       gear_count  <= gear_count_next;
       integrator  <= gear_step ? history_mean : integrator_next;
       fine_word   <= fine_next;
       fine        <= thermometer(fine_next[19:14]);
-      history     <= {history[14:0], fine_next};
-      history_sum <= history_sum + 24'(fine_next) - 24'(history[15]);
+      if (approach) begin
+        // The approach kicks stay out of the mean, so a gear step soon after
+        // lock loads the integrator and not the approach.
+        history     <= {16{integrator}};
+        history_sum <= {integrator, 4'b0000};
+      end else begin
+        history     <= {history[14:0], fine_next};
+        history_sum <= history_sum + 24'(fine_next) - 24'(history[15]);
+      end
     end else begin
       gear       <= 2'd0;
       gear_count <= 7'd0;

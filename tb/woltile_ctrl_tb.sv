@@ -218,7 +218,8 @@ module woltile_ctrl_tb;
     end
     step();
     first_step = $countones(fine);
-    expected   = (start_error > 0.0) ? 29 : 35;
+    // approach gain beta = 2 on a code of 3: six loads
+    expected   = (start_error > 0.0) ? 26 : 38;
     check({label, " preset held until the first valid decision"}, preset_held, "fine 32 loads");
     check({label, " first correction has the right sign"}, first_step == expected,
           $sformatf("fine %0d loads, expected %0d", first_step, expected));

@@ -22,10 +22,11 @@ namespace eval loop {
 # Behavioural subcircuits, which must come ahead of the corner netlist
 proc loop::behavioural_blocks {root behavioural} {
     set lines {}
-    if {$behavioural} {
-        foreach block {dco tdc divider} {
-            lappend lines ".include \"[file join $root model behavioural $block.sp]\""
+    foreach block $behavioural {
+        if {$block ni {dco tdc divider}} {
+            error "no behavioural block $block"
         }
+        lappend lines ".include \"[file join $root model behavioural $block.sp]\""
     }
     return [join $lines \n]
 }
@@ -46,6 +47,20 @@ proc loop::reference {first} {
         "cw_refa   refa     0        {wire_cap}" \
         "cw_refb   refb     0        {wire_cap}" \
         "cw_ref    ref      0        {wire_cap}"] \n]
+}
+
+# The stopped ring and its start flops have more than one operating point,
+# so the solution starts from the stopped state; the transistor DCO's nodes
+# are only held where that block is not behavioural.
+proc loop::initial_state {vdd behavioural} {
+    if {"dco" in $behavioural} {
+        return ""
+    }
+    set line ".ic"
+    foreach {node level} {vring 1 vgate 1 ring1 0 ring2 1 ring3 0 armed_n 1 fire 0 fire_n 1 stop_n 1 run_n 1} {
+        append line " v(xtop.xdco.$node)=[expr {$level * $vdd}]"
+    }
+    return "$line v(xtop.run)=0"
 }
 
 # Instance of the top netlist with the tile clock load
@@ -107,7 +122,8 @@ proc loop::open_run {corner root behavioural codes} {
         [loop::reference $first] \
         [loop::top] \
         [loop::static_controls $codes] \
-        ".options method=trap" \
+        [loop::initial_state [dict get $corner vdd] $behavioural] \
+        ".options method=trap klu" \
         ".tran 1p $stop" \
         ".control" \
         "run" \
@@ -279,7 +295,7 @@ proc loop::logic {corner preset ratio} {
     set lines [list \
         ".model logic_in  adc_bridge in_low=$half in_high=$half rise_delay=1e-13 fall_delay=1e-13" \
         ".model logic_out dac_bridge out_low=0 out_high=$vdd out_undef=0 input_load=1e-15 t_rise=15e-12 t_fall=15e-12" \
-        ".model ctrl d_cosim simulation=\"ivlng\" sim_args=\[$quoted\]" \
+        ".model ctrl d_cosim simulation=\"ivlng\" delay=40e-12 sim_args=\[$quoted\]" \
         "vrst rst 0 pwl(0 0 $loop::reset_release 0 [expr {$loop::reset_release + 20e-12}] $vdd)"]
     set digital_in  [lmap name $loop::logic_inputs {string cat d_ $name}]
     set digital_out [lmap name $loop::logic_outputs {string cat o_ $name}]
@@ -310,7 +326,8 @@ proc loop::closed_deck {corner root behavioural preset ratio stop} {
         [loop::reference $loop::first_edge] \
         [loop::top] \
         [loop::logic $corner $preset $ratio] \
-        ".options method=trap" \
+        [loop::initial_state [dict get $corner vdd] $behavioural] \
+        ".options method=trap klu" \
         ".save [join $names]" \
         ".tran 1p $stop" \
         ".control" \
