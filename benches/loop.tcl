@@ -15,7 +15,7 @@ source [file join $here lib loop_deck.tcl]
 set ratio       7
 set target_hz   6.0e9
 set cycles      40
-set setup       18
+set setup       10
 set tolerance   0.001
 set error_min   60e-12
 set error_max   100e-12

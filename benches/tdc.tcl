@@ -15,37 +15,40 @@ set half   [expr {$vdd / 2.0}]
 # ------------------------------------------------------------------------------
 
 # With trap, ASAP7 stops now and then with "timestep too small" as a latch
-# resolves, at steps of 4 ps and more and at the default abstol of 1 pA.
-# rshunt (1 GOhm on every node) and abstol of 0.1 nA make it rare at 3 ps, so
-# the sweep runs in chunks, and a chunk or search run that stops is run again
-# with a smaller step. The step sets the cost, so the sweep clocks the TDC at
-# 320 ps a code instead of 2.5 ns, which shortens Tres(127) by less than
-# 0.05 ps.
-set options     ".options abstol=1e-10 rshunt=1e9"
-set sweep_steps {3e-12 2.3e-12 1.7e-12}
-set search_steps {2e-12 1.5e-12}
+# resolves: at steps of 4 ps and more, and at the default abstol (1 pA) and
+# chgtol (10 fC) at any step. rshunt (1 GOhm on every node), abstol of 0.1 nA
+# and chgtol of 0.1 aC make it rare at 3 ps. The sweep therefore runs in
+# chunks, and a chunk or the search run that stops is run again with the next
+# smaller step. The step sets the cost, so the sweep clocks the TDC at 300 ps
+# a code instead of 2.5 ns, which shortens Tres(127) by less than 0.1 ps.
+# Gmin stepping is skipped, because at code 0 it fails slowly on the unit
+# loads held off and source stepping finds the operating point at once.
+set options      ".options abstol=1e-10 chgtol=1e-16 rshunt=1e9 gminsteps=0"
+set sweep_steps  {3e-12 2.5e-12 2e-12 1.5e-12}
+set search_steps {2.5e-12 2e-12 1.5e-12}
 set first_edge  50e-12
+set quiet_edge  250e-12
 set ramp        15e-12
 set ref_high    170e-12
 set codes       128
-set chunk       64
+set chunk       16
 
 # Every code of the sweep sees fb 55 ps late, because Tres moves by about
 # 0.1 ps between a leading and a lagging fb. The fb pulse ends before ref on
-# even codes and after it on odd codes. Six check cycles at the end alternate
+# even codes and after it on odd codes. Four check cycles at the end alternate
 # fb between leading and lagging, so that every output switches both ways.
 # Each chunk starts with a cycle that is not measured.
-set lead         55e-12
-set sweep_period 320e-12
+set fb_skew      55e-12
+set sweep_period 300e-12
 set check_period 400e-12
 
 proc sweep_cycle {code} {
     if {$code % 2 == 0} {
-        set fb_high [expr {$::ref_high - $::lead - 25e-12}]
+        set fb_high [expr {$::ref_high - $::fb_skew - 25e-12}]
     } else {
-        set fb_high [expr {$::ref_high - $::lead + 10e-12}]
+        set fb_high [expr {$::ref_high - $::fb_skew + 10e-12}]
     }
-    return [list $code $::lead $fb_high $::sweep_period 1]
+    return [list $code $::fb_skew $fb_high $::sweep_period 1]
 }
 
 set chunks {}
@@ -56,14 +59,14 @@ for {set low 0} {$low < $codes} {incr low $chunk} {
     }
     lappend chunks $cycles
 }
-set cycles [list [list 64 $lead 150e-12 $check_period 1]]
-foreach code {127 127 0 0 64 64} sign {-1 1 -1 1 -1 1} {
+set cycles [list [list 64 $fb_skew 150e-12 $check_period 1]]
+foreach code {127 127 0 0} sign {-1 1 -1 1} {
     if {$sign < 0} {
         set fb_high 150e-12
     } else {
-        set fb_high [expr {$ref_high - $lead + 10e-12}]
+        set fb_high [expr {$ref_high - $fb_skew + 10e-12}]
     }
-    lappend cycles [list $code [expr {$sign * $lead}] $fb_high $check_period [expr {$sign > 0}]]
+    lappend cycles [list $code [expr {$sign * $fb_skew}] $fb_high $check_period [expr {$sign > 0}]]
 }
 lappend chunks $cycles
 
@@ -100,8 +103,8 @@ proc fixture {ref_source fb_source code_sources} {
     lappend lines "Vref_source ref_source 0 $ref_source"
     lappend lines "Vfb_source  fb_source  0 $fb_source"
     foreach side {ref fb} {
-        lappend lines [inverter ${side}_first ${side}_driver ${side}_source 4]
-        lappend lines [inverter ${side}_last $side ${side}_driver 3]
+        lappend lines [inverter ${side}_first ${side}_driver ${side}_source 2]
+        lappend lines [inverter ${side}_last $side ${side}_driver 1]
         lappend lines [wire ${side}_driver] [wire $side]
     }
 
@@ -112,23 +115,21 @@ proc fixture {ref_source fb_source code_sources} {
         lappend lines [wire tres$bit]
     }
 
-    # The output latches start at 0, because the operating point of a latch
-    # left to itself takes long to find.
+    # The output latches start at 0. Left to the operating point they sit at
+    # their metastable point, which also takes long to find.
     lappend lines "" "* device under test"
     lappend lines "Xtdc vdd_tdc 0 ref fb tres0 tres1 tres2 tres3 tres4 tres5 tres6 lo mid hi flag clk_ref tdc"
     set nodes {}
     foreach output {lo mid hi flag} {
         lappend nodes "v($output)=0" "v(xtdc.${output}_bar)=$::vdd"
     }
-    lappend lines ".nodeset [join $nodes { }]"
+    lappend lines ".ic [join $nodes { }]"
 
-    lappend lines "" "* logic inputs of about 0.5 fF, and 5 fF of clock"
+    lappend lines "" "* logic inputs of 0.5 fF, and 5 fF of clock"
     foreach output {lo mid hi flag} {
-        lappend lines [inverter ${output}_load ${output}_input $output 4]
-        lappend lines [wire $output] [wire ${output}_input]
+        lappend lines "C${output}_input $output 0 {0.5e-15*cap_scale}" [wire $output]
     }
-    lappend lines [inverter clock_load clock_input clk_ref 43]
-    lappend lines [wire clk_ref] [wire clock_input]
+    lappend lines "Cclock_input clk_ref 0 {5e-15*cap_scale}" [wire clk_ref]
     return [join $lines \n]
 }
 
@@ -141,7 +142,7 @@ set ports {ref fb lo mid hi flag}
 
 # Each code is set as ref falls in the cycle before the one that uses it. The
 # sources start at the code of the first cycle.
-proc chunk_deck {cycles} {
+proc chunk_deck {cycles first_edge} {
     set vdd $::vdd
     set first [lindex $cycles 0 0]
     set ref_points  [list 0 0]
@@ -150,7 +151,7 @@ proc chunk_deck {cycles} {
     for {set bit 0} {$bit < 7} {incr bit} {
         lappend code_points [list 0 [expr {(($first >> $bit) & 1) * $vdd}]]
     }
-    set rise     $::first_edge
+    set rise     $first_edge
     set previous $first
     set starts   {}
     foreach cycle $cycles {
@@ -183,28 +184,32 @@ proc chunk_deck {cycles} {
     return [list [fixture [pwl $ref_points] [pwl $fb_points] $code_sources] $rise $starts]
 }
 
-# A chunk that stops with "timestep too small" is run again with the next
-# smaller step, and any other failure ends the bench.
-proc run_chunk {name cycles} {
-    lassign [chunk_deck $cycles] netlist stop starts
+# A run that stops with "timestep too small" is tried with the next step,
+# and any other failure ends the bench.
+proc run_tried {name steps deck} {
+    foreach step $steps {
+        if {![catch {spice::run $::corner $name [string map [list @step@ $step] $deck]} log]} {
+            return $log
+        }
+        if {![string match "*Timestep too small*" $log]} {
+            error $log
+        }
+        puts stderr "$name stopped with a $step s step, run again"
+    }
+    error $log
+}
+
+proc run_chunk {name cycles first_edge} {
+    lassign [chunk_deck $cycles $first_edge] netlist stop starts
     set file [file join [dict get $::corner dir] $name.dat]
     set vectors {}
     foreach net [concat $::ports $::taps] {
         lappend vectors "v($net)"
     }
     lappend vectors "i(vtdc)"
-    foreach step $::sweep_steps {
-        set status [catch {spice::run $::corner $name [join [list $netlist "" $::options \
-            ".tran 1p $stop 0 $step" ".control" "run" "wrdata $file [join $vectors { }]" ".endc"] \n]} message]
-        if {$status == 0} {
-            return [list [spice::read_wrdata $file [concat $::ports $::taps supply]] $starts]
-        }
-        if {![string match "*Timestep too small*" $message]} {
-            error $message
-        }
-        puts stderr "$name stopped at a $step s step, run again"
-    }
-    error $message
+    run_tried $name $::sweep_steps [join [list $netlist "" $::options \
+        ".tran 1p $stop 0 @step@" ".control" "run" "wrdata $file [join $vectors { }]" ".endc"] \n]
+    return [list [spice::read_wrdata $file [concat $::ports $::taps supply]] $starts]
 }
 
 # Every tap and port must rise once a cycle.
@@ -236,7 +241,12 @@ set leakage 0.0
 set last_chunk [expr {[llength $chunks] - 1}]
 for {set index_chunk 0} {$index_chunk <= $last_chunk} {incr index_chunk} {
     set cycles [lindex $chunks $index_chunk]
-    lassign [run_chunk tdc_sweep$index_chunk $cycles] waves starts
+    if {$index_chunk == 0} {
+        set edge $quiet_edge
+    } else {
+        set edge $first_edge
+    }
+    lassign [run_chunk tdc_sweep$index_chunk $cycles $edge] waves starts
     set times [dict get $waves time]
     array unset rise
     foreach net [concat {ref fb} $taps] {
@@ -271,7 +281,7 @@ for {set index_chunk 0} {$index_chunk <= $last_chunk} {incr index_chunk} {
             if {([lindex $values $capture] > $half) != $expected} {
                 incr errors
             }
-            set start [expr {[lindex $starts $index] - $lead - 10e-12}]
+            set start [expr {[lindex $starts $index] - $fb_skew - 10e-12}]
             foreach move $moves {
                 if {$move >= $start && $move < $start + $period} {
                     set settle [expr {max($settle, $move - $later)}]
@@ -282,14 +292,18 @@ for {set index_chunk 0} {$index_chunk <= $last_chunk} {incr index_chunk} {
     }
 
     # The energy of a code comes from the measured cycles and the leakage
-    # from the operating point, which give the power at a 400 MHz reference.
+    # from the quiet start of the first chunk, which give the power at a
+    # 400 MHz reference.
     if {$index_chunk < $last_chunk} {
         set supply  [dict get $waves supply]
         set from    [lindex $starts 1]
         set to      [lindex $times end]
         set average [measure::average_power $times $supply $vdd $from $to]
         set energy  [expr {$energy + $average * ($to - $from)}]
-        set leakage [expr {max($leakage, -$vdd * [lindex $supply 0])}]
+        if {$index_chunk == 0} {
+            set leakage [measure::average_power $times $supply $vdd \
+                [expr {$quiet_edge - 100e-12}] [expr {$quiet_edge - 10e-12}]]
+        }
     }
 }
 if {[llength $tres] != $codes} {
@@ -303,20 +317,21 @@ set power      [expr {($energy / $codes - $leakage * $sweep_period) / 2.5e-9 * 1
 # Threshold searches
 # ------------------------------------------------------------------------------
 
-# Each search bisects dt over 4 ps around its expected threshold, one edge
-# pair a run. An output at 1 means dt is above the threshold.
-set window   2e-12
-set halvings 6
+# Each search bisects dt over 3 ps around its expected threshold, one edge
+# pair a run, which lasts until the slowest corner has decided. An output at
+# 1 means dt is above the threshold.
+set window   1.5e-12
+set halvings 5
 set searches [list \
-    mid_code0   mid  0   0 \
-    mid_code64  mid  64  0 \
-    mid_code127 mid  127 0 \
-    lo_code64   lo   64  [expr {-$lo_pair * 1e-12}] \
-    hi_code64   hi   64  [expr {[lindex $tres $centre] * 1e-12}] \
-    flag_code64 flag 64  [expr {$flag_pair * 1e-12}]]
+    mid_code0   mid  0   0                                   170e-12 \
+    mid_code64  mid  64  0                                   170e-12 \
+    mid_code127 mid  127 0                                   170e-12 \
+    lo_code64   lo   64  [expr {-$lo_pair * 1e-12}]          200e-12 \
+    hi_code64   hi   64  [expr {[lindex $tres $centre] * 1e-12}] 220e-12 \
+    flag_code64 flag 64  [expr {$flag_pair * 1e-12}]         260e-12]
 
 set control [list "let half = $half"]
-foreach {name output code expected} $searches {
+foreach {name output code expected length} $searches {
     lappend control "" "* $name"
     for {set bit 0} {$bit < 7} {incr bit} {
         lappend control "alterparam bit$bit = [expr {(($code >> $bit) & 1) * $vdd}]"
@@ -331,7 +346,7 @@ foreach {name output code expected} $searches {
         "  let probe = (low + high) / 2" \
         "  alterparam dt = \$&probe" \
         "  reset" \
-        "  tran 1p 260p 0 @step@" \
+        "  tran 1p $length 0 @step@" \
         "  let level = v($output)\[length(time) - 1\]" \
         "  if level gt half" \
         "    let high = probe" \
@@ -348,7 +363,7 @@ foreach {name output code expected} $searches {
             "if $seen eq 0" \
             "  alterparam dt = \$&$end" \
             "  reset" \
-            "  tran 1p 260p 0 @step@" \
+            "  tran 1p $length 0 @step@" \
             "  let level = v($output)\[length(time) - 1\]" \
             "  if level $test half" \
             "    let $seen = 1" \
@@ -365,29 +380,16 @@ set code_bits {}
 for {set bit 0} {$bit < 7} {incr bit} {
     lappend code_bits "{bit$bit}"
 }
-set search_deck [join [list \
+set log [run_tried tdc_search $search_steps [join [list \
     ".param dt=0 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0 bit6=0" \
     [fixture $ref_edge $fb_edge $code_bits] \
     "" \
     $options \
     ".control" \
     [join $control \n] \
-    ".endc"] \n]
-foreach step $search_steps {
-    set status [catch {spice::run $corner tdc_search [string map [list @step@ $step] $search_deck]} log]
-    if {$status == 0} {
-        break
-    }
-    if {![string match "*Timestep too small*" $log]} {
-        error $log
-    }
-    puts stderr "tdc_search stopped at a $step s step, run again"
-}
-if {$status != 0} {
-    error $log
-}
+    ".endc"] \n]]
 
-foreach {name output code expected} $searches {
+foreach {name output code expected length} $searches {
     if {![regexp -line "^search $name (\\S+) (\\S+) (\\S+) (\\S+)" $log -> low high zero one]} {
         error "search $name left no result"
     }

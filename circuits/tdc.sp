@@ -23,7 +23,7 @@ Nfb_dummy_in_p      fb_dummy_bar    fb              vdd             vdd  pmos_lv
 Nfb_dummy_in_n      fb_dummy_bar    fb              vss             vss  nmos_lvt  l=20n  nfin=2
 Nfb_dummy_out_p     fb_dummy        fb_dummy_bar    vdd             vdd  pmos_lvt  l=20n  nfin=6         $ see the same load
 Nfb_dummy_out_n     fb_dummy        fb_dummy_bar    vss             vss  nmos_lvt  l=20n  nfin=6
-Nfb_dummy_gate      vdd             fb_dummy_bar    vdd             vdd  pmos_lvt  l=20n  nfin=8         $ as the latch gate
+Nfb_dummy_gate      vdd             fb_dummy_bar    vdd             vdd  pmos_lvt  l=20n  nfin=8         $ as the latch gate on clock_bar
 Cw_ref_bar          ref_bar         vss  {wire_cap}
 Cw_ref_mid          ref_mid         vss  {wire_cap}
 Cw_fb_bar           fb_bar          vss  {wire_cap}
@@ -70,8 +70,8 @@ Cw_bit6             bit6            vss  {wire_cap}
 * ------------------------------------------------------------------------------
 
 * ref_hi: switched loads
-Nref_hi_drive_p     ref_hi_node     ref_mid         vdd             vdd  pmos_lvt  l=20n  nfin=15        $ n sets the Tres range with the unit size, p restores fast
-Nref_hi_drive_n     ref_hi_node     ref_mid         vss             vss  nmos_lvt  l=20n  nfin=5
+Nref_hi_drive_p     ref_hi_node     ref_mid         vdd             vdd  pmos_lvt  l=20n  nfin=15        $ restores the node between edges
+Nref_hi_drive_n     ref_hi_node     ref_mid         vss             vss  nmos_lvt  l=20n  nfin=5         $ sets the Tres range with the unit size
 Nref_hi_unit0       bit0            ref_hi_node     bit0            vss  nmos_lvt  l=20n  nfin=2         $ 2 fins a unit
 Nref_hi_unit1       bit1            ref_hi_node     bit1            vss  nmos_lvt  l=20n  nfin=4
 Nref_hi_unit2       bit2            ref_hi_node     bit2            vss  nmos_lvt  l=20n  nfin=8

@@ -113,10 +113,21 @@ module woltile_cosim (
   // ----------------------------------------------------------------------------
 
   localparam int WRITES     = 10;
-  localparam int RESET_WAIT = 3;
+  localparam int RESET_WAIT = 1;
 
   logic [3:0]  write_address [WRITES];
   logic [15:0] write_value   [WRITES];
+  int          write_count;
+
+  // Registers are written only where the value differs from the reset value,
+  // and the control register last, so a loop deck fires the ring early.
+  task automatic add_write(input logic [3:0] address, input int value, input int reset_value);
+    if (value != reset_value) begin
+      write_address[write_count] = address;
+      write_value[write_count]   = 16'(value);
+      write_count++;
+    end
+  endtask
 
   initial begin : read_presets
     int  ratio_value, band_value, gain_value, trim_value, tres_value;
@@ -149,19 +160,22 @@ module woltile_cosim (
     // Integrator in 6.14, rounded to the nearest LSB
     integ_scaled = $rtoi(integ_value * 16384.0 + 0.5);
 
-    write_address[0] = 4'h1;  write_value[0] = 16'(ratio_value);
-    write_address[1] = 4'h2;  write_value[1] = 16'(band_value);
-    write_address[2] = 4'h3;  write_value[2] = 16'(integ_scaled >> 14);
-    write_address[3] = 4'h4;  write_value[3] = 16'(integ_scaled & 16'h3FFF);
-    write_address[4] = 4'h5;  write_value[4] = 16'(gain_value);
-    write_address[5] = 4'h6;  write_value[5] = 16'(trim_value);
-    write_address[6] = 4'h7;  write_value[6] = 16'(tres_value);
-    write_address[7] = 4'h8;  write_value[7] = 16'(lock_value);
-    write_address[8] = 4'h9;  write_value[8] = 16'(loss_value);
-    write_address[9] = 4'h0;  write_value[9] = 16'({loss_enable_value[0], enable_value[0]});
+    write_count = 0;
+    add_write(4'h1, ratio_value,                 7);
+    add_write(4'h2, band_value,                  32);
+    add_write(4'h3, integ_scaled >> 14,          32);
+    add_write(4'h4, integ_scaled & 16'h3FFF,     0);
+    add_write(4'h5, gain_value,                  8);
+    add_write(4'h6, trim_value,                  0);
+    add_write(4'h7, tres_value,                  127);
+    add_write(4'h8, lock_value,                  16);
+    add_write(4'h9, loss_value,                  760);
+    write_address[write_count] = 4'h0;
+    write_value[write_count]   = 16'({loss_enable_value[0], enable_value[0]});
+    write_count++;
 
-    $display("woltile_cosim: ratio %0d band %0d integ %0.5f gain %0d trim %0d tres %0d",
-             ratio_value, band_value, integ_scaled / 16384.0, gain_value, trim_value, tres_value);
+    $display("woltile_cosim: ratio %0d band %0d integ %0.5f gain %0d trim %0d tres %0d, %0d register writes",
+             ratio_value, band_value, integ_scaled / 16384.0, gain_value, trim_value, tres_value, write_count);
   end
 
   // Register writes, driven on the falling edge and taken on the rising edge
@@ -173,7 +187,7 @@ module woltile_cosim (
       reg_write      <= 1'b0;
       reg_address    <= 4'h0;
       reg_write_data <= 16'h0000;
-    end else if (write_step < RESET_WAIT + WRITES) begin
+    end else if (write_step < RESET_WAIT + write_count) begin
       write_step <= write_step + 1;
       if (write_step >= RESET_WAIT) begin
         reg_write      <= 1'b1;

@@ -6,6 +6,10 @@ namespace eval loop {
     variable reference_hz 400e6
     variable fine_loads   63
 
+    # Steps of 4 ps and more stall ASAP7 latch decisions, and KLU with loose
+    # charge and current tolerances runs the whole loop about twice as fast.
+    variable max_step     2.5e-12
+
     # control ports of the top netlist, in the order of its port list
     variable controls {}
     foreach bit {0 1 2 3 4 5} { lappend controls band$bit }
@@ -123,8 +127,8 @@ proc loop::open_run {corner root behavioural codes} {
         [loop::top] \
         [loop::static_controls $codes] \
         [loop::initial_state [dict get $corner vdd] $behavioural] \
-        ".options method=trap klu" \
-        ".tran 1p $stop" \
+        ".options method=trap klu abstol=1e-10 chgtol=1e-16" \
+        ".tran 1p $stop 0 $loop::max_step" \
         ".control" \
         "run" \
         "wrdata [file join [dict get $corner dir] $name.data] v(clk_out) v(ref) v(clk_fb)" \
@@ -293,7 +297,7 @@ proc loop::logic {corner preset ratio} {
     set quoted [join [lmap word $arguments {string cat \" $word \"}] " "]
 
     set lines [list \
-        ".model logic_in  adc_bridge in_low=$half in_high=$half rise_delay=1e-13 fall_delay=1e-13" \
+        ".model logic_in  adc_bridge in_low=$half in_high=$half rise_delay=1e-12 fall_delay=1e-12" \
         ".model logic_out dac_bridge out_low=0 out_high=$vdd out_undef=0 input_load=1e-15 t_rise=15e-12 t_fall=15e-12" \
         ".model ctrl d_cosim simulation=\"ivlng\" delay=40e-12 sim_args=\[$quoted\]" \
         "vrst rst 0 pwl(0 0 $loop::reset_release 0 [expr {$loop::reset_release + 20e-12}] $vdd)"]
@@ -327,9 +331,9 @@ proc loop::closed_deck {corner root behavioural preset ratio stop} {
         [loop::top] \
         [loop::logic $corner $preset $ratio] \
         [loop::initial_state [dict get $corner vdd] $behavioural] \
-        ".options method=trap klu" \
+        ".options method=trap klu abstol=1e-10 chgtol=1e-16" \
         ".save [join $names]" \
-        ".tran 1p $stop" \
+        ".tran 1p $stop 0 $loop::max_step" \
         ".control" \
         "run" \
         "wrdata [file join $dir loop.data] [join $names]" \
