@@ -122,3 +122,74 @@ test is not built yet stands in ``signoff/pending`` under the key given.
      - likely miss by time
      - Noise drawn inside d_cosim from fixed seeds, tracking as its own bench.
      - 20,000- and 40,000-cycle runs (pending ``tracking``).
+
+2. Second review
+================
+
+A second reading of the plan against the specification gave six more cases,
+found by hand and not simulated. The table below gives each case that held,
+its state in the design, and the test or run that covers it or will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run
+   * - R1
+     - A binary band search that starts at band 32 drives the ring to about
+       6.9 GHz at band 48, which the divider is only required to count up
+       to 6.2 GHz, so a dropped edge sends the search to a wrong band.
+     - likely miss of cold start
+     - The transistor divider counts correctly at 10 GHz, the top of its
+       bench list, at tt, ss and ff. The band search is not built yet; its
+       rule is to search upward from the lowest band, continuing from the
+       previous N's band.
+     - divider bench ``fmax_n15_ghz`` and ``fmax_n8_ghz`` at every corner.
+       The search itself waits for the sequencer (pending ``band_search``).
+   * - R2
+     - The fine span of about 7 % cannot hold a band chosen at one supply and
+       temperature when the supply moves 5 % or the die heats, because a
+       lightly starved ring follows its supply.
+     - likely miss in the field
+     - Not fixed. The band table at 0 and 105 °C shows the size of the
+       temperature drift at fixed band.
+     - dco bench at fixed band over supply and temperature (pending
+       ``review2_fine_range``).
+   * - R3
+     - A 7 mV supply step in tracking moves the ring about 1 %, which the
+       tracking gear cannot follow, and no block returned to a fast gear.
+     - likely miss in the field
+     - On loss of lock the loop filter returns to the first gear with the
+       ring running. A new band search on fine saturation waits for the
+       sequencer.
+     - 1 % frequency step in tracking in the model bench (pending
+       ``review2_supply_step``).
+   * - R4
+     - An offset of the flag arbiter against the centre one moves the
+       converged Tres, by 33 % for a 2.5 ps offset, while only the centre
+       offset is measured.
+     - likely miss of tres_tracking
+     - Not fixed. The ports carry no arbiter trim.
+     - Four independent arbiter offsets from the mismatch run in the tracking
+       bench (pending ``review2_flag_offset``).
+   * - R5
+     - Stored codes 1 to 3 % stale after standby or for another N delay the
+       first sign change past 150 ns, and a DVFS step slips cycles.
+     - likely miss of relock, dvfs_lock
+     - The first gear now opens with a proportional approach of at most 8
+       cycles, beta = 2 and no integral, until the first sign change. The
+       shift of stored entries by the active N's drift waits for the code
+       table.
+     - Relock and DVFS with stale codes in the model bench (pending
+       ``review2_stale_codes``).
+   * - R6
+     - Correlated time error makes flags come in bursts, which the 3-bit
+       counter clips, so Tres settles about 20 % low.
+     - likely miss of tres_tracking
+     - Not fixed. The specification sets the 3-bit counter.
+     - Tracking run long enough to average many bursts (pending
+       ``review2_flag_bursts``).

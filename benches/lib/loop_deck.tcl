@@ -6,8 +6,8 @@ namespace eval loop {
     variable reference_hz 400e6
     variable fine_loads   63
 
-    # Steps of 4 ps and more stall ASAP7 latch decisions, and KLU with loose
-    # charge and current tolerances runs the whole loop about twice as fast.
+    # Steps of 4 ps and more stalled ASAP7 latch decisions. At 2.5 ps the loop
+    # runs twice as fast as at 1 ps, and the ring reads 0.03 % slower.
     variable max_step     2.5e-12
 
     # control ports of the top netlist, in the order of its port list
@@ -127,7 +127,7 @@ proc loop::open_run {corner root behavioural codes} {
         [loop::top] \
         [loop::static_controls $codes] \
         [loop::initial_state [dict get $corner vdd] $behavioural] \
-        ".options method=trap klu abstol=1e-10 chgtol=1e-16" \
+        ".options method=trap klu" \
         ".tran 1p $stop 0 $loop::max_step" \
         ".control" \
         "run" \
@@ -331,7 +331,7 @@ proc loop::closed_deck {corner root behavioural preset ratio stop} {
         [loop::top] \
         [loop::logic $corner $preset $ratio] \
         [loop::initial_state [dict get $corner vdd] $behavioural] \
-        ".options method=trap klu abstol=1e-10 chgtol=1e-16" \
+        ".options method=trap klu" \
         ".save [join $names]" \
         ".tran 1p $stop 0 $loop::max_step" \
         ".control" \

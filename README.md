@@ -29,7 +29,45 @@ layout) or from the model. Nothing is drawn on ASAP7, so no figure comes from
 an extracted layout. Rows that are not met or not built yet stand in
 `signoff/pending`.
 
-RESULTS_TABLE
+The block figures are worst cases over the corners tt, ss (0.665 V) and ff
+(0.735 V), at 0 and 105 °C where the row asks for both temperature ends.
+
+| row | figure | limit | result | source | run |
+|---|---|---|---|---|---|
+| tuning_low | lowest frequency of the lowest band | ≤ 3.2 GHz | 2.746 GHz | schematic | dco bench, ff at 0 °C |
+| tuning_high | highest frequency of the highest band | ≥ 6.0 GHz | 7.028 GHz | schematic | dco bench, ss at 105 °C |
+| band_overlap | smallest overlap of adjacent bands | ≥ 25 % | 43.1 % (band 0) | schematic | dco bench, ss at 0 °C |
+| tres_low | Tres at code 0 | ≤ 2 ps | 0.468 ps | schematic | tdc bench, ss |
+| tres_high | Tres at code 127 | ≥ 12 ps | 19.96 ps | schematic | tdc bench, tt |
+| tres_monotonic | smallest Tres step | ≥ 0 ps | 0.091 ps | schematic | tdc bench, ff |
+| lock_typical | transistor loop locks and holds at 6.0 GHz | locked | LOOP_LOCKED | schematic | loop bench, tt |
+| power | loop supply power at 6.0 GHz | ≤ 30 mW | LOOP_POWER | schematic | loop bench, tt |
+
+The transistor loop at tt starts from the preset codes that its own open-loop
+runs choose (band LOOP_BAND, fine code LOOP_FINE, start trim LOOP_TRIM) with a
+first time error of LOOP_DT, and runs 40 reference cycles after the ring
+fires. Lock is declared LOOP_LOCK after the ring fires, and the output
+averaged over the last 16 cycles lies LOOP_FERR from 6.0 GHz. The power
+figure covers the DCO, bias, TDC, divider and output buffer with its 100 fF
+load, not the logic. The run took LOOP_CPU of CPU. Its lock transient is
+plotted in `doc/lock_transient.png`, made by `doc/plots/plot_lock.py` from the
+run's `loop_trace.csv`.
+
+Block figures that carry no row of their own are given in the table below.
+
+| figure | result | run |
+|---|---|---|
+| fine step at 6.0 GHz | 6.66 MHz (0.111 %) | dco bench, tt at 25 °C |
+| ring power at 6.0 GHz | 4.65 mW, header drop 25 mV | dco bench, tt at 25 °C |
+| start delay, trim 0 | 121 ps from ref to the first ring edge | dco bench, tt at 25 °C |
+| divider count | correct up to 10 GHz (the top of the list) at N = 8 and 15 | divider bench, tt, ss and ff |
+| divider latency | 97 ps, first edge on clock edge N | divider bench, tt |
+| output buffer | duty 50.4 %, edges 18 ps, 0.35 mW | clock_buffer bench, tt |
+| TDC thresholds at code 64 | +10.1, -9.6 and +21.0 ps from the centre | tdc bench, tt |
+
+The other rows of the specification (relock, DVFS, resolution tracking,
+centre offset, jitter, model agreement, the logic bench and the flow) wait
+for parts that are not built yet, as `signoff/pending` lists.
 
 ## Use
 
