@@ -141,11 +141,26 @@ proc loop::open_run {corner root behavioural codes} {
     set frequency [measure::frequency $times [dict get $wave v(clk_out)] $half $from $to]
     set ref_edges [measure::crossings $times [dict get $wave v(ref)] $half rise]
     set fb_edges  [measure::crossings $times [dict get $wave v(clk_fb)] $half rise]
-    if {[llength $fb_edges] == 0 || [llength $ref_edges] < 2} {
-        error "open run $name: no feedback edge after the start"
+    if {[llength $ref_edges] < 2} {
+        error "open run $name: fewer than two reference edges"
     }
-    set dt [expr {[lindex $fb_edges 0] - [lindex $ref_edges 1]}]
+
+    # A band far below the target has no feedback edge inside the run, and
+    # only its frequency is used.
+    set dt ""
+    if {[llength $fb_edges] > 0} {
+        set dt [expr {[lindex $fb_edges 0] - [lindex $ref_edges 1]}]
+    }
     return [dict create frequency $frequency dt $dt]
+}
+
+# Time error of an open run, which must have one
+proc loop::start_error {run} {
+    set dt [dict get $run dt]
+    if {$dt eq ""} {
+        error "open run near the target frequency had no feedback edge"
+    }
+    return $dt
 }
 
 # ------------------------------------------------------------------------------
@@ -205,9 +220,9 @@ proc loop::choose_preset {corner root behavioural ratio target} {
     # start trim from the first time error at both trim ends
     dict set codes fine [expr {int(round($fine))}]
     dict set codes trim 0
-    set dt0 [dict get [loop::open_run $corner $root $behavioural $codes] dt]
+    set dt0 [loop::start_error [loop::open_run $corner $root $behavioural $codes]]
     dict set codes trim 7
-    set dt7 [dict get [loop::open_run $corner $root $behavioural $codes] dt]
+    set dt7 [loop::start_error [loop::open_run $corner $root $behavioural $codes]]
     set trim 0
     for {set code 1} {$code <= 7} {incr code} {
         set dt [expr {$dt0 + ($dt7 - $dt0) * $code / 7.0}]

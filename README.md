@@ -40,16 +40,16 @@ The block figures are worst cases over the corners tt, ss (0.665 V) and ff
 | tres_low | Tres at code 0 | ≤ 2 ps | 0.468 ps | schematic | tdc bench, ss |
 | tres_high | Tres at code 127 | ≥ 12 ps | 19.96 ps | schematic | tdc bench, tt |
 | tres_monotonic | smallest Tres step | ≥ 0 ps | 0.091 ps | schematic | tdc bench, ff |
-| lock_typical | transistor loop locks and holds at 6.0 GHz | locked | LOOP_LOCKED | schematic | loop bench, tt |
-| power | loop supply power at 6.0 GHz | ≤ 30 mW | LOOP_POWER | schematic | loop bench, tt |
+| lock_typical | transistor loop locks and holds at 6.0 GHz | locked | locked | schematic | loop bench, tt |
+| power | loop supply power at 6.0 GHz | ≤ 30 mW | 5.03 mW | schematic | loop bench, tt |
 
 The transistor loop at tt starts from the preset codes that its own open-loop
-runs choose (band LOOP_BAND, fine code LOOP_FINE, start trim LOOP_TRIM) with a
-first time error of LOOP_DT, and runs 40 reference cycles after the ring
-fires. Lock is declared LOOP_LOCK after the ring fires, and the output
-averaged over the last 16 cycles lies LOOP_FERR from 6.0 GHz. The power
+runs choose at that corner (band 37, fine code 37.17, start trim 4) with a
+first time error of +85 ps (the DCO late), and runs 40 reference cycles after the ring
+fires. Lock is declared 43.75 ns (17.5 reference cycles) after the ring fires, and the output
+averaged over the last 16 cycles lies 0.0039 % from 6.0 GHz. The power
 figure covers the DCO, bias, TDC, divider and output buffer with its 100 fF
-load, not the logic. The run took LOOP_CPU of CPU. Its lock transient is
+load, not the logic. The run took 1473 s of CPU. Its lock transient is
 plotted in `doc/lock_transient.png`, made by `doc/plots/plot_lock.py` from the
 run's `loop_trace.csv`.
 
