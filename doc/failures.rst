@@ -91,3 +91,82 @@ state with an initial condition on the ring and start nodes.
 
 One reference cycle of the whole transistor loop took 46 s of CPU with the
 default sparse solver. KLU brings it to about 20 s, and the loop decks use it.
+
+1.10 Long MOS capacitors stalled the solver
+-------------------------------------------
+
+DCO load capacitors with a gate length of 80 nm or more raised the Newton
+iterations about tenfold, with many rejected steps. Every MOS capacitor now
+has a gate length of at most 60 nm.
+
+1.11 Ring started at time zero with uic
+---------------------------------------
+
+With ``uic`` the BSIM-CMG internal nodes started at 0 V and kicked the
+trim-loaded fire node, so the ring started at once. The decks solve the
+operating point with the initial conditions held and no ``uic``.
+
+1.12 Start trim raced the arm input
+-----------------------------------
+
+With the trim ahead of the start flop, arm was sampled up to 150 ps after ref
+at ss, so an arm change 100 ps after ref took effect one edge early. The flop
+now samples arm on ref itself, and the trim delays its output.
+
+1.13 Output duty of 40 % at ss
+------------------------------
+
+The first output inverter ran from vdd while the ring swings only to the
+header's output, which bent the duty. It now runs from the ring supply with a
+wider PMOS, and the duty is 51 to 53 % at every corner.
+
+1.14 Uneven fine steps
+----------------------
+
+Fine loads on the gate-switched node ring1 gave steps 10 % larger than those
+on the other nodes. The ring1 loads are 20 fins and the others 22, which
+keeps every step within 1 %.
+
+1.15 Band 0 overlap at ss and 0 °C
+----------------------------------
+
+The first cut of the ring core gave an overlap of 39.6 % at band 0, below the
+40 % design target. A core of 186 fins gives 43.1 %, while the lowest
+frequency at ff and 0 °C stays at 2.75 GHz.
+
+1.16 Floating TDC load nodes
+----------------------------
+
+The first switched load left its capacitor node floating when the bit was
+off, so the first cycle after a code change was up to 2 ps off. Each bit now
+drives the source and drain of its capacitors from an inverter.
+
+1.17 TDC centre offset from a common delay
+------------------------------------------
+
+A common 50 ps base delay, added to keep the outputs past the capture edge,
+raised the centre-offset sigma to 1.3 to 1.9 ps in a 64-seed scratch run.
+The common delay was removed, and the output latches are gated by ref
+instead, which holds the outputs until the next rising ref.
+
+1.18 Arbiter decided twice on a short fb pulse
+----------------------------------------------
+
+A plain latch arbiter decided again when the winning input fell first. The
+arbiter now precharges only while both inputs are low, and an SR latch holds
+its decision.
+
+1.19 Preset search stopped at a band far from the target
+--------------------------------------------------------
+
+At ss and ff the loop bench's open runs at bands far below 6.0 GHz had no
+feedback edge inside the run, and the search failed on the missing time
+error. Only the start-trim runs near the target now need a feedback edge.
+
+1.20 Tightened tolerances doubled the loop run
+----------------------------------------------
+
+Charge and current tolerances of 1e-16 and 1e-10, taken over from the TDC
+bench to avoid stalls at large steps, made the loop run slower than at 1 ps
+steps. The loop decks keep the default tolerances with a 2.5 ps step, which
+ran the tt loop without a stall.
