@@ -10,7 +10,7 @@ RTL      := $(wildcard rtl/*.sv)
 BEHAV_VA := $(wildcard model/behavioural/*.va)
 export TMPDIR := /tmp
 
-.PHONY: all build test test-tcl test-rtl loop benches signoff cycle-time clean
+.PHONY: all build test test-tcl test-rtl loop loop-behavioural benches signoff clean
 
 all: build
 
@@ -54,6 +54,10 @@ test-rtl: $(BUILD)/woltile_ctrl_tb.vvp
 
 loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+# The same loop on the behavioural DCO, TDC and divider
+loop-behavioural: build
+	$(SIGNOFF) sim $(CONFIG) loop_behavioural --corner $(CORNER)
 
 benches: build
 	for bench in dco tdc divider clock_buffer; do \

@@ -41,6 +41,7 @@ The block figures are worst cases over the corners tt, ss (0.665 V) and ff
 | tres_high | Tres at code 127 | ≥ 12 ps | 19.96 ps | schematic | tdc bench, tt |
 | tres_monotonic | smallest Tres step | ≥ 0 ps | 0.091 ps | schematic | tdc bench, ff |
 | lock_typical | transistor loop locks and holds at 6.0 GHz | locked | locked | schematic | loop bench, tt |
+| lock_corners | the same at every corner | locked | locked at tt, ss and ff | schematic | loop bench in `signoff run`, tt, ss and ff |
 | power | loop supply power at 6.0 GHz | ≤ 30 mW | 5.03 mW | schematic | loop bench, tt |
 
 The transistor loop at tt starts from the preset codes that its own open-loop
@@ -49,7 +50,12 @@ first time error of +85 ps (the DCO late), and runs 40 reference cycles after th
 fires. Lock is declared 43.75 ns (17.5 reference cycles) after the ring fires, and the output
 averaged over the last 16 cycles lies 0.0039 % from 6.0 GHz. The power
 figure covers the DCO, bias, TDC, divider and output buffer with its 100 fF
-load, not the logic. The run took 1473 s of CPU. Its lock transient is
+load, not the logic. The run took 1473 s of CPU.
+In the whole `signoff run` of CI on a clean clone the loop also locked at ss
+(start error +91 ps, lock at 43.75 ns, 0.0066 %, 3.75 mW, 1301 s of CPU) and at
+ff (+86 ps, 43.75 ns, 0.0043 %, 7.04 mW, 1704 s of CPU), each run sharing the
+eight cores with the other benches. At ff the direct run is close to the 30
+minutes a corner past which the specification asks for the two-run form. Its lock transient is
 plotted in `doc/lock_transient.png`, made by `doc/plots/plot_lock.py` from the
 run's `loop_trace.csv`.
 
