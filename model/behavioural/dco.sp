@@ -10,7 +10,7 @@
 + dither osc run
 + params: fb0=2.4e9 fstep=97e6 kfine=0.0011
 +         tstart=30p trim_step=10p
-+         tramp=25p trun=25p lead=15p
++         tramp=25p trun=25p advance=15p
 
 * input levels, linear across vdd/2 +- 10 %
 .func lvl(x) {min(max((x - 0.4*vdd) / (0.2*vdd), 0), 1)}
@@ -37,7 +37,7 @@ bfreq  ctl   vss v = (fb0 + v(band)*fstep) * (1 - kfine*(v(nfine) + lvl(v(dither
 bdelay dly   vss v = (tstart + v(trim)*trim_step) * 1e12
 
 * ring
-ncore vdd vss ctl dly ref arm osc run dco_core tramp={tramp} trun={trun} lead={lead}
+ncore vdd vss ctl dly ref arm osc run dco_core tramp={tramp} trun={trun} advance={advance}
 .model dco_core dco_core
 
 * bias input is not used

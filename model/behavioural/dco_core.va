@@ -13,7 +13,7 @@ module dco_core(vdd, vss, ctl, dly, ref, arm, osc, run);
 
     (* type="instance" *) parameter real tramp  = 25e-12;   // osc edge, 0 to 100 %
     (* type="instance" *) parameter real trun   = 25e-12;   // run edge, 0 to 100 %
-    (* type="instance" *) parameter real lead   = 15e-12;   // run ahead of the first osc edge
+    (* type="instance" *) parameter real advance = 15e-12;   // run ahead of the first osc edge
     parameter real tau    = 1e-12;    // latch settling
     parameter real fmin   = 1e8;
 
@@ -23,7 +23,7 @@ module dco_core(vdd, vss, ctl, dly, ref, arm, osc, run);
 
     real supply, half, f, dly_ps, start_ps;
     real ref_window, arm_high, ref_low;
-    real enable, enable_early, drive, pull, park, offset, stop_lead;
+    real enable, enable_early, drive, pull, park, offset, stop_margin;
     real cycle, position, triangle, safe_low;
     real ready_target, ready_gate, running_target, running_gate;
     real rate, level;
@@ -54,7 +54,7 @@ module dco_core(vdd, vss, ctl, dly, ref, arm, osc, run);
 
         // Phase starts this long after the ref crossing, so that the first
         // osc edge crosses vdd/2 exactly at dly.
-        start_ps = max(dly_ps - (lead + 0.5 * tramp) * 1e12, 5.0);
+        start_ps = max(dly_ps - (advance + 0.5 * tramp) * 1e12, 5.0);
 
         // ready: armed and ref seen low
         ready_target = 0.0;
@@ -83,8 +83,8 @@ module dco_core(vdd, vss, ctl, dly, ref, arm, osc, run);
         // phase position and stop window
         cycle     = floor(V(phase, vss));
         position  = V(phase, vss) - cycle;
-        stop_lead = f * (0.5 * tramp + lead);
-        safe_low  = position >= 0.5 + f * (0.5 * tramp + 2e-12) && position <= 1.0 - stop_lead;
+        stop_margin = f * (0.5 * tramp + advance);
+        safe_low  = position >= 0.5 + f * (0.5 * tramp + 2e-12) && position <= 1.0 - stop_margin;
 
         // running: set after the start, cleared only while osc is low
         running_target = 0.0;
@@ -103,7 +103,7 @@ module dco_core(vdd, vss, ctl, dly, ref, arm, osc, run);
         drive = max(enable, min(max(V(running, vss), 0.0), 1.0));
         pull  = 1.0 - max(enable_early, min(max(V(running, vss), 0.0), 1.0));
         // ceil() crashes OpenVAF, so -floor(-x) is used
-        park  = -floor(-V(phase, vss)) - stop_lead;
+        park  = -floor(-V(phase, vss)) - stop_margin;
         I(phase, vss) <+ cn * ddt(V(phase, vss)) - cn * f * drive + pull * gfast * (V(phase, vss) - park);
 
         // osc, rising edge centred on whole cycles
