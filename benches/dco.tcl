@@ -4,173 +4,15 @@
 
 source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib dco_fixture.tcl]
 
 set corner [spice::corner]
 set vdd    [dict get $corner vdd]
 set target 6.0e9
 
 # ------------------------------------------------------------------------------
-# Deck parts
+# Helpers
 # ------------------------------------------------------------------------------
-
-# Ref comes through two inverters on their own supply. The osc load is the
-# divider clock input (slvt) and the clock buffer input (lvt), each a one-fin
-# inverter on vdd_load, so that vdd_dco feeds the bias and the DCO alone.
-set fixture {
-.subckt bench_inverter vdd vss in out
-Np       out in vdd vdd pmos_lvt l=20n nfin=3
-Nn       out in vss vss nmos_lvt l=20n nfin=3
-.ends bench_inverter
-
-.subckt load_lvt vdd vss in
-Np       out in vdd vdd pmos_lvt  l=20n nfin=1
-Nn       out in vss vss nmos_lvt  l=20n nfin=1
-Cw_out   out vss {wire_cap}
-.ends load_lvt
-
-.subckt load_slvt vdd vss in
-Np       out in vdd vdd pmos_slvt l=20n nfin=1
-Nn       out in vss vss nmos_slvt l=20n nfin=1
-Cw_out   out vss {wire_cap}
-.ends load_slvt
-
-* supplies
-vdco      vdd_dco     0 {vdd}
-vdriver   vdd_driver  0 {vdd}
-vload     vdd_load    0 {vdd}
-
-* reference, 400 MHz
-vref      ref_source  0 pulse(0 {vdd} 100p 15p 15p 1235p 2500p)
-rref      ref_source  ref_drive {1000*res_scale}
-xref1     vdd_driver  0 ref_drive ref_middle bench_inverter
-xref2     vdd_driver  0 ref_middle ref bench_inverter
-
-* control inputs
-vtrim     trim_source 0 0
-rtrim0    trim_source trim0 {1000*res_scale}
-rtrim1    trim_source trim1 {1000*res_scale}
-rtrim2    trim_source trim2 {1000*res_scale}
-
-* dut
-xbias     vdd_dco 0 vbp bias
-xdco      vdd_dco 0 vbp ref arm trim0 trim1 trim2 band0 band1 band2 band3 band4 band5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13
-+ fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25
-+ fine26 fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37
-+ fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46 fine47 fine48 fine49
-+ fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61
-+ fine62 dither osc run dco
-
-* next stages
-xdivider  vdd_load 0 osc load_slvt
-xbuffer   vdd_load 0 osc load_lvt
-cw_osc    osc      0 {wire_cap}
-cw_run    run      0 {wire_cap}
-cw_vbp    vbp      0 {wire_cap}
-}
-
-# Every run starts from the stopped ring. The operating point is solved
-# with these nodes held, because a stopped ring and its flops have more than
-# one.
-proc initial_state {vdd} {
-    set nodes [list xdco.vring $vdd xdco.vgate $vdd xdco.ring1 0 xdco.ring2 $vdd \
-        xdco.ring3 0 xdco.armed_n $vdd xdco.fire 0 xdco.fire_n $vdd \
-        xdco.stop_n $vdd run 0 xdco.run_n $vdd]
-    set line ".ic"
-    foreach {node value} $nodes {
-        append line " v($node)=$value"
-    }
-    return $line
-}
-
-# Piecewise-linear source through 1 kOhm with 15 ps edges, from a list of
-# {time level} steps
-proc stepped_source {name net steps} {
-    set points {}
-    set level [lindex $steps 0 1]
-    lappend points 0 $level
-    foreach step [lrange $steps 1 end] {
-        lassign $step time next
-        if {$next != $level} {
-            lappend points [format %.4e $time] $level [format %.4e [expr {$time + 15e-12}]] $next
-            set level $next
-        }
-    }
-    return "v$name ${net}_source 0 pwl($points)\nr$name ${net}_source $net {1000*res_scale}"
-}
-
-# Code sources for a list of segments {start band fine dither ...}, where
-# fine is a thermometer code
-proc code_sources {vdd segments} {
-    set lines {}
-    for {set bit 0} {$bit < 6} {incr bit} {
-        set steps {}
-        foreach segment $segments {
-            lassign $segment start band
-            lappend steps [list $start [expr {($band >> $bit) & 1 ? $vdd : 0}]]
-        }
-        lappend lines [stepped_source band$bit band$bit $steps]
-    }
-    for {set load 0} {$load < 63} {incr load} {
-        set steps {}
-        foreach segment $segments {
-            lassign $segment start band fine
-            lappend steps [list $start [expr {$load < $fine ? $vdd : 0}]]
-        }
-        lappend lines [stepped_source fine$load fine$load $steps]
-    }
-    set steps {}
-    foreach segment $segments {
-        lassign $segment start band fine dither
-        lappend steps [list $start [expr {$dither ? $vdd : 0}]]
-    }
-    lappend lines [stepped_source dither dither $steps]
-    return [join $lines \n]
-}
-
-# Start times of a list of segments {band fine dither settle window}; each
-# segment comes back as {start band fine dither settle end}
-proc timed {codes} {
-    set segments {}
-    set time 0.0
-    foreach code $codes {
-        lassign $code band fine dither settle window
-        set end [expr {$time + $settle + $window}]
-        lappend segments [list $time $band $fine $dither $settle $end]
-        set time $end
-    }
-    return $segments
-}
-
-proc deck_run {corner fixture vdd name sources stop step} {
-    set data [file join [dict get $corner dir] $name.txt]
-    set body "$fixture\n$sources\n[initial_state $vdd]\n"
-    append body ".options klu\n.tran $step [format %.4e $stop] 0 $step\n"
-    append body ".control\nrun\nwrdata $data v(osc) i(vdco) v(xdco.vring) v(ref)\n.endc\n"
-    spice::run $corner $name $body
-    return [spice::read_wrdata $data {v(osc) i(vdco) v(xdco.vring) v(ref)}]
-}
-
-# The ring runs through every segment, armed from the start.
-proc code_run {corner fixture vdd name segments step} {
-    set sources "[code_sources $vdd $segments]\n[stepped_source arm arm [list [list 0 $vdd]]]"
-    return [deck_run $corner $fixture $vdd $name $sources [lindex $segments end 5] $step]
-}
-
-# Frequency of each segment from the rising crossings of osc after it settled
-proc segment_frequencies {wave vdd segments} {
-    set times  [dict get $wave time]
-    set values [dict get $wave v(osc)]
-    set result {}
-    foreach segment $segments {
-        lassign $segment start band fine dither settle end
-        if {[catch {measure::frequency $times $values [expr {$vdd / 2.0}] [expr {$start + $settle}] $end} frequency]} {
-            error "dco: band $band fine $fine dither $dither: $frequency"
-        }
-        lappend result $frequency
-    }
-    return $result
-}
 
 # Time average of a sampled waveform over [from, to], by trapezoids
 proc mean_between {times values from to} {
@@ -188,46 +30,21 @@ proc mean_between {times values from to} {
 # ------------------------------------------------------------------------------
 # Band sweep
 # ------------------------------------------------------------------------------
-# A band change settles in 300 ps and a fine change in 150 ps. The four
-# corners of the band table come first. They set the windows of the sweep,
-# each of which holds three periods at 7 % below a straight line through
-# the corners.
 
-set segments [timed {
-    {0  63 1 800e-12 1.9e-9}
-    {0  0  0 150e-12 1.7e-9}
-    {63 0  0 300e-12 0.6e-9}
-    {63 63 1 150e-12 0.6e-9}
-}]
-set wave [code_run $corner $fixture $vdd dco_ends $segments 2.5p]
-lassign [segment_frequencies $wave $vdd $segments] bottom(1) bottom(0) top(0) top(1)
+set segments [dco::timed [dco::end_codes]]
+set wave [dco::code_run $corner dco_ends $segments 2.5p]
+set ends [dco::segment_frequencies $wave $vdd $segments]
 
-# Snake order, so that a band change never comes with a fine change
-set codes {}
+set bands {}
 for {set band 0} {$band < 64} {incr band} {
-    if {$band % 2} {
-        set order {0 1}
-    } else {
-        set order {1 0}
-    }
-    foreach loaded $order {
-        set guess [expr {0.93 * ($bottom($loaded) + ($top($loaded) - $bottom($loaded)) * $band / 63.0)}]
-        if {$band == 0 && $loaded} {
-            set settle 800e-12
-        } elseif {$loaded == [lindex $order 0]} {
-            set settle 300e-12
-        } else {
-            set settle 150e-12
-        }
-        lappend codes [list $band [expr {63 * $loaded}] $loaded $settle [expr {3.05 / $guess}]]
-    }
+    lappend bands $band
 }
-set segments [timed $codes]
-set wave [code_run $corner $fixture $vdd dco_sweep $segments 2.5p]
+set segments [dco::timed [dco::sweep_codes $bands $ends]]
+set wave [dco::code_run $corner dco_sweep $segments 2.5p]
 
 set fmin [lrepeat 64 0]
 set fmax [lrepeat 64 0]
-foreach segment $segments frequency [segment_frequencies $wave $vdd $segments] {
+foreach segment $segments frequency [dco::segment_frequencies $wave $vdd $segments] {
     lassign $segment start band fine
     if {$fine} {
         lset fmin $band $frequency
@@ -273,12 +90,12 @@ set high [lindex $fmax $band6g]
 set code [expr {round(64.0 * ($high - $target) / ($high - $low))}]
 set code [expr {min(max($code, 4), 59)}]
 
-set segments [timed [list \
+set segments [dco::timed [list \
     [list $band6g [expr {$code - 4}] 0 800e-12 1.2e-9] \
     [list $band6g $code              0 300e-12 1.2e-9] \
     [list $band6g [expr {$code + 4}] 0 300e-12 1.2e-9]]]
-set wave [code_run $corner $fixture $vdd dco_fine $segments 1p]
-lassign [segment_frequencies $wave $vdd $segments] f_before f_code f_after
+set wave [dco::code_run $corner dco_fine $segments 1p]
+lassign [dco::segment_frequencies $wave $vdd $segments] f_before f_code f_after
 set step [expr {($f_before - $f_after) / 8.0}]
 if {$step <= 0} {
     error "dco: fine loads do not lower the frequency (step [expr {$step / 1e6}] MHz)"
@@ -313,20 +130,20 @@ set arm_steps [list [list 0 $vdd]]
 foreach edge {0 1 2 3} level [list 0 $vdd 0 $vdd] {
     lappend arm_steps [list [expr {$first_edge + $edge * $period + 300e-12}] $level]
 }
-set sources [list [stepped_source arm arm $arm_steps]]
+set sources [list [dco::stepped_source arm arm $arm_steps]]
 for {set bit 0} {$bit < 6} {incr bit} {
     set steps {}
     foreach time [list 0 [expr {$first_edge + $period + 1e-9}] [expr {$first_edge + 3 * $period + 1e-9}]] \
             band {19 4 19} {
         lappend steps [list [expr {$time > 0 ? $time + $bit * 10e-12 : 0}] [expr {($band >> $bit) & 1 ? $vdd : 0}]]
     }
-    lappend sources [stepped_source band$bit band$bit $steps]
+    lappend sources [dco::stepped_source band$bit band$bit $steps]
 }
 for {set load 0} {$load < 63} {incr load} {
-    lappend sources [stepped_source fine$load fine$load [list [list 0 [expr {$load < 32 ? $vdd : 0}]]]]
+    lappend sources [dco::stepped_source fine$load fine$load [list [list 0 [expr {$load < 32 ? $vdd : 0}]]]]
 }
-lappend sources [stepped_source dither dither {{0 0}}]
-set wave [deck_run $corner $fixture $vdd dco_restart [join $sources \n] \
+lappend sources [dco::stepped_source dither dither {{0 0}}]
+set wave [dco::deck_run $corner dco_restart [join $sources \n] \
     [expr {$first_edge + 4 * $period + 1.4e-9}] 2.5p]
 
 # Output edges split into bursts at gaps longer than a reference half period

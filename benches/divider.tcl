@@ -3,6 +3,7 @@
 # ==============================================================================
 
 source [file join [file dirname [info script]] lib spice.tcl]
+source [file join [file dirname [info script]] lib divider_fixture.tcl]
 
 set corner [spice::corner]
 set vdd    [dict get $corner vdd]
@@ -15,10 +16,8 @@ set frequencies {5.0 6.2 7.0 8.0 9.0 10.0}
 # fb periods checked after the first fb edge
 set fb_periods 2
 
-# run rises at 50 ps, and the first clk edge reaches the divider about 35 ps
-# later, as the ring's first edge does after the reference fires it
-set run_ps   50.0
-set clock_ps 75.0
+set run_ps   $divider::run_ps
+set clock_ps $divider::clock_ps
 
 # Restart case: N 15 stopped after clk edge 16, while fb is high, then N 11
 # after a stop of 500 ps. The second release puts clk edge 1 at 5 ps after run
@@ -28,131 +27,6 @@ set restart_to     11
 set restart_edges  16
 set restart_stop   500.0
 set release_margin 5.0
-
-# ------------------------------------------------------------------------------
-# Deck
-# ------------------------------------------------------------------------------
-
-# Piecewise linear source from {time_ps value ...}, one point a line
-proc pwl_source {name net points} {
-    set lines [list "$name $net 0 pwl("]
-    foreach {time value} $points {
-        lappend lines [format "+ %.3fp %s" $time $value]
-    }
-    lappend lines "+ )"
-    return [join $lines \n]
-}
-
-# Sources for a list of starts, each a dict of run, clock (the first clk pulse,
-# in ps), ratio and edges (rising clk edges, 0 until the end of the run). A
-# start with edges stops like the ring: run falls a quarter period after the
-# last clk edge, while clk is high, and clk then falls and stays low. The
-# ratio changes halfway to the next start. All edges take 15 ps.
-proc divider_sources {starts period_ps stop_ps} {
-    set clock {0 0}
-    set run   {0 0}
-    set bits  [list {0 0} {0 0} {0 0}]
-    set change 20.0
-    set fall 0.0
-    foreach start $starts {
-        set rise [dict get $start run]
-        if {$fall > 0.0} {
-            set change [expr {($fall + $rise) / 2.0}]
-        }
-        set code [expr {[dict get $start ratio] - 8}]
-        for {set bit 0} {$bit < 3} {incr bit} {
-            set level [expr {(($code >> $bit) & 1) ? "{vdd}" : 0}]
-            lset bits $bit [concat [lindex $bits $bit] [list $change [lindex [lindex $bits $bit] end] [expr {$change + 15.0}] $level]]
-        }
-
-        lappend run $rise 0 [expr {$rise + 15.0}] {{vdd}}
-
-        set edges [dict get $start edges]
-        if {$edges == 0} {
-            set edges [expr {int(ceil(($stop_ps - [dict get $start clock]) / $period_ps))}]
-        }
-        for {set k 0} {$k < $edges} {incr k} {
-            set time [expr {[dict get $start clock] + $k * $period_ps}]
-            lappend clock $time 0 [expr {$time + 15.0}] {{vdd}} \
-                [expr {$time + $period_ps / 2.0}] {{vdd}} [expr {$time + $period_ps / 2.0 + 15.0}] 0
-        }
-
-        if {[dict get $start edges] > 0} {
-            set fall [expr {$time + $period_ps / 4.0}]
-            lappend run $fall {{vdd}} [expr {$fall + 15.0}] 0
-        }
-    }
-
-    set text [list [pwl_source vclock clock_source $clock] [pwl_source vrun run_source $run]]
-    for {set bit 0} {$bit < 3} {incr bit} {
-        lappend text [pwl_source vp$bit p${bit}_source [lindex $bits $bit]]
-    }
-    return [join $text \n]
-}
-
-# Transient deck for one input frequency and a list of starts. The clock comes
-# through 1 kOhm and two inverters, run and p0..p2 through 1 kOhm. fb drives a
-# TDC input (about 3 fF) and a logic input, sd a logic input. The drivers and
-# loads have their own supply.
-proc divider_deck {name frequency stop_ps starts power_window} {
-    global dir
-    set period_ps [expr {1000.0 / $frequency}]
-    set map [list \
-        @SOURCES@ [divider_sources $starts $period_ps $stop_ps] \
-        @STOP@    [format %.3f $stop_ps] \
-        @WAVES@   [file join $dir $name.dat]]
-    set body [string map $map {
-.subckt bench_inverter vdd vss in out fins=3
-Np       out in vdd vdd pmos_lvt l=20n nfin={fins}
-Nn       out in vss vss nmos_lvt l=20n nfin={fins}
-.ends bench_inverter
-
-* supplies
-vdivider vdd_divider 0 {vdd}
-vbench   vdd_bench   0 {vdd}
-
-* ring output stand-in, run and ratio from the ring and the logic
-@SOURCES@
-
-rclock   clock_source clock_drive {1000*res_scale}
-xclock1  vdd_bench 0 clock_drive  clock_middle bench_inverter
-xclock2  vdd_bench 0 clock_middle clk          bench_inverter
-rrun     run_source run {1000*res_scale}
-rp0      p0_source  p0 {1000*res_scale}
-rp1      p1_source  p1 {1000*res_scale}
-rp2      p2_source  p2 {1000*res_scale}
-
-xdivider vdd_divider 0 clk run p0 p1 p2 fb sd divider
-
-* TDC and logic inputs
-xtdc     vdd_bench 0 fb fb_tdc   bench_inverter fins=12
-xfblogic vdd_bench 0 fb fb_logic bench_inverter fins=4
-xsdlogic vdd_bench 0 sd sd_logic bench_inverter fins=4
-
-cw_drive clock_drive  0 {wire_cap}
-cw_mid   clock_middle 0 {wire_cap}
-cw_clk   clk 0 {wire_cap}
-cw_run   run 0 {wire_cap}
-cw_fb    fb  0 {wire_cap}
-cw_sd    sd  0 {wire_cap}
-
-.options method=trap
-.tran 2p @STOP@p 0 2p
-}]
-    # A measure in the deck slows the transient markedly, so the power is
-    # measured in the control block after the run.
-    append body ".control\nrun\n"
-    if {[llength $power_window] == 2} {
-        lassign $power_window from to
-        append body [format "meas tran supply avg i(vdivider) from=%.3fp to=%.3fp\n" $from $to]
-    }
-    append body "wrdata @WAVES@ v(clk) v(fb) v(sd) v(run)\n.endc\n"
-    return [string map $map $body]
-}
-
-proc single_start {ratio} {
-    return [list [dict create run $::run_ps clock $::clock_ps ratio $ratio edges 0]]
-}
 
 # ------------------------------------------------------------------------------
 # Waveform checks
@@ -299,8 +173,8 @@ foreach ratio {15 8} {
         set period_ps [expr {1000.0 / $frequency}]
         set stop_ps [expr {$clock_ps + ($ratio - 1 + $fb_periods * $ratio) * $period_ps + 250.0}]
         set name [format "divider_n%d_%s" $ratio [string map {. p} $frequency]]
-        spice::run $corner $name [divider_deck $name $frequency $stop_ps [single_start $ratio] {}]
-        set waves [spice::read_wrdata [file join $dir $name.dat] {clk fb sd run}]
+        spice::run $corner $name [divider::deck $dir $name $frequency $stop_ps [divider::single_start $ratio] {}]
+        set waves [divider::waves $dir $name]
         set outcome [check_run $waves $ratio $frequency $reference {10.0 80.0}]
         if {![dict get $outcome pass]} {
             puts "divider N $ratio fails at $frequency GHz: [dict get $outcome reason]"
@@ -333,8 +207,8 @@ if {$fmax($restart_from) > 0} {
         [dict create run $run_ps clock $clock_ps ratio $restart_from edges $restart_edges] \
         [dict create run $run_again clock $clock_again ratio $restart_to edges 0]]
     set stop_ps [expr {$clock_again + ($restart_to - 1 + $fb_periods * $restart_to) * $period_ps + 250.0}]
-    spice::run $corner divider_restart [divider_deck divider_restart $frequency $stop_ps $starts {}]
-    set waves [spice::read_wrdata [file join $dir divider_restart.dat] {clk fb sd run}]
+    spice::run $corner divider_restart [divider::deck $dir divider_restart $frequency $stop_ps $starts {}]
+    set waves [divider::waves $dir divider_restart]
     set outcome [check_run $waves $restart_to $frequency "" [list [expr {$release_margin - 1.0}] [expr {$release_margin + 2.0}]]]
     if {[dict get $outcome pass]} {
         set first_edge($restart_to) [dict get $outcome first_edge]
@@ -352,7 +226,7 @@ set period_ps [expr {1000.0 / 6.0}]
 set from [expr {$clock_ps + 17.0 * $period_ps}]
 set to   [expr {$from + 15.0 * $period_ps}]
 set stop_ps [expr {$to + 100.0}]
-set log [spice::run $corner divider_power [divider_deck divider_power 6.0 $stop_ps [single_start 15] [list $from $to]]]
+set log [spice::run $corner divider_power [divider::deck $dir divider_power 6.0 $stop_ps [divider::single_start 15] [list $from $to]]]
 set power_mw [expr {-1e3 * [spice::value $log supply] * $vdd}]
 
 # ------------------------------------------------------------------------------

@@ -65,6 +65,22 @@ proc spice::run {corner name body {before {}}} {
     return $text
 }
 
+# Run a deck whose @step@ placeholders take each step of a list in turn. A
+# run that stops with "timestep too small" is run again with the next step,
+# and stderr says so. Any other failure, or the last step failing, raises.
+proc spice::run_tried {corner name steps body {before {}}} {
+    foreach step $steps {
+        if {![catch {spice::run $corner $name [string map [list @step@ $step] $body] $before} log]} {
+            return $log
+        }
+        if {![string match -nocase "*timestep too small*" $log]} {
+            error $log
+        }
+        puts stderr "$name stopped with a $step s step, run again"
+    }
+    error $log
+}
+
 # Lines of a log that make its results worthless
 proc spice::problems {text} {
     set found {}

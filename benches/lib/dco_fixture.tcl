@@ -1,0 +1,239 @@
+# ==============================================================================
+# dco_fixture.tcl  DCO test fixture and code-stepped runs
+# ==============================================================================
+
+namespace eval dco {
+    variable vectors {v(osc) i(vdco) v(xdco.vring) v(ref)}
+}
+
+# ------------------------------------------------------------------------------
+# Fixture
+# ------------------------------------------------------------------------------
+
+# Ref comes through two inverters on their own supply. The osc load is the
+# divider clock input (slvt) and the clock buffer input (lvt), each a one-fin
+# inverter on vdd_load, so that vdd_dco feeds the bias and the DCO alone.
+proc dco::fixture {{trim 0}} {
+    set trims {}
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set level [expr {($trim >> $bit) & 1 ? "{vdd}" : 0}]
+        append trims [format "vtrim%d    trim%d_source 0 %s\n" $bit $bit $level]
+        append trims [format "rtrim%d    trim%d_source trim%d {1000*res_scale}\n" $bit $bit $bit]
+    }
+    return [string map [list @TRIMS@ $trims] {
+.subckt bench_inverter vdd vss in out
+Np       out in vdd vdd pmos_lvt l=20n nfin=3
+Nn       out in vss vss nmos_lvt l=20n nfin=3
+.ends bench_inverter
+
+.subckt load_lvt vdd vss in
+Np       out in vdd vdd pmos_lvt  l=20n nfin=1
+Nn       out in vss vss nmos_lvt  l=20n nfin=1
+Cw_out   out vss {wire_cap}
+.ends load_lvt
+
+.subckt load_slvt vdd vss in
+Np       out in vdd vdd pmos_slvt l=20n nfin=1
+Nn       out in vss vss nmos_slvt l=20n nfin=1
+Cw_out   out vss {wire_cap}
+.ends load_slvt
+
+* supplies
+vdco      vdd_dco     0 {vdd}
+vdriver   vdd_driver  0 {vdd}
+vload     vdd_load    0 {vdd}
+
+* reference, 400 MHz
+vref      ref_source  0 pulse(0 {vdd} 100p 15p 15p 1235p 2500p)
+rref      ref_source  ref_drive {1000*res_scale}
+xref1     vdd_driver  0 ref_drive ref_middle bench_inverter
+xref2     vdd_driver  0 ref_middle ref bench_inverter
+
+* start trim
+@TRIMS@
+* dut
+xbias     vdd_dco 0 vbp bias
+xdco      vdd_dco 0 vbp ref arm trim0 trim1 trim2 band0 band1 band2 band3 band4 band5
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13
++ fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25
++ fine26 fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37
++ fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46 fine47 fine48 fine49
++ fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61
++ fine62 dither osc run dco
+
+* next stages
+xdivider  vdd_load 0 osc load_slvt
+xbuffer   vdd_load 0 osc load_lvt
+cw_osc    osc      0 {wire_cap}
+cw_run    run      0 {wire_cap}
+cw_vbp    vbp      0 {wire_cap}
+}]
+}
+
+# Every run starts from the stopped ring. The operating point is solved
+# with these nodes held, because a stopped ring and its flops have more than
+# one.
+proc dco::initial_state {vdd} {
+    set nodes [list xdco.vring $vdd xdco.vgate $vdd xdco.ring1 0 xdco.ring2 $vdd \
+        xdco.ring3 0 xdco.armed_n $vdd xdco.fire 0 xdco.fire_n $vdd \
+        xdco.stop_n $vdd run 0 xdco.run_n $vdd]
+    set line ".ic"
+    foreach {node value} $nodes {
+        append line " v($node)=$value"
+    }
+    return $line
+}
+
+# ------------------------------------------------------------------------------
+# Control sources
+# ------------------------------------------------------------------------------
+
+# Piecewise-linear source through 1 kOhm with 15 ps edges, from a list of
+# {time level} steps
+proc dco::stepped_source {name net steps} {
+    set points {}
+    set level [lindex $steps 0 1]
+    lappend points 0 $level
+    foreach step [lrange $steps 1 end] {
+        lassign $step time next
+        if {$next != $level} {
+            lappend points [format %.4e $time] $level [format %.4e [expr {$time + 15e-12}]] $next
+            set level $next
+        }
+    }
+    return "v$name ${net}_source 0 pwl($points)\nr$name ${net}_source $net {1000*res_scale}"
+}
+
+# Code sources for a list of segments {start band fine dither ...}, where
+# fine is a thermometer code
+proc dco::code_sources {vdd segments} {
+    set lines {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set steps {}
+        foreach segment $segments {
+            lassign $segment start band
+            lappend steps [list $start [expr {($band >> $bit) & 1 ? $vdd : 0}]]
+        }
+        lappend lines [dco::stepped_source band$bit band$bit $steps]
+    }
+    for {set load 0} {$load < 63} {incr load} {
+        set steps {}
+        foreach segment $segments {
+            lassign $segment start band fine
+            lappend steps [list $start [expr {$load < $fine ? $vdd : 0}]]
+        }
+        lappend lines [dco::stepped_source fine$load fine$load $steps]
+    }
+    set steps {}
+    foreach segment $segments {
+        lassign $segment start band fine dither
+        lappend steps [list $start [expr {$dither ? $vdd : 0}]]
+    }
+    lappend lines [dco::stepped_source dither dither $steps]
+    return [join $lines \n]
+}
+
+# Start times of a list of segments {band fine dither settle window}; each
+# segment comes back as {start band fine dither settle end}
+proc dco::timed {codes} {
+    set segments {}
+    set time 0.0
+    foreach code $codes {
+        lassign $code band fine dither settle window
+        set end [expr {$time + $settle + $window}]
+        lappend segments [list $time $band $fine $dither $settle $end]
+        set time $end
+    }
+    return $segments
+}
+
+# ------------------------------------------------------------------------------
+# Band sweep
+# ------------------------------------------------------------------------------
+# A band change settles in 300 ps and a fine change in 150 ps. The four
+# corners of the band table are run first. Their frequencies size the windows
+# of the sweep, each of which holds three periods at 7 % below a straight
+# line through the corners.
+
+proc dco::end_codes {} {
+    return {
+        {0  63 1 800e-12 1.9e-9}
+        {0  0  0 150e-12 1.7e-9}
+        {63 0  0 300e-12 0.6e-9}
+        {63 63 1 150e-12 0.6e-9}
+    }
+}
+
+# Codes {band fine dither settle window} for ascending bands, fully loaded
+# and unloaded, in snake order so that a band change never comes with a fine
+# change. ends holds the frequencies of the end codes in their order.
+proc dco::sweep_codes {bands ends} {
+    lassign $ends bottom(1) bottom(0) top(0) top(1)
+    set codes {}
+    set index 0
+    foreach band $bands {
+        set order [expr {$index % 2 ? {0 1} : {1 0}}]
+        foreach loaded $order {
+            set guess [expr {0.93 * ($bottom($loaded) + ($top($loaded) - $bottom($loaded)) * $band / 63.0)}]
+            if {$index == 0 && $loaded} {
+                set settle 800e-12
+            } elseif {$loaded == [lindex $order 0]} {
+                set settle 300e-12
+            } else {
+                set settle 150e-12
+            }
+            lappend codes [list $band [expr {63 * $loaded}] $loaded $settle [expr {3.05 / $guess}]]
+        }
+        incr index
+    }
+    return $codes
+}
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+# Deck body with its transient step, which may be the @step@ placeholder of
+# spice::run_tried
+proc dco::deck {corner name sources stop step {trim 0}} {
+    set data [file join [dict get $corner dir] $name.txt]
+    set body "[dco::fixture $trim]\n$sources\n[dco::initial_state [dict get $corner vdd]]\n"
+    append body ".options klu\n.tran $step [format %.4e $stop] 0 $step\n"
+    append body ".control\nrun\nwrdata $data $dco::vectors\n.endc\n"
+    return $body
+}
+
+proc dco::waves {corner name} {
+    return [spice::read_wrdata [file join [dict get $corner dir] $name.txt] $dco::vectors]
+}
+
+proc dco::deck_run {corner name sources stop step} {
+    spice::run $corner $name [dco::deck $corner $name $sources $stop $step]
+    return [dco::waves $corner $name]
+}
+
+# The ring runs through every segment, armed from the start.
+proc dco::code_sources_armed {corner segments} {
+    set vdd [dict get $corner vdd]
+    return "[dco::code_sources $vdd $segments]\n[dco::stepped_source arm arm [list [list 0 $vdd]]]"
+}
+
+proc dco::code_run {corner name segments step} {
+    return [dco::deck_run $corner $name [dco::code_sources_armed $corner $segments] \
+        [lindex $segments end 5] $step]
+}
+
+# Frequency of each segment from the rising crossings of osc after it settled
+proc dco::segment_frequencies {wave vdd segments} {
+    set times  [dict get $wave time]
+    set values [dict get $wave v(osc)]
+    set result {}
+    foreach segment $segments {
+        lassign $segment start band fine dither settle end
+        if {[catch {measure::frequency $times $values [expr {$vdd / 2.0}] [expr {$start + $settle}] $end} frequency]} {
+            error "dco: band $band fine $fine dither $dither: $frequency"
+        }
+        lappend result $frequency
+    }
+    return $result
+}
