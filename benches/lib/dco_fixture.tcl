@@ -13,12 +13,16 @@ namespace eval dco {
 # Ref comes through two inverters on their own supply. The osc load is the
 # divider clock input (slvt) and the clock buffer input (lvt), each a one-fin
 # inverter on vdd_load, so that vdd_dco feeds the bias and the DCO alone.
+# The trim bits at 0 share one source, which keeps the deck of trim 0 and its
+# matrix order exactly as the dco bench has always run it.
 proc dco::fixture {{trim 0}} {
-    set trims {}
+    set trims "vtrim     trim_source 0 0\n"
+    if {$trim > 0} {
+        append trims "vtrim_set trim_set    0 {vdd}\n"
+    }
     for {set bit 0} {$bit < 3} {incr bit} {
-        set level [expr {($trim >> $bit) & 1 ? "{vdd}" : 0}]
-        append trims [format "vtrim%d    trim%d_source 0 %s\n" $bit $bit $level]
-        append trims [format "rtrim%d    trim%d_source trim%d {1000*res_scale}\n" $bit $bit $bit]
+        set source [expr {($trim >> $bit) & 1 ? "trim_set   " : "trim_source"}]
+        append trims [format "rtrim%d    %s trim%d {1000*res_scale}\n" $bit $source $bit]
     }
     return [string map [list @TRIMS@ $trims] {
 .subckt bench_inverter vdd vss in out
@@ -49,7 +53,7 @@ rref      ref_source  ref_drive {1000*res_scale}
 xref1     vdd_driver  0 ref_drive ref_middle bench_inverter
 xref2     vdd_driver  0 ref_middle ref bench_inverter
 
-* start trim
+* control inputs
 @TRIMS@
 * dut
 xbias     vdd_dco 0 vbp bias
