@@ -38,6 +38,47 @@ Nlatch_gate         latch_supply    clock_bar       vdd             vdd  pmos_lv
 Cw_latch_supply     latch_supply    vss  {wire_cap}
 
 * ------------------------------------------------------------------------------
+* Early hold
+* ------------------------------------------------------------------------------
+* fb is only four DCO periods wide, so an early fb can fall before ref rises.
+* hold is set when fb rises while ref is low and cleared once ref_flag, the
+* last ref tap, has risen. While hold is high no arbiter precharges, so the
+* fb decision stands until ref has risen. late marks an fb pulse that began
+* while ref was high, so that its tail after the falling ref does not set hold.
+Nlate_fb_p          late_bar        fb_dummy        vdd             vdd  pmos_lvt  l=20n  nfin=1         $ late_bar = not (fb and (ref or late))
+Nlate_ref_p         late_pull       clk_ref         vdd             vdd  pmos_lvt  l=20n  nfin=2         $ with late_keep_p, off while ref or late is high
+Nlate_keep_p        late_bar        late            late_pull       vdd  pmos_lvt  l=20n  nfin=2
+Nlate_fb_n          late_bar        fb_dummy        late_stack      vss  nmos_lvt  l=20n  nfin=2         $ sets late only while fb is high
+Nlate_ref_n         late_stack      clk_ref         vss             vss  nmos_lvt  l=20n  nfin=1         $ fb high while ref is high
+Nlate_keep_n        late_stack      late            vss             vss  nmos_lvt  l=20n  nfin=1         $ holds late to the end of the fb pulse
+Nlate_out_p         late            late_bar        vdd             vdd  pmos_lvt  l=20n  nfin=1         $ latch feedback
+Nlate_out_n         late            late_bar        vss             vss  nmos_lvt  l=20n  nfin=1
+Nhold_fb_p          hold_pull       fb_dummy        vdd             vdd  pmos_lvt  l=20n  nfin=2         $ dual of the set stack
+Nhold_ref_p         hold_pull       clock_bar       vdd             vdd  pmos_lvt  l=20n  nfin=2
+Nhold_late_p        hold_pull       late_bar        vdd             vdd  pmos_lvt  l=20n  nfin=2
+Nhold_keep_p        hold_bar        hold            hold_pull       vdd  pmos_lvt  l=20n  nfin=2         $ dual of the keep stack
+Nhold_clear_p       hold_bar        ref_flag_bar    hold_pull       vdd  pmos_lvt  l=20n  nfin=2         $ clears hold after the last ref tap rises
+Nhold_fb_n          hold_bar        fb_dummy        hold_set_ref    vss  nmos_lvt  l=20n  nfin=2         $ set: fb high
+Nhold_ref_n         hold_set_ref    clock_bar       hold_set_late   vss  nmos_lvt  l=20n  nfin=2         $ while ref is low
+Nhold_late_n        hold_set_late   late_bar        vss             vss  nmos_lvt  l=20n  nfin=2         $ and not the tail of a late pulse
+Nhold_keep_n        hold_bar        hold            hold_keep       vss  nmos_lvt  l=20n  nfin=1         $ keeps hold
+Nhold_clear_n       hold_keep       ref_flag_bar    vss             vss  nmos_lvt  l=20n  nfin=1         $ until ref_flag rises
+Nhold_out_p         hold            hold_bar        vdd             vdd  pmos_lvt  l=20n  nfin=2         $ drives eight precharge gates
+Nhold_out_n         hold            hold_bar        vss             vss  nmos_lvt  l=20n  nfin=2
+Nfb_dummy_hold_p    vdd             fb_dummy_bar    vdd             vdd  pmos_lvt  l=20n  nfin=2         $ as the hold set gates on clock_bar
+Nfb_dummy_hold_n    vss             fb_dummy_bar    vss             vss  nmos_lvt  l=20n  nfin=2
+Cw_late_bar         late_bar        vss  {wire_cap}
+Cw_late_pull        late_pull       vss  {wire_cap}
+Cw_late_stack       late_stack      vss  {wire_cap}
+Cw_late             late            vss  {wire_cap}
+Cw_hold_pull        hold_pull       vss  {wire_cap}
+Cw_hold_bar         hold_bar        vss  {wire_cap}
+Cw_hold_set_ref     hold_set_ref    vss  {wire_cap}
+Cw_hold_set_late    hold_set_late   vss  {wire_cap}
+Cw_hold_keep        hold_keep       vss  {wire_cap}
+Cw_hold             hold            vss  {wire_cap}
+
+* ------------------------------------------------------------------------------
 * Code drivers
 * ------------------------------------------------------------------------------
 * Each bit drives the source and drain of its unit loads in all three
@@ -138,6 +179,14 @@ Nfb_lo_out_p        fb_lo           fb_lo_node      vdd             vdd  pmos_lv
 Nfb_lo_out_n        fb_lo           fb_lo_node      vss             vss  nmos_lvt  l=20n  nfin=4
 Cw_fb_lo_node       fb_lo_node      vss  {wire_cap}
 
+* ref_flag tap for the hold clear, mirrored on fb_flag to keep the flag pair
+Nref_flag_tap_p     ref_flag_bar    ref_flag        vdd             vdd  pmos_lvt  l=20n  nfin=1         $ the latest ref edge of the four arbiters
+Nref_flag_tap_n     ref_flag_bar    ref_flag        vss             vss  nmos_lvt  l=20n  nfin=1
+Nfb_flag_tap_p      fb_flag_bar     fb_flag         vdd             vdd  pmos_lvt  l=20n  nfin=1         $ same load on fb_flag
+Nfb_flag_tap_n      fb_flag_bar     fb_flag         vss             vss  nmos_lvt  l=20n  nfin=1
+Cw_ref_flag_bar     ref_flag_bar    vss  {wire_cap}
+Cw_fb_flag_bar      fb_flag_bar     vss  {wire_cap}
+
 Cw_ref_hi           ref_hi          vss  {wire_cap}
 Cw_ref_flag         ref_flag        vss  {wire_cap}
 Cw_ref_lo           ref_lo          vss  {wire_cap}
@@ -157,9 +206,11 @@ Nlo_cross_fb        lo_sense_fb     lo_sense_ref    lo_foot_fb      vss  nmos_lv
 Nlo_keep_ref        lo_sense_ref    lo_sense_fb     vdd             vdd  pmos_lvt  l=20n  nfin=2         $ holds the losing side high
 Nlo_keep_fb         lo_sense_fb     lo_sense_ref    vdd             vdd  pmos_lvt  l=20n  nfin=2
 Nlo_pre_ref         lo_pre_ref      fb_lo           vdd             vdd  pmos_lvt  l=20n  nfin=2         $ precharge only while both inputs are low
-Nlo_pre_ref_in      lo_sense_ref    ref_lo          lo_pre_ref      vdd  pmos_lvt  l=20n  nfin=2
+Nlo_pre_ref_in      lo_charge_ref   ref_lo          lo_pre_ref      vdd  pmos_lvt  l=20n  nfin=2
+Nlo_pre_ref_hold    lo_sense_ref    hold            lo_charge_ref   vdd  pmos_lvt  l=20n  nfin=2         $ no precharge while hold is high
 Nlo_pre_fb          lo_pre_fb       ref_lo          vdd             vdd  pmos_lvt  l=20n  nfin=2
-Nlo_pre_fb_in       lo_sense_fb     fb_lo           lo_pre_fb       vdd  pmos_lvt  l=20n  nfin=2
+Nlo_pre_fb_in       lo_charge_fb    fb_lo           lo_pre_fb       vdd  pmos_lvt  l=20n  nfin=2
+Nlo_pre_fb_hold     lo_sense_fb     hold            lo_charge_fb    vdd  pmos_lvt  l=20n  nfin=2
 Nlo_set_p           lo              lo_sense_ref    latch_supply    vdd  pmos_lvt  l=20n  nfin=2         $ output latch
 Nlo_set_hold_p      lo              lo_bar          vdd             vdd  pmos_lvt  l=20n  nfin=2
 Nlo_set_n           lo              lo_sense_ref    lo_stack_ref    vss  nmos_lvt  l=20n  nfin=2
@@ -174,6 +225,8 @@ Cw_lo_foot_ref      lo_foot_ref     vss  {wire_cap}
 Cw_lo_foot_fb       lo_foot_fb      vss  {wire_cap}
 Cw_lo_pre_ref       lo_pre_ref      vss  {wire_cap}
 Cw_lo_pre_fb        lo_pre_fb       vss  {wire_cap}
+Cw_lo_charge_ref    lo_charge_ref   vss  {wire_cap}
+Cw_lo_charge_fb     lo_charge_fb    vss  {wire_cap}
 Cw_lo_bar           lo_bar          vss  {wire_cap}
 Cw_lo_stack_ref     lo_stack_ref    vss  {wire_cap}
 Cw_lo_stack_fb      lo_stack_fb     vss  {wire_cap}
@@ -186,9 +239,11 @@ Nmid_cross_fb       mid_sense_fb    mid_sense_ref   mid_foot_fb     vss  nmos_lv
 Nmid_keep_ref       mid_sense_ref   mid_sense_fb    vdd             vdd  pmos_lvt  l=20n  nfin=2
 Nmid_keep_fb        mid_sense_fb    mid_sense_ref   vdd             vdd  pmos_lvt  l=20n  nfin=2
 Nmid_pre_ref        mid_pre_ref     fb_mid          vdd             vdd  pmos_lvt  l=20n  nfin=2
-Nmid_pre_ref_in     mid_sense_ref   ref_mid         mid_pre_ref     vdd  pmos_lvt  l=20n  nfin=2
+Nmid_pre_ref_in     mid_charge_ref  ref_mid         mid_pre_ref     vdd  pmos_lvt  l=20n  nfin=2
+Nmid_pre_ref_hold   mid_sense_ref   hold            mid_charge_ref  vdd  pmos_lvt  l=20n  nfin=2
 Nmid_pre_fb         mid_pre_fb      ref_mid         vdd             vdd  pmos_lvt  l=20n  nfin=2
-Nmid_pre_fb_in      mid_sense_fb    fb_mid          mid_pre_fb      vdd  pmos_lvt  l=20n  nfin=2
+Nmid_pre_fb_in      mid_charge_fb   fb_mid          mid_pre_fb      vdd  pmos_lvt  l=20n  nfin=2
+Nmid_pre_fb_hold    mid_sense_fb    hold            mid_charge_fb   vdd  pmos_lvt  l=20n  nfin=2
 Nmid_set_p          mid             mid_sense_ref   latch_supply    vdd  pmos_lvt  l=20n  nfin=2
 Nmid_set_hold_p     mid             mid_bar         vdd             vdd  pmos_lvt  l=20n  nfin=2
 Nmid_set_n          mid             mid_sense_ref   mid_stack_ref   vss  nmos_lvt  l=20n  nfin=2
@@ -203,6 +258,8 @@ Cw_mid_foot_ref     mid_foot_ref    vss  {wire_cap}
 Cw_mid_foot_fb      mid_foot_fb     vss  {wire_cap}
 Cw_mid_pre_ref      mid_pre_ref     vss  {wire_cap}
 Cw_mid_pre_fb       mid_pre_fb      vss  {wire_cap}
+Cw_mid_charge_ref   mid_charge_ref  vss  {wire_cap}
+Cw_mid_charge_fb    mid_charge_fb   vss  {wire_cap}
 Cw_mid_bar          mid_bar         vss  {wire_cap}
 Cw_mid_stack_ref    mid_stack_ref   vss  {wire_cap}
 Cw_mid_stack_fb     mid_stack_fb    vss  {wire_cap}
@@ -215,9 +272,11 @@ Nhi_cross_fb        hi_sense_fb     hi_sense_ref    hi_foot_fb      vss  nmos_lv
 Nhi_keep_ref        hi_sense_ref    hi_sense_fb     vdd             vdd  pmos_lvt  l=20n  nfin=2
 Nhi_keep_fb         hi_sense_fb     hi_sense_ref    vdd             vdd  pmos_lvt  l=20n  nfin=2
 Nhi_pre_ref         hi_pre_ref      fb_hi           vdd             vdd  pmos_lvt  l=20n  nfin=2
-Nhi_pre_ref_in      hi_sense_ref    ref_hi          hi_pre_ref      vdd  pmos_lvt  l=20n  nfin=2
+Nhi_pre_ref_in      hi_charge_ref   ref_hi          hi_pre_ref      vdd  pmos_lvt  l=20n  nfin=2
+Nhi_pre_ref_hold    hi_sense_ref    hold            hi_charge_ref   vdd  pmos_lvt  l=20n  nfin=2
 Nhi_pre_fb          hi_pre_fb       ref_hi          vdd             vdd  pmos_lvt  l=20n  nfin=2
-Nhi_pre_fb_in       hi_sense_fb     fb_hi           hi_pre_fb       vdd  pmos_lvt  l=20n  nfin=2
+Nhi_pre_fb_in       hi_charge_fb    fb_hi           hi_pre_fb       vdd  pmos_lvt  l=20n  nfin=2
+Nhi_pre_fb_hold     hi_sense_fb     hold            hi_charge_fb    vdd  pmos_lvt  l=20n  nfin=2
 Nhi_set_p           hi              hi_sense_ref    latch_supply    vdd  pmos_lvt  l=20n  nfin=2
 Nhi_set_hold_p      hi              hi_bar          vdd             vdd  pmos_lvt  l=20n  nfin=2
 Nhi_set_n           hi              hi_sense_ref    hi_stack_ref    vss  nmos_lvt  l=20n  nfin=2
@@ -232,6 +291,8 @@ Cw_hi_foot_ref      hi_foot_ref     vss  {wire_cap}
 Cw_hi_foot_fb       hi_foot_fb      vss  {wire_cap}
 Cw_hi_pre_ref       hi_pre_ref      vss  {wire_cap}
 Cw_hi_pre_fb        hi_pre_fb       vss  {wire_cap}
+Cw_hi_charge_ref    hi_charge_ref   vss  {wire_cap}
+Cw_hi_charge_fb     hi_charge_fb    vss  {wire_cap}
 Cw_hi_bar           hi_bar          vss  {wire_cap}
 Cw_hi_stack_ref     hi_stack_ref    vss  {wire_cap}
 Cw_hi_stack_fb      hi_stack_fb     vss  {wire_cap}
@@ -244,9 +305,11 @@ Nflag_cross_fb      flag_sense_fb   flag_sense_ref  flag_foot_fb    vss  nmos_lv
 Nflag_keep_ref      flag_sense_ref  flag_sense_fb   vdd             vdd  pmos_lvt  l=20n  nfin=2
 Nflag_keep_fb       flag_sense_fb   flag_sense_ref  vdd             vdd  pmos_lvt  l=20n  nfin=2
 Nflag_pre_ref       flag_pre_ref    fb_flag         vdd             vdd  pmos_lvt  l=20n  nfin=2
-Nflag_pre_ref_in    flag_sense_ref  ref_flag        flag_pre_ref    vdd  pmos_lvt  l=20n  nfin=2
+Nflag_pre_ref_in    flag_charge_ref ref_flag        flag_pre_ref    vdd  pmos_lvt  l=20n  nfin=2
+Nflag_pre_ref_hold  flag_sense_ref  hold            flag_charge_ref vdd  pmos_lvt  l=20n  nfin=2
 Nflag_pre_fb        flag_pre_fb     ref_flag        vdd             vdd  pmos_lvt  l=20n  nfin=2
-Nflag_pre_fb_in     flag_sense_fb   fb_flag         flag_pre_fb     vdd  pmos_lvt  l=20n  nfin=2
+Nflag_pre_fb_in     flag_charge_fb  fb_flag         flag_pre_fb     vdd  pmos_lvt  l=20n  nfin=2
+Nflag_pre_fb_hold   flag_sense_fb   hold            flag_charge_fb  vdd  pmos_lvt  l=20n  nfin=2
 Nflag_set_p         flag            flag_sense_ref  latch_supply    vdd  pmos_lvt  l=20n  nfin=2
 Nflag_set_hold_p    flag            flag_bar        vdd             vdd  pmos_lvt  l=20n  nfin=2
 Nflag_set_n         flag            flag_sense_ref  flag_stack_ref  vss  nmos_lvt  l=20n  nfin=2
@@ -261,6 +324,8 @@ Cw_flag_foot_ref    flag_foot_ref   vss  {wire_cap}
 Cw_flag_foot_fb     flag_foot_fb    vss  {wire_cap}
 Cw_flag_pre_ref     flag_pre_ref    vss  {wire_cap}
 Cw_flag_pre_fb      flag_pre_fb     vss  {wire_cap}
+Cw_flag_charge_ref  flag_charge_ref vss  {wire_cap}
+Cw_flag_charge_fb   flag_charge_fb  vss  {wire_cap}
 Cw_flag_bar         flag_bar        vss  {wire_cap}
 Cw_flag_stack_ref   flag_stack_ref  vss  {wire_cap}
 Cw_flag_stack_fb    flag_stack_fb   vss  {wire_cap}
