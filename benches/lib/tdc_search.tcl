@@ -1,0 +1,355 @@
+# ==============================================================================
+# tdc_search.tcl  TDC fixture and arbiter threshold search
+# ==============================================================================
+
+source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval tdc {
+    # With trap, ASAP7 stops now and then with "timestep too small" as a
+    # latch resolves: at steps of 4 ps and more, and at the default abstol
+    # (1 pA) and chgtol (10 fC) at any step. rshunt (1 GOhm on every node),
+    # abstol of 0.1 nA and chgtol of 0.1 aC make it rare at 3 ps, and a run
+    # that stops is tried again with the next smaller step. Gmin stepping is
+    # skipped, because at code 0 it fails slowly on the unit loads held off
+    # and source stepping finds the operating point at once.
+    variable options ".options abstol=1e-10 chgtol=1e-16 rshunt=1e9 gminsteps=0"
+    variable steps   {2.5e-12 2e-12 1.5e-12}
+    variable ramp    15e-12
+    variable edge    60e-12
+
+    # Every search bisects a window of 3.2 ps around the threshold that the
+    # tap delays predict, five halvings to 0.1 ps.
+    variable window   1.6e-12
+    variable halvings 5
+
+    # A probe lasts until the later input of its arbiter has risen, plus the
+    # time the arbiter and output latch take at the slowest corner.
+    variable decide 60e-12
+
+    variable outputs {lo mid hi flag}
+}
+
+# ------------------------------------------------------------------------------
+# Fixture
+# ------------------------------------------------------------------------------
+
+proc tdc::pwl {points} {
+    set words {}
+    foreach {time level} $points {
+        lappend words [format "%.6e %s" $time $level]
+    }
+    return "pwl([join $words { }])"
+}
+
+proc tdc::inverter {name out in nfin} {
+    return [join [list \
+        [format "N%-14s %-16s %-16s vdd  vdd  pmos_lvt  l=20n  nfin=%d" ${name}_p $out $in $nfin] \
+        [format "N%-14s %-16s %-16s 0    0    nmos_lvt  l=20n  nfin=%d" ${name}_n $out $in $nfin]] \n]
+}
+
+proc tdc::wire {net} {
+    return [format "Cw_%-12s %-16s 0  {wire_cap}" $net $net]
+}
+
+# ref and fb come through two inverters each, which give edges of about 20 ps
+# at the ports. The code bits come through 1 kOhm, as from a logic output.
+proc tdc::fixture {vdd ref_source fb_source code_sources} {
+    set lines {}
+    lappend lines "Vbench vdd 0 {vdd}"
+    lappend lines "Vtdc   vdd_tdc 0 {vdd}"
+
+    lappend lines "" "* ref and fb drivers"
+    lappend lines "Vref_source ref_source 0 $ref_source"
+    lappend lines "Vfb_source  fb_source  0 $fb_source"
+    foreach side {ref fb} {
+        lappend lines [tdc::inverter ${side}_first ${side}_driver ${side}_source 2]
+        lappend lines [tdc::inverter ${side}_last $side ${side}_driver 1]
+        lappend lines [tdc::wire ${side}_driver] [tdc::wire $side]
+    }
+
+    lappend lines "" "* Tres code"
+    foreach bit {0 1 2 3 4 5 6} source $code_sources {
+        lappend lines "Vtres${bit}_source tres${bit}_source 0 $source"
+        lappend lines "Rtres${bit} tres${bit}_source tres${bit} {1e3*res_scale}"
+        lappend lines [tdc::wire tres$bit]
+    }
+
+    # The output latches and the early hold start cleared. Left to the
+    # operating point they sit at their metastable point, which also takes
+    # long to find.
+    lappend lines "" "* device under test"
+    lappend lines "Xtdc vdd_tdc 0 ref fb tres0 tres1 tres2 tres3 tres4 tres5 tres6 lo mid hi flag clk_ref tdc"
+    set nodes {}
+    foreach latch {lo mid hi flag hold late} {
+        lappend nodes "v(xtdc.$latch)=0" "v(xtdc.${latch}_bar)=$vdd"
+    }
+    lappend lines ".ic [join $nodes { }]"
+
+    lappend lines "" "* logic inputs of 0.5 fF, and 5 fF of clock"
+    foreach output {lo mid hi flag} {
+        lappend lines "C${output}_input $output 0 {0.5e-15*cap_scale}" [tdc::wire $output]
+    }
+    lappend lines "Cclock_input clk_ref 0 {5e-15*cap_scale}" [tdc::wire clk_ref]
+    return [join $lines \n]
+}
+
+# A run that stops with "timestep too small" is tried with the next step, and
+# says so. Any other failure ends the bench. The deck marks its step @step@.
+proc tdc::run_tried {corner name steps deck} {
+    foreach step $steps {
+        if {![catch {spice::run $corner $name [string map [list @step@ $step] $deck]} log]} {
+            return $log
+        }
+        if {![string match "*Timestep too small*" $log]} {
+            error $log
+        }
+        puts stderr "$name stopped with a $step s step, run again"
+    }
+    error $log
+}
+
+# Deck lines that put a Tres code on the fixture's bit parameters
+proc tdc::code_params {vdd code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 127} {
+        error "Tres code $code is not in 0..127"
+    }
+    set lines {}
+    for {set bit 0} {$bit < 7} {incr bit} {
+        lappend lines "alterparam bit$bit = [expr {(($code >> $bit) & 1) * $vdd}]"
+    }
+    return $lines
+}
+
+# Fixture of one ref edge and one fb edge dt later, code on parameters
+proc tdc::edge_deck {vdd} {
+    variable edge
+    variable ramp
+    set ref_edge [tdc::pwl [list 0 0 $edge 0 [expr {$edge + $ramp}] $vdd]]
+    set fb_edge  "pwl(0 0 {$edge+dt} 0 {$edge+dt+$ramp} $vdd)"
+    set bits {}
+    for {set bit 0} {$bit < 7} {incr bit} {
+        lappend bits "{bit$bit}"
+    }
+    return [join [list \
+        ".param dt=0 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0 bit6=0" \
+        [tdc::fixture $vdd $ref_edge $fb_edge $bits]] \n]
+}
+
+# ------------------------------------------------------------------------------
+# Decisions
+# ------------------------------------------------------------------------------
+
+# Number of wrong decisions of one output: its level at each capture time
+# against the expected bit.
+proc tdc::wrong_decisions {times values level captures expected} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "[llength $times] times and [llength $values] values"
+    }
+    if {[llength $captures] != [llength $expected] || [llength $captures] == 0} {
+        error "[llength $captures] capture times and [llength $expected] expected bits"
+    }
+    set wrong 0
+    foreach capture $captures bit $expected {
+        if {$bit ni {0 1}} {
+            error "expected bit $bit is neither 0 nor 1"
+        }
+        if {![spice::finite $capture] || $capture < [lindex $times 0] || $capture > [lindex $times end]} {
+            error "capture time $capture lies outside the waveform"
+        }
+        set index [lsearch -sorted -real -bisect $times $capture]
+        set value [lindex $values $index]
+        if {![spice::finite $value]} {
+            error "output value $value is not a number"
+        }
+        if {($value > $level) != $bit} {
+            incr wrong
+        }
+    }
+    return $wrong
+}
+
+# ------------------------------------------------------------------------------
+# Tap delays
+# ------------------------------------------------------------------------------
+
+# Arbiter inputs of each output, ref side first
+proc tdc::taps {output} {
+    switch -- $output {
+        lo   {return {xtdc.ref_lo xtdc.fb_lo}}
+        mid  {return {xtdc.ref_mid xtdc.fb_mid}}
+        hi   {return {xtdc.ref_hi xtdc.fb_hi}}
+        flag {return {xtdc.ref_flag xtdc.fb_flag}}
+    }
+    error "no TDC output $output"
+}
+
+# Threshold that the tap delays of one edge pair predict for each output (the
+# ref path delay less the fb path delay), and the time by which both inputs
+# of its arbiter have risen, from the columns of a wrdata file.
+proc tdc::predict {waves half} {
+    set times [dict get $waves time]
+    foreach port {ref fb} {
+        set found [measure::crossings $times [dict get $waves $port] $half rise]
+        if {[llength $found] != 1} {
+            error "port $port rises [llength $found] times in a tap run"
+        }
+        set port_rise($port) [lindex $found 0]
+    }
+    set result {}
+    foreach output $tdc::outputs {
+        lassign [tdc::taps $output] ref_tap fb_tap
+        foreach side {ref fb} tap [list $ref_tap $fb_tap] {
+            set found [measure::crossings $times [dict get $waves $tap] $half rise]
+            if {[llength $found] != 1} {
+                error "$tap rises [llength $found] times in a tap run"
+            }
+            set tap_rise($side) [lindex $found 0]
+        }
+        set predicted [expr {($tap_rise(ref) - $port_rise(ref)) - ($tap_rise(fb) - $port_rise(fb))}]
+        dict set result $output [list $predicted [expr {max($tap_rise(ref), $tap_rise(fb))}]]
+    }
+    return $result
+}
+
+# One edge pair at dt = 0 for every code, in one deck
+proc tdc::tap_runs {corner codes} {
+    set vdd  [dict get $corner vdd]
+    set dir  [dict get $corner dir]
+    set nets {ref fb}
+    foreach output $tdc::outputs {
+        lappend nets {*}[tdc::taps $output]
+    }
+    set vectors {}
+    foreach net $nets {
+        lappend vectors "v($net)"
+    }
+    set control {}
+    foreach code $codes {
+        lappend control {*}[tdc::code_params $vdd $code] \
+            "reset" \
+            "tran 1p 400p 0 @step@" \
+            "wrdata [file join $dir tdc_taps_$code.dat] [join $vectors { }]"
+    }
+    tdc::run_tried $corner tdc_taps $tdc::steps [join [list \
+        [tdc::edge_deck $vdd] "" $tdc::options \
+        ".control" [join $control \n] ".endc"] \n]
+
+    set result {}
+    foreach code $codes {
+        set waves [spice::read_wrdata [file join $dir tdc_taps_$code.dat] $nets]
+        dict set result $code [tdc::predict $waves [expr {$vdd / 2.0}]]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Bisection
+# ------------------------------------------------------------------------------
+
+# Control lines of one search. An output at 1 means dt is above its
+# threshold. A decision never seen in the bisection is tried at its end of
+# the window, and the echo line carries the final bracket and whether each
+# decision was seen.
+proc tdc::search_control {name output low high halvings length} {
+    set probe [list \
+        "reset" \
+        "tran 1p $length 0 @step@" \
+        "let level = v($output)\[length(time) - 1\]"]
+    set lines [list \
+        "let low = $low" \
+        "let high = $high" \
+        "let seen_zero = 0" \
+        "let seen_one = 0" \
+        "let count = 0" \
+        "while count < $halvings" \
+        "  let probe = (low + high) / 2" \
+        "  alterparam dt = \$&probe" \
+        {*}[lmap line $probe {string cat "  " $line}] \
+        "  if level gt half" \
+        "    let high = probe" \
+        "    let seen_one = 1" \
+        "  else" \
+        "    let low = probe" \
+        "    let seen_zero = 1" \
+        "  end" \
+        "  let count = count + 1" \
+        "end"]
+    foreach {seen end test} {seen_one high gt seen_zero low le} {
+        lappend lines \
+            "if $seen eq 0" \
+            "  alterparam dt = \$&$end" \
+            {*}[lmap line $probe {string cat "  " $line}] \
+            "  if level $test half" \
+            "    let $seen = 1" \
+            "  end" \
+            "end"
+    }
+    lappend lines "echo search $name \$&low \$&high \$&seen_zero \$&seen_one"
+    return $lines
+}
+
+# Threshold (ps) of one search from its echo line. A search that never saw
+# both decisions did not bracket its threshold and fails.
+proc tdc::search_result {log name} {
+    set pattern "^search [spice::quote $name] (\\S+) (\\S+) (\\S+) (\\S+)\\s*$"
+    if {![regexp -line $pattern $log -> low high zero one]} {
+        error "search $name left no result"
+    }
+    foreach word [list $low $high $zero $one] {
+        if {![spice::finite $word]} {
+            error "search $name left a value that is not a number: $word"
+        }
+    }
+    if {$high < $low} {
+        error "search $name ended with its bracket reversed"
+    }
+    if {!$zero || !$one} {
+        error [format "search %s did not bracket its threshold in \[%.3f, %.3f\] ps" \
+            $name [expr {$low * 1e12}] [expr {$high * 1e12}]]
+    }
+    return [expr {($low + $high) / 2.0 * 1e12}]
+}
+
+# ------------------------------------------------------------------------------
+# Thresholds
+# ------------------------------------------------------------------------------
+
+# dt (ps) at which each output changes from 0 to 1, for each code: a dict of
+# code to a dict of output to threshold. One deck runs every search.
+proc tdc::thresholds {corner codes outputs} {
+    variable window
+    variable halvings
+    variable decide
+    variable edge
+    if {[llength $codes] == 0 || [llength $outputs] == 0} {
+        error "no code or no output to search"
+    }
+    foreach output $outputs {
+        tdc::taps $output
+    }
+    set vdd       [dict get $corner vdd]
+    set predicted [tdc::tap_runs $corner $codes]
+
+    set control [list "let half = [expr {$vdd / 2.0}]"]
+    foreach code $codes {
+        lappend control "" "* code $code" {*}[tdc::code_params $vdd $code]
+        foreach output $outputs {
+            lassign [dict get $predicted $code $output] centre inputs
+            set length [expr {$inputs + $window + $decide}]
+            lappend control {*}[tdc::search_control ${output}_$code $output \
+                [expr {$centre - $window}] [expr {$centre + $window}] $halvings $length]
+        }
+    }
+    set log [tdc::run_tried $corner tdc_search $tdc::steps [join [list \
+        [tdc::edge_deck $vdd] "" $tdc::options \
+        ".control" [join $control \n] ".endc"] \n]]
+
+    set result {}
+    foreach code $codes {
+        foreach output $outputs {
+            dict set result $code $output [tdc::search_result $log ${output}_$code]
+        }
+    }
+    return $result
+}
