@@ -197,4 +197,41 @@ test measured-bands-7 {every seventh band ends on 63 once} -body {
     fit::measured_bands 7
 } -result {0 7 14 21 28 35 42 49 56 63}
 
+# ------------------------------------------------------------------------------
+# fit::tdc_thresholds
+# ------------------------------------------------------------------------------
+
+# Search results stand in for tdc::thresholds, which keeps the TDC library
+# from being loaded.
+namespace eval tdc {}
+proc tdc::thresholds {corner codes outputs} {
+    return $::tdc_found
+}
+
+set tdc_found {
+    127 {lo -19.5 mid 0.4 hi 20.2 flag 40.1}
+    0   {lo -1.0 mid 0.2 hi 1.3 flag 2.5}
+    64  {lo -9.6 mid 0.3 hi 10.4 flag 21.3}
+    22  {lo -4.1 mid 0.25 hi 4.6 flag 9.0}
+}
+
+test tdc-thresholds-rows {rows come in ascending code with lo, mid, hi and flag} -body {
+    fit::tdc_thresholds {} $root
+} -result {{0 -1.0 0.2 1.3 2.5} {22 -4.1 0.25 4.6 9.0} {64 -9.6 0.3 10.4 21.3} {127 -19.5 0.4 20.2 40.1}}
+
+test tdc-thresholds-missing-code {a code without a result fails} -body {
+    set tdc_found [dict remove $tdc_found 22]
+    fit::tdc_thresholds {} $root
+} -returnCodes error -result {tdc::thresholds gave no result for code 22}
+
+test tdc-thresholds-missing-output {a code without its flag threshold fails} -body {
+    dict set tdc_found 22 {lo -4.1 mid 0.25 hi 4.6}
+    fit::tdc_thresholds {} $root
+} -returnCodes error -result {tdc::thresholds gave no flag threshold at code 22}
+
+test tdc-thresholds-garbled {a threshold that is not a number fails} -body {
+    dict set tdc_found 22 {lo -4.1 mid nan hi 4.6 flag 9.0}
+    fit::tdc_thresholds {} $root
+} -returnCodes error -match glob -result {mid threshold at code 22 is not a finite number*}
+
 cleanupTests

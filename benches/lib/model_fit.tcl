@@ -236,8 +236,8 @@ proc fit::divider_delays {corner} {
 proc fit::tdc_thresholds {corner root} {
     variable tdc_codes
     variable tdc_outputs
-    if {[info commands tdc::thresholds] eq ""} {
-        source [file join $root benches lib tdc_search.tcl]
+    if {[info commands ::tdc::thresholds] eq ""} {
+        uplevel #0 [list source [file join $root benches lib tdc_search.tcl]]
     }
     set found [tdc::thresholds $corner $tdc_codes $tdc_outputs]
     set result {}
