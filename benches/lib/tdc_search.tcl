@@ -94,20 +94,8 @@ proc tdc::fixture {vdd ref_source fb_source code_sources} {
     return [join $lines \n]
 }
 
-# A run that stops with "timestep too small" is tried with the next step, and
-# says so. Any other failure ends the bench. The deck marks its step @step@.
-proc tdc::run_tried {corner name steps deck} {
-    foreach step $steps {
-        if {![catch {spice::run $corner $name [string map [list @step@ $step] $deck]} log]} {
-            return $log
-        }
-        if {![string match "*Timestep too small*" $log]} {
-            error $log
-        }
-        puts stderr "$name stopped with a $step s step, run again"
-    }
-    error $log
-}
+# The TDC decks mark their step @step@ and take the retry of the bench library.
+interp alias {} tdc::run_tried {} spice::run_tried
 
 # Deck lines that put a Tres code on the fixture's bit parameters
 proc tdc::code_params {vdd code} {
