@@ -321,7 +321,6 @@ proc tdc::thresholds {corner codes outputs} {
     variable window
     variable halvings
     variable decide
-    variable edge
     if {[llength $codes] == 0 || [llength $outputs] == 0} {
         error "no code or no output to search"
     }
