@@ -13,8 +13,9 @@ namespace eval dco {
 # Ref comes through two inverters on their own supply. The osc load is the
 # divider clock input (slvt) and the clock buffer input (lvt), each a one-fin
 # inverter on vdd_load, so that vdd_dco feeds the bias and the DCO alone.
-# The trim bits at 0 share one source, which keeps the deck of trim 0 and its
-# matrix order exactly as the dco bench has always run it.
+# Trim bits at 0 share one grounded source and bits at 1 one source at vdd.
+# A source for each bit reorders the matrix and moves the dco bench figures
+# in their fourth digit.
 proc dco::fixture {{trim 0}} {
     set trims "vtrim     trim_source 0 0\n"
     if {$trim > 0} {
