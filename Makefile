@@ -10,7 +10,7 @@ RTL      := $(wildcard rtl/*.sv)
 BEHAV_VA := $(wildcard model/behavioural/*.va)
 export TMPDIR := /tmp
 
-.PHONY: all build test test-tcl test-rtl loop loop-behavioural benches signoff clean
+.PHONY: all build test test-tcl test-rtl loop loop-behavioural model benches signoff clean
 
 all: build
 
@@ -18,7 +18,7 @@ all: build
 # Build from source
 # ------------------------------------------------------------------------------
 
-build: $(BUILD)/woltile_cosim.vvp $(BUILD)/woltile_ctrl_tb.vvp \
+build: $(BUILD)/woltile_cosim.vvp $(BUILD)/woltile_ctrl_tb.vvp $(BUILD)/model/phase_dco.osdi \
        $(patsubst model/behavioural/%.va,$(BUILD)/behavioural/%.osdi,$(BEHAV_VA))
 
 $(BUILD)/woltile_cosim.vvp: $(RTL) model/woltile_cosim.sv
@@ -28,6 +28,14 @@ $(BUILD)/woltile_cosim.vvp: $(RTL) model/woltile_cosim.sv
 $(BUILD)/woltile_ctrl_tb.vvp: $(RTL) $(wildcard tb/*.sv)
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ -s woltile_ctrl_tb $(RTL) $(wildcard tb/*.sv)
+
+$(BUILD)/woltile_model.vvp: $(RTL) model/woltile_model.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ -s woltile_model $(RTL) model/woltile_model.sv
+
+$(BUILD)/model/phase_dco.osdi: model/phase_dco.va
+	mkdir -p $(BUILD)/model
+	openvaf $< -o $@
 
 $(BUILD)/behavioural/%.osdi: model/behavioural/%.va
 	mkdir -p $(BUILD)/behavioural
@@ -54,6 +62,9 @@ test-rtl: $(BUILD)/woltile_ctrl_tb.vvp
 
 loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+model: build
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 # The same loop on the behavioural DCO, TDC and divider
 loop-behavioural: build

@@ -1,0 +1,432 @@
+# ==============================================================================
+# model.tcl  phase-domain loop of woltile in ngspice
+# ==============================================================================
+
+namespace eval model {
+    variable reference_hz 400e6
+    variable period_ps    2500.0
+
+    # Reference edges of 100 ps and steps of at most a quarter period keep
+    # clk_fb (at most about 600 MHz) and the reference resolved.
+    variable ref_edge     100e-12
+    variable max_step     625e-12
+    variable logic_delay  20e-12
+    variable code_edge    100e-12
+
+    # script addresses of the model controls in woltile_model.sv
+    variable op_scale 16
+    variable op_wait  17
+    variable op_read  18
+    variable op_end   19
+
+    # d_cosim output pins in declared order, first pin on the top bit
+    variable outputs {}
+    foreach bit {5 4 3 2 1 0}                 { lappend outputs band$bit }
+    foreach bit {5 4 3 2 1 0}                 { lappend outputs integer$bit }
+    foreach bit {9 8 7 6 5 4 3 2 1 0}         { lappend outputs fraction$bit }
+    foreach bit {2 1 0}                       { lappend outputs ratio$bit }
+    foreach bit {6 5 4 3 2 1 0}               { lappend outputs tres$bit }
+    foreach bit {2 1 0}                       { lappend outputs trim$bit }
+    lappend outputs run
+    foreach bit {2 1 0}                       { lappend outputs scale$bit }
+    lappend outputs done
+    foreach bit {7 6 5 4 3 2 1 0}             { lappend outputs status$bit }
+
+    variable columns {cycle edge_ps code flag band fine_word ratio tres trim arm run locked gear cal_busy cal_fail scale}
+}
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+# Checks the fit dict and returns it with the optional keys filled in.
+proc model::check_params {params} {
+    foreach key {bands tdc start_ps divider_ps} {
+        if {![dict exists $params $key]} {
+            error "model parameters have no $key"
+        }
+    }
+    set previous -1
+    foreach row [dict get $params bands] {
+        if {[llength $row] != 3} {
+            error "band row is not {band fmax fmin}: '$row'"
+        }
+        lassign $row band fmax fmin
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "band row holds a value that is not a number: '$row'"
+            }
+        }
+        if {$band <= $previous || $fmax <= $fmin || $fmin <= 0} {
+            error "band rows must ascend with fmax above fmin: '$row'"
+        }
+        set previous $band
+    }
+    if {[llength [dict get $params bands]] == 0} {
+        error "model parameters hold no band"
+    }
+    set previous -1
+    foreach row [dict get $params tdc] {
+        if {[llength $row] != 5} {
+            error "TDC row is not {code lo mid hi flag}: '$row'"
+        }
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "TDC row holds a value that is not a number: '$row'"
+            }
+        }
+        if {[lindex $row 0] <= $previous} {
+            error "TDC rows must ascend in code: '$row'"
+        }
+        set previous [lindex $row 0]
+    }
+    if {[llength [dict get $params tdc]] == 0} {
+        error "model parameters hold no TDC row"
+    }
+    if {[llength [dict get $params start_ps]] != 8} {
+        error "start_ps must hold 8 values, one a start trim"
+    }
+    foreach value [list {*}[dict get $params start_ps] [dict get $params divider_ps]] {
+        if {![string is double -strict $value]} {
+            error "start or divider delay is not a number: '$value'"
+        }
+    }
+    if {![dict exists $params scales]} {
+        dict set params scales {1.0}
+    }
+    if {[llength [dict get $params scales]] < 1 || [llength [dict get $params scales]] > 8} {
+        error "scales must hold 1 to 8 frequency scale factors"
+    }
+    return $params
+}
+
+# Ring frequency (Hz) at a band and a fine load count with its fraction, as
+# the deck computes it
+proc model::frequency {params band fine {scale 1.0}} {
+    set fmax [model::interpolate [lmap row [dict get $params bands] {list [lindex $row 0] [lindex $row 1]}] $band]
+    set fmin [model::interpolate [lmap row [dict get $params bands] {list [lindex $row 0] [lindex $row 2]}] $band]
+    return [expr {$scale * ($fmax - $fine * ($fmax - $fmin) / 64.0)}]
+}
+
+# Linear in x between points, held flat past either end, as the deck's pwl
+proc model::interpolate {points x} {
+    lassign [lindex $points 0] x0 y0
+    if {$x <= $x0} {
+        return $y0
+    }
+    foreach point [lrange $points 1 end] {
+        lassign $point x1 y1
+        if {$x <= $x1} {
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
+        }
+        set x0 $x1
+        set y0 $y1
+    }
+    return $y0
+}
+
+# ngspice pwl() arguments from {x y} points, with a second point where
+# there is only one
+proc model::pwl {input points} {
+    if {[llength $points] == 1} {
+        lassign [lindex $points 0] x y
+        lappend points [list [expr {$x + 1}] $y]
+    }
+    set terms {}
+    foreach point $points {
+        lassign $point x y
+        lappend terms [format %.6g $x] [format %.9g $y]
+    }
+    return "pwl($input, [join $terms {, }])"
+}
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+proc model::sum {nodes weights} {
+    set terms {}
+    foreach node $nodes weight $weights {
+        lappend terms "$weight*v($node)"
+    }
+    return [join $terms +]
+}
+
+proc model::deck {params vvp script log data stop} {
+    variable period_ps
+    set period [expr {$period_ps * 1e-12}]
+    set half   [expr {$period / 2.0}]
+    set edge   $model::ref_edge
+    set inputs {ref fb cmp_lo cmp_mid cmp_hi cmp_flag rst}
+    set digital_in  [lmap name $inputs {string cat d_ $name}]
+    set digital_out [lmap name $model::outputs {string cat d_ $name}]
+    set analog_out  {}
+    set bridged     {}
+    foreach name $model::outputs {
+        if {![string match status* $name]} {
+            lappend bridged  d_$name
+            lappend analog_out q_$name
+        }
+    }
+    set arguments [list $vvp "+script+$script" "+log+$log"]
+    set quoted [join [lmap word $arguments {string cat \" $word \"}] " "]
+
+    set lines {}
+
+    # reference, its 0.5 crossings on whole periods
+    lappend lines "vref      ref      0  pulse(0 1 [expr {$period - $edge / 2}] $edge $edge [expr {$half - $edge}] $period)"
+    lappend lines "vrst      rst      0  pwl(0 0 [expr {0.3 * $period}] 0 [expr {0.3 * $period + 10e-12}] 1)"
+
+    # logic
+    lappend lines ".model bridge_in  adc_bridge in_low=0.5 in_high=0.5 rise_delay=$model::logic_delay fall_delay=$model::logic_delay"
+    lappend lines ".model bridge_out dac_bridge out_low=0 out_high=1 out_undef=0 input_load=1e-15 t_rise=$model::code_edge t_fall=$model::code_edge"
+    lappend lines ".model logic d_cosim simulation=\"ivlng\" delay=$model::logic_delay sim_args=\[$quoted\]"
+    lappend lines "abridge_in  \[[join $inputs]\] \[[join $digital_in]\] bridge_in"
+    lappend lines "alogic      \[[join $digital_in]\] \[[join $digital_out]\] logic"
+    lappend lines "abridge_out \[[join $bridged]\] \[[join $analog_out]\] bridge_out"
+
+    # codes
+    lappend lines "bband     band     0  v=[model::sum {q_band5 q_band4 q_band3 q_band2 q_band1 q_band0} {32 16 8 4 2 1}]"
+    set fraction [model::sum {q_fraction9 q_fraction8 q_fraction7 q_fraction6 q_fraction5 q_fraction4 q_fraction3 q_fraction2 q_fraction1 q_fraction0} \
+        {512 256 128 64 32 16 8 4 2 1}]
+    lappend lines "bfine     fine     0  v=[model::sum {q_integer5 q_integer4 q_integer3 q_integer2 q_integer1 q_integer0} {32 16 8 4 2 1}]+($fraction)/1024"
+    lappend lines "bratio    ratio    0  v=8+[model::sum {q_ratio2 q_ratio1 q_ratio0} {4 2 1}]"
+    lappend lines "btres     tres     0  v=[model::sum {q_tres6 q_tres5 q_tres4 q_tres3 q_tres2 q_tres1 q_tres0} {64 32 16 8 4 2 1}]"
+    lappend lines "btrim     trim     0  v=[model::sum {q_trim2 q_trim1 q_trim0} {4 2 1}]"
+    lappend lines "bslot     slot     0  v=[model::sum {q_scale2 q_scale1 q_scale0} {4 2 1}]"
+
+    # ring frequency (GHz) and start delay (ps)
+    set bands  [dict get $params bands]
+    set scales {}
+    set slot 0
+    foreach scale [dict get $params scales] {
+        lappend scales [list $slot $scale]
+        incr slot
+    }
+    set starts {}
+    set trim 0
+    foreach value [dict get $params start_ps] {
+        lappend starts [list $trim [expr {$value + [dict get $params divider_ps]}]]
+        incr trim
+    }
+    lappend lines "bfmax     fmax     0  v=[model::pwl v(band) [lmap row $bands {list [lindex $row 0] [expr {[lindex $row 1] / 1e9}]}]]"
+    lappend lines "bfmin     fmin     0  v=[model::pwl v(band) [lmap row $bands {list [lindex $row 0] [expr {[lindex $row 2] / 1e9}]}]]"
+    lappend lines "bscale    scale    0  v=[model::pwl v(slot) $scales]"
+    lappend lines "bfreq     freq     0  v=v(scale)*(v(fmax)-v(fine)*(v(fmax)-v(fmin))/64)"
+    lappend lines "bstart    start    0  v=[model::pwl v(trim) $starts]"
+
+    # DCO and divider
+    lappend lines ".model phase_dco phase_dco period=$period_ps"
+    lappend lines "ndco      freq ratio start q_run err wrapped fb phase_dco"
+
+    # TDC thresholds at the Tres code and the four arbiters
+    set index 1
+    foreach name {lo mid hi flag} {
+        set points [lmap row [dict get $params tdc] {list [lindex $row 0] [lindex $row $index]}]
+        lappend lines "bth_$name  th_$name  0  v=[model::pwl v(tres) $points]"
+        lappend lines "bcmp_$name cmp_$name 0  v=v(wrapped)>v(th_$name)?1:0"
+        incr index
+    }
+
+    # run until the script ends, one sample a reference edge
+    lappend lines ".tran $period $stop 0 $model::max_step"
+    lappend lines ".control"
+    lappend lines "stop when v(q_done) > 0.5"
+    lappend lines "run"
+    lappend lines "linearize v(err) v(freq) v(q_run)"
+    lappend lines "wrdata $data v(err) v(freq) v(q_run)"
+    lappend lines ".endc"
+    return [join $lines \n]
+}
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+# Script lines are {cycles address value}: the action comes that many
+# reference cycles after the previous line's. wait_cycles bounds each WAIT
+# line (the run's stop time), and the run stops at the END line.
+proc model::run {corner root params lines {name model} {wait_cycles 40000}} {
+    variable period_ps
+    set params [model::check_params $params]
+    set dir    [dict get $corner dir]
+    set script [file join $dir $name.script]
+    set log    [file join $dir $name.cycles]
+    set data   [file join $dir $name.data]
+    set vvp    [file join $dir woltile_model.vvp]
+    file delete -force $log $data
+
+    set total 8
+    set handle [open $script w]
+    foreach line $lines {
+        if {[llength $line] != 3} {
+            close $handle
+            error "script line is not {cycles address value}: '$line'"
+        }
+        lassign $line cycles address value
+        if {![string is integer -strict $cycles] || $cycles < 1
+                || ![string is integer -strict $address] || ![string is integer -strict $value]} {
+            close $handle
+            error "script line is not three integers with a count of at least 1: '$line'"
+        }
+        puts $handle "$cycles $address $value"
+        incr total $cycles
+        if {$address == $model::op_wait} {
+            incr total $wait_cycles
+        }
+    }
+    close $handle
+    set stop [expr {$total * $period_ps * 1e-12}]
+
+    exec iverilog -g2012 -o $vvp -s woltile_model \
+        {*}[lsort [glob [file join $root rtl *.sv]]] [file join $root model woltile_model.sv]
+
+    set start_cpu [spice::cpu_seconds]
+    spice::run $corner $name [model::deck $params $vvp $script $log $data $stop]
+    set cpu [expr {[spice::cpu_seconds] - $start_cpu}]
+
+    set cycles [model::read_log $log]
+    dict set cycles cpu_s $cpu
+    model::add_samples cycles [spice::read_wrdata $data {v(err) v(freq) v(q_run)}]
+    return $cycles
+}
+
+# Cycle records of the wrapper's log, as a dict of column lists, with the
+# script actions (line to cycle) and reads (line to data).
+proc model::read_log {path} {
+    variable columns
+    if {![file exists $path]} {
+        error "no cycle log $path"
+    }
+    set result {}
+    foreach column $columns {
+        dict set result $column {}
+    }
+    dict set result actions {}
+    dict set result reads {}
+    set handle [open $path r]
+    set number 0
+    while {[gets $handle line] >= 0} {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        set kind [lindex $words 0]
+        set values [lrange $words 1 end]
+        if {![dict exists {c 16 a 4 r 4} $kind] || [llength $values] != [dict get {c 16 a 4 r 4} $kind]} {
+            close $handle
+            error "cycle log line $number is garbled: '$line'"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                close $handle
+                error "cycle log line $number holds a value that is not a number: '$line'"
+            }
+        }
+        switch -- $kind {
+            c {
+                foreach column $columns value $values {
+                    dict lappend result $column $value
+                }
+            }
+            a { dict set result actions [lindex $values 0] [lindex $values 1] }
+            r { dict set result reads [lindex $values 0] [lindex $values 3] }
+        }
+    }
+    close $handle
+    if {[llength [dict get $result cycle]] == 0} {
+        error "cycle log $path holds no cycle"
+    }
+    return $result
+}
+
+# Adds dt (s), the ring frequency (Hz) and the running flag of the cycle
+# ending at each logged edge, from the samples on whole periods.
+proc model::add_samples {cycles_name wave} {
+    upvar 1 $cycles_name cycles
+    variable period_ps
+    set period [expr {$period_ps * 1e-12}]
+    set times [dict get $wave time]
+    set errors [dict get $wave v(err)]
+    set freqs [dict get $wave v(freq)]
+    set runs [dict get $wave v(q_run)]
+    set dt {}
+    set frequency {}
+    set ring {}
+    foreach cycle [dict get $cycles cycle] {
+        if {$cycle >= [llength $times]} {
+            error "no sample at cycle $cycle: the waveform ends at [lindex $times end] s"
+        }
+        if {abs([lindex $times $cycle] - $cycle * $period) > 1e-15} {
+            error "sample $cycle lies at [lindex $times $cycle] s, not on its edge"
+        }
+        lappend dt [expr {[lindex $errors $cycle] * 1e-12}]
+        lappend frequency [expr {[lindex $freqs $cycle] * 1e9}]
+        lappend ring [expr {[lindex $runs $cycle] > 0.5}]
+    }
+    dict set cycles dt $dt
+    dict set cycles frequency $frequency
+    dict set cycles ring $ring
+}
+
+# ------------------------------------------------------------------------------
+# Preset start for the loop bench
+# ------------------------------------------------------------------------------
+
+# Runs the model from a preset start and returns one {cycle dt code} a
+# reference cycle for cycles cycles after the firing edge: cycle 1 is the
+# first comparison (the firing edge + 1), dt is t_fb - t_ref in seconds and
+# code the TDC decision at that edge (-3, -1, +1, +3).
+#
+# params is the fit dict of fit::blocks, or one that the loop bench builds
+# from its own open-loop runs with the same keys: bands with a single row
+# {band fmax fmin} (the fine loads being equal steps of (fmax - fmin) / 64),
+# tdc with a single row at code 127, and start_ps and divider_ps. There, the
+# optional key first_error_ps sets the first time error of the preset start
+# in place of start_ps and divider_ps. preset holds band, fine (loads, with
+# fraction) and trim, as loop::choose_preset returns; ratio is N - 8.
+proc model::run_preset {corner root params preset ratio cycles} {
+    variable period_ps
+    set params [model::check_params $params]
+    foreach key {band fine trim} {
+        if {![dict exists $preset $key]} {
+            error "preset has no $key"
+        }
+    }
+    set band [dict get $preset band]
+    set fine [dict get $preset fine]
+    set trim [dict get $preset trim]
+    if {$fine < 0 || $fine >= 64} {
+        error "preset fine code $fine lies outside 0 to 64"
+    }
+    if {[dict exists $params first_error_ps]} {
+        set f [model::frequency $params $band $fine]
+        set start [expr {[dict get $params first_error_ps] - ($ratio + 7) / $f * 1e12 + $period_ps}]
+        dict set params start_ps [lrepeat 8 $start]
+        dict set params divider_ps 0.0
+    }
+
+    set word [expr {int(round($fine * 16384.0))}]
+    set lines [list \
+        [list 2 1 $ratio] \
+        [list 1 2 $band] \
+        [list 1 3 [expr {$word >> 14}]] \
+        [list 1 4 [expr {$word & 0x3FFF}]] \
+        [list 1 6 $trim] \
+        [list 1 7 127] \
+        [list 1 0 3] \
+        [list [expr {$cycles + 8}] $model::op_end 0]]
+    set records [model::run $corner $root $params $lines preset]
+
+    set fire [lsearch -exact [dict get $records run] 1]
+    if {$fire < 0} {
+        error "the ring never fired in the preset run"
+    }
+    set result {}
+    for {set step 1} {$step <= $cycles} {incr step} {
+        set index [expr {$fire + $step}]
+        if {$index >= [llength [dict get $records cycle]]} {
+            error "the preset run ended $step cycles after the firing edge"
+        }
+        lappend result [list $step [lindex [dict get $records dt] $index] [lindex [dict get $records code] $index]]
+    }
+    return $result
+}

@@ -1,0 +1,55 @@
+// ==============================================================================
+// phase_dco.va  phase-domain DCO and divider of the woltile model
+// ==============================================================================
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+// Voltages are plain numbers: freq in GHz, ratio as N, start in ps, run as a
+// 0 to 1 level. err is the time error t_fb - t_ref in ps, wrapped the
+// reference period's half-open range (-T/2, T/2], and fb is the divided clock.
+module phase_dco(freq, ratio, start, run, err, wrapped, fb);
+    inout freq, ratio, start, run, err, wrapped, fb;
+    electrical freq, ratio, start, run, err, wrapped, fb;
+
+    // divided phase (cycles of fb)
+    electrical phase;
+
+    parameter real period = 2500.0;   // reference period, ps
+    parameter real tau    = 1.0;      // hold settling, ps
+    parameter real fmin   = 0.1;      // GHz
+
+    real cn, ghold, f, n, gate, hold, rate, x, lap;
+    real error_start, phase_start;
+
+    analog begin
+        cn    = 1e-12;
+        ghold = cn / (tau * 1e-12);
+
+        f    = max(V(freq), fmin);
+        n    = max(V(ratio), 1.0);
+        gate = min(max(V(run), 0.0), 1.0);
+        hold = 1.0 - gate;
+
+        // Held values of a stopped ring. The first comparison, one reference
+        // period after the firing edge, then sees start + (N - 1)/f - T, and
+        // the first fb edge comes (N - 1)/f + start after that edge.
+        error_start = V(start) - 1e3 / f;
+        phase_start = (1.0 - V(start) * f * 1e-3) / n;
+
+        // Time error, d(dt)/dt = N / (f T) - 1
+        rate = n * 1e3 / (f * period) - 1.0;
+        I(err) <+ cn * ddt(V(err)) - cn * 1e12 * rate * gate + hold * ghold * (V(err) - error_start);
+
+        // Divided phase, d(phase)/dt = f / N
+        I(phase) <+ cn * ddt(V(phase)) - cn * f * 1e9 / n * gate + hold * ghold * (V(phase) - phase_start);
+
+        // ceil() crashes OpenVAF, so -floor(-x) is used
+        x   = V(err);
+        lap = -floor(-(x - 0.5 * period) / period);
+        V(wrapped) <+ x - period * lap;
+
+        // Clipped sine, rising through mid level at whole cycles
+        V(fb) <+ 0.5 + 0.5 * min(max(4.0 * sin(2.0 * `M_PI * V(phase)), -1.0), 1.0);
+    end
+endmodule

@@ -1,0 +1,300 @@
+// ==============================================================================
+// woltile_model.sv  d_cosim wrapper of woltile_ctrl for the phase model
+// ==============================================================================
+`timescale 1ps/1ps
+
+// ------------------------------------------------------------------------------
+// Pins and script
+// ------------------------------------------------------------------------------
+//
+// As in woltile_cosim.sv, the first d_cosim pin of a vector is the most
+// significant bit of the port, and output ports are concatenated in the
+// order declared. No port is wider than 32 bits, because the Icarus shim
+// hangs on one.
+//
+//   input   pin  0..6    clk_ref clk_fb tdc_lo tdc_mid tdc_hi tdc_flag rst_n
+//
+// The script (+script+PATH) holds lines of three integers: reference cycles
+// after the previous line's action, address, value. Addresses 0x0 to 0xF
+// are register writes, taken on the rising clk_ref edge that the count
+// names. The others drive the model:
+//
+//   0x10  SCALE  frequency scale slot of the DCO (value 0..7)
+//   0x11  WAIT   hold the script until cal_busy is low; the next count runs
+//                from that cycle
+//   0x12  READ   read the register named by value and log it
+//   0x13  END    raise done, which stops the run
+//
+// The log (+log+PATH) gets one line a reference cycle, written on the falling
+// edge after rising edge CYCLE:
+//   c CYCLE EDGE_PS CODE FLAG BAND FINE_WORD RATIO TRES TRIM ARM RUN LOCKED
+//     GEAR CAL_BUSY CAL_FAIL SCALE
+// CODE and FLAG are the TDC decisions sampled at rising edge CYCLE. Every
+// script line adds "a LINE CYCLE ADDRESS VALUE" when it acts, CYCLE being
+// the rising edge that takes it (for WAIT, the edge from which the next
+// count runs), and a read adds "r LINE CYCLE ADDRESS DATA".
+
+module woltile_model (
+  input  wire [6:0] pins_in,
+  output wire [5:0] band_out,
+  output wire [5:0] fine_integer,
+  output wire [9:0] fine_fraction,
+  output wire [2:0] ratio_out,
+  output wire [6:0] tres_out,
+  output wire [2:0] trim_out,
+  output wire       run,
+  output wire [2:0] scale,
+  output wire       done,
+  output wire [7:0] status
+);
+
+  // ----------------------------------------------------------------------------
+  // Inputs
+  // ----------------------------------------------------------------------------
+
+  wire clk_ref  = pins_in[6];
+  wire clk_fb   = pins_in[5];
+  wire cmp_lo   = pins_in[4];
+  wire cmp_mid  = pins_in[3];
+  wire cmp_hi   = pins_in[2];
+  wire cmp_flag = pins_in[1];
+  wire rst_n    = pins_in[0];
+
+  // ----------------------------------------------------------------------------
+  // TDC sample
+  // ----------------------------------------------------------------------------
+
+  // The transistor TDC holds its decisions from the rising ref edge to the
+  // next one, and the logic captures them on the falling edge.
+  logic tdc_lo, tdc_mid, tdc_hi, tdc_flag;
+
+  always @(posedge clk_ref) begin
+    tdc_lo   <= cmp_lo;
+    tdc_mid  <= cmp_mid;
+    tdc_hi   <= cmp_hi;
+    tdc_flag <= cmp_flag;
+  end
+
+  // ----------------------------------------------------------------------------
+  // Logic
+  // ----------------------------------------------------------------------------
+
+  logic [3:0]        reg_address;
+  logic [15:0]       reg_write_data;
+  logic              reg_write;
+  logic [15:0]       reg_read_data;
+  logic [5:0]        band;
+  logic [62:0]       fine;
+  logic              dither;
+  logic [2:0]        ratio;
+  logic [6:0]        tres;
+  logic              dco_arm;
+  logic [2:0]        start_trim;
+  logic              locked;
+  logic [1:0]        gear;
+  logic signed [2:0] code;
+  logic [19:0]       fine_word;
+  logic              cal_busy;
+  logic              cal_fail;
+
+  // The sigma-delta is replaced by its fraction, so clk_sd stays low.
+  woltile_ctrl ctrl (
+    .clk_ref        (clk_ref),
+    .clk_fb         (clk_fb),
+    .clk_sd         (1'b0),
+    .rst_n          (rst_n),
+    .tdc_lo         (tdc_lo),
+    .tdc_mid        (tdc_mid),
+    .tdc_hi         (tdc_hi),
+    .tdc_flag       (tdc_flag),
+    .reg_address    (reg_address),
+    .reg_write_data (reg_write_data),
+    .reg_write      (reg_write),
+    .reg_read_data  (reg_read_data),
+    .band           (band),
+    .fine           (fine),
+    .dither         (dither),
+    .ratio          (ratio),
+    .tres           (tres),
+    .dco_arm        (dco_arm),
+    .start_trim     (start_trim),
+    .locked         (locked),
+    .gear           (gear),
+    .code           (code),
+    .fine_word      (fine_word),
+    .cal_busy       (cal_busy),
+    .cal_fail       (cal_fail)
+  );
+
+  // ----------------------------------------------------------------------------
+  // Ring start
+  // ----------------------------------------------------------------------------
+
+  // The ring fires on the first rising ref edge with dco_arm high and stops
+  // as soon as dco_arm falls.
+  logic fired;
+
+  always @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) fired <= 1'b0;
+    else        fired <= dco_arm;
+  end
+
+  // ----------------------------------------------------------------------------
+  // Outputs
+  // ----------------------------------------------------------------------------
+
+  logic [2:0] scale_slot;
+  logic       finished;
+
+  assign band_out      = band;
+  assign fine_integer  = fine_word[19:14];
+  assign fine_fraction = fine_word[13:4];
+  assign ratio_out     = ratio;
+  assign tres_out      = tres;
+  assign trim_out      = start_trim;
+  assign run           = fired & dco_arm;
+  assign scale         = scale_slot;
+  assign done          = finished;
+  assign status        = {dco_arm, locked, gear, cal_busy, cal_fail, code[2], code[1]};
+
+  // ----------------------------------------------------------------------------
+  // Script
+  // ----------------------------------------------------------------------------
+
+  localparam int LINES      = 512;
+  localparam int OP_SCALE   = 16;
+  localparam int OP_WAIT    = 17;
+  localparam int OP_READ    = 18;
+  localparam int OP_END     = 19;
+
+  int    line_delay   [LINES];
+  int    line_address [LINES];
+  int    line_value   [LINES];
+  int    line_count;
+  int    log_file;
+  string script_path;
+  string log_path;
+
+  initial begin : read_script
+    int handle, fields, delay, address, value;
+
+    line_count = 0;
+    if (!$value$plusargs("script+%s", script_path) || !$value$plusargs("log+%s", log_path)) begin
+      $display("ERROR: woltile_model: +script= and +log= are both needed");
+      $finish;
+    end
+    handle = $fopen(script_path, "r");
+    if (handle == 0) begin
+      $display("ERROR: woltile_model: cannot open script %s", script_path);
+      $finish;
+    end
+    while (!$feof(handle)) begin
+      fields = $fscanf(handle, "%d %d %d\n", delay, address, value);
+      if (fields == 3 && delay >= 1 && address >= 0 && address <= OP_END && line_count < LINES) begin
+        line_delay[line_count]   = delay;
+        line_address[line_count] = address;
+        line_value[line_count]   = value;
+        line_count++;
+      end else if (fields != -1) begin
+        $display("ERROR: woltile_model: script line %0d of %s is not a valid line", line_count + 1, script_path);
+        $finish;
+      end
+    end
+    $fclose(handle);
+
+    log_file = $fopen(log_path, "w");
+    if (log_file == 0) begin
+      $display("ERROR: woltile_model: cannot open log %s", log_path);
+      $finish;
+    end
+    $display("woltile_model: %0d script lines from %s", line_count, script_path);
+  end
+
+  // Actions are driven on the falling edge and taken on the next rising one.
+  int         cycle;
+  real        edge_ps;
+  int         line;
+  int         remaining;
+  logic       waiting;
+  logic       reading;
+  int         read_line;
+  logic [3:0] read_address;
+
+  initial begin
+    cycle   = 0;
+    edge_ps = 0.0;
+  end
+
+  always @(posedge clk_ref) begin
+    cycle   <= cycle + 1;
+    edge_ps <= $realtime;
+  end
+
+  task automatic next_line;
+    line      <= line + 1;
+    remaining <= (line + 1 < line_count) ? line_delay[line + 1] - 1 : 0;
+  endtask
+
+  always @(negedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      line           <= 0;
+      remaining      <= -1;
+      waiting        <= 1'b0;
+      reading        <= 1'b0;
+      read_line      <= 0;
+      read_address   <= 4'h0;
+      scale_slot     <= 3'd0;
+      finished       <= 1'b0;
+      reg_write      <= 1'b0;
+      reg_address    <= 4'h0;
+      reg_write_data <= 16'h0000;
+    end else begin
+      reg_write <= 1'b0;
+      reading   <= 1'b0;
+
+      if (reading)
+        $fwrite(log_file, "r %0d %0d %0d %0d\n", read_line, cycle, read_address, reg_read_data);
+
+      if (line < line_count && !finished) begin
+        if (remaining < 0) begin
+          remaining <= line_delay[line] - 1;
+        end else if (waiting) begin
+          if (!cal_busy) begin
+            waiting <= 1'b0;
+            $fwrite(log_file, "a %0d %0d %0d %0d\n", line, cycle + 1, line_address[line], line_value[line]);
+            next_line();
+          end
+        end else if (remaining > 0) begin
+          remaining <= remaining - 1;
+        end else begin
+          case (line_address[line])
+            OP_SCALE: scale_slot <= 3'(line_value[line]);
+            OP_WAIT:  waiting    <= 1'b1;
+            OP_READ: begin
+              reg_address  <= 4'(line_value[line]);
+              read_address <= 4'(line_value[line]);
+              read_line    <= line;
+              reading      <= 1'b1;
+            end
+            OP_END:   finished   <= 1'b1;
+            default: begin
+              reg_write      <= 1'b1;
+              reg_address    <= 4'(line_address[line]);
+              reg_write_data <= 16'(line_value[line]);
+            end
+          endcase
+          if (line_address[line] != OP_WAIT) begin
+            $fwrite(log_file, "a %0d %0d %0d %0d\n", line, cycle + 1, line_address[line], line_value[line]);
+            next_line();
+          end
+        end
+      end
+
+      $fwrite(log_file, "c %0d %0.1f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
+              cycle, edge_ps, 2 * (int'(tdc_lo) + int'(tdc_mid) + int'(tdc_hi)) - 3, tdc_flag,
+              band, fine_word, ratio, tres, start_trim, dco_arm, run, locked, gear,
+              cal_busy, cal_fail, scale_slot);
+    end
+  end
+
+endmodule
