@@ -145,6 +145,7 @@ module woltile_model (
 
   logic [2:0] scale_slot;
   logic       finished;
+  logic       script_error;
 
   assign band_out      = band;
   assign fine_integer  = fine_word[19:14];
@@ -154,7 +155,7 @@ module woltile_model (
   assign trim_out      = start_trim;
   assign run           = fired & dco_arm;
   assign scale         = scale_slot;
-  assign done          = finished;
+  assign done          = finished | script_error;
   assign status        = {dco_arm, locked, gear, cal_busy, cal_fail, code[2], code[1]};
 
   // ----------------------------------------------------------------------------
@@ -175,20 +176,23 @@ module woltile_model (
   string script_path;
   string log_path;
 
+  // A bad script raises done at once, so the run stops with its error line
+  // in the log and does not run on to its stop time.
   initial begin : read_script
     int handle, fields, delay, address, value;
 
-    line_count = 0;
+    line_count   = 0;
+    script_error = 1'b0;
     if (!$value$plusargs("script+%s", script_path) || !$value$plusargs("log+%s", log_path)) begin
-      $display("ERROR: woltile_model: +script= and +log= are both needed");
-      $finish;
+      $display("ERROR: woltile_model: +script+ and +log+ are both needed");
+      script_error = 1'b1;
     end
     handle = $fopen(script_path, "r");
     if (handle == 0) begin
       $display("ERROR: woltile_model: cannot open script %s", script_path);
-      $finish;
+      script_error = 1'b1;
     end
-    while (!$feof(handle)) begin
+    while (handle != 0 && !$feof(handle) && !script_error) begin
       fields = $fscanf(handle, "%d %d %d\n", delay, address, value);
       if (fields == 3 && delay >= 1 && address >= 0 && address <= OP_END && line_count < LINES) begin
         line_delay[line_count]   = delay;
@@ -197,15 +201,16 @@ module woltile_model (
         line_count++;
       end else if (fields != -1) begin
         $display("ERROR: woltile_model: script line %0d of %s is not a valid line", line_count + 1, script_path);
-        $finish;
+        script_error = 1'b1;
       end
     end
-    $fclose(handle);
+    if (handle != 0)
+      $fclose(handle);
 
     log_file = $fopen(log_path, "w");
     if (log_file == 0) begin
       $display("ERROR: woltile_model: cannot open log %s", log_path);
-      $finish;
+      script_error = 1'b1;
     end
     $display("woltile_model: %0d script lines from %s", line_count, script_path);
   end

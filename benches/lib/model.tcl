@@ -269,7 +269,7 @@ proc model::run {corner root params lines {name model} {wait_cycles 40000}} {
             close $handle
             error "script line is not three integers with a count of at least 1: '$line'"
         }
-        puts $handle "$cycles $address $value"
+        puts $handle [format "%d %d %d" $cycles $address $value]
         incr total $cycles
         if {$address == $model::op_wait} {
             incr total $wait_cycles

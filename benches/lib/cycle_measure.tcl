@@ -1,0 +1,159 @@
+# ==============================================================================
+# cycle_measure.tcl  measurements on per-cycle loop records
+# ==============================================================================
+
+namespace eval measure {}
+
+# ------------------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------------------
+
+proc measure::cycle_series {what values minimum} {
+    if {[catch {llength $values} count]} {
+        error "$what is not a list"
+    }
+    if {$count < $minimum} {
+        error "$what has $count values, at least $minimum needed"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+            error "a value of $what is not a finite number: '$value'"
+        }
+    }
+}
+
+proc measure::edge_series {times levels} {
+    measure::cycle_series "edge times" $times 1
+    measure::cycle_series "levels" $levels 1
+    if {[llength $times] != [llength $levels]} {
+        error "[llength $times] edge times but [llength $levels] levels"
+    }
+    set previous -Inf
+    foreach time $times level $levels {
+        if {$time <= $previous} {
+            error "edge times do not increase at $time"
+        }
+        if {$level != 0 && $level != 1} {
+            error "level $level is neither 0 nor 1"
+        }
+        set previous $time
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Lock
+# ------------------------------------------------------------------------------
+
+# Time from an event to the first rise of the lock flag after it, or an
+# empty string where the flag does not rise. A flag already high at the
+# event must fall first, so a lock left over from before never counts.
+proc measure::lock_time {times locked event} {
+    measure::edge_series $times $locked
+    measure::cycle_series "event time" [list $event] 1
+    set previous 1
+    foreach time $times level $locked {
+        if {$time <= $event} {
+            set previous $level
+            continue
+        }
+        if {$level == 1 && $previous == 0} {
+            return [expr {$time - $event}]
+        }
+        set previous $level
+    }
+    return ""
+}
+
+proc measure::count_low {levels} {
+    measure::cycle_series "levels" $levels 1
+    set count 0
+    foreach level $levels {
+        if {$level != 0 && $level != 1} {
+            error "level $level is neither 0 nor 1"
+        }
+        incr count [expr {$level == 0}]
+    }
+    return $count
+}
+
+# ------------------------------------------------------------------------------
+# Frequency from the time error
+# ------------------------------------------------------------------------------
+
+# Relative error of the output frequency averaged over each run of window
+# reference cycles, from the time error dt (s) at consecutive reference
+# edges: f / f_target = window T / (window T + dt(k + window) - dt(k)).
+proc measure::window_frequency_errors {dts period window} {
+    measure::cycle_series "period" [list $period] 1
+    if {$period <= 0} {
+        error "period must be positive, not $period"
+    }
+    if {![string is integer -strict $window] || $window < 1} {
+        error "window must be a positive count of cycles, not '$window'"
+    }
+    measure::cycle_series "time errors" $dts [expr {$window + 1}]
+    set span [expr {$window * $period}]
+    set errors {}
+    foreach first [lrange $dts 0 end-$window] last [lrange $dts $window end] {
+        lappend errors [expr {$span / ($span + $last - $first) - 1.0}]
+    }
+    return $errors
+}
+
+# Largest magnitude in a list, with its sign
+proc measure::largest_magnitude {values} {
+    measure::cycle_series "values" $values 1
+    set best [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($best)} {
+            set best $value
+        }
+    }
+    return $best
+}
+
+# Highest value of a list over a reference value
+proc measure::peak_ratio {values reference} {
+    measure::cycle_series "values" $values 1
+    measure::cycle_series "reference" [list $reference] 1
+    if {$reference <= 0} {
+        error "reference must be positive, not $reference"
+    }
+    set peak [lindex $values 0]
+    foreach value $values {
+        if {$value > $peak} {
+            set peak $value
+        }
+    }
+    return [expr {$peak / double($reference)}]
+}
+
+# Time from an event to the first edge after which every |value| stays
+# within limit, 0 where none exceeds it after the event, or an empty
+# string where the last value still does.
+proc measure::settle_time {times values event limit} {
+    measure::cycle_series "edge times" $times 1
+    measure::cycle_series "values" $values 1
+    measure::cycle_series "event time" [list $event] 1
+    measure::cycle_series "limit" [list $limit] 1
+    if {[llength $times] != [llength $values]} {
+        error "[llength $times] edge times but [llength $values] values"
+    }
+    set settled $event
+    set outside 0
+    foreach time $times value $values {
+        if {$time <= $event} {
+            continue
+        }
+        if {abs($value) > $limit} {
+            set outside 1
+        } elseif {$outside} {
+            set settled $time
+            set outside 0
+        }
+    }
+    if {$outside} {
+        return ""
+    }
+    return [expr {$settled - $event}]
+}

@@ -1,0 +1,299 @@
+# ==============================================================================
+# model.tcl  cold start, relock and DVFS on the phase-domain model
+# ==============================================================================
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here lib spice.tcl]
+source [file join $here lib model_fit.tcl]
+source [file join $here lib model.tcl]
+source [file join $here lib cycle_measure.tcl]
+
+# ------------------------------------------------------------------------------
+# Run settings
+# ------------------------------------------------------------------------------
+
+set period       [expr {$model::period_ps * 1e-12}]
+set settle_after 600e-9
+set window       16
+set hold_cycles  2000
+set step_limit   25e-12
+
+# Frequency scale slots of the DCO: nominal, codes 1 % and 3 % stale (the
+# ring slower than at calibration, as after the die heats), and a 1 % step
+# in tracking.
+set scales       {1.0 0.99 0.97}
+
+# register addresses and CONTROL values
+set CONTROL      0x0
+set RATIO        0x1
+set TABLE_INDEX  0xD
+set TABLE_ENTRY  0xE
+set STATUS       0xA
+set RUNNING      0x3
+set SLEEPING     0x7
+set CALIBRATING  0xB
+
+# segment lengths in reference cycles
+set run_cycles     600
+set standby_cycles 40
+set relock_cycles  600
+set dvfs_cycles    1200
+set hold_segment   2400
+set step_cycles    1500
+
+set corner    [spice::corner]
+set start_cpu [spice::cpu_seconds]
+cd [dict get $corner dir]
+
+# ------------------------------------------------------------------------------
+# Blocks of this corner
+# ------------------------------------------------------------------------------
+
+set params [fit::blocks $corner $root]
+dict set params scales $scales
+set fit_cpu [expr {[spice::cpu_seconds] - $start_cpu}]
+puts [format "fit_cpu_s = %.1f" $fit_cpu]
+puts "model: no noise is injected in this run"
+
+# ------------------------------------------------------------------------------
+# Scenario script
+# ------------------------------------------------------------------------------
+
+# Each step is {name cycles address value}; name tags the steps that the
+# figures are measured from.
+set steps {}
+proc step {name cycles address value} {
+    lappend ::steps [list $name $cycles $address $value]
+}
+
+# cold start of all eight N, then the table read back
+step enable        2  $CONTROL $RUNNING
+step calibrate     4  $CONTROL $CALIBRATING
+step calibrated    8  $model::op_wait 0
+for {set index 0} {$index < 8} {incr index} {
+    step {}        1  $TABLE_INDEX $index
+    step entry$index 1 $model::op_read $TABLE_ENTRY
+}
+step status        1  $model::op_read $STATUS
+
+# relock from standby at N = 15 with retained codes
+step sleep         $run_cycles      $CONTROL $SLEEPING
+step relock        $standby_cycles  $CONTROL $RUNNING
+
+# DVFS 15 to 8 and back, the second held for the lock check
+step dvfs_down     $relock_cycles   $RATIO 0
+step dvfs_up       $dvfs_cycles     $RATIO 7
+
+# 1 % frequency step in tracking
+step frequency_step $hold_segment   $model::op_scale 1
+
+# relock and DVFS with codes 1 % and 3 % stale
+foreach {stale slot} {1 1 3 2} {
+    step {}                     $step_cycles     $CONTROL $SLEEPING
+    step {}                     1                $model::op_scale $slot
+    step relock_stale$stale     $standby_cycles  $CONTROL $RUNNING
+    step dvfs_down_stale$stale  $relock_cycles   $RATIO 0
+    step dvfs_up_stale$stale    $dvfs_cycles     $RATIO 7
+    set step_cycles $dvfs_cycles
+}
+step end           $dvfs_cycles     $model::op_end 0
+
+set lines [lmap item $steps {lrange $item 1 3}]
+set names [lmap item $steps {lindex $item 0}]
+
+# ------------------------------------------------------------------------------
+# One run of every scenario
+# ------------------------------------------------------------------------------
+
+set records [model::run $corner $root $params $lines model]
+set model_cpu [dict get $records cpu_s]
+set first_cycle [lindex [dict get $records cycle] 0]
+set last_cycle  [lindex [dict get $records cycle] end]
+set actions [dict get $records actions]
+
+# Cycle at which a named step acted, or an empty string where the run
+# never reached it
+proc action {name} {
+    set line [lsearch -exact $::names $name]
+    if {$line < 0} {
+        error "no step named $name"
+    }
+    if {[dict exists $::actions $line]} {
+        return [dict get $::actions $line]
+    }
+    return ""
+}
+
+# Column of the records from cycle first to cycle last, both included
+proc column {name first last} {
+    set from [expr {$first - $::first_cycle}]
+    set to   [expr {min($last, $::last_cycle) - $::first_cycle}]
+    return [lrange [dict get $::records $name] $from $to]
+}
+
+# Cycle of the step after a named one, where its segment ends
+proc segment_end {name} {
+    set line [lsearch -exact $::names $name]
+    for {set next [expr {$line + 1}]} {$next < [llength $::names]} {incr next} {
+        if {[dict exists $::actions $next]} {
+            return [expr {[dict get $::actions $next] - 1}]
+        }
+    }
+    return $::last_cycle
+}
+
+proc edge_time {cycle} {
+    return [expr {$cycle * $::period}]
+}
+
+# Lock time of a step in ns, the segment's length where it never locks
+proc lock_figure {name} {
+    set event [action $name]
+    set end   [segment_end $name]
+    if {$event eq ""} {
+        return [list [expr {($::last_cycle - $::first_cycle) * $::period * 1e9}] 0]
+    }
+    set times [lmap cycle [column cycle $event $end] {edge_time $cycle}]
+    set lock  [measure::lock_time $times [column locked $event $end] [edge_time $event]]
+    if {$lock eq ""} {
+        return [list [expr {($end - $event + 1) * $::period * 1e9}] 0]
+    }
+    return [list [expr {$lock * 1e9}] 1]
+}
+
+# Worst 16-cycle frequency error (%) from settle_after past a step to the end
+# of its segment, and the highest ring frequency in it over target
+proc dvfs_figures {name target} {
+    set event [action $name]
+    if {$event eq ""} {
+        return {100.0 0.0}
+    }
+    set end   [segment_end $name]
+    set first [expr {$event + int(ceil($::settle_after / $::period))}]
+    set errors [measure::window_frequency_errors [column dt $first $end] $::period $::window]
+    set worst [expr {abs([measure::largest_magnitude $errors]) * 100.0}]
+    set running {}
+    foreach frequency [column frequency $event $end] ring [column ring $event $end] {
+        if {$ring} {
+            lappend running $frequency
+        }
+    }
+    return [list $worst [measure::peak_ratio $running $target]]
+}
+
+set high_target [expr {15 * $model::reference_hz}]
+
+# ------------------------------------------------------------------------------
+# Cold start
+# ------------------------------------------------------------------------------
+
+set calibrated [action calibrated]
+puts [format "calibrated = %d" [expr {$calibrated ne ""}]]
+if {$calibrated ne ""} {
+    puts [format "cal_ns = %.1f" [expr {($calibrated - [action calibrate]) * $period * 1e9}]]
+    set status [dict get [dict get $records reads] [lsearch -exact $names status]]
+    puts [format "cal_fail = %d" [expr {($status >> 9) & 1}]]
+    for {set index 0} {$index < 8} {incr index} {
+        set entry [dict get [dict get $records reads] [lsearch -exact $names entry$index]]
+        set n     [expr {$index + 8}]
+        set valid [expr {($entry >> 15) & 1}]
+        set band  [expr {($entry >> 6) & 0x3F}]
+        set fine  [expr {$entry & 0x3F}]
+        set error [expr {([model::frequency $params $band $fine] / ($n * $model::reference_hz) - 1.0) * 100.0}]
+        puts [format "cal_n%02d_valid = %d" $n $valid]
+        puts [format "cal_n%02d_band = %d" $n $band]
+        puts [format "cal_n%02d_fine = %d" $n $fine]
+        puts [format "cal_n%02d_entry_error_pct = %.3f" $n $error]
+    }
+} else {
+    puts [format "cal_ns = %.1f" [expr {($last_cycle - $first_cycle) * $period * 1e9}]]
+}
+
+# ------------------------------------------------------------------------------
+# Relock and DVFS
+# ------------------------------------------------------------------------------
+
+foreach {figure name} {relock relock relock_stale1 relock_stale1 relock_stale3 relock_stale3} {
+    lassign [lock_figure $name] time locked
+    puts [format "${figure}_ns = %.2f" $time]
+    puts [format "${figure}_locked = %d" $locked]
+}
+
+foreach suffix {{} _stale1 _stale3} {
+    set times {}
+    set lockeds {}
+    set errors {}
+    set peaks {}
+    foreach direction {down up} {
+        lassign [lock_figure dvfs_${direction}$suffix] time locked
+        puts [format "dvfs_${direction}${suffix}_lock_ns = %.2f" $time]
+        lappend times $time
+        lappend lockeds $locked
+        lassign [dvfs_figures dvfs_${direction}$suffix $high_target] error peak
+        puts [format "dvfs_${direction}${suffix}_frequency_error_pct = %.4f" $error]
+        lappend errors $error
+        lappend peaks $peak
+    }
+    set label [expr {$suffix eq "" ? "dvfs" : "dvfs$suffix"}]
+    puts [format "${label}_lock_ns = %.2f" [tcl::mathfunc::max {*}$times]]
+    puts [format "${label}_locked = %d" [tcl::mathfunc::min {*}$lockeds]]
+    puts [format "${label}_frequency_error_pct = %.4f" [tcl::mathfunc::max {*}$errors]]
+    puts [format "${label}_peak_ratio = %.4f" [tcl::mathfunc::max {*}$peaks]]
+}
+
+# ------------------------------------------------------------------------------
+# Lock held past the last gear shift
+# ------------------------------------------------------------------------------
+
+set event [action dvfs_up]
+if {$event ne ""} {
+    set end   [segment_end dvfs_up]
+    set gears [column gear $event $end]
+    set shift $event
+    set previous [lindex $gears 0]
+    set cycle $event
+    foreach gear $gears {
+        if {$gear != $previous} {
+            set shift $cycle
+        }
+        set previous $gear
+        incr cycle
+    }
+    set dts [column dt $shift $end]
+    puts [format "hold_cycles = %d" [expr {$end - $shift + 1}]]
+    puts [format "hold_gear = %d" [lindex $gears end]]
+    puts [format "hold_dt_max_ps = %.2f" [expr {abs([measure::largest_magnitude $dts]) * 1e12}]]
+    puts [format "hold_unlocked_cycles = %d" [measure::count_low [column locked $shift $end]]]
+} else {
+    puts "hold_cycles = 0"
+}
+
+# ------------------------------------------------------------------------------
+# 1 % frequency step in tracking
+# ------------------------------------------------------------------------------
+
+set event [action frequency_step]
+if {$event ne ""} {
+    set end   [segment_end frequency_step]
+    set times [lmap cycle [column cycle $event $end] {edge_time $cycle}]
+    set dts   [column dt $event $end]
+    set settle [measure::settle_time $times $dts [edge_time $event] $step_limit]
+    set locked_end [lindex [column locked $end $end] 0]
+    puts [format "step1_dt_max_ps = %.2f" [expr {abs([measure::largest_magnitude $dts]) * 1e12}]]
+    puts [format "step1_unlocked_cycles = %d" [measure::count_low [column locked $event $end]]]
+    puts [format "step1_settle_ns = %.2f" [expr {$settle eq "" ? ($end - $event + 1) * $period * 1e9 : $settle * 1e9}]]
+    puts [format "step1_locked = %d" [expr {$settle ne "" && $locked_end == 1}]]
+} else {
+    puts "step1_locked = 0"
+}
+
+# ------------------------------------------------------------------------------
+# Cost
+# ------------------------------------------------------------------------------
+
+set simulated [expr {$last_cycle - $first_cycle + 1}]
+puts [format "model_cycles = %d" $simulated]
+puts [format "model_cpu_s = %.1f" $model_cpu]
+puts [format "cycles_per_cpu_s = %.0f" [expr {$simulated / max($model_cpu, 0.01)}]]
+puts [format "cpu_s = %.1f" [expr {[spice::cpu_seconds] - $start_cpu}]]

@@ -1,0 +1,175 @@
+# ==============================================================================
+# cycle_measure.test  known-answer tests of the per-cycle measurements
+# ==============================================================================
+
+package require tcltest 2
+namespace import tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib cycle_measure.tcl]
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+proc close_to {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value is not within $tolerance of $expected"
+}
+
+# Edge times of a 2.5 ns reference from 2.5 ns on
+proc edges {count} {
+    set times {}
+    for {set cycle 1} {$cycle <= $count} {incr cycle} {
+        lappend times [expr {$cycle * 2.5e-9}]
+    }
+    return $times
+}
+
+# Time error drifting by step seconds a cycle
+proc drift {count step {start 0.0}} {
+    set values {}
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        lappend values [expr {$start + $cycle * $step}]
+    }
+    return $values
+}
+
+# ------------------------------------------------------------------------------
+# Lock time
+# ------------------------------------------------------------------------------
+
+test lock-time-rise {lock rises 7 edges after the event edge} -body {
+    set times  [edges 12]
+    set locked {1 1 0 0 0 0 0 0 0 0 1 1}
+    close_to [measure::lock_time $times $locked [lindex $times 2]] [expr {8 * 2.5e-9}] 1e-15
+} -result ok
+
+test lock-time-held {a flag held from before the event is no lock} -body {
+    measure::lock_time [edges 6] {1 1 1 1 1 1} 5e-9
+} -result {}
+
+test lock-time-refall {a held flag that falls and rises again counts from the rise} -body {
+    set times [edges 8]
+    close_to [measure::lock_time $times {1 1 1 0 0 1 1 1} 2.5e-9] [expr {5 * 2.5e-9}] 1e-15
+} -result ok
+
+test lock-time-never {no rise gives an empty string} -body {
+    measure::lock_time [edges 5] {0 0 0 0 0} 2.5e-9
+} -result {}
+
+test lock-time-garbled {a level that is not 0 or 1 fails} -body {
+    measure::lock_time [edges 3] {0 0.5 1} 0
+} -returnCodes error -match glob -result {level 0.5 is neither*}
+
+test lock-time-short {unequal lists fail} -body {
+    measure::lock_time [edges 3] {0 1} 0
+} -returnCodes error -match glob -result {3 edge times but 2 levels}
+
+test lock-time-order {edge times that go back fail} -body {
+    measure::lock_time {1e-9 3e-9 2e-9} {0 0 1} 0
+} -returnCodes error -match glob -result {edge times do not increase*}
+
+test count-low {unlocked cycles are counted} -body {
+    measure::count_low {1 0 1 0 0 1}
+} -result 3
+
+test count-low-garbled {a missing level fails} -body {
+    measure::count_low {}
+} -returnCodes error -match glob -result {*at least 1 needed}
+
+# ------------------------------------------------------------------------------
+# Frequency over 16 cycles
+# ------------------------------------------------------------------------------
+
+# dt growing 2.5 ps a cycle: the DCO is late, so slow by 2.5 / 2502.5
+test window-slow {a late drift reads slow} -body {
+    set errors [measure::window_frequency_errors [drift 40 2.5e-12] 2.5e-9 16]
+    list [llength $errors] [close_to [lindex $errors 0] [expr {-2.5 / 2502.5}] 1e-9]
+} -result {24 ok}
+
+test window-fast {an early drift reads fast} -body {
+    set errors [measure::window_frequency_errors [drift 20 -1e-12 50e-12] 2.5e-9 16]
+    close_to [lindex $errors end] [expr {1.0 / 2499.0}] 1e-9
+} -result ok
+
+test window-length {the window length sets the span} -body {
+    set dts {0 0 0 0 8e-12}
+    close_to [lindex [measure::window_frequency_errors $dts 2.5e-9 4] 0] [expr {10e-9 / 10.008e-9 - 1}] 1e-12
+} -result ok
+
+test window-short {too few time errors fail} -body {
+    measure::window_frequency_errors [drift 16 0] 2.5e-9 16
+} -returnCodes error -match glob -result {*at least 17 needed}
+
+test window-garbled {a time error that is not a number fails} -body {
+    measure::window_frequency_errors {0 1e-12 nan 0} 2.5e-9 2
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test window-period {a period of zero fails} -body {
+    measure::window_frequency_errors {0 0 0} 0 1
+} -returnCodes error -match glob -result {period must be positive*}
+
+# ------------------------------------------------------------------------------
+# Largest magnitude and peak ratio
+# ------------------------------------------------------------------------------
+
+test largest-negative {a negative value can be the largest} -body {
+    measure::largest_magnitude {3.0 -7.5 5.0}
+} -result -7.5
+
+test largest-positive {and a positive one, in the other order} -body {
+    measure::largest_magnitude {-5.0 7.5 -3.0}
+} -result 7.5
+
+test largest-empty {an empty list fails} -body {
+    measure::largest_magnitude {}
+} -returnCodes error -match glob -result {*at least 1 needed}
+
+test peak-first {the peak found first} -body {
+    close_to [measure::peak_ratio {6.1e9 5.9e9 6.0e9} 6.0e9] [expr {6.1 / 6.0}] 1e-12
+} -result ok
+
+test peak-last {the peak found last} -body {
+    close_to [measure::peak_ratio {5.9e9 6.0e9 6.2e9} 6.0e9] [expr {6.2 / 6.0}] 1e-12
+} -result ok
+
+test peak-reference {a reference of zero fails} -body {
+    measure::peak_ratio {1 2} 0
+} -returnCodes error -match glob -result {reference must be positive*}
+
+test peak-garbled {a value that is not a number fails} -body {
+    measure::peak_ratio {1 x} 1
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# ------------------------------------------------------------------------------
+# Settling after a step
+# ------------------------------------------------------------------------------
+
+test settle-after {the last excursion ends 4 edges after the event} -body {
+    set times  [edges 8]
+    set values {0 0 30 -40 26 10 -5 3}
+    close_to [measure::settle_time $times $values 5e-9 25] [expr {4 * 2.5e-9}] 1e-15
+} -result ok
+
+test settle-negative {a negative excursion counts as much as a positive one} -body {
+    set times  [edges 6]
+    close_to [measure::settle_time $times {0 -30 0 0 0 0} 2.5e-9 25] 5e-9 1e-15
+} -result ok
+
+test settle-none {no excursion settles at once} -body {
+    measure::settle_time [edges 4] {1 -2 3 -4} 0 25
+} -result 0
+
+test settle-never {a last value outside gives an empty string} -body {
+    measure::settle_time [edges 4] {0 0 0 30} 0 25
+} -returnCodes ok -result {}
+
+test settle-garbled {unequal lists fail} -body {
+    measure::settle_time [edges 4] {0 0 0} 0 25
+} -returnCodes error -match glob -result {4 edge times but 3 values}
+
+cleanupTests
