@@ -5,26 +5,28 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-// Voltages are plain numbers: freq in GHz, ratio as N, start in ps, run as a
-// 0 to 1 level. err is the time error t_fb - t_ref in ps, wrapped the
-// reference period's half-open range (-T/2, T/2], and fb is the divided clock.
-module phase_dco(freq, ratio, start, run, err, wrapped, fb);
-    inout freq, ratio, start, run, err, wrapped, fb;
-    electrical freq, ratio, start, run, err, wrapped, fb;
+// Voltages are plain numbers: freq in GHz, ratio as N, start in ps, run and
+// count as 0 to 1 levels. err is the time error t_fb - t_ref in ps, wrapped
+// into the reference period's half-open range (-T/2, T/2], and fb is the
+// divided clock, held low unless count is high.
+module phase_dco(freq, ratio, start, run, count, err, wrapped, fb);
+    inout freq, ratio, start, run, count, err, wrapped, fb;
+    electrical freq, ratio, start, run, count, err, wrapped, fb;
 
     // divided phase (cycles of fb)
     electrical phase;
 
     parameter real period = 2500.0;   // reference period, ps
-    parameter real tau    = 1.0;      // hold settling, ps
+    parameter real tau    = 20.0;     // hold settling, ps
     parameter real fmin   = 0.1;      // GHz
 
-    real cn, ghold, f, n, gate, hold, rate, x, lap;
+    real cn, ghold, gleak, f, n, gate, hold, rate, x, lap;
     real error_start, phase_start;
 
     analog begin
         cn    = 1e-12;
         ghold = cn / (tau * 1e-12);
+        gleak = 1e-18;
 
         f    = max(V(freq), fmin);
         n    = max(V(ratio), 1.0);
@@ -39,10 +41,13 @@ module phase_dco(freq, ratio, start, run, err, wrapped, fb);
 
         // Time error, d(dt)/dt = N / (f T) - 1
         rate = n * 1e3 / (f * period) - 1.0;
-        I(err) <+ cn * ddt(V(err)) - cn * 1e12 * rate * gate + hold * ghold * (V(err) - error_start);
+        // The leak only keeps the matrix regular where run starts high.
+        I(err) <+ cn * ddt(V(err)) - cn * 1e12 * rate * gate + hold * ghold * (V(err) - error_start)
+                  + gleak * V(err);
 
         // Divided phase, d(phase)/dt = f / N
-        I(phase) <+ cn * ddt(V(phase)) - cn * f * 1e9 / n * gate + hold * ghold * (V(phase) - phase_start);
+        I(phase) <+ cn * ddt(V(phase)) - cn * f * 1e9 / n * gate + hold * ghold * (V(phase) - phase_start)
+                    + gleak * V(phase);
 
         // ceil() crashes OpenVAF, so -floor(-x) is used
         x   = V(err);
@@ -50,6 +55,8 @@ module phase_dco(freq, ratio, start, run, err, wrapped, fb);
         V(wrapped) <+ x - period * lap;
 
         // Clipped sine, rising through mid level at whole cycles
-        V(fb) <+ 0.5 + 0.5 * min(max(4.0 * sin(2.0 * `M_PI * V(phase)), -1.0), 1.0);
+        // fb is held low while the phase is pulled back, so the reset sends
+        // no burst of edges to the logic.
+        V(fb) <+ (V(count) > 0.5 && gate > 0.999) * (0.5 + 0.5 * min(max(4.0 * sin(2.0 * `M_PI * V(phase)), -1.0), 1.0));
     end
 endmodule

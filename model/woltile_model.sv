@@ -14,6 +14,10 @@
 //
 //   input   pin  0..6    clk_ref clk_fb tdc_lo tdc_mid tdc_hi tdc_flag rst_n
 //
+// The deck holds the TDC decisions in flip-flops clocked by the rising ref
+// edge, as the transistor TDC holds them, and the logic captures them on the
+// falling edge. clk_fb runs only while search is high.
+//
 // The script (+script+PATH) holds lines of three integers: reference cycles
 // after the previous line's action, address, value. Addresses 0x0 to 0xF
 // are register writes, taken on the rising clk_ref edge that the count
@@ -29,7 +33,7 @@
 // edge after rising edge CYCLE:
 //   c CYCLE EDGE_PS CODE FLAG BAND FINE_WORD RATIO TRES TRIM ARM RUN LOCKED
 //     GEAR CAL_BUSY CAL_FAIL SCALE
-// CODE and FLAG are the TDC decisions sampled at rising edge CYCLE. Every
+// CODE and FLAG are the TDC decisions held from rising edge CYCLE. Every
 // script line adds "a LINE CYCLE ADDRESS VALUE" when it acts, CYCLE being
 // the rising edge that takes it (for WAIT, the edge from which the next
 // count runs), and a read adds "r LINE CYCLE ADDRESS DATA".
@@ -45,6 +49,7 @@ module woltile_model (
   output wire       run,
   output wire [2:0] scale,
   output wire       done,
+  output wire       search,
   output wire [7:0] status
 );
 
@@ -54,26 +59,11 @@ module woltile_model (
 
   wire clk_ref  = pins_in[6];
   wire clk_fb   = pins_in[5];
-  wire cmp_lo   = pins_in[4];
-  wire cmp_mid  = pins_in[3];
-  wire cmp_hi   = pins_in[2];
-  wire cmp_flag = pins_in[1];
+  wire tdc_lo   = pins_in[4];
+  wire tdc_mid  = pins_in[3];
+  wire tdc_hi   = pins_in[2];
+  wire tdc_flag = pins_in[1];
   wire rst_n    = pins_in[0];
-
-  // ----------------------------------------------------------------------------
-  // TDC sample
-  // ----------------------------------------------------------------------------
-
-  // The transistor TDC holds its decisions from the rising ref edge to the
-  // next one, and the logic captures them on the falling edge.
-  logic tdc_lo, tdc_mid, tdc_hi, tdc_flag;
-
-  always @(posedge clk_ref) begin
-    tdc_lo   <= cmp_lo;
-    tdc_mid  <= cmp_mid;
-    tdc_hi   <= cmp_hi;
-    tdc_flag <= cmp_flag;
-  end
 
   // ----------------------------------------------------------------------------
   // Logic
@@ -156,6 +146,7 @@ module woltile_model (
   assign run           = fired & dco_arm;
   assign scale         = scale_slot;
   assign done          = finished | script_error;
+  assign search        = cal_busy;
   assign status        = {dco_arm, locked, gear, cal_busy, cal_fail, code[2], code[1]};
 
   // ----------------------------------------------------------------------------
@@ -230,9 +221,13 @@ module woltile_model (
     edge_ps = 0.0;
   end
 
+  // Edges are counted from reset release, which lies inside the first
+  // period, so cycle k is the edge at k reference periods.
   always @(posedge clk_ref) begin
-    cycle   <= cycle + 1;
-    edge_ps <= $realtime;
+    if (rst_n) begin
+      cycle   <= cycle + 1;
+      edge_ps <= $realtime;
+    end
   end
 
   task automatic next_line;

@@ -6,9 +6,9 @@ namespace eval model {
     variable reference_hz 400e6
     variable period_ps    2500.0
 
-    # Reference edges of 100 ps and steps of at most a quarter period keep
-    # clk_fb (at most about 600 MHz) and the reference resolved.
-    variable ref_edge     100e-12
+    # Steps of at most a quarter period keep clk_fb (at most about 600 MHz)
+    # resolved. The reference is a digital oscillator, so it adds no analog
+    # ramps, whose breakpoints would cut every step after them.
     variable max_step     625e-12
     variable logic_delay  20e-12
     variable code_edge    100e-12
@@ -29,7 +29,7 @@ namespace eval model {
     foreach bit {2 1 0}                       { lappend outputs trim$bit }
     lappend outputs run
     foreach bit {2 1 0}                       { lappend outputs scale$bit }
-    lappend outputs done
+    lappend outputs done search
     foreach bit {7 6 5 4 3 2 1 0}             { lappend outputs status$bit }
 
     variable columns {cycle edge_ps code flag band fine_word ratio tres trim arm run locked gear cal_busy cal_fail scale}
@@ -155,10 +155,9 @@ proc model::sum {nodes weights} {
 proc model::deck {params vvp script log data stop} {
     variable period_ps
     set period [expr {$period_ps * 1e-12}]
-    set half   [expr {$period / 2.0}]
-    set edge   $model::ref_edge
-    set inputs {ref fb cmp_lo cmp_mid cmp_hi cmp_flag rst}
+    set inputs      {fb cmp_lo cmp_mid cmp_hi cmp_flag rst}
     set digital_in  [lmap name $inputs {string cat d_ $name}]
+    set logic_in    {d_clk_ref d_fb d_tdc_lo d_tdc_mid d_tdc_hi d_tdc_flag d_rst}
     set digital_out [lmap name $model::outputs {string cat d_ $name}]
     set analog_out  {}
     set bridged     {}
@@ -170,19 +169,35 @@ proc model::deck {params vvp script log data stop} {
     }
     set arguments [list $vvp "+script+$script" "+log+$log"]
     set quoted [join [lmap word $arguments {string cat \" $word \"}] " "]
+    set frequency [expr {1.0 / $period}]
+    set logic_late [expr {$model::logic_delay + 1e-12}]
 
     set lines {}
 
-    # reference, its 0.5 crossings on whole periods
-    lappend lines "vref      ref      0  pulse(0 1 [expr {$period - $edge / 2}] $edge $edge [expr {$half - $edge}] $period)"
+    # Reference, rising on whole periods. Its edges are analog breakpoints,
+    # and the comparators reach the TDC flip-flops 1 ps after such a point,
+    # ahead of the clock, so each decision is that of the time error at the
+    # edge.
+    lappend lines "vref_control ref_control 0 0.5"
+    lappend lines ".model ref_clock d_osc cntl_array=\[0 1\] freq_array=\[$frequency $frequency\] duty_cycle=0.5 init_phase=180 rise_delay=5e-12 fall_delay=5e-12"
+    lappend lines "aref      ref_control d_ref ref_clock"
     lappend lines "vrst      rst      0  pwl(0 0 [expr {0.3 * $period}] 0 [expr {0.3 * $period + 10e-12}] 1)"
 
     # logic
-    lappend lines ".model bridge_in  adc_bridge in_low=0.5 in_high=0.5 rise_delay=$model::logic_delay fall_delay=$model::logic_delay"
+    lappend lines ".model bridge_in  adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12"
     lappend lines ".model bridge_out dac_bridge out_low=0 out_high=1 out_undef=0 input_load=1e-15 t_rise=$model::code_edge t_fall=$model::code_edge"
     lappend lines ".model logic d_cosim simulation=\"ivlng\" delay=$model::logic_delay sim_args=\[$quoted\]"
     lappend lines "abridge_in  \[[join $inputs]\] \[[join $digital_in]\] bridge_in"
-    lappend lines "alogic      \[[join $digital_in]\] \[[join $digital_out]\] logic"
+
+    # The TDC decisions are held from the rising ref edge, and clk_ref reaches
+    # the logic together with them, so d_cosim is called once for both.
+    lappend lines ".model tdc_hold d_dff clk_delay=$model::logic_delay set_delay=$model::logic_delay reset_delay=$model::logic_delay rise_delay=1e-12 fall_delay=1e-12"
+    lappend lines ".model ref_late d_buffer rise_delay=$logic_late fall_delay=$logic_late"
+    foreach name {lo mid hi flag} {
+        lappend lines "ahold_$name d_cmp_$name d_ref NULL NULL d_tdc_$name NULL tdc_hold"
+    }
+    lappend lines "aref_late  d_ref d_clk_ref ref_late"
+    lappend lines "alogic      \[[join $logic_in]\] \[[join $digital_out]\] logic"
     lappend lines "abridge_out \[[join $bridged]\] \[[join $analog_out]\] bridge_out"
 
     # codes
@@ -217,7 +232,7 @@ proc model::deck {params vvp script log data stop} {
 
     # DCO and divider
     lappend lines ".model phase_dco phase_dco period=$period_ps"
-    lappend lines "ndco      freq ratio start q_run err wrapped fb phase_dco"
+    lappend lines "ndco      freq ratio start q_run q_search err wrapped fb phase_dco"
 
     # TDC thresholds at the Tres code and the four arbiters
     set index 1
