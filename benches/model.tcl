@@ -35,6 +35,7 @@ set SLEEPING     0x7
 set CALIBRATING  0xB
 
 # segment lengths in reference cycles
+set tour_cycles    12
 set run_cycles     600
 set standby_cycles 40
 set relock_cycles  600
@@ -76,6 +77,13 @@ for {set index 0} {$index < 8} {incr index} {
     step entry$index 1 $model::op_read $TABLE_ENTRY
 }
 step status        1  $model::op_read $STATUS
+
+# A short DVFS step to each N starts the ring from its entry, which shows
+# the whole entry (the register holds only its integer part) and its first
+# time error.
+for {set index 0} {$index < 8} {incr index} {
+    step tour$index  $tour_cycles     $RATIO $index
+}
 
 # relock from standby at N = 15 with retained codes
 step sleep         $run_cycles      $CONTROL $SLEEPING
@@ -188,6 +196,24 @@ set high_target [expr {15 * $model::reference_hz}]
 # Cold start
 # ------------------------------------------------------------------------------
 
+# Firing edge of the first start after a step: run rises after it
+proc firing_edge {name} {
+    set event [action $name]
+    if {$event eq ""} {
+        return ""
+    }
+    set previous 1
+    set cycle $event
+    foreach run [column run $event [segment_end $name]] {
+        if {$run == 1 && $previous == 0} {
+            return $cycle
+        }
+        set previous $run
+        incr cycle
+    }
+    return ""
+}
+
 set calibrated [action calibrated]
 puts [format "calibrated = %d" [expr {$calibrated ne ""}]]
 if {$calibrated ne ""} {
@@ -198,13 +224,19 @@ if {$calibrated ne ""} {
         set entry [dict get [dict get $records reads] [lsearch -exact $names entry$index]]
         set n     [expr {$index + 8}]
         set valid [expr {($entry >> 15) & 1}]
-        set band  [expr {($entry >> 6) & 0x3F}]
-        set fine  [expr {$entry & 0x3F}]
-        set error [expr {([model::frequency $params $band $fine] / ($n * $model::reference_hz) - 1.0) * 100.0}]
         puts [format "cal_n%02d_valid = %d" $n $valid]
+        set fire [firing_edge tour$index]
+        if {!$valid || $fire eq ""} {
+            continue
+        }
+        set band  [lindex [column band $fire $fire] 0]
+        set fine  [expr {[lindex [column fine_word $fire $fire] 0] / 16384.0}]
+        set error [expr {([model::frequency $params $band $fine] / ($n * $model::reference_hz) - 1.0) * 100.0}]
+        set first [lindex [column dt [expr {$fire + 1}] [expr {$fire + 1}]] 0]
         puts [format "cal_n%02d_band = %d" $n $band]
-        puts [format "cal_n%02d_fine = %d" $n $fine]
-        puts [format "cal_n%02d_entry_error_pct = %.3f" $n $error]
+        puts [format "cal_n%02d_fine = %.4f" $n $fine]
+        puts [format "cal_n%02d_entry_error_pct = %.4f" $n $error]
+        puts [format "cal_n%02d_first_error_ps = %.2f" $n [expr {$first * 1e12}]]
     }
 } else {
     puts [format "cal_ns = %.1f" [expr {($last_cycle - $first_cycle) * $period * 1e9}]]

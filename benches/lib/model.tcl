@@ -57,8 +57,10 @@ proc model::check_params {params} {
                 error "band row holds a value that is not a number: '$row'"
             }
         }
-        if {$band <= $previous || $fmax <= $fmin || $fmin <= 0} {
-            error "band rows must ascend with fmax above fmin: '$row'"
+        # A fine gain of the wrong sign is a circuit fault for the loop to
+        # show, so fmax and fmin need only be positive.
+        if {$band <= $previous || $fmax <= 0 || $fmin <= 0} {
+            error "band rows must ascend with positive frequencies: '$row'"
         }
         set previous $band
     }
