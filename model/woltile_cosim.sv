@@ -73,6 +73,7 @@ module woltile_cosim (
 
   woltile_ctrl ctrl (
     .clk_ref        (clk_ref),
+    .clk_fb         (clk_fb),
     .clk_sd         (clk_sd),
     .rst_n          (rst_n),
     .tdc_lo         (tdc_lo),
@@ -92,7 +93,10 @@ module woltile_cosim (
     .start_trim     (start_trim),
     .locked         (locked),
     .gear           (gear),
-    .code           (code)
+    .code           (code),
+    .fine_word      (),
+    .cal_busy       (),
+    .cal_fail       ()
   );
 
   // ----------------------------------------------------------------------------

@@ -11,6 +11,7 @@ module loop_filter (
   input  logic              locked,
   input  logic [3:0]        track_shift,
   output logic [1:0]        gear,
+  output logic [19:0]       integrator,
   output logic [19:0]       fine_word,
   output logic [62:0]       fine
 );
@@ -78,7 +79,6 @@ module loop_filter (
     return loads;
   endfunction
 
-  logic [19:0]        integrator;
   logic signed [21:0] code_wide;
   logic signed [21:0] proportional;
   logic signed [21:0] integral;

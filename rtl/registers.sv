@@ -12,6 +12,9 @@ module registers (
 
   output logic        enable,
   output logic        loss_enable,
+  output logic        standby,
+  output logic        calibrate,
+  output logic        ratio_written,
   output logic [2:0]  ratio,
   output logic [5:0]  band_preset,
   output logic [5:0]  integer_preset,
@@ -21,6 +24,7 @@ module registers (
   output logic [6:0]  tres_initial,
   output logic [7:0]  lock_threshold,
   output logic [9:0]  loss_threshold,
+  output logic [2:0]  table_index,
 
   input  logic        locked,
   input  logic [1:0]  gear,
@@ -28,7 +32,12 @@ module registers (
   input  logic [2:0]  flag_count,
   input  logic [19:0] fine_word,
   input  logic [6:0]  tres,
-  input  logic        tres_half
+  input  logic        tres_half,
+  input  logic        cal_busy,
+  input  logic        cal_done,
+  input  logic        cal_fail,
+  input  logic [15:0] table_entry,
+  input  logic [9:0]  band_count
 );
 
   // ----------------------------------------------------------------------------
@@ -48,15 +57,42 @@ module registers (
   localparam logic [3:0] ADDR_STATUS          = 4'hA;
   localparam logic [3:0] ADDR_FINE            = 4'hB;
   localparam logic [3:0] ADDR_TRES            = 4'hC;
+  localparam logic [3:0] ADDR_TABLE_INDEX     = 4'hD;
+  localparam logic [3:0] ADDR_TABLE_ENTRY     = 4'hE;
+  localparam logic [3:0] ADDR_BAND_COUNT      = 4'hF;
+
+  // ----------------------------------------------------------------------------
+  // Write checks
+  // ----------------------------------------------------------------------------
+
+  // A calibration needs the loop enabled before and after the write, and
+  // no standby. An illegal write changes nothing but the error flag.
+  logic read_only;
+  logic calibrate_bad;
+  logic ratio_bad;
+  logic legal;
+
+  assign read_only     = address == ADDR_STATUS || address == ADDR_FINE || address == ADDR_TRES
+                      || address == ADDR_TABLE_ENTRY || address == ADDR_BAND_COUNT;
+  assign calibrate_bad = address == ADDR_CONTROL && write_data[3]
+                      && (cal_busy || !enable || !write_data[0] || write_data[2]);
+  assign ratio_bad     = address == ADDR_RATIO && cal_busy;
+  assign legal         = write && !read_only && !calibrate_bad && !ratio_bad;
+
+  assign calibrate     = legal && address == ADDR_CONTROL && write_data[3];
+  assign ratio_written = legal && address == ADDR_RATIO;
 
   // ----------------------------------------------------------------------------
   // Write port
   // ----------------------------------------------------------------------------
 
+  logic write_error;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       enable          <= 1'b0;
       loss_enable     <= 1'b1;
+      standby         <= 1'b0;
       ratio           <= 3'd7;
       band_preset     <= 6'd32;
       integer_preset  <= 6'd32;
@@ -66,18 +102,26 @@ module registers (
       tres_initial    <= 7'd127;
       lock_threshold  <= 8'd16;
       loss_threshold  <= 10'd760;
+      table_index     <= 3'd0;
+      write_error     <= 1'b0;
+    end else if (write && !legal) begin
+      write_error <= 1'b1;
     end else if (write) begin
       case (address)
-        ADDR_CONTROL:         {loss_enable, enable} <= write_data[1:0];
-        ADDR_RATIO:           ratio                 <= write_data[2:0];
-        ADDR_BAND_PRESET:     band_preset           <= write_data[5:0];
-        ADDR_INTEGER_PRESET:  integer_preset        <= write_data[5:0];
-        ADDR_FRACTION_PRESET: fraction_preset       <= write_data[13:0];
-        ADDR_TRACK_SHIFT:     track_shift           <= write_data[3:0];
-        ADDR_START_TRIM:      start_trim            <= write_data[2:0];
-        ADDR_TRES_INITIAL:    tres_initial          <= write_data[6:0];
-        ADDR_LOCK_THRESHOLD:  lock_threshold        <= write_data[7:0];
-        ADDR_LOSS_THRESHOLD:  loss_threshold        <= write_data[9:0];
+        ADDR_CONTROL: begin
+          {standby, loss_enable, enable} <= write_data[2:0];
+          if (write_data[4]) write_error <= 1'b0;
+        end
+        ADDR_RATIO:           ratio           <= write_data[2:0];
+        ADDR_BAND_PRESET:     band_preset     <= write_data[5:0];
+        ADDR_INTEGER_PRESET:  integer_preset  <= write_data[5:0];
+        ADDR_FRACTION_PRESET: fraction_preset <= write_data[13:0];
+        ADDR_TRACK_SHIFT:     track_shift     <= write_data[3:0];
+        ADDR_START_TRIM:      start_trim      <= write_data[2:0];
+        ADDR_TRES_INITIAL:    tres_initial    <= write_data[6:0];
+        ADDR_LOCK_THRESHOLD:  lock_threshold  <= write_data[7:0];
+        ADDR_LOSS_THRESHOLD:  loss_threshold  <= write_data[9:0];
+        ADDR_TABLE_INDEX:     table_index     <= write_data[2:0];
         default: ;
       endcase
     end
@@ -93,7 +137,7 @@ module registers (
 
   always_comb begin
     case (address)
-      ADDR_CONTROL:         read_data = {14'd0, loss_enable, enable};
+      ADDR_CONTROL:         read_data = {13'd0, standby, loss_enable, enable};
       ADDR_RATIO:           read_data = {13'd0, ratio};
       ADDR_BAND_PRESET:     read_data = {10'd0, band_preset};
       ADDR_INTEGER_PRESET:  read_data = {10'd0, integer_preset};
@@ -103,10 +147,13 @@ module registers (
       ADDR_TRES_INITIAL:    read_data = {9'd0, tres_initial};
       ADDR_LOCK_THRESHOLD:  read_data = {8'd0, lock_threshold};
       ADDR_LOSS_THRESHOLD:  read_data = {6'd0, loss_threshold};
-      ADDR_STATUS:          read_data = {9'd0, flag_count, dco_arm, gear, locked};
+      ADDR_STATUS:          read_data = {5'd0, write_error, cal_fail, cal_done, cal_busy,
+                                           flag_count, dco_arm, gear, locked};
       ADDR_FINE:            read_data = fine_status;
       ADDR_TRES:            read_data = {8'd0, tres_half, tres};
-      default:              read_data = 16'd0;
+      ADDR_TABLE_INDEX:     read_data = {13'd0, table_index};
+      ADDR_TABLE_ENTRY:     read_data = table_entry;
+      ADDR_BAND_COUNT:      read_data = {6'd0, band_count};
     endcase
   end
 

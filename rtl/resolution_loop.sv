@@ -5,6 +5,7 @@ module resolution_loop (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       load,
+  input  logic       keep,
   input  logic [6:0] tres_initial,
   input  logic       run,
   input  logic [1:0] gear,
@@ -42,7 +43,8 @@ module resolution_loop (
       gear_seen       <= '0;
       hold            <= 1'b1;
     end else if (load) begin
-      accumulator  <= {tres_initial, 1'b0};
+      if (!keep)
+        accumulator <= {tres_initial, 1'b0};
       window_count <= '0;
       flag_count   <= '0;
       gear_seen    <= '0;

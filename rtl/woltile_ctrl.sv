@@ -3,6 +3,7 @@
 // ==============================================================================
 module woltile_ctrl (
   input  logic              clk_ref,
+  input  logic              clk_fb,
   input  logic              clk_sd,
   input  logic              rst_n,
 
@@ -25,7 +26,10 @@ module woltile_ctrl (
   output logic [2:0]        start_trim,
   output logic              locked,
   output logic [1:0]        gear,
-  output logic signed [2:0] code
+  output logic signed [2:0] code,
+  output logic [19:0]       fine_word,
+  output logic              cal_busy,
+  output logic              cal_fail
 );
 
   // ----------------------------------------------------------------------------
@@ -33,9 +37,11 @@ module woltile_ctrl (
   // ----------------------------------------------------------------------------
 
   logic rst_ref_n;
+  logic rst_fb_n;
   logic rst_sd_n;
 
   reset_sync ref_reset (.clk(clk_ref), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
+  reset_sync fb_reset  (.clk(clk_fb),  .rst_n(rst_n), .rst_sync_n(rst_fb_n));
   reset_sync sd_reset  (.clk(clk_sd),  .rst_n(rst_n), .rst_sync_n(rst_sd_n));
 
   // ----------------------------------------------------------------------------
@@ -73,16 +79,24 @@ module woltile_ctrl (
 
   logic        enable;
   logic        loss_enable;
+  logic        standby;
+  logic        calibrate;
+  logic        ratio_written;
+  logic [2:0]  ratio_target;
   logic [5:0]  band_preset;
   logic [5:0]  integer_preset;
   logic [13:0] fraction_preset;
   logic [3:0]  track_shift;
+  logic [2:0]  trim_preset;
   logic [6:0]  tres_initial;
   logic [7:0]  lock_threshold;
   logic [9:0]  loss_threshold;
+  logic [2:0]  table_index;
   logic [2:0]  flag_count;
-  logic [19:0] fine_word;
   logic        tres_half;
+  logic        cal_done;
+  logic [15:0] table_entry;
+  logic [9:0]  band_count;
 
   registers control_registers (
     .clk             (clk_ref),
@@ -93,70 +107,126 @@ module woltile_ctrl (
     .read_data       (reg_read_data),
     .enable          (enable),
     .loss_enable     (loss_enable),
-    .ratio           (ratio),
+    .standby         (standby),
+    .calibrate       (calibrate),
+    .ratio_written   (ratio_written),
+    .ratio           (ratio_target),
     .band_preset     (band_preset),
     .integer_preset  (integer_preset),
     .fraction_preset (fraction_preset),
     .track_shift     (track_shift),
-    .start_trim      (start_trim),
+    .start_trim      (trim_preset),
     .tres_initial    (tres_initial),
     .lock_threshold  (lock_threshold),
     .loss_threshold  (loss_threshold),
+    .table_index     (table_index),
     .locked          (locked),
     .gear            (gear),
     .dco_arm         (dco_arm),
     .flag_count      (flag_count),
     .fine_word       (fine_word),
     .tres            (tres),
-    .tres_half       (tres_half)
+    .tres_half       (tres_half),
+    .cal_busy        (cal_busy),
+    .cal_done        (cal_done),
+    .cal_fail        (cal_fail),
+    .table_entry     (table_entry),
+    .band_count      (band_count)
   );
 
   // ----------------------------------------------------------------------------
-  // Start sequence
+  // Sequencer and code table
   // ----------------------------------------------------------------------------
 
-  // The DCO fires on the reference edge after dco_arm rises and its first
-  // feedback edge meets the edge after that. The code captured before then
-  // reads late, so the loop runs from the edge following that comparison.
-  typedef enum logic [2:0] {
-    IDLE,
-    ARM,
-    FIRE,
-    SETTLE,
-    RUN
-  } start_state_t;
+  logic        start_load;
+  logic [19:0] start_preset;
+  logic        run;
+  logic        tres_keep;
+  logic [19:0] integrator;
+  logic        count_start;
+  logic        count_done;
+  logic        table_clear_all;
+  logic        table_clear;
+  logic        table_write;
+  logic [2:0]  table_write_index;
+  logic [5:0]  table_write_band;
+  logic [19:0] table_write_integrator;
+  logic [2:0]  table_write_trim;
+  logic        entry_valid;
+  logic [5:0]  entry_band;
+  logic [19:0] entry_integrator;
+  logic [2:0]  entry_trim;
 
-  start_state_t state;
-  logic         start_load;
-  logic         run;
+  sequencer control (
+    .clk                    (clk_ref),
+    .rst_n                  (rst_ref_n),
+    .enable                 (enable),
+    .standby                (standby),
+    .calibrate              (calibrate),
+    .ratio_written          (ratio_written),
+    .ratio_written_value    (reg_write_data[2:0]),
+    .ratio_target           (ratio_target),
+    .band_preset            (band_preset),
+    .integrator_preset      ({integer_preset, fraction_preset}),
+    .trim_preset            (trim_preset),
+    .locked                 (locked),
+    .gear                   (gear),
+    .integrator             (integrator),
+    .filter_load            (start_load),
+    .filter_preset          (start_preset),
+    .run                    (run),
+    .tres_keep              (tres_keep),
+    .count_start            (count_start),
+    .count_done             (count_done),
+    .count                  (band_count),
+    .table_clear_all        (table_clear_all),
+    .table_clear            (table_clear),
+    .table_write            (table_write),
+    .table_write_index      (table_write_index),
+    .table_write_band       (table_write_band),
+    .table_write_integrator (table_write_integrator),
+    .table_write_trim       (table_write_trim),
+    .entry_valid            (entry_valid),
+    .entry_band             (entry_band),
+    .entry_integrator       (entry_integrator),
+    .entry_trim             (entry_trim),
+    .band                   (band),
+    .ratio                  (ratio),
+    .start_trim             (start_trim),
+    .dco_arm                (dco_arm),
+    .cal_busy               (cal_busy),
+    .cal_done               (cal_done),
+    .cal_fail               (cal_fail)
+  );
 
-  assign start_load = enable && state == IDLE;
-  assign run        = state == RUN;
+  code_table codes (
+    .clk              (clk_ref),
+    .rst_n            (rst_ref_n),
+    .clear_all        (table_clear_all),
+    .clear            (table_clear),
+    .write            (table_write),
+    .write_index      (table_write_index),
+    .write_band       (table_write_band),
+    .write_integrator (table_write_integrator),
+    .write_trim       (table_write_trim),
+    .read_index       (ratio_target),
+    .read_valid       (entry_valid),
+    .read_band        (entry_band),
+    .read_integrator  (entry_integrator),
+    .read_trim        (entry_trim),
+    .status_index     (table_index),
+    .status_entry     (table_entry)
+  );
 
-  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
-    if (!rst_ref_n) begin
-      state   <= IDLE;
-      dco_arm <= 1'b0;
-      band    <= '0;
-    end else if (!enable) begin
-      state   <= IDLE;
-      dco_arm <= 1'b0;
-    end else begin
-      case (state)
-        IDLE: begin
-          band  <= band_preset;
-          state <= ARM;
-        end
-        ARM: begin
-          dco_arm <= 1'b1;
-          state   <= FIRE;
-        end
-        FIRE:    state <= SETTLE;
-        SETTLE:  state <= RUN;
-        default: ;
-      endcase
-    end
-  end
+  band_counter counter (
+    .clk_ref   (clk_ref),
+    .rst_ref_n (rst_ref_n),
+    .start     (count_start),
+    .done      (count_done),
+    .count     (band_count),
+    .clk_fb    (clk_fb),
+    .rst_fb_n  (rst_fb_n)
+  );
 
   // ----------------------------------------------------------------------------
   // Loops
@@ -166,12 +236,13 @@ module woltile_ctrl (
     .clk         (clk_ref),
     .rst_n       (rst_ref_n),
     .load        (start_load),
-    .preset      ({integer_preset, fraction_preset}),
+    .preset      (start_preset),
     .run         (run),
     .code        (code),
     .locked      (locked),
     .track_shift (track_shift),
     .gear        (gear),
+    .integrator  (integrator),
     .fine_word   (fine_word),
     .fine        (fine)
   );
@@ -191,6 +262,7 @@ module woltile_ctrl (
     .clk             (clk_ref),
     .rst_n           (rst_ref_n),
     .load            (start_load),
+    .keep            (tres_keep),
     .tres_initial    (tres_initial),
     .run             (run),
     .gear            (gear),

@@ -1,20 +1,21 @@
 // ==============================================================================
-// dco_phase_model.sv  per-reference-cycle DCO and TDC model
+// dco_phase_model.sv  per-reference-cycle DCO, divider and TDC model
 // ==============================================================================
 `timescale 1ps/1fs
 
 module dco_phase_model #(
   parameter real REF_PERIOD   = 2500.0,
-  parameter real FINE_GAIN    = 0.0011,
-  parameter real FINE_CENTRE  = 32.0,
   parameter real DECISION_LAG = 300.0
 ) (
   input  logic        clk_ref,
   input  logic        clk_sd,
   input  logic        dco_arm,
+  input  logic [5:0]  band,
   input  logic [62:0] fine,
   input  logic        dither,
+  input  logic [2:0]  ratio,
   input  logic [6:0]  tres,
+  output logic        clk_fb,
   output logic        tdc_lo,
   output logic        tdc_mid,
   output logic        tdc_hi,
@@ -25,8 +26,14 @@ module dco_phase_model #(
   // Settings, written by the testbench
   // ----------------------------------------------------------------------------
 
+  // Band table after the transistor DCO at tt: fmax rises in equal steps of
+  // hertz, and all 64 loads take a band down by the fine span.
+  real         fmax_low     = 2.645e9;
+  real         fmax_high    = 8.600e9;
+  real         fine_span    = 0.07;
+  real         scale        = 1.0;
+  real         tres_gain    = 0.15;
   real         start_error  = 0.0;
-  real         centre_shift = 0.0;
   real         jitter_rms   = 0.0;
   bit          flag_force   = 1'b0;
   int unsigned seed         = 32'd7411;
@@ -38,6 +45,9 @@ module dco_phase_model #(
   real phase_error  = 0.0;
   real tres_ps      = 0.0;
   real loads_now    = 0.0;
+  real dither_mean  = 0.0;
+  real ring_hz      = 0.0;
+  real fire_time    = 0.0;
   bit  fired        = 1'b0;
   bit  running      = 1'b0;
   int  dither_high  = 0;
@@ -50,8 +60,22 @@ module dco_phase_model #(
     return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
   endfunction
 
-  function automatic real frequency(input real loads);
-    return 1.0 - FINE_GAIN * (loads - FINE_CENTRE);
+  function automatic real band_fmax(input int code);
+    return scale * (fmax_low + (fmax_high - fmax_low) * code / 63.0);
+  endfunction
+
+  function automatic real frequency(input int code, input real loads);
+    return band_fmax(code) * (1.0 - fine_span * loads / 64.0);
+  endfunction
+
+  // Scale that puts the given codes exactly on N x 400 MHz
+  function automatic real scale_for(input int code, input real loads, input int n);
+    real saved, result;
+    saved  = scale;
+    scale  = 1.0;
+    result = n * 1.0e12 / REF_PERIOD / frequency(code, loads);
+    scale  = saved;
+    return result;
   endfunction
 
   // Dither is sampled mid-period to stay clear of its own update
@@ -61,15 +85,21 @@ module dco_phase_model #(
   end
 
   always @(posedge clk_ref) begin
-    real target, loads;
+    real period_ps;
 
     // Phase advance over the last reference period
+    if (dither_count > 0) dither_mean = real'(dither_high) / real'(dither_count);
+    ring_hz = frequency(band, loads_now + dither_mean);
     if (running) begin
-      loads  = loads_now + ((dither_count > 0) ? real'(dither_high) / real'(dither_count) : 0.0);
-      target = frequency(FINE_CENTRE + centre_shift);
-      phase_error += REF_PERIOD * (target - frequency(loads)) / target;
+      period_ps    = (ratio + 8) * 1.0e12 / ring_hz;
+      phase_error += period_ps - REF_PERIOD;
       if (jitter_rms > 0.0)
         phase_error += jitter_rms * gaussian();
+
+      // An fb edge more than half a period late meets the next reference
+      // edge early, as the TDC reads it.
+      if (phase_error > REF_PERIOD / 2.0)        phase_error -= REF_PERIOD;
+      else if (phase_error <= -REF_PERIOD / 2.0) phase_error += REF_PERIOD;
     end
 
     // Ring start: fired on the edge after the arm, first comparison one period later
@@ -80,7 +110,8 @@ module dco_phase_model #(
       running     = 1'b1;
       phase_error = start_error;
     end else if (!fired) begin
-      fired = 1'b1;
+      fired     = 1'b1;
+      fire_time = $realtime;
     end
 
     dither_high  = 0;
@@ -88,7 +119,7 @@ module dco_phase_model #(
 
     // Decisions, held until the next rising edge
     #(DECISION_LAG);
-    tres_ps   = 0.15 * tres + 0.5;
+    tres_ps   = tres_gain * tres + 0.5;
     loads_now = $countones(fine);
     if (running) begin
       tdc_lo   = phase_error > -tres_ps;
@@ -97,6 +128,18 @@ module dco_phase_model #(
       tdc_flag = flag_force || phase_error > 2.0 * tres_ps;
     end else begin
       {tdc_lo, tdc_mid, tdc_hi, tdc_flag} = 4'b1111;
+    end
+  end
+
+  // Divided ring clock for the band counter, from the firing edge on
+  always begin
+    clk_fb = 1'b0;
+    wait (fired);
+    while (fired) begin
+      #((ratio + 8) * 0.5e12 / frequency(band, loads_now + dither_mean));
+      clk_fb = 1'b1;
+      #((ratio + 8) * 0.5e12 / frequency(band, loads_now + dither_mean));
+      clk_fb = 1'b0;
     end
   end
 

@@ -17,6 +17,13 @@ module woltile_ctrl_tb;
   localparam real JITTER_RMS    = 0.3;
   localparam int  TRES_COLD     = 127;
   localparam int  TRES_WARM     = 22;
+  localparam int  CAL_TIMEOUT   = 40000;
+  localparam int  RELOCK_LIMIT  = 60;
+  localparam int  DVFS_LIMIT    = 240;
+  localparam int  RECOVER_LIMIT = 4000;
+  localparam real START_ERROR   = 40.0;
+  localparam real TOP_HZ        = 6.0e9;
+  localparam real STEP_HZ       = 400.0e6;
 
   localparam logic [3:0] ADDR_CONTROL         = 4'h0;
   localparam logic [3:0] ADDR_RATIO           = 4'h1;
@@ -26,6 +33,13 @@ module woltile_ctrl_tb;
   localparam logic [3:0] ADDR_TRES_INITIAL    = 4'h7;
   localparam logic [3:0] ADDR_STATUS          = 4'hA;
   localparam logic [3:0] ADDR_TRES            = 4'hC;
+  localparam logic [3:0] ADDR_TABLE_INDEX     = 4'hD;
+  localparam logic [3:0] ADDR_TABLE_ENTRY     = 4'hE;
+
+  localparam logic [15:0] RUN_LOOP   = 16'h0003;
+  localparam logic [15:0] HOLD_LOOP  = 16'h0007;
+  localparam logic [15:0] CALIBRATE  = 16'h000B;
+  localparam logic [15:0] CLEAR_FLAG = 16'h0010;
 
   // ----------------------------------------------------------------------------
   // Clocks and DUT
@@ -39,6 +53,7 @@ module woltile_ctrl_tb;
   initial forever #(REF_PERIOD / 2.0) clk_ref = clocks_on ? ~clk_ref : 1'b0;
   initial forever #(SD_PERIOD / 2.0)  clk_sd  = clocks_on ? ~clk_sd  : 1'b0;
 
+  logic              clk_fb;
   logic              tdc_lo, tdc_mid, tdc_hi, tdc_flag;
   logic [3:0]        reg_address    = 4'h0;
   logic [15:0]       reg_write_data = 16'h0000;
@@ -54,9 +69,13 @@ module woltile_ctrl_tb;
   logic              locked;
   logic [1:0]        gear;
   logic signed [2:0] code;
+  logic [19:0]       fine_word;
+  logic              cal_busy;
+  logic              cal_fail;
 
   woltile_ctrl dut (
     .clk_ref        (clk_ref),
+    .clk_fb         (clk_fb),
     .clk_sd         (clk_sd),
     .rst_n          (rst_n),
     .tdc_lo         (tdc_lo),
@@ -76,24 +95,30 @@ module woltile_ctrl_tb;
     .start_trim     (start_trim),
     .locked         (locked),
     .gear           (gear),
-    .code           (code)
+    .code           (code),
+    .fine_word      (fine_word),
+    .cal_busy       (cal_busy),
+    .cal_fail       (cal_fail)
   );
 
-  dco_phase_model #(.REF_PERIOD(REF_PERIOD), .FINE_CENTRE(CENTRE_LOADS)) model (
+  dco_phase_model #(.REF_PERIOD(REF_PERIOD)) model (
     .clk_ref  (clk_ref),
     .clk_sd   (clk_sd),
     .dco_arm  (dco_arm),
+    .band     (band),
     .fine     (fine),
     .dither   (dither),
+    .ratio    (ratio),
     .tres     (tres),
+    .clk_fb   (clk_fb),
     .tdc_lo   (tdc_lo),
     .tdc_mid  (tdc_mid),
     .tdc_hi   (tdc_hi),
     .tdc_flag (tdc_flag)
   );
 
-  wire [107:0] outputs = {reg_read_data, band, fine, dither, ratio, tres, dco_arm,
-                          start_trim, locked, gear, code};
+  wire [129:0] outputs = {reg_read_data, band, fine, dither, ratio, tres, dco_arm,
+                          start_trim, locked, gear, code, fine_word, cal_busy, cal_fail};
 
   // ----------------------------------------------------------------------------
   // Reporting
@@ -161,7 +186,7 @@ module woltile_ctrl_tb;
 
   task automatic set_model(input real start_error, input real centre_shift, input bit flag_force);
     model.start_error  = start_error;
-    model.centre_shift = centre_shift;
+    model.scale        = model.scale_for(32, CENTRE_LOADS + centre_shift, 15);
     model.jitter_rms   = JITTER_RMS;
     model.flag_force   = flag_force;
   endtask
@@ -309,7 +334,7 @@ module woltile_ctrl_tb;
     wait_tracking(track_cycle);
 
     if (on_integrator) dut.filter.integrator = 20'(WORD_CENTRE + $rtoi(offset * 16384.0));
-    else               model.centre_shift    = offset;
+    else               model.scale               = model.scale_for(32, CENTRE_LOADS + offset, 15);
     held_code    = tres;
     change_cycle = -1;
     drops        = 0;
@@ -346,6 +371,14 @@ module woltile_ctrl_tb;
   // (d) reset
   // ----------------------------------------------------------------------------
 
+  function automatic int unknown_bits(input logic [129:0] value);
+    int total;
+    total = 0;
+    for (int index = 0; index < 130; index++)
+      if ($isunknown(value[index])) total++;
+    return total;
+  endfunction
+
   task automatic case_reset_cold();
     #1000;
     rst_n = 1'b0;
@@ -358,6 +391,7 @@ module woltile_ctrl_tb;
     rst_n = 1'b1;
     repeat (5) @(posedge clk_ref);
     #1;
+    $display("reset_unknown_outputs %0d", unknown_bits(outputs));
     check("(d) known outputs after reset release", !$isunknown(outputs), $sformatf("%b", outputs));
     x_watch = 1'b1;
   endtask
@@ -419,26 +453,397 @@ module woltile_ctrl_tb;
 
     write_register(ADDR_STATUS, 16'hFFFF);
     read_register(ADDR_STATUS, value);
-    check("(e) status ignores writes", value == 16'h0000, $sformatf("status %h", value));
+    check("(e) status ignores writes", value == 16'h0400, $sformatf("status %h", value));
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Calibration helpers
+  // ----------------------------------------------------------------------------
+
+  real    highest_hz = 0.0;
+  bit     watch_hz   = 1'b0;
+  realtime arm_fall  = 0.0;
+
+  always @(posedge clk_ref) begin
+    #1;
+    if (watch_hz && model.fired && model.ring_hz > highest_hz) highest_hz = model.ring_hz;
+  end
+
+  always @(negedge dco_arm) arm_fall = $realtime;
+
+  function automatic real target_hz(input int index);
+    return (index + 8) * STEP_HZ;
+  endfunction
+
+  function automatic real band_step_hz();
+    return model.band_fmax(1) - model.band_fmax(0);
+  endfunction
+
+  function automatic real entry_hz(input int index);
+    return model.frequency(dut.codes.bands[index], real'(dut.codes.integrators[index]) / 16384.0);
+  endfunction
+
+  // Nearer of the two bands that bracket the target at 32 loads, or -1 where
+  // their distances differ by less than one count of the band counter
+  function automatic int nearer_band(input real target);
+    real count_hz, below, above;
+    int  code;
+    count_hz = 15.0 / (256.0 * REF_PERIOD * 1.0e-12);
+    code     = -1;
+    while (code < 63 && model.frequency(code + 1, CENTRE_LOADS) < target) code++;
+    if (code < 0)   return 0;
+    if (code == 63) return 63;
+    below = target - model.frequency(code, CENTRE_LOADS);
+    above = model.frequency(code + 1, CENTRE_LOADS) - target;
+    if (abs_real(below - above) < count_hz) return -1;
+    return (below < above) ? code : code + 1;
+  endfunction
+
+  task automatic run_calibration(input real scale, output bit finished);
+    int limit;
+    apply_reset();
+    set_model(START_ERROR, 0.0, 1'b0);
+    model.scale = scale;
+    write_register(ADDR_CONTROL, HOLD_LOOP);
+    highest_hz = 0.0;
+    watch_hz   = 1'b1;
+    write_register(ADDR_CONTROL, CALIBRATE);
+    limit = cycle + CAL_TIMEOUT;
+    while (cal_busy && cycle < limit) step();
+    watch_hz = 1'b0;
+    finished = !cal_busy;
+  endtask
+
+  // Runs until lock or the limit, returns the cycles taken or -1
+  task automatic wait_lock(input int from_cycle, input int limit, output int taken);
+    while (!locked && cycle < from_cycle + limit) step();
+    taken = locked ? cycle - from_cycle : -1;
+  endtask
+
+  // Mean ring frequency over the next 16 cycles
+  task automatic mean_frequency(output real mean);
+    mean = 0.0;
+    repeat (16) begin
+      step();
+      mean += model.ring_hz / 16.0;
+    end
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // (f) cold start of all eight ratios
+  // ----------------------------------------------------------------------------
+
+  task automatic case_cold_start();
+    bit          finished;
+    int          invalid, wrong, expected, taken, fire_cycle;
+    real         error, worst;
+    string       bands;
+    logic [15:0] status;
+
+    run_calibration(1.0, finished);
+    read_register(ADDR_STATUS, status);
+    check("(f) cold start completes with cal_done and no cal_fail",
+          finished && status[8] && !status[9] && !status[7],
+          $sformatf("finished %0d at cycle %0d, status %h", finished, cycle, status));
+
+    invalid = 0;
+    wrong   = 0;
+    worst   = 0.0;
+    bands   = "";
+    for (int index = 0; index < 8; index++) begin
+      if (!dut.codes.valid[index]) invalid++;
+      error    = entry_hz(index) / target_hz(index) - 1.0;
+      expected = nearer_band(target_hz(index));
+      if (abs_real(error) > abs_real(worst)) worst = error;
+      if (expected >= 0 && dut.codes.bands[index] != expected) wrong++;
+      bands = {bands, $sformatf(" %0d/%0d", dut.codes.bands[index], expected)};
+    end
+    check("(f) every entry within 0.1 % of N x 400 MHz", invalid == 0 && abs_real(worst) <= 0.001,
+          $sformatf("worst %+.4f %%, %0d invalid", 100.0 * worst, invalid));
+    check("(f) every entry in the nearer bracketing band", wrong == 0,
+          $sformatf("band/nearer:%s", bands));
+    check("(f) ring never above one band step over 6.0 GHz", highest_hz <= TOP_HZ + band_step_hz(),
+          $sformatf("highest %.4f GHz, limit %.4f GHz", highest_hz * 1e-9,
+                    (TOP_HZ + band_step_hz()) * 1e-9));
+
+    wait_fire(fire_cycle);
+    wait_lock(fire_cycle, GEAR_TIMEOUT, taken);
+    check("(f) loop locks at the ratio in RATIO from its entry",
+          taken >= 0 && ratio == 3'd7 && band == dut.codes.bands[7],
+          $sformatf("locked after %0d cycles, ratio %0d, band %0d", taken, ratio, band));
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // (g) target at a band midpoint
+  // ----------------------------------------------------------------------------
+
+  task automatic case_midpoint();
+    bit  finished;
+    int  code, chosen, loads;
+    real middle, error;
+
+    // Scale the table so that N = 12 falls halfway between two band centres
+    code = 0;
+    while (model.frequency(code + 1, CENTRE_LOADS) < target_hz(4)) code++;
+    middle = (model.frequency(code, CENTRE_LOADS) + model.frequency(code + 1, CENTRE_LOADS)) / 2.0;
+    run_calibration(target_hz(4) / middle, finished);
+
+    chosen = dut.codes.bands[4];
+    loads  = dut.codes.integrators[4] >> 14;
+    error  = entry_hz(4) / target_hz(4) - 1.0;
+    check("(g) midpoint target stored in a bracketing band",
+          finished && dut.codes.valid[4] && (chosen == code || chosen == code + 1),
+          $sformatf("band %0d, bracket %0d and %0d", chosen, code, code + 1));
+    check("(g) midpoint entry within 0.1 % with the fine code inside its range",
+          abs_real(error) <= 0.001 && loads >= 8 && loads <= 56,
+          $sformatf("error %+.4f %%, integrator %0d loads", 100.0 * error, loads));
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // (h) calibration that cannot succeed, (m) illegal writes
+  // ----------------------------------------------------------------------------
+
+  task automatic case_calibration_fails();
+    bit          finished;
+    int          limit, stored, missing;
+    logic [15:0] status, value;
+
+    apply_reset();
+
+    // Calibrate with the loop disabled
+    write_register(ADDR_CONTROL, CALIBRATE & ~16'h0001);
+    read_register(ADDR_STATUS, status);
+    read_register(ADDR_CONTROL, value);
+    check("(m) calibrate while disabled is refused",
+          status[10] && !status[7] && value == 16'h0002,
+          $sformatf("status %h, control %h", status, value));
+    write_register(ADDR_CONTROL, CLEAR_FLAG | 16'h0002);
+    read_register(ADDR_STATUS, status);
+    check("(m) write error cleared by CONTROL bit 4", !status[10], $sformatf("status %h", status));
+
+    // Top band short of N = 13 and above by more than a band step
+    set_model(START_ERROR, 0.0, 1'b0);
+    model.scale = 0.6;
+    write_register(ADDR_CONTROL, HOLD_LOOP);
+    write_register(ADDR_CONTROL, CALIBRATE);
+    repeat (20) step();
+
+    write_register(ADDR_RATIO, 16'd3);
+    read_register(ADDR_STATUS, status);
+    read_register(ADDR_RATIO, value);
+    check("(m) RATIO write during calibration is refused", status[10] && value == 16'd7,
+          $sformatf("status %h, RATIO %0d", status, value));
+    write_register(ADDR_CONTROL, CLEAR_FLAG | RUN_LOOP);
+    write_register(ADDR_CONTROL, CALIBRATE);
+    read_register(ADDR_STATUS, status);
+    check("(m) calibrate during calibration is refused", status[10] && status[7],
+          $sformatf("status %h", status));
+
+    limit = cycle + CAL_TIMEOUT;
+    while (cal_busy && cycle < limit) step();
+    read_register(ADDR_STATUS, status);
+    stored  = 0;
+    missing = 0;
+    for (int index = 0; index < 8; index++) begin
+      if (target_hz(index) <= model.frequency(63, CENTRE_LOADS) + band_step_hz())
+        missing += !dut.codes.valid[index];
+      else
+        stored  += dut.codes.valid[index];
+    end
+    check("(h) unreachable ratios set cal_fail and end the calibration",
+          !cal_busy && status[8] && status[9],
+          $sformatf("status %h at cycle %0d", status, cycle));
+    check("(h) nothing stored for the unreachable ratios, reachable ones kept",
+          stored == 0 && missing == 0,
+          $sformatf("%0d unreachable entries stored, %0d reachable entries missing", stored, missing));
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // (i) standby and relock
+  // ----------------------------------------------------------------------------
+
+  task automatic case_standby();
+    int          track_cycle, fire_cycle, taken, stop_cycle, kept;
+    int          tres_before;
+    real         mean, error;
+    logic [15:0] status;
+
+    wait_tracking(track_cycle);
+    tres_before = tres;
+    write_register(ADDR_CONTROL, HOLD_LOOP);
+    stop_cycle = cycle;
+    repeat (2) step();
+    check("(i) standby stops the ring and drops lock", !dco_arm && !locked,
+          $sformatf("dco_arm %b, locked %b", dco_arm, locked));
+    repeat (200) step();
+    kept = $countones(dut.codes.valid);
+    check("(i) table and Tres code kept in standby", kept == 8 && tres == tres_before,
+          $sformatf("%0d valid entries, Tres code %0d (was %0d)", kept, tres, tres_before));
+
+    write_register(ADDR_CONTROL, RUN_LOOP);
+    wait_fire(fire_cycle);
+    wait_lock(fire_cycle, GEAR_TIMEOUT, taken);
+    check("(i) relock from standby within 150 ns", taken >= 0 && taken <= RELOCK_LIMIT,
+          $sformatf("locked %0d cycles after the ring fired", taken));
+    mean_frequency(mean);
+    error = mean / target_hz(ratio) - 1.0;
+    check("(i) frequency after relock within 0.1 %", abs_real(error) <= 0.001,
+          $sformatf("16-cycle mean %+.4f %%", 100.0 * error));
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // (j) DVFS step
+  // ----------------------------------------------------------------------------
+
+  task automatic case_dvfs(input int to_index);
+    int    track_cycle, write_cycle, taken, from_index;
+    real   gap, mean, error, higher;
+    bit    gears_restarted;
+    string label;
+
+    from_index = ratio;
+    label      = $sformatf("(j) DVFS N %0d to %0d", from_index + 8, to_index + 8);
+    wait_tracking(track_cycle);
+    highest_hz = 0.0;
+    watch_hz   = 1'b1;
+    write_register(ADDR_RATIO, 16'(to_index));
+    write_cycle = cycle;
+    while (model.fire_time <= arm_fall && cycle < write_cycle + 10) step();
+    gap             = (model.fire_time - arm_fall) / REF_PERIOD;
+    gears_restarted = gear == 2'd0;
+    wait_lock(write_cycle, GEAR_TIMEOUT, taken);
+    check({label, " output held low for one to two reference cycles"},
+          gap >= 1.0 && gap <= 2.0 + 1.0e-3,
+          $sformatf("ring stopped %.3f periods", gap));
+    check({label, " lock within 600 ns"}, taken >= 0 && taken <= DVFS_LIMIT && gears_restarted,
+          $sformatf("locked %0d cycles after the write, gears restarted %0d", taken, gears_restarted));
+    mean_frequency(mean);
+    error = mean / target_hz(to_index) - 1.0;
+    check({label, " 16-cycle frequency within 0.1 %"}, abs_real(error) <= 0.001,
+          $sformatf("16-cycle mean %+.4f %%", 100.0 * error));
+    repeat (GEAR_TIMEOUT) step();
+    watch_hz = 1'b0;
+    higher   = target_hz(to_index > from_index ? to_index : from_index);
+    check({label, " never above 1.02 x the higher frequency"}, highest_hz <= 1.02 * higher,
+          $sformatf("highest %.4f GHz", highest_hz * 1e-9));
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // (k) relock with stale codes
+  // ----------------------------------------------------------------------------
+
+  task automatic case_stale(input real stale);
+    int    track_cycle, fire_cycle, taken, drops;
+    real   base, mean, error;
+    string label;
+
+    label = $sformatf("(k) codes %+0.0f %% stale", 100.0 * stale);
+    wait_tracking(track_cycle);
+    base = model.scale;
+    write_register(ADDR_CONTROL, HOLD_LOOP);
+    repeat (20) step();
+    model.scale = base * (1.0 + stale);
+    write_register(ADDR_CONTROL, RUN_LOOP);
+    wait_fire(fire_cycle);
+    wait_lock(fire_cycle, RECOVER_LIMIT, taken);
+    check({label, " relock within 600 ns"}, taken >= 0 && taken <= DVFS_LIMIT,
+          $sformatf("locked %0d cycles after the ring fired", taken));
+    drops = 0;
+    repeat (HOLD_CYCLES) begin
+      step();
+      if (!locked) drops++;
+    end
+    mean_frequency(mean);
+    error = mean / target_hz(ratio) - 1.0;
+    check({label, " lock held and frequency within 0.1 %"},
+          taken >= 0 && drops == 0 && abs_real(error) <= 0.001,
+          $sformatf("%0d unlocked cycles, 16-cycle mean %+.4f %%", drops, 100.0 * error));
+    model.scale = base;
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // (l) loss of lock from a frequency step
+  // ----------------------------------------------------------------------------
+
+  task automatic case_loss(input real step_size);
+    int    track_cycle, step_cycle, lost, taken, drops;
+    real   mean, error;
+    string label;
+
+    label = $sformatf("(l) %+0.0f %% frequency step", 100.0 * step_size);
+    wait_tracking(track_cycle);
+    model.scale = model.scale * (1.0 + step_size);
+    step_cycle  = cycle;
+    while (locked && cycle < step_cycle + RECOVER_LIMIT) step();
+    lost = locked ? -1 : cycle - step_cycle;
+    check({label, " declares loss of lock"}, lost >= 0,
+          $sformatf("lock lost %0d cycles after the step", lost));
+    wait_lock(cycle, RECOVER_LIMIT, taken);
+    drops = 0;
+    repeat (HOLD_CYCLES) begin
+      step();
+      if (!locked) drops++;
+    end
+    mean_frequency(mean);
+    error = mean / target_hz(ratio) - 1.0;
+    check({label, " relocks and holds"}, lost >= 0 && taken >= 0 && drops == 0 && abs_real(error) <= 0.001,
+          $sformatf("relocked %0d cycles after the loss, %0d unlocked cycles after, mean %+.4f %%",
+                    taken, drops, 100.0 * error));
   endtask
 
   // ----------------------------------------------------------------------------
   // Run
   // ----------------------------------------------------------------------------
 
+  // A list of case letters in +only= runs just those groups; the cases
+  // after (f) continue from its calibrated table.
+  string       only = "abcdefghijklm";
+  logic [25:0] groups;
+
+  function automatic bit selected(input logic [25:0] letters);
+    return |(groups & letters);
+  endfunction
+
+  function automatic logic [25:0] group(input byte letter);
+    return 26'(1) << (letter - 8'h61);
+  endfunction
+
   initial begin
+    void'($value$plusargs("only=%s", only));
+    groups = '0;
+    for (int index = 0; index < only.len(); index++)
+      groups |= group(only[index]);
     case_reset_cold();
-    case_lock(80.0,  TRES_COLD);
-    case_lock(-80.0, TRES_COLD);
-    case_lock(80.0,  TRES_WARM);
-    case_lock(-80.0, TRES_WARM);
-    case_tres_clamp();
-    case_tracking(1.0 / 32.0,  1'b1);
-    case_tracking(-1.0 / 32.0, 1'b1);
-    case_tracking(1.0 / 32.0,  1'b0);
-    case_tracking(-1.0 / 32.0, 1'b0);
-    case_reset_running();
-    case_registers();
+    if (selected(group("a"))) begin
+      case_lock(80.0,  TRES_COLD);
+      case_lock(-80.0, TRES_COLD);
+      case_lock(80.0,  TRES_WARM);
+      case_lock(-80.0, TRES_WARM);
+    end
+    if (selected(group("b"))) case_tres_clamp();
+    if (selected(group("c"))) begin
+      case_tracking(1.0 / 32.0,  1'b1);
+      case_tracking(-1.0 / 32.0, 1'b1);
+      case_tracking(1.0 / 32.0,  1'b0);
+      case_tracking(-1.0 / 32.0, 1'b0);
+    end
+    if (selected(group("d"))) case_reset_running();
+    if (selected(group("e"))) case_registers();
+    if (selected(group("f") | group("i") | group("j") | group("k") | group("l"))) begin
+      case_cold_start();
+      if (selected(group("i"))) case_standby();
+      if (selected(group("j"))) begin
+        case_dvfs(0);
+        case_dvfs(7);
+      end
+      if (selected(group("k"))) begin
+        case_stale(0.01);
+        case_stale(-0.03);
+      end
+      if (selected(group("l"))) case_loss(0.01);
+    end
+    if (selected(group("g"))) case_midpoint();
+    if (selected(group("h") | group("m"))) case_calibration_fails();
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
