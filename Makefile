@@ -18,7 +18,7 @@ all: build
 # Build from source
 # ------------------------------------------------------------------------------
 
-build: $(BUILD)/woltile_cosim.vvp $(BUILD)/woltile_ctrl_tb.vvp $(BUILD)/model/phase_dco.osdi \
+build: $(BUILD)/woltile_cosim.vvp $(BUILD)/woltile_model.vvp $(BUILD)/woltile_ctrl_tb.vvp $(BUILD)/model/phase_dco.osdi \
        $(patsubst model/behavioural/%.va,$(BUILD)/behavioural/%.osdi,$(BEHAV_VA))
 
 $(BUILD)/woltile_cosim.vvp: $(RTL) model/woltile_cosim.sv

@@ -93,6 +93,19 @@ proc model::check_params {params} {
             error "start or divider delay is not a number: '$value'"
         }
     }
+    # The divider delay can be given for every N (divider_n_ps, N = 8 to 15)
+    # or once for all.
+    if {![dict exists $params divider_n_ps]} {
+        dict set params divider_n_ps [lrepeat 8 [dict get $params divider_ps]]
+    }
+    if {[llength [dict get $params divider_n_ps]] != 8} {
+        error "divider_n_ps must hold 8 values, one an N from 8 to 15"
+    }
+    foreach value [dict get $params divider_n_ps] {
+        if {![string is double -strict $value]} {
+            error "divider delay is not a number: '$value'"
+        }
+    }
     if {![dict exists $params scales]} {
         dict set params scales {1.0}
     }
@@ -223,14 +236,20 @@ proc model::deck {params vvp script log data stop} {
     set starts {}
     set trim 0
     foreach value [dict get $params start_ps] {
-        lappend starts [list $trim [expr {$value + [dict get $params divider_ps]}]]
+        lappend starts [list $trim $value]
         incr trim
+    }
+    set dividers {}
+    set ratio 8
+    foreach value [dict get $params divider_n_ps] {
+        lappend dividers [list $ratio $value]
+        incr ratio
     }
     lappend lines "bfmax     fmax     0  v=[model::pwl v(band) [lmap row $bands {list [lindex $row 0] [expr {[lindex $row 1] / 1e9}]}]]"
     lappend lines "bfmin     fmin     0  v=[model::pwl v(band) [lmap row $bands {list [lindex $row 0] [expr {[lindex $row 2] / 1e9}]}]]"
     lappend lines "bscale    scale    0  v=[model::pwl v(slot) $scales]"
     lappend lines "bfreq     freq     0  v=v(scale)*(v(fmax)-v(fine)*(v(fmax)-v(fmin))/64)"
-    lappend lines "bstart    start    0  v=[model::pwl v(trim) $starts]"
+    lappend lines "bstart    start    0  v=[model::pwl v(trim) $starts]+[model::pwl v(ratio) $dividers]"
 
     # DCO and divider
     lappend lines ".model phase_dco phase_dco period=$period_ps"
@@ -398,7 +417,7 @@ proc model::add_samples {cycles_name wave} {
 # {band fmax fmin} (the fine loads being equal steps of (fmax - fmin) / 64),
 # tdc with a single row at code 127, and start_ps and divider_ps. There, the
 # optional key first_error_ps sets the first time error of the preset start
-# in place of start_ps and divider_ps. preset holds band, fine (loads, with
+# in place of start_ps and the divider delays. preset holds band, fine (loads, with
 # fraction) and trim, as loop::choose_preset returns; ratio is N - 8.
 proc model::run_preset {corner root params preset ratio cycles} {
     variable period_ps
@@ -418,7 +437,7 @@ proc model::run_preset {corner root params preset ratio cycles} {
         set f [model::frequency $params $band $fine]
         set start [expr {[dict get $params first_error_ps] - ($ratio + 7) / $f * 1e12 + $period_ps}]
         dict set params start_ps [lrepeat 8 $start]
-        dict set params divider_ps 0.0
+        dict set params divider_n_ps [lrepeat 8 0.0]
     }
 
     set word [expr {int(round($fine * 16384.0))}]
