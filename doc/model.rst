@@ -1,0 +1,173 @@
+.. ==============================================================================
+.. model.rst  phase-domain model of the woltile loop
+.. ==============================================================================
+
+=======================
+woltile phase model
+=======================
+
+1. Design
+=========
+
+The model is the woltile loop in phase domain, run in ngspice and updated once
+a reference cycle. The DCO and divider are one Verilog-A device
+(``model/phase_dco.va``), the TDC is four comparators and four flip-flops, and
+the logic is ``rtl/woltile_ctrl.sv`` itself, run by Icarus through d_cosim in
+the wrapper ``model/woltile_model.sv``. Every block takes its numbers from
+transistor runs of the same corner (``fit::blocks``), so the model bench
+judges the circuits of that corner and not a fixed behavioural description.
+
+The DCO integrates the time error dt = t_fb - t_ref directly,
+
+   d(dt)/dt = N / (f T) - 1,
+
+as the charge of a unit capacitor. The integrand is constant between code
+changes, so trap integrates it exactly. The ring frequency f is taken from the
+band table of the fit, linear between measured bands, with the fine loads as
+64 equal steps from fmax (no load) to fmin (63 fine loads and the dither
+load). The fine count is the integer part of the loop filter word plus its top
+10 fraction bits, which stands in for the sigma-delta. A scale factor, stepped
+by the script, models stale codes and frequency steps.
+
+While the ring is stopped, dt is held at start + divider - 1/f, so that the
+first comparison after a start (firing edge F + 1) sees
+
+   dt1 = start(trim) + (N - 1) / f + divider(N) - T.
+
+A second state, the divided phase, gives clk_fb as a clipped sine for the
+band counter. It runs only while the logic searches (cal_busy), because each
+clk_fb edge costs a d_cosim call.
+
+The comparators compare dt, wrapped into the half-open range (-T/2, T/2], with
+the thresholds of the Tres code in use, linear in code between the codes that
+the fit measured. Flip-flops clocked by the rising reference edge hold the
+decisions for the logic, which captures them on the falling edge as it does
+from the transistor TDC.
+
+2. Timing of the deck
+=====================
+
+The reference is an XSPICE digital oscillator at 400 MHz whose rising edges
+lie on whole periods. It adds analog breakpoints at its edges but no ramps, so
+the analog step grows back to its limit of 625 ps between edges. The timing
+that the deck sets is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Item
+     - Value
+     - Note
+   * - comparator bridge delay
+     - 1 ps
+     - the comparators of the analog point at an edge reach the flip-flops
+       ahead of the edge
+   * - reference oscillator output delay
+     - 5 ps
+     -
+   * - flip-flop clock to output, clk_ref to the logic
+     - 21 ps each
+     - the decisions and clk_ref reach the logic in one d_cosim call
+   * - d_cosim output delay
+     - 20 ps
+     -
+   * - code edges (dac_bridge)
+     - 100 ps
+     - the integrand is linear over the edge
+   * - hold settling of a stopped ring
+     - 20 ps
+     - dt and the divided phase reach their start values in 1 ns
+   * - maximum step
+     - 625 ps
+     - keeps clk_fb up to about 600 MHz resolved
+
+Sample values of dt, f and the running flag are taken on whole periods with
+``linearize``. The wrapper writes one log line a reference cycle with every
+logic output, so a run yields one record a cycle.
+
+3. Script
+=========
+
+A scenario is a script of lines with three integers: reference cycles after
+the previous line's action, address and value. The addresses are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Address
+     - Name
+     - Action
+   * - 0x0 to 0xF
+     - register
+     - register write, taken on the rising clk_ref edge
+   * - 0x10
+     - SCALE
+     - selects one of up to eight frequency scale factors of the DCO
+   * - 0x11
+     - WAIT
+     - holds the script until cal_busy is low
+   * - 0x12
+     - READ
+     - reads the register named by the value into the log
+   * - 0x13
+     - END
+     - stops the run
+
+``model::run`` writes the script, runs the deck and returns the records.
+``model::run_preset`` starts the loop from preset codes and returns one
+{cycle dt code} a cycle after the firing edge, for the loop bench's
+comparison of model and transistors.
+
+4. The model bench
+==================
+
+``benches/model.tcl`` measures the blocks of its corner and then runs every
+scenario in one ngspice run, in the order of the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Scenario
+     - Figures
+   * - cold start of N = 8 to 15
+     - ``cal_ns``, ``cal_fail``, and for each N ``cal_nNN_band``,
+       ``cal_nNN_fine`` and ``cal_nNN_entry_error_pct`` (the entry's
+       frequency against N x 400 MHz), read from a short DVFS step to each N
+       that also gives ``cal_nNN_first_error_ps``
+   * - relock from standby at N = 15
+     - ``relock_ns``, from the clk_ref edge that takes the standby release to
+       the rise of ``locked``
+   * - DVFS 15 to 8 and 8 to 15
+     - ``dvfs_lock_ns`` (the worse direction), ``dvfs_frequency_error_pct``
+       (worst 16-cycle mean from 600 ns after the step to the end of the
+       segment), ``dvfs_peak_ratio`` (highest ring frequency of a running
+       cycle over 6.0 GHz)
+   * - lock held after 8 to 15
+     - ``hold_dt_max_ps`` and ``hold_unlocked_cycles`` from the last gear
+       shift over at least 5 µs (``hold_cycles``), loss of lock enabled
+   * - 1 % frequency step in tracking
+     - ``step1_dt_max_ps``, ``step1_unlocked_cycles``, ``step1_settle_ns``
+       (until |dt| stays within 25 ps), ``step1_locked``
+   * - relock and DVFS with codes 1 % and 3 % stale
+     - the same figures with the suffix ``_stale1`` or ``_stale3``; the ring
+       runs 1 % or 3 % slower than at calibration, as after the die heats
+   * - cost
+     - ``model_cycles``, ``model_cpu_s``, ``cycles_per_cpu_s``, ``cpu_s``
+
+A scenario that never locks prints the length of its segment as its time and
+``..._locked = 0``. The 16-cycle mean frequency follows from dt alone,
+f / f_target = 16 T / (16 T + dt(k + 16) - dt(k)).
+
+5. Limits of the model
+======================
+
+No noise is injected, so dt in lock is a limit cycle of the logic alone and
+the hold figures are those of a noiseless loop. The sigma-delta is replaced by
+its fraction, so its pattern noise is absent. The first cycle after a start
+carries no short pulse, and the ring stops at once when dco_arm falls. A
+change of codes takes 100 ps, against a clock-to-output delay in the logic of
+about 50 ps, which moves about 2 % of a code step into the previous cycle.
