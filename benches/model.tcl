@@ -16,12 +16,11 @@ source [file join $here lib cycle_measure.tcl]
 set period       [expr {$model::period_ps * 1e-12}]
 set settle_after 600e-9
 set window       16
-set hold_cycles  2000
 set step_limit   25e-12
 
-# Frequency scale slots of the DCO: nominal, codes 1 % and 3 % stale (the
-# ring slower than at calibration, as after the die heats), and a 1 % step
-# in tracking.
+# Frequency scale slots of the DCO: nominal, 1 % slower (codes 1 % stale,
+# and the step in tracking) and 3 % slower. The ring runs slower than at
+# calibration, as after the die heats.
 set scales       {1.0 0.99 0.97}
 
 # register addresses and CONTROL values
@@ -34,7 +33,9 @@ set RUNNING      0x3
 set SLEEPING     0x7
 set CALIBRATING  0xB
 
-# segment lengths in reference cycles
+# Segment lengths in reference cycles. A held segment gives 5 us (2000
+# cycles) past the last gear shift, which comes about 200 cycles after a
+# start.
 set tour_cycles    12
 set run_cycles     600
 set standby_cycles 40
@@ -89,9 +90,9 @@ for {set index 0} {$index < 8} {incr index} {
 step sleep         $run_cycles      $CONTROL $SLEEPING
 step relock        $standby_cycles  $CONTROL $RUNNING
 
-# DVFS 15 to 8 and back, the second held for the lock check
+# DVFS 15 to 8 and back, each held for the lock check
 step dvfs_down     $relock_cycles   $RATIO 0
-step dvfs_up       $dvfs_cycles     $RATIO 7
+step dvfs_up       $hold_segment    $RATIO 7
 
 # 1 % frequency step in tracking
 step frequency_step $hold_segment   $model::op_scale 1
@@ -278,9 +279,14 @@ foreach suffix {{} _stale1 _stale3} {
 # Lock held past the last gear shift
 # ------------------------------------------------------------------------------
 
-set event [action dvfs_up]
-if {$event ne ""} {
-    set end   [segment_end dvfs_up]
+foreach {name n} {dvfs_down 8 dvfs_up 15} {
+    set label [format "hold_n%02d" $n]
+    set event [action $name]
+    if {$event eq ""} {
+        puts "${label}_cycles = 0"
+        continue
+    }
+    set end   [segment_end $name]
     set gears [column gear $event $end]
     set shift $event
     set previous [lindex $gears 0]
@@ -293,12 +299,10 @@ if {$event ne ""} {
         incr cycle
     }
     set dts [column dt $shift $end]
-    puts [format "hold_cycles = %d" [expr {$end - $shift + 1}]]
-    puts [format "hold_gear = %d" [lindex $gears end]]
-    puts [format "hold_dt_max_ps = %.2f" [expr {abs([measure::largest_magnitude $dts]) * 1e12}]]
-    puts [format "hold_unlocked_cycles = %d" [measure::count_low [column locked $shift $end]]]
-} else {
-    puts "hold_cycles = 0"
+    puts [format "${label}_cycles = %d" [expr {$end - $shift + 1}]]
+    puts [format "${label}_gear = %d" [lindex $gears end]]
+    puts [format "${label}_dt_max_ps = %.2f" [expr {abs([measure::largest_magnitude $dts]) * 1e12}]]
+    puts [format "${label}_unlocked_cycles = %d" [measure::count_low [column locked $shift $end]]]
 }
 
 # ------------------------------------------------------------------------------

@@ -146,9 +146,10 @@ scenario in one ngspice run, in the order of the following table.
        (worst 16-cycle mean from 600 ns after the step to the end of the
        segment), ``dvfs_peak_ratio`` (highest ring frequency of a running
        cycle over 6.0 GHz)
-   * - lock held after 8 to 15
-     - ``hold_dt_max_ps`` and ``hold_unlocked_cycles`` from the last gear
-       shift over at least 5 µs (``hold_cycles``), loss of lock enabled
+   * - lock held after each DVFS step
+     - ``hold_nNN_dt_max_ps`` and ``hold_nNN_unlocked_cycles`` at N = 8 and
+       15, from the last gear shift over at least 5 µs
+       (``hold_nNN_cycles``), loss of lock enabled
    * - 1 % frequency step in tracking
      - ``step1_dt_max_ps``, ``step1_unlocked_cycles``, ``step1_settle_ns``
        (until |dt| stays within 25 ps), ``step1_locked``
