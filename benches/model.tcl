@@ -180,7 +180,26 @@ proc dvfs_figures {name target} {
     }
     set end   [segment_end $name]
     set first [expr {$event + int(ceil($::settle_after / $::period))}]
-    set errors [measure::window_frequency_errors [column dt $first $end] $::period $::window]
+
+    # Windows lie inside runs of the ring, because dt restarts at a stop.
+    set errors {}
+    set run {}
+    foreach dt [column dt $first $end] ring [column ring $first $end] {
+        if {$ring} {
+            lappend run $dt
+            continue
+        }
+        if {[llength $run] > $::window} {
+            lappend errors {*}[measure::window_frequency_errors $run $::period $::window]
+        }
+        set run {}
+    }
+    if {[llength $run] > $::window} {
+        lappend errors {*}[measure::window_frequency_errors $run $::period $::window]
+    }
+    if {[llength $errors] == 0} {
+        return {100.0 0.0}
+    }
     set worst [expr {abs([measure::largest_magnitude $errors]) * 100.0}]
     set running {}
     foreach frequency [column frequency $event $end] ring [column ring $event $end] {
@@ -276,31 +295,26 @@ foreach suffix {{} _stale1 _stale3} {
 }
 
 # ------------------------------------------------------------------------------
-# Lock held past the last gear shift
+# Lock held in tracking
 # ------------------------------------------------------------------------------
 
+# The span starts at the first shift into tracking, so that a later loss of
+# lock and its relock stay inside it.
 foreach {name n} {dvfs_down 8 dvfs_up 15} {
     set label [format "hold_n%02d" $n]
     set event [action $name]
-    if {$event eq ""} {
+    set index -1
+    if {$event ne ""} {
+        set end   [segment_end $name]
+        set index [lsearch -exact [column gear $event $end] 3]
+    }
+    if {$index < 0} {
         puts "${label}_cycles = 0"
         continue
     }
-    set end   [segment_end $name]
-    set gears [column gear $event $end]
-    set shift $event
-    set previous [lindex $gears 0]
-    set cycle $event
-    foreach gear $gears {
-        if {$gear != $previous} {
-            set shift $cycle
-        }
-        set previous $gear
-        incr cycle
-    }
+    set shift [expr {$event + $index}]
     set dts [column dt $shift $end]
     puts [format "${label}_cycles = %d" [expr {$end - $shift + 1}]]
-    puts [format "${label}_gear = %d" [lindex $gears end]]
     puts [format "${label}_dt_max_ps = %.2f" [expr {abs([measure::largest_magnitude $dts]) * 1e12}]]
     puts [format "${label}_unlocked_cycles = %d" [measure::count_low [column locked $shift $end]]]
 }

@@ -170,3 +170,63 @@ Charge and current tolerances of 1e-16 and 1e-10, taken over from the TDC
 bench to avoid stalls at large steps, made the loop run slower than at 1 ps
 steps. The loop decks keep the default tolerances with a 2.5 ps step, which
 ran the tt loop without a stall.
+
+2. Phase model
+==============
+
+2.1 Time reversal in the Icarus shim
+------------------------------------
+
+The first model runs stopped with "time reversal in Icarus Shim VPI" during
+calibration. At each stop of the ring the divided phase was pulled back from
+thousands of cycles to its start value within a few picoseconds, and its
+clipped sine sent a burst of clk_fb edges that failed Newton and made ngspice
+reject the step after d_cosim had already moved on. clk_fb is now held low
+while the phase is pulled back, and the pull settles in 20 ps instead of 1 ps,
+so the stiff hold no longer rings under trap. No run since has reported a
+reversal.
+
+2.2 Model slower than 500 cycles a CPU second
+---------------------------------------------
+
+With a pulse reference of 100 ps edges the model ran about 300 reference
+cycles a CPU second. Every ramp corner was a breakpoint after which ngspice
+restarted from a step of a few picoseconds, about 26 steps a cycle, and each
+comparator change cost a d_cosim call of about 0.3 ms. The reference is now an
+XSPICE digital oscillator, the TDC decisions are held in XSPICE flip-flops
+that reach the logic together with clk_ref, and clk_fb runs only during a band
+search. The model runs about 7 steps and 2 d_cosim calls a cycle, at 800 to
+1000 cycles a CPU second.
+
+2.3 Loss of lock unseen while the loop slips cycles
+---------------------------------------------------
+
+A 1 % frequency step in tracking at N = 15 is far beyond what the tracking
+gear corrects, and the time error runs away by tens of nanoseconds. The TDC
+wraps the error into one reference period, so its code changes sign every half
+slip, the 256-cycle code sum stays small, and ``locked`` stays high through
+the whole run (``step1_unlocked_cycles = 0``). The loop never returns to the
+first gear. This is a failure of the logic and is not fixed here. The loss
+statistic must see a slip, for example by counting runs of one sign or flags
+between sign changes.
+
+2.4 Tracking at N = 8 drifts to a loss of lock
+----------------------------------------------
+
+After a DVFS step to N = 8 with stored codes, the handover into tracking leaves
+the ring about 0.007 % slow. The tracking integral removes it over several
+hundred cycles while the time error drifts to about 37 ps, the 256-cycle sum
+then trips loss of lock, and the first gear takes the loop back. The
+re-acquisition gives a 16-cycle frequency error of 0.089 % at tt, close to the
+0.1 % of the DVFS row. The tracking gains at N = 8 belong to the logic and are
+not changed here.
+
+2.5 First time error of a start not trimmed per N
+-------------------------------------------------
+
+The sequencer stores the START_TRIM register value in every table entry, so
+the start trim is not measured at cold start. The first time error of a start
+from a stored entry then runs from about -120 ps at N = 8 to +29 ps at N = 15
+at tt (``cal_nNN_first_error_ps``). A trim that only adds delay cannot cancel
+the early errors at low N. The relock and DVFS rows still pass, because the
+approach phase of the first gear removes up to about 16 ps a cycle.
