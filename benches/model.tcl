@@ -18,10 +18,16 @@ set settle_after 600e-9
 set window       16
 set step_limit   25e-12
 
-# Frequency scale slots of the DCO: nominal, 1 % slower (codes 1 % stale,
-# and the step in tracking) and 3 % slower. The ring runs slower than at
-# calibration, as after the die heats.
-set scales       {1.0 0.99 0.97}
+# Condition slots of the DCO, {scale offset_ps}: nominal, 1 % slower (codes
+# 1 % stale, and the step in tracking), 3 % slower, and the first edge of a
+# start a quarter to a whole DCO period at 6.0 GHz late. The ring runs slower
+# than at calibration, as after the die heats.
+set dco_period_ps [expr {1e12 / (15 * $model::reference_hz)}]
+set lateness     {25 50 75 100}
+set slots        {{1.0 0.0} {0.99 0.0} {0.97 0.0}}
+foreach percent $lateness {
+    lappend slots [list 1.0 [expr {$percent / 100.0 * $dco_period_ps}]]
+}
 
 # register addresses and CONTROL values
 set CONTROL      0x0
@@ -53,7 +59,7 @@ cd [dict get $corner dir]
 # ------------------------------------------------------------------------------
 
 set params [fit::blocks $corner $root]
-dict set params scales $scales
+dict set params slots $slots
 set fit_cpu [expr {[spice::cpu_seconds] - $start_cpu}]
 puts [format "fit_cpu_s = %.1f" $fit_cpu]
 puts "model: no noise is injected in this run"
@@ -94,13 +100,24 @@ step relock        $standby_cycles  $CONTROL $RUNNING
 step dvfs_down     $relock_cycles   $RATIO 0
 step dvfs_up       $hold_segment    $RATIO 7
 
+# relock with the first edge of the start late by part of a DCO period
+set slot 3
+set wait $hold_segment
+foreach percent $lateness {
+    step {}                    $wait            $CONTROL $SLEEPING
+    step {}                    1                $model::op_slot $slot
+    step relock_late$percent   $standby_cycles  $CONTROL $RUNNING
+    set wait $relock_cycles
+    incr slot
+}
+
 # 1 % frequency step in tracking
-step frequency_step $hold_segment   $model::op_scale 1
+step frequency_step $relock_cycles  $model::op_slot 1
 
 # relock and DVFS with codes 1 % and 3 % stale
 foreach {stale slot} {1 1 3 2} {
     step {}                     $step_cycles     $CONTROL $SLEEPING
-    step {}                     1                $model::op_scale $slot
+    step {}                     1                $model::op_slot $slot
     step relock_stale$stale     $standby_cycles  $CONTROL $RUNNING
     step dvfs_down_stale$stale  $relock_cycles   $RATIO 0
     step dvfs_up_stale$stale    $dvfs_cycles     $RATIO 7
@@ -266,11 +283,20 @@ if {$calibrated ne ""} {
 # Relock and DVFS
 # ------------------------------------------------------------------------------
 
-foreach {figure name} {relock relock relock_stale1 relock_stale1 relock_stale3 relock_stale3} {
+foreach name {relock relock_stale1 relock_stale3} {
     lassign [lock_figure $name] time locked
-    puts [format "${figure}_ns = %.2f" $time]
-    puts [format "${figure}_locked = %d" $locked]
+    puts [format "${name}_ns = %.2f" $time]
+    puts [format "${name}_locked = %d" $locked]
 }
+
+set times {}
+foreach percent $lateness {
+    lassign [lock_figure relock_late$percent] time locked
+    puts [format "relock_late${percent}_ns = %.2f" $time]
+    puts [format "relock_late${percent}_locked = %d" $locked]
+    lappend times $time
+}
+puts [format "relock_late_max_ns = %.2f" [tcl::mathfunc::max {*}$times]]
 
 foreach suffix {{} _stale1 _stale3} {
     set times {}
@@ -298,15 +324,19 @@ foreach suffix {{} _stale1 _stale3} {
 # Lock held in tracking
 # ------------------------------------------------------------------------------
 
-# The span starts at the first shift into tracking, so that a later loss of
-# lock and its relock stay inside it.
+# The span starts at the first shift into tracking after the step, so that a
+# later loss of lock and its relock stay inside it.
 foreach {name n} {dvfs_down 8 dvfs_up 15} {
     set label [format "hold_n%02d" $n]
     set event [action $name]
     set index -1
     if {$event ne ""} {
         set end   [segment_end $name]
-        set index [lsearch -exact [column gear $event $end] 3]
+        set gears [column gear $event $end]
+        set index [lsearch -not -exact $gears 3]
+        if {$index >= 0} {
+            set index [lsearch -start $index -exact $gears 3]
+        }
     }
     if {$index < 0} {
         puts "${label}_cycles = 0"

@@ -27,7 +27,8 @@ band table of the fit, linear between measured bands, with the fine loads as
 64 equal steps from fmax (no load) to fmin (63 fine loads and the dither
 load). The fine count is the integer part of the loop filter word plus its top
 10 fraction bits, which stands in for the sigma-delta. A scale factor, stepped
-by the script, models stale codes and frequency steps.
+by the script, models stale codes and frequency steps, and an offset of the
+start delay models a late first edge.
 
 While the ring is stopped, dt is held at start + divider - 1/f, so that the
 first comparison after a start (firing edge F + 1) sees
@@ -104,8 +105,9 @@ following table.
      - register
      - register write, taken on the rising clk_ref edge
    * - 0x10
-     - SCALE
-     - selects one of up to eight frequency scale factors of the DCO
+     - SLOT
+     - selects one of up to eight condition slots of the DCO, each a
+       frequency scale factor and an offset of the start delay
    * - 0x11
      - WAIT
      - holds the script until cal_busy is low
@@ -148,14 +150,17 @@ scenario in one ngspice run, in the order of the following table.
        cycle over 6.0 GHz)
    * - lock held after each DVFS step
      - ``hold_nNN_dt_max_ps`` and ``hold_nNN_unlocked_cycles`` at N = 8 and
-       15, from the last gear shift over at least 5 µs
-       (``hold_nNN_cycles``), loss of lock enabled
+       15, from the first shift into tracking to the end of the segment, at
+       least 5 µs (``hold_nNN_cycles``), loss of lock enabled
+   * - relock with a late first edge
+     - ``relock_lateP_ns`` with the first edge P % of a DCO period at 6.0 GHz
+       late (P = 25, 50, 75, 100), and ``relock_late_max_ns``
    * - 1 % frequency step in tracking
      - ``step1_dt_max_ps``, ``step1_unlocked_cycles``, ``step1_settle_ns``
        (until |dt| stays within 25 ps), ``step1_locked``
    * - relock and DVFS with codes 1 % and 3 % stale
-     - the same figures with the suffix ``_stale1`` or ``_stale3``; the ring
-       runs 1 % or 3 % slower than at calibration, as after the die heats
+     - the relock and DVFS figures with the suffix ``_stale1`` or
+       ``_stale3``, the ring running 1 % or 3 % slower than at calibration
    * - cost
      - ``model_cycles``, ``model_cpu_s``, ``cycles_per_cpu_s``, ``cpu_s``
 

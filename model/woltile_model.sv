@@ -23,7 +23,8 @@
 // are register writes, taken on the rising clk_ref edge that the count
 // names. The others drive the model:
 //
-//   0x10  SCALE  frequency scale slot of the DCO (value 0..7)
+//   0x10  SLOT   condition slot of the DCO, a frequency scale and a start
+//                offset (value 0..7)
 //   0x11  WAIT   hold the script until cal_busy is low; the next count runs
 //                from that cycle
 //   0x12  READ   read the register named by value and log it
@@ -32,7 +33,7 @@
 // The log (+log+PATH) gets one line a reference cycle, written on the falling
 // edge after rising edge CYCLE:
 //   c CYCLE EDGE_PS CODE FLAG BAND FINE_WORD RATIO TRES TRIM ARM RUN LOCKED
-//     GEAR CAL_BUSY CAL_FAIL SCALE
+//     GEAR CAL_BUSY CAL_FAIL SLOT
 // CODE and FLAG are the TDC decisions held from rising edge CYCLE. Every
 // script line adds "a LINE CYCLE ADDRESS VALUE" when it acts, CYCLE being
 // the rising edge that takes it (for WAIT, the edge from which the next
@@ -47,7 +48,7 @@ module woltile_model (
   output wire [6:0] tres_out,
   output wire [2:0] trim_out,
   output wire       run,
-  output wire [2:0] scale,
+  output wire [2:0] slot,
   output wire       done,
   output wire       search,
   output wire [7:0] status
@@ -133,7 +134,7 @@ module woltile_model (
   // Outputs
   // ----------------------------------------------------------------------------
 
-  logic [2:0] scale_slot;
+  logic [2:0] slot_value;
   logic       finished;
   logic       script_error;
 
@@ -144,7 +145,7 @@ module woltile_model (
   assign tres_out      = tres;
   assign trim_out      = start_trim;
   assign run           = fired & dco_arm;
-  assign scale         = scale_slot;
+  assign slot          = slot_value;
   assign done          = finished | script_error;
   assign search        = cal_busy;
   assign status        = {dco_arm, locked, gear, cal_busy, cal_fail, code[2], code[1]};
@@ -154,7 +155,7 @@ module woltile_model (
   // ----------------------------------------------------------------------------
 
   localparam int LINES      = 512;
-  localparam int OP_SCALE   = 16;
+  localparam int OP_SLOT    = 16;
   localparam int OP_WAIT    = 17;
   localparam int OP_READ    = 18;
   localparam int OP_END     = 19;
@@ -243,7 +244,7 @@ module woltile_model (
       reading        <= 1'b0;
       read_line      <= 0;
       read_address   <= 4'h0;
-      scale_slot     <= 3'd0;
+      slot_value     <= 3'd0;
       finished       <= 1'b0;
       reg_write      <= 1'b0;
       reg_address    <= 4'h0;
@@ -268,7 +269,7 @@ module woltile_model (
           remaining <= remaining - 1;
         end else begin
           case (line_address[line])
-            OP_SCALE: scale_slot <= 3'(line_value[line]);
+            OP_SLOT:  slot_value <= 3'(line_value[line]);
             OP_WAIT:  waiting    <= 1'b1;
             OP_READ: begin
               reg_address  <= 4'(line_value[line]);
@@ -293,7 +294,7 @@ module woltile_model (
       $fwrite(log_file, "c %0d %0.1f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
               cycle, edge_ps, 2 * (int'(tdc_lo) + int'(tdc_mid) + int'(tdc_hi)) - 3, tdc_flag,
               band, fine_word, ratio, tres, start_trim, dco_arm, run, locked, gear,
-              cal_busy, cal_fail, scale_slot);
+              cal_busy, cal_fail, slot_value);
     end
   end
 

@@ -14,7 +14,7 @@ namespace eval model {
     variable code_edge    100e-12
 
     # script addresses of the model controls in woltile_model.sv
-    variable op_scale 16
+    variable op_slot  16
     variable op_wait  17
     variable op_read  18
     variable op_end   19
@@ -28,11 +28,11 @@ namespace eval model {
     foreach bit {6 5 4 3 2 1 0}               { lappend outputs tres$bit }
     foreach bit {2 1 0}                       { lappend outputs trim$bit }
     lappend outputs run
-    foreach bit {2 1 0}                       { lappend outputs scale$bit }
+    foreach bit {2 1 0}                       { lappend outputs slot$bit }
     lappend outputs done search
     foreach bit {7 6 5 4 3 2 1 0}             { lappend outputs status$bit }
 
-    variable columns {cycle edge_ps code flag band fine_word ratio tres trim arm run locked gear cal_busy cal_fail scale}
+    variable columns {cycle edge_ps code flag band fine_word ratio tres trim arm run locked gear cal_busy cal_fail slot}
 }
 
 # ------------------------------------------------------------------------------
@@ -106,11 +106,20 @@ proc model::check_params {params} {
             error "divider delay is not a number: '$value'"
         }
     }
-    if {![dict exists $params scales]} {
-        dict set params scales {1.0}
+    # Condition slots of the DCO that a script selects: {scale offset_ps},
+    # a frequency scale factor and an offset added to the start delay.
+    if {![dict exists $params slots]} {
+        dict set params slots {{1.0 0.0}}
     }
-    if {[llength [dict get $params scales]] < 1 || [llength [dict get $params scales]] > 8} {
-        error "scales must hold 1 to 8 frequency scale factors"
+    set count [llength [dict get $params slots]]
+    if {$count < 1 || $count > 8} {
+        error "slots must hold 1 to 8 {scale offset_ps} pairs"
+    }
+    foreach slot [dict get $params slots] {
+        if {[llength $slot] != 2 || ![string is double -strict [lindex $slot 0]]
+                || ![string is double -strict [lindex $slot 1]] || [lindex $slot 0] <= 0} {
+            error "slot is not {scale offset_ps} with a positive scale: '$slot'"
+        }
     }
     return $params
 }
@@ -223,14 +232,16 @@ proc model::deck {params vvp script log data stop} {
     lappend lines "bratio    ratio    0  v=8+[model::sum {q_ratio2 q_ratio1 q_ratio0} {4 2 1}]"
     lappend lines "btres     tres     0  v=[model::sum {q_tres6 q_tres5 q_tres4 q_tres3 q_tres2 q_tres1 q_tres0} {64 32 16 8 4 2 1}]"
     lappend lines "btrim     trim     0  v=[model::sum {q_trim2 q_trim1 q_trim0} {4 2 1}]"
-    lappend lines "bslot     slot     0  v=[model::sum {q_scale2 q_scale1 q_scale0} {4 2 1}]"
+    lappend lines "bslot     slot     0  v=[model::sum {q_slot2 q_slot1 q_slot0} {4 2 1}]"
 
     # ring frequency (GHz) and start delay (ps)
     set bands  [dict get $params bands]
-    set scales {}
+    set scales  {}
+    set offsets {}
     set slot 0
-    foreach scale [dict get $params scales] {
-        lappend scales [list $slot $scale]
+    foreach pair [dict get $params slots] {
+        lappend scales  [list $slot [lindex $pair 0]]
+        lappend offsets [list $slot [lindex $pair 1]]
         incr slot
     }
     set starts {}
@@ -249,7 +260,7 @@ proc model::deck {params vvp script log data stop} {
     lappend lines "bfmin     fmin     0  v=[model::pwl v(band) [lmap row $bands {list [lindex $row 0] [expr {[lindex $row 2] / 1e9}]}]]"
     lappend lines "bscale    scale    0  v=[model::pwl v(slot) $scales]"
     lappend lines "bfreq     freq     0  v=v(scale)*(v(fmax)-v(fine)*(v(fmax)-v(fmin))/64)"
-    lappend lines "bstart    start    0  v=[model::pwl v(trim) $starts]+[model::pwl v(ratio) $dividers]"
+    lappend lines "bstart    start    0  v=[model::pwl v(trim) $starts]+[model::pwl v(ratio) $dividers]+[model::pwl v(slot) $offsets]"
 
     # DCO and divider
     lappend lines ".model phase_dco phase_dco period=$period_ps"
