@@ -48,8 +48,11 @@ test is not built yet stands in ``signoff/pending`` under the key given.
        Tres accumulator, resolution loop held for a window after a gear
        change.
      - Logic bench case (b): Tres code 127 with 7 flags in every window stays
-       clamped. Transistor loop bench ``loop`` at tt. The model runs continued
-       5 µs past the last gear wait for the model (pending ``model``).
+       clamped. Transistor loop bench ``loop`` at tt. Model bench
+       ``hold_nNN_dt_max_ps`` and ``hold_nNN_unlocked_cycles``: after each
+       DVFS step, from the first shift into tracking over at least 5 µs with
+       loss of lock enabled. At tt, N = 8 misses (53 ps, 44 unlocked cycles,
+       pending ``review_hold_n8``).
    * - 4
      - With a 6.10 integrator the tracking integral gain rounds to zero, and a
        1/32 LSB error drifts 38 ps in 1000 cycles.
@@ -88,8 +91,9 @@ test is not built yet stands in ``signoff/pending`` under the key given.
      - Ring armed by the logic and fired by a reference edge inside the DCO,
        divider released by the ring, 3-bit start trim.
      - The loop bench measures the first time error at both trim ends on
-       transistors. The model relock with the start offset swept over one DCO
-       period waits for the model (pending ``model``).
+       transistors. Model bench ``relock_lateP_ns``: relock with the first
+       edge 25 to 100 % of a DCO period late, and ``cal_nNN_first_error_ps``
+       for the start from every entry.
    * - 9
      - A DVFS step that changes band and fine while running passes through
        faster bands (1.12 times the target).
@@ -166,7 +170,8 @@ its state in the design, and the test or run that covers it or will.
      - On loss of lock the loop filter returns to the first gear with the
        ring running. A new band search on fine saturation waits for the
        sequencer.
-     - 1 % frequency step in tracking in the model bench (pending
+     - 1 % frequency step in tracking in the model bench (``step1_*``). The
+       loop slips cycles without a loss of lock (pending
        ``review2_supply_step``).
    * - R4
      - An offset of the flag arbiter against the centre one moves the
@@ -184,7 +189,8 @@ its state in the design, and the test or run that covers it or will.
        cycles, beta = 2 and no integral, until the first sign change. The
        shift of stored entries by the active N's drift waits for the code
        table.
-     - Relock and DVFS with stale codes in the model bench (pending
+     - Relock and DVFS with stale codes in the model bench (``*_stale1``,
+       ``*_stale3``). Codes 3 % stale do not relock within 1.5 µs (pending
        ``review2_stale_codes``).
    * - R6
      - Correlated time error makes flags come in bursts, which the 3-bit

@@ -89,33 +89,9 @@ module woltile_model (
   logic              cal_fail;
 
   // The sigma-delta is replaced by its fraction, so clk_sd stays low.
-  woltile_ctrl ctrl (
-    .clk_ref        (clk_ref),
-    .clk_fb         (clk_fb),
-    .clk_sd         (1'b0),
-    .rst_n          (rst_n),
-    .tdc_lo         (tdc_lo),
-    .tdc_mid        (tdc_mid),
-    .tdc_hi         (tdc_hi),
-    .tdc_flag       (tdc_flag),
-    .reg_address    (reg_address),
-    .reg_write_data (reg_write_data),
-    .reg_write      (reg_write),
-    .reg_read_data  (reg_read_data),
-    .band           (band),
-    .fine           (fine),
-    .dither         (dither),
-    .ratio          (ratio),
-    .tres           (tres),
-    .dco_arm        (dco_arm),
-    .start_trim     (start_trim),
-    .locked         (locked),
-    .gear           (gear),
-    .code           (code),
-    .fine_word      (fine_word),
-    .cal_busy       (cal_busy),
-    .cal_fail       (cal_fail)
-  );
+  wire clk_sd = 1'b0;
+
+  woltile_ctrl ctrl (.*);
 
   // ----------------------------------------------------------------------------
   // Ring start

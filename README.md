@@ -43,6 +43,11 @@ The block figures are worst cases over the corners tt, ss (0.665 V) and ff
 | lock_typical | transistor loop locks and holds at 6.0 GHz | locked | locked | schematic | loop bench, tt |
 | lock_corners | the same at every corner | locked | locked at tt, ss and ff | schematic | loop bench in `signoff run`, tt, ss and ff |
 | power | loop supply power at 6.0 GHz | ≤ 30 mW | 5.03 mW | schematic | loop bench, tt |
+| relock | standby release to lock, retained codes, N = 15 | ≤ 150 ns | 50 ns at tt, ss and ff | model | model bench, tt, ss and ff |
+| relock_stretch | the same, stretch | ≤ 100 ns | 50 ns | model | model bench, tt, ss and ff |
+| dvfs_lock | ratio write to lock, worse of 8 to 15 and 15 to 8 | ≤ 600 ns | 57.5 ns (ff) | model | model bench, tt, ss and ff |
+| dvfs_frequency | worst 16-cycle frequency error from 600 ns after the step | ≤ 0.1 % | 0.161 % at tt (missed), 0.0044 % at ss, 0.0001 % at ff | model | model bench, tt, ss and ff |
+| dvfs_overshoot | highest cycle frequency over 6.0 GHz | ≤ 1.02 | 1.0068 (tt) | model | model bench, tt, ss and ff |
 
 The transistor loop at tt starts from the preset codes that its own open-loop
 runs choose at that corner (band 37, fine code 37.17, start trim 4) with a
@@ -59,6 +64,18 @@ minutes a corner past which the specification asks for the two-run form. Its loc
 plotted in `doc/lock_transient.png`, made by `doc/plots/plot_lock.py` from the
 run's `loop_trace.csv`.
 
+The model rows come from the phase-domain model (`doc/model.rst`), whose
+DCO band table, start and divider delays and TDC thresholds are measured on
+the transistor blocks of the same corner in the same bench run. No noise is
+injected. One bench run per corner calibrates all eight N, relocks from
+standby, steps N from 15 to 8 and back and holds each for 5 µs, and repeats
+relock and DVFS with stale codes and a late first edge. dvfs_frequency misses
+at tt because at N = 8 the time error drifts to 53 ps in tracking, lock is
+lost for 44 cycles, and the re-acquisition gives 0.161 %. The bench took
+180 s of CPU at tt, 208 s at ss and 211 s at ff, of which the block fit took
+150 to 176 s and the model run 29 to 35 s (870 to 1060 reference cycles a CPU
+second).
+
 Block figures that carry no row of their own are given in the table below.
 
 | figure | result | run |
@@ -71,9 +88,9 @@ Block figures that carry no row of their own are given in the table below.
 | output buffer | duty 50.4 %, edges 18 ps, 0.35 mW | clock_buffer bench, tt |
 | TDC thresholds at code 64 | +10.1, -9.6 and +21.0 ps from the centre | tdc bench, tt |
 
-The other rows of the specification (relock, DVFS, resolution tracking,
-centre offset, jitter, model agreement, the logic bench and the flow) wait
-for parts that are not built yet, as `signoff/pending` lists.
+The other rows of the specification (resolution tracking, centre offset,
+jitter, model agreement, the logic bench and the flow) wait for parts that are
+not built yet, as `signoff/pending` lists.
 
 ## Use
 
