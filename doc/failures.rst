@@ -213,13 +213,13 @@ between sign changes.
 2.4 Tracking at N = 8 drifts to a loss of lock
 ----------------------------------------------
 
-After a DVFS step to N = 8 with stored codes, the handover into tracking leaves
-the ring about 0.007 % slow. The tracking integral removes it over several
-hundred cycles while the time error drifts to about 37 ps, the 256-cycle sum
-then trips loss of lock, and the first gear takes the loop back. The
-re-acquisition gives a 16-cycle frequency error of 0.089 % at tt, close to the
-0.1 % of the DVFS row. The tracking gains at N = 8 belong to the logic and are
-not changed here.
+After a DVFS step to N = 8 with stored codes at tt, the handover into
+tracking leaves the ring about 0.007 % slow. The tracking integral removes it
+only over several hundred cycles, the time error drifts to 53 ps, the 256-cycle
+sum trips loss of lock for 44 cycles, and the first gear takes the loop back.
+The re-acquisition gives a 16-cycle frequency error of 0.161 %, so the DVFS
+frequency row is missed at tt (0.0044 % at ss, 0.0001 % at ff). The tracking
+gains at N = 8 belong to the logic and are not changed here.
 
 2.5 First time error of a start not trimmed per N
 -------------------------------------------------
