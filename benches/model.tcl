@@ -68,7 +68,7 @@ puts "model: no noise is injected in this run"
 # Scenario script
 # ------------------------------------------------------------------------------
 
-# Each step is {name cycles address value}; name tags the steps that the
+# Each step is {name cycles address value}, and the name tags a step that
 # figures are measured from.
 set steps {}
 proc step {name cycles address value} {

@@ -7,9 +7,9 @@
 // Pins and script
 // ------------------------------------------------------------------------------
 //
-// As in woltile_cosim.sv, the first d_cosim pin of a vector is the most
-// significant bit of the port, and output ports are concatenated in the
-// order declared. No port is wider than 32 bits, because the Icarus shim
+// The first d_cosim pin of a vector is the most significant bit of the port,
+// and output ports are concatenated in the order declared, as for the loop
+// bench's wrapper. No port is wider than 32 bits, because the Icarus shim
 // hangs on one.
 //
 //   input   pin  0..6    clk_ref clk_fb tdc_lo tdc_mid tdc_hi tdc_flag rst_n
@@ -25,8 +25,8 @@
 //
 //   0x10  SLOT   condition slot of the DCO, a frequency scale and a start
 //                offset (value 0..7)
-//   0x11  WAIT   hold the script until cal_busy is low; the next count runs
-//                from that cycle
+//   0x11  WAIT   hold the script until cal_busy is low, and count the next
+//                line from that cycle
 //   0x12  READ   read the register named by value and log it
 //   0x13  END    raise done, which stops the run
 //

@@ -429,7 +429,7 @@ proc model::add_samples {cycles_name wave} {
 # tdc with a single row at code 127, and start_ps and divider_ps. There, the
 # optional key first_error_ps sets the first time error of the preset start
 # in place of start_ps and the divider delays. preset holds band, fine (loads, with
-# fraction) and trim, as loop::choose_preset returns; ratio is N - 8.
+# fraction) and trim, as loop::choose_preset returns, and ratio is N - 8.
 proc model::run_preset {corner root params preset ratio cycles} {
     variable period_ps
     set params [model::check_params $params]
