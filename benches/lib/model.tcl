@@ -428,8 +428,10 @@ proc model::add_samples {cycles_name wave} {
 # {band fmax fmin} (the fine loads being equal steps of (fmax - fmin) / 64),
 # tdc with a single row at code 127, and start_ps and divider_ps. There, the
 # optional key first_error_ps sets the first time error of the preset start
-# in place of start_ps and the divider delays. preset holds band, fine (loads, with
-# fraction) and trim, as loop::choose_preset returns, and ratio is N - 8.
+# in place of start_ps and the divider delays. preset holds band, fine
+# (loads, with fraction) and trim, as loop::choose_preset returns, and ratio
+# is N - 8. The logic starts from the preset registers, because no table
+# entry is valid, and the run of 40 cycles takes about a CPU second.
 proc model::run_preset {corner root params preset ratio cycles} {
     variable period_ps
     set params [model::check_params $params]
