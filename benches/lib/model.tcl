@@ -431,7 +431,7 @@ proc model::add_samples {cycles_name wave} {
 # in place of start_ps and the divider delays. preset holds band, fine
 # (loads, with fraction) and trim, as loop::choose_preset returns, and ratio
 # is N - 8. The logic starts from the preset registers, because no table
-# entry is valid, and the run of 40 cycles takes about a CPU second.
+# entry is valid. A run of 40 cycles takes well under a CPU second.
 proc model::run_preset {corner root params preset ratio cycles} {
     variable period_ps
     set params [model::check_params $params]
