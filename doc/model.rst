@@ -174,6 +174,7 @@ f / f_target = 16 T / (16 T + dt(k + 16) - dt(k)).
 No noise is injected, so dt in lock is a limit cycle of the logic alone and
 the hold figures are those of a noiseless loop. The sigma-delta is replaced by
 its fraction, so its pattern noise is absent. The first cycle after a start
-carries no short pulse, and the ring stops at once when dco_arm falls. A
-change of codes takes 100 ps, against a clock-to-output delay in the logic of
-about 50 ps, which moves about 2 % of a code step into the previous cycle.
+carries no short pulse, and the ring stops at once when dco_arm falls. New
+codes reach the DCO over 100 ps from about 40 ps after the reference edge, so
+about 4 % of each cycle runs at the previous codes, where the transistor loop
+has about 2 %.
