@@ -72,8 +72,8 @@ standby, steps N from 15 to 8 and back and holds each for 5 µs, and repeats
 relock and DVFS with stale codes and a late first edge. dvfs_frequency misses
 at tt because at N = 8 the time error drifts to 53 ps in tracking, lock is
 lost for 44 cycles, and the re-acquisition gives 0.161 %. The bench took
-180 s of CPU at tt, 208 s at ss and 211 s at ff, of which the block fit took
-150 to 176 s and the model run 29 to 35 s (870 to 1060 reference cycles a CPU
+227 s of CPU at tt, 208 s at ss and 211 s at ff, of which the block fit took
+171 to 192 s and the model run 33 to 35 s (870 to 1000 reference cycles a CPU
 second).
 
 Block figures that carry no row of their own are given in the table below.
