@@ -48,11 +48,11 @@ test is not built yet stands in ``signoff/pending`` under the key given.
        Tres accumulator, resolution loop held for a window after a gear
        change.
      - Logic bench case (b): Tres code 127 with 7 flags in every window stays
-       clamped. Transistor loop bench ``loop`` at tt. Model bench
-       ``hold_nNN_dt_max_ps`` and ``hold_nNN_unlocked_cycles``: after each
-       DVFS step, from the first shift into tracking over at least 5 µs with
-       loss of lock enabled. At tt, N = 8 misses (53 ps, 44 unlocked cycles,
-       pending ``review_hold_n8``).
+       clamped. The gear shifts past cycle 65 run in the model bench and in
+       the logic bench, not in the 40-cycle transistor loop, which ends in the
+       second gear. Model bench ``hold_nNN_dt_max_ps`` and
+       ``hold_nNN_unlocked_cycles``: after each DVFS step, from the first
+       shift into tracking over at least 5 µs with loss of lock enabled.
    * - 4
      - With a 6.10 integrator the tracking integral gain rounds to zero, and a
        1/32 LSB error drifts 38 ps in 1000 cycles.
