@@ -5,12 +5,13 @@
 SIGNOFF  ?= signoff
 CONFIG   := signoff/woltile.toml
 CORNER   ?= tt
+SHIFT    ?= 8
 BUILD    := build
 RTL      := $(wildcard rtl/*.sv)
 BEHAV_VA := $(wildcard model/behavioural/*.va)
 export TMPDIR := /tmp
 
-.PHONY: all build test test-tcl test-rtl loop loop-behavioural benches signoff clean
+.PHONY: all build test test-tcl test-rtl gear-sweep loop loop-behavioural benches signoff clean
 
 all: build
 
@@ -25,9 +26,9 @@ $(BUILD)/woltile_cosim.vvp: $(RTL) model/woltile_cosim.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ -s woltile_cosim $(RTL) model/woltile_cosim.sv
 
-$(BUILD)/woltile_ctrl_tb.vvp: $(RTL) $(wildcard tb/*.sv)
+$(BUILD)/woltile_ctrl_tb.vvp: $(RTL) $(wildcard tb/*.sv tb/*.svh)
 	mkdir -p $(BUILD)
-	iverilog -g2012 -o $@ -s woltile_ctrl_tb $(RTL) $(wildcard tb/*.sv)
+	iverilog -g2012 -Itb -o $@ -s woltile_ctrl_tb $(RTL) $(wildcard tb/*.sv)
 
 $(BUILD)/behavioural/%.osdi: model/behavioural/%.va
 	mkdir -p $(BUILD)/behavioural
@@ -47,6 +48,16 @@ test-rtl: $(BUILD)/woltile_ctrl_tb.vvp
 	vvp -n $(BUILD)/woltile_ctrl_tb.vvp > $(BUILD)/woltile_ctrl_tb.log
 	grep -E '^(PASS|FAIL)' $(BUILD)/woltile_ctrl_tb.log
 	tclsh tests/logic_misses.tcl $(BUILD)/woltile_ctrl_tb.log tests/logic_misses.txt
+
+# Acquisition of every N over the fine step, Tres and start error limits, at
+# tracking shift SHIFT, about six CPU minutes
+gear-sweep: $(BUILD)/gear_sweep_tb.vvp
+	vvp -n $< +track_shift=$(SHIFT) > $(BUILD)/gear_sweep.log; status=$$?; \
+	    cat $(BUILD)/gear_sweep.log; grep -q '^gear sweep: .* misses$$' $(BUILD)/gear_sweep.log && exit $$status
+
+$(BUILD)/gear_sweep_tb.vvp: $(RTL) $(wildcard tb/*.sv tb/*.svh)
+	mkdir -p $(BUILD)
+	iverilog -g2012 -Itb -o $@ -s gear_sweep_tb $(RTL) $(wildcard tb/*.sv)
 
 # ------------------------------------------------------------------------------
 # Benches through sign-off

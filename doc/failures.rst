@@ -170,3 +170,57 @@ Charge and current tolerances of 1e-16 and 1e-10, taken over from the TDC
 bench to avoid stalls at large steps, made the loop run slower than at 1 ps
 steps. The loop decks keep the default tolerances with a 2.5 ps step, which
 ran the tt loop without a stall.
+
+1.21 Gear 1 left the phase on one side
+--------------------------------------
+
+With gear 1 at β = 2^-2 and α = 2^-8 and every gear step loading the 16-cycle
+mean of the fine word, the per-cycle model gave fewer than two code sign
+changes in cycles 25 to 40 in 4 of the 16 cases at N = 8 (fine step 0.09 and
+0.14 %, Tres 14 and 20 ps, start errors of ±60 and ±100 ps). The mean carries
+the phase change over its window, up to about 2 ps a cycle, which a gear 1
+step of 0.75 loads a cycle could not turn within 16 cycles. Gear 1 now keeps
+β = 1 with α = 2^-6, gear 2 runs at β = 2^-3 and α = 2^-9, and only the step
+out of gear 0 loads the mean. The gear sweep (``make gear-sweep``) covers
+every N at both step and Tres limits.
+
+1.22 Fast cycle slips were not seen as loss of lock
+---------------------------------------------------
+
+The TDC reads the time error modulo a reference period, so after a 1 %
+frequency step in tracking the phase slipped a cycle about every 100 cycles
+while the code sign turned every 50. The code sum over 256 cycles then never
+passed LOSS_THRESHOLD and ``locked`` stayed high. In the tracking gear a step
+between the flag and the early code in one cycle is now taken as a slip and
+drops lock, which the logic bench's 1 % step case covers.
+
+1.23 Re-search of a ratio started from band 0
+---------------------------------------------
+
+After a 3 % stale entry the first gear drove the integrator to zero, and the
+new band search of that ratio started from band 0, which took longer than the
+4000 cycles that the logic bench allows for recovery. A search after the
+integrator saturates low now starts from the band in use, because the ring is
+then known to be too slow in that band.
+
+1.24 Entries 3 % stale relock only through a new band search
+------------------------------------------------------------
+
+With a stored entry 3 % off, the time error moves about 75 ps a cycle, more
+than the first gear can take out before the phase passes half a reference
+period. The phase then slips while the integrator drifts to zero, and only
+the new band search brings lock, 4.18 µs after the ring fires in the logic
+bench. Entries 1 % stale relock in 262.5 ns. This is not fixed yet. A
+frequency estimate from the slip rate, or a band count before the relock,
+would shorten it.
+
+1.25 Tracking at shift 8 lets the time error sit beyond Tres
+------------------------------------------------------------
+
+At TRACK_SHIFT = 8 the tracking gear corrects about 0.04 ps a cycle, so a
+residual integrator error or the model's 0.3 ps of jitter a cycle can hold the
+time error beyond Tres for 256 cycles, and the code sum then drops lock. The
+gear sweep loses lock once in 5 of 128 cases (0.14 % step, Tres 14 ps), and
+the logic bench does so at Tres code 22 and with a −1/32 load offset. At
+shift 6 the sweep passes all 128 cases. This is not fixed yet, because the
+tracking shift is to be chosen from the tracking bench.

@@ -6,6 +6,8 @@ module lock_detect (
   input  logic              rst_n,
   input  logic              run,
   input  logic signed [2:0] code,
+  input  logic              flag,
+  input  logic              tracking,
   input  logic              loss_enable,
   input  logic [7:0]        lock_threshold,
   input  logic [9:0]        loss_threshold,
@@ -56,6 +58,22 @@ module lock_detect (
   assign loss_found     = loss_enable && loss_magnitude > {1'b0, loss_threshold};
 
   // ----------------------------------------------------------------------------
+  // Cycle slips
+  // ----------------------------------------------------------------------------
+
+  // The TDC wraps at half a reference period, so a fast slip turns the code
+  // sign every few tens of cycles and the code sum never reaches its
+  // threshold. In the tracking gear the time error moves far less than three
+  // Tres a cycle, so a step between the flag and the early code is a slip.
+  // The earlier gears kick the phase by up to 10 ps and are left out.
+  logic last_flag;
+  logic slip;
+
+  assign slip = tracking
+             && (($signed(history[0]) == 3'sd3 && last_flag && code == -3'sd3)
+              || ($signed(history[0]) == -3'sd3 && code == 3'sd3 && flag));
+
+  // ----------------------------------------------------------------------------
   // Registers
   // ----------------------------------------------------------------------------
 
@@ -68,7 +86,9 @@ module lock_detect (
       locked       <= 1'b0;
       loss_count   <= '0;
       loss_sum     <= '0;
+      last_flag    <= 1'b0;
     end else if (!run) begin
+      last_flag    <= 1'b0;
       history      <= '0;
       lock_sum     <= '0;
       sign_changes <= '0;
@@ -77,6 +97,7 @@ module lock_detect (
       loss_count   <= '0;
       loss_sum     <= '0;
     end else begin
+      last_flag    <= flag;
       history      <= {history[14:0], code};
       lock_sum     <= lock_sum_next;
       sign_changes <= sign_changes_next[13:0];
@@ -84,6 +105,11 @@ module lock_detect (
 
       if (!locked) begin
         locked     <= lock_found;
+        loss_count <= '0;
+        loss_sum   <= '0;
+      end else if (loss_enable && slip) begin
+        locked     <= 1'b0;
+        filled     <= '0;
         loss_count <= '0;
         loss_sum   <= '0;
       end else if (loss_count == 8'hFF) begin

@@ -53,8 +53,8 @@ module loop_filter (
         proportional_shift = approach ? 4'd15 : 4'd14;
         integral_shift     = 4'd10;
       end
-      2'd1:    begin proportional_shift = 4'd12; integral_shift = 4'd6;  end
-      2'd2:    begin proportional_shift = 4'd9;  integral_shift = 4'd3;  end
+      2'd1:    begin proportional_shift = 4'd14; integral_shift = 4'd8;  end
+      2'd2:    begin proportional_shift = 4'd11; integral_shift = 4'd5;  end
       default: begin
         proportional_shift = 4'd14 - track_limited;
         integral_shift     = 4'd8 - track_limited;
@@ -109,6 +109,12 @@ module loop_filter (
   logic [6:0] gear_count_next;
   logic [1:0] gear_next;
   logic       gear_step;
+  logic       load_mean;
+
+  // Only the step out of the first gear and a fall back into it load the
+  // 16-cycle mean. Later the integrator is nearer the ring frequency than a
+  // mean that also carries the phase change over its window.
+  assign load_mean = gear_step && (gear == 2'd0 || gear_next == 2'd0);
 
   always_comb begin
     gear_next       = gear;
@@ -175,7 +181,7 @@ module loop_filter (
         approach <= 1'b0;
       gear        <= gear_next;
       gear_count  <= gear_count_next;
-      integrator  <= gear_step ? history_mean : integrator_next;
+      integrator  <= load_mean ? history_mean : integrator_next;
       fine_word   <= fine_next;
       fine        <= thermometer(fine_next[19:14]);
       if (approach) begin

@@ -110,15 +110,15 @@ module sequencer #(
   logic        acquire_fail;
   logic        ratio_step;
   logic [4:0]  saturate_count;
-  logic [9:0]  acquire_count;
+  logic [9:0]  cycle_count;
   logic [5:0]  chosen_band;
   logic        research_blocked;
   logic [2:0]  ratio_next;
 
-  assign rail       = integrator == '0 || integrator == RAIL_HIGH;
-  assign acquire_fail = rail || acquire_count == 10'(ACQUIRE_LIMIT - 1);
-  assign ratio_next = ratio_written ? ratio_written_value : ratio_target;
-  assign ratio_step = ratio_next != ratio;
+  assign rail         = integrator == '0 || integrator == RAIL_HIGH;
+  assign acquire_fail = rail || cycle_count == 10'(ACQUIRE_LIMIT - 1);
+  assign ratio_next   = ratio_written ? ratio_written_value : ratio_target;
+  assign ratio_step   = ratio_next != ratio;
 
   // ----------------------------------------------------------------------------
   // Strobes
@@ -126,10 +126,10 @@ module sequencer #(
 
   logic acquiring;
 
-  assign acquiring     = mode != NORMAL;
-  assign run           = state == RUN;
-  assign filter_load   = state == START || state == SEARCH_ARM;
-  assign count_start   = state == SEARCH_SETTLE && acquire_count == '0;
+  assign acquiring   = mode != NORMAL;
+  assign run         = state == RUN;
+  assign filter_load = state == START || state == SEARCH_ARM;
+  assign count_start = state == SEARCH_SETTLE && cycle_count == '0;
 
   always_comb begin
     if (state == SEARCH_ARM)  filter_preset = FINE_MID;
@@ -166,7 +166,7 @@ module sequencer #(
       below_scaled     <= '0;
       chosen_band      <= '0;
       saturate_count   <= '0;
-      acquire_count    <= '0;
+      cycle_count      <= '0;
       research_blocked <= 1'b0;
       table_clear_all  <= 1'b0;
       table_clear      <= 1'b0;
@@ -185,17 +185,17 @@ module sequencer #(
 
       end else if (calibrate) begin
         // Cold start of every ratio, upward from band 0
-        state           <= SEARCH_ARM;
-        mode            <= CALIBRATE;
-        dco_arm         <= 1'b0;
-        cal_busy        <= 1'b1;
-        cal_done        <= 1'b0;
-        cal_fail        <= 1'b0;
+        state            <= SEARCH_ARM;
+        mode             <= CALIBRATE;
+        dco_arm          <= 1'b0;
+        cal_busy         <= 1'b1;
+        cal_done         <= 1'b0;
+        cal_fail         <= 1'b0;
         research_blocked <= 1'b0;
-        cal_index       <= '0;
-        search_band     <= '0;
-        have_below      <= 1'b0;
-        table_clear_all <= 1'b1;
+        cal_index        <= '0;
+        search_band      <= '0;
+        have_below       <= 1'b0;
+        table_clear_all  <= 1'b1;
 
       end else if (!acquiring && standby && state != STANDBY) begin
         state   <= STANDBY;
@@ -224,7 +224,7 @@ module sequencer #(
           START: begin
             dco_arm        <= 1'b1;
             saturate_count <= '0;
-            acquire_count  <= '0;
+            cycle_count    <= '0;
             state          <= FIRE;
             if (acquiring) begin
               band       <= chosen_band;
@@ -246,7 +246,7 @@ module sequencer #(
 
           RUN: begin
             if (acquiring) begin
-              acquire_count <= acquire_count + 10'd1;
+              cycle_count <= cycle_count + 10'd1;
               if (acquire_fail) begin
                 cal_fail <= 1'b1;
                 dco_arm  <= 1'b0;
@@ -263,13 +263,14 @@ module sequencer #(
             end else begin
               saturate_count <= (!locked && rail) ? saturate_count + 5'd1 : '0;
               if (saturate_count == 5'(SATURATE_CYCLES - 1) && !research_blocked) begin
-                // Fine code held at a rail: search this ratio again
+                // Fine code held at a rail: search this ratio again, upward
+                // from the band in use where the ring is too slow for it
                 state       <= SEARCH_ARM;
                 mode        <= RESEARCH;
                 dco_arm     <= 1'b0;
                 cal_busy    <= 1'b1;
                 cal_index   <= ratio;
-                search_band <= '0;
+                search_band <= (integrator == '0) ? band : '0;
                 have_below  <= 1'b0;
                 table_clear <= 1'b1;
               end
@@ -277,16 +278,16 @@ module sequencer #(
           end
 
           SEARCH_ARM: begin
-            band          <= search_band;
-            ratio         <= SEARCH_RATIO;
-            dco_arm       <= 1'b1;
-            acquire_count <= 10'(SETTLE_CYCLES - 1);
-            state         <= SEARCH_SETTLE;
+            band        <= search_band;
+            ratio       <= SEARCH_RATIO;
+            dco_arm     <= 1'b1;
+            cycle_count <= 10'(SETTLE_CYCLES - 1);
+            state       <= SEARCH_SETTLE;
           end
 
           SEARCH_SETTLE: begin
-            acquire_count <= acquire_count - 10'd1;
-            if (acquire_count == '0) state <= SEARCH_COUNT;
+            cycle_count <= cycle_count - 10'd1;
+            if (cycle_count == '0) state <= SEARCH_COUNT;
           end
 
           SEARCH_COUNT: if (count_done) begin

@@ -252,6 +252,8 @@ module woltile_ctrl (
     .rst_n          (rst_ref_n),
     .run            (run),
     .code           (code),
+    .flag           (flag_captured),
+    .tracking       (gear == 2'd3),
     .loss_enable    (loss_enable),
     .lock_threshold (lock_threshold),
     .loss_threshold (loss_threshold),

@@ -103,7 +103,7 @@ module dco_phase_model #(
     end
 
     // Ring start: fired on the edge after the arm, first comparison one period later
-    if (!dco_arm) begin
+    if (dco_arm !== 1'b1) begin
       fired   = 1'b0;
       running = 1'b0;
     end else if (fired && !running) begin

@@ -53,8 +53,6 @@ module woltile_ctrl_tb;
   initial forever #(REF_PERIOD / 2.0) clk_ref = clocks_on ? ~clk_ref : 1'b0;
   initial forever #(SD_PERIOD / 2.0)  clk_sd  = clocks_on ? ~clk_sd  : 1'b0;
 
-  logic              clk_fb;
-  logic              tdc_lo, tdc_mid, tdc_hi, tdc_flag;
   logic [3:0]        reg_address    = 4'h0;
   logic [15:0]       reg_write_data = 16'h0000;
   logic              reg_write      = 1'b0;
@@ -73,49 +71,7 @@ module woltile_ctrl_tb;
   logic              cal_busy;
   logic              cal_fail;
 
-  woltile_ctrl dut (
-    .clk_ref        (clk_ref),
-    .clk_fb         (clk_fb),
-    .clk_sd         (clk_sd),
-    .rst_n          (rst_n),
-    .tdc_lo         (tdc_lo),
-    .tdc_mid        (tdc_mid),
-    .tdc_hi         (tdc_hi),
-    .tdc_flag       (tdc_flag),
-    .reg_address    (reg_address),
-    .reg_write_data (reg_write_data),
-    .reg_write      (reg_write),
-    .reg_read_data  (reg_read_data),
-    .band           (band),
-    .fine           (fine),
-    .dither         (dither),
-    .ratio          (ratio),
-    .tres           (tres),
-    .dco_arm        (dco_arm),
-    .start_trim     (start_trim),
-    .locked         (locked),
-    .gear           (gear),
-    .code           (code),
-    .fine_word      (fine_word),
-    .cal_busy       (cal_busy),
-    .cal_fail       (cal_fail)
-  );
-
-  dco_phase_model #(.REF_PERIOD(REF_PERIOD)) model (
-    .clk_ref  (clk_ref),
-    .clk_sd   (clk_sd),
-    .dco_arm  (dco_arm),
-    .band     (band),
-    .fine     (fine),
-    .dither   (dither),
-    .ratio    (ratio),
-    .tres     (tres),
-    .clk_fb   (clk_fb),
-    .tdc_lo   (tdc_lo),
-    .tdc_mid  (tdc_mid),
-    .tdc_hi   (tdc_hi),
-    .tdc_flag (tdc_flag)
-  );
+  loop_harness #(.REF_PERIOD(REF_PERIOD)) harness (.*);
 
   wire [129:0] outputs = {reg_read_data, band, fine, dither, ratio, tres, dco_arm,
                           start_trim, locked, gear, code, fine_word, cal_busy, cal_fail};
@@ -158,21 +114,7 @@ module woltile_ctrl_tb;
     cycle++;
   endtask
 
-  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
-    @(negedge clk_ref);
-    reg_address    = address;
-    reg_write_data = data;
-    reg_write      = 1'b1;
-    @(negedge clk_ref);
-    reg_write      = 1'b0;
-  endtask
-
-  task automatic read_register(input logic [3:0] address, output logic [15:0] data);
-    @(negedge clk_ref);
-    reg_address = address;
-    #1;
-    data = reg_read_data;
-  endtask
+  `include "register_bus.svh"
 
   task automatic apply_reset();
     clocks_on = 1'b1;
@@ -185,10 +127,10 @@ module woltile_ctrl_tb;
   endtask
 
   task automatic set_model(input real start_error, input real centre_shift, input bit flag_force);
-    model.start_error  = start_error;
-    model.scale        = model.scale_for(32, CENTRE_LOADS + centre_shift, 15);
-    model.jitter_rms   = JITTER_RMS;
-    model.flag_force   = flag_force;
+    harness.model.start_error  = start_error;
+    harness.model.scale        = harness.model.scale_for(32, CENTRE_LOADS + centre_shift, 15);
+    harness.model.jitter_rms   = JITTER_RMS;
+    harness.model.flag_force   = flag_force;
   endtask
 
   task automatic start_loop(input int preset_word, input int tres_initial);
@@ -262,7 +204,7 @@ module woltile_ctrl_tb;
     check({label, " lock within 40 cycles"}, lock_cycle >= 0 && lock_cycle - fire_cycle <= LOCK_LIMIT, detail);
     check({label, " lock held"}, lock_cycle >= 0 && drops == 0 && gear == 2'd3,
           $sformatf("%0d unlocked cycles in %0d after lock, gear %0d, |dt| %.1f ps at the end",
-                    drops, HOLD_CYCLES, gear, abs_real(model.phase_error)));
+                    drops, HOLD_CYCLES, gear, abs_real(harness.model.phase_error)));
   endtask
 
   // ----------------------------------------------------------------------------
@@ -283,7 +225,7 @@ module woltile_ctrl_tb;
           $sformatf("tracking %0d cycles after the ring fired", track_cycle - fire_cycle));
 
     // Every window saturates the flag counter
-    model.flag_force = 1'b1;
+    harness.model.flag_force = 1'b1;
     lowest        = 127;
     release_cycle = cycle + 4 * WINDOW + WINDOW / 2;
     while (cycle < release_cycle) begin
@@ -300,7 +242,7 @@ module woltile_ctrl_tb;
           $sformatf("code %0d, half %0d", tres_status[6:0], tres_status[7]));
 
     // Released mid-window: the next whole window with no flags steps 3 half codes
-    model.flag_force = 1'b0;
+    harness.model.flag_force = 1'b0;
     stepped = 1'b0;
     limit   = cycle + 2 * WINDOW + 10;
     while (!stepped && cycle < limit) begin
@@ -333,8 +275,8 @@ module woltile_ctrl_tb;
     wait_fire(fire_cycle);
     wait_tracking(track_cycle);
 
-    if (on_integrator) dut.filter.integrator = 20'(WORD_CENTRE + $rtoi(offset * 16384.0));
-    else               model.scale               = model.scale_for(32, CENTRE_LOADS + offset, 15);
+    if (on_integrator) harness.dut.filter.integrator = 20'(WORD_CENTRE + $rtoi(offset * 16384.0));
+    else               harness.model.scale               = harness.model.scale_for(32, CENTRE_LOADS + offset, 15);
     held_code    = tres;
     change_cycle = -1;
     drops        = 0;
@@ -347,11 +289,11 @@ module woltile_ctrl_tb;
       step();
       if (cycle <= end_cycle) begin
         tres_ps   = 0.15 * tres + 0.5;
-        ratio_now = abs_real(model.phase_error) / tres_ps;
+        ratio_now = abs_real(harness.model.phase_error) / tres_ps;
         if (ratio_now >= 2.0) violations++;
         if (ratio_now > worst_ratio) begin
           worst_ratio = ratio_now;
-          worst       = abs_real(model.phase_error);
+          worst       = abs_real(harness.model.phase_error);
           worst_cycle = cycle - track_cycle;
         end
         if (!locked) drops++;
@@ -466,7 +408,7 @@ module woltile_ctrl_tb;
 
   always @(posedge clk_ref) begin
     #1;
-    if (watch_hz && model.fired && model.ring_hz > highest_hz) highest_hz = model.ring_hz;
+    if (watch_hz && harness.model.fired && harness.model.ring_hz > highest_hz) highest_hz = harness.model.ring_hz;
   end
 
   always @(negedge dco_arm) arm_fall = $realtime;
@@ -476,11 +418,11 @@ module woltile_ctrl_tb;
   endfunction
 
   function automatic real band_step_hz();
-    return model.band_fmax(1) - model.band_fmax(0);
+    return harness.model.band_fmax(1) - harness.model.band_fmax(0);
   endfunction
 
   function automatic real entry_hz(input int index);
-    return model.frequency(dut.codes.bands[index], real'(dut.codes.integrators[index]) / 16384.0);
+    return harness.model.frequency(harness.dut.codes.bands[index], real'(harness.dut.codes.integrators[index]) / 16384.0);
   endfunction
 
   // Nearer of the two bands that bracket the target at 32 loads, or -1 where
@@ -490,28 +432,30 @@ module woltile_ctrl_tb;
     int  code;
     count_hz = 15.0 / (256.0 * REF_PERIOD * 1.0e-12);
     code     = -1;
-    while (code < 63 && model.frequency(code + 1, CENTRE_LOADS) < target) code++;
+    while (code < 63 && harness.model.frequency(code + 1, CENTRE_LOADS) < target) code++;
     if (code < 0)   return 0;
     if (code == 63) return 63;
-    below = target - model.frequency(code, CENTRE_LOADS);
-    above = model.frequency(code + 1, CENTRE_LOADS) - target;
+    below = target - harness.model.frequency(code, CENTRE_LOADS);
+    above = harness.model.frequency(code + 1, CENTRE_LOADS) - target;
     if (abs_real(below - above) < count_hz) return -1;
     return (below < above) ? code : code + 1;
   endfunction
 
-  task automatic run_calibration(input real scale, output bit finished);
-    int limit;
+  task automatic run_calibration(input real scale, output bit finished, output int taken);
+    int limit, start_cycle;
     apply_reset();
     set_model(START_ERROR, 0.0, 1'b0);
-    model.scale = scale;
+    harness.model.scale = scale;
     write_register(ADDR_CONTROL, HOLD_LOOP);
     highest_hz = 0.0;
     watch_hz   = 1'b1;
     write_register(ADDR_CONTROL, CALIBRATE);
-    limit = cycle + CAL_TIMEOUT;
+    start_cycle = cycle;
+    limit       = cycle + CAL_TIMEOUT;
     while (cal_busy && cycle < limit) step();
     watch_hz = 1'b0;
     finished = !cal_busy;
+    taken    = cycle - start_cycle;
   endtask
 
   // Runs until lock or the limit, returns the cycles taken or -1
@@ -525,7 +469,7 @@ module woltile_ctrl_tb;
     mean = 0.0;
     repeat (16) begin
       step();
-      mean += model.ring_hz / 16.0;
+      mean += harness.model.ring_hz / 16.0;
     end
   endtask
 
@@ -535,28 +479,28 @@ module woltile_ctrl_tb;
 
   task automatic case_cold_start();
     bit          finished;
-    int          invalid, wrong, expected, taken, fire_cycle;
+    int          invalid, wrong, expected, taken, fire_cycle, duration;
     real         error, worst;
     string       bands;
     logic [15:0] status;
 
-    run_calibration(1.0, finished);
+    run_calibration(1.0, finished, duration);
     read_register(ADDR_STATUS, status);
     check("(f) cold start completes with cal_done and no cal_fail",
           finished && status[8] && !status[9] && !status[7],
-          $sformatf("finished %0d at cycle %0d, status %h", finished, cycle, status));
+          $sformatf("%0d cycles (%.1f us), status %h", duration, duration * REF_PERIOD * 1e-6, status));
 
     invalid = 0;
     wrong   = 0;
     worst   = 0.0;
     bands   = "";
     for (int index = 0; index < 8; index++) begin
-      if (!dut.codes.valid[index]) invalid++;
+      if (!harness.dut.codes.valid[index]) invalid++;
       error    = entry_hz(index) / target_hz(index) - 1.0;
       expected = nearer_band(target_hz(index));
       if (abs_real(error) > abs_real(worst)) worst = error;
-      if (expected >= 0 && dut.codes.bands[index] != expected) wrong++;
-      bands = {bands, $sformatf(" %0d/%0d", dut.codes.bands[index], expected)};
+      if (expected >= 0 && harness.dut.codes.bands[index] != expected) wrong++;
+      bands = {bands, $sformatf(" %0d/%0d", harness.dut.codes.bands[index], expected)};
     end
     check("(f) every entry within 0.1 % of N x 400 MHz", invalid == 0 && abs_real(worst) <= 0.001,
           $sformatf("worst %+.4f %%, %0d invalid", 100.0 * worst, invalid));
@@ -569,7 +513,7 @@ module woltile_ctrl_tb;
     wait_fire(fire_cycle);
     wait_lock(fire_cycle, GEAR_TIMEOUT, taken);
     check("(f) loop locks at the ratio in RATIO from its entry",
-          taken >= 0 && ratio == 3'd7 && band == dut.codes.bands[7],
+          taken >= 0 && ratio == 3'd7 && band == harness.dut.codes.bands[7],
           $sformatf("locked after %0d cycles, ratio %0d, band %0d", taken, ratio, band));
   endtask
 
@@ -579,20 +523,20 @@ module woltile_ctrl_tb;
 
   task automatic case_midpoint();
     bit  finished;
-    int  code, chosen, loads;
+    int  code, chosen, loads, duration;
     real middle, error;
 
     // Scale the table so that N = 12 falls halfway between two band centres
     code = 0;
-    while (model.frequency(code + 1, CENTRE_LOADS) < target_hz(4)) code++;
-    middle = (model.frequency(code, CENTRE_LOADS) + model.frequency(code + 1, CENTRE_LOADS)) / 2.0;
-    run_calibration(target_hz(4) / middle, finished);
+    while (harness.model.frequency(code + 1, CENTRE_LOADS) < target_hz(4)) code++;
+    middle = (harness.model.frequency(code, CENTRE_LOADS) + harness.model.frequency(code + 1, CENTRE_LOADS)) / 2.0;
+    run_calibration(target_hz(4) / middle, finished, duration);
 
-    chosen = dut.codes.bands[4];
-    loads  = dut.codes.integrators[4] >> 14;
+    chosen = harness.dut.codes.bands[4];
+    loads  = harness.dut.codes.integrators[4] >> 14;
     error  = entry_hz(4) / target_hz(4) - 1.0;
     check("(g) midpoint target stored in a bracketing band",
-          finished && dut.codes.valid[4] && (chosen == code || chosen == code + 1),
+          finished && harness.dut.codes.valid[4] && (chosen == code || chosen == code + 1),
           $sformatf("band %0d, bracket %0d and %0d", chosen, code, code + 1));
     check("(g) midpoint entry within 0.1 % with the fine code inside its range",
           abs_real(error) <= 0.001 && loads >= 8 && loads <= 56,
@@ -623,7 +567,7 @@ module woltile_ctrl_tb;
 
     // Top band short of N = 13 and above by more than a band step
     set_model(START_ERROR, 0.0, 1'b0);
-    model.scale = 0.6;
+    harness.model.scale = 0.6;
     write_register(ADDR_CONTROL, HOLD_LOOP);
     write_register(ADDR_CONTROL, CALIBRATE);
     repeat (20) step();
@@ -645,10 +589,10 @@ module woltile_ctrl_tb;
     stored  = 0;
     missing = 0;
     for (int index = 0; index < 8; index++) begin
-      if (target_hz(index) <= model.frequency(63, CENTRE_LOADS) + band_step_hz())
-        missing += !dut.codes.valid[index];
+      if (target_hz(index) <= harness.model.frequency(63, CENTRE_LOADS) + band_step_hz())
+        missing += !harness.dut.codes.valid[index];
       else
-        stored  += dut.codes.valid[index];
+        stored  += harness.dut.codes.valid[index];
     end
     check("(h) unreachable ratios set cal_fail and end the calibration",
           !cal_busy && status[8] && status[9],
@@ -676,7 +620,7 @@ module woltile_ctrl_tb;
     check("(i) standby stops the ring and drops lock", !dco_arm && !locked,
           $sformatf("dco_arm %b, locked %b", dco_arm, locked));
     repeat (200) step();
-    kept = $countones(dut.codes.valid);
+    kept = $countones(harness.dut.codes.valid);
     check("(i) table and Tres code kept in standby", kept == 8 && tres == tres_before,
           $sformatf("%0d valid entries, Tres code %0d (was %0d)", kept, tres, tres_before));
 
@@ -708,8 +652,8 @@ module woltile_ctrl_tb;
     watch_hz   = 1'b1;
     write_register(ADDR_RATIO, 16'(to_index));
     write_cycle = cycle;
-    while (model.fire_time <= arm_fall && cycle < write_cycle + 10) step();
-    gap             = (model.fire_time - arm_fall) / REF_PERIOD;
+    while (harness.model.fire_time <= arm_fall && cycle < write_cycle + 10) step();
+    gap             = (harness.model.fire_time - arm_fall) / REF_PERIOD;
     gears_restarted = gear == 2'd0;
     wait_lock(write_cycle, GEAR_TIMEOUT, taken);
     check({label, " output held low for one to two reference cycles"},
@@ -739,10 +683,10 @@ module woltile_ctrl_tb;
 
     label = $sformatf("(k) codes %+0.0f %% stale", 100.0 * stale);
     wait_tracking(track_cycle);
-    base = model.scale;
+    base = harness.model.scale;
     write_register(ADDR_CONTROL, HOLD_LOOP);
     repeat (20) step();
-    model.scale = base * (1.0 + stale);
+    harness.model.scale = base * (1.0 + stale);
     write_register(ADDR_CONTROL, RUN_LOOP);
     wait_fire(fire_cycle);
     wait_lock(fire_cycle, RECOVER_LIMIT, taken);
@@ -758,7 +702,7 @@ module woltile_ctrl_tb;
     check({label, " lock held and frequency within 0.1 %"},
           taken >= 0 && drops == 0 && abs_real(error) <= 0.001,
           $sformatf("%0d unlocked cycles, 16-cycle mean %+.4f %%", drops, 100.0 * error));
-    model.scale = base;
+    harness.model.scale = base;
   endtask
 
   // ----------------------------------------------------------------------------
@@ -767,15 +711,23 @@ module woltile_ctrl_tb;
 
   task automatic case_loss(input real step_size);
     int    track_cycle, step_cycle, lost, taken, drops;
-    real   mean, error;
+    real   mean, error, base;
     string label;
 
     label = $sformatf("(l) %+0.0f %% frequency step", 100.0 * step_size);
-    wait_tracking(track_cycle);
-    model.scale = model.scale * (1.0 + step_size);
+
+    // An earlier case may have left a band search running
+    track_cycle = cycle + CAL_TIMEOUT;
+    while (!(locked && gear == 2'd3 && !cal_busy) && cycle < track_cycle) step();
+    base                = harness.model.scale;
+    harness.model.scale = base * (1.0 + step_size);
     step_cycle  = cycle;
-    while (locked && cycle < step_cycle + RECOVER_LIMIT) step();
-    lost = locked ? -1 : cycle - step_cycle;
+    if (locked) begin
+      while (locked && cycle < step_cycle + RECOVER_LIMIT) step();
+      lost = locked ? -1 : cycle - step_cycle;
+    end else begin
+      lost = -1;
+    end
     check({label, " declares loss of lock"}, lost >= 0,
           $sformatf("lock lost %0d cycles after the step", lost));
     wait_lock(cycle, RECOVER_LIMIT, taken);
@@ -789,6 +741,11 @@ module woltile_ctrl_tb;
     check({label, " relocks and holds"}, lost >= 0 && taken >= 0 && drops == 0 && abs_real(error) <= 0.001,
           $sformatf("relocked %0d cycles after the loss, %0d unlocked cycles after, mean %+.4f %%",
                     taken, drops, 100.0 * error));
+
+    // Step back, so the table entry matches the ring again for later cases
+    harness.model.scale = base;
+    step_cycle = cycle;
+    while (!(locked && gear == 2'd3 && !cal_busy) && cycle < step_cycle + CAL_TIMEOUT) step();
   endtask
 
   // ----------------------------------------------------------------------------
@@ -836,11 +793,11 @@ module woltile_ctrl_tb;
         case_dvfs(0);
         case_dvfs(7);
       end
+      if (selected(group("l"))) case_loss(0.01);
       if (selected(group("k"))) begin
         case_stale(0.01);
         case_stale(-0.03);
       end
-      if (selected(group("l"))) case_loss(0.01);
     end
     if (selected(group("g"))) case_midpoint();
     if (selected(group("h") | group("m"))) case_calibration_fails();

@@ -16,24 +16,13 @@ foreach line [split [read $handle] \n] {
 close $handle
 
 # bench log
-set handle [open $log_path r]
-set text [read $handle]
-close $handle
-if {![regexp -line {^(\d+) passed, (\d+) failed$} $text -> passed failed]} {
-    puts "logic bench log has no closing count line"
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches lib logic_log.tcl]
+if {[catch {logic::read_log $log_path} result]} {
+    puts $result
     exit 1
 }
-
-set failures {}
-foreach line [split $text \n] {
-    if {[regexp {^FAIL\s+(.*?)(\s\s\(.*)?$} $line -> name]} {
-        lappend failures [string trim $name]
-    }
-}
-if {[llength $failures] != $failed} {
-    puts "logic bench counts $failed failures but prints [llength $failures] FAIL lines"
-    exit 1
-}
+set passed   [dict get $result passed]
+set failures [dict get $result failures]
 
 set new     [lmap name $failures {expr {$name in $listed ? [continue] : $name}}]
 set mended  [lmap name $listed {expr {$name in $failures ? [continue] : $name}}]

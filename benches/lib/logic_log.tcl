@@ -1,0 +1,32 @@
+# ==============================================================================
+# logic_log.tcl  read the log of the self-checking logic bench
+# ==============================================================================
+
+namespace eval logic {}
+
+# Returns a dict of passed, failed, failures (check names) and reset_unknown.
+# A log without its closing count line or its reset line, or whose FAIL
+# lines disagree with the count, is an error and never a clean bench.
+proc logic::read_log {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    if {![regexp -line {^(\d+) passed, (\d+) failed$} $text -> passed failed]} {
+        error "logic bench log $path has no closing count line"
+    }
+    if {![regexp -line {^reset_unknown_outputs (\d+)$} $text -> reset_unknown]} {
+        error "logic bench log $path has no reset_unknown_outputs line"
+    }
+
+    set failures {}
+    foreach line [split $text \n] {
+        if {[regexp {^FAIL\s+(.*?)(\s\s\(.*)?$} $line -> name]} {
+            lappend failures [string trim $name]
+        }
+    }
+    if {[llength $failures] != $failed} {
+        error "logic bench log $path counts $failed failures but prints [llength $failures] FAIL lines"
+    }
+    return [dict create passed $passed failed $failed failures $failures reset_unknown $reset_unknown]
+}

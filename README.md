@@ -11,7 +11,8 @@ synthesisable SystemVerilog clocked by the reference.
 
 ```
    +------------------------------- woltile_ctrl (SystemVerilog) -------------------------------+
-   | loop_filter (PI, staged gears)  lock_detect  resolution_loop  registers  sigma_delta       |
+   | sequencer  code_table  band_counter (clk_fb)  registers                                    |
+   | loop_filter (PI, staged gears)  lock_detect  resolution_loop  sigma_delta (clk_sd)         |
    +----^ tdc_lo/mid/hi/flag ----^ clk_ref, clk_fb, clk_sd --- v band, fine, dither, ratio, tres -+
         |                        |                            |
  ref -->+----- tdc ------------<-+-- clk_fb -- divider <------+------- dco ---------------------+
@@ -72,8 +73,168 @@ Block figures that carry no row of their own are given in the table below.
 | TDC thresholds at code 64 | +10.1, -9.6 and +21.0 ps from the centre | tdc bench, tt |
 
 The other rows of the specification (relock, DVFS, resolution tracking,
-centre offset, jitter, model agreement, the logic bench and the flow) wait
-for parts that are not built yet, as `signoff/pending` lists.
+centre offset, jitter, model agreement and the flow) wait for parts that are
+not built yet, as `signoff/pending` lists. The logic bench is described in
+section 3.
+
+## 3. Registers
+
+### 3.1 Register map
+
+The logic (woltile_ctrl) is controlled through sixteen 16-bit registers on
+clk_ref. A write is taken on the rising edge of clk_ref while `reg_write` is
+high, and `reg_read_data` follows `reg_address` without a clock. The
+registers are listed in the following table.
+
+| address | name | access | bits | field | reset |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL | rw | 0 | enable | 0 |
+| | | | 1 | loss_enable | 1 |
+| | | | 2 | standby | 0 |
+| | | | 3 | calibrate, a 1 starts a cold start (reads 0) | 0 |
+| | | | 4 | a 1 clears STATUS.write_error (reads 0) | 0 |
+| 0x1 | RATIO | rw | 2:0 | target N − 8 | 7 |
+| 0x2 | BAND_PRESET | rw | 5:0 | band used where RATIO has no valid entry | 32 |
+| 0x3 | INTEGER_PRESET | rw | 5:0 | integrator integer part, likewise | 32 |
+| 0x4 | FRACTION_PRESET | rw | 13:0 | integrator fraction, likewise | 0 |
+| 0x5 | TRACK_SHIFT | rw | 3:0 | tracking shift k, limited to 8 | 8 |
+| 0x6 | START_TRIM | rw | 2:0 | start trim used where RATIO has no valid entry, and stored by a calibration | 0 |
+| 0x7 | TRES_INITIAL | rw | 6:0 | Tres code at a start before the first completed calibration | 127 |
+| 0x8 | LOCK_THRESHOLD | rw | 7:0 | largest code sum over 16 cycles at lock | 16 |
+| 0x9 | LOSS_THRESHOLD | rw | 9:0 | code sum over 256 cycles beyond which lock is lost | 760 |
+| 0xA | STATUS | ro | 0 | locked | 0 |
+| | | | 2:1 | gear | 0 |
+| | | | 3 | dco_arm | 0 |
+| | | | 6:4 | flag count of the last resolution window | 0 |
+| | | | 7 | cal_busy | 0 |
+| | | | 8 | cal_done | 0 |
+| | | | 9 | cal_fail | 0 |
+| | | | 10 | write_error | 0 |
+| 0xB | FINE | ro | 15:0 | fine_word[19:4], 6.10 fine loads | 0 |
+| 0xC | TRES | ro | 6:0 | Tres code | 127 |
+| | | | 7 | Tres half code | 0 |
+| 0xD | TABLE_INDEX | rw | 2:0 | code table entry (N − 8) shown in TABLE_ENTRY | 0 |
+| 0xE | TABLE_ENTRY | ro | 15 | valid | 0 |
+| | | | 14:12 | start trim | 0 |
+| | | | 11:6 | band | 0 |
+| | | | 5:0 | integrator integer part | 0 |
+| 0xF | BAND_COUNT | ro | 9:0 | feedback edges counted in the last band counter window | 0 |
+
+A write is illegal when it goes to a read-only register, when it sets
+calibrate while a calibration runs, while the loop is not enabled or together
+with standby, and when it goes to RATIO while a calibration runs. An illegal
+write changes nothing and sets STATUS.write_error, which stays set until
+CONTROL is written with bit 4 set or the block is reset.
+
+The loop filter runs in four gears, given in the following table in fine
+loads a code unit. The step out of gear 0, and every fall back into it, loads
+the integrator with the mean fine word of the last 16 cycles. The other steps
+keep the integrator.
+
+| gear | proportional β | integral α | length |
+|---|---|---|---|
+| 0 | 1 (2 during the approach) | 2^-4 (none during the approach) | until lock |
+| 1 | 1 | 2^-6 | 48 cycles |
+| 2 | 2^-3 | 2^-9 | 96 cycles |
+| 3 (tracking) | 2^-k | 2^-(k+6) | until loss of lock |
+
+The approach lasts from a start until the code first changes sign, for at
+most 8 cycles.
+
+### 3.2 Operating sequences
+
+**Cold start.** Setting CONTROL.calibrate with the loop enabled runs a band
+search and an acquisition for each N from 8 to 15. The search runs the ring at
+ratio 15 with the fine code at 32.0 and counts feedback edges over windows of
+256 reference cycles, for which the target count is 256 × N / 15. It steps
+the band upward, from band 0 for N = 8 and from the band chosen for the
+previous N after that. The first band whose count reaches the target ends the
+search, so the ring never runs more than one band above the highest target.
+Of that band and the one below it, the band whose count is nearer the target
+is taken. The ring is stopped for each band change. The loop then locks at
+that N from an integrator of 32.0 and the START_TRIM register, and when it
+reaches the tracking gear its band, integrator and start trim are stored as
+the entry of that N. When the last N is stored, cal_busy falls, cal_done
+rises and the loop starts at the N in RATIO from its entry. The start trim is
+not measured yet, so every entry holds the START_TRIM register.
+
+**Starts from the table.** Every start loads band, integrator and start trim
+from the entry of the N in RATIO where that entry is valid, and from the
+preset registers where it is not. Once a calibration has completed, a start
+keeps the Tres code as it stands rather than loading TRES_INITIAL. dco_arm
+rises after a rising clk_ref edge and the ring fires on the next one.
+
+**Standby and relock.** Setting CONTROL.standby stops the ring low and drops
+lock, while the code table and the Tres code are kept. Clearing it starts the
+loop again from the entry of the N in RATIO. A standby set during a
+calibration takes effect when the calibration ends.
+
+**DVFS step.** A write to RATIO that changes N while the loop runs lowers
+dco_arm on the same edge. dco_arm rises again one cycle later with the band,
+integrator, start trim and ratio of the new N, and the ring fires on the
+following edge, so the output is held low for two reference periods less the
+stop delay of the ring. The gears restart from gear 0.
+
+**Loss of lock.** Lock is lost when the code sum over 256 cycles exceeds
+LOSS_THRESHOLD, or when the time error slips through half a reference period,
+which the logic sees as a step between the flag and the early code in one
+cycle. Both are ignored while CONTROL.loss_enable is clear. The loop returns
+to gear 0 with the ring running. Where the integrator then stays at either
+end of its range for 16 cycles, the entry of that N is cleared and a band
+search of that N alone runs as in a cold start, with cal_busy set. It starts
+from the band in use where the integrator sits at zero, and from band 0 where
+it sits at the top. A search that fails is not repeated until the loop is
+disabled or a cold start runs.
+
+**Failed calibration.** Where the top band still counts short of the target
+by more than one band step, or the integrator reaches either end of its range
+during the acquisition, or the acquisition does not reach the tracking gear
+within 1024 cycles, the entry of that N is left invalid and cal_fail is set.
+The calibration goes on with the next N. cal_fail stays set until the next
+cold start begins.
+
+### 3.3 Results of the logic bench
+
+The logic bench (`signoff sim signoff/woltile.toml logic`) closes the loop
+around a per-cycle model of the DCO, divider and TDC. The model follows the
+transistor DCO at tt, with 64 bands from 2.46 to 8.60 GHz and a fine span of
+7 %, and the TDC reads the time error modulo a reference period. The figures
+of its run are given in the following table.
+
+| case | result |
+|---|---|
+| cold start of all eight N | 37.7 µs (15 062 reference cycles) |
+| stored entries against N × 400 MHz | within 0.0072 %, each in the nearer bracketing band |
+| highest ring frequency during the cold start | 6.060 GHz (one band step above 6.0 GHz is 6.095 GHz) |
+| relock from standby | 42.5 ns (17 cycles) after the ring fires |
+| DVFS 15 → 8 and 8 → 15 | ring stopped for 2 periods, lock 47.5 ns (19 cycles) after the write, highest 6.041 GHz |
+| 1 % frequency step in tracking | loss of lock 53 cycles after the step, relock 259 cycles after the loss |
+| relock with entries 1 % stale | 262.5 ns (105 cycles) |
+| relock with entries 3 % stale | 4.18 µs (1673 cycles), through a new band search |
+| failed checks | 5 of 72 |
+| CPU time | 97.4 s |
+
+The five failed checks stay in the bench and are listed in
+`tests/logic_misses.txt`. Entries 3 % stale relock only after a new band
+search, because the first gear cannot pull in a frequency error of that size
+before the phase slips. At Tres code 22, and with a tracking frequency offset
+of −1/32 load, the tracking gear at TRACK_SHIFT = 8 lets the time error stay
+beyond Tres for 256 cycles, and lock is lost once.
+
+The gear sweep (`make gear-sweep`) starts the loop at every N from 8 to 15
+with the fine step at 0.09 and 0.14 % a load, Tres at code 127 of 14 and
+20 ps, and start errors of −100, −60, +60 and +100 ps, with 0.3 ps of jitter
+a cycle. A case passes when the code changes sign at least twice in cycles 25
+to 40, lock comes within 40 cycles, and lock holds through the gear steps and
+2000 cycles (5 µs) of tracking. The results are given in the following table.
+
+| tracking shift | cases passed | fewest sign changes | latest lock | CPU time |
+|---|---|---|---|---|
+| 8 (reset value) | 123 of 128 | 3 | cycle 18 | 383.5 s |
+| 6 | 128 of 128 | 3 | cycle 18 | 377.7 s |
+
+The five misses at shift 8 all have the 0.14 % step with Tres at 14 ps. In
+each, tracking lets the time error reach 28 to 52 ps and lock is lost once.
 
 ## Use
 
@@ -81,7 +242,8 @@ for parts that are not built yet, as `signoff/pending` lists.
 through `signoff sim`. `make test` passes the tests: the Tcl measurement
 library's known-answer tests and the self-checking logic bench in Icarus.
 `make benches` runs the block benches at one corner (`CORNER=tt` by default),
-and `make signoff` runs the whole sign-off.
+and `make signoff` runs the whole sign-off. `make gear-sweep` runs the gear
+sweep of section 3.3 at `SHIFT=8` unless given another tracking shift.
 
 The project needs `signoff`, the sign-off command installed on the machine, to
 judge its figures against the specification's rows. It also uses ngspice 45
