@@ -209,8 +209,8 @@ then known to be too slow in that band.
 With a stored entry 3 % off, the time error moves about 75 ps a cycle, more
 than the first gear can take out before the phase passes half a reference
 period. The phase then slips while the integrator drifts to zero, and only
-the new band search brings lock, 4.18 µs after the ring fires in the logic
-bench. Entries 1 % stale relock in 262.5 ns. This is not fixed yet. A
+the new band search brings lock, 4.39 µs after the ring fires in the logic
+bench. Entries 1 % stale relock in 282.5 ns. This is not fixed yet. A
 frequency estimate from the slip rate, or a band count before the relock,
 would shorten it.
 

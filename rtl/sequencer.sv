@@ -22,6 +22,7 @@ module sequencer #(
   input  logic        locked,
   input  logic [1:0]  gear,
   input  logic [19:0] integrator,
+  input  logic        code_early,
   output logic        filter_load,
   output logic [19:0] filter_preset,
   output logic        run,
@@ -66,6 +67,10 @@ module sequencer #(
     SEARCH_ARM,
     SEARCH_SETTLE,
     SEARCH_COUNT,
+    TRIM_START,
+    TRIM_FIRE,
+    TRIM_SETTLE,
+    TRIM_SAMPLE,
     NEXT_RATIO
   } state_t;
 
@@ -121,28 +126,41 @@ module sequencer #(
   assign ratio_step   = ratio_next != ratio;
 
   // ----------------------------------------------------------------------------
-  // Strobes
+  // Start trim search
   // ----------------------------------------------------------------------------
+
+  // Each restart from the stored codes tries one more trim bit, from the top,
+  // and keeps it where the first code still reads early. The result is the
+  // largest trim whose first time error is negative.
+  logic [19:0] trim_integrator;
+  logic [2:0]  trim_bit;
+  logic [2:0]  trim_result;
+  logic        trim_done;
+
+  assign trim_result = code_early ? start_trim : (start_trim & ~trim_bit);
+  assign trim_done   = state == TRIM_SAMPLE && trim_bit == 3'b001;
+
 
   logic acquiring;
 
   assign acquiring   = mode != NORMAL;
   assign run         = state == RUN;
-  assign filter_load = state == START || state == SEARCH_ARM;
+  assign filter_load = state == START || state == SEARCH_ARM || state == TRIM_START;
   assign count_start = state == SEARCH_SETTLE && cycle_count == '0;
 
   always_comb begin
-    if (state == SEARCH_ARM)  filter_preset = FINE_MID;
-    else if (acquiring)       filter_preset = FINE_MID;
-    else if (entry_valid)     filter_preset = entry_integrator;
-    else                      filter_preset = integrator_preset;
+    if (state == SEARCH_ARM)      filter_preset = FINE_MID;
+    else if (state == TRIM_START) filter_preset = trim_integrator;
+    else if (acquiring)           filter_preset = FINE_MID;
+    else if (entry_valid)         filter_preset = entry_integrator;
+    else                          filter_preset = integrator_preset;
   end
 
   assign table_write_index      = cal_index;
   assign table_write_band       = band;
-  assign table_write_integrator = integrator;
-  assign table_write_trim       = start_trim;
-  assign table_write            = state == RUN && acquiring && gear == 2'd3 && !acquire_fail;
+  assign table_write_integrator = trim_done ? trim_integrator : integrator;
+  assign table_write_trim       = trim_done ? trim_result : start_trim;
+  assign table_write            = (state == RUN && acquiring && gear == 2'd3 && !acquire_fail) || trim_done;
 
   // ----------------------------------------------------------------------------
   // State machine
@@ -170,6 +188,8 @@ module sequencer #(
       research_blocked <= 1'b0;
       table_clear_all  <= 1'b0;
       table_clear      <= 1'b0;
+      trim_integrator  <= '0;
+      trim_bit         <= '0;
     end else begin
       table_clear_all <= 1'b0;
       table_clear     <= 1'b0;
@@ -252,13 +272,11 @@ module sequencer #(
                 dco_arm  <= 1'b0;
                 state    <= NEXT_RATIO;
               end else if (gear == 2'd3) begin
-                if (mode == RESEARCH) begin
-                  mode     <= NORMAL;
-                  cal_busy <= 1'b0;
-                end else begin
-                  dco_arm <= 1'b0;
-                  state   <= NEXT_RATIO;
-                end
+                trim_integrator <= integrator;
+                trim_bit        <= 3'b100;
+                start_trim      <= 3'b100;
+                dco_arm         <= 1'b0;
+                state           <= TRIM_START;
               end
             end else begin
               saturate_count <= (!locked && rail) ? saturate_count + 5'd1 : '0;
@@ -313,6 +331,32 @@ module sequencer #(
               chosen_band <= search_band - 6'd1;
               search_band <= search_band - 6'd1;
               state       <= START;
+            end
+          end
+
+          TRIM_START: begin
+            dco_arm <= 1'b1;
+            state   <= TRIM_FIRE;
+          end
+
+          TRIM_FIRE:   state <= TRIM_SETTLE;
+          TRIM_SETTLE: state <= TRIM_SAMPLE;
+
+          TRIM_SAMPLE: begin
+            dco_arm    <= 1'b0;
+            start_trim <= trim_result | (trim_bit >> 1);
+            trim_bit   <= trim_bit >> 1;
+            if (trim_done) begin
+              start_trim <= trim_result;
+              if (mode == RESEARCH) begin
+                mode     <= NORMAL;
+                cal_busy <= 1'b0;
+                state    <= START;
+              end else begin
+                state <= NEXT_RATIO;
+              end
+            end else begin
+              state <= TRIM_START;
             end
           end
 

@@ -172,6 +172,7 @@ module woltile_ctrl (
     .locked                 (locked),
     .gear                   (gear),
     .integrator             (integrator),
+    .code_early             (code[2]),
     .filter_load            (start_load),
     .filter_preset          (start_preset),
     .run                    (run),

@@ -14,6 +14,7 @@ module dco_phase_model #(
   input  logic [62:0] fine,
   input  logic        dither,
   input  logic [2:0]  ratio,
+  input  logic [2:0]  start_trim,
   input  logic [6:0]  tres,
   output logic        clk_fb,
   output logic        tdc_lo,
@@ -34,6 +35,7 @@ module dco_phase_model #(
   real         scale        = 1.0;
   real         tres_gain    = 0.15;
   real         start_error  = 0.0;
+  real         trim_step    = 0.0;
   real         jitter_rms   = 0.0;
   bit          flag_force   = 1'b0;
   int unsigned seed         = 32'd7411;
@@ -108,7 +110,7 @@ module dco_phase_model #(
       running = 1'b0;
     end else if (fired && !running) begin
       running     = 1'b1;
-      phase_error = start_error;
+      phase_error = start_error + trim_step * start_trim;
     end else if (!fired) begin
       fired     = 1'b1;
       fire_time = $realtime;

@@ -37,19 +37,20 @@ module loop_harness #(
   woltile_ctrl dut (.*);
 
   dco_phase_model #(.REF_PERIOD(REF_PERIOD)) model (
-    .clk_ref  (clk_ref),
-    .clk_sd   (clk_sd),
-    .dco_arm  (dco_arm),
-    .band     (band),
-    .fine     (fine),
-    .dither   (dither),
-    .ratio    (ratio),
-    .tres     (tres),
-    .clk_fb   (clk_fb),
-    .tdc_lo   (tdc_lo),
-    .tdc_mid  (tdc_mid),
-    .tdc_hi   (tdc_hi),
-    .tdc_flag (tdc_flag)
+    .clk_ref    (clk_ref),
+    .clk_sd     (clk_sd),
+    .dco_arm    (dco_arm),
+    .band       (band),
+    .fine       (fine),
+    .dither     (dither),
+    .ratio      (ratio),
+    .start_trim (start_trim),
+    .tres       (tres),
+    .clk_fb     (clk_fb),
+    .tdc_lo     (tdc_lo),
+    .tdc_mid    (tdc_mid),
+    .tdc_hi     (tdc_hi),
+    .tdc_flag   (tdc_flag)
   );
 
 endmodule

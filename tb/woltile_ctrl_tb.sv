@@ -22,6 +22,8 @@ module woltile_ctrl_tb;
   localparam int  DVFS_LIMIT    = 240;
   localparam int  RECOVER_LIMIT = 4000;
   localparam real START_ERROR   = 40.0;
+  localparam real UNTRIMMED     = -70.0;
+  localparam real TRIM_STEP     = 20.0;
   localparam real TOP_HZ        = 6.0e9;
   localparam real STEP_HZ       = 400.0e6;
 
@@ -128,6 +130,7 @@ module woltile_ctrl_tb;
 
   task automatic set_model(input real start_error, input real centre_shift, input bit flag_force);
     harness.model.start_error  = start_error;
+    harness.model.trim_step    = 0.0;
     harness.model.scale        = harness.model.scale_for(32, CENTRE_LOADS + centre_shift, 15);
     harness.model.jitter_rms   = JITTER_RMS;
     harness.model.flag_force   = flag_force;
@@ -444,8 +447,9 @@ module woltile_ctrl_tb;
   task automatic run_calibration(input real scale, output bit finished, output int taken);
     int limit, start_cycle;
     apply_reset();
-    set_model(START_ERROR, 0.0, 1'b0);
-    harness.model.scale = scale;
+    set_model(UNTRIMMED, 0.0, 1'b0);
+    harness.model.trim_step = TRIM_STEP;
+    harness.model.scale     = scale;
     write_register(ADDR_CONTROL, HOLD_LOOP);
     highest_hz = 0.0;
     watch_hz   = 1'b1;
@@ -481,7 +485,7 @@ module woltile_ctrl_tb;
     bit          finished;
     int          invalid, wrong, expected, taken, fire_cycle, duration;
     real         error, worst;
-    string       bands;
+    string       bands, trims;
     logic [15:0] status;
 
     run_calibration(1.0, finished, duration);
@@ -506,6 +510,18 @@ module woltile_ctrl_tb;
           $sformatf("worst %+.4f %%, %0d invalid", 100.0 * worst, invalid));
     check("(f) every entry in the nearer bracketing band", wrong == 0,
           $sformatf("band/nearer:%s", bands));
+
+    // Largest trim whose first time error is still early
+    expected = 0;
+    while (expected < 7 && UNTRIMMED + TRIM_STEP * (expected + 1) < 0.0) expected++;
+    trims = "";
+    wrong = 0;
+    for (int index = 0; index < 8; index++) begin
+      if (harness.dut.codes.trims[index] != expected) wrong++;
+      trims = {trims, $sformatf(" %0d", harness.dut.codes.trims[index])};
+    end
+    check("(f) every entry holds the largest trim with an early first code", wrong == 0,
+          $sformatf("trims:%s, expected %0d", trims, expected));
     check("(f) ring never above one band step over 6.0 GHz", highest_hz <= TOP_HZ + band_step_hz(),
           $sformatf("highest %.4f GHz, limit %.4f GHz", highest_hz * 1e-9,
                     (TOP_HZ + band_step_hz()) * 1e-9));
@@ -689,7 +705,10 @@ module woltile_ctrl_tb;
     harness.model.scale = base * (1.0 + stale);
     write_register(ADDR_CONTROL, RUN_LOOP);
     wait_fire(fire_cycle);
-    wait_lock(fire_cycle, RECOVER_LIMIT, taken);
+
+    // A new band search locks once during its own acquisition
+    while (!(locked && !cal_busy) && cycle < fire_cycle + RECOVER_LIMIT) step();
+    taken = (locked && !cal_busy) ? cycle - fire_cycle : -1;
     check({label, " relock within 600 ns"}, taken >= 0 && taken <= DVFS_LIMIT,
           $sformatf("locked %0d cycles after the ring fired", taken));
     drops = 0;

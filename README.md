@@ -98,7 +98,7 @@ registers are listed in the following table.
 | 0x3 | INTEGER_PRESET | rw | 5:0 | integrator integer part, likewise | 32 |
 | 0x4 | FRACTION_PRESET | rw | 13:0 | integrator fraction, likewise | 0 |
 | 0x5 | TRACK_SHIFT | rw | 3:0 | tracking shift k, limited to 8 | 8 |
-| 0x6 | START_TRIM | rw | 2:0 | start trim used where RATIO has no valid entry, and stored by a calibration | 0 |
+| 0x6 | START_TRIM | rw | 2:0 | start trim used where RATIO has no valid entry, and during an acquisition | 0 |
 | 0x7 | TRES_INITIAL | rw | 6:0 | Tres code at a start before the first completed calibration | 127 |
 | 0x8 | LOCK_THRESHOLD | rw | 7:0 | largest code sum over 16 cycles at lock | 16 |
 | 0x9 | LOSS_THRESHOLD | rw | 9:0 | code sum over 256 cycles beyond which lock is lost | 760 |
@@ -153,10 +153,13 @@ search, so the ring never runs more than one band above the highest target.
 Of that band and the one below it, the band whose count is nearer the target
 is taken. The ring is stopped for each band change. The loop then locks at
 that N from an integrator of 32.0 and the START_TRIM register, and when it
-reaches the tracking gear its band, integrator and start trim are stored as
-the entry of that N. When the last N is stored, cal_busy falls, cal_done
-rises and the loop starts at the N in RATIO from its entry. The start trim is
-not measured yet, so every entry holds the START_TRIM register.
+reaches the tracking gear its band and integrator are stored as the entry of
+that N. The start trim is then found by three restarts from the stored codes.
+Each restart stops the ring for one cycle, tries the next trim bit from the
+top and keeps it where the first code the loop uses still reads early, so
+the entry holds the largest trim with a negative first time error. When the
+last N is stored, cal_busy falls, cal_done rises and the loop starts at the
+N in RATIO from its entry.
 
 **Starts from the table.** Every start loads band, integrator and start trim
 from the entry of the N in RATIO where that entry is valid, and from the
@@ -183,8 +186,9 @@ to gear 0 with the ring running. Where the integrator then stays at either
 end of its range for 16 cycles, the entry of that N is cleared and a band
 search of that N alone runs as in a cold start, with cal_busy set. It starts
 from the band in use where the integrator sits at zero, and from band 0 where
-it sits at the top. A search that fails is not repeated until the loop is
-disabled or a cold start runs.
+it sits at the top. When the search and its trim restarts end, the loop
+starts again from the new entry. A search that fails is not repeated until
+the loop is disabled or a cold start runs.
 
 **Failed calibration.** Where the top band still counts short of the target
 by more than one band step, or the integrator reaches either end of its range
@@ -198,21 +202,23 @@ cold start begins.
 The logic bench (`signoff sim signoff/woltile.toml logic`) closes the loop
 around a per-cycle model of the DCO, divider and TDC. The model follows the
 transistor DCO at tt, with 64 bands from 2.46 to 8.60 GHz and a fine span of
-7 %, and the TDC reads the time error modulo a reference period. The figures
-of its run are given in the following table.
+7 %, and the TDC reads the time error modulo a reference period. In the
+calibration cases its first time error is −70 ps at trim 0 and rises by 20 ps
+a trim code, so every entry should hold trim 3. The figures of its run are
+given in the following table.
 
 | case | result |
 |---|---|
-| cold start of all eight N | 37.7 µs (15 062 reference cycles) |
-| stored entries against N × 400 MHz | within 0.0072 %, each in the nearer bracketing band |
-| highest ring frequency during the cold start | 6.060 GHz (one band step above 6.0 GHz is 6.095 GHz) |
+| cold start of all eight N | 38.0 µs (15 202 reference cycles) |
+| stored entries against N × 400 MHz | within 0.0116 %, each in the nearer bracketing band and at trim 3 |
+| highest ring frequency during the cold start | 6.019 GHz (one band step above 6.0 GHz is 6.095 GHz) |
 | relock from standby | 42.5 ns (17 cycles) after the ring fires |
-| DVFS 15 → 8 and 8 → 15 | ring stopped for 2 periods, lock 47.5 ns (19 cycles) after the write, highest 6.041 GHz |
-| 1 % frequency step in tracking | loss of lock 53 cycles after the step, relock 259 cycles after the loss |
-| relock with entries 1 % stale | 262.5 ns (105 cycles) |
-| relock with entries 3 % stale | 4.18 µs (1673 cycles), through a new band search |
-| failed checks | 5 of 72 |
-| CPU time | 97.4 s |
+| DVFS 15 → 8 and 8 → 15 | ring stopped for 2 periods, lock 47.5 ns (19 cycles) after the write, highest 6.012 GHz |
+| 1 % frequency step in tracking | loss of lock 52 cycles after the step, relock 259 cycles after the loss |
+| relock with entries 1 % stale | 282.5 ns (113 cycles) |
+| relock with entries 3 % stale | 4.39 µs (1755 cycles), through a new band search |
+| failed checks | 5 of 73 |
+| CPU time | 124.6 s |
 
 The five failed checks stay in the bench and are listed in
 `tests/logic_misses.txt`. Entries 3 % stale relock only after a new band
