@@ -199,3 +199,82 @@ its state in the design, and the test or run that covers it or will.
      - Not fixed. The specification sets the 3-bit counter.
      - Tracking run long enough to average many bursts (pending
        ``review2_flag_bursts``).
+
+3. Review of the first loop
+===========================
+
+The first closed loop was reviewed after it locked at every corner, by reading
+its netlists, benches and logic and by short runs of single blocks and of
+per-cycle models. The table below gives each finding, the fix that the design
+now carries, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run
+   * - L1
+     - The loop bench read ``locked`` from the last lock flag and the 16-cycle
+       mean frequency alone, so a loop drifting at 0.09 % or ending at +33 ps
+       read locked.
+     - blocks lock_typical, lock_corners as evidence
+     - ``locked`` needs the flag held over the last 16 cycles, |dt| within the
+       Tres of code 127 (measured at the arbiters in the run) on each of them,
+       at least two code sign changes among them, and the 16-cycle frequency
+       within 0.1 %.
+     - tcltest cases ``lock-drifting``, ``lock-plus-33`` and
+       ``lock-one-sided`` in ``tests/measure.test`` must read unlocked. The
+       loop bench prints the parts of the decision.
+   * - L2
+     - Each arbiter precharged whenever both inputs were low, so an fb edge more
+       than four DCO periods early read late.
+     - likely miss of relock, DVFS and recovery
+     - A hold latch blocks the precharge from a rising fb until ref has risen,
+       and a second latch keeps the tail of a late pulse from setting it.
+     - tdc bench ``early_late_errors`` (fb 0.4, 0.8 and 1.1 ns early and late,
+       codes 22 and 127) is 0 at tt, ss and ff. The model wraps the time error
+       into the reference half periods as the repaired TDC does.
+   * - L3
+     - The flag sits about 2.15 arbiter spacings from the centre, and Tres
+       was taken from delay-cell taps, so tracking settles low.
+     - likely miss of tres_tracking
+     - Thresholds are now found at the arbiters by ``tdc::thresholds``, used
+       by the model fit and the loop bench. The flag tolerance and the
+       tracking shift wait for the tracking bench.
+     - Pending ``tracking``.
+   * - L4
+     - Nets between blocks carried no wire load.
+     - margin
+     - ``{wire_cap}`` on every net between blocks in ``circuits/woltile.sp``.
+     - The loop bench at every corner. The runs at 0.3 fF wait for the
+       wire-load study (pending ``wire_load_study``).
+   * - L5
+     - A stored band does not hold over temperature and supply, because the
+       fine span is 7.1 % against 0.9 % per 1 % of supply and about
+       -1070 ppm/°C.
+     - limit of the product
+     - Not fixed. The datasheet will state the drift.
+     - Pending ``review2_fine_range``.
+   * - L6
+     - At N = 8, tt, the code stayed -1 through the last 17 of 40 cycles while
+       dt drifted, and the bench read locked.
+     - weak evidence for lock_corners
+     - Gear 1 at beta 1 and alpha 2^-6 for 48 cycles, gear 2 at beta 2^-3 and
+       alpha 2^-9 for 96 cycles, the 16-cycle mean loaded only when leaving
+       gear 0, set with the per-cycle gear sweep (``make gear-sweep``, 128
+       cases).
+     - The transistor loop at N = 15 at every corner in CI, and at N = 8 and
+       11 at every corner with ``make loops`` (recorded in
+       ``doc/loops.rst``).
+   * - L7
+     - An open run of the preset search stopped with "timestep too small" at
+       ff, band 3, fine code 32, trim 0, 2.5 ps.
+     - blocks the loop bench where it happens
+     - Every transistor run of a bench is retried with the next smaller
+       maximum step, and the log says so (``spice::run_tried``).
+     - tcltest ``run-tried-review`` (a run that stops at 2.5 ps runs again at
+       2 ps, with a stubbed run); the loop at N = 8, ff, in ``make loops``.

@@ -142,7 +142,7 @@ module woltile_cosim (
     ratio_value       = 7;
     band_value        = 32;
     integ_value       = 32.0;
-    gain_value        = 8;
+    gain_value        = 6;
     trim_value        = 0;
     tres_value        = 127;
     lock_value        = 16;
@@ -169,7 +169,7 @@ module woltile_cosim (
     add_write(4'h2, band_value,                  32);
     add_write(4'h3, integ_scaled >> 14,          32);
     add_write(4'h4, integ_scaled & 16'h3FFF,     0);
-    add_write(4'h5, gain_value,                  8);
+    add_write(4'h5, gain_value,                  6);
     add_write(4'h6, trim_value,                  0);
     add_write(4'h7, tres_value,                  127);
     add_write(4'h8, lock_value,                  16);

@@ -97,7 +97,7 @@ module registers (
       band_preset     <= 6'd32;
       integer_preset  <= 6'd32;
       fraction_preset <= 14'd0;
-      track_shift     <= 4'd8;
+      track_shift     <= 4'd6;
       start_trim      <= 3'd0;
       tres_initial    <= 7'd127;
       lock_threshold  <= 8'd16;

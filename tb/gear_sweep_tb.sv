@@ -48,7 +48,7 @@ module gear_sweep_tb;
 
   int cases       = 0;
   int misses      = 0;
-  int track_shift = 8;
+  int track_shift = 6;
 
   task automatic run_case(input int n, input real step_pct, input real tres_ps, input real start_error);
     int  code_band, cycle, changes, lock_cycle, drops, last_sign, shift_cycle;

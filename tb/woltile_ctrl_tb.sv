@@ -370,9 +370,9 @@ module woltile_ctrl_tb;
 
   task automatic case_registers();
     logic [15:0] reset_values [10] = '{16'h0002, 16'd7, 16'd32, 16'd32, 16'd0,
-                                       16'd8, 16'd0, 16'd127, 16'd16, 16'd760};
+                                       16'd6, 16'd0, 16'd127, 16'd16, 16'd760};
     logic [15:0] written      [10] = '{16'h0002, 16'd5, 16'd41, 16'd17, 16'h2AAA,
-                                       16'd6, 16'd5, 16'd99, 16'd12, 16'd700};
+                                       16'd7, 16'd5, 16'd99, 16'd12, 16'd700};
     logic [15:0] value;
     int          reset_errors, write_errors;
 
