@@ -10,7 +10,7 @@ RTL      := $(wildcard rtl/*.sv)
 BEHAV_VA := $(wildcard model/behavioural/*.va)
 export TMPDIR := /tmp
 
-.PHONY: all build test test-tcl test-rtl loop loop-behavioural benches signoff clean
+.PHONY: all build test test-tcl test-rtl loop loop-behavioural loops benches signoff clean
 
 all: build
 
@@ -58,6 +58,26 @@ loop: build
 # The same loop on the behavioural DCO, TDC and divider
 loop-behavioural: build
 	$(SIGNOFF) sim $(CONFIG) loop_behavioural --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Loop at N = 8 and 11, outside CI
+# ------------------------------------------------------------------------------
+# Six transistor loops of about 25 CPU minutes each, meant for make -j. A run
+# that fails still leaves its log, and doc/loops.rst names it as failed.
+
+LOOP_RATIOS  := 8 11
+LOOP_CORNERS := tt ss ff
+LOOP_RUNS    := $(foreach n,$(LOOP_RATIOS),$(foreach c,$(LOOP_CORNERS),loop_n$(n)_$(c)))
+
+.PHONY: $(LOOP_RUNS)
+
+loops: $(LOOP_RUNS)
+	tclsh doc/loops_table.tcl $(BUILD)/loops doc/loops.rst $(LOOP_RUNS)
+
+$(LOOP_RUNS): loop_n%: build
+	mkdir -p $(BUILD)/loops
+	WOLTILE_LOOP_N=$(word 1,$(subst _, ,$*)) $(SIGNOFF) sim $(CONFIG) loop \
+	    --corner $(word 2,$(subst _, ,$*)) --out $(BUILD)/loops/$@ > $(BUILD)/loops/$@.out 2>&1 || true
 
 benches: build
 	for bench in dco tdc divider clock_buffer; do \

@@ -41,7 +41,7 @@ xbuffer  vdd_buffer  0 osc clk_out clock_buffer
 cload    clk_out     0 {100f*cap_scale}
 
 .options method=trap
-.tran 1p @STOP@p 0 1p
+.tran 1p @STOP@p 0 @step@
 
 .meas tran rise1  trig v(clk_out) val={0.2*vdd} rise=10 targ v(clk_out) val={0.8*vdd} rise=10
 .meas tran rise2  trig v(clk_out) val={0.2*vdd} rise=11 targ v(clk_out) val={0.8*vdd} rise=11
@@ -55,7 +55,7 @@ cload    clk_out     0 {100f*cap_scale}
 .meas tran supply avg i(vbuffer) from=@FROM@p to=@TO@p
 }]
 
-set log [spice::run $corner clock_buffer $body]
+set log [spice::run_tried $corner clock_buffer $body 1e-12]
 
 # ------------------------------------------------------------------------------
 # Figures

@@ -145,9 +145,9 @@ proc timed {codes} {
 proc deck_run {corner fixture vdd name sources stop step} {
     set data [file join [dict get $corner dir] $name.txt]
     set body "$fixture\n$sources\n[initial_state $vdd]\n"
-    append body ".options klu\n.tran $step [format %.4e $stop] 0 $step\n"
+    append body ".options klu\n.tran @step@ [format %.4e $stop] 0 @step@\n"
     append body ".control\nrun\nwrdata $data v(osc) i(vdco) v(xdco.vring) v(ref)\n.endc\n"
-    spice::run $corner $name $body
+    spice::run_tried $corner $name $body $step
     return [spice::read_wrdata $data {v(osc) i(vdco) v(xdco.vring) v(ref)}]
 }
 
@@ -199,7 +199,7 @@ set segments [timed {
     {63 0  0 300e-12 0.6e-9}
     {63 63 1 150e-12 0.6e-9}
 }]
-set wave [code_run $corner $fixture $vdd dco_ends $segments 2.5p]
+set wave [code_run $corner $fixture $vdd dco_ends $segments 2.5e-12]
 lassign [segment_frequencies $wave $vdd $segments] bottom(1) bottom(0) top(0) top(1)
 
 # Snake order, so that a band change never comes with a fine change
@@ -223,7 +223,7 @@ for {set band 0} {$band < 64} {incr band} {
     }
 }
 set segments [timed $codes]
-set wave [code_run $corner $fixture $vdd dco_sweep $segments 2.5p]
+set wave [code_run $corner $fixture $vdd dco_sweep $segments 2.5e-12]
 
 set fmin [lrepeat 64 0]
 set fmax [lrepeat 64 0]
@@ -277,7 +277,7 @@ set segments [timed [list \
     [list $band6g [expr {$code - 4}] 0 800e-12 1.2e-9] \
     [list $band6g $code              0 300e-12 1.2e-9] \
     [list $band6g [expr {$code + 4}] 0 300e-12 1.2e-9]]]
-set wave [code_run $corner $fixture $vdd dco_fine $segments 1p]
+set wave [code_run $corner $fixture $vdd dco_fine $segments 1e-12]
 lassign [segment_frequencies $wave $vdd $segments] f_before f_code f_after
 set step [expr {($f_before - $f_after) / 8.0}]
 if {$step <= 0} {
@@ -327,7 +327,7 @@ for {set load 0} {$load < 63} {incr load} {
 }
 lappend sources [stepped_source dither dither {{0 0}}]
 set wave [deck_run $corner $fixture $vdd dco_restart [join $sources \n] \
-    [expr {$first_edge + 4 * $period + 1.4e-9}] 2.5p]
+    [expr {$first_edge + 4 * $period + 1.4e-9}] 2.5e-12]
 
 # Output edges split into bursts at gaps longer than a reference half period
 set times [dict get $wave time]

@@ -1,5 +1,5 @@
 # ==============================================================================
-# loop.tcl  closed woltile loop at 6.0 GHz with the logic in d_cosim
+# loop.tcl  closed woltile loop with the logic in d_cosim
 # ==============================================================================
 
 set here [file dirname [file normalize [info script]]]
@@ -7,18 +7,29 @@ set root [file dirname $here]
 source [file join $here lib spice.tcl]
 source [file join $here lib measure.tcl]
 source [file join $here lib loop_deck.tcl]
+source [file join $here lib tdc_search.tcl]
 
 # ------------------------------------------------------------------------------
 # Run settings
 # ------------------------------------------------------------------------------
 
-set ratio       7
-set target_hz   6.0e9
+# The ratio comes from WOLTILE_LOOP_N (8 to 15), and sign-off runs the
+# default, N = 15 at 6.0 GHz. make loops sets it for N = 8 and 11.
+set divide      15
+if {[info exists env(WOLTILE_LOOP_N)]} {
+    set divide $env(WOLTILE_LOOP_N)
+}
+if {![string is integer -strict $divide] || $divide < 8 || $divide > 15} {
+    error "WOLTILE_LOOP_N must be 8 to 15, not '$divide'"
+}
+set ratio       [expr {$divide - 8}]
+set target_hz   [expr {$divide * 400e6}]
 set cycles      40
 set setup       10
 set tolerance   0.001
 set error_min   60e-12
 set error_max   100e-12
+set tres_code   127
 
 # The behavioural loop swaps the named blocks (dco, tdc, divider) for their
 # behavioural subcircuits. The sign-off bench runs with no argument, on
@@ -49,13 +60,28 @@ puts [format "dt_open_ps = %.2f" [expr {[dict get $preset dt_start] * 1e12}]]
 set preset_cpu [expr {[spice::cpu_seconds] - $start_cpu}]
 
 # ------------------------------------------------------------------------------
+# Tres in use
+# ------------------------------------------------------------------------------
+
+# The run stays at its initial Tres code, and the lock bound is the Tres of
+# that code, half the spacing of the lo and hi thresholds.
+set bound_cpu [spice::cpu_seconds]
+if {"tdc" in $behavioural} {
+    set tres_bound [loop::behavioural_tres $root $tres_code]
+} else {
+    set thresholds [tdc::thresholds $corner [list $tres_code] {lo mid hi}]
+    set tres_bound [expr {([dict get $thresholds $tres_code hi] - [dict get $thresholds $tres_code lo]) / 2.0 * 1e-12}]
+}
+set bound_cpu [expr {[spice::cpu_seconds] - $bound_cpu}]
+
+# ------------------------------------------------------------------------------
 # Closed loop
 # ------------------------------------------------------------------------------
 
 set stop [expr {$loop::first_edge + ($setup + $cycles + 1) * $period}]
-spice::run $corner loop [loop::closed_deck $corner $root $behavioural $preset $ratio $stop] \
-    [loop::behavioural_blocks $root $behavioural]
-set loop_cpu [expr {[spice::cpu_seconds] - $start_cpu - $preset_cpu}]
+spice::run_tried $corner loop [loop::closed_deck $corner $root $behavioural $preset $ratio $stop] \
+    $loop::max_step [loop::behavioural_blocks $root $behavioural]
+set loop_cpu [expr {[spice::cpu_seconds] - $start_cpu - $preset_cpu - $bound_cpu}]
 
 set names {v(ref) v(clk_fb) v(clk_out) v(lock_probe) i(vdd) v(tdc_lo) v(tdc_mid) v(tdc_hi) v(fine_probe) v(dco_arm)}
 set wave  [spice::read_wrdata [file join $dir loop.data] $names]
@@ -84,8 +110,7 @@ if {$fire eq "" || $fire + ($cycles + 0.9) * $period > $stop} {
 set errors [measure::time_errors $ref_edges $fb_edges $period]
 
 # The first comparison is one reference period after the firing edge.
-set lock_samples {}
-set freq_samples {}
+set records {}
 set trace {}
 set first_error {}
 for {set index 0} {$index < [llength $ref_edges] - 1} {incr index} {
@@ -99,14 +124,16 @@ for {set index 0} {$index < [llength $ref_edges] - 1} {incr index} {
     foreach name {v(tdc_lo) v(tdc_mid) v(tdc_hi)} {
         incr bits [expr {[loop::sample $times [dict get $wave $name] $sample] > $half}]
     }
+    set code [expr {2 * $bits - 3}]
     set dt [loop::error_at $errors $edge]
     if {$first_error eq "" && $dt ne ""} {
         set first_error $dt
     }
-    set fine [expr {[loop::sample $times [dict get $wave v(fine_probe)] $sample] / $vdd}]
-    lappend trace [list [expr {$edge - $fire}] $dt [expr {2 * $bits - 3}] $fine]
-    lappend lock_samples [list $sample [expr {[loop::sample $times [dict get $wave v(lock_probe)] $sample] / $vdd}]]
-    lappend freq_samples [measure::frequency $times [dict get $wave v(clk_out)] $half $edge $next]
+    set fine  [expr {[loop::sample $times [dict get $wave v(fine_probe)] $sample] / $vdd}]
+    set level [expr {[loop::sample $times [dict get $wave v(lock_probe)] $sample] / $vdd}]
+    set frequency [measure::frequency $times [dict get $wave v(clk_out)] $half $edge $next]
+    lappend trace [list [expr {$edge - $fire}] $dt $code $fine]
+    lappend records [list $sample $level $dt $code $frequency]
 }
 loop::write_trace [file join $dir loop_trace.csv] $trace
 
@@ -114,17 +141,35 @@ loop::write_trace [file join $dir loop_trace.csv] $trace
 # Figures
 # ------------------------------------------------------------------------------
 
-set decision [measure::lock_decision $lock_samples $freq_samples $target_hz $tolerance]
+set decision [measure::lock_decision $records $target_hz $tolerance $tres_bound]
 set last_edge [lindex $ref_edges end]
 set power [measure::average_power $times [dict get $wave i(vdd)] $vdd [expr {$last_edge - 16 * $period}] $last_edge]
 set lock_time [dict get $decision lock_time]
 
+puts [format "ratio_n = %d" $divide]
 puts [format "dt_start_ps = %.2f" [expr {$first_error * 1e12}]]
 puts [format "locked = %d" [dict get $decision locked]]
 puts [format "lock_ns = %.2f" [expr {$lock_time < 0 ? -1 : ($lock_time - $fire) * 1e9}]]
+puts [format "lock_held_cycles = %d" [dict get $decision lock_held_cycles]]
+puts [format "dt_max_last16_ps = %.2f" [expr {[dict get $decision dt_max] * 1e12}]]
+puts [format "tres_bound_ps = %.2f" [expr {$tres_bound * 1e12}]]
+puts [format "sign_changes_last16 = %d" [dict get $decision sign_changes]]
 puts [format "frequency_error_pct = %.4f" [dict get $decision freq_error_pct]]
 puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
-puts [format "cycles = %d" [llength $freq_samples]]
+puts [format "cycles = %d" [llength $records]]
+
+# ------------------------------------------------------------------------------
+# Step response
+# ------------------------------------------------------------------------------
+
+set steps {}
+foreach row $trace {
+    lappend steps [lrange $row 0 1]
+}
+set quarter [measure::quarter_time $steps]
+puts [format "quarter_time_transistor_ns = %.3f" [expr {$quarter * 1e9}]]
+
+puts [format "tres_search_cpu_s = %.1f" $bound_cpu]
 puts [format "cpu_s = %.1f" [expr {[spice::cpu_seconds] - $start_cpu}]]
 puts [format "cpu_per_cycle_s = %.2f" [expr {$loop_cpu / ($setup + $cycles + 1)}]]
 

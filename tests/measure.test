@@ -249,85 +249,281 @@ test time-errors-word {an edge that is not a number fails} -body {
 # ------------------------------------------------------------------------------
 # measure::lock_decision
 # ------------------------------------------------------------------------------
+# Runs of 40 reference cycles of 2.5 ns. The detector asserts at cycle 18,
+# dt alternates +-3 ps with its code, and the ring sits on 6.0 GHz, unless a
+# case changes the tail of a list. Bounds are the Tres in use.
 
-proc lock_samples {levels} {
+proc run_cycles {args} {
+    set levels [concat [lrepeat 18 0] [lrepeat 22 1]]
+    set dts    {}
+    for {set index 0} {$index < 40} {incr index} {
+        lappend dts [expr {$index % 2 ? -3.0 : 3.0}]
+    }
+    set codes  {}
+    set freqs  [lrepeat 40 6.0e9]
+    dict with args {}
+    if {[llength $codes] == 0} {
+        set codes [lmap dt $dts {expr {$dt > 0 ? ($dt > 20 ? 3 : 1) : ($dt < -20 ? -3 : -1)}}]
+    }
+    set cycles {}
+    foreach level $levels dt $dts code $codes freq $freqs index [lsort -integer [lsearch -all $levels *]] {
+        lappend cycles [list [expr {$index * 2.5e-9}] $level [expr {$dt * 1e-12}] $code $freq]
+    }
+    return $cycles
+}
+
+proc tail {list count value} {
+    return [lreplace $list end-[expr {$count - 1}] end {*}[lrepeat $count $value]]
+}
+
+proc parts {result} {
+    list [dict get $result locked] [dict get $result lock_held_cycles] \
+         [format %.2f [expr {[dict get $result dt_max] * 1e12}]] [dict get $result sign_changes] \
+         [format %.3f [dict get $result freq_error_pct]]
+}
+
+test lock-clean {a settled run with alternating codes locks} -body {
+    set result [measure::lock_decision [run_cycles] 6.0e9 0.001 20e-12]
+    list {*}[parts $result] [close_to [dict get $result lock_time] 45e-9 1e-15]
+} -result {1 22 3.00 15 0.000 ok}
+
+test lock-drifting {a ring 0.09 % fast with the detector asserted is unlocked} -body {
+    set dts {}
+    for {set index 0} {$index < 40} {incr index} {
+        lappend dts [expr {$index < 24 ? ($index % 2 ? -3.0 : 3.0) : 5.0 - 2.25 * ($index - 24)}]
+    }
+    parts [measure::lock_decision [run_cycles dts $dts freqs [lrepeat 40 6.0054e9]] 6.0e9 0.001 20e-12]
+} -result {0 22 28.75 1 0.090}
+
+test lock-plus-33 {a run whose dt ends at +33 ps with code +3 is unlocked} -body {
+    set dts {}
+    for {set index 0} {$index < 40} {incr index} {
+        lappend dts [expr {$index < 30 ? ($index % 2 ? -3.0 : 3.0) : 3.3 * ($index - 29)}]
+    }
+    set cycles [run_cycles dts $dts]
+    list [parts [measure::lock_decision $cycles 6.0e9 0.001 20e-12]] [lindex $cycles end 3]
+} -result {{0 22 33.00 6 0.000} 3}
+
+test lock-one-sided {code -1 through the last 16 cycles while dt drifts to -14 ps is unlocked} -body {
+    set dts {}
+    for {set index 0} {$index < 40} {incr index} {
+        lappend dts [expr {$index < 23 ? ($index % 2 ? -3.0 : 3.0) : -5.0 - 9.0 * ($index - 23) / 16.0}]
+    }
+    parts [measure::lock_decision [run_cycles dts $dts freqs [lrepeat 40 6.0012e9]] 6.0e9 0.001 20e-12]
+} -result {0 22 14.00 0 0.020}
+
+test lock-one-change {one change of sign in the last 16 cycles is unlocked} -body {
+    set dts [concat [lrepeat 32 3.0] [lrepeat 8 -3.0]]
+    parts [measure::lock_decision [run_cycles dts $dts] 6.0e9 0.001 20e-12]
+} -result {0 22 3.00 1 0.000}
+
+test lock-two-changes {two changes of sign in the last 16 cycles lock} -body {
+    set dts [concat [lrepeat 28 3.0] [lrepeat 6 -3.0] [lrepeat 6 3.0]]
+    parts [measure::lock_decision [run_cycles dts $dts] 6.0e9 0.001 20e-12]
+} -result {1 22 3.00 2 0.000}
+
+test lock-changes-window {changes of sign before the last 16 cycles do not count} -body {
+    set dts [concat [lrepeat 24 3.0] [lrepeat 16 -3.0]]
+    set early [measure::lock_decision [run_cycles dts $dts] 6.0e9 0.001 20e-12]
+    set dts [concat [lrepeat 25 3.0] [lrepeat 15 -3.0]]
+    set late [measure::lock_decision [run_cycles dts $dts] 6.0e9 0.001 20e-12]
+    list [dict get $early sign_changes] [dict get $late sign_changes]
+} -result {0 1}
+
+test lock-bound-half {dt of 15 ps fails a 10 ps bound and passes a 20 ps bound} -body {
+    set dts {}
+    for {set index 0} {$index < 40} {incr index} {
+        lappend dts [expr {$index % 2 ? -15.0 : 15.0}]
+    }
+    list [dict get [measure::lock_decision [run_cycles dts $dts] 6.0e9 0.001 10e-12] locked] \
+         [dict get [measure::lock_decision [run_cycles dts $dts] 6.0e9 0.001 20e-12] locked]
+} -result {0 1}
+
+test lock-bound-early {a large early dt is out of bound like a late one} -body {
+    set dts {}
+    for {set index 0} {$index < 40} {incr index} {
+        lappend dts [expr {$index == 36 ? -25.0 : ($index % 2 ? -3.0 : 3.0)}]
+    }
+    parts [measure::lock_decision [run_cycles dts $dts] 6.0e9 0.001 20e-12]
+} -result {0 22 25.00 13 0.000}
+
+test lock-bound-window {only dt in the last 16 cycles is bounded} -body {
+    set inside {}
+    set before {}
+    for {set index 0} {$index < 40} {incr index} {
+        set dt [expr {$index % 2 ? -3.0 : 3.0}]
+        lappend inside [expr {$index == 24 ? 40.0 : $dt}]
+        lappend before [expr {$index == 23 ? -40.0 : $dt}]
+    }
+    list [dict get [measure::lock_decision [run_cycles dts $inside] 6.0e9 0.001 20e-12] locked] \
+         [dict get [measure::lock_decision [run_cycles dts $before] 6.0e9 0.001 20e-12] locked]
+} -result {0 1}
+
+test lock-held-sixteen {the detector asserted for the last 16 cycles locks} -body {
+    set levels [concat [lrepeat 24 0] [lrepeat 16 1]]
+    parts [measure::lock_decision [run_cycles levels $levels] 6.0e9 0.001 20e-12]
+} -result {1 16 3.00 15 0.000}
+
+test lock-held-fifteen {the detector asserted for the last 15 cycles is unlocked} -body {
+    set levels [concat [lrepeat 25 0] [lrepeat 15 1]]
+    parts [measure::lock_decision [run_cycles levels $levels] 6.0e9 0.001 20e-12]
+} -result {0 15 3.00 15 0.000}
+
+test lock-break {a break in the detector restarts the held count} -body {
+    set levels [concat [lrepeat 18 0] [lrepeat 10 1] 0 [lrepeat 11 1]]
+    set result [measure::lock_decision [run_cycles levels $levels] 6.0e9 0.001 20e-12]
+    list [dict get $result locked] [dict get $result lock_held_cycles] \
+         [close_to [dict get $result lock_time] 72.5e-9 1e-15]
+} -result {0 11 ok}
+
+test lock-dropped {a detector released at the last cycle is unlocked} -body {
+    set levels [concat [lrepeat 18 0] [lrepeat 21 1] 0]
+    set result [measure::lock_decision [run_cycles levels $levels] 6.0e9 0.001 20e-12]
+    list [dict get $result locked] [dict get $result lock_held_cycles] [dict get $result lock_time]
+} -result {0 0 -1}
+
+test lock-voltage {detector voltages at the ss supply are read as levels} -body {
+    set levels [concat [lrepeat 20 0.02] [lrepeat 20 0.665]]
+    set result [measure::lock_decision [run_cycles levels $levels] 6.0e9 0.001 20e-12]
+    list [dict get $result locked] [dict get $result lock_held_cycles]
+} -result {1 20}
+
+test lock-frequency-high {a mean 0.5 % high is unlocked} -body {
+    parts [measure::lock_decision [run_cycles freqs [lrepeat 40 6.03e9]] 6.0e9 0.001 20e-12]
+} -result {0 22 3.00 15 0.500}
+
+test lock-frequency-low {a mean 0.5 % low is unlocked} -body {
+    parts [measure::lock_decision [run_cycles freqs [lrepeat 40 5.97e9]] 6.0e9 0.001 20e-12]
+} -result {0 22 3.00 15 0.500}
+
+test lock-frequency-window {only the last 16 frequencies are averaged} -body {
+    set early [tail [lrepeat 40 3.2e9] 16 6.0e9]
+    set late  [tail [lrepeat 40 6.0e9] 16 6.12e9]
+    list [parts [measure::lock_decision [run_cycles freqs $early] 6.0e9 0.001 20e-12]] \
+         [parts [measure::lock_decision [run_cycles freqs $late] 6.0e9 0.001 20e-12]]
+} -result {{1 22 3.00 15 0.000} {0 22 3.00 15 2.000}}
+
+test lock-early-missing {a missing dt before the last 16 cycles is allowed} -body {
+    set cycles [run_cycles]
+    lset cycles 0 2 ""
+    dict get [measure::lock_decision $cycles 6.0e9 0.001 20e-12] locked
+} -result 1
+
+test lock-late-missing {a missing dt in the last 16 cycles fails} -body {
+    set cycles [run_cycles]
+    lset cycles 30 2 ""
+    measure::lock_decision $cycles 6.0e9 0.001 20e-12
+} -returnCodes error -match glob -result {time error at 7.5e-8 is not a finite number*}
+
+test lock-fifteen {fifteen cycles fail} -body {
+    measure::lock_decision [lrange [run_cycles] 0 14] 6.0e9 0.001 20e-12
+} -returnCodes error -result {15 cycles, at least 16 needed}
+
+test lock-garbled-cycle {a cycle without its frequency fails} -body {
+    set cycles [run_cycles]
+    lset cycles 5 [lrange [lindex $cycles 5] 0 3]
+    measure::lock_decision $cycles 6.0e9 0.001 20e-12
+} -returnCodes error -match glob -result {cycle is not*}
+
+test lock-garbled-list {an unbalanced list fails} -body {
+    measure::lock_decision "\{0 1 0 1 6e9" 6.0e9 0.001 20e-12
+} -returnCodes error -result {cycles is not a list}
+
+test lock-word-level {a level that is not a number fails} -body {
+    set cycles [run_cycles]
+    lset cycles 39 1 high
+    measure::lock_decision $cycles 6.0e9 0.001 20e-12
+} -returnCodes error -match glob -result {lock level is not*}
+
+test lock-bad-code {a code of 0 fails} -body {
+    set cycles [run_cycles]
+    lset cycles 33 3 0
+    measure::lock_decision $cycles 6.0e9 0.001 20e-12
+} -returnCodes error -match glob -result {code at * is not -3, -1, 1 or 3: '0'}
+
+test lock-nan-frequency {a nan frequency fails} -body {
+    set cycles [run_cycles]
+    lset cycles 39 4 nan
+    measure::lock_decision $cycles 6.0e9 0.001 20e-12
+} -returnCodes error -match glob -result {frequency is not*}
+
+test lock-decreasing {cycle times that run backwards fail} -body {
+    set cycles [run_cycles]
+    lset cycles 20 0 1e-9
+    measure::lock_decision $cycles 6.0e9 0.001 20e-12
+} -returnCodes error -match glob -result {cycle times decrease at 1e-9}
+
+test lock-zero-bound {a bound of zero fails} -body {
+    measure::lock_decision [run_cycles] 6.0e9 0.001 0
+} -returnCodes error -match glob -result {*must be positive*}
+
+test lock-zero-target {a target of zero fails} -body {
+    measure::lock_decision [run_cycles] 0 0.001 20e-12
+} -returnCodes error -match glob -result {*must be positive*}
+
+# ------------------------------------------------------------------------------
+# measure::quarter_time
+# ------------------------------------------------------------------------------
+
+# dt of 80 ps decaying by exp(-k/5) a cycle of 2.5 ns, from a first sample
+# at 10 ns. Between cycles 6 and 7 the line reaches 20 ps at 6.9394 cycles.
+proc decay {sign} {
     set samples {}
-    set time 0.0
-    foreach level $levels {
-        lappend samples [list $time $level]
-        set time [expr {$time + 2.5e-9}]
+    for {set cycle 0} {$cycle < 20} {incr cycle} {
+        lappend samples [list [expr {10e-9 + $cycle * 2.5e-9}] [expr {$sign * 80e-12 * exp(-$cycle / 5.0)}]]
     }
     return $samples
 }
 
-test lock-locked {a detector asserted to the end at the target frequency locks} -body {
-    set result [measure::lock_decision [lock_samples {0 0 0 0 1 1 1 1}] [lrepeat 20 6.0e9] 6.0e9 0.001]
-    list [dict get $result locked] [close_to [dict get $result lock_time] 10e-9 1e-15] \
-         [close_to [dict get $result freq_error_pct] 0 1e-9]
-} -result {1 ok ok}
+proc decay_answer {} {
+    set dt6 [expr {80.0 * exp(-1.2)}]
+    set dt7 [expr {80.0 * exp(-1.4)}]
+    return [expr {(6 + ($dt6 - 20.0) / ($dt6 - $dt7)) * 2.5e-9}]
+}
 
-test lock-final-run {the lock time is the start of the final asserted run} -body {
-    set result [measure::lock_decision [lock_samples {0 1 1 0 0 1 1 1}] [lrepeat 20 6.0e9] 6.0e9 0.001]
-    list [dict get $result locked] [close_to [dict get $result lock_time] 12.5e-9 1e-15]
-} -result {1 ok}
+test quarter-late {a late start decays to a quarter between cycles} -body {
+    close_to [measure::quarter_time [decay 1]] [decay_answer] 1e-15
+} -result ok
 
-test lock-dropped {a detector released at the last sample is not locked} -body {
-    set result [measure::lock_decision [lock_samples {0 1 1 1 1 1 1 0}] [lrepeat 20 6.0e9] 6.0e9 0.001]
-    list [dict get $result locked] [dict get $result lock_time]
-} -result {0 -1}
+test quarter-early {an early start decays to a quarter at the same time} -body {
+    close_to [measure::quarter_time [decay -1]] [decay_answer] 1e-15
+} -result ok
 
-test lock-never {a detector never asserted is not locked} -body {
-    set result [measure::lock_decision [lock_samples {0 0 0 0}] [lrepeat 20 6.0e9] 6.0e9 0.001]
-    list [dict get $result locked] [dict get $result lock_time]
-} -result {0 -1}
+test quarter-overshoot {an error that swings across enters on its own side} -body {
+    close_to [measure::quarter_time {{0 80e-12} {1e-9 60e-12} {2e-9 30e-12} {3e-9 -10e-12}}] 2.25e-9 1e-18
+} -result ok
 
-test lock-voltage {detector voltages at the ss supply are read as levels} -body {
-    set result [measure::lock_decision [lock_samples {0.01 0.02 0.664 0.665}] [lrepeat 20 6.0e9] 6.0e9 0.001]
-    list [dict get $result locked] [close_to [dict get $result lock_time] 5e-9 1e-15]
-} -result {1 ok}
+test quarter-jump {an error that jumps across the band in one cycle enters at its near edge} -body {
+    close_to [measure::quarter_time {{0 -80e-12} {1e-9 -60e-12} {2e-9 40e-12}}] 1.4e-9 1e-18
+} -result ok
 
-test lock-frequency-off {a mean 0.5 % high fails a 0.1 % tolerance} -body {
-    set result [measure::lock_decision [lock_samples {0 1 1}] [lrepeat 20 6.03e9] 6.0e9 0.001]
-    list [dict get $result locked] [close_to [dict get $result lock_time] 2.5e-9 1e-15] \
-         [close_to [dict get $result freq_error_pct] 0.5 1e-9]
-} -result {0 ok ok}
+test quarter-exact {a sample exactly at the quarter is the answer} -body {
+    close_to [measure::quarter_time {{1e-9 40e-12} {2e-9 20e-12} {3e-9 10e-12}}] 2e-9 1e-18
+} -result ok
 
-test lock-frequency-low {a mean 0.5 % low gives a 0.5 % error} -body {
-    set result [measure::lock_decision [lock_samples {0 1 1}] [lrepeat 20 5.97e9] 6.0e9 0.001]
-    list [dict get $result locked] [close_to [dict get $result freq_error_pct] 0.5 1e-9]
-} -result {0 ok}
+test quarter-never {an error that never falls to a quarter fails} -body {
+    measure::quarter_time {{0 80e-12} {1e-9 60e-12} {2e-9 30e-12}}
+} -returnCodes error -match glob -result {the time error never falls*}
 
-test lock-last-sixteen {early samples off target do not count} -body {
-    set freq [concat [lrepeat 10 3.2e9] [lrepeat 16 6.0e9]]
-    set result [measure::lock_decision [lock_samples {0 1 1}] $freq 6.0e9 0.001]
-    list [dict get $result locked] [close_to [dict get $result freq_error_pct] 0 1e-9]
-} -result {1 ok}
+test quarter-zero {a first error of zero fails} -body {
+    measure::quarter_time {{0 0} {1e-9 1e-12}}
+} -returnCodes error -result {the first time error is zero}
 
-test lock-late-drift {the last sixteen samples are averaged, not the first} -body {
-    set freq [concat [lrepeat 16 6.0e9] [lrepeat 16 6.12e9]]
-    set result [measure::lock_decision [lock_samples {0 1 1}] $freq 6.0e9 0.001]
-    list [dict get $result locked] [close_to [dict get $result freq_error_pct] 2.0 1e-9]
-} -result {0 ok}
+test quarter-one {a single sample fails} -body {
+    measure::quarter_time {{0 80e-12}}
+} -returnCodes error -match glob -result {at least two*}
 
-test lock-fifteen {fifteen frequency samples fail} -body {
-    measure::lock_decision [lock_samples {0 1 1}] [lrepeat 15 6.0e9] 6.0e9 0.001
-} -returnCodes error -match glob -result {frequency samples has 15 values*}
+test quarter-word {a time error that is not a number fails} -body {
+    measure::quarter_time {{0 80e-12} {1e-9 late}}
+} -returnCodes error -match glob -result {time error is not*}
 
-test lock-no-samples {no detector samples fail} -body {
-    measure::lock_decision {} [lrepeat 20 6.0e9] 6.0e9 0.001
-} -returnCodes error -match glob -result {no lock detector samples}
+test quarter-garbled {a sample without its dt fails} -body {
+    measure::quarter_time {{0 80e-12} {1e-9}}
+} -returnCodes error -match glob -result {sample is not*}
 
-test lock-garbled-sample {a sample without its level fails} -body {
-    measure::lock_decision {{0 0} {2.5e-9}} [lrepeat 20 6.0e9] 6.0e9 0.001
-} -returnCodes error -match glob -result {lock sample is not*}
-
-test lock-word-level {a level that is not a number fails} -body {
-    measure::lock_decision {{0 0} {2.5e-9 high}} [lrepeat 20 6.0e9] 6.0e9 0.001
-} -returnCodes error -match glob -result {lock sample level is not*}
-
-test lock-zero-target {a target of zero fails} -body {
-    measure::lock_decision {{0 0} {2.5e-9 1}} [lrepeat 20 6.0e9] 0 0.001
-} -returnCodes error -match glob -result {target 0 must be positive*}
+test quarter-decreasing {sample times that do not increase fail} -body {
+    measure::quarter_time {{0 80e-12} {1e-9 40e-12} {1e-9 10e-12}}
+} -returnCodes error -match glob -result {sample times do not increase*}
 
 # ------------------------------------------------------------------------------
 # measure::average_power

@@ -143,4 +143,97 @@ test wrdata-empty {an empty file fails} -body {
     spice::read_wrdata [file join $cases empty.data] {out}
 } -returnCodes error -match glob -result *
 
+# ------------------------------------------------------------------------------
+# spice::run_tried
+# ------------------------------------------------------------------------------
+# spice::run is replaced by a stub that writes the log of each try and stops
+# at every maximum step above a given one.
+
+set stub_dir [file join [tcltest::temporaryDirectory] run_tried]
+set stub_corner [dict create dir $stub_dir]
+rename spice::run spice::run_real
+
+proc stub_run {stop_above other_error} {
+    set ::stub_calls {}
+    proc spice::run {corner name body {before {}}} [string map [list @stop@ $stop_above @other@ $other_error] {
+        regexp {max (\S+)} $body -> step
+        lappend ::stub_calls $step
+        set log [file join [dict get $corner dir] $name.log]
+        set handle [open $log w]
+        if {"@other@" ne ""} {
+            puts $handle "Error on line 3 : @other@"
+            close $handle
+            error "ngspice run $name failed: Error on line 3 : @other@"
+        }
+        if {$step > @stop@} {
+            puts $handle "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09"
+            close $handle
+            error "ngspice run $name failed: doAnalyses: TRAN:  Timestep too small"
+        }
+        puts $handle "Doing analysis at TEMP = 25"
+        close $handle
+        return "ran at $step"
+    }]
+}
+
+test run-tried-first {a run that does not stop runs once at its own step} -setup {
+    file mkdir $stub_dir
+    stub_run 1 ""
+} -body {
+    list [spice::run_tried $stub_corner open ".tran 1p 3n 0 max @step@" 2.5e-12] $::stub_calls
+} -cleanup {
+    file delete -force $stub_dir
+} -result {{ran at 2.5e-12} 2.5e-12}
+
+test run-tried-review {a run that stops at 2.5 ps runs again at 2 ps} -setup {
+    file mkdir $stub_dir
+    stub_run 2.2e-12 ""
+} -body {
+    set result [spice::run_tried $stub_corner open_b03_f32_t0 ".tran 1p 3n 0 max @step@" 2.5e-12]
+    list $result $::stub_calls [file exists [file join $stub_dir open_b03_f32_t0.stopped_2.5ps.log]]
+} -cleanup {
+    file delete -force $stub_dir
+} -result {{ran at 2e-12} {2.5e-12 2e-12} 1}
+
+test run-tried-last {a run that stops twice runs at 0.6 of its step} -setup {
+    file mkdir $stub_dir
+    stub_run 0.7e-12 ""
+} -body {
+    list [spice::run_tried $stub_corner fine ".tran max @step@" 1e-12] $::stub_calls
+} -cleanup {
+    file delete -force $stub_dir
+} -result {{ran at 6e-13} {1e-12 8e-13 6e-13}}
+
+test run-tried-never {a run that stops at every step fails} -setup {
+    file mkdir $stub_dir
+    stub_run 1e-13 ""
+} -body {
+    spice::run_tried $stub_corner loop ".tran max @step@" 2.5e-12
+} -cleanup {
+    file delete -force $stub_dir
+} -returnCodes error -match glob -result {loop stopped with timestep too small at every step down to 1.5 ps*}
+
+test run-tried-other {any other failure is not run again} -setup {
+    file mkdir $stub_dir
+    stub_run 1 "unknown subckt"
+} -body {
+    list [catch {spice::run_tried $stub_corner loop ".tran max @step@" 2.5e-12} message] $message $::stub_calls
+} -cleanup {
+    file delete -force $stub_dir
+} -result {1 {ngspice run loop failed: Error on line 3 : unknown subckt} 2.5e-12}
+
+test run-tried-message {a message without the log does not make a retry} -setup {
+    file mkdir $stub_dir
+    proc spice::run {corner name body {before {}}} {
+        error "ngspice run $name failed: Timestep too small"
+    }
+} -body {
+    spice::run_tried $stub_corner loop ".tran max @step@" 2.5e-12
+} -cleanup {
+    file delete -force $stub_dir
+} -returnCodes error -result {ngspice run loop failed: Timestep too small}
+
+rename spice::run {}
+rename spice::run_real spice::run
+
 cleanupTests

@@ -128,12 +128,12 @@ proc loop::open_run {corner root behavioural codes} {
         [loop::static_controls $codes] \
         [loop::initial_state [dict get $corner vdd] $behavioural] \
         ".options method=trap klu" \
-        ".tran 1p $stop 0 $loop::max_step" \
+        ".tran 1p $stop 0 @step@" \
         ".control" \
         "run" \
         "wrdata [file join [dict get $corner dir] $name.data] v(clk_out) v(ref) v(clk_fb)" \
         ".endc"] \n]
-    spice::run $corner $name $body [loop::behavioural_blocks $root $behavioural]
+    spice::run_tried $corner $name $body $loop::max_step [loop::behavioural_blocks $root $behavioural]
 
     set wave  [spice::read_wrdata [file join [dict get $corner dir] $name.data] {v(clk_out) v(ref) v(clk_fb)}]
     set times [dict get $wave time]
@@ -152,6 +152,17 @@ proc loop::open_run {corner root behavioural codes} {
         set dt [expr {[lindex $fb_edges 0] - [lindex $ref_edges 1]}]
     }
     return [dict create frequency $frequency dt $dt]
+}
+
+# Tres of the behavioural TDC at a code, from its own default parameters
+proc loop::behavioural_tres {root code} {
+    set text [spice::text [file join $root model behavioural tdc.sp]]
+    foreach name {tres0_ps tres_step_ps} {
+        if {![regexp "\\y$name=(\\S+)" $text -> value($name)] || ![spice::finite $value($name)]} {
+            error "no parameter $name in the behavioural TDC"
+        }
+    }
+    return [expr {($value(tres0_ps) + $code * $value(tres_step_ps)) * 1e-12}]
 }
 
 # Time error of an open run, which must have one
@@ -348,7 +359,7 @@ proc loop::closed_deck {corner root behavioural preset ratio stop} {
         [loop::initial_state [dict get $corner vdd] $behavioural] \
         ".options method=trap klu" \
         ".save [join $names]" \
-        ".tran 1p $stop 0 $loop::max_step" \
+        ".tran 1p $stop 0 @step@" \
         ".control" \
         "run" \
         "wrdata [file join $dir loop.data] [join $names]" \

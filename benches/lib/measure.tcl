@@ -145,52 +145,136 @@ proc measure::time_errors {ref_edges fb_edges period} {
 # Lock
 # ------------------------------------------------------------------------------
 
-# Levels above 0.5 count as asserted. That suits both 0/1 model samples and a
-# detector voltage at any corner supply (0.665 to 0.735 V).
-# The frequency error is returned as a magnitude in percent.
-proc measure::lock_decision {lock_samples freq_samples target tolerance} {
-    if {[catch {llength $lock_samples} count] || $count == 0} {
-        error "no lock detector samples"
+# A run is locked when, over its last 16 reference cycles, the detector stays
+# asserted, |dt| stays within the bound, the TDC code changes sign at least
+# twice and the mean output frequency lies within the tolerance of the target.
+# Each cycle is {time level dt code frequency}. Levels above 0.5 count as
+# asserted, which suits both 0/1 model samples and a detector voltage at any
+# corner supply. dt may be empty before the last 16 cycles, where the start
+# error can exceed half a reference period.
+namespace eval measure {
+    variable lock_window       16
+    variable lock_sign_changes 2
+}
+
+proc measure::lock_decision {cycles target tolerance bound} {
+    set window $measure::lock_window
+    if {[catch {llength $cycles} count]} {
+        error "cycles is not a list"
     }
-    set previous -Inf
-    foreach sample $lock_samples {
-        if {[catch {llength $sample} width] || $width != 2} {
-            error "lock sample is not {time level}: '$sample'"
-        }
-        lassign $sample time level
-        measure::number "lock sample time" $time
-        measure::number "lock sample level" $level
-        if {$time < $previous} {
-            error "lock sample times decrease at $time"
-        }
-        set previous $time
+    if {$count < $window} {
+        error "$count cycles, at least $window needed"
     }
-    measure::numbers "frequency samples" $freq_samples 16
     measure::number target $target
     measure::number tolerance $tolerance
-    if {$target <= 0 || $tolerance < 0} {
-        error "target $target must be positive and tolerance $tolerance not negative"
+    measure::number bound $bound
+    if {$target <= 0 || $tolerance < 0 || $bound <= 0} {
+        error "target $target and bound $bound must be positive and tolerance $tolerance not negative"
+    }
+
+    # cycle checks
+    set previous -Inf
+    set index 0
+    foreach cycle $cycles {
+        if {[catch {llength $cycle} width] || $width != 5} {
+            error "cycle is not {time level dt code frequency}: '$cycle'"
+        }
+        lassign $cycle time level dt code frequency
+        measure::number "cycle time" $time
+        measure::number "lock level" $level
+        measure::number frequency $frequency
+        if {$time < $previous} {
+            error "cycle times decrease at $time"
+        }
+        set previous $time
+        if {$dt ne "" || $index >= $count - $window} {
+            measure::number "time error at $time" $dt
+        }
+        if {$code ni {-3 -1 1 3}} {
+            error "code at $time is not -3, -1, 1 or 3: '$code'"
+        }
+        incr index
     }
 
     # final asserted run
-    set asserted  0
+    set held 0
     set lock_time -1
-    foreach sample [lreverse $lock_samples] {
-        lassign $sample time level
+    foreach cycle [lreverse $cycles] {
+        lassign $cycle time level
         if {$level <= 0.5} {
             break
         }
-        set asserted  1
+        incr held
         set lock_time $time
     }
 
+    # last cycles
+    set dt_max 0.0
+    set changes 0
     set sum 0.0
-    foreach frequency [lrange $freq_samples end-15 end] {
+    set last_code ""
+    foreach cycle [lrange $cycles end-[expr {$window - 1}] end] {
+        lassign $cycle time level dt code frequency
+        set dt_max [expr {max($dt_max, abs($dt))}]
+        if {$last_code ne "" && $code * $last_code < 0} {
+            incr changes
+        }
+        set last_code $code
         set sum [expr {$sum + $frequency}]
     }
-    set error_pct [expr {abs($sum / 16.0 - $target) / $target * 100.0}]
-    set locked [expr {$asserted && $error_pct <= $tolerance * 100.0}]
-    return [dict create locked $locked lock_time $lock_time freq_error_pct $error_pct]
+    set error_pct [expr {abs($sum / $window - $target) / $target * 100.0}]
+
+    set locked [expr {$held >= $window && $dt_max <= $bound \
+        && $changes >= $measure::lock_sign_changes && $error_pct <= $tolerance * 100.0}]
+    return [dict create locked $locked lock_time $lock_time lock_held_cycles $held \
+        dt_max $dt_max sign_changes $changes freq_error_pct $error_pct]
+}
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+# Time from the first sample {time dt} until dt first enters the band of a
+# quarter of the first dt, linear between samples. An error that swings
+# across the band inside one cycle enters it on the side it came from.
+proc measure::quarter_time {samples} {
+    if {[catch {llength $samples} count] || $count < 2} {
+        error "at least two {time dt} samples needed"
+    }
+    set previous -Inf
+    foreach sample $samples {
+        if {[catch {llength $sample} width] || $width != 2} {
+            error "sample is not {time dt}: '$sample'"
+        }
+        lassign $sample time dt
+        measure::number "sample time" $time
+        measure::number "time error" $dt
+        if {$time <= $previous} {
+            error "sample times do not increase at $time"
+        }
+        set previous $time
+    }
+    lassign [lindex $samples 0] start first
+    if {$first == 0} {
+        error "the first time error is zero"
+    }
+    set band [expr {abs($first) / 4.0}]
+
+    lassign [lindex $samples 0] time0 dt0
+    foreach sample [lrange $samples 1 end] {
+        lassign $sample time1 dt1
+        if {$dt0 > $band && $dt1 <= $band} {
+            set edge $band
+        } elseif {$dt0 < -$band && $dt1 >= -$band} {
+            set edge [expr {-$band}]
+        } else {
+            set time0 $time1
+            set dt0   $dt1
+            continue
+        }
+        return [expr {$time0 + ($dt0 - $edge) / ($dt0 - $dt1) * ($time1 - $time0) - $start}]
+    }
+    error [format "the time error never falls to a quarter of %.3g" $first]
 }
 
 # ------------------------------------------------------------------------------

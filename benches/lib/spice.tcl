@@ -51,9 +51,7 @@ proc spice::run {corner name body {before {}}} {
     close $handle
 
     set status [catch {exec ngspice -b $deck >& $log} message]
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
+    set text [spice::text $log]
 
     set problems [spice::problems $text]
     if {$status != 0 && [llength $problems] == 0} {
@@ -62,6 +60,44 @@ proc spice::run {corner name body {before {}}} {
     if {[llength $problems] > 0} {
         error "ngspice run $name failed: [lindex $problems 0] (log $log)"
     }
+    return $text
+}
+
+# ASAP7 latches now and then stop a run with "timestep too small" as they
+# resolve, and the same deck runs at a smaller maximum step. Each @step@ in the
+# body is replaced by the step of the try; the log of a stopped try is kept
+# under its step, and the bench output says so.
+namespace eval spice {
+    variable step_factors {1.0 0.8 0.6}
+}
+
+proc spice::run_tried {corner name body step {before {}}} {
+    set dir [dict get $corner dir]
+    set tries [lmap factor $spice::step_factors {format %.4g [expr {$step * $factor}]}]
+    foreach try $tries next [lrange $tries 1 end] {
+        if {![catch {spice::run $corner $name [string map [list @step@ $try] $body] $before} result]} {
+            return $result
+        }
+        set log [file join $dir $name.log]
+        if {![file exists $log] || ![regexp -nocase {timestep too small} [spice::text $log]]} {
+            error $result
+        }
+        set kept [file join $dir [format "%s.stopped_%gps.log" $name [expr {$try * 1e12}]]]
+        file rename -force $log $kept
+        set message [format "%s stopped with timestep too small at a %g ps maximum step (log %s)" \
+            $name [expr {$try * 1e12}] [file tail $kept]]
+        if {$next ne ""} {
+            append message [format ", run again at %g ps" [expr {$next * 1e12}]]
+        }
+        puts stderr $message
+    }
+    error "$name stopped with timestep too small at every step down to [expr {$try * 1e12}] ps: $result"
+}
+
+proc spice::text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
     return $text
 }
 
