@@ -10,7 +10,7 @@ RTL      := $(wildcard rtl/*.sv)
 BEHAV_VA := $(wildcard model/behavioural/*.va)
 export TMPDIR := /tmp
 
-.PHONY: all build test test-tcl test-rtl loop loop-behavioural loops benches signoff clean
+.PHONY: all build test test-tcl test-rtl loop loop-behavioural loops loops-table benches signoff clean
 
 all: build
 
@@ -72,6 +72,9 @@ LOOP_RUNS    := $(foreach n,$(LOOP_RATIOS),$(foreach c,$(LOOP_CORNERS),loop_n$(n
 .PHONY: $(LOOP_RUNS)
 
 loops: $(LOOP_RUNS)
+	$(MAKE) loops-table
+
+loops-table:
 	tclsh doc/loops_table.tcl $(BUILD)/loops doc/loops.rst $(LOOP_RUNS)
 
 $(LOOP_RUNS): loop_n%: build

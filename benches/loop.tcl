@@ -167,7 +167,7 @@ foreach row $trace {
     lappend steps [lrange $row 0 1]
 }
 set quarter [measure::quarter_time $steps]
-puts [format "quarter_time_transistor_ns = %.3f" [expr {$quarter * 1e9}]]
+puts [format "quarter_time_ns = %.3f" [expr {$quarter * 1e9}]]
 
 puts [format "tres_search_cpu_s = %.1f" $bound_cpu]
 puts [format "cpu_s = %.1f" [expr {[spice::cpu_seconds] - $start_cpu}]]

@@ -244,7 +244,7 @@ proc loop::choose_preset {corner root behavioural ratio target} {
     set dt_start [expr {$dt0 + ($dt7 - $dt0) * $trim / 7.0}]
 
     return [dict create band $best fine $fine trim $trim dt_start $dt_start \
-        kdco_pct [expr {100.0 * $gain / $target}]]
+        kdco_pct [expr {100.0 * $gain / $target}] frequency_fine16 $f16 frequency_fine32 $f32]
 }
 
 # ------------------------------------------------------------------------------
