@@ -204,6 +204,15 @@ test run-tried-last {a run that stops twice runs at 0.6 of its step} -setup {
     file delete -force $stub_dir
 } -result {{ran at 6e-13} {1e-12 8e-13 6e-13}}
 
+test run-tried-list {a list of steps is tried as given} -setup {
+    file mkdir $stub_dir
+    stub_run 1.6e-12 ""
+} -body {
+    list [spice::run_tried $stub_corner sweep ".tran max @step@" {3e-12 2.5e-12 2e-12 1.5e-12}] $::stub_calls
+} -cleanup {
+    file delete -force $stub_dir
+} -result {{ran at 1.5e-12} {3e-12 2.5e-12 2e-12 1.5e-12}}
+
 test run-tried-never {a run that stops at every step fails} -setup {
     file mkdir $stub_dir
     stub_run 1e-13 ""

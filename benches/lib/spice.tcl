@@ -66,14 +66,18 @@ proc spice::run {corner name body {before {}}} {
 # ASAP7 latches now and then stop a run with "timestep too small" as they
 # resolve, and the same deck runs at a smaller maximum step. Each @step@ in the
 # body is replaced by the step of the try; the log of a stopped try is kept
-# under its step, and the bench output says so.
+# under its step, and the bench output says so. A single step is tried at the
+# step factors below, a list of steps as given.
 namespace eval spice {
     variable step_factors {1.0 0.8 0.6}
 }
 
 proc spice::run_tried {corner name body step {before {}}} {
     set dir [dict get $corner dir]
-    set tries [lmap factor $spice::step_factors {format %.4g [expr {$step * $factor}]}]
+    set tries $step
+    if {[llength $step] == 1} {
+        set tries [lmap factor $spice::step_factors {format %.4g [expr {$step * $factor}]}]
+    }
     foreach try $tries next [lrange $tries 1 end] {
         if {![catch {spice::run $corner $name [string map [list @step@ $try] $body] $before} result]} {
             return $result
