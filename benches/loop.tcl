@@ -8,6 +8,7 @@ source [file join $here lib spice.tcl]
 source [file join $here lib measure.tcl]
 source [file join $here lib loop_deck.tcl]
 source [file join $here lib tdc_search.tcl]
+source [file join $here lib model.tcl]
 
 # ------------------------------------------------------------------------------
 # Run settings
@@ -69,8 +70,8 @@ set bound_cpu [spice::cpu_seconds]
 if {"tdc" in $behavioural} {
     set tres_bound [loop::behavioural_tres $root $tres_code]
 } else {
-    set thresholds [tdc::thresholds $corner [list $tres_code] {lo mid hi}]
-    set tres_bound [expr {([dict get $thresholds $tres_code hi] - [dict get $thresholds $tres_code lo]) / 2.0 * 1e-12}]
+    set thresholds [dict get [tdc::thresholds $corner [list $tres_code] {lo mid hi flag}] $tres_code]
+    set tres_bound [expr {([dict get $thresholds hi] - [dict get $thresholds lo]) / 2.0 * 1e-12}]
 }
 set bound_cpu [expr {[spice::cpu_seconds] - $bound_cpu}]
 
@@ -159,15 +160,45 @@ puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
 puts [format "cycles = %d" [llength $records]]
 
 # ------------------------------------------------------------------------------
-# Step response
+# Step response against the model
 # ------------------------------------------------------------------------------
 
+# The model starts from this run's preset and first time error, with the
+# band taken as linear through its two open-run frequencies and the TDC
+# thresholds of the code in use. start_ps and divider_ps are only
+# placeholders, because first_error_ps replaces them.
 set steps {}
 foreach row $trace {
     lappend steps [lrange $row 0 1]
 }
 set quarter [measure::quarter_time $steps]
+
+set model_cpu [spice::cpu_seconds]
+set f16  [dict get $preset frequency_fine16]
+set f32  [dict get $preset frequency_fine32]
+set gain [expr {($f16 - $f32) / 16.0}]
+if {"tdc" in $behavioural} {
+    set half_tres [expr {$tres_bound * 1e12}]
+    set thresholds [dict create lo [expr {-$half_tres}] mid 0.0 hi $half_tres flag [expr {2 * $half_tres}]]
+}
+set params [dict create \
+    bands          [list [list [dict get $preset band] [expr {$f32 + 32 * $gain}] [expr {$f32 - 32 * $gain}]]] \
+    tdc            [list [list $tres_code {*}[lmap name {lo mid hi flag} {dict get $thresholds $name}]]] \
+    start_ps       [lrepeat 8 0.0] \
+    divider_ps     0.0 \
+    first_error_ps [expr {$first_error * 1e12}]]
+set model_steps {}
+foreach row [model::run_preset $corner $root $params $preset $ratio $cycles] {
+    lassign $row cycle dt code
+    lappend model_steps [list [expr {$cycle * $period}] $dt]
+}
+set quarter_model [measure::quarter_time $model_steps]
+set model_cpu [expr {[spice::cpu_seconds] - $model_cpu}]
+
 puts [format "quarter_time_ns = %.3f" [expr {$quarter * 1e9}]]
+puts [format "quarter_time_model_ns = %.3f" [expr {$quarter_model * 1e9}]]
+puts [format "step_error_pct = %.2f" [expr {100.0 * abs($quarter_model - $quarter) / $quarter}]]
+puts [format "model_cpu_s = %.1f" $model_cpu]
 
 puts [format "tres_search_cpu_s = %.1f" $bound_cpu]
 puts [format "cpu_s = %.1f" [expr {[spice::cpu_seconds] - $start_cpu}]]
