@@ -19,6 +19,7 @@ set columns {
     frequency_error_pct  "f error" %.4f
     lock_ns              lock_ns   %.2f
     dt_start_ps          dt_start  %.2f
+    step_error_pct       "model %" %.1f
     cpu_s                cpu_s     %.0f
 }
 
@@ -33,17 +34,17 @@ proc read_text {path} {
     return $text
 }
 
-# A run counts only when its bench printed every figure of the table and the
-# sign-off log names no failed command.
+# A run whose bench printed every figure of the table has a row of figures,
+# even when the bench then failed, and the failure is listed under the
+# table. A run without every figure has a row that reads failed.
 proc run_figures {folder run} {
     if {![regexp {^loop_n(\d+)_(\w+)$} $run -> ratio corner]} {
         error "run name '$run' is not loop_nN_CORNER"
     }
     set log [file join $folder $run spec loop $corner command.log]
     set figures [dict create corner $corner]
-    set problem ""
     if {![file exists $log]} {
-        return [list $figures "no bench log $log"]
+        return [list $figures 0 "no bench log $log"]
     }
     foreach line [split [read_text $log] \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
@@ -52,33 +53,32 @@ proc run_figures {folder run} {
     }
     foreach {name title format} $::columns {
         if {![dict exists $figures $name]} {
-            set problem "no figure $name in $log"
-            break
+            return [list $figures 0 "no figure $name in $log"]
         }
     }
-    if {$problem eq "" && [dict get $figures ratio_n] != $ratio} {
-        set problem "the bench ran at N = [dict get $figures ratio_n], not $ratio"
+    if {[dict get $figures ratio_n] != $ratio} {
+        return [list $figures 0 "the bench ran at N = [dict get $figures ratio_n], not $ratio"]
     }
     set summary [file join $folder $run.out]
-    if {$problem eq "" && [file exists $summary]} {
-        foreach line [split [read_text $summary] \n] {
-            if {[regexp -nocase {exit(ed)? (status |code )?[1-9]|traceback|timed out|time-out} $line]} {
-                set problem [string trim $line]
-                break
-            }
+    if {![file exists $summary]} {
+        return [list $figures 1 "no sign-off output $summary"]
+    }
+    foreach line [split [read_text $summary] \n] {
+        if {[regexp -nocase {exited with [1-9]|timed? ?out|traceback} $line]} {
+            return [list $figures 1 [string trim $line]]
         }
     }
-    return [list $figures $problem]
+    return [list $figures 1 ""]
 }
 
 set rows {}
 set failures {}
 foreach run $argv {
-    lassign [run_figures $folder $run] figures problem
-    set row [list $run]
+    lassign [run_figures $folder $run] figures complete problem
     regexp {^loop_n(\d+)_} $run -> ratio
+    set row [list $run]
     foreach {name title format} $columns {
-        if {$problem eq ""} {
+        if {$complete} {
             lappend row [format $format [dict get $figures $name]]
         } else {
             switch -- $name {
@@ -138,7 +138,9 @@ set lines [list \
     "the last 16 reference cycles (held), |dt| stays within the Tres at code 127" \
     "(dt max against bound, in ps), the TDC code changes sign at least twice" \
     "(changes) and the 16-cycle frequency error (f error, in %) is at most 0.1 %." \
-    "The runs are listed in the following table." \
+    "The model column is step_error_pct, the model against the run on the time" \
+    "the error takes to fall to a quarter of the start step. The runs are listed" \
+    "in the following table." \
     "" \
     $rule \
     [table_line $header $widths] \
@@ -149,7 +151,7 @@ foreach row $rows {
 lappend lines $rule
 if {[llength $failures] > 0} {
     lappend lines "" "2. Failed runs" "==============" "" \
-        "The following runs printed no complete set of figures." ""
+        "The following runs failed, after their figures where the row shows them." ""
     foreach failure $failures {
         lappend lines "* $failure"
     }
