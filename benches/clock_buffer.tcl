@@ -55,7 +55,7 @@ cload    clk_out     0 {100f*cap_scale}
 .meas tran supply avg i(vbuffer) from=@FROM@p to=@TO@p
 }]
 
-set log [spice::run_tried $corner clock_buffer $body 1e-12]
+set log [spice::run_tried $corner clock_buffer [spice::steps_from 1e-12] $body]
 
 # ------------------------------------------------------------------------------
 # Figures

@@ -147,7 +147,7 @@ proc deck_run {corner fixture vdd name sources stop step} {
     set body "$fixture\n$sources\n[initial_state $vdd]\n"
     append body ".options klu\n.tran @step@ [format %.4e $stop] 0 @step@\n"
     append body ".control\nrun\nwrdata $data v(osc) i(vdco) v(xdco.vring) v(ref)\n.endc\n"
-    spice::run_tried $corner $name $body $step
+    spice::run_tried $corner $name [spice::steps_from $step] $body
     return [spice::read_wrdata $data {v(osc) i(vdco) v(xdco.vring) v(ref)}]
 }
 

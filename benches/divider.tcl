@@ -299,7 +299,8 @@ foreach ratio {15 8} {
         set period_ps [expr {1000.0 / $frequency}]
         set stop_ps [expr {$clock_ps + ($ratio - 1 + $fb_periods * $ratio) * $period_ps + 250.0}]
         set name [format "divider_n%d_%s" $ratio [string map {. p} $frequency]]
-        spice::run_tried $corner $name [divider_deck $name $frequency $stop_ps [single_start $ratio] {}] 2e-12
+        spice::run_tried $corner $name [spice::steps_from 2e-12] \
+            [divider_deck $name $frequency $stop_ps [single_start $ratio] {}]
         set waves [spice::read_wrdata [file join $dir $name.dat] {clk fb sd run}]
         set outcome [check_run $waves $ratio $frequency $reference {10.0 80.0}]
         if {![dict get $outcome pass]} {
@@ -333,7 +334,8 @@ if {$fmax($restart_from) > 0} {
         [dict create run $run_ps clock $clock_ps ratio $restart_from edges $restart_edges] \
         [dict create run $run_again clock $clock_again ratio $restart_to edges 0]]
     set stop_ps [expr {$clock_again + ($restart_to - 1 + $fb_periods * $restart_to) * $period_ps + 250.0}]
-    spice::run_tried $corner divider_restart [divider_deck divider_restart $frequency $stop_ps $starts {}] 2e-12
+    spice::run_tried $corner divider_restart [spice::steps_from 2e-12] \
+        [divider_deck divider_restart $frequency $stop_ps $starts {}]
     set waves [spice::read_wrdata [file join $dir divider_restart.dat] {clk fb sd run}]
     set outcome [check_run $waves $restart_to $frequency "" [list [expr {$release_margin - 1.0}] [expr {$release_margin + 2.0}]]]
     if {[dict get $outcome pass]} {
@@ -352,8 +354,8 @@ set period_ps [expr {1000.0 / 6.0}]
 set from [expr {$clock_ps + 17.0 * $period_ps}]
 set to   [expr {$from + 15.0 * $period_ps}]
 set stop_ps [expr {$to + 100.0}]
-set log [spice::run_tried $corner divider_power \
-    [divider_deck divider_power 6.0 $stop_ps [single_start 15] [list $from $to]] 2e-12]
+set log [spice::run_tried $corner divider_power [spice::steps_from 2e-12] \
+    [divider_deck divider_power 6.0 $stop_ps [single_start 15] [list $from $to]]]
 set power_mw [expr {-1e3 * [spice::value $log supply] * $vdd}]
 
 # ------------------------------------------------------------------------------

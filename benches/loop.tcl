@@ -80,8 +80,8 @@ set bound_cpu [expr {[spice::cpu_seconds] - $bound_cpu}]
 # ------------------------------------------------------------------------------
 
 set stop [expr {$loop::first_edge + ($setup + $cycles + 1) * $period}]
-spice::run_tried $corner loop [loop::closed_deck $corner $root $behavioural $preset $ratio $stop] \
-    $loop::max_step [loop::behavioural_blocks $root $behavioural]
+spice::run_tried $corner loop [spice::steps_from $loop::max_step] \
+    [loop::closed_deck $corner $root $behavioural $preset $ratio $stop] [loop::behavioural_blocks $root $behavioural]
 set loop_cpu [expr {[spice::cpu_seconds] - $start_cpu - $preset_cpu - $bound_cpu}]
 
 set names {v(ref) v(clk_fb) v(clk_out) v(lock_probe) i(vdd) v(tdc_lo) v(tdc_mid) v(tdc_hi) v(fine_probe) v(dco_arm)}

@@ -180,7 +180,7 @@ test run-tried-first {a run that does not stop runs once at its own step} -setup
     file mkdir $stub_dir
     stub_run 1 ""
 } -body {
-    list [spice::run_tried $stub_corner open ".tran 1p 3n 0 max @step@" 2.5e-12] $::stub_calls
+    list [spice::run_tried $stub_corner open {2.5e-12 2e-12} ".tran 1p 3n 0 max @step@"] $::stub_calls
 } -cleanup {
     file delete -force $stub_dir
 } -result {{ran at 2.5e-12} 2.5e-12}
@@ -189,26 +189,30 @@ test run-tried-review {a run that stops at 2.5 ps runs again at 2 ps} -setup {
     file mkdir $stub_dir
     stub_run 2.2e-12 ""
 } -body {
-    set result [spice::run_tried $stub_corner open_b03_f32_t0 ".tran 1p 3n 0 max @step@" 2.5e-12]
+    set result [spice::run_tried $stub_corner open_b03_f32_t0 [spice::steps_from 2.5e-12] ".tran 1p 3n 0 max @step@"]
     list $result $::stub_calls [file exists [file join $stub_dir open_b03_f32_t0.stopped_2.5ps.log]]
 } -cleanup {
     file delete -force $stub_dir
 } -result {{ran at 2e-12} {2.5e-12 2e-12} 1}
 
-test run-tried-last {a run that stops twice runs at 0.6 of its step} -setup {
+test run-tried-last {a run that stops twice runs at 0.6 of its first step} -setup {
     file mkdir $stub_dir
     stub_run 0.7e-12 ""
 } -body {
-    list [spice::run_tried $stub_corner fine ".tran max @step@" 1e-12] $::stub_calls
+    list [spice::run_tried $stub_corner fine [spice::steps_from 1e-12] ".tran max @step@"] $::stub_calls
 } -cleanup {
     file delete -force $stub_dir
 } -result {{ran at 6e-13} {1e-12 8e-13 6e-13}}
+
+test run-tried-no-step {an empty list of steps fails} -body {
+    spice::run_tried $stub_corner loop {} ".tran max @step@"
+} -returnCodes error -result {loop has no step to try}
 
 test run-tried-list {a list of steps is tried as given} -setup {
     file mkdir $stub_dir
     stub_run 1.6e-12 ""
 } -body {
-    list [spice::run_tried $stub_corner sweep ".tran max @step@" {3e-12 2.5e-12 2e-12 1.5e-12}] $::stub_calls
+    list [spice::run_tried $stub_corner sweep {3e-12 2.5e-12 2e-12 1.5e-12} ".tran max @step@"] $::stub_calls
 } -cleanup {
     file delete -force $stub_dir
 } -result {{ran at 1.5e-12} {3e-12 2.5e-12 2e-12 1.5e-12}}
@@ -217,7 +221,7 @@ test run-tried-never {a run that stops at every step fails} -setup {
     file mkdir $stub_dir
     stub_run 1e-13 ""
 } -body {
-    spice::run_tried $stub_corner loop ".tran max @step@" 2.5e-12
+    spice::run_tried $stub_corner loop [spice::steps_from 2.5e-12] ".tran max @step@"
 } -cleanup {
     file delete -force $stub_dir
 } -returnCodes error -match glob -result {loop stopped with timestep too small at every step down to 1.5 ps*}
@@ -226,7 +230,7 @@ test run-tried-other {any other failure is not run again} -setup {
     file mkdir $stub_dir
     stub_run 1 "unknown subckt"
 } -body {
-    list [catch {spice::run_tried $stub_corner loop ".tran max @step@" 2.5e-12} message] $message $::stub_calls
+    list [catch {spice::run_tried $stub_corner loop [spice::steps_from 2.5e-12] ".tran max @step@"} message] $message $::stub_calls
 } -cleanup {
     file delete -force $stub_dir
 } -result {1 {ngspice run loop failed: Error on line 3 : unknown subckt} 2.5e-12}
@@ -237,7 +241,7 @@ test run-tried-message {a message without the log does not make a retry} -setup 
         error "ngspice run $name failed: Timestep too small"
     }
 } -body {
-    spice::run_tried $stub_corner loop ".tran max @step@" 2.5e-12
+    spice::run_tried $stub_corner loop [spice::steps_from 2.5e-12] ".tran max @step@"
 } -cleanup {
     file delete -force $stub_dir
 } -returnCodes error -result {ngspice run loop failed: Timestep too small}

@@ -133,7 +133,7 @@ proc loop::open_run {corner root behavioural codes} {
         "run" \
         "wrdata [file join [dict get $corner dir] $name.data] v(clk_out) v(ref) v(clk_fb)" \
         ".endc"] \n]
-    spice::run_tried $corner $name $body $loop::max_step [loop::behavioural_blocks $root $behavioural]
+    spice::run_tried $corner $name [spice::steps_from $loop::max_step] $body [loop::behavioural_blocks $root $behavioural]
 
     set wave  [spice::read_wrdata [file join [dict get $corner dir] $name.data] {v(clk_out) v(ref) v(clk_fb)}]
     set times [dict get $wave time]

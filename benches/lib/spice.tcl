@@ -65,20 +65,14 @@ proc spice::run {corner name body {before {}}} {
 
 # ASAP7 latches now and then stop a run with "timestep too small" as they
 # resolve, and the same deck runs at a smaller maximum step. Each @step@ in the
-# body is replaced by the step of the try; the log of a stopped try is kept
-# under its step, and the bench output says so. A single step is tried at the
-# step factors below, a list of steps as given.
-namespace eval spice {
-    variable step_factors {1.0 0.8 0.6}
-}
-
-proc spice::run_tried {corner name body step {before {}}} {
-    set dir [dict get $corner dir]
-    set tries $step
-    if {[llength $step] == 1} {
-        set tries [lmap factor $spice::step_factors {format %.4g [expr {$step * $factor}]}]
+# body takes each step of the list in turn. The log of a stopped try is kept
+# under its step, and stderr says so.
+proc spice::run_tried {corner name steps body {before {}}} {
+    if {[llength $steps] == 0} {
+        error "$name has no step to try"
     }
-    foreach try $tries next [lrange $tries 1 end] {
+    set dir [dict get $corner dir]
+    foreach try $steps next [lrange $steps 1 end] {
         if {![catch {spice::run $corner $name [string map [list @step@ $try] $body] $before} result]} {
             return $result
         }
@@ -96,6 +90,11 @@ proc spice::run_tried {corner name body step {before {}}} {
         puts stderr $message
     }
     error "$name stopped with timestep too small at every step down to [expr {$try * 1e12}] ps: $result"
+}
+
+# Maximum steps to try from a first one
+proc spice::steps_from {first} {
+    return [lmap factor {1.0 0.8 0.6} {format %.4g [expr {$first * $factor}]}]
 }
 
 proc spice::text {path} {

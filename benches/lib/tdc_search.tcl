@@ -94,10 +94,8 @@ proc tdc::fixture {vdd ref_source fb_source code_sources} {
     return [join $lines \n]
 }
 
-# The deck marks its step @step@, and the steps are tried in turn.
-proc tdc::run_tried {corner name steps deck} {
-    return [spice::run_tried $corner $name $deck $steps]
-}
+# The TDC decks mark their step @step@ and take the retry of the bench library.
+interp alias {} tdc::run_tried {} spice::run_tried
 
 # Deck lines that put a Tres code on the fixture's bit parameters
 proc tdc::code_params {vdd code} {
