@@ -78,7 +78,10 @@ for parts that are not built yet, as `signoff/pending` lists.
 ## Use
 
 `make loop` runs the main job, the closed transistor loop at the typical corner
-through `signoff sim`. `make test` passes the tests: the Tcl measurement
+through `signoff sim`. `make -j2 loops` runs the same loop at N = 8 and 11 at
+tt, ss and ff outside CI (six runs of 15 to 30 CPU minutes each) and writes
+their figures to `doc/loops.rst`. The loop bench reads N from the environment
+variable WOLTILE_LOOP_N and runs N = 15 when it is not set. `make test` passes the tests: the Tcl measurement
 library's known-answer tests and the self-checking logic bench in Icarus.
 `make benches` runs the block benches at one corner (`CORNER=tt` by default),
 and `make signoff` runs the whole sign-off.
