@@ -32,7 +32,7 @@ proc mean_between {times values from to} {
 # ------------------------------------------------------------------------------
 
 set segments [dco::timed [dco::end_codes]]
-set wave [dco::code_run $corner dco_ends $segments 2.5p]
+set wave [dco::code_run $corner dco_ends $segments 2.5e-12]
 set ends [dco::segment_frequencies $wave $vdd $segments]
 
 set bands {}
@@ -40,7 +40,7 @@ for {set band 0} {$band < 64} {incr band} {
     lappend bands $band
 }
 set segments [dco::timed [dco::sweep_codes $bands $ends]]
-set wave [dco::code_run $corner dco_sweep $segments 2.5p]
+set wave [dco::code_run $corner dco_sweep $segments 2.5e-12]
 
 set fmin [lrepeat 64 0]
 set fmax [lrepeat 64 0]
@@ -94,7 +94,7 @@ set segments [dco::timed [list \
     [list $band6g [expr {$code - 4}] 0 800e-12 1.2e-9] \
     [list $band6g $code              0 300e-12 1.2e-9] \
     [list $band6g [expr {$code + 4}] 0 300e-12 1.2e-9]]]
-set wave [dco::code_run $corner dco_fine $segments 1p]
+set wave [dco::code_run $corner dco_fine $segments 1e-12]
 lassign [dco::segment_frequencies $wave $vdd $segments] f_before f_code f_after
 set step [expr {($f_before - $f_after) / 8.0}]
 if {$step <= 0} {
@@ -144,7 +144,7 @@ for {set load 0} {$load < 63} {incr load} {
 }
 lappend sources [dco::stepped_source dither dither {{0 0}}]
 set wave [dco::deck_run $corner dco_restart [join $sources \n] \
-    [expr {$first_edge + 4 * $period + 1.4e-9}] 2.5p]
+    [expr {$first_edge + 4 * $period + 1.4e-9}] 2.5e-12]
 
 # Output edges split into bursts at gaps longer than a reference half period
 set times [dict get $wave time]

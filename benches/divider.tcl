@@ -173,7 +173,8 @@ foreach ratio {15 8} {
         set period_ps [expr {1000.0 / $frequency}]
         set stop_ps [expr {$clock_ps + ($ratio - 1 + $fb_periods * $ratio) * $period_ps + 250.0}]
         set name [format "divider_n%d_%s" $ratio [string map {. p} $frequency]]
-        spice::run $corner $name [divider::deck $dir $name $frequency $stop_ps [divider::single_start $ratio] {}]
+        spice::run_tried $corner $name [spice::steps_from 2e-12] \
+            [divider::deck $dir $name $frequency $stop_ps [divider::single_start $ratio] {} @step@]
         set waves [divider::waves $dir $name]
         set outcome [check_run $waves $ratio $frequency $reference {10.0 80.0}]
         if {![dict get $outcome pass]} {
@@ -207,7 +208,8 @@ if {$fmax($restart_from) > 0} {
         [dict create run $run_ps clock $clock_ps ratio $restart_from edges $restart_edges] \
         [dict create run $run_again clock $clock_again ratio $restart_to edges 0]]
     set stop_ps [expr {$clock_again + ($restart_to - 1 + $fb_periods * $restart_to) * $period_ps + 250.0}]
-    spice::run $corner divider_restart [divider::deck $dir divider_restart $frequency $stop_ps $starts {}]
+    spice::run_tried $corner divider_restart [spice::steps_from 2e-12] \
+        [divider::deck $dir divider_restart $frequency $stop_ps $starts {} @step@]
     set waves [divider::waves $dir divider_restart]
     set outcome [check_run $waves $restart_to $frequency "" [list [expr {$release_margin - 1.0}] [expr {$release_margin + 2.0}]]]
     if {[dict get $outcome pass]} {
@@ -226,7 +228,8 @@ set period_ps [expr {1000.0 / 6.0}]
 set from [expr {$clock_ps + 17.0 * $period_ps}]
 set to   [expr {$from + 15.0 * $period_ps}]
 set stop_ps [expr {$to + 100.0}]
-set log [spice::run $corner divider_power [divider::deck $dir divider_power 6.0 $stop_ps [divider::single_start 15] [list $from $to]]]
+set log [spice::run_tried $corner divider_power [spice::steps_from 2e-12] \
+    [divider::deck $dir divider_power 6.0 $stop_ps [divider::single_start 15] [list $from $to] @step@]]
 set power_mw [expr {-1e3 * [spice::value $log supply] * $vdd}]
 
 # ------------------------------------------------------------------------------

@@ -212,8 +212,9 @@ proc dco::waves {corner name} {
     return [spice::read_wrdata [file join [dict get $corner dir] $name.txt] $dco::vectors]
 }
 
+# A run that stops with "timestep too small" is run again at smaller steps.
 proc dco::deck_run {corner name sources stop step} {
-    spice::run $corner $name [dco::deck $corner $name $sources $stop $step]
+    spice::run_tried $corner $name [spice::steps_from $step] [dco::deck $corner $name $sources $stop @step@]
     return [dco::waves $corner $name]
 }
 

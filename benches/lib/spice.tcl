@@ -51,9 +51,7 @@ proc spice::run {corner name body {before {}}} {
     close $handle
 
     set status [catch {exec ngspice -b $deck >& $log} message]
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
+    set text [spice::text $log]
 
     set problems [spice::problems $text]
     if {$status != 0 && [llength $problems] == 0} {
@@ -65,20 +63,45 @@ proc spice::run {corner name body {before {}}} {
     return $text
 }
 
-# Run a deck whose @step@ placeholders take each step of a list in turn. A
-# run that stops with "timestep too small" is run again with the next step,
-# and stderr says so. Any other failure, or the last step failing, raises.
+# ASAP7 latches now and then stop a run with "timestep too small" as they
+# resolve, and the same deck runs at a smaller maximum step. Each @step@ in the
+# body takes each step of the list in turn. The log of a stopped try is kept
+# under its step, and stderr says so.
 proc spice::run_tried {corner name steps body {before {}}} {
-    foreach step $steps {
-        if {![catch {spice::run $corner $name [string map [list @step@ $step] $body] $before} log]} {
-            return $log
-        }
-        if {![string match -nocase "*timestep too small*" $log]} {
-            error $log
-        }
-        puts stderr "$name stopped with a $step s step, run again"
+    if {[llength $steps] == 0} {
+        error "$name has no step to try"
     }
-    error $log
+    set dir [dict get $corner dir]
+    foreach try $steps next [lrange $steps 1 end] {
+        if {![catch {spice::run $corner $name [string map [list @step@ $try] $body] $before} result]} {
+            return $result
+        }
+        set log [file join $dir $name.log]
+        if {![file exists $log] || ![regexp -nocase {timestep too small} [spice::text $log]]} {
+            error $result
+        }
+        set kept [file join $dir [format "%s.stopped_%gps.log" $name [expr {$try * 1e12}]]]
+        file rename -force $log $kept
+        set message [format "%s stopped with timestep too small at a %g ps maximum step (log %s)" \
+            $name [expr {$try * 1e12}] [file tail $kept]]
+        if {$next ne ""} {
+            append message [format ", run again at %g ps" [expr {$next * 1e12}]]
+        }
+        puts stderr $message
+    }
+    error "$name stopped with timestep too small at every step down to [expr {$try * 1e12}] ps: $result"
+}
+
+# Maximum steps to try from a first one
+proc spice::steps_from {first} {
+    return [lmap factor {1.0 0.8 0.6} {format %.4g [expr {$first * $factor}]}]
+}
+
+proc spice::text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
 }
 
 # Lines of a log that make its results worthless
