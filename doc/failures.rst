@@ -222,8 +222,22 @@ residual integrator error or the model's 0.3 ps of jitter a cycle can hold the
 time error beyond Tres for 256 cycles, and the code sum then drops lock. The
 gear sweep loses lock once in 5 of 128 cases (0.14 % step, Tres 14 ps), and
 the logic bench does so at Tres code 22 and with a −1/32 load offset. At
-shift 6 the sweep passes all 128 cases. This is not fixed yet, because the
-tracking shift is to be chosen from the tracking bench.
+shift 6 the sweep passes all 128 cases, so the reset value of TRACK_SHIFT is
+now 6, and the two logic-bench cases pass. The tracking bench with injected
+noise must still confirm the shift.
+
+1.26 Early feedback edge read late
+---------------------------------
+
+Each TDC arbiter precharged whenever both of its inputs were low, and fb is
+only four DCO periods wide (667 ps at N = 15). An fb edge more than 667 ps
+early fell again before ref rose, the arbiters precharged, and ref then won,
+so at tt and code 22 an fb 0.8 or 1.1 ns early read +3. A hold latch, set when
+fb rises while ref is low and cleared after ref_flag rises, now blocks the
+precharge, so the early decision stands until ref has risen. A second latch
+marks an fb pulse that began while ref was high, so that its tail after the
+falling ref cannot set the hold. The tdc bench runs fb 0.4, 0.8 and 1.1 ns
+early and late at the 2.5 ns period, with no wrong decision at tt, ss or ff.
 
 2. Phase model
 ==============
@@ -259,10 +273,9 @@ A 1 % frequency step in tracking at N = 15 is far beyond what the tracking
 gear corrects, and the time error runs away by tens of nanoseconds. The TDC
 wraps the error into one reference period, so its code changes sign every half
 slip, the 256-cycle code sum stays small, and ``locked`` stays high through
-the whole run (``step1_unlocked_cycles = 0``). The loop never returns to the
-first gear. This is a failure of the logic and is not fixed here. The loss
-statistic must see a slip, for example by counting runs of one sign or flags
-between sign changes.
+the whole run (``step1_unlocked_cycles = 0``). The loop never returned to the
+first gear. The logic now drops lock in the tracking gear when the decisions
+jump between the flag and the early code in one cycle (note 1.22).
 
 2.4 Tracking at N = 8 drifts to a loss of lock
 ----------------------------------------------
@@ -271,16 +284,18 @@ After a DVFS step to N = 8 with stored codes at tt, the handover into
 tracking leaves the ring about 0.007 % slow. The tracking integral removes it
 only over several hundred cycles, the time error drifts to 53 ps, the 256-cycle
 sum trips loss of lock for 44 cycles, and the first gear takes the loop back.
-The re-acquisition gives a 16-cycle frequency error of 0.161 %, so the DVFS
-frequency row is missed at tt (0.0044 % at ss, 0.0001 % at ff). The tracking
-gains at N = 8 belong to the logic and are not changed here.
+The re-acquisition gave a 16-cycle frequency error of 0.161 %, so the DVFS
+frequency row was missed at tt (0.0044 % at ss, 0.0001 % at ff). With the
+tracking shift at 6 (note 1.25) the model holds |dt| within 0.40 ps at N = 8
+for 5 µs with no unlocked cycle, and the row reads 0.0004 % at tt.
 
 2.5 First time error of a start not trimmed per N
 -------------------------------------------------
 
-The sequencer stores the START_TRIM register value in every table entry, so
-the start trim is not measured at cold start. The first time error of a start
+The sequencer first stored the START_TRIM register value in every table
+entry, so the start trim was not measured at cold start. The first time error of a start
 from a stored entry then runs from about -120 ps at N = 8 to +29 ps at N = 15
 at tt (``cal_nNN_first_error_ps``). A trim that only adds delay cannot cancel
-the early errors at low N. The relock and DVFS rows still pass, because the
-approach phase of the first gear removes up to about 16 ps a cycle.
+the early errors at low N. The sequencer now measures the trim of each N at
+cold start with three restarts, a binary search on the sign of the first
+code, and the first time errors at tt now run from -37 to +29 ps.
