@@ -357,7 +357,7 @@ set event [action frequency_step]
 if {$event ne ""} {
     set end   [segment_end frequency_step]
     set times [lmap cycle [column cycle $event $end] {edge_time $cycle}]
-    set dts   [column dt $event $end]
+    set dts   [measure::wrap_period [column dt $event $end] $period]
     set settle [measure::settle_time $times $dts [edge_time $event] $step_limit]
     set locked_end [lindex [column locked $end $end] 0]
     puts [format "step1_dt_max_ps = %.2f" [expr {abs([measure::largest_magnitude $dts]) * 1e12}]]

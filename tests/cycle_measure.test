@@ -117,6 +117,26 @@ test window-period {a period of zero fails} -body {
 # Largest magnitude and peak ratio
 # ------------------------------------------------------------------------------
 
+test wrap-inside {errors inside the half period are kept} -body {
+    measure::wrap_period {-3e-12 0.0 1.2e-9} 2.5e-9
+} -result {-3e-12 0.0 1.2e-9}
+
+test wrap-slips {errors one and two periods off come back, either sign} -body {
+    lmap value [measure::wrap_period {2.51e-9 -4.99e-9 5.0e-9} 2.5e-9] {format %.4g $value}
+} -result {1e-11 1e-11 0}
+
+test wrap-edge {the half period is kept and its negative wraps to it} -body {
+    lmap value [measure::wrap_period {1.25e-9 -1.25e-9} 2.5e-9] {format %.4g $value}
+} -result {1.25e-09 1.25e-09}
+
+test wrap-period {a period of zero fails} -body {
+    measure::wrap_period {1.0} 0
+} -returnCodes error -match glob -result {period must be positive*}
+
+test wrap-word {a value that is not a number fails} -body {
+    measure::wrap_period {1.0 x} 2.5e-9
+} -returnCodes error -match glob -result *
+
 test largest-negative {a negative value can be the largest} -body {
     measure::largest_magnitude {3.0 -7.5 5.0}
 } -result -7.5

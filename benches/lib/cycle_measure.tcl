@@ -100,6 +100,26 @@ proc measure::window_frequency_errors {dts period window} {
     return $errors
 }
 
+# Time errors as the TDC sees them, wrapped into (-period/2, period/2], so a
+# loop that slipped whole periods and locked again reads as locked
+proc measure::wrap_period {values period} {
+    measure::cycle_series "values" $values 1
+    measure::cycle_series "period" [list $period] 1
+    if {$period <= 0} {
+        error "period must be positive, not $period"
+    }
+    set half [expr {$period / 2.0}]
+    set result {}
+    foreach value $values {
+        set wrapped [expr {$value - $period * floor(($value + $half) / $period)}]
+        if {$wrapped <= -$half} {
+            set wrapped [expr {$wrapped + $period}]
+        }
+        lappend result $wrapped
+    }
+    return $result
+}
+
 # Largest magnitude in a list, with its sign
 proc measure::largest_magnitude {values} {
     measure::cycle_series "values" $values 1
