@@ -5,7 +5,7 @@
 SIGNOFF  ?= signoff
 CONFIG   := signoff/woltile.toml
 CORNER   ?= tt
-SHIFT    ?= 8
+SHIFT    ?= 6
 BUILD    := build
 RTL      := $(wildcard rtl/*.sv)
 BEHAV_VA := $(wildcard model/behavioural/*.va)

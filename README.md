@@ -113,7 +113,7 @@ registers are listed in the following table.
 | 0x2 | BAND_PRESET | rw | 5:0 | band used where RATIO has no valid entry | 32 |
 | 0x3 | INTEGER_PRESET | rw | 5:0 | integrator integer part, likewise | 32 |
 | 0x4 | FRACTION_PRESET | rw | 13:0 | integrator fraction, likewise | 0 |
-| 0x5 | TRACK_SHIFT | rw | 3:0 | tracking shift k, limited to 8 | 8 |
+| 0x5 | TRACK_SHIFT | rw | 3:0 | tracking shift k, limited to 8 | 6 |
 | 0x6 | START_TRIM | rw | 2:0 | start trim used where RATIO has no valid entry, and during an acquisition | 0 |
 | 0x7 | TRES_INITIAL | rw | 6:0 | Tres code at a start before the first completed calibration | 127 |
 | 0x8 | LOCK_THRESHOLD | rw | 7:0 | largest code sum over 16 cycles at lock | 16 |
@@ -220,28 +220,28 @@ around a per-cycle model of the DCO, divider and TDC. The model follows the
 transistor DCO at tt, with 64 bands from 2.46 to 8.60 GHz and a fine span of
 7 %, and the TDC reads the time error modulo a reference period. In the
 calibration cases its first time error is −70 ps at trim 0 and rises by 20 ps
-a trim code, so every entry should hold trim 3. The figures of its run are
-given in the following table.
+a trim code, so every entry should hold trim 3. The figures of its run on the
+final logic (TRACK_SHIFT at its reset value of 6) are given in the following
+table.
 
 | case | result |
 |---|---|
 | cold start of all eight N | 38.0 µs (15 202 reference cycles) |
-| stored entries against N × 400 MHz | within 0.0116 %, each in the nearer bracketing band and at trim 3 |
+| stored entries against N × 400 MHz | within 0.0129 %, each in the nearer bracketing band and at trim 3 |
 | highest ring frequency during the cold start | 6.019 GHz (one band step above 6.0 GHz is 6.095 GHz) |
 | relock from standby | 42.5 ns (17 cycles) after the ring fires |
 | DVFS 15 → 8 and 8 → 15 | ring stopped for 2 periods, lock 47.5 ns (19 cycles) after the write, highest 6.012 GHz |
-| 1 % frequency step in tracking | loss of lock 52 cycles after the step, relock 259 cycles after the loss |
-| relock with entries 1 % stale | 282.5 ns (113 cycles) |
-| relock with entries 3 % stale | 4.39 µs (1755 cycles), through a new band search |
-| failed checks | 5 of 73 |
-| CPU time | 124.6 s |
+| 1 % frequency step in tracking | loss of lock 52 cycles after the step, relock 260 cycles after the loss |
+| relock with entries 1 % stale | 275 ns (110 cycles) |
+| relock with entries 3 % stale | 4.41 µs (1765 cycles), through a new band search |
+| failed checks | 1 of 73 |
+| CPU time | 106.8 s |
 
-The five failed checks stay in the bench and are listed in
+The failed check stays in the bench and is listed in
 `tests/logic_misses.txt`. Entries 3 % stale relock only after a new band
-search, because the first gear cannot pull in a frequency error of that size
-before the phase slips. At Tres code 22, and with a tracking frequency offset
-of −1/32 load, the tracking gear at TRACK_SHIFT = 8 lets the time error stay
-beyond Tres for 256 cycles, and lock is lost once.
+search, because the time error then moves about 75 ps a cycle, and a
+bang-bang TDC cannot tell a fast ring from a slow one once the error moves
+more than about three Tres a cycle.
 
 The gear sweep (`make gear-sweep`) starts the loop at every N from 8 to 15
 with the fine step at 0.09 and 0.14 % a load, Tres at code 127 of 14 and
@@ -249,11 +249,13 @@ with the fine step at 0.09 and 0.14 % a load, Tres at code 127 of 14 and
 a cycle. A case passes when the code changes sign at least twice in cycles 25
 to 40, lock comes within 40 cycles, and lock holds through the gear steps and
 2000 cycles (5 µs) of tracking. The results are given in the following table.
+The reset value of TRACK_SHIFT was set to 6 from this sweep. The tracking
+bench with injected noise must still confirm it.
 
 | tracking shift | cases passed | fewest sign changes | latest lock | CPU time |
 |---|---|---|---|---|
-| 8 (reset value) | 123 of 128 | 3 | cycle 18 | 383.5 s |
-| 6 | 128 of 128 | 3 | cycle 18 | 377.7 s |
+| 8 | 123 of 128 | 3 | cycle 18 | 383.5 s |
+| 6 (reset value) | 128 of 128 | 3 | cycle 18 | 377.7 s |
 
 The five misses at shift 8 all have the 0.14 % step with Tres at 14 ps. In
 each, tracking lets the time error reach 28 to 52 ps and lock is lost once.
@@ -268,7 +270,8 @@ variable WOLTILE_LOOP_N and runs N = 15 when it is not set. `make test` passes t
 library's known-answer tests and the self-checking logic bench in Icarus.
 `make benches` runs the block benches at one corner (`CORNER=tt` by default),
 and `make signoff` runs the whole sign-off. `make gear-sweep` runs the gear
-sweep of section 3.3 at `SHIFT=8` unless given another tracking shift.
+sweep of section 3.3 at `SHIFT=6`, the reset value, unless given another
+tracking shift.
 
 The project needs `signoff`, the sign-off command installed on the machine, to
 judge its figures against the specification's rows. It also uses ngspice 45
