@@ -239,6 +239,31 @@ marks an fb pulse that began while ref was high, so that its tail after the
 falling ref cannot set the hold. The tdc bench runs fb 0.4, 0.8 and 1.1 ns
 early and late at the 2.5 ns period, with no wrong decision at tt, ss or ff.
 
+1.27 Closed loop at ff stopped late at a 2.5 ps step
+----------------------------------------------------
+
+With the repaired TDC and wire loads on every net between blocks, the closed
+loop at ff stopped with "timestep too small" at a 2.5 ps maximum step, on a
+reference edge as the arbiters resolved (88 ns into the run at N = 15 and
+105.5 ns at N = 8). The retry at 2 ps then ran the whole deck again, so the
+N = 15 run at ff took 2109 CPU seconds, past the 30 minutes a corner at which
+the specification asks for the two-run form. The loop decks now start at a
+2 ps step. The N = 15 loop at 2 ps locked at tt (1303 CPU seconds) and ss
+(1092 CPU seconds) with no retry, and the solver options of the tdc bench
+(rshunt, abstol, chgtol) at 2.5 ps ran slower than 2 ps.
+
+1.28 Centre arbiter off-centre in the loop
+------------------------------------------
+
+In the transistor loop the centre decision flips about 3 ps (tt) to 4 to 5 ps
+(ss) early of the crossings at the TDC ports, while the threshold search of
+the TDC alone puts it at +0.15 ps. The fb edge in the loop comes from the
+divider with its own slope, and the search drives both inputs from the same
+bench inverters. The phase-domain model takes the thresholds of the search,
+so its centre differs from the loop's by that much. This is not fixed. The
+tdc_mismatch bench and the tracking bench, which need the centre to within a
+fraction of Tres, must drive fb as the divider does.
+
 2. Phase model
 ==============
 

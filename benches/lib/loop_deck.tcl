@@ -6,9 +6,11 @@ namespace eval loop {
     variable reference_hz 400e6
     variable fine_loads   63
 
-    # Steps of 4 ps and more stalled ASAP7 latch decisions. At 2.5 ps the loop
-    # runs twice as fast as at 1 ps, and the ring reads 0.03 % slower.
-    variable max_step     2.5e-12
+    # Steps of 4 ps and more stalled ASAP7 latch decisions. At 2.5 ps the
+    # closed loop at ff stopped with "timestep too small" as the arbiters
+    # resolved, late in the run, so a retry cost a second run. At 2 ps the
+    # loop takes about 15 % more CPU than at 2.5 ps and ran at every corner.
+    variable max_step     2e-12
 
     # control ports of the top netlist, in the order of its port list
     variable controls {}
