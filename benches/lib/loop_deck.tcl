@@ -9,7 +9,7 @@ namespace eval loop {
     # Steps of 4 ps and more stalled ASAP7 latch decisions. At 2.5 ps the
     # closed loop at ff stopped with "timestep too small" as the arbiters
     # resolved, late in the run, so a retry cost a second run. At 2 ps the
-    # loop takes about 15 % more CPU than at 2.5 ps and ran at every corner.
+    # loop takes about 10 to 15 % more CPU than at 2.5 ps.
     variable max_step     2e-12
 
     # control ports of the top netlist, in the order of its port list
