@@ -157,7 +157,9 @@ scenario in one ngspice run, in the order of the following table.
        late (P = 25, 50, 75, 100), and ``relock_late_max_ns``
    * - 1 % frequency step in tracking
      - ``step1_dt_max_ps``, ``step1_unlocked_cycles``, ``step1_settle_ns``
-       (until |dt| stays within 25 ps), ``step1_locked``
+       (until |dt| stays within 25 ps), ``step1_locked``, with dt wrapped
+       into the half periods as the TDC sees it, because a loop that slips
+       whole periods and locks again is locked
    * - relock and DVFS with codes 1 % and 3 % stale
      - the relock and DVFS figures with the suffix ``_stale1`` or
        ``_stale3``, the ring running 1 % or 3 % slower than at calibration
@@ -178,3 +180,8 @@ carries no short pulse, and the ring stops at once when dco_arm falls. New
 codes reach the DCO over 100 ps from about 40 ps after the reference edge, so
 about 4 % of each cycle runs at the previous codes, where the transistor loop
 has about 2 %.
+
+The model's TDC takes the thresholds that the threshold search finds on the
+TDC alone. In the transistor loop the centre decision flips about 3 to 5 ps
+earlier than the search puts it, so the model's centre differs from the loop's
+by that much.
