@@ -1,5 +1,7 @@
 # woltile
 
+## 1. Design
+
 woltile is the per-tile clock generator of a many-tile accelerator with per-tile
 voltage and frequency scaling. It is a bang-bang digital PLL that multiplies a
 400 MHz reference by an integer N of 8 to 15, to 3.2 to 6.0 GHz. Its phase
@@ -22,76 +24,152 @@ synthesisable SystemVerilog clocked by the reference.
                                                                  bias -> ring header
 ```
 
-## Results
+## 2. Results
 
-The table below gives the figures measured so far. Each names the bench that
-made it and whether it comes from the schematic (transistor netlists, no
-layout) or from the model. Nothing is drawn on ASAP7, so no figure comes from
-an extracted layout. Rows that are not met or not built yet stand in
-`signoff/pending`.
+The figures below come from the CI run of `signoff run signoff/woltile.toml`
+on a clean clone of commit 9b8df75, unless a line names another run. Each
+says whether it comes from the schematic (transistor netlists with estimated
+wire loads, no layout) or from the phase-domain model. Nothing is drawn on
+ASAP7, so no figure comes from an extracted layout. Rows that are not met or
+not built yet stand in `signoff/pending`, which CI prints.
 
-The block figures are worst cases over the corners tt, ss (0.665 V) and ff
-(0.735 V), at 0 and 105 °C where the row asks for both temperature ends.
+### 2.1 Rows of the specification
 
-| row | figure | limit | result | source | run |
-|---|---|---|---|---|---|
-| tuning_low | lowest frequency of the lowest band | ≤ 3.2 GHz | 2.746 GHz | schematic | dco bench, ff at 0 °C |
-| tuning_high | highest frequency of the highest band | ≥ 6.0 GHz | 7.028 GHz | schematic | dco bench, ss at 105 °C |
-| band_overlap | smallest overlap of adjacent bands | ≥ 25 % | 43.1 % (band 0) | schematic | dco bench, ss at 0 °C |
-| tres_low | Tres at code 0 | ≤ 2 ps | 0.468 ps | schematic | tdc bench, ss |
-| tres_high | Tres at code 127 | ≥ 12 ps | 19.96 ps | schematic | tdc bench, tt |
-| tres_monotonic | smallest Tres step | ≥ 0 ps | 0.091 ps | schematic | tdc bench, ff |
-| lock_typical | transistor loop locks and holds at 6.0 GHz | locked | locked | schematic | loop bench, tt |
-| lock_corners | the same at every corner | locked | locked at tt, ss and ff | schematic | loop bench in `signoff run`, tt, ss and ff |
-| power | loop supply power at 6.0 GHz | ≤ 30 mW | 5.03 mW | schematic | loop bench, tt |
-| relock | standby release to lock, retained codes, N = 15 | ≤ 150 ns | 50 ns at tt, ss and ff | model | model bench, tt, ss and ff |
-| relock_stretch | the same, stretch | ≤ 100 ns | 50 ns | model | model bench, tt, ss and ff |
-| dvfs_lock | ratio write to lock, worse of 8 to 15 and 15 to 8 | ≤ 600 ns | 57.5 ns (ff) | model | model bench, tt, ss and ff |
-| dvfs_frequency | worst 16-cycle frequency error from 600 ns after the step | ≤ 0.1 % | 0.161 % at tt (missed), 0.0044 % at ss, 0.0001 % at ff | model | model bench, tt, ss and ff |
-| dvfs_overshoot | highest cycle frequency over 6.0 GHz | ≤ 1.02 | 1.0068 (tt) | model | model bench, tt, ss and ff |
+Each row is given at the three corners of the sign-off: tt (0.700 V, 25 °C),
+ss (0.665 V, 105 °C) and ff (0.735 V, 0 °C). The DCO rows take the worse of
+0 and 105 °C at each corner. The rows are listed in the following table.
 
-The transistor loop at tt starts from the preset codes that its own open-loop
-runs choose at that corner (band 37, fine code 37.17, start trim 4) with a
-first time error of +85 ps (the DCO late), and runs 40 reference cycles after the ring
-fires. Lock is declared 43.75 ns (17.5 reference cycles) after the ring fires, and the output
-averaged over the last 16 cycles lies 0.0039 % from 6.0 GHz. The power
-figure covers the DCO, bias, TDC, divider and output buffer with its 100 fF
-load, not the logic. The run took 1473 s of CPU.
-In the whole `signoff run` of CI on a clean clone the loop also locked at ss
-(start error +91 ps, lock at 43.75 ns, 0.0066 %, 3.75 mW, 1301 s of CPU) and at
-ff (+86 ps, 43.75 ns, 0.0043 %, 7.04 mW, 1704 s of CPU), each run sharing the
-eight cores with the other benches. At ff the direct run is close to the 30
-minutes a corner past which the specification asks for the two-run form. Its lock transient is
-plotted in `doc/lock_transient.png`, made by `doc/plots/plot_lock.py` from the
-run's `loop_trace.csv`.
+| row | limit | tt | ss | ff | source | bench |
+|---|---|---|---|---|---|---|
+| tuning_low | ≤ 3.2 GHz | 2.551 | 2.260 | 2.746 | schematic | dco |
+| tuning_high | ≥ 6.0 GHz | 7.955 | 7.028 | 8.597 | schematic | dco |
+| band_overlap | ≥ 25 % | 47.38 | 43.08 | 51.95 | schematic | dco |
+| tres_low | ≤ 2 ps | 0.438 | 0.480 | 0.454 | schematic | tdc |
+| tres_high | ≥ 12 ps | 20.01 | 21.14 | 20.18 | schematic | tdc |
+| tres_monotonic | ≥ 0 ps | 0.118 | 0.157 | 0.097 | schematic | tdc |
+| power | ≤ 30 mW | 5.03 mW | (3.75 mW) | (7.04 mW) | schematic | loop |
+| lock_typical | locked | locked | | | schematic | loop |
+| lock_corners | locked | locked | locked | locked | schematic | loop |
+| model_agreement | ≤ 20 % | 5.83 | 2.17 | 4.96 | model against schematic | loop |
+| relock | ≤ 150 ns | 50 | 50 | 50 | model | model |
+| relock_stretch | ≤ 100 ns | 50 | 50 | 50 | model | model |
+| dvfs_lock | ≤ 600 ns | 47.5 | 47.5 | 47.5 | model | model |
+| dvfs_frequency | ≤ 0.1 % | 0.0004 | 0.0004 | 0.0024 | model | model |
+| dvfs_overshoot | ≤ 1.02 | 1.0068 | 1.0066 | 1.0024 | model | model |
+| logic_bench | 0 failures | 1 (not met) | | | logic bench | logic |
+| logic_reset | 0 unknown outputs | 0 | | | logic bench | logic |
+| tres_tracking | ≤ 15 % | not built | | | model | tracking |
+| centre_offset | ≤ 2.5 ps | not built | | | schematic | tdc_mismatch |
+| jitter, jitter_stretch | ≤ 5 ps, ≤ 4 ps | not built | | | estimate | jitter |
+| setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | not built | | | flow | flow |
 
-The model rows come from the phase-domain model (`doc/model.rst`), whose
-DCO band table, start and divider delays and TDC thresholds are measured on
-the transistor blocks of the same corner in the same bench run. No noise is
-injected. One bench run per corner calibrates all eight N, relocks from
-standby, steps N from 15 to 8 and back and holds each for 5 µs, and repeats
-relock and DVFS with stale codes and a late first edge. dvfs_frequency misses
-at tt because at N = 8 the time error drifts to 53 ps in tracking, lock is
-lost for 44 cycles, and the re-acquisition gives 0.161 %. The bench took
-227 s of CPU at tt, 208 s at ss and 211 s at ff, of which the block fit took
-171 to 192 s and the model run 33 to 35 s (870 to 1000 reference cycles a CPU
-second).
+The one failed check of the logic bench is a relock from entries 3 % stale,
+which takes 4.41 µs through a new band search against the bench's own bound of
+600 ns (section 3.3).
 
-Block figures that carry no row of their own are given in the table below.
+### 2.2 Transistor loop
 
-| figure | result | run |
+The loop bench runs the whole transistor deck (DCO, bias, TDC, divider and
+output buffer with its 100 fF load) with the logic in d_cosim, at N = 15, for
+40 reference cycles after the ring fires. It starts from preset codes that its
+own open-loop runs choose at the corner, with the start trim that gives a
+first time error of 60 to 100 ps. The run is locked when the lock detector is
+held over the last 16 cycles, |dt| stays within the Tres of code 127 on each
+of them (half the lo to hi spacing at the arbiters, found in the same run),
+the code changes sign at least twice among them, and the 16-cycle frequency
+lies within 0.1 % of 6.0 GHz. The runs are given in the following table.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| preset band, fine code, start trim | 37, 37.46, 4 | 52, 33.46, 0 | 30, 32.13, 7 |
+| first time error | +85.7 ps | +92.6 ps | +88.4 ps |
+| lock declared after the ring fires | 43.75 ns | 43.75 ns | 43.75 ns |
+| lock held over the last cycles | 24 | 25 | 26 |
+| largest \|dt\| in the last 16 cycles, against the Tres bound | 7.86 / 19.29 ps | 9.71 / 20.30 ps | 7.37 / 19.50 ps |
+| code sign changes in the last 16 cycles | 5 | 4 | 5 |
+| 16-cycle frequency error | 0.0059 % | 0.0015 % | 0.0046 % |
+| time to a quarter of the step, transistors and model | 11.38, 12.04 ns | 12.61, 12.88 ns | 11.55, 12.12 ns |
+| supply power | 5.03 mW | 3.75 mW | 7.04 mW |
+| CPU time, of which a reference cycle | 1067 s, 18.0 s | 920 s, 15.4 s | 1171 s, 20.2 s |
+
+The power covers the DCO, bias, TDC, divider and output buffer, not the logic.
+Model agreement compares the time for the error to fall to a quarter of the
+start step on transistors with the same time on the phase-domain model, run
+from the loop's own preset, first time error and thresholds. The 40-cycle run
+ends in the second gear, so the gear shifts are judged in the model and the
+logic bench. The same loop at N = 8 and 11 at every corner runs outside CI
+with `make loops`, whose results are in `doc/loops.rst`: all six lock, and
+the run at N = 11, ff counts as failed only because its start trim reaches a
+first time error of −47 ps, short of the 60 ps that the bench asks for. The
+lock transient of an earlier run at tt is plotted in `doc/lock_transient.png`,
+made by `doc/plots/plot_lock.py` from the run's `loop_trace.csv`.
+
+### 2.3 Phase-domain model
+
+The model (`doc/model.rst`) takes its DCO band table, start and divider delays
+and TDC thresholds from transistor runs of the blocks at the same corner in
+the same bench run, and runs the logic itself in d_cosim. No noise is injected
+yet, so its figures are those of a noiseless loop. One run at each corner
+calibrates all eight N, relocks from standby at N = 15, steps N from 15 to 8
+and back, holds each N for 5 µs past the last gear shift, and repeats relock
+and DVFS with stale codes, a late first edge and a 1 % frequency step in
+tracking. The figures without a row of their own are given in the following
+table.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| cold start of all eight N | 36.1 µs | 47.3 µs | 31.8 µs |
+| relock, first edge up to one DCO period late | 107.5 ns | 137.5 ns | 62.5 ns |
+| relock with codes 1 % stale | 310 ns | 337.5 ns | 282.5 ns |
+| DVFS with codes 1 % stale | 307.5 ns | 335 ns | 280 ns |
+| relock with codes 3 % stale | no lock in 1.5 µs | no lock in 1.5 µs | no lock in 1.5 µs |
+| DVFS with codes 3 % stale | 2.43 µs | no lock in 3 µs | no lock in 3 µs |
+| largest \|dt\| over 5 µs in tracking, N = 8 and 15 | 0.40, 0.54 ps | 0.34, 0.89 ps | 2.78, 0.58 ps |
+| unlocked cycles in those 5 µs | 0 | 0 | 0 |
+| 1 % step in tracking: unlocked cycles, settled within 25 ps after | 273, 1452.5 ns | 281, 1612.5 ns | 259, 740 ns |
+| reference cycles a CPU second of the model run | 929 | 909 | 840 |
+| bench CPU time (block fit and model) | 200 s | 214 s | 212 s |
+
+### 2.4 Block figures without a row
+
+The figures below come from the block benches of the same CI run. They are
+given in the following table.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fine step at 6.0 GHz, 0 / 105 °C | 0.111 / 0.117 % | 0.103 / 0.110 % | 0.118 / 0.124 % |
+| ring power at 6.0 GHz, 0 / 105 °C | 4.59 / 4.67 mW | 3.35 / 3.41 mW | 6.59 / 6.65 mW |
+| start delay at trim 0, 0 / 105 °C | 116 / 132 ps | 142 / 159 ps | 99 / 113 ps |
+| fastest cycle after a stop and band change, over the steady one | 1.0020 | 1.0013 | 1.0013 |
+| TDC centre threshold, code 64 | +0.15 ps | +0.26 ps | +0.15 ps |
+| TDC hi − mid, mid − lo, flag − mid, code 64 | 10.19, 9.47, 20.96 ps | 10.58, 10.04, 21.91 ps | 10.11, 9.64, 21.14 ps |
+| TDC wrong decisions, fb 0.4 to 1.1 ns early and late | 0 | 0 | 0 |
+| TDC power at 400 MHz | 0.017 mW | 0.015 mW | 0.021 mW |
+
+The divider and output buffer carry no row, so `signoff run` does not run
+their benches. Outside CI (`signoff sim signoff/woltile.toml divider`, tt)
+the divider counts correctly up to 10 GHz, the top of its list, at N = 8 and
+15, with its first edge on clock edge N and 97.3 ps from that edge to clk_fb.
+The output buffer (`signoff sim signoff/woltile.toml clock_buffer`, tt) gives
+a duty cycle of 50.4 % and draws 0.35 mW.
+
+### 2.5 CPU time
+
+Each bench prints its CPU time. The times of the CI run are given in the
+following table, with eight cores shared by all benches.
+
+| bench | runs | CPU time a run |
 |---|---|---|
-| fine step at 6.0 GHz | 6.66 MHz (0.111 %) | dco bench, tt at 25 °C |
-| ring power at 6.0 GHz | 4.65 mW, header drop 25 mV | dco bench, tt at 25 °C |
-| start delay, trim 0 | 121 ps from ref to the first ring edge | dco bench, tt at 25 °C |
-| divider count | correct up to 10 GHz (the top of the list) at N = 8 and 15 | divider bench, tt, ss and ff |
-| divider latency | 97 ps, first edge on clock edge N | divider bench, tt |
-| output buffer | duty 50.4 %, edges 18 ps, 0.35 mW | clock_buffer bench, tt |
-| TDC thresholds at code 64 | +10.1, -9.6 and +21.0 ps from the centre | tdc bench, tt |
+| dco | tt, ss, ff at 0 and 105 °C | 250 to 327 s |
+| tdc | tt, ss, ff | 144 to 158 s |
+| model (block fit and model run) | tt, ss, ff | 200 to 214 s |
+| loop (transistor loop, threshold search, model agreement) | tt, ss, ff | 920 to 1171 s |
+| logic | once | 102 s |
+| fault_circuit_model (model bench on the patched copy) | tt, ss, ff | 177 to 206 s |
+| fault_logic (logic bench on the patched copy) | once | about 110 s |
 
-The other rows of the specification (resolution tracking, centre offset,
-jitter and the flow) wait for parts that are not built yet, as
-`signoff/pending` lists. The logic bench is described in section 3.
+The whole `.ci/run`, from the package install to the last line, took 30 min
+26 s of wall time and 7007 s of user CPU time on eight cores.
 
 ## 3. Registers
 
@@ -260,14 +338,16 @@ bench with injected noise must still confirm it.
 The five misses at shift 8 all have the 0.14 % step with Tres at 14 ps. In
 each, tracking lets the time error reach 28 to 52 ps and lock is lost once.
 
-## Use
+## 4. Use
 
 `make loop` runs the main job, the closed transistor loop at the typical corner
 through `signoff sim`. `make -j2 loops` runs the same loop at N = 8 and 11 at
 tt, ss and ff outside CI (six runs of 15 to 30 CPU minutes each) and writes
 their figures to `doc/loops.rst`. The loop bench reads N from the environment
-variable WOLTILE_LOOP_N and runs N = 15 when it is not set. `make test` passes the tests: the Tcl measurement
-library's known-answer tests and the self-checking logic bench in Icarus.
+variable WOLTILE_LOOP_N and runs N = 15 when it is not set. `make model`
+runs the phase-domain model bench at one corner. `make test` passes the
+tests: the Tcl measurement library's known-answer tests and the
+self-checking logic bench in Icarus against its listed misses.
 `make benches` runs the block benches at one corner (`CORNER=tt` by default),
 and `make signoff` runs the whole sign-off. `make gear-sweep` runs the gear
 sweep of section 3.3 at `SHIFT=6`, the reset value, unless given another
@@ -280,14 +360,14 @@ SIGNOFF PASS, the last line of `signoff run signoff/woltile.toml`, is signed
 off. Until then the run ends in SIGNOFF OPEN, with every open item listed in
 `signoff/pending`, which CI prints.
 
-## Layout of the repository
+## 5. Layout of the repository
 
 | folder | content |
 |---|---|
 | circuits | one subcircuit a file, and the top netlist `woltile.sp` |
 | benches | Tcl command benches and their libraries |
 | rtl, tb | logic and its self-checking bench |
-| model | d_cosim wrapper of the logic, behavioural DCO, TDC and divider |
+| model | phase-domain DCO and the d_cosim wrappers of the logic, behavioural DCO, TDC and divider |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| tests | Tcl tests, their cases and the logic bench's listed misses |
-| doc | datasheet notes, design review and failure notes |
+| tests | Tcl tests, their cases, the logic bench's listed misses and the fault patches |
+| doc | model description, loops at N = 8 and 11, design review and failure notes |
