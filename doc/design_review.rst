@@ -148,12 +148,14 @@ its state in the design, and the test or run that covers it or will.
        6.9 GHz at band 48, which the divider is only required to count up
        to 6.2 GHz, so a dropped edge sends the search to a wrong band.
      - likely miss of cold start
-     - The transistor divider counts correctly at 10 GHz, the top of its
-       bench list, at tt, ss and ff. The band search is not built yet; its
-       rule is to search upward from the lowest band, continuing from the
-       previous N's band.
-     - divider bench ``fmax_n15_ghz`` and ``fmax_n8_ghz`` at every corner.
-       The search itself waits for the sequencer (pending ``band_search``).
+     - The band search steps upward, from band 0 for N = 8 and from the
+       previous N's band after that, and ends at the first band that counts
+       past the target, so the ring runs at most one band above 6.0 GHz.
+       The transistor divider counts correctly at 10 GHz, above the top band
+       at ff (9.56 GHz at 0 °C), at tt, ss and ff.
+     - Logic bench case (f): the ring never runs above 6.019 GHz in a cold
+       start (one band step above 6.0 GHz is 6.095 GHz). Divider bench
+       ``fmax_n15_ghz`` and ``fmax_n8_ghz`` at every corner.
    * - R2
      - The fine span of about 7 % cannot hold a band chosen at one supply and
        temperature when the supply moves 5 % or the die heats, because a
