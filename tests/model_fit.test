@@ -77,7 +77,7 @@ test start-delay {ring edge at 252.5 ps after ref at 102.5 ps gives 150 ps} -bod
     close_to [fit::start_delay $times $ref $osc 0.35] 150e-12 0.01e-12
 } -result ok
 
-test start-delay-swapped {ref and osc swapped fail, because the ring would lead} -body {
+test start-delay-swapped {ref and osc swapped fail, because the ring would come first} -body {
     lassign [start_waves] times ref osc
     fit::start_delay $times $osc $ref 0.35
 } -returnCodes error -match glob -result {*ahead of the ref edge*}
