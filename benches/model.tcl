@@ -49,6 +49,7 @@ set relock_cycles  600
 set dvfs_cycles    1200
 set hold_segment   2400
 set step_cycles    1500
+set step2_cycles   1500
 
 set corner    [spice::corner]
 set start_cpu [spice::cpu_seconds]
@@ -123,7 +124,14 @@ foreach {stale slot} {1 1 3 2} {
     step dvfs_up_stale$stale    $dvfs_cycles     $RATIO 7
     set step_cycles $dvfs_cycles
 }
-step end           $dvfs_cycles     $model::op_end 0
+# Loss of lock from a step of the ring 2 % slower and 2 % faster in tracking,
+# between the 1 % and 3 % slots, from a relock at the 1 % slot
+step {}            $dvfs_cycles     $CONTROL $SLEEPING
+step {}            1                $model::op_slot 1
+step {}            $standby_cycles  $CONTROL $RUNNING
+step step_slow2    $dvfs_cycles     $model::op_slot 2
+step step_fast2    $step2_cycles    $model::op_slot 1
+step end           $step2_cycles    $model::op_end 0
 
 set lines [lmap item $steps {lrange $item 1 3}]
 set names [lmap item $steps {lindex $item 0}]
@@ -350,23 +358,31 @@ foreach {name n} {dvfs_down 8 dvfs_up 15} {
 }
 
 # ------------------------------------------------------------------------------
-# 1 % frequency step in tracking
+# Frequency steps in tracking
 # ------------------------------------------------------------------------------
+# The time error is taken as the TDC sees it, wrapped into the half periods,
+# because a loop that slips whole periods and locks again is locked.
 
-set event [action frequency_step]
-if {$event ne ""} {
-    set end   [segment_end frequency_step]
-    set times [lmap cycle [column cycle $event $end] {edge_time $cycle}]
-    set dts   [measure::wrap_period [column dt $event $end] $period]
-    set settle [measure::settle_time $times $dts [edge_time $event] $step_limit]
+proc step_figures {label name} {
+    set event [action $name]
+    if {$event eq ""} {
+        puts "${label}_locked = 0"
+        return
+    }
+    set end    [segment_end $name]
+    set times  [lmap cycle [column cycle $event $end] {edge_time $cycle}]
+    set dts    [measure::wrap_period [column dt $event $end] $::period]
+    set settle [measure::settle_time $times $dts [edge_time $event] $::step_limit]
     set locked_end [lindex [column locked $end $end] 0]
-    puts [format "step1_dt_max_ps = %.2f" [expr {abs([measure::largest_magnitude $dts]) * 1e12}]]
-    puts [format "step1_unlocked_cycles = %d" [measure::count_low [column locked $event $end]]]
-    puts [format "step1_settle_ns = %.2f" [expr {$settle eq "" ? ($end - $event + 1) * $period * 1e9 : $settle * 1e9}]]
-    puts [format "step1_locked = %d" [expr {$settle ne "" && $locked_end == 1}]]
-} else {
-    puts "step1_locked = 0"
+    puts [format "${label}_dt_max_ps = %.2f" [expr {abs([measure::largest_magnitude $dts]) * 1e12}]]
+    puts [format "${label}_unlocked_cycles = %d" [measure::count_low [column locked $event $end]]]
+    puts [format "${label}_settle_ns = %.2f" [expr {$settle eq "" ? ($end - $event + 1) * $::period * 1e9 : $settle * 1e9}]]
+    puts [format "${label}_locked = %d" [expr {$settle ne "" && $locked_end == 1}]]
 }
+
+step_figures step1      frequency_step
+step_figures step_slow2 step_slow2
+step_figures step_fast2 step_fast2
 
 # ------------------------------------------------------------------------------
 # Cost

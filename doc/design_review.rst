@@ -239,7 +239,11 @@ now carries, and the test or run that covers it.
        and a second latch keeps the tail of a late pulse from setting it.
      - tdc bench ``early_late_errors`` (fb 0.4, 0.8 and 1.1 ns early and late,
        codes 22 and 127) is 0 at tt, ss and ff. The model wraps the time error
-       into the reference half periods as the repaired TDC does.
+       into the reference half periods as the repaired TDC does, and its
+       bench steps the ring 2 % slower and 2 % faster in tracking
+       (``step_slow2_*``, ``step_fast2_*``). Both relock at tt and ff within
+       1.5 µs, and neither relocks within 3.75 µs at ss (pending
+       ``review_loss_2pct``).
    * - L3
      - The flag sits about 2.15 arbiter spacings from the centre, and Tres
        was taken from delay-cell taps, so tracking settles low.

@@ -160,6 +160,10 @@ scenario in one ngspice run, in the order of the following table.
        (until |dt| stays within 25 ps), ``step1_locked``, with dt wrapped
        into the half periods as the TDC sees it, because a loop that slips
        whole periods and locks again is locked
+   * - steps of 2 % in tracking, from a relock at the 1 % slot, the ring
+       2 % slower (1 % to 3 % slot) and then 2 % faster (back)
+     - ``step_slow2_*`` and ``step_fast2_*``, the same figures as the 1 %
+       step
    * - relock and DVFS with codes 1 % and 3 % stale
      - the relock and DVFS figures with the suffix ``_stale1`` or
        ``_stale3``, the ring running 1 % or 3 % slower than at calibration

@@ -112,8 +112,8 @@ the same bench run, and runs the logic itself in d_cosim. No noise is injected
 yet, so its figures are those of a noiseless loop. One run at each corner
 calibrates all eight N, relocks from standby at N = 15, steps N from 15 to 8
 and back, holds each N for 5 µs past the last gear shift, and repeats relock
-and DVFS with stale codes, a late first edge and a 1 % frequency step in
-tracking. The figures without a row of their own are given in the following
+and DVFS with stale codes, a late first edge, a 1 % frequency step in
+tracking, and steps of the ring 2 % slower and 2 % faster in tracking. The figures without a row of their own are given in the following
 table.
 
 | figure | tt | ss | ff |
@@ -127,6 +127,8 @@ table.
 | largest \|dt\| over 5 µs in tracking, N = 8 and 15 | 0.40, 0.54 ps | 0.34, 0.89 ps | 2.78, 0.58 ps |
 | unlocked cycles in those 5 µs | 0 | 0 | 0 |
 | 1 % step in tracking: unlocked cycles, settled within 25 ps after | 273, 1452.5 ns | 281, 1612.5 ns | 259, 740 ns |
+| 2 % slower in tracking: unlocked cycles, settled within 25 ps after | 596, 1480 ns | 1500, not in 3.75 µs | 524, 1297.5 ns |
+| 2 % faster in tracking: unlocked cycles, settled within 25 ps after | 598, 1490 ns | 1500, not in 3.75 µs | 531, 1325 ns |
 | reference cycles a CPU second of the model run | 929 | 909 | 840 |
 | bench CPU time (block fit and model) | 200 s | 214 s | 212 s |
 
