@@ -264,6 +264,18 @@ so its centre differs from the loop's by that much. This is not fixed. The
 tdc_mismatch bench and the tracking bench, which need the centre to within a
 fraction of Tres, must drive fb as the divider does.
 
+1.29 No recovery from a 2 % step at ss
+--------------------------------------
+
+In the model bench the ring stepped 2 % slower or 2 % faster in tracking at
+N = 15 loses lock and relocks through the first gear within 1.5 µs at tt and
+ff, but at ss neither step relocks within 3.75 µs. The time error then moves
+about 50 ps a cycle and slips half a reference period in about 25 cycles,
+while the first gear's integral moves the fine code by less than the error
+in that time, so the TDC's sign turns before the integrator has caught up.
+This is not fixed. A frequency detector ahead of the first gear, for example
+a short count of the band counter on loss of lock, would remove it.
+
 2. Phase model
 ==============
 

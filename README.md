@@ -27,7 +27,7 @@ synthesisable SystemVerilog clocked by the reference.
 ## 2. Results
 
 The figures below come from the CI run of `signoff run signoff/woltile.toml`
-on a clean clone of commit 9b8df75, unless a line names another run. Each
+on a clean clone of commit 3eca033, unless a line names another run. Each
 says whether it comes from the schematic (transistor netlists with estimated
 wire loads, no layout) or from the phase-domain model. Nothing is drawn on
 ASAP7, so no figure comes from an extracted layout. Rows that are not met or
@@ -90,7 +90,7 @@ lies within 0.1 % of 6.0 GHz. The runs are given in the following table.
 | 16-cycle frequency error | 0.0059 % | 0.0015 % | 0.0046 % |
 | time to a quarter of the step, transistors and model | 11.38, 12.04 ns | 12.61, 12.88 ns | 11.55, 12.12 ns |
 | supply power | 5.03 mW | 3.75 mW | 7.04 mW |
-| CPU time, of which a reference cycle | 1067 s, 18.0 s | 920 s, 15.4 s | 1171 s, 20.2 s |
+| CPU time, of which a reference cycle | 1409 s, 23.4 s | 1205 s, 19.5 s | 1489 s, 25.0 s |
 
 The power covers the DCO, bias, TDC, divider and output buffer, not the logic.
 Model agreement compares the time for the error to fall to a quarter of the
@@ -113,8 +113,8 @@ yet, so its figures are those of a noiseless loop. One run at each corner
 calibrates all eight N, relocks from standby at N = 15, steps N from 15 to 8
 and back, holds each N for 5 µs past the last gear shift, and repeats relock
 and DVFS with stale codes, a late first edge, a 1 % frequency step in
-tracking, and steps of the ring 2 % slower and 2 % faster in tracking. The figures without a row of their own are given in the following
-table.
+tracking, and steps of the ring 2 % slower and 2 % faster in tracking. The
+figures without a row of their own are given in the following table.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -129,8 +129,8 @@ table.
 | 1 % step in tracking: unlocked cycles, settled within 25 ps after | 273, 1452.5 ns | 281, 1612.5 ns | 259, 740 ns |
 | 2 % slower in tracking: unlocked cycles, settled within 25 ps after | 596, 1480 ns | 1500, not in 3.75 µs | 524, 1297.5 ns |
 | 2 % faster in tracking: unlocked cycles, settled within 25 ps after | 598, 1490 ns | 1500, not in 3.75 µs | 531, 1325 ns |
-| reference cycles a CPU second of the model run | 929 | 909 | 840 |
-| bench CPU time (block fit and model) | 200 s | 214 s | 212 s |
+| reference cycles a CPU second of the model run | 974 | 976 | 976 |
+| bench CPU time (block fit and model) | 212 s | 224 s | 209 s |
 
 ### 2.4 Block figures without a row
 
@@ -162,16 +162,19 @@ following table, with eight cores shared by all benches.
 
 | bench | runs | CPU time a run |
 |---|---|---|
-| dco | tt, ss, ff at 0 and 105 °C | 250 to 327 s |
-| tdc | tt, ss, ff | 144 to 158 s |
-| model (block fit and model run) | tt, ss, ff | 200 to 214 s |
-| loop (transistor loop, threshold search, model agreement) | tt, ss, ff | 920 to 1171 s |
-| logic | once | 102 s |
-| fault_circuit_model (model bench on the patched copy) | tt, ss, ff | 177 to 206 s |
-| fault_logic (logic bench on the patched copy) | once | about 110 s |
+| dco | tt, ss, ff at 0 and 105 °C | 290 to 329 s |
+| tdc | tt, ss, ff | 137 to 187 s |
+| model (block fit and model run) | tt, ss, ff | 209 to 224 s |
+| loop (transistor loop, threshold search, model agreement) | tt, ss, ff | 1205 to 1489 s |
+| logic | once | 115 s |
+| fault_circuit_model (model bench on the patched copy) | tt, ss, ff | 206 to 224 s |
+| fault_logic (logic bench on the patched copy, `make test-rtl`) | once | not printed, about 110 s |
 
-The whole `.ci/run`, from the package install to the last line, took 30 min
-26 s of wall time and 7007 s of user CPU time on eight cores.
+The CPU time of a run grows with the load of the machine. In an earlier CI
+run of commit 9b8df75, with the same code apart from the model bench's 2 %
+steps, the loop took 920 to 1171 s. The whole `.ci/run`, from the package
+install to the last line, took 36 min 4 s of wall time and 8109 s of user CPU
+time on eight cores, of which the spec check took 1817 s and the faults 230 s.
 
 ## 3. Registers
 
