@@ -11,7 +11,7 @@ RTL      := $(wildcard rtl/*.sv)
 BEHAV_VA := $(wildcard model/behavioural/*.va)
 export TMPDIR := /tmp
 
-.PHONY: all build test test-tcl test-rtl gear-sweep loop loop-behavioural loops loops-table model benches signoff clean
+.PHONY: all build test test-tcl test-rtl test-py budget noise-sizes phase-noise-plot gear-sweep loop loop-behavioural loops loops-table model benches signoff clean
 
 all: build
 
@@ -46,10 +46,14 @@ $(BUILD)/behavioural/%.osdi: model/behavioural/%.va
 # Tests
 # ------------------------------------------------------------------------------
 
-test: test-rtl test-tcl
+test: test-rtl test-tcl test-py
 
 test-tcl:
 	tclsh tests/all.tcl
+
+# The listed misses of the budget are strict xfails.
+test-py:
+	python3 -m pytest -q budget/tests
 
 # Misses listed in tests/logic_misses.txt stay in the bench and do not fail here.
 test-rtl: $(BUILD)/woltile_ctrl_tb.vvp
@@ -103,6 +107,28 @@ $(LOOP_RUNS): loop_n%: build
 	mkdir -p $(BUILD)/loops
 	WOLTILE_LOOP_N=$(word 1,$(subst _, ,$*)) $(SIGNOFF) sim $(CONFIG) loop \
 	    --corner $(word 2,$(subst _, ,$*)) --out $(BUILD)/loops/$@ > $(BUILD)/loops/$@.out 2>&1 || true
+
+# ------------------------------------------------------------------------------
+# Jitter budget and the model's noise sizes
+# ------------------------------------------------------------------------------
+# One jitter bench run at tt feeds the budget, model/noise_sizes.tcl and the
+# phase-noise plot. Commit first, so that the generated file names the run.
+
+JITTER_RUN  := $(BUILD)/jitter
+JITTER_JSON := $(JITTER_RUN)/spec/jitter/tt/jitter_budget.json
+
+budget: build
+	$(SIGNOFF) sim $(CONFIG) jitter --corner tt --out $(JITTER_RUN)
+
+# Both read the run that make budget left in $(JITTER_RUN).
+noise-sizes:
+	python3 -m budget.noise_sizes $(JITTER_JSON) \
+	    --run "$(SIGNOFF) sim $(CONFIG) jitter --corner tt, commit $$(git rev-parse --short HEAD)" > $(BUILD)/noise_sizes.tcl
+	mv $(BUILD)/noise_sizes.tcl model/noise_sizes.tcl
+
+phase-noise-plot:
+	python3 doc/plots/plot_phase_noise.py $(JITTER_JSON) doc/phase_noise.png \
+	    "signoff sim jitter, tt, commit $$(git rev-parse --short HEAD)"
 
 benches: build
 	for bench in dco tdc divider clock_buffer; do \

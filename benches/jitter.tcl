@@ -1,0 +1,158 @@
+# ==============================================================================
+# jitter.tcl  jitter estimate of the loop at 6.0 GHz
+# ==============================================================================
+
+set here [file dirname [info script]]
+set root [file dirname [file normalize $here]]
+source [file join $here lib spice.tcl]
+source [file join $here lib measure.tcl]
+source [file join $here lib dco_fixture.tcl]
+source [file join $here lib jitter_decks.tcl]
+
+set corner [spice::corner]
+set vdd    [dict get $corner vdd]
+set dir    [dict get $corner dir]
+set target 6.0e9
+
+# ------------------------------------------------------------------------------
+# Codes at 6.0 GHz
+# ------------------------------------------------------------------------------
+# Bands at fine code 32 bracket the target, three codes far apart place it
+# in the chosen band, and three codes four loads apart around it give the
+# local fine gain, as in the dco bench.
+
+set bands {20 28 36 44 52 60}
+set codes {}
+foreach band $bands {
+    lappend codes [list $band 32 0 [expr {[llength $codes] ? 300e-12 : 800e-12}] 0.9e-9]
+}
+set segments [dco::timed $codes]
+set band_f [dco::segment_frequencies [dco::code_run $corner jitter_bands $segments 2.5e-12] $vdd $segments]
+
+set band -1
+foreach low [lrange $bands 0 end-1] high [lrange $bands 1 end] \
+        f_low [lrange $band_f 0 end-1] f_high [lrange $band_f 1 end] {
+    if {$f_low <= $target && $target <= $f_high} {
+        set band [expr {int(round($low + ($high - $low) * ($target - $f_low) / ($f_high - $f_low)))}]
+    }
+}
+if {$band < 0} {
+    error "jitter: no band brackets [expr {$target / 1e9}] GHz at fine code 32 ([join [lmap f $band_f {format %.3f [expr {$f / 1e9}]}]] GHz)"
+}
+
+set segments [dco::timed [list [list $band 16 0 800e-12 0.9e-9] [list $band 32 0 300e-12 0.9e-9] [list $band 48 0 300e-12 0.9e-9]]]
+lassign [dco::segment_frequencies [dco::code_run $corner jitter_span $segments 2.5e-12] $vdd $segments] f16 f32 f48
+set fine [expr {int(round(32 + 16.0 * ($f32 - $target) / ($f32 - $f48)))}]
+if {$f16 <= $f48 || $fine < 4 || $fine > 59} {
+    error "jitter: band $band does not reach [expr {$target / 1e9}] GHz inside fine codes 4 to 59 ([format %.3f/%.3f/%.3f [expr {$f16 / 1e9}] [expr {$f32 / 1e9}] [expr {$f48 / 1e9}]] GHz at 16/32/48)"
+}
+
+set segments [dco::timed [list \
+    [list $band [expr {$fine - 4}] 0 800e-12 1.2e-9] \
+    [list $band $fine              0 300e-12 1.2e-9] \
+    [list $band [expr {$fine + 4}] 0 300e-12 1.2e-9]]]
+lassign [dco::segment_frequencies [dco::code_run $corner jitter_fine $segments 1e-12] $vdd $segments] f_before f_ring f_after
+set fine_gain [expr {($f_before - $f_after) / 8.0}]
+if {$fine_gain <= 0} {
+    error "jitter: fine loads do not lower the frequency in band $band"
+}
+set period [expr {1.0 / $f_ring}]
+
+# ------------------------------------------------------------------------------
+# Kicked ring
+# ------------------------------------------------------------------------------
+# Ring nodes take 2 fC against about 150 fC of swing, and vring 100 fC
+# against its 20 pF. The unkicked lead-in from 0.6 ns is the reference, and
+# the unkicked tail checks that its period held. The last four kicks repeat
+# four ring1 phases at twice the charge, to show that the shifts are linear.
+
+set kicks {}
+foreach {node count charge} {ring1 16 2e-15 ring2 10 2e-15 ring3 10 2e-15 vring 6 100e-15} {
+    for {set slot 0} {$slot < $count} {incr slot} {
+        lappend kicks [list $node $charge [expr {($slot + 0.5) / $count}]]
+    }
+}
+foreach slot {2 6 10 14} {
+    lappend kicks [list ring1 4e-15 [expr {($slot + 0.5) / 16}]]
+}
+set lead_from 0.6e-9
+set first     2.0e-9
+set plan [jitter::kick_plan $first $period 3 $kicks]
+set stop [expr {[lindex $plan end 0] + 12 * $period}]
+set step [expr {$period / 200.0}]
+set kicked [jitter::transient $corner jitter_kicked [list $band $fine] $stop $step $plan]
+jitter::write_plan [file join $dir jitter_kicks.txt] $plan
+
+# ------------------------------------------------------------------------------
+# Noise at frozen points of the cycle
+# ------------------------------------------------------------------------------
+# 24 instants over the cycle that starts at the first osc rising edge after
+# the start of the lead-in
+
+set times [dict get $kicked time]
+set edge ""
+foreach rise [measure::crossings $times [dict get $kicked v(osc)] [expr {$vdd / 2.0}] rise] {
+    if {$rise > $lead_from} {
+        set edge $rise
+        break
+    }
+}
+if {$edge eq "" || $edge + $period > $first} {
+    error "jitter: no whole unkicked cycle in the lead-in"
+}
+set points 24
+set noise_path [file join $dir jitter_noise.txt]
+set handle [open $noise_path w]
+puts $handle "# phase node device total_a2hz flicker_a2hz (at 1 MHz)"
+for {set point 0} {$point < $points} {incr point} {
+    set phase [expr {double($point) / $points}]
+    set index [lsearch -sorted -real -bisect $times [expr {$edge + $phase * $period}]]
+    set levels {}
+    foreach node [concat $jitter::forced $jitter::held] {
+        dict set levels $node [lindex [dict get $kicked v(xdco.$node)] $index]
+    }
+    dict set levels run [lindex [dict get $kicked v(run)] $index]
+    if {$point == 0} {
+        set levels_zero $levels
+    }
+    foreach row [jitter::frozen_deck $corner [format jitter_frozen%02d $point] [list $band $fine] $levels] {
+        puts $handle [format "%.4f %s %s %.6e %.6e" $phase {*}$row]
+    }
+}
+close $handle
+
+set devices {}
+foreach row [jitter::frozen_noise vring [spice::text [file join $dir jitter_frozen00.vring.noise]]] {
+    if {[regexp {\.xbias\.} [lindex $row 1]]} {
+        lappend devices [lindex $row 1]
+    }
+}
+if {[llength $devices] == 0} {
+    error "jitter: no bias device in the noise at vring"
+}
+set bias_path [file join $dir jitter_bias.txt]
+set handle [open $bias_path w]
+puts $handle "# frequency_hz device density_a2hz (into vring at phase 0)"
+foreach row [jitter::bias_sweep $corner jitter_bias [list $band $fine] $levels_zero $devices] {
+    puts $handle [format "%.6e %s %.6e" {*}$row]
+}
+close $handle
+
+# ------------------------------------------------------------------------------
+# Budget
+# ------------------------------------------------------------------------------
+
+set handle [open [file join $dir jitter_run.txt] w]
+puts $handle "corner [dict get $corner corner]"
+foreach {name value} [list band $band fine $fine f_ring_hz $f_ring fine_gain_hz $fine_gain \
+        vdd $vdd edge_level [expr {$vdd / 2.0}] lead_from_s $lead_from \
+        kicked [file join $dir jitter_kicked.txt] \
+        kicks [file join $dir jitter_kicks.txt] noise $noise_path bias $bias_path] {
+    puts $handle "$name $value"
+}
+close $handle
+
+cd $root
+set budget [exec python3 -m budget.bench [file join $dir jitter_run.txt] 2>@stderr]
+puts $budget
+puts [format "cpu_s = %.1f" [spice::cpu_seconds]]

@@ -1,0 +1,187 @@
+# ==============================================================================
+# jitter_decks.tcl  kicked ring and frozen noise decks of the DCO
+# ==============================================================================
+
+namespace eval jitter {
+    variable forced  {ring1 ring2 ring3 vring}
+    variable held    {vgate armed_n fire fire_n stop_n run_n}
+    variable vectors {v(osc) v(xdco.ring1) v(xdco.ring2) v(xdco.ring3) v(xdco.vring) v(vbp)
+                      v(xdco.vgate) v(xdco.armed_n) v(xdco.fire) v(xdco.fire_n) v(xdco.stop_n)
+                      v(xdco.run_n) v(run)}
+}
+
+# ------------------------------------------------------------------------------
+# Kicks
+# ------------------------------------------------------------------------------
+
+# Kick plan {time node charge} from a list of {node charge phase}. Each kick
+# lands at its phase after an osc rising edge, at least spacing periods
+# after the one before.
+proc jitter::kick_plan {edge period spacing entries} {
+    set plan {}
+    set cycle 0
+    set last 0.0
+    foreach entry $entries {
+        lassign $entry node charge phase
+        set cycle [expr {max($cycle, int(ceil($last + $spacing - $phase)))}]
+        set last [expr {$cycle + $phase}]
+        lappend plan [list [expr {$edge + $last * $period}] $node $charge]
+    }
+    return $plan
+}
+
+# Triangular current pulses 4 ps wide at the base, whose peak is the charge
+# over 2 ps
+proc jitter::kick_sources {plan} {
+    set width 4e-12
+    set lines {}
+    foreach node [lsort -unique [lmap kick $plan {lindex $kick 1}]] {
+        set points [list 0 0]
+        foreach kick $plan {
+            lassign $kick time target charge
+            if {$target ne $node} {
+                continue
+            }
+            lappend points [format %.6e $time] 0 \
+                [format %.6e [expr {$time + $width / 2.0}]] [format %.6e [expr {2.0 * $charge / $width}]] \
+                [format %.6e [expr {$time + $width}]] 0
+        }
+        lappend lines "ikick_$node 0 xdco.$node pwl([join $points { }])"
+    }
+    return [join $lines \n]
+}
+
+proc jitter::write_plan {path plan} {
+    set handle [open $path w]
+    puts $handle "# time_s node charge_c"
+    foreach kick $plan {
+        puts $handle [format "%.9e %s %.6e" {*}$kick]
+    }
+    close $handle
+}
+
+# ------------------------------------------------------------------------------
+# Transient at fixed codes
+# ------------------------------------------------------------------------------
+
+proc jitter::transient {corner name codes stop step {plan {}}} {
+    lassign $codes band fine
+    set segments [list [list 0.0 $band $fine 0 0 $stop]]
+    set data [file join [dict get $corner dir] $name.txt]
+    set body "[dco::fixture 0]\n[dco::code_sources_armed $corner $segments]\n"
+    if {[llength $plan] > 0} {
+        append body "[jitter::kick_sources $plan]\n"
+    }
+    append body "[dco::initial_state [dict get $corner vdd]]\n"
+    append body ".options method=trap klu\n.tran @step@ [format %.4e $stop] 0 @step@\n"
+    append body ".control\nrun\nwrdata $data [join $jitter::vectors]\n.endc\n"
+    spice::run_tried $corner $name [spice::steps_from $step] $body
+    return [spice::read_wrdata $data $jitter::vectors]
+}
+
+# ------------------------------------------------------------------------------
+# Frozen ring
+# ------------------------------------------------------------------------------
+# The ring nodes and vring are held at their values at one instant of the
+# cycle, each through 1 mOhm without noise, so that the noise current each
+# device drives into a held node reads as 1 mOhm times that current. KLU is
+# left off because it breaks .noise. The flops are started from their
+# running state, because a frozen ring has more than one operating point.
+# Gmin stepping is turned off: it fails on the frozen ring and costs 11 s of
+# the 12 s a deck takes, while source stepping alone reaches the same point.
+
+proc jitter::frozen_deck {corner name codes levels} {
+    lassign $codes band fine
+    set segments [list [list 0.0 $band $fine 0 0 1e-9]]
+    set body "[dco::fixture 0]\n[dco::code_sources_armed $corner $segments]\n"
+    append body "vnoise_in noise_in 0 dc 0 ac 1\nrnoise_in noise_in 0 1k noisy=0\n"
+    foreach node $jitter::forced {
+        append body [format "vhold_%s hold_%s 0 dc %.6f\nrhold_%s xdco.%s hold_%s 1e-3 noisy=0\n" \
+            $node $node [dict get $levels $node] $node $node $node]
+    }
+    set line ".nodeset"
+    foreach node $jitter::held {
+        append line [format " v(xdco.%s)=%.6f" $node [dict get $levels $node]]
+    }
+    append body [format "%s v(run)=%.6f\n.options gminsteps=0\n.control\n" $line [dict get $levels run]]
+    set paths {}
+    foreach node $jitter::forced {
+        set path [file join [dict get $corner dir] $name.$node.noise]
+        file delete $path
+        append body "noise v(xdco.$node) vnoise_in lin 1 1e6 1e6 1\nprint all > $path\n"
+        dict set paths $node $path
+    }
+    append body ".endc\n"
+    spice::run $corner $name $body
+    set rows {}
+    dict for {node path} $paths {
+        set rows [concat $rows [jitter::frozen_noise $node [spice::text $path]]]
+    }
+    return $rows
+}
+
+# Noise currents at 1 MHz into one held node, as rows {node device total_a2hz
+# flicker_a2hz}. Each device's total and its 1overf part are kept; the other
+# parts add up to the total in power.
+proc jitter::frozen_noise {node text} {
+    set totals {}
+    set flickers {}
+    foreach line [split $text \n] {
+        if {![regexp {^onoise_(\S+)\s*=\s*(\S+)} $line -> name value]} {
+            continue
+        }
+        if {![spice::finite $value]} {
+            error "noise of $name at $node is not a number: $value"
+        }
+        if {[regexp {^(.+)_1overf$} $name -> device]} {
+            dict set flickers $device $value
+        } elseif {[regexp {^[nr]\.|^r} $name] && ![regexp {_(corl|id|igb|igbd|igbs|igd|igs|rd|rg|rs|thermal)$} $name]} {
+            dict set totals $name $value
+        }
+    }
+    if {[dict size $totals] == 0} {
+        error "no device noise at $node in the frozen deck"
+    }
+    set rows {}
+    dict for {device total} $totals {
+        set flicker [expr {[dict exists $flickers $device] ? [dict get $flickers $device] : 0.0}]
+        lappend rows [list $node $device [expr {($total / 1e-3) ** 2}] [expr {($flicker / 1e-3) ** 2}]]
+    }
+    return $rows
+}
+
+# ------------------------------------------------------------------------------
+# Bias spectrum
+# ------------------------------------------------------------------------------
+# The bias reaches the ring through the 160 kHz filter on vbp, so its noise
+# current into vring is swept over frequency rather than read at 1 MHz. The
+# rows are {frequency device density_a2hz}.
+
+proc jitter::bias_sweep {corner name codes levels devices} {
+    lassign $codes band fine
+    set segments [list [list 0.0 $band $fine 0 0 1e-9]]
+    set body "[dco::fixture 0]\n[dco::code_sources_armed $corner $segments]\n"
+    append body "vnoise_in noise_in 0 dc 0 ac 1\nrnoise_in noise_in 0 1k noisy=0\n"
+    foreach node $jitter::forced {
+        append body [format "vhold_%s hold_%s 0 dc %.6f\nrhold_%s xdco.%s hold_%s 1e-3 noisy=0\n" \
+            $node $node [dict get $levels $node] $node $node $node]
+    }
+    set line ".nodeset"
+    foreach node $jitter::held {
+        append line [format " v(xdco.%s)=%.6f" $node [dict get $levels $node]]
+    }
+    set path [file join [dict get $corner dir] $name.txt]
+    file delete $path
+    append body [format "%s v(run)=%.6f\n.options gminsteps=0\n.control\n" $line [dict get $levels run]]
+    append body "noise v(xdco.vring) vnoise_in dec 5 1e3 1e9 1\nsetplot noise1\n"
+    append body "wrdata $path [join [lmap device $devices {string cat onoise_ $device}]]\n.endc\n"
+    spice::run $corner $name $body
+    set columns [spice::read_wrdata $path [lmap device $devices {string cat onoise_ $device}]]
+    set rows {}
+    foreach device $devices {
+        foreach frequency [dict get $columns time] value [dict get $columns onoise_$device] {
+            lappend rows [list $frequency $device [expr {($value / 1e-3) ** 2}]]
+        }
+    }
+    return $rows
+}
