@@ -170,7 +170,7 @@ proc jitter::bias_sweep {corner name codes levels devices} {
     foreach node $jitter::held {
         append line [format " v(xdco.%s)=%.6f" $node [dict get $levels $node]]
     }
-    set path [file join [dict get $corner dir] $name.txt]
+    set path [file join [dict get $corner dir] $name.data]
     file delete $path
     append body [format "%s v(run)=%.6f\n.options gminsteps=0\n.control\n" $line [dict get $levels run]]
     append body "noise v(xdco.vring) vnoise_in dec 5 1e3 1e9 1\nsetplot noise1\n"
