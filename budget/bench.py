@@ -177,9 +177,12 @@ def figures(result):
     lines.append("dco_bias_filtered_dbc_10khz = %.2f" % result["bias_dbc_10khz"])
     lines.append("dco_bias_filtered_dbc_1mhz = %.2f" % result["bias_dbc_1mhz"])
     for node, values in sorted(dco["nodes"].items()):
+        if node == "vring":
+            continue
         lines.append("%s_gamma_rms = %.4f" % (node, values["gamma_rms"]))
         lines.append("%s_gamma_dc = %.4f" % (node, values["gamma_dc"]))
         lines.append("%s_capacitance_ff = %.1f" % (node, values["capacitance_f"] * 1e15))
+    lines.append("vring_delay_ps_per_pc = %.3f" % (dco["vring_sensitivity_dc"] * 1e-12 * 1e12))
     lines.append("kick_linearity = %.4f" % (dco["linearity_ratio"] / 2.0))
     lines.append("kick_largest_mrad = %.3f" % (dco["largest_kick_phase_rad"] * 1e3))
     lines.append("kicks = %d" % len(dco["kicks"]))

@@ -8,7 +8,6 @@ source at 6.0 GHz.
 Usage: python3 doc/plots/plot_phase_noise.py BUDGET_JSON OUT.png "run label"
 """
 import json
-import math
 import os
 import sys
 
@@ -20,7 +19,7 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 
-from budget import bench, loop, phase_noise, spectra  # noqa: E402
+from budget import bench, phase_noise, spectra  # noqa: E402
 
 
 def main():
@@ -31,12 +30,14 @@ def main():
     dco = result["dco"]
     frequencies = spectra.log_grid(1e4, 2e8, 50)
 
-    figure, (left, right) = plt.subplots(1, 2, figsize=(9.0, 3.6), sharey=True)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.4), sharey=True)
     for name, values in sorted(dco["groups"].items()):
         level = phase_noise.level(values["h2"], values["h3"], frequencies)
         left.semilogx(frequencies, 10 * np.log10(level), label=name)
+    bias = bench.bias_level(dco, frequencies)
+    left.semilogx(frequencies, 10 * np.log10(bias), label="bias filter")
     h2, h3 = bench.total(dco["groups"])
-    left.semilogx(frequencies, 10 * np.log10(phase_noise.level(h2, h3, frequencies)), "k", label="total")
+    left.semilogx(frequencies, 10 * np.log10(phase_noise.level(h2, h3, frequencies) + bias), "k", label="total")
     left.set_title("DCO, open loop")
 
     model = bench.build_loop(dco, result["fine_gain_hz"])
@@ -50,11 +51,11 @@ def main():
         axis.set_xlabel("offset from 6.0 GHz (Hz)")
         axis.grid(True, which="both", linewidth=0.3)
         axis.legend(fontsize=7)
-        axis.set_ylim(-160, -60)
+        axis.set_ylim(-160, -40)
     left.set_ylabel("L(f) (dBc/Hz)")
     figure.suptitle("Estimate from ISF and .noise, %s" % sys.argv[3], fontsize=8)
     figure.tight_layout()
-    figure.savefig(sys.argv[2], dpi=90)
+    figure.savefig(sys.argv[2], dpi=72)
 
 
 if __name__ == "__main__":
