@@ -172,7 +172,7 @@ def figures(result):
     lines.append("dco_flicker_corner_khz = %.2f" % (result["dco_flicker_corner_hz"] / 1e3))
     for name, values in sorted(dco["groups"].items()):
         lines.append("dco_%s_white_dbc_1mhz = %.2f" % (name, 10.0 * math.log10(values["h2"] / 1e12)))
-        if values["h3"] > 0:
+        if values["h3"] > 1e-12:
             lines.append("dco_%s_flicker_dbc_1mhz = %.2f" % (name, 10.0 * math.log10(values["h3"] / 1e18)))
     lines.append("dco_bias_filtered_dbc_10khz = %.2f" % result["bias_dbc_10khz"])
     lines.append("dco_bias_filtered_dbc_1mhz = %.2f" % result["bias_dbc_1mhz"])

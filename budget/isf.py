@@ -95,25 +95,38 @@ def reference_line(edges, start, stop):
 
 def kick_shifts(edges, plan, start):
     """Kicks with their phase after the reference edge before them and their
-    shift, against the line through the edges from start to the first kick."""
+    shift, against the reference edges of the unkicked ring: the line through
+    the edges from start to the first kick, bent so that its period reaches
+    that of the unkicked tail at the tail."""
     edges = np.asarray(edges)
     starts = [time for time, _, _ in plan]
     period, origin = reference_line(edges, start, starts[0])
-    reference = origin + period * np.arange(edges.size)
+    index = np.arange(edges.size)
+    lead = np.nonzero((edges >= start) & (edges < starts[0]))[0]
+    tail = np.nonzero(edges >= starts[-1] + 2.0 * period)[0]
+    bend = 0.0
+    if tail.size >= 5:
+        tail_period = np.polyfit(tail, edges[tail], 1)[0]
+        bend = (tail_period - period) / (tail.mean() - lead.mean())
+    reference = origin + period * index + 0.5 * bend * (index - lead.mean()) ** 2
     offsets = edges - reference
     if np.any(np.abs(offsets) > period / 4.0):
         raise ValueError("osc edges stray from the reference line by %.3g s" % np.max(np.abs(offsets)))
 
-    level = float(np.mean(offsets[(edges >= start) & (edges < starts[0])]))
+    level = float(np.mean(offsets[lead]))
     kicks = []
-    for index, (time, node, charge) in enumerate(plan):
-        end = starts[index + 1] if index + 1 < len(plan) else time + 3.0 * period
+    for number, (time, node, charge) in enumerate(plan):
+        end = starts[number + 1] if number + 1 < len(plan) else time + 3.0 * period
         window = (edges >= time + SETTLE_PERIODS * period) & (edges < end)
         if not np.any(window):
             raise ValueError("no settled osc edge after the kick at %.4g s" % time)
-        phase = ((time + KICK_WIDTH / 2.0 - origin) / period) % 1.0
+        before = np.nonzero(reference <= time + KICK_WIDTH / 2.0)[0]
+        if before.size == 0:
+            raise ValueError("no reference edge before the kick at %.4g s" % time)
+        last = before[-1]
+        phase = (time + KICK_WIDTH / 2.0 - reference[last]) / (reference[last + 1] - reference[last])
         settled = float(np.mean(offsets[window]))
-        kicks.append(Kick(time, node, charge, phase, settled - level))
+        kicks.append(Kick(time, node, charge, phase % 1.0, settled - level))
         level = settled
     return kicks, period
 

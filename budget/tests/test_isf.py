@@ -43,6 +43,17 @@ def test_reference_follows_the_unkicked_period():
     assert isf.tail_drift(slow, plan, period) == pytest.approx(0.0, abs=1e-18)
 
 
+def test_drifting_period():
+    # the period grows 2 fs a cycle, which a straight reference would book
+    # as 6 fs of extra shift a kick
+    edges, plan = synthetic([0.3e-12, -0.2e-12, 0.1e-12], [0.2, 0.5, 0.8])
+    index = np.arange(edges.size)
+    drift = 0.5 * 2e-15 * index * (index - 1)
+    kicks, period = isf.kick_shifts(edges + drift, plan, 0.0)
+    assert [kick.shift for kick in kicks] == pytest.approx([0.3e-12, -0.2e-12, 0.1e-12], abs=0.5e-15)
+    assert isf.tail_drift(edges + drift, plan, period) == pytest.approx(2e-15 * 13, rel=0.3)
+
+
 def test_tail_drift():
     edges, plan = synthetic([0.3e-12], [0.2])
     tail = edges > plan[-1][0] + 2 * PERIOD
