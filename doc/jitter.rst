@@ -21,10 +21,10 @@ phases), ring2 and ring3 (10 phases each), and kicks of 100 fC on vring (6
 phases), one every three periods or more. The ring before the first kick is
 the unkicked reference: a line through its osc rising edges gives the edge
 times it would have kept, and each kick's shift is the change of the edge
-offsets from that line over the settled edges that follow it. Four kicks at
-twice the charge repeat four ring1 phases and show the response is linear,
-and the unkicked tail after the last kick shows that the reference period
-held.
+offsets from that line over the settled edges that follow it. The line's
+period is moved linearly to the period of the unkicked tail after the last
+kick, which takes out a slow drift of the ring. Four kicks at
+twice the charge repeat four ring1 phases and show the response is linear.
 
 The device noise is found by freezing the ring at 24 instants of one
 unkicked cycle. The ring nodes and vring are held at their transient values
@@ -69,7 +69,7 @@ The sources outside the DCO are taken as follows:
 ==========
 
 The figures below come from ``signoff sim signoff/woltile.toml jitter --corner
-tt`` at commit d2e40eb, schematic (bias and DCO with estimated wire loads). The
+tt`` at commit 5b87ace, schematic (bias and DCO with estimated wire loads). The
 DCO ran at band 37 and fine code 37, at 6.006 GHz. The ring figures are given
 in the following table.
 
@@ -80,27 +80,27 @@ in the following table.
    * - Figure
      - Value
    * - Γrms and Γdc of ring1
-     - 1.33 and −0.013
+     - 1.33 and −0.010
    * - Γrms and Γdc of ring2
-     - 1.27 and −0.197
+     - 1.27 and −0.188
    * - Γrms and Γdc of ring3
-     - 1.01 and −0.127
+     - 1.01 and −0.117
    * - delay per charge on vring
-     - −5.26 ps/pC
+     - −5.28 ps/pC
    * - node capacitance from the kick step, ring1 to ring3
      - 678, 698, 584 fF
    * - shift at twice the charge over twice the shift at 2 fC
      - 0.980
-   * - drift of the reference period over the tail
-     - 0.69 fs a period
+   * - tail period less lead-in period
+     - 0.69 fs
    * - 1/f² part at 1 MHz
      - −98.2 dBc/Hz
    * - 1/f³ part at 1 MHz
      - −102.4 dBc/Hz
    * - flicker corner
-     - 377 kHz
+     - 376 kHz
    * - ring inverters, band drivers, header at 1 MHz (1/f²)
-     - −102.0, −100.6, −116.7 dBc/Hz
+     - −102.0, −100.6, −116.6 dBc/Hz
    * - filtered bias at 10 kHz and 1 MHz
      - −42.6, −106.9 dBc/Hz
    * - fine gain at 6.0 GHz
@@ -115,7 +115,7 @@ The jitter by source is given in the following table.
    * - Source
      - ps rms
    * - DCO in closed loop
-     - 0.235
+     - 0.234
    * - sigma-delta pattern
      - 0.223
    * - reference
@@ -132,15 +132,19 @@ The jitter by source is given in the following table.
      - 0.343
 
 The fixed point is σΔt = 0.455 ps, so Tres settles at 0.68 ps, and the loop
-bandwidth is 11.2 MHz. The bench took 264 CPU seconds. The phase noise by
+bandwidth is 11.2 MHz. The bench took 240 CPU seconds. The phase noise by
 source is plotted in ``doc/phase_noise.png``, made by
 ``doc/plots/plot_phase_noise.py`` from the run's ``jitter_budget.json``.
+
+The row is judged at tt only, but the bench runs at any corner. At ss (band
+52, fine code 34) it gave 0.401 ps and −95.9 dBc/Hz at 1 MHz in 284 CPU
+seconds, at commit 1b30478, whose reference line was still straight.
 
 3. Notes on the estimate
 ========================
 
 Note that σΔt lies well below the 2.5 ps the loop was designed for, because
-the ring is about 10 dB quieter than its −88 dBc/Hz target. Tres then sits near
+the ring lies about 10 dB below its −88 dBc/Hz target. Tres then sits near
 the lowest codes of the TDC, where the threshold spacing is uneven.
 
 The normalised Γ uses the charge swing of the node capacitance taken from the
