@@ -7,7 +7,6 @@ registered carry out as the dither load.  It is clocked by clk_sd, a fixed
 divide-by-4 of the ring, so a reference period holds N / 4 clk_sd periods
 whatever the ratio."""
 
-
 import numpy as np
 
 LFSR_SEED = 0x2A5D

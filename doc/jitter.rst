@@ -147,9 +147,10 @@ Note that σΔt lies well below the 2.5 ps the loop was designed for, because
 the ring lies about 10 dB below its −88 dBc/Hz target. Tres then sits near
 the lowest codes of the TDC, where the threshold spacing is uneven.
 
-The normalised Γ uses the charge swing of the node capacitance taken from the
-voltage step a kick leaves, which counts the capacitance the node sees during
-the pulse only. The phase noise does not use Γ, only the delay per charge.
+The normalised Γ takes its charge swing from the node capacitance, found as
+the kick's charge over the voltage step at the end of the 4 ps pulse. The
+ring's drivers remove part of the charge within the pulse, so the capacitance
+and Γ read high. The phase noise does not use Γ, only the delay per charge.
 
 A ring at −80 dBc/Hz gives 6.4 ps in this loop, both in the budget and in a
 per-cycle run of the bang-bang loop. The figure of about 10 ps for such a
