@@ -255,11 +255,30 @@ set power      [expr {($energy / $codes - $leakage * $sweep_period) / 2.5e-9 * 1
 # Threshold searches
 # ------------------------------------------------------------------------------
 
-set threshold [tdc::thresholds $corner {64} {lo hi flag}]
-set centre    [tdc::thresholds $corner {0 64 127} {mid}]
-foreach code {0 64 127} {
-    dict set threshold $code mid [dict get $centre $code mid]
+# Tres at the arbiters is half the lo to hi spacing. The flag must sit
+# 2.00 +- 0.10 spacings above the centre over the codes that tracking uses
+# (8 to 127), and flag_ratio_worst is the largest miss of 2 among them.
+set search_codes   {0 8 22 40 64 127}
+set tracking_codes {8 22 40 64 127}
+set thresholds     [tdc::thresholds $corner $search_codes {lo mid hi flag}]
+
+set spacing    {}
+set flag_ratio [dict create]
+foreach code $search_codes {
+    foreach output {lo mid hi flag} {
+        set $output [dict get $thresholds $code $output]
+    }
+    set width [expr {($hi - $lo) / 2.0}]
+    lappend spacing $width
+    if {$code in $tracking_codes} {
+        if {$width <= 0} {
+            error [format "code %d: hi threshold %.3f ps is not above lo %.3f ps" $code $hi $lo]
+        }
+        dict set flag_ratio $code [expr {($flag - $mid) / $width}]
+    }
 }
+set spacing_step [measure::worst_min [measure::steps $spacing]]
+set ratio_worst  [mismatch::worst [dict map {code ratio} $flag_ratio {expr {$ratio - 2.0}}]]
 
 # ------------------------------------------------------------------------------
 # Figures
@@ -269,23 +288,30 @@ proc figure {name value} {
     puts [format "%s = %.4f" $name $value]
 }
 
-figure tres_min_ps            [lindex $tres 0]
-figure tres_max_ps            [lindex $tres end]
+figure tres_min_ps            [lindex $spacing 0]
+figure tres_max_ps            [lindex $spacing end]
 figure tres_step_min_ps       [lindex $step_worst 1]
 figure tres_step_min_code     [expr {[lindex $step_worst 0] + 1}]
-foreach code {16 32 64 96} {
-    figure tres_code${code}_ps [lindex $tres $code]
+figure tres_arb_step_min_ps   [lindex $spacing_step 1]
+figure tres_arb_step_min_code [lindex $search_codes [expr {[lindex $spacing_step 0] + 1}]]
+foreach code {0 16 32 64 96 127} {
+    figure tres_tap_code${code}_ps [lindex $tres $code]
 }
+foreach code $search_codes width $spacing {
+    figure tres_arb_code${code}_ps $width
+    foreach output {lo mid hi flag} {
+        figure thr_${output}_code${code}_ps [dict get $thresholds $code $output]
+    }
+    if {[dict exists $flag_ratio $code]} {
+        figure flag_ratio_code$code [dict get $flag_ratio $code]
+    }
+}
+figure flag_ratio_worst       [expr {abs([lindex $ratio_worst 1])}]
+figure flag_ratio_worst_code  [lindex $ratio_worst 0]
 figure tau_o_ps               $tau_o
 figure settle_ps              [expr {$settle * 1e12}]
 figure hold_ps                [expr {$hold * 1e12}]
 figure decision_errors        $errors
 figure early_late_errors      $early_late
-figure thr_mid_ps             [dict get $threshold 64 mid]
-figure thr_mid_code0_ps       [dict get $threshold 0 mid]
-figure thr_mid_code127_ps     [dict get $threshold 127 mid]
-figure thr_hi_minus_mid_ps    [expr {[dict get $threshold 64 hi] - [dict get $threshold 64 mid]}]
-figure thr_mid_minus_lo_ps    [expr {[dict get $threshold 64 mid] - [dict get $threshold 64 lo]}]
-figure thr_flag_minus_mid_ps  [expr {[dict get $threshold 64 flag] - [dict get $threshold 64 mid]}]
 figure tdc_power_mw           $power
 figure cpu_s                  [spice::cpu_seconds]

@@ -264,5 +264,39 @@ test thresholds-empty {no code fails} -body {
     tdc::thresholds {vdd 0.7 dir /nonexistent} {} {mid}
 } -returnCodes error -result {no code or no output to search}
 
+# ------------------------------------------------------------------------------
+# tdc::seeded_thresholds inputs
+# ------------------------------------------------------------------------------
+
+test seeded-no-sigma {a corner without vt_sigma_fin fails} -body {
+    tdc::thresholds {vdd 0.7 dir /nonexistent} {22} {mid} mismatch_01
+} -returnCodes error -result {the corner gives no vt_sigma_fin (SIGNOFF_VT_SIGMA_FIN)}
+
+test seeded-no-seed {an empty seed list fails} -body {
+    tdc::seeded_thresholds {vdd 0.7 dir /nonexistent vt_sigma_fin 0.03} {22} {mid} {} tdc_mismatch {}
+} -returnCodes error -result {no seed to search}
+
+test seeded-twice {a seed given twice fails before any run} -body {
+    set corner [stand_in_corner seeded_twice [join {
+        ".subckt tdc vdd vss"
+        "Nup out in vdd vdd pmos_lvt l=20n nfin=4"
+        ".ends tdc"} \n]]
+    dict set corner vt_sigma_fin 0.03
+    tdc::seeded_thresholds $corner {22} {mid} {mismatch_01 mismatch_01} tdc_mismatch {}
+} -returnCodes error -result {seed name 'mismatch_01' is not a single word or is given twice}
+
+test seeded-netlists {each seed's drawn netlist is written to the run folder} -body {
+    set corner [stand_in_corner seeded_files [join {
+        ".subckt tdc vdd vss"
+        "Nup out in vdd vdd pmos_lvt l=20n nfin=4"
+        ".ends tdc"} \n]]
+    dict set corner vt_sigma_fin 0.03
+    catch {tdc::seeded_thresholds $corner {22} {mid} {mismatch_01 mismatch_02} tdc_mismatch {}}
+    set dir [dict get $corner dir]
+    list [file exists [file join $dir tdc_mismatch_mismatch_01.sp]] \
+        [file exists [file join $dir tdc_mismatch_mismatch_02.sp]] \
+        [regexp {delvtrand=\{dvt_nup\}} [spice::text [file join $dir tdc_mismatch_offsets.sp]]]
+} -result {1 1 1}
+
 file delete -force $scratch
 cleanupTests

@@ -4,6 +4,7 @@
 
 source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] mismatch.tcl]
 
 namespace eval tdc {
     # With trap, ASAP7 stops now and then with "timestep too small" as a
@@ -18,10 +19,19 @@ namespace eval tdc {
     variable ramp    15e-12
     variable edge    60e-12
 
-    # Every search bisects a window of 3.2 ps around the threshold that the
-    # tap delays predict, five halvings to 0.1 ps.
-    variable window   1.6e-12
-    variable halvings 5
+    # Every search bisects a window of 2.4 ps around the threshold that the
+    # tap delays predict, five halvings to 0.075 ps. The searches run at a
+    # 1 ps maximum step, because at 2.5 ps the thresholds at code 8 move by
+    # up to 0.25 ps and the spacing by 11 %.
+    variable window       1.2e-12
+    variable halvings     5
+    variable search_steps {1e-12 0.8e-12 0.6e-12}
+
+    # With mismatch the seed's own tap delays place the window, but the
+    # offsets of an arbiter's own devices move its threshold by up to a few
+    # ps more. A seeded search bisects 6.4 ps, six halvings to 0.1 ps.
+    variable seeded_window   3.2e-12
+    variable seeded_halvings 6
 
     # A probe lasts until the later input of its arbiter has risen, plus the
     # time the arbiter and output latch take at the slowest corner.
@@ -110,9 +120,11 @@ proc tdc::code_params {vdd code} {
 }
 
 # Fixture of one ref edge and one fb edge dt later, code on parameters
-proc tdc::edge_deck {vdd} {
-    variable edge
+proc tdc::edge_deck {vdd {edge ""}} {
     variable ramp
+    if {$edge eq ""} {
+        set edge $tdc::edge
+    }
     set ref_edge [tdc::pwl [list 0 0 $edge 0 [expr {$edge + $ramp}] $vdd]]
     set fb_edge  "pwl(0 0 {$edge+dt} 0 {$edge+dt+$ramp} $vdd)"
     set bits {}
@@ -202,6 +214,13 @@ proc tdc::predict {waves half} {
 
 # One edge pair at dt = 0 for every code, in one deck
 proc tdc::tap_runs {corner codes} {
+    return [dict get [tdc::tap_cases $corner $codes {nominal {}} tdc_taps] nominal]
+}
+
+# The same for each case of a dict of case name to deck lines that set it up
+# (alterparam lines of a seed), in one deck: a dict of case to code to
+# prediction
+proc tdc::tap_cases {corner codes cases name {edge ""} {stop 400e-12}} {
     set vdd  [dict get $corner vdd]
     set dir  [dict get $corner dir]
     set nets {ref fb}
@@ -213,20 +232,25 @@ proc tdc::tap_runs {corner codes} {
         lappend vectors "v($net)"
     }
     set control {}
-    foreach code $codes {
-        lappend control {*}[tdc::code_params $vdd $code] \
-            "reset" \
-            "tran 1p 400p 0 @step@" \
-            "wrdata [file join $dir tdc_taps_$code.dat] [join $vectors { }]"
+    dict for {case lines} $cases {
+        lappend control {*}$lines
+        foreach code $codes {
+            lappend control {*}[tdc::code_params $vdd $code] \
+                "reset" \
+                "tran 1p $stop 0 @step@" \
+                "wrdata [file join $dir ${name}_${case}_$code.dat] [join $vectors { }]"
+        }
     }
-    tdc::run_tried $corner tdc_taps $tdc::steps [join [list \
-        [tdc::edge_deck $vdd] "" $tdc::options \
+    tdc::run_tried $corner $name $tdc::steps [join [list \
+        [tdc::edge_deck $vdd $edge] "" $tdc::options \
         ".control" [join $control \n] ".endc"] \n]
 
     set result {}
-    foreach code $codes {
-        set waves [spice::read_wrdata [file join $dir tdc_taps_$code.dat] $nets]
-        dict set result $code [tdc::predict $waves [expr {$vdd / 2.0}]]
+    dict for {case lines} $cases {
+        foreach code $codes {
+            set waves [spice::read_wrdata [file join $dir ${name}_${case}_$code.dat] $nets]
+            dict set result $case $code [tdc::predict $waves [expr {$vdd / 2.0}]]
+        }
     }
     return $result
 }
@@ -304,39 +328,160 @@ proc tdc::search_result {log name} {
 # ------------------------------------------------------------------------------
 
 # dt (ps) at which each output changes from 0 to 1, for each code: a dict of
-# code to a dict of output to threshold. One deck runs every search.
-proc tdc::thresholds {corner codes outputs} {
-    variable window
-    variable halvings
-    variable decide
+# code to a dict of output to threshold. One deck runs every search. A seed
+# name gives the thresholds with that seed's mismatch drawn into the TDC.
+proc tdc::thresholds {corner codes outputs {seed ""}} {
+    if {$seed eq ""} {
+        return [dict get [tdc::threshold_cases $corner $codes $outputs {nominal {}} tdc {}] nominal]
+    }
+    set settings [dict create window $tdc::seeded_window halvings $tdc::seeded_halvings]
+    return [dict get [tdc::seeded_thresholds $corner $codes $outputs [list $seed] tdc_seeded $settings] $seed]
+}
+
+# Thresholds of several seeds, a dict of seed to code to output to
+# threshold, from one tap deck and one search deck. The netlist of each seed
+# is written to the run folder as <name>_<seed>.sp. The decks include one copy
+# with an offset parameter on every transistor, which alterparam loads with
+# the same draws. The seed "nominal" sets every offset to 0.
+proc tdc::seeded_thresholds {corner codes outputs seeds name settings} {
+    if {[llength $seeds] == 0} {
+        error "no seed to search"
+    }
+    if {![dict exists $corner vt_sigma_fin]} {
+        error "the corner gives no vt_sigma_fin (SIGNOFF_VT_SIGMA_FIN)"
+    }
+    set sigma_fin [dict get $corner vt_sigma_fin]
+    set dir       [dict get $corner dir]
+    set text      [spice::text [dict get $corner netlist]]
+
+    lassign [mismatch::param_netlist $text tdc] param_text names
+    set cases [dict create]
+    foreach seed $seeds {
+        if {![regexp {^\w+$} $seed] || [dict exists $cases $seed]} {
+            error "seed name '$seed' is not a single word or is given twice"
+        }
+        if {$seed eq "nominal"} {
+            set offsets [dict map {device parameter} $names {expr 0.0}]
+        } else {
+            lassign [mismatch::draw_netlist $text tdc $seed $sigma_fin] drawn offsets
+            tdc::write_file [file join $dir ${name}_$seed.sp] $drawn
+        }
+        dict set cases $seed [mismatch::alter_lines $names $offsets]
+    }
+    set param_netlist [file join $dir ${name}_offsets.sp]
+    tdc::write_file $param_netlist $param_text
+    dict set corner netlist $param_netlist
+    return [tdc::threshold_cases $corner $codes $outputs $cases $name $settings]
+}
+
+proc tdc::write_file {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}
+
+# Searches of every case, code and output in one deck. The settings may
+# replace the window (half width around the threshold that the tap delays
+# predict), the halvings (a number, or a dict of output to number), the
+# maximum steps of the searches, the time of the edges and the length of the
+# tap runs, and may give a bias (s) for each output, added to the predicted
+# threshold. With widen = N, a search that does not bracket its threshold is
+# run again in a further deck with the window doubled and one more halving,
+# up to N times, and fails after that.
+proc tdc::threshold_cases {corner codes outputs cases name settings} {
+    set window   [tdc::setting $settings window   $tdc::window]
+    set halvings [tdc::setting $settings halvings $tdc::halvings]
+    set steps    [tdc::setting $settings steps    $tdc::search_steps]
+    set edge     [tdc::setting $settings edge     $tdc::edge]
+    set tap_stop [tdc::setting $settings tap_stop 400e-12]
+    set bias     [tdc::setting $settings bias     {}]
+    set widen    [tdc::setting $settings widen    0]
     if {[llength $codes] == 0 || [llength $outputs] == 0} {
         error "no code or no output to search"
     }
     foreach output $outputs {
         tdc::taps $output
+        if {[string is integer -strict $halvings]} {
+            set count($output) $halvings
+        } elseif {[dict exists $halvings $output]} {
+            set count($output) [dict get $halvings $output]
+        } else {
+            error "no number of halvings for output $output"
+        }
     }
     set vdd       [dict get $corner vdd]
-    set predicted [tdc::tap_runs $corner $codes]
+    set predicted [tdc::tap_cases $corner $codes $cases ${name}_taps $edge $tap_stop]
 
-    set control [list "let half = [expr {$vdd / 2.0}]"]
-    foreach code $codes {
-        lappend control "" "* code $code" {*}[tdc::code_params $vdd $code]
-        foreach output $outputs {
-            lassign [dict get $predicted $code $output] centre inputs
-            set length [expr {$inputs + $window + $decide}]
-            lappend control {*}[tdc::search_control ${output}_$code $output \
-                [expr {$centre - $window}] [expr {$centre + $window}] $halvings $length]
+    set open {}
+    dict for {case lines} $cases {
+        foreach code $codes {
+            foreach output $outputs {
+                lappend open [list $case $code $output]
+            }
         }
     }
-    set log [tdc::run_tried $corner tdc_search $tdc::steps [join [list \
-        [tdc::edge_deck $vdd] "" $tdc::options \
-        ".control" [join $control \n] ".endc"] \n]]
-
     set result {}
-    foreach code $codes {
-        foreach output $outputs {
-            dict set result $code $output [tdc::search_result $log ${output}_$code]
+    for {set try 0} {[llength $open] > 0} {incr try} {
+        set scale   [expr {2 ** $try}]
+        set control [list "let half = [expr {$vdd / 2.0}]"]
+        set last    ""
+        foreach search $open {
+            lassign $search case code output
+            if {[list $case $code] ne $last} {
+                lappend control "" "* $case, code $code" {*}[dict get $cases $case] \
+                    {*}[tdc::code_params $vdd $code]
+                set last [list $case $code]
+            }
+            lassign [dict get $predicted $case $code $output] centre inputs
+            if {[dict exists $bias $output]} {
+                set centre [expr {$centre + [dict get $bias $output]}]
+            }
+            set half_width [expr {$window * $scale}]
+            lappend control {*}[tdc::search_control ${case}_${output}_$code $output \
+                [expr {$centre - $half_width}] [expr {$centre + $half_width}] \
+                [expr {$count($output) + $try}] [expr {$inputs + $half_width + $tdc::decide}]]
         }
+        set deck [expr {$try == 0 ? "${name}_search" : "${name}_search_wider$try"}]
+        set log  [tdc::run_tried $corner $deck $steps [join [list \
+            [tdc::edge_deck $vdd $edge] "" $tdc::options \
+            ".control" [join $control \n] ".endc"] \n]]
+
+        set left {}
+        foreach search $open {
+            lassign $search case code output
+            if {[catch {tdc::search_result $log ${case}_${output}_$code} value]} {
+                if {$try < $widen && [string match "*did not bracket*" $value]} {
+                    lappend left $search
+                    continue
+                }
+                error $value
+            }
+            dict set result $case $code $output $value
+        }
+        if {[llength $left] > 0} {
+            puts stderr "[llength $left] searches of $name did not bracket and run again in a window twice as wide"
+        }
+        set open $left
     }
     return $result
+}
+
+# Thresholds (ps) of each output at one code without mismatch, and each
+# threshold less its tap prediction (s), the bias for seeded searches
+proc tdc::search_bias {corner code outputs name settings} {
+    set predicted [dict get [tdc::tap_cases $corner [list $code] {nominal {}} ${name}_taps \
+        [tdc::setting $settings edge $tdc::edge] [tdc::setting $settings tap_stop 400e-12]] nominal $code]
+    set found [dict get [tdc::threshold_cases $corner [list $code] $outputs {nominal {}} $name $settings] nominal $code]
+    set result {}
+    foreach output $outputs {
+        dict set result $output [expr {[dict get $found $output] * 1e-12 - [lindex [dict get $predicted $output] 0]}]
+    }
+    return [list $found $result]
+}
+
+proc tdc::setting {settings key default} {
+    if {[dict exists $settings $key]} {
+        return [dict get $settings $key]
+    }
+    return $default
 }
