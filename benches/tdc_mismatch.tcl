@@ -1,0 +1,85 @@
+# ==============================================================================
+# tdc_mismatch.tcl  TDC thresholds over fixed mismatch seeds
+# ==============================================================================
+
+set here [file dirname [info script]]
+source [file join $here lib tdc_search.tcl]
+
+set corner [spice::corner]
+
+# ------------------------------------------------------------------------------
+# Seeds and code
+# ------------------------------------------------------------------------------
+
+# Code 22 lies in the range that tracking uses. Every seed draws an offset
+# for each transistor of the TDC, the fixture's drivers stay nominal.
+set code  22
+set seeds {}
+for {set index 1} {$index <= 32} {incr index} {
+    lappend seeds [format "mismatch_%02d" $index]
+}
+
+# ------------------------------------------------------------------------------
+# Searches
+# ------------------------------------------------------------------------------
+
+# The 32 seeds fit in 8 CPU minutes only at the fixture's 2.5 ps step, with
+# the edges at 20 ps and few halvings. At this step the nominal centre
+# threshold is within 0.03 ps of a 1 ps run and the sides within 0.25 ps, so
+# the nominal search runs alike and the deviations below compare the two.
+# The nominal search also gives each arbiter's threshold less its tap
+# prediction, which centres the seeds' windows. A seed's window of 3.2 ps is
+# bisected to 0.1 ps for the centre and to 0.4 ps for the others, and a
+# search that does not bracket runs again at twice and four times the width.
+set common [dict create steps $tdc::steps edge 20e-12 tap_stop 220e-12]
+lassign [tdc::search_bias $corner $code {lo mid hi flag} nominal \
+    [dict merge $common {window 2.4e-12 halvings {mid 6 lo 5 hi 5 flag 5}}]] nominal bias
+set tres [expr {([dict get $nominal hi] - [dict get $nominal lo]) / 2.0}]
+
+set settings [dict merge $common [dict create window 1.6e-12 halvings {mid 5 lo 3 hi 3 flag 3} bias $bias widen 2]]
+set found    [tdc::seeded_thresholds $corner [list $code] {lo mid hi flag} $seeds seeds $settings]
+
+# Deviations from the nominal places around each seed's own centre: lo at
+# -Tres, hi at +Tres and flag at +2 Tres, Tres being the nominal spacing
+set places {lo -1.0 hi 1.0 flag 2.0}
+foreach name {centre lo hi flag} {
+    set deviation($name) [dict create]
+}
+foreach seed $seeds {
+    set result [dict get $found $seed $code]
+    set mid    [dict get $result mid]
+    dict set deviation(centre) $seed $mid
+    dict for {output place} $places {
+        dict set deviation($output) $seed [expr {[dict get $result $output] - $mid - $place * $tres}]
+    }
+    puts [format "seed %s  lo %+7.3f  mid %+7.3f  hi %+7.3f  flag %+7.3f ps" $seed \
+        [dict get $result lo] $mid [dict get $result hi] [dict get $result flag]]
+}
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+proc figure {name value} {
+    puts [format "%s = %.4f" $name $value]
+}
+
+# The centre offset is the whole mid threshold of each seed, the nominal
+# offset of the arbiter included, because no trim removes either.
+proc seed_number {seed} {
+    return [scan [string range $seed [string length mismatch_] end] %d]
+}
+
+figure tres_nominal_ps    $tres
+figure offset_nominal_ps  [dict get $nominal mid]
+lassign [mismatch::worst $deviation(centre)] seed value
+figure offset_worst_ps    [expr {abs($value)}]
+figure offset_worst_seed  [seed_number $seed]
+puts "worst centre seed $seed"
+foreach output {lo hi flag} {
+    lassign [mismatch::worst $deviation($output)] seed value
+    figure ${output}_deviation_worst_ps   $value
+    figure ${output}_deviation_worst_seed [seed_number $seed]
+    puts "worst $output seed $seed"
+}
+figure cpu_s              [spice::cpu_seconds]
