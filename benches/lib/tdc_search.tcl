@@ -29,7 +29,8 @@ namespace eval tdc {
 
     # With mismatch the seed's own tap delays place the window, but the
     # offsets of an arbiter's own devices move its threshold by up to a few
-    # ps more. A seeded search bisects 6.4 ps, six halvings to 0.1 ps.
+    # ps more. A seeded search bisects 6.4 ps, six halvings to 0.1 ps, and
+    # is run again at twice and four times the width if it does not bracket.
     variable seeded_window   3.2e-12
     variable seeded_halvings 6
 
@@ -334,7 +335,7 @@ proc tdc::thresholds {corner codes outputs {seed ""}} {
     if {$seed eq ""} {
         return [dict get [tdc::threshold_cases $corner $codes $outputs {nominal {}} tdc {}] nominal]
     }
-    set settings [dict create window $tdc::seeded_window halvings $tdc::seeded_halvings]
+    set settings [dict create window $tdc::seeded_window halvings $tdc::seeded_halvings widen 2]
     return [dict get [tdc::seeded_thresholds $corner $codes $outputs [list $seed] tdc_seeded $settings] $seed]
 }
 
@@ -387,7 +388,8 @@ proc tdc::write_file {path text} {
 # tap runs, and may give a bias (s) for each output, added to the predicted
 # threshold. With widen = N, a search that does not bracket its threshold is
 # run again in a further deck with the window doubled and one more halving,
-# up to N times, and fails after that.
+# up to N times, and fails after that. The probes save only the outputs,
+# which takes a third off their time.
 proc tdc::threshold_cases {corner codes outputs cases name settings} {
     set window   [tdc::setting $settings window   $tdc::window]
     set halvings [tdc::setting $settings halvings $tdc::halvings]
@@ -423,7 +425,8 @@ proc tdc::threshold_cases {corner codes outputs cases name settings} {
     set result {}
     for {set try 0} {[llength $open] > 0} {incr try} {
         set scale   [expr {2 ** $try}]
-        set control [list "let half = [expr {$vdd / 2.0}]"]
+        set control [list "save [join [lmap output $outputs {string cat v( $output )}] { }]" \
+            "let half = [expr {$vdd / 2.0}]"]
         set last    ""
         foreach search $open {
             lassign $search case code output
