@@ -23,14 +23,16 @@ for {set index 1} {$index <= 32} {incr index} {
 # Searches
 # ------------------------------------------------------------------------------
 
-# The searches run at the 1 ps step of the nominal searches, because at
-# 2.5 ps a seed's centre threshold moves by up to 0.2 ps. To fit 32 seeds in
-# 8 CPU minutes the edges come at 20 ps and the side arbiters get few
-# halvings. The nominal search gives each arbiter's threshold less its tap
-# prediction, which centres the seeds' windows. A seed's window of 3.2 ps is
-# bisected to 0.1 ps for the centre and to 0.4 ps for the others, and a
-# search that does not bracket runs again at twice and four times the width.
-set common [dict create edge 20e-12 tap_stop 220e-12]
+# The centre is searched at the 1 ps step of the nominal searches, because
+# at 2.5 ps a seed's centre threshold moves by up to 0.2 ps. To fit 32 seeds
+# in 8 CPU minutes the side arbiters are searched at 2.5 ps with few
+# halvings, and the edges come at 20 ps. Their deviations compare with a
+# nominal search made alike. The nominal search gives each arbiter's
+# threshold less its tap prediction, which centres the seeds' windows. A
+# seed's window of 3.2 ps is bisected to 0.1 ps for the centre and to 0.4 ps
+# for the others, and a search that does not bracket runs again at twice
+# and four times the width.
+set common [dict create edge 20e-12 tap_stop 220e-12 coarse {lo hi flag}]
 lassign [tdc::search_bias $corner $code {lo mid hi flag} nominal \
     [dict merge $common {window 2.4e-12 halvings {mid 6 lo 5 hi 5 flag 5}}]] nominal bias
 set tres [expr {([dict get $nominal hi] - [dict get $nominal lo]) / 2.0}]

@@ -264,10 +264,10 @@ proc tdc::tap_cases {corner codes cases name {edge ""} {stop 400e-12}} {
 # threshold. A decision never seen in the bisection is tried at its end of
 # the window, and the echo line carries the final bracket and whether each
 # decision was seen.
-proc tdc::search_control {name output low high halvings length} {
+proc tdc::search_control {name output low high halvings length {step @step@}} {
     set probe [list \
         "reset" \
-        "tran 1p $length 0 @step@" \
+        "tran 1p $length 0 $step" \
         "let level = v($output)\[length(time) - 1\]"]
     set lines [list \
         "let low = $low" \
@@ -388,8 +388,9 @@ proc tdc::write_file {path text} {
 # tap runs, and may give a bias (s) for each output, added to the predicted
 # threshold. With widen = N, a search that does not bracket its threshold is
 # run again in a further deck with the window doubled and one more halving,
-# up to N times, and fails after that. The probes save only the outputs,
-# which takes a third off their time.
+# up to N times, and fails after that. Outputs listed in coarse are searched
+# at 2.5 times the deck's step. The probes save only the outputs, which takes
+# a third off their time.
 proc tdc::threshold_cases {corner codes outputs cases name settings} {
     set window   [tdc::setting $settings window   $tdc::window]
     set halvings [tdc::setting $settings halvings $tdc::halvings]
@@ -398,6 +399,7 @@ proc tdc::threshold_cases {corner codes outputs cases name settings} {
     set tap_stop [tdc::setting $settings tap_stop 400e-12]
     set bias     [tdc::setting $settings bias     {}]
     set widen    [tdc::setting $settings widen    0]
+    set coarse   [tdc::setting $settings coarse   {}]
     if {[llength $codes] == 0 || [llength $outputs] == 0} {
         error "no code or no output to search"
     }
@@ -426,7 +428,8 @@ proc tdc::threshold_cases {corner codes outputs cases name settings} {
     for {set try 0} {[llength $open] > 0} {incr try} {
         set scale   [expr {2 ** $try}]
         set control [list "save [join [lmap output $outputs {string cat v( $output )}] { }]" \
-            "let half = [expr {$vdd / 2.0}]"]
+            "let half = [expr {$vdd / 2.0}]" \
+            "let coarse_step = 2.5 * @step@"]
         set last    ""
         foreach search $open {
             lassign $search case code output
@@ -440,9 +443,10 @@ proc tdc::threshold_cases {corner codes outputs cases name settings} {
                 set centre [expr {$centre + [dict get $bias $output]}]
             }
             set half_width [expr {$window * $scale}]
+            set step [expr {$output in $coarse ? {$&coarse_step} : {@step@}}]
             lappend control {*}[tdc::search_control ${case}_${output}_$code $output \
                 [expr {$centre - $half_width}] [expr {$centre + $half_width}] \
-                [expr {$count($output) + $try}] [expr {$inputs + $half_width + $tdc::decide}]]
+                [expr {$count($output) + $try}] [expr {$inputs + $half_width + $tdc::decide}] $step]
         }
         set deck [expr {$try == 0 ? "${name}_search" : "${name}_search_wider$try"}]
         set log  [tdc::run_tried $corner $deck $steps [join [list \
