@@ -11,7 +11,7 @@ RTL      := $(wildcard rtl/*.sv)
 BEHAV_VA := $(wildcard model/behavioural/*.va)
 export TMPDIR := /tmp
 
-.PHONY: all build test test-tcl test-rtl gear-sweep loop loop-behavioural loops loops-table model benches signoff clean
+.PHONY: all build test test-tcl test-rtl gear-sweep loop loop-behavioural loops loops-table model tracking benches signoff clean
 
 all: build
 
@@ -30,9 +30,9 @@ $(BUILD)/woltile_ctrl_tb.vvp: $(RTL) $(wildcard tb/*.sv tb/*.svh)
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Itb -o $@ -s woltile_ctrl_tb $(RTL) $(wildcard tb/*.sv)
 
-$(BUILD)/woltile_model.vvp: $(RTL) model/woltile_model.sv
+$(BUILD)/woltile_model.vvp: $(RTL) model/woltile_model.sv model/phase_noise.sv
 	mkdir -p $(BUILD)
-	iverilog -g2012 -o $@ -s woltile_model $(RTL) model/woltile_model.sv
+	iverilog -g2012 -o $@ -s woltile_model $(RTL) model/woltile_model.sv model/phase_noise.sv
 
 $(BUILD)/model/phase_dco.osdi: model/phase_dco.va
 	mkdir -p $(BUILD)/model
@@ -76,6 +76,11 @@ loop: build
 
 model: build
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+# Resolution tracking on the noisy model. The noise sizes come from
+# model/noise_sizes.tcl unless WOLTILE_NOISE_SIZES names another file.
+tracking: build
+	$(SIGNOFF) sim $(CONFIG) tracking --corner $(CORNER)
 
 # The same loop on the behavioural DCO, TDC and divider
 loop-behavioural: build

@@ -38,6 +38,18 @@
 // script line adds "a LINE CYCLE ADDRESS VALUE" when it acts, CYCLE being
 // the rising edge that takes it (for WAIT, the edge from which the next
 // count runs), and a read adds "r LINE CYCLE ADDRESS DATA".
+//
+// Each resolution window that ends in the tracking gear adds
+//   w CYCLE COUNTED FLAGS HOLD ACCUMULATOR
+// CYCLE being the rising edge that closes it, COUNTED the 3-bit count that
+// the loop takes, FLAGS the flags of the window without the clip, HOLD high
+// for the window held after a gear change, and ACCUMULATOR the Tres code
+// with its fraction bit before the update. The window holds the decisions
+// of edges CYCLE - 2000 to CYCLE - 1.
+//
+// Noise (+noise+on and the plusargs of phase_noise) comes out as two signed
+// 16-bit words in fs, drawn on each rising clk_ref edge: the DCO time error
+// step of the next cycle and the TDC input noise for the next decision.
 
 module woltile_model (
   input  wire [6:0] pins_in,
@@ -51,7 +63,9 @@ module woltile_model (
   output wire [2:0] slot,
   output wire       done,
   output wire       search,
-  output wire [7:0] status
+  output wire [7:0] status,
+  output wire [15:0] noise_step,
+  output wire [15:0] noise_input
 );
 
   // ----------------------------------------------------------------------------
@@ -94,6 +108,24 @@ module woltile_model (
   woltile_ctrl ctrl (.*);
 
   // ----------------------------------------------------------------------------
+  // Noise
+  // ----------------------------------------------------------------------------
+
+  logic signed [15:0] step_word;
+  logic signed [15:0] input_word;
+  logic               noise_enabled;
+  logic               noise_failed;
+
+  phase_noise noise (
+    .clk        (clk_ref),
+    .rst_n      (rst_n),
+    .step_word  (step_word),
+    .input_word (input_word),
+    .enabled    (noise_enabled),
+    .failed     (noise_failed)
+  );
+
+  // ----------------------------------------------------------------------------
   // Ring start
   // ----------------------------------------------------------------------------
 
@@ -122,9 +154,11 @@ module woltile_model (
   assign trim_out      = start_trim;
   assign run           = fired & dco_arm;
   assign slot          = slot_value;
-  assign done          = finished | script_error;
+  assign done          = finished | script_error | noise_failed;
   assign search        = cal_busy;
   assign status        = {dco_arm, locked, gear, cal_busy, cal_fail, code[2], code[1]};
+  assign noise_step    = step_word;
+  assign noise_input   = input_word;
 
   // ----------------------------------------------------------------------------
   // Script
@@ -204,6 +238,30 @@ module woltile_model (
     if (rst_n) begin
       cycle   <= cycle + 1;
       edge_ps <= $realtime;
+    end
+  end
+
+  // The resolution loop's own conditions for the end of a window are read
+  // ahead of its update on the same edge.
+  int flags_raw;
+
+  always @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      flags_raw <= 0;
+    end else if (ctrl.resolution.load) begin
+      flags_raw <= 0;
+    end else if (ctrl.resolution.run) begin
+      if (ctrl.resolution.gear != ctrl.resolution.gear_seen) begin
+        flags_raw <= 0;
+      end else if (ctrl.resolution.gear == 2'd3) begin
+        if (ctrl.resolution.window_count == 11'(ctrl.resolution.WINDOW - 1)) begin
+          $fwrite(log_file, "w %0d %0d %0d %0d %0d\n", cycle + 1, ctrl.resolution.flag_total,
+                  flags_raw + int'(ctrl.resolution.flag), ctrl.resolution.hold, ctrl.resolution.accumulator);
+          flags_raw <= 0;
+        end else begin
+          flags_raw <= flags_raw + int'(ctrl.resolution.flag);
+        end
+      end
     end
   end
 

@@ -137,4 +137,141 @@ test samples-short {a waveform that ends early fails} -body {
     model::add_samples records $wave
 } -returnCodes error -match glob -result {no sample at cycle 2*}
 
+# ------------------------------------------------------------------------------
+# Noise sizes and plusargs
+# ------------------------------------------------------------------------------
+
+test noise-white-step {-95 dBc/Hz at 1 MHz from 6.0 GHz is 0.148 ps a 2.5 ns cycle} -body {
+    set steps [model::noise_steps [model::read_noise_sizes [file join $cases noise_sizes_good.tcl]]]
+    list [close_to [dict get $steps white_ps] 0.14819 0.0001] \
+         [close_to [dict get $steps flicker_ps] 0.010479 0.00001] \
+         [close_to [dict get $steps input_ps] 0.31623 0.0001]
+} -result {ok ok ok}
+
+test noise-white-6db {6 dB more phase noise doubles the step} -body {
+    set sizes [model::read_noise_sizes [file join $cases noise_sizes_good.tcl]]
+    dict set sizes dco_white_dbc_1mhz -88.9794
+    close_to [dict get [model::noise_steps $sizes] white_ps] [expr {2 * 0.148190}] 0.0002
+} -result ok
+
+test noise-flicker-corner {the flicker step grows with the root of the corner} -body {
+    set sizes [model::read_noise_sizes [file join $cases noise_sizes_good.tcl]]
+    dict set sizes dco_flicker_corner_hz 4e6
+    close_to [dict get [model::noise_steps $sizes] flicker_ps] [expr {2 * 0.0104786}] 0.00002
+} -result ok
+
+test noise-sizes-missing-file {a missing noise sizes file fails} -body {
+    model::read_noise_sizes [file join $cases no_such_sizes.tcl]
+} -returnCodes error -match glob -result {no noise sizes file*}
+
+test noise-sizes-missing-key {a noise sizes file without the flicker corner fails} -body {
+    model::read_noise_sizes [file join $cases noise_sizes_no_corner.tcl]
+} -returnCodes error -match glob -result {*has no dco_flicker_corner_hz}
+
+test noise-sizes-garbled {a value with its unit left in fails} -body {
+    model::read_noise_sizes [file join $cases noise_sizes_garbled.tcl]
+} -returnCodes error -match glob -result {*dco_white_dbc_1mhz*is not a number*}
+
+test noise-sizes-unset {a file that does not set noise_sizes fails} -body {
+    model::read_noise_sizes [file join $cases noise_sizes_unset.tcl]
+} -returnCodes error -match glob -result {noise sizes file*}
+
+test noise-plusargs {plusargs carry the steps and the named seeds} -body {
+    model::noise_plusargs {white_ps 0.148 flicker_ps 0.0105 input_ps 0.316} {white 11 flicker 12 input 13}
+} -result {+noise+on +noise_white_ps+0.148 +noise_flicker_ps+0.0105 +noise_input_ps+0.316 +noise_seed_white+11 +noise_seed_flicker+12 +noise_seed_input+13}
+
+test noise-plusargs-seed {a seed that is not an integer fails} -body {
+    model::noise_plusargs {white_ps 0.148 flicker_ps 0.0105 input_ps 0.316} {white 11 flicker x12 input 13}
+} -returnCodes error -result {noise seeds have no integer flicker seed}
+
+# ------------------------------------------------------------------------------
+# Noise in the deck
+# ------------------------------------------------------------------------------
+
+test deck-signed-word {the top bit of a word weighs minus half its range} -body {
+    model::signed_word q_word 3 1e-3
+} -result {(-4*v(q_word2)+2*v(q_word1)+1*v(q_word0))*1e-3}
+
+test deck-noiseless {a noiseless deck bridges no noise bit and keeps the comparator on dt} -body {
+    set deck [model::deck [model::check_params $params] w.vvp s l d 1e-6]
+    list [regexp {q_noise} $deck] [regexp {d_noise_step15} $deck] [regexp {v\(wrapped\)>v\(th_flag\)} $deck] \
+         [regexp {\nsave } $deck]
+} -result {0 1 1 0}
+
+test deck-noise {a noise deck adds the DCO step to dt and the input noise at the comparators} -body {
+    set deck [model::deck [model::check_params $params] w.vvp s l d 1e-6 {+noise+on +noise_white_ps+0.1}]
+    list [regexp {bnoise_dco +0 err +i=v\(q_run\)\*v\(noise_step\)/2500.0} $deck] \
+         [regexp {v\(tdc_in\)>v\(th_flag\)} $deck] [regexp {\+noise_white_ps\+0.1} $deck] \
+         [regexp {wrdata d v\(err\) v\(freq\) v\(q_run\) v\(tdc_in\)} $deck]
+} -result {1 1 1 1}
+
+# ------------------------------------------------------------------------------
+# Resolution tracking figures
+# ------------------------------------------------------------------------------
+
+set tracking_tdc {{0 -1.0 0.0 1.0 2.0} {127 -21.0 0.3 21.0 43.0}}
+
+test tres-at-code {Tres is half the lo to hi spacing, linear in code} -body {
+    list [close_to [model::tres_at $tracking_tdc 20] 4.14961 0.0001] \
+         [close_to [model::tres_at $tracking_tdc 127] 21.0 1e-9]
+} -result {ok ok}
+
+test flag-place {the flag place is flag - mid over Tres} -body {
+    close_to [model::flag_place $tracking_tdc 127] [expr {42.7 / 21.0}] 1e-9
+} -result ok
+
+test log-windows {window lines of the cycle log} -body {
+    dict get [model::read_log [file join $cases model_windows.cycles]] windows
+} -result {{4 2 2 0 254}}
+
+# Cycles 1 to 6, windows of 2 cycles ending at edges 3, 5 and 7
+proc window_records {} {
+    return [dict create cycle {1 2 3 4 5 6} flag {0 1 1 0 0 1} tres {20 20 20 20 21 21} \
+        tdc_in {1e-12 -1e-12 2e-12 -2e-12 3e-12 -3e-12} \
+        windows {{3 1 1 1 40} {5 1 1 0 40} {7 1 1 0 42}}]
+}
+
+test windows-known {windows take their decisions from the edges before the closing one} -body {
+    set windows [model::tracking_windows [window_records] $tracking_tdc 2]
+    list [lmap window $windows {dict get $window code}] [lmap window $windows {dict get $window samples}] \
+         [close_to [dict get [lindex $windows 0] tres_ps] 4.14961 0.0001]
+} -result {{20 20 21} {{1e-12 -1e-12} {2e-12 -2e-12} {3e-12 -3e-12}} ok}
+
+test windows-flag-mismatch {a window count that the cycle log does not hold fails} -body {
+    set records [window_records]
+    dict set records windows {{3 2 2 0 40}}
+    model::tracking_windows $records $tracking_tdc 2
+} -returnCodes error -match glob -result {*2 flags counted, 1 in the cycle log}
+
+test windows-two-codes {a window that runs at two codes fails} -body {
+    set records [window_records]
+    dict set records tres {20 21 20 20 21 21}
+    model::tracking_windows $records $tracking_tdc 2
+} -returnCodes error -match glob -result {*runs at Tres codes 20 21}
+
+test windows-noiseless {records of a noiseless run fail} -body {
+    model::tracking_windows [dict remove [window_records] tdc_in] $tracking_tdc 2
+} -returnCodes error -match glob -result {*not a noise run}
+
+proc figure_windows {} {
+    set result {}
+    foreach tres {10.0 8.0 4.0 4.2} flags {9 7 3 2} counted {7 7 3 2} code {60 50 22 24} {
+        lappend result [dict create tres_ps $tres flags $flags counted $counted code $code \
+            samples {-2e-12 2e-12}]
+    }
+    return $result
+}
+
+test figures-known {Tres mean, sigma, error against 1.5 sigma and clipping} -body {
+    set figures [model::tracking_figures [figure_windows] 2]
+    list [close_to [dict get $figures tres_ps] 4.1 1e-9] [close_to [dict get $figures sigma_ps] 2.30940 0.0001] \
+         [close_to [dict get $figures error_pct] 18.3568 0.001] [dict get $figures converged_windows] \
+         [dict get $figures windows_at_7] [dict get $figures windows_clipped] [dict get $figures flags_lost] \
+         [dict get $figures code] [close_to [dict get $figures code_mean] 23.0 1e-9]
+} -result {ok ok ok 3 2 1 2 24 ok}
+
+test figures-too-few {fewer windows than the mean needs fail} -body {
+    model::tracking_figures [lrange [figure_windows] 0 1] 32
+} -returnCodes error -result {2 tracking windows, 32 needed for the mean}
+
 cleanupTests

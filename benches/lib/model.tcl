@@ -31,6 +31,8 @@ namespace eval model {
     foreach bit {2 1 0}                       { lappend outputs slot$bit }
     lappend outputs done search
     foreach bit {7 6 5 4 3 2 1 0}             { lappend outputs status$bit }
+    for {set bit 15} {$bit >= 0} {incr bit -1} { lappend outputs noise_step$bit }
+    for {set bit 15} {$bit >= 0} {incr bit -1} { lappend outputs noise_input$bit }
 
     variable columns {cycle edge_ps code flag band fine_word ratio tres trim arm run locked gear cal_busy cal_fail slot}
 }
@@ -176,7 +178,20 @@ proc model::sum {nodes weights} {
     return [join $terms +]
 }
 
-proc model::deck {params vvp script log data stop} {
+# Signed word of bridged bits, the first the sign, scaled by unit
+proc model::signed_word {prefix bits unit} {
+    set nodes {}
+    set weights {}
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend nodes ${prefix}$bit
+        lappend weights [expr {$bit == $bits - 1 ? -(1 << $bit) : (1 << $bit)}]
+    }
+    return "([model::sum $nodes $weights])*$unit"
+}
+
+# noise holds the wrapper's noise plusargs, or nothing for a noiseless deck,
+# which is then the deck of the model bench line for line.
+proc model::deck {params vvp script log data stop {noise {}}} {
     variable period_ps
     set period [expr {$period_ps * 1e-12}]
     set inputs      {fb cmp_lo cmp_mid cmp_hi cmp_flag rst}
@@ -186,12 +201,13 @@ proc model::deck {params vvp script log data stop} {
     set analog_out  {}
     set bridged     {}
     foreach name $model::outputs {
-        if {![string match status* $name]} {
-            lappend bridged  d_$name
-            lappend analog_out q_$name
+        if {[string match status* $name] || ([string match noise* $name] && [llength $noise] == 0)} {
+            continue
         }
+        lappend bridged  d_$name
+        lappend analog_out q_$name
     }
-    set arguments [list $vvp "+script+$script" "+log+$log"]
+    set arguments [list $vvp "+script+$script" "+log+$log" {*}$noise]
     set quoted [join [lmap word $arguments {string cat \" $word \"}] " "]
     set frequency [expr {1.0 / $period}]
     set logic_late [expr {$model::logic_delay + 1e-12}]
@@ -266,22 +282,41 @@ proc model::deck {params vvp script log data stop} {
     lappend lines ".model phase_dco phase_dco period=$period_ps"
     lappend lines "ndco      freq ratio start q_run q_search err wrapped fb phase_dco"
 
+    # The DCO noise step of a cycle (ps) is a current into the time error
+    # node of the 1 pF integrator, which adds it over one period while the
+    # ring runs. The TDC input noise is added at the comparators only.
+    set samples {v(err) v(freq) v(q_run)}
+    set input wrapped
+    if {[llength $noise] > 0} {
+        lappend lines "bnoise_step  noise_step  0  v=[model::signed_word q_noise_step 16 1e-3]"
+        lappend lines "bnoise_input noise_input 0  v=[model::signed_word q_noise_input 16 1e-3]"
+        lappend lines "bnoise_dco   0 err  i=v(q_run)*v(noise_step)/$period_ps"
+        lappend lines "btdc_in      tdc_in 0  v=v(wrapped)+v(noise_input)"
+        lappend samples v(tdc_in) v(noise_step) v(noise_input)
+        set input tdc_in
+    }
+
     # TDC thresholds at the Tres code and the four arbiters
     set index 1
     foreach name {lo mid hi flag} {
         set points [lmap row [dict get $params tdc] {list [lindex $row 0] [lindex $row $index]}]
         lappend lines "bth_$name  th_$name  0  v=[model::pwl v(tres) $points]"
-        lappend lines "bcmp_$name cmp_$name 0  v=v(wrapped)>v(th_$name)?1:0"
+        lappend lines "bcmp_$name cmp_$name 0  v=v($input)>v(th_$name)?1:0"
         incr index
     }
 
     # run until the script ends, one sample a reference edge
     lappend lines ".tran $period $stop 0 $model::max_step"
     lappend lines ".control"
+    # A long noise run keeps only the vectors it writes, because ngspice
+    # holds every vector of every step in memory.
+    if {[llength $noise] > 0} {
+        lappend lines "save $samples v(q_done)"
+    }
     lappend lines "stop when v(q_done) > 0.5"
     lappend lines "run"
-    lappend lines "linearize v(err) v(freq) v(q_run)"
-    lappend lines "wrdata $data v(err) v(freq) v(q_run)"
+    lappend lines "linearize [join $samples]"
+    lappend lines "wrdata $data [join $samples]"
     lappend lines ".endc"
     return [join $lines \n]
 }
@@ -293,7 +328,7 @@ proc model::deck {params vvp script log data stop} {
 # Script lines are {cycles address value}: the action comes that many
 # reference cycles after the previous line's. wait_cycles bounds each WAIT
 # line (the run's stop time), and the run stops at the END line.
-proc model::run {corner root params lines {name model} {wait_cycles 40000}} {
+proc model::run {corner root params lines {name model} {wait_cycles 40000} {noise {}}} {
     variable period_ps
     set params [model::check_params $params]
     set dir    [dict get $corner dir]
@@ -326,20 +361,26 @@ proc model::run {corner root params lines {name model} {wait_cycles 40000}} {
     set stop [expr {$total * $period_ps * 1e-12}]
 
     exec iverilog -g2012 -o $vvp -s woltile_model \
-        {*}[lsort [glob [file join $root rtl *.sv]]] [file join $root model woltile_model.sv]
+        {*}[lsort [glob [file join $root rtl *.sv]]] [file join $root model woltile_model.sv] \
+        [file join $root model phase_noise.sv]
 
     set start_cpu [spice::cpu_seconds]
-    spice::run $corner $name [model::deck $params $vvp $script $log $data $stop]
+    spice::run $corner $name [model::deck $params $vvp $script $log $data $stop $noise]
     set cpu [expr {[spice::cpu_seconds] - $start_cpu}]
 
     set cycles [model::read_log $log]
     dict set cycles cpu_s $cpu
-    model::add_samples cycles [spice::read_wrdata $data {v(err) v(freq) v(q_run)}]
+    set vectors {v(err) v(freq) v(q_run)}
+    if {[llength $noise] > 0} {
+        lappend vectors v(tdc_in) v(noise_step) v(noise_input)
+    }
+    model::add_samples cycles [spice::read_wrdata $data $vectors]
     return $cycles
 }
 
 # Cycle records of the wrapper's log, as a dict of column lists, with the
-# script actions (line to cycle) and reads (line to data).
+# script actions (line to cycle), reads (line to data) and resolution
+# windows (one {cycle counted flags hold accumulator} each).
 proc model::read_log {path} {
     variable columns
     if {![file exists $path]} {
@@ -351,6 +392,7 @@ proc model::read_log {path} {
     }
     dict set result actions {}
     dict set result reads {}
+    dict set result windows {}
     set handle [open $path r]
     set number 0
     while {[gets $handle line] >= 0} {
@@ -358,7 +400,7 @@ proc model::read_log {path} {
         set words [regexp -all -inline {\S+} $line]
         set kind [lindex $words 0]
         set values [lrange $words 1 end]
-        if {![dict exists {c 16 a 4 r 4} $kind] || [llength $values] != [dict get {c 16 a 4 r 4} $kind]} {
+        if {![dict exists {c 16 a 4 r 4 w 5} $kind] || [llength $values] != [dict get {c 16 a 4 r 4 w 5} $kind]} {
             close $handle
             error "cycle log line $number is garbled: '$line'"
         }
@@ -376,6 +418,7 @@ proc model::read_log {path} {
             }
             a { dict set result actions [lindex $values 0] [lindex $values 1] }
             r { dict set result reads [lindex $values 0] [lindex $values 3] }
+            w { dict lappend result windows $values }
         }
     }
     close $handle
@@ -386,7 +429,9 @@ proc model::read_log {path} {
 }
 
 # Adds dt (s), the ring frequency (Hz) and the running flag of the cycle
-# ending at each logged edge, from the samples on whole periods.
+# ending at each logged edge, from the samples on whole periods. A noise run
+# also gets the TDC input time error (tdc_in, s), the DCO noise step that
+# ended at the edge (noise_step, s) and the input noise (noise_input, s).
 proc model::add_samples {cycles_name wave} {
     upvar 1 $cycles_name cycles
     variable period_ps
@@ -412,6 +457,15 @@ proc model::add_samples {cycles_name wave} {
     dict set cycles dt $dt
     dict set cycles frequency $frequency
     dict set cycles ring $ring
+    foreach {vector column} {v(tdc_in) tdc_in v(noise_step) noise_step v(noise_input) noise_input} {
+        if {![dict exists $wave $vector]} {
+            continue
+        }
+        set values [dict get $wave $vector]
+        dict set cycles $column [lmap cycle [dict get $cycles cycle] {
+            expr {[lindex $values $cycle] * 1e-12}
+        }]
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -478,4 +532,211 @@ proc model::run_preset {corner root params preset ratio cycles} {
         lappend result [list $step [lindex [dict get $records dt] $index] [lindex [dict get $records code] $index]]
     }
     return $result
+}
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+namespace eval model {
+    variable noise_keys {dco_white_dbc_1mhz dco_flicker_corner_hz input_white_ps sigma_delta_ps sigma_dt_ps}
+}
+
+# The dict noise_sizes that a noise sizes file sets, checked key by key
+proc model::read_noise_sizes {path} {
+    variable noise_keys
+    if {![file exists $path]} {
+        error "no noise sizes file $path"
+    }
+    set child [interp create]
+    set status [catch {
+        $child eval [list source $path]
+        $child eval {set noise_sizes}
+    } sizes]
+    interp delete $child
+    if {$status} {
+        error "noise sizes file $path: $sizes"
+    }
+    if {[catch {dict size $sizes}]} {
+        error "noise_sizes in $path is not a dict"
+    }
+    foreach key $noise_keys {
+        if {![dict exists $sizes $key]} {
+            error "noise_sizes in $path has no $key"
+        }
+        if {![string is double -strict [dict get $sizes $key]]} {
+            error "noise_sizes $key in $path is not a number: '[dict get $sizes $key]'"
+        }
+    }
+    if {[dict get $sizes dco_white_dbc_1mhz] >= 0} {
+        error "dco_white_dbc_1mhz must be below 0 dBc/Hz"
+    }
+    foreach key {dco_flicker_corner_hz input_white_ps sigma_delta_ps sigma_dt_ps} {
+        if {[dict get $sizes $key] < 0} {
+            error "noise_sizes $key must not be negative"
+        }
+    }
+    return $sizes
+}
+
+# Per-cycle noise of the wrapper (ps) from the noise sizes. L(f) = h/f^2 is
+# single-sideband, so S_phi = 2 L and the fractional frequency has the white
+# density S_y = 2 h / f0^2. Its integral over one reference period tau has
+#   sigma_tau^2 = (f_offset / f0)^2 * L(f_offset) * tau,
+# the per-cycle step of the time error random walk. The flicker part,
+# L = h fc / f^3, gives S_y = 2 h fc / (f0^2 f), so the step carries
+#   flicker^2 = 2 fc tau sigma_tau^2
+# of variance for each neper of the wrapper's section spread. The
+# sigma-delta pattern error adds to the TDC input noise in quadrature.
+proc model::noise_steps {sizes {carrier_hz 6.0e9} {offset_hz 1e6}} {
+    variable period_ps
+    foreach key {dco_white_dbc_1mhz dco_flicker_corner_hz input_white_ps sigma_delta_ps} {
+        if {![dict exists $sizes $key]} {
+            error "noise sizes have no $key"
+        }
+    }
+    set tau [expr {$period_ps * 1e-12}]
+    set level [expr {pow(10.0, [dict get $sizes dco_white_dbc_1mhz] / 10.0)}]
+    set white [expr {sqrt(pow($offset_hz / $carrier_hz, 2) * $level * $tau)}]
+    set flicker [expr {sqrt(2.0 * [dict get $sizes dco_flicker_corner_hz] * $tau) * $white}]
+    set input [expr {hypot([dict get $sizes input_white_ps], [dict get $sizes sigma_delta_ps])}]
+    return [dict create white_ps [expr {$white * 1e12}] flicker_ps [expr {$flicker * 1e12}] input_ps $input]
+}
+
+# Plusargs of the wrapper's noise source. seeds is a dict of white, flicker
+# and input to fixed integer seeds.
+proc model::noise_plusargs {steps seeds} {
+    set arguments [list +noise+on]
+    foreach key {white flicker input} {
+        if {![dict exists $steps ${key}_ps] || ![string is double -strict [dict get $steps ${key}_ps]]} {
+            error "noise steps have no number ${key}_ps"
+        }
+        if {![dict exists $seeds $key] || ![string is digit -strict [dict get $seeds $key]]} {
+            error "noise seeds have no integer $key seed"
+        }
+        lappend arguments [format "+noise_%s_ps+%.6g" $key [dict get $steps ${key}_ps]]
+    }
+    foreach key {white flicker input} {
+        lappend arguments "+noise_seed_$key+[dict get $seeds $key]"
+    }
+    return $arguments
+}
+
+# ------------------------------------------------------------------------------
+# Resolution tracking figures
+# ------------------------------------------------------------------------------
+
+# Tres (ps) at a code: half the lo to hi spacing of the arbiters, each
+# threshold linear in code between the searched codes as in the deck
+proc model::tres_at {tdc code} {
+    set lo [model::interpolate [lmap row $tdc {list [lindex $row 0] [lindex $row 1]}] $code]
+    set hi [model::interpolate [lmap row $tdc {list [lindex $row 0] [lindex $row 3]}] $code]
+    return [expr {($hi - $lo) / 2.0}]
+}
+
+# Flag place at a code: flag - mid over Tres, 2 where the flag sits at 2 Tres
+proc model::flag_place {tdc code} {
+    set mid  [model::interpolate [lmap row $tdc {list [lindex $row 0] [lindex $row 2]}] $code]
+    set flag [model::interpolate [lmap row $tdc {list [lindex $row 0] [lindex $row 4]}] $code]
+    set tres [model::tres_at $tdc $code]
+    if {$tres <= 0} {
+        error "Tres at code $code is not positive: $tres ps"
+    }
+    return [expr {($flag - $mid) / $tres}]
+}
+
+proc model::mean {values} {
+    if {[llength $values] == 0} {
+        error "mean of no value"
+    }
+    return [expr {[tcl::mathop::+ 0.0 {*}$values] / [llength $values]}]
+}
+
+proc model::deviation {values} {
+    if {[llength $values] < 2} {
+        error "standard deviation of fewer than two values"
+    }
+    set mean [model::mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ([llength $values] - 1))}]
+}
+
+# One dict a tracking window of a noise run: end (closing edge), counted,
+# flags, hold, code, tres_ps, and the TDC input samples of its decisions.
+# The flags of the log's cycle lines must add up to the window's own count.
+proc model::tracking_windows {records tdc {length 2000}} {
+    if {![dict exists $records tdc_in]} {
+        error "the records hold no TDC input time error: not a noise run"
+    }
+    set first [lindex [dict get $records cycle] 0]
+    set last  [lindex [dict get $records cycle] end]
+    set result {}
+    foreach window [dict get $records windows] {
+        lassign $window end counted flags hold accumulator
+        set from [expr {$end - $length - $first}]
+        set to   [expr {$end - 1 - $first}]
+        if {$from < 0 || $end - 1 > $last} {
+            error "window ending at edge $end lies outside the logged cycles $first to $last"
+        }
+        set logged [tcl::mathop::+ 0 {*}[lrange [dict get $records flag] $from $to]]
+        if {$logged != $flags} {
+            error "window ending at edge $end: $flags flags counted, $logged in the cycle log"
+        }
+        if {$counted != min($flags, 7)} {
+            error "window ending at edge $end: the loop took $counted of $flags flags"
+        }
+        set codes [lsort -unique [lrange [dict get $records tres] $from $to]]
+        if {[llength $codes] != 1} {
+            error "window ending at edge $end runs at Tres codes $codes"
+        }
+        lappend result [dict create end $end counted $counted flags $flags hold $hold \
+            code $codes tres_ps [model::tres_at $tdc $codes] \
+            samples [lrange [dict get $records tdc_in] $from $to]]
+    }
+    return $result
+}
+
+# Converged figures over the last count windows: Tres as the mean of their
+# Tres, sigma(dt) over all their samples, the error against 1.5 sigma, the
+# first window whose Tres lies within 10 % of the converged Tres, and the
+# windows the 3-bit counter held at 7.
+proc model::tracking_figures {windows {count 32}} {
+    if {[llength $windows] < $count} {
+        error "[llength $windows] tracking windows, $count needed for the mean"
+    }
+    set last [lrange $windows end-[expr {$count - 1}] end]
+    set tres [model::mean [lmap window $last {dict get $window tres_ps}]]
+    set samples {}
+    foreach window $last {
+        lappend samples {*}[dict get $window samples]
+    }
+    set sigma [expr {[model::deviation $samples] * 1e12}]
+    set error [expr {abs($tres - 1.5 * $sigma) / (1.5 * $sigma) * 100.0}]
+    set converged 0
+    foreach window $windows {
+        incr converged
+        if {abs([dict get $window tres_ps] - $tres) <= 0.1 * $tres} {
+            break
+        }
+    }
+    set full 0
+    set clipped 0
+    set lost 0
+    foreach window $windows {
+        if {[dict get $window counted] == 7} {
+            incr full
+        }
+        if {[dict get $window flags] > 7} {
+            incr clipped
+            incr lost [expr {[dict get $window flags] - 7}]
+        }
+    }
+    return [dict create tres_ps $tres sigma_ps $sigma error_pct $error \
+        converged_windows $converged windows [llength $windows] \
+        windows_at_7 $full windows_clipped $clipped flags_lost $lost \
+        code [dict get [lindex $windows end] code] \
+        code_mean [model::mean [lmap window $last {dict get $window code}]]]
 }

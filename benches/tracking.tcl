@@ -1,0 +1,239 @@
+# ==============================================================================
+# tracking.tcl  resolution tracking of the TDC on the noisy model
+# ==============================================================================
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here lib spice.tcl]
+source [file join $here lib model_fit.tcl]
+source [file join $here lib model.tcl]
+source [file join $here lib tdc_search.tcl]
+source [file join $here lib cycle_measure.tcl]
+
+# ------------------------------------------------------------------------------
+# Run settings
+# ------------------------------------------------------------------------------
+
+set ratio          15
+set window         2000
+set mean_windows   32
+set case_windows   112
+set start_cycles   200
+set timing_cycles  {20000 40000}
+set tdc_codes      {0 8 22 40 64 127}
+set band_offsets   {-12 -8 -4 0 4 8}
+
+# The flicker case raises the corner of the budget's spectrum by this factor,
+# so that flicker FM sets sigma(dt).
+set flicker_raise  10.0
+
+# Fixed seeds of the two cases and the timing runs
+set case_seeds {
+    white   {white 7301 flicker 7302 input 7303}
+    flicker {white 7311 flicker 7312 input 7313}
+}
+
+# Seed of the worst flag offset in the TDC mismatch run. While it is empty
+# the flag threshold is the nominal one of the search.
+set flag_mismatch_seed ""
+
+# Tracking shift, the register's reset value unless WOLTILE_TRACK_SHIFT
+# names another
+set track_shift 6
+if {[info exists ::env(WOLTILE_TRACK_SHIFT)]} {
+    set track_shift $::env(WOLTILE_TRACK_SHIFT)
+    if {![string is integer -strict $track_shift] || $track_shift < 0 || $track_shift > 8} {
+        error "WOLTILE_TRACK_SHIFT must be a shift of 0 to 8, not '$track_shift'"
+    }
+}
+
+set noise_path [file join $root model noise_sizes.tcl]
+if {[info exists ::env(WOLTILE_NOISE_SIZES)]} {
+    set noise_path $::env(WOLTILE_NOISE_SIZES)
+}
+
+# register addresses
+set CONTROL      0x0
+set RATIO        0x1
+set BAND_PRESET  0x2
+set INTEGER      0x3
+set FRACTION     0x4
+set TRACK_SHIFT  0x5
+set TRES_INITIAL 0x7
+set RUNNING      0x3
+
+set corner    [spice::corner]
+set start_cpu [spice::cpu_seconds]
+cd [dict get $corner dir]
+
+set sizes [model::read_noise_sizes $noise_path]
+puts "noise sizes from $noise_path: $sizes"
+if {$flag_mismatch_seed ne ""} {
+    error "no flag threshold search for mismatch seed $flag_mismatch_seed is available"
+}
+
+# ------------------------------------------------------------------------------
+# Blocks of this corner
+# ------------------------------------------------------------------------------
+
+# Bands around the one that reaches 6.0 GHz at mid fine code, from a straight
+# line through the end codes, then the nearest of them by measurement
+proc bands_near {corner target} {
+    set vdd [dict get $corner vdd]
+    set segments [dco::timed [dco::end_codes]]
+    set wave [fit::code_run $corner fit_ends $segments]
+    set ends [dco::segment_frequencies $wave $vdd $segments]
+    lassign $ends bottom_loaded bottom top top_loaded
+    set low  [expr {($bottom + $bottom_loaded) / 2.0}]
+    set high [expr {($top + $top_loaded) / 2.0}]
+    set guess [expr {int(round(63.0 * ($target - $low) / ($high - $low)))}]
+
+    set bands {}
+    foreach offset $::band_offsets {
+        set band [expr {min(max($guess + $offset, 0), 63)}]
+        if {[lsearch -exact $bands $band] < 0} {
+            lappend bands $band
+        }
+    }
+    set segments [dco::timed [dco::sweep_codes [lsort -integer $bands] $ends]]
+    set wave [fit::code_run $corner fit_bands $segments]
+    foreach segment $segments frequency [dco::segment_frequencies $wave $vdd $segments] {
+        lassign $segment start band fine
+        set measured($band,[expr {$fine > 0}]) $frequency
+    }
+    set result {}
+    foreach band [lsort -integer $bands] {
+        lappend result [list $band $measured($band,0) $measured($band,1)]
+    }
+    return $result
+}
+
+set target [expr {$ratio * $model::reference_hz}]
+set clock [spice::cpu_seconds]
+set bands [bands_near $corner $target]
+set bands_cpu [expr {[spice::cpu_seconds] - $clock}]
+
+set clock [spice::cpu_seconds]
+set fit::tdc_codes $tdc_codes
+set tdc [fit::tdc_thresholds $corner $root]
+set tdc_cpu [expr {[spice::cpu_seconds] - $clock}]
+
+set band [fit::nearest_band $bands 32 $target]
+if {$band == [lindex $bands 0 0] || $band == [lindex $bands end 0]} {
+    error "band $band for 6.0 GHz lies at the edge of the measured bands [lmap row $bands {lindex $row 0}]"
+}
+set fmax [fit::band_frequency $bands $band 0]
+set fmin [fit::band_frequency $bands $band 64]
+set fine [expr {($fmax - $target) / ($fmax - $fmin) * 64.0}]
+if {$fine < 1 || $fine > 62} {
+    error "fine code $fine for 6.0 GHz lies outside band $band"
+}
+
+puts [format "fit_bands_cpu_s = %.1f" $bands_cpu]
+puts [format "fit_tdc_cpu_s = %.1f" $tdc_cpu]
+puts "preset band $band fine [format %.4f $fine] for 6.0 GHz, measured bands [lmap row $bands {lindex $row 0}]"
+foreach row $tdc {
+    set code [lindex $row 0]
+    puts [format "tres_code%03d_ps = %.3f" $code [model::tres_at $tdc $code]]
+    puts [format "flag_place_code%03d = %.3f" $code [model::flag_place $tdc $code]]
+}
+
+# The start error is zero, as in lock, so start_ps is set to cancel (N - 1)/f
+# and the divider delay is left out.
+set start [expr {$model::period_ps - ($ratio - 1) / $target * 1e12}]
+set params [dict create bands $bands tdc $tdc start_ps [lrepeat 8 $start] \
+    divider_ps 0.0 divider_n_ps [lrepeat 8 0.0]]
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+proc script {cycles} {
+    global RATIO BAND_PRESET INTEGER FRACTION TRACK_SHIFT TRES_INITIAL CONTROL RUNNING
+    set word [expr {int(round($::fine * 16384.0))}]
+    return [list \
+        [list 2 $RATIO [expr {$::ratio - 8}]] \
+        [list 1 $BAND_PRESET $::band] \
+        [list 1 $INTEGER [expr {$word >> 14}]] \
+        [list 1 $FRACTION [expr {$word & 0x3FFF}]] \
+        [list 1 $TRACK_SHIFT $::track_shift] \
+        [list 1 $TRES_INITIAL 127] \
+        [list 1 $CONTROL $RUNNING] \
+        [list $cycles $model::op_end 0]]
+}
+
+proc case_sizes {name} {
+    set sizes $::sizes
+    if {$name eq "flicker"} {
+        dict set sizes dco_flicker_corner_hz [expr {$::flicker_raise * [dict get $sizes dco_flicker_corner_hz]}]
+    }
+    return $sizes
+}
+
+proc case_noise {name} {
+    return [model::noise_plusargs [model::noise_steps [case_sizes $name]] [dict get $::case_seeds $name]]
+}
+
+set errors {}
+foreach name {white flicker} {
+    set steps [model::noise_steps [case_sizes $name]]
+    puts [format "${name}_dco_white_step_ps = %.4f" [dict get $steps white_ps]]
+    puts [format "${name}_dco_flicker_step_ps = %.4f" [dict get $steps flicker_ps]]
+    puts [format "${name}_input_ps = %.4f" [dict get $steps input_ps]]
+
+    set cycles [expr {$start_cycles + $case_windows * $window}]
+    set records [model::run $corner $root $params [script $cycles] tracking_$name 0 [case_noise $name]]
+    set windows [model::tracking_windows $records $tdc $window]
+    set figures [model::tracking_figures $windows $mean_windows]
+
+    # Open-loop wander of the DCO noise against the closed-loop error, over
+    # the same windows
+    set first [expr {[dict get [lindex $windows end-[expr {$mean_windows - 1}]] end] - $window}]
+    set offset [expr {$first - [lindex [dict get $records cycle] 0]}]
+    set wander {}
+    set sum 0.0
+    foreach step [lrange [dict get $records noise_step] $offset end] {
+        set sum [expr {$sum + $step}]
+        lappend wander $sum
+    }
+    set locked [lrange [dict get $records locked] $offset end]
+
+    puts [format "${name}_sigma_dt_ps = %.3f" [dict get $figures sigma_ps]]
+    puts [format "${name}_tres_converged_ps = %.3f" [dict get $figures tres_ps]]
+    puts [format "${name}_tres_error_pct = %.2f" [dict get $figures error_pct]]
+    puts [format "${name}_tres_code = %d" [dict get $figures code]]
+    puts [format "${name}_tres_code_mean = %.2f" [dict get $figures code_mean]]
+    puts [format "${name}_flag_place = %.3f" [model::flag_place $tdc [dict get $figures code_mean]]]
+    puts [format "${name}_windows = %d" [dict get $figures windows]]
+    puts [format "${name}_windows_to_converge = %d" [dict get $figures converged_windows]]
+    puts [format "${name}_converged_before_mean = %d" \
+        [expr {[dict get $figures converged_windows] <= [dict get $figures windows] - $mean_windows}]]
+    puts [format "${name}_windows_at_7 = %d" [dict get $figures windows_at_7]]
+    puts [format "${name}_windows_clipped = %d" [dict get $figures windows_clipped]]
+    puts [format "${name}_flags_lost = %d" [dict get $figures flags_lost]]
+    puts [format "${name}_unlocked_cycles = %d" [measure::count_low $locked]]
+    puts [format "${name}_dco_wander_ps = %.2f" [expr {[model::deviation $wander] * 1e12}]]
+    puts [format "${name}_dco_step_rms_ps = %.4f" [expr {[model::deviation [lrange [dict get $records noise_step] $offset end]] * 1e12}]]
+    puts [format "${name}_input_rms_ps = %.4f" [expr {[model::deviation [lrange [dict get $records noise_input] $offset end]] * 1e12}]]
+    puts [format "${name}_model_cpu_s = %.1f" [dict get $records cpu_s]]
+    puts "$name flags a window: [lmap item $windows {dict get $item flags}]"
+    puts "$name Tres codes a window: [lmap item $windows {dict get $item code}]"
+    lappend errors [dict get $figures error_pct]
+}
+
+puts [format "sigma_dt_budget_ps = %.3f" [dict get $sizes sigma_dt_ps]]
+puts [format "tres_error_pct = %.2f" [tcl::mathfunc::max {*}$errors]]
+
+# ------------------------------------------------------------------------------
+# Cost against run length
+# ------------------------------------------------------------------------------
+
+set times {}
+foreach cycles $timing_cycles {
+    set records [model::run $corner $root $params [script $cycles] timing_$cycles 0 [case_noise white]]
+    puts [format "timing_%d_cpu_s = %.1f" $cycles [dict get $records cpu_s]]
+    lappend times [dict get $records cpu_s]
+}
+puts [format "timing_ratio = %.3f" [expr {[lindex $times 1] / max([lindex $times 0], 0.01)}]]
+puts [format "track_shift = %d" $track_shift]
+puts [format "cpu_s = %.1f" [expr {[spice::cpu_seconds] - $start_cpu}]]
