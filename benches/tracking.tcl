@@ -17,15 +17,16 @@ source [file join $here lib cycle_measure.tcl]
 set ratio          15
 set window         2000
 set mean_windows   32
-set case_windows   112
 set start_cycles   200
 set timing_cycles  {20000 40000}
 set tdc_codes      {0 8 22 40 64 127}
 set band_offsets   {-12 -8 -4 0 4 8}
 
-# The flicker case raises the corner of the budget's spectrum by this factor,
-# so that flicker FM sets sigma(dt).
+# The white case runs the budget's spectrum. The flicker case raises its
+# corner tenfold, so that flicker FM sets sigma(dt), which then lies near
+# twice that of the white case and converges from code 127 in fewer windows.
 set flicker_raise  10.0
+set case_windows   {white 108 flicker 88}
 
 # Fixed seeds of the two cases and the timing runs
 set case_seeds {
@@ -181,7 +182,7 @@ foreach name {white flicker} {
     puts [format "${name}_dco_flicker_step_ps = %.4f" [dict get $steps flicker_ps]]
     puts [format "${name}_input_ps = %.4f" [dict get $steps input_ps]]
 
-    set cycles [expr {$start_cycles + $case_windows * $window}]
+    set cycles [expr {$start_cycles + [dict get $case_windows $name] * $window}]
     set records [model::run $corner $root $params [script $cycles] tracking_$name 0 [case_noise $name]]
     set windows [model::tracking_windows $records $tdc $window]
     set figures [model::tracking_figures $windows $mean_windows]

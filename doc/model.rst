@@ -174,16 +174,104 @@ A scenario that never locks prints the length of its segment as its time and
 ``..._locked = 0``. The 16-cycle mean frequency follows from dt alone,
 f / f_target = 16 T / (16 T + dt(k + 16) - dt(k)).
 
-5. Limits of the model
+5. Noise
+========
+
+Noise is drawn in the wrapper by ``model/phase_noise.sv`` once a reference
+cycle, from fixed seeds, because a PWL source costs time that grows with the
+square of the run. It is off unless ``+noise+on`` is given, and then every
+plusarg of the following table must be present and parse whole, or the run
+stops with an error line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Plusarg
+     - Meaning
+   * - ``+noise_white_ps+X``
+     - rms time error step of the DCO over one reference cycle (white FM)
+   * - ``+noise_flicker_ps+X``
+     - flicker FM, whose square is the step variance for each neper of
+       section spread
+   * - ``+noise_input_ps+X``
+     - rms white time noise at the TDC input, not accumulated
+   * - ``+noise_seed_white+S``, ``+noise_seed_flicker+S``,
+       ``+noise_seed_input+S``
+     - seeds of the three streams, 1 to 9 digits
+
+The flicker FM is a sum of eight first-order sections spread evenly in log
+frequency from 10 kHz to 200 MHz, each with equal variance, which gives a 1/f
+density over that span. Each section starts from its stationary spread. The
+DCO step (white and flicker) and the input noise leave d_cosim as two signed
+16-bit words in fs. The deck adds the DCO step to dt as a current into the
+time error node, so the loop sees and corrects it as it would a DCO phase
+error, and adds the input noise to dt at the comparators only. The step word
+is the change of the rounded sum, so rounding does not accumulate.
+
+``model::noise_steps`` converts the noise sizes to these plusargs. With L(f)
+single-sideband, white FM L = h/f^2 gives a per-cycle step of
+
+   sigma_tau^2 = (f_offset / f0)^2 L(f_offset) tau
+
+over the reference period tau, and flicker FM L = h fc / f^3 gives
+flicker^2 = 2 fc tau sigma_tau^2. The sigma-delta pattern error adds to the
+input noise in quadrature. The sizes are read from ``model/noise_sizes.tcl``
+(the dict ``noise_sizes``), or from the file named by
+``WOLTILE_NOISE_SIZES``, and a missing file or key stops the bench.
+
+Without noise the deck leaves the noise words unbridged, so the model bench
+runs the same analog deck as before the noise source was added.
+
+6. The tracking bench
+=====================
+
+``benches/tracking.tcl`` measures the bands near 6.0 GHz and the TDC
+thresholds at codes 0, 8, 22, 40, 64 and 127 on the corner's transistors,
+then starts the model at N = 15 from preset codes with no start error and
+Tres code 127. The loop reaches the tracking gear in about 170 cycles, and
+the resolution loop then runs for a fixed number of windows. The wrapper
+logs every window that ends in the tracking gear, with the 3-bit count, the
+flags before the clip and the Tres code. The bench checks each window's count
+against the flags of the cycle log. The two cases are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Case
+     - Noise
+     - Windows
+   * - white
+     - the noise sizes as read
+     - 108
+   * - flicker
+     - the flicker corner raised tenfold
+     - 88
+
+Tres of a window is half the lo to hi spacing of the arbiter thresholds at its
+code, linear in code between the searched codes. Converged Tres is the mean
+over the last 32 windows, and sigma(dt) is the standard deviation of the TDC
+input time error (dt with the input noise) over the same windows.
+``tres_error_pct`` is the worse case of |Tres - 1.5 sigma| / (1.5 sigma).
+A window count to convergence is the first window whose Tres lies within
+10 % of the converged Tres. The bench also runs the white case for 20,000
+and 40,000 cycles and prints the ratio of their CPU times
+(``timing_ratio``). ``WOLTILE_TRACK_SHIFT`` sets the tracking shift by a
+register write, 6 by default.
+
+7. Limits of the model
 ======================
 
-No noise is injected, so dt in lock is a limit cycle of the logic alone and
-the hold figures are those of a noiseless loop. The sigma-delta is replaced by
-its fraction, so its pattern noise is absent. The first cycle after a start
-carries no short pulse, and the ring stops at once when dco_arm falls. New
-codes reach the DCO over 100 ps from about 40 ps after the reference edge, so
-about 4 % of each cycle runs at the previous codes, where the transistor loop
-has about 2 %.
+The model bench injects no noise, so dt in lock is a limit cycle of the logic
+alone and the hold figures are those of a noiseless loop. The sigma-delta is
+replaced by its fraction, and its pattern noise enters only as part of the
+TDC input noise of a noise run. The first cycle after a start carries no
+short pulse, and the ring stops at once when dco_arm falls. New codes reach
+the DCO over 100 ps from about 40 ps after the reference edge, so about 4 %
+of each cycle runs at the previous codes, where the transistor loop has about
+2 %.
 
 The model's TDC takes the thresholds that the threshold search finds on the
 TDC alone. In the transistor loop the centre decision flips about 3 to 5 ps

@@ -148,6 +148,14 @@ test noise-white-step {-95 dBc/Hz at 1 MHz from 6.0 GHz is 0.148 ps a 2.5 ns cyc
          [close_to [dict get $steps input_ps] 0.31623 0.0001]
 } -result {ok ok ok}
 
+# sigma^2 = (1e6 / 1e9)^2 * 1e-10 * 2.5e-9 = 2.5e-25 s^2. Taking L as the
+# double-sideband density would give 0.354 ps.
+test noise-convention {-100 dBc/Hz at 1 MHz from 1 GHz is 0.5 ps a 2.5 ns cycle} -body {
+    set sizes [model::read_noise_sizes [file join $cases noise_sizes_good.tcl]]
+    dict set sizes dco_white_dbc_1mhz -100
+    close_to [dict get [model::noise_steps $sizes 1e9] white_ps] 0.5 0.0005
+} -result ok
+
 test noise-white-6db {6 dB more phase noise doubles the step} -body {
     set sizes [model::read_noise_sizes [file join $cases noise_sizes_good.tcl]]
     dict set sizes dco_white_dbc_1mhz -88.9794
