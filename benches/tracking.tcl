@@ -23,10 +23,10 @@ set tdc_codes      {0 8 22 40 64 127}
 set band_offsets   {-12 -8 -4 0 4 8}
 
 # The white case runs the budget's spectrum. The flicker case raises its
-# corner tenfold, so that flicker FM sets sigma(dt), which then lies near
-# twice that of the white case and converges from code 127 in fewer windows.
-set flicker_raise  10.0
-set case_windows   {white 108 flicker 88}
+# corner fourfold, so that flicker FM sets most of sigma(dt). A tenfold
+# corner puts 1.5 sigma(dt) above the Tres of code 127.
+set flicker_raise  4.0
+set case_windows   {white 108 flicker 108}
 
 # Fixed seeds of the two cases and the timing runs
 set case_seeds {

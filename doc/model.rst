@@ -247,8 +247,8 @@ table.
      - the noise sizes as read
      - 108
    * - flicker
-     - the flicker corner raised tenfold
-     - 88
+     - the flicker corner raised fourfold
+     - 108
 
 Tres of a window is half the lo to hi spacing of the arbiter thresholds at its
 code, linear in code between the searched codes. Converged Tres is the mean
