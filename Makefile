@@ -11,7 +11,8 @@ RTL      := $(wildcard rtl/*.sv)
 BEHAV_VA := $(wildcard model/behavioural/*.va)
 export TMPDIR := /tmp
 
-.PHONY: all build test test-tcl test-rtl gear-sweep loop loop-behavioural loops loops-table model benches signoff clean
+.PHONY: all build test test-tcl test-rtl gear-sweep loop loop-behavioural loops loops-table model benches signoff clean \
+        wire-study wire-study-table crossings crossings-table
 
 all: build
 
@@ -103,6 +104,64 @@ $(LOOP_RUNS): loop_n%: build
 	mkdir -p $(BUILD)/loops
 	WOLTILE_LOOP_N=$(word 1,$(subst _, ,$*)) $(SIGNOFF) sim $(CONFIG) loop \
 	    --corner $(word 2,$(subst _, ,$*)) --out $(BUILD)/loops/$@ > $(BUILD)/loops/$@.out 2>&1 || true
+
+# ------------------------------------------------------------------------------
+# Wire-load study, outside CI
+# ------------------------------------------------------------------------------
+# Every block bench at every corner and the loop at tt, each at the nominal
+# and at twice the nominal wire load, meant for make -j3. Each run keeps the
+# commit it ran on beside its folder, and a run that fails still leaves its
+# log for doc/wire_study.rst.
+
+WIRE_BENCHES := dco divider clock_buffer tdc
+WIRE_CORNERS := tt ss ff
+WIRE_LOADS   := 0.15 0.3
+WIRE_RUNS    := $(foreach b,$(WIRE_BENCHES),$(foreach c,$(WIRE_CORNERS),$(foreach w,$(WIRE_LOADS),wire-$(b)-$(c)-$(w)))) \
+                $(foreach w,$(WIRE_LOADS),wire-loop-tt-$(w))
+
+.PHONY: $(WIRE_RUNS)
+
+wire-study: $(WIRE_RUNS)
+	$(MAKE) wire-study-table
+
+wire-study-table:
+	tclsh doc/wire_study_table.tcl $(BUILD)/wire_study doc/wire_study.rst $(WIRE_RUNS)
+
+$(WIRE_RUNS): build
+	mkdir -p $(BUILD)/wire_study
+	git rev-parse --short HEAD > $(BUILD)/wire_study/$@.commit
+	$(SIGNOFF) sim $(CONFIG) $(word 2,$(subst -, ,$@)) --corner $(word 3,$(subst -, ,$@)) \
+	    --at wire_cap=$(word 4,$(subst -, ,$@))e-15 -j 1 --out $(BUILD)/wire_study/$@ > $(BUILD)/wire_study/$@.out 2>&1 || true
+
+# ------------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ------------------------------------------------------------------------------
+# The shortest bench of each block where the specified ranges cross: slow and
+# cold, fast and hot at low supply, and the passives of one corner against the
+# transistors of the other.
+
+CROSSING_BENCHES := dco tdc divider clock_buffer
+CROSSING_CASES   := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
+CROSSING_RUNS    := $(foreach c,$(CROSSING_CASES),$(foreach b,$(CROSSING_BENCHES),crossing-$(c)-$(b)))
+
+crossing_slow_cold          := --corner ss --at temp=0 --at vdd=0.665
+crossing_fast_hot_low       := --corner ff --at temp=105 --at vdd=0.665
+crossing_slow_fast_passives := --corner ss --at res_scale=0.8 --at cap_scale=0.8
+crossing_fast_slow_passives := --corner ff --at res_scale=1.2 --at cap_scale=1.2
+
+.PHONY: $(CROSSING_RUNS)
+
+crossings: $(CROSSING_RUNS)
+	$(MAKE) crossings-table
+
+crossings-table:
+	tclsh doc/crossings_table.tcl $(BUILD)/crossings doc/crossings.rst $(CROSSING_RUNS)
+
+$(CROSSING_RUNS): build
+	mkdir -p $(BUILD)/crossings
+	git rev-parse --short HEAD > $(BUILD)/crossings/$@.commit
+	$(SIGNOFF) sim $(CONFIG) $(word 3,$(subst -, ,$@)) $(crossing_$(word 2,$(subst -, ,$@))) \
+	    -j 1 --out $(BUILD)/crossings/$@ > $(BUILD)/crossings/$@.out 2>&1 || true
 
 benches: build
 	for bench in dco tdc divider clock_buffer; do \

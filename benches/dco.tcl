@@ -117,6 +117,40 @@ set power [measure::average_power $times [dict get $wave i(vdco)] $vdd $from $to
 set drop  [expr {$vdd - [mean_between $times [dict get $wave v(xdco.vring)] $from $to]}]
 
 # ------------------------------------------------------------------------------
+# Fixed codes over supply and temperature
+# ------------------------------------------------------------------------------
+# The 6.0 GHz codes of this run are held while the supply steps through the
+# specified range at this temperature, and the temperature moves to the other
+# end at this supply.
+
+set temp       [dict get $corner temp]
+set other_temp [expr {$temp < 52.5 ? 105 : 0}]
+set supplies   {0.665 0.700 0.735}
+if {[lsearch -real $supplies $vdd] < 0} {
+    lappend supplies $vdd
+}
+set fixed [dco::timed [list [list $band6g $fine6g 0 800e-12 1.2e-9]]]
+
+set supply_points {}
+foreach supply $supplies {
+    set name [format dco_fixed_%03.0fmv [expr {$supply * 1000}]]
+    set wave [dco::fixed_run $corner $name $fixed 1e-12 $supply $temp]
+    set frequency [lindex [dco::segment_frequencies $wave $supply $fixed] 0]
+    lappend supply_points [list $supply $frequency]
+    if {abs($supply - $vdd) < 1e-6} {
+        set f_fixed $frequency
+    }
+}
+set wave [dco::fixed_run $corner dco_fixed_other_temp $fixed 1e-12 $vdd $other_temp]
+set f_other_temp [lindex [dco::segment_frequencies $wave $vdd $fixed] 0]
+
+set f_vdd_low  [lindex [lsort -real -index 0 $supply_points] 0 1]
+set f_vdd_high [lindex [lsort -real -index 0 $supply_points] end 1]
+set span_pct   [dco::fine_span_pct [lindex $fmin $band6g] [lindex $fmax $band6g] $target]
+set supply_pct [dco::supply_drift $supply_points 0.700]
+set drift_ppm  [dco::temperature_drift $temp $f_fixed $other_temp $f_other_temp]
+
+# ------------------------------------------------------------------------------
 # Stop, band change and restart
 # ------------------------------------------------------------------------------
 # The ring runs in band 19, is stopped, moved to band 4 with its bits 10 ps
@@ -216,4 +250,16 @@ puts [format "start_delay_ps = %.1f" [expr {($osc_edge - $ref_edge) * 1e12}]]
 puts [format "restart_period_min_ps = %.1f" [expr {$shortest * 1e12}]]
 puts [format "restart_overspeed = %.4f" $overspeed]
 puts [format "restart_pulse_min_ps = %.1f" [expr {$narrowest * 1e12}]]
+puts [format "fixed_band = %d" $band6g]
+puts [format "fixed_fine = %d" $fine6g]
+puts [format "fixed_f_ghz = %.4f" [expr {$f_fixed / 1e9}]]
+puts [format "fixed_f_vdd_low_ghz = %.4f" [expr {$f_vdd_low / 1e9}]]
+puts [format "fixed_f_vdd_high_ghz = %.4f" [expr {$f_vdd_high / 1e9}]]
+puts [format "fixed_other_temp_c = %g" $other_temp]
+puts [format "fixed_f_other_temp_ghz = %.4f" [expr {$f_other_temp / 1e9}]]
+puts [format "fixed_drift_supply_pct_per_pct = %.3f" $supply_pct]
+puts [format "fixed_drift_ppm_per_c = %.0f" $drift_ppm]
+puts [format "fine_span_pct = %.3f" $span_pct]
+puts [format "fine_headroom_supply_pct = %.2f" [dco::fine_headroom $span_pct $supply_pct]]
+puts [format "fine_headroom_temp_c = %.1f" [dco::fine_headroom $span_pct [expr {$drift_ppm * 1e-4}]]]
 puts [format "cpu_s = %.1f" [spice::cpu_seconds]]

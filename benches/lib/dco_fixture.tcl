@@ -16,7 +16,7 @@ namespace eval dco {
 # Trim bits at 0 share one grounded source and bits at 1 one source at vdd.
 # A source for each bit reorders the matrix and moves the dco bench figures
 # in their fourth digit.
-proc dco::fixture {{trim 0}} {
+proc dco::fixture {{trim 0} {supply {{vdd}}}} {
     set trims "vtrim     trim_source 0 0\n"
     if {$trim > 0} {
         append trims "vtrim_set trim_set    0 {vdd}\n"
@@ -25,7 +25,7 @@ proc dco::fixture {{trim 0}} {
         set source [expr {($trim >> $bit) & 1 ? "trim_set   " : "trim_source"}]
         append trims [format "rtrim%d    %s trim%d {1000*res_scale}\n" $bit $source $bit]
     }
-    return [string map [list @TRIMS@ $trims] {
+    set text [string map [list @TRIMS@ $trims] {
 .subckt bench_inverter vdd vss in out
 Np       out in vdd vdd pmos_lvt l=20n nfin=3
 Nn       out in vss vss nmos_lvt l=20n nfin=3
@@ -73,6 +73,7 @@ cw_osc    osc      0 {wire_cap}
 cw_run    run      0 {wire_cap}
 cw_vbp    vbp      0 {wire_cap}
 }]
+    return [string map [list {{vdd}} $supply] $text]
 }
 
 # Every run starts from the stopped ring. The operating point is solved
@@ -199,12 +200,22 @@ proc dco::sweep_codes {bands ends} {
 # ------------------------------------------------------------------------------
 
 # Deck body with its transient step, which may be the @step@ placeholder of
-# spice::run_tried
-proc dco::deck {corner name sources stop step {trim 0}} {
+# spice::run_tried. Conditions may set vdd, which replaces the corner supply in
+# every fixture source, and temp, set before the run.
+proc dco::deck {corner name sources stop step {trim 0} {conditions {}}} {
     set data [file join [dict get $corner dir] $name.txt]
-    set body "[dco::fixture $trim]\n$sources\n[dco::initial_state [dict get $corner vdd]]\n"
-    append body ".options klu\n.tran $step [format %.4e $stop] 0 $step\n"
-    append body ".control\nrun\nwrdata $data $dco::vectors\n.endc\n"
+    set supply {{vdd}}
+    set vdd [dict get $corner vdd]
+    if {[dict exists $conditions vdd]} {
+        set supply [dict get $conditions vdd]
+        set vdd $supply
+    }
+    set body "[dco::fixture $trim $supply]\n$sources\n[dco::initial_state $vdd]\n"
+    append body ".options klu\n.tran $step [format %.4e $stop] 0 $step\n.control\n"
+    if {[dict exists $conditions temp]} {
+        append body "option temp=[dict get $conditions temp]\n"
+    }
+    append body "run\nwrdata $data $dco::vectors\n.endc\n"
     return $body
 }
 
@@ -229,6 +240,16 @@ proc dco::code_run {corner name segments step} {
         [lindex $segments end 5] $step]
 }
 
+# The same codes at another supply and temperature. The code sources swing to
+# the new supply too, because the logic shares the ring supply.
+proc dco::fixed_run {corner name segments step vdd temp} {
+    set moved [dict replace $corner vdd $vdd]
+    set sources [dco::code_sources_armed $moved $segments]
+    set body [dco::deck $moved $name $sources [lindex $segments end 5] @step@ 0 [dict create vdd $vdd temp $temp]]
+    spice::run_tried $corner $name [spice::steps_from $step] $body
+    return [dco::waves $corner $name]
+}
+
 # Frequency of each segment from the rising crossings of osc after it settled
 proc dco::segment_frequencies {wave vdd segments} {
     set times  [dict get $wave time]
@@ -242,4 +263,65 @@ proc dco::segment_frequencies {wave vdd segments} {
         lappend result $frequency
     }
     return $result
+}
+
+# ------------------------------------------------------------------------------
+# Drift at fixed codes
+# ------------------------------------------------------------------------------
+
+# Width of a band's fine range as a share of the target frequency
+proc dco::fine_span_pct {fmin fmax target} {
+    if {!($fmax > $fmin && $fmin > 0 && $target > 0)} {
+        error "fine range $fmin to $fmax Hz is empty or reversed"
+    }
+    return [expr {($fmax - $fmin) / $target * 100.0}]
+}
+
+# Percent of frequency for each percent of supply, from a list of
+# {supply frequency} pairs, taken between the lowest and highest supply and
+# referred to the pair at the nominal supply
+proc dco::supply_drift {points nominal} {
+    if {[llength $points] < 3} {
+        error "supply drift needs three supplies, got [llength $points]"
+    }
+    set points [lsort -real -index 0 $points]
+    lassign [lindex $points 0] vdd_low f_low
+    lassign [lindex $points end] vdd_high f_high
+    set f_nominal {}
+    foreach point $points {
+        lassign $point vdd frequency
+        if {!($frequency > 0)} {
+            error "frequency $frequency Hz at $vdd V is not positive"
+        }
+        if {abs($vdd - $nominal) < 1e-6} {
+            set f_nominal $frequency
+        }
+    }
+    if {$f_nominal eq ""} {
+        error "no frequency at the nominal supply $nominal V"
+    }
+    if {!($vdd_high > $vdd_low)} {
+        error "supplies $vdd_low and $vdd_high V do not differ"
+    }
+    return [expr {(($f_high - $f_low) / $f_nominal) / (($vdd_high - $vdd_low) / $nominal)}]
+}
+
+# Frequency change in ppm of the first frequency for each degree
+proc dco::temperature_drift {temp0 f0 temp1 f1} {
+    if {!($f0 > 0 && $f1 > 0)} {
+        error "frequencies $f0 and $f1 Hz must be positive"
+    }
+    if {$temp0 == $temp1} {
+        error "both temperatures are $temp0 C"
+    }
+    return [expr {($f1 - $f0) / $f0 / ($temp1 - $temp0) * 1e6}]
+}
+
+# Change that takes the middle code to either end of the fine range: half the
+# span over the drift, both in percent (ppm are given as 1e-4 percent)
+proc dco::fine_headroom {span_pct drift_pct} {
+    if {$drift_pct == 0} {
+        error "no drift, so the fine range is never used up"
+    }
+    return [expr {$span_pct / 2.0 / abs($drift_pct)}]
 }
