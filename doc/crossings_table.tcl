@@ -104,7 +104,7 @@ dict for {case entry} $cases {
         dict for {place figures} [dict get $run places] {
             set at [runs::place_text $place]
             lappend cpu_lines [list [dict get $run run] [dict get $run commit] $at \
-                [runs::format_value [dict get $figures cpu_s] 4]]
+                [format %.1f [dict get $figures cpu_s]]]
             foreach spec [runs::rows_of $specs $bench $corner] {
                 set value [runs::row_value $run $place $figures $spec]
                 set margin [runs::margin $spec $value]

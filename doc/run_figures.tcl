@@ -354,6 +354,20 @@ proc runs::format_value {value {digits 4}} {
     return [format %.${places}f $value]
 }
 
+# A difference to three significant digits, with rounding noise read as zero
+proc runs::format_change {value} {
+    if {abs($value) < 1e-9} {
+        return 0
+    }
+    return [format %.3g $value]
+}
+
+# Corners in the order of the sign-off
+proc runs::corner_order {corner0 corner1} {
+    set order {tt ss ff}
+    return [expr {[lsearch -exact $order $corner0] - [lsearch -exact $order $corner1]}]
+}
+
 # reStructuredText grid table from a header and rows of equal length
 proc runs::grid_table {header rows} {
     set widths [lmap title $header {string length $title}]

@@ -44,7 +44,7 @@ foreach bench $benches {
     if {![info exists corners($bench)]} {
         error "no run of the $bench bench"
     }
-    set corners($bench) [lsort -unique $corners($bench)]
+    set corners($bench) [lsort -command runs::corner_order -unique $corners($bench)]
     foreach corner $corners($bench) {
         foreach load $loads {
             if {![info exists found($bench,$corner,$load)]} {
@@ -113,7 +113,7 @@ foreach bench $benches {
                 lassign $margins before after
                 lappend cells [runs::format_value $before] [runs::format_value $after]
                 if {$before ne "" && $after ne ""} {
-                    lappend cells [runs::format_value [expr {$after - $before}] 3]
+                    lappend cells [runs::format_change [expr {$after - $before}]]
                     if {$before >= 0 && $after < 0} {
                         lappend wrong_side "[dict get $spec name] at $corner, $at: margin [runs::format_value $before] at 0.15 fF, [runs::format_value $after] at 0.3 fF"
                     }
@@ -144,7 +144,7 @@ foreach bench $benches {
                 set after  [cell $doubled $at $name]
                 set change ""
                 if {$before ne "failed" && $after ne "failed"} {
-                    set change [runs::format_value [expr {$after - $before}] 3]
+                    set change [runs::format_change [expr {$after - $before}]]
                 }
                 lappend extra_lines [list $bench $name $unit $corner $at \
                     [runs::format_value $before] [runs::format_value $after] $change]
@@ -169,7 +169,7 @@ foreach bench $benches {
             }
             dict for {at entry} [places $run] {
                 lappend cpu_lines [list [dict get $run run] [dict get $run commit] $at \
-                    [runs::format_value [dict get [lindex $entry 1] cpu_s] 4]]
+                    [format %.1f [dict get [lindex $entry 1] cpu_s]]]
             }
             foreach note [dict get $run notes] {
                 lappend notes "[dict get $run run]: $note"

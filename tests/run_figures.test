@@ -245,6 +245,15 @@ test format-digits {four significant digits} -body {
     list [runs::format_value 2.55148] [runs::format_value 47.5123] [runs::format_value -0.0012345] [runs::format_value 402.1 4]
 } -result {2.551 47.51 -0.001234 402.1}
 
+test format-change {three significant digits, rounding noise as zero} -body {
+    list [runs::format_change [expr {0.1243 - 0.1243}]] [runs::format_change -0.0004] \
+        [runs::format_change 21.1000001] [runs::format_change [expr {2.2444 - 2.2442}]]
+} -result {0 -0.0004 21.1 0.0002}
+
+test corner-order {tt, ss and ff in sign-off order from either start} -body {
+    list [lsort -command runs::corner_order {ff ss tt}] [lsort -command runs::corner_order {tt ff ss}]
+} -result {{tt ss ff} {tt ss ff}}
+
 test grid-table {cells padded to the widest} -body {
     runs::grid_table {a bb} {{1 2} {333 4}}
 } -result {+-----+----+
