@@ -144,12 +144,12 @@ foreach supply $supplies {
 set wave [dco::fixed_run $corner dco_fixed_other_temp $fixed 1e-12 $vdd $other_temp]
 set f_other_temp [lindex [dco::segment_frequencies $wave $vdd $fixed] 0]
 
-set f_vdd_low  [lindex [lsort -real -index 0 $supply_points] 0 1]
-set f_vdd_high [lindex [lsort -real -index 0 $supply_points] end 1]
+set f_vdd_low     [lindex [lsort -real -index 0 $supply_points] 0 1]
+set f_vdd_high    [lindex [lsort -real -index 0 $supply_points] end 1]
 set f_vdd_nominal [lindex $supply_points [lsearch -real -index 0 $supply_points 0.700] 1]
-set span_pct   [dco::fine_span_pct [lindex $fmin $band6g] [lindex $fmax $band6g] $target]
-set supply_pct [dco::supply_drift $supply_points 0.700]
-set drift_ppm  [dco::temperature_drift $temp $f_fixed $other_temp $f_other_temp]
+set span_pct      [dco::fine_span_pct [lindex $fmin $band6g] [lindex $fmax $band6g] $target]
+set supply_pct    [dco::supply_drift $supply_points 0.700]
+set drift_ppm     [dco::temperature_drift $temp $f_fixed $other_temp $f_other_temp]
 
 # ------------------------------------------------------------------------------
 # Stop, band change and restart

@@ -19,14 +19,17 @@ set cases {
 }
 set benches {dco tdc divider clock_buffer}
 
-# Figures without a row, with their units and the design targets that decide
-# whether the block works
+# Figures without a row, with their units and design targets. A target with
+# works set to 1 is a function of the block and decides whether it works.
 set extras {
-    dco          {fine_step_pct % {} ring_power_mw mW {} start_delay_ps ps {} restart_overspeed {} {max 1.02}
+    dco          {fine_step_pct % {} ring_power_mw mW {} start_delay_ps ps {}
+                  restart_overspeed {} {max 1.02 works 1}
                   fixed_drift_supply_pct_per_pct %/% {} fixed_drift_ppm_per_c ppm/C {}}
     tdc          {}
-    divider      {fmax_n8_ghz GHz {min 6.2} fmax_n15_ghz GHz {min 6.2} fb_latency_ps ps {} div_power_mw mW {max 2}}
-    clock_buffer {duty_pct % {min 45 max 55} rise_ps ps {max 25} fall_ps ps {max 25} buffer_power_mw mW {max 4}}
+    divider      {fmax_n8_ghz GHz {min 6.2 works 1} fmax_n15_ghz GHz {min 6.2 works 1}
+                  fb_latency_ps ps {} div_power_mw mW {max 2 works 0}}
+    clock_buffer {duty_pct % {min 45 max 55 works 1} rise_ps ps {max 25 works 0} fall_ps ps {max 25 works 0}
+                  buffer_power_mw mW {max 4 works 0}}
 }
 
 # ------------------------------------------------------------------------------
@@ -124,9 +127,11 @@ dict for {case entry} $cases {
                 set margin ""
                 if {[llength $target] > 0} {
                     set margin [target_margin $target $value]
-                    if {$margin < 0} {
+                    if {$margin < 0 && [dict get $target works]} {
                         set works 0
                         lappend reasons "$name misses its design target"
+                    }
+                    if {$margin < 0} {
                         lappend missed "$name of $bench in $case ($at): [runs::format_value $value] $unit against the design target [target_text $target]"
                     }
                     set margin [runs::format_value $margin]
@@ -195,9 +200,10 @@ architecture sets a design target, the margin to it is given too.
 4. Blocks
 ---------
 
-A block works in a case when its bench completes, every row is met and every
-figure meets its design target. The outcome of each case is given in the
-following table.
+A block works in a case when its bench completes, every row is met and the
+figures that stand for its function meet their design targets: the restart
+overspeed of the DCO, the highest count of the divider and the duty cycle of
+the output buffer. The outcome of each case is given in the following table.
 
 [runs::grid_table {case bench works} $verdict_lines]
 
