@@ -362,6 +362,17 @@ proc runs::format_change {value} {
     return [format %.3g $value]
 }
 
+# Commits in a sentence: "commit a", "commits a and b", "commits a, b and c"
+proc runs::join_words {commits} {
+    if {[llength $commits] == 0} {
+        error "no commit to name"
+    }
+    if {[llength $commits] == 1} {
+        return "commit [lindex $commits 0]"
+    }
+    return "commits [join [lrange $commits 0 end-1] {, }] and [lindex $commits end]"
+}
+
 # Corners in the order of the sign-off
 proc runs::corner_order {corner0 corner1} {
     set order {tt ss ff}

@@ -250,6 +250,14 @@ test format-change {three significant digits, rounding noise as zero} -body {
         [runs::format_change 21.1000001] [runs::format_change [expr {2.2444 - 2.2442}]]
 } -result {0 -0.0004 21.1 0.0002}
 
+test join-words {one, two and three commits} -body {
+    list [runs::join_words a1] [runs::join_words {a1 b2}] [runs::join_words {a1 b2 c3}]
+} -result {{commit a1} {commits a1 and b2} {commits a1, b2 and c3}}
+
+test join-none {no commit fails} -body {
+    runs::join_words {}
+} -returnCodes error -match glob -result {no commit*}
+
 test corner-order {tt, ss and ff in sign-off order from either start} -body {
     list [lsort -command runs::corner_order {ff ss tt}] [lsort -command runs::corner_order {tt ff ss}]
 } -result {{tt ss ff} {tt ss ff}}
