@@ -25,7 +25,9 @@ set extras {
     dco          {fine_step_pct % {} ring_power_mw mW {} start_delay_ps ps {}
                   restart_overspeed {} {max 1.02 works 1}
                   fixed_drift_supply_pct_per_pct %/% {} fixed_drift_ppm_per_c ppm/C {}}
-    tdc          {}
+    tdc          {tau_o_ps ps {} settle_ps ps {} thr_mid_ps ps {} thr_hi_minus_mid_ps ps {} thr_mid_minus_lo_ps ps {}
+                  thr_flag_minus_mid_ps ps {} decision_errors {} {max 0 works 1}
+                  early_late_errors {} {max 0 works 1} tdc_power_mw mW {max 1 works 0}}
     divider      {fmax_n8_ghz GHz {min 6.2 works 1} fmax_n15_ghz GHz {min 6.2 works 1}
                   fb_latency_ps ps {} div_power_mw mW {max 2 works 0}}
     clock_buffer {duty_pct % {min 45 max 55 works 1} rise_ps ps {max 25 works 0} fall_ps ps {max 25 works 0}
@@ -200,8 +202,8 @@ architecture sets a design target, the margin to it is given too.
 
 A block works in a case when its bench completes, every row is met and the
 figures that stand for its function meet their design targets: the restart
-overspeed of the DCO, the highest count of the divider and the duty cycle of
-the output buffer. The outcome of each case is given in the following table.
+overspeed of the DCO, the wrong decisions of the TDC, the highest count of
+the divider and the duty cycle of the output buffer. The outcome of each case is given in the following table.
 
 [runs::grid_table {case bench works} $verdict_lines]
 
