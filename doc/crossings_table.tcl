@@ -203,7 +203,8 @@ architecture sets a design target, the margin to it is given too.
 A block works in a case when its bench completes, every row is met and the
 figures that stand for its function meet their design targets: the restart
 overspeed of the DCO, the wrong decisions of the TDC, the highest count of
-the divider and the duty cycle of the output buffer. The outcome of each case is given in the following table.
+the divider and the duty cycle of the output buffer. The outcome of each
+case is given in the following table.
 
 [runs::grid_table {case bench works} $verdict_lines]
 

@@ -347,8 +347,8 @@ proc runs::format_value {value {digits 4}} {
     if {![string is double -strict $value]} {
         return $value
     }
-    if {$value == 0} {
-        return 0
+    if {$value == round($value) && abs($value) < 1e6} {
+        return [expr {int(round($value))}]
     }
     set places [expr {max(0, $digits - 1 - int(floor(log10(abs($value)))))}]
     return [format %.${places}f $value]

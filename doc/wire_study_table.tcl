@@ -25,6 +25,25 @@ set extras {
                   sign_changes_last16 {} frequency_error_pct % step_error_pct %}
 }
 
+# Figures that stand for a block's function, with their design targets
+set functions {
+    dco          {restart_overspeed {max 1.02}}
+    tdc          {decision_errors {max 0} early_late_errors {max 0}}
+    divider      {fmax_n8_ghz {min 6.2} fmax_n15_ghz {min 6.2}}
+    clock_buffer {duty_pct {min 45 max 55}}
+    loop         {}
+}
+
+proc target_met {target value} {
+    if {[dict exists $target min] && $value < [dict get $target min]} {
+        return 0
+    }
+    if {[dict exists $target max] && $value > [dict get $target max]} {
+        return 0
+    }
+    return 1
+}
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -131,6 +150,7 @@ foreach bench $benches {
 }
 
 set extra_lines {}
+set broken {}
 foreach bench $benches {
     foreach corner $corners($bench) {
         set nominal $found($bench,$corner,0.15)
@@ -149,6 +169,12 @@ foreach bench $benches {
                 }
                 lappend extra_lines [list $bench $name $unit $corner $at \
                     [runs::format_value $before] [runs::format_value $after] $change]
+                if {[dict exists $functions $bench $name] && $before ne "failed"} {
+                    set target [dict get $functions $bench $name]
+                    if {[target_met $target $before] && ($after eq "failed" || ![target_met $target $after])} {
+                        lappend broken "$name of $bench at $corner[expr {$at eq {} ? {} : ", $at"}]: [runs::format_value $before] at 0.15 fF, [runs::format_value $after] at 0.3 fF"
+                    }
+                }
             }
         }
     }
@@ -229,6 +255,13 @@ error, lock time, supply power and the lock decision), are given in the
 following table.
 
 [runs::grid_table {bench figure unit corner at "0.15 fF" "0.3 fF" change} $extra_lines]
+
+Block functions that fail when the wire loads double (the restart overspeed
+of the DCO within 1.02, no wrong decision of the TDC, a correct count of the
+divider up to 6.2 GHz and the duty cycle of the output buffer within 45 to
+55 %):
+
+[bullets $broken "None."]
 
 4. Runs
 -------

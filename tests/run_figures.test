@@ -245,6 +245,10 @@ test format-digits {four significant digits} -body {
     list [runs::format_value 2.55148] [runs::format_value 47.5123] [runs::format_value -0.0012345] [runs::format_value 402.1 4]
 } -result {2.551 47.51 -0.001234 402.1}
 
+test format-whole {a whole number prints without decimals} -body {
+    list [runs::format_value 1.0000] [runs::format_value 0.0000] [runs::format_value 10] [runs::format_value -3]
+} -result {1 0 10 -3}
+
 test format-change {three significant digits, rounding noise as zero} -body {
     list [runs::format_change [expr {0.1243 - 0.1243}]] [runs::format_change -0.0004] \
         [runs::format_change 21.1000001] [runs::format_change [expr {2.2444 - 2.2442}]]
