@@ -25,8 +25,8 @@ set extras {
     dco          {fine_step_pct % {} ring_power_mw mW {} start_delay_ps ps {}
                   restart_overspeed {} {max 1.02 works 1}
                   fixed_drift_supply_pct_per_pct %/% {} fixed_drift_ppm_per_c ppm/C {}}
-    tdc          {tau_o_ps ps {} settle_ps ps {} thr_mid_ps ps {} thr_hi_minus_mid_ps ps {} thr_mid_minus_lo_ps ps {}
-                  thr_flag_minus_mid_ps ps {} decision_errors {} {max 0 works 1}
+    tdc          {tau_o_ps ps {} settle_ps ps {} thr_mid_code64_ps ps {} tres_arb_code64_ps ps {}
+                  tres_arb_step_min_ps ps {} flag_ratio_worst {} {} decision_errors {} {max 0 works 1}
                   early_late_errors {} {max 0 works 1} tdc_power_mw mW {max 1 works 0}}
     divider      {fmax_n8_ghz GHz {min 6.2 works 1} fmax_n15_ghz GHz {min 6.2 works 1}
                   fb_latency_ps ps {} div_power_mw mW {max 2 works 0}}

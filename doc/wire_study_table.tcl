@@ -17,8 +17,8 @@ set benches {dco tdc divider clock_buffer loop}
 set extras {
     dco          {fine_step_pct % ring_power_mw mW start_delay_ps ps restart_overspeed {}
                   fixed_drift_supply_pct_per_pct %/% fixed_drift_ppm_per_c ppm/C}
-    tdc          {tau_o_ps ps settle_ps ps hold_ps ps thr_mid_ps ps thr_hi_minus_mid_ps ps thr_mid_minus_lo_ps ps
-                  thr_flag_minus_mid_ps ps decision_errors {} early_late_errors {} tdc_power_mw mW}
+    tdc          {tau_o_ps ps settle_ps ps hold_ps ps thr_mid_code64_ps ps tres_arb_code64_ps ps
+                  tres_arb_step_min_ps ps flag_ratio_worst {} decision_errors {} early_late_errors {} tdc_power_mw mW}
     divider      {fmax_n8_ghz GHz fmax_n15_ghz GHz fb_latency_ps ps div_power_mw mW}
     clock_buffer {duty_pct % rise_ps ps fall_ps ps buffer_power_mw mW}
     loop         {dt_start_ps ps lock_ns ns power_mw mW locked {} dt_max_last16_ps ps tres_bound_ps ps
