@@ -21,7 +21,7 @@ set extras {
                   tres_arb_step_min_ps ps flag_ratio_worst {} decision_errors {} early_late_errors {} tdc_power_mw mW}
     divider      {fmax_n8_ghz GHz fmax_n15_ghz GHz fb_latency_ps ps div_power_mw mW}
     clock_buffer {duty_pct % rise_ps ps fall_ps ps buffer_power_mw mW}
-    loop         {dt_start_ps ps lock_ns ns power_mw mW locked {} dt_max_last16_ps ps tres_bound_ps ps
+    loop         {start_trim {} dt_start_ps ps lock_ns ns power_mw mW locked {} dt_max_last16_ps ps tres_bound_ps ps
                   sign_changes_last16 {} frequency_error_pct % step_error_pct %}
 }
 
@@ -250,9 +250,9 @@ Rows that move from met to missed when the wire loads double:
 3. Figures without a row
 ------------------------
 
-The block figures that carry no row, and the loop figures at tt (first time
-error, lock time, supply power and the lock decision), are given in the
-following table.
+The block figures that carry no row, and the loop figures at tt (start trim,
+first time error, lock time, supply power and the lock decision), are given
+in the following table.
 
 [runs::grid_table {bench figure unit corner at "0.15 fF" "0.3 fF" change} $extra_lines]
 
