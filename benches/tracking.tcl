@@ -19,14 +19,18 @@ set window         2000
 set mean_windows   32
 set start_cycles   200
 set timing_cycles  {20000 40000}
-set tdc_codes      {0 8 22 40 64 127}
+set tdc_codes      {0 2 4 8 22 40 64 127}
 set band_offsets   {-12 -8 -4 0 4 8}
 
+# From code 127 the resolution loop takes about 83 windows to reach the codes
+# of the noise of the jitter bench, so each case runs 124 windows and the
+# 32-window mean starts after it has converged.
+#
 # The white case runs the budget's spectrum. The flicker case raises its
 # corner fourfold, so that flicker FM sets most of sigma(dt). A tenfold
 # corner puts 1.5 sigma(dt) above the Tres of code 127.
 set flicker_raise  4.0
-set case_windows   {white 108 flicker 108}
+set case_windows   {white 124 flicker 124}
 
 # Fixed seeds of the two cases and the timing runs
 set case_seeds {
@@ -34,9 +38,8 @@ set case_seeds {
     flicker {white 7311 flicker 7312 input 7313}
 }
 
-# Seed of the worst flag offset in the TDC mismatch run. While it is empty
-# the flag threshold is the nominal one of the search.
-set flag_mismatch_seed ""
+# Seed of the worst flag offset at code 22 in the TDC mismatch run, by corner
+set flag_mismatch_seeds {tt mismatch_15 ss mismatch_17 ff mismatch_15}
 
 # Tracking shift, the register's reset value unless WOLTILE_TRACK_SHIFT
 # names another
@@ -69,9 +72,10 @@ cd [dict get $corner dir]
 
 set sizes [model::read_noise_sizes $noise_path]
 puts "noise sizes from $noise_path: $sizes"
-if {$flag_mismatch_seed ne ""} {
-    error "no flag threshold search for mismatch seed $flag_mismatch_seed is available"
+if {![dict exists $flag_mismatch_seeds [dict get $corner corner]]} {
+    error "no worst flag seed for corner [dict get $corner corner]"
 }
+set flag_mismatch_seed [dict get $flag_mismatch_seeds [dict get $corner corner]]
 
 # ------------------------------------------------------------------------------
 # Blocks of this corner
@@ -119,6 +123,14 @@ set fit::tdc_codes $tdc_codes
 set tdc [fit::tdc_thresholds $corner $root]
 set tdc_cpu [expr {[spice::cpu_seconds] - $clock}]
 
+# Flag offset of the worst seed against the centre, at code 22
+set clock [spice::cpu_seconds]
+set seeded [tdc::thresholds $corner {22} {mid flag} $flag_mismatch_seed]
+set nominal [lsearch -index 0 -inline $tdc 22]
+set flag_offset [expr {([dict get $seeded 22 flag] - [dict get $seeded 22 mid]) \
+    - ([lindex $nominal 4] - [lindex $nominal 2])}]
+set seed_cpu [expr {[spice::cpu_seconds] - $clock}]
+
 set band [fit::nearest_band $bands 32 $target]
 if {$band == [lindex $bands 0 0] || $band == [lindex $bands end 0]} {
     error "band $band for 6.0 GHz lies at the edge of the measured bands [lmap row $bands {lindex $row 0}]"
@@ -132,6 +144,8 @@ if {$fine < 1 || $fine > 62} {
 
 puts [format "fit_bands_cpu_s = %.1f" $bands_cpu]
 puts [format "fit_tdc_cpu_s = %.1f" $tdc_cpu]
+puts [format "flag_seed_cpu_s = %.1f" $seed_cpu]
+puts [format "flag_offset_worst_seed_ps = %.3f" $flag_offset]
 puts "preset band $band fine [format %.4f $fine] for 6.0 GHz, measured bands [lmap row $bands {lindex $row 0}]"
 foreach row $tdc {
     set code [lindex $row 0]
@@ -220,6 +234,14 @@ foreach name {white flicker} {
     puts "$name flags a window: [lmap item $windows {dict get $item flags}]"
     puts "$name Tres codes a window: [lmap item $windows {dict get $item code}]"
     lappend errors [dict get $figures error_pct]
+
+    # The flag rate holds the flag threshold where the noise puts it, so a
+    # flag offset moves the converged Tres by half of it. This is worked out
+    # from the nominal run, not run with the seed.
+    set target_tres [expr {1.5 * [dict get $figures sigma_ps]}]
+    set seed_tres [expr {max([dict get $figures tres_ps] - $flag_offset / 2.0, [model::tres_at $tdc 0])}]
+    puts [format "${name}_tres_worst_seed_ps = %.3f" $seed_tres]
+    puts [format "${name}_tres_error_worst_seed_pct = %.1f" [expr {abs($seed_tres - $target_tres) / $target_tres * 100.0}]]
 }
 
 puts [format "sigma_dt_budget_ps = %.3f" [dict get $sizes sigma_dt_ps]]
@@ -229,12 +251,19 @@ puts [format "tres_error_pct = %.2f" [tcl::mathfunc::max {*}$errors]]
 # Cost against run length
 # ------------------------------------------------------------------------------
 
+# The cost grows the same way at every corner, so the pair runs at tt alone.
+if {[dict get $corner corner] ne "tt"} {
+    set timing_cycles {}
+    puts "timing runs: at tt only"
+}
 set times {}
 foreach cycles $timing_cycles {
     set records [model::run $corner $root $params [script $cycles] timing_$cycles 0 [case_noise white]]
     puts [format "timing_%d_cpu_s = %.1f" $cycles [dict get $records cpu_s]]
     lappend times [dict get $records cpu_s]
 }
-puts [format "timing_ratio = %.3f" [expr {[lindex $times 1] / max([lindex $times 0], 0.01)}]]
+if {[llength $times] == 2} {
+    puts [format "timing_ratio = %.3f" [expr {[lindex $times 1] / max([lindex $times 0], 0.01)}]]
+}
 puts [format "track_shift = %d" $track_shift]
 puts [format "cpu_s = %.1f" [expr {[spice::cpu_seconds] - $start_cpu}]]

@@ -66,7 +66,10 @@ test is not built yet stands in ``signoff/pending`` under the key given.
      - likely miss of jitter
      - Fixed divide-by-four of the ring clocks the modulator, with a
        Kogge-Stone adder.
-     - Budget pytest of each N's period pattern (pending ``budget``).
+     - Budget pytest of each N's pattern at fractions k/3 ± 8/1024, within
+       0.5 ps (worst 0.40 ps at N = 8). Clocked by the second divider cell
+       (4, 4 and 7 DCO cycles) the pattern gives 1.71 ps at N = 15 and fails
+       the same test.
    * - 6
      - A one-fin fine load gives 0.11 % only on a 0.3 mW ring, whose noise
        sends Tres past 12 ps.
@@ -74,16 +77,18 @@ test is not built yet stands in ``signoff/pending`` under the key given.
      - Ring sized for noise first (about 0.9 pF, at least 3.6 mW), fine units
        of about 1 fF.
      - dco bench prints ``ring_power_mw`` and ``fine_step_pct`` at 6.0 GHz.
-       The budget pytest at -80 dBc/Hz waits for the budget (pending
-       ``budget``).
+       The jitter bench at tt gives -98.2 dBc/Hz at 1 MHz and 0.343 ps rms.
+       The budget pytest at -80 dBc/Hz gives 6.4 ps at shift 6 against about
+       10 ps, a listed miss (pending ``budget_minus80``).
    * - 7
      - At beta = 2^-7 the time error is near 1.2 ps and Tres sits at the
        bottom of its code, and flags come in bursts.
      - likely miss of tres_tracking
      - beta_t from the measured ring noise for a 2.5 ps time error, 7-bit Tres
        code, converged Tres as a 32-window mean.
-     - Tracking run at every corner with white and flicker noise (pending
-       ``tracking``).
+     - ``tracking`` bench at every corner with white and flicker noise,
+       printing the per-window flag counts, the clipped windows and the
+       converged Tres against 1.5·σΔt (row tres_tracking).
    * - 8
      - Logic flop, clock insertion, ring start and divider ripple put the first
        edge of a relock 250 to 360 ps late.
@@ -125,7 +130,8 @@ test is not built yet stands in ``signoff/pending`` under the key given.
        time.
      - likely miss by time
      - Noise drawn inside d_cosim from fixed seeds, tracking as its own bench.
-     - 20,000- and 40,000-cycle runs (pending ``tracking``).
+     - ``tracking`` bench: 20,000- and 40,000-cycle runs, ``timing_ratio``
+       at most 2.2.
 
 2. Second review
 ================
@@ -163,7 +169,8 @@ its state in the design, and the test or run that covers it or will.
      - likely miss in the field
      - Not fixed. The band table at 0 and 105 °C shows the size of the
        temperature drift at fixed band.
-     - dco bench at fixed band over supply and temperature (pending
+     - dco bench ``fixed_*`` figures at every corner and both temperature
+       ends. The drift stays a limit of the product (pending
        ``review2_fine_range``).
    * - R3
      - A 7 mV supply step in tracking moves the ring about 1 %, which the
@@ -181,8 +188,10 @@ its state in the design, and the test or run that covers it or will.
        offset is measured.
      - likely miss of tres_tracking
      - Not fixed. The ports carry no arbiter trim.
-     - Four independent arbiter offsets from the mismatch run in the tracking
-       bench (pending ``review2_flag_offset``).
+     - ``tdc_mismatch`` bench: 32 seeds, the centre and the worst lo, hi and
+       flag deviations at code 22. The tracking bench measures the worst
+       seed's flag offset and the Tres it implies (pending
+       ``review2_flag_offset``).
    * - R5
      - Stored codes 1 to 3 % stale after standby or for another N delay the
        first sign change past 150 ns, and a DVFS step slips cycles.
@@ -199,8 +208,8 @@ its state in the design, and the test or run that covers it or will.
        counter clips, so Tres settles about 20 % low.
      - likely miss of tres_tracking
      - Not fixed. The specification sets the 3-bit counter.
-     - Tracking run long enough to average many bursts (pending
-       ``review2_flag_bursts``).
+     - ``tracking`` bench: ``*_windows_clipped`` and ``*_flags_lost`` over
+       108 windows of each case.
 
 3. Review of the first loop
 ===========================
@@ -248,23 +257,27 @@ now carries, and the test or run that covers it.
      - The flag sits about 2.15 arbiter spacings from the centre, and Tres
        was taken from delay-cell taps, so tracking settles low.
      - likely miss of tres_tracking
-     - Thresholds are now found at the arbiters by ``tdc::thresholds``, used
-       by the model fit and the loop bench. The flag tolerance and the
-       tracking shift wait for the tracking bench.
-     - Pending ``tracking``.
+     - Thresholds are found at the arbiters by ``tdc::thresholds``, used by
+       the model fit, the loop and the tracking bench. Both flag cells carry
+       the same base and a long-channel trim, so the flag sits at
+       2.00 ± 0.10 arbiter spacings over codes 8 to 127. The tracking shift
+       stays 6.
+     - tdc bench ``flag_ratio_code*`` and ``flag_ratio_worst`` (0.029, 0.067
+       and 0.063 at tt, ss and ff) and the ``tracking`` bench.
    * - L4
      - Nets between blocks carried no wire load.
      - margin
      - ``{wire_cap}`` on every net between blocks in ``circuits/woltile.sp``.
-     - The loop bench at every corner. The runs at 0.3 fF wait for the
-       wire-load study (pending ``wire_load_study``).
+     - The loop bench at every corner, and ``make wire-study`` (every block
+       bench at every corner and the loop at tt at 0.3 fF), recorded in
+       ``doc/wire_study.rst``.
    * - L5
      - A stored band does not hold over temperature and supply, because the
        fine span is 7.1 % against 0.9 % per 1 % of supply and about
        -1070 ppm/°C.
      - limit of the product
-     - Not fixed. The datasheet will state the drift.
-     - Pending ``review2_fine_range``.
+     - Not fixed. The datasheet states the drift.
+     - dco bench ``fixed_*`` figures (pending ``review2_fine_range``).
    * - L6
      - At N = 8, tt, the code stayed -1 through the last 17 of 40 cycles while
        dt drifted, and the bench read locked.

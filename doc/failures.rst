@@ -336,3 +336,70 @@ at tt (``cal_nNN_first_error_ps``). A trim that only adds delay cannot cancel
 the early errors at low N. The sequencer now measures the trim of each N at
 cold start with three restarts, a binary search on the sign of the first
 code, and the first time errors at tt now run from -37 to +29 ps.
+
+3. Noise, mismatch and wire loads
+=================================
+
+3.1 Flag at 2.07 to 2.64 spacings
+---------------------------------
+
+The flag cell was driven by the slow ref_hi edge, and only ref_flag carried a
+5-fin base, so the flag arbiter sat 2.07 to 2.46 arbiter spacings from the
+centre at tt over codes 8 to 127 (up to 2.64 at ss). Alone this puts the
+converged Tres 5 to 16 % low. Both flag cells now carry the same one-fin base
+and a one-fin, 150 nm trim in the pull-down, and the flag sits at 1.94 to
+2.07 spacings over codes 8 to 127 at tt, ss and ff.
+
+3.2 Threshold search too coarse at 2.5 ps
+-----------------------------------------
+
+At a 2.5 ps maximum step the spacing at code 8 read 1.617 ps, against 1.448 ps
+at 1 ps and 1.435 ps at reltol 1e-4, and the flag ratios scattered by ±0.1
+from code to code. The searches now run at 1 ps. Saving only the output
+vectors of each probe took the tdc bench from 301 to 215 CPU seconds at tt
+with the same figures.
+
+3.3 Mismatch search that does not bracket
+-----------------------------------------
+
+At ss the hi threshold of mismatch_01 lay at 5.72 ps, above the top of its
+search window (5.52 ps). A search that does not bracket now runs again in a
+window twice and then four times as wide, and fails after that. The first
+mismatch bench took 634 CPU seconds at tt. Windows centred on the nominal
+threshold, fewer halvings for the side arbiters and output-only saves took it
+under 8 CPU minutes.
+
+3.4 Kick windows at group boundaries
+------------------------------------
+
+The kick plan of the jitter bench stepped a whole spacing from each phase, so
+a lower phase after a group landed 2.07 periods after the kick before it, with
+no settled edge in between. Each kick now waits at least three periods.
+
+3.5 Operating point of the frozen ring
+--------------------------------------
+
+Gmin stepping failed on every frozen deck of the jitter bench before source
+stepping found the point, which cost 11 of each deck's 12 CPU seconds. The
+decks now set ``gminsteps=0``, which gives the same operating point to seven
+digits.
+
+3.6 Flicker case beyond the Tres range
+--------------------------------------
+
+A flicker case with the budget's flicker corner raised tenfold drove σΔt to
+12.5 to 13.7 ps, put 1.5·σΔt above the Tres of code 127, and lost lock for 16
+to 48 cycles. The flicker case now raises the corner fourfold.
+
+3.7 Loss of lock from white input noise
+---------------------------------------
+
+With the noise sizes of the jitter bench, white input noise of 0.37 ps rms
+dominates the TDC input, and Tres converges near code 2. The slip detector
+took any step from the flag to the early code in one cycle as a slip, which
+white noise alone makes about once in 10,000 cycles at Tres = 1.5·σΔt. The
+tracking run at tt lost lock every few windows from code 4 down, and each loss
+held the resolution loop for a window. A slip now needs two more codes on the
+far side, which a real slip gives at once and noise gives about once in
+several million cycles. The logic bench's 1 % step still declares loss of
+lock (54 cycles after the step).

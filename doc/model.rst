@@ -227,7 +227,8 @@ runs the same analog deck as before the noise source was added.
 =====================
 
 ``benches/tracking.tcl`` measures the bands near 6.0 GHz and the TDC
-thresholds at codes 0, 8, 22, 40, 64 and 127 on the corner's transistors,
+thresholds at codes 0, 2, 4, 8, 22, 40, 64 and 127 on the corner's
+transistors,
 then starts the model at N = 15 from preset codes with no start error and
 Tres code 127. The loop reaches the tracking gear in about 170 cycles, and
 the resolution loop then runs for a fixed number of windows. The wrapper
@@ -260,6 +261,15 @@ A window count to convergence is the first window whose Tres lies within
 and 40,000 cycles and prints the ratio of their CPU times
 (``timing_ratio``). ``WOLTILE_TRACK_SHIFT`` sets the tracking shift by a
 register write, 6 by default.
+
+The bench also searches the centre and flag thresholds at code 22 with the
+mismatch of the seed whose flag lies furthest from its place in the
+``tdc_mismatch`` run (mismatch_15 at tt and ff, mismatch_17 at ss), and
+prints the flag's offset against the nominal one
+(``flag_offset_worst_seed_ps``). The flag rate holds the flag threshold where
+the noise puts it, so such an offset moves the converged Tres by half of it.
+``*_tres_worst_seed_ps`` and ``*_tres_error_worst_seed_pct`` are worked out
+that way from each nominal case, and no loop is run with the seed.
 
 7. Limits of the model
 ======================

@@ -66,12 +66,21 @@ module lock_detect (
   // threshold. In the tracking gear the time error moves far less than three
   // Tres a cycle, so a step between the flag and the early code is a slip.
   // The earlier gears kick the phase by up to 10 ps and are left out.
-  logic last_flag;
-  logic slip;
+  // White input noise alone makes such a step about once in 10,000 cycles
+  // when Tres sits at 1.5 sigma, so two more codes on the far side confirm
+  // the slip. A real slip keeps the code there for many cycles.
+  logic       last_flag;
+  logic       slip_start;
+  logic       slip_down;
+  logic [1:0] slip_confirmed;
+  logic       slip_holds;
+  logic       slip;
 
-  assign slip = tracking
-             && (($signed(history[0]) == 3'sd3 && last_flag && code == -3'sd3)
-              || ($signed(history[0]) == -3'sd3 && code == 3'sd3 && flag));
+  assign slip_start = tracking
+                   && (($signed(history[0]) == 3'sd3 && last_flag && code == -3'sd3)
+                    || ($signed(history[0]) == -3'sd3 && code == 3'sd3 && flag));
+  assign slip_holds = slip_down ? code == -3'sd3 : code == 3'sd3;
+  assign slip       = tracking && slip_confirmed == 2'd2 && slip_holds;
 
   // ----------------------------------------------------------------------------
   // Registers
@@ -79,25 +88,38 @@ module lock_detect (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      history      <= '0;
-      lock_sum     <= '0;
-      sign_changes <= '0;
-      filled       <= '0;
-      locked       <= 1'b0;
-      loss_count   <= '0;
-      loss_sum     <= '0;
-      last_flag    <= 1'b0;
+      history        <= '0;
+      lock_sum       <= '0;
+      sign_changes   <= '0;
+      filled         <= '0;
+      locked         <= 1'b0;
+      loss_count     <= '0;
+      loss_sum       <= '0;
+      last_flag      <= 1'b0;
+      slip_down      <= 1'b0;
+      slip_confirmed <= '0;
     end else if (!run) begin
-      last_flag    <= 1'b0;
-      history      <= '0;
-      lock_sum     <= '0;
-      sign_changes <= '0;
-      filled       <= '0;
-      locked       <= 1'b0;
-      loss_count   <= '0;
-      loss_sum     <= '0;
+      history        <= '0;
+      lock_sum       <= '0;
+      sign_changes   <= '0;
+      filled         <= '0;
+      locked         <= 1'b0;
+      loss_count     <= '0;
+      loss_sum       <= '0;
+      last_flag      <= 1'b0;
+      slip_down      <= 1'b0;
+      slip_confirmed <= '0;
     end else begin
       last_flag    <= flag;
+
+      if (slip_confirmed != 2'd0 && slip_holds)
+        slip_confirmed <= (slip_confirmed == 2'd2) ? 2'd0 : slip_confirmed + 2'd1;
+      else if (slip_start) begin
+        slip_confirmed <= 2'd1;
+        slip_down      <= code == -3'sd3;
+      end else
+        slip_confirmed <= 2'd0;
+
       history      <= {history[14:0], code};
       lock_sum     <= lock_sum_next;
       sign_changes <= sign_changes_next[13:0];
