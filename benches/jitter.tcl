@@ -62,7 +62,7 @@ set period [expr {1.0 / $f_ring}]
 # Kicked ring
 # ------------------------------------------------------------------------------
 # Ring nodes take 2 fC against about 450 fC of swing, and vring 100 fC
-# against its 20 pF. The unkicked lead-in from 0.6 ns is the reference, and
+# against its 20 pF. The unkicked opening cycles from 0.6 ns is the reference, and
 # the unkicked tail checks that its period held. The last four kicks repeat
 # four ring1 phases at twice the charge, to show that the shifts are linear.
 
@@ -75,7 +75,7 @@ foreach {node count charge} {ring1 16 2e-15 ring2 10 2e-15 ring3 10 2e-15 vring 
 foreach slot {2 6 10 14} {
     lappend kicks [list ring1 4e-15 [expr {($slot + 0.5) / 16}]]
 }
-set lead_from 0.6e-9
+set opening_from 0.6e-9
 set first     2.0e-9
 set plan [jitter::kick_plan $first $period 3 $kicks]
 set stop [expr {[lindex $plan end 0] + 12 * $period}]
@@ -87,18 +87,18 @@ jitter::write_plan [file join $dir jitter_kicks.txt] $plan
 # Noise at frozen points of the cycle
 # ------------------------------------------------------------------------------
 # 24 instants over the cycle that starts at the first osc rising edge after
-# the start of the lead-in
+# the start of the opening cycles
 
 set times [dict get $kicked time]
 set edge ""
 foreach rise [measure::crossings $times [dict get $kicked v(osc)] [expr {$vdd / 2.0}] rise] {
-    if {$rise > $lead_from} {
+    if {$rise > $opening_from} {
         set edge $rise
         break
     }
 }
 if {$edge eq "" || $edge + $period > $first} {
-    error "jitter: no whole unkicked cycle in the lead-in"
+    error "jitter: no whole unkicked cycle in the opening cycles"
 }
 set points 24
 set noise_path [file join $dir jitter_noise.txt]
@@ -145,7 +145,7 @@ close $handle
 set handle [open [file join $dir jitter_run.txt] w]
 puts $handle "corner [dict get $corner corner]"
 foreach {name value} [list band $band fine $fine f_ring_hz $f_ring fine_gain_hz $fine_gain \
-        vdd $vdd edge_level [expr {$vdd / 2.0}] lead_from_s $lead_from \
+        vdd $vdd edge_level [expr {$vdd / 2.0}] opening_from_s $opening_from \
         kicked [file join $dir jitter_kicked.txt] \
         kicks [file join $dir jitter_kicks.txt] noise $noise_path bias $bias_path] {
     puts $handle "$name $value"

@@ -31,7 +31,7 @@ def read_run(path):
             if len(words) != 2:
                 raise ValueError("%s:%d: expected a key and a value, got %r" % (path, number, line.strip()))
             run[words[0]] = words[1].strip()
-    for key in ("band", "fine", "f_ring_hz", "fine_gain_hz", "edge_level", "lead_from_s"):
+    for key in ("band", "fine", "f_ring_hz", "fine_gain_hz", "edge_level", "opening_from_s"):
         if key not in run:
             raise ValueError("%s: no %s" % (path, key))
         try:
@@ -55,10 +55,10 @@ def dco_noise(run):
     kicked = isf.read_wrdata(run["kicked"], VECTORS)
     plan = isf.read_plan(run["kicks"])
     edges = isf.rising_edges(kicked["time"], kicked["osc"], run["edge_level"])
-    kicks, period = isf.kick_shifts(edges, plan, run["lead_from_s"])
+    kicks, period = isf.kick_shifts(edges, plan, run["opening_from_s"])
     drift = isf.tail_drift(edges, plan, period)
     sensitivity = isf.by_node(kicks)
-    unkicked = (kicked["time"] >= run["lead_from_s"]) & (kicked["time"] < plan[0][0])
+    unkicked = (kicked["time"] >= run["opening_from_s"]) & (kicked["time"] < plan[0][0])
     reference = {name: values[unkicked] for name, values in kicked.items()}
 
     result = {"period_s": period, "carrier_hz": 1.0 / period, "tail_drift_s": drift, "nodes": {}, "kicks": []}

@@ -102,18 +102,18 @@ def kick_shifts(edges, plan, start):
     starts = [time for time, _, _ in plan]
     period, origin = reference_line(edges, start, starts[0])
     index = np.arange(edges.size)
-    lead = np.nonzero((edges >= start) & (edges < starts[0]))[0]
+    opening = np.nonzero((edges >= start) & (edges < starts[0]))[0]
     tail = np.nonzero(edges >= starts[-1] + 2.0 * period)[0]
     bend = 0.0
     if tail.size >= 5:
         tail_period = np.polyfit(tail, edges[tail], 1)[0]
-        bend = (tail_period - period) / (tail.mean() - lead.mean())
-    reference = origin + period * index + 0.5 * bend * (index - lead.mean()) ** 2
+        bend = (tail_period - period) / (tail.mean() - opening.mean())
+    reference = origin + period * index + 0.5 * bend * (index - opening.mean()) ** 2
     offsets = edges - reference
     if np.any(np.abs(offsets) > period / 4.0):
         raise ValueError("osc edges stray from the reference line by %.3g s" % np.max(np.abs(offsets)))
 
-    level = float(np.mean(offsets[lead]))
+    level = float(np.mean(offsets[opening]))
     kicks = []
     for number, (time, node, charge) in enumerate(plan):
         end = starts[number + 1] if number + 1 < len(plan) else time + 3.0 * period

@@ -91,7 +91,7 @@ in the following table.
      - 678, 698, 584 fF
    * - shift at twice the charge over twice the shift at 2 fC
      - 0.980
-   * - tail period less lead-in period
+   * - tail period less opening period
      - 0.69 fs
    * - 1/f² part at 1 MHz
      - −98.2 dBc/Hz

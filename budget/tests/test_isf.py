@@ -69,7 +69,7 @@ def test_stray_edges_fail():
         isf.kick_shifts(edges, plan, 0.0)
 
 
-def test_short_lead_in_fails():
+def test_short_opening_fails():
     edges, plan = synthetic([0.3e-12], [0.2])
     with pytest.raises(ValueError):
         isf.kick_shifts(edges, plan, plan[0][0] - 3 * PERIOD)

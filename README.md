@@ -26,8 +26,11 @@ synthesisable SystemVerilog clocked by the reference.
 
 ## 2. Results
 
-The figures below come from the CI run of `signoff run signoff/woltile.toml`
-on a clean clone of commit 3eca033, unless a line names another run. Each
+The rows of section 2.1 and the figures of sections 2.5 to 2.7 come from the
+CI run of `signoff run signoff/woltile.toml` on a clean clone of commit
+{CI_COMMIT}. Sections 2.2 to 2.4 come from the CI run of commit 3eca033, before
+the flag trim of the TDC and the slip confirmation of the lock detector, and
+section 2.8 from the runs it names. Each
 says whether it comes from the schematic (transistor netlists with estimated
 wire loads, no layout) or from the phase-domain model. Nothing is drawn on
 ASAP7, so no figure comes from an extracted layout. Rows that are not met or
@@ -108,8 +111,9 @@ made by `doc/plots/plot_lock.py` from the run's `loop_trace.csv`.
 
 The model (`doc/model.rst`) takes its DCO band table, start and divider delays
 and TDC thresholds from transistor runs of the blocks at the same corner in
-the same bench run, and runs the logic itself in d_cosim. No noise is injected
-yet, so its figures are those of a noiseless loop. One run at each corner
+the same bench run, and runs the logic itself in d_cosim. The model bench
+injects no noise, so its figures are those of a noiseless loop. The tracking
+bench (section 2.7) runs the same model with seeded noise. One run at each corner
 calibrates all eight N, relocks from standby at N = 15, steps N from 15 to 8
 and back, holds each N for 5 µs past the last gear shift, and repeats relock
 and DVFS with stale codes, a late first edge, a 1 % frequency step in
@@ -143,8 +147,6 @@ given in the following table.
 | ring power at 6.0 GHz, 0 / 105 °C | 4.59 / 4.67 mW | 3.35 / 3.41 mW | 6.59 / 6.65 mW |
 | start delay at trim 0, 0 / 105 °C | 116 / 132 ps | 142 / 159 ps | 99 / 113 ps |
 | fastest cycle after a stop and band change, over the steady one | 1.0020 | 1.0013 | 1.0013 |
-| TDC centre threshold, code 64 | +0.15 ps | +0.26 ps | +0.15 ps |
-| TDC hi − mid, mid − lo, flag − mid, code 64 | 10.19, 9.47, 20.96 ps | 10.58, 10.04, 21.91 ps | 10.11, 9.64, 21.14 ps |
 | TDC wrong decisions, fb 0.4 to 1.1 ns early and late | 0 | 0 | 0 |
 | TDC power at 400 MHz | 0.017 mW | 0.015 mW | 0.021 mW |
 
@@ -155,7 +157,117 @@ the divider counts correctly up to 10 GHz, the top of its list, at N = 8 and
 The output buffer (`signoff sim signoff/woltile.toml clock_buffer`, tt) gives
 a duty cycle of 50.4 % and draws 0.35 mW.
 
-### 2.5 CPU time
+### 2.5 TDC thresholds and mismatch
+
+The tdc bench finds the lo, mid, hi and flag thresholds at the arbiters by
+bisection at six codes. Tres is half the lo to hi spacing, and the flag place
+is the flag's distance from the centre in units of Tres, which must lie within
+2.00 ± 0.10 over codes 8 to 127. The mismatch bench draws a threshold offset
+for every transistor of the TDC from vt_sigma_fin/√nfin, for 32 fixed seeds
+(mismatch_01 to mismatch_32), and searches the thresholds at code 22. The
+figures are given in the following table.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| Tres at codes 0, 8, 22 | {tdc:tt:tres_arb_code0_ps}, {tdc:tt:tres_arb_code8_ps}, {tdc:tt:tres_arb_code22_ps} ps | {tdc:ss:tres_arb_code0_ps}, {tdc:ss:tres_arb_code8_ps}, {tdc:ss:tres_arb_code22_ps} ps | {tdc:ff:tres_arb_code0_ps}, {tdc:ff:tres_arb_code8_ps}, {tdc:ff:tres_arb_code22_ps} ps |
+| Tres at codes 40, 64, 127 | {tdc:tt:tres_arb_code40_ps}, {tdc:tt:tres_arb_code64_ps}, {tdc:tt:tres_arb_code127_ps} ps | {tdc:ss:tres_arb_code40_ps}, {tdc:ss:tres_arb_code64_ps}, {tdc:ss:tres_arb_code127_ps} ps | {tdc:ff:tres_arb_code40_ps}, {tdc:ff:tres_arb_code64_ps}, {tdc:ff:tres_arb_code127_ps} ps |
+| centre threshold | {tdc:tt:thr_mid_code22_ps} ps | {tdc:ss:thr_mid_code22_ps} ps | {tdc:ff:thr_mid_code22_ps} ps |
+| largest \|flag place − 2\|, codes 8 to 127 | {tdc:tt:flag_ratio_worst} | {tdc:ss:flag_ratio_worst} | {tdc:ff:flag_ratio_worst} |
+| worst centre offset over 32 seeds (row centre_offset) | {tdc_mismatch:tt:offset_worst_ps} ps | {tdc_mismatch:ss:offset_worst_ps} ps | {tdc_mismatch:ff:offset_worst_ps} ps |
+| worst lo, hi and flag deviation from place | {tdc_mismatch:tt:lo_deviation_worst_ps}, {tdc_mismatch:tt:hi_deviation_worst_ps}, {tdc_mismatch:tt:flag_deviation_worst_ps} ps | {tdc_mismatch:ss:lo_deviation_worst_ps}, {tdc_mismatch:ss:hi_deviation_worst_ps}, {tdc_mismatch:ss:flag_deviation_worst_ps} ps | {tdc_mismatch:ff:lo_deviation_worst_ps}, {tdc_mismatch:ff:hi_deviation_worst_ps}, {tdc_mismatch:ff:flag_deviation_worst_ps} ps |
+| wrong decisions, fb 0.4 to 1.1 ns early and late | {tdc:tt:early_late_errors} | {tdc:ss:early_late_errors} | {tdc:ff:early_late_errors} |
+| power at 400 MHz | {tdc:tt:tdc_power_mw} mW | {tdc:ss:tdc_power_mw} mW | {tdc:ff:tdc_power_mw} mW |
+
+The centre offset includes the nominal offset of the centre arbiter. The side
+arbiters move several times further than the centre, and well beyond the Tres
+that tracking reaches, so the resolution loop needs an arbiter trim, which the
+ports do not carry yet (`signoff/pending`, `review2_flag_offset`).
+
+### 2.6 Jitter
+
+The jitter is an estimate from simulated sensitivities and device noise,
+because ngspice has no periodic noise analysis and its devices are silent in
+transient. The jitter bench runs the bias and DCO at the codes that give
+6.0 GHz, takes the ring's impulse sensitivity from 46 charge kicks in one
+transient and each device's noise from .noise at 24 frozen points of the
+cycle, and the noise budget (`budget/`) closes the loop at the tracking shift
+and integrates from 10 kHz to 200 MHz with Tres held at 1.5·σΔt. The method is
+described in `doc/jitter.rst`, and `doc/phase_noise.png` plots the phase noise
+by source (made by `doc/plots/plot_phase_noise.py`). The figures at tt are
+given in the following table.
+
+| figure | tt |
+|---|---|
+| DCO phase noise at 1 MHz, 1/f² part | {jitter:tt:dco_white_dbc_1mhz} dBc/Hz |
+| flicker corner | {jitter:tt:dco_flicker_corner_khz} kHz |
+| DCO in closed loop | {jitter:tt:dco_closed_ps} ps |
+| sigma-delta pattern | {jitter:tt:sigma_delta_ps} ps |
+| reference (−150 dBc/Hz floor) | {jitter:tt:reference_ps} ps |
+| TDC quantization | {jitter:tt:tdc_quantization_ps} ps |
+| bias and header | {jitter:tt:bias_ps} ps |
+| arbiters, delay cells and divider (kT/C estimate) | {jitter:tt:arbiters_ps}, {jitter:tt:divider_ps} ps |
+| total, rms (rows jitter and jitter_stretch) | {jitter:tt:rms_ps} ps |
+| σΔt and loop bandwidth | {jitter:tt:sigma_dt_ps} ps, {jitter:tt:loop_bandwidth_mhz} MHz |
+
+The ring is about 10 dB quieter than the −88 dBc/Hz it was sized for, so σΔt
+is near 0.46 ps rather than the 2.5 ps of the plan, and Tres settles near
+codes 2 to 4.
+
+### 2.7 Resolution tracking
+
+The tracking bench runs the phase-domain model at N = 15 with seeded noise
+drawn in d_cosim from the sizes in `model/noise_sizes.tcl`, which the budget
+generates from the jitter bench: DCO white and flicker FM and white noise at
+the TDC input. The TDC thresholds come from searches at eight codes in the
+same run. The resolution loop starts from code 127 and runs 124 windows of
+2000 reference cycles, once with the budget's spectrum (white) and once with
+its flicker corner raised fourfold (flicker). The figures are given in the
+following table.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| σΔt, white / flicker | {tracking:tt:white_sigma_dt_ps} / {tracking:tt:flicker_sigma_dt_ps} ps | {tracking:ss:white_sigma_dt_ps} / {tracking:ss:flicker_sigma_dt_ps} ps | {tracking:ff:white_sigma_dt_ps} / {tracking:ff:flicker_sigma_dt_ps} ps |
+| converged Tres, white / flicker | {tracking:tt:white_tres_converged_ps} / {tracking:tt:flicker_tres_converged_ps} ps | {tracking:ss:white_tres_converged_ps} / {tracking:ss:flicker_tres_converged_ps} ps | {tracking:ff:white_tres_converged_ps} / {tracking:ff:flicker_tres_converged_ps} ps |
+| mean Tres code, white / flicker | {tracking:tt:white_tres_code_mean} / {tracking:tt:flicker_tres_code_mean} | {tracking:ss:white_tres_code_mean} / {tracking:ss:flicker_tres_code_mean} | {tracking:ff:white_tres_code_mean} / {tracking:ff:flicker_tres_code_mean} |
+| Tres error, white / flicker | {tracking:tt:white_tres_error_pct} / {tracking:tt:flicker_tres_error_pct} % | {tracking:ss:white_tres_error_pct} / {tracking:ss:flicker_tres_error_pct} % | {tracking:ff:white_tres_error_pct} / {tracking:ff:flicker_tres_error_pct} % |
+| windows to converge, white / flicker | {tracking:tt:white_windows_to_converge} / {tracking:tt:flicker_windows_to_converge} | {tracking:ss:white_windows_to_converge} / {tracking:ss:flicker_windows_to_converge} | {tracking:ff:white_windows_to_converge} / {tracking:ff:flicker_windows_to_converge} |
+| windows clipped by the 3-bit counter, white / flicker | {tracking:tt:white_windows_clipped} / {tracking:tt:flicker_windows_clipped} | {tracking:ss:white_windows_clipped} / {tracking:ss:flicker_windows_clipped} | {tracking:ff:white_windows_clipped} / {tracking:ff:flicker_windows_clipped} |
+| unlocked cycles, white / flicker | {tracking:tt:white_unlocked_cycles} / {tracking:tt:flicker_unlocked_cycles} | {tracking:ss:white_unlocked_cycles} / {tracking:ss:flicker_unlocked_cycles} | {tracking:ff:white_unlocked_cycles} / {tracking:ff:flicker_unlocked_cycles} |
+| flag offset of the worst mismatch seed | {tracking:tt:flag_offset_worst_seed_ps} ps | {tracking:ss:flag_offset_worst_seed_ps} ps | {tracking:ff:flag_offset_worst_seed_ps} ps |
+| Tres error that offset implies, white | {tracking:tt:white_tres_error_worst_seed_pct} % | {tracking:ss:white_tres_error_worst_seed_pct} % | {tracking:ff:white_tres_error_worst_seed_pct} % |
+
+The 20,000- and 40,000-cycle runs at tt took {tracking:tt:timing_20000_cpu_s}
+and {tracking:tt:timing_40000_cpu_s} CPU seconds, a ratio of
+{tracking:tt:timing_ratio}. The tracking shift stays at its reset value of 6.
+Outside CI the same bench at tt gave a white-case error of 81 % at shift 4,
+48 % at shift 5 and 12.7 % at shift 8 (108 windows, so the mean began before
+convergence at shifts 4 to 6); shift 8 as the reset value let a DVFS step to
+N = 8 drift into a loss of lock in the model bench (`doc/failures.rst`, note
+2.4).
+
+### 2.8 Wire loads, crossings and drift at fixed codes
+
+`make -j3 wire-study` runs every block bench at every corner, and the
+transistor loop at tt, with wire_cap at 0.15 fF and at 0.3 fF, and writes
+`doc/wire_study.rst`. No row moves to the wrong side of its limit at 0.3 fF.
+The largest moves are the divider latency (+15 to +30 ps), the DCO start delay
+(+6 to +11 ps) and the TDC base delay (+3 to +5 ps). The loop at tt then takes
+start trim 1 instead of 4 and still locks, with model agreement moving from
+5.83 to 6.32 %. At ss the tdc bench counts one wrong flag decision at code 127,
+because the flag settles just after the bench reads it (`signoff/pending`,
+`wire_tdc_flag_ss`). `make -j3 crossings` runs each block's bench at ss, 0 °C
+and 0.665 V, at ff, 105 °C and 0.665 V, and with the passives of the opposite
+corner, and writes `doc/crossings.rst`. Every block works and meets its rows
+there.
+
+The dco bench holds the codes that give 6.0 GHz and runs them at 0.665, 0.700
+and 0.735 V and at the other temperature end. A stored entry drifts by 0.74 to
+1.03 % for each 1 % of supply and by −1015 to −1150 ppm/°C, against a fine
+span of 6.5 to 7.9 %, so from the middle of the fine range it holds over 3.2 to
+5.3 % of supply or 32 to 37 °C (runs of `make wire-study` at 0.15 fF, commit
+dd29b43). A regulated or compensated ring supply is not built.
+
+### 2.9 CPU time
 
 Each bench prints its CPU time. The times of the CI run are given in the
 following table, with eight cores shared by all benches.
@@ -350,9 +462,14 @@ through `signoff sim`. `make -j2 loops` runs the same loop at N = 8 and 11 at
 tt, ss and ff outside CI (six runs of 15 to 30 CPU minutes each) and writes
 their figures to `doc/loops.rst`. The loop bench reads N from the environment
 variable WOLTILE_LOOP_N and runs N = 15 when it is not set. `make model`
-runs the phase-domain model bench at one corner. `make test` passes the
-tests: the Tcl measurement library's known-answer tests and the
-self-checking logic bench in Icarus against its listed misses.
+and `make tracking` run the phase-domain model bench and the tracking bench at
+one corner. `make test` passes the tests: the Tcl measurement library's
+known-answer tests, the self-checking logic bench in Icarus against its
+listed misses, and the noise budget's pytest cases. `make budget` runs the
+jitter bench at tt, after which `make noise-sizes` regenerates
+`model/noise_sizes.tcl` and `make phase-noise-plot` the phase-noise plot.
+`make -j3 wire-study` and `make -j3 crossings` run the wire-load study and
+the corner crossings outside CI (about 2.5 and 1 CPU hours).
 `make benches` runs the block benches at one corner (`CORNER=tt` by default),
 and `make signoff` runs the whole sign-off. `make gear-sweep` runs the gear
 sweep of section 3.3 at `SHIFT=6`, the reset value, unless given another
@@ -360,7 +477,8 @@ tracking shift.
 
 The project needs `signoff`, the sign-off command installed on the machine, to
 judge its figures against the specification's rows. It also uses ngspice 45
-with OSDI and d_cosim, Icarus Verilog, OpenVAF and Tcl 8.6 with tcllib. Only
+with OSDI and d_cosim, Icarus Verilog, OpenVAF, Tcl 8.6 with tcllib, and
+Python 3 with NumPy and pytest for the noise budget (matplotlib for its plot). Only
 SIGNOFF PASS, the last line of `signoff run signoff/woltile.toml`, is signed
 off. Until then the run ends in SIGNOFF OPEN, with every open item listed in
 `signoff/pending`, which CI prints.
@@ -372,7 +490,8 @@ off. Until then the run ends in SIGNOFF OPEN, with every open item listed in
 | circuits | one subcircuit a file, and the top netlist `woltile.sp` |
 | benches | Tcl command benches and their libraries |
 | rtl, tb | logic and its self-checking bench |
+| budget | noise budget in Python and its pytest cases |
 | model | phase-domain DCO and the d_cosim wrappers of the logic, behavioural DCO, TDC and divider |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | Tcl tests, their cases, the logic bench's listed misses and the fault patches |
-| doc | model description, loops at N = 8 and 11, design review and failure notes |
+| doc | model description, jitter estimate, loops at N = 8 and 11, wire-load study, corner crossings, design review and failure notes |
