@@ -209,7 +209,7 @@ its state in the design, and the test or run that covers it or will.
      - likely miss of tres_tracking
      - Not fixed. The specification sets the 3-bit counter.
      - ``tracking`` bench: ``*_windows_clipped`` and ``*_flags_lost`` over
-       108 windows of each case.
+       124 windows of each case.
 
 3. Review of the first loop
 ===========================
