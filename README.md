@@ -28,7 +28,7 @@ synthesisable SystemVerilog clocked by the reference.
 
 The rows of section 2.1 and the figures of sections 2.5 to 2.7 come from the
 CI run of `signoff run signoff/woltile.toml` on a clean clone of commit
-{CI_COMMIT}. Sections 2.2 to 2.4 come from the CI run of commit 3eca033, before
+89a0b63. Sections 2.2 to 2.4 come from the CI run of commit 3eca033, before
 the flag trim of the TDC and the slip confirmation of the lock detector, and
 section 2.8 from the runs it names. Each
 says whether it comes from the schematic (transistor netlists with estimated
@@ -40,30 +40,33 @@ not built yet stand in `signoff/pending`, which CI prints.
 
 Each row is given at the three corners of the sign-off: tt (0.700 V, 25 °C),
 ss (0.665 V, 105 °C) and ff (0.735 V, 0 °C). The DCO rows take the worse of
-0 and 105 °C at each corner. The rows are listed in the following table.
+0 and 105 °C at each corner. Tres for the TDC rows is half the lo to hi
+spacing of the arbiter thresholds at codes 0 and 127, and tres_monotonic is
+the smallest step of the 128-code sweep of the delay-cell taps. The rows are
+listed in the following table.
 
 | row | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
 | tuning_low | ≤ 3.2 GHz | 2.551 | 2.260 | 2.746 | schematic | dco |
 | tuning_high | ≥ 6.0 GHz | 7.955 | 7.028 | 8.597 | schematic | dco |
 | band_overlap | ≥ 25 % | 47.38 | 43.08 | 51.95 | schematic | dco |
-| tres_low | ≤ 2 ps | 0.438 | 0.480 | 0.454 | schematic | tdc |
-| tres_high | ≥ 12 ps | 20.01 | 21.14 | 20.18 | schematic | tdc |
-| tres_monotonic | ≥ 0 ps | 0.118 | 0.157 | 0.097 | schematic | tdc |
+| tres_low | ≤ 2 ps | 0.239 | 0.134 | 0.286 | schematic | tdc |
+| tres_high | ≥ 12 ps | 19.38 | 20.36 | 19.51 | schematic | tdc |
+| tres_monotonic | ≥ 0 ps | 0.138 | 0.158 | 0.105 | schematic | tdc |
 | power | ≤ 30 mW | 5.03 mW | (3.75 mW) | (7.04 mW) | schematic | loop |
 | lock_typical | locked | locked | | | schematic | loop |
 | lock_corners | locked | locked | locked | locked | schematic | loop |
-| model_agreement | ≤ 20 % | 5.83 | 2.17 | 4.96 | model against schematic | loop |
+| model_agreement | ≤ 20 % | 5.83 | 2.17 | 4.99 | model against schematic | loop |
 | relock | ≤ 150 ns | 50 | 50 | 50 | model | model |
 | relock_stretch | ≤ 100 ns | 50 | 50 | 50 | model | model |
 | dvfs_lock | ≤ 600 ns | 47.5 | 47.5 | 47.5 | model | model |
-| dvfs_frequency | ≤ 0.1 % | 0.0004 | 0.0004 | 0.0024 | model | model |
+| dvfs_frequency | ≤ 0.1 % | 0.0014 | 0.0004 | 0.0019 | model | model |
 | dvfs_overshoot | ≤ 1.02 | 1.0068 | 1.0066 | 1.0024 | model | model |
 | logic_bench | 0 failures | 1 (not met) | | | logic bench | logic |
 | logic_reset | 0 unknown outputs | 0 | | | logic bench | logic |
-| tres_tracking | ≤ 15 % | not built | | | model | tracking |
-| centre_offset | ≤ 2.5 ps | not built | | | schematic | tdc_mismatch |
-| jitter, jitter_stretch | ≤ 5 ps, ≤ 4 ps | not built | | | estimate | jitter |
+| tres_tracking | ≤ 15 % | 11.14 | 10.38 | 14.40 | model | tracking |
+| centre_offset | ≤ 2.5 ps | 1.687 | 2.263 | 1.306 | schematic | tdc_mismatch |
+| jitter, jitter_stretch | ≤ 5 ps, ≤ 4 ps | 0.343 | | | estimate from the schematic | jitter |
 | setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | not built | | | flow | flow |
 
 The one failed check of the logic bench is a relock from entries 3 % stale,
@@ -169,14 +172,14 @@ figures are given in the following table.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| Tres at codes 0, 8, 22 | {tdc:tt:tres_arb_code0_ps}, {tdc:tt:tres_arb_code8_ps}, {tdc:tt:tres_arb_code22_ps} ps | {tdc:ss:tres_arb_code0_ps}, {tdc:ss:tres_arb_code8_ps}, {tdc:ss:tres_arb_code22_ps} ps | {tdc:ff:tres_arb_code0_ps}, {tdc:ff:tres_arb_code8_ps}, {tdc:ff:tres_arb_code22_ps} ps |
-| Tres at codes 40, 64, 127 | {tdc:tt:tres_arb_code40_ps}, {tdc:tt:tres_arb_code64_ps}, {tdc:tt:tres_arb_code127_ps} ps | {tdc:ss:tres_arb_code40_ps}, {tdc:ss:tres_arb_code64_ps}, {tdc:ss:tres_arb_code127_ps} ps | {tdc:ff:tres_arb_code40_ps}, {tdc:ff:tres_arb_code64_ps}, {tdc:ff:tres_arb_code127_ps} ps |
-| centre threshold | {tdc:tt:thr_mid_code22_ps} ps | {tdc:ss:thr_mid_code22_ps} ps | {tdc:ff:thr_mid_code22_ps} ps |
-| largest \|flag place − 2\|, codes 8 to 127 | {tdc:tt:flag_ratio_worst} | {tdc:ss:flag_ratio_worst} | {tdc:ff:flag_ratio_worst} |
-| worst centre offset over 32 seeds (row centre_offset) | {tdc_mismatch:tt:offset_worst_ps} ps | {tdc_mismatch:ss:offset_worst_ps} ps | {tdc_mismatch:ff:offset_worst_ps} ps |
-| worst lo, hi and flag deviation from place | {tdc_mismatch:tt:lo_deviation_worst_ps}, {tdc_mismatch:tt:hi_deviation_worst_ps}, {tdc_mismatch:tt:flag_deviation_worst_ps} ps | {tdc_mismatch:ss:lo_deviation_worst_ps}, {tdc_mismatch:ss:hi_deviation_worst_ps}, {tdc_mismatch:ss:flag_deviation_worst_ps} ps | {tdc_mismatch:ff:lo_deviation_worst_ps}, {tdc_mismatch:ff:hi_deviation_worst_ps}, {tdc_mismatch:ff:flag_deviation_worst_ps} ps |
-| wrong decisions, fb 0.4 to 1.1 ns early and late | {tdc:tt:early_late_errors} | {tdc:ss:early_late_errors} | {tdc:ff:early_late_errors} |
-| power at 400 MHz | {tdc:tt:tdc_power_mw} mW | {tdc:ss:tdc_power_mw} mW | {tdc:ff:tdc_power_mw} mW |
+| Tres at codes 0, 8, 22 | 0.2386, 1.4550, 3.5301 ps | 0.1342, 1.4078, 3.6377 ps | 0.2856, 1.4949, 3.6412 ps |
+| Tres at codes 40, 64, 127 | 6.2907, 9.8891, 19.3764 ps | 6.5278, 10.3327, 20.3621 ps | 6.3501, 10.0532, 19.5122 ps |
+| centre threshold | 0.1915 ps | 0.2691 ps | 0.1904 ps |
+| largest \|flag place − 2\|, codes 8 to 127 | 0.0293 | 0.0668 | 0.0627 |
+| worst centre offset over 32 seeds (row centre_offset) | 1.6868 ps | 2.2633 ps | 1.3057 ps |
+| worst lo, hi and flag deviation from place | 3.2105, 4.3979, -5.0393 ps | 4.5925, 6.0713, 6.9106 ps | 2.5926, 3.3636, -3.8464 ps |
+| wrong decisions, fb 0.4 to 1.1 ns early and late | 0 | 0 | 0 |
+| power at 400 MHz | 0.0173 mW | 0.0149 mW | 0.0212 mW |
 
 The centre offset includes the nominal offset of the centre arbiter. The side
 arbiters move several times further than the centre, and well beyond the Tres
@@ -198,16 +201,16 @@ given in the following table.
 
 | figure | tt |
 |---|---|
-| DCO phase noise at 1 MHz, 1/f² part | {jitter:tt:dco_white_dbc_1mhz} dBc/Hz |
-| flicker corner | {jitter:tt:dco_flicker_corner_khz} kHz |
-| DCO in closed loop | {jitter:tt:dco_closed_ps} ps |
-| sigma-delta pattern | {jitter:tt:sigma_delta_ps} ps |
-| reference (−150 dBc/Hz floor) | {jitter:tt:reference_ps} ps |
-| TDC quantization | {jitter:tt:tdc_quantization_ps} ps |
-| bias and header | {jitter:tt:bias_ps} ps |
-| arbiters, delay cells and divider (kT/C estimate) | {jitter:tt:arbiters_ps}, {jitter:tt:divider_ps} ps |
-| total, rms (rows jitter and jitter_stretch) | {jitter:tt:rms_ps} ps |
-| σΔt and loop bandwidth | {jitter:tt:sigma_dt_ps} ps, {jitter:tt:loop_bandwidth_mhz} MHz |
+| DCO phase noise at 1 MHz, 1/f² part | -98.19 dBc/Hz |
+| flicker corner | 376.20 kHz |
+| DCO in closed loop | 0.234 ps |
+| sigma-delta pattern | 0.223 ps |
+| reference (−150 dBc/Hz floor) | 0.074 ps |
+| TDC quantization | 0.059 ps |
+| bias and header | 0.038 ps |
+| arbiters, delay cells and divider (kT/C estimate) | 0.036, 0.031 ps |
+| total, rms (rows jitter and jitter_stretch) | 0.343 ps |
+| σΔt and loop bandwidth | 0.455 ps, 11.241 MHz |
 
 The ring is about 10 dB quieter than the −88 dBc/Hz it was sized for, so σΔt
 is near 0.46 ps rather than the 2.5 ps of the plan, and Tres settles near
@@ -226,19 +229,20 @@ following table.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| σΔt, white / flicker | {tracking:tt:white_sigma_dt_ps} / {tracking:tt:flicker_sigma_dt_ps} ps | {tracking:ss:white_sigma_dt_ps} / {tracking:ss:flicker_sigma_dt_ps} ps | {tracking:ff:white_sigma_dt_ps} / {tracking:ff:flicker_sigma_dt_ps} ps |
-| converged Tres, white / flicker | {tracking:tt:white_tres_converged_ps} / {tracking:tt:flicker_tres_converged_ps} ps | {tracking:ss:white_tres_converged_ps} / {tracking:ss:flicker_tres_converged_ps} ps | {tracking:ff:white_tres_converged_ps} / {tracking:ff:flicker_tres_converged_ps} ps |
-| mean Tres code, white / flicker | {tracking:tt:white_tres_code_mean} / {tracking:tt:flicker_tres_code_mean} | {tracking:ss:white_tres_code_mean} / {tracking:ss:flicker_tres_code_mean} | {tracking:ff:white_tres_code_mean} / {tracking:ff:flicker_tres_code_mean} |
-| Tres error, white / flicker | {tracking:tt:white_tres_error_pct} / {tracking:tt:flicker_tres_error_pct} % | {tracking:ss:white_tres_error_pct} / {tracking:ss:flicker_tres_error_pct} % | {tracking:ff:white_tres_error_pct} / {tracking:ff:flicker_tres_error_pct} % |
-| windows to converge, white / flicker | {tracking:tt:white_windows_to_converge} / {tracking:tt:flicker_windows_to_converge} | {tracking:ss:white_windows_to_converge} / {tracking:ss:flicker_windows_to_converge} | {tracking:ff:white_windows_to_converge} / {tracking:ff:flicker_windows_to_converge} |
-| windows clipped by the 3-bit counter, white / flicker | {tracking:tt:white_windows_clipped} / {tracking:tt:flicker_windows_clipped} | {tracking:ss:white_windows_clipped} / {tracking:ss:flicker_windows_clipped} | {tracking:ff:white_windows_clipped} / {tracking:ff:flicker_windows_clipped} |
-| unlocked cycles, white / flicker | {tracking:tt:white_unlocked_cycles} / {tracking:tt:flicker_unlocked_cycles} | {tracking:ss:white_unlocked_cycles} / {tracking:ss:flicker_unlocked_cycles} | {tracking:ff:white_unlocked_cycles} / {tracking:ff:flicker_unlocked_cycles} |
-| flag offset of the worst mismatch seed | {tracking:tt:flag_offset_worst_seed_ps} ps | {tracking:ss:flag_offset_worst_seed_ps} ps | {tracking:ff:flag_offset_worst_seed_ps} ps |
-| Tres error that offset implies, white | {tracking:tt:white_tres_error_worst_seed_pct} % | {tracking:ss:white_tres_error_worst_seed_pct} % | {tracking:ff:white_tres_error_worst_seed_pct} % |
+| σΔt, white / flicker | 0.461 / 0.477 ps | 0.461 / 0.477 ps | 0.461 / 0.475 ps |
+| converged Tres, white / flicker | 0.768 / 0.792 ps | 0.728 / 0.790 ps | 0.791 / 0.814 ps |
+| mean Tres code, white / flicker | 3.47 / 3.62 | 3.53 / 3.94 | 3.38 / 3.53 |
+| Tres error, white / flicker | 11.14 / 10.74 % | 5.25 / 10.38 % | 14.30 / 14.40 % |
+| windows to converge, white / flicker | 87 / 84 | 122 / 84 | 87 / 84 |
+| windows clipped by the 3-bit counter, white / flicker | 5 / 9 | 8 / 7 | 6 / 8 |
+| unlocked cycles, white / flicker | 16 / 16 | 16 / 0 | 0 / 16 |
+| flag offset of the worst mismatch seed | -4.733 ps | 6.957 ps | -3.494 ps |
+| Tres error that offset implies, white | 353.6 % | 80.6 % | 266.8 % |
 
-The 20,000- and 40,000-cycle runs at tt took {tracking:tt:timing_20000_cpu_s}
-and {tracking:tt:timing_40000_cpu_s} CPU seconds, a ratio of
-{tracking:tt:timing_ratio}. The tracking shift stays at its reset value of 6.
+The 20,000- and 40,000-cycle runs at tt took 53.1 and 104.7 CPU seconds, a
+ratio of 1.974. The tracking shift stays at its reset value of 6. In four of
+the six cases lock dropped once in the last 32 windows and came back after 16
+cycles (`signoff/pending`, `tracking_loss`).
 Outside CI the same bench at tt gave a white-case error of 81 % at shift 4,
 48 % at shift 5 and 12.7 % at shift 8 (108 windows, so the mean began before
 convergence at shifts 4 to 6); shift 8 as the reset value let a DVFS step to
@@ -269,24 +273,28 @@ dd29b43). A regulated or compensated ring supply is not built.
 
 ### 2.9 CPU time
 
-Each bench prints its CPU time. The times of the CI run are given in the
-following table, with eight cores shared by all benches.
+Each bench prints its CPU time. The times of the CI run of commit 89a0b63
+are given in the following table, with eight cores shared by all benches.
 
 | bench | runs | CPU time a run |
 |---|---|---|
-| dco | tt, ss, ff at 0 and 105 °C | 290 to 329 s |
-| tdc | tt, ss, ff | 137 to 187 s |
-| model (block fit and model run) | tt, ss, ff | 209 to 224 s |
-| loop (transistor loop, threshold search, model agreement) | tt, ss, ff | 1205 to 1489 s |
-| logic | once | 115 s |
-| fault_circuit_model (model bench on the patched copy) | tt, ss, ff | 206 to 224 s |
-| fault_logic (logic bench on the patched copy, `make test-rtl`) | once | not printed, about 110 s |
+| dco | tt, ss, ff at 0 and 105 °C | 290 to 358 s |
+| tdc | tt, ss, ff | 233 to 274 s |
+| tdc_mismatch (32 seeds) | tt, ss, ff | 434 to 461 s |
+| jitter | tt | 236 s |
+| model (block fit and model run) | tt, ss, ff | 214 to 252 s |
+| tracking (bands, TDC searches, two cases of 124 windows; timing pair at tt) | tt, ss, ff | 1431 to 1597 s |
+| loop (transistor loop, threshold search, model agreement) | tt, ss, ff | 1278 to 1615 s |
+| logic | once | 118 s |
+| fault_circuit_model (model bench on the patched copy) | tt, ss, ff | 235 to 294 s |
+| fault_circuit (tdc bench on the patched copy) | tt, ss, ff | 290 to 304 s |
+| fault_logic (logic bench on the patched copy, `make test-rtl`) | once | not printed |
 
-The CPU time of a run grows with the load of the machine. In an earlier CI
-run of commit 9b8df75, with the same code apart from the model bench's 2 %
-steps, the loop took 920 to 1171 s. The whole `.ci/run`, from the package
-install to the last line, took 36 min 4 s of wall time and 8109 s of user CPU
-time on eight cores, of which the spec check took 1817 s and the faults 230 s.
+The CPU time of a run grows with the load of the machine. The whole
+`.ci/run`, from the package install to the last line, took 56 min 40 s of wall
+time and 15,422 s of user CPU time on eight cores, of which the spec check took
+2676 s and the faults 602 s. The tracking bench takes more than the 12 CPU
+minutes a corner of the plan (`signoff/pending`, `tracking_cpu`).
 
 ## 3. Registers
 
