@@ -90,7 +90,7 @@ proc jitter::transient {corner name codes stop step {plan {}}} {
 # Gmin stepping is turned off: it fails on the frozen ring and costs 11 s of
 # the 12 s a deck takes, while source stepping alone reaches the same point.
 
-proc jitter::frozen_deck {corner name codes levels} {
+proc jitter::frozen_ring {corner codes levels} {
     lassign $codes band fine
     set segments [list [list 0.0 $band $fine 0 0 1e-9]]
     set body "[dco::fixture 0]\n[dco::code_sources_armed $corner $segments]\n"
@@ -104,6 +104,11 @@ proc jitter::frozen_deck {corner name codes levels} {
         append line [format " v(xdco.%s)=%.6f" $node [dict get $levels $node]]
     }
     append body [format "%s v(run)=%.6f\n.options gminsteps=0\n.control\n" $line [dict get $levels run]]
+    return $body
+}
+
+proc jitter::frozen_deck {corner name codes levels} {
+    set body [jitter::frozen_ring $corner $codes $levels]
     set paths {}
     foreach node $jitter::forced {
         set path [file join [dict get $corner dir] $name.$node.noise]
@@ -158,21 +163,9 @@ proc jitter::frozen_noise {node text} {
 # rows are {frequency device density_a2hz}.
 
 proc jitter::bias_sweep {corner name codes levels devices} {
-    lassign $codes band fine
-    set segments [list [list 0.0 $band $fine 0 0 1e-9]]
-    set body "[dco::fixture 0]\n[dco::code_sources_armed $corner $segments]\n"
-    append body "vnoise_in noise_in 0 dc 0 ac 1\nrnoise_in noise_in 0 1k noisy=0\n"
-    foreach node $jitter::forced {
-        append body [format "vhold_%s hold_%s 0 dc %.6f\nrhold_%s xdco.%s hold_%s 1e-3 noisy=0\n" \
-            $node $node [dict get $levels $node] $node $node $node]
-    }
-    set line ".nodeset"
-    foreach node $jitter::held {
-        append line [format " v(xdco.%s)=%.6f" $node [dict get $levels $node]]
-    }
+    set body [jitter::frozen_ring $corner $codes $levels]
     set path [file join [dict get $corner dir] $name.data]
     file delete $path
-    append body [format "%s v(run)=%.6f\n.options gminsteps=0\n.control\n" $line [dict get $levels run]]
     append body "noise v(xdco.vring) vnoise_in dec 5 1e3 1e9 1\nsetplot noise1\n"
     append body "wrdata $path [join [lmap device $devices {string cat onoise_ $device}]]\n.endc\n"
     spice::run $corner $name $body
