@@ -20,28 +20,49 @@ module lock_detect (
   // Lock window
   // ----------------------------------------------------------------------------
 
-  logic [15:0][2:0]  history;
-  logic signed [6:0] lock_sum;
-  logic signed [6:0] lock_sum_next;
-  logic [13:0]       sign_changes;
-  logic [14:0]       sign_changes_next;
-  logic [4:0]        filled;
-  logic [4:0]        filled_next;
-  logic [6:0]        lock_magnitude;
-  logic              two_changes;
-  logic              lock_found;
+  // The code arrives half a reference period before these registers load, so
+  // both windows are worked out for each of the four codes and the code
+  // only selects among them.
+  logic [15:0][2:0]       history;
+  logic signed [6:0]      lock_sum;
+  logic signed [6:0]      lock_sum_next;
+  logic [13:0]            sign_changes;
+  logic [14:0]            sign_changes_next;
+  logic [4:0]             filled;
+  logic [4:0]             filled_next;
+  logic                   lock_found;
+  logic [1:0]             code_index;
+  logic [3:0][6:0]        lock_sum_by_code;
+  logic [3:0]             lock_found_by_code;
 
-  assign lock_sum_next     = lock_sum + 7'(code) - 7'($signed(history[15]));
+  // Codes -3, -1, +1 and +3
+  assign code_index        = {~code[2], code[1]};
   assign sign_changes_next = {sign_changes, code[2] ^ history[0][2]};
   assign filled_next       = (filled == 5'(LOCK_WINDOW)) ? filled : filled + 5'd1;
-  assign lock_magnitude    = lock_sum_next[6] ? 7'(-lock_sum_next) : 7'(lock_sum_next);
 
-  // At least two bits set
-  assign two_changes = |(sign_changes_next & (sign_changes_next - 15'd1));
+  for (genvar index = 0; index < 4; index++) begin : lock_by_code
+    localparam logic signed [6:0] CODE = 7'(2 * index - 3);
 
-  assign lock_found = filled_next == 5'(LOCK_WINDOW)
-                   && two_changes
-                   && {1'b0, lock_magnitude} <= lock_threshold;
+    logic signed [6:0] sum;
+    logic [6:0]        magnitude;
+    logic [14:0]       changes;
+    logic              two_changes;
+
+    assign sum       = lock_sum + CODE - 7'($signed(history[15]));
+    assign magnitude = sum[6] ? 7'(-sum) : 7'(sum);
+    assign changes   = {sign_changes, CODE[6] ^ history[0][2]};
+
+    // At least two bits set
+    assign two_changes = |(changes & (changes - 15'd1));
+
+    assign lock_sum_by_code[index]   = sum;
+    assign lock_found_by_code[index] = filled_next == 5'(LOCK_WINDOW)
+                                    && two_changes
+                                    && {1'b0, magnitude} <= lock_threshold;
+  end
+
+  assign lock_sum_next = lock_sum_by_code[code_index];
+  assign lock_found    = lock_found_by_code[code_index];
 
   // ----------------------------------------------------------------------------
   // Loss window
@@ -50,12 +71,25 @@ module lock_detect (
   logic [7:0]         loss_count;
   logic signed [10:0] loss_sum;
   logic signed [10:0] loss_sum_next;
-  logic [10:0]        loss_magnitude;
   logic               loss_found;
+  logic [3:0][10:0]   loss_sum_by_code;
+  logic [3:0]         loss_found_by_code;
 
-  assign loss_sum_next  = loss_sum + 11'(code);
-  assign loss_magnitude = loss_sum_next[10] ? 11'(-loss_sum_next) : 11'(loss_sum_next);
-  assign loss_found     = loss_enable && loss_magnitude > {1'b0, loss_threshold};
+  for (genvar index = 0; index < 4; index++) begin : loss_by_code
+    localparam logic signed [10:0] CODE = 11'(2 * index - 3);
+
+    logic signed [10:0] sum;
+    logic [10:0]        magnitude;
+
+    assign sum       = loss_sum + CODE;
+    assign magnitude = sum[10] ? 11'(-sum) : 11'(sum);
+
+    assign loss_sum_by_code[index]   = sum;
+    assign loss_found_by_code[index] = loss_enable && magnitude > {1'b0, loss_threshold};
+  end
+
+  assign loss_sum_next = loss_sum_by_code[code_index];
+  assign loss_found    = loss_found_by_code[code_index];
 
   // ----------------------------------------------------------------------------
   // Cycle slips

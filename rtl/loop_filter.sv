@@ -79,17 +79,35 @@ module loop_filter (
     return loads;
   endfunction
 
-  logic signed [21:0] code_wide;
-  logic signed [21:0] proportional;
-  logic signed [21:0] integral;
-  logic [19:0]        fine_next;
-  logic [19:0]        integrator_next;
+  // The code is captured on the falling reference edge, half a period before
+  // these registers load. Every result is worked out for each of the four
+  // codes from the registered state, and the code only selects among them.
+  logic signed [21:0]     integrator_wide;
+  logic [23:0]            history_base;
+  logic [3:0][19:0]       fine_by_code;
+  logic [3:0][19:0]       integrator_by_code;
+  logic [3:0][23:0]       history_sum_by_code;
+  logic [1:0]             code_index;
+  logic [19:0]            fine_next;
+  logic [19:0]            integrator_next;
+  logic [23:0]            history_sum_next;
 
-  assign code_wide       = 22'(code);
-  assign proportional    = code_wide <<< proportional_shift;
-  assign integral        = code_wide <<< integral_shift;
-  assign fine_next       = saturate($signed({2'b00, integrator}) - proportional);
-  assign integrator_next = integrate ? saturate($signed({2'b00, integrator}) - integral) : integrator;
+  assign integrator_wide = $signed({2'b00, integrator});
+
+  for (genvar index = 0; index < 4; index++) begin : by_code
+    localparam logic signed [21:0] CODE = 22'(2 * index - 3);
+
+    assign fine_by_code[index]        = saturate(integrator_wide - (CODE <<< proportional_shift));
+    assign integrator_by_code[index]  = integrate ? saturate(integrator_wide - (CODE <<< integral_shift))
+                                                  : integrator;
+    assign history_sum_by_code[index] = history_base + 24'(fine_by_code[index]);
+  end
+
+  // Codes -3, -1, +1 and +3
+  assign code_index       = {~code[2], code[1]};
+  assign fine_next        = fine_by_code[code_index];
+  assign integrator_next  = integrator_by_code[code_index];
+  assign history_sum_next = history_sum_by_code[code_index];
 
   // Mean of the last 16 fine words. In the first gear the proportional path
   // carries the frequency error, so the integrator alone lags the ring.
@@ -100,6 +118,7 @@ module loop_filter (
 
   assign history_rounded = history_sum + 24'd8;
   assign history_mean    = history_rounded[23:4];
+  assign history_base    = history_sum - 24'(history[15]);
 
   // ----------------------------------------------------------------------------
   // Gear sequence
@@ -191,7 +210,7 @@ module loop_filter (
         history_sum <= {integrator, 4'b0000};
       end else begin
         history     <= {history[14:0], fine_next};
-        history_sum <= history_sum + 24'(fine_next) - 24'(history[15]);
+        history_sum <= history_sum_next;
       end
     end else begin
       gear       <= 2'd0;
