@@ -13,14 +13,17 @@
 * ------------------------------------------------------------------------------
 * Supply header
 * ------------------------------------------------------------------------------
-* The bias holds the header in triode, where it drops about 25 mV at 6 GHz.
-Nheader    vring     vbp       vdd       vdd   pmos_lvt  l=20n   nfin=3750
-Cdecap     vring     vss       {20p*cap_scale}
+* The bias holds the header in triode, so the ring is only lightly starved.
+* At 6 GHz and tt it drops 24 to 28 mV over 0 to 105 C (header_drop_mv of
+* the dco bench, commit 5867815).
+Nheader    vring     vbp       vdd       vdd   pmos_lvt  l=20n   nfin=3750     $ 1:1875 mirror of the bias diode
+Cdecap     vring     vss       {20p*cap_scale}                                 $ holds vring against the ring current
 Cw_vring   vring     vss       {wire_cap}
 
 * ------------------------------------------------------------------------------
 * Band enables
 * ------------------------------------------------------------------------------
+* Each inverter is scaled with the switch gates of its bit in the three stages.
 Nbandn0    bandb0    band0     vss       vss   nmos_lvt  l=20n   nfin=2
 Nbandp0    bandb0    band0     vdd       vdd   pmos_lvt  l=20n   nfin=2
 Cw_bandb0  bandb0    vss       {wire_cap}
@@ -45,16 +48,22 @@ Cw_bandb5  bandb5    vss       {wire_cap}
 * ------------------------------------------------------------------------------
 * The gate switch cuts every pull-up of this stage, so the ring stops with
 * ring1 low. It opens after ring1 has risen, before ring3 falls again.
-Ngate      vgate     run_n     vring     vdd   pmos_lvt  l=20n   nfin=1200
+Ngate      vgate     run_n     vring     vdd   pmos_lvt  l=20n   nfin=1200     $ 1.5x the 816 pull-up fins it carries
 Cw_vgate   vgate     vss       {wire_cap}
-Nkeep      ring1     run_n     vss       vss   nmos_lvt  l=40n   nfin=2      $ holds ring1 low while stopped
-Ncoren1    ring1     ring3     vss       vss   nmos_lvt  l=40n   nfin=186    $ 2x Lmin: flicker
-Ncorep1    ring1     ring3     vgate     vdd   pmos_lvt  l=40n   nfin=186
-* band drivers, weights 1 to 32
-Nswp1_0    up1_0     bandb0    vgate     vdd   pmos_lvt  l=20n   nfin=15
-Ninp1_0    ring1     ring3     up1_0     vdd   pmos_lvt  l=40n   nfin=10
-Ninn1_0    ring1     ring3     dn1_0     vss   nmos_lvt  l=40n   nfin=10
-Nswn1_0    dn1_0     band0     vss       vss   nmos_lvt  l=20n   nfin=15
+Nkeep      ring1     run_n     vss       vss   nmos_lvt  l=40n   nfin=2        $ holds ring1 low while stopped
+
+* Core inverters. 186 fins keep band 0 overlap above the design target at
+* ss and 0 C (woltile design failures, 1.15).
+Ncoren1    ring1     ring3     vss       vss   nmos_lvt  l=40n   nfin=186      $ 2x Lmin against flicker
+Ncorep1    ring1     ring3     vgate     vdd   pmos_lvt  l=40n   nfin=186      $ 2x Lmin against flicker
+
+* Band drivers, weights 1 to 32. Inputs run at twice the minimum length
+* against flicker, as the core, and the switches at the minimum to keep
+* their series drop small.
+Nswp1_0    up1_0     bandb0    vgate     vdd   pmos_lvt  l=20n   nfin=15       $ 1.5x the input
+Ninp1_0    ring1     ring3     up1_0     vdd   pmos_lvt  l=40n   nfin=10       $ unit, sets the band step
+Ninn1_0    ring1     ring3     dn1_0     vss   nmos_lvt  l=40n   nfin=10       $ unit, sets the band step
+Nswn1_0    dn1_0     band0     vss       vss   nmos_lvt  l=20n   nfin=15       $ 1.5x the input
 Cw_up1_0   up1_0     vss       {wire_cap}
 Cw_dn1_0   dn1_0     vss       {wire_cap}
 Nswp1_1    up1_1     bandb1    vgate     vdd   pmos_lvt  l=20n   nfin=30
@@ -87,15 +96,20 @@ Ninn1_5    ring1     ring3     dn1_5     vss   nmos_lvt  l=40n   nfin=320
 Nswn1_5    dn1_5     band5     vss       vss   nmos_lvt  l=20n   nfin=480
 Cw_up1_5   up1_5     vss       {wire_cap}
 Cw_dn1_5   dn1_5     vss       {wire_cap}
-Nload1     vss       ring1     vss       vss   nmos_lvt  l=60n   nfin=4500   $ noise sets the node capacitance
+
+* Node load. MOS capacitors stay at 60 nm or less, because longer ones
+* stalled the solver (woltile design failures, 1.10).
+Nload1     vss       ring1     vss       vss   nmos_lvt  l=60n   nfin=4500     $ noise sets the node capacitance
 Cw_ring1   ring1     vss       {wire_cap}
 
 * ------------------------------------------------------------------------------
 * Stage 2
 * ------------------------------------------------------------------------------
+* core inverters
 Ncoren2    ring2     ring1     vss       vss   nmos_lvt  l=40n   nfin=186
 Ncorep2    ring2     ring1     vring     vdd   pmos_lvt  l=40n   nfin=186
-* band drivers, weights 1 to 32
+
+* band drivers, sized as in stage 1
 Nswp2_0    up2_0     bandb0    vring     vdd   pmos_lvt  l=20n   nfin=15
 Ninp2_0    ring2     ring1     up2_0     vdd   pmos_lvt  l=40n   nfin=10
 Ninn2_0    ring2     ring1     dn2_0     vss   nmos_lvt  l=40n   nfin=10
@@ -132,15 +146,19 @@ Ninn2_5    ring2     ring1     dn2_5     vss   nmos_lvt  l=40n   nfin=320
 Nswn2_5    dn2_5     band5     vss       vss   nmos_lvt  l=20n   nfin=480
 Cw_up2_5   up2_5     vss       {wire_cap}
 Cw_dn2_5   dn2_5     vss       {wire_cap}
-Nload2     vss       ring2     vss       vss   nmos_lvt  l=60n   nfin=4500
+
+* node load
+Nload2     vss       ring2     vss       vss   nmos_lvt  l=60n   nfin=4500     $ as Nload1
 Cw_ring2   ring2     vss       {wire_cap}
 
 * ------------------------------------------------------------------------------
 * Stage 3
 * ------------------------------------------------------------------------------
+* core inverters
 Ncoren3    ring3     ring2     vss       vss   nmos_lvt  l=40n   nfin=186
 Ncorep3    ring3     ring2     vring     vdd   pmos_lvt  l=40n   nfin=186
-* band drivers, weights 1 to 32
+
+* band drivers, sized as in stage 1
 Nswp3_0    up3_0     bandb0    vring     vdd   pmos_lvt  l=20n   nfin=15
 Ninp3_0    ring3     ring2     up3_0     vdd   pmos_lvt  l=40n   nfin=10
 Ninn3_0    ring3     ring2     dn3_0     vss   nmos_lvt  l=40n   nfin=10
@@ -177,7 +195,9 @@ Ninn3_5    ring3     ring2     dn3_5     vss   nmos_lvt  l=40n   nfin=320
 Nswn3_5    dn3_5     band5     vss       vss   nmos_lvt  l=20n   nfin=480
 Cw_up3_5   up3_5     vss       {wire_cap}
 Cw_dn3_5   dn3_5     vss       {wire_cap}
-Nload3     vss       ring3     vss       vss   nmos_lvt  l=60n   nfin=4500
+
+* node load
+Nload3     vss       ring3     vss       vss   nmos_lvt  l=60n   nfin=4500     $ as Nload1
 Cw_ring3   ring3     vss       {wire_cap}
 
 * ------------------------------------------------------------------------------
@@ -256,9 +276,10 @@ Ndither    dither    ring1     dither    vdd   pmos_lvt  l=60n   nfin=20
 * Output buffer
 * ------------------------------------------------------------------------------
 * The first inverter runs from vring so that its threshold follows the ring
-* swing, and its wider pmos evens out the slower rise of ring1.
-Nbuf1n     ring1_n   ring1     vss       vss   nmos_lvt  l=20n   nfin=2
-Nbuf1p     ring1_n   ring1     vring     vdd   pmos_lvt  l=20n   nfin=3
+* swing, and its wider pmos evens out the slower rise of ring1 (woltile
+* design failures, 1.13).
+Nbuf1n     ring1_n   ring1     vss       vss   nmos_lvt  l=20n   nfin=2        $ small, light load on ring1
+Nbuf1p     ring1_n   ring1     vring     vdd   pmos_lvt  l=20n   nfin=3        $ wider for duty near 50 %
 Cw_ring1_n ring1_n   vss       {wire_cap}
 Nbuf2n     osc       ring1_n   vss       vss   nmos_lvt  l=20n   nfin=4
 Nbuf2p     osc       ring1_n   vdd       vdd   pmos_lvt  l=20n   nfin=4
@@ -267,7 +288,7 @@ Nbuf2p     osc       ring1_n   vdd       vdd   pmos_lvt  l=20n   nfin=4
 * Start flop
 * ------------------------------------------------------------------------------
 * arm is sampled on the ref pin itself, so that the trim below adds no hold
-* time for the logic.
+* time for the logic (woltile design failures, 1.12).
 Nstart1    start_a   arm       vdd       vdd   pmos_lvt  l=20n   nfin=2
 Nstart2    start_x   ref       start_a   vdd   pmos_lvt  l=20n   nfin=2
 Nstart3    start_x   arm       vss       vss   nmos_lvt  l=20n   nfin=2
@@ -277,7 +298,7 @@ Nstart6    start_b   ref       vss       vss   nmos_lvt  l=20n   nfin=2
 Nstart7    armed_n   start_y   vdd       vdd   pmos_lvt  l=20n   nfin=3
 Nstart8    armed_n   ref       start_c   vss   nmos_lvt  l=20n   nfin=3
 Nstart9    start_c   start_y   vss       vss   nmos_lvt  l=20n   nfin=3
-Nstartk    armed_n   fire      vdd       vdd   pmos_lvt  l=40n   nfin=1      $ static hold of the idle state
+Nstartk    armed_n   fire      vdd       vdd   pmos_lvt  l=40n   nfin=1        $ weak static hold of the idle state
 Cw_start_a start_a   vss       {wire_cap}
 Cw_start_x start_x   vss       {wire_cap}
 Cw_start_y start_y   vss       {wire_cap}
@@ -288,11 +309,12 @@ Cw_armed_n armed_n   vss       {wire_cap}
 * ------------------------------------------------------------------------------
 * Start trim
 * ------------------------------------------------------------------------------
-* Binary loads on fire delay the start by about 12 ps a code.
+* Binary MOS loads on fire delay the start in nearly equal steps. The model
+* bench measures the start delay at every trim code.
 Nfirein    fire      armed_n   vss       vss   nmos_lvt  l=20n   nfin=2
 Nfireip    fire      armed_n   vdd       vdd   pmos_lvt  l=20n   nfin=2
 Cw_fire    fire      vss       {wire_cap}
-Ntrim0     trim0     fire      trim0     vdd   pmos_lvt  l=60n   nfin=17
+Ntrim0     trim0     fire      trim0     vdd   pmos_lvt  l=60n   nfin=17       $ trim unit
 Ntrim1     trim1     fire      trim1     vdd   pmos_lvt  l=60n   nfin=34
 Ntrim2     trim2     fire      trim2     vdd   pmos_lvt  l=60n   nfin=68
 Nfiren     fire_n    fire      vss       vss   nmos_lvt  l=20n   nfin=2
@@ -313,7 +335,7 @@ Nstop6     stop_b    osc       vss       vss   nmos_lvt  l=20n   nfin=2
 Nstop7     stop_n    stop_y    vdd       vdd   pmos_lvt  l=20n   nfin=3
 Nstop8     stop_n    osc       stop_c    vss   nmos_lvt  l=20n   nfin=3
 Nstop9     stop_c    stop_y    vss       vss   nmos_lvt  l=20n   nfin=3
-Nstopk     stop_n    run       vdd       vdd   pmos_lvt  l=40n   nfin=1      $ static hold of the idle state
+Nstopk     stop_n    run       vdd       vdd   pmos_lvt  l=40n   nfin=1        $ weak static hold of the idle state
 Cw_stop_a  stop_a    vss       {wire_cap}
 Cw_stop_x  stop_x    vss       {wire_cap}
 Cw_stop_y  stop_y    vss       {wire_cap}
@@ -324,14 +346,14 @@ Cw_stop_n  stop_n    vss       {wire_cap}
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* run = fire or stop
+* run is fire or stop
 Nrunn1     run       fire_n    run_s     vss   nmos_lvt  l=20n   nfin=6
 Nrunn2     run_s     stop_n    vss       vss   nmos_lvt  l=20n   nfin=6
 Nrunp1     run       fire_n    vdd       vdd   pmos_lvt  l=20n   nfin=6
 Nrunp2     run       stop_n    vdd       vdd   pmos_lvt  l=20n   nfin=6
 Cw_run_s   run_s     vss       {wire_cap}
-Nrunin     run_n     run       vss       vss   nmos_lvt  l=20n   nfin=24
-Nrunip     run_n     run       vdd       vdd   pmos_lvt  l=20n   nfin=24
+Nrunin     run_n     run       vss       vss   nmos_lvt  l=20n   nfin=24       $ drives the 1200-fin gate switch
+Nrunip     run_n     run       vdd       vdd   pmos_lvt  l=20n   nfin=24       $ drives the 1200-fin gate switch
 Cw_run_n   run_n     vss       {wire_cap}
 
 .ends dco
