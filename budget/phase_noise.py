@@ -1,5 +1,5 @@
 # ==============================================================================
-# phase_noise.py  DCO phase noise by source from ISF and device noise
+# phase_noise.py  DCO phase noise by source from the ISF
 # ==============================================================================
 """A device whose drain noise current into its node has the white density
 W(phi) and the flicker density K(phi) / f at the ring's phase phi gives, with

@@ -1,5 +1,5 @@
 // ==============================================================================
-// phase_noise.sv  seeded DCO and TDC input noise of the phase model
+// phase_noise.sv  seeded DCO and TDC input noise of the model
 // ==============================================================================
 `timescale 1ps/1ps
 

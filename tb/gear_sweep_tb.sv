@@ -1,5 +1,5 @@
 // ==============================================================================
-// gear_sweep_tb.sv  acquisition sweep of the loop gears over N, step and Tres
+// gear_sweep_tb.sv  acquisition sweep of the loop gears
 // ==============================================================================
 `timescale 1ps/1fs
 

@@ -11,11 +11,11 @@ module dco_core(vdd, vss, ctl, dly, ref, arm, osc, run);
     // phase (cycles), start timer (ps), latches (0..1)
     electrical phase, elapsed, ready, running, run_level;
 
-    (* type="instance" *) parameter real tramp  = 25e-12;   // osc edge, 0 to 100 %
-    (* type="instance" *) parameter real trun   = 25e-12;   // run edge, 0 to 100 %
-    (* type="instance" *) parameter real advance = 15e-12;   // run ahead of the first osc edge
-    parameter real tau    = 1e-12;    // latch settling
-    parameter real fmin   = 1e8;
+    (* type="instance" *) parameter real tramp   = 25e-12;  // osc edge, 0 to 100 %
+    (* type="instance" *) parameter real trun    = 25e-12;  // run edge, 0 to 100 %
+    (* type="instance" *) parameter real advance = 15e-12;  // run ahead of the first osc edge
+                          parameter real tau     = 1e-12;   // latch settling
+                          parameter real fmin    = 1e8;
 
     // Node capacitance and leak. The phase node has no leak because it
     // would pull the phase, and its stop pull gives the operating point.

@@ -11,10 +11,10 @@ module divider_core(vdd, vss, clk, run, ratio, fb, sd);
     // half-cycle count: k while clk is low after k rising edges, k - 0.5 while high
     electrical count;
 
-    (* type="instance" *) parameter integer first = 0;   // first fb edge, 0 gives N
-    parameter real tau   = 1e-12;
-    parameter real upper = 0.95;
-    parameter real lower = 0.05;
+    (* type="instance" *) parameter integer first = 0;      // first fb edge, 0 gives N
+                          parameter real    tau   = 1e-12;
+                          parameter real    upper = 0.95;
+                          parameter real    lower = 0.05;
 
     real cn, gleak, gfast;
     real supply, clk_level, running, gate, target, residue;

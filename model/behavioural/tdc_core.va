@@ -13,11 +13,11 @@ module tdc_core(vdd, vss, ref, fb, th_lo, th_mid, th_hi, th_flag, lo, mid, hi, f
     electrical pick_lo, pick_mid, pick_hi, pick_flag;
     electrical out_lo, out_mid, out_hi, out_flag;
 
-    (* type="instance" *) parameter real tau_o = 40e-12;   // arbiter base delay
-    (* type="instance" *) parameter real tedge = 25e-12;   // output edge, 0 to 100 %
-    (* type="instance" *) parameter real tclk  = 20e-12;   // ref to clk_ref
-    parameter real tau   = 1e-12;
-    parameter real range = 5000.0;                         // ps
+    (* type="instance" *) parameter real tau_o = 40e-12;  // arbiter base delay
+    (* type="instance" *) parameter real tedge = 25e-12;  // output edge, 0 to 100 %
+    (* type="instance" *) parameter real tclk  = 20e-12;  // ref to clk_ref
+                          parameter real tau   = 1e-12;
+                          parameter real range = 5000.0;  // ps
 
     real cn, gleak, gfast, supply, half;
     real ref_window, fb_window, both_low, both_high, ref_rising;
