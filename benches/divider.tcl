@@ -32,7 +32,7 @@ set release_margin 5.0
 # Waveform checks
 # ------------------------------------------------------------------------------
 
-# Times at which values cross level upward, linearly interpolated
+# Rising crossings
 proc rising_edges {times values level} {
     set edges {}
     set last_time  [lindex $times 0]
@@ -68,11 +68,8 @@ proc edges_after {edges limit} {
     return [lmap edge $edges {if {$edge > $limit} {set edge} else continue}]
 }
 
-# Check the last start of a run. Returns a dict with pass (0 or 1), reason,
-# first_edge, latency (seconds from that clk edge to the fb edge) and spacing
-# (ps from run at 50 % to clk edge 1). With reference latency given, the first
-# fb edge must sit where it sat in the reference run. spacing_range gives the
-# allowed spacing in ps.
+# Check of the last start. Given a reference latency, the first fb edge must
+# sit where it sat in the reference run.
 proc check_run {waves ratio frequency reference spacing_range} {
     global vdd fb_periods
     set period [expr {1e-9 / $frequency}]
@@ -222,7 +219,7 @@ if {$fmax($restart_from) > 0} {
 # ------------------------------------------------------------------------------
 # Power at 6.0 GHz, N 15
 # ------------------------------------------------------------------------------
-# Averaged over exactly one fb period, after the first fb edge
+# one fb period after the first fb edge
 
 set period_ps [expr {1000.0 / 6.0}]
 set from [expr {$clock_ps + 17.0 * $period_ps}]

@@ -62,9 +62,9 @@ set period [expr {1.0 / $f_ring}]
 # Kicked ring
 # ------------------------------------------------------------------------------
 # Ring nodes take 2 fC against about 450 fC of swing, and vring 100 fC
-# against its 20 pF. The unkicked opening cycles from 0.6 ns are the reference, and
-# the unkicked tail checks that its period held. The last four kicks repeat
-# four ring1 phases at twice the charge, to show that the shifts are linear.
+# against its 20 pF. The unkicked opening cycles from 0.6 ns are the
+# reference, and the unkicked tail checks that its period held. The last four
+# kicks repeat four ring1 phases at twice the charge to show linearity.
 
 set kicks {}
 foreach {node count charge} {ring1 16 2e-15 ring2 10 2e-15 ring3 10 2e-15 vring 6 100e-15} {

@@ -69,8 +69,7 @@ puts "model: no noise is injected in this run"
 # Scenario script
 # ------------------------------------------------------------------------------
 
-# Each step is {name cycles address value}, and the name tags a step that
-# figures are measured from.
+# Script steps
 set steps {}
 proc step {name cycles address value} {
     lappend ::steps [list $name $cycles $address $value]
@@ -146,8 +145,7 @@ set first_cycle [lindex [dict get $records cycle] 0]
 set last_cycle  [lindex [dict get $records cycle] end]
 set actions [dict get $records actions]
 
-# Cycle at which a named step acted, or an empty string where the run
-# never reached it
+# Cycle of a named step
 proc action {name} {
     set line [lsearch -exact $::names $name]
     if {$line < 0} {
@@ -159,14 +157,14 @@ proc action {name} {
     return ""
 }
 
-# Column of the records from cycle first to cycle last, both included
+# Record column over cycles
 proc column {name first last} {
     set from [expr {$first - $::first_cycle}]
     set to   [expr {min($last, $::last_cycle) - $::first_cycle}]
     return [lrange [dict get $::records $name] $from $to]
 }
 
-# Cycle of the step after a named one, where its segment ends
+# Segment end
 proc segment_end {name} {
     set line [lsearch -exact $::names $name]
     for {set next [expr {$line + 1}]} {$next < [llength $::names]} {incr next} {

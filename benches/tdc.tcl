@@ -145,7 +145,7 @@ proc run_chunk {name cycles first_edge ref_high} {
     return [list [spice::read_wrdata $file [concat $::ports $::taps supply]] $starts]
 }
 
-# Every tap and port must rise once a cycle.
+# One rise a cycle
 proc rises {waves net count} {
     set found [measure::crossings [dict get $waves time] [dict get $waves $net] $::half rise]
     if {[llength $found] != $count} {

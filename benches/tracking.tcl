@@ -81,8 +81,7 @@ set flag_mismatch_seed [dict get $flag_mismatch_seeds [dict get $corner corner]]
 # Blocks of this corner
 # ------------------------------------------------------------------------------
 
-# Bands around the one that reaches 6.0 GHz at mid fine code, from a straight
-# line through the end codes, then the nearest of them by measurement
+# Bands near 6.0 GHz
 proc bands_near {corner target} {
     set vdd [dict get $corner vdd]
     set segments [dco::timed [dco::end_codes]]
@@ -201,8 +200,7 @@ foreach name {white flicker} {
     set windows [model::tracking_windows $records $tdc $window]
     set figures [model::tracking_figures $windows $mean_windows]
 
-    # Open-loop wander of the DCO noise against the closed-loop error, over
-    # the same windows
+    # open-loop wander
     set first [expr {[dict get [lindex $windows end-[expr {$mean_windows - 1}]] end] - $window}]
     set offset [expr {$first - [lindex [dict get $records cycle] 0]}]
     set wander {}

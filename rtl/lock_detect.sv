@@ -61,14 +61,11 @@ module lock_detect (
   // Cycle slips
   // ----------------------------------------------------------------------------
 
-  // The TDC wraps at half a reference period, so a fast slip turns the code
-  // sign every few tens of cycles and the code sum never reaches its
-  // threshold. In the tracking gear the time error moves far less than three
-  // Tres a cycle, so a step between the flag and the early code is a slip.
-  // The earlier gears kick the phase by up to 10 ps and are left out.
-  // White input noise alone makes such a step about once in 10,000 cycles
-  // when Tres sits at 1.5 sigma, so two more codes on the far side confirm
-  // the slip. A real slip keeps the code there for many cycles.
+  // A fast slip turns the code sign every few tens of cycles, because the TDC
+  // wraps at half a reference period, so the code sum never trips. In the
+  // tracking gear a step between the flag and the early code is taken as a
+  // slip once two more codes on the far side confirm it, because white noise
+  // at Tres = 1.5 sigma alone gives such a step about once in 10,000 cycles.
   logic       last_flag;
   logic       slip_start;
   logic       slip_down;

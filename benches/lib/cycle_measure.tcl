@@ -100,8 +100,8 @@ proc measure::window_frequency_errors {dts period window} {
     return $errors
 }
 
-# Time errors as the TDC sees them, wrapped into (-period/2, period/2], so a
-# loop that slipped whole periods and locked again reads as locked
+# Time errors wrapped as the TDC sees them, so a loop that slipped whole
+# periods and locked again reads as locked
 proc measure::wrap_period {values period} {
     measure::cycle_series "values" $values 1
     measure::cycle_series "period" [list $period] 1
@@ -120,7 +120,7 @@ proc measure::wrap_period {values period} {
     return $result
 }
 
-# Largest magnitude in a list, with its sign
+# Signed largest magnitude
 proc measure::largest_magnitude {values} {
     measure::cycle_series "values" $values 1
     set best [lindex $values 0]
@@ -132,7 +132,7 @@ proc measure::largest_magnitude {values} {
     return $best
 }
 
-# Highest value of a list over a reference value
+# Peak over reference
 proc measure::peak_ratio {values reference} {
     measure::cycle_series "values" $values 1
     measure::cycle_series "reference" [list $reference] 1

@@ -94,8 +94,7 @@ proc dco::initial_state {vdd} {
 # Control sources
 # ------------------------------------------------------------------------------
 
-# Piecewise-linear source through 1 kOhm with 15 ps edges, from a list of
-# {time level} steps
+# Stepped control source
 proc dco::stepped_source {name net steps} {
     set points {}
     set level [lindex $steps 0 1]
@@ -110,8 +109,7 @@ proc dco::stepped_source {name net steps} {
     return "v$name ${net}_source 0 pwl($points)\nr$name ${net}_source $net {1000*res_scale}"
 }
 
-# Code sources for a list of segments {start band fine dither ...}, where
-# fine is a thermometer code
+# Code sources of segments
 proc dco::code_sources {vdd segments} {
     set lines {}
     for {set bit 0} {$bit < 6} {incr bit} {
@@ -139,8 +137,7 @@ proc dco::code_sources {vdd segments} {
     return [join $lines \n]
 }
 
-# Start times of a list of segments {band fine dither settle window}; each
-# segment comes back as {start band fine dither settle end}
+# Segment start times
 proc dco::timed {codes} {
     set segments {}
     set time 0.0
@@ -199,9 +196,8 @@ proc dco::sweep_codes {bands ends} {
 # Runs
 # ------------------------------------------------------------------------------
 
-# Deck body with its transient step, which may be the @step@ placeholder of
-# spice::run_tried. Conditions may set vdd, which replaces the corner supply in
-# every fixture source, and temp, set before the run.
+# Conditions may set vdd, which replaces the corner supply in every fixture
+# source, and temp.
 proc dco::deck {corner name sources stop step {trim 0} {conditions {}}} {
     set data [file join [dict get $corner dir] $name.txt]
     set supply {{vdd}}
@@ -229,7 +225,7 @@ proc dco::deck_run {corner name sources stop step} {
     return [dco::waves $corner $name]
 }
 
-# The ring runs through every segment, armed from the start.
+# Code sources, armed from the start
 proc dco::code_sources_armed {corner segments} {
     set vdd [dict get $corner vdd]
     return "[dco::code_sources $vdd $segments]\n[dco::stepped_source arm arm [list [list 0 $vdd]]]"
@@ -250,7 +246,7 @@ proc dco::fixed_run {corner name segments step vdd temp} {
     return [dco::waves $corner $name]
 }
 
-# Frequency of each segment from the rising crossings of osc after it settled
+# Segment frequencies
 proc dco::segment_frequencies {wave vdd segments} {
     set times  [dict get $wave time]
     set values [dict get $wave v(osc)]
@@ -269,7 +265,7 @@ proc dco::segment_frequencies {wave vdd segments} {
 # Drift at fixed codes
 # ------------------------------------------------------------------------------
 
-# Width of a band's fine range as a share of the target frequency
+# Fine span in percent
 proc dco::fine_span_pct {fmin fmax target} {
     if {!($fmax > $fmin && $fmin > 0 && $target > 0)} {
         error "fine range $fmin to $fmax Hz is empty or reversed"
@@ -306,7 +302,7 @@ proc dco::supply_drift {points nominal} {
     return [expr {(($f_high - $f_low) / $f_nominal) / (($vdd_high - $vdd_low) / $nominal)}]
 }
 
-# Frequency change in ppm of the first frequency for each degree
+# Temperature drift in ppm/C
 proc dco::temperature_drift {temp0 f0 temp1 f1} {
     if {!($f0 > 0 && $f1 > 0)} {
         error "frequencies $f0 and $f1 Hz must be positive"

@@ -14,7 +14,7 @@ namespace eval divider {
 # Sources
 # ------------------------------------------------------------------------------
 
-# Piecewise linear source from {time_ps value ...}, one point a line
+# PWL source
 proc divider::pwl_source {name net points} {
     set lines [list "$name $net 0 pwl("]
     foreach {time value} $points {
@@ -81,11 +81,8 @@ proc divider::single_start {ratio} {
 # Deck
 # ------------------------------------------------------------------------------
 
-# Transient deck for one input frequency and a list of starts. The clock comes
-# through 1 kOhm and two inverters, run and p0..p2 through 1 kOhm. fb drives a
-# TDC input (about 3 fF) and a logic input, sd a logic input. The drivers and
-# loads have their own supply. The step may be the @step@ placeholder of
-# spice::run_tried.
+# The drivers and the fb and sd loads (a TDC input of about 3 fF and logic
+# inputs) have their own supply, so vdd feeds the divider alone.
 proc divider::deck {dir name frequency stop_ps starts power_window {step 2p}} {
     set period_ps [expr {1000.0 / $frequency}]
     set map [list \

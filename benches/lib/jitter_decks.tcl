@@ -30,8 +30,7 @@ proc jitter::kick_plan {edge period spacing entries} {
     return $plan
 }
 
-# Triangular current pulses 4 ps wide at the base, whose peak is the charge
-# over 2 ps
+# Triangular kicks, 4 ps at the base
 proc jitter::kick_sources {plan} {
     set width 4e-12
     set lines {}
@@ -82,13 +81,12 @@ proc jitter::transient {corner name codes stop step {plan {}}} {
 # ------------------------------------------------------------------------------
 # Frozen ring
 # ------------------------------------------------------------------------------
-# The ring nodes and vring are held at their values at one instant of the
-# cycle, each through 1 mOhm without noise, so that the noise current each
-# device drives into a held node reads as 1 mOhm times that current. KLU is
-# left off because it breaks .noise. The flops are started from their
-# running state, because a frozen ring has more than one operating point.
-# Gmin stepping is turned off: it fails on the frozen ring and costs 11 s of
-# the 12 s a deck takes, while source stepping alone reaches the same point.
+# The ring nodes and vring are held through noiseless 1 mOhm resistors, so
+# each device's noise current into a held node reads as a voltage. KLU is
+# left off because it breaks .noise. The flops start from their running
+# state, because a frozen ring has more than one operating point, and gmin
+# stepping is off because it fails there slowly before source stepping
+# finds the same point.
 
 proc jitter::frozen_ring {corner codes levels} {
     lassign $codes band fine

@@ -69,7 +69,7 @@ proc loop::initial_state {vdd behavioural} {
     return "$line v(xtop.run)=0"
 }
 
-# Instance of the top netlist with the tile clock load
+# Top netlist and clock load
 proc loop::top {} {
     set ports [list vdd 0 ref clk_out {*}$loop::controls tdc_lo tdc_mid tdc_hi tdc_flag clk_ref clk_fb clk_sd]
     return [join [list \
@@ -86,7 +86,7 @@ proc loop::top {} {
 }
 
 # ------------------------------------------------------------------------------
-# Open loop: fixed codes from sources
+# Open loop at fixed codes
 # ------------------------------------------------------------------------------
 
 # Control levels for fixed codes, each through 1 kOhm as a logic output
@@ -156,7 +156,7 @@ proc loop::open_run {corner root behavioural codes} {
     return [dict create frequency $frequency dt $dt]
 }
 
-# Tres of the behavioural TDC at a code, from its own default parameters
+# Behavioural TDC Tres
 proc loop::behavioural_tres {root code} {
     set text [spice::text [file join $root model behavioural tdc.sp]]
     foreach name {tres0_ps tres_step_ps} {
@@ -167,7 +167,7 @@ proc loop::behavioural_tres {root code} {
     return [expr {($value(tres0_ps) + $code * $value(tres_step_ps)) * 1e-12}]
 }
 
-# Time error of an open run, which must have one
+# Open-run time error
 proc loop::start_error {run} {
     set dt [dict get $run dt]
     if {$dt eq ""} {
@@ -253,7 +253,7 @@ proc loop::choose_preset {corner root behavioural ratio target} {
 # Waveform helpers
 # ------------------------------------------------------------------------------
 
-# Value of a waveform at a time, linearly interpolated
+# Waveform value at a time
 proc loop::sample {times values time} {
     set low 0
     set high [expr {[llength $times] - 1}]
@@ -349,7 +349,7 @@ proc loop::logic {corner preset ratio} {
     return [join $lines \n]
 }
 
-# Whole loop deck: reference, top netlist, logic, run and waveforms
+# Whole loop deck
 proc loop::closed_deck {corner root behavioural preset ratio stop} {
     set dir [dict get $corner dir]
     set names {v(ref) v(clk_fb) v(clk_out) v(lock_probe) i(vdd) v(tdc_lo) v(tdc_mid) v(tdc_hi) v(fine_probe) v(dco_arm)}

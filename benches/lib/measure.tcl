@@ -316,7 +316,7 @@ proc measure::average_power {times current vdd from to} {
 # Tuning bands
 # ------------------------------------------------------------------------------
 
-# A negative overlap is a gap between the two bands.
+# Band overlaps, negative for a gap
 proc measure::band_overlaps {fmin fmax} {
     measure::numbers fmin $fmin 2
     measure::numbers fmax $fmax 2

@@ -83,7 +83,7 @@ proc mismatch::named {device nfin} {
     return [list "delvtrand={$name}" $name]
 }
 
-# Lines of alterparam that load one seed into a parameter netlist
+# alterparam lines of a seed
 proc mismatch::alter_lines {names offsets} {
     if {[dict size $names] != [dict size $offsets]} {
         error "[dict size $offsets] offsets for [dict size $names] devices"
@@ -98,8 +98,7 @@ proc mismatch::alter_lines {names offsets} {
     return $lines
 }
 
-# Walk the subcircuit's transistor lines; the command gets the device name
-# and nfin and returns the words to append and the value to keep.
+# Transistor line walk
 proc mismatch::rewrite {text cell command} {
     set lines  {}
     set values [dict create]

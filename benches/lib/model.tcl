@@ -126,8 +126,7 @@ proc model::check_params {params} {
     return $params
 }
 
-# Ring frequency (Hz) at a band and a fine load count with its fraction, as
-# the deck computes it
+# Ring frequency at band and fine
 proc model::frequency {params band fine {scale 1.0}} {
     set fmax [model::interpolate [lmap row [dict get $params bands] {list [lindex $row 0] [lindex $row 1]}] $band]
     set fmin [model::interpolate [lmap row [dict get $params bands] {list [lindex $row 0] [lindex $row 2]}] $band]
@@ -151,8 +150,7 @@ proc model::interpolate {points x} {
     return $y0
 }
 
-# ngspice pwl() arguments from {x y} points, with a second point where
-# there is only one
+# pwl() needs two points, so a single point is repeated.
 proc model::pwl {input points} {
     if {[llength $points] == 1} {
         lassign [lindex $points 0] x y
@@ -178,7 +176,7 @@ proc model::sum {nodes weights} {
     return [join $terms +]
 }
 
-# Signed word of bridged bits, the first the sign, scaled by unit
+# Signed word of bridged bits
 proc model::signed_word {prefix bits unit} {
     set nodes {}
     set weights {}
@@ -378,9 +376,7 @@ proc model::run {corner root params lines {name model} {wait_cycles 40000} {nois
     return $cycles
 }
 
-# Cycle records of the wrapper's log, as a dict of column lists, with the
-# script actions (line to cycle), reads (line to data) and resolution
-# windows (one {cycle counted flags hold accumulator} each).
+# Wrapper log records
 proc model::read_log {path} {
     variable columns
     if {![file exists $path]} {
@@ -472,20 +468,10 @@ proc model::add_samples {cycles_name wave} {
 # Preset start for the loop bench
 # ------------------------------------------------------------------------------
 
-# Runs the model from a preset start and returns one {cycle dt code} a
-# reference cycle for cycles cycles after the firing edge: cycle 1 is the
-# first comparison (the firing edge + 1), dt is t_fb - t_ref in seconds and
-# code the TDC decision at that edge (-3, -1, +1, +3).
-#
-# params is the fit dict of fit::blocks, or one that the loop bench builds
-# from its own open-loop runs with the same keys: bands with a single row
-# {band fmax fmin} (the fine loads being equal steps of (fmax - fmin) / 64),
-# tdc with a single row at code 127, and start_ps and divider_ps. There, the
-# optional key first_error_ps sets the first time error of the preset start
-# in place of start_ps and the divider delays. preset holds band, fine
-# (loads, with fraction) and trim, as loop::choose_preset returns, and ratio
-# is N - 8. The logic starts from the preset registers, because no table
-# entry is valid. A run of 40 cycles takes well under a CPU second.
+# One {cycle dt code} a reference cycle, dt being t_fb - t_ref in seconds.
+# Cycle 1 is the first comparison, one period after the firing edge. The loop
+# bench may pass a params dict with one band row, one TDC row and
+# first_error_ps, which replaces the start and divider delays.
 proc model::run_preset {corner root params preset ratio cycles} {
     variable period_ps
     set params [model::check_params $params]
@@ -603,8 +589,7 @@ proc model::noise_steps {sizes {carrier_hz 6.0e9} {offset_hz 1e6}} {
     return [dict create white_ps [expr {$white * 1e12}] flicker_ps [expr {$flicker * 1e12}] input_ps $input]
 }
 
-# Plusargs of the wrapper's noise source. seeds is a dict of white, flicker
-# and input to fixed integer seeds.
+# Noise plusargs
 proc model::noise_plusargs {steps seeds} {
     set arguments [list +noise+on]
     foreach key {white flicker input} {

@@ -198,8 +198,7 @@ proc fit::start_delays {corner band} {
 # Divider delay
 # ------------------------------------------------------------------------------
 
-# One start at the ring frequency of each ratio, stopped after its first fb
-# edge
+# Divider delay of each ratio
 proc fit::divider_delays {corner} {
     variable ratios
     variable reference_hz

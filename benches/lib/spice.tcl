@@ -8,8 +8,7 @@ namespace eval spice {}
 # Corner environment
 # ------------------------------------------------------------------------------
 
-# Every value that signoff hands a command bench, with a default so that a
-# bench can also be started by hand from a folder with its own .spiceinit.
+# Corner values from signoff
 proc spice::corner {} {
     set names {CORNER PROCESS VDD TEMP DIR HEADER NETLIST RES_SCALE CAP_SCALE WIRE_CAP VT_SIGMA_FIN SEED}
     set result {}
@@ -30,11 +29,9 @@ proc spice::corner {} {
 # Deck run
 # ------------------------------------------------------------------------------
 
-# Write a deck that includes the corner header and the cell netlist, run it in
-# batch mode and return the log. Any error line, a failed measure or a missing
-# analysis raises an error, because ngspice can exit 0 after an abort. Lines in
-# before go ahead of the cell netlist, because ngspice keeps the first
-# definition of a subcircuit.
+# An error line, a failed measure or a missing analysis raises an error,
+# because ngspice can exit 0 after an abort. Lines in before go ahead of the
+# cell netlist, because ngspice keeps the first definition of a subcircuit.
 proc spice::run {corner name body {before {}}} {
     set dir [dict get $corner dir]
     set deck [file join $dir $name.sp]
@@ -64,9 +61,8 @@ proc spice::run {corner name body {before {}}} {
 }
 
 # ASAP7 latches now and then stop a run with "timestep too small" as they
-# resolve, and the same deck runs at a smaller maximum step. Each @step@ in the
-# body takes each step of the list in turn. The log of a stopped try is kept
-# under its step, and stderr says so.
+# resolve, so the deck is run again with @step@ set to the next smaller step.
+# The log of a stopped try is kept under its step.
 proc spice::run_tried {corner name steps body {before {}}} {
     if {[llength $steps] == 0} {
         error "$name has no step to try"
@@ -92,7 +88,7 @@ proc spice::run_tried {corner name steps body {before {}}} {
     error "$name stopped with timestep too small at every step down to [expr {$try * 1e12}] ps: $result"
 }
 
-# Maximum steps to try from a first one
+# Retry steps
 proc spice::steps_from {first} {
     return [lmap factor {1.0 0.8 0.6} {format %.4g [expr {$first * $factor}]}]
 }
@@ -104,7 +100,7 @@ proc spice::text {path} {
     return $text
 }
 
-# Lines of a log that make its results worthless
+# Log lines that void a run
 proc spice::problems {text} {
     set found {}
     foreach line [split $text \n] {
@@ -118,7 +114,7 @@ proc spice::problems {text} {
     return $found
 }
 
-# Value of a .meas or print result "name = number" in a log
+# Named value in a log
 proc spice::value {text name} {
     set pattern "^\\s*[spice::quote $name]\\s*=\\s*(\\S+)"
     if {![regexp -line -nocase $pattern $text -> number]} {
@@ -143,7 +139,7 @@ proc spice::finite {word} {
     return [expr {$word == $word && abs($word) < 1e300}]
 }
 
-# Columns of an ngspice wrdata file: a dict of time and each vector by name
+# wrdata columns by name
 proc spice::read_wrdata {path names} {
     if {![file exists $path]} {
         error "no waveform file $path"
@@ -183,7 +179,7 @@ proc spice::read_wrdata {path names} {
     return $columns
 }
 
-# CPU seconds used by this process and its finished children
+# CPU seconds with children
 proc spice::cpu_seconds {} {
     set handle [open /proc/self/stat r]
     set fields [split [read $handle] " "]

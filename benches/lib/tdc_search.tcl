@@ -105,10 +105,10 @@ proc tdc::fixture {vdd ref_source fb_source code_sources} {
     return [join $lines \n]
 }
 
-# The TDC decks mark their step @step@ and take the retry of the bench library.
+# Retry at smaller steps
 interp alias {} tdc::run_tried {} spice::run_tried
 
-# Deck lines that put a Tres code on the fixture's bit parameters
+# Tres code as bit parameters
 proc tdc::code_params {vdd code} {
     if {![string is integer -strict $code] || $code < 0 || $code > 127} {
         error "Tres code $code is not in 0..127"
@@ -120,7 +120,7 @@ proc tdc::code_params {vdd code} {
     return $lines
 }
 
-# Fixture of one ref edge and one fb edge dt later, code on parameters
+# One edge pair, dt apart
 proc tdc::edge_deck {vdd {edge ""}} {
     variable ramp
     if {$edge eq ""} {
@@ -174,7 +174,7 @@ proc tdc::wrong_decisions {times values level captures expected} {
 # Tap delays
 # ------------------------------------------------------------------------------
 
-# Arbiter inputs of each output, ref side first
+# Arbiter inputs, ref side first
 proc tdc::taps {output} {
     switch -- $output {
         lo   {return {xtdc.ref_lo xtdc.fb_lo}}
@@ -213,14 +213,12 @@ proc tdc::predict {waves half} {
     return $result
 }
 
-# One edge pair at dt = 0 for every code, in one deck
+# Tap runs at dt = 0
 proc tdc::tap_runs {corner codes} {
     return [dict get [tdc::tap_cases $corner $codes {nominal {}} tdc_taps] nominal]
 }
 
-# The same for each case of a dict of case name to deck lines that set it up
-# (alterparam lines of a seed), in one deck: a dict of case to code to
-# prediction
+# Tap runs of several cases, such as seeds
 proc tdc::tap_cases {corner codes cases name {edge ""} {stop 400e-12}} {
     set vdd  [dict get $corner vdd]
     set dir  [dict get $corner dir]
