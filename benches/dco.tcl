@@ -116,6 +116,18 @@ set to    [lindex $edges end]
 set power [measure::average_power $times [dict get $wave i(vdco)] $vdd $from $to]
 set drop  [expr {$vdd - [mean_between $times [dict get $wave v(xdco.vring)] $from $to]}]
 
+# tuning points for the datasheet plot
+set handle [open [file join [dict get $corner dir] tuning.csv] w]
+puts $handle "band,fine,temp_c,frequency_ghz"
+foreach band $bands {
+    puts $handle [format "%d,0,%g,%.6f" $band [dict get $corner temp] [expr {[lindex $fmax $band] / 1e9}]]
+    puts $handle [format "%d,63,%g,%.6f" $band [dict get $corner temp] [expr {[lindex $fmin $band] / 1e9}]]
+}
+foreach fine [list [expr {$code - 4}] $code [expr {$code + 4}]] frequency [list $f_before $f_code $f_after] {
+    puts $handle [format "%d,%d,%g,%.6f" $band6g $fine [dict get $corner temp] [expr {$frequency / 1e9}]]
+}
+close $handle
+
 # ------------------------------------------------------------------------------
 # Fixed codes over supply and temperature
 # ------------------------------------------------------------------------------
