@@ -204,3 +204,51 @@ signoff: build
 
 clean:
 	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Datasheet plots and area
+# ------------------------------------------------------------------------------
+# The plots read runs left in build/ or the folder given in LOOP_RUN, and each
+# label names its run. Commit first, so that the label names the commit.
+
+TUNING_CORNERS := tt ss ff
+TUNING_RUNS    := $(foreach c,$(TUNING_CORNERS),tuning-$(c))
+LOOP_RUN       ?= $(BUILD)/signoff/woltile/spec/loop/tt
+LOOP_LABEL     ?= signoff run $(CONFIG), tt, commit $$(git rev-parse --short HEAD)
+
+.PHONY: tuning tuning-plot phase-step-plot lock-plot area $(TUNING_RUNS)
+
+# dco bench at each corner, both temperatures, meant for make -j3
+tuning: $(TUNING_RUNS)
+
+$(TUNING_RUNS): tuning-%: build
+	mkdir -p $(BUILD)/tuning
+	git rev-parse --short HEAD > $(BUILD)/tuning/$*.commit
+	$(SIGNOFF) sim $(CONFIG) dco --corner $* -j 1 --out $(BUILD)/tuning/$* > $(BUILD)/tuning/$*.out 2>&1
+
+tuning-plot:
+	python3 doc/plots/plot_tuning.py doc/tuning_curves.png \
+	    "DCO tuning, signoff sim $(CONFIG) dco --corner tt, ss, ff, commit $$(cat $(BUILD)/tuning/tt.commit)" \
+	    $(foreach c,$(TUNING_CORNERS),$(c)=$(BUILD)/tuning/$(c))
+
+# Loop runs made before the bench wrote model_trace.csv get the model's trace
+# rebuilt from their preset.cycles and preset.data.
+phase-step-plot:
+	mkdir -p $(BUILD)/plots
+	if [ -f $(LOOP_RUN)/model_trace.csv ]; then \
+	    cp $(LOOP_RUN)/model_trace.csv $(BUILD)/plots/model_trace.csv; note=""; \
+	else \
+	    tclsh doc/plots/model_trace.tcl $(LOOP_RUN) $$(sed -n 's/^cycles = //p' $(LOOP_RUN)/command.log) \
+	        $(BUILD)/plots/model_trace.csv || exit 1; \
+	    note=", model trace rebuilt from preset.cycles"; \
+	fi; \
+	python3 doc/plots/plot_phase_step.py $(LOOP_RUN)/loop_trace.csv $(BUILD)/plots/model_trace.csv \
+	    $(LOOP_RUN)/command.log doc/phase_step.png "phase step at N = 15, $(LOOP_LABEL)$$note"
+
+lock-plot:
+	python3 doc/plots/plot_lock.py $(LOOP_RUN)/loop_trace.csv doc/lock_transient.png \
+	    "transistor loop at N = 15, $(LOOP_LABEL)"
+
+area:
+	mkdir -p $(BUILD)/area
+	tclsh doc/area_table.tcl doc/area.rst $(BUILD)/area

@@ -188,10 +188,14 @@ set params [dict create \
     divider_ps     0.0 \
     first_error_ps [expr {$first_error * 1e12}]]
 set model_steps {}
+set handle [open [file join $dir model_trace.csv] w]
+puts $handle "t_ref_ns,dt_ps,code"
 foreach row [model::run_preset $corner $root $params $preset $ratio $cycles] {
     lassign $row cycle dt code
     lappend model_steps [list [expr {$cycle * $period}] $dt]
+    puts $handle [format "%.4f,%.3f,%d" [expr {$cycle * $period * 1e9}] [expr {$dt * 1e12}] $code]
 }
+close $handle
 set quarter_model [measure::quarter_time $model_steps]
 set model_cpu [expr {[spice::cpu_seconds] - $model_cpu}]
 

@@ -33,7 +33,7 @@ def main():
     rows = read_trace(trace)
     times = [row[0] for row in rows]
 
-    figure, (upper, middle, lower) = plt.subplots(3, 1, sharex=True, figsize=(6.4, 5.6))
+    figure, (upper, middle, lower) = plt.subplots(3, 1, sharex=True, figsize=(8.9, 5.6))
     upper.plot(times, [row[1] for row in rows], marker="o", markersize=3)
     upper.axhline(0.0, color="grey", linewidth=0.5)
     upper.set_ylabel("time error (ps)")
