@@ -405,6 +405,7 @@ proc area::block {subckts name per_fin} {
 # the gate at bias and every other terminal at ground. The line goes into
 # the netlist file, so an ideal capacitor can stand in for a known answer.
 proc area::measure_gate_cap {dir device {bias 0.7} {temp 25}} {
+    set dir [file normalize $dir]
     file mkdir $dir
     set spiceinit [file join $dir .spiceinit]
     set handle [open $spiceinit w]
