@@ -456,6 +456,22 @@ proc area::um2 {m2} {
     return [format %.2f [expr {$m2 * 1e12}]]
 }
 
+# A paragraph broken into lines of at most 78 characters
+proc area::wrap {text} {
+    set lines {}
+    set line ""
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne "" && [string length "$line $word"] > 78} {
+            lappend lines $line
+            set line $word
+        } else {
+            set line [string trimleft "$line $word"]
+        }
+    }
+    lappend lines $line
+    return [join $lines \n]
+}
+
 # Rows of an rst list-table
 proc area::table {title widths rows} {
     set lines [list ".. list-table:: $title" "   :header-rows: 1" "   :widths: $widths" ""]
@@ -481,12 +497,18 @@ proc area::report {subckts per_fin run} {
     set cap_rows [list {Capacitor Value Fins "Area (µm²)"}]
     set resistor_rows [list {Resistor Value}]
     set sums {0 0 0.0 0.0}
+    set largest ""
+    set largest_m2 -1.0
     foreach name $blocks {
         set figures [area::block $subckts $name $per_fin]
         set transistors [dict get $figures transistors]
         set fins [dict get $figures fins]
         set device [dict get $figures device_m2]
         set caps [dict get $figures cap_m2]
+        if {$device > $largest_m2} {
+            set largest $name
+            set largest_m2 $device
+        }
         lappend block_rows [list $name $transistors $fins [area::um2 $device] [area::um2 $caps] \
             [area::um2 [expr {$overhead * ($device + $caps)}]]]
         lassign $sums sum_transistors sum_fins sum_device sum_caps
@@ -530,20 +552,21 @@ Its width is one contacted gate pitch for each gate in series plus a diffusion\
 break. The kit draws every gate at exactly 20 nm (GATE.W.1), so a longer device\
 is taken as ceil(l / 20 nm) gates in series. The break holds the 92 nm between\
 the source and drain regions of different transistors (ACTIVE.S.2A), which\
-rounds up to two gate pitches. The break is counted once for each device as if\
-it were drawn in one finger, so a wide device reads high by up to 2 pitches in\
-3 against a folded layout with shared diffusion. The pitches come from the\
-ASAP7 PDK Design Rule Manual (PDK Release 1p7), sections 3.3 FIN Design Rules\
-and 3.4 GATE Design Rules, and are listed in the following table."
+rounds up to two gate pitches. Because the break is counted once for each\
+device, as if it were drawn in a single finger, a wide device reads high\
+against a folded layout with shared diffusion, by up to a factor of 3 at\
+20 nm and 5/3 at 60 nm. The rules come from the ASAP7 PDK Design Rule Manual\
+(PDK Release 1p7), sections 3.3 FIN Design Rules, 3.4 GATE Design Rules and\
+3.5 ACTIVE Design Rules, and are listed in the following table."
     lappend lines ""
     lappend lines [area::table "Pitches and factors" "40 20 40" [list \
         {Quantity Value Source} \
         [list "fin pitch" "[format %g [expr {$fin_pitch * 1e9}]] nm" "FIN.S.1"] \
-        [list "contacted gate pitch" "[format %g [expr {$gate_pitch * 1e9}]] nm" "GATE.S.1"] \
+        [list "gate pitch" "[format %g [expr {$gate_pitch * 1e9}]] nm" "GATE.S.1"] \
         [list "diffusion break" "$break_pitches gate pitches" "ACTIVE.S.2A"] \
         [list "overhead" "×[format %g $overhead]" "estimate"]]]
     lappend lines ""
-    lappend lines "The device area is multiplied by [format %g $overhead] for routing, n and p\
+    lappend lines "The sum of device and capacitor areas is multiplied by [format %g $overhead] for routing, n and p\
 wells with their taps, and the spacing between devices of different types.\
 This factor is a judgement for a pre-layout estimate of hand-drawn blocks and\
 is not derived from a layout."
@@ -570,6 +593,9 @@ and capacitor areas, as given in the following table."
     lappend lines ""
     lappend lines [area::table "Block area" "20 15 15 17 17 16" $block_rows]
     lappend lines ""
+    lappend lines "The intentional capacitors make [format %.0f [expr {100.0 * $sum_caps / ($sum_device + $sum_caps)}]] %\
+of the total, and the transistors of the $largest block [format %.0f [expr {100.0 * $largest_m2 / ($sum_device + $sum_caps)}]] %."
+    lappend lines ""
     lappend lines "5. Resistors"
     lappend lines "============"
     lappend lines ""
@@ -577,7 +603,11 @@ and capacitor areas, as given in the following table."
 listed without an area in the following table."
     lappend lines ""
     lappend lines [area::table "Resistors without an area estimate" "50 50" $resistor_rows]
-    return "[join $lines \n]\n"
+    set text {}
+    foreach line $lines {
+        lappend text [expr {[string length $line] > 78 && ![string match ".. *" $line] ? [area::wrap $line] : $line}]
+    }
+    return "[join $text \n]\n"
 }
 
 # ------------------------------------------------------------------------------
