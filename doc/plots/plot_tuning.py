@@ -12,6 +12,7 @@ RUN_DIR is the --out folder of `signoff sim ... dco --corner CORNER`.
 import csv
 import glob
 import os
+import re
 import sys
 
 import matplotlib
@@ -51,13 +52,22 @@ def corner_runs(run_dir, corner):
     if len(paths) != 2:
         raise SystemExit(f"{run_dir}: {len(paths)} tuning.csv files for {corner}, not 2 (0 and 105 C)")
     runs = []
+    supplies = set()
     for path in paths:
+        header = os.path.join(os.path.dirname(path), "header.spice")
+        with open(header) as handle:
+            match = re.search(r"^\.param vdd=(\S+)$", handle.read(), re.MULTILINE)
+        if match is None:
+            raise SystemExit(f"{header}: no vdd")
+        supplies.add(float(match.group(1)))
         points = read_tuning(path)
         temps = {temp for temp, _ in points.values()}
         if len(temps) != 1:
             raise SystemExit(f"{path}: more than one temperature")
         runs.append((temps.pop(), points))
-    return sorted(runs)
+    if len(supplies) != 1:
+        raise SystemExit(f"{run_dir}: the two temperatures ran at different supplies")
+    return supplies.pop(), sorted(runs)
 
 
 def main():
@@ -74,7 +84,7 @@ def main():
     figure, axes = plt.subplots(1, len(corners), sharey=True, figsize=(8.9, 5.6), squeeze=False)
     bands = list(range(BANDS))
     colours = {0.0: "C0", 105.0: "C3"}
-    for axis, (corner, runs) in zip(axes[0], corners):
+    for axis, (corner, (supply, runs)) in zip(axes[0], corners):
         for temp, points in runs:
             colour = colours.get(temp, "C2")
             fast = [points[(band, 0)][1] for band in bands]
@@ -84,7 +94,7 @@ def main():
             axis.plot(bands, slow, color=colour, linewidth=1.0, linestyle="--", label=f"{temp:g} °C, fine 63")
         for limit in (3.2, 6.0):
             axis.axhline(limit, color="grey", linewidth=0.6, linestyle=":")
-        axis.set_title(corner, fontsize=9)
+        axis.set_title(f"{corner}, {supply:.3f} V", fontsize=9)
         axis.set_xlabel("band")
         axis.set_xlim(0, BANDS - 1)
         axis.grid(True, linewidth=0.3)
