@@ -1,7 +1,8 @@
 # ==============================================================================
 # plot_lock.py  lock transient plot from a loop bench trace
 # ==============================================================================
-"""Plot the time error and the TDC code per reference cycle of a loop run.
+"""Generates doc/lock_transient.png from the loop_trace.csv of a loop bench
+run: the time error, TDC code and fine loads per reference cycle.
 
 Usage: python3 doc/plots/plot_lock.py TRACE.csv OUT.png "run label"
 """
