@@ -1,7 +1,8 @@
 # ==============================================================================
 # plot_lock.py  lock transient plot from a loop bench trace
 # ==============================================================================
-"""Plot the time error and the TDC code per reference cycle of a loop run.
+"""Generates doc/lock_transient.png from the loop_trace.csv of a loop bench
+run: the time error, TDC code and fine loads per reference cycle.
 
 Usage: python3 doc/plots/plot_lock.py TRACE.csv OUT.png "run label"
 """
@@ -33,7 +34,7 @@ def main():
     rows = read_trace(trace)
     times = [row[0] for row in rows]
 
-    figure, (upper, middle, lower) = plt.subplots(3, 1, sharex=True, figsize=(6.4, 5.6))
+    figure, (upper, middle, lower) = plt.subplots(3, 1, sharex=True, figsize=(8.9, 5.6))
     upper.plot(times, [row[1] for row in rows], marker="o", markersize=3)
     upper.axhline(0.0, color="grey", linewidth=0.5)
     upper.set_ylabel("time error (ps)")
