@@ -1,0 +1,790 @@
+.. ==============================================================================
+.. datasheet.rst  woltile per-tile clock generator datasheet
+.. ==============================================================================
+
+==================
+woltile datasheet
+==================
+
+1. Design
+=========
+
+woltile generates the clock of one tile in a many-tile accelerator with
+per-tile voltage and frequency scaling. It is a bang-bang digital PLL that
+multiplies a 400 MHz reference by an integer N of 8 to 15, giving 3.2 to
+6.0 GHz. The phase detector is a 2-bit mid-rise TDC. A background resolution
+loop counts the samples that pass a flag threshold at 2·Tres and sets the TDC
+resolution Tres near 1.5·σΔt, so the linear range of the TDC follows the
+spread of the time error. The analog blocks are hand-written SPICE on the
+ASAP7 predictive FinFET PDK. The logic (woltile_ctrl) is SystemVerilog and
+runs on the reference clock, with two small fast domains.
+
+The blocks are connected as shown below.
+
+::
+
+   +------------------------------- woltile_ctrl (SystemVerilog) -------------------------------+
+   | sequencer  code_table  band_counter (clk_fb)  registers                                    |
+   | loop_filter (PI, staged gears)  lock_detect  resolution_loop  sigma_delta (clk_sd)         |
+   +----^ tdc_lo/mid/hi/flag ----^ clk_ref, clk_fb, clk_sd --- v band, fine, dither, ratio, tres -+
+        |                        |                            |
+ ref -->+----- tdc ------------<-+-- clk_fb -- divider <------+------- dco ---------------------+
+        | 4 arbiters, delay cells|             3 x TSPC 2/3   |  3-stage ring, 64 bands,        |
+        +------------------------+             + fixed /4 ----+  63 fine loads + dither         |
+                                               (clk_sd)          -> clock_buffer -> clk_out      |
+                                                                 bias -> ring header
+
+The DCO is a three-stage inverter ring with 64 binary coarse bands, 63 unary
+fine loads and one dither load driven by a first-order sigma-delta modulator
+on clk_sd. The ring is armed by the logic and fired by a reference edge, and
+it stops only while its output is low. The TDC has sense-amplifier arbiters
+at −Tres, 0 and +Tres, which give the code (−3, −1, +1, +3), and a fourth at
++2·Tres for the flag. Tres is the difference of two switched-load delay cells
+under a 7-bit code. The divider is a chain of three TSPC 2/3 cells with
+N = 8 + 4·ratio2 + 2·ratio1 + ratio0, followed by a fixed ÷4 for clk_sd. The
+output buffer drives a 100 fF tile clock load.
+
+The operating conditions are given in the following table.
+
+=====================  ======================
+condition              value
+=====================  ======================
+supply                 0.665 to 0.735 V
+temperature            0 to 105 °C
+reference              400 MHz
+ratio N                8 to 15
+output                 3.2 to 6.0 GHz
+output load            100 fF
+=====================  ======================
+
+The sign-off corners are given in the following table. Resistors and
+capacitors are ideal and scale by res_scale and cap_scale. Every local net
+and every net between blocks carries wire_cap, and mismatch is a threshold
+offset of vt_sigma_fin for a one-fin device, scaled by 1/√nfin.
+
+======  =========  =======  ===========  =========  ========  ============
+corner  process    supply   temperature  res_scale  wire_cap  vt_sigma_fin
+======  =========  =======  ===========  =========  ========  ============
+tt      tt         0.700 V  25 °C        1.0        0.15 fF   30 mV
+ss      ss         0.665 V  105 °C       1.2        0.15 fF   30 mV
+ff      ff         0.735 V  0 °C         0.8        0.15 fF   30 mV
+======  =========  =======  ===========  =========  ========  ============
+
+cap_scale equals res_scale at each corner. Nothing is drawn on the PDK, so
+every transistor figure comes from the schematic with estimated wire loads
+and none from an extracted layout.
+
+2. Ports
+========
+
+2.1 Analog top level
+--------------------
+
+The top netlist ``woltile`` (circuits/woltile.sp) connects the bias, DCO,
+divider, TDC and output buffer. Its ports are listed in the following table.
+Control inputs are driven by woltile_ctrl and change on the rising edge of
+clk_ref unless another domain is named.
+
+==========================  =========  =====  ============  ===================================================
+port                        direction  width  clock domain  description
+==========================  =========  =====  ============  ===================================================
+vdd, vss                    supply     1      none          0.7 V ±5 %
+ref                         in         1      ref           400 MHz reference
+clk_out                     out        1      ring          3.2 to 6.0 GHz tile clock
+band0 to band5              in         6      clk_ref       coarse band, changed only while the ring is stopped
+fine0 to fine62             in         63     clk_ref       fine loads, thermometer code
+dither                      in         1      clk_sd        sigma-delta load
+ratio0 to ratio2            in         3      clk_ref       divider ratio, N − 8
+tres0 to tres6              in         7      clk_ref       Tres code
+dco_arm                     in         1      clk_ref       high arms the ring, which fires on the next rising
+                                                            ref, and low stops it while its output is low
+start_trim0 to start_trim2  in         3      clk_ref       start delay trim
+tdc_lo                      out        1      ref           fb later than −Tres
+tdc_mid                     out        1      ref           fb later than 0
+tdc_hi                      out        1      ref           fb later than +Tres
+tdc_flag                    out        1      ref           fb later than +2·Tres
+clk_ref                     out        1      ref           buffered reference for the logic
+clk_fb                      out        1      ring ÷ N      divided ring clock
+clk_sd                      out        1      ring ÷ 4      sigma-delta clock
+==========================  =========  =====  ============  ===================================================
+
+The TDC outputs settle after the later of ref and fb and hold until the next
+rising ref. The logic captures them on the falling edge of clk_ref.
+
+2.2 Logic
+---------
+
+The ports of woltile_ctrl (rtl/woltile_ctrl.sv) are listed in the following
+table. rst_n is asserted asynchronously and released through a synchronizer
+in each clock domain.
+
+==============  =========  =====  ===============  =====================================================
+port            direction  width  clock domain     description
+==============  =========  =====  ===============  =====================================================
+clk_ref         in         1      clk_ref          400 MHz logic clock from the TDC
+clk_fb          in         1      clk_fb           band counter clock
+clk_sd          in         1      clk_sd           sigma-delta clock
+rst_n           in         1      asynchronous     reset, active low
+tdc_lo          in         1      clk_ref (fall)   decision at −Tres, captured on the falling edge
+tdc_mid         in         1      clk_ref (fall)   decision at 0
+tdc_hi          in         1      clk_ref (fall)   decision at +Tres
+tdc_flag        in         1      clk_ref (fall)   flag decision at +2·Tres
+reg_address     in         4      clk_ref          register address
+reg_write_data  in         16     clk_ref          register write data
+reg_write       in         1      clk_ref          write strobe, taken on the rising edge
+reg_read_data   out        16     combinational    register read data, follows reg_address
+band            out        6      clk_ref          coarse band
+fine            out        63     clk_ref          fine loads, thermometer code
+dither          out        1      clk_sd           sigma-delta output
+ratio           out        3      clk_ref          divider ratio, N − 8
+tres            out        7      clk_ref          Tres code
+dco_arm         out        1      clk_ref          ring arm
+start_trim      out        3      clk_ref          start delay trim
+locked          out        1      clk_ref          lock detector output
+gear            out        2      clk_ref          loop filter gear
+code            out        3      clk_ref (fall)   signed TDC code (−3, −1, +1, +3)
+fine_word       out        20     clk_ref          fine code, 6 integer and 14 fraction bits
+cal_busy        out        1      clk_ref          band search or calibration running
+cal_fail        out        1      clk_ref          an entry of the last calibration failed
+==============  =========  =====  ===============  =====================================================
+
+3. Registers
+============
+
+woltile_ctrl holds sixteen 16-bit registers on clk_ref (rtl/registers.sv). A
+write is taken on the rising edge of clk_ref while reg_write is high. The
+registers are listed in the following table.
+
+=======  ===============  ======  ======  =====================================================  =====
+address  name             access  bits    field                                                  reset
+=======  ===============  ======  ======  =====================================================  =====
+0x0      CONTROL          rw      0       enable                                                 0
+\                                 1       loss_enable                                            1
+\                                 2       standby                                                0
+\                                 3       calibrate, a 1 starts a cold start (reads 0)           0
+\                                 4       a 1 clears STATUS.write_error (reads 0)                0
+0x1      RATIO            rw      2:0     target N − 8                                           7
+0x2      BAND_PRESET      rw      5:0     band used where RATIO has no valid entry               32
+0x3      INTEGER_PRESET   rw      5:0     integrator integer part, likewise                      32
+0x4      FRACTION_PRESET  rw      13:0    integrator fraction, likewise                          0
+0x5      TRACK_SHIFT      rw      3:0     tracking shift k, limited to 8                         6
+0x6      START_TRIM       rw      2:0     start trim without a valid entry and during            0
+                                          an acquisition
+0x7      TRES_INITIAL     rw      6:0     Tres code at a start before the first completed        127
+                                          calibration
+0x8      LOCK_THRESHOLD   rw      7:0     largest code sum over 16 cycles at lock                16
+0x9      LOSS_THRESHOLD   rw      9:0     code sum over 256 cycles beyond which lock is lost     760
+0xA      STATUS           ro      0       locked                                                 0
+\                                 2:1     gear                                                   0
+\                                 3       dco_arm                                                0
+\                                 6:4     flag count of the last resolution window               0
+\                                 7       cal_busy                                               0
+\                                 8       cal_done                                               0
+\                                 9       cal_fail                                               0
+\                                 10      write_error                                            0
+0xB      FINE             ro      15:0    fine_word[19:4], 6.10 fine loads                       0
+0xC      TRES             ro      6:0     Tres code                                              127
+\                                 7       Tres half code                                         0
+0xD      TABLE_INDEX      rw      2:0     code table entry (N − 8) shown in TABLE_ENTRY          0
+0xE      TABLE_ENTRY      ro      15      valid                                                  0
+\                                 14:12   start trim                                             0
+\                                 11:6    band                                                   0
+\                                 5:0     integrator integer part                                0
+0xF      BAND_COUNT       ro      9:0     feedback edges in the last band counter window         0
+=======  ===============  ======  ======  =====================================================  =====
+
+A write is illegal when it goes to a read-only register, when it sets
+calibrate while a calibration runs, while the loop is disabled or together
+with standby, and when it goes to RATIO while a calibration runs. An illegal
+write changes nothing and sets STATUS.write_error, which stays set until
+CONTROL is written with bit 4 set or the block is reset.
+
+4. Operating sequences
+======================
+
+4.1 Loop filter gears
+---------------------
+
+The loop filter is a proportional-integral filter with a 6.14 integrator.
+The top 10 fraction bits go to the sigma-delta modulator. It runs in the four
+gears of the following table, with gains in fine loads a code unit.
+
+====  ==============================  ===============================  ==================
+gear  proportional β                  integral α                       length
+====  ==============================  ===============================  ==================
+0     1 (2 during the approach)       2\ :sup:`−4` (none during the    until lock
+                                      approach)
+1     1                               2\ :sup:`−6`                     48 cycles
+2     2\ :sup:`−3`                    2\ :sup:`−9`                     96 cycles
+3     2\ :sup:`−k`                    2\ :sup:`−(k+6)`                 until loss of lock
+====  ==============================  ===============================  ==================
+
+The approach lasts from a start until the code first changes sign, for at
+most 8 cycles. The step out of gear 0, and every return to it, loads the
+integrator with the mean fine word of the last 16 cycles. The other steps
+keep the integrator. Lock is declared when the code has changed sign at
+least twice in 16 cycles and their code sum lies within LOCK_THRESHOLD. The
+resolution loop runs only in gear 3. It counts flags in a 3-bit saturating
+counter over windows of 2000 reference cycles, adds the count less 3 to a
+Tres accumulator with one fraction bit, and holds for one window after any
+gear change.
+
+4.2 Cold start and band search
+------------------------------
+
+Setting CONTROL.calibrate with the loop enabled runs a band search and an
+acquisition for each N from 8 to 15. The search runs the ring at ratio 15
+with the fine code at 32.0 and counts feedback edges over windows of 256
+reference cycles against a target of 256 × N / 15. The band is stepped
+upward, from band 0 for N = 8 and from the previous N's band after that, and
+the ring is stopped for each band change. The first band whose count reaches
+the target ends the search, so the ring never runs more than one band above
+the highest target. Of that band and the one below, the band whose count is
+nearer the target is taken. The loop then locks at that N from an
+integrator of 32.0 and the START_TRIM register. When it reaches gear 3, its
+band and integrator are stored as the entry of that N. Three restarts from
+the stored codes then set the start trim bit by bit from the top, keeping a
+bit where the first code still reads early. The entry therefore holds the
+largest trim with a negative first time error. When N = 15 is stored,
+cal_busy falls, cal_done rises and the loop starts at the N in RATIO.
+
+Every later start loads band, integrator and start trim from the entry of
+the N in RATIO where that entry is valid, and from the preset registers
+where it is not. After a completed calibration a start keeps the Tres code
+rather than loading TRES_INITIAL. dco_arm rises after a rising clk_ref edge
+and the ring fires on the next one.
+
+4.3 Standby and relock
+----------------------
+
+Setting CONTROL.standby stops the ring low and drops lock. The code table
+and the Tres code are kept. Clearing standby starts the loop again from the
+entry of the N in RATIO. A standby set during a calibration takes effect when
+the calibration ends.
+
+4.4 DVFS step
+-------------
+
+A write to RATIO that changes N while the loop runs lowers dco_arm on the
+same edge. dco_arm rises one cycle later with the band, integrator, start
+trim and ratio of the new N, and the ring fires on the following edge. The
+output is therefore held low for two reference periods less the stop delay
+of the ring, and never runs above the new frequency. The gears restart from
+gear 0.
+
+4.5 Loss of lock and relock
+---------------------------
+
+Lock is lost when the code sum over 256 cycles exceeds LOSS_THRESHOLD, or
+when the time error slips through half a reference period, which the logic
+sees as a step between the flag and the early code in one cycle. Both are
+ignored while CONTROL.loss_enable is clear. The loop returns to gear 0 with
+the ring running. Where the integrator then stays at either end of its range
+for 16 cycles, the entry of that N is cleared and a band search of that N
+alone runs with cal_busy set. It starts from the band in use where the
+integrator sits at zero and from band 0 where it sits at the top. When the
+search and its trim restarts end, the loop starts again from the new entry.
+A search that fails is not repeated until the loop is disabled or a cold
+start runs.
+
+4.6 Failed calibration
+----------------------
+
+The entry of an N is left invalid and cal_fail is set where the top band
+still counts short of the target by more than one band step, where the
+integrator reaches either end of its range during the acquisition, or where
+the acquisition does not reach gear 3 within 1024 cycles. The calibration
+goes on with the next N. cal_fail stays set until the next cold start.
+
+4.7 Sequence timing
+-------------------
+
+The sequences run on the phase-domain model, fitted to transistor runs of
+the blocks at the same corner, in the model bench of the CI run of 89a0b63
+(``signoff run signoff/woltile.toml``, clean clone). The model bench injects
+no noise. Its figures without a row are given in the following table.
+
+==================================================  =================  =================  =================
+figure (model)                                      tt                 ss                 ff
+==================================================  =================  =================  =================
+cold start of all eight N                           36.1 µs            47.3 µs            31.8 µs
+relock, first edge up to one DCO period late        107.5 ns           150.0 ns           62.5 ns
+relock with entries 1 % stale                       310 ns             332.5 ns           280 ns
+DVFS 15 to 8 and back with entries 1 % stale        307.5 ns           330 ns             277.5 ns
+largest \|Δt\| held in gear 3, N = 8 and 15         0.85, 0.85 ps      0.65, 0.37 ps      1.63, 0.86 ps
+1 % frequency step in gear 3, unlocked cycles       262, 752.5 ns      275, 1617.5 ns     249, 715 ns
+and time to \|Δt\| within 25 ps
+==================================================  =================  =================  =================
+
+The relock, DVFS lock time, DVFS frequency error and overshoot carry rows of
+their own (section 5). Sequences with larger disturbances are listed in
+section 12.
+
+5. Results
+==========
+
+The table below holds one line for each row of the specification, in the
+order of the specification. It is generated by doc/results_table.tcl from
+the CI run of 89a0b63 (``signoff run signoff/woltile.toml`` on a clean
+clone), whose report.json and spec/values.csv it reads. The worst figure is
+taken over every corner and temperature at which the row is held, and each
+corner column gives the worse of the two temperatures where the row has
+them. The margin is the distance to the limit in the unit of the row,
+positive where the row is met. An empty corner cell is a corner at which the
+row is not held, and the logic rows stand at tt because the logic bench has
+no analog corner. The source column reads as follows:
+
+* model is the phase-domain model, fitted to transistor runs of the same
+  corner in the same bench run,
+* schematic is the transistor netlists with estimated wire loads,
+* estimate from schematic sensitivities is the jitter estimate of section
+  6.2,
+* model against schematic compares the two on the same phase step,
+* RTL is the self-checking logic bench in Icarus,
+* routed logic is the OpenROAD flow of the logic.
+
+.. include:: results_table.rst
+
+6. Block figures
+================
+
+6.1 TDC thresholds and mismatch
+-------------------------------
+
+The tdc bench finds the lo, mid, hi and flag thresholds at the arbiters by
+bisection at six codes. Tres is half the lo to hi spacing. The flag place is
+the distance of the flag from the centre in units of Tres and must lie within
+2.00 ± 0.10 over codes 8 to 127. The mismatch bench draws a threshold offset
+for every transistor of the TDC for 32 fixed seeds and searches the
+thresholds at code 22. The figures of the CI run of 89a0b63 (schematic) are
+given in the following table.
+
+============================================  ==================  ==================  ==================
+figure (schematic)                            tt                  ss                  ff
+============================================  ==================  ==================  ==================
+Tres at code 0, 8, 22                         0.239, 1.455,       0.134, 1.408,       0.286, 1.495,
+                                              3.530 ps            3.638 ps            3.641 ps
+Tres at code 40, 64, 127                      6.291, 9.889,       6.528, 10.333,      6.350, 10.053,
+                                              19.376 ps           20.362 ps           19.512 ps
+centre threshold                              0.192 ps            0.269 ps            0.190 ps
+largest \|flag place − 2\|, codes 8 to 127    0.029               0.067               0.063
+base delay τo                                 97.4 ps             117.3 ps            86.6 ps
+worst centre offset, 32 seeds                 1.687 ps            2.263 ps            1.306 ps
+worst lo, hi and flag deviation, 32 seeds     3.21, 4.40,         4.59, 6.07,         2.59, 3.36,
+                                              −5.04 ps            6.91 ps             −3.85 ps
+wrong decisions, fb 0.4 to 1.1 ns early       0                   0                   0
+and late
+power at 400 MHz                              0.017 mW            0.015 mW            0.021 mW
+============================================  ==================  ==================  ==================
+
+The centre offset includes the nominal offset of the centre arbiter. The
+side arbiters move several times further than the centre, and further than
+the Tres that tracking reaches, so the resolution loop needs an arbiter trim
+that the ports do not carry yet (section 12).
+
+6.2 Jitter by source
+--------------------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the jitter is an estimate from simulated sensitivities and
+device noise. The jitter bench runs the bias and DCO at the codes that give
+6.0 GHz, takes the impulse sensitivity of the ring from 46 charge kicks in
+one transient and the noise of each device from .noise at 24 frozen points
+of the cycle. The noise budget closes the loop at the tracking shift and
+integrates from 10 kHz to 200 MHz with Tres held at 1.5·σΔt. The method is
+described in doc/jitter.rst. The figures of the jitter bench at tt in the
+CI run of 89a0b63 (estimate from the schematic) are given in the following
+table.
+
+==================================================  =================
+figure (estimate)                                   tt
+==================================================  =================
+DCO phase noise at 1 MHz, 1/f² part                 −98.19 dBc/Hz
+flicker corner                                      376.2 kHz
+DCO in closed loop                                  0.234 ps
+sigma-delta pattern                                 0.223 ps
+reference (−150 dBc/Hz floor)                       0.074 ps
+TDC quantization                                    0.059 ps
+bias and header                                     0.038 ps
+arbiters and delay cells, divider (kT/C estimate)   0.036, 0.031 ps
+total rms, 10 kHz to 200 MHz                        0.343 ps
+σΔt                                                 0.455 ps
+loop bandwidth                                      11.24 MHz
+==================================================  =================
+
+The phase noise by source is plotted in doc/phase_noise.png, made by
+doc/plots/plot_phase_noise.py from the jitter bench at tt of commit 5b87ace
+(``signoff sim signoff/woltile.toml jitter --corner tt``), whose total of
+0.34 ps is printed on the plot.
+
+.. image:: phase_noise.png
+
+The ring is about 10 dB quieter than the −88 dBc/Hz it was sized for, so σΔt
+is near 0.46 ps and Tres settles near codes 2 to 4.
+
+6.3 Resolution tracking
+-----------------------
+
+The tracking bench runs the phase-domain model at N = 15 with seeded noise
+drawn from the sizes of the noise budget (DCO white and flicker FM, and white
+noise at the TDC input). The TDC thresholds come from searches at eight codes
+in the same run. The resolution loop starts from code 127 and runs 124
+windows of 2000 reference cycles, once with the spectrum of the budget
+(white) and once with its flicker corner raised fourfold (flicker). The
+figures of the CI run of 89a0b63 (model) are given in the following table.
+
+=================================================  ===============  ===============  ===============
+figure (model)                                     tt               ss               ff
+=================================================  ===============  ===============  ===============
+σΔt, white / flicker                               0.461 / 0.477    0.461 / 0.477    0.461 / 0.475
+                                                   ps               ps               ps
+converged Tres, white / flicker                    0.768 / 0.792    0.728 / 0.790    0.791 / 0.814
+                                                   ps               ps               ps
+mean Tres code, white / flicker                    3.47 / 3.62      3.53 / 3.94      3.38 / 3.53
+Tres error, white / flicker                        11.14 / 10.74 %  5.25 / 10.38 %   14.30 / 14.40 %
+windows to converge, white / flicker               87 / 84          122 / 84         87 / 84
+windows clipped by the 3-bit counter               5 / 9            8 / 7            6 / 8
+unlocked cycles, white / flicker                   16 / 16          16 / 0           0 / 16
+flag offset of the worst mismatch seed             −4.733 ps        6.957 ps         −3.494 ps
+Tres error that offset implies, white              353.6 %          80.6 %           266.8 %
+=================================================  ===============  ===============  ===============
+
+The tracking shift stays at its reset value of 6. The 20,000- and
+40,000-cycle runs at tt took 53.1 and 104.7 CPU seconds, a ratio of 1.974.
+
+6.4 DCO tuning
+--------------
+
+The dco bench sweeps all 64 bands at both fine ends at 0 and 105 °C, and
+finds the codes that give 6.0 GHz. Its figures in the CI run of 89a0b63
+(schematic) are given in the following table, at 0 / 105 °C.
+
+=======================================  ===============  ===============  ===============
+figure (schematic), 0 / 105 °C           tt               ss               ff
+=======================================  ===============  ===============  ===============
+band at 6.0 GHz                          34 / 42          43 / 52          30 / 37
+fine step at 6.0 GHz                     0.111 / 0.117 %  0.103 / 0.110 %  0.118 / 0.124 %
+ring power at 6.0 GHz                    4.59 / 4.67 mW   3.35 / 3.41 mW   6.59 / 6.65 mW
+header drop                              24.2 / 28.2 mV   23.8 / 28.4 mV   25.3 / 28.4 mV
+start delay at trim 0                    116 / 132 ps     142 / 159 ps     99 / 113 ps
+fastest cycle after a stop and band      1.0020 / 1.0011  1.0012 / 1.0013  1.0011 / 1.0013
+change, over the steady cycle
+=======================================  ===============  ===============  ===============
+
+The tuning curves of every band at tt, ss and ff are plotted in
+doc/tuning_curves.png, which names the runs it was made from.
+
+.. image:: tuning_curves.png
+
+The divider and output buffer carry no row. In the wire-load runs at
+0.15 fF (section 7) the divider counts correctly up to 10 GHz, the top of its
+sweep, at N = 8 and 15 at every corner, with 97.3 ps from the ring edge to
+clk_fb at tt (commit e3110ae). The output buffer gives a duty cycle of
+50.44 % and draws 0.35 mW at tt (commit 3616a98).
+
+6.5 Transistor loop
+-------------------
+
+The loop bench runs the whole transistor deck (DCO, bias, TDC, divider and
+output buffer with its 100 fF load) with the logic in d_cosim at N = 15, for
+40 reference cycles after the ring fires. It starts from preset codes chosen
+by its own open-loop runs at the corner, with the start trim that gives a
+first time error of 60 to 100 ps. The run is locked when the lock detector is
+held over the last 16 cycles, \|Δt\| stays within the Tres of code 127 on
+each of them, the code changes sign at least twice among them and the
+16-cycle frequency lies within 0.1 % of 6.0 GHz. The figures of the CI run of
+89a0b63 (schematic) are given in the following table.
+
+=====================================================  ===============  ===============  ===============
+figure (schematic)                                     tt               ss               ff
+=====================================================  ===============  ===============  ===============
+preset band, fine code, start trim                     37, 37.46, 4     52, 33.46, 0     30, 32.13, 7
+first time error                                       +85.7 ps         +92.6 ps         +88.4 ps
+lock declared after the ring fires                     43.75 ns         43.75 ns         43.75 ns
+lock held over the last cycles                         24               25               26
+largest \|Δt\| in the last 16 cycles, Tres bound       7.87 / 19.38 ps  9.69 / 20.36 ps  7.39 / 19.51 ps
+code sign changes in the last 16 cycles                5                4                5
+16-cycle frequency error                               0.0059 %         0.0014 %         0.0047 %
+time to a quarter of the step, transistors / model     11.38 / 12.04    12.61 / 12.88    11.54 / 12.12
+                                                       ns               ns               ns
+supply power                                           5.034 mW         3.754 mW         7.037 mW
+CPU time, of which a reference cycle                   1449.5, 24.29 s  1278.0, 21.14 s  1615.0, 27.15 s
+=====================================================  ===============  ===============  ===============
+
+The power covers the DCO, bias, TDC, divider and output buffer, not the
+logic. The 40-cycle run ends in gear 2, so the gear shifts are judged on the
+model and in the logic bench. The same loop at N = 8 and 11 at every corner
+runs outside CI with ``make -j2 loops`` and is recorded in doc/loops.rst,
+which gives no commit for its runs. All six lock there, and the run at
+N = 11, ff counts as failed only because its start trim reaches a first time
+error of −47.2 ps, short of the 60 ps that the bench asks for.
+
+The lock transient at tt is plotted in doc/lock_transient.png, made by
+doc/plots/plot_lock.py from loop_trace.csv of a loop bench run at tt
+(``signoff sim signoff/woltile.toml loop --corner tt``). The plot was
+committed with 3eb4a55 and records no commit for its run.
+
+.. image:: lock_transient.png
+
+The model and the transistors on the phase step are plotted in
+doc/phase_step.png, which names the run it was made from.
+
+.. image:: phase_step.png
+
+7. Margins at doubled wire loads
+================================
+
+``make -j3 wire-study`` runs every block bench at every corner, and the
+transistor loop at tt, with wire_cap at 0.15 fF and at 0.3 fF, and writes
+doc/wire_study.rst. The dco runs are of commit dd29b43, the tdc runs of
+202d855 (tt at 0.15 fF of 4b1d8cd), the divider runs of e3110ae, the
+clock_buffer runs of 3616a98 and the loop runs of 4b1d8cd. The
+smallest margin of each row over the corners is given in the following
+table (schematic).
+
+===============  =========  ================  ==============  ==============  ================
+row              limit      at                margin 0.15 fF  margin 0.3 fF   largest loss
+===============  =========  ================  ==============  ==============  ================
+tuning_low       max 3.2    ff, 0 °C          0.4544 GHz      0.4540 GHz      0.0007 GHz (ss)
+tuning_high      min 6.0    ss, 105 °C        1.027 GHz       1.025 GHz       0.0074 GHz (ff)
+band_overlap     min 25     ss, 0 °C          18.08 %         18.30 %         none
+tres_low         max 2      ff                1.714 ps        1.700 ps        0.0279 ps (ss)
+tres_high        min 12     tt                7.376 ps        7.522 ps        none
+tres_monotonic   min 0      ff                0.1045 ps       0.1111 ps       0.0031 ps (tt)
+power            max 30     tt                24.97 mW        24.96 mW        0.009 mW
+model_agreement  max 20     tt                14.17 %         13.68 %         0.49 %
+lock_typical     min 1      tt                0               0               none
+lock_corners     min 1      tt                0               0               none
+===============  =========  ================  ==============  ==============  ================
+
+No row moves to the wrong side of its limit at 0.3 fF. The largest moves are
+in the divider latency (+15 to +30 ps), the DCO start delay (+6 to +11 ps)
+and the TDC base delay (+3 to +5 ps). The loop at tt then takes start trim 1
+instead of 4 and still locks. At ss the tdc bench counts one wrong flag
+decision at code 127 with 0.3 fF, because the flag settles just after the
+bench reads it (section 12). The wire-load study does not run the model,
+tracking, mismatch or jitter benches, nor the loop at ss and ff.
+
+8. Corner crossings
+===================
+
+``make -j3 crossings`` runs the dco, tdc, divider and clock_buffer benches at
+the crossings that the specified ranges allow, and writes doc/crossings.rst.
+The runs are of commits 202d855, 3616a98, be8511f and e7caebd, and
+doc/crossings.rst gives the commit of each. A case is held to the rows of the
+corner whose transistors it uses. The cases are given in the following table.
+
+====================  ============================================================
+case                  settings
+====================  ============================================================
+slow_cold             ss transistors, 0 °C, 0.665 V
+fast_hot_low          ff transistors, 105 °C, 0.665 V
+slow_fast_passives    ss transistors and supply, resistors and capacitors at 0.8
+fast_slow_passives    ff transistors and supply, resistors and capacitors at 1.2
+====================  ============================================================
+
+The smallest margin of each row over the cases is given in the following
+table (schematic).
+
+===============  ==========  ===================  ==================
+row              limit       case                 smallest margin
+===============  ==========  ===================  ==================
+tuning_low       max 3.2     fast_slow_passives   0.4552 GHz (0 °C)
+tuning_high      min 6.0     slow_fast_passives   1.071 GHz (105 °C)
+band_overlap     min 25      slow_cold            18.08 %
+tres_low         max 2       fast_slow_passives   1.714 ps
+tres_high        min 12      fast_slow_passives   7.512 ps
+tres_monotonic   min 0       slow_cold            0.0798 ps
+===============  ==========  ===================  ==================
+
+Every block works and meets its rows in every case. The output buffer edges
+miss their design target of 25 ps in slow_cold (27.7 ps rise, 26.4 ps fall),
+which is not a row.
+
+9. The DCO at fixed codes
+=========================
+
+The dco bench holds the codes that give 6.0 GHz at each corner and
+temperature end, and runs them at 0.665, 0.700 and 0.735 V and at the other
+temperature end. The headroom is the supply or temperature change that the
+fine range takes up from its middle code. The figures of the CI run of
+89a0b63 (schematic) are given in the following table.
+
+==========  ==========  ========================  ==========  =========  ========  ======  ========  ========
+corner      band, fine  f at 0.665, 0.700 and     f at the    per 1 %    drift     fine    headroom  headroom
+                        0.735 V (GHz)             other end   of supply  (ppm/°C)  span    supply    temp
+                                                  (GHz)
+==========  ==========  ========================  ==========  =========  ========  ======  ========  ========
+tt, 0 °C    34, 26      5.7061, 5.9975, 6.2574    5.3422      0.919 %    −1041     6.98 %  3.80 %    33.5 °C
+tt, 105 °C  42, 28      5.7363, 6.0022, 6.2448    6.7267      0.847 %    −1150     7.40 %  4.37 %    32.2 °C
+ss, 0 °C    43, 32      6.0022, 6.3460, 6.6572    5.3628      1.032 %    −1015     6.55 %  3.17 %    32.3 °C
+ss, 105 °C  52, 34      6.0018, 6.3109, 6.5966    6.7031      0.942 %    −1113     7.04 %  3.74 %    31.6 °C
+ff, 0 °C    30, 31      5.5414, 5.7875, 6.0034    5.3552      0.798 %    −1028     7.56 %  4.73 %    36.8 °C
+ff, 105 °C  37, 30      5.5702, 5.7968, 6.0008    6.7171      0.743 %    −1137     7.91 %  5.33 %    34.8 °C
+==========  ==========  ========================  ==========  =========  ========  ======  ========  ========
+
+A stored entry therefore holds over 3.2 to 5.3 % of supply or 32 to 37 °C
+from where it was found. A supply step beyond that costs a relock, and a
+regulated or compensated ring supply is not built.
+
+10. Area and power
+==================
+
+The area of each analog block is estimated from its devices in doc/area.rst,
+and the area and power of the routed logic come from the flow under flow/.
+The power of the transistor loop is that of the loop bench at 6.0 GHz in the
+CI run of 89a0b63 (schematic). The figures are given in the following table.
+
+================================  ================  ================
+block                             area (µm²)        power at 6.0 GHz
+================================  ================  ================
+bias                              (area estimate)
+dco                               (area estimate)
+tdc                               (area estimate)
+divider                           (area estimate)
+clock_buffer                      (area estimate)
+analog blocks, transistor loop    (area estimate)   5.034 mW (tt)
+routed logic                      (flow run)        (flow run)
+total                             (flow run)        (flow run)
+================================  ================  ================
+
+The power of the transistor loop is 3.754 mW at ss and 7.037 mW at ff in the
+same run.
+
+11. Routed logic
+================
+
+The logic goes through the stock ASAP7 OpenROAD flow at 400 MHz, timed at the
+slow and fast corners of the PDK with a 5 % derate. The results of the flow
+are given in the following table.
+
+=========================  ==============
+figure (routed logic)      value
+=========================  ==============
+setup slack, slow corner   (flow run)
+setup slack, fast corner   (flow run)
+hold slack, slow corner    (flow run)
+hold slack, fast corner    (flow run)
+route violations           (flow run)
+cell count                 (flow run)
+logic area                 (flow run)
+=========================  ==============
+
+The routed layout is shown in doc/routed_logic.png.
+
+.. image:: routed_logic.png
+
+12. Known limits
+================
+
+12.1 Rows not met
+-----------------
+
+The logic bench fails one of its 73 checks in the CI run of 89a0b63
+(logic_bench), the relock from entries 3 % stale within 600 ns. Such an entry
+relocks only through a new band search, 4.41 µs after the ring fires in the
+logic bench run that signoff/pending quotes without its commit. A bang-bang
+TDC cannot tell a fast ring from a slow one once the error moves more than
+about three Tres a cycle. The rows setup_slack, hold_slack and
+route_violations are not measured, because the flow was not part of that
+run.
+
+12.2 Parts not built
+--------------------
+
+The parts in the following table are not built yet.
+
+===============  ============================================================================
+part             what is missing
+===============  ============================================================================
+flow             OpenROAD flow of the logic at 400 MHz, slow and fast corners, 5 % derate
+model_noise      noise in the model bench, which stays noiseless (the tracking bench has it)
+standby          a shift of the stored entries by the drift of the active N
+dco_restart      a restart with 50 ps bit skew, and the restart figures as a row
+area             area report of the blocks and the routed logic
+datasheet        the flow and area figures of sections 10 and 11
+fault_layout     a layout fault, which needs a drawn block
+variant_3bit     the 3-bit TDC variant under the same control loop
+===============  ============================================================================
+
+12.3 Open cases
+---------------
+
+The cases below are met by no row or are run outside CI, and each gives its
+best figure with the run that made it. The key of signoff/pending is given
+in parentheses.
+
+* Tracking cost (tracking_cpu). The tracking bench takes 1431 to 1597 CPU seconds a corner
+  in the CI run of 89a0b63, against a budget of 12 CPU minutes, and that
+  run took 56 min 40 s of wall time against the 60 minutes it must stay
+  under. The 40,000-cycle run took 1.974 times the 20,000-cycle run there,
+  and 2.255 times in one run outside CI under load, against 2.2.
+* Flicker case of tracking (tracking_flicker). With the noise sizes of the jitter bench the
+  flicker case is not dominated by flicker (σΔt 0.477 against 0.461 ps white
+  at tt in the CI run of 89a0b63). A corner raised 25-fold gave 0.602 ps and
+  a Tres error of 6.13 % at tt outside CI, in a run whose commit is not
+  recorded.
+* Loss of lock in tracking (tracking_loss). In four of the six tracking cases of the CI run
+  of 89a0b63 lock dropped once in the last 32 windows and came back after 16
+  cycles. The cause is not traced yet.
+* Arbiter trim (review2_flag_offset). At code 22 the side arbiters move up to +4.6 ps (lo),
+  +6.1 ps (hi) and −5.0 to +6.9 ps (flag) over 32 seeds in the CI run of
+  89a0b63, against a nominal Tres of 3.6 ps and the 0.5 to 1 ps that tracking
+  reaches. The worst seed's flag offset would raise the Tres error to 80.6 to
+  353.6 % (section 6.3). The ports carry no arbiter trim.
+* Stale entries (review2_stale_codes). Entries 3 % stale do not relock within 1.5 µs at any corner
+  on the model, and a DVFS step with entries 3 % stale locks after 2.45 µs at
+  tt and not within 3 µs at ss and ff (CI run of 89a0b63).
+* Supply step (review2_supply_step). A 1 % frequency step in gear 3 loses lock and relocks through
+  gear 0 with 249 to 275 unlocked cycles (section 4.7, CI run of 89a0b63),
+  so a 1 % supply step costs a relock.
+* A 2 % frequency step (review_loss_2pct). The ring stepped 2 % slower and 2 % faster in gear 3
+  relocks at tt (within 25 ps 1407.5 and 1430 ns after the step) and ff
+  (1250 and 1262.5 ns), but not within 3.75 µs at ss (1500 unlocked cycles),
+  in the model bench of the CI run of 89a0b63. Gear 0 cannot pull in 2 % at
+  ss before the phase slips.
+* Drift at fixed codes (review2_fine_range). A stored entry holds over 3.2 to 5.3 % of supply or
+  32 to 37 °C (section 9). A regulated or compensated ring supply is not
+  built.
+* Loop at N = 11, ff (loop_n11_ff_step). The loop locks with 4 sign changes and \|Δt\| within
+  10.2 ps, but the start trim reaches a first time error of only −47.2 ps,
+  outside the 60 to 100 ps step of the loop bench, and N = 8, ss lies near
+  the edge at +60.1 ps (doc/loops.rst, ``make -j2 loops``).
+* TDC flag with doubled wire loads (wire_tdc_flag_ss). With wire_cap at 0.3 fF the tdc bench at
+  ss counts one wrong decision. The flag at code 127 with fb 55 ps late rises
+  147.7 ps after ref, just after the bench reads it, while the logic samples
+  1.25 ns after ref (wire-load run of commit 202d855).
+* Start trim with doubled wire loads (wire_start_trim). The loop at tt with 0.3 fF takes start
+  trim 1 of 7 (4 at 0.15 fF), because the divider latency grows 15 to 30 ps
+  and the start delay 6 to 11 ps (wire-load runs of 4b1d8cd for the loop,
+  e3110ae for the divider and dd29b43 for the DCO). The
+  loop at ss and ff with 0.3 fF is not run.
+* Output buffer edges (clock_buffer_edges). The clock_buffer bench gives 32.1 ps rise and 29.0 ps
+  fall at ss (wire-load run of 3616a98 at 0.15 fF) and 27.7 and 26.4 ps at
+  ss, 0 °C (crossing run of be8511f), against the 25 ps design target. This
+  is not a row.
+* TDC and divider noise (tdc_noise). The arbiter, delay-cell and divider noise of the
+  jitter estimate (0.036 and 0.031 ps at tt in the CI run of 89a0b63) is a
+  kT/C estimate of 1 fF nodes with 15 ps edges, not a .noise of the TDC and
+  divider.
+* Flicker parameters (flicker_cards). The model cards of the PDK set no noise parameters, so
+  the DCO flicker (corner 376 kHz at tt in the CI run of 89a0b63) comes from
+  the BSIM-CMG defaults.
+* Budget at −80 dBc/Hz (budget_minus80). A listed miss of the budget's pytest cases
+  (``make test-py``) gives 6.38 ps at tracking shift 6 for a ring at
+  −80 dBc/Hz, and 6.35 ps in a per-cycle loop, not about 10 ps.
+* Centre arbiter in the loop (tdc_centre_in_loop). The centre arbiter flips about 3 ps (tt) to 4
+  to 5 ps (ss) earlier at the TDC port crossings of the transistor loop than
+  in the threshold search of the TDC alone (+0.15 ps). The model takes the
+  thresholds of the search. The runs behind these figures are not recorded.
+* Spacing at code 0 (tdc_code0_spacing). At code 0 the two side spacings of the TDC differ by a
+  factor of 2 to 4 (0.16 / 0.31 ps at tt, 0.05 / 0.21 ps at ss, 0.21 /
+  0.37 ps at ff in the CI run of 89a0b63), and at code 8 by 7 to 16 %. Tres
+  converges near codes 2 to 4, between the searched codes 0 and 8, where the
+  model interpolates the thresholds linearly.
+
+13. Release readiness
+=====================
+
+woltile is ready for release when the sign-off run (release run) ends in
+SIGNOFF PASS with no item of section 12 left open.
