@@ -11,7 +11,7 @@ RTL      := $(wildcard rtl/*.sv)
 BEHAV_VA := $(wildcard model/behavioural/*.va)
 export TMPDIR := /tmp
 
-.PHONY: all build test test-tcl test-rtl test-py budget noise-sizes phase-noise-plot gear-sweep loop loop-behavioural loops loops-table model tracking benches signoff clean \
+.PHONY: all build test flow routed-plot results-table test-tcl test-rtl test-py budget noise-sizes phase-noise-plot gear-sweep loop loop-behavioural loops loops-table model tracking benches signoff clean \
         wire-study wire-study-table crossings crossings-table
 
 all: build
@@ -253,3 +253,25 @@ lock-plot:
 area:
 	mkdir -p $(BUILD)/area
 	tclsh doc/area_table.tcl doc/area.rst $(BUILD)/area
+
+# ------------------------------------------------------------------------------
+# Routed logic and results table
+# ------------------------------------------------------------------------------
+# The flow bench outside sign-off, in build/flow, and the picture of its
+# routed block. The results table reads a whole sign-off run folder.
+
+FLOW_RUN    := $(BUILD)/flow
+SIGNOFF_RUN ?= $(BUILD)/signoff/woltile
+RUN_LABEL   ?= signoff run $(CONFIG), commit $$(git rev-parse --short HEAD)
+
+flow:
+	mkdir -p $(FLOW_RUN)
+	git rev-parse --short HEAD > $(FLOW_RUN).commit
+	tclsh flow/flow.tcl $(FLOW_RUN)
+
+routed-plot:
+	python3 doc/plots/plot_routed.py $(FLOW_RUN)/orfs/reports/asap7/woltile_ctrl/base doc/routed_logic.png \
+	    "make flow, commit $$(cat $(FLOW_RUN).commit)"
+
+results-table:
+	tclsh doc/results_table.tcl $(SIGNOFF_RUN) "$(RUN_LABEL)" doc/results_table.rst

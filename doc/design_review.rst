@@ -115,9 +115,10 @@ test is not built yet stands in ``signoff/pending`` under the key given.
      - Capture on the falling edge of clk_ref, lock after 2 sign changes with
        a sum within 16 in 16 cycles.
      - Transistor loop bench ``loop`` at tt, where the logic captures the
-       transistor TDC on the falling edge. Flow hold slack with the input
-       delays and the input-register fault wait for the flow (pending
-       ``flow``, ``fault_logic``).
+       transistor TDC on the falling edge. The ``flow`` bench times the TDC
+       inputs with their input delays against the falling edge at the slow
+       and fast corners (rows setup_slack and hold_slack). The fault
+       ``fault_logic`` adds an input register and fails the logic bench.
    * - 11
      - 400 to 600 BSIM-CMG devices at 1 ps steps cost 10 to 33 s a reference
        cycle, and the whole run overruns.

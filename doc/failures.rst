@@ -403,3 +403,37 @@ held the resolution loop for a window. A slip now needs two more codes on the
 far side, which a real slip gives at once and noise gives about once in
 several million cycles. The logic bench's 1 % step still declares loss of
 lock (54 cycles after the step).
+
+4. Routed logic
+===============
+
+4.1 Half-period paths from the TDC capture
+------------------------------------------
+
+The first run of the flow missed setup by 487 ps at the slow corner, on 142
+endpoints of the loop filter and the lock detector. The TDC decisions are
+captured on the falling edge of clk_ref, so the code reaches the filter and
+lock registers half a period later, and the proportional and integral
+subtraction, the saturation and the 24-bit sum of the 16-cycle mean all lay
+in that half period. Both blocks now work out their results for each of the
+four codes from the registered state in the full period, and the code only
+selects among them. The logic bench log is the same line for line.
+
+4.2 Sigma-delta accumulator on regular cells
+--------------------------------------------
+
+On the regular-threshold cells the 10-bit accumulator of the sigma-delta
+missed the 640 ps period of clk_sd by 26 ps before placement and by 111 to
+122 ps after clock tree synthesis, at the slow Liberty corner (0.63 V,
+100 °C) with the 5 % derate. Synthesis maps its prefix adder into a carry
+chain. The logic now uses the LVT cells, and the routed block meets setup
+with 52.6 ps at the slow corner.
+
+4.3 Router time
+---------------
+
+The detailed router takes about 28 of the flow's 35 to 40 CPU minutes. Its first
+pass leaves about 2,000 spacing and end-of-line faults on M2 and M3, which
+four more passes clear. Lowering the placement density from 0.60 to 0.40
+cut the first pass from 14.0 to 11.7 CPU minutes (runs outside CI, 4
+threads).

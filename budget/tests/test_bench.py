@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_bench.py  run file of the jitter bench and the noise sizes
+# test_bench.py  jitter bench run file and noise sizes
 # ==============================================================================
 import math
 import os

@@ -1,0 +1,43 @@
+# ==============================================================================
+# config.mk  ORFS configuration of the woltile logic
+# ==============================================================================
+
+FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+
+export PLATFORM    = asap7
+export DESIGN_NAME = woltile_ctrl
+
+export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DIR)../rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)constraint.sdc
+export WOLTILE_SDC        = $(FLOW_DIR)constraint.sdc
+
+# ------------------------------------------------------------------------------
+# Libraries and corners
+# ------------------------------------------------------------------------------
+# The cells are LVT: on the regular cells the 10-bit sigma-delta accumulator
+# missed 640 ps at the slow corner. The platform's default corner is the
+# fast one, so synthesis is pointed at the slow libraries.
+export ASAP7_USE_VT    = LVT
+export CORNER          = WC
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
+
+# ------------------------------------------------------------------------------
+# Floorplan and placement
+# ------------------------------------------------------------------------------
+export CORE_UTILIZATION  = 35
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.40
+
+# ------------------------------------------------------------------------------
+# Timing repair
+# ------------------------------------------------------------------------------
+# The tree is repaired against the SDC read again once it is built, so that
+# the port budgets count from the propagated clock.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)post_cts.tcl
+export HOLD_SLACK_MARGIN      = 10
+export SETUP_SLACK_MARGIN     = 10

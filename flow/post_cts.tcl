@@ -1,0 +1,9 @@
+# ==============================================================================
+# post_cts.tcl  timing repair against the propagated clock tree
+# ==============================================================================
+set ::clock_tree_built 1
+read_sdc $::env(WOLTILE_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
