@@ -630,47 +630,72 @@ regulated or compensated ring supply is not built.
 10. Area and power
 ==================
 
-The area of each analog block is estimated from its devices in doc/area.rst,
-and the area and power of the routed logic come from the flow under flow/.
-The power of the transistor loop is that of the loop bench at 6.0 GHz in the
-CI run of 89a0b63 (schematic). The figures are given in the following table.
+The area of each analog block is estimated from its devices by
+doc/area_table.tcl (make area, doc/area.rst, commit bb4936a): fins and gate
+pitches of the PDK, each capacitor as a MOS capacitor at a measured 0.1513 fF
+a fin, and a factor of 2 for wiring, wells and spacing. It is an estimate
+from the schematic, not a layout. The area of the logic is the cell area of
+the routed block, and its die is given beside it. The power of the transistor
+loop is that of the loop bench locked at 6.0 GHz at tt in the CI run of
+89a0b63 (schematic). The power of the logic is the flow's estimate at
+400 MHz with OpenSTA's default switching activity, at the faster and hungrier
+of the two Liberty corners, because the PDK's flow has no typical corner. The
+flow figures come from ``signoff sim signoff/woltile.toml flow`` on the files
+of commit 1d6b0bd. The figures are given in the following table.
 
-================================  ================  ================
-block                             area (µm²)        power at 6.0 GHz
-================================  ================  ================
-bias                              (area estimate)
-dco                               (area estimate)
-tdc                               (area estimate)
-divider                           (area estimate)
-clock_buffer                      (area estimate)
-analog blocks, transistor loop    (area estimate)   5.034 mW (tt)
-routed logic                      (flow run)        (flow run)
-total                             (flow run)        (flow run)
-================================  ================  ================
+================================  ==================  ==================
+block                             area (µm²)          power
+================================  ==================  ==================
+bias                              964                 in the loop
+dco                               2298                in the loop
+tdc                               20                  in the loop
+divider                           2                   in the loop
+clock_buffer                      2                   in the loop
+analog blocks                     3286                5.034 mW (tt)
+routed logic                      1235 (die 3628)     5.95 mW (fast)
+total                             4521 (with die      10.98 mW
+                                  6914)
+================================  ==================  ==================
 
-The power of the transistor loop is 3.754 mW at ss and 7.037 mW at ff in the
-same run.
+The 20 pF ring decoupling and the 10 pF bias filter are 88 % of the analog
+estimate. The power of the transistor loop is 3.754 mW at ss and 7.037 mW at
+ff in the same CI run, and the logic draws 3.90 mW at the slow Liberty corner.
+The total stays well inside the 30 mW of the power row, which holds the
+transistor loop alone.
 
 11. Routed logic
 ================
 
-The logic goes through the stock ASAP7 OpenROAD flow at 400 MHz, timed at the
-slow and fast corners of the PDK with a 5 % derate. The results of the flow
-are given in the following table.
+woltile_ctrl goes through the stock ASAP7 OpenROAD flow (flow/config.mk,
+flow/constraint.sdc) on the LVT cells, with clk_ref at 2.5 ns, clk_fb at
+1.25 ns (the band search keeps it below 750 MHz) and clk_sd at 640 ps (the
+ring's top frequency over four). The TDC inputs arrive 40 to 250 ps after the
+rising reference edge and are captured on its falling edge, the register bus
+has 50 to 1000 ps, and the outputs are budgeted 500 ps before the next rising
+edge into 5 fF. The crossings between the three clocks are bounded to one
+period of the receiving clock with no hold check. Both corners carry a 5 %
+early and late derate, and the slack is read after extraction. The results of
+``signoff sim signoff/woltile.toml flow`` on the files of commit 1d6b0bd are
+given in the following table.
 
-=========================  ==============
+=========================  ==============================
 figure (routed logic)      value
-=========================  ==============
-setup slack, slow corner   (flow run)
-setup slack, fast corner   (flow run)
-hold slack, slow corner    (flow run)
-hold slack, fast corner    (flow run)
-route violations           (flow run)
-cell count                 (flow run)
-logic area                 (flow run)
-=========================  ==============
+=========================  ==============================
+setup slack, slow corner   +52.6 ps (SS, 0.63 V, 100 °C)
+setup slack, fast corner   +335 ps (FF, 0.77 V, 25 °C)
+hold slack, slow corner    +36.7 ps
+hold slack, fast corner    +8.3 ps
+route violations           0
+cells                      10,453, of which 1,111 flip-flops
+cell area                  1235 µm²
+die                        60.2 × 60.2 µm, 39 % of the core
+CPU time                   2102 s on 4 threads
+=========================  ==============================
 
-The routed layout is shown in doc/routed_logic.png.
+The Liberty corners of the PDK are wider than the specified supply: the slow
+corner is timed at 0.63 V against the 0.665 V of the ss corner. The placement
+of the cells and the clock trees are shown below, from the flow's own
+pictures (doc/plots/plot_routed.py, make routed-plot).
 
 .. image:: routed_logic.png
 

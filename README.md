@@ -28,7 +28,9 @@ synthesisable SystemVerilog clocked by the reference.
 
 The rows of section 2.1 and the figures of sections 2.5 to 2.7 come from the
 CI run of `signoff run signoff/woltile.toml` on a clean clone of commit
-89a0b63. Sections 2.2 to 2.4 come from the CI run of commit 3eca033, before
+89a0b63, save for the rows of the routed logic, which come from
+`signoff sim signoff/woltile.toml flow` on the files of commit 1d6b0bd
+(section 2.10). Sections 2.2 to 2.4 come from the CI run of commit 3eca033, before
 the flag trim of the TDC and the slip confirmation of the lock detector, and
 section 2.8 from the runs it names. Each
 says whether it comes from the schematic (transistor netlists with estimated
@@ -67,7 +69,7 @@ listed in the following table.
 | tres_tracking | ≤ 15 % | 11.14 | 10.38 | 14.40 | model | tracking |
 | centre_offset | ≤ 2.5 ps | 1.687 | 2.263 | 1.306 | schematic | tdc_mismatch |
 | jitter, jitter_stretch | ≤ 5 ps, ≤ 4 ps | 0.343 | | | estimate from the schematic | jitter |
-| setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | not built | | | flow | flow |
+| setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | +0.0526 ns, +0.0083 ns, 0 | | | routed logic | flow |
 
 The one failed check of the logic bench is a relock from entries 3 % stale,
 which takes 4.41 µs through a new band search against the bench's own bound of
@@ -296,6 +298,27 @@ time and 15,422 s of user CPU time on eight cores, of which the spec check took
 2676 s and the faults 602 s. The tracking bench takes more than the 12 CPU
 minutes a corner of the plan (`signoff/pending`, `tracking_cpu`).
 
+### 2.10 Routed logic
+
+woltile_ctrl goes through the stock ASAP7 OpenROAD flow on the LVT cells
+(`flow/`), at 400 MHz with clk_fb and clk_sd as clocks of their own, timed at
+the slow and fast Liberty corners with a 5 % derate. The figures of
+`signoff sim signoff/woltile.toml flow` on the files of commit 1d6b0bd are
+given in the following table.
+
+| figure | slow corner | fast corner |
+|---|---|---|
+| setup slack | +52.6 ps | +335 ps |
+| hold slack | +36.7 ps | +8.3 ps |
+| power at 400 MHz, default activity | 3.90 mW | 5.95 mW |
+| route violations | 0 | |
+| cells, cell area, die | 10,453, 1235 µm², 60.2 × 60.2 µm | |
+
+The flow took 2102 CPU s on 4 threads, against the 15 CPU minutes of the
+plan (`signoff/pending`, `flow_cpu`). The analog blocks are estimated at
+3286 µm² from their devices (`doc/area.rst`), and the datasheet
+(`doc/datasheet.rst`) gives area and power together.
+
 ## 3. Registers
 
 ### 3.1 Register map
@@ -478,6 +501,11 @@ jitter bench at tt, after which `make noise-sizes` regenerates
 `model/noise_sizes.tcl` and `make phase-noise-plot` the phase-noise plot.
 `make -j3 wire-study` and `make -j3 crossings` run the wire-load study and
 the corner crossings outside CI (about 2.5 and 1 CPU hours).
+`make flow` runs the flow of the logic in `build/flow` and `make routed-plot`
+draws `doc/routed_logic.png` from it. `make area` writes the area estimate,
+`make -j3 tuning` and `make tuning-plot` the tuning curves, and
+`make results-table` the results table of the datasheet from a whole sign-off
+run folder. `doc/datasheet.rst` is the datasheet.
 `make benches` runs the block benches at one corner (`CORNER=tt` by default),
 and `make signoff` runs the whole sign-off. `make gear-sweep` runs the gear
 sweep of section 3.3 at `SHIFT=6`, the reset value, unless given another
@@ -485,8 +513,10 @@ tracking shift.
 
 The project needs `signoff`, the sign-off command installed on the machine, to
 judge its figures against the specification's rows. It also uses ngspice 45
-with OSDI and d_cosim, Icarus Verilog, OpenVAF, Tcl 8.6 with tcllib, and
-Python 3 with NumPy and pytest for the noise budget (matplotlib for its plot). Only
+with OSDI and d_cosim, Icarus Verilog, OpenVAF, Tcl 8.6 with tcllib,
+OpenROAD-flow-scripts with its ASAP7 platform in `$FLOW_HOME` for the logic,
+and Python 3 with NumPy and pytest for the noise budget (matplotlib and
+KLayout's module for the plots). Only
 SIGNOFF PASS, the last line of `signoff run signoff/woltile.toml`, is signed
 off. Until then the run ends in SIGNOFF OPEN, with every open item listed in
 `signoff/pending`, which CI prints.
@@ -500,6 +530,7 @@ off. Until then the run ends in SIGNOFF OPEN, with every open item listed in
 | rtl, tb | logic and its self-checking bench |
 | budget | noise budget in Python and its pytest cases |
 | model | phase-domain DCO and the d_cosim wrappers of the logic, behavioural DCO, TDC and divider |
+| flow | ORFS configuration, SDC and the flow bench of the logic |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | Tcl tests, their cases, the logic bench's listed misses and the fault patches |
-| doc | model description, jitter estimate, loops at N = 8 and 11, wire-load study, corner crossings, design review and failure notes |
+| doc | datasheet, model description, jitter estimate, loops at N = 8 and 11, wire-load study, corner crossings, area estimate, design review, failure notes and plots |
