@@ -710,9 +710,7 @@ The logic bench fails one of its 73 checks in the CI run of 89a0b63
 relocks only through a new band search, 4.41 µs after the ring fires in the
 logic bench run that signoff/pending quotes without its commit. A bang-bang
 TDC cannot tell a fast ring from a slow one once the error moves more than
-about three Tres a cycle. The rows setup_slack, hold_slack and
-route_violations are not measured, because the flow was not part of that
-run.
+about three Tres a cycle. Every other row is met.
 
 12.2 Parts not built
 --------------------
@@ -722,13 +720,9 @@ The parts in the following table are not built yet.
 ===============  ============================================================================
 part             what is missing
 ===============  ============================================================================
-flow             OpenROAD flow of the logic at 400 MHz, slow and fast corners, 5 % derate
 model_noise      noise in the model bench, which stays noiseless (the tracking bench has it)
 standby          a shift of the stored entries by the drift of the active N
 dco_restart      a restart with 50 ps bit skew, and the restart figures as a row
-area             area report of the blocks and the routed logic
-datasheet        the flow and area figures of sections 10 and 11
-fault_layout     a layout fault, which needs a drawn block
 variant_3bit     the 3-bit TDC variant under the same control loop
 ===============  ============================================================================
 
@@ -744,6 +738,9 @@ in parentheses.
   run took 56 min 40 s of wall time against the 60 minutes it must stay
   under. The 40,000-cycle run took 1.974 times the 20,000-cycle run there,
   and 2.255 times in one run outside CI under load, against 2.2.
+* Flow cost (flow_cpu). The flow of the logic takes 2102 CPU seconds on 4
+  threads (section 11), against the 15 CPU minutes of the plan. The detailed
+  router takes about 28 CPU minutes of it.
 * Flicker case of tracking (tracking_flicker). With the noise sizes of the jitter bench the
   flicker case is not dominated by flicker (σΔt 0.477 against 0.461 ps white
   at tt in the CI run of 89a0b63). A corner raised 25-fold gave 0.602 ps and
@@ -768,6 +765,10 @@ in parentheses.
   (1250 and 1262.5 ns), but not within 3.75 µs at ss (1500 unlocked cycles),
   in the model bench of the CI run of 89a0b63. Gear 0 cannot pull in 2 % at
   ss before the phase slips.
+* Relock with a late first edge at ss (relock_late_edge_ss). With the first
+  feedback edge one DCO period late the model relocks in 150.0 ns at ss,
+  exactly the limit of the relock row, which holds the nominal start (CI run
+  of 89a0b63 and the release run of 9e17b06).
 * Drift at fixed codes (review2_fine_range). A stored entry holds over 3.2 to 5.3 % of supply or
   32 to 37 °C (section 9). A regulated or compensated ring supply is not
   built.
@@ -811,5 +812,13 @@ in parentheses.
 13. Release readiness
 =====================
 
-woltile is ready for release when the sign-off run (release run) ends in
-SIGNOFF PASS with no item of section 12 left open.
+woltile is ready for release when ``signoff run signoff/woltile.toml
+--release`` ends in SIGNOFF PASS. That run was made once, on a clean clone of
+commit 9e17b06, before the flow bench was added. It ended in SIGNOFF FAIL
+(exit 1) after 46 min 46 s, with the lock check passed, the spec check at 18
+of 22 rows and the faults at 3 of 3. Its open items were the rows
+logic_bench (one failed check of 73, section 12.1), and setup_slack,
+hold_slack and route_violations, which had no bench in that commit. Those
+three rows are met by the flow bench of section 11. Under the release bars
+an item on the pending list still fails, so a release waits for the logic
+bench row and for the parts and cases of section 12.
