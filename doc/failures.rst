@@ -437,3 +437,12 @@ pass leaves about 2,000 spacing and end-of-line faults on M2 and M3, which
 four more passes clear. Lowering the placement density from 0.60 to 0.40
 cut the first pass from 14.0 to 11.7 CPU minutes (runs outside CI, 4
 threads).
+
+4.4 A layout fault that stopped the flow
+----------------------------------------
+
+The first layout fault drew the die too small for the cells. Global
+placement stopped on 193 % utilization, so the flow bench printed no figure,
+and sign-off takes a bench that stops as no catch. The fault now stops the
+detailed router after its first passes, and the routed block keeps the
+faults that the later passes would clear.

@@ -33,7 +33,7 @@ set design    woltile_ctrl
 
 file mkdir $work
 set ::env(TMPDIR) /tmp
-set make [list make -f [file join $::env(FLOW_HOME) Makefile] DESIGN_CONFIG=[file normalize $config] \
+set make [list make -C $work -f [file join $::env(FLOW_HOME) Makefile] DESIGN_CONFIG=[file normalize $config] \
               WORK_HOME=$work NUM_CORES=$cores]
 
 set flow_log   [file join $dir flow.log]

@@ -109,8 +109,9 @@ logic bench. The same loop at N = 8 and 11 at every corner runs outside CI
 with `make loops`, whose results are in `doc/loops.rst`: all six lock, and
 the run at N = 11, ff counts as failed only because its start trim reaches a
 first time error of −47 ps, short of the 60 ps that the bench asks for. The
-lock transient of an earlier run at tt is plotted in `doc/lock_transient.png`,
-made by `doc/plots/plot_lock.py` from the run's `loop_trace.csv`.
+lock transient of the tt run of the CI run of 89a0b63 is plotted in
+`doc/lock_transient.png` (`make lock-plot`), and its phase step against the
+model in `doc/phase_step.png` (`make phase-step-plot`).
 
 ### 2.3 Phase-domain model
 
