@@ -26,11 +26,11 @@ synthesisable SystemVerilog clocked by the reference.
 
 ## 2. Results
 
-The rows of section 2.1 and the figures of sections 2.5 to 2.7 come from the
-CI run of `signoff run signoff/woltile.toml` on a clean clone of commit
-89a0b63, save for the rows of the routed logic, which come from
-`signoff sim signoff/woltile.toml flow` on the files of commit 1d6b0bd
-(section 2.10). Sections 2.2 to 2.4 come from the CI run of commit 3eca033, before
+The rows of section 2.1, the routed logic of section 2.10 and the CPU times
+of section 2.9 come from the CI run of `signoff run signoff/woltile.toml` on
+a clean clone of commit 18ddfb1. Its row figures are the same, digit for
+digit, as those of the CI run of commit 89a0b63, from which the figures of
+sections 2.5 to 2.7 come. Sections 2.2 to 2.4 come from the CI run of commit 3eca033, before
 the flag trim of the TDC and the slip confirmation of the lock detector, and
 section 2.8 from the runs it names. Each
 says whether it comes from the schematic (transistor netlists with estimated
@@ -72,7 +72,7 @@ listed in the following table.
 | setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | +0.0526 ns, +0.0083 ns, 0 | | | routed logic | flow |
 
 The one failed check of the logic bench is a relock from entries 3 % stale,
-which takes 4.41 µs through a new band search against the bench's own bound of
+which takes 4.40 µs through a new band search against the bench's own bound of
 600 ns (section 3.3).
 
 ### 2.2 Transistor loop
@@ -276,36 +276,40 @@ dd29b43). A regulated or compensated ring supply is not built.
 
 ### 2.9 CPU time
 
-Each bench prints its CPU time. The times of the CI run of commit 89a0b63
+Each bench prints its CPU time. The times of the CI run of commit 18ddfb1
 are given in the following table, with eight cores shared by all benches.
 
 | bench | runs | CPU time a run |
 |---|---|---|
-| dco | tt, ss, ff at 0 and 105 °C | 290 to 358 s |
-| tdc | tt, ss, ff | 233 to 274 s |
-| tdc_mismatch (32 seeds) | tt, ss, ff | 434 to 461 s |
-| jitter | tt | 236 s |
-| model (block fit and model run) | tt, ss, ff | 214 to 252 s |
-| tracking (bands, TDC searches, two cases of 124 windows; timing pair at tt) | tt, ss, ff | 1431 to 1597 s |
-| loop (transistor loop, threshold search, model agreement) | tt, ss, ff | 1278 to 1615 s |
-| logic | once | 118 s |
-| fault_circuit_model (model bench on the patched copy) | tt, ss, ff | 235 to 294 s |
-| fault_circuit (tdc bench on the patched copy) | tt, ss, ff | 290 to 304 s |
+| dco | tt, ss, ff at 0 and 105 °C | 279 to 318 s |
+| tdc | tt, ss, ff | 213 to 261 s |
+| tdc_mismatch (32 seeds) | tt, ss, ff | 348 to 382 s |
+| jitter | tt | 157 s |
+| model (block fit and model run) | tt, ss, ff | 210 to 229 s |
+| tracking (bands, TDC searches, two cases of 124 windows; timing pair at tt) | tt, ss, ff | 1229 to 1359 s |
+| loop (transistor loop, threshold search, model agreement) | tt, ss, ff | 791 to 1076 s |
+| logic | once | 103 s |
+| flow (ORFS flow of the logic, 4 threads) | once | 2112 s |
+| fault_circuit_model (model bench on the patched copy) | tt, ss, ff | 160 to 200 s |
+| fault_circuit (tdc bench on the patched copy) | tt, ss, ff | 172 to 236 s |
+| fault_layout (flow bench on the patched copy) | once | 1859 s |
 | fault_logic (logic bench on the patched copy, `make test-rtl`) | once | not printed |
 
 The CPU time of a run grows with the load of the machine. The whole
-`.ci/run`, from the package install to the last line, took 56 min 40 s of wall
-time and 15,422 s of user CPU time on eight cores, of which the spec check took
-2676 s and the faults 602 s. The tracking bench takes more than the 12 CPU
-minutes a corner of the plan (`signoff/pending`, `tracking_cpu`).
+`.ci/run`, from the package install to the last line, took 47 min 0 s of wall
+time and 15,908 s of user CPU time on eight cores, of which the spec check
+took 2010 s and the faults 684 s. The tracking bench takes more than the 12
+CPU minutes a corner of the plan (`signoff/pending`, `tracking_cpu`), and the
+flow more than its 15 CPU minutes (`flow_cpu`).
 
 ### 2.10 Routed logic
 
 woltile_ctrl goes through the stock ASAP7 OpenROAD flow on the LVT cells
 (`flow/`), at 400 MHz with clk_fb and clk_sd as clocks of their own, timed at
-the slow and fast Liberty corners with a 5 % derate. The figures of
-`signoff sim signoff/woltile.toml flow` on the files of commit 1d6b0bd are
-given in the following table.
+the slow and fast Liberty corners with a 5 % derate. The figures of the flow
+bench in the CI run of 18ddfb1 are given in the following table. They equal
+those of `signoff sim signoff/woltile.toml flow` on the files of commit
+1d6b0bd, from which `doc/routed_logic.png` is drawn.
 
 | figure | slow corner | fast corner |
 |---|---|---|
@@ -315,8 +319,10 @@ given in the following table.
 | route violations | 0 | |
 | cells, cell area, die | 10,453, 1235 µm², 60.2 × 60.2 µm | |
 
-The flow took 2102 CPU s on 4 threads, against the 15 CPU minutes of the
-plan (`signoff/pending`, `flow_cpu`). The analog blocks are estimated at
+The flow took 2112 CPU s on 4 threads, against the 15 CPU minutes of the
+plan (`signoff/pending`, `flow_cpu`). The fault `fault_layout` stops the
+detailed router after its first passes and leaves 188 violations, which the
+route_violations row catches. The analog blocks are estimated at
 3286 µm² from their devices (`doc/area.rst`), and the datasheet
 (`doc/datasheet.rst`) gives area and power together.
 
@@ -460,7 +466,7 @@ table.
 | DVFS 15 → 8 and 8 → 15 | ring stopped for 2 periods, lock 47.5 ns (19 cycles) after the write, highest 6.012 GHz |
 | 1 % frequency step in tracking | loss of lock 52 cycles after the step, relock 260 cycles after the loss |
 | relock with entries 1 % stale | 275 ns (110 cycles) |
-| relock with entries 3 % stale | 4.41 µs (1765 cycles), through a new band search |
+| relock with entries 3 % stale | 4.40 µs (1760 cycles), through a new band search |
 | failed checks | 1 of 73 |
 | CPU time | 106.8 s |
 
