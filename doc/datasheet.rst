@@ -394,7 +394,7 @@ device noise. The jitter bench runs the bias and DCO at the codes that give
 one transient and the noise of each device from .noise at 24 frozen points
 of the cycle. The noise budget closes the loop at the tracking shift and
 integrates from 10 kHz to 200 MHz with Tres held at 1.5·σΔt. The method is
-described in doc/jitter.rst. The figures of the jitter bench at tt in the
+described in *woltile jitter estimate*. The figures of the jitter bench at tt in the
 CI run of 89a0b63 (estimate from the schematic) are given in the following
 table.
 
@@ -473,8 +473,9 @@ fastest cycle after a stop and band      1.0020 / 1.0011  1.0012 / 1.0013  1.001
 change, over the steady cycle
 =======================================  ===============  ===============  ===============
 
-The tuning curves of every band at tt, ss and ff are plotted in
-doc/tuning_curves.png, which names the runs it was made from.
+The tuning curves of every band at tt, ss and ff, at fine codes 0 and 63
+and at 0 and 105 °C, are plotted in doc/tuning_curves.png (make tuning,
+make tuning-plot), from dco bench runs of commit adb10de.
 
 .. image:: tuning_curves.png
 
@@ -516,20 +517,22 @@ CPU time, of which a reference cycle                   1449.5, 24.29 s  1278.0, 
 The power covers the DCO, bias, TDC, divider and output buffer, not the
 logic. The 40-cycle run ends in gear 2, so the gear shifts are judged on the
 model and in the logic bench. The same loop at N = 8 and 11 at every corner
-runs outside CI with ``make -j2 loops`` and is recorded in doc/loops.rst,
+runs outside CI with ``make -j2 loops`` and is recorded in *woltile
+transistor loop at N = 8 and 11*,
 which gives no commit for its runs. All six lock there, and the run at
 N = 11, ff counts as failed only because its start trim reaches a first time
 error of −47.2 ps, short of the 60 ps that the bench asks for.
 
 The lock transient at tt is plotted in doc/lock_transient.png, made by
-doc/plots/plot_lock.py from loop_trace.csv of a loop bench run at tt
-(``signoff sim signoff/woltile.toml loop --corner tt``). The plot was
-committed with 3eb4a55 and records no commit for its run.
+doc/plots/plot_lock.py (make lock-plot) from loop_trace.csv of the loop bench
+at tt in the CI run of 89a0b63.
 
 .. image:: lock_transient.png
 
 The model and the transistors on the phase step are plotted in
-doc/phase_step.png, which names the run it was made from.
+doc/phase_step.png (make phase-step-plot), from the same run. The model's
+trace is rebuilt from the cycle log that the run left, because the loop
+bench wrote no model trace at that commit.
 
 .. image:: phase_step.png
 
@@ -537,8 +540,8 @@ doc/phase_step.png, which names the run it was made from.
 ================================
 
 ``make -j3 wire-study`` runs every block bench at every corner, and the
-transistor loop at tt, with wire_cap at 0.15 fF and at 0.3 fF, and writes
-doc/wire_study.rst. The dco runs are of commit dd29b43, the tdc runs of
+transistor loop at tt, with wire_cap at 0.15 fF and at 0.3 fF, and writes the
+*Wire-load study*. The dco runs are of commit dd29b43, the tdc runs of
 202d855 (tt at 0.15 fF of 4b1d8cd), the divider runs of e3110ae, the
 clock_buffer runs of 3616a98 and the loop runs of 4b1d8cd. The
 smallest margin of each row over the corners is given in the following
@@ -571,9 +574,9 @@ tracking, mismatch or jitter benches, nor the loop at ss and ff.
 ===================
 
 ``make -j3 crossings`` runs the dco, tdc, divider and clock_buffer benches at
-the crossings that the specified ranges allow, and writes doc/crossings.rst.
+the crossings that the specified ranges allow, and writes *Corner crossings*.
 The runs are of commits 202d855, 3616a98, be8511f and e7caebd, and
-doc/crossings.rst gives the commit of each. A case is held to the rows of the
+*Corner crossings* gives the commit of each. A case is held to the rows of the
 corner whose transistors it uses. The cases are given in the following table.
 
 ====================  ============================================================
@@ -633,7 +636,7 @@ regulated or compensated ring supply is not built.
 ==================
 
 The area of each analog block is estimated from its devices by
-doc/area_table.tcl (make area, doc/area.rst, commit bb4936a): fins and gate
+``make area`` (*woltile block area*, commit bb4936a): fins and gate
 pitches of the PDK, each capacitor as a MOS capacitor at a measured 0.1513 fF
 a fin, and a factor of 2 for wiring, wells and spacing. It is an estimate
 from the schematic, not a layout. The area of the logic is the cell area of
@@ -734,7 +737,7 @@ variant_3bit     the 3-bit TDC variant under the same control loop
 ---------------
 
 The cases below are met by no row or are run outside CI, and each gives its
-best figure with the run that made it. The key of signoff/pending is given
+best figure with the run that made it. The key of the pending list is given
 in parentheses.
 
 * Tracking cost (tracking_cpu). The tracking bench takes 1229 to 1359 CPU
@@ -779,7 +782,8 @@ in parentheses.
 * Loop at N = 11, ff (loop_n11_ff_step). The loop locks with 4 sign changes and \|Δt\| within
   10.2 ps, but the start trim reaches a first time error of only −47.2 ps,
   outside the 60 to 100 ps step of the loop bench, and N = 8, ss lies near
-  the edge at +60.1 ps (doc/loops.rst, ``make -j2 loops``).
+  the edge at +60.1 ps (*woltile transistor loop at N = 8 and 11*,
+  ``make -j2 loops``).
 * TDC flag with doubled wire loads (wire_tdc_flag_ss). With wire_cap at 0.3 fF the tdc bench at
   ss counts one wrong decision. The flag at code 127 with fb 55 ps late rises
   147.7 ps after ref, just after the bench reads it, while the logic samples
@@ -817,12 +821,12 @@ in parentheses.
 =====================
 
 woltile is ready for release when ``signoff run signoff/woltile.toml
---release`` ends in SIGNOFF PASS. That run was made once, on a clean clone of
-commit 9e17b06, before the flow bench was added. It ended in SIGNOFF FAIL
-(exit 1) after 46 min 46 s, with the lock check passed, the spec check at 18
-of 22 rows and the faults at 3 of 3. Its open items were the rows
-logic_bench (one failed check of 73, section 12.1), and setup_slack,
-hold_slack and route_violations, which had no bench in that commit. Those
-three rows are met by the flow bench of section 11. Under the release bars
-an item on the pending list still fails, so a release waits for the logic
-bench row and for the parts and cases of section 12.
+--release`` ends in SIGNOFF PASS. The release run on a clean clone of commit
+a916fb8 ended in SIGNOFF FAIL (exit 1) after 41 min 59 s. The lock check
+passed, the spec check met 21 of its 22 rows in 1765 s, and the faults check
+caught all four faults in 754 s. Its one open item is the row logic_bench
+(section 12.1), which fails under the release bars although it is on the
+pending list. An earlier release run, on 9e17b06 before the flow bench was
+added, also ended in SIGNOFF FAIL, with logic_bench and the three rows of
+the routed logic open. A release also waits for the parts and cases of
+section 12.

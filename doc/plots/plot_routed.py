@@ -26,7 +26,7 @@ def main():
         raise SystemExit(__doc__)
     reports, out, label = sys.argv[1:]
 
-    figure, axes = plt.subplots(1, len(PICTURES), figsize=(9.0, 5.0), dpi=72)
+    figure, axes = plt.subplots(1, len(PICTURES), figsize=(8.0, 4.4), dpi=64)
     for axis, (name, title) in zip(axes, PICTURES):
         path = os.path.join(reports, name)
         if not os.path.exists(path):
@@ -37,7 +37,7 @@ def main():
 
     figure.suptitle("woltile_ctrl routed on ASAP7", fontsize=11)
     figure.text(0.5, 0.02, label, ha="center", fontsize=8)
-    figure.savefig(out, dpi=72)
+    figure.savefig(out, dpi=64)
     print(f"{out}: {label}")
 
 
