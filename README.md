@@ -298,7 +298,10 @@ are given in the following table, with eight cores shared by all benches.
 The CPU time of a run grows with the load of the machine. The whole
 `.ci/run`, from the package install to the last line, took 47 min 0 s of wall
 time and 15,908 s of user CPU time on eight cores, of which the spec check
-took 2010 s and the faults 684 s. The tracking bench takes more than the 12
+took 2010 s and the faults 684 s. The CI run of 95025a7, which changed only
+documents, took 56 min 54 s and 18,651 s, with the spec check at 2334 s, the
+faults at 957 s and the flow at 2717 CPU s, so the time of a whole run moves
+by about a fifth with the machine's load. The tracking bench takes more than the 12
 CPU minutes a corner of the plan (`signoff/pending`, `tracking_cpu`), and the
 flow more than its 15 CPU minutes (`flow_cpu`).
 
