@@ -136,7 +136,7 @@ Nref_flag_unit3     bit3            ref_flag_node   bit3            vss  nmos_lv
 Nref_flag_unit4     bit4            ref_flag_node   bit4            vss  nmos_lvt  l=20n  nfin=32
 Nref_flag_unit5     bit5            ref_flag_node   bit5            vss  nmos_lvt  l=20n  nfin=64
 Nref_flag_unit6     bit6            ref_flag_node   bit6            vss  nmos_lvt  l=20n  nfin=128
-Nref_flag_base      vss             ref_flag_node   vss             vss  nmos_lvt  l=20n  nfin=1         $ as fb_flag_base: the hi stage alone keeps Tres positive at code 0
+Nref_flag_base      vss             ref_flag_node   vss             vss  nmos_lvt  l=20n  nfin=2         $ one fin over fb_flag_base puts the flag near 2 Tres at codes 2 to 4
 Nref_flag_out_p     ref_flag        ref_flag_node   vdd             vdd  pmos_lvt  l=20n  nfin=4
 Nref_flag_out_n     ref_flag        ref_flag_node   vss             vss  nmos_lvt  l=20n  nfin=4
 Cw_ref_flag_node    ref_flag_node   vss  {wire_cap}
@@ -162,7 +162,7 @@ Nfb_flag_drive_p    fb_flag_node    fb_hi           vdd             vdd  pmos_lv
 Nfb_flag_drive_n    fb_flag_node    fb_hi           vss             vss  nmos_lvt  l=20n  nfin=5
 Nfb_flag_trim_n     fb_flag_node    fb_hi           vss             vss  nmos_lvt  l=150n nfin=1         $ as ref_flag_trim_n, so only the Tres part scales
 Nfb_flag_units      vdd             fb_flag_node    vdd             vss  nmos_lvt  l=20n  nfin=254
-Nfb_flag_base       vss             fb_flag_node    vss             vss  nmos_lvt  l=20n  nfin=1         $ same base as ref_flag, so the flag adds no offset of its own
+Nfb_flag_base       vss             fb_flag_node    vss             vss  nmos_lvt  l=20n  nfin=1         $ matches one fin of ref_flag_base
 Nfb_flag_out_p      fb_flag         fb_flag_node    vdd             vdd  pmos_lvt  l=20n  nfin=4
 Nfb_flag_out_n      fb_flag         fb_flag_node    vss             vss  nmos_lvt  l=20n  nfin=4
 Cw_fb_flag_node     fb_flag_node    vss  {wire_cap}
