@@ -566,7 +566,21 @@ before the row can hold with margin. With the former noise sizes (σΔt
 sim signoff/woltile.toml tracking --corner ff`` with WOLTILE_NOISE_SIZES set
 to the noise sizes of commit 1d1e27e, at commit 02b613e), so the miss comes
 with the larger noise of the corrected estimate rather than with the decisions
-at the edge. No attempt to centre the error is recorded yet.
+at the edge.
+
+The flag had a base load matched to the one on fb_flag, so at code 0 its
+cell added only the slope of the slower ref_hi edge, while the hi cell
+carries five fins of base. Threshold searches at codes 0, 2, 3, 4, 6 and 8
+with one, three and four fins on ref_flag_base (run folders under
+/work/runs/flagprobe, netlists of the CI run of abd51c4) gave flag places at
+code 3 of 1.94, 2.28 and 2.45 at tt, 1.77, 2.06 and 2.30 at ff, and 2.40 with
+three fins at ss; each fin adds 0.10 to 0.12 ps at tt and ff and more at ss.
+ref_flag_base now has two fins, one more than fb_flag_base. With it the
+tracking bench reads 0.53 / 2.30 % (white / flicker) at tt, 6.56 / 9.76 %
+at ss and 5.18 / 7.32 % at ff, the flag sitting 2.11, 2.25 and 1.97 Tres
+from the centre at the codes in use (``signoff sim signoff/woltile.toml
+tracking`` at each corner, commit a136acc). The ss error lies on the low
+side, so the spread across corners is about -10 to +7 %.
 
 4. Routed logic
 ===============
