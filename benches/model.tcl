@@ -383,6 +383,19 @@ step_figures step_slow2 step_slow2
 step_figures step_fast2 step_fast2
 
 # ------------------------------------------------------------------------------
+# False lock
+# ------------------------------------------------------------------------------
+
+set step_events {}
+foreach name {frequency_step step_slow2 step_fast2} {
+    set event [action $name]
+    if {$event ne ""} {
+        lappend step_events $event
+    }
+}
+puts [format "false_lock_cycles = %d" [model::false_lock_cycles $records $step_events]]
+
+# ------------------------------------------------------------------------------
 # Cost
 # ------------------------------------------------------------------------------
 

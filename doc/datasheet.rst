@@ -223,8 +223,11 @@ The approach lasts from a start until the code first changes sign, for at
 most 8 cycles. The step out of gear 0, and every return to it, loads the
 integrator with the mean fine word of the last 16 cycles. The other steps
 keep the integrator. Lock is declared when the code has changed sign at
-least twice in 16 cycles and their code sum lies within LOCK_THRESHOLD. The
-resolution loop runs only in gear 3. It counts flags in a 3-bit saturating
+least twice in 16 cycles, their code sum lies within LOCK_THRESHOLD, and
+every one of those cycles held exactly one feedback edge. The logic counts
+the fb edges of each reference cycle on the falling clk_ref edge, half a
+period away from the fb edges of a settled loop, so the verdict comes two
+cycles after the code window. The resolution loop runs only in gear 3. It counts flags in a 3-bit saturating
 counter over windows of 2000 reference cycles, adds the count less 3 to a
 Tres accumulator with one fraction bit, and holds for one window after any
 gear change.
@@ -275,17 +278,31 @@ gear 0.
 4.5 Loss of lock and relock
 ---------------------------
 
-Lock is lost when the code sum over 256 cycles exceeds LOSS_THRESHOLD, or
-when the time error slips through half a reference period, which the logic
-sees as a step between the flag and the early code in one cycle. Both are
-ignored while CONTROL.loss_enable is clear. The loop returns to gear 0 with
-the ring running. Where the integrator then stays at either end of its range
-for 16 cycles, the entry of that N is cleared and a band search of that N
-alone runs with cal_busy set. It starts from the band in use where the
-integrator sits at zero and from band 0 where it sits at the top. When the
-search and its trim restarts end, the loop starts again from the new entry.
-A search that fails is not repeated until the loop is disabled or a cold
-start runs.
+Lock is lost in every gear when a reference cycle holds no feedback edge or
+two, which is a slip of the time error through half a reference period. In
+gear 3 a step between the flag and the early code in one cycle, confirmed by
+two more codes on the far side, is also taken as a slip, and lock is lost
+when the code sum over 256 cycles exceeds LOSS_THRESHOLD. These two code
+rules are ignored while CONTROL.loss_enable is clear. The loop returns to
+gear 0 with the ring running.
+
+While lock is not held, each slip moves the integrator toward the ring's
+target by 896 / Δ fine loads, Δ being the cycles since the last slip the
+same way (twice the cycles since the start for the first slip), because a
+ring off by a fraction e of its target slips every 1/e cycles. Where that
+step would take the integrator beyond its range, the ring is stopped for one
+cycle and started again up to seven bands away, with the integrator moved
+by about 180 / N fine loads a band. Where the integrator stays at either end
+of its range for 16 cycles, locked or not, the ring starts again one band
+the same way. The entry of that N is not changed by either.
+
+A band search of that N alone runs with cal_busy set, after the entry is
+cleared, where the step would need more than seven bands or pass band 0 or
+63, or where lock has not come within 1024 cycles of a start. The search starts from the band in
+use where the ring is too slow and 16 bands lower where it is too fast. When
+the search and its trim restarts end, the loop starts again from the new
+entry. A search that fails is not repeated until the loop is disabled or a
+cold start runs.
 
 4.6 Failed calibration
 ----------------------

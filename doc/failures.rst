@@ -313,6 +313,42 @@ fixed. A first step of 3.0 ps, or a retry at 0.9 of the step, would keep
 the retry cheap, once a whole ff run shows that the closed loop runs through
 at that step.
 
+1.32 Lock declared on a ring several percent off
+------------------------------------------------
+
+A loop whose ring runs 5 to 7 % off its target slips a reference period
+every 15 to 20 cycles, and the TDC, which wraps at half a period, turns its
+code at each wrap and at each zero crossing. Every 16-cycle window then held
+two sign changes and a code sum within LOCK_THRESHOLD, so ``locked`` rose 17
+cycles after the ring fired and stayed high while the ring ran 6.5 to 7.3 %
+slow. Slips were judged only in the tracking gear, and the rail counter
+waited for ``!locked``, so no new band search started and the loop hung. The
+logic now counts the fb edges of each reference cycle on the falling
+reference edge (a two-bit Gray counter in the fb domain, synchronised into
+the reference domain). Lock needs one edge in every cycle of the code
+window, a cycle with none or two is a slip that drops lock in every gear,
+the rail counter runs whatever ``locked`` reads, and a lock that has not
+come within 1024 cycles starts a band search of that N. The logic bench
+prints ``false_lock_cycles``, the cycles with ``locked`` high while the
+ring's own 16-cycle mean frequency is more than 0.25 % off N x 400 MHz.
+
+1.33 Stale entries pulled in only by a band search
+--------------------------------------------------
+
+The first gear's own integral, 2\ :sup:`−4` of a load a code unit, cannot
+follow a ring 3 % off before its phase slips, so an entry 3 % stale relocked
+only through a new band search (note 1.24), and a search after the
+integrator reached its top rail started from band 0 and took 27 µs. The
+logic now steps the integrator on each slip that follows another slip the
+same way, by 896 / Δ fine loads, Δ being the cycles between the two slips,
+because a ring off by a fraction e of its target slips every 1/e cycles and
+the fine range is about 64 loads over 7.1 %. Where the step would leave the
+fine range, or the integrator rests at a rail for 16 cycles, the ring is
+stopped for a cycle and started again in a nearby band, with the integrator
+moved by about 180 / N loads a band, instead of running a band search. A
+search, where one is still needed, starts 16 bands below the band in use
+after the top rail.
+
 2. Phase model
 ==============
 

@@ -16,7 +16,8 @@
 //
 // The deck holds the TDC decisions in flip-flops clocked by the rising ref
 // edge, as the transistor TDC holds them, and the logic captures them on the
-// falling edge. clk_fb runs only while search is high.
+// falling edge. clk_fb runs whenever the ring runs, because the logic counts
+// its edges in every reference cycle.
 //
 // The script (+script+PATH) holds lines of three integers: reference cycles
 // after the previous line's action, address, value. Addresses 0x0 to 0xF
@@ -67,7 +68,7 @@ module woltile_model (
   output wire       run,
   output wire [2:0] slot,
   output wire       done,
-  output wire       search,
+  output wire       fb_on,
   output wire [7:0] status,
   output wire [15:0] noise_step,
   output wire [15:0] noise_input
@@ -184,7 +185,7 @@ module woltile_model (
   assign run           = fired & dco_arm;
   assign slot          = slot_value;
   assign done          = finished | script_error | noise_failed;
-  assign search        = cal_busy;
+  assign fb_on         = run;
   assign status        = {dco_arm, locked, gear, cal_busy, cal_fail, code[2], code[1]};
   assign noise_step    = step_word;
   assign noise_input   = input_word;

@@ -7,6 +7,8 @@ module lock_detect (
   input  logic              run,
   input  logic signed [2:0] code,
   input  logic              flag,
+  input  logic              fb_single,
+  input  logic              fb_slip,
   input  logic              tracking,
   input  logic              loss_enable,
   input  logic [7:0]        lock_threshold,
@@ -14,7 +16,8 @@ module lock_detect (
   output logic              locked
 );
 
-  localparam int LOCK_WINDOW = 16;
+  localparam int LOCK_WINDOW  = 16;
+  localparam int CLEAN_CYCLES = LOCK_WINDOW;
 
   // ----------------------------------------------------------------------------
   // Lock window
@@ -65,6 +68,21 @@ module lock_detect (
   assign lock_found    = lock_found_by_code[code_index];
 
   // ----------------------------------------------------------------------------
+  // Feedback edge count
+  // ----------------------------------------------------------------------------
+
+  // A loop slipping 5 to 7 % off turns its code at every wrap of the TDC, so
+  // its code window can pass the lock rules. Lock also needs one fb edge in
+  // every cycle of the window, which a slipping loop cannot show. The edge
+  // count comes two cycles after the code, so the code window's verdict is
+  // delayed to meet it.
+  logic [4:0] clean_count;
+  logic       clean;
+  logic [1:0] lock_found_late;
+
+  assign clean = clean_count == 5'(CLEAN_CYCLES);
+
+  // ----------------------------------------------------------------------------
   // Loss window
   // ----------------------------------------------------------------------------
 
@@ -96,10 +114,14 @@ module lock_detect (
   // ----------------------------------------------------------------------------
 
   // A fast slip turns the code sign every few tens of cycles, because the TDC
-  // wraps at half a reference period, so the code sum never trips. In the
-  // tracking gear a step between the flag and the early code is taken as a
-  // slip once two more codes on the far side confirm it, because white noise
-  // at Tres = 1.5 sigma alone gives such a step about once in 10,000 cycles.
+  // wraps at half a reference period, so the code sum never trips. A cycle
+  // without one fb edge is a slip in every gear. In the tracking gear a step
+  // between the flag and the early code is also taken as a slip once two
+  // more codes on the far side confirm it, because white noise at Tres =
+  // 1.5 sigma alone gives such a step about once in 10,000 cycles. The first
+  // gears do not use the code pattern, because their own limit cycle at a
+  // tracked Tres of about 0.8 ps steps from the flag to the early code every
+  // few cycles.
   logic       last_flag;
   logic       slip_start;
   logic       slip_down;
@@ -119,35 +141,45 @@ module lock_detect (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      history        <= '0;
-      lock_sum       <= '0;
-      sign_changes   <= '0;
-      filled         <= '0;
-      locked         <= 1'b0;
-      loss_count     <= '0;
-      loss_sum       <= '0;
-      last_flag      <= 1'b0;
-      slip_down      <= 1'b0;
-      slip_confirmed <= '0;
+      history         <= '0;
+      lock_sum        <= '0;
+      sign_changes    <= '0;
+      filled          <= '0;
+      locked          <= 1'b0;
+      loss_count      <= '0;
+      loss_sum        <= '0;
+      last_flag       <= 1'b0;
+      slip_down       <= 1'b0;
+      slip_confirmed  <= '0;
+      clean_count     <= '0;
+      lock_found_late <= '0;
     end else if (!run) begin
-      history        <= '0;
-      lock_sum       <= '0;
-      sign_changes   <= '0;
-      filled         <= '0;
-      locked         <= 1'b0;
-      loss_count     <= '0;
-      loss_sum       <= '0;
-      last_flag      <= 1'b0;
-      slip_down      <= 1'b0;
-      slip_confirmed <= '0;
+      history         <= '0;
+      lock_sum        <= '0;
+      sign_changes    <= '0;
+      filled          <= '0;
+      locked          <= 1'b0;
+      loss_count      <= '0;
+      loss_sum        <= '0;
+      last_flag       <= 1'b0;
+      slip_down       <= 1'b0;
+      slip_confirmed  <= '0;
+      clean_count     <= '0;
+      lock_found_late <= '0;
     end else begin
-      last_flag    <= flag;
+      last_flag       <= flag;
+      lock_found_late <= {lock_found_late[0], lock_found};
+
+      if (!fb_single)
+        clean_count <= '0;
+      else if (!clean)
+        clean_count <= clean_count + 5'd1;
 
       if (slip_confirmed != 2'd0 && slip_holds)
         slip_confirmed <= (slip_confirmed == 2'd2) ? 2'd0 : slip_confirmed + 2'd1;
       else if (slip_start) begin
         slip_confirmed <= 2'd1;
-        slip_down      <= code == -3'sd3;
+        slip_down       <= code == -3'sd3;
       end else
         slip_confirmed <= 2'd0;
 
@@ -157,10 +189,10 @@ module lock_detect (
       filled       <= filled_next;
 
       if (!locked) begin
-        locked     <= lock_found;
+        locked     <= lock_found_late[1] && clean && fb_single;
         loss_count <= '0;
         loss_sum   <= '0;
-      end else if (loss_enable && slip) begin
+      end else if (fb_slip || (loss_enable && slip)) begin
         locked     <= 1'b0;
         filled     <= '0;
         loss_count <= '0;

@@ -10,6 +10,11 @@ module loop_filter (
   input  logic signed [2:0] code,
   input  logic              locked,
   input  logic [3:0]        track_shift,
+  input  logic              aid_valid,
+  input  logic              aid_up,
+  input  logic [9:0]        aid_step,
+  output logic              aid_beyond,
+  output logic [21:0]       aid_wanted,
   output logic [1:0]        gear,
   output logic [19:0]       integrator,
   output logic [19:0]       fine_word,
@@ -109,6 +114,16 @@ module loop_filter (
   assign integrator_next  = integrator_by_code[code_index];
   assign history_sum_next = history_sum_by_code[code_index];
 
+  // Frequency aid from the slip rate, in sixteenths of a fine load. A ring
+  // that slips fast needs more loads.
+  logic signed [21:0] aid_wide;
+  logic [19:0]        integrator_aided;
+
+  assign aid_wide         = $signed({2'b00, aid_step, 10'd0});
+  assign aid_wanted       = aid_up ? integrator_wide + aid_wide : integrator_wide - aid_wide;
+  assign integrator_aided = saturate(aid_wanted);
+  assign aid_beyond       = aid_valid && (aid_wanted[21] || aid_wanted[20]);
+
   // Mean of the last 16 fine words. In the first gear the proportional path
   // carries the frequency error, so the integrator alone lags the ring.
   logic [15:0][19:0] history;
@@ -200,10 +215,13 @@ module loop_filter (
         approach <= 1'b0;
       gear        <= gear_next;
       gear_count  <= gear_count_next;
-      integrator  <= load_mean ? history_mean : integrator_next;
+      integrator  <= aid_valid ? integrator_aided : load_mean ? history_mean : integrator_next;
       fine_word   <= fine_next;
       fine        <= thermometer(fine_next[19:14]);
-      if (approach) begin
+      if (aid_valid) begin
+        history     <= {16{integrator_aided}};
+        history_sum <= {integrator_aided, 4'b0000};
+      end else if (approach) begin
         // The approach kicks stay out of the mean, so a gear step soon after
         // lock loads the integrator and not the approach.
         history     <= {16{integrator}};

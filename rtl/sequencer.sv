@@ -22,6 +22,8 @@ module sequencer #(
   input  logic        locked,
   input  logic [1:0]  gear,
   input  logic [19:0] integrator,
+  input  logic        aid_beyond,
+  input  logic [21:0] aid_wanted,
   input  logic        code_early,
   output logic        filter_load,
   output logic [19:0] filter_preset,
@@ -54,6 +56,7 @@ module sequencer #(
 );
 
   localparam logic [2:0]  SEARCH_RATIO = 3'd7;
+  localparam logic [5:0]  SEARCH_BELOW = 6'd16;
   localparam logic [19:0] FINE_MID     = 20'(32) << 14;
   localparam logic [19:0] RAIL_HIGH    = '1;
 
@@ -121,9 +124,78 @@ module sequencer #(
   logic [2:0]  ratio_next;
 
   assign rail         = integrator == '0 || integrator == RAIL_HIGH;
+
+  // The ring is taken as too slow where the aid points below the range, or
+  // otherwise where the integrator lies in the lower half of it.
+  logic slow;
+
+  assign slow = aid_beyond ? $signed(aid_wanted) < 0 : !integrator[19];
   assign acquire_fail = rail || cycle_count == 10'(ACQUIRE_LIMIT - 1);
   assign ratio_next   = ratio_written ? ratio_written_value : ratio_target;
   assign ratio_step   = ratio_next != ratio;
+
+  // ----------------------------------------------------------------------------
+  // Band step from the frequency aid
+  // ----------------------------------------------------------------------------
+
+  // Where the aid wants the integrator beyond the fine range, the ring is
+  // stopped and started again up to seven bands away, with the integrator
+  // moved by the fine loads of those bands. A band holds about 180 / N fine
+  // loads (12 at 6.0 GHz, 23 at 3.2 GHz), in sixteenths of a load here. A
+  // larger error, or one past band 0 or 63, runs a band search instead.
+  localparam int BAND_STEPS_MAX = 7;
+
+  logic signed [21:0] wanted;
+  logic               wanted_low;
+  logic [21:0]        beyond_loads;
+  logic [21:0]        band_loads;
+  logic [2:0]         band_steps;
+  logic [21:0]        band_shift;
+  logic [21:0]        restart_wanted;
+  logic [6:0]         restart_band_wide;
+  logic               band_step_fits;
+  logic [5:0]         restart_band;
+  logic [19:0]        restart_integrator;
+  logic               restart_pending;
+
+  assign wanted     = $signed(aid_wanted);
+  assign wanted_low = wanted < 0;
+  assign beyond_loads     = wanted_low ? 22'(-wanted) : 22'(wanted) - 22'({2'b00, RAIL_HIGH});
+
+  always_comb begin
+    case (ratio)
+      3'd0:    band_loads = 22'(360) << 10;
+      3'd1:    band_loads = 22'(320) << 10;
+      3'd2:    band_loads = 22'(288) << 10;
+      3'd3:    band_loads = 22'(262) << 10;
+      3'd4:    band_loads = 22'(240) << 10;
+      3'd5:    band_loads = 22'(222) << 10;
+      3'd6:    band_loads = 22'(206) << 10;
+      default: band_loads = 22'(192) << 10;
+    endcase
+    band_steps = 3'd1;
+    band_shift = band_loads;
+    for (int steps = 2; steps <= BAND_STEPS_MAX; steps++) begin
+      if (beyond_loads > band_shift) begin
+        band_steps = 3'(steps);
+        band_shift = band_shift + band_loads;
+      end
+    end
+  end
+
+  // A slow ring goes up in band and a fast one down
+  assign restart_wanted    = wanted_low ? 22'(wanted + $signed(band_shift)) : 22'(wanted - $signed(band_shift));
+  assign restart_band_wide = wanted_low ? {1'b0, band} + 7'(band_steps) : {1'b0, band} - 7'(band_steps);
+  assign band_step_fits    = beyond_loads <= band_shift && !restart_band_wide[6];
+
+  // An integrator held at a rail moves one band the same way
+  logic [6:0]  rail_band_wide;
+  logic [19:0] rail_integrator;
+  logic        rail_step_fits;
+
+  assign rail_band_wide  = (integrator == '0) ? {1'b0, band} + 7'd1 : {1'b0, band} - 7'd1;
+  assign rail_integrator = (integrator == '0) ? band_loads[19:0] : RAIL_HIGH - band_loads[19:0];
+  assign rail_step_fits  = !rail_band_wide[6];
 
   // ----------------------------------------------------------------------------
   // Start trim search
@@ -152,6 +224,7 @@ module sequencer #(
     if (state == SEARCH_ARM)      filter_preset = FINE_MID;
     else if (state == TRIM_START) filter_preset = trim_integrator;
     else if (acquiring)           filter_preset = FINE_MID;
+    else if (restart_pending)     filter_preset = restart_integrator;
     else if (entry_valid)         filter_preset = entry_integrator;
     else                          filter_preset = integrator_preset;
   end
@@ -190,6 +263,9 @@ module sequencer #(
       table_clear      <= 1'b0;
       trim_integrator  <= '0;
       trim_bit         <= '0;
+      restart_band       <= '0;
+      restart_integrator <= '0;
+      restart_pending    <= 1'b0;
     end else begin
       table_clear_all <= 1'b0;
       table_clear     <= 1'b0;
@@ -242,7 +318,8 @@ module sequencer #(
           end
 
           START: begin
-            dco_arm        <= 1'b1;
+            dco_arm         <= 1'b1;
+            restart_pending <= 1'b0;
             saturate_count <= '0;
             cycle_count    <= '0;
             state          <= FIRE;
@@ -250,6 +327,10 @@ module sequencer #(
               band       <= chosen_band;
               ratio      <= cal_index;
               start_trim <= trim_preset;
+            end else if (restart_pending) begin
+              band       <= restart_band;
+              ratio      <= ratio_target;
+              start_trim <= entry_valid ? entry_trim : trim_preset;
             end else if (entry_valid) begin
               band       <= entry_band;
               ratio      <= ratio_target;
@@ -279,16 +360,36 @@ module sequencer #(
                 state           <= TRIM_START;
               end
             end else begin
-              saturate_count <= (!locked && rail) ? saturate_count + 5'd1 : '0;
-              if (saturate_count == 5'(SATURATE_CYCLES - 1) && !research_blocked) begin
-                // Fine code held at a rail: search this ratio again, upward
-                // from the band in use where the ring is too slow for it
+              // A loop that slips through its window holds no rail, so a
+              // lock that has not come within the acquisition limit also
+              // starts a search.
+              saturate_count <= rail ? saturate_count + 5'd1 : '0;
+              cycle_count    <= locked ? '0 : cycle_count + 10'd1;
+              if (aid_beyond && band_step_fits) begin
+                // Stop, and start again in the band that the aid points to
+                restart_band       <= restart_band_wide[5:0];
+                restart_integrator <= restart_wanted[19:0];
+                restart_pending    <= 1'b1;
+                dco_arm            <= 1'b0;
+                state              <= START;
+              end else if (saturate_count == 5'(SATURATE_CYCLES - 1) && rail_step_fits) begin
+                restart_band       <= rail_band_wide[5:0];
+                restart_integrator <= rail_integrator;
+                restart_pending    <= 1'b1;
+                dco_arm            <= 1'b0;
+                state              <= START;
+              end else if ((aid_beyond || saturate_count == 5'(SATURATE_CYCLES - 1)
+                            || cycle_count == 10'(ACQUIRE_LIMIT - 1)) && !research_blocked) begin
+                // Search this ratio again, upward from the band in use where
+                // the fine code rests at zero and the ring is too slow for it.
+                // Otherwise the search starts 16 bands lower, about 9 % of
+                // frequency at 6.0 GHz and 17 % at 3.2 GHz.
                 state       <= SEARCH_ARM;
                 mode        <= RESEARCH;
                 dco_arm     <= 1'b0;
                 cal_busy    <= 1'b1;
                 cal_index   <= ratio;
-                search_band <= (integrator == '0) ? band : '0;
+                search_band <= slow ? band : (band > SEARCH_BELOW) ? band - SEARCH_BELOW : '0;
                 have_below  <= 1'b0;
                 table_clear <= 1'b1;
               end

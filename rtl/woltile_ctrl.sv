@@ -156,6 +156,8 @@ module woltile_ctrl (
   logic [5:0]  entry_band;
   logic [19:0] entry_integrator;
   logic [2:0]  entry_trim;
+  logic        aid_beyond;
+  logic [21:0] aid_wanted;
 
   sequencer control (
     .clk                    (clk_ref),
@@ -172,6 +174,8 @@ module woltile_ctrl (
     .locked                 (locked),
     .gear                   (gear),
     .integrator             (integrator),
+    .aid_beyond             (aid_beyond),
+    .aid_wanted             (aid_wanted),
     .code_early             (code[2]),
     .filter_load            (start_load),
     .filter_preset          (start_preset),
@@ -229,6 +233,35 @@ module woltile_ctrl (
     .rst_fb_n  (rst_fb_n)
   );
 
+  logic       fb_single;
+  logic       fb_slip;
+  logic       fb_slip_fast;
+  logic       aid_valid;
+  logic       aid_up;
+  logic [9:0] aid_step;
+
+  edge_count fb_edges (
+    .clk_ref   (clk_ref),
+    .rst_ref_n (rst_ref_n),
+    .run       (run),
+    .single    (fb_single),
+    .slip      (fb_slip),
+    .slip_fast (fb_slip_fast),
+    .clk_fb    (clk_fb),
+    .rst_fb_n  (rst_fb_n)
+  );
+
+  slip_aid aid (
+    .clk        (clk_ref),
+    .rst_n      (rst_ref_n),
+    .run        (run),
+    .slip       (fb_slip),
+    .slip_fast  (fb_slip_fast),
+    .step_valid (aid_valid),
+    .step_up    (aid_up),
+    .step       (aid_step)
+  );
+
   // ----------------------------------------------------------------------------
   // Loops
   // ----------------------------------------------------------------------------
@@ -242,6 +275,11 @@ module woltile_ctrl (
     .code        (code),
     .locked      (locked),
     .track_shift (track_shift),
+    .aid_valid   (aid_valid),
+    .aid_up      (aid_up),
+    .aid_step    (aid_step),
+    .aid_beyond  (aid_beyond),
+    .aid_wanted  (aid_wanted),
     .gear        (gear),
     .integrator  (integrator),
     .fine_word   (fine_word),
@@ -254,6 +292,8 @@ module woltile_ctrl (
     .run            (run),
     .code           (code),
     .flag           (flag_captured),
+    .fb_single      (fb_single),
+    .fb_slip        (fb_slip),
     .tracking       (gear == 2'd3),
     .loss_enable    (loss_enable),
     .lock_threshold (lock_threshold),

@@ -16,6 +16,7 @@ module dco_phase_model #(
   input  logic [2:0]  ratio,
   input  logic [2:0]  start_trim,
   input  logic [6:0]  tres,
+  input  logic        searching,
   output logic        clk_fb,
   output logic        tdc_lo,
   output logic        tdc_mid,
@@ -54,6 +55,7 @@ module dco_phase_model #(
   bit  running      = 1'b0;
   int  dither_high  = 0;
   int  dither_count = 0;
+  int  fb_edges     = 0;
 
   function automatic real gaussian();
     real u1, u2;
@@ -99,9 +101,18 @@ module dco_phase_model #(
         phase_error += jitter_rms * gaussian();
 
       // An fb edge more than half a period late meets the next reference
-      // edge early, as the TDC reads it.
-      if (phase_error > REF_PERIOD / 2.0)        phase_error -= REF_PERIOD;
-      else if (phase_error <= -REF_PERIOD / 2.0) phase_error += REF_PERIOD;
+      // edge early, as the TDC reads it. The slip leaves one cycle without
+      // its fb edge, and one the other way gives a cycle two.
+      fb_edges = 1;
+      if (phase_error > REF_PERIOD / 2.0) begin
+        phase_error -= REF_PERIOD;
+        fb_edges     = 0;
+      end else if (phase_error <= -REF_PERIOD / 2.0) begin
+        phase_error += REF_PERIOD;
+        fb_edges     = 2;
+      end
+    end else begin
+      fb_edges = 0;
     end
 
     // Ring start: fired on the edge after the arm, first comparison one period later
@@ -111,6 +122,7 @@ module dco_phase_model #(
     end else if (fired && !running) begin
       running     = 1'b1;
       phase_error = start_error + trim_step * start_trim;
+      fb_edges    = 1;
     end else if (!fired) begin
       fired     = 1'b1;
       fire_time = $realtime;
@@ -133,15 +145,38 @@ module dco_phase_model #(
     end
   end
 
-  // Divided ring clock for the band counter, from the firing edge on
+  // Divided ring clock. Each cycle gets the fb edges that fall within half a
+  // period of its reference edge, placed just after that edge: the logic
+  // counts them on the falling reference edge and the decisions come from
+  // phase_error, so their place within the half period does not matter. This
+  // holds while the ring is within half a reference period a cycle of
+  // N x 400 MHz. A band search counts a ring far off that, so there the
+  // divided clock runs free from the firing edge.
+  logic fb_cycle = 1'b0;
+  logic fb_free  = 1'b0;
+
+  assign clk_fb = fb_cycle | fb_free;
+
+  always @(posedge clk_ref) begin
+    #10;
+    if (!searching) begin
+      repeat (fb_edges) begin
+        fb_cycle = 1'b1;
+        #100;
+        fb_cycle = 1'b0;
+        #100;
+      end
+    end
+  end
+
   always begin
-    clk_fb = 1'b0;
-    wait (fired);
-    while (fired) begin
+    fb_free = 1'b0;
+    wait (fired && searching);
+    while (fired && searching) begin
       #((ratio + 8) * 0.5e12 / frequency(band, loads_now + dither_mean));
-      clk_fb = 1'b1;
+      fb_free = 1'b1;
       #((ratio + 8) * 0.5e12 / frequency(band, loads_now + dither_mean));
-      clk_fb = 1'b0;
+      fb_free = 1'b0;
     end
   end
 

@@ -46,6 +46,8 @@ module loop_harness #(
     .ratio      (ratio),
     .start_trim (start_trim),
     .tres       (tres),
+    .searching  (dut.control.state == dut.control.SEARCH_ARM || dut.control.state == dut.control.SEARCH_SETTLE
+                 || dut.control.state == dut.control.SEARCH_COUNT),
     .clk_fb     (clk_fb),
     .tdc_lo     (tdc_lo),
     .tdc_mid    (tdc_mid),

@@ -26,6 +26,9 @@ module woltile_ctrl_tb;
   localparam real TRIM_STEP     = 20.0;
   localparam real TOP_HZ        = 6.0e9;
   localparam real STEP_HZ       = 400.0e6;
+  localparam int  STALE_LIMIT   = 2000;
+  localparam real FALSE_LOCK    = 0.0025;
+  localparam int  STEP_SETTLE   = 256;
 
   localparam logic [3:0] ADDR_CONTROL         = 4'h0;
   localparam logic [3:0] ADDR_RATIO           = 4'h1;
@@ -462,6 +465,45 @@ module woltile_ctrl_tb;
     taken    = cycle - start_cycle;
   endtask
 
+  // ----------------------------------------------------------------------------
+  // False lock
+  // ----------------------------------------------------------------------------
+
+  // Cycles with locked high while the ring's own frequency, averaged over the
+  // last 16 reference cycles, is more than 0.25 % off N x 400 MHz. A
+  // frequency step that a case applies in lock leaves the ring off its target
+  // until the loop pulls it back, so the STEP_SETTLE cycles after such a step
+  // count only where locked is still high SLIP_LATENCY cycles after the
+  // feedback edges showed a slip, the time the logic takes to see it.
+  localparam int SLIP_LATENCY = 4;
+
+  real ring_history [16];
+  int  ring_cycles       = 0;
+  int  false_lock_cycles = 0;
+  int  step_until        = -1;
+  int  slip_cycle        = -1;
+
+  always @(posedge clk_ref) begin
+    real mean;
+    #2;
+    if (harness.model.running && harness.model.fb_edges != 1) slip_cycle = cycle;
+    if (!harness.model.running) begin
+      ring_cycles = 0;
+    end else begin
+      ring_history[ring_cycles % 16] = harness.model.ring_hz;
+      ring_cycles++;
+      if (locked && ring_cycles >= 16) begin
+        mean = 0.0;
+        foreach (ring_history[index]) mean += ring_history[index] / 16.0;
+        if (cycle < step_until) begin
+          if (cycle - slip_cycle >= SLIP_LATENCY && cycle - slip_cycle < 16) false_lock_cycles++;
+        end else if (abs_real(mean / target_hz(ratio) - 1.0) > FALSE_LOCK) begin
+          false_lock_cycles++;
+        end
+      end
+    end
+  end
+
   // Runs until lock or the limit, returns the cycles taken or -1
   task automatic wait_lock(input int from_cycle, input int limit, output int taken);
     while (!locked && cycle < from_cycle + limit) step();
@@ -692,9 +734,13 @@ module woltile_ctrl_tb;
   // (k) relock with stale codes
   // ----------------------------------------------------------------------------
 
-  task automatic case_stale(input real stale);
-    int    track_cycle, fire_cycle, taken, drops;
+  // Lock time from the ring's first edge, unlocked and false-lock cycles,
+  // and whether a band search ran. The table is put back on the ring
+  // afterwards, uncounted, so that every case starts from a good entry.
+  task automatic case_stale(input real stale, input int limit, input string aim);
+    int    track_cycle, fire_cycle, taken, drops, false_before, unlocked;
     real   base, mean, error;
+    bit    searched;
     string label;
 
     label = $sformatf("(k) codes %+0.0f %% stale", 100.0 * stale);
@@ -703,14 +749,22 @@ module woltile_ctrl_tb;
     write_register(ADDR_CONTROL, HOLD_LOOP);
     repeat (20) step();
     harness.model.scale = base * (1.0 + stale);
+    false_before = false_lock_cycles;
     write_register(ADDR_CONTROL, RUN_LOOP);
     wait_fire(fire_cycle);
 
-    // A new band search locks once during its own acquisition
-    while (!(locked && !cal_busy) && cycle < fire_cycle + RECOVER_LIMIT) step();
+    searched = 1'b0;
+    unlocked = 0;
+    while (!(locked && !cal_busy) && cycle < fire_cycle + CAL_TIMEOUT) begin
+      step();
+      searched |= cal_busy;
+      unlocked++;
+    end
     taken = (locked && !cal_busy) ? cycle - fire_cycle : -1;
-    check({label, " relock within 600 ns"}, taken >= 0 && taken <= DVFS_LIMIT,
-          $sformatf("locked %0d cycles after the ring fired", taken));
+    $display("      %s: lock %0d cycles (%.1f ns) after the ring fired, %0d unlocked cycles, search %0d",
+             label, taken, taken * REF_PERIOD * 1.0e-3, unlocked, searched);
+    check({label, " relock within ", aim}, taken >= 0 && taken <= limit,
+          $sformatf("locked %0d cycles after the ring fired, search %0d", taken, searched));
     drops = 0;
     repeat (HOLD_CYCLES) begin
       step();
@@ -721,7 +775,15 @@ module woltile_ctrl_tb;
     check({label, " lock held and frequency within 0.1 %"},
           taken >= 0 && drops == 0 && abs_real(error) <= 0.001,
           $sformatf("%0d unlocked cycles, 16-cycle mean %+.4f %%", drops, 100.0 * error));
+    check({label, " no false lock"}, false_lock_cycles == false_before,
+          $sformatf("%0d false-lock cycles", false_lock_cycles - false_before));
+
+    write_register(ADDR_CONTROL, HOLD_LOOP);
+    repeat (20) step();
     harness.model.scale = base;
+    write_register(ADDR_CONTROL, RUN_LOOP);
+    fire_cycle = cycle;
+    while (!(locked && gear == 2'd3 && !cal_busy) && cycle < fire_cycle + CAL_TIMEOUT) step();
   endtask
 
   // ----------------------------------------------------------------------------
@@ -741,6 +803,7 @@ module woltile_ctrl_tb;
     base                = harness.model.scale;
     harness.model.scale = base * (1.0 + step_size);
     step_cycle  = cycle;
+    step_until  = cycle + STEP_SETTLE;
     if (locked) begin
       while (locked && cycle < step_cycle + RECOVER_LIMIT) step();
       lost = locked ? -1 : cycle - step_cycle;
@@ -764,6 +827,7 @@ module woltile_ctrl_tb;
     // Step back, so the table entry matches the ring again for later cases
     harness.model.scale = base;
     step_cycle = cycle;
+    step_until = cycle + STEP_SETTLE;
     while (!(locked && gear == 2'd3 && !cal_busy) && cycle < step_cycle + CAL_TIMEOUT) step();
   endtask
 
@@ -814,12 +878,20 @@ module woltile_ctrl_tb;
       end
       if (selected(group("l"))) case_loss(0.01);
       if (selected(group("k"))) begin
-        case_stale(0.01);
-        case_stale(-0.03);
+        case_stale(0.01,  DVFS_LIMIT,  "600 ns");
+        case_stale(-0.03, DVFS_LIMIT,  "600 ns");
+        case_stale(0.03,  DVFS_LIMIT,  "600 ns");
+        case_stale(-0.06, STALE_LIMIT, "5 us");
+        case_stale(0.06,  STALE_LIMIT, "5 us");
+        case_stale(-0.09, STALE_LIMIT, "5 us");
+        case_stale(0.09,  STALE_LIMIT, "5 us");
       end
     end
     if (selected(group("g"))) case_midpoint();
     if (selected(group("h") | group("m"))) case_calibration_fails();
+    $display("false_lock_cycles %0d", false_lock_cycles);
+    check("(n) no cycle locked on a ring more than 0.25 % off", false_lock_cycles == 0,
+          $sformatf("%0d false-lock cycles over every case", false_lock_cycles));
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end

@@ -156,6 +156,69 @@ test samples-short {a waveform that ends early fails} -body {
 } -returnCodes error -match glob -result {no sample at cycle 2*}
 
 # ------------------------------------------------------------------------------
+# False lock
+# ------------------------------------------------------------------------------
+
+# A ring at N = 15 for count cycles, at the given fraction off 6.0 GHz, locked
+# from cycle lock_from on, with a time error of dt_step a cycle
+proc lock_records {count offset lock_from {dt_step 0.0}} {
+    set records [dict create cycle {} locked {} ring {} frequency {} ratio {} dt {}]
+    for {set cycle 1} {$cycle <= $count} {incr cycle} {
+        dict lappend records cycle $cycle
+        dict lappend records locked [expr {$cycle >= $lock_from}]
+        dict lappend records ring 1
+        dict lappend records frequency [expr {6.0e9 * (1.0 + $offset)}]
+        dict lappend records ratio 7
+        dict lappend records dt [expr {$cycle * $dt_step}]
+    }
+    return $records
+}
+
+test false-lock-off {every locked cycle of a ring 0.3 % off counts once 16 cycles have run} -body {
+    model::false_lock_cycles [lock_records 40 0.003 1] {}
+} -result 25
+
+test false-lock-near {a ring 0.2 % off is not a false lock} -body {
+    model::false_lock_cycles [lock_records 40 -0.002 1] {}
+} -result 0
+
+test false-lock-slow {the sign of the error does not matter, and unlocked cycles do not count} -body {
+    model::false_lock_cycles [lock_records 40 -0.003 31] {}
+} -result 10
+
+test false-lock-ratio {the target follows the ratio of each cycle} -body {
+    set records [lock_records 40 0.0 1]
+    dict set records ratio [lrepeat 40 6]
+    model::false_lock_cycles $records {}
+} -result 25
+
+test false-lock-step {after a step a cycle counts only where lock outlasts a slip by 4 to 15 cycles} -body {
+    model::false_lock_cycles [lock_records 40 0.01 1 100e-12] {1}
+} -result [expr {28 - 17 + 1}]
+
+test false-lock-stop {a stopped ring starts its 16-cycle mean again} -body {
+    set records [lock_records 40 0.003 1]
+    dict set records ring [lreplace [dict get $records ring] 19 19 0]
+    model::false_lock_cycles $records {}
+} -result [expr {4 + 5}]
+
+test false-lock-missing {records without the frequency fail} -body {
+    set records [lock_records 40 0.003 1]
+    dict unset records frequency
+    model::false_lock_cycles $records {}
+} -returnCodes error -match glob -result {records hold no frequency}
+
+test false-lock-short {a column shorter than the cycles fails} -body {
+    set records [lock_records 40 0.003 1]
+    dict set records locked [lrange [dict get $records locked] 1 end]
+    model::false_lock_cycles $records {}
+} -returnCodes error -match glob -result {records: locked holds 39 values for 40 cycles}
+
+test false-lock-garbled-step {a step cycle that is not an integer fails} -body {
+    model::false_lock_cycles [lock_records 40 0.003 1] {early}
+} -returnCodes error -match glob -result {step cycle 'early' is not an integer}
+
+# ------------------------------------------------------------------------------
 # Noise sizes and plusargs
 # ------------------------------------------------------------------------------
 

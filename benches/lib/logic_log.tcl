@@ -4,9 +4,10 @@
 
 namespace eval logic {}
 
-# Returns a dict of passed, failed, failures (check names) and reset_unknown.
-# A log without its closing count line or its reset line, or whose FAIL
-# lines disagree with the count, is an error and never a clean bench.
+# Returns a dict of passed, failed, failures (check names), reset_unknown
+# and false_lock. A log without its closing count line, its reset line or its
+# false-lock line, or whose FAIL lines disagree with the count, is an error
+# and never a clean bench.
 proc logic::read_log {path} {
     set handle [open $path r]
     set text [read $handle]
@@ -18,6 +19,9 @@ proc logic::read_log {path} {
     if {![regexp -line {^reset_unknown_outputs (\d+)$} $text -> reset_unknown]} {
         error "logic bench log $path has no reset_unknown_outputs line"
     }
+    if {![regexp -line {^false_lock_cycles (\d+)$} $text -> false_lock]} {
+        error "logic bench log $path has no false_lock_cycles line"
+    }
 
     set failures {}
     foreach line [split $text \n] {
@@ -28,5 +32,6 @@ proc logic::read_log {path} {
     if {[llength $failures] != $failed} {
         error "logic bench log $path counts $failed failures but prints [llength $failures] FAIL lines"
     }
-    return [dict create passed $passed failed $failed failures $failures reset_unknown $reset_unknown]
+    return [dict create passed $passed failed $failed failures $failures reset_unknown $reset_unknown \
+        false_lock $false_lock]
 }

@@ -31,7 +31,7 @@ namespace eval model {
     foreach bit {2 1 0}                       { lappend outputs trim$bit }
     lappend outputs run
     foreach bit {2 1 0}                       { lappend outputs slot$bit }
-    lappend outputs done search
+    lappend outputs done fb_on
     foreach bit {7 6 5 4 3 2 1 0}             { lappend outputs status$bit }
     for {set bit 15} {$bit >= 0} {incr bit -1} { lappend outputs noise_step$bit }
     for {set bit 15} {$bit >= 0} {incr bit -1} { lappend outputs noise_input$bit }
@@ -269,7 +269,7 @@ proc model::deck {params vvp script log data stop {noise {}}} {
 
     # DCO and divider
     lappend lines ".model phase_dco phase_dco period=$period_ps"
-    lappend lines "ndco      freq ratio start q_run q_search err wrapped fb phase_dco"
+    lappend lines "ndco      freq ratio start q_run q_fb_on err wrapped fb phase_dco"
 
     # Noise reaches the DCO as a fine offset from the logic, so a noise deck
     # differs only in the wrapper's plusargs and in the vectors it keeps.
@@ -669,6 +669,79 @@ proc model::deviation {values} {
         set sum [expr {$sum + ($value - $mean) ** 2}]
     }
     return [expr {sqrt($sum / ([llength $values] - 1))}]
+}
+
+# ------------------------------------------------------------------------------
+# False lock
+# ------------------------------------------------------------------------------
+
+# Cycles with locked high while the ring's own frequency, averaged over the
+# last 16 cycles that it ran, is more than limit off N x 400 MHz. steps lists
+# the cycles at which the run applies a frequency step in lock. For settle
+# cycles after each, the ring is off its target until the loop pulls it back,
+# so a cycle counts there only where locked is still high latency to 15
+# cycles after the time error slipped through half a period, latency being
+# the cycles that the logic takes to see a slip.
+proc model::false_lock_cycles {records steps {limit 0.0025} {settle 256} {latency 4}} {
+    variable reference_hz
+    variable period_ps
+    foreach column {cycle locked ring frequency ratio dt} {
+        if {![dict exists $records $column]} {
+            error "records hold no $column"
+        }
+    }
+    set count [llength [dict get $records cycle]]
+    foreach column {locked ring frequency ratio dt} {
+        if {[llength [dict get $records $column]] != $count} {
+            error "records: $column holds [llength [dict get $records $column]] values for $count cycles"
+        }
+    }
+    foreach step $steps {
+        if {![string is integer -strict $step]} {
+            error "step cycle '$step' is not an integer"
+        }
+    }
+
+    set period [expr {$period_ps * 1e-12}]
+    set history {}
+    set false 0
+    set last_lap ""
+    set slip_cycle ""
+    foreach cycle [dict get $records cycle] locked [dict get $records locked] ring [dict get $records ring]             frequency [dict get $records frequency] ratio [dict get $records ratio] dt [dict get $records dt] {
+        set lap [expr {round($dt / $period)}]
+        if {$ring && $last_lap ne "" && $lap != $last_lap} {
+            set slip_cycle $cycle
+        }
+        if {!$ring} {
+            set history {}
+            set last_lap ""
+            continue
+        }
+        lappend history $frequency
+        if {[llength $history] > 16} {
+            set history [lrange $history end-15 end]
+        }
+        set settling 0
+        foreach step $steps {
+            if {$cycle >= $step && $cycle < $step + $settle} {
+                set settling 1
+            }
+        }
+        if {$locked && [llength $history] == 16} {
+            if {$settling} {
+                if {$slip_cycle ne "" && $cycle - $slip_cycle >= $latency && $cycle - $slip_cycle < 16} {
+                    incr false
+                }
+            } else {
+                set target [expr {($ratio + 8) * $reference_hz}]
+                if {abs([model::mean $history] / $target - 1.0) > $limit} {
+                    incr false
+                }
+            }
+        }
+        set last_lap $lap
+    }
+    return $false
 }
 
 # One dict a tracking window of a noise run: end (closing edge), counted,
