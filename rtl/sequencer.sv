@@ -125,11 +125,6 @@ module sequencer #(
 
   assign rail         = integrator == '0 || integrator == RAIL_HIGH;
 
-  // The ring is taken as too slow where the aid points below the range, or
-  // otherwise where the integrator lies in the lower half of it.
-  logic slow;
-
-  assign slow = aid_beyond ? $signed(aid_wanted) < 0 : !integrator[19];
   assign acquire_fail = rail || cycle_count == 10'(ACQUIRE_LIMIT - 1);
   assign ratio_next   = ratio_written ? ratio_written_value : ratio_target;
   assign ratio_step   = ratio_next != ratio;
@@ -142,51 +137,71 @@ module sequencer #(
   // stopped and started again up to seven bands away, with the integrator
   // moved by the fine loads of those bands. A band holds about 180 / N fine
   // loads (12 at 6.0 GHz, 23 at 3.2 GHz), in sixteenths of a load here. A
-  // larger error, or one past band 0 or 63, runs a band search instead.
+  // larger error, or one past band 0 or 63, runs a band search instead. The
+  // aid's result is registered first, so that the band arithmetic has a
+  // whole cycle.
   localparam int BAND_STEPS_MAX = 7;
 
-  logic signed [21:0] wanted;
-  logic               wanted_low;
-  logic [21:0]        beyond_loads;
-  logic [21:0]        band_loads;
-  logic [2:0]         band_steps;
-  logic [21:0]        band_shift;
-  logic [21:0]        restart_wanted;
-  logic [6:0]         restart_band_wide;
-  logic               band_step_fits;
-  logic [5:0]         restart_band;
-  logic [19:0]        restart_integrator;
-  logic               restart_pending;
+  logic                     aid_seen;
+  logic signed [21:0]       wanted;
+  logic                     wanted_low;
+  logic [21:0]              beyond_loads;
+  logic [11:0]              beyond_sixteenths;
+  logic [11:0]              band_loads;
+  logic [BAND_STEPS_MAX-1:0][11:0] band_multiple;
+  logic [BAND_STEPS_MAX-1:0] over;
+  logic [2:0]               band_steps;
+  logic [11:0]              band_shift;
+  logic [21:0]              shift_wide;
+  logic [21:0]              restart_wanted;
+  logic [6:0]               restart_band_wide;
+  logic                     band_step_fits;
+  logic [5:0]               restart_band;
+  logic [19:0]              restart_integrator;
+  logic                     restart_pending;
 
-  assign wanted     = $signed(aid_wanted);
-  assign wanted_low = wanted < 0;
-  assign beyond_loads     = wanted_low ? 22'(-wanted) : 22'(wanted) - 22'({2'b00, RAIL_HIGH});
+  assign wanted_low        = wanted < 0;
+  assign beyond_loads      = wanted_low ? 22'(-wanted) : 22'(wanted) - 22'({2'b00, RAIL_HIGH});
+  assign beyond_sixteenths = beyond_loads[21:10];
 
   always_comb begin
     case (ratio)
-      3'd0:    band_loads = 22'(360) << 10;
-      3'd1:    band_loads = 22'(320) << 10;
-      3'd2:    band_loads = 22'(288) << 10;
-      3'd3:    band_loads = 22'(262) << 10;
-      3'd4:    band_loads = 22'(240) << 10;
-      3'd5:    band_loads = 22'(222) << 10;
-      3'd6:    band_loads = 22'(206) << 10;
-      default: band_loads = 22'(192) << 10;
+      3'd0:    band_loads = 12'd360;
+      3'd1:    band_loads = 12'd320;
+      3'd2:    band_loads = 12'd288;
+      3'd3:    band_loads = 12'd262;
+      3'd4:    band_loads = 12'd240;
+      3'd5:    band_loads = 12'd222;
+      3'd6:    band_loads = 12'd206;
+      default: band_loads = 12'd192;
     endcase
-    band_steps = 3'd1;
-    band_shift = band_loads;
-    for (int steps = 2; steps <= BAND_STEPS_MAX; steps++) begin
-      if (beyond_loads > band_shift) begin
-        band_steps = 3'(steps);
-        band_shift = band_shift + band_loads;
-      end
-    end
   end
 
+  // Multiples compared side by side
+  for (genvar index = 0; index < BAND_STEPS_MAX; index++) begin : multiples
+    assign band_multiple[index] = 12'(band_loads * (index + 1));
+    assign over[index]          = beyond_sixteenths >= band_multiple[index];
+  end
+
+  always_comb begin
+    band_steps = 3'd1;
+    for (int index = 0; index < BAND_STEPS_MAX - 1; index++)
+      if (over[index]) band_steps = 3'(index + 2);
+  end
+
+  assign band_shift        = band_multiple[band_steps - 3'd1];
+  assign shift_wide        = {band_shift, 10'd0};
+
   // A slow ring goes up in band and a fast one down
-  assign restart_wanted    = wanted_low ? 22'(wanted + $signed(band_shift)) : 22'(wanted - $signed(band_shift));
+  assign restart_wanted    = wanted_low ? 22'(wanted + $signed(shift_wide)) : 22'(wanted - $signed(shift_wide));
   assign restart_band_wide = wanted_low ? {1'b0, band} + 7'(band_steps) : {1'b0, band} - 7'(band_steps);
-  assign band_step_fits    = beyond_loads <= band_shift && !restart_band_wide[6];
+  assign band_step_fits    = !over[BAND_STEPS_MAX - 1] && !restart_band_wide[6];
+
+  // The ring is taken as too slow where the aid points below the range, or
+  // otherwise where the integrator lies in the lower half of it.
+  logic slow;
+
+  assign slow = aid_seen ? wanted_low : !integrator[19];
 
   // An integrator held at a rail moves one band the same way
   logic [6:0]  rail_band_wide;
@@ -194,7 +209,7 @@ module sequencer #(
   logic        rail_step_fits;
 
   assign rail_band_wide  = (integrator == '0) ? {1'b0, band} + 7'd1 : {1'b0, band} - 7'd1;
-  assign rail_integrator = (integrator == '0) ? band_loads[19:0] : RAIL_HIGH - band_loads[19:0];
+  assign rail_integrator = (integrator == '0) ? {band_loads[9:0], 10'd0} : RAIL_HIGH - {band_loads[9:0], 10'd0};
   assign rail_step_fits  = !rail_band_wide[6];
 
   // ----------------------------------------------------------------------------
@@ -266,9 +281,13 @@ module sequencer #(
       restart_band       <= '0;
       restart_integrator <= '0;
       restart_pending    <= 1'b0;
+      aid_seen           <= 1'b0;
+      wanted             <= '0;
     end else begin
       table_clear_all <= 1'b0;
       table_clear     <= 1'b0;
+      aid_seen        <= aid_beyond;
+      wanted          <= $signed(aid_wanted);
 
       if (!enable) begin
         state            <= IDLE;
@@ -365,7 +384,7 @@ module sequencer #(
               // starts a search.
               saturate_count <= rail ? saturate_count + 5'd1 : '0;
               cycle_count    <= locked ? '0 : cycle_count + 10'd1;
-              if (aid_beyond && band_step_fits) begin
+              if (aid_seen && band_step_fits) begin
                 // Stop, and start again in the band that the aid points to
                 restart_band       <= restart_band_wide[5:0];
                 restart_integrator <= restart_wanted[19:0];
@@ -378,7 +397,7 @@ module sequencer #(
                 restart_pending    <= 1'b1;
                 dco_arm            <= 1'b0;
                 state              <= START;
-              end else if ((aid_beyond || saturate_count == 5'(SATURATE_CYCLES - 1)
+              end else if ((aid_seen || saturate_count == 5'(SATURATE_CYCLES - 1)
                             || cycle_count == 10'(ACQUIRE_LIMIT - 1)) && !research_blocked) begin
                 // Search this ratio again, upward from the band in use where
                 // the fine code rests at zero and the ring is too slow for it.
