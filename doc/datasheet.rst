@@ -333,6 +333,24 @@ largest \|Δt\| held in gear 3, N = 8 and 15         0.85, 0.85 ps      0.65, 0.
 and time to \|Δt\| within 25 ps
 ==================================================  =================  =================  =================
 
+The logic that counts the fb edges of every cycle and steps the integrator
+on slips (sections 4.1 and 4.5) was run in the model bench at commit 782eab6
+(``signoff sim signoff/woltile.toml model`` at each corner). Its figures are
+given in the following table.
+
+==================================================  =================  =================  =================
+figure (model), commit 782eab6                      tt                 ss                 ff
+==================================================  =================  =================  =================
+relock and DVFS lock                                57.5, 55 ns        57.5, 55 ns        57.5, 55 ns
+relock, first edge up to one DCO period late        112.5 ns           155.0 ns           67.5 ns
+relock with entries 1 and 3 % stale                 315, 352.5 ns      337.5, 357.5 ns    287.5, 367.5 ns
+DVFS 15 to 8 and back with entries 1 and 3 %        312.5, 350 ns      335, 355 ns        285, 707.5 ns
+stale
+1 % frequency step in gear 3, unlocked cycles       214, 582.5 ns      220, 1385 ns       201, 542.5 ns
+and time to \|Δt\| within 25 ps
+cycles locked on a ring more than 0.25 % off        0                  0                  0
+==================================================  =================  =================  =================
+
 The relock, DVFS lock time, DVFS frequency error and overshoot carry rows of
 their own (section 5). Sequences with larger disturbances are listed in
 section 12.
@@ -747,11 +765,9 @@ route violations.
 
 Three rows are not met in the clean-clone run of .ci/run on commit abd51c4.
 
-* logic_bench. The logic bench fails one of its 73 checks, the relock from
-  entries 3 % stale within 600 ns. Such an entry relocks only through a new
-  band search, 1760 cycles (4.40 µs) after the ring fires. A bang-bang TDC
-  cannot tell a fast ring from a slow one once the error moves more than
-  about three Tres a cycle.
+* logic_bench was missed in that run, by the relock from entries 3 % stale
+  within 600 ns. With the frequency aid of section 4.5 the bench passes 91 of
+  91 checks at commit 782eab6, which the next CI run must confirm.
 * tres_tracking at ff. Tres settles 16.31 % (white) and 18.65 % (flicker)
   above 1.5·σΔt. The row was met at 14.40 % before the noise sizes came from
   the corrected jitter estimate and the model's TDC decided on the time error
@@ -804,9 +820,11 @@ in parentheses.
   89a0b63, against a nominal Tres of 3.6 ps and the 0.5 to 1 ps that tracking
   reaches. The worst seed's flag offset would raise the Tres error to 80.6 to
   353.6 % (section 6.3). The ports carry no arbiter trim.
-* Stale entries (review2_stale_codes). Entries 3 % stale do not relock within 1.5 µs at any corner
-  on the model, and a DVFS step with entries 3 % stale locks after 2.45 µs at
-  tt and not within 3 µs at ss and ff (CI run of 89a0b63).
+* Stale entries (review2_stale_codes). The model bench runs entries 1 and 3 %
+  stale in the slow direction only, which relock in 287.5 to 367.5 ns at
+  commit 782eab6 (section 4.7). Entries +3, ±6 and ±9 % stale run in the
+  logic bench alone, where they relock in 252.5 to 397.5 ns without a band
+  search.
 * Supply step (review2_supply_step). A 1 % frequency step in gear 3 loses lock and relocks through
   gear 0 with 249 to 275 unlocked cycles (section 4.7, CI run of 89a0b63),
   so a 1 % supply step costs a relock.

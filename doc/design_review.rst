@@ -323,9 +323,14 @@ or run that covers it.
        sign-change and sum rules, so ``locked`` rose on a ring 5 to 7 % off
        and stayed high, and no new search started.
      - product fault
-     - Not fixed yet (pending ``review3_false_lock``).
-     - None yet. Stale-code cases of ±3, ±6 and ±9 % with
-       ``false_lock_cycles`` are to come in the logic and model benches.
+     - Fixed. Lock needs one fb edge in every cycle of its window, counted
+       on the falling reference edge; a cycle with none or two is a slip in
+       every gear; the rail counter runs whatever ``locked`` reads; a lock
+       that has not come within 1024 cycles starts a search (failure note
+       1.32).
+     - Logic bench cases (k) stale by ±3, ±6 and ±9 %, and
+       ``false_lock_cycles`` over every case of the logic bench and of the
+       model bench at each corner, which must read 0.
    * - B2
      - The flag arbiter moves -5.0 to +6.9 ps over 32 seeds against a Tres
        near 0.8 ps, so Tres misses 1.5·σΔt on most mismatched dies.
@@ -337,8 +342,15 @@ or run that covers it.
      - A die that cooled in standby (ring 3 % fast) relocked in 27 µs through
        a search from band 0.
      - product fault
-     - Not fixed yet (pending ``review2_stale_codes``, ``standby``).
-     - Model bench ``*_stale3`` cases in the slow direction only.
+     - Fixed for the relock: each slip steps the integrator by the error
+       that the slip rate gives, and an error beyond the fine range restarts
+       the ring up to seven bands away without a search (failure note 1.33).
+       Entries are not yet shifted by the drift at standby (pending
+       ``standby``).
+     - Logic bench cases (k) stale by ±3, ±6 and ±9 %, each printing its
+       lock time and whether a search ran; model bench ``*_stale1`` and
+       ``*_stale3`` cases in the slow direction (pending
+       ``review2_stale_codes`` for the rest).
    * - B4
      - Model agreement is taken within the quarter-step band, where every
        cycle reads +3 and the proportional path alone slews, so transistors
@@ -404,8 +416,11 @@ or run that covers it.
        gears' own ±15 ps limit cycle once tracking has brought Tres near
        0.8 ps.
      - product fault
-     - Not fixed yet (pending ``review3_false_lock``).
-     - None yet.
+     - Fixed. The code pattern judges slips in gear 3 alone; the first gears
+       take slips from the fb edge count only.
+     - Logic bench cases (a), (i), (j) and (k), which lock through the first
+       gears; the relock with Tres near code 3 and tracking noise is not run
+       yet (pending ``relock_tracked_tres``).
    * - B12
      - Shifting entries by the integrator drift loses the drift at every
        re-search, so a ring ramped -11 % at N = 15 and stepped to N = 8 times

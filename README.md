@@ -66,7 +66,7 @@ listed in the following table.
 | dvfs_lock | ≤ 600 ns | 47.5 | 47.5 | 47.5 | model | model |
 | dvfs_frequency | ≤ 0.1 % | 0.0014 | 0.0004 | 0.0019 | model | model |
 | dvfs_overshoot | ≤ 1.02 | 1.0068 | 1.0066 | 1.0024 | model | model |
-| logic_bench | 0 failures | 1 (not met) | | | logic bench | logic |
+| logic_bench | 0 failures | 1 (not met); 0 of 91 at commit 782eab6 | | | logic bench | logic |
 | logic_reset | 0 unknown outputs | 0 | | | logic bench | logic |
 | tres_tracking | ≤ 15 % | 12.48 | 7.20 | 18.65 (not met) | model | tracking |
 | centre_offset | ≤ 2.5 ps | 1.687 | 2.263 | 1.306 | schematic | tdc_mismatch |
@@ -74,9 +74,10 @@ listed in the following table.
 | ring_fom_bound (the project's own) | ≥ 0 dB | -0.96 (not met) | | | estimate from the schematic | jitter |
 | setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | +0.0419 ns, +0.0036 ns, 0 | | | routed logic | flow |
 
-The one failed check of the logic bench is a relock from entries 3 % stale,
-which takes 4.40 µs through a new band search against the bench's own bound of
-600 ns (section 3.3).
+The one failed check of the logic bench in that run was a relock from entries
+3 % stale, which took 4.40 µs through a new band search against the bench's
+own bound of 600 ns. With the frequency aid of section 3.2 every stale case
+relocks within 400 ns (section 3.3).
 
 ### 2.2 Transistor loop
 
@@ -127,7 +128,10 @@ calibrates all eight N, relocks from standby at N = 15, steps N from 15 to 8
 and back, holds each N for 5 µs past the last gear shift, and repeats relock
 and DVFS with stale codes, a late first edge, a 1 % frequency step in
 tracking, and steps of the ring 2 % slower and 2 % faster in tracking. The
-figures without a row of their own are given in the following table.
+figures without a row of their own are given in the following table, from
+the CI run named in section 2 unless a row names commit 782eab6, whose rows
+come from `signoff sim signoff/woltile.toml model` at each corner. That
+commit's relock and DVFS rows read 57.5 and 55 ns at every corner.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -137,6 +141,13 @@ figures without a row of their own are given in the following table.
 | DVFS with codes 1 % stale | 307.5 ns | 335 ns | 280 ns |
 | relock with codes 3 % stale | no lock in 1.5 µs | no lock in 1.5 µs | no lock in 1.5 µs |
 | DVFS with codes 3 % stale | 2.43 µs | no lock in 3 µs | no lock in 3 µs |
+| relock with codes 3 % stale, commit 782eab6 | 352.5 ns | 357.5 ns | 367.5 ns |
+| DVFS with codes 3 % stale, commit 782eab6 | 350 ns | 355 ns | 707.5 ns |
+| cycles locked on a ring more than 0.25 % off, commit 782eab6 | 0 | 0 | 0 |
+| 1 % step in tracking, commit 782eab6 | 214, 582.5 ns | 220, 1385 ns | 201, 542.5 ns |
+| 2 % slower in tracking, commit 782eab6 | 223, 540 ns | 224, 540 ns | 225, 540 ns |
+| 2 % faster in tracking, commit 782eab6 | 150, 317.5 ns | 150, 325 ns | 121, 297.5 ns |
+| relock, first edge up to one DCO period late, commit 782eab6 | 112.5 ns | 155 ns | 67.5 ns |
 | largest \|dt\| over 5 µs in tracking, N = 8 and 15 | 0.40, 0.54 ps | 0.34, 0.89 ps | 2.78, 0.58 ps |
 | unlocked cycles in those 5 µs | 0 | 0 | 0 |
 | 1 % step in tracking: unlocked cycles, settled within 25 ps after | 273, 1452.5 ns | 281, 1612.5 ns | 259, 740 ns |
@@ -470,17 +481,28 @@ integrator, start trim and ratio of the new N, and the ring fires on the
 following edge, so the output is held low for two reference periods less the
 stop delay of the ring. The gears restart from gear 0.
 
-**Loss of lock.** Lock is lost when the code sum over 256 cycles exceeds
-LOSS_THRESHOLD, or when the time error slips through half a reference period,
-which the logic sees as a step between the flag and the early code in one
-cycle. Both are ignored while CONTROL.loss_enable is clear. The loop returns
-to gear 0 with the ring running. Where the integrator then stays at either
-end of its range for 16 cycles, the entry of that N is cleared and a band
-search of that N alone runs as in a cold start, with cal_busy set. It starts
-from the band in use where the integrator sits at zero, and from band 0 where
-it sits at the top. When the search and its trim restarts end, the loop
-starts again from the new entry. A search that fails is not repeated until
-the loop is disabled or a cold start runs.
+**Lock and loss of lock.** Lock needs two sign changes and a code sum within
+LOCK_THRESHOLD over 16 cycles, and one feedback edge in every one of those
+cycles, counted on the falling clk_ref edge. A cycle with no fb edge or two
+is a slip, which drops lock in every gear. In gear 3 lock is also lost on a
+step from the flag to the early code confirmed by two more early codes, or
+when the code sum over 256 cycles exceeds LOSS_THRESHOLD; these two rules are
+ignored while CONTROL.loss_enable is clear. The loop returns to gear 0 with
+the ring running.
+
+**Frequency aid.** While lock is not held, each slip moves the integrator by
+896 / Δ fine loads toward the target, Δ being the cycles since the last slip
+the same way (twice the cycles since the start for the first one). Where
+that step would leave the fine range, or the integrator rests at either end
+of it for 16 cycles, the ring is stopped for one cycle and started again up
+to seven bands away (one band for a rail), with the integrator moved by
+about 180 / N loads a band. A band search of that N alone, with cal_busy
+set and the entry cleared, runs where more than seven bands would be needed
+or where lock has not come within 1024 cycles of a start. It starts from the
+band in use where the ring is too slow and 16 bands lower where it is too
+fast. When the search and its trim restarts end, the loop starts again from
+the new entry. A search that fails is not repeated until the loop is
+disabled or a cold start runs.
 
 **Failed calibration.** Where the top band still counts short of the target
 by more than one band step, or the integrator reaches either end of its range
@@ -502,22 +524,21 @@ table.
 
 | case | result |
 |---|---|
-| cold start of all eight N | 38.0 µs (15 202 reference cycles) |
-| stored entries against N × 400 MHz | within 0.0129 %, each in the nearer bracketing band and at trim 3 |
+| cold start of all eight N | 38.1 µs (15 223 reference cycles) |
+| stored entries against N × 400 MHz | within 0.0068 %, each in the nearer bracketing band and at trim 3 |
 | highest ring frequency during the cold start | 6.019 GHz (one band step above 6.0 GHz is 6.095 GHz) |
-| relock from standby | 42.5 ns (17 cycles) after the ring fires |
-| DVFS 15 → 8 and 8 → 15 | ring stopped for 2 periods, lock 47.5 ns (19 cycles) after the write, highest 6.012 GHz |
-| 1 % frequency step in tracking | loss of lock 52 cycles after the step, relock 260 cycles after the loss |
-| relock with entries 1 % stale | 275 ns (110 cycles) |
-| relock with entries 3 % stale | 4.40 µs (1760 cycles), through a new band search |
-| failed checks | 1 of 73 |
-| CPU time | 106.8 s |
+| relock from standby | 50 ns (20 cycles) after the ring fires |
+| DVFS 15 → 8 and 8 → 15 | ring stopped for 2 periods, lock 55 ns (22 cycles) after the write, highest 6.014 GHz |
+| 1 % frequency step in tracking | loss of lock 54 cycles after the step, relock 240 cycles after the loss |
+| relock with entries +1, −3 and +3 % stale | 280, 330 and 337.5 ns, no band search |
+| relock with entries −6, +6, −9 and +9 % stale | 340, 397.5, 252.5 and 287.5 ns, no band search |
+| cycles locked on a ring more than 0.25 % off, every case | 0 |
+| failed checks | 0 of 91 |
+| CPU time | 143.8 s |
 
-The failed check stays in the bench and is listed in
-`tests/logic_misses.txt`. Entries 3 % stale relock only after a new band
-search, because the time error then moves about 75 ps a cycle, and a
-bang-bang TDC cannot tell a fast ring from a slow one once the error moves
-more than about three Tres a cycle.
+The run is `vvp` of the bench built from commit 782eab6. The stale cases
+restart the ring from an entry that the case has made stale by scaling the
+model ring, and put the scale back in standby afterwards.
 
 The gear sweep (`make gear-sweep`) starts the loop at every N from 8 to 15
 with the fine step at 0.09 and 0.14 % a load, Tres at code 127 of 14 and
