@@ -223,8 +223,11 @@ The approach lasts from a start until the code first changes sign, for at
 most 8 cycles. The step out of gear 0, and every return to it, loads the
 integrator with the mean fine word of the last 16 cycles. The other steps
 keep the integrator. Lock is declared when the code has changed sign at
-least twice in 16 cycles and their code sum lies within LOCK_THRESHOLD. The
-resolution loop runs only in gear 3. It counts flags in a 3-bit saturating
+least twice in 16 cycles, their code sum lies within LOCK_THRESHOLD, and
+every one of those cycles held exactly one feedback edge. The logic counts
+the fb edges of each reference cycle on the falling clk_ref edge, half a
+period away from the fb edges of a settled loop, so the verdict comes two
+cycles after the code window. The resolution loop runs only in gear 3. It counts flags in a 3-bit saturating
 counter over windows of 2000 reference cycles, adds the count less 3 to a
 Tres accumulator with one fraction bit, and holds for one window after any
 gear change.
@@ -275,17 +278,31 @@ gear 0.
 4.5 Loss of lock and relock
 ---------------------------
 
-Lock is lost when the code sum over 256 cycles exceeds LOSS_THRESHOLD, or
-when the time error slips through half a reference period, which the logic
-sees as a step between the flag and the early code in one cycle. Both are
-ignored while CONTROL.loss_enable is clear. The loop returns to gear 0 with
-the ring running. Where the integrator then stays at either end of its range
-for 16 cycles, the entry of that N is cleared and a band search of that N
-alone runs with cal_busy set. It starts from the band in use where the
-integrator sits at zero and from band 0 where it sits at the top. When the
-search and its trim restarts end, the loop starts again from the new entry.
-A search that fails is not repeated until the loop is disabled or a cold
-start runs.
+Lock is lost in every gear when a reference cycle holds no feedback edge or
+two, which is a slip of the time error through half a reference period. In
+gear 3 a step between the flag and the early code in one cycle, confirmed by
+two more codes on the far side, is also taken as a slip, and lock is lost
+when the code sum over 256 cycles exceeds LOSS_THRESHOLD. These two code
+rules are ignored while CONTROL.loss_enable is clear. The loop returns to
+gear 0 with the ring running.
+
+While lock is not held, each slip moves the integrator toward the ring's
+target by 896 / Δ fine loads, Δ being the cycles since the last slip the
+same way (twice the cycles since the start for the first slip), because a
+ring off by a fraction e of its target slips every 1/e cycles. Where that
+step would take the integrator beyond its range, the ring is stopped for one
+cycle and started again up to seven bands away, with the integrator moved
+by about 180 / N fine loads a band. Where the integrator stays at either end
+of its range for 16 cycles, locked or not, the ring starts again one band
+the same way. The entry of that N is not changed by either.
+
+A band search of that N alone runs with cal_busy set, after the entry is
+cleared, where the step would need more than seven bands or pass band 0 or
+63, or where lock has not come within 1024 cycles of a start. The search starts from the band in
+use where the ring is too slow and 16 bands lower where it is too fast. When
+the search and its trim restarts end, the loop starts again from the new
+entry. A search that fails is not repeated until the loop is disabled or a
+cold start runs.
 
 4.6 Failed calibration
 ----------------------
@@ -314,6 +331,24 @@ DVFS 15 to 8 and back with entries 1 % stale        307.5 ns           330 ns   
 largest \|Δt\| held in gear 3, N = 8 and 15         0.85, 0.85 ps      0.65, 0.37 ps      1.63, 0.86 ps
 1 % frequency step in gear 3, unlocked cycles       262, 752.5 ns      275, 1617.5 ns     249, 715 ns
 and time to \|Δt\| within 25 ps
+==================================================  =================  =================  =================
+
+The logic that counts the fb edges of every cycle and steps the integrator
+on slips (sections 4.1 and 4.5) was run in the model bench at commit 782eab6
+(``signoff sim signoff/woltile.toml model`` at each corner). Its figures are
+given in the following table.
+
+==================================================  =================  =================  =================
+figure (model), commit 782eab6                      tt                 ss                 ff
+==================================================  =================  =================  =================
+relock and DVFS lock                                57.5, 55 ns        57.5, 55 ns        57.5, 55 ns
+relock, first edge up to one DCO period late        112.5 ns           155.0 ns           67.5 ns
+relock with entries 1 and 3 % stale                 315, 352.5 ns      337.5, 357.5 ns    287.5, 367.5 ns
+DVFS 15 to 8 and back with entries 1 and 3 %        312.5, 350 ns      335, 355 ns        285, 707.5 ns
+stale
+1 % frequency step in gear 3, unlocked cycles       214, 582.5 ns      220, 1385 ns       201, 542.5 ns
+and time to \|Δt\| within 25 ps
+cycles locked on a ring more than 0.25 % off        0                  0                  0
 ==================================================  =================  =================  =================
 
 The relock, DVFS lock time, DVFS frequency error and overshoot carry rows of
@@ -739,11 +774,9 @@ route violations.
 
 Three rows are not met in the clean-clone run of .ci/run on commit abd51c4.
 
-* logic_bench. The logic bench fails one of its 73 checks, the relock from
-  entries 3 % stale within 600 ns. Such an entry relocks only through a new
-  band search, 1760 cycles (4.40 µs) after the ring fires. A bang-bang TDC
-  cannot tell a fast ring from a slow one once the error moves more than
-  about three Tres a cycle.
+* logic_bench was missed in that run, by the relock from entries 3 % stale
+  within 600 ns. With the frequency aid of section 4.5 the bench passes 91 of
+  91 checks at commit 782eab6, which the next CI run must confirm.
 * tres_tracking at ff was missed in that run, at 16.31 % (white) and
   18.65 % (flicker). With one more fin on the flag's base load the row reads
   2.30, 9.76 and 7.32 % at tt, ss and ff (section 6.3), which the next CI run
@@ -798,9 +831,11 @@ in parentheses.
   89a0b63, against a nominal Tres of 3.6 ps and the 0.5 to 1 ps that tracking
   reaches. The worst seed's flag offset would raise the Tres error to 80.6 to
   353.6 % (section 6.3). The ports carry no arbiter trim.
-* Stale entries (review2_stale_codes). Entries 3 % stale do not relock within 1.5 µs at any corner
-  on the model, and a DVFS step with entries 3 % stale locks after 2.45 µs at
-  tt and not within 3 µs at ss and ff (CI run of 89a0b63).
+* Stale entries (review2_stale_codes). The model bench runs entries 1 and 3 %
+  stale in the slow direction only, which relock in 287.5 to 367.5 ns at
+  commit 782eab6 (section 4.7). Entries +3, ±6 and ±9 % stale run in the
+  logic bench alone, where they relock in 252.5 to 397.5 ns without a band
+  search.
 * Supply step (review2_supply_step). A 1 % frequency step in gear 3 loses lock and relocks through
   gear 0 with 249 to 275 unlocked cycles (section 4.7, CI run of 89a0b63),
   so a 1 % supply step costs a relock.
