@@ -124,7 +124,6 @@ module sequencer #(
   logic [2:0]  ratio_next;
 
   assign rail         = integrator == '0 || integrator == RAIL_HIGH;
-
   assign acquire_fail = rail || cycle_count == 10'(ACQUIRE_LIMIT - 1);
   assign ratio_next   = ratio_written ? ratio_written_value : ratio_target;
   assign ratio_step   = ratio_next != ratio;
@@ -339,9 +338,9 @@ module sequencer #(
           START: begin
             dco_arm         <= 1'b1;
             restart_pending <= 1'b0;
-            saturate_count <= '0;
-            cycle_count    <= '0;
-            state          <= FIRE;
+            saturate_count  <= '0;
+            cycle_count     <= '0;
+            state           <= FIRE;
             if (acquiring) begin
               band       <= chosen_band;
               ratio      <= cal_index;
@@ -379,9 +378,8 @@ module sequencer #(
                 state           <= TRIM_START;
               end
             end else begin
-              // A loop that slips through its window holds no rail, so a
-              // lock that has not come within the acquisition limit also
-              // starts a search.
+              // A loop that slips holds no rail, so a lock that has not come
+              // within the acquisition limit also starts a search.
               saturate_count <= rail ? saturate_count + 5'd1 : '0;
               cycle_count    <= locked ? '0 : cycle_count + 10'd1;
               if (aid_seen && band_step_fits) begin
@@ -392,6 +390,7 @@ module sequencer #(
                 dco_arm            <= 1'b0;
                 state              <= START;
               end else if (saturate_count == 5'(SATURATE_CYCLES - 1) && rail_step_fits) begin
+                // Integrator held at a rail: one band the same way
                 restart_band       <= rail_band_wide[5:0];
                 restart_integrator <= rail_integrator;
                 restart_pending    <= 1'b1;
@@ -400,9 +399,8 @@ module sequencer #(
               end else if ((aid_seen || saturate_count == 5'(SATURATE_CYCLES - 1)
                             || cycle_count == 10'(ACQUIRE_LIMIT - 1)) && !research_blocked) begin
                 // Search this ratio again, upward from the band in use where
-                // the fine code rests at zero and the ring is too slow for it.
-                // Otherwise the search starts 16 bands lower, about 9 % of
-                // frequency at 6.0 GHz and 17 % at 3.2 GHz.
+                // the ring is too slow, and otherwise from 16 bands lower,
+                // about 9 % of frequency at 6.0 GHz and 17 % at 3.2 GHz.
                 state       <= SEARCH_ARM;
                 mode        <= RESEARCH;
                 dco_arm     <= 1'b0;
