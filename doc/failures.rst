@@ -349,6 +349,27 @@ moved by about 180 / N loads a band, instead of running a band search. A
 search, where one is still needed, starts 16 bands below the band in use
 after the top rail.
 
+1.34 Feedback edges of the logic bench's model miscounted a band search
+-----------------------------------------------------------------------
+
+The logic bench's per-cycle model first gave each reference cycle the fb
+edges that its wrapped time error implies, one a cycle less one at each slip
+of the ring being slow. That holds only while the ring drifts less than half
+a reference period a cycle. A band search runs the ring at ratio 15 from
+2.5 to 8.6 GHz, far off that, and the band counter read about a quarter of
+the true count, so every cold-start entry went wrong. The model now runs the
+divided clock free from the firing edge while a search counts, and gives
+per-cycle edges otherwise.
+
+1.35 A restart seen as a slip
+-----------------------------
+
+The edge count's synchroniser still held two cycles from before a start when
+the loop began to run, so the stopped cycle read as a slip right after a
+band restart, and the frequency aid took it as a first slip two cycles from
+the start, a step of the whole fine range. The count now waits two falling
+edges after run rises before it judges a cycle.
+
 2. Phase model
 ==============
 
