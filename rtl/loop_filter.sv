@@ -23,6 +23,7 @@ module loop_filter (
 
   localparam int          GEAR1_CYCLES = 48;
   localparam int          GEAR2_CYCLES = 96;
+  localparam int          RIDE_CYCLES  = 16;
   localparam logic [19:0] WORD_MAX     = '1;
 
   // ----------------------------------------------------------------------------
@@ -145,6 +146,19 @@ module loop_filter (
   logic       gear_step;
   logic       load_mean;
 
+  // A frequency step in lock gives a run of outer codes of one sign, which
+  // the later gears cannot follow before the phase slips. After RIDE_CYCLES
+  // of them the loop falls back to gear 0 with lock held, and stays there
+  // until the code turns.
+  logic [4:0] run_count;
+  logic       run_sign;
+  logic       outer;
+  logic       ride_back;
+  logic       riding;
+
+  assign outer     = code == 3'sd3 || code == -3'sd3;
+  assign ride_back = gear != 2'd0 && locked && run_count == 5'(RIDE_CYCLES);
+
   // Only the step out of the first gear and a fall back into it load the
   // 16-cycle mean. Later the integrator is nearer the ring frequency than a
   // mean that also carries the phase change over its window.
@@ -154,12 +168,12 @@ module loop_filter (
     gear_next       = gear;
     gear_count_next = (gear_count == 7'd0) ? 7'd0 : gear_count - 7'd1;
     gear_step       = 1'b0;
-    if (gear != 2'd0 && !locked) begin
+    if (gear != 2'd0 && (!locked || ride_back)) begin
       gear_next = 2'd0;
       gear_step = 1'b1;
     end else begin
       case (gear)
-        2'd0: if (locked) begin
+        2'd0: if (locked && !riding) begin
           gear_next       = 2'd1;
           gear_count_next = 7'(GEAR1_CYCLES - 1);
           gear_step       = 1'b1;
@@ -195,6 +209,9 @@ module loop_filter (
       fine        <= '0;
       history     <= '0;
       history_sum <= '0;
+      run_count   <= '0;
+      run_sign    <= 1'b0;
+      riding      <= 1'b0;
     end else if (load) begin
       approach       <= 1'b1;
       approach_count <= 3'd7;
@@ -207,7 +224,23 @@ module loop_filter (
       fine        <= thermometer(preset[19:14]);
       history     <= {16{preset}};
       history_sum <= {preset, 4'b0000};
+      run_count   <= '0;
+      run_sign    <= 1'b0;
+      riding      <= 1'b0;
     end else if (run) begin
+      if (gear_step || !outer)
+        run_count <= '0;
+      else if (run_count == '0 || code[2] == run_sign)
+        run_count <= (run_count == 5'(RIDE_CYCLES)) ? run_count : run_count + 5'd1;
+      else
+        run_count <= 5'd1;
+      if (outer)
+        run_sign <= code[2];
+      if (ride_back)
+        riding <= 1'b1;
+      else if (!locked || code[2] != run_sign)
+        riding <= 1'b0;
+
       seen        <= 1'b1;
       last_sign   <= code[2];
       approach_count <= approach_count - 3'd1;
@@ -233,6 +266,8 @@ module loop_filter (
     end else begin
       gear       <= 2'd0;
       gear_count <= 7'd0;
+      run_count  <= '0;
+      riding     <= 1'b0;
     end
   end
 

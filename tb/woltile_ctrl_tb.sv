@@ -787,11 +787,18 @@ module woltile_ctrl_tb;
   endtask
 
   // ----------------------------------------------------------------------------
-  // (l) loss of lock from a frequency step
+  // (l) frequency step in tracking
   // ----------------------------------------------------------------------------
 
-  task automatic case_loss(input real step_size);
-    int    track_cycle, step_cycle, lost, taken, drops;
+  // The ring is scaled in gear 3. A 1 % step must ride through with lock
+  // held, and a 2 % step must settle within 2 us; the settling time runs
+  // until |dt| stays within 25 ps.
+  localparam int  STEP_WINDOW = 2000;
+  localparam int  STEP_LIMIT  = 800;
+  localparam real STEP_BAND   = 25.0;
+
+  task automatic case_step(input real step_size, input bit ride);
+    int    track_cycle, step_cycle, unlocked, settled;
     real   mean, error, base;
     string label;
 
@@ -802,33 +809,34 @@ module woltile_ctrl_tb;
     while (!(locked && gear == 2'd3 && !cal_busy) && cycle < track_cycle) step();
     base                = harness.model.scale;
     harness.model.scale = base * (1.0 + step_size);
-    step_cycle  = cycle;
-    step_until  = cycle + STEP_SETTLE;
-    if (locked) begin
-      while (locked && cycle < step_cycle + RECOVER_LIMIT) step();
-      lost = locked ? -1 : cycle - step_cycle;
-    end else begin
-      lost = -1;
-    end
-    check({label, " declares loss of lock"}, lost >= 0,
-          $sformatf("lock lost %0d cycles after the step", lost));
-    wait_lock(cycle, RECOVER_LIMIT, taken);
-    drops = 0;
-    repeat (HOLD_CYCLES) begin
+    step_cycle = cycle;
+    step_until = cycle + STEP_SETTLE;
+    unlocked   = 0;
+    settled    = 0;
+    repeat (STEP_WINDOW) begin
       step();
-      if (!locked) drops++;
+      if (!locked) unlocked++;
+      if (abs_real(harness.model.phase_error) > STEP_BAND || !locked) settled = cycle - step_cycle;
     end
+    $display("      %s: %0d unlocked cycles, |dt| within %.0f ps from %0d cycles (%.1f ns) after the step",
+             label, unlocked, STEP_BAND, settled, settled * REF_PERIOD * 1.0e-3);
     mean_frequency(mean);
     error = mean / target_hz(ratio) - 1.0;
-    check({label, " relocks and holds"}, lost >= 0 && taken >= 0 && drops == 0 && abs_real(error) <= 0.001,
-          $sformatf("relocked %0d cycles after the loss, %0d unlocked cycles after, mean %+.4f %%",
-                    taken, drops, 100.0 * error));
+    if (ride)
+      check({label, " rides through with lock held"}, unlocked == 0,
+            $sformatf("%0d unlocked cycles", unlocked));
+    else
+      check({label, " settles within 2 us"}, settled <= STEP_LIMIT,
+            $sformatf("%0d cycles, %0d unlocked", settled, unlocked));
+    check({label, " frequency within 0.1 % after"}, locked && abs_real(error) <= 0.001,
+          $sformatf("locked %0d, 16-cycle mean %+.4f %%", locked, 100.0 * error));
 
     // Step back, so the table entry matches the ring again for later cases
     harness.model.scale = base;
     step_cycle = cycle;
     step_until = cycle + STEP_SETTLE;
     while (!(locked && gear == 2'd3 && !cal_busy) && cycle < step_cycle + CAL_TIMEOUT) step();
+    repeat (STEP_SETTLE) step();
   endtask
 
   // ----------------------------------------------------------------------------
@@ -876,7 +884,12 @@ module woltile_ctrl_tb;
         case_dvfs(0);
         case_dvfs(7);
       end
-      if (selected(group("l"))) case_loss(0.01);
+      if (selected(group("l"))) begin
+        case_step(0.01,  1'b1);
+        case_step(-0.01, 1'b1);
+        case_step(0.02,  1'b0);
+        case_step(-0.02, 1'b0);
+      end
       if (selected(group("k"))) begin
         case_stale(0.01,  DVFS_LIMIT,  "600 ns");
         case_stale(-0.03, DVFS_LIMIT,  "600 ns");
