@@ -220,8 +220,12 @@ gear  proportional β                  integral α                       length
 ====  ==============================  ===============================  ==================
 
 The approach lasts from a start until the code first changes sign, for at
-most 8 cycles. The step out of gear 0, and every return to it, loads the
-integrator with the mean fine word of the last 16 cycles. The other steps
+most 8 cycles. A run of 16 outer codes (±3) of one sign in gears 1 to 3
+returns the loop to gear 0 with lock held, because the later gears cannot
+follow a frequency step of 1 % before the phase slips. The loop stays in
+gear 0 until the code changes sign, then climbs the gears again. The step
+out of gear 0, and every return to it, loads the integrator with the mean
+fine word of the last 16 cycles. The other steps
 keep the integrator. Lock is declared when the code has changed sign at
 least twice in 16 cycles, their code sum lies within LOCK_THRESHOLD, and
 every one of those cycles held exactly one feedback edge. The logic counts

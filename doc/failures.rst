@@ -370,6 +370,17 @@ band restart, and the frequency aid took it as a first slip two cycles from
 the start, a step of the whole fine range. The count now waits two falling
 edges after run rises before it judges a cycle.
 
+1.36 A 1 % step in tracking cost a relock
+----------------------------------------
+
+At N = 15 a 1 % frequency step moves the time error 25 ps a cycle, while the
+tracking gear corrects about 0.01 % a cycle, so the phase slipped after
+about 50 cycles, lock fell, and the loop relocked through the first gear
+200 to 280 cycles later. The gears now fall back to gear 0 with lock held on
+a run of 16 outer codes of one sign, and climb again once the code turns.
+In the logic bench a step of ±1 % then settles with no unlocked cycle, and
+±2 % within 660 ns after a relock.
+
 2. Phase model
 ==============
 

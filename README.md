@@ -490,6 +490,11 @@ when the code sum over 256 cycles exceeds LOSS_THRESHOLD; these two rules are
 ignored while CONTROL.loss_enable is clear. The loop returns to gear 0 with
 the ring running.
 
+**Ride-through.** A run of 16 outer codes (±3) of one sign in gears 1 to 3
+sends the loop back to gear 0 with lock held, and it stays there until the
+code changes sign, so a 1 % frequency step in tracking is pulled in before
+the phase slips.
+
 **Frequency aid.** While lock is not held, each slip moves the integrator by
 896 / Δ fine loads toward the target, Δ being the cycles since the last slip
 the same way (twice the cycles since the start for the first one). Where
