@@ -779,8 +779,8 @@ route violations.
 Three rows are not met in the clean-clone run of .ci/run on commit abd51c4.
 
 * logic_bench was missed in that run, by the relock from entries 3 % stale
-  within 600 ns. With the frequency aid of section 4.5 the bench passes 91 of
-  91 checks at commit 782eab6, which the next CI run must confirm.
+  within 600 ns. With the frequency aid of section 4.5 the bench passes 97 of
+  97 checks at commit cf824ba, which the next CI run must confirm.
 * tres_tracking at ff was missed in that run, at 16.31 % (white) and
   18.65 % (flicker). With one more fin on the flag's base load the row reads
   2.30, 9.76 and 7.32 % at tt, ss and ff (section 6.3), which the next CI run
@@ -838,8 +838,8 @@ in parentheses.
 * Stale entries (review2_stale_codes). The model bench runs entries 1 and 3 %
   stale in the slow direction only, which relock in 287.5 to 367.5 ns at
   commit 782eab6 (section 4.7). Entries +3, ±6 and ±9 % stale run in the
-  logic bench alone, where they relock in 252.5 to 397.5 ns without a band
-  search.
+  logic bench alone, where they relock in 260 to 407.5 ns without a band
+  search (commit cf824ba).
 * Supply step (review2_supply_step). A 1 % frequency step in gear 3 loses lock and relocks through
   gear 0 with 249 to 275 unlocked cycles (section 4.7, CI run of 89a0b63),
   so a 1 % supply step costs a relock.

@@ -66,7 +66,7 @@ listed in the following table.
 | dvfs_lock | ≤ 600 ns | 47.5 | 47.5 | 47.5 | model | model |
 | dvfs_frequency | ≤ 0.1 % | 0.0014 | 0.0004 | 0.0019 | model | model |
 | dvfs_overshoot | ≤ 1.02 | 1.0068 | 1.0066 | 1.0024 | model | model |
-| logic_bench | 0 failures | 1 (not met); 0 of 91 at commit 782eab6 | | | logic bench | logic |
+| logic_bench | 0 failures | 1 (not met); 0 of 97 at commit cf824ba | | | logic bench | logic |
 | logic_reset | 0 unknown outputs | 0 | | | logic bench | logic |
 | tres_tracking | ≤ 15 % | 12.48 | 7.20 | 18.65 (not met) | model | tracking |
 | centre_offset | ≤ 2.5 ps | 1.687 | 2.263 | 1.306 | schematic | tdc_mismatch |
@@ -77,7 +77,7 @@ listed in the following table.
 The one failed check of the logic bench in that run was a relock from entries
 3 % stale, which took 4.40 µs through a new band search against the bench's
 own bound of 600 ns. With the frequency aid of section 3.2 every stale case
-relocks within 400 ns (section 3.3).
+relocks within 410 ns (section 3.3).
 
 ### 2.2 Transistor loop
 
@@ -534,14 +534,15 @@ table.
 | highest ring frequency during the cold start | 6.019 GHz (one band step above 6.0 GHz is 6.095 GHz) |
 | relock from standby | 50 ns (20 cycles) after the ring fires |
 | DVFS 15 → 8 and 8 → 15 | ring stopped for 2 periods, lock 55 ns (22 cycles) after the write, highest 6.014 GHz |
-| 1 % frequency step in tracking | loss of lock 54 cycles after the step, relock 240 cycles after the loss |
-| relock with entries +1, −3 and +3 % stale | 280, 330 and 337.5 ns, no band search |
-| relock with entries −6, +6, −9 and +9 % stale | 340, 397.5, 252.5 and 287.5 ns, no band search |
+| +1 and −1 % frequency step in tracking | no unlocked cycle, \|dt\| within 25 ps from 912.5 and 937.5 ns after the step |
+| +2 and −2 % frequency step in tracking | 158 and 228 unlocked cycles, \|dt\| within 25 ps from 472.5 and 642.5 ns |
+| relock with entries +1, −3 and +3 % stale | 285, 330 and 355 ns, no band search |
+| relock with entries −6, +6, −9 and +9 % stale | 337.5, 407.5, 260 and 285 ns, no band search |
 | cycles locked on a ring more than 0.25 % off, every case | 0 |
-| failed checks | 0 of 91 |
-| CPU time | 143.8 s |
+| failed checks | 0 of 97 |
+| CPU time | 183.3 s |
 
-The run is `vvp` of the bench built from commit 782eab6. The stale cases
+The run is `vvp` of the bench built from commit cf824ba. The stale cases
 restart the ring from an entry that the case has made stale by scaling the
 model ring, and put the scale back in standby afterwards.
 
