@@ -6,10 +6,8 @@ module lock_detect (
   input  logic              rst_n,
   input  logic              run,
   input  logic signed [2:0] code,
-  input  logic              flag,
   input  logic              fb_single,
   input  logic              fb_slip,
-  input  logic              tracking,
   input  logic              loss_enable,
   input  logic [7:0]        lock_threshold,
   input  logic [9:0]        loss_threshold,
@@ -115,25 +113,10 @@ module lock_detect (
 
   // A fast slip turns the code sign every few tens of cycles, because the TDC
   // wraps at half a reference period, so the code sum never trips. A cycle
-  // without one fb edge is a slip in every gear. In the tracking gear a step
-  // between the flag and the early code is also taken as a slip once two
-  // more codes on the far side confirm it, because white noise at Tres =
-  // 1.5 sigma alone gives such a step about once in 10,000 cycles. The first
-  // gears do not use the code pattern, because their own limit cycle at a
-  // tracked Tres of about 0.8 ps steps from the flag to the early code every
-  // few cycles.
-  logic       last_flag;
-  logic       slip_start;
-  logic       slip_down;
-  logic [1:0] slip_confirmed;
-  logic       slip_holds;
-  logic       slip;
-
-  assign slip_start = tracking
-                   && (($signed(history[0]) == 3'sd3 && last_flag && code == -3'sd3)
-                    || ($signed(history[0]) == -3'sd3 && code == 3'sd3 && flag));
-  assign slip_holds = slip_down ? code == -3'sd3 : code == 3'sd3;
-  assign slip       = tracking && slip_confirmed == 2'd2 && slip_holds;
+  // without one fb edge is a slip, in every gear. The code pattern of a wrap
+  // (the flag, then early codes) is not used, because white input noise at a
+  // tracked Tres near 1.4 sigma makes it often enough to hold the resolution
+  // loop off its windows.
 
   // ----------------------------------------------------------------------------
   // Registers
@@ -148,9 +131,6 @@ module lock_detect (
       locked          <= 1'b0;
       loss_count      <= '0;
       loss_sum        <= '0;
-      last_flag       <= 1'b0;
-      slip_down       <= 1'b0;
-      slip_confirmed  <= '0;
       clean_count     <= '0;
       lock_found_late <= '0;
     end else if (!run) begin
@@ -161,27 +141,15 @@ module lock_detect (
       locked          <= 1'b0;
       loss_count      <= '0;
       loss_sum        <= '0;
-      last_flag       <= 1'b0;
-      slip_down       <= 1'b0;
-      slip_confirmed  <= '0;
       clean_count     <= '0;
       lock_found_late <= '0;
     end else begin
-      last_flag       <= flag;
       lock_found_late <= {lock_found_late[0], lock_found};
 
       if (!fb_single)
         clean_count <= '0;
       else if (!clean)
         clean_count <= clean_count + 5'd1;
-
-      if (slip_confirmed != 2'd0 && slip_holds)
-        slip_confirmed <= (slip_confirmed == 2'd2) ? 2'd0 : slip_confirmed + 2'd1;
-      else if (slip_start) begin
-        slip_confirmed <= 2'd1;
-        slip_down       <= code == -3'sd3;
-      end else
-        slip_confirmed <= 2'd0;
 
       history      <= {history[14:0], code};
       lock_sum     <= lock_sum_next;
@@ -192,7 +160,7 @@ module lock_detect (
         locked     <= lock_found_late[1] && clean && fb_single;
         loss_count <= '0;
         loss_sum   <= '0;
-      end else if (fb_slip || (loss_enable && slip)) begin
+      end else if (fb_slip) begin
         locked     <= 1'b0;
         filled     <= '0;
         loss_count <= '0;
