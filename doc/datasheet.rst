@@ -283,12 +283,10 @@ gear 0.
 ---------------------------
 
 Lock is lost in every gear when a reference cycle holds no feedback edge or
-two, which is a slip of the time error through half a reference period. In
-gear 3 a step between the flag and the early code in one cycle, confirmed by
-two more codes on the far side, is also taken as a slip, and lock is lost
-when the code sum over 256 cycles exceeds LOSS_THRESHOLD. These two code
-rules are ignored while CONTROL.loss_enable is clear. The loop returns to
-gear 0 with the ring running.
+two, which is a slip of the time error through half a reference period, and
+when the code sum over 256 cycles exceeds LOSS_THRESHOLD. The code sum rule
+is ignored while CONTROL.loss_enable is clear. The loop returns to gear 0
+with the ring running.
 
 While lock is not held, each slip moves the integrator toward the ring's
 target by 896 / Δ fine loads, Δ being the cycles since the last slip the

@@ -416,8 +416,9 @@ or run that covers it.
        gears' own ±15 ps limit cycle once tracking has brought Tres near
        0.8 ps.
      - product fault
-     - Fixed. The code pattern judges slips in gear 3 alone; the first gears
-       take slips from the fb edge count only.
+     - Fixed. Every gear takes slips from the fb edge count alone; the code
+       pattern of a wrap is no longer used, because input noise at the
+       tracked Tres also made it in gear 3 (failure note 1.37).
      - Logic bench cases (a), (i), (j) and (k), which lock through the first
        gears; the relock with Tres near code 3 and tracking noise is not run
        yet (pending ``relock_tracked_tres``).

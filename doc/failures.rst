@@ -381,6 +381,19 @@ a run of 16 outer codes of one sign, and climb again once the code turns.
 In the logic bench a step of ±1 % then settles with no unlocked cycle, and
 ±2 % within 660 ns after a relock.
 
+1.37 Tracking held off its windows by false slips
+-------------------------------------------------
+
+With lock needing the fb edge count, the tracking bench at ss (commit
+782eab6, ``signoff sim signoff/woltile.toml tracking --corner ss``) read a
+Tres error of 151 % with 796 unlocked cycles. Tres had stepped down to code
+1, where white input noise met the slip rule of the tracking gear (the
+flag, then three early codes) every few hundred cycles. Each loss of lock
+restarted the gears, and the resolution loop holds its accumulator for a
+window after every gear change, so Tres stayed at code 1 with about 90 flags
+a window. The edge count sees every true slip within three cycles, so the
+code pattern is no longer used, in any gear.
+
 2. Phase model
 ==============
 

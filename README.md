@@ -484,11 +484,10 @@ stop delay of the ring. The gears restart from gear 0.
 **Lock and loss of lock.** Lock needs two sign changes and a code sum within
 LOCK_THRESHOLD over 16 cycles, and one feedback edge in every one of those
 cycles, counted on the falling clk_ref edge. A cycle with no fb edge or two
-is a slip, which drops lock in every gear. In gear 3 lock is also lost on a
-step from the flag to the early code confirmed by two more early codes, or
-when the code sum over 256 cycles exceeds LOSS_THRESHOLD; these two rules are
-ignored while CONTROL.loss_enable is clear. The loop returns to gear 0 with
-the ring running.
+is a slip, which drops lock in every gear. Lock is also lost when the code
+sum over 256 cycles exceeds LOSS_THRESHOLD, a rule ignored while
+CONTROL.loss_enable is clear. The loop returns to gear 0 with the ring
+running.
 
 **Ride-through.** A run of 16 outer codes (±3) of one sign in gears 1 to 3
 sends the loop back to gear 0 with lock held, and it stays there until the
