@@ -49,7 +49,7 @@ $(BUILD)/behavioural/%.osdi: model/behavioural/%.va
 
 test: test-rtl test-tcl test-py
 
-test-tcl:
+test-tcl: $(BUILD)/model/phase_dco.osdi
 	tclsh tests/all.tcl
 
 # The listed misses of the budget are strict xfails.

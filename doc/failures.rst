@@ -374,6 +374,21 @@ the early errors at low N. The sequencer now measures the trim of each N at
 cold start with three restarts, a binary search on the sign of the first
 code, and the first time errors at tt now run from -37 to +29 ps.
 
+2.6 Run folder with a capital letter
+------------------------------------
+
+A model run in a folder whose path holds a capital letter never started its
+logic. ngspice 45 lowercases the ``sim_args`` strings of d_cosim even when
+they are quoted (its ``listing`` shows them lowercased), so Icarus reported
+"Unable to open input file" and ngspice then either ran to the stop time
+without logic or hung. Quoting the path does not help. The deck now names
+the ``.vvp`` file, the script and the cycle log bare, and ngspice runs inside
+the run folder. Run names must be lower case. The tcltest
+``model_run.test`` runs a 40-cycle preset start from a folder with a capital
+letter under a 30 s time-out and compares it with the same run from a
+lower-case folder. Without the fix the run hangs and the test fails at the
+time-out.
+
 3. Noise, mismatch and wire loads
 =================================
 

@@ -322,6 +322,9 @@ proc model::deck {params vvp script log data stop {noise {}}} {
 # line (the run's stop time), and the run stops at the END line.
 proc model::run {corner root params lines {name model} {wait_cycles 40000} {noise {}}} {
     variable period_ps
+    if {![regexp {^[a-z0-9_]+$} $name]} {
+        error "model run name '$name' must be lower case letters, digits and underscores"
+    }
     set params [model::check_params $params]
     set dir    [dict get $corner dir]
     set script [file join $dir $name.script]
@@ -356,9 +359,19 @@ proc model::run {corner root params lines {name model} {wait_cycles 40000} {nois
         {*}[lsort [glob [file join $root rtl *.sv]]] [file join $root model woltile_model.sv] \
         [file join $root model phase_noise.sv]
 
+    # ngspice lowercases the sim_args of d_cosim, quoted or not, so a run
+    # folder with a capital letter would hide these files from Icarus. The
+    # deck names them bare and ngspice runs inside the folder.
+    set deck [model::deck $params [file tail $vvp] [file tail $script] [file tail $log] [file tail $data] $stop $noise]
+    set here [pwd]
+    cd $dir
     set start_cpu [spice::cpu_seconds]
-    spice::run $corner $name [model::deck $params $vvp $script $log $data $stop $noise]
+    set status [catch {spice::run $corner $name $deck} message options]
     set cpu [expr {[spice::cpu_seconds] - $start_cpu}]
+    cd $here
+    if {$status} {
+        return -options $options $message
+    }
 
     set cycles [model::read_log $log]
     dict set cycles cpu_s $cpu

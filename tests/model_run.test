@@ -1,0 +1,84 @@
+# ==============================================================================
+# model_run.test  short runs of the phase model in ngspice
+# ==============================================================================
+
+package require tcltest 2
+namespace import tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set osdi [file join $root build model phase_dco.osdi]
+source [file join $root benches lib spice.tcl]
+source [file join $root benches lib model.tcl]
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] woltile_model_run_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# A preset start of 40 cycles at N = 15 on the two-band set of model.test.
+# It runs in its own tclsh under a time-out, because ngspice can hang once
+# Icarus fails to open its file.
+set child {
+    lassign $argv root osdi dir
+    source [file join $root benches lib spice.tcl]
+    source [file join $root benches lib model.tcl]
+    file mkdir $dir
+    set handle [open [file join $dir header.spice] w]
+    puts $handle "* model run\n.control\npre_osdi $osdi\n.endc"
+    close $handle
+    set handle [open [file join $dir cells.spice] w]
+    puts $handle "* no cell"
+    close $handle
+    set corner [dict create dir $dir header [file join $dir header.spice] netlist [file join $dir cells.spice]]
+    set params [dict create \
+        bands      {{32 5.759e9 5.333e9} {40 6.559e9 6.133e9}} \
+        tdc        {{0 -0.5 0.0 0.5 1.0} {127 -20.0 0.3 20.0 42.0}} \
+        start_ps   {121 130 139 148 157 166 175 184} \
+        divider_ps 97.0]
+    puts [model::run_preset $corner $root $params {band 36 fine 32.0 trim 0} 15 40]
+}
+
+proc preset_run {folder} {
+    if {![file exists $::osdi]} {
+        error "no $::osdi: run make build first"
+    }
+    set script [file join $::scratch child.tcl]
+    set handle [open $script w]
+    puts $handle $::child
+    close $handle
+    set dir [file join $::scratch $folder]
+    if {[catch {exec timeout 30 [info nameofexecutable] $script $::root $::osdi $dir 2>@1} rows]} {
+        if {[lindex $::errorCode 0] eq "CHILDSTATUS" && [lindex $::errorCode 2] == 124} {
+            error "the preset run in $dir did not end within 30 s"
+        }
+        error $rows
+    }
+    if {[llength $rows] != 40} {
+        error "the preset run in $dir gave [llength $rows] cycles, not 40"
+    }
+    return $rows
+}
+
+# ------------------------------------------------------------------------------
+# Run folders
+# ------------------------------------------------------------------------------
+
+test run-lower-case {a preset run gives 40 cycles with a first error of 71.6 ps} -body {
+    set rows [preset_run lower]
+    format %.1f [expr {[lindex $rows 0 1] * 1e12}]
+} -result 71.6
+
+test run-capital {a run folder with a capital letter gives the same cycles} -body {
+    expr {[preset_run Upper/Run] eq [preset_run lower]}
+} -result 1
+
+test run-name-capital {a run name with a capital letter is refused} -body {
+    model::run {dir /nonexistent} $root {} {} Model
+} -returnCodes error -match glob -result {model run name 'Model' must be lower case*}
+
+file delete -force $scratch
+cleanupTests
