@@ -51,6 +51,11 @@ set hold_segment   2400
 set step_cycles    1500
 set step2_cycles   1500
 
+# DVFS steps between other pairs of N, from N = 15 on, and the tolerance of
+# the ring's own frequency against N once a step has locked
+set pairs          {15 9 9 12 12 15}
+set ratio_tolerance 0.01
+
 set corner    [spice::corner]
 set start_cpu [spice::cpu_seconds]
 cd [dict get $corner dir]
@@ -96,13 +101,18 @@ for {set index 0} {$index < 8} {incr index} {
 step sleep         $run_cycles      $CONTROL $SLEEPING
 step relock        $standby_cycles  $CONTROL $RUNNING
 
-# DVFS 15 to 8 and back, each held for the lock check
+# DVFS 15 to 8 and back, each held for the lock check, then steps between
+# other pairs of N
 step dvfs_down     $relock_cycles   $RATIO 0
 step dvfs_up       $hold_segment    $RATIO 7
+set wait $hold_segment
+foreach {from to} $pairs {
+    step [format dvfs_n%02d_n%02d $from $to] $wait $RATIO [expr {$to - 8}]
+    set wait $relock_cycles
+}
 
 # relock with the first edge of the start late by part of a DCO period
 set slot 3
-set wait $hold_segment
 foreach percent $lateness {
     step {}                    $wait            $CONTROL $SLEEPING
     step {}                    1                $model::op_slot $slot
@@ -194,8 +204,32 @@ proc lock_figure {name} {
     return [list [expr {$lock * 1e9}] 1]
 }
 
+# A DVFS step that locked must have its ring at the new N from the lock to
+# the end of its segment, judged on the ring's own frequency, because a write
+# that the logic refused relocks at the old N. The measured ratio, or an
+# empty string where the step never locked.
+proc ring_check {name n} {
+    set event [action $name]
+    if {$event eq ""} {
+        return ""
+    }
+    set end [segment_end $name]
+    lassign [lock_figure $name] lock locked
+    if {!$locked} {
+        return ""
+    }
+    set from [expr {$event + int(round($lock * 1e-9 / $::period))}]
+    if {[catch {measure::ring_ratio [column frequency $from $end] [column ring $from $end] \
+            $model::reference_hz $n $::ratio_tolerance} ratio]} {
+        error "model: $name locked after [format %.2f $lock] ns, but $ratio"
+    }
+    return $ratio
+}
+
 # Worst 16-cycle frequency error (%) from settle_after past a step to the end
-# of its segment, and the highest ring frequency in it over target
+# of its segment, and the highest ring frequency from the ring's restart to
+# the end over target. The cycle of the write still runs at the old N, so
+# it is left out.
 proc dvfs_figures {name target} {
     set event [action $name]
     if {$event eq ""} {
@@ -224,8 +258,13 @@ proc dvfs_figures {name target} {
         return {100.0 0.0}
     }
     set worst [expr {abs([measure::largest_magnitude $errors]) * 100.0}]
+    set restart [measure::first_rise [column ring $event $end]]
+    if {$restart eq ""} {
+        error "model: the ring never stopped and restarted after $name"
+    }
+    set restart [expr {$event + $restart}]
     set running {}
-    foreach frequency [column frequency $event $end] ring [column ring $event $end] {
+    foreach frequency [column frequency $restart $end] ring [column ring $restart $end] {
         if {$ring} {
             lappend running $frequency
         }
@@ -309,7 +348,11 @@ foreach suffix {{} _stale1 _stale3} {
     set lockeds {}
     set errors {}
     set peaks {}
-    foreach direction {down up} {
+    foreach direction {down up} n {8 15} {
+        set ratio [ring_check dvfs_${direction}$suffix $n]
+        if {$ratio ne ""} {
+            puts [format "dvfs_${direction}${suffix}_ring_ratio = %.4f" $ratio]
+        }
         lassign [lock_figure dvfs_${direction}$suffix] time locked
         puts [format "dvfs_${direction}${suffix}_lock_ns = %.2f" $time]
         lappend times $time
@@ -325,6 +368,33 @@ foreach suffix {{} _stale1 _stale3} {
     puts [format "${label}_frequency_error_pct = %.4f" [tcl::mathfunc::max {*}$errors]]
     puts [format "${label}_peak_ratio = %.4f" [tcl::mathfunc::max {*}$peaks]]
 }
+
+# Other pairs of N, each peak against the higher of its two targets
+set times {}
+set lockeds {}
+set errors {}
+set peaks {}
+foreach {from to} $pairs {
+    set name [format dvfs_n%02d_n%02d $from $to]
+    set ratio [ring_check $name $to]
+    if {$ratio ne ""} {
+        puts [format "${name}_ring_ratio = %.4f" $ratio]
+    }
+    lassign [lock_figure $name] time locked
+    lassign [dvfs_figures $name [expr {max($from, $to) * $model::reference_hz}]] error peak
+    puts [format "${name}_lock_ns = %.2f" $time]
+    puts [format "${name}_locked = %d" $locked]
+    puts [format "${name}_frequency_error_pct = %.4f" $error]
+    puts [format "${name}_peak_ratio = %.4f" $peak]
+    lappend times $time
+    lappend lockeds $locked
+    lappend errors $error
+    lappend peaks $peak
+}
+puts [format "dvfs_pairs_lock_ns = %.2f" [tcl::mathfunc::max {*}$times]]
+puts [format "dvfs_pairs_locked = %d" [tcl::mathfunc::min {*}$lockeds]]
+puts [format "dvfs_pairs_frequency_error_pct = %.4f" [tcl::mathfunc::max {*}$errors]]
+puts [format "dvfs_pairs_peak_ratio = %.4f" [tcl::mathfunc::max {*}$peaks]]
 
 # ------------------------------------------------------------------------------
 # Lock held in tracking

@@ -192,4 +192,66 @@ test settle-garbled {unequal lists fail} -body {
     measure::settle_time [edges 4] {0 0 0} 0 25
 } -returnCodes error -match glob -result {4 edge times but 3 values}
 
+# ------------------------------------------------------------------------------
+# Ring against its ratio
+# ------------------------------------------------------------------------------
+
+# A ring at 3.2 GHz, N = 8 on a 400 MHz reference, with its first two
+# cycles stopped and the last 20 running
+proc ring_at {hertz} {
+    return [list [concat {6.0e9 6.0e9} [lrepeat 20 $hertz]] [concat {0 0} [lrepeat 20 1]]]
+}
+
+test ring-new-ratio {a ring at the new N passes and gives its ratio} -body {
+    lassign [ring_at 3.2016e9] frequencies levels
+    close_to [measure::ring_ratio $frequencies $levels 400e6 8 0.01] 8.004 1e-9
+} -result ok
+
+test ring-old-ratio {a ring that relocked at the old N fails} -body {
+    lassign [ring_at 6.0e9] frequencies levels
+    measure::ring_ratio $frequencies $levels 400e6 8 0.01
+} -returnCodes error -result {the ring runs at 15.0000 times the reference, not at N = 8}
+
+test ring-next-ratio {a ring at the next N fails} -body {
+    lassign [ring_at 5.6e9] frequencies levels
+    measure::ring_ratio $frequencies $levels 400e6 15 0.01
+} -returnCodes error -result {the ring runs at 14.0000 times the reference, not at N = 15}
+
+test ring-stopped-ignored {stopped cycles do not count} -body {
+    set frequencies [concat [lrepeat 20 3.2e9] [lrepeat 20 9.9e9]]
+    set levels [concat [lrepeat 20 1] [lrepeat 20 0]]
+    measure::ring_ratio $frequencies $levels 400e6 8 0.01
+} -result 8.0
+
+test ring-too-short {fewer running cycles than the minimum fail} -body {
+    measure::ring_ratio [lrepeat 10 3.2e9] [lrepeat 10 1] 400e6 8 0.01
+} -returnCodes error -result {the ring ran 10 reference cycles, at least 16 needed}
+
+test ring-garbled {a frequency that is not a number fails} -body {
+    lassign [ring_at 3.2e9] frequencies levels
+    measure::ring_ratio [lreplace $frequencies 5 5 3.2GHz] $levels 400e6 8 0.01
+} -returnCodes error -result {a value of ring frequencies is not a finite number: '3.2GHz'}
+
+test ring-unequal {unequal lists fail} -body {
+    lassign [ring_at 3.2e9] frequencies levels
+    measure::ring_ratio $frequencies [lrange $levels 1 end] 400e6 8 0.01
+} -returnCodes error -result {22 ring frequencies but 21 levels}
+
+test ring-level {a level that is not 0 or 1 fails} -body {
+    lassign [ring_at 3.2e9] frequencies levels
+    measure::ring_ratio $frequencies [lreplace $levels 3 3 0.5] 400e6 8 0.01
+} -returnCodes error -result {level 0.5 is neither 0 nor 1}
+
+test first-rise-restart {the restart after a write that runs on} -body {
+    measure::first_rise {1 1 0 0 1 1}
+} -result 4
+
+test first-rise-start {a level high from the first cycle is no rise} -body {
+    measure::first_rise {1 1 1}
+} -result {}
+
+test first-rise-from {a rise at or before from does not count} -body {
+    list [measure::first_rise {0 1 0 1} 1] [measure::first_rise {0 1 0 1} 0]
+} -result {3 1}
+
 cleanupTests

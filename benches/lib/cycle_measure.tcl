@@ -148,6 +148,64 @@ proc measure::peak_ratio {values reference} {
     return [expr {$peak / double($reference)}]
 }
 
+# ------------------------------------------------------------------------------
+# Ring against its ratio
+# ------------------------------------------------------------------------------
+
+# Ring cycles a reference period over the cycles where the ring runs, from
+# the ring's own frequency at each reference edge. It must lie within
+# tolerance (a fraction) of ratio, or the figures of a ratio change would
+# belong to another N.
+proc measure::ring_ratio {frequencies levels reference ratio tolerance {minimum 16}} {
+    measure::cycle_series "ring frequencies" $frequencies 1
+    measure::cycle_series "ring levels" $levels 1
+    measure::cycle_series "reference" [list $reference $ratio $tolerance] 3
+    if {[llength $frequencies] != [llength $levels]} {
+        error "[llength $frequencies] ring frequencies but [llength $levels] levels"
+    }
+    if {$reference <= 0 || $ratio <= 0 || $tolerance <= 0} {
+        error "reference, ratio and tolerance must be positive"
+    }
+    set cycles 0.0
+    set count 0
+    foreach frequency $frequencies level $levels {
+        if {$level != 0 && $level != 1} {
+            error "level $level is neither 0 nor 1"
+        }
+        if {$level} {
+            set cycles [expr {$cycles + $frequency / double($reference)}]
+            incr count
+        }
+    }
+    if {$count < $minimum} {
+        error "the ring ran $count reference cycles, at least $minimum needed"
+    }
+    set measured [expr {$cycles / $count}]
+    if {abs($measured / $ratio - 1.0) > $tolerance} {
+        error [format "the ring runs at %.4f times the reference, not at N = %s" $measured $ratio]
+    }
+    return $measured
+}
+
+# First cycle index at which a level rises after index from, or an empty
+# string where it does not
+proc measure::first_rise {levels {from 0}} {
+    measure::cycle_series "levels" $levels 1
+    set previous 1
+    set index 0
+    foreach level $levels {
+        if {$level != 0 && $level != 1} {
+            error "level $level is neither 0 nor 1"
+        }
+        if {$index > $from && $level == 1 && $previous == 0} {
+            return $index
+        }
+        set previous $level
+        incr index
+    }
+    return ""
+}
+
 # Time from an event to the first edge after which every |value| stays
 # within limit, 0 where none exceeds it after the event, or an empty
 # string where the last value still does.
