@@ -176,23 +176,30 @@ set drift_ppm     [dco::temperature_drift $temp $f_fixed $other_temp $f_other_te
 # ------------------------------------------------------------------------------
 # Stop, band change and restart
 # ------------------------------------------------------------------------------
-# The ring runs in band 19, is stopped, moved to band 4 with its bits 10 ps
-# apart, started again, and taken back the same way. arm changes 300 ps
-# after a reference edge, as the logic drives it, so the ring starts on edges
-# 0, 2 and 4 and stops after edges 1 and 3.
+# The ring runs in band 19, is stopped, moved to band 4, started again and
+# taken back the same way, first with its band bits 10 ps apart and then
+# 50 ps apart. arm changes 300 ps after a reference edge, as the logic drives
+# it, so the ring starts on edges 0, 2, 4, 6 and 8 and stops after the odd
+# edges. Every cycle after a change is held against one at 1.02 x 6.0 GHz,
+# the highest output frequency that a DVFS step may reach.
 
-set first_edge 100e-12
-set period     2.5e-9
+set first_edge   100e-12
+set period       2.5e-9
+set changes      {{1 4 10e-12} {3 19 10e-12} {5 4 50e-12} {7 19 50e-12}}
+set cycle_limit  [expr {1.0 / (1.02 * $target)}]
+set restart_cpu  [spice::cpu_seconds]
+
 set arm_steps [list [list 0 $vdd]]
-foreach edge {0 1 2 3} level [list 0 $vdd 0 $vdd] {
-    lappend arm_steps [list [expr {$first_edge + $edge * $period + 300e-12}] $level]
+for {set edge 0} {$edge < 8} {incr edge} {
+    lappend arm_steps [list [expr {$first_edge + $edge * $period + 300e-12}] [expr {$edge % 2 ? $vdd : 0}]]
 }
 set sources [list [dco::stepped_source arm arm $arm_steps]]
 for {set bit 0} {$bit < 6} {incr bit} {
-    set steps {}
-    foreach time [list 0 [expr {$first_edge + $period + 1e-9}] [expr {$first_edge + 3 * $period + 1e-9}]] \
-            band {19 4 19} {
-        lappend steps [list [expr {$time > 0 ? $time + $bit * 10e-12 : 0}] [expr {($band >> $bit) & 1 ? $vdd : 0}]]
+    set steps [list [list 0 [expr {(19 >> $bit) & 1 ? $vdd : 0}]]]
+    foreach change $changes {
+        lassign $change edge band skew
+        set time [expr {$first_edge + $edge * $period + 1e-9 + $bit * $skew}]
+        lappend steps [list $time [expr {($band >> $bit) & 1 ? $vdd : 0}]]
     }
     lappend sources [dco::stepped_source band$bit band$bit $steps]
 }
@@ -201,7 +208,8 @@ for {set load 0} {$load < 63} {incr load} {
 }
 lappend sources [dco::stepped_source dither dither {{0 0}}]
 set wave [dco::deck_run $corner dco_restart [join $sources \n] \
-    [expr {$first_edge + 4 * $period + 1.4e-9}] 2.5e-12]
+    [expr {$first_edge + 8 * $period + 1.4e-9}] 4e-12]
+set restart_cpu [expr {[spice::cpu_seconds] - $restart_cpu}]
 
 # Output edges split into bursts at gaps longer than a reference half period
 set times [dict get $wave time]
@@ -218,20 +226,32 @@ foreach rise $rises {
     lappend burst $rise
 }
 lappend bursts $burst
-if {[llength $bursts] != 3} {
-    error "dco: the output ran in [llength $bursts] bursts, not 3, over two stops and restarts"
+if {[llength $bursts] != [llength $changes] + 1} {
+    error "dco: the output ran in [llength $bursts] bursts, not [expr {[llength $changes] + 1}], over [llength $changes] stops and restarts"
 }
+
+# The first burst is the start from rest. Each later one follows a band
+# change, and its shortest cycle counts for that change's skew.
 set shortest inf
 set overspeed 0.0
+set skew_shortest [dict create 10 inf 50 inf]
+set index 0
 foreach burst $bursts {
     if {[llength $burst] < 4} {
         error "dco: a burst of [llength $burst] output edges is too short to judge"
     }
     set steady [expr {[lindex $burst end] - [lindex $burst end-1]}]
+    set burst_shortest inf
     foreach rise0 [lrange $burst 0 end-1] rise1 [lrange $burst 1 end] {
-        set shortest  [expr {min($shortest, $rise1 - $rise0)}]
+        set burst_shortest [expr {min($burst_shortest, $rise1 - $rise0)}]
         set overspeed [expr {max($overspeed, $steady / ($rise1 - $rise0))}]
     }
+    set shortest [expr {min($shortest, $burst_shortest)}]
+    if {$index > 0} {
+        set skew [expr {round([lindex $changes $index-1 2] * 1e12)}]
+        dict set skew_shortest $skew [expr {min([dict get $skew_shortest $skew], $burst_shortest)}]
+    }
+    incr index
 }
 
 # narrowest high or low pulse, idle gaps left out
@@ -273,6 +293,13 @@ puts [format "start_delay_ps = %.1f" [expr {($osc_edge - $ref_edge) * 1e12}]]
 puts [format "restart_period_min_ps = %.1f" [expr {$shortest * 1e12}]]
 puts [format "restart_overspeed = %.4f" $overspeed]
 puts [format "restart_pulse_min_ps = %.1f" [expr {$narrowest * 1e12}]]
+puts [format "restart_cycle_limit_ps = %.1f" [expr {$cycle_limit * 1e12}]]
+dict for {skew cycle} $skew_shortest {
+    puts [format "restart_skew%d_period_min_ps = %.1f" $skew [expr {$cycle * 1e12}]]
+    puts [format "restart_skew%d_margin_ps = %.1f" $skew [expr {($cycle - $cycle_limit) * 1e12}]]
+}
+puts [format "restart_margin_ps = %.1f" [expr {([tcl::mathfunc::min {*}[dict values $skew_shortest]] - $cycle_limit) * 1e12}]]
+puts [format "restart_cpu_s = %.1f" $restart_cpu]
 puts [format "fixed_band = %d" $band6g]
 puts [format "fixed_fine = %d" $fine6g]
 puts [format "fixed_f_ghz = %.4f" [expr {$f_fixed / 1e9}]]
