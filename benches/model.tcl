@@ -369,7 +369,8 @@ foreach suffix {{} _stale1 _stale3} {
     puts [format "${label}_peak_ratio = %.4f" [tcl::mathfunc::max {*}$peaks]]
 }
 
-# Other pairs of N, each peak against the higher of its two targets
+# Other pairs of N, each peak against the higher of its two targets and
+# against the new one
 set times {}
 set lockeds {}
 set errors {}
@@ -386,6 +387,7 @@ foreach {from to} $pairs {
     puts [format "${name}_locked = %d" $locked]
     puts [format "${name}_frequency_error_pct = %.4f" $error]
     puts [format "${name}_peak_ratio = %.4f" $peak]
+    puts [format "${name}_peak_new_ratio = %.4f" [expr {$peak * max($from, $to) / double($to)}]]
     lappend times $time
     lappend lockeds $locked
     lappend errors $error
