@@ -80,6 +80,14 @@ proc step {name cycles address value} {
     lappend ::steps [list $name $cycles $address $value]
 }
 
+# A write to RATIO during a band search is illegal and changes nothing, so
+# each ratio step waits for cal_busy to fall, as software must. Without a
+# search the write comes on the same cycle as before.
+proc dvfs_step {name cycles index} {
+    step {}    [expr {$cycles - 1}] $model::op_wait 0
+    step $name 1                    $::RATIO $index
+}
+
 # cold start of all eight N, then the table read back
 step enable        2  $CONTROL $RUNNING
 step calibrate     4  $CONTROL $CALIBRATING
@@ -103,11 +111,11 @@ step relock        $standby_cycles  $CONTROL $RUNNING
 
 # DVFS 15 to 8 and back, each held for the lock check, then steps between
 # other pairs of N
-step dvfs_down     $relock_cycles   $RATIO 0
-step dvfs_up       $hold_segment    $RATIO 7
+dvfs_step dvfs_down     $relock_cycles   0
+dvfs_step dvfs_up       $hold_segment    7
 set wait $hold_segment
 foreach {from to} $pairs {
-    step [format dvfs_n%02d_n%02d $from $to] $wait $RATIO [expr {$to - 8}]
+    dvfs_step [format dvfs_n%02d_n%02d $from $to] $wait [expr {$to - 8}]
     set wait $relock_cycles
 }
 
@@ -129,8 +137,8 @@ foreach {stale slot} {1 1 3 2} {
     step {}                     $step_cycles     $CONTROL $SLEEPING
     step {}                     1                $model::op_slot $slot
     step relock_stale$stale     $standby_cycles  $CONTROL $RUNNING
-    step dvfs_down_stale$stale  $relock_cycles   $RATIO 0
-    step dvfs_up_stale$stale    $dvfs_cycles     $RATIO 7
+    dvfs_step dvfs_down_stale$stale  $relock_cycles   0
+    dvfs_step dvfs_up_stale$stale    $dvfs_cycles     7
     set step_cycles $dvfs_cycles
 }
 # Loss of lock from a step of the ring 2 % slower and 2 % faster in tracking,
@@ -140,7 +148,8 @@ step {}            1                $model::op_slot 1
 step {}            $standby_cycles  $CONTROL $RUNNING
 step step_slow2    $dvfs_cycles     $model::op_slot 2
 step step_fast2    $step2_cycles    $model::op_slot 1
-step end           $step2_cycles    $model::op_end 0
+step status_end    $step2_cycles    $model::op_read $STATUS
+step end           1                $model::op_end 0
 
 set lines [lmap item $steps {lrange $item 1 3}]
 set names [lmap item $steps {lindex $item 0}]
@@ -322,6 +331,16 @@ if {$calibrated ne ""} {
     }
 } else {
     puts [format "cal_ns = %.1f" [expr {($last_cycle - $first_cycle) * $period * 1e9}]]
+}
+
+# An illegal write would leave a scenario undone while its figures are still
+# printed.
+set line [lsearch -exact $names status_end]
+if {![dict exists [dict get $records reads] $line]} {
+    error "model: the run ended before the last status read"
+}
+if {([dict get [dict get $records reads] $line] >> 10) & 1} {
+    error "model: a script write was illegal (STATUS.write_error is set)"
 }
 
 # ------------------------------------------------------------------------------
