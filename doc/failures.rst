@@ -389,6 +389,23 @@ letter under a 30 s time-out and compares it with the same run from a
 lower-case folder. Without the fix the run hangs and the test fails at the
 time-out.
 
+2.7 DVFS figures of a refused ratio write
+-----------------------------------------
+
+The model bench printed a lock time for every ratio step without checking
+the N at which the ring ran. With codes 3 % stale at ss the step to N = 8
+lost lock and started a band search, and the step back to N = 15 came
+1200 cycles later while the search still ran. A write to RATIO during a
+search is illegal and changes nothing, so the ring relocked at N = 8 and
+the bench read that lock as the lock at N = 15. The peak of each step also
+counted the cycle of the write, in which the ring still runs at the old N.
+Every step that locks now has its ring checked against the new N from the
+lock on, from the ring's own frequency within 1 %, and the bench stops with
+an error otherwise. The check stopped the run at ss on this case (ring at
+7.9999 times the reference 1480 ns after the write). Each ratio step of the
+script now waits for cal_busy to fall, as software must, STATUS.write_error
+is read at the end of the run, and the peak is taken from the restart.
+
 3. Noise, mismatch and wire loads
 =================================
 
