@@ -372,14 +372,24 @@ or run that covers it.
      - ngspice lowercases the d_cosim file path, so a run folder with a
        capital letter breaks every model run.
      - bench fault
-     - Not fixed yet (pending ``review3_capital_path``).
-     - None yet.
+     - Quoting does not protect the ``sim_args`` strings in ngspice 45. The
+       deck names the model's files bare and ngspice runs inside the run
+       folder (failure note 2.6).
+     - ``model_run.test`` (``make test``): a 40-cycle preset start from a
+       folder with a capital letter matches the same run from a lower-case
+       folder, under a 30 s time-out.
    * - B8
      - The DVFS peak counts the cycle of the write, before the ring stops, and
        a DVFS write refused during a band search still printed a lock time.
      - measurement
-     - Not fixed yet (pending ``review3_dvfs_figures``).
-     - None yet.
+     - The peak is taken from the ring's restart. A step that locks must have
+       its ring within 1 % of the new N from the lock on, from the ring's own
+       frequency, or the bench stops. Ratio steps wait for cal_busy to fall,
+       and STATUS.write_error is read at the end (failure note 2.7).
+     - ``cycle_measure.test`` known answers of the ring check (old N, next N,
+       new N, garbled input). Model bench steps 15 to 9, 9 to 12 and 12 to 15
+       (``dvfs_nAA_nBB_*``, ``dvfs_pairs_*``) and ``*_ring_ratio`` of every
+       step that locked, at tt, ss and ff.
    * - B9
      - Beside other work (about 1.5 jobs a core) the tdc, tdc_mismatch and
        tracking benches timed out, and an idle run took 47 to 57 minutes and
