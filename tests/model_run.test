@@ -23,7 +23,10 @@ file mkdir $scratch
 # It runs in its own tclsh under a time-out, because ngspice can hang once
 # Icarus fails to open its file.
 set child {
-    lassign $argv root osdi dir
+    lassign $argv root osdi dir base
+    if {$base ne ""} {
+        cd $base
+    }
     source [file join $root benches lib spice.tcl]
     source [file join $root benches lib model.tcl]
     file mkdir $dir
@@ -42,7 +45,7 @@ set child {
     puts [model::run_preset $corner $root $params {band 36 fine 32.0 trim 0} 15 40]
 }
 
-proc preset_run {folder} {
+proc preset_run {folder {base {}}} {
     if {![file exists $::osdi]} {
         error "no $::osdi: run make build first"
     }
@@ -50,8 +53,8 @@ proc preset_run {folder} {
     set handle [open $script w]
     puts $handle $::child
     close $handle
-    set dir [file join $::scratch $folder]
-    if {[catch {exec timeout 30 [info nameofexecutable] $script $::root $::osdi $dir 2>@1} rows]} {
+    set dir [expr {$base eq "" ? [file join $::scratch $folder] : $folder}]
+    if {[catch {exec timeout 30 [info nameofexecutable] $script $::root $::osdi $dir $base 2>@1} rows]} {
         if {[lindex $::errorCode 0] eq "CHILDSTATUS" && [lindex $::errorCode 2] == 124} {
             error "the preset run in $dir did not end within 30 s"
         }
@@ -74,6 +77,10 @@ test run-lower-case {a preset run gives 40 cycles with a first error of 71.6 ps}
 
 test run-capital {a run folder with a capital letter gives the same cycles} -body {
     expr {[preset_run Upper/Run] eq [preset_run lower]}
+} -result 1
+
+test run-relative {a run folder given relative to the working folder gives the same cycles} -body {
+    expr {[preset_run Relative/Run $scratch] eq [preset_run lower]}
 } -result 1
 
 test run-name-capital {a run name with a capital letter is refused} -body {

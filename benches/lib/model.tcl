@@ -326,6 +326,11 @@ proc model::run {corner root params lines {name model} {wait_cycles 40000} {nois
         error "model run name '$name' must be lower case letters, digits and underscores"
     }
     set params [model::check_params $params]
+    foreach key {dir header netlist} {
+        if {[dict exists $corner $key]} {
+            dict set corner $key [file normalize [dict get $corner $key]]
+        }
+    }
     set dir    [dict get $corner dir]
     set script [file join $dir $name.script]
     set log    [file join $dir $name.cycles]
@@ -361,7 +366,8 @@ proc model::run {corner root params lines {name model} {wait_cycles 40000} {nois
 
     # ngspice lowercases the sim_args of d_cosim, quoted or not, so a run
     # folder with a capital letter would hide these files from Icarus. The
-    # deck names them bare and ngspice runs inside the folder.
+    # deck names them bare and ngspice runs inside the folder, which is why
+    # the corner's paths were made absolute.
     set deck [model::deck $params [file tail $vvp] [file tail $script] [file tail $log] [file tail $data] $stop $noise]
     set here [pwd]
     cd $dir
