@@ -215,8 +215,12 @@ proc lock_figure {name} {
 
 # A DVFS step that locked must have its ring at the new N from the lock to
 # the end of its segment, judged on the ring's own frequency, because a write
-# that the logic refused relocks at the old N. The measured ratio, or an
-# empty string where the step never locked.
+# that the logic refused relocks at the old N. A step that fails is given as
+# not locked and counted, rather than stopping the bench, because a bench
+# error would void every row and hide a planted fault. The measured ratio, or
+# an empty string where the step never locked.
+set wrong_ratio       {}
+set wrong_ratio_steps 0
 proc ring_check {name n} {
     set event [action $name]
     if {$event eq ""} {
@@ -229,10 +233,21 @@ proc ring_check {name n} {
     }
     set from [expr {$event + int(round($lock * 1e-9 / $::period))}]
     if {[catch {measure::ring_ratio [column frequency $from $end] [column ring $from $end] \
-            $model::reference_hz $n $::ratio_tolerance} ratio]} {
-        error "model: $name locked after [format %.2f $lock] ns, but $ratio"
+            $model::reference_hz $n $::ratio_tolerance 1} ratio]} {
+        puts "model: $name locked after [format %.2f $lock] ns, but $ratio"
+        dict set ::wrong_ratio $name 1
+        incr ::wrong_ratio_steps
+        return ""
     }
     return $ratio
+}
+
+# Lock time of a ratio step, not locked where its ring runs at another N
+proc dvfs_lock_figure {name} {
+    if {[dict exists $::wrong_ratio $name]} {
+        return [list [expr {([segment_end $name] - [action $name] + 1) * $::period * 1e9}] 0]
+    }
+    return [lock_figure $name]
 }
 
 # Worst 16-cycle frequency error (%) from settle_after past a step to the end
@@ -241,7 +256,7 @@ proc ring_check {name n} {
 # it is left out.
 proc dvfs_figures {name target} {
     set event [action $name]
-    if {$event eq ""} {
+    if {$event eq "" || [dict exists $::wrong_ratio $name]} {
         return {100.0 0.0}
     }
     set end   [segment_end $name]
@@ -372,7 +387,7 @@ foreach suffix {{} _stale1 _stale3} {
         if {$ratio ne ""} {
             puts [format "dvfs_${direction}${suffix}_ring_ratio = %.4f" $ratio]
         }
-        lassign [lock_figure dvfs_${direction}$suffix] time locked
+        lassign [dvfs_lock_figure dvfs_${direction}$suffix] time locked
         puts [format "dvfs_${direction}${suffix}_lock_ns = %.2f" $time]
         lappend times $time
         lappend lockeds $locked
@@ -400,7 +415,7 @@ foreach {from to} $pairs {
     if {$ratio ne ""} {
         puts [format "${name}_ring_ratio = %.4f" $ratio]
     }
-    lassign [lock_figure $name] time locked
+    lassign [dvfs_lock_figure $name] time locked
     lassign [dvfs_figures $name [expr {max($from, $to) * $model::reference_hz}]] error peak
     puts [format "${name}_lock_ns = %.2f" $time]
     puts [format "${name}_locked = %d" $locked]
@@ -416,6 +431,7 @@ puts [format "dvfs_pairs_lock_ns = %.2f" [tcl::mathfunc::max {*}$times]]
 puts [format "dvfs_pairs_locked = %d" [tcl::mathfunc::min {*}$lockeds]]
 puts [format "dvfs_pairs_frequency_error_pct = %.4f" [tcl::mathfunc::max {*}$errors]]
 puts [format "dvfs_pairs_peak_ratio = %.4f" [tcl::mathfunc::max {*}$peaks]]
+puts [format "dvfs_wrong_ratio_steps = %d" $wrong_ratio_steps]
 
 # ------------------------------------------------------------------------------
 # Lock held in tracking
@@ -435,7 +451,7 @@ foreach {name n} {dvfs_down 8 dvfs_up 15} {
             set index [lsearch -start $index -exact $gears 3]
         }
     }
-    if {$index < 0} {
+    if {$index < 0 || [dict exists $wrong_ratio $name]} {
         puts "${label}_cycles = 0"
         continue
     }

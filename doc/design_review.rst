@@ -384,8 +384,10 @@ or run that covers it.
      - measurement
      - The peak is taken from the ring's restart. A step that locks must have
        its ring within 1 % of the new N from the lock on, from the ring's own
-       frequency, or the bench stops. Ratio steps wait for cal_busy to fall,
-       and STATUS.write_error is read at the end (failure note 2.7).
+       frequency, or it is given as not locked and counted in
+       ``dvfs_wrong_ratio_steps`` (row ``dvfs_ring_ratio``, at most 0). Ratio
+       steps wait for cal_busy to fall, and STATUS.write_error is read at the
+       end (failure note 2.7).
      - ``cycle_measure.test`` known answers of the ring check (old N, next N,
        new N, garbled input). Model bench steps 15 to 9, 9 to 12 and 12 to 15
        (``dvfs_nAA_nBB_*``, ``dvfs_pairs_*``) and ``*_ring_ratio`` of every

@@ -400,11 +400,20 @@ search is illegal and changes nothing, so the ring relocked at N = 8 and
 the bench read that lock as the lock at N = 15. The peak of each step also
 counted the cycle of the write, in which the ring still runs at the old N.
 Every step that locks now has its ring checked against the new N from the
-lock on, from the ring's own frequency within 1 %, and the bench stops with
-an error otherwise. The check stopped the run at ss on this case (ring at
-7.9999 times the reference 1480 ns after the write). Each ratio step of the
-script now waits for cal_busy to fall, as software must, STATUS.write_error
-is read at the end of the run, and the peak is taken from the restart.
+lock on, from the ring's own frequency within 1 %. The check found this case
+at ss (ring at 7.9999 times the reference 1480 ns after the write). Each
+ratio step of the script now waits for cal_busy to fall, as software must,
+STATUS.write_error is read at the end of the run, and the peak is taken
+from the restart.
+
+The check first stopped the bench with an error. With the planted fault of
+the fine loads the 3 % stale step down then locked 10 ns before its segment
+ended, too few cycles to judge, and the error voided every row of the run,
+which counts as a crash rather than a catch of the fault. A step whose ring
+runs at another N is now given as not locked, its frequency error as 100 %,
+and it is counted in ``dvfs_wrong_ratio_steps``, which the project's row
+``dvfs_ring_ratio`` holds at 0. The check needs one running cycle after the
+lock, because the noiseless model's ring frequency at a lock tells N apart.
 
 3. Noise, mismatch and wire loads
 =================================
