@@ -51,6 +51,11 @@ set hold_segment   2400
 set step_cycles    1500
 set step2_cycles   1500
 
+# DVFS steps between other pairs of N, from N = 15 on, and the tolerance of
+# the ring's own frequency against N once a step has locked
+set pairs          {15 9 9 12 12 15}
+set ratio_tolerance 0.01
+
 set corner    [spice::corner]
 set start_cpu [spice::cpu_seconds]
 cd [dict get $corner dir]
@@ -75,6 +80,14 @@ proc step {name cycles address value} {
     lappend ::steps [list $name $cycles $address $value]
 }
 
+# A write to RATIO during a band search is illegal and changes nothing, so
+# each ratio step waits for cal_busy to fall, as software must. Without a
+# search the write comes on the same cycle as before.
+proc dvfs_step {name cycles index} {
+    step {}    [expr {$cycles - 1}] $model::op_wait 0
+    step $name 1                    $::RATIO $index
+}
+
 # cold start of all eight N, then the table read back
 step enable        2  $CONTROL $RUNNING
 step calibrate     4  $CONTROL $CALIBRATING
@@ -96,13 +109,18 @@ for {set index 0} {$index < 8} {incr index} {
 step sleep         $run_cycles      $CONTROL $SLEEPING
 step relock        $standby_cycles  $CONTROL $RUNNING
 
-# DVFS 15 to 8 and back, each held for the lock check
-step dvfs_down     $relock_cycles   $RATIO 0
-step dvfs_up       $hold_segment    $RATIO 7
+# DVFS 15 to 8 and back, each held for the lock check, then steps between
+# other pairs of N
+dvfs_step dvfs_down     $relock_cycles   0
+dvfs_step dvfs_up       $hold_segment    7
+set wait $hold_segment
+foreach {from to} $pairs {
+    dvfs_step [format dvfs_n%02d_n%02d $from $to] $wait [expr {$to - 8}]
+    set wait $relock_cycles
+}
 
 # relock with the first edge of the start late by part of a DCO period
 set slot 3
-set wait $hold_segment
 foreach percent $lateness {
     step {}                    $wait            $CONTROL $SLEEPING
     step {}                    1                $model::op_slot $slot
@@ -119,8 +137,8 @@ foreach {stale slot} {1 1 3 2} {
     step {}                     $step_cycles     $CONTROL $SLEEPING
     step {}                     1                $model::op_slot $slot
     step relock_stale$stale     $standby_cycles  $CONTROL $RUNNING
-    step dvfs_down_stale$stale  $relock_cycles   $RATIO 0
-    step dvfs_up_stale$stale    $dvfs_cycles     $RATIO 7
+    dvfs_step dvfs_down_stale$stale  $relock_cycles   0
+    dvfs_step dvfs_up_stale$stale    $dvfs_cycles     7
     set step_cycles $dvfs_cycles
 }
 # Loss of lock from a step of the ring 2 % slower and 2 % faster in tracking,
@@ -130,7 +148,8 @@ step {}            1                $model::op_slot 1
 step {}            $standby_cycles  $CONTROL $RUNNING
 step step_slow2    $dvfs_cycles     $model::op_slot 2
 step step_fast2    $step2_cycles    $model::op_slot 1
-step end           $step2_cycles    $model::op_end 0
+step status_end    $step2_cycles    $model::op_read $STATUS
+step end           1                $model::op_end 0
 
 set lines [lmap item $steps {lrange $item 1 3}]
 set names [lmap item $steps {lindex $item 0}]
@@ -194,11 +213,50 @@ proc lock_figure {name} {
     return [list [expr {$lock * 1e9}] 1]
 }
 
-# Worst 16-cycle frequency error (%) from settle_after past a step to the end
-# of its segment, and the highest ring frequency in it over target
-proc dvfs_figures {name target} {
+# A DVFS step that locked must have its ring at the new N from the lock to
+# the end of its segment, judged on the ring's own frequency, because a write
+# that the logic refused relocks at the old N. A step that fails is given as
+# not locked and counted, rather than stopping the bench, because a bench
+# error would void every row and hide a planted fault. The measured ratio, or
+# an empty string where the step never locked.
+set wrong_ratio       {}
+set wrong_ratio_steps 0
+proc ring_check {name n} {
     set event [action $name]
     if {$event eq ""} {
+        return ""
+    }
+    set end [segment_end $name]
+    lassign [lock_figure $name] lock locked
+    if {!$locked} {
+        return ""
+    }
+    set from [expr {$event + int(round($lock * 1e-9 / $::period))}]
+    if {[catch {measure::ring_ratio [column frequency $from $end] [column ring $from $end] \
+            $model::reference_hz $n $::ratio_tolerance 1} ratio]} {
+        puts "model: $name locked after [format %.2f $lock] ns, but $ratio"
+        dict set ::wrong_ratio $name 1
+        incr ::wrong_ratio_steps
+        return ""
+    }
+    return $ratio
+}
+
+# Lock time of a ratio step, not locked where its ring runs at another N
+proc dvfs_lock_figure {name} {
+    if {[dict exists $::wrong_ratio $name]} {
+        return [list [expr {([segment_end $name] - [action $name] + 1) * $::period * 1e9}] 0]
+    }
+    return [lock_figure $name]
+}
+
+# Worst 16-cycle frequency error (%) from settle_after past a step to the end
+# of its segment, and the highest ring frequency from the ring's restart to
+# the end over target. The cycle of the write still runs at the old N, so
+# it is left out.
+proc dvfs_figures {name target} {
+    set event [action $name]
+    if {$event eq "" || [dict exists $::wrong_ratio $name]} {
         return {100.0 0.0}
     }
     set end   [segment_end $name]
@@ -224,8 +282,13 @@ proc dvfs_figures {name target} {
         return {100.0 0.0}
     }
     set worst [expr {abs([measure::largest_magnitude $errors]) * 100.0}]
+    set restart [measure::first_rise [column ring $event $end]]
+    if {$restart eq ""} {
+        error "model: the ring never stopped and restarted after $name"
+    }
+    set restart [expr {$event + $restart}]
     set running {}
-    foreach frequency [column frequency $event $end] ring [column ring $event $end] {
+    foreach frequency [column frequency $restart $end] ring [column ring $restart $end] {
         if {$ring} {
             lappend running $frequency
         }
@@ -285,6 +348,16 @@ if {$calibrated ne ""} {
     puts [format "cal_ns = %.1f" [expr {($last_cycle - $first_cycle) * $period * 1e9}]]
 }
 
+# An illegal write would leave a scenario undone while its figures are still
+# printed.
+set line [lsearch -exact $names status_end]
+if {![dict exists [dict get $records reads] $line]} {
+    error "model: the run ended before the last status read"
+}
+if {([dict get [dict get $records reads] $line] >> 10) & 1} {
+    error "model: a script write was illegal (STATUS.write_error is set)"
+}
+
 # ------------------------------------------------------------------------------
 # Relock and DVFS
 # ------------------------------------------------------------------------------
@@ -309,8 +382,12 @@ foreach suffix {{} _stale1 _stale3} {
     set lockeds {}
     set errors {}
     set peaks {}
-    foreach direction {down up} {
-        lassign [lock_figure dvfs_${direction}$suffix] time locked
+    foreach direction {down up} n {8 15} {
+        set ratio [ring_check dvfs_${direction}$suffix $n]
+        if {$ratio ne ""} {
+            puts [format "dvfs_${direction}${suffix}_ring_ratio = %.4f" $ratio]
+        }
+        lassign [dvfs_lock_figure dvfs_${direction}$suffix] time locked
         puts [format "dvfs_${direction}${suffix}_lock_ns = %.2f" $time]
         lappend times $time
         lappend lockeds $locked
@@ -325,6 +402,36 @@ foreach suffix {{} _stale1 _stale3} {
     puts [format "${label}_frequency_error_pct = %.4f" [tcl::mathfunc::max {*}$errors]]
     puts [format "${label}_peak_ratio = %.4f" [tcl::mathfunc::max {*}$peaks]]
 }
+
+# Other pairs of N, each peak against the higher of its two targets and
+# against the new one
+set times {}
+set lockeds {}
+set errors {}
+set peaks {}
+foreach {from to} $pairs {
+    set name [format dvfs_n%02d_n%02d $from $to]
+    set ratio [ring_check $name $to]
+    if {$ratio ne ""} {
+        puts [format "${name}_ring_ratio = %.4f" $ratio]
+    }
+    lassign [dvfs_lock_figure $name] time locked
+    lassign [dvfs_figures $name [expr {max($from, $to) * $model::reference_hz}]] error peak
+    puts [format "${name}_lock_ns = %.2f" $time]
+    puts [format "${name}_locked = %d" $locked]
+    puts [format "${name}_frequency_error_pct = %.4f" $error]
+    puts [format "${name}_peak_ratio = %.4f" $peak]
+    puts [format "${name}_peak_new_ratio = %.4f" [expr {$peak * max($from, $to) / double($to)}]]
+    lappend times $time
+    lappend lockeds $locked
+    lappend errors $error
+    lappend peaks $peak
+}
+puts [format "dvfs_pairs_lock_ns = %.2f" [tcl::mathfunc::max {*}$times]]
+puts [format "dvfs_pairs_locked = %d" [tcl::mathfunc::min {*}$lockeds]]
+puts [format "dvfs_pairs_frequency_error_pct = %.4f" [tcl::mathfunc::max {*}$errors]]
+puts [format "dvfs_pairs_peak_ratio = %.4f" [tcl::mathfunc::max {*}$peaks]]
+puts [format "dvfs_wrong_ratio_steps = %d" $wrong_ratio_steps]
 
 # ------------------------------------------------------------------------------
 # Lock held in tracking
@@ -344,7 +451,7 @@ foreach {name n} {dvfs_down 8 dvfs_up 15} {
             set index [lsearch -start $index -exact $gears 3]
         }
     }
-    if {$index < 0} {
+    if {$index < 0 || [dict exists $wrong_ratio $name]} {
         puts "${label}_cycles = 0"
         continue
     }

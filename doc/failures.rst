@@ -455,6 +455,47 @@ the early errors at low N. The sequencer now measures the trim of each N at
 cold start with three restarts, a binary search on the sign of the first
 code, and the first time errors at tt now run from -37 to +29 ps.
 
+2.6 Run folder with a capital letter
+------------------------------------
+
+A model run in a folder whose path holds a capital letter never started its
+logic. ngspice 45 lowercases the ``sim_args`` strings of d_cosim even when
+they are quoted (its ``listing`` shows them lowercased), so Icarus reported
+"Unable to open input file" and ngspice then either ran to the stop time
+without logic or hung. Quoting the path does not help. The deck now names
+the ``.vvp`` file, the script and the cycle log bare, and ngspice runs inside
+the run folder. Run names must be lower case. The tcltest
+``model_run.test`` runs a 40-cycle preset start from a folder with a capital
+letter under a 30 s time-out and compares it with the same run from a
+lower-case folder. Without the fix the run hangs and the test fails at the
+time-out.
+
+2.7 DVFS figures of a refused ratio write
+-----------------------------------------
+
+The model bench printed a lock time for every ratio step without checking
+the N at which the ring ran. With codes 3 % stale at ss the step to N = 8
+lost lock and started a band search, and the step back to N = 15 came
+1200 cycles later while the search still ran. A write to RATIO during a
+search is illegal and changes nothing, so the ring relocked at N = 8 and
+the bench read that lock as the lock at N = 15. The peak of each step also
+counted the cycle of the write, in which the ring still runs at the old N.
+Every step that locks now has its ring checked against the new N from the
+lock on, from the ring's own frequency within 1 %. The check found this case
+at ss (ring at 7.9999 times the reference 1480 ns after the write). Each
+ratio step of the script now waits for cal_busy to fall, as software must,
+STATUS.write_error is read at the end of the run, and the peak is taken
+from the restart.
+
+The check first stopped the bench with an error. With the planted fault of
+the fine loads the 3 % stale step down then locked 10 ns before its segment
+ended, too few cycles to judge, and the error voided every row of the run,
+which counts as a crash rather than a catch of the fault. A step whose ring
+runs at another N is now given as not locked, its frequency error as 100 %,
+and it is counted in ``dvfs_wrong_ratio_steps``, which the project's row
+``dvfs_ring_ratio`` holds at 0. The check needs one running cycle after the
+lock, because the noiseless model's ring frequency at a lock tells N apart.
+
 3. Noise, mismatch and wire loads
 =================================
 
