@@ -354,7 +354,14 @@ cycles locked on a ring more than 0.25 % off        0                  0        
 ==================================================  =================  =================  =================
 
 The relock, DVFS lock time, DVFS frequency error and overshoot carry rows of
-their own (section 5). Sequences with larger disturbances are listed in
+their own (section 5). Two rows of the project's own hold the sequences as
+well: dvfs_ring_ratio counts the ratio steps that lock with the ring's own
+frequency more than 1 % from the new N × 400 MHz (0 at every corner,
+commit 62ef19c), and restart_cycle holds the shortest DCO cycle after a stop,
+a band change from 19 to 4 or back with 10 or 50 ps of bit skew, and a
+restart, against 1/(1.02 × 6.0 GHz) = 163.4 ps. The dco bench reads 220.9,
+249.7 and 205.6 ps at 0 °C and 249.1, 281.3 and 231.1 ps at 105 °C at tt, ss
+and ff (commits 5a4dab4 and b9a38ed, ``signoff sim`` at each corner). Sequences with larger disturbances are listed in
 section 12.
 
 5. Results
@@ -796,7 +803,6 @@ part             what is missing
 ===============  ============================================================================
 model_noise      noise in the model bench, which stays noiseless (the tracking bench has it)
 standby          a shift of the stored entries by the drift of the active N
-dco_restart      a restart with 50 ps bit skew, and the restart figures as a row
 variant_3bit     the 3-bit TDC variant under the same control loop
 ===============  ============================================================================
 
