@@ -192,9 +192,9 @@ test false-lock-ratio {the target follows the ratio of each cycle} -body {
     model::false_lock_cycles $records {}
 } -result 25
 
-test false-lock-step {after a step a cycle counts only where lock outlasts a slip by 4 to 15 cycles} -body {
+test false-lock-step {after a step a cycle counts only where lock outlasts a slip by 12 to 15 cycles} -body {
     model::false_lock_cycles [lock_records 40 0.01 1 100e-12] {1}
-} -result [expr {28 - 17 + 1}]
+} -result [expr {28 - 25 + 1}]
 
 test false-lock-stop {a stopped ring starts its 16-cycle mean again} -body {
     set records [lock_records 40 0.003 1]

@@ -700,8 +700,10 @@ proc model::deviation {values} {
 # cycles after each, the ring is off its target until the loop pulls it back,
 # so a cycle counts there only where locked is still high latency to 15
 # cycles after the time error slipped through half a period, latency being
-# the cycles that the logic takes to see a slip.
-proc model::false_lock_cycles {records steps {limit 0.0025} {settle 256} {latency 4}} {
+# the cycles that the logic may take to see a slip. In the model bench at
+# commit 6b4b017 the logic dropped lock 10 cycles after dt passed 1.5
+# periods in the 2 % step at tt (cycles 33536 and 33546).
+proc model::false_lock_cycles {records steps {limit 0.0025} {settle 256} {latency 12}} {
     variable reference_hz
     variable period_ps
     foreach column {cycle locked ring frequency ratio dt} {
