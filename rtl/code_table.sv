@@ -29,17 +29,16 @@ module code_table (
   logic [7:0][2:0]   trims;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      valid       <= '0;
-      bands       <= '0;
-      integrators <= '0;
-      trims       <= '0;
-    end else if (clear_all) begin
-      valid <= '0;
-    end else if (clear) begin
-      valid[write_index] <= 1'b0;
-    end else if (write) begin
-      valid[write_index]       <= 1'b1;
+    if (!rst_n)         valid <= '0;
+    else if (clear_all) valid <= '0;
+    else if (clear)     valid[write_index] <= 1'b0;
+    else if (write)     valid[write_index] <= 1'b1;
+  end
+
+  // The stored codes have no reset, so they map to plain flops without tie
+  // cells. Every reader takes them only with the entry's valid bit.
+  always_ff @(posedge clk) begin
+    if (write && !clear_all && !clear) begin
       bands[write_index]       <= write_band;
       integrators[write_index] <= write_integrator;
       trims[write_index]       <= write_trim;
@@ -51,10 +50,14 @@ module code_table (
   assign read_integrator = integrators[read_index];
   assign read_trim       = trims[read_index];
 
+  // Status of an invalid entry reads zero
+  logic        status_valid;
   logic [19:0] status_integrator;
+  logic [14:0] status_codes;
 
+  assign status_valid      = valid[status_index];
   assign status_integrator = integrators[status_index];
-  assign status_entry      = {valid[status_index], trims[status_index], bands[status_index],
-                              status_integrator[19:14]};
+  assign status_codes      = {trims[status_index], bands[status_index], status_integrator[19:14]};
+  assign status_entry      = {status_valid, status_valid ? status_codes : 15'd0};
 
 endmodule

@@ -112,13 +112,14 @@ module loop_filter (
   // Mean of the last 16 fine words. In the first gear the proportional path
   // carries the frequency error, so the integrator alone lags the ring.
   logic [15:0][19:0] history;
+  logic [3:0]        history_oldest;
   logic [23:0]       history_sum;
   logic [19:0]       history_mean;
   logic [23:0]       history_rounded;
 
   assign history_rounded = history_sum + 24'd8;
   assign history_mean    = history_rounded[23:4];
-  assign history_base    = history_sum - 24'(history[15]);
+  assign history_base    = history_sum - 24'(history[history_oldest]);
 
   // ----------------------------------------------------------------------------
   // Gear sequence
@@ -178,7 +179,6 @@ module loop_filter (
       integrator  <= '0;
       fine_word   <= '0;
       fine        <= '0;
-      history     <= '0;
       history_sum <= '0;
     end else if (load) begin
       approach       <= 1'b1;
@@ -190,7 +190,6 @@ module loop_filter (
       integrator  <= preset;
       fine_word   <= preset;
       fine        <= thermometer(preset[19:14]);
-      history     <= {16{preset}};
       history_sum <= {preset, 4'b0000};
     end else if (run) begin
       seen        <= 1'b1;
@@ -203,19 +202,37 @@ module loop_filter (
       integrator  <= load_mean ? history_mean : integrator_next;
       fine_word   <= fine_next;
       fine        <= thermometer(fine_next[19:14]);
-      if (approach) begin
-        // The approach kicks stay out of the mean, so a gear step soon after
-        // lock loads the integrator and not the approach.
-        history     <= {16{integrator}};
-        history_sum <= {integrator, 4'b0000};
-      end else begin
-        history     <= {history[14:0], fine_next};
-        history_sum <= history_sum_next;
-      end
+      // The approach kicks stay out of the mean, so a gear step soon after
+      // lock loads the integrator and not the approach.
+      if (approach) history_sum <= {integrator, 4'b0000};
+      else          history_sum <= history_sum_next;
     end else begin
       gear       <= 2'd0;
       gear_count <= 7'd0;
     end
+  end
+
+  // History ring
+  // The 16 words are a ring with a pointer to the oldest, not a shift
+  // register, because the flop-to-flop paths of a shift register needed a
+  // hold buffer on most of its bits. The words have no reset, so they map to
+  // plain flops without tie cells. They are read only once approach has
+  // fallen, and the run cycle that clears approach fills them.
+  logic        history_fill;
+  logic [19:0] history_in;
+
+  assign history_fill = load || (run && approach);
+  assign history_in   = load ? preset : (approach ? integrator : fine_next);
+
+  always_ff @(posedge clk) begin
+    for (int index = 0; index < 16; index++)
+      if (history_fill || (run && history_oldest == 4'(index)))
+        history[index] <= history_in;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                         history_oldest <= '0;
+    else if (!load && run && !approach) history_oldest <= history_oldest + 4'd1;
   end
 
 endmodule

@@ -24,15 +24,15 @@ module sigma_delta (
   logic       newest_odd;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n) begin
-    if (!rst_ref_n) begin
-      hold_even  <= '0;
-      hold_odd   <= '0;
-      newest_odd <= 1'b0;
-    end else begin
-      if (newest_odd) hold_even <= fraction;
-      else            hold_odd  <= fraction;
-      newest_odd <= ~newest_odd;
-    end
+    if (!rst_ref_n) newest_odd <= 1'b0;
+    else            newest_odd <= ~newest_odd;
+  end
+
+  // The holding registers have no reset. Each one is written at the edge
+  // that points to it, before the modulator side can take it.
+  always_ff @(posedge clk_ref) begin
+    if (newest_odd) hold_even <= fraction;
+    else            hold_odd  <= fraction;
   end
 
   // ----------------------------------------------------------------------------
