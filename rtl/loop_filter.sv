@@ -112,14 +112,13 @@ module loop_filter (
   // Mean of the last 16 fine words. In the first gear the proportional path
   // carries the frequency error, so the integrator alone lags the ring.
   logic [15:0][19:0] history;
-  logic [3:0]        history_oldest;
   logic [23:0]       history_sum;
   logic [19:0]       history_mean;
   logic [23:0]       history_rounded;
 
   assign history_rounded = history_sum + 24'd8;
   assign history_mean    = history_rounded[23:4];
-  assign history_base    = history_sum - 24'(history[history_oldest]);
+  assign history_base    = history_sum - 24'(history[15]);
 
   // ----------------------------------------------------------------------------
   // Gear sequence
@@ -212,27 +211,16 @@ module loop_filter (
     end
   end
 
-  // History ring
-  // The 16 words are a ring with a pointer to the oldest, not a shift
-  // register, because the flop-to-flop paths of a shift register needed a
-  // hold buffer on most of its bits. The words have no reset, so they map to
-  // plain flops without tie cells. They are read only once approach has
-  // fallen, and the run cycle that clears approach fills them.
-  logic        history_fill;
-  logic [19:0] history_in;
-
-  assign history_fill = load || (run && approach);
-  assign history_in   = load ? preset : (approach ? integrator : fine_next);
-
+  // The history has no reset, so it maps to plain flops without tie cells.
+  // It is read only once approach has fallen, and the run cycle that clears
+  // approach fills it.
   always_ff @(posedge clk) begin
-    for (int index = 0; index < 16; index++)
-      if (history_fill || (run && history_oldest == 4'(index)))
-        history[index] <= history_in;
-  end
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)                         history_oldest <= '0;
-    else if (!load && run && !approach) history_oldest <= history_oldest + 4'd1;
+    if (load)
+      history <= {16{preset}};
+    else if (run && approach)
+      history <= {16{integrator}};
+    else if (run)
+      history <= {history[14:0], fine_next};
   end
 
 endmodule
