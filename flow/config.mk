@@ -58,11 +58,9 @@ export SETUP_SLACK_MARGIN     = 10
 # ------------------------------------------------------------------------------
 # Routing
 # ------------------------------------------------------------------------------
-# The block routes on M2 to M4 and its clocks on M3 and M4. M5 to M7
-# carried little wire but made every detailed-route window larger. M3 is
-# opened to the clocks because the flow refuses a clock range of M4 alone.
-export MAX_ROUTING_LAYER     = M4
-export MIN_CLK_ROUTING_LAYER = M3
+# The block routes on M2 to M5. M6 and M7 carried no wire but made every
+# detailed-route window larger.
+export MAX_ROUTING_LAYER = M5
 export FASTROUTE_TCL     = $(FLOW_DIR)fastroute.tcl
 
 # The pin access of global routing is kept for the detailed router, which
