@@ -684,15 +684,98 @@ Wall time                17 min 42 s
 Against run r1 the padding saves about 300 CPU s of pin access, while the
 router's own time is unchanged within the spread of the machine's load.
 
-The flow bench stays far above its target of 600 CPU s, with 2739 CPU s as
-its best run. The stages other than the detailed router take about
-420 CPU s, and the router's two full passes about 2000 CPU s, because of
-its cost per net on this kit. The target would leave the router less than
-200 CPU s, about a twelfth of today's, and only a block with about a tenth
-of today's nets and cells would reach it.
-The 1111 flops with asynchronous set and reset (DFFASRHQNx1) and the 1,115
-tie cells on their set inputs are the largest share of cells and pins that
-the logic could give up.
+The third attempt takes cells and nets out of the block itself, since the
+router's time goes with them. Cells and nets were first counted in flows
+stopped after synthesis, after floorplan, where the tie cells are added,
+and after clock tree synthesis, where the hold buffers are added. The
+counts leave out tap and end cells. The following table gives them, with
+the run folders under /work/runs/flowB.
+
+==============================  =========  ===========  ===========  ===========  =======  ===============
+Logic and flow                  Commit     Synthesis    Floorplan    CTS          Hold     Run folder
+                                           cells        cells/nets   cells/nets   buffers
+==============================  =========  ===========  ===========  ===========  =======  ===============
+Before the attempt              a136acc    8317         9431/10060   10207/10783  468      fp_base, pad4
+ABC_AREA = 1                    a136acc    8560         9674/10303   not run      not run  fp_base_area
+Resets removed, history ring    e8484ab    8555         9101/9734    9685/10258   276      fp_new1
+Resets removed, shift history   1e4c9e0    8210         8752/9404    9352/9945    287      r1
+Buffers removed, ports bare     a515f5a    8210         8168/8820    8939/9532    295      r2
+==============================  =========  ===========  ===========  ===========  =======  ===============
+
+The CTS counts before the attempt come from run pad4 of the second attempt
+(/work/runs/flow2/pad4), whose synthesis and floorplan are the same as
+fp_base. The stopped flows ran the flow's own make command with 2 threads.
+
+* Synthesis options. ABC_AREA = 1 gave 243 cells more after synthesis and
+  was dropped. The stock flow hands ABC the first -period value of the SDC
+  as its clock period, which here is the Tcl variable of the reference
+  period, so ABC ran with no delay target. Setting ABC_CLOCK_PERIOD_IN_PS
+  to 640 or 2500 on the logic of e8484ab gave the same counts as fp_new1
+  (fp_new_d640 and fp_new_d2500), and it stays unset.
+* Resets. 572 flops lost their asynchronous reset, because each is
+  written before it is read. These are the 16 words of the fine history in
+  the loop filter (320), the band, integrator and trim of the eight code
+  table entries (232), and the two fraction holding registers of the
+  sigma-delta (20). They map to DFFHQx4 with no tie cell, and 543 tie
+  cells remain. A code table entry whose valid bit is clear now reads zero
+  in TABLE_ENTRY, because its stored codes are unknown until written and
+  the reset test fails on any unknown output. The log of the logic bench
+  (make test-rtl) is the same line for line as at a136acc, with 0 unknown
+  output bits after reset.
+* History. In run pad4, 230 of the 468 hold buffers sat on the outputs of
+  the history shift register. A ring with a pointer to its oldest word
+  (e8484ab) removed those paths, but once the history flops had lost their
+  reset the shift register needed about as few hold buffers (287 against
+  276), and the ring's read multiplexer cost about 330 cells. The shift
+  register was kept (1e4c9e0).
+* Buffers. REMOVE_ABC_BUFFERS = 1 removes the 584 buffers of synthesis at
+  floorplan, and placement repair put back 329 of them on 48 nets of high
+  fanout. DONT_BUFFER_PORTS = 1 leaves out the 148 port buffers, so the
+  port flops drive the pins directly. The timing repair after clock tree
+  synthesis found no setup violation.
+
+The whole flow was then run through the sign-off tool (`signoff sim
+signoff/woltile.toml flow --out /work/runs/flowB/RUN`, 4 threads). The
+following table gives each run. The router CPU is the detailed-route
+total of the route log, and the load is the machine's load average on 8
+cores during the run.
+
+=======================  ==============  ==============  ==============
+Figure                   r1              r2              r3
+=======================  ==============  ==============  ==============
+Commit                   1e4c9e0         a515f5a         c1a24c5
+Routing layers           M2 to M5        M2 to M5        M2 to M4
+Nets routed              9943            9530            9530
+Faults after passes      1498, 165,      1376, 91,       1555, 162,
+                         50, 0           39, 0           74, ... 29
+Pass 0 and 1 CPU         777 s, 801 s    619 s, 815 s    583 s, 721 s
+Detailed route CPU       1809 s          1624 s          2797 s, stopped
+Global route CPU         70 s            55 s            47 s
+Flow cpu_s               2346.4          1981.3          stopped
+Setup slack (slow)       60.0 ps         55.3 ps         not reached
+Hold slack (fast)        5.3 ps          7.4 ps          not reached
+Route violations         0               0               29 at the stop
+Wall time                19 min 6 s      11 min 58 s     18 min 18 s
+Load                     10 to 12        2 to 5          7 to 11
+=======================  ==============  ==============  ==============
+
+Run r3 capped routing at M4, with the clocks on M3 and M4, because global
+routing on those layers left no overflow in a flow stopped there (fp_m4).
+Pass 0 cost less, but faults on M4 itself (end-of-line keep-out, shorts and
+spacing) had no layer above to escape to, and the router stopped clearing
+them near 30. It was stopped by hand in its eleventh pass, with 2797 CPU s
+in the router, and the cap was taken back (commit 2159e61).
+
+The flow files are now those of a515f5a, and run r2 is the best run of the
+flow bench, at 1981.3 CPU s against 3098 for run pad4 of the second
+attempt. The routed nets fell by 12 %, from 10,781 to 9,530, and the
+router's CPU by 38 %, from 2613 to 1624 s. Run pad4 ran at a load of about
+5 and run r2 at 2 to 5, so the load explains little of the gap, and its
+cause is not traced. The target of 600 CPU s is still far off. The stages
+other than the detailed router take about 320 CPU s, and the router's two
+full passes 1434 CPU s, 0.065 and 0.086 CPU s a net. The lock detector and
+the sequencer were left unchanged, so their registers keep their resets,
+among them the 48 flops of the lock detector's history.
 
 4.4 A layout fault that stopped the flow
 ----------------------------------------
