@@ -33,13 +33,6 @@ export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.40
 export GPL_TIMING_DRIVEN = 0
 
-# The buffers of synthesis are removed and the ports are left unbuffered,
-# which takes about 440 cells and nets off the router. Placement repair
-# buffers the few nets of high fanout again, and the timing repair after
-# clock tree synthesis meets setup without the rest.
-export REMOVE_ABC_BUFFERS = 1
-export DONT_BUFFER_PORTS  = 1
-
 # One free site is kept on each side of every cell. Pin access then works on
 # small groups of cells instead of long rows of abutting ones, which took
 # nine tenths of the global-route time.
