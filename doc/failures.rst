@@ -732,7 +732,8 @@ fp_base. The stopped flows ran the flow's own make command with 2 threads.
   floorplan, and placement repair put back 329 of them on 48 nets of high
   fanout. DONT_BUFFER_PORTS = 1 leaves out the 148 port buffers, so the
   port flops drive the pins directly. The timing repair after clock tree
-  synthesis found no setup violation.
+  synthesis found no setup violation, but the routed block of run r2
+  missed the slew limit (note 4.5), and both settings were taken back.
 
 The whole flow was then run through the sign-off tool (`signoff sim
 signoff/woltile.toml flow --out /work/runs/flowB/RUN`, 4 threads). The
@@ -766,16 +767,19 @@ spacing) had no layer above to escape to, and the router stopped clearing
 them near 30. It was stopped by hand in its eleventh pass, with 2797 CPU s
 in the router, and the cap was taken back (commit 2159e61).
 
-The flow files are now those of a515f5a, and run r2 is the best run of the
-flow bench, at 1981.3 CPU s against 3098 for run pad4 of the second
-attempt. The routed nets fell by 12 %, from 10,781 to 9,530, and the
-router's CPU by 38 %, from 2613 to 1624 s. Run pad4 ran at a load of about
-5 and run r2 at 2 to 5, so the load explains little of the gap, and its
-cause is not traced. The target of 600 CPU s is still far off. The stages
-other than the detailed router take about 320 CPU s, and the router's two
-full passes 1434 CPU s, 0.065 and 0.086 CPU s a net. The lock detector and
-the sequencer were left unchanged, so their registers keep their resets,
-among them the 48 flops of the lock detector's history.
+The flow files are now those of 1e4c9e0 again (commit ff0ddbd), and run r1
+is the flow bench's figure, at 2346.4 CPU s against 3098 for run pad4 of
+the second attempt. Run r2 was cheaper at 1981.3 CPU s but is not kept. The
+routed nets fell by 8 % in run r1 and 12 % in run r2, from 10,781 to 9,943
+and 9,530, and the router's CPU by 31 % and 38 %, from 2613 to 1809 and
+1624 s. Both cuts of router time exceed the cuts of nets. Run pad4 ran at a
+load of about 5, between the loads of runs r1 and r2, so the load does not
+explain it, and the cause is not traced. The target of 600 CPU s is still far off. In run r1 the stages other than the
+detailed router took about 540 CPU s (with 137 s of global placement at the
+high load), and the router's two full passes 1578 CPU s, 0.078 and
+0.081 CPU s a net. The lock detector and the sequencer were left
+unchanged, so their registers keep their resets, among them the 48 flops
+of the lock detector's history.
 
 4.4 A layout fault that stopped the flow
 ----------------------------------------
@@ -793,3 +797,20 @@ The fault was run on a copy of commit 3739d07 with the patch applied
 its end and the bench printed 1,397 route violations, with a cpu_s of 1803
 in 12 min 9 s of wall time. It was not run again after the cell padding of
 note 4.3, under which pass 0 leaves 1,358 faults.
+
+4.5 Slew limit missed with the synthesis buffers removed
+--------------------------------------------------------
+
+With REMOVE_ABC_BUFFERS = 1 and DONT_BUFFER_PORTS = 1 (run r2 of note 4.3,
+/work/runs/flowB/r2 at commit a515f5a), the routed block met setup, hold
+and routing, but one net of 56 loads (_06432_) missed the 320 ps slew limit
+of the slow corner on 14 pins, by up to 9.7 ps (329.7 ps). After clock
+tree synthesis, on placement parasitics, the same pin read 316.5 ps, so
+placement repair left it alone, and no repair runs after global routing
+because the pin access of global routing is kept for the detailed router.
+Synthesis had buffered that net. The buffers of synthesis and of the ports
+are kept again (commit ff0ddbd), and the routed block of run r1 at those
+flow files has no slew or capacitance violation at either corner, as run
+pad4 before it. The counts came from report_check_types on the final
+database of each run. A slew margin for placement repair (SLEW_MARGIN)
+could let the buffers go, but it has not been run.
