@@ -720,8 +720,8 @@ fp_base. The stopped flows ran the flow's own make command with 2 threads.
   cells remain. A code table entry whose valid bit is clear now reads zero
   in TABLE_ENTRY, because its stored codes are unknown until written and
   the reset test fails on any unknown output. The log of the logic bench
-  (make test-rtl) is the same line for line as at a136acc, with 0 unknown
-  output bits after reset.
+  (make test-rtl) at e8484ab and at 1e4c9e0 is the same line for line as
+  at a136acc, with 0 unknown output bits after reset.
 * History. In run pad4, 230 of the 468 hold buffers sat on the outputs of
   the history shift register. A ring with a pointer to its oldest word
   (e8484ab) removed those paths, but once the history flops had lost their
@@ -764,8 +764,8 @@ Run r3 capped routing at M4, with the clocks on M3 and M4, because global
 routing on those layers left no overflow in a flow stopped there (fp_m4).
 Pass 0 cost less, but faults on M4 itself (end-of-line keep-out, shorts and
 spacing) had no layer above to escape to, and the router stopped clearing
-them near 30. It was stopped by hand in its eleventh pass, with 2797 CPU s
-in the router, and the cap was taken back (commit 2159e61).
+them near 30. It was stopped by hand in its eleventh pass, when the router
+process had used 2797 CPU s, and the cap was taken back (commit 2159e61).
 
 The flow files are now those of 1e4c9e0 again (commit ff0ddbd), and run r1
 is the flow bench's figure, at 2346.4 CPU s against 3098 for run pad4 of
@@ -774,10 +774,10 @@ routed nets fell by 8 % in run r1 and 12 % in run r2, from 10,781 to 9,943
 and 9,530, and the router's CPU by 31 % and 38 %, from 2613 to 1809 and
 1624 s. Both cuts of router time exceed the cuts of nets. Run pad4 ran at a
 load of about 5, between the loads of runs r1 and r2, so the load does not
-explain it, and the cause is not traced. The target of 600 CPU s is still far off. In run r1 the stages other than the
-detailed router took about 540 CPU s (with 137 s of global placement at the
-high load), and the router's two full passes 1578 CPU s, 0.078 and
-0.081 CPU s a net. The lock detector and the sequencer were left
+explain it, and the cause is not traced. The target of 600 CPU s is still
+far off. In run r1 the stages other than the detailed router took about
+540 CPU s (with 137 s of global placement at the high load), and the
+router's two full passes 1578 CPU s, 0.078 and 0.081 CPU s a net. The lock detector and the sequencer were left
 unchanged, so their registers keep their resets, among them the 48 flops
 of the lock detector's history.
 
