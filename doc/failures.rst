@@ -721,7 +721,9 @@ fp_base. The stopped flows ran the flow's own make command with 2 threads.
   in TABLE_ENTRY, because its stored codes are unknown until written and
   the reset test fails on any unknown output. The log of the logic bench
   (make test-rtl) at e8484ab and at 1e4c9e0 is the same line for line as
-  at a136acc, with 0 unknown output bits after reset.
+  at a136acc, with 0 unknown output bits after reset. The gear sweep at
+  shift 6 (gear_sweep_tb with +track_shift=6, 128 cases, 0 misses) gave
+  the same log at 1e4c9e0 as at a136acc.
 * History. In run pad4, 230 of the 468 hold buffers sat on the outputs of
   the history shift register. A ring with a pointer to its oldest word
   (e8484ab) removed those paths, but once the history flops had lost their
