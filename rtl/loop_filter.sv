@@ -207,7 +207,6 @@ module loop_filter (
       integrator  <= '0;
       fine_word   <= '0;
       fine        <= '0;
-      history     <= '0;
       history_sum <= '0;
       run_count   <= '0;
       run_sign    <= 1'b0;
@@ -222,7 +221,6 @@ module loop_filter (
       integrator  <= preset;
       fine_word   <= preset;
       fine        <= thermometer(preset[19:14]);
-      history     <= {16{preset}};
       history_sum <= {preset, 4'b0000};
       run_count   <= '0;
       run_sign    <= 1'b0;
@@ -251,24 +249,31 @@ module loop_filter (
       integrator  <= aid_valid ? integrator_aided : load_mean ? history_mean : integrator_next;
       fine_word   <= fine_next;
       fine        <= thermometer(fine_next[19:14]);
-      if (aid_valid) begin
-        history     <= {16{integrator_aided}};
-        history_sum <= {integrator_aided, 4'b0000};
-      end else if (approach) begin
-        // The approach kicks stay out of the mean, so a gear step soon after
-        // lock loads the integrator and not the approach.
-        history     <= {16{integrator}};
-        history_sum <= {integrator, 4'b0000};
-      end else begin
-        history     <= {history[14:0], fine_next};
-        history_sum <= history_sum_next;
-      end
+      // The approach kicks and the aid's steps stay out of the mean, so a
+      // gear step soon after lock loads the integrator.
+      if (aid_valid)     history_sum <= {integrator_aided, 4'b0000};
+      else if (approach) history_sum <= {integrator, 4'b0000};
+      else               history_sum <= history_sum_next;
     end else begin
       gear       <= 2'd0;
       gear_count <= 7'd0;
       run_count  <= '0;
       riding     <= 1'b0;
     end
+  end
+
+  // The history has no reset, so it maps to plain flops without tie cells.
+  // It is read only once approach has fallen, and the run cycle that clears
+  // approach fills it.
+  always_ff @(posedge clk) begin
+    if (load)
+      history <= {16{preset}};
+    else if (run && aid_valid)
+      history <= {16{integrator_aided}};
+    else if (run && approach)
+      history <= {16{integrator}};
+    else if (run)
+      history <= {history[14:0], fine_next};
   end
 
 endmodule
