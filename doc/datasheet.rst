@@ -193,8 +193,9 @@ address  name             access  bits    field                                 
 0xF      BAND_COUNT       ro      9:0     feedback edges in the last band counter window         0
 =======  ===============  ======  ======  =====================================================  =====
 
-A write is illegal when it goes to a read-only register, when it sets
-calibrate while a calibration runs, while the loop is disabled or together
+The fields of TABLE_ENTRY read 0 while the entry's valid bit is clear,
+because the stored codes have no reset. A write is illegal when it goes to a
+read-only register, when it sets calibrate while a calibration runs, while the loop is disabled or together
 with standby, and when it goes to RATIO while a calibration runs. An illegal
 write changes nothing and sets STATUS.write_error, which stays set until
 CONTROL is written with bit 4 set or the block is reset.
