@@ -351,6 +351,10 @@ DVFS 15 to 8 and back with entries 1 and 3 %        312.5, 350 ns      335, 355 
 stale
 1 % frequency step in gear 3, unlocked cycles       214, 582.5 ns      220, 1385 ns       201, 542.5 ns
 and time to \|Δt\| within 25 ps
+the same, with the ride-through of section 4.1      0, 945 ns          154, 427.5 ns      0, 927.5 ns
+(commit 6b4b017)
+2 % slower and faster in gear 3, unlocked cycles    224, 547.5 ns;     235, 585 ns;       221, 550 ns;
+and time to \|Δt\| within 25 ps (commit 6b4b017)     115, 302.5 ns      135, 307.5 ns      119, 282.5 ns
 cycles locked on a ring more than 0.25 % off        0                  0                  0
 ==================================================  =================  =================  =================
 

@@ -129,9 +129,9 @@ and back, holds each N for 5 µs past the last gear shift, and repeats relock
 and DVFS with stale codes, a late first edge, a 1 % frequency step in
 tracking, and steps of the ring 2 % slower and 2 % faster in tracking. The
 figures without a row of their own are given in the following table, from
-the CI run named in section 2 unless a row names commit 782eab6, whose rows
-come from `signoff sim signoff/woltile.toml model` at each corner. That
-commit's relock and DVFS rows read 57.5 and 55 ns at every corner.
+the CI run named in section 2 unless a row names commit 782eab6 or 6b4b017,
+whose rows come from `signoff sim signoff/woltile.toml model` at each corner.
+Those commits' relock and DVFS rows read 57.5 and 55 ns at every corner.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -144,9 +144,9 @@ commit's relock and DVFS rows read 57.5 and 55 ns at every corner.
 | relock with codes 3 % stale, commit 782eab6 | 352.5 ns | 357.5 ns | 367.5 ns |
 | DVFS with codes 3 % stale, commit 782eab6 | 350 ns | 355 ns | 707.5 ns |
 | cycles locked on a ring more than 0.25 % off, commit 782eab6 | 0 | 0 | 0 |
-| 1 % step in tracking, commit 782eab6 | 214, 582.5 ns | 220, 1385 ns | 201, 542.5 ns |
-| 2 % slower in tracking, commit 782eab6 | 223, 540 ns | 224, 540 ns | 225, 540 ns |
-| 2 % faster in tracking, commit 782eab6 | 150, 317.5 ns | 150, 325 ns | 121, 297.5 ns |
+| 1 % step in tracking, with the ride-through, commit 6b4b017 | 0, 945 ns | 154, 427.5 ns | 0, 927.5 ns |
+| 2 % slower in tracking, commit 6b4b017 | 224, 547.5 ns | 235, 585 ns | 221, 550 ns |
+| 2 % faster in tracking, commit 6b4b017 | 115, 302.5 ns | 135, 307.5 ns | 119, 282.5 ns |
 | relock, first edge up to one DCO period late, commit 782eab6 | 112.5 ns | 155 ns | 67.5 ns |
 | largest \|dt\| over 5 µs in tracking, N = 8 and 15 | 0.40, 0.54 ps | 0.34, 0.89 ps | 2.78, 0.58 ps |
 | unlocked cycles in those 5 µs | 0 | 0 | 0 |
