@@ -19,14 +19,20 @@ set window       16
 set step_limit   25e-12
 
 # Condition slots of the DCO, {scale offset_ps}: nominal, 1 % slower (codes
-# 1 % stale, and the step in tracking), 3 % slower, and the first edge of a
-# start a quarter to a whole DCO period at 6.0 GHz late. The ring runs slower
-# than at calibration, as after the die heats.
+# 1 % stale, and the step in tracking), 3 % slower, the first edge of a start
+# a quarter to a whole DCO period at 6.0 GHz late, and the ring 3 % faster,
+# 6 % slower and faster and 9 % slower and faster than at calibration, as
+# after the die heats or cools.
 set dco_period_ps [expr {1e12 / (15 * $model::reference_hz)}]
 set lateness     {25 50 75 100}
 set slots        {{1.0 0.0} {0.99 0.0} {0.97 0.0}}
 foreach percent $lateness {
     lappend slots [list 1.0 [expr {$percent / 100.0 * $dco_period_ps}]]
+}
+set stale_cases  {p3 1.03 m6 0.94 p6 1.06 m9 0.91 p9 1.09}
+set stale_first  [llength $slots]
+foreach {name scale} $stale_cases {
+    lappend slots [list $scale 0.0]
 }
 
 # register addresses and CONTROL values
@@ -50,6 +56,7 @@ set dvfs_cycles    1200
 set hold_segment   2400
 set step_cycles    1500
 set step2_cycles   1500
+set stale_cycles   2000
 
 # DVFS steps between other pairs of N, from N = 15 on, and the tolerance of
 # the ring's own frequency against N once a step has locked
@@ -141,9 +148,20 @@ foreach {stale slot} {1 1 3 2} {
     dvfs_step dvfs_up_stale$stale    $dvfs_cycles     7
     set step_cycles $dvfs_cycles
 }
+# relock with codes 3 % stale the other way, and 6 and 9 % stale both ways,
+# each given 5 us
+set slot $stale_first
+foreach {name scale} $stale_cases {
+    step {}                     $step_cycles     $CONTROL $SLEEPING
+    step {}                     1                $model::op_slot $slot
+    step relock_stale_$name     $standby_cycles  $CONTROL $RUNNING
+    set step_cycles $stale_cycles
+    incr slot
+}
+
 # Loss of lock from a step of the ring 2 % slower and 2 % faster in tracking,
 # between the 1 % and 3 % slots, from a relock at the 1 % slot
-step {}            $dvfs_cycles     $CONTROL $SLEEPING
+step {}            $stale_cycles    $CONTROL $SLEEPING
 step {}            1                $model::op_slot 1
 step {}            $standby_cycles  $CONTROL $RUNNING
 step step_slow2    $dvfs_cycles     $model::op_slot 2
@@ -367,6 +385,19 @@ foreach name {relock relock_stale1 relock_stale3} {
     puts [format "${name}_ns = %.2f" $time]
     puts [format "${name}_locked = %d" $locked]
 }
+
+# Stale cases that run a band search lock only once it has ended
+set times {}
+foreach {name scale} $stale_cases {
+    set event [action relock_stale_$name]
+    set searched [expr {$event ne "" && [tcl::mathfunc::max {*}[column cal_busy $event [segment_end relock_stale_$name]]] > 0}]
+    lassign [lock_figure relock_stale_$name] time locked
+    puts [format "relock_stale_${name}_ns = %.2f" $time]
+    puts [format "relock_stale_${name}_locked = %d" $locked]
+    puts [format "relock_stale_${name}_search = %d" $searched]
+    lappend times $time
+}
+puts [format "relock_stale_max_ns = %.2f" [tcl::mathfunc::max {*}$times]]
 
 set times {}
 foreach percent $lateness {

@@ -9,7 +9,7 @@ module phase_noise (
   input  wire               run,
   input  wire        [5:0]  band,
   input  wire        [2:0]  ratio,
-  input  wire        [2:0]  slot,
+  input  wire        [3:0]  slot,
   input  wire        [15:0] fine_in,
   output logic       [15:0] fine_out,
   output logic signed [15:0] step_word,
@@ -283,7 +283,7 @@ module phase_noise (
       current_ghz = fmax_ghz - (fmax_ghz - fmin_ghz) * fine_in / FINE_LSBS;
       target_ghz  = n * 1e3 / (ring_ps(fine_in, n, fmax_ghz, fmin_ghz) + wanted_ps);
       word        = longint'($floor((current_ghz - target_ghz) / (fmax_ghz - fmin_ghz) * FINE_LSBS + 0.5));
-      offset_bad  = band != 6'(offset_band) || slot != 3'd0
+      offset_bad  = band != 6'(offset_band) || slot != 4'd0
                     || word + longint'(fine_in) > 65535 || word + longint'(fine_in) < 0;
       offset      = offset_bad ? 0 : int'(word);
     end

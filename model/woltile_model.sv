@@ -25,7 +25,7 @@
 // names. The others drive the model:
 //
 //   0x10  SLOT   condition slot of the DCO, a frequency scale and a start
-//                offset (value 0..7)
+//                offset (value 0..15)
 //   0x11  WAIT   hold the script until cal_busy is low, and count the next
 //                line from that cycle
 //   0x12  READ   read the register named by value and log it
@@ -66,7 +66,7 @@ module woltile_model (
   output wire [6:0] tres_out,
   output wire [2:0] trim_out,
   output wire       run,
-  output wire [2:0] slot,
+  output wire [3:0] slot,
   output wire       done,
   output wire       fb_on,
   output wire [7:0] status,
@@ -122,7 +122,7 @@ module woltile_model (
   logic               noise_enabled;
   logic               noise_failed;
   logic [15:0]        dco_word;
-  logic [2:0]         slot_value;
+  logic [3:0]         slot_value;
 
   phase_noise noise (
     .clk        (clk_ref),
@@ -308,7 +308,7 @@ module woltile_model (
       reading        <= 1'b0;
       read_line      <= 0;
       read_address   <= 4'h0;
-      slot_value     <= 3'd0;
+      slot_value     <= 4'd0;
       finished       <= 1'b0;
       reg_write      <= 1'b0;
       reg_address    <= 4'h0;
@@ -333,7 +333,7 @@ module woltile_model (
           remaining <= remaining - 1;
         end else begin
           case (line_address[line])
-            OP_SLOT:  slot_value <= 3'(line_value[line]);
+            OP_SLOT:  slot_value <= 4'(line_value[line]);
             OP_WAIT:  waiting    <= 1'b1;
             OP_READ: begin
               reg_address  <= 4'(line_value[line]);

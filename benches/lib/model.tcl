@@ -30,7 +30,7 @@ namespace eval model {
     foreach bit {6 5 4 3 2 1 0}               { lappend outputs tres$bit }
     foreach bit {2 1 0}                       { lappend outputs trim$bit }
     lappend outputs run
-    foreach bit {2 1 0}                       { lappend outputs slot$bit }
+    foreach bit {3 2 1 0}                     { lappend outputs slot$bit }
     lappend outputs done fb_on
     foreach bit {7 6 5 4 3 2 1 0}             { lappend outputs status$bit }
     for {set bit 15} {$bit >= 0} {incr bit -1} { lappend outputs noise_step$bit }
@@ -116,8 +116,8 @@ proc model::check_params {params} {
         dict set params slots {{1.0 0.0}}
     }
     set count [llength [dict get $params slots]]
-    if {$count < 1 || $count > 8} {
-        error "slots must hold 1 to 8 {scale offset_ps} pairs"
+    if {$count < 1 || $count > 16} {
+        error "slots must hold 1 to 16 {scale offset_ps} pairs"
     }
     foreach slot [dict get $params slots] {
         if {[llength $slot] != 2 || ![string is double -strict [lindex $slot 0]]
@@ -237,7 +237,7 @@ proc model::deck {params vvp script log data stop {noise {}}} {
     lappend lines "bratio    ratio    0  v=8+[model::sum {q_ratio2 q_ratio1 q_ratio0} {4 2 1}]"
     lappend lines "btres     tres     0  v=[model::sum {q_tres6 q_tres5 q_tres4 q_tres3 q_tres2 q_tres1 q_tres0} {64 32 16 8 4 2 1}]"
     lappend lines "btrim     trim     0  v=[model::sum {q_trim2 q_trim1 q_trim0} {4 2 1}]"
-    lappend lines "bslot     slot     0  v=[model::sum {q_slot2 q_slot1 q_slot0} {4 2 1}]"
+    lappend lines "bslot     slot     0  v=[model::sum {q_slot3 q_slot2 q_slot1 q_slot0} {8 4 2 1}]"
 
     # ring frequency (GHz) and start delay (ps)
     set bands  [dict get $params bands]

@@ -10,7 +10,7 @@ module phase_noise_tb;
   logic              run;
   logic [5:0]        band;
   logic [2:0]        ratio;
-  logic [2:0]        slot;
+  logic [3:0]        slot;
   logic [15:0]       fine_in;
   logic [15:0]       fine_out;
   logic signed [15:0] step_word;
@@ -32,7 +32,7 @@ module phase_noise_tb;
     rst_n = 1'b0;
     run   = 1'b0;
     ratio = 3'd7;
-    slot  = 3'd0;
+    slot  = 4'd0;
     if (!$value$plusargs("cycles=%d", cycles) || !$value$plusargs("out=%s", path)) begin
       $display("ERROR: phase_noise_tb: +cycles= and +out= are both needed");
       $finish;
