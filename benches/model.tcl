@@ -81,7 +81,8 @@ puts "model: no noise is injected in this run"
 # Scenario script
 # ------------------------------------------------------------------------------
 
-# Script steps
+# Script steps. A condition slot changes 4 cycles after a standby write, once
+# the ring has stopped, so that the running ring never sees the change.
 set steps {}
 proc step {name cycles address value} {
     lappend ::steps [list $name $cycles $address $value]
@@ -130,7 +131,7 @@ foreach {from to} $pairs {
 set slot 3
 foreach percent $lateness {
     step {}                    $wait            $CONTROL $SLEEPING
-    step {}                    1                $model::op_slot $slot
+    step {}                    4                $model::op_slot $slot
     step relock_late$percent   $standby_cycles  $CONTROL $RUNNING
     set wait $relock_cycles
     incr slot
@@ -142,7 +143,7 @@ step frequency_step $relock_cycles  $model::op_slot 1
 # relock and DVFS with codes 1 % and 3 % stale
 foreach {stale slot} {1 1 3 2} {
     step {}                     $step_cycles     $CONTROL $SLEEPING
-    step {}                     1                $model::op_slot $slot
+    step {}                     4                $model::op_slot $slot
     step relock_stale$stale     $standby_cycles  $CONTROL $RUNNING
     dvfs_step dvfs_down_stale$stale  $relock_cycles   0
     dvfs_step dvfs_up_stale$stale    $dvfs_cycles     7
@@ -153,7 +154,7 @@ foreach {stale slot} {1 1 3 2} {
 set slot $stale_first
 foreach {name scale} $stale_cases {
     step {}                     $step_cycles     $CONTROL $SLEEPING
-    step {}                     1                $model::op_slot $slot
+    step {}                     4                $model::op_slot $slot
     step relock_stale_$name     $standby_cycles  $CONTROL $RUNNING
     set step_cycles $stale_cycles
     incr slot
@@ -162,7 +163,7 @@ foreach {name scale} $stale_cases {
 # Loss of lock from a step of the ring 2 % slower and 2 % faster in tracking,
 # between the 1 % and 3 % slots, from a relock at the 1 % slot
 step {}            $stale_cycles    $CONTROL $SLEEPING
-step {}            1                $model::op_slot 1
+step {}            4                $model::op_slot 1
 step {}            $standby_cycles  $CONTROL $RUNNING
 step step_slow2    $dvfs_cycles     $model::op_slot 2
 step step_fast2    $step2_cycles    $model::op_slot 1
