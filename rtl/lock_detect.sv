@@ -8,6 +8,7 @@ module lock_detect (
   input  logic signed [2:0] code,
   input  logic              fb_single,
   input  logic              fb_slip,
+  input  logic              kick,
   input  logic              loss_enable,
   input  logic [7:0]        lock_threshold,
   input  logic [9:0]        loss_threshold,
@@ -156,8 +157,16 @@ module lock_detect (
       sign_changes <= sign_changes_next[13:0];
       filled       <= filled_next;
 
+      // A kick of the integrator by the frequency aid starts the window
+      // again, so that lock is never declared on codes from before it.
+      if (!locked && kick) begin
+        filled          <= '0;
+        clean_count     <= '0;
+        lock_found_late <= '0;
+      end
+
       if (!locked) begin
-        locked     <= lock_found_late[1] && clean && fb_single;
+        locked     <= lock_found_late[1] && clean && fb_single && !kick;
         loss_count <= '0;
         loss_sum   <= '0;
       end else if (fb_slip) begin

@@ -293,6 +293,7 @@ module woltile_ctrl (
     .code           (code),
     .fb_single      (fb_single),
     .fb_slip        (fb_slip),
+    .kick           (aid_valid),
     .loss_enable    (loss_enable),
     .lock_threshold (lock_threshold),
     .loss_threshold (loss_threshold),
