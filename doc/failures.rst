@@ -394,6 +394,22 @@ window after every gear change, so Tres stayed at code 1 with about 90 flags
 a window. The edge count sees every true slip within three cycles, so the
 code pattern is no longer used, in any gear.
 
+1.38 Lock declared across a kick of the frequency aid
+-----------------------------------------------------
+
+The model bench at tt (commit 856b518 with the slot changes after standby,
+``signoff sim signoff/woltile.toml model --corner tt``) read 33 false-lock
+cycles. At cycle 46144, in gear 2 with \|Δt\| below 1 ps, the logic's edge
+count found no fb edge in one cycle and one in the next, so it dropped lock
+and the frequency aid stepped the integrator by 8 loads 16 cycles later.
+The lock window still held the codes from before the step, and lock rose
+three cycles after it on a ring 0.3 to 0.6 % off. A kick of the aid now
+starts the lock window again. The missed fb edge itself lies in the model:
+the fb crossings that the bridge reports come 7 ps after the rising
+reference edge in those cycles, far from the falling edge where the logic
+samples its count, and its cause in the d_cosim event order is not traced
+(pending ``model_fb_edge``).
+
 2. Phase model
 ==============
 
