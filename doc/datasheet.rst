@@ -355,7 +355,11 @@ the same, with the ride-through of section 4.1      0, 945 ns          154, 427.
 (commit 6b4b017)
 2 % slower and faster in gear 3, unlocked cycles    224, 547.5 ns;     235, 585 ns;       221, 550 ns;
 and time to \|Δt\| within 25 ps (commit 6b4b017)     115, 302.5 ns      135, 307.5 ns      119, 282.5 ns
+relock with entries +3, −6, +6, −9 and +9 %        347.5, 442.5,      402.5, 157.5,      572.5, 477.5,
+stale, no band search (commit 2adbfcd)              457.5, 435,        497.5, 260,        612.5, 322.5,
+                                                    392.5 ns           675 ns             350 ns
 cycles locked on a ring more than 0.25 % off        0                  0                  0
+(commit 2adbfcd)
 ==================================================  =================  =================  =================
 
 The relock, DVFS lock time, DVFS frequency error and overshoot carry rows of
@@ -843,11 +847,10 @@ in parentheses.
   89a0b63, against a nominal Tres of 3.6 ps and the 0.5 to 1 ps that tracking
   reaches. The worst seed's flag offset would raise the Tres error to 80.6 to
   353.6 % (section 6.3). The ports carry no arbiter trim.
-* Stale entries (review2_stale_codes). The model bench runs entries 1 and 3 %
-  stale in the slow direction only, which relock in 287.5 to 367.5 ns at
-  commit 782eab6 (section 4.7). Entries +3, ±6 and ±9 % stale run in the
-  logic bench alone, where they relock in 260 to 407.5 ns without a band
-  search (commit cf824ba).
+* Stale entries (review2_stale_codes). Relocks from entries up to ±9 %
+  stale need no band search in the model or the logic bench (section 4.7),
+  but DVFS steps run with entries 1 and 3 % slow only, and a ramp of the
+  ring by −11 % at N = 15 followed by a step to N = 8 is not run.
 * Supply step (review2_supply_step). A 1 % frequency step in gear 3 loses lock and relocks through
   gear 0 with 249 to 275 unlocked cycles (section 4.7, CI run of 89a0b63),
   so a 1 % supply step costs a relock.

@@ -129,9 +129,10 @@ and back, holds each N for 5 µs past the last gear shift, and repeats relock
 and DVFS with stale codes, a late first edge, a 1 % frequency step in
 tracking, and steps of the ring 2 % slower and 2 % faster in tracking. The
 figures without a row of their own are given in the following table, from
-the CI run named in section 2 unless a row names commit 782eab6 or 6b4b017,
-whose rows come from `signoff sim signoff/woltile.toml model` at each corner.
-Those commits' relock and DVFS rows read 57.5 and 55 ns at every corner.
+the CI run named in section 2 unless a row names commit 782eab6, 6b4b017 or
+2adbfcd, whose rows come from `signoff sim signoff/woltile.toml model` at each
+corner. Those commits' relock and DVFS rows read 57.5 and 55 ns at every
+corner, and no stale case of commit 2adbfcd ran a band search.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -143,7 +144,8 @@ Those commits' relock and DVFS rows read 57.5 and 55 ns at every corner.
 | DVFS with codes 3 % stale | 2.43 µs | no lock in 3 µs | no lock in 3 µs |
 | relock with codes 3 % stale, commit 782eab6 | 352.5 ns | 357.5 ns | 367.5 ns |
 | DVFS with codes 3 % stale, commit 782eab6 | 350 ns | 355 ns | 707.5 ns |
-| cycles locked on a ring more than 0.25 % off, commit 782eab6 | 0 | 0 | 0 |
+| cycles locked on a ring more than 0.25 % off, commit 2adbfcd | 0 | 0 | 0 |
+| relock with codes +3, −6, +6, −9 and +9 % stale, commit 2adbfcd | 347.5, 442.5, 457.5, 435, 392.5 ns | 402.5, 157.5, 497.5, 260, 675 ns | 572.5, 477.5, 612.5, 322.5, 350 ns |
 | 1 % step in tracking, with the ride-through, commit 6b4b017 | 0, 945 ns | 154, 427.5 ns | 0, 927.5 ns |
 | 2 % slower in tracking, commit 6b4b017 | 224, 547.5 ns | 235, 585 ns | 221, 550 ns |
 | 2 % faster in tracking, commit 6b4b017 | 115, 302.5 ns | 135, 307.5 ns | 119, 282.5 ns |
