@@ -36,8 +36,8 @@ first comparison after a start (firing edge F + 1) sees
    dt1 = start(trim) + (N - 1) / f + divider(N) - T.
 
 A second state, the divided phase, gives clk_fb as a clipped sine for the
-band counter. It runs only while the logic searches (cal_busy), because each
-clk_fb edge costs a d_cosim call.
+band counter and for the logic's count of fb edges in every reference cycle.
+It runs whenever the ring runs.
 
 The comparators compare dt, wrapped into the half-open range (-T/2, T/2], with
 the thresholds of the Tres code in use, linear in code between the codes that
@@ -115,7 +115,7 @@ following table.
      - register write, taken on the rising clk_ref edge
    * - 0x10
      - SLOT
-     - selects one of up to eight condition slots of the DCO, each a
+     - selects one of up to sixteen condition slots of the DCO, each a
        frequency scale factor and an offset of the start delay
    * - 0x11
      - WAIT
@@ -176,6 +176,17 @@ scenario in one ngspice run, in the order of the following table.
    * - relock and DVFS with codes 1 % and 3 % stale
      - the relock and DVFS figures with the suffix ``_stale1`` or
        ``_stale3``, the ring running 1 % or 3 % slower than at calibration
+   * - relock with codes 3 % stale the other way, and 6 and 9 % stale both
+       ways, each given 5 µs
+     - ``relock_stale_S_ns``, ``relock_stale_S_locked`` and
+       ``relock_stale_S_search`` (whether a band search ran), S being p3,
+       m6, p6, m9 and p9 for a ring 3 % faster, 6 % slower and so on, and
+       ``relock_stale_max_ns``
+   * - false lock
+     - ``false_lock_cycles``, the cycles with locked high while the ring's
+       16-cycle mean frequency is more than 0.25 % off N x 400 MHz, except
+       in the 256 cycles after a frequency step in tracking, where a cycle
+       counts only if lock outlasts a slip of dt by 12 to 15 cycles
    * - cost
      - ``model_cycles``, ``model_cpu_s``, ``cycles_per_cpu_s``, ``cpu_s``
 
