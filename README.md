@@ -26,12 +26,12 @@ synthesisable SystemVerilog clocked by the reference.
 
 ## 2. Results
 
-The rows of section 2.1, the tracking figures of section 2.7 and the CPU and
-routed-logic figures of sections 2.9 and 2.10 come from a run of `.ci/run` on
-a clean clone of commit abd51c4 (`make results-table` writes them into
-`doc/results_table.rst`). That run ended in SIGNOFF FAIL, because the rows
-tres_tracking (at ff) and ring_fom_bound were missed and not yet in
-`signoff/pending`, where they stand now. Sections 2.2 to 2.4 come from the CI
+The rows of section 2.1 and the CPU figures of section 2.9 come from a run of
+`.ci/run` on a clean clone of commit 3fdd69e (`make results-table` writes the
+rows into `doc/results_table.rst`). That run ended in SIGNOFF OPEN, with every
+row met but ring_fom_bound, which `signoff/pending` lists. The tracking
+figures of section 2.7 and the routed-logic figures of section 2.10 come from
+the clean-clone run of commit abd51c4. Sections 2.2 to 2.4 come from the CI
 run of commit 3eca033, before the flag trim of the TDC and the slip
 confirmation of the lock detector, section 2.5 from the CI run of 89a0b63, and
 sections 2.6 and 2.8 from the runs they name. Each says whether it comes from
@@ -56,28 +56,27 @@ listed in the following table.
 | band_overlap | ≥ 25 % | 47.43 | 43.04 | 51.75 | schematic | dco |
 | tres_low | ≤ 2 ps | 0.239 | 0.134 | 0.286 | schematic | tdc |
 | tres_high | ≥ 12 ps | 19.38 | 20.36 | 19.51 | schematic | tdc |
-| tres_monotonic | ≥ 0 ps | 0.138 | 0.158 | 0.105 | schematic | tdc |
+| tres_monotonic | ≥ 0 ps | 0.139 | 0.158 | 0.093 | schematic | tdc |
 | power | ≤ 30 mW | 5.03 mW | (3.75 mW) | (7.04 mW) | schematic | loop |
 | lock_typical | locked | locked | | | schematic | loop |
 | lock_corners | locked | locked | locked | locked | schematic | loop |
-| model_agreement | ≤ 20 % | 3.44 | 1.91 | 1.67 | model against schematic | loop |
-| relock | ≤ 150 ns | 50 | 50 | 50 | model | model |
-| relock_stretch | ≤ 100 ns | 50 | 50 | 50 | model | model |
-| dvfs_lock | ≤ 600 ns | 47.5 | 47.5 | 47.5 | model | model |
-| dvfs_frequency | ≤ 0.1 % | 0.0014 | 0.0004 | 0.0019 | model | model |
+| model_agreement | ≤ 20 % | 3.44 | 1.91 | 3.40 | model against schematic | loop |
+| relock | ≤ 150 ns | 57.5 | 57.5 | 57.5 | model | model |
+| relock_stretch | ≤ 100 ns | 57.5 | 57.5 | 57.5 | model | model |
+| dvfs_lock | ≤ 600 ns | 55 | 55 | 55 | model | model |
+| dvfs_frequency | ≤ 0.1 % | 0.0004 | 0.0004 | 0.0064 | model | model |
 | dvfs_overshoot | ≤ 1.02 | 1.0068 | 1.0066 | 1.0024 | model | model |
-| logic_bench | 0 failures | 1 (not met); 0 of 97 at commit cf824ba | | | logic bench | logic |
+| logic_bench | 0 failures | 0 | | | logic bench | logic |
 | logic_reset | 0 unknown outputs | 0 | | | logic bench | logic |
-| tres_tracking | ≤ 15 % | 12.48 | 7.20 | 18.65 (not met) | model | tracking |
+| tres_tracking | ≤ 15 % | 1.66 | 8.36 | 7.48 | model | tracking |
 | centre_offset | ≤ 2.5 ps | 1.687 | 2.263 | 1.306 | schematic | tdc_mismatch |
 | jitter, jitter_stretch | ≤ 5 ps, ≤ 4 ps | 0.363 | | | estimate from the schematic | jitter |
 | ring_fom_bound (the project's own) | ≥ 0 dB | -0.96 (not met) | | | estimate from the schematic | jitter |
-| setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | +0.0419 ns, +0.0036 ns, 0 | | | routed logic | flow |
+| setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | +0.047 ns, +0.006 ns, 0 | | | routed logic | flow |
 
-The one failed check of the logic bench in that run was a relock from entries
-3 % stale, which took 4.40 µs through a new band search against the bench's
-own bound of 600 ns. With the frequency aid of section 3.2 every stale case
-relocks within 410 ns (section 3.3).
+The project's own rows restart_cycle (dco bench) and dvfs_ring_ratio (model
+bench) are met in the same run, and with the frequency aid of section 3.2
+every stale case of the logic bench relocks within 410 ns (section 3.3).
 
 ### 2.2 Transistor loop
 
@@ -322,38 +321,33 @@ add up to 11,960 s against a limit of 12,000 s, which lets a machine of two
 cores finish within CI's 120 minutes. The table fails on a log without its CPU
 time, on a bench whose time-out is less than twice the CPU of its slowest
 run, and on a total over the limit, unless `signoff/pending` lists the
-problem. The figures of the clean-clone run of `.ci/run` on commit abd51c4,
+problem. The figures of the clean-clone run of `.ci/run` on commit 3fdd69e,
 with eight cores shared by all benches, are given in the following table in
 CPU seconds.
 
 | run | runs | budget a run | CPU, all runs | slowest run | time-out |
 |---|---|---|---|---|---|
-| dco (tt, ss, ff at 0 and 105 °C) | 6 | 140 | 1748.4 | 307.6 | 1200 |
-| tdc | 3 | 180 | 1382.9 | 485.7 | 600 |
-| tdc_mismatch (32 seeds) | 3 | 300 | 1718.2 | 584.8 | 720 |
-| jitter | 1 | 150 | 245.6 | 245.6 | 600 |
-| model | 3 | 230 | 1269.8 | 456.4 | 900 |
-| tracking | 3 | 1000, 900, 900 | 4734.4 | 1720.2 | 2700 |
-| loop | 3 | 650 | 3788.0 | 1515.4 | 2700 |
-| logic | 1 | 120 | 206.6 | 206.6 | 600 |
-| flow (4 threads) | 1 | 1500 | 3405.7 | 3405.7 | 2400 |
-| fault_circuit_model (model bench) | 3 | 230 | 1126.6 | 390.8 | 900 |
-| fault_circuit (tdc bench) | 3 | 180 | 1206.6 | 448.5 | 600 |
-| fault_layout (flow bench) | 1 | 1000 | 1694.1 | 1694.1 | 2400 |
-| fault_logic and its clean run | 2 | 120 | 353.8 | 187.7 | |
-| total | | 11,960 | 22,880.7 | | |
+| dco (tt, ss, ff at 0 and 105 °C) | 6 | 140 | 1142.4 | 215.5 | 1200 |
+| tdc | 3 | 180 | 917.5 | 309.5 | 600 |
+| tdc_mismatch (32 seeds) | 3 | 300 | 1112.4 | 384.9 | 720 |
+| jitter | 1 | 150 | 140.4 | 140.4 | 600 |
+| model | 3 | 230 | 889.9 | 311.3 | 900 |
+| tracking | 3 | 1000, 900, 900 | 3564.4 | 1295.8 | 2700 |
+| loop | 3 | 650 | 2644.5 | 1345.5 | 2700 |
+| logic | 1 | 120 | 158.5 | 158.5 | 600 |
+| flow (4 threads) | 1 | 1500 | 2739.3 | 2739.3 | 2400 |
+| fault_circuit_model (model bench) | 3 | 230 | 921.2 | 346.9 | 900 |
+| fault_circuit (tdc bench) | 3 | 180 | 831.4 | 292.4 | 600 |
+| fault_layout (flow bench) | 1 | 1000 | 1358.6 | 1358.6 | 2400 |
+| fault_logic and its clean run | 2 | 120 | 361.2 | 194.4 | |
+| total | | 11,960 | 16,781.7 | | |
 
-The whole `.ci/run` took 4025 s (67 min) of wall time and 23,173 s of user
-and system CPU, of which the spec check took 2904 s and the faults 836 s. Every
-row is over its budget, and the limits of 12,000 CPU s and 45 minutes are not
-met (`signoff/pending`, `cpu_budget_total`, `cpu_timeout_headroom`). The logic
-and model benches, whose code did not change, took 206.6 and 405.5 to 456.4 CPU
-s in that run against 103 and 210 to 229 s in the CI run of 18ddfb1, so that
-machine ran about 1.9 times slower, and the run scaled by 1.9 comes to about
-12,000 s. Against that scale the dco bench and the layout fault fell to about
-half, the tdc_mismatch, loop and tracking benches by a quarter to a third, and
-the flow by about a sixth, while the tdc bench did not fall (`flow_cpu`,
-`tracking_cpu`).
+The whole `.ci/run` took 2988 s (50 min) of wall time and about 16,999 s of
+user and system CPU, of which the spec check took 2212 s and the faults 589 s
+of wall time. Most rows are over their budget, and the limits of 12,000 CPU s
+and 45 minutes are not met (`signoff/pending`, `cpu_budget_total`,
+`cpu_timeout_headroom`). The flow (2739.3 s), tracking (3564.4 s) and loop
+(2644.5 s) benches take most of it (`flow_cpu`, `tracking_cpu`).
 
 ### 2.10 Routed logic
 
