@@ -26,6 +26,8 @@ if {![string is integer -strict $divide] || $divide < 8 || $divide > 15} {
 set ratio       [expr {$divide - 8}]
 set target_hz   [expr {$divide * 400e6}]
 set cycles      40
+set step_cycles 10
+set step_tres   1.5
 set tolerance   0.001
 set error_min   60e-12
 set error_max   100e-12
@@ -82,10 +84,17 @@ set bound_cpu [expr {[spice::cpu_seconds] - $bound_cpu}]
 # register write, and the ring fires on the next edge. Edges up to the arm
 # edge come at the setup period, and the run stops just after the edge that
 # closes the last cycle.
-set writes [loop::register_writes [exec vvp {*}[loop::logic_arguments $preset $ratio]]]
-set arm    [expr {$writes + $loop::arm_after_writes}]
-set stop   [expr {$loop::first_edge + $arm * $loop::setup_period + ($cycles + 2) * $period + $loop::stop_margin}]
-set edges  [loop::reference_edges $loop::first_edge $arm $stop]
+#
+# Lock is judged on the first cycles, and power on the last 16 of them. The
+# reference steps later by step_tres times the Tres in use from the second
+# cycle after them, which the step_cycles from there show in lock.
+set step     [expr {round($step_tres * $tres_bound * 1e13) / 1e13}]
+set step_row [expr {$cycles + 2}]
+set total    [expr {$step_row + $step_cycles - 1}]
+set writes   [loop::register_writes [exec vvp {*}[loop::logic_arguments $preset $ratio]]]
+set arm      [expr {$writes + $loop::arm_after_writes}]
+set stop     [expr {$loop::first_edge + $arm * $loop::setup_period + ($total + 2) * $period + $loop::stop_margin}]
+set edges    [loop::reference_edges $loop::first_edge $arm $stop [list [expr {$step_row + 1}] $step]]
 spice::run_tried $corner loop [spice::steps_from $loop::max_step] \
     [loop::closed_deck $corner $root $behavioural $preset $ratio $stop $edges] [loop::behavioural_blocks $root $behavioural]
 set loop_cpu [expr {[spice::cpu_seconds] - $start_cpu - $preset_cpu - $bound_cpu}]
@@ -111,23 +120,30 @@ foreach edge $ref_edges {
         break
     }
 }
-if {$fire eq "" || $fire + ($cycles + 0.9) * $period > $stop} {
-    error "the ring fired too late for $cycles cycles: arm at [lindex $arm_edges 0] s"
+if {$fire eq "" || $fire + ($total + 0.9) * $period + $step > $stop} {
+    error "the ring fired too late for $total cycles: arm at [lindex $arm_edges 0] s"
 }
 if {$fire != [lindex $ref_edges [expr {$arm + 1}]]} {
     error "the ring fired at $fire s, not on reference edge [expr {$arm + 1}], the first after the setup edges"
 }
 set errors [measure::time_errors $ref_edges $fb_edges $period]
+if {[llength $ref_edges] < $arm + $total + 3} {
+    error "[llength $ref_edges] reference edges, [expr {$arm + $total + 3}] needed"
+}
 
 # The first comparison is one reference period after the firing edge.
 set records {}
 set trace {}
 set first_error {}
+set row 0
 for {set index 0} {$index < [llength $ref_edges] - 1} {incr index} {
     set edge [lindex $ref_edges $index]
     set next [lindex $ref_edges [expr {$index + 1}]]
     if {$edge < $fire + 0.5 * $period} {
         continue
+    }
+    if {[incr row] > $total} {
+        break
     }
     set sample [expr {$edge + 0.5 * $period}]
     set bits 0
@@ -143,7 +159,12 @@ for {set index 0} {$index < [llength $ref_edges] - 1} {incr index} {
     set level [expr {[loop::sample $times [dict get $wave v(lock_probe)] $sample] / $vdd}]
     set frequency [measure::frequency $times [dict get $wave v(clk_out)] $half $edge $next]
     lappend trace [list [expr {$edge - $fire}] $dt $code $fine]
-    lappend records [list $sample $level $dt $code $frequency]
+    if {$row <= $cycles} {
+        lappend records [list $sample $level $dt $code $frequency]
+    }
+    if {$row == $cycles + 1} {
+        set power_end $edge
+    }
 }
 loop::write_trace [file join $dir loop_trace.csv] $trace
 
@@ -152,8 +173,7 @@ loop::write_trace [file join $dir loop_trace.csv] $trace
 # ------------------------------------------------------------------------------
 
 set decision [measure::lock_decision $records $target_hz $tolerance $tres_bound]
-set last_edge [lindex $ref_edges end]
-set power [measure::average_power $times [dict get $wave i(vdd)] $vdd [expr {$last_edge - 16 * $period}] $last_edge]
+set power [measure::average_power $times [dict get $wave i(vdd)] $vdd [expr {$power_end - 16 * $period}] $power_end]
 set lock_time [dict get $decision lock_time]
 
 puts [format "ratio_n = %d" $divide]
@@ -169,18 +189,26 @@ puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
 puts [format "cycles = %d" [llength $records]]
 
 # ------------------------------------------------------------------------------
-# Step response against the model
+# Response against the model
 # ------------------------------------------------------------------------------
 
 # The model starts from this run's preset and first time error, with the
 # band taken as linear through its two open-run frequencies and the TDC
-# thresholds of the code in use. start_ps and divider_ps are only
-# placeholders, because first_error_ps replaces them.
+# thresholds of the code in use, moved to the centre that the loop's own
+# decisions give from the first sign change to the step. start_ps and
+# divider_ps are only placeholders, because first_error_ps replaces them.
+set dts {}
+set codes {}
 set steps {}
 foreach row $trace {
+    lappend dts [lindex $row 1]
+    lappend codes [lindex $row 2]
     lappend steps [lrange $row 0 1]
 }
-set quarter [measure::quarter_time $steps]
+set change [measure::first_sign_change [lrange $dts 0 [expr {$cycles - 1}]]]
+lassign [loop::loop_centre [lrange $dts $change [expr {$cycles - 1}]] [lrange $codes $change [expr {$cycles - 1}]]] \
+    centre below above
+set quarter [measure::quarter_time [lrange $steps 0 [expr {$cycles - 1}]]]
 
 set model_cpu [spice::cpu_seconds]
 set f16  [dict get $preset frequency_fine16]
@@ -190,27 +218,53 @@ if {"tdc" in $behavioural} {
     set half_tres [expr {$tres_bound * 1e12}]
     set thresholds [dict create lo [expr {-$half_tres}] mid 0.0 hi $half_tres flag [expr {2 * $half_tres}]]
 }
+set shift [expr {$centre * 1e12 - [dict get $thresholds mid]}]
 set params [dict create \
     bands          [list [list [dict get $preset band] [expr {$f32 + 32 * $gain}] [expr {$f32 - 32 * $gain}]]] \
-    tdc            [list [list $tres_code {*}[lmap name {lo mid hi flag} {dict get $thresholds $name}]]] \
+    tdc            [list [list $tres_code {*}[lmap name {lo mid hi flag} {expr {[dict get $thresholds $name] + $shift}}]]] \
+    edge_breakpoints 1 \
     start_ps       [lrepeat 8 0.0] \
     divider_ps     0.0 \
     first_error_ps [expr {$first_error * 1e12}]]
-set model_steps {}
+set handle [open [file join $dir model_params.tcl] w]
+puts $handle [list set preset $preset]
+puts $handle [list set params $params]
+close $handle
+
+set response [loop::model_response $corner $root $params $preset $ratio $dts $cycles $step_row $step_cycles $step]
 set handle [open [file join $dir model_trace.csv] w]
-puts $handle "t_ref_ns,dt_ps,code"
-foreach row [model::run_preset $corner $root $params $preset $ratio $cycles] {
+puts $handle "t_ref_ns,dt_ps,code,dt_stepped_ps,code_stepped"
+foreach row [dict get $response free] stepped [dict get $response stepped] {
     lassign $row cycle dt code
-    lappend model_steps [list [expr {$cycle * $period}] $dt]
-    puts $handle [format "%.4f,%.3f,%d" [expr {$cycle * $period * 1e9}] [expr {$dt * 1e12}] $code]
+    set stepped_dt   [expr {$stepped eq "" ? "" : [format %.3f [expr {[lindex $stepped 1] * 1e12}]]}]
+    set stepped_code [expr {$stepped eq "" ? "" : [lindex $stepped 2]}]
+    puts $handle [format "%.4f,%.3f,%d,%s,%s" [expr {$cycle * $period * 1e9}] [expr {$dt * 1e12}] $code $stepped_dt $stepped_code]
 }
 close $handle
+set model_steps [lmap row [lrange [dict get $response free] 0 [expr {$cycles - 1}]] {
+    list [expr {[lindex $row 0] * $period}] [lindex $row 1]
+}]
 set quarter_model [measure::quarter_time $model_steps]
 set model_cpu [expr {[spice::cpu_seconds] - $model_cpu}]
 
+set start_error [expr {100.0 * [dict get $response start_error]}]
+set step_error  [expr {100.0 * [dict get $response step_error]}]
 puts [format "quarter_time_ns = %.3f" [expr {$quarter * 1e9}]]
 puts [format "quarter_time_model_ns = %.3f" [expr {$quarter_model * 1e9}]]
-puts [format "step_error_pct = %.2f" [expr {100.0 * abs($quarter_model - $quarter) / $quarter}]]
+puts [format "tdc_centre_search_ps = %.2f" [dict get $thresholds mid]]
+puts [format "tdc_centre_loop_ps = %.2f" [expr {$centre * 1e12}]]
+puts [format "tdc_centre_loop_bracket_ps = %.2f" [expr {($above - $below) * 1e12}]]
+puts [format "start_sign_change_cycle = %d" [dict get $response start_change]]
+puts [format "start_trace_error_pct = %.2f" $start_error]
+puts [format "lock_step_ps = %.2f" [expr {$step * 1e12}]]
+puts [format "lock_step_cycle = %d" $step_row]
+puts [format "lock_step_model_cycle = %d" [dict get $response model_step_row]]
+puts [format "lock_step_state_ps = %.2f" [expr {[dict get $response state] * 1e12}]]
+puts [format "lock_step_rms_error_pct = %.2f" [expr {100.0 * [dict get $response step_rms]}]]
+puts [format "lock_step_peak_error_pct = %.2f" $step_error]
+puts [format "lock_step_quarter_ns = %.3f" [expr {[dict get $response step_quarter] * 1e9}]]
+puts [format "lock_step_quarter_model_ns = %.3f" [expr {[dict get $response step_quarter_model] * 1e9}]]
+puts [format "step_error_pct = %.2f" [expr {max($start_error, $step_error)}]]
 puts [format "model_cpu_s = %.1f" $model_cpu]
 
 puts [format "tres_search_cpu_s = %.1f" $bound_cpu]

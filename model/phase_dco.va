@@ -6,12 +6,13 @@
 `include "constants.vams"
 
 // Voltages are plain numbers: freq in GHz, ratio as N, start in ps, run and
-// count as 0 to 1 levels. err is the time error t_fb - t_ref in ps, wrapped
-// into the reference period's half-open range (-T/2, T/2], and fb is the
-// divided clock, held low unless count is high.
-module phase_dco(freq, ratio, start, run, count, err, wrapped, fb);
-    inout freq, ratio, start, run, count, err, wrapped, fb;
-    electrical freq, ratio, start, run, count, err, wrapped, fb;
+// count as 0 to 1 levels. shift is the reference phase in ps, later for a
+// rise. err is the time error t_fb - t_ref in ps, wrapped into the
+// reference period's half-open range (-T/2, T/2], and fb is the divided
+// clock, held low unless count is high.
+module phase_dco(freq, ratio, start, shift, run, count, err, wrapped, fb);
+    inout freq, ratio, start, shift, run, count, err, wrapped, fb;
+    electrical freq, ratio, start, shift, run, count, err, wrapped, fb;
 
     // divided phase (cycles of fb)
     electrical phase;
@@ -39,11 +40,11 @@ module phase_dco(freq, ratio, start, run, count, err, wrapped, fb);
         error_start = V(start) - 1e3 / f;
         phase_start = (1.0 - V(start) * f * 1e-3) / n;
 
-        // Time error, d(dt)/dt = N / (f T) - 1
+        // Time error, d(dt)/dt = N / (f T) - 1 - d(shift)/dt
         rate = n * 1e3 / (f * period) - 1.0;
         // The leak only keeps the matrix regular where run starts high.
-        I(err) <+ cn * ddt(V(err)) - cn * 1e12 * rate * gate + hold * ghold * (V(err) - error_start)
-                  + gleak * V(err);
+        I(err) <+ cn * ddt(V(err)) - cn * 1e12 * rate * gate + cn * ddt(V(shift)) * gate
+                  + hold * ghold * (V(err) - error_start) + gleak * V(err);
 
         // Divided phase, d(phase)/dt = f / N
         I(phase) <+ cn * ddt(V(phase)) - cn * f * 1e9 / n * gate + hold * ghold * (V(phase) - phase_start)

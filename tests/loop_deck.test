@@ -227,6 +227,15 @@ test edges-zero-arm {an arm on the first edge fails} -body {
     loop::reference_edges 0.5e-9 0 11.0e-9
 } -returnCodes error -match glob -result {arm edge '0' is not*}
 
+test edges-step {a phase step delays its edge and every later one} -body {
+    close_list [loop::reference_edges 0.5e-9 3 11.0e-9 {2 30e-12}] \
+        {0.5e-9 1.5e-9 2.5e-9 3.5e-9 6.0e-9 8.53e-9 11.03e-9} 1e-15
+} -result ok
+
+test edges-step-bad {a step of a quarter period or more fails} -body {
+    loop::reference_edges 0.5e-9 3 11.0e-9 {2 700e-12}
+} -returnCodes error -match glob -result {phase step is not*}
+
 test reference-pulse {without edges the source is a pulse} -body {
     regexp {vrefsrc\s+refsrc\s+0\s+pulse\(0 \{vdd\} 4.8e-10 20p 20p} [loop::reference 0.5e-9]
 } -result 1

@@ -663,4 +663,49 @@ test worst-max-word {a value that is not a number fails} -body {
     measure::worst_max {1.0 failed}
 } -returnCodes error -match glob -result {*not a finite number*}
 
+# ------------------------------------------------------------------------------
+# measure::rms_difference, first_sign_change and nearest_state
+# ------------------------------------------------------------------------------
+
+test rms-known {rms of the differences over the scale} -body {
+    close_to [measure::rms_difference {1e-12 -2e-12 3e-12 0} {4e-12 2e-12 3e-12 0} 10e-12] 0.25 1e-12
+} -result ok
+
+test rms-lengths {lists of two lengths fail} -body {
+    measure::rms_difference {1e-12 2e-12} {1e-12} 1e-12
+} -returnCodes error -match glob -result {two lists of equal*}
+
+test rms-empty-value {an empty time error fails} -body {
+    measure::rms_difference {1e-12 {}} {1e-12 2e-12} 1e-12
+} -returnCodes error -match glob -result {time error*}
+
+test peak-known {largest difference over the scale} -body {
+    close_to [measure::peak_difference {1e-12 -2e-12 3e-12} {4e-12 2e-12 3e-12} 10e-12] 0.4 1e-12
+} -result ok
+
+test peak-scale {a scale that is not positive fails} -body {
+    measure::peak_difference {1e-12} {2e-12} 0
+} -returnCodes error -match glob -result {scale 0 must be positive}
+
+test sign-change-known {index of the first value of the other sign} -body {
+    measure::first_sign_change {80e-12 40e-12 5e-12 -3e-12 2e-12}
+} -result 3
+
+test sign-change-never {values of one sign fail} -body {
+    measure::first_sign_change {80e-12 40e-12 5e-12}
+} -returnCodes error -match glob -result {*never change sign*}
+
+test nearest-known {the candidate at which the values hold the pattern best, and its distance} -body {
+    lassign [measure::nearest_state {5 -3 1} {1 1 0 0 5 -3 2 0} {2 3 4 5 6} 4] index distance
+    list $index [format %.3f $distance]
+} -result {6 1.000}
+
+test nearest-tie {a tie goes to the candidate nearest to near} -body {
+    lindex [measure::nearest_state {1 2} {1 2 1 2 1 2} {1 3 5} 4] 0
+} -result 3
+
+test nearest-short {a candidate without the pattern's length ahead of it fails} -body {
+    measure::nearest_state {1 2 3} {1 2 3} {1} 1
+} -returnCodes error -match glob -result {candidate index '1' does not hold*}
+
 cleanupTests

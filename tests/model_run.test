@@ -23,7 +23,7 @@ file mkdir $scratch
 # It runs in its own tclsh under a time-out, because ngspice can hang once
 # Icarus fails to open its file.
 set child {
-    lassign $argv root osdi dir base
+    lassign $argv root osdi dir base step_row step_ps
     if {$base ne ""} {
         cd $base
     }
@@ -42,10 +42,16 @@ set child {
         tdc        {{0 -0.5 0.0 0.5 1.0} {127 -20.0 0.3 20.0 42.0}} \
         start_ps   {121 130 139 148 157 166 175 184} \
         divider_ps 97.0]
-    puts [model::run_preset $corner $root $params {band 36 fine 32.0 trim 0} 15 40]
+    set rows [model::run_preset $corner $root $params {band 36 fine 32.0 trim 0} 15 40]
+    if {$step_row ne ""} {
+        set edge [lindex $rows [expr {$step_row - 1}] 3]
+        dict set params reference_steps [list [list [expr {($edge - 0.5) * 2.5e-9}] $step_ps]]
+        set rows [model::run_preset $corner $root $params {band 36 fine 32.0 trim 0} 15 40]
+    }
+    puts $rows
 }
 
-proc preset_run {folder {base {}}} {
+proc preset_run {folder {base {}} {step {}}} {
     if {![file exists $::osdi]} {
         error "no $::osdi: run make build first"
     }
@@ -54,7 +60,7 @@ proc preset_run {folder {base {}}} {
     puts $handle $::child
     close $handle
     set dir [expr {$base eq "" ? [file join $::scratch $folder] : $folder}]
-    if {[catch {exec timeout 30 [info nameofexecutable] $script $::root $::osdi $dir $base 2>@1} rows]} {
+    if {[catch {exec timeout 30 [info nameofexecutable] $script $::root $::osdi $dir $base {*}$step 2>@1} rows]} {
         if {[lindex $::errorCode 0] eq "CHILDSTATUS" && [lindex $::errorCode 2] == 124} {
             error "the preset run in $dir did not end within 30 s"
         }
@@ -82,6 +88,13 @@ test run-capital {a run folder with a capital letter gives the same cycles} -bod
 test run-relative {a run folder given relative to the working folder gives the same cycles} -body {
     expr {[preset_run Relative/Run $scratch] eq [preset_run lower]}
 } -result 1
+
+test run-reference-step {a reference step lowers the cycle it reaches by its size and no earlier one} -body {
+    set free    [preset_run free]
+    set stepped [preset_run stepped {} {30 25.0}]
+    set before  [expr {[lrange $free 0 28] eq [lrange $stepped 0 28]}]
+    list $before [format %.2f [expr {([lindex $free 29 1] - [lindex $stepped 29 1]) * 1e12}]]
+} -result {1 25.00}
 
 test run-name-capital {a run name with a capital letter is refused} -body {
     model::run {dir /nonexistent} $root {} {} Model

@@ -562,19 +562,32 @@ proc loop::logic_arguments {preset ratio} {
 
 # Rising reference edges of the closed loop: edges before the arm edge at the
 # setup period, then the reference period from the arm edge to the stop
-proc loop::reference_edges {first arm stop} {
+# A phase step {count seconds} delays every edge from the count-th after the
+# arm edge on by that time, as a reference that steps later.
+proc loop::reference_edges {first arm stop {step {}}} {
     set period [expr {1.0 / $loop::reference_hz}]
     if {![string is integer -strict $arm] || $arm < 1} {
         error "arm edge '$arm' is not a positive edge number"
+    }
+    set later 0.0
+    set from  -1
+    if {[llength $step] > 0} {
+        lassign $step from later
+        if {[llength $step] != 2 || ![string is integer -strict $from] || $from < 1
+                || ![string is double -strict $later] || abs($later) >= $period / 4} {
+            error "phase step is not {count seconds} with a count of at least 1 and under a quarter period: '$step'"
+        }
     }
     set edges {}
     for {set index 0} {$index <= $arm} {incr index} {
         lappend edges [expr {$first + $index * $loop::setup_period}]
     }
-    set edge [lindex $edges end]
+    set edge  [lindex $edges end]
+    set count 0
     while {$edge + $period <= $stop} {
         set edge [expr {$edge + $period}]
-        lappend edges $edge
+        incr count
+        lappend edges [expr {$count >= $from && $from > 0 ? $edge + $later : $edge}]
     }
     return $edges
 }
@@ -633,4 +646,91 @@ proc loop::closed_deck {corner root behavioural preset ratio stop {edges {}}} {
         "run" \
         "wrdata [file join $dir loop.data] [join $names]" \
         ".endc"] \n]
+}
+
+# ------------------------------------------------------------------------------
+# Response of the phase-domain model
+# ------------------------------------------------------------------------------
+
+# Centre threshold of the TDC as the loop sees it: midway between the latest
+# time error read early (a negative code) and the earliest read late, over
+# the cycles given. The fb edge in the loop comes from the divider, not from
+# the search's own drivers, which moves every arbiter alike.
+proc loop::loop_centre {dts codes} {
+    set early {}
+    set late  {}
+    foreach dt $dts code $codes {
+        measure::number "time error" $dt
+        if {$code < 0} {
+            lappend early $dt
+        } elseif {$code > 0} {
+            lappend late $dt
+        }
+    }
+    if {[llength $early] == 0 || [llength $late] == 0} {
+        error "the loop read [llength $early] early and [llength $late] late codes, so its centre is not bracketed"
+    }
+    set below [tcl::mathfunc::max {*}$early]
+    set above [tcl::mathfunc::min {*}$late]
+    return [list [expr {($below + $above) / 2.0}] $below $above]
+}
+
+namespace eval loop {
+    # The model's step goes to the cycle within this many of the transistor
+    # step at which the model's free run best matches the transistor's last
+    # two time errors and the one the step cycle would have had without the
+    # step, so that both loops meet the step from the same state.
+    variable align_cycles 6
+}
+
+# Runs the model from the transistor run's preset and compares. dts holds
+# the transistor time errors from cycle 1, whose cycle step_row is the first
+# after a reference step of step seconds. The start is compared from the
+# first sign change to cycle cycles, by the rms difference over the start
+# error, because the two limit cycles drift apart in phase over that many
+# cycles. The step response is compared from the second cycle after the
+# step, the first that the loop has acted on, to the last of the
+# step_cycles, by the largest difference over the step.
+proc loop::model_response {corner root params preset ratio dts cycles step_row step_cycles step} {
+    variable align_cycles
+    set period [expr {1.0 / $loop::reference_hz}]
+    set last   [expr {$step_row + $step_cycles - 1}]
+    if {[llength $dts] < $last || $cycles >= $step_row || $step_cycles < 4} {
+        error "[llength $dts] transistor cycles, with the step at $step_row after $cycles, do not cover $last"
+    }
+
+    # free run, for the start and the choice of the step cycle
+    set free [model::run_preset $corner $root $params $preset $ratio [expr {$last + $align_cycles}]]
+    set free_dts [lmap row $free {lindex $row 1}]
+    set change [measure::first_sign_change [lrange $dts 0 [expr {$cycles - 1}]]]
+    set start_error [measure::rms_difference \
+        [lrange $dts $change [expr {$cycles - 1}]] [lrange $free_dts $change [expr {$cycles - 1}]] \
+        [expr {abs([lindex $dts 0])}]]
+
+    # step run
+    set at [expr {$step_row - 1}]
+    set candidates {}
+    for {set index [expr {$at - $align_cycles}]} {$index <= $at + $align_cycles} {incr index} {
+        lappend candidates $index
+    }
+    set pattern [list [lindex $dts [expr {$at - 2}]] [lindex $dts [expr {$at - 1}]] [expr {[lindex $dts $at] + $step}]]
+    lassign [measure::nearest_state $pattern $free_dts $candidates $at] model_at state
+    set edge [lindex $free $model_at 3]
+    dict set params reference_steps [list [list [expr {($edge - 0.5) * $period}] [expr {$step * 1e12}]]]
+    set stepped [model::run_preset $corner $root $params $preset $ratio [expr {$model_at + $step_cycles}]]
+    set response       [lrange $dts $at [expr {$at + $step_cycles - 1}]]
+    set model_response [lmap row [lrange $stepped $model_at [expr {$model_at + $step_cycles - 1}]] {lindex $row 1}]
+    set step_rms   [measure::rms_difference [lrange $response 2 end] [lrange $model_response 2 end] $step]
+    set step_error [measure::peak_difference [lrange $response 2 end] [lrange $model_response 2 end] $step]
+
+    set samples {}
+    set model_samples {}
+    for {set index 0} {$index < $step_cycles} {incr index} {
+        lappend samples       [list [expr {$index * $period}] [lindex $response $index]]
+        lappend model_samples [list [expr {$index * $period}] [lindex $model_response $index]]
+    }
+    return [dict create \
+        free $free stepped $stepped start_change [expr {$change + 1}] start_error $start_error \
+        model_step_row [expr {$model_at + 1}] state $state step_error $step_error step_rms $step_rms \
+        step_quarter [measure::quarter_time $samples] step_quarter_model [measure::quarter_time $model_samples]]
 }

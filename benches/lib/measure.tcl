@@ -277,6 +277,95 @@ proc measure::quarter_time {samples} {
     error [format "the time error never falls to a quarter of %.3g" $first]
 }
 
+# Root mean square of the differences of two equal-length lists of time
+# errors, as a fraction of scale
+proc measure::rms_difference {first second scale} {
+    if {[catch {llength $first} count] || [catch {llength $second} other] || $count != $other || $count == 0} {
+        error "two lists of equal, non-zero length needed"
+    }
+    measure::number scale $scale
+    if {$scale <= 0} {
+        error "scale $scale must be positive"
+    }
+    set sum 0.0
+    foreach a $first b $second {
+        measure::number "time error" $a
+        measure::number "time error" $b
+        set sum [expr {$sum + ($a - $b) ** 2}]
+    }
+    return [expr {sqrt($sum / $count) / $scale}]
+}
+
+# Largest difference of two equal-length lists of time errors, as a
+# fraction of scale
+proc measure::peak_difference {first second scale} {
+    if {[catch {llength $first} count] || [catch {llength $second} other] || $count != $other || $count == 0} {
+        error "two lists of equal, non-zero length needed"
+    }
+    measure::number scale $scale
+    if {$scale <= 0} {
+        error "scale $scale must be positive"
+    }
+    set peak 0.0
+    foreach a $first b $second {
+        measure::number "time error" $a
+        measure::number "time error" $b
+        set peak [expr {max($peak, abs($a - $b))}]
+    }
+    return [expr {$peak / $scale}]
+}
+
+# First index whose value has the other sign from the first value
+proc measure::first_sign_change {values} {
+    if {[catch {llength $values} count] || $count < 1} {
+        error "no values"
+    }
+    set first [lindex $values 0]
+    measure::number "first value" $first
+    if {$first == 0} {
+        error "the first value is zero"
+    }
+    for {set index 1} {$index < $count} {incr index} {
+        set value [lindex $values $index]
+        measure::number value $value
+        if {$value * $first < 0} {
+            return $index
+        }
+    }
+    error "the values never change sign"
+}
+
+# Index among candidates at which values holds the pattern best, in root sum
+# square over the pattern's length up to and including the candidate; the
+# candidate nearest to near wins a tie.
+proc measure::nearest_state {pattern values candidates near} {
+    set length [llength $pattern]
+    if {$length == 0} {
+        error "no pattern"
+    }
+    set best ""
+    foreach candidate $candidates {
+        if {![string is integer -strict $candidate] || $candidate < $length - 1 || $candidate >= [llength $values]} {
+            error "candidate index '$candidate' does not hold the [llength $pattern] values of the pattern"
+        }
+        set distance 0.0
+        foreach want $pattern have [lrange $values [expr {$candidate - $length + 1}] $candidate] {
+            measure::number "time error" $want
+            measure::number "time error" $have
+            set distance [expr {$distance + ($want - $have) ** 2}]
+        }
+        if {$best eq "" || $distance < $best_distance
+                || ($distance == $best_distance && abs($candidate - $near) < abs($best - $near))} {
+            set best $candidate
+            set best_distance $distance
+        }
+    }
+    if {$best eq ""} {
+        error "no candidate"
+    }
+    return [list $best [expr {sqrt($best_distance)}]]
+}
+
 # ------------------------------------------------------------------------------
 # Supply power
 # ------------------------------------------------------------------------------

@@ -110,6 +110,27 @@ proc model::check_params {params} {
             error "divider delay is not a number: '$value'"
         }
     }
+    # A breakpoint ahead of every reference edge, which noise decks have
+    # anyway
+    if {![dict exists $params edge_breakpoints]} {
+        dict set params edge_breakpoints 0
+    }
+    if {[dict get $params edge_breakpoints] ni {0 1}} {
+        error "edge_breakpoints must be 0 or 1, not '[dict get $params edge_breakpoints]'"
+    }
+    # Reference phase steps {time_s ps}, in time order, each well inside a
+    # reference period so that one comparison sees the whole step
+    if {![dict exists $params reference_steps]} {
+        dict set params reference_steps {}
+    }
+    set previous 0.0
+    foreach pair [dict get $params reference_steps] {
+        if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]]
+                || ![string is double -strict [lindex $pair 1]] || [lindex $pair 0] <= $previous} {
+            error "reference step is not {time_s ps} after the one before: '$pair'"
+        }
+        set previous [lindex $pair 0]
+    }
     # Condition slots of the DCO that a script selects: {scale offset_ps},
     # a frequency scale factor and an offset added to the start delay.
     if {![dict exists $params slots]} {
@@ -267,9 +288,20 @@ proc model::deck {params vvp script log data stop {noise {}}} {
     lappend lines "bfreq     freq     0  v=v(scale)*(v(fmax)-v(fine)*(v(fmax)-v(fmin))/64)"
     lappend lines "bstart    start    0  v=[model::pwl v(trim) $starts]+[model::pwl v(ratio) $dividers]+[model::pwl v(slot) $offsets]"
 
+    # reference phase steps, each over 1 ps
+    set points {0 0}
+    set level 0.0
+    foreach pair [dict get $params reference_steps] {
+        lassign $pair time step
+        lappend points [format %.9g $time] $level
+        set level [expr {$level + $step}]
+        lappend points [format %.9g [expr {$time + 1e-12}]] $level
+    }
+    lappend lines "vshift    shift    0  pwl([join $points])"
+
     # DCO and divider
     lappend lines ".model phase_dco phase_dco period=$period_ps"
-    lappend lines "ndco      freq ratio start q_run q_fb_on err wrapped fb phase_dco"
+    lappend lines "ndco      freq ratio start shift q_run q_fb_on err wrapped fb phase_dco"
 
     # Noise reaches the DCO as a fine offset from the logic, so a noise deck
     # differs only in the wrapper's plusargs and in the vectors it keeps.
@@ -281,10 +313,12 @@ proc model::deck {params vvp script log data stop {noise {}}} {
     # The flip-flops take the comparators of the last analog point before
     # the reference edge, and digital edges set no breakpoint, so that point
     # can lie up to a step ahead of the edge. A noise deck puts a breakpoint
-    # ahead of each edge, because noise moves dt within every cycle. The
-    # reference rises within 1 ps of its whole period, so the breakpoint lies
-    # 4 ps ahead to keep the comparators clear of the clock.
-    if {[llength $noise] > 0} {
+    # ahead of each edge, because noise moves dt within every cycle, and so
+    # does a deck whose decisions are compared cycle by cycle
+    # (edge_breakpoints). The reference rises within 1 ps of its whole
+    # period, so the breakpoint lies 4 ps ahead to keep the comparators clear
+    # of the clock.
+    if {[llength $noise] > 0 || [dict get $params edge_breakpoints]} {
         lappend lines "vedge     edge     0  pwl(0 0 $period 1) r=0 td=[expr {$period - $model::edge_lead}]"
     }
 
@@ -493,7 +527,8 @@ proc model::add_samples {cycles_name wave} {
 # Preset start for the loop bench
 # ------------------------------------------------------------------------------
 
-# One {cycle dt code} a reference cycle, dt being t_fb - t_ref in seconds.
+# One {cycle dt code edge} a reference cycle, dt being t_fb - t_ref in
+# seconds and edge the model's count of the reference edge that compares.
 # Cycle 1 is the first comparison, one period after the firing edge. The loop
 # bench may pass a params dict with one band row, one TDC row and
 # first_error_ps, which replaces the start and divider delays.
@@ -540,7 +575,8 @@ proc model::run_preset {corner root params preset ratio cycles} {
         if {$index >= [llength [dict get $records cycle]]} {
             error "the preset run ended $step cycles after the firing edge"
         }
-        lappend result [list $step [lindex [dict get $records dt] $index] [lindex [dict get $records code] $index]]
+        lappend result [list $step [lindex [dict get $records dt] $index] [lindex [dict get $records code] $index] \
+            [lindex [dict get $records cycle] $index]]
     }
     return $result
 }
