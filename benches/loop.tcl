@@ -95,7 +95,7 @@ set writes   [loop::register_writes [exec vvp {*}[loop::logic_arguments $preset 
 set arm      [expr {$writes + $loop::arm_after_writes}]
 set stop     [expr {$loop::first_edge + $arm * $loop::setup_period + ($total + 2) * $period + $loop::stop_margin}]
 set edges    [loop::reference_edges $loop::first_edge $arm $stop [list [expr {$step_row + 1}] $step]]
-spice::run_tried $corner loop [spice::steps_from $loop::max_step] \
+spice::run_tried $corner loop [loop::steps] \
     [loop::closed_deck $corner $root $behavioural $preset $ratio $stop $edges] [loop::behavioural_blocks $root $behavioural]
 set loop_cpu [expr {[spice::cpu_seconds] - $start_cpu - $preset_cpu - $bound_cpu}]
 

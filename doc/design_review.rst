@@ -356,9 +356,14 @@ or run that covers it.
        cycle reads +3 and the proportional path alone slews, so transistors
        and model agree by construction.
      - the row cannot fail for a wrong loop model
-     - Not fixed yet (pending ``review3_agreement_slew``).
-     - None yet. A planted model with half the Tres is to fail
-       model_agreement.
+     - The loop bench steps the reference 1.5·Tres later in lock and
+       compares the whole start trace after the first sign change and the
+       response to the step, with the model at the loop's own TDC centre
+       and deciding on the time error at the edge (failure note 2.8).
+     - Loop bench figures ``start_trace_error_pct`` and
+       ``lock_step_peak_error_pct``, the larger of which is
+       model_agreement; the planted fault ``fault_model_tres`` halves the
+       model's Tres and must fail model_agreement.
    * - B5
      - The jitter estimate gave a ring figure of merit of -167.1 dB, better
        than the 7.33·kT/P bound of a ring (-165.2 dB at 25 °C).

@@ -313,6 +313,15 @@ fixed. A first step of 3.0 ps, or a retry at 0.9 of the step, would keep
 the retry cheap, once a whole ff run shows that the closed loop runs through
 at that step.
 
+With the phase step in lock the ff run again stopped at 3.3 ps on the first
+reference edge (0.51 ns) and at 2.64 ps 37.5 ns in, on a reference edge, and
+ran through at 1.98 ps, 2032 CPU s in all on a machine running four loop
+benches (commit 6ec896e at ff). A 40 ns closed loop at 3.3 ps with gmin of
+1e-15 or rshunt of 1e12 passed the first edge but stopped at 12.9 and 11.9
+ns, and gear integration and 30 ps reference edges stopped on the first
+edge. The loop decks now retry at 0.6 and then 0.45 of the first step,
+which drops the late stop at 2.64 ps.
+
 1.32 Lock declared on a ring several percent off
 ------------------------------------------------
 
@@ -409,6 +418,30 @@ the fb crossings that the bridge reports come 7 ps after the rising
 reference edge in those cycles, far from the falling edge where the logic
 samples its count, and its cause in the d_cosim event order is not traced
 (pending ``model_fb_edge``).
+
+1.39 Fine word glitches at an integer carry
+-------------------------------------------
+
+The fine word reaches the ring in two parts. The integer drives the
+thermometer loads from the reference domain right after the reference edge,
+and the fraction reaches the dither load through the holding registers and
+the pointer synchroniser of the sigma-delta, two to three clk_sd cycles
+later (1.3 to 2.0 ns at N = 15). When the word crosses an integer, the new
+integer runs with the old fraction until the modulator takes the new level,
+so the ring runs up to one load off for most of a reference cycle. In the
+transistor loop at tt (loop bench, commit 6ec896e) the integrator sat at an
+integer boundary, and reference cycles with the same code and the same
+thermometer ran DCO periods up to 0.19 ps apart, one fine load or 2.8 ps of
+time error a reference cycle. Under code −1 in gear 1 the time error rose
+0.4 to 6.0 ps a cycle at tt, against a steady 2.4 to 3.6 ps at ss, where
+the integrator sat mid-load, and the limit cycle at tt spanned −8.7 to
++6.3 ps. In tracking the proportional path is a fraction of a load, so a
+carry there is a step of one load for most of a cycle, large against a Tres
+near 0.7 ps. The phase-domain model applies the whole word at once and does
+not show it. This is not fixed (pending ``fine_carry_glitch``). A fix would
+take the integer and the fraction from the same word in the clk_sd domain,
+at the cost of about half a reference cycle of loop latency. It is not built
+or run.
 
 2. Phase model
 ==============
@@ -511,6 +544,38 @@ runs at another N is now given as not locked, its frequency error as 100 %,
 and it is counted in ``dvfs_wrong_ratio_steps``, which the project's row
 ``dvfs_ring_ratio`` holds at 0. The check needs one running cycle after the
 lock, because the noiseless model's ring frequency at a lock tells N apart.
+
+2.8 Model agreement that could not fail
+---------------------------------------
+
+model_agreement compared the time for the start error to fall to a quarter
+of its first value. Within that band every cycle reads +3 and the first gear
+runs proportional alone, so the time error falls about 17 ps a cycle on both
+sides, and the model, which takes its fine gain from the same run, agreed by
+construction (3.4, 1.9 and 3.4 % at tt, ss and ff). The loop bench now steps
+the reference 1.5·Tres later in lock and compares two things: the whole start
+trace after the first sign change (rms difference over the start error) and
+the response to the step from the first cycle that the loop has acted on
+(largest difference over the step). The model meets the step from the cycle
+of its own free run whose time errors best match the transistor's, because
+two limit cycles drift apart in phase. A patch that halves the model's Tres
+(``tests/faults/fault_model_tres.patch``) is a fault of the sign-off.
+
+Two differences had to be removed from the model first. Its TDC flip-flops
+took the comparators of the last analog point, up to 625 ps ahead of the
+edge (failure note 3.11), so the model read +3 at 18.4 ps where the
+transistors read +1 at 15.5 ps. The loop bench's model deck now has a
+breakpoint 4 ps ahead of each edge, as the noise decks have. The model also
+took the TDC centre of the threshold search, while in the loop the centre
+arbiter decides 3.1 ps (tt) and 4.6 ps (ss) early of the crossings at the
+TDC ports (failure note 1.28), so its limit cycle sat off the transistor
+one's and the response to the step differed by 25 % at ss. The bench now
+moves the four thresholds of the model to the centre that the loop's own
+decisions give, from the first sign change to the step. With both, the
+model at tt and ss differs from the transistor traces by 6.6 and 3.4 % on
+the start and 3.5 and 10.4 % at the peak of the step response, and the model
+with half the Tres by 35.7 and 32.6 % at the peak (model runs on the
+transistor traces of the loop bench at commit 6ec896e).
 
 3. Noise, mismatch and wire loads
 =================================

@@ -214,6 +214,10 @@ test writes-none {a count of zero fails} -body {
 # loop::reference_edges and loop::reference
 # ------------------------------------------------------------------------------
 
+test steps-retries {a run starts at the maximum step and retries at 0.6 and 0.45 of it} -body {
+    loop::steps
+} -result [list [format %.4g $loop::max_step] [format %.4g [expr {$loop::max_step * 0.6}]] [format %.4g [expr {$loop::max_step * 0.45}]]]
+
 test edges-known {setup edges up to the arm edge, then the reference period} -body {
     close_list [loop::reference_edges 0.5e-9 3 11.0e-9] \
         {0.5e-9 1.5e-9 2.5e-9 3.5e-9 6.0e-9 8.5e-9 11.0e-9} 1e-15

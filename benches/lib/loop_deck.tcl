@@ -19,6 +19,11 @@ namespace eval loop {
         set max_step [expr {$max_step * 1e-12}]
     }
 
+    # Steps of a retry after "timestep too small". At ff a 0.8 retry of the
+    # closed loop stopped again 37.5 ns in, after a quarter of its run, and
+    # only 0.6 ran through, so the first retry goes there.
+    variable retry_factors {1.0 0.6 0.45}
+
     # open runs of several codes: settling after each change, then a window
     # of at least four target periods
     variable segment_settle 0.3e-9
@@ -41,6 +46,11 @@ namespace eval loop {
 # ------------------------------------------------------------------------------
 # Shared deck parts
 # ------------------------------------------------------------------------------
+
+# Maximum steps of a run and its retries
+proc loop::steps {} {
+    return [lmap factor $loop::retry_factors {format %.4g [expr {$loop::max_step * $factor}]}]
+}
 
 # Behavioural subcircuits, which must come ahead of the corner netlist
 proc loop::behavioural_blocks {root behavioural} {
@@ -194,7 +204,7 @@ proc loop::open_run {corner root behavioural codes {length ""}} {
         "run" \
         "wrdata [file join [dict get $corner dir] $name.data] v(clk_out) v(ref) v(clk_fb)" \
         ".endc"] \n]
-    spice::run_tried $corner $name [spice::steps_from $loop::max_step] $body [loop::behavioural_blocks $root $behavioural]
+    spice::run_tried $corner $name [loop::steps] $body [loop::behavioural_blocks $root $behavioural]
 
     set wave  [spice::read_wrdata [file join [dict get $corner dir] $name.data] {v(clk_out) v(ref) v(clk_fb)}]
     set times [dict get $wave time]
@@ -272,7 +282,7 @@ proc loop::open_segments {corner root behavioural codes settings windows} {
         "run" \
         "wrdata [file join [dict get $corner dir] $name.data] v(clk_out)" \
         ".endc"] \n]
-    spice::run_tried $corner $name [spice::steps_from $loop::max_step] $body [loop::behavioural_blocks $root $behavioural]
+    spice::run_tried $corner $name [loop::steps] $body [loop::behavioural_blocks $root $behavioural]
 
     set wave [spice::read_wrdata [file join [dict get $corner dir] $name.data] {v(clk_out)}]
     return [loop::segment_frequencies [dict get $wave time] [dict get $wave v(clk_out)] \
