@@ -277,9 +277,9 @@ proc measure::quarter_time {samples} {
     error [format "the time error never falls to a quarter of %.3g" $first]
 }
 
-# Root mean square of the differences of two equal-length lists of time
-# errors, as a fraction of scale
-proc measure::rms_difference {first second scale} {
+# Differences of two equal-length lists of time errors, as fractions of
+# scale
+proc measure::differences {first second scale} {
     if {[catch {llength $first} count] || [catch {llength $second} other] || $count != $other || $count == 0} {
         error "two lists of equal, non-zero length needed"
     }
@@ -287,32 +287,26 @@ proc measure::rms_difference {first second scale} {
     if {$scale <= 0} {
         error "scale $scale must be positive"
     }
-    set sum 0.0
+    set result {}
     foreach a $first b $second {
         measure::number "time error" $a
         measure::number "time error" $b
-        set sum [expr {$sum + ($a - $b) ** 2}]
+        lappend result [expr {($a - $b) / $scale}]
     }
-    return [expr {sqrt($sum / $count) / $scale}]
+    return $result
 }
 
-# Largest difference of two equal-length lists of time errors, as a
-# fraction of scale
+proc measure::rms_difference {first second scale} {
+    set sum 0.0
+    set differences [measure::differences $first $second $scale]
+    foreach difference $differences {
+        set sum [expr {$sum + $difference ** 2}]
+    }
+    return [expr {sqrt($sum / [llength $differences])}]
+}
+
 proc measure::peak_difference {first second scale} {
-    if {[catch {llength $first} count] || [catch {llength $second} other] || $count != $other || $count == 0} {
-        error "two lists of equal, non-zero length needed"
-    }
-    measure::number scale $scale
-    if {$scale <= 0} {
-        error "scale $scale must be positive"
-    }
-    set peak 0.0
-    foreach a $first b $second {
-        measure::number "time error" $a
-        measure::number "time error" $b
-        set peak [expr {max($peak, abs($a - $b))}]
-    }
-    return [expr {$peak / $scale}]
+    return [tcl::mathfunc::max {*}[lmap difference [measure::differences $first $second $scale] {expr {abs($difference)}}]]
 }
 
 # First index whose value has the other sign from the first value
