@@ -235,7 +235,6 @@ TUNING_CORNERS := tt ss ff
 TUNING_RUNS    := $(foreach c,$(TUNING_CORNERS),tuning-$(c))
 LOOP_RUN       ?= $(BUILD)/signoff/woltile/spec/loop/tt
 LOOP_LABEL     ?= signoff run $(CONFIG), tt, commit $$(git rev-parse --short HEAD)
-MODEL_CYCLES   := 40
 
 .PHONY: tuning tuning-plot phase-step-plot lock-plot area $(TUNING_RUNS)
 
@@ -252,19 +251,9 @@ tuning-plot:
 	    "DCO tuning, signoff sim $(CONFIG) dco --corner tt, ss, ff, commit $$(cat $(BUILD)/tuning/tt.commit)" \
 	    $(foreach c,$(TUNING_CORNERS),$(c)=$(BUILD)/tuning/$(c))
 
-# Loop runs made before the bench wrote model_trace.csv get the model's trace
-# rebuilt from their preset.cycles and preset.data, over the 40 cycles that
-# the loop bench compares.
 phase-step-plot:
-	mkdir -p $(BUILD)/plots
-	if [ -f $(LOOP_RUN)/model_trace.csv ]; then \
-	    cp $(LOOP_RUN)/model_trace.csv $(BUILD)/plots/model_trace.csv; note=""; \
-	else \
-	    tclsh doc/plots/model_trace.tcl $(LOOP_RUN) $(MODEL_CYCLES) $(BUILD)/plots/model_trace.csv || exit 1; \
-	    note=", model trace rebuilt from preset.cycles"; \
-	fi; \
-	python3 doc/plots/plot_phase_step.py $(LOOP_RUN)/loop_trace.csv $(BUILD)/plots/model_trace.csv \
-	    $(LOOP_RUN)/command.log doc/phase_step.png "phase step at N = 15, $(LOOP_LABEL)$$note"
+	python3 doc/plots/plot_phase_step.py $(LOOP_RUN)/loop_trace.csv $(LOOP_RUN)/model_trace.csv \
+	    $(LOOP_RUN)/command.log doc/phase_step.png "phase step at N = 15, $(LOOP_LABEL)"
 
 lock-plot:
 	python3 doc/plots/plot_lock.py $(LOOP_RUN)/loop_trace.csv doc/lock_transient.png \

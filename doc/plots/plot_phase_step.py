@@ -1,10 +1,10 @@
 # ==============================================================================
-# plot_phase_step.py  model against transistors on the phase step
+# plot_phase_step.py  model against transistors on start and phase step
 # ==============================================================================
 """Generates doc/phase_step.png from one loop bench run: the time error per
-reference cycle of the transistor loop (loop_trace.csv) and of the model
-started from the same preset and first error (model_trace.csv), with the
-quarter times and step_error_pct that the bench printed.
+reference cycle of the transistor loop (loop_trace.csv) against the model's
+free run and its run with the phase step (model_trace.csv), with the figures
+that the bench printed.
 
 Usage: python3 doc/plots/plot_phase_step.py LOOP_TRACE MODEL_TRACE COMMAND_LOG OUT.png "run label"
 """
@@ -17,20 +17,29 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+PERIOD_NS = 2.5
 
-def read_trace(path):
+
+def read_columns(path, names):
     rows = []
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"t_ref_ns", "dt_ps", "code"} <= set(reader.fieldnames):
-            raise SystemExit(f"{path}: no t_ref_ns, dt_ps and code columns")
+        if reader.fieldnames is None or not set(names) <= set(reader.fieldnames):
+            raise SystemExit(f"{path}: no columns {', '.join(names)}")
         for row in reader:
-            if row["dt_ps"] == "":
-                continue
-            rows.append((float(row["t_ref_ns"]), float(row["dt_ps"]), int(row["code"])))
-    if len(rows) < 2:
-        raise SystemExit(f"{path}: fewer than two cycles with a time error")
+            rows.append([row[name] for name in names])
     return rows
+
+
+def trace(rows):
+    """Cycles from 1 with a time error, as (cycle, dt_ps, code)."""
+    result = []
+    for cycle, (dt, code) in enumerate(rows, start=1):
+        if dt != "":
+            result.append((cycle, float(dt), int(code)))
+    if len(result) < 2:
+        raise SystemExit("fewer than two cycles with a time error")
+    return result
 
 
 def read_figures(path, names):
@@ -49,38 +58,49 @@ def main():
     if len(sys.argv) != 6:
         raise SystemExit(__doc__)
     loop_path, model_path, log_path, output, label = sys.argv[1:]
-    transistor = read_trace(loop_path)
-    model = read_trace(model_path)
-    figures = read_figures(log_path, ["quarter_time_ns", "quarter_time_model_ns", "step_error_pct"])
+    transistor = trace(read_columns(loop_path, ["dt_ps", "code"]))
+    free = trace(read_columns(model_path, ["dt_ps", "code"]))
+    stepped = trace([row for row in read_columns(model_path, ["dt_stepped_ps", "code_stepped"])])
+    figures = read_figures(log_path, ["cycles", "start_sign_change_cycle", "start_trace_error_pct",
+                                      "lock_step_ps", "lock_step_cycle", "lock_step_model_cycle",
+                                      "lock_step_peak_error_pct", "step_error_pct"])
+    cycles = int(figures["cycles"])
+    change = int(figures["start_sign_change_cycle"])
+    step_cycle = int(figures["lock_step_cycle"])
+    offset = step_cycle - int(figures["lock_step_model_cycle"])
 
-    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(8.9, 5.6),
-                                          gridspec_kw={"height_ratios": [3, 1]})
-    first = transistor[0]
-    band = abs(first[1]) / 4.0
-    upper.axhspan(-band, band, color="0.9", label="quarter of the first error")
-    upper.plot([row[0] for row in transistor], [row[1] for row in transistor], marker="o", markersize=3,
-               label="transistor loop")
-    upper.plot([row[0] for row in model], [row[1] for row in model], marker="s", markersize=3,
-               linestyle="--", label="model")
-    for name, colour in (("quarter_time_ns", "C0"), ("quarter_time_model_ns", "C1")):
-        upper.axvline(first[0] + figures[name], color=colour, linewidth=0.8, linestyle=":")
-    upper.axhline(0.0, color="grey", linewidth=0.5)
-    upper.set_ylabel("time error (ps)")
-    upper.legend(fontsize=8)
-    upper.set_title(label, fontsize=9)
+    figure, (start, step) = plt.subplots(1, 2, figsize=(10.5, 4.6), gridspec_kw={"width_ratios": [3, 2]})
 
-    lower.step([row[0] for row in transistor], [row[2] for row in transistor], where="post", label="transistor loop")
-    lower.step([row[0] for row in model], [row[2] for row in model], where="post", linestyle="--", label="model")
-    lower.set_yticks([-3, -1, 1, 3])
-    lower.set_ylabel("TDC code")
-    lower.set_xlabel("time after the ring fires (ns)")
+    # start, from preset codes and the first time error
+    start.plot([row[0] * PERIOD_NS for row in transistor if row[0] <= cycles],
+               [row[1] for row in transistor if row[0] <= cycles], marker="o", markersize=3, label="transistor loop")
+    start.plot([row[0] * PERIOD_NS for row in free if row[0] <= cycles],
+               [row[1] for row in free if row[0] <= cycles], marker="s", markersize=3, linestyle="--",
+               label="model")
+    start.axvspan(change * PERIOD_NS, cycles * PERIOD_NS, color="0.92", label="compared")
+    start.axhline(0.0, color="grey", linewidth=0.5)
+    start.set_xlabel("time after the ring fires (ns)")
+    start.set_ylabel("time error (ps)")
+    start.set_title(f"start: rms difference {figures['start_trace_error_pct']:.2f} % of the first error",
+                    fontsize=9)
+    start.legend(fontsize=8)
 
-    figure.text(0.01, 0.01,
-                f"quarter time {figures['quarter_time_ns']:.3f} ns (transistors), "
-                f"{figures['quarter_time_model_ns']:.3f} ns (model), "
-                f"step_error_pct = {figures['step_error_pct']:.2f}",
-                fontsize=8)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    # phase step in lock, the model's run shifted onto the transistor's step
+    first = step_cycle - 4
+    step.plot([(row[0] - step_cycle) * PERIOD_NS for row in transistor if row[0] >= first],
+              [row[1] for row in transistor if row[0] >= first], marker="o", markersize=3, label="transistor loop")
+    step.plot([(row[0] + offset - step_cycle) * PERIOD_NS for row in stepped if row[0] + offset >= first],
+              [row[1] for row in stepped if row[0] + offset >= first], marker="s", markersize=3, linestyle="--",
+              label=f"model, its step at cycle {int(figures['lock_step_model_cycle'])}")
+    step.axvspan(2 * PERIOD_NS, (transistor[-1][0] - step_cycle) * PERIOD_NS, color="0.92", label="compared")
+    step.axhline(0.0, color="grey", linewidth=0.5)
+    step.set_xlabel(f"time after the step at cycle {step_cycle} (ns)")
+    step.set_title(f"{figures['lock_step_ps']:.1f} ps step: largest difference "
+                   f"{figures['lock_step_peak_error_pct']:.2f} % of the step", fontsize=9)
+    step.legend(fontsize=8)
+
+    figure.suptitle(f"{label}, step_error_pct = {figures['step_error_pct']:.2f}", fontsize=9)
+    figure.tight_layout(rect=(0, 0, 1, 0.95))
     figure.savefig(output, dpi=90)
 
 
