@@ -565,50 +565,53 @@ clk_fb at tt (commit e3110ae). The output buffer gives a duty cycle of
 -------------------
 
 The loop bench runs the whole transistor deck (DCO, bias, TDC, divider and
-output buffer with its 100 fF load) with the logic in d_cosim at N = 15, for
-40 reference cycles after the ring fires. It starts from preset codes chosen
-by its own open-loop runs at the corner, with the start trim that gives a
-first time error of 60 to 100 ps. The run is locked when the lock detector is
-held over the last 16 cycles, \|Δt\| stays within the Tres of code 127 on
-each of them, the code changes sign at least twice among them and the
-16-cycle frequency lies within 0.1 % of 6.0 GHz. The figures of the CI run of
-89a0b63 (schematic) are given in the following table.
+output buffer with its 100 fF load) with the logic in d_cosim at N = 15. It
+starts from preset codes chosen by its own open-loop runs at the corner, with
+the start trim that gives a first time error of 60 to 100 ps. Lock is judged
+on the first 40 reference cycles after the ring fires: the lock detector is
+held over the last 16 of them, \|Δt\| stays within the Tres of code 127 on
+each, the code changes sign at least twice among them and the 16-cycle
+frequency lies within 0.1 % of 6.0 GHz. From the 42nd cycle the reference
+edges come 1.5·Tres later, and ten more cycles give the response in lock. The
+figures of the clean-clone CI run of @CICOMMIT@ (schematic) are given in the
+following table.
 
-=====================================================  ===============  ===============  ===============
-figure (schematic)                                     tt               ss               ff
-=====================================================  ===============  ===============  ===============
-preset band, fine code, start trim                     37, 37.46, 4     52, 33.46, 0     30, 32.13, 7
-first time error                                       +85.7 ps         +92.6 ps         +88.4 ps
-lock declared after the ring fires                     43.75 ns         43.75 ns         43.75 ns
-lock held over the last cycles                         24               25               26
-largest \|Δt\| in the last 16 cycles, Tres bound       7.87 / 19.38 ps  9.69 / 20.36 ps  7.39 / 19.51 ps
-code sign changes in the last 16 cycles                5                4                5
-16-cycle frequency error                               0.0059 %         0.0014 %         0.0047 %
-time to a quarter of the step, transistors / model     11.38 / 12.04    12.61 / 12.88    11.54 / 12.12
-                                                       ns               ns               ns
-supply power                                           5.034 mW         3.754 mW         7.037 mW
-CPU time, of which a reference cycle                   1449.5, 24.29 s  1278.0, 21.14 s  1615.0, 27.15 s
-=====================================================  ===============  ===============  ===============
+@LOOPTABLE@
 
 The power covers the DCO, bias, TDC, divider and output buffer, not the
-logic. The 40-cycle run ends in gear 2, so the gear shifts are judged on the
-model and in the logic bench. The same loop at N = 8 and 11 at every corner
-runs outside CI with ``make -j2 loops`` and is recorded in *woltile
-transistor loop at N = 8 and 11*,
-which gives no commit for its runs. All six lock there, and the run at
-N = 11, ff counts as failed only because its start trim reaches a first time
-error of −47.2 ps, short of the 60 ps that the bench asks for.
+logic. The run ends in gear 1, so the gear shifts are judged on the model and
+in the logic bench. The model agreement of section 6.6 is taken from the same
+runs. The same loop at N = 8 and 11 at every corner runs outside CI with
+``make -j2 loops`` and is recorded in *woltile transistor loop at N = 8 and
+11*, which gives no commit for its runs and compares the model on the time to
+a quarter of the start step. All six lock there, and the run at N = 11, ff
+counts as failed only because its start trim reaches a first time error of
+−47.2 ps, short of the 60 ps that the bench asks for.
 
 The lock transient at tt is plotted in doc/lock_transient.png, made by
 doc/plots/plot_lock.py (make lock-plot) from loop_trace.csv of the loop bench
-at tt in the CI run of 89a0b63.
+at tt in the same run.
 
 .. image:: lock_transient.png
 
-The model and the transistors on the phase step are plotted in
-doc/phase_step.png (make phase-step-plot), from the same run. The model's
-trace is rebuilt from the cycle log that the run left, because the loop
-bench wrote no model trace at that commit.
+6.6 Model agreement
+-------------------
+
+The phase-domain model runs from the loop's own preset, first time error,
+band gain and TDC thresholds. The thresholds are moved to the centre that the
+loop's own decisions give between the first sign change and the step, because
+in the loop the centre arbiter decides a few ps early of the crossings at the
+TDC ports, and the model's deck has a breakpoint 4 ps ahead of each reference
+edge, so that its TDC decides on the time error at the edge. Two comparisons
+are made. The start trace from the first sign change to cycle 40 is compared
+by its rms difference over the first time error. The response to the phase
+step is compared from the second cycle after the step, the first that the
+loop has acted on, by its largest difference over the step, with the model's
+step placed at the cycle of its own run whose last two time errors, and the
+one that the step cycle would have had, best match the transistor's.
+model_agreement is the larger of the two. A model with half the Tres (planted
+fault fault_model_tres) is caught by the step response. The start and the
+step at tt are plotted in doc/phase_step.png (make phase-step-plot).
 
 .. image:: phase_step.png
 

@@ -81,40 +81,40 @@ every stale case of the logic bench relocks within 410 ns (section 3.3).
 ### 2.2 Transistor loop
 
 The loop bench runs the whole transistor deck (DCO, bias, TDC, divider and
-output buffer with its 100 fF load) with the logic in d_cosim, at N = 15, for
-40 reference cycles after the ring fires. It starts from preset codes that its
-own open-loop runs choose at the corner, with the start trim that gives a
-first time error of 60 to 100 ps. The run is locked when the lock detector is
-held over the last 16 cycles, |dt| stays within the Tres of code 127 on each
-of them (half the lo to hi spacing at the arbiters, found in the same run),
-the code changes sign at least twice among them, and the 16-cycle frequency
-lies within 0.1 % of 6.0 GHz. The runs are given in the following table.
+output buffer with its 100 fF load) with the logic in d_cosim, at N = 15. It
+starts from preset codes that its own open-loop runs choose at the corner,
+with the start trim that gives a first time error of 60 to 100 ps. Lock is
+judged on the first 40 reference cycles after the ring fires: the lock
+detector is held over the last 16 of them, |dt| stays within the Tres of code
+127 on each (half the lo to hi spacing at the arbiters, found in the same
+run), the code changes sign at least twice among them, and the 16-cycle
+frequency lies within 0.1 % of 6.0 GHz. From the 42nd cycle the reference
+edges come 1.5·Tres later, and the run goes on for ten cycles of the response
+in lock. The runs of the clean-clone run of `.ci/run` on commit @CICOMMIT@ are
+given in the following table.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| preset band, fine code, start trim | 37, 37.46, 4 | 52, 33.46, 0 | 30, 32.13, 7 |
-| first time error | +85.7 ps | +92.6 ps | +88.4 ps |
-| lock declared after the ring fires | 43.75 ns | 43.75 ns | 43.75 ns |
-| lock held over the last cycles | 24 | 25 | 26 |
-| largest \|dt\| in the last 16 cycles, against the Tres bound | 7.86 / 19.29 ps | 9.71 / 20.30 ps | 7.37 / 19.50 ps |
-| code sign changes in the last 16 cycles | 5 | 4 | 5 |
-| 16-cycle frequency error | 0.0059 % | 0.0015 % | 0.0046 % |
-| time to a quarter of the step, transistors and model | 11.38, 12.04 ns | 12.61, 12.88 ns | 11.55, 12.12 ns |
-| supply power | 5.03 mW | 3.75 mW | 7.04 mW |
-| CPU time, of which a reference cycle | 1409 s, 23.4 s | 1205 s, 19.5 s | 1489 s, 25.0 s |
+@LOOPTABLE@
 
 The power covers the DCO, bias, TDC, divider and output buffer, not the logic.
-Model agreement compares the time for the error to fall to a quarter of the
-start step on transistors with the same time on the phase-domain model, run
-from the loop's own preset, first time error and thresholds. The 40-cycle run
-ends in the second gear, so the gear shifts are judged in the model and the
-logic bench. The same loop at N = 8 and 11 at every corner runs outside CI
-with `make loops`, whose results are in `doc/loops.rst`: all six lock, and
-the run at N = 11, ff counts as failed only because its start trim reaches a
-first time error of −47 ps, short of the 60 ps that the bench asks for. The
-lock transient of the tt run of the CI run of 89a0b63 is plotted in
-`doc/lock_transient.png` (`make lock-plot`), and its phase step against the
-model in `doc/phase_step.png` (`make phase-step-plot`).
+Model agreement runs the phase-domain model from the loop's own preset, first
+time error, band gain and TDC thresholds, the thresholds moved to the centre
+that the loop's own decisions give (the centre arbiter decides a few ps early
+in the loop, `signoff/pending`, `tdc_centre_in_loop`), with a breakpoint ahead
+of each reference edge. It compares the whole start trace from the first sign
+change to cycle 40 (rms difference over the first error), and the response to
+the phase step from the second cycle after it, the first that the loop has
+acted on (largest difference over the step). The model meets the step from
+the cycle of its own run whose time errors best match the transistor's, and
+model_agreement is the larger of the two. A model with half the Tres (planted
+fault `fault_model_tres`) differs by 30 to 36 % on the step. The run ends in
+the second gear, so the gear shifts are judged in the model and the logic
+bench. The same loop at N = 8 and 11 at every corner runs outside CI with
+`make loops`, whose results are in `doc/loops.rst`: all six lock, and the run at
+N = 11, ff counts as failed only because its start trim reaches a first time
+error of −47 ps, short of the 60 ps that the bench asks for. The lock
+transient of the tt run is plotted in `doc/lock_transient.png` (`make
+lock-plot`), and its start and phase step against the model in
+`doc/phase_step.png` (`make phase-step-plot`).
 
 ### 2.3 Phase-domain model
 
