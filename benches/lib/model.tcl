@@ -288,20 +288,25 @@ proc model::deck {params vvp script log data stop {noise {}}} {
     lappend lines "bfreq     freq     0  v=v(scale)*(v(fmax)-v(fine)*(v(fmax)-v(fmin))/64)"
     lappend lines "bstart    start    0  v=[model::pwl v(trim) $starts]+[model::pwl v(ratio) $dividers]+[model::pwl v(slot) $offsets]"
 
-    # reference phase steps, each over 1 ps
-    set points {0 0}
-    set level 0.0
-    foreach pair [dict get $params reference_steps] {
-        lassign $pair time step
-        lappend points [format %.9g $time] $level
-        set level [expr {$level + $step}]
-        lappend points [format %.9g [expr {$time + 1e-12}]] $level
+    # reference phase steps, each over 1 ps; without any the shift input is
+    # tied to ground and adds no node
+    set shift 0
+    if {[llength [dict get $params reference_steps]] > 0} {
+        set points {0 0}
+        set level 0.0
+        foreach pair [dict get $params reference_steps] {
+            lassign $pair time step
+            lappend points [format %.9g $time] $level
+            set level [expr {$level + $step}]
+            lappend points [format %.9g [expr {$time + 1e-12}]] $level
+        }
+        lappend lines "vshift    shift    0  pwl([join $points])"
+        set shift shift
     }
-    lappend lines "vshift    shift    0  pwl([join $points])"
 
     # DCO and divider
     lappend lines ".model phase_dco phase_dco period=$period_ps"
-    lappend lines "ndco      freq ratio start shift q_run q_fb_on err wrapped fb phase_dco"
+    lappend lines "ndco      freq ratio start $shift q_run q_fb_on err wrapped fb phase_dco"
 
     # Noise reaches the DCO as a fine offset from the logic, so a noise deck
     # differs only in the wrapper's plusargs and in the vectors it keeps.
