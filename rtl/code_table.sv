@@ -2,25 +2,35 @@
 // code_table.sv  stored start codes for each divider ratio
 // ==============================================================================
 module code_table (
-  input  logic        clk,
-  input  logic        rst_n,
+  input  logic               clk,
+  input  logic               rst_n,
 
-  input  logic        clear_all,
-  input  logic        clear,
-  input  logic        write,
-  input  logic [2:0]  write_index,
-  input  logic [5:0]  write_band,
-  input  logic [19:0] write_integrator,
-  input  logic [2:0]  write_trim,
+  input  logic               clear_all,
+  input  logic               clear,
+  input  logic               write,
+  input  logic [2:0]         write_index,
+  input  logic [5:0]         write_band,
+  input  logic [19:0]        write_integrator,
+  input  logic [2:0]         write_trim,
 
-  input  logic [2:0]  read_index,
-  output logic        read_valid,
-  output logic [5:0]  read_band,
-  output logic [19:0] read_integrator,
-  output logic [2:0]  read_trim,
+  input  logic               shift,
+  input  logic signed [15:0] shift_drift,
+  input  logic [2:0]         shift_index,
+  input  logic               shift_keep,
+  input  logic [5:0]         shift_band,
+  input  logic [19:0]        shift_integrator,
+  input  logic [2:0]         shift_first,
+  output logic               shift_busy,
 
-  input  logic [2:0]  status_index,
-  output logic [15:0] status_entry
+  input  logic [2:0]         read_index,
+  output logic               read_valid,
+  output logic               read_pending,
+  output logic [5:0]         read_band,
+  output logic [19:0]        read_integrator,
+  output logic [2:0]         read_trim,
+
+  input  logic [2:0]         status_index,
+  output logic [15:0]        status_entry
 );
 
   logic [7:0]        valid;
@@ -28,11 +38,119 @@ module code_table (
   logic [7:0][19:0]  integrators;
   logic [7:0][2:0]   trims;
 
+  // ----------------------------------------------------------------------------
+  // Drift shift
+  // ----------------------------------------------------------------------------
+
+  // A shift adds the drift (sixteenths of a fine load, a fixed fraction of
+  // frequency at every N) to every stored entry but the active one, which
+  // takes the codes that the loop last held in lock. Each entry is then
+  // brought back inside 16 to 48 loads one band a cycle, with that entry's
+  // own band step, the requested entry first so that a ratio step waits only
+  // for its own.
+  localparam logic signed [16:0] WINDOW_LOW  = 17'sd256;
+  localparam logic signed [16:0] WINDOW_HIGH = 17'sd768;
+
+  logic [7:0]               pending;
+  logic signed [15:0]       drift;
+  logic [2:0]               first;
+  logic                     converting;
+  logic [2:0]               convert_index;
+  logic signed [16:0]       convert_value;
+  logic [5:0]               convert_band;
+  logic [2:0]               next_index;
+  logic [8:0]               convert_loads;
+  logic                     convert_low;
+  logic                     convert_high;
+  logic                     convert_done;
+  logic [9:0]               convert_integer;
+  logic [19:0]              next_integrator;
+  logic [19:0]              convert_integrator;
+
+  // Fine loads of one band in sixteenths, about 180 / N loads
+  always_comb begin
+    case (convert_index)
+      3'd0:    convert_loads = 9'd360;
+      3'd1:    convert_loads = 9'd320;
+      3'd2:    convert_loads = 9'd288;
+      3'd3:    convert_loads = 9'd262;
+      3'd4:    convert_loads = 9'd240;
+      3'd5:    convert_loads = 9'd222;
+      3'd6:    convert_loads = 9'd206;
+      default: convert_loads = 9'd192;
+    endcase
+  end
+
+  always_comb begin
+    next_index = 3'd0;
+    for (int index = 7; index >= 0; index--)
+      if (pending[index]) next_index = 3'(index);
+    if (pending[first]) next_index = first;
+  end
+
+  assign next_integrator    = integrators[next_index];
+  assign convert_integrator = integrators[convert_index];
+  assign convert_low        = convert_value < WINDOW_LOW && convert_band != 6'd63;
+  assign convert_high       = convert_value >= WINDOW_HIGH && convert_band != 6'd0;
+  assign convert_done       = converting && !convert_low && !convert_high;
+  assign convert_integer    = convert_value < 0 ? 10'd0 : convert_value > 17'sd1023 ? 10'd1023 : convert_value[9:0];
+
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)         valid <= '0;
-    else if (clear_all) valid <= '0;
-    else if (clear)     valid[write_index] <= 1'b0;
-    else if (write)     valid[write_index] <= 1'b1;
+    if (!rst_n) begin
+      pending       <= '0;
+      drift         <= '0;
+      first         <= '0;
+      converting    <= 1'b0;
+      convert_index <= '0;
+      convert_value <= '0;
+      convert_band  <= '0;
+    end else begin
+      if (clear_all) begin
+        pending    <= '0;
+        converting <= 1'b0;
+      end else if (shift) begin
+        pending    <= valid & ~(8'd1 << shift_index);
+        drift      <= shift_drift;
+        first      <= shift_first;
+        converting <= 1'b0;
+      end else if (!converting) begin
+        if (pending != '0) begin
+          convert_index <= next_index;
+          convert_value <= 17'(next_integrator[19:10]) + 17'(drift);
+          convert_band  <= bands[next_index];
+          converting    <= 1'b1;
+        end
+      end else if (convert_low) begin
+        convert_band  <= convert_band + 6'd1;
+        convert_value <= convert_value + 17'(convert_loads);
+      end else if (convert_high) begin
+        convert_band  <= convert_band - 6'd1;
+        convert_value <= convert_value - 17'(convert_loads);
+      end else begin
+        pending[convert_index] <= 1'b0;
+        converting             <= 1'b0;
+      end
+
+      // A write of new codes makes the entry's shift void
+      if (write && !clear_all && !shift) begin
+        pending[write_index] <= 1'b0;
+        if ((converting ? convert_index : next_index) == write_index) converting <= 1'b0;
+      end
+    end
+  end
+
+  assign shift_busy = pending != '0;
+
+  // ----------------------------------------------------------------------------
+  // Entries
+  // ----------------------------------------------------------------------------
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                    valid <= '0;
+    else if (clear_all)            valid <= '0;
+    else if (clear)                valid[write_index] <= 1'b0;
+    else if (write)                valid[write_index] <= 1'b1;
+    else if (shift && shift_keep)  valid[shift_index] <= 1'b1;
   end
 
   // The stored codes have no reset, so they map to plain flops without tie
@@ -42,10 +160,18 @@ module code_table (
       bands[write_index]       <= write_band;
       integrators[write_index] <= write_integrator;
       trims[write_index]       <= write_trim;
+    end else if (shift && shift_keep && !clear_all) begin
+      bands[shift_index]       <= shift_band;
+      integrators[shift_index] <= shift_integrator;
+    end
+    if (convert_done && !clear_all && !shift && !(write && write_index == convert_index)) begin
+      bands[convert_index]       <= convert_band;
+      integrators[convert_index] <= {convert_integer, convert_integrator[9:0]};
     end
   end
 
   assign read_valid      = valid[read_index];
+  assign read_pending    = pending[read_index];
   assign read_band       = bands[read_index];
   assign read_integrator = integrators[read_index];
   assign read_trim       = trims[read_index];

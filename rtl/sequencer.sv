@@ -45,6 +45,14 @@ module sequencer #(
   input  logic [5:0]  entry_band,
   input  logic [19:0] entry_integrator,
   input  logic [2:0]  entry_trim,
+  input  logic        entry_pending,
+  input  logic        table_busy,
+  output logic        table_shift,
+  output logic [15:0] table_shift_drift,
+  output logic        table_shift_keep,
+  output logic [5:0]  table_shift_band,
+  output logic [19:0] table_shift_integrator,
+  output logic [2:0]  table_shift_index,
 
   output logic [5:0]  band,
   output logic [2:0]  ratio,
@@ -85,6 +93,9 @@ module sequencer #(
 
   state_t state;
   mode_t  mode;
+  logic   acquiring;
+
+  assign acquiring = mode != NORMAL;
 
   // ----------------------------------------------------------------------------
   // Search arithmetic
@@ -212,6 +223,44 @@ module sequencer #(
   assign rail_step_fits  = !rail_band_wide[6];
 
   // ----------------------------------------------------------------------------
+  // Drift of the active ratio
+  // ----------------------------------------------------------------------------
+
+  // The base holds the codes that the active N started from after its entry
+  // was last shifted, and it survives band restarts and re-searches of that
+  // N, which replace the entry. The drift of the codes last held in lock from
+  // the base is kept in sixteenths of a fine load, a fixed fraction of
+  // frequency, with each band worth the band_loads of the active N. Sixteen
+  // bits hold 63 bands at N = 8 without a wrap.
+  logic               base_valid;
+  logic [2:0]         base_index;
+  logic [5:0]         base_band;
+  logic [9:0]         base_fine;
+  logic               held_locked;
+  logic [5:0]         held_band;
+  logic [19:0]        held_integrator;
+  logic signed [15:0] drift;
+  logic signed [6:0]  band_moved;
+  logic signed [15:0] band_worth;
+  logic signed [15:0] drift_now;
+  logic               hold;
+  logic               shift_due;
+
+  assign band_moved = $signed({1'b0, band}) - $signed({1'b0, base_band});
+  assign band_worth = 16'(band_moved) * $signed({7'd0, band_loads[8:0]});
+  assign drift_now  = $signed(16'(integrator[19:10])) - $signed(16'(base_fine)) - band_worth;
+  assign hold       = state == RUN && !acquiring && locked && base_valid;
+
+  // A shift waits for the last one to finish, because its drift is taken from
+  // a new base.
+  assign shift_due              = base_valid && !table_busy;
+  assign table_shift_drift      = drift;
+  assign table_shift_keep       = held_locked;
+  assign table_shift_band       = held_band;
+  assign table_shift_integrator = held_integrator;
+  assign table_shift_index      = base_index;
+
+  // ----------------------------------------------------------------------------
   // Start trim search
   // ----------------------------------------------------------------------------
 
@@ -226,10 +275,6 @@ module sequencer #(
   assign trim_result = code_early ? start_trim : (start_trim & ~trim_bit);
   assign trim_done   = state == TRIM_SAMPLE && trim_bit == 3'b001;
 
-
-  logic acquiring;
-
-  assign acquiring   = mode != NORMAL;
   assign run         = state == RUN;
   assign filter_load = state == START || state == SEARCH_ARM || state == TRIM_START;
   assign count_start = state == SEARCH_SETTLE && cycle_count == '0;
@@ -282,11 +327,28 @@ module sequencer #(
       restart_pending    <= 1'b0;
       aid_seen           <= 1'b0;
       wanted             <= '0;
+      base_valid         <= 1'b0;
+      base_index         <= '0;
+      base_band          <= '0;
+      base_fine          <= '0;
+      held_locked        <= 1'b0;
+      held_band          <= '0;
+      held_integrator    <= '0;
+      drift              <= '0;
+      table_shift        <= 1'b0;
     end else begin
       table_clear_all <= 1'b0;
       table_clear     <= 1'b0;
+      table_shift     <= 1'b0;
       aid_seen        <= aid_beyond;
       wanted          <= $signed(aid_wanted);
+
+      if (hold) begin
+        held_locked     <= 1'b1;
+        held_band       <= band;
+        held_integrator <= integrator;
+        drift           <= drift_now;
+      end
 
       if (!enable) begin
         state            <= IDLE;
@@ -294,6 +356,7 @@ module sequencer #(
         dco_arm          <= 1'b0;
         cal_busy         <= 1'b0;
         research_blocked <= 1'b0;
+        base_valid       <= 1'b0;
         ratio            <= ratio_target;
         start_trim       <= entry_valid ? entry_trim : trim_preset;
 
@@ -309,6 +372,7 @@ module sequencer #(
         cal_index        <= '0;
         search_band      <= '0;
         have_below       <= 1'b0;
+        base_valid       <= 1'b0;
         table_clear_all  <= 1'b1;
 
       end else if (!acquiring && standby && state != STANDBY) begin
@@ -317,9 +381,17 @@ module sequencer #(
 
       end else if (!acquiring && ratio_step
                    && (state == FIRE || state == SETTLE || state == RUN)) begin
-        // Ratio step: stop now, load the new codes with the next arm
-        state   <= START;
-        dco_arm <= 1'b0;
+        // Ratio step: shift the table by the drift while the ring still runs
+        // at the old N, then stop and load the new codes with the next arm
+        if (base_valid) begin
+          if (shift_due) begin
+            table_shift <= 1'b1;
+            base_valid  <= 1'b0;
+          end
+        end else if (!table_shift && !entry_pending) begin
+          state   <= START;
+          dco_arm <= 1'b0;
+        end
 
       end else begin
         case (state)
@@ -332,10 +404,26 @@ module sequencer #(
           STANDBY: begin
             ratio      <= ratio_target;
             start_trim <= entry_valid ? entry_trim : trim_preset;
-            if (!standby) state <= START;
+            if (shift_due) begin
+              table_shift <= 1'b1;
+              base_valid  <= 1'b0;
+            end else if (!standby && !base_valid) begin
+              state <= START;
+            end
           end
 
-          START: begin
+          // An entry still being shifted holds the start
+          START: if (acquiring || restart_pending || !(entry_pending || table_shift)) begin
+            if (!acquiring && !base_valid) begin
+              base_valid      <= 1'b1;
+              base_index      <= ratio_target;
+              base_band       <= restart_pending ? restart_band : entry_valid ? entry_band : band_preset;
+              base_fine       <= filter_preset[19:10];
+              held_locked     <= 1'b0;
+              held_band       <= restart_pending ? restart_band : entry_valid ? entry_band : band_preset;
+              held_integrator <= filter_preset;
+              drift           <= '0;
+            end
             dco_arm         <= 1'b1;
             restart_pending <= 1'b0;
             saturate_count  <= '0;

@@ -156,6 +156,14 @@ module woltile_ctrl (
   logic [5:0]  entry_band;
   logic [19:0] entry_integrator;
   logic [2:0]  entry_trim;
+  logic        entry_pending;
+  logic        table_busy;
+  logic        table_shift;
+  logic [15:0] table_shift_drift;
+  logic        table_shift_keep;
+  logic [5:0]  table_shift_band;
+  logic [19:0] table_shift_integrator;
+  logic [2:0]  table_shift_index;
   logic        aid_beyond;
   logic [21:0] aid_wanted;
 
@@ -195,6 +203,14 @@ module woltile_ctrl (
     .entry_band             (entry_band),
     .entry_integrator       (entry_integrator),
     .entry_trim             (entry_trim),
+    .entry_pending          (entry_pending),
+    .table_busy             (table_busy),
+    .table_shift            (table_shift),
+    .table_shift_drift      (table_shift_drift),
+    .table_shift_keep       (table_shift_keep),
+    .table_shift_band       (table_shift_band),
+    .table_shift_integrator (table_shift_integrator),
+    .table_shift_index      (table_shift_index),
     .band                   (band),
     .ratio                  (ratio),
     .start_trim             (start_trim),
@@ -214,8 +230,17 @@ module woltile_ctrl (
     .write_band       (table_write_band),
     .write_integrator (table_write_integrator),
     .write_trim       (table_write_trim),
+    .shift            (table_shift),
+    .shift_drift      (table_shift_drift),
+    .shift_index      (table_shift_index),
+    .shift_keep       (table_shift_keep),
+    .shift_band       (table_shift_band),
+    .shift_integrator (table_shift_integrator),
+    .shift_first      (ratio_target),
+    .shift_busy       (table_busy),
     .read_index       (ratio_target),
     .read_valid       (entry_valid),
+    .read_pending     (entry_pending),
     .read_band        (entry_band),
     .read_integrator  (entry_integrator),
     .read_trim        (entry_trim),

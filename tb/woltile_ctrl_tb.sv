@@ -710,7 +710,10 @@ module woltile_ctrl_tb;
     watch_hz   = 1'b1;
     write_register(ADDR_RATIO, 16'(to_index));
     write_cycle = cycle;
-    while (harness.model.fire_time <= arm_fall && cycle < write_cycle + 10) step();
+
+    // The ring runs on at the old N until the new entry has been shifted
+    while (dco_arm && cycle < write_cycle + 20) step();
+    while (harness.model.fire_time <= arm_fall && cycle < write_cycle + 30) step();
     gap             = (harness.model.fire_time - arm_fall) / REF_PERIOD;
     gears_restarted = gear == 2'd0;
     wait_lock(write_cycle, GEAR_TIMEOUT, taken);
@@ -840,12 +843,163 @@ module woltile_ctrl_tb;
   endtask
 
   // ----------------------------------------------------------------------------
+  // (o) ring ramp through re-searches, (p) DVFS from stale entries
+  // ----------------------------------------------------------------------------
+
+  // The ramp moves the ring as 0 to 105 C does at fixed codes, far faster
+  // than the die heats, while N = 15 tracks it through band restarts and
+  // re-searches. A ratio step then starts N = 8 from its entry shifted by
+  // the drift.
+  localparam real RAMP_DRIFT  = -0.11;
+  localparam int  RAMP_CYCLES = 4000;
+  localparam int  DRIFT_HOLD  = 1000;
+
+  // Runs until lock in tracking with no search running
+  task automatic wait_settled();
+    int limit;
+    limit = cycle + CAL_TIMEOUT;
+    while (!(locked && gear == 2'd3 && !cal_busy) && cycle < limit) step();
+  endtask
+
+  // Ratio step with the ring scaled once it has stopped; prints and checks the
+  // lock time from the write, the unlocked and false-lock cycles, and whether
+  // a band search ran.
+  task automatic dvfs_scaled(input int to_index, input real scale_step, input int limit,
+                             input bit no_search, input string label, input string aim);
+    int  write_cycle, taken, unlocked, false_before, drops, stop_limit;
+    real mean, error, entry_error;
+    bit  searched;
+
+    false_before = false_lock_cycles;
+    write_register(ADDR_RATIO, 16'(to_index));
+    write_cycle = cycle;
+    stop_limit  = cycle + 100;
+    while (dco_arm && cycle < stop_limit) step();
+    harness.model.scale = harness.model.scale * (1.0 + scale_step);
+    while (ratio != 3'(to_index) && cycle < stop_limit) step();
+    entry_error = entry_hz(to_index) / target_hz(to_index) - 1.0;
+
+    searched = 1'b0;
+    unlocked = 0;
+    while (!(locked && !cal_busy) && cycle < write_cycle + CAL_TIMEOUT) begin
+      step();
+      searched |= cal_busy;
+      unlocked++;
+    end
+    taken = (locked && !cal_busy && ratio == 3'(to_index)) ? cycle - write_cycle : -1;
+    $display("      %s: entry %+.2f %% off after the shift, lock %0d cycles (%.1f ns) after the write, %0d unlocked cycles, search %0d",
+             label, 100.0 * entry_error, taken, taken * REF_PERIOD * 1.0e-3, unlocked, searched);
+    check({label, " lock within ", aim}, taken >= 0 && taken <= limit,
+          $sformatf("locked %0d cycles after the write, search %0d", taken, searched));
+    drops = 0;
+    repeat (DRIFT_HOLD) begin
+      step();
+      if (!locked) drops++;
+    end
+    mean_frequency(mean);
+    error = mean / target_hz(ratio) - 1.0;
+    $display("      %s: %0d false-lock cycles", label, false_lock_cycles - false_before);
+    check({label, " lock held and frequency within 0.1 %"},
+          taken >= 0 && drops == 0 && abs_real(error) <= 0.001,
+          $sformatf("%0d unlocked cycles, 16-cycle mean %+.4f %%", drops, 100.0 * error));
+    check({label, " no false lock"}, false_lock_cycles == false_before,
+          $sformatf("%0d false-lock cycles", false_lock_cycles - false_before));
+    if (no_search) begin
+      check({label, " without a band search"}, !searched, $sformatf("search %0d", searched));
+      check({label, " entry within 1 % after the shift"}, abs_real(entry_error) <= 0.01,
+            $sformatf("entry %+.2f %% off", 100.0 * entry_error));
+    end
+  endtask
+
+  task automatic case_ramp(input int ramp_cycles);
+    bit  finished;
+    int  duration, searches, restarts, unlocked, false_before;
+    bit  was_busy;
+    real base;
+    logic [5:0] last_band;
+
+    run_calibration(1.0, finished, duration);
+    wait_settled();
+    base         = harness.model.scale;
+    searches     = 0;
+    restarts     = 0;
+    unlocked     = 0;
+    was_busy     = 1'b0;
+    last_band    = band;
+    false_before = false_lock_cycles;
+    for (int index = 1; index <= ramp_cycles; index++) begin
+      harness.model.scale = base * (1.0 + RAMP_DRIFT * index / ramp_cycles);
+      step();
+      if (cal_busy && !was_busy) searches++;
+      was_busy = cal_busy;
+      if (!cal_busy && band != last_band) restarts++;
+      if (!cal_busy) last_band = band;
+      if (!locked) unlocked++;
+    end
+    wait_settled();
+    $display("      (o) ring ramped %+.0f %% at N = 15 over %0d cycles: %0d band searches, %0d band changes outside them, %0d unlocked cycles, %0d false-lock cycles, band %0d",
+             100.0 * RAMP_DRIFT, ramp_cycles, searches, restarts, unlocked, false_lock_cycles - false_before, band);
+    check("(o) ramp tracked at N = 15 with no false lock", locked && ratio == 3'd7 && false_lock_cycles == false_before,
+          $sformatf("locked %0d, %0d false-lock cycles", locked, false_lock_cycles - false_before));
+    dvfs_scaled(0, 0.0, DVFS_LIMIT, 1'b1, "(o) DVFS N 15 to 8 after the ramp", "600 ns");
+  endtask
+
+  // The ring steps by the whole ramp at N = 15, and once the band restarts
+  // have brought it back to lock, the acquisition time-out is forced so that
+  // N = 15 is searched again. The drift must survive the search.
+  task automatic case_research();
+    int  searches, restarts, limit;
+    bit  was_busy;
+    logic [5:0] last_band;
+
+    wait_settled();
+    if (ratio != 3'd7) begin
+      write_register(ADDR_RATIO, 16'd7);
+      repeat (20) step();
+      wait_settled();
+    end
+    harness.model.scale = harness.model.scale * (1.0 + RAMP_DRIFT);
+    step_until = cycle + STEP_SETTLE;
+    repeat (STEP_SETTLE) step();
+    wait_settled();
+
+    searches  = 0;
+    restarts  = 0;
+    was_busy  = 1'b0;
+    last_band = band;
+    harness.dut.control.cycle_count = 10'(1023);
+    limit = cycle + CAL_TIMEOUT;
+    while (!(locked && gear == 2'd3 && !cal_busy && searches > 0) && cycle < limit) begin
+      step();
+      if (cal_busy && !was_busy) searches++;
+      was_busy = cal_busy;
+      if (!cal_busy && band != last_band) restarts++;
+      if (!cal_busy) last_band = band;
+    end
+    $display("      (q) ring stepped %+.0f %% at N = 15, then a forced time-out: %0d band searches, band %0d",
+             100.0 * RAMP_DRIFT, searches, band);
+    check("(q) N = 15 searched again and locked", searches > 0 && locked && ratio == 3'd7,
+          $sformatf("%0d searches, locked %0d", searches, locked));
+    dvfs_scaled(0, 0.0, DVFS_LIMIT, 1'b1, "(q) DVFS N 15 to 8 after the search", "600 ns");
+  endtask
+
+  task automatic case_dvfs_stale(input real stale);
+    int    to_index;
+    string label;
+
+    wait_settled();
+    to_index = (ratio == 3'd7) ? 0 : 7;
+    label    = $sformatf("(p) DVFS N %0d to %0d, entry %+0.0f %% stale", ratio + 8, to_index + 8, 100.0 * stale);
+    dvfs_scaled(to_index, stale, STALE_LIMIT, 1'b0, label, "5 us");
+  endtask
+
+  // ----------------------------------------------------------------------------
   // Run
   // ----------------------------------------------------------------------------
 
   // A list of case letters in +only= runs just those groups; the cases
   // after (f) continue from its calibrated table.
-  string       only = "abcdefghijklm";
+  string       only = "abcdefghijklmopq";
   logic [25:0] groups;
 
   function automatic bit selected(input logic [25:0] letters);
@@ -899,6 +1053,19 @@ module woltile_ctrl_tb;
         case_stale(-0.09, STALE_LIMIT, "5 us");
         case_stale(0.09,  STALE_LIMIT, "5 us");
       end
+    end
+    if (selected(group("o") | group("p") | group("q"))) begin
+      case_ramp(RAMP_CYCLES);
+      if (selected(group("p"))) begin
+        case_dvfs_stale(0.06);
+        case_dvfs_stale(-0.09);
+        case_dvfs_stale(-0.06);
+        case_dvfs_stale(0.09);
+      end
+      if (selected(group("q"))) case_research();
+
+      // The midpoint case sizes its table from the nominal ring
+      harness.model.scale = 1.0;
     end
     if (selected(group("g"))) case_midpoint();
     if (selected(group("h") | group("m"))) case_calibration_fails();
