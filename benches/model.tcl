@@ -22,7 +22,8 @@ set step_limit   25e-12
 # 1 % stale, and the step in tracking), 3 % slower, the first edge of a start
 # a quarter to a whole DCO period at 6.0 GHz late, and the ring 3 % faster,
 # 6 % slower and faster and 9 % slower and faster than at calibration, as
-# after the die heats or cools.
+# after the die heats or cools. The last four carry the end of the ramp
+# (0.94 / 1.06, 11.3 % slower) and the rings that DVFS steps meet after it.
 set dco_period_ps [expr {1e12 / (15 * $model::reference_hz)}]
 set lateness     {25 50 75 100}
 set slots        {{1.0 0.0} {0.99 0.0} {0.97 0.0}}
@@ -33,6 +34,27 @@ set stale_cases  {p3 1.03 m6 0.94 p6 1.06 m9 0.91 p9 1.09}
 set stale_first  [llength $slots]
 foreach {name scale} $stale_cases {
     lappend slots [list $scale 0.0]
+}
+
+# The ramp runs at N = 15 through the slots of this list, each a step of
+# 1 to 3 % in tracking. Each DVFS step after it scales the ring by its own
+# factor while the ring is stopped, so that the new N's entry, shifted by
+# the drift, is stale by exactly that much.
+set ramp_end     [expr {0.94 / 1.06}]
+set ramp_slot    [llength $slots]
+lappend slots    [list $ramp_end 0.0]
+set ramp_slots   [list 0 2 [expr {$stale_first + 1}] [expr {$stale_first + 3}] $ramp_slot]
+set drift_cases  {p6 1.06 m9 0.91 p9 1.09 m6 0.94}
+set drift_slots  {}
+set drift_scale  $ramp_end
+foreach {name factor} $drift_cases {
+    set drift_scale [expr {$drift_scale * $factor}]
+    set slot [lsearch -exact [lmap pair $slots {format %.6f [lindex $pair 0]}] [format %.6f $drift_scale]]
+    if {$slot < 0} {
+        set slot [llength $slots]
+        lappend slots [list $drift_scale 0.0]
+    }
+    lappend drift_slots $slot
 }
 
 # register addresses and CONTROL values
@@ -52,11 +74,13 @@ set tour_cycles    12
 set run_cycles     600
 set standby_cycles 40
 set relock_cycles  600
-set dvfs_cycles    1200
+set dvfs_cycles    800
 set hold_segment   2400
-set step_cycles    1500
-set step2_cycles   1500
-set stale_cycles   2000
+set step_cycles    1000
+set step2_cycles   1000
+set stale_cycles   1000
+set ramp_cycles    500
+set drift_cycles   1000
 
 # DVFS steps between other pairs of N, from N = 15 on, and the tolerance of
 # the ring's own frequency against N once a step has locked
@@ -140,23 +164,40 @@ foreach percent $lateness {
 # 1 % frequency step in tracking
 step frequency_step $relock_cycles  $model::op_slot 1
 
-# relock and DVFS with codes 1 % and 3 % stale
-foreach {stale slot} {1 1 3 2} {
-    step {}                     $step_cycles     $CONTROL $SLEEPING
-    step {}                     4                $model::op_slot $slot
-    step relock_stale$stale     $standby_cycles  $CONTROL $RUNNING
-    dvfs_step dvfs_down_stale$stale  $relock_cycles   0
-    dvfs_step dvfs_up_stale$stale    $dvfs_cycles     7
-    set step_cycles $dvfs_cycles
+# The table follows the ring's drift through every relock and ratio step,
+# so a case is stale against the ring that the entries were last shifted
+# to: a standby relock by the ratio of its slot to that ring, and a ratio
+# step by the slot that it takes while the ring is stopped. The relocks
+# that bring the ring back to nominal between cases are not measured.
+proc sleep_slot {name cycles slot} {
+    step {}    $cycles           $::CONTROL $::SLEEPING
+    step {}    4                 $model::op_slot $slot
+    step $name $::standby_cycles $::CONTROL $::RUNNING
 }
-# relock with codes 3 % stale the other way, and 6 and 9 % stale both ways,
-# each given 5 us
+
+proc dvfs_stop {name cycles index slot} {
+    step {}    [expr {$cycles - 2}] $model::op_wait 0
+    step {}    1                    $model::op_stop $slot
+    step $name 1                    $::RATIO $index
+}
+
+# relock 1 % fast after the step and 3 % slow, each followed by ratio steps
+# with the ring 1 or 3 % slower and faster
+sleep_slot relock_stale1    $step_cycles   0
+dvfs_stop  dvfs_down_stale1 $relock_cycles 0 1
+dvfs_stop  dvfs_up_stale1   $dvfs_cycles   7 0
+sleep_slot relock_stale3    $dvfs_cycles   2
+dvfs_stop  dvfs_down_stale3 $relock_cycles 0 0
+dvfs_stop  dvfs_up_stale3   $dvfs_cycles   7 2
+
+# relock with codes 3 % fast, and 6 and 9 % stale both ways, each from the
+# nominal ring and given 2.5 us (at most 675 ns taken at commit 2adbfcd)
 set slot $stale_first
+set wait $dvfs_cycles
 foreach {name scale} $stale_cases {
-    step {}                     $step_cycles     $CONTROL $SLEEPING
-    step {}                     4                $model::op_slot $slot
-    step relock_stale_$name     $standby_cycles  $CONTROL $RUNNING
-    set step_cycles $stale_cycles
+    sleep_slot {}                  $wait          0
+    sleep_slot relock_stale_$name  $relock_cycles $slot
+    set wait $stale_cycles
     incr slot
 }
 
@@ -167,7 +208,30 @@ step {}            4                $model::op_slot 1
 step {}            $standby_cycles  $CONTROL $RUNNING
 step step_slow2    $dvfs_cycles     $model::op_slot 2
 step step_fast2    $step2_cycles    $model::op_slot 1
-step status_end    $step2_cycles    $model::op_read $STATUS
+
+# Ramp of the ring by -11.3 % at N = 15 in steps of at most 3.2 %, as 0 to
+# 105 C moves it at fixed codes, then a ratio step to N = 8 from its shifted
+# entry, and ratio steps with the ring scaled during the stop
+set wait $step2_cycles
+set index 0
+foreach slot $ramp_slots {
+    step ramp$index    $wait            $model::op_slot $slot
+    set wait $ramp_cycles
+    incr index
+}
+dvfs_step dvfs_ramp    $ramp_cycles     0
+set drift_steps [list dvfs_ramp 8]
+set wait $relock_cycles
+set to 7
+foreach {name factor} $drift_cases slot $drift_slots {
+    step {}            [expr {$wait - 2}] $model::op_wait 0
+    step {}            1                $model::op_stop $slot
+    step dvfs_drift_$name 1             $RATIO $to
+    lappend drift_steps dvfs_drift_$name [expr {$to + 8}]
+    set wait $drift_cycles
+    set to [expr {7 - $to}]
+}
+step status_end    $wait            $model::op_read $STATUS
 step end           1                $model::op_end 0
 
 set lines [lmap item $steps {lrange $item 1 3}]
@@ -522,10 +586,106 @@ step_figures step_slow2 step_slow2
 step_figures step_fast2 step_fast2
 
 # ------------------------------------------------------------------------------
+# Drift of the ramp and DVFS from stale entries
+# ------------------------------------------------------------------------------
+
+# False-lock cycles of one segment, with the steps of the ring in tracking
+# that fall inside it
+proc segment_false_lock {first last steps} {
+    set part {}
+    foreach name {cycle locked ring frequency ratio dt} {
+        dict set part $name [column $name $first $last]
+    }
+    set inside [lmap event $steps {expr {$event >= $first && $event <= $last ? $event : [continue]}}]
+    return [model::false_lock_cycles $part $inside]
+}
+
+proc searched {first last} {
+    return [expr {[tcl::mathfunc::max {*}[column cal_busy $first $last]] > 0}]
+}
+
+# Frequency error of the first running cycle after the restart, the entry
+# as the loop found it
+proc entry_error {name n} {
+    set event [action $name]
+    set end   [segment_end $name]
+    set restart [measure::first_rise [column ring $event $end]]
+    if {$restart eq ""} {
+        return ""
+    }
+    set cycle [expr {$event + $restart}]
+    set frequency [lindex [column frequency $cycle $cycle] 0]
+    return [expr {($frequency / ($n * $model::reference_hz) - 1.0) * 100.0}]
+}
+
+set ramp_events {}
+foreach index [lsearch -all $names ramp*] {
+    set event [action [lindex $names $index]]
+    if {$event ne ""} {
+        lappend ramp_events $event
+    }
+}
+if {[llength $ramp_events] == [llength $ramp_slots]} {
+    set first [lindex $ramp_events 0]
+    set last  [expr {[action dvfs_ramp] - 1}]
+    set bands [column band $first $last]
+    set runs  [column run $first $last]
+    set changes 0
+    set previous ""
+    foreach band $bands run $runs {
+        if {$run && $previous ne "" && $band != $previous} {
+            incr changes
+        }
+        if {$run} {
+            set previous $band
+        }
+    }
+    puts [format "ramp_drift_pct = %.2f" [expr {($ramp_end - 1.0) * 100.0}]]
+    puts [format "ramp_search = %d" [searched $first $last]]
+    puts [format "ramp_band_changes = %d" $changes]
+    puts [format "ramp_unlocked_cycles = %d" [measure::count_low [column locked $first $last]]]
+    puts [format "ramp_false_lock_cycles = %d" [segment_false_lock $first $last $ramp_events]]
+} else {
+    puts "ramp_search = 1"
+}
+
+set times {}
+set lockeds {}
+foreach {name target} $drift_steps {
+    set event [action $name]
+    if {$event eq ""} {
+        puts "${name}_locked = 0"
+        lappend lockeds 0
+        continue
+    }
+    set end [segment_end $name]
+    set ratio [ring_check $name $target]
+    lassign [dvfs_lock_figure $name] time locked
+    set error [entry_error $name $target]
+    if {$error ne ""} {
+        puts [format "${name}_entry_error_pct = %.2f" $error]
+    }
+    if {$ratio ne ""} {
+        puts [format "${name}_ring_ratio = %.4f" $ratio]
+    }
+    puts [format "${name}_lock_ns = %.2f" $time]
+    puts [format "${name}_locked = %d" $locked]
+    puts [format "${name}_search = %d" [searched $event $end]]
+    puts [format "${name}_unlocked_cycles = %d" [measure::count_low [column locked $event $end]]]
+    puts [format "${name}_false_lock_cycles = %d" [segment_false_lock $event $end {}]]
+    if {$name ne "dvfs_ramp"} {
+        lappend times $time
+    }
+    lappend lockeds $locked
+}
+puts [format "dvfs_drift_max_ns = %.2f" [tcl::mathfunc::max {*}$times]]
+puts [format "dvfs_drift_locked = %d" [tcl::mathfunc::min {*}$lockeds]]
+
+# ------------------------------------------------------------------------------
 # False lock
 # ------------------------------------------------------------------------------
 
-set step_events {}
+set step_events $ramp_events
 foreach name {frequency_step step_slow2 step_fast2} {
     set event [action $name]
     if {$event ne ""} {

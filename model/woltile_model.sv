@@ -30,6 +30,8 @@
 //                line from that cycle
 //   0x12  READ   read the register named by value and log it
 //   0x13  END    raise done, which stops the run
+//   0x14  STOP   condition slot as SLOT, taken once dco_arm is low, so that
+//                a ratio step changes the ring only while it is stopped
 //
 // The log (+log+PATH) gets one line a reference cycle, written on the falling
 // edge after rising edge CYCLE:
@@ -199,6 +201,7 @@ module woltile_model (
   localparam int OP_WAIT    = 17;
   localparam int OP_READ    = 18;
   localparam int OP_END     = 19;
+  localparam int OP_STOP    = 20;
 
   int    line_delay   [LINES];
   int    line_address [LINES];
@@ -226,7 +229,7 @@ module woltile_model (
     end
     while (handle != 0 && !$feof(handle) && !script_error) begin
       fields = $fscanf(handle, "%d %d %d\n", delay, address, value);
-      if (fields == 3 && delay >= 1 && address >= 0 && address <= OP_END && line_count < LINES) begin
+      if (fields == 3 && delay >= 1 && address >= 0 && address <= OP_STOP && line_count < LINES) begin
         line_delay[line_count]   = delay;
         line_address[line_count] = address;
         line_value[line_count]   = value;
@@ -256,6 +259,8 @@ module woltile_model (
   logic       reading;
   int         read_line;
   logic [3:0] read_address;
+  logic       stop_pending;
+  logic [3:0] stop_slot;
 
   initial begin
     cycle   = 0;
@@ -309,6 +314,8 @@ module woltile_model (
       read_line      <= 0;
       read_address   <= 4'h0;
       slot_value     <= 4'd0;
+      stop_pending   <= 1'b0;
+      stop_slot      <= 4'd0;
       finished       <= 1'b0;
       reg_write      <= 1'b0;
       reg_address    <= 4'h0;
@@ -316,6 +323,11 @@ module woltile_model (
     end else begin
       reg_write <= 1'b0;
       reading   <= 1'b0;
+
+      if (stop_pending && !dco_arm) begin
+        slot_value   <= stop_slot;
+        stop_pending <= 1'b0;
+      end
 
       if (reading)
         $fwrite(log_file, "r %0d %0d %0d %0d\n", read_line, cycle, read_address, reg_read_data);
@@ -342,6 +354,10 @@ module woltile_model (
               reading      <= 1'b1;
             end
             OP_END:   finished   <= 1'b1;
+            OP_STOP: begin
+              stop_pending <= 1'b1;
+              stop_slot    <= 4'(line_value[line]);
+            end
             default: begin
               reg_write      <= 1'b1;
               reg_address    <= 4'(line_address[line]);
