@@ -79,8 +79,9 @@ set hold_segment   2400
 set step_cycles    1000
 set step2_cycles   1000
 set stale_cycles   1000
-set ramp_cycles    500
-set drift_cycles   1000
+set ramp_cycles    400
+set drift_cycles   800
+set return_cycles  400
 
 # DVFS steps between other pairs of N, from N = 15 on, and the tolerance of
 # the ring's own frequency against N once a step has locked
@@ -191,12 +192,12 @@ dvfs_stop  dvfs_down_stale3 $relock_cycles 0 0
 dvfs_stop  dvfs_up_stale3   $dvfs_cycles   7 2
 
 # relock with codes 3 % fast, and 6 and 9 % stale both ways, each from the
-# nominal ring and given 2.5 us (at most 675 ns taken at commit 2adbfcd)
+# nominal ring and given 2.5 us, several times the longest relock
 set slot $stale_first
 set wait $dvfs_cycles
 foreach {name scale} $stale_cases {
     sleep_slot {}                  $wait          0
-    sleep_slot relock_stale_$name  $relock_cycles $slot
+    sleep_slot relock_stale_$name  $return_cycles $slot
     set wait $stale_cycles
     incr slot
 }
