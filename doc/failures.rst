@@ -410,6 +410,44 @@ reference edge in those cycles, far from the falling edge where the logic
 samples its count, and its cause in the d_cosim event order is not traced
 (pending ``model_fb_edge``).
 
+1.39 Stored entries stale after the die drifts
+---------------------------------------------
+
+The table kept each entry as its band search or band restart left it, and
+a re-search of the active N replaced that N's entry, so the drift that the
+loop had followed was lost. At fixed codes the ring moves -10.9 % over 0 to
+105 °C, and after such a drift at N = 15 the other seven entries stood
+stale by the whole of it. A ratio step to N = 8 then had to pull in
+-11 %. The sequencer now keeps the codes that the active N started from and
+the drift of the codes last held in lock from them, in sixteenths of a fine
+load, with each band worth about 180 / N loads of that N. A band restart or
+re-search changes the codes but not the start codes, so the drift survives
+it. At standby and at a ratio step the code table writes the active entry
+from the codes held in lock, adds the drift to every other entry, and brings
+each back within 16 to 48 loads one band a cycle with its own band step,
+the new N's entry first. A ratio step waits in the old N, with the ring
+running, until that entry is done. In the logic bench the lock of case (j)
+then came 26 cycles after the write instead of 22.
+
+In the logic bench (``signoff sim signoff/woltile.toml logic`` at commit
+feeeebb) a -11 % ramp at N = 15 went through 6 band restarts, and the step
+to N = 8 then found its entry 0.12 % off and locked 75.0 ns after the write
+with no band search. After a -11 % step and a forced re-search of N = 15 the
+entry of N = 8 was 0.02 % off (75.0 ns). With the start codes reset at the
+re-search (a local change of the sequencer, run on case (q) alone and not
+committed), the same case read an entry 11.00 % off and locked after 480.0
+ns. The bench's own DVFS check waited for the firing edge within 10 cycles
+of the write and now waits for the ring to stop first.
+
+In the model bench (``signoff sim signoff/woltile.toml model --corner`` tt,
+ss and ff at commit 442714d) the ring was stepped from nominal by -11.3 % at
+N = 15 in four steps of 2.5 to 3.2 %, with 3, 5 and 3 band restarts and no
+band search. The step to N = 8 then found its entry 0.85, 0.55 and 0.95 %
+off and locked 300.0, 162.5 and 302.5 ns after the write, with no search.
+Ratio steps with the ring scaled by +6, -9, +9 and -6 % while it was stopped
+locked within 617.5, 992.5 and 582.5 ns at tt, ss and ff, with no search and
+no false-lock cycle.
+
 2. Phase model
 ==============
 
