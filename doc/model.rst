@@ -126,6 +126,10 @@ following table.
    * - 0x13
      - END
      - stops the run
+   * - 0x14
+     - STOP
+     - selects a condition slot as SLOT, once dco_arm is low, so that a
+       ratio step changes the ring only while it is stopped
 
 ``model::run`` writes the script, runs the deck and returns the records.
 ``model::run_preset`` starts the loop from preset codes and returns one
@@ -175,13 +179,26 @@ scenario in one ngspice run, in the order of the following table.
        step
    * - relock and DVFS with codes 1 % and 3 % stale
      - the relock and DVFS figures with the suffix ``_stale1`` or
-       ``_stale3``, the ring running 1 % or 3 % slower than at calibration
+       ``_stale3``; the relock finds the ring 1 % faster or 3 % slower than
+       the table, the step down 1 % slower or 3 % faster and the step up
+       1 % faster or 3 % slower, each slot taken while the ring is stopped
    * - relock with codes 3 % stale the other way, and 6 and 9 % stale both
-       ways, each given 5 µs
+       ways, each from the nominal ring and given 2.5 µs
      - ``relock_stale_S_ns``, ``relock_stale_S_locked`` and
        ``relock_stale_S_search`` (whether a band search ran), S being p3,
        m6, p6, m9 and p9 for a ring 3 % faster, 6 % slower and so on, and
        ``relock_stale_max_ns``
+   * - ramp of the ring by -11.3 % at N = 15 in steps of at most 3.2 % in
+       tracking, then DVFS 15 to 8
+     - ``ramp_search``, ``ramp_band_changes``, ``ramp_unlocked_cycles`` and
+       ``ramp_false_lock_cycles`` over the ramp, and for the step
+       ``dvfs_ramp_entry_error_pct`` (the first running cycle against
+       N x 400 MHz), ``dvfs_ramp_lock_ns``, ``dvfs_ramp_search``,
+       ``dvfs_ramp_unlocked_cycles`` and ``dvfs_ramp_false_lock_cycles``
+   * - DVFS steps with the ring scaled by +6, -9, +9 and -6 % while it is
+       stopped, each given 2 µs
+     - the same figures as the step after the ramp, named
+       ``dvfs_drift_S_*``, and ``dvfs_drift_max_ns``
    * - false lock
      - ``false_lock_cycles``, the cycles with locked high while the ring's
        16-cycle mean frequency is more than 0.25 % off N x 400 MHz, except
