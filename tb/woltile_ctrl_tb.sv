@@ -843,13 +843,12 @@ module woltile_ctrl_tb;
   endtask
 
   // ----------------------------------------------------------------------------
-  // (o) ring ramp through re-searches, (p) DVFS from stale entries
+  // (o) ring ramp, (p) DVFS from stale entries, (q) drift across a search
   // ----------------------------------------------------------------------------
 
   // The ramp moves the ring as 0 to 105 C does at fixed codes, far faster
-  // than the die heats, while N = 15 tracks it through band restarts and
-  // re-searches. A ratio step then starts N = 8 from its entry shifted by
-  // the drift.
+  // than the die heats, while N = 15 tracks it through its band restarts. A
+  // ratio step then starts N = 8 from its entry shifted by the drift.
   localparam real RAMP_DRIFT  = -0.11;
   localparam int  RAMP_CYCLES = 4000;
   localparam int  DRIFT_HOLD  = 1000;
@@ -976,8 +975,8 @@ module woltile_ctrl_tb;
       if (!cal_busy && band != last_band) restarts++;
       if (!cal_busy) last_band = band;
     end
-    $display("      (q) ring stepped %+.0f %% at N = 15, then a forced time-out: %0d band searches, band %0d",
-             100.0 * RAMP_DRIFT, searches, band);
+    $display("      (q) ring stepped %+.0f %% at N = 15, then a forced time-out: %0d band searches, %0d band changes outside them, band %0d",
+             100.0 * RAMP_DRIFT, searches, restarts, band);
     check("(q) N = 15 searched again and locked", searches > 0 && locked && ratio == 3'd7,
           $sformatf("%0d searches, locked %0d", searches, locked));
     dvfs_scaled(0, 0.0, DVFS_LIMIT, 1'b1, "(q) DVFS N 15 to 8 after the search", "600 ns");
