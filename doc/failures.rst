@@ -430,7 +430,7 @@ running, until that entry is done. In the logic bench the lock of case (j)
 then came 26 cycles after the write instead of 22.
 
 In the logic bench (``signoff sim signoff/woltile.toml logic`` at commit
-feeeebb) a -11 % ramp at N = 15 went through 6 band restarts, and the step
+4049dc1) a -11 % ramp at N = 15 went through 6 band restarts, and the step
 to N = 8 then found its entry 0.12 % off and locked 75.0 ns after the write
 with no band search. After a -11 % step and a forced re-search of N = 15 the
 entry of N = 8 was 0.02 % off (75.0 ns). With the start codes reset at the
