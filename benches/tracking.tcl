@@ -38,6 +38,14 @@ set flicker_raise       4.0
 set flicker_start_codes 4
 set case_windows        {white 124 flicker 56}
 
+# After its windows the white case goes on with the same noise: standby and
+# relock at N = 15, a DVFS step to step_ratio and one back. Each segment
+# reaches tracking and holds it for less than a resolution window, so the
+# first gears run at the Tres code that tracking left.
+set step_ratio      14
+set standby_cycles  40
+set segment_cycles  1800
+
 # Fixed seeds of the two cases and the timing runs
 set case_seeds {
     white   {white 7301 flicker 7302 input 7303}
@@ -71,6 +79,7 @@ set FRACTION     0x4
 set TRACK_SHIFT  0x5
 set TRES_INITIAL 0x7
 set RUNNING      0x3
+set SLEEPING     0x7
 
 set corner    [spice::corner]
 set start_cpu [spice::cpu_seconds]
@@ -147,11 +156,25 @@ if {$fine < 1 || $fine > 62} {
     error "fine code $fine for 6.0 GHz lies outside band $band"
 }
 
+# Preset of the DVFS step, from the same bands
+set step_target [expr {$step_ratio * $model::reference_hz}]
+set step_band [fit::nearest_band $bands 32 $step_target]
+if {$step_band == [lindex $bands 0 0] || $step_band == [lindex $bands end 0]} {
+    error "band $step_band for N = $step_ratio lies at the edge of the measured bands [lmap row $bands {lindex $row 0}]"
+}
+set fmax [fit::band_frequency $bands $step_band 0]
+set fmin [fit::band_frequency $bands $step_band 64]
+set step_fine [expr {($fmax - $step_target) / ($fmax - $fmin) * 64.0}]
+if {$step_fine < 1 || $step_fine > 62} {
+    error "fine code $step_fine for N = $step_ratio lies outside band $step_band"
+}
+
 puts [format "fit_bands_cpu_s = %.1f" $bands_cpu]
 puts [format "fit_tdc_cpu_s = %.1f" $tdc_cpu]
 puts [format "flag_seed_cpu_s = %.1f" $seed_cpu]
 puts [format "flag_offset_worst_seed_ps = %.3f" $flag_offset]
 puts "preset band $band fine [format %.4f $fine] for 6.0 GHz, measured bands [lmap row $bands {lindex $row 0}]"
+puts "preset band $step_band fine [format %.4f $step_fine] for N = $step_ratio"
 foreach row $tdc {
     set code [lindex $row 0]
     puts [format "tres_code%03d_ps = %.3f" $code [model::tres_at $tdc $code]]
@@ -159,10 +182,14 @@ foreach row $tdc {
 }
 
 # The start error is zero, as in lock, so start_ps is set to cancel (N - 1)/f
-# and the divider delay is left out.
+# and the divider delay is left out. The divider delay of step_ratio does the
+# same for its own (N - 1)/f.
 set start [expr {$model::period_ps - ($ratio - 1) / $target * 1e12}]
+set dividers [lrepeat 8 0.0]
+lset dividers [expr {$step_ratio - 8}] \
+    [expr {(($ratio - 1) / $target - ($step_ratio - 1) / $step_target) * 1e12}]
 set params [dict create bands $bands tdc $tdc start_ps [lrepeat 8 $start] \
-    divider_ps 0.0 divider_n_ps [lrepeat 8 0.0]]
+    divider_ps 0.0 divider_n_ps $dividers]
 
 # ------------------------------------------------------------------------------
 # Runs
@@ -182,6 +209,31 @@ proc script {cycles {tres_initial 127}} {
         [list $cycles $model::op_end 0]]
 }
 
+# Lines that follow the white case, each named for the figures. Software
+# writes the presets of the new N ahead of each ratio step, because no
+# calibration has stored an entry, and copies the Tres code into
+# TRES_INITIAL, which a completed calibration would keep.
+proc relock_lines {cycles} {
+    global RATIO BAND_PRESET INTEGER FRACTION CONTROL RUNNING SLEEPING
+    set lines {}
+    lappend lines [list white_end $cycles $model::op_tres 0]
+    lappend lines [list {} 1 $CONTROL $SLEEPING]
+    lappend lines [list relock $::standby_cycles $CONTROL $RUNNING]
+    set wait $::segment_cycles
+    foreach {name n preset_band preset_fine} [list dvfs_down $::step_ratio $::step_band $::step_fine \
+            dvfs_up $::ratio $::band $::fine] {
+        set word [expr {int(round($preset_fine * 16384.0))}]
+        lappend lines [list {} $wait $BAND_PRESET $preset_band]
+        lappend lines [list {} 1 $INTEGER [expr {$word >> 14}]]
+        lappend lines [list {} 1 $FRACTION [expr {$word & 0x3FFF}]]
+        lappend lines [list {} 1 $model::op_tres 0]
+        lappend lines [list $name 1 $RATIO [expr {$n - 8}]]
+        set wait $::segment_cycles
+    }
+    lappend lines [list {} $wait $model::op_end 0]
+    return $lines
+}
+
 proc case_sizes {name} {
     set sizes $::sizes
     if {$name eq "flicker"} {
@@ -190,9 +242,41 @@ proc case_sizes {name} {
     return $sizes
 }
 
+# The DVFS step runs in a second band, whose fine gain the noise source
+# needs as well.
 proc case_noise {name} {
+    set next {}
+    foreach argument [model::offset_plusargs $::params $::step_band] {
+        if {[string match +noise_band+* $argument] || [string match +noise_fm*_ghz+* $argument]} {
+            lappend next +noise_next_[string range $argument 7 end]
+        }
+    }
     return [concat [model::noise_plusargs [model::noise_steps [case_sizes $name]] [dict get $::case_seeds $name]] \
-        [model::offset_plusargs $::params $::band]]
+        [model::offset_plusargs $::params $::band] $next]
+}
+
+# Records of the logged cycles first to last, and the windows inside them
+proc records_span {records first last} {
+    set start [lindex [dict get $records cycle] 0]
+    set from [expr {$first - $start}]
+    set to   [expr {$last - $start}]
+    set result [dict create]
+    dict for {key value} $records {
+        if {$key in {actions reads windows cpu_s}} {
+            dict set result $key $value
+        } else {
+            dict set result $key [lrange $value $from $to]
+        }
+    }
+    set windows {}
+    foreach window [dict get $records windows] {
+        set end [lindex $window 0]
+        if {$end - $::window >= $first && $end - 1 <= $last} {
+            lappend windows $window
+        }
+    }
+    dict set result windows $windows
+    return $result
 }
 
 set errors {}
@@ -208,7 +292,26 @@ foreach name {white flicker} {
     }
     puts [format "${name}_tres_initial = %d" $tres_initial]
     set cycles [expr {$start_cycles + [dict get $case_windows $name] * $window}]
-    set records [model::run $corner $root $params [script $cycles $tres_initial] tracking_$name 0 [case_noise $name]]
+    set lines [script $cycles $tres_initial]
+    if {$name eq "white"} {
+        set relock_names [lrepeat [expr {[llength $lines] - 1}] {}]
+        set lines [lrange $lines 0 end-1]
+        foreach line [relock_lines $cycles] {
+            lappend relock_names [lindex $line 0]
+            lappend lines [lrange $line 1 3]
+        }
+    }
+    set records [model::run $corner $root $params $lines tracking_$name 0 [case_noise $name]]
+
+    # The white case's figures end where its relock lines begin.
+    if {$name eq "white"} {
+        set relock_records $records
+        set line [lsearch -exact $relock_names white_end]
+        if {![dict exists $records actions $line]} {
+            error "the white case ended before its relock lines"
+        }
+        set records [records_span $records [lindex [dict get $records cycle] 0] [dict get $records actions $line]]
+    }
     set windows [model::tracking_windows $records $tdc $window]
     set figures [model::tracking_figures $windows $mean_windows]
 
@@ -260,6 +363,98 @@ foreach name {white flicker} {
     puts [format "${name}_tres_worst_seed_ps = %.3f" $seed_tres]
     puts [format "${name}_tres_error_worst_seed_pct = %.1f" [expr {abs($seed_tres - $target_tres) / $target_tres * 100.0}]]
 }
+
+# ------------------------------------------------------------------------------
+# Relock and DVFS at the tracked Tres
+# ------------------------------------------------------------------------------
+
+# Each segment runs from its write to the cycle before the next named line.
+# An unlocked cycle after the first lock is charged to the gear in which
+# lock was lost, because the gears fall to 0 as soon as it is.
+set period [expr {$model::period_ps * 1e-12}]
+set records $relock_records
+set first_cycle [lindex [dict get $records cycle] 0]
+set last_cycle  [lindex [dict get $records cycle] end]
+set named {}
+foreach name $relock_names {
+    if {$name ne ""} {
+        lappend named $name
+    }
+}
+set relock_worst_ns 0.0
+set relock_locked 1
+set relock_lost 0
+set relock_false 0
+foreach name [lrange $named 1 end] next [lrange $named 2 end] {
+    set line [lsearch -exact $relock_names $name]
+    if {![dict exists $records actions $line]} {
+        error "the white case ended before its $name line"
+    }
+    set event [dict get $records actions $line]
+    set end $last_cycle
+    if {$next ne ""} {
+        set end [expr {[dict get $records actions [lsearch -exact $relock_names $next]] - 1}]
+    }
+    set span [records_span $records $event $end]
+    set times [lmap cycle [dict get $span cycle] {expr {$cycle * $period}}]
+    set lock [measure::lock_time $times [dict get $span locked] [expr {$event * $period}]]
+
+    set lost [dict create 0 0 1 0 2 0 3 0]
+    set losses 0
+    set dt_max 0.0
+    set lock_gear 0
+    set previous 1
+    if {$lock ne ""} {
+        set from [expr {int(round($lock / $period))}]
+        foreach locked [lrange [dict get $span locked] $from end] gear [lrange [dict get $span gear] $from end] \
+                dt [lrange [dict get $span dt] $from end] {
+            if {$locked} {
+                set lock_gear $gear
+                set dt_max [expr {max($dt_max, abs($dt))}]
+                set previous 1
+                continue
+            }
+            dict incr lost $lock_gear
+            if {$previous} {
+                incr losses
+            }
+            set previous 0
+        }
+    }
+    set ran_bands {}
+    foreach running_band [dict get $span band] run [dict get $span run] {
+        if {$run && $running_band ni $ran_bands} {
+            lappend ran_bands $running_band
+        }
+    }
+    set false [model::false_lock_cycles $span {}]
+    set tres_before [lindex [dict get $records tres] [expr {$event - 1 - $first_cycle}]]
+
+    puts [format "${name}_ratio = %d" [expr {[lindex [dict get $span ratio] end] + 8}]]
+    puts [format "${name}_locked = %d" [expr {$lock ne ""}]]
+    puts [format "${name}_lock_ns = %.2f" [expr {$lock eq "" ? ($end - $event + 1) * $period * 1e9 : $lock * 1e9}]]
+    foreach gear {0 1 2 3} {
+        puts [format "${name}_unlocked_gear%d = %d" $gear [dict get $lost $gear]]
+    }
+    puts [format "${name}_losses = %d" $losses]
+    puts [format "${name}_gear_end = %d" [lindex [dict get $span gear] end]]
+    puts [format "${name}_dt_max_ps = %.2f" [expr {$dt_max * 1e12}]]
+    puts [format "${name}_false_lock_cycles = %d" $false]
+    puts [format "${name}_tres_before = %d" $tres_before]
+    puts [format "${name}_tres_after = %d" [lindex [dict get $span tres] end]]
+    puts [format "${name}_search = %d" [expr {[tcl::mathfunc::max {*}[dict get $span cal_busy]] > 0}]]
+    puts "${name}_bands = $ran_bands"
+
+    set relock_worst_ns [expr {max($relock_worst_ns, $lock eq "" ? ($end - $event + 1) * $period * 1e9 : $lock * 1e9)}]
+    set relock_locked [expr {min($relock_locked, $lock ne "")}]
+    incr relock_lost $losses
+    incr relock_false $false
+}
+puts [format "relock_dvfs_lock_ns = %.2f" $relock_worst_ns]
+puts [format "relock_dvfs_locked = %d" $relock_locked]
+puts [format "relock_dvfs_losses = %d" $relock_lost]
+puts [format "relock_dvfs_false_lock_cycles = %d" $relock_false]
+puts [format "relock_dvfs_cycles = %d" [expr {$last_cycle - [dict get $records actions [lsearch -exact $relock_names white_end]]}]]
 
 puts [format "sigma_dt_budget_ps = %.3f" [dict get $sizes sigma_dt_ps]]
 puts [format "tres_error_pct = %.2f" [tcl::mathfunc::max {*}$errors]]

@@ -48,6 +48,10 @@ module phase_noise (
   real        fmax_ghz;
   real        fmin_ghz;
   real        advance;
+  logic       next_given;
+  longint     next_band;
+  real        next_fmax_ghz;
+  real        next_fmin_ghz;
 
   localparam int WHITE   = 0;
   localparam int FLICKER = 1;
@@ -146,8 +150,9 @@ module phase_noise (
     logic  good;
     real   ratio, variance;
 
-    failed  = 1'b0;
-    enabled = $value$plusargs("noise+%s", text);
+    failed     = 1'b0;
+    next_given = 1'b0;
+    enabled    = $value$plusargs("noise+%s", text);
     if (enabled && text != "on") begin
       $display("ERROR: phase_noise: +noise+%s, only +noise+on is known", text);
       failed = 1'b1;
@@ -173,6 +178,18 @@ module phase_noise (
         $display("ERROR: phase_noise: advance %0.6f is not below half a period", advance);
         good = 1'b0;
       end
+
+      // A second band, for the N of a DVFS step
+      next_given = $test$plusargs("noise_next_band+");
+      if (next_given) begin
+        read_band("noise_next_band",     next_band,     good);
+        read_real("noise_next_fmax_ghz", next_fmax_ghz, good);
+        read_real("noise_next_fmin_ghz", next_fmin_ghz, good);
+        if (good && !(next_fmax_ghz > next_fmin_ghz && next_fmin_ghz > 0.0)) begin
+          $display("ERROR: phase_noise: fine gain from %0.6f to %0.6f GHz does not fall", next_fmax_ghz, next_fmin_ghz);
+          good = 1'b0;
+        end
+      end
       if (!good)
         failed = 1'b1;
     end else begin
@@ -186,6 +203,11 @@ module phase_noise (
       fmax_ghz     = 1.0;
       fmin_ghz     = 0.5;
       advance      = 0.0;
+    end
+    if (!next_given) begin
+      next_band     = 0;
+      next_fmax_ghz = fmax_ghz;
+      next_fmin_ghz = fmin_ghz;
     end
 
     state_white   = int'(seed_white);
@@ -212,6 +234,8 @@ module phase_noise (
       $display("phase_noise: white %0.5f ps, flicker %0.5f ps, input %0.5f ps a cycle, seeds %0d %0d %0d, band %0d from %0.6f to %0.6f GHz, advance %0.5f",
                white_ps, flicker_ps, input_ps, seed_white, seed_flicker, seed_input,
                offset_band, fmax_ghz, fmin_ghz, advance);
+    if (enabled && !failed && next_given)
+      $display("phase_noise: next band %0d from %0.6f to %0.6f GHz", next_band, next_fmax_ghz, next_fmin_ghz);
   end
 
   // ----------------------------------------------------------------------------
@@ -266,10 +290,25 @@ module phase_noise (
   real  owed_ps;
   int   offset;
   logic offset_bad;
+  logic band_known;
+  real  high_ghz;
+  real  low_ghz;
 
   function automatic real ring_ps(input real word, input int n, input real high, input real low);
     return n * 1e3 / (high - (high - low) * word / FINE_LSBS);
   endfunction
+
+  // fine gain of the band in use
+  always @* begin
+    band_known = 1'b1;
+    high_ghz   = fmax_ghz;
+    low_ghz    = fmin_ghz;
+    if (band != 6'(offset_band)) begin
+      band_known = next_given && band == 6'(next_band);
+      high_ghz   = next_fmax_ghz;
+      low_ghz    = next_fmin_ghz;
+    end
+  end
 
   always @* begin : fine_offset
     real    wanted_ps, target_ghz, current_ghz;
@@ -280,10 +319,10 @@ module phase_noise (
     if (enabled && !failed && run) begin
       n           = int'(ratio) + 8;
       wanted_ps   = step_word * WORD_UNIT + (owed_ps + input_word * WORD_UNIT) / (1.0 - advance);
-      current_ghz = fmax_ghz - (fmax_ghz - fmin_ghz) * fine_in / FINE_LSBS;
-      target_ghz  = n * 1e3 / (ring_ps(fine_in, n, fmax_ghz, fmin_ghz) + wanted_ps);
-      word        = longint'($floor((current_ghz - target_ghz) / (fmax_ghz - fmin_ghz) * FINE_LSBS + 0.5));
-      offset_bad  = band != 6'(offset_band) || slot != 4'd0
+      current_ghz = high_ghz - (high_ghz - low_ghz) * fine_in / FINE_LSBS;
+      target_ghz  = n * 1e3 / (ring_ps(fine_in, n, high_ghz, low_ghz) + wanted_ps);
+      word        = longint'($floor((current_ghz - target_ghz) / (high_ghz - low_ghz) * FINE_LSBS + 0.5));
+      offset_bad  = !band_known || slot != 4'd0
                     || word + longint'(fine_in) > 65535 || word + longint'(fine_in) < 0;
       offset      = offset_bad ? 0 : int'(word);
     end
@@ -302,7 +341,7 @@ module phase_noise (
       end
       if (run)
         owed_ps <= owed_ps + step_word * WORD_UNIT
-                   - (ring_ps(fine_out, int'(ratio) + 8, fmax_ghz, fmin_ghz) - ring_ps(fine_in, int'(ratio) + 8, fmax_ghz, fmin_ghz));
+                   - (ring_ps(fine_out, int'(ratio) + 8, high_ghz, low_ghz) - ring_ps(fine_in, int'(ratio) + 8, high_ghz, low_ghz));
       else
         owed_ps <= 0.0;
     end

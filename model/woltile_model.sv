@@ -30,6 +30,8 @@
 //                line from that cycle
 //   0x12  READ   read the register named by value and log it
 //   0x13  END    raise done, which stops the run
+//   0x14  TRES   write TRES_INITIAL with the Tres code that the loop holds,
+//                as software does where no calibration keeps the code
 //
 // The log (+log+PATH) gets one line a reference cycle, written on the falling
 // edge after rising edge CYCLE:
@@ -199,6 +201,8 @@ module woltile_model (
   localparam int OP_WAIT    = 17;
   localparam int OP_READ    = 18;
   localparam int OP_END     = 19;
+  localparam int OP_TRES    = 20;
+  localparam logic [3:0] TRES_INITIAL = 4'h7;
 
   int    line_delay   [LINES];
   int    line_address [LINES];
@@ -226,7 +230,7 @@ module woltile_model (
     end
     while (handle != 0 && !$feof(handle) && !script_error) begin
       fields = $fscanf(handle, "%d %d %d\n", delay, address, value);
-      if (fields == 3 && delay >= 1 && address >= 0 && address <= OP_END && line_count < LINES) begin
+      if (fields == 3 && delay >= 1 && address >= 0 && address <= OP_TRES && line_count < LINES) begin
         line_delay[line_count]   = delay;
         line_address[line_count] = address;
         line_value[line_count]   = value;
@@ -342,6 +346,11 @@ module woltile_model (
               reading      <= 1'b1;
             end
             OP_END:   finished   <= 1'b1;
+            OP_TRES: begin
+              reg_write      <= 1'b1;
+              reg_address    <= TRES_INITIAL;
+              reg_write_data <= 16'(tres);
+            end
             default: begin
               reg_write      <= 1'b1;
               reg_address    <= 4'(line_address[line]);

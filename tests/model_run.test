@@ -66,6 +66,33 @@ proc preset_run {folder {base {}}} {
     return $rows
 }
 
+# A start at Tres code 40, TRES_INITIAL then written to 100 and the code
+# copied back with the TRES line, and a relock from standby. The child prints
+# the Tres code before the copy and after the relock.
+set tres_child {
+    lassign $argv root dir
+    source [file join $root benches lib spice.tcl]
+    source [file join $root benches lib model.tcl]
+    file mkdir $dir
+    set handle [open [file join $dir header.spice] w]
+    puts $handle "* model run\n.control\npre_osdi [file join $root build model phase_dco.osdi]\n.endc"
+    close $handle
+    set handle [open [file join $dir cells.spice] w]
+    puts $handle "* no cell"
+    close $handle
+    set corner [dict create dir $dir header [file join $dir header.spice] netlist [file join $dir cells.spice]]
+    set params [dict create \
+        bands      {{32 5.759e9 5.333e9} {40 6.559e9 6.133e9}} \
+        tdc        {{0 -0.5 0.0 0.5 1.0} {127 -20.0 0.3 20.0 42.0}} \
+        start_ps   {121 130 139 148 157 166 175 184} \
+        divider_ps 97.0]
+    set lines {{2 1 7} {1 2 36} {1 3 32} {1 7 40} {1 0 3} {30 7 100} {1 20 0} {1 0 7} {5 0 3} {20 19 0}}
+    set records [model::run $corner $root $params $lines tres_copy]
+    set copy [dict get $records actions 6]
+    set first [lindex [dict get $records cycle] 0]
+    puts [list [lindex [dict get $records tres] [expr {$copy - $first}]] [lindex [dict get $records tres] end]]
+}
+
 # ------------------------------------------------------------------------------
 # Run folders
 # ------------------------------------------------------------------------------
@@ -82,6 +109,14 @@ test run-capital {a run folder with a capital letter gives the same cycles} -bod
 test run-relative {a run folder given relative to the working folder gives the same cycles} -body {
     expr {[preset_run Relative/Run $scratch] eq [preset_run lower]}
 } -result 1
+
+test run-tres-copy {the TRES line makes a relock keep the Tres code in use} -body {
+    set script [file join $scratch tres_child.tcl]
+    set handle [open $script w]
+    puts $handle $tres_child
+    close $handle
+    exec timeout 30 [info nameofexecutable] $script $root [file join $scratch tres]
+} -result {40 40}
 
 test run-name-capital {a run name with a capital letter is refused} -body {
     model::run {dir /nonexistent} $root {} {} Model

@@ -243,6 +243,40 @@ test offset-band {a run at another band than the offsets are sized for stops the
     list [regexp {band 3 or slot 0 leaves no room} $output] [regexp {failed 1} $output]
 } -result {1 1}
 
+test offset-next-band {a second band given runs the source there with that band's gain} -body {
+    set arguments [concat [noise 0.5 0.0 0.0 0] +noise_next_band+3 +noise_next_fmax_ghz+6.3 +noise_next_fmin_ghz+5.7 \
+        +band=3 +fine=40000]
+    lassign [draw 50 $arguments] output steps
+    set words [fine_words 50 $arguments]
+    set worst 0.0
+    foreach step $steps pair $words {
+        lassign $pair in out
+        set worst [expr {max($worst, abs([ring_ps $out] - [ring_ps $in] - $step))}]
+    }
+    list [regexp {failed 0} $output] [llength $steps] [expr {$worst < 0.004}]
+} -result {1 50 1}
+
+test offset-next-band-gain {the second band's fine gain sets the offset there} -body {
+    set arguments [concat [noise 0.5 0.0 0.0 0] +noise_next_band+3 +noise_next_fmax_ghz+6.6 +noise_next_fmin_ghz+5.4 \
+        +band=3 +fine=40000]
+    set spans {}
+    foreach pair [fine_words 50 $arguments] reference [fine_words 50 [concat [noise 0.5 0.0 0.0 0] +fine=40000]] {
+        lappend spans [expr {abs([lindex $pair 1] - [lindex $pair 0])}] [expr {abs([lindex $reference 1] - [lindex $reference 0])}]
+    }
+    set wide 0
+    set narrow 0
+    foreach {next first} $spans {
+        incr wide $first
+        incr narrow $next
+    }
+    expr {abs($narrow / double($wide) - 0.5) < 0.05 ? "ok" : "ratio [expr {$narrow / double($wide)}]"}
+} -result ok
+
+test offset-next-band-garbled {a garbled second band stops the source} -body {
+    lassign [draw 20 [concat [noise 0.5 0.1 0.3] +noise_next_band+3 +noise_next_fmax_ghz+5.7 +noise_next_fmin_ghz+6.3]] output
+    list [regexp {does not fall} $output] [regexp {failed 1} $output]
+} -result {1 1}
+
 test offset-missing-gain {a missing fine gain stops the source} -body {
     set arguments [lsearch -all -inline -not [noise 0.5 0.1 0.3] +noise_fmin_ghz+*]
     lassign [draw 20 $arguments] output steps

@@ -20,6 +20,7 @@ namespace eval model {
     variable op_wait  17
     variable op_read  18
     variable op_end   19
+    variable op_tres  20
 
     # d_cosim output pins in declared order, first pin on the top bit
     variable outputs {}
