@@ -126,6 +126,10 @@ following table.
    * - 0x13
      - END
      - stops the run
+   * - 0x14
+     - TRES
+     - writes TRES_INITIAL with the Tres code that the loop holds, as
+       software does where no calibration keeps the code
 
 ``model::run`` writes the script, runs the deck and returns the records.
 ``model::run_preset`` starts the loop from preset codes and returns one
@@ -245,6 +249,9 @@ crosses a bridge. The offset needs the following plusargs, which
    * - ``+noise_advance+A``
      - fraction of a period from a reference edge to the middle of the code
        edges that follow it, (5 + 21 + 20 + 50 ps) / 2500 ps = 0.0384
+   * - ``+noise_next_band+B``, ``+noise_next_fmax_ghz+X``,
+       ``+noise_next_fmin_ghz+Y``
+     - optional second band and its fine gain, for the N of a DVFS step
 
 Let inc(w) = N / f(w) - T be the time error gained over a whole cycle at DCO
 word w, F(k) the word that the logic sets on edge k, and n(k) = inc(F(k) +
@@ -347,6 +354,20 @@ and 40,000 cycles and prints the ratio of their CPU times
 run over its reference cycles, and ``*_fine_offset_peak`` the largest noise
 offset in fine loads. ``WOLTILE_TRACK_SHIFT`` sets the tracking shift by a
 register write, 6 by default.
+
+After its windows the white case goes on with the same noise. The loop is
+put in standby and relocked at N = 15, stepped to N = 14 and back, each
+segment held for 1800 cycles, which reaches the tracking gear but ends
+before a resolution window does. No calibration has run, so ahead of each
+step the script writes the presets of the new N and copies the Tres code
+into TRES_INITIAL (the TRES line), and every start therefore runs its first
+gears at the Tres code that tracking left. The preset of N = 14 comes from
+the same bands, its start error is cancelled through the divider delay of
+that N as for N = 15, and the noise source takes the fine gain of its band.
+For each start the bench prints the lock time, the cycles unlocked after the
+first lock charged to the gear in which lock was lost, ``false_lock_cycles``
+over the segment, the Tres code before and after and whether a band search
+ran. The white case's own figures end at the TRES line.
 
 The bench also searches the centre and flag thresholds at code 22 with the
 mismatch of the seed whose flag lies furthest from its place in the
