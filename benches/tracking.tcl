@@ -370,7 +370,8 @@ foreach name {white flicker} {
 
 # Each segment runs from its write to the cycle before the next named line.
 # An unlocked cycle after the first lock is charged to the gear in which
-# lock was lost, because the gears fall to 0 as soon as it is.
+# lock was lost, because the gears fall to 0 as soon as it is. A fall to
+# gear 0 with lock held is the loop's answer to a run of 16 outer codes.
 set period [expr {$model::period_ps * 1e-12}]
 set records $relock_records
 set first_cycle [lindex [dict get $records cycle] 0]
@@ -384,6 +385,7 @@ foreach name $relock_names {
 set relock_worst_ns 0.0
 set relock_locked 1
 set relock_lost 0
+set relock_falls 0
 set relock_false 0
 foreach name [lrange $named 1 end] next [lrange $named 2 end] {
     set line [lsearch -exact $relock_names $name]
@@ -404,11 +406,15 @@ foreach name [lrange $named 1 end] next [lrange $named 2 end] {
     set dt_max 0.0
     set lock_gear 0
     set previous 1
+    set falls 0
     if {$lock ne ""} {
         set from [expr {int(round($lock / $period))}]
         foreach locked [lrange [dict get $span locked] $from end] gear [lrange [dict get $span gear] $from end] \
                 dt [lrange [dict get $span dt] $from end] {
             if {$locked} {
+                if {$previous && $gear == 0 && $lock_gear > 0} {
+                    incr falls
+                }
                 set lock_gear $gear
                 set dt_max [expr {max($dt_max, abs($dt))}]
                 set previous 1
@@ -428,6 +434,18 @@ foreach name [lrange $named 1 end] next [lrange $named 2 end] {
         }
     }
     set false [model::false_lock_cycles $span {}]
+
+    # Cycles from the write to the last entry into the tracking gear
+    set tracking ""
+    set index 0
+    set last_gear 0
+    foreach gear [dict get $span gear] {
+        if {$gear == 3 && $last_gear != 3} {
+            set tracking $index
+        }
+        set last_gear $gear
+        incr index
+    }
     set tres_before [lindex [dict get $records tres] [expr {$event - 1 - $first_cycle}]]
 
     puts [format "${name}_ratio = %d" [expr {[lindex [dict get $span ratio] end] + 8}]]
@@ -437,6 +455,8 @@ foreach name [lrange $named 1 end] next [lrange $named 2 end] {
         puts [format "${name}_unlocked_gear%d = %d" $gear [dict get $lost $gear]]
     }
     puts [format "${name}_losses = %d" $losses]
+    puts [format "${name}_gear_falls = %d" $falls]
+    puts [format "${name}_tracking_ns = %.2f" [expr {($tracking eq "" ? $end - $event + 1 : $tracking) * $period * 1e9}]]
     puts [format "${name}_gear_end = %d" [lindex [dict get $span gear] end]]
     puts [format "${name}_dt_max_ps = %.2f" [expr {$dt_max * 1e12}]]
     puts [format "${name}_false_lock_cycles = %d" $false]
@@ -448,11 +468,13 @@ foreach name [lrange $named 1 end] next [lrange $named 2 end] {
     set relock_worst_ns [expr {max($relock_worst_ns, $lock eq "" ? ($end - $event + 1) * $period * 1e9 : $lock * 1e9)}]
     set relock_locked [expr {min($relock_locked, $lock ne "")}]
     incr relock_lost $losses
+    incr relock_falls $falls
     incr relock_false $false
 }
 puts [format "relock_dvfs_lock_ns = %.2f" $relock_worst_ns]
 puts [format "relock_dvfs_locked = %d" $relock_locked]
 puts [format "relock_dvfs_losses = %d" $relock_lost]
+puts [format "relock_dvfs_gear_falls = %d" $relock_falls]
 puts [format "relock_dvfs_false_lock_cycles = %d" $relock_false]
 puts [format "relock_dvfs_cycles = %d" [expr {$last_cycle - [dict get $records actions [lsearch -exact $relock_names white_end]]}]]
 
