@@ -228,7 +228,6 @@ proc relock_lines {cycles} {
         lappend lines [list {} 1 $FRACTION [expr {$word & 0x3FFF}]]
         lappend lines [list {} 1 $model::op_tres 0]
         lappend lines [list $name 1 $RATIO [expr {$n - 8}]]
-        set wait $::segment_cycles
     }
     lappend lines [list {} $wait $model::op_end 0]
     return $lines
@@ -302,6 +301,7 @@ foreach name {white flicker} {
         }
     }
     set records [model::run $corner $root $params $lines tracking_$name 0 [case_noise $name]]
+    set run_cycles [llength [dict get $records cycle]]
 
     # The white case's figures end where its relock lines begin.
     if {$name eq "white"} {
@@ -347,7 +347,7 @@ foreach name {white flicker} {
         [expr {[tcl::mathfunc::max {*}[lmap value [dict get $records fine_offset] {expr {abs($value)}}]] / 1024.0}]]
     puts [format "${name}_model_cpu_s = %.1f" [dict get $records cpu_s]]
     puts [format "${name}_cpu_ms_per_cycle = %.3f" \
-        [expr {[dict get $records cpu_s] / [llength [dict get $records cycle]] * 1e3}]]
+        [expr {[dict get $records cpu_s] / $run_cycles * 1e3}]]
     puts "$name flags a window: [lmap item $windows {dict get $item flags}]"
     puts "$name Tres codes a window: [lmap item $windows {dict get $item code}]"
     lappend errors [dict get $figures error_pct]
