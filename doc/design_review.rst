@@ -432,8 +432,11 @@ or run that covers it.
        pattern of a wrap is no longer used, because input noise at the
        tracked Tres also made it in gear 3 (failure note 1.37).
      - Logic bench cases (a), (i), (j) and (k), which lock through the first
-       gears; the relock with Tres near code 3 and tracking noise is not run
-       yet (pending ``relock_tracked_tres``).
+       gears, and the tracking bench's relock at N = 15 and step to N = 14
+       and back at Tres code 3 to 4 with its noise, which hold lock in every
+       gear at tt, ss and ff. At tt and ff the gears fall back once with lock
+       held in two of the three starts (failure note 1.39, pending
+       ``tracked_tres_gear_falls``).
    * - B12
      - Shifting entries by the integrator drift loses the drift at every
        re-search, so a ring ramped -11 % at N = 15 and stepped to N = 8 times

@@ -410,6 +410,33 @@ reference edge in those cycles, far from the falling edge where the logic
 samples its count, and its cause in the d_cosim event order is not traced
 (pending ``model_fb_edge``).
 
+1.39 Gear falls after a gear step at the tracked Tres
+-----------------------------------------------------
+
+The tracking bench relocks at N = 15 and steps to N = 14 and back with the
+Tres code that tracking left and the white case's noise. Lock held through
+every gear at every corner, but at tt and ff the gears fell back to gear 0
+with lock held once in the relock and once in the step to N = 14, both at
+Tres code 4 (``signoff sim signoff/woltile.toml tracking --corner ff`` at
+commit 1813aa9, and the same bench at tt at commit 9f77e7f, whose falls were
+counted from its cycle log with the figure code of 1813aa9). At both corners
+the relock reached the tracking gear after 592.5 ns and the step after
+937.5 ns, against 417.5 ns for a start without a fall. At ss (Tres code 3)
+no fall occurred.
+
+At a gear step the phase lies wherever the limit cycle of the previous gear
+left it, up to about 15 ps in gear 1, and the next gear's proportional step
+is eight times smaller (0.375 fine load at code 3 in gear 2, about 1 ps of
+phase a cycle, and 0.047 load in gear 3). The offset therefore takes tens
+of cycles to remove, and at a Tres of 0.85 ps each of them reads an outer
+code, so a run of 16 outer codes of one sign sets off the fall-back that is
+meant for a frequency step in lock. At the Tres of the noiseless model bench
+(about 19 ps) the same offsets read ±1, which the rule does not count. The
+white case itself stayed in gear 3 from cycle 300 to its end at every
+corner. A fix would count the run of outer codes after a gear step only
+once the code has turned sign in the new gear, as the first gear's approach
+does. It is not built (pending ``tracked_tres_gear_falls``).
+
 2. Phase model
 ==============
 
