@@ -367,7 +367,15 @@ that N as for N = 15, and the noise source takes the fine gain of its band.
 For each start the bench prints the lock time, the cycles unlocked after the
 first lock charged to the gear in which lock was lost, ``false_lock_cycles``
 over the segment, the Tres code before and after and whether a band search
-ran. The white case's own figures end at the TRES line.
+ran. The white case's own figures end at the TRES line. The divider delay
+of N = 14 adds a point to the deck's start term, which moves the held time
+error of the stopped ring by about 2e-10 ps, so the white case no longer
+repeats the runs of earlier commits cycle for cycle. At tt the two runs part
+at cycle 747, where one decision flips (a 20,000-cycle run of the white
+deck with and without that point, outside the benches), and the white case
+then reads a Tres error of 1.24 % against the 1.66 % of the clean-clone run
+of commit 3fdd69e (``signoff sim signoff/woltile.toml tracking --corner tt``,
+commit 9f77e7f). The wrapper changes alone leave the run unchanged.
 
 The bench also searches the centre and flag thresholds at code 22 with the
 mismatch of the seed whose flag lies furthest from its place in the
