@@ -32,6 +32,8 @@
 //   0x13  END    raise done, which stops the run
 //   0x14  STOP   condition slot as SLOT, taken once dco_arm is low, so that
 //                a ratio step changes the ring only while it is stopped
+//   0x15  TRES   write TRES_INITIAL with the Tres code that the loop holds,
+//                as software does where no calibration keeps the code
 //
 // The log (+log+PATH) gets one line a reference cycle, written on the falling
 // edge after rising edge CYCLE:
@@ -202,6 +204,8 @@ module woltile_model (
   localparam int OP_READ    = 18;
   localparam int OP_END     = 19;
   localparam int OP_STOP    = 20;
+  localparam int OP_TRES    = 21;
+  localparam logic [3:0] TRES_INITIAL = 4'h7;
 
   int    line_delay   [LINES];
   int    line_address [LINES];
@@ -229,7 +233,7 @@ module woltile_model (
     end
     while (handle != 0 && !$feof(handle) && !script_error) begin
       fields = $fscanf(handle, "%d %d %d\n", delay, address, value);
-      if (fields == 3 && delay >= 1 && address >= 0 && address <= OP_STOP && line_count < LINES) begin
+      if (fields == 3 && delay >= 1 && address >= 0 && address <= OP_TRES && line_count < LINES) begin
         line_delay[line_count]   = delay;
         line_address[line_count] = address;
         line_value[line_count]   = value;
@@ -357,6 +361,11 @@ module woltile_model (
             OP_STOP: begin
               stop_pending <= 1'b1;
               stop_slot    <= 4'(line_value[line]);
+            end
+            OP_TRES: begin
+              reg_write      <= 1'b1;
+              reg_address    <= TRES_INITIAL;
+              reg_write_data <= 16'(tres);
             end
             default: begin
               reg_write      <= 1'b1;
