@@ -266,16 +266,30 @@ and the ring fires on the next one.
 ----------------------
 
 Setting CONTROL.standby stops the ring low and drops lock. The code table
-and the Tres code are kept. Clearing standby starts the loop again from the
-entry of the N in RATIO. A standby set during a calibration takes effect when
-the calibration ends.
+and the Tres code are kept. Before the ring stops, the table follows the
+drift of the active N (below). Clearing standby starts the loop again from
+the entry of the N in RATIO. A standby set during a calibration takes effect
+when the calibration ends.
+
+The sequencer keeps the codes that the active N started from after its entry
+was last shifted, and the drift of the codes last held in lock from them, in
+sixteenths of a fine load. A fine load is about the same fraction of
+frequency at every N, and a band counts as about 180 / N loads of the active
+N. Band restarts and band searches of the active N replace its entry but not
+its start codes, so the drift survives them. At standby and at a DVFS step
+the entry of the active N takes the codes last held in lock, the drift is
+added to every other valid entry, and each entry is brought back inside 16
+to 48 fine loads one band a cycle with its own band step, the entry of the
+new N first. A write of new codes to an entry voids its shift.
 
 4.4 DVFS step
 -------------
 
-A write to RATIO that changes N while the loop runs lowers dco_arm on the
-same edge. dco_arm rises one cycle later with the band, integrator, start
-trim and ratio of the new N, and the ring fires on the following edge. The
+A write to RATIO that changes N while the loop runs first shifts the code
+table by the drift (section 4.3) with the ring still running at the old N,
+which takes about four cycles. dco_arm then falls, rises one cycle later with
+the band, integrator, start trim and ratio of the new N, and the ring fires
+on the following edge. The
 output is therefore held low for two reference periods less the stop delay
 of the ring, and never runs above the new frequency. The gears restart from
 gear 0.

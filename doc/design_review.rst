@@ -345,12 +345,14 @@ or run that covers it.
      - Fixed for the relock: each slip steps the integrator by the error
        that the slip rate gives, and an error beyond the fine range restarts
        the ring up to seven bands away without a search (failure note 1.33).
-       Entries are not yet shifted by the drift at standby (pending
-       ``standby``).
-     - Logic bench cases (k) stale by ±3, ±6 and ±9 %, each printing its
-       lock time and whether a search ran; model bench ``*_stale1`` and
-       ``*_stale3`` cases in the slow direction (pending
-       ``review2_stale_codes`` for the rest).
+       The drift of the active N is kept across its band restarts and
+       re-searches, and every stored entry is shifted by it at standby and
+       at a DVFS step (failure note 1.39).
+     - Logic bench cases (k) stale by ±3, ±6 and ±9 %, (o) a −11 % ramp then
+       a step to N = 8, (p) DVFS with entries stale by ±6 and ±9 % and (q) a
+       forced re-search, each printing its lock time and whether a search
+       ran; model bench ``relock_stale_*``, ``dvfs_*_stale1``,
+       ``dvfs_*_stale3``, ``ramp`` and ``dvfs_drift_*`` cases.
    * - B4
      - Model agreement is taken within the quarter-step band, where every
        cycle reads +3 and the proportional path alone slews, so transistors

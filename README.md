@@ -122,40 +122,19 @@ The model (`doc/model.rst`) takes its DCO band table, start and divider delays
 and TDC thresholds from transistor runs of the blocks at the same corner in
 the same bench run, and runs the logic itself in d_cosim. The model bench
 injects no noise, so its figures are those of a noiseless loop. The tracking
-bench (section 2.7) runs the same model with seeded noise. One run at each corner
-calibrates all eight N, relocks from standby at N = 15, steps N from 15 to 8
-and back, holds each N for 5 µs past the last gear shift, and repeats relock
-and DVFS with stale codes, a late first edge, a 1 % frequency step in
-tracking, and steps of the ring 2 % slower and 2 % faster in tracking. The
-figures without a row of their own are given in the following table, from
-the CI run named in section 2 unless a row names commit 782eab6, 6b4b017 or
-2adbfcd, whose rows come from `signoff sim signoff/woltile.toml model` at each
-corner. Those commits' relock and DVFS rows read 57.5 and 55 ns at every
-corner, and no stale case of commit 2adbfcd ran a band search.
+bench (section 2.7) runs the same model with seeded noise. One run at each
+corner calibrates all eight N, relocks from standby at N = 15, steps N from 15
+to 8 and back, holds each N for 5 µs past the last gear shift, and repeats
+relock and DVFS with stale entries and a ring scaled while it is stopped, a
+late first edge, a ramp of the ring by −11 % at N = 15 through its band
+restarts followed by a step to N = 8, a 1 % frequency step in tracking, and
+steps of the ring 2 % slower and 2 % faster in tracking. Because the code
+table follows the drift of the active N (section 3.2), a relock case scales
+the ring while it is stopped, and the entries stay where the loop left them.
+The figures without a row of their own, from the CI run named in section 2,
+are given in the following table.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| cold start of all eight N | 36.1 µs | 47.3 µs | 31.8 µs |
-| relock, first edge up to one DCO period late | 107.5 ns | 137.5 ns | 62.5 ns |
-| relock with codes 1 % stale | 310 ns | 337.5 ns | 282.5 ns |
-| DVFS with codes 1 % stale | 307.5 ns | 335 ns | 280 ns |
-| relock with codes 3 % stale | no lock in 1.5 µs | no lock in 1.5 µs | no lock in 1.5 µs |
-| DVFS with codes 3 % stale | 2.43 µs | no lock in 3 µs | no lock in 3 µs |
-| relock with codes 3 % stale, commit 782eab6 | 352.5 ns | 357.5 ns | 367.5 ns |
-| DVFS with codes 3 % stale, commit 782eab6 | 350 ns | 355 ns | 707.5 ns |
-| cycles locked on a ring more than 0.25 % off, commit 2adbfcd | 0 | 0 | 0 |
-| relock with codes +3, −6, +6, −9 and +9 % stale, commit 2adbfcd | 347.5, 442.5, 457.5, 435, 392.5 ns | 402.5, 157.5, 497.5, 260, 675 ns | 572.5, 477.5, 612.5, 322.5, 350 ns |
-| 1 % step in tracking, with the ride-through, commit 6b4b017 | 0, 945 ns | 154, 427.5 ns | 0, 927.5 ns |
-| 2 % slower in tracking, commit 6b4b017 | 224, 547.5 ns | 235, 585 ns | 221, 550 ns |
-| 2 % faster in tracking, commit 6b4b017 | 115, 302.5 ns | 135, 307.5 ns | 119, 282.5 ns |
-| relock, first edge up to one DCO period late, commit 782eab6 | 112.5 ns | 155 ns | 67.5 ns |
-| largest \|dt\| over 5 µs in tracking, N = 8 and 15 | 0.40, 0.54 ps | 0.34, 0.89 ps | 2.78, 0.58 ps |
-| unlocked cycles in those 5 µs | 0 | 0 | 0 |
-| 1 % step in tracking: unlocked cycles, settled within 25 ps after | 273, 1452.5 ns | 281, 1612.5 ns | 259, 740 ns |
-| 2 % slower in tracking: unlocked cycles, settled within 25 ps after | 596, 1480 ns | 1500, not in 3.75 µs | 524, 1297.5 ns |
-| 2 % faster in tracking: unlocked cycles, settled within 25 ps after | 598, 1490 ns | 1500, not in 3.75 µs | 531, 1325 ns |
-| reference cycles a CPU second of the model run | 974 | 976 | 976 |
-| bench CPU time (block fit and model) | 212 s | 224 s | 209 s |
+@MODELTABLE@
 
 ### 2.4 Block figures without a row
 
