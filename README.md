@@ -447,16 +447,28 @@ preset registers where it is not. Once a calibration has completed, a start
 keeps the Tres code as it stands rather than loading TRES_INITIAL. dco_arm
 rises after a rising clk_ref edge and the ring fires on the next one.
 
-**Standby and relock.** Setting CONTROL.standby stops the ring low and drops
-lock, while the code table and the Tres code are kept. Clearing it starts the
-loop again from the entry of the N in RATIO. A standby set during a
-calibration takes effect when the calibration ends.
+**Drift of the active N.** The sequencer keeps the codes that the active N
+started from after its entry was last shifted, and the drift of the codes
+last held in lock from them, in sixteenths of a fine load, with a band worth
+about 180 / N loads of the active N. Band restarts and band searches of that
+N replace its entry but not its start codes, so the drift survives them. At
+standby and at a DVFS step the active entry takes the codes last held in
+lock, the drift is added to every other valid entry, and each entry is
+brought back inside 16 to 48 loads one band a cycle with its own band step,
+the new N's entry first.
 
-**DVFS step.** A write to RATIO that changes N while the loop runs lowers
-dco_arm on the same edge. dco_arm rises again one cycle later with the band,
-integrator, start trim and ratio of the new N, and the ring fires on the
-following edge, so the output is held low for two reference periods less the
-stop delay of the ring. The gears restart from gear 0.
+**Standby and relock.** Setting CONTROL.standby shifts the table by the
+drift, then stops the ring low and drops lock, while the code table and the
+Tres code are kept. Clearing it starts the loop again from the entry of the
+N in RATIO. A standby set during a calibration takes effect when the
+calibration ends.
+
+**DVFS step.** A write to RATIO that changes N while the loop runs shifts the
+table by the drift with the ring still at the old N, which takes about four
+cycles, and then lowers dco_arm. dco_arm rises again one cycle later with the
+band, integrator, start trim and ratio of the new N, and the ring fires on
+the following edge, so the output is held low for two reference periods less
+the stop delay of the ring. The gears restart from gear 0.
 
 **Lock and loss of lock.** Lock needs two sign changes and a code sum within
 LOCK_THRESHOLD over 16 cycles, and one feedback edge in every one of those
