@@ -806,11 +806,15 @@ route violations.
 12. Known limits
 ================
 
+Every item below stands in ``signoff/pending``, which CI prints with its
+best figure and the run that made it. The key of the pending list is given
+in parentheses.
+
 12.1 Rows not met
 -----------------
 
 One row, of the project's own, is not met in the clean-clone run of .ci/run
-on commit 3fdd69e.
+on commit @CICOMMIT@.
 
 * ring_fom_bound. The ring figure of merit of the jitter estimate lies 0.96 dB
   below the 7.33·kT/P bound (section 6.2).
@@ -824,95 +828,53 @@ The parts in the following table are not built yet.
 part             what is missing
 ===============  ============================================================================
 model_noise      noise in the model bench, which stays noiseless (the tracking bench has it)
-standby          a shift of the stored entries by the drift of the active N
 variant_3bit     the 3-bit TDC variant under the same control loop
 ===============  ============================================================================
 
 12.3 Open cases
 ---------------
 
-The cases below are met by no row or are run outside CI, and each gives its
-best figure with the run that made it. The key of the pending list is given
-in parentheses.
+The cases below are met by no row, are run outside CI, or are faults found
+and not yet fixed.
 
-* CPU of the whole run (cpu_budget_total, cpu_timeout_headroom). The
-  clean-clone run of .ci/run on commit abd51c4 took 22,880.7 CPU seconds of
-  benches and faults and 67 minutes of wall time, against 12,000 s and 45
-  minutes, on a machine that took about 1.9 times the CPU of the CI run of
-  18ddfb1 for the unchanged logic and model benches. The time-outs of the
-  tdc, tdc_mismatch, model at ss, tracking, loop at ff and flow benches are
-  less than twice the CPU of their slowest run there.
-* Tracking cost (tracking_cpu). The tracking bench takes 1492.7 to 1720.2
-  CPU seconds a corner in that run, against budgets of 900 to 1000 s.
-* Flow cost (flow_cpu). The flow of the logic takes 3405.7 CPU seconds on 4
-  threads (section 11), against 600 asked. Each of the detailed router's two
-  full passes costs about 0.1 CPU s a net.
-* Flicker case of tracking (tracking_flicker). With the noise sizes of the jitter bench the
-  flicker case is not dominated by flicker (σΔt 0.477 against 0.461 ps white
-  at tt in the CI run of 89a0b63). A corner raised 25-fold gave 0.602 ps and
-  a Tres error of 6.13 % at tt outside CI, in a run whose commit is not
-  recorded.
-* Arbiter trim (review2_flag_offset). At code 22 the side arbiters move up to +4.6 ps (lo),
-  +6.1 ps (hi) and −5.0 to +6.9 ps (flag) over 32 seeds in the CI run of
-  89a0b63, against a nominal Tres of 3.6 ps and the 0.5 to 1 ps that tracking
-  reaches. The worst seed's flag offset would raise the Tres error to 80.6 to
-  353.6 % (section 6.3). The ports carry no arbiter trim.
-* Stale entries (review2_stale_codes). Relocks from entries up to ±9 %
-  stale need no band search in the model or the logic bench (section 4.7),
-  but DVFS steps run with entries 1 and 3 % slow only, and a ramp of the
-  ring by −11 % at N = 15 followed by a step to N = 8 is not run.
-* Supply step (review2_supply_step). A 1 % frequency step in gear 3 loses lock and relocks through
-  gear 0 with 249 to 275 unlocked cycles (section 4.7, CI run of 89a0b63),
-  so a 1 % supply step costs a relock.
-* A 2 % frequency step (review_loss_2pct). The ring stepped 2 % slower and 2 % faster in gear 3
-  relocks at tt (within 25 ps 1407.5 and 1430 ns after the step) and ff
-  (1250 and 1262.5 ns), but not within 3.75 µs at ss (1500 unlocked cycles),
-  in the model bench of the CI run of 89a0b63. Gear 0 cannot pull in 2 % at
-  ss before the phase slips.
-* Relock with a late first edge at ss (relock_late_edge_ss). With the first
-  feedback edge one DCO period late the model relocks in 150.0 ns at ss,
-  exactly the limit of the relock row, which holds the nominal start (CI run
-  of 89a0b63 and the release run of 9e17b06).
-* Drift at fixed codes (review2_fine_range). A stored entry holds over 3.2 to 5.3 % of supply or
-  32 to 37 °C (section 9). A regulated or compensated ring supply is not
-  built.
-* Loop at N = 11, ff (loop_n11_ff_step). The loop locks with 4 sign changes and \|Δt\| within
-  10.2 ps, but the start trim reaches a first time error of only −47.2 ps,
-  outside the 60 to 100 ps step of the loop bench, and N = 8, ss lies near
-  the edge at +60.1 ps (*woltile transistor loop at N = 8 and 11*,
-  ``make -j2 loops``).
-* TDC flag with doubled wire loads (wire_tdc_flag_ss). With wire_cap at 0.3 fF the tdc bench at
-  ss counts one wrong decision. The flag at code 127 with fb 55 ps late rises
-  147.7 ps after ref, just after the bench reads it, while the logic samples
-  1.25 ns after ref (wire-load run of commit 202d855).
-* Start trim with doubled wire loads (wire_start_trim). The loop at tt with 0.3 fF takes start
-  trim 1 of 7 (4 at 0.15 fF), because the divider latency grows 15 to 30 ps
-  and the start delay 6 to 11 ps (wire-load runs of 4b1d8cd for the loop,
-  e3110ae for the divider and dd29b43 for the DCO). The
-  loop at ss and ff with 0.3 fF is not run.
-* Output buffer edges (clock_buffer_edges). The clock_buffer bench gives 32.1 ps rise and 29.0 ps
-  fall at ss (wire-load run of 3616a98 at 0.15 fF) and 27.7 and 26.4 ps at
-  ss, 0 °C (crossing run of be8511f), against the 25 ps design target. This
-  is not a row.
-* TDC and divider noise (tdc_noise). The arbiter, delay-cell and divider noise of the
-  jitter estimate (0.036 and 0.031 ps at tt in the CI run of 89a0b63) is a
-  kT/C estimate of 1 fF nodes with 15 ps edges, not a .noise of the TDC and
-  divider.
-* Flicker parameters (flicker_cards). The model cards of the PDK set no noise parameters, so
-  the DCO flicker (corner 376 kHz at tt in the CI run of 89a0b63) comes from
-  the BSIM-CMG defaults.
-* Budget at −80 dBc/Hz (budget_minus80). A listed miss of the budget's pytest cases
-  (``make test-py``) gives 6.38 ps at tracking shift 6 for a ring at
-  −80 dBc/Hz, and 6.35 ps in a per-cycle loop, not about 10 ps.
-* Centre arbiter in the loop (tdc_centre_in_loop). The centre arbiter flips about 3 ps (tt) to 4
-  to 5 ps (ss) earlier at the TDC port crossings of the transistor loop than
-  in the threshold search of the TDC alone (+0.15 ps). The model takes the
-  thresholds of the search. The runs behind these figures are not recorded.
-* Spacing at code 0 (tdc_code0_spacing). At code 0 the two side spacings of the TDC differ by a
-  factor of 2 to 4 (0.16 / 0.31 ps at tt, 0.05 / 0.21 ps at ss, 0.21 /
-  0.37 ps at ff in the CI run of 89a0b63), and at code 8 by 7 to 16 %. Tres
-  converges near codes 2 to 4, between the searched codes 0 and 8, where the
-  model interpolates the thresholds linearly.
+* CPU of the whole run (cpu_budget_total, cpu_timeout_headroom). The run
+  takes more than its limit of 12,000 CPU seconds and 45 minutes, and some
+  time-outs are less than twice the CPU of their slowest run.
+* Bench costs (tracking_cpu, flow_cpu, model_cpu). The tracking, flow and
+  model benches take more CPU than asked of them.
+* Fine word at an integer carry (fine_carry_glitch). The integer of the fine
+  word reaches the ring on the reference edge and its fraction 1.3 to 2.0 ns
+  later through the sigma-delta, so at a carry the ring runs up to one load
+  off for most of a cycle. The phase-domain model does not show it.
+* Supply step (review2_supply_step) and 2 % steps (review_loss_2pct). A 1 %
+  step in tracking rides through at tt and ff but not at ss, and 2 % steps
+  lose lock and recover within 2 µs.
+* Gear falls at the tracked Tres (tracked_tres_gear_falls). After a gear step
+  the offset of the previous gear's limit cycle gives 16 outer codes in a
+  row, and the gears fall back to gear 0 with lock held.
+* Model edges (model_fb_edge, model_edge_lag). The model's bridges see an fb
+  edge, and its TDC flip-flops the comparators, at analog steps up to 625 ps
+  away from the edge.
+* Centre arbiter in the loop (tdc_centre_in_loop). In the transistor loop the
+  centre arbiter decides a few ps early of the crossings at the TDC ports.
+  The loop bench moves the model's thresholds to the loop's centre, the model
+  and tracking benches do not.
+* Arbiter offsets (review2_flag_offset, review3_centre_margin). The side
+  arbiters and the flag move several ps over 32 seeds, and the ports carry
+  no arbiter trim. centre_offset holds with 9.5 % margin at ss on the
+  project's seeds only.
+* Spacing at code 0 (tdc_code0_spacing). The two side spacings at code 0
+  differ by a factor of 2 to 4, between searched codes that the model
+  interpolates linearly.
+* Relock with a late first edge at ss (relock_late_edge_ss).
+* Flicker case of tracking (tracking_flicker), TDC and divider noise
+  (tdc_noise), flicker parameters (flicker_cards) and the budget at
+  −80 dBc/Hz (budget_minus80) of the jitter estimate.
+* Drift at fixed codes (review2_fine_range). A stored entry holds over 3.2 to
+  5.3 % of supply or 32 to 37 °C (section 9). A regulated or compensated ring
+  supply is not built.
+* Loop at N = 11, ff (loop_n11_ff_step), and the wire-load study
+  (wire_tdc_flag_ss, wire_start_trim, clock_buffer_edges), run outside CI.
 
 13. Release readiness
 =====================
