@@ -334,47 +334,13 @@ goes on with the next N. cal_fail stays set until the next cold start.
 -------------------
 
 The sequences run on the phase-domain model, fitted to transistor runs of
-the blocks at the same corner, in the model bench of the CI run of 89a0b63
-(``signoff run signoff/woltile.toml``, clean clone). The model bench injects
-no noise. Its figures without a row are given in the following table.
+the blocks at the same corner, in the model bench of the clean-clone CI run
+of @CICOMMIT@. The model bench injects no noise. A relock case scales the
+ring while it is stopped, against the entries that the table has shifted to
+follow it, and a DVFS case scales it during the stop of the step. Its
+figures without a row are given in the following table.
 
-==================================================  =================  =================  =================
-figure (model)                                      tt                 ss                 ff
-==================================================  =================  =================  =================
-cold start of all eight N                           36.1 µs            47.3 µs            31.8 µs
-relock, first edge up to one DCO period late        107.5 ns           150.0 ns           62.5 ns
-relock with entries 1 % stale                       310 ns             332.5 ns           280 ns
-DVFS 15 to 8 and back with entries 1 % stale        307.5 ns           330 ns             277.5 ns
-largest \|Δt\| held in gear 3, N = 8 and 15         0.85, 0.85 ps      0.65, 0.37 ps      1.63, 0.86 ps
-1 % frequency step in gear 3, unlocked cycles       262, 752.5 ns      275, 1617.5 ns     249, 715 ns
-and time to \|Δt\| within 25 ps
-==================================================  =================  =================  =================
-
-The logic that counts the fb edges of every cycle and steps the integrator
-on slips (sections 4.1 and 4.5) was run in the model bench at commit 782eab6
-(``signoff sim signoff/woltile.toml model`` at each corner). Its figures are
-given in the following table.
-
-==================================================  =================  =================  =================
-figure (model), commit 782eab6                      tt                 ss                 ff
-==================================================  =================  =================  =================
-relock and DVFS lock                                57.5, 55 ns        57.5, 55 ns        57.5, 55 ns
-relock, first edge up to one DCO period late        112.5 ns           155.0 ns           67.5 ns
-relock with entries 1 and 3 % stale                 315, 352.5 ns      337.5, 357.5 ns    287.5, 367.5 ns
-DVFS 15 to 8 and back with entries 1 and 3 %        312.5, 350 ns      335, 355 ns        285, 707.5 ns
-stale
-1 % frequency step in gear 3, unlocked cycles       214, 582.5 ns      220, 1385 ns       201, 542.5 ns
-and time to \|Δt\| within 25 ps
-the same, with the ride-through of section 4.1      0, 945 ns          154, 427.5 ns      0, 927.5 ns
-(commit 6b4b017)
-2 % slower and faster in gear 3, unlocked cycles    224, 547.5 ns;     235, 585 ns;       221, 550 ns;
-and time to \|Δt\| within 25 ps (commit 6b4b017)     115, 302.5 ns      135, 307.5 ns      119, 282.5 ns
-relock with entries +3, −6, +6, −9 and +9 %        347.5, 442.5,      402.5, 157.5,      572.5, 477.5,
-stale, no band search (commit 2adbfcd)              457.5, 435,        497.5, 260,        612.5, 322.5,
-                                                    392.5 ns           675 ns             350 ns
-cycles locked on a ring more than 0.25 % off        0                  0                  0
-(commit 2adbfcd)
-==================================================  =================  =================  =================
+@MODELRST@
 
 The relock, DVFS lock time, DVFS frequency error and overshoot carry rows of
 their own (section 5). Two rows of the project's own hold the sequences as

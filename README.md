@@ -521,18 +521,22 @@ table.
 | stored entries against N × 400 MHz | within 0.0068 %, each in the nearer bracketing band and at trim 3 |
 | highest ring frequency during the cold start | 6.019 GHz (one band step above 6.0 GHz is 6.095 GHz) |
 | relock from standby | 50 ns (20 cycles) after the ring fires |
-| DVFS 15 → 8 and 8 → 15 | ring stopped for 2 periods, lock 55 ns (22 cycles) after the write, highest 6.014 GHz |
-| +1 and −1 % frequency step in tracking | no unlocked cycle, \|dt\| within 25 ps from 912.5 and 937.5 ns after the step |
-| +2 and −2 % frequency step in tracking | 158 and 228 unlocked cycles, \|dt\| within 25 ps from 472.5 and 642.5 ns |
-| relock with entries +1, −3 and +3 % stale | 285, 330 and 355 ns, no band search |
-| relock with entries −6, +6, −9 and +9 % stale | 337.5, 407.5, 260 and 285 ns, no band search |
+| DVFS 15 → 8 and 8 → 15 | ring stopped for 2 periods, lock 65 ns (26 cycles) after the write, highest 6.012 GHz |
+| +1 and −1 % frequency step in tracking | no unlocked cycle |
+| +2 and −2 % frequency step in tracking | 159 and 205 unlocked cycles, settled 475 and 582.5 ns after the step |
+| relock with entries +1, −3 and +3 % stale | 280, 332.5 and 362.5 ns, no band search |
+| relock with entries −6, +6, −9 and +9 % stale | 340, 742.5, 287.5 and 287.5 ns, no band search |
+| ring ramped −11 % at N = 15, then DVFS to N = 8 | entry of N = 8 0.12 % off after the shift, lock 75 ns after the write, no band search |
+| DVFS with the new entry +6, −6, −9 and +9 % stale | 622.5, 382.5, 327.5 and 477.5 ns, no band search |
+| −11 % step with a forced re-search of N = 15, then DVFS to N = 8 | entry 0.02 % off, lock 75 ns after the write, no band search |
 | cycles locked on a ring more than 0.25 % off, every case | 0 |
-| failed checks | 0 of 97 |
-| CPU time | 183.3 s |
+| failed checks | 0 of 121 |
+| CPU time | @LOGICCPU@ |
 
-The run is `vvp` of the bench built from commit cf824ba. The stale cases
-restart the ring from an entry that the case has made stale by scaling the
-model ring, and put the scale back in standby afterwards.
+The run is the logic bench of the clean-clone run of `.ci/run` on commit
+@CICOMMIT@. The stale relock cases restart the ring from an entry that the
+case has made stale by scaling the model ring, and put the scale back in
+standby afterwards. The DVFS cases scale the ring while it is stopped.
 
 The gear sweep (`make gear-sweep`) starts the loop at every N from 8 to 15
 with the fine step at 0.09 and 0.14 % a load, Tres at code 127 of 14 and
