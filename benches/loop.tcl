@@ -231,7 +231,7 @@ puts $handle [list set preset $preset]
 puts $handle [list set params $params]
 close $handle
 
-set response [loop::model_response $corner $root $params $preset $ratio $dts $cycles $step_row $step_cycles $step]
+set response [loop::model_response $corner $root $params $preset $ratio $dts $codes $cycles $step_row $step_cycles $step]
 set handle [open [file join $dir model_trace.csv] w]
 puts $handle "t_ref_ns,dt_ps,code,dt_stepped_ps,code_stepped"
 foreach row [dict get $response free] stepped [dict get $response stepped] {

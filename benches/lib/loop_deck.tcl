@@ -689,7 +689,11 @@ namespace eval loop {
     # The model's step goes to the cycle within this many of the transistor
     # step at which the model's free run best matches the transistor's last
     # two time errors and the one the step cycle would have had without the
-    # step, so that both loops meet the step from the same state.
+    # step, so that both loops meet the step from the same state. Only
+    # cycles whose last two codes equal the transistor's are taken where
+    # there are any, because those codes set the fine code that meets the
+    # step, and a time error within a fraction of a ps of the centre can be
+    # read either way.
     variable align_cycles 6
 }
 
@@ -701,7 +705,7 @@ namespace eval loop {
 # cycles. The step response is compared from the second cycle after the
 # step, the first that the loop has acted on, to the last of the
 # step_cycles, by the largest difference over the step.
-proc loop::model_response {corner root params preset ratio dts cycles step_row step_cycles step} {
+proc loop::model_response {corner root params preset ratio dts codes cycles step_row step_cycles step} {
     variable align_cycles
     set period [expr {1.0 / $loop::reference_hz}]
     set last   [expr {$step_row + $step_cycles - 1}]
@@ -720,8 +724,16 @@ proc loop::model_response {corner root params preset ratio dts cycles step_row s
     # step run
     set at [expr {$step_row - 1}]
     set candidates {}
+    set matching {}
+    set before [lrange $codes [expr {$at - 2}] [expr {$at - 1}]]
     for {set index [expr {$at - $align_cycles}]} {$index <= $at + $align_cycles} {incr index} {
         lappend candidates $index
+        if {[lmap row [lrange $free [expr {$index - 2}] [expr {$index - 1}]] {lindex $row 2}] eq $before} {
+            lappend matching $index
+        }
+    }
+    if {[llength $matching] > 0} {
+        set candidates $matching
     }
     set pattern [list [lindex $dts [expr {$at - 2}]] [lindex $dts [expr {$at - 1}]] [expr {[lindex $dts $at] + $step}]]
     lassign [measure::nearest_state $pattern $free_dts $candidates $at] model_at state
