@@ -642,9 +642,10 @@ the start and 3.5 and 10.4 % at the peak of the step response, and the model
 with half the Tres by 35.7 and 32.6 % at the peak (model runs on the
 transistor traces of the loop bench at commit 6ec896e).
 
-In the clean-clone run of .ci/run on commit b77d33b the ff loop, whose
-preset moved with the smaller retry step of its open runs, read +1 at
-−2.30 ps just before the step, and the model's matched cycle read −1 at
+In the clean-clone run of .ci/run on commit b77d33b, stopped once its loop
+bench had run, the ff loop, whose preset moved with the smaller retry step
+of its open runs, read +1 at −2.30 ps just before the step, and the model's
+matched cycle read −1 at
 −2.38 ps, 0.09 ps either side of the loop's centre. The two met the step
 with fine codes two loads apart, and model_agreement read 22.67 % at ff.
 The model's step now goes only to a cycle whose last two codes equal the

@@ -134,7 +134,23 @@ the ring while it is stopped, and the entries stay where the loop left them.
 The figures without a row of their own, from the CI run named in section 2,
 are given in the following table.
 
-@MODELTABLE@
+| figure | tt | ss | ff |
+|---|---|---|---|
+| cold start of all eight N | 36.2 µs | 47.3 µs | 31.9 µs |
+| relock, first edge a quarter to one DCO period late | 57.5, 60, 67.5, 110 ns | 62.5, 80, 135, 135 ns | 57.5, 57.5, 57.5, 65 ns |
+| relock with the ring 1 % fast and 3 % slow of its entries | 267.5, 360 ns | 285, 355 ns | 287.5, 377.5 ns |
+| relock with the ring +3, −6, +6, −9 and +9 % off its entries, no search | 347.5, 592.5, 692.5, 462.5, 370 ns | 472.5, 170, 610, 242.5, 667.5 ns | 300, 475, 342.5, 290, 400 ns |
+| DVFS 15 to 8 and back, the ring 1 % slower then 1 % faster | 285, 282.5 ns | 335, 310 ns | 277.5, 300 ns |
+| DVFS 15 to 8 and back, the ring 3 % faster then 3 % slower | 505, 357.5 ns | 705, 362.5 ns | 647.5, 547.5 ns |
+| DVFS steps after the ramp, the ring +6, −9, +9 and −6 % off, no search | 535, 530, 617.5, 507.5 ns | 1002.5, 315, 297.5, 302.5 ns | 547.5, 352.5, 477.5, 582.5 ns |
+| ramp of −11 % at N = 15: band restarts, searches, unlocked cycles | 3, 0, 305 | 5, 0, 452 | 3, 0, 376 |
+| then DVFS to N = 8: entry error, lock, search | +0.85 %, 300 ns, 0 | +0.55 %, 162.5 ns, 0 | +0.95 %, 302.5 ns, 0 |
+| largest \|dt\| over 5 µs in gear 3, N = 8 and 15 | 0.58, 0.87 ps | 0.36, 0.42 ps | 18.97, 0.31 ps |
+| 1 % step in gear 3: unlocked cycles, within 25 ps after | 0, 940 ns | 154, 427.5 ns | 0, 927.5 ns |
+| 2 % slower in gear 3: unlocked cycles, within 25 ps after | 109, 257.5 ns | 98, 232.5 ns | 227, 550 ns |
+| 2 % faster in gear 3: unlocked cycles, within 25 ps after | 115, 310 ns | 125, 342.5 ns | 91, 282.5 ns |
+| cycles locked on a ring more than 0.25 % off | 0 | 0 | 0 |
+| bench CPU time (block fit and model) | 331 s (237 + 78 s) | 346 s (259 + 74 s) | 308 s (226 + 69 s) |
 
 ### 2.4 Block figures without a row
 
