@@ -19,6 +19,7 @@ module code_table (
   input  logic               shift_keep,
   input  logic [5:0]         shift_band,
   input  logic [19:0]        shift_integrator,
+  input  logic [2:0]         shift_trim,
   input  logic [2:0]         shift_first,
   output logic               shift_busy,
 
@@ -154,7 +155,9 @@ module code_table (
   end
 
   // The stored codes have no reset, so they map to plain flops without tie
-  // cells. Every reader takes them only with the entry's valid bit.
+  // cells. Every reader takes them only with the entry's valid bit, and an
+  // entry that a shift makes valid takes the trim of the start in use,
+  // because it may never have been written.
   always_ff @(posedge clk) begin
     if (write && !clear_all && !clear) begin
       bands[write_index]       <= write_band;
@@ -163,6 +166,7 @@ module code_table (
     end else if (shift && shift_keep && !clear_all) begin
       bands[shift_index]       <= shift_band;
       integrators[shift_index] <= shift_integrator;
+      trims[shift_index]       <= shift_trim;
     end
     if (convert_done && !clear_all && !shift && !(write && write_index == convert_index)) begin
       bands[convert_index]       <= convert_band;

@@ -236,6 +236,7 @@ module woltile_ctrl (
     .shift_keep       (table_shift_keep),
     .shift_band       (table_shift_band),
     .shift_integrator (table_shift_integrator),
+    .shift_trim       (start_trim),
     .shift_first      (ratio_target),
     .shift_busy       (table_busy),
     .read_index       (ratio_target),
