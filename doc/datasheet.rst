@@ -335,7 +335,7 @@ goes on with the next N. cal_fail stays set until the next cold start.
 
 The sequences run on the phase-domain model, fitted to transistor runs of
 the blocks at the same corner, in the model bench of the clean-clone CI run
-of @CICOMMIT@. The model bench injects no noise. A relock case scales the
+of b2dcf90, stopped after its spec benches. The model bench injects no noise. A relock case scales the
 ring while it is stopped, against the entries that the table has shifted to
 follow it, and a DVFS case scales it during the stop of the step. Its
 figures without a row are given in the following table.
@@ -357,7 +357,7 @@ largest \|dt\| over 5 µs in gear 3, N = 8 and 15                           0.58
 2 % slower in gear 3: unlocked cycles, within 25 ps after                  109, 257.5 ns                         98, 232.5 ns                          227, 550 ns                         
 2 % faster in gear 3: unlocked cycles, within 25 ps after                  115, 310 ns                           125, 342.5 ns                         91, 282.5 ns                        
 cycles locked on a ring more than 0.25 % off                               0                                     0                                     0                                   
-bench CPU time (block fit and model)                                       331 s (237 + 78 s)                    346 s (259 + 74 s)                    308 s (226 + 69 s)                  
+bench CPU time (block fit and model)                                       348 s (252 + 80 s)                    378 s (287 + 78 s)                    350 s (257 + 79 s)                  
 =========================================================================  ====================================  ====================================  ====================================
 
 The relock, DVFS lock time, DVFS frequency error and overshoot carry rows of
@@ -571,10 +571,26 @@ held over the last 16 of them, \|Δt\| stays within the Tres of code 127 on
 each, the code changes sign at least twice among them and the 16-cycle
 frequency lies within 0.1 % of 6.0 GHz. From the 42nd cycle the reference
 edges come 1.5·Tres later, and ten more cycles give the response in lock. The
-figures of the clean-clone CI run of @CICOMMIT@ (schematic) are given in the
-following table.
+figures of the clean-clone CI run of b2dcf90, stopped after its spec
+benches (schematic), are given in the following table.
 
-@LOOPTABLE@
+========================================================================  ===============================================  ===============================================  ===============================================
+figure (schematic)                                                        tt                                               ss                                               ff
+========================================================================  ===============================================  ===============================================  ===============================================
+preset band, fine code, start trim                                        37, 36.76, 4                                     52, 32.73, 0                                     30, 32.13, 7
+first time error                                                          +86.1 ps                                         +92.8 ps                                         +89.1 ps
+lock declared after the ring fires                                        56.25 ns                                         56.25 ns                                         56.25 ns
+lock held over the last cycles                                            19                                               19                                               19
+largest \                                                                 dt\                                              in the last 16 cycles, against the Tres bound    8.73 / 19.38 ps                                  9.77 / 20.36 ps                                  6.19 / 19.51 ps
+code sign changes in the last 16 cycles                                   4                                                4                                                3
+16-cycle frequency error                                                  0.0235 %                                         0.0041 %                                         0.0078 %
+TDC centre in the loop, and in the threshold search                       -3.11, +0.19 ps                                  -4.65, +0.27 ps                                  -2.29, +0.19 ps
+start after the first sign change, rms difference over the first error    6.61 %                                           3.44 %                                           3.91 %
+step in lock, largest difference over the step                            29.1 ps, 3.63 %                                  30.5 ps, 10.33 %                                 29.3 ps, 10.80 %
+supply power                                                              5.03 mW                                          3.75 mW                                          7.04 mW
+CPU time, of which a reference cycle                                      878 s, 13.2 s                                    855 s, 13.4 s                                    1407 s, 21.2 s
+loop runs stopped and run again at a smaller step                         0                                                0                                                1
+========================================================================  ===============================================  ===============================================  ===============================================
 
 The power covers the DCO, bias, TDC, divider and output buffer, not the
 logic. The run ends in gear 1, so the gear shifts are judged on the model and
@@ -798,7 +814,7 @@ in parentheses.
 -----------------
 
 One row, of the project's own, is not met in the clean-clone run of .ci/run
-on commit @CICOMMIT@.
+on commit 3fdd69e.
 
 * ring_fom_bound. The ring figure of merit of the jitter estimate lies 0.96 dB
   below the 7.33·kT/P bound (section 6.2).

@@ -508,6 +508,18 @@ corner. A fix would count the run of outer codes after a gear step only
 once the code has turned sign in the new gear, as the first gear's approach
 does. It is not built (pending ``tracked_tres_gear_falls``).
 
+1.42 Unknown start trim after a drift shift
+-------------------------------------------
+
+In the clean-clone run of .ci/run on commit b2dcf90 the tracking bench
+stopped on an unknown start trim in the model's cycle log, three cycles
+after the standby that follows its white case. That bench starts the loop
+from the preset registers, with no calibration, so the entry of N = 15 had
+never been written. The drift shift at standby made that entry valid with
+the band and integrator held in lock but left its trim, a flop without
+reset, unwritten, and the relock fired with it. An entry that a shift makes
+valid now also takes the start trim in use.
+
 2. Phase model
 ==============
 

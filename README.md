@@ -29,12 +29,17 @@ synthesisable SystemVerilog clocked by the reference.
 The rows of section 2.1 and the CPU figures of section 2.9 come from a run of
 `.ci/run` on a clean clone of commit 3fdd69e (`make results-table` writes the
 rows into `doc/results_table.rst`). That run ended in SIGNOFF OPEN, with every
-row met but ring_fom_bound, which `signoff/pending` lists. The tracking
-figures of section 2.7 and the routed-logic figures of section 2.10 come from
-the clean-clone run of commit abd51c4. Sections 2.2 to 2.4 come from the CI
-run of commit 3eca033, before the flag trim of the TDC and the slip
-confirmation of the lock detector, section 2.5 from the CI run of 89a0b63, and
-sections 2.6 and 2.8 from the runs they name. Each says whether it comes from
+row met but ring_fom_bound, which `signoff/pending` lists. The rows of the
+loop and model benches (model_agreement, dvfs_lock and the rest) and sections
+2.2, 2.3 and 3.3 come from the clean-clone run of `.ci/run` on commit
+b2dcf90. That run was stopped after its spec benches, because its tracking
+bench stopped on an unknown start trim that the drift shift of the code table
+left in an entry that had never been written (failure note 1.42), so its
+tracking and fault figures are not given. The tracking figures of section 2.7
+and the routed-logic figures of section 2.10 come from the clean-clone run of
+commit abd51c4. Section 2.4 comes from the CI run of commit 3eca033, section
+2.5 from the CI run of 89a0b63, and sections 2.6 and 2.8 from the runs they
+name. Each says whether it comes from
 the schematic (transistor netlists with estimated wire loads, no layout) or
 from the phase-domain model. Nothing is drawn on ASAP7, so no figure comes
 from an extracted layout. Rows that are not met or not built yet stand in
@@ -60,10 +65,10 @@ listed in the following table.
 | power | ≤ 30 mW | 5.03 mW | (3.75 mW) | (7.04 mW) | schematic | loop |
 | lock_typical | locked | locked | | | schematic | loop |
 | lock_corners | locked | locked | locked | locked | schematic | loop |
-| model_agreement | ≤ 20 % | 3.44 | 1.91 | 3.40 | model against schematic | loop |
+| model_agreement | ≤ 20 % | 6.61 | 10.33 | 10.80 | model against schematic | loop |
 | relock | ≤ 150 ns | 57.5 | 57.5 | 57.5 | model | model |
 | relock_stretch | ≤ 100 ns | 57.5 | 57.5 | 57.5 | model | model |
-| dvfs_lock | ≤ 600 ns | 55 | 55 | 55 | model | model |
+| dvfs_lock | ≤ 600 ns | 65 | 65 | 65 | model | model |
 | dvfs_frequency | ≤ 0.1 % | 0.0004 | 0.0004 | 0.0064 | model | model |
 | dvfs_overshoot | ≤ 1.02 | 1.0068 | 1.0066 | 1.0024 | model | model |
 | logic_bench | 0 failures | 0 | | | logic bench | logic |
@@ -90,10 +95,24 @@ detector is held over the last 16 of them, |dt| stays within the Tres of code
 run), the code changes sign at least twice among them, and the 16-cycle
 frequency lies within 0.1 % of 6.0 GHz. From the 42nd cycle the reference
 edges come 1.5·Tres later, and the run goes on for ten cycles of the response
-in lock. The runs of the clean-clone run of `.ci/run` on commit @CICOMMIT@ are
-given in the following table.
+in lock. The runs of the clean-clone run of `.ci/run` on commit b2dcf90 are given in
+the following table.
 
-@LOOPTABLE@
+| figure | tt | ss | ff |
+|---|---|---|---|
+| preset band, fine code, start trim | 37, 36.76, 4 | 52, 32.73, 0 | 30, 32.13, 7 |
+| first time error | +86.1 ps | +92.8 ps | +89.1 ps |
+| lock declared after the ring fires | 56.25 ns | 56.25 ns | 56.25 ns |
+| lock held over the last cycles | 19 | 19 | 19 |
+| largest \|dt\| in the last 16 cycles, against the Tres bound | 8.73 / 19.38 ps | 9.77 / 20.36 ps | 6.19 / 19.51 ps |
+| code sign changes in the last 16 cycles | 4 | 4 | 3 |
+| 16-cycle frequency error | 0.0235 % | 0.0041 % | 0.0078 % |
+| TDC centre in the loop, and in the threshold search | -3.11, +0.19 ps | -4.65, +0.27 ps | -2.29, +0.19 ps |
+| start after the first sign change, rms difference over the first error | 6.61 % | 3.44 % | 3.91 % |
+| step in lock, largest difference over the step | 29.1 ps, 3.63 % | 30.5 ps, 10.33 % | 29.3 ps, 10.80 % |
+| supply power | 5.03 mW | 3.75 mW | 7.04 mW |
+| CPU time, of which a reference cycle | 878 s, 13.2 s | 855 s, 13.4 s | 1407 s, 21.2 s |
+| loop runs stopped and run again at a smaller step | 0 | 0 | 1 |
 
 The power covers the DCO, bias, TDC, divider and output buffer, not the logic.
 Model agreement runs the phase-domain model from the loop's own preset, first
@@ -150,7 +169,7 @@ are given in the following table.
 | 2 % slower in gear 3: unlocked cycles, within 25 ps after | 109, 257.5 ns | 98, 232.5 ns | 227, 550 ns |
 | 2 % faster in gear 3: unlocked cycles, within 25 ps after | 115, 310 ns | 125, 342.5 ns | 91, 282.5 ns |
 | cycles locked on a ring more than 0.25 % off | 0 | 0 | 0 |
-| bench CPU time (block fit and model) | 331 s (237 + 78 s) | 346 s (259 + 74 s) | 308 s (226 + 69 s) |
+| bench CPU time (block fit and model) | 348 s (252 + 80 s) | 378 s (287 + 78 s) | 350 s (257 + 79 s) |
 
 ### 2.4 Block figures without a row
 
@@ -547,10 +566,10 @@ table.
 | −11 % step with a forced re-search of N = 15, then DVFS to N = 8 | entry 0.02 % off, lock 75 ns after the write, no band search |
 | cycles locked on a ring more than 0.25 % off, every case | 0 |
 | failed checks | 0 of 121 |
-| CPU time | @LOGICCPU@ |
+| CPU time | 253.9 s |
 
 The run is the logic bench of the clean-clone run of `.ci/run` on commit
-@CICOMMIT@. The stale relock cases restart the ring from an entry that the
+b2dcf90. The stale relock cases restart the ring from an entry that the
 case has made stale by scaling the model ring, and put the scale back in
 standby afterwards. The DVFS cases scale the ring while it is stopped.
 
