@@ -145,29 +145,26 @@ set flag_offset [expr {([dict get $seeded 22 flag] - [dict get $seeded 22 mid]) 
     - ([lindex $nominal 4] - [lindex $nominal 2])}]
 set seed_cpu [expr {[spice::cpu_seconds] - $clock}]
 
-set band [fit::nearest_band $bands 32 $target]
-if {$band == [lindex $bands 0 0] || $band == [lindex $bands end 0]} {
-    error "band $band for 6.0 GHz lies at the edge of the measured bands [lmap row $bands {lindex $row 0}]"
+# Band and fine code of a target frequency, from the measured bands
+proc preset_codes {bands target label} {
+    set band [fit::nearest_band $bands 32 $target]
+    if {$band == [lindex $bands 0 0] || $band == [lindex $bands end 0]} {
+        error "band $band for $label lies at the edge of the measured bands [lmap row $bands {lindex $row 0}]"
+    }
+    set fmax [fit::band_frequency $bands $band 0]
+    set fmin [fit::band_frequency $bands $band 64]
+    set fine [expr {($fmax - $target) / ($fmax - $fmin) * 64.0}]
+    if {$fine < 1 || $fine > 62} {
+        error "fine code $fine for $label lies outside band $band"
+    }
+    return [list $band $fine]
 }
-set fmax [fit::band_frequency $bands $band 0]
-set fmin [fit::band_frequency $bands $band 64]
-set fine [expr {($fmax - $target) / ($fmax - $fmin) * 64.0}]
-if {$fine < 1 || $fine > 62} {
-    error "fine code $fine for 6.0 GHz lies outside band $band"
-}
+
+lassign [preset_codes $bands $target "6.0 GHz"] band fine
 
 # Preset of the DVFS step, from the same bands
 set step_target [expr {$step_ratio * $model::reference_hz}]
-set step_band [fit::nearest_band $bands 32 $step_target]
-if {$step_band == [lindex $bands 0 0] || $step_band == [lindex $bands end 0]} {
-    error "band $step_band for N = $step_ratio lies at the edge of the measured bands [lmap row $bands {lindex $row 0}]"
-}
-set fmax [fit::band_frequency $bands $step_band 0]
-set fmin [fit::band_frequency $bands $step_band 64]
-set step_fine [expr {($fmax - $step_target) / ($fmax - $fmin) * 64.0}]
-if {$step_fine < 1 || $step_fine > 62} {
-    error "fine code $step_fine for N = $step_ratio lies outside band $step_band"
-}
+lassign [preset_codes $bands $step_target "N = $step_ratio"] step_band step_fine
 
 puts [format "fit_bands_cpu_s = %.1f" $bands_cpu]
 puts [format "fit_tdc_cpu_s = %.1f" $tdc_cpu]
