@@ -198,12 +198,13 @@ its state in the design, and the test or run that covers it or will.
        first sign change past 150 ns, and a DVFS step slips cycles.
      - likely miss of relock, dvfs_lock
      - The first gear now opens with a proportional approach of at most 8
-       cycles, beta = 2 and no integral, until the first sign change. The
-       shift of stored entries by the active N's drift waits for the code
-       table.
+       cycles, beta = 2 and no integral, until the first sign change.
+       Stored entries are shifted by the active N's drift at standby and at
+       a DVFS step (failure note 1.39), and slips step the integrator
+       (failure note 1.33).
      - Relock and DVFS with stale codes in the model bench (``*_stale1``,
-       ``*_stale3``). Codes 3 % stale do not relock within 1.5 µs (pending
-       ``review2_stale_codes``).
+       ``*_stale3``, ``relock_stale_*``, ``dvfs_drift_*``), which relock
+       without a band search at every corner.
    * - R6
      - Correlated time error makes flags come in bursts, which the 3-bit
        counter clips, so Tres settles about 20 % low.
@@ -449,8 +450,12 @@ or run that covers it.
        re-search, so a ring ramped -11 % at N = 15 and stepped to N = 8 times
        out and searches.
      - product fault
-     - Not fixed yet (pending ``standby``).
-     - None yet.
+     - The sequencer keeps the codes that the active N started from and
+       their drift across band restarts and re-searches, and shifts every
+       entry by it with the entry's own band step (failure note 1.39).
+     - Logic bench cases (o) and (q), and the model bench's ``ramp`` and
+       ``dvfs_ramp`` figures: the step to N = 8 after the ramp locks within
+       600 ns with no band search at every corner.
    * - B13
      - A cascoded ring supply needs 100 to 150 mV of headroom, while the top
        band at ss, 105 °C and 0.665 V keeps 6.0 GHz with at most 84 to
