@@ -331,13 +331,19 @@ dd29b43). A regulated or compensated ring supply is not built.
 Each bench prints its CPU time, and `make cpu-table`, which `.ci/run` runs
 after the sign-off, adds up the `cpu_s` of every bench and fault of a sign-off
 run and compares each with its budget in `doc/cpu_budget.txt`. The budget rows
-add up to 11,960 s against a limit of 12,000 s, which lets a machine of two
+add up to 11,970 s against a limit of 12,000 s, which lets a machine of two
 cores finish within CI's 120 minutes. The table fails on a log without its CPU
 time, on a bench whose time-out is less than twice the CPU of its slowest
 run, and on a total over the limit, unless `signoff/pending` lists the
-problem. The figures of the clean-clone run of `.ci/run` on commit 3fdd69e,
-with eight cores shared by all benches, are given in the following table in
-CPU seconds.
+problem. The budget holds the flow and its layout fault at the 600 s asked of
+the flow and the tracking bench at the 720 s a corner asked of it, which
+makes room for the loop runs of the planted model fault. The figures of the
+clean-clone run of `.ci/run` on commit 3fdd69e, with eight cores shared by
+all benches and before the phase step of the loop bench and its planted
+model fault, are given in the following table in CPU seconds. The CI run of
+b2dcf90 took 877.5, 854.6 and 1406.8 s in the loop bench, 348.4, 377.9 and
+349.9 s in the model bench, 253.9 s in the logic bench and 3597.6 s in the
+flow; it was stopped before its faults and its CPU table.
 
 | run | runs | budget a run | CPU, all runs | slowest run | time-out |
 |---|---|---|---|---|---|
@@ -346,15 +352,16 @@ CPU seconds.
 | tdc_mismatch (32 seeds) | 3 | 300 | 1112.4 | 384.9 | 720 |
 | jitter | 1 | 150 | 140.4 | 140.4 | 600 |
 | model | 3 | 230 | 889.9 | 311.3 | 900 |
-| tracking | 3 | 1000, 900, 900 | 3564.4 | 1295.8 | 2700 |
+| tracking | 3 | 720 | 3564.4 | 1295.8 | 2700 |
 | loop | 3 | 650 | 2644.5 | 1345.5 | 2700 |
 | logic | 1 | 120 | 158.5 | 158.5 | 600 |
-| flow (4 threads) | 1 | 1500 | 2739.3 | 2739.3 | 2400 |
+| flow (4 threads) | 1 | 600 | 2739.3 | 2739.3 | 2400 |
 | fault_circuit_model (model bench) | 3 | 230 | 921.2 | 346.9 | 900 |
 | fault_circuit (tdc bench) | 3 | 180 | 831.4 | 292.4 | 600 |
-| fault_layout (flow bench) | 1 | 1000 | 1358.6 | 1358.6 | 2400 |
+| fault_layout (flow bench) | 1 | 600 | 1358.6 | 1358.6 | 2400 |
+| fault_model_tres (loop bench) | 3 | 650 | not run | | 2700 |
 | fault_logic and its clean run | 2 | 120 | 361.2 | 194.4 | |
-| total | | 11,960 | 16,781.7 | | |
+| total | | 11,970 | 16,781.7 | | |
 
 The whole `.ci/run` took 2988 s (50 min) of wall time and about 16,999 s of
 user and system CPU, of which the spec check took 2212 s and the faults 589 s
