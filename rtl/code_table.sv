@@ -68,19 +68,8 @@ module code_table (
   logic [19:0]              next_integrator;
   logic [19:0]              convert_integrator;
 
-  // Fine loads of one band in sixteenths, about 180 / N loads
-  always_comb begin
-    case (convert_index)
-      3'd0:    convert_loads = 9'd360;
-      3'd1:    convert_loads = 9'd320;
-      3'd2:    convert_loads = 9'd288;
-      3'd3:    convert_loads = 9'd262;
-      3'd4:    convert_loads = 9'd240;
-      3'd5:    convert_loads = 9'd222;
-      3'd6:    convert_loads = 9'd206;
-      default: convert_loads = 9'd192;
-    endcase
-  end
+  // Fine loads of one band in sixteenths
+  band_loads convert_band_loads (.ratio(convert_index), .loads(convert_loads));
 
   always_comb begin
     next_index = 3'd0;

@@ -174,18 +174,11 @@ module sequencer #(
   assign beyond_loads      = wanted_low ? 22'(-wanted) : 22'(wanted) - 22'({2'b00, RAIL_HIGH});
   assign beyond_sixteenths = beyond_loads[21:10];
 
-  always_comb begin
-    case (ratio)
-      3'd0:    band_loads = 12'd360;
-      3'd1:    band_loads = 12'd320;
-      3'd2:    band_loads = 12'd288;
-      3'd3:    band_loads = 12'd262;
-      3'd4:    band_loads = 12'd240;
-      3'd5:    band_loads = 12'd222;
-      3'd6:    band_loads = 12'd206;
-      default: band_loads = 12'd192;
-    endcase
-  end
+  logic [8:0] loads_of_ratio;
+
+  band_loads ratio_loads (.ratio(ratio), .loads(loads_of_ratio));
+
+  assign band_loads = 12'(loads_of_ratio);
 
   // Multiples compared side by side
   for (genvar index = 0; index < BAND_STEPS_MAX; index++) begin : multiples
