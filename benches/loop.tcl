@@ -44,6 +44,12 @@ set half   [expr {$vdd / 2.0}]
 set period [expr {1.0 / $loop::reference_hz}]
 set start_cpu [spice::cpu_seconds]
 
+# The transistor runs (preset, Tres search and closed loop) are kept under
+# build/reused_runs and taken from there when every input of ngspice is the
+# same, as in the copy of the planted model fault, which changes only the
+# model. The model runs are never reused.
+set spice::reuse_dir [file join $root build reused_runs]
+
 # d_cosim loads the logic from the folder that ngspice runs in
 cd $dir
 exec iverilog -g2012 -o woltile_cosim.vvp -s woltile_cosim \
@@ -272,6 +278,7 @@ puts [format "preset_cpu_s = %.1f" $preset_cpu]
 puts [format "loop_cpu_s = %.1f" $loop_cpu]
 puts [format "max_step_ps = %.2f" [expr {$loop::max_step * 1e12}]]
 puts [format "loop_retries = %d" [llength [glob -nocomplain -directory $dir loop.stopped_*ps.log]]]
+puts [format "reused_runs = %d" $spice::reused_count]
 puts [format "fire_ns = %.3f" [expr {$fire * 1e9}]]
 puts [format "cpu_s = %.1f" [expr {[spice::cpu_seconds] - $start_cpu}]]
 puts [format "cpu_per_cycle_s = %.2f" [expr {$loop_cpu * $period / ($stop - $loop::first_edge)}]]

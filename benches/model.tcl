@@ -100,6 +100,9 @@ set params [fit::blocks $corner $root]
 dict set params slots $slots
 set fit_cpu [expr {[spice::cpu_seconds] - $start_cpu}]
 puts [format "fit_cpu_s = %.1f" $fit_cpu]
+foreach {part seconds} [dict get $params cpu_parts_s] {
+    puts [format "fit_%s_cpu_s = %.1f" $part $seconds]
+}
 puts "model: no noise is injected in this run"
 
 # ------------------------------------------------------------------------------

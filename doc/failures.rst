@@ -520,6 +520,44 @@ the band and integrator held in lock but left its trim, a flop without
 reset, unwritten, and the relock fired with it. An entry that a shift makes
 valid now also takes the start trim in use.
 
+1.43 Planted model fault past its time-out
+------------------------------------------
+
+In the CI run of commit 13beb75 the copy of the planted model fault
+(fault_model_tres) had not finished after the 60 minutes that signoff gives
+a fault: its loop bench at ff was still running, so the run ended in SIGNOFF
+FAIL. That fault runs the whole transistor loop again at three corners,
+beside the flow of the layout fault, for a patch that changes only the model.
+At ff the closed loop and the open preset runs stop with "timestep too
+small" at a 3.3 ps maximum step and run again at 1.98 ps (failure note
+1.31), which made the ff loop bench the longest bench of the run (1406.8 CPU
+s in the spec phase of the run of b2dcf90).
+
+Runs on decks of the ff loop (ngspice alone, a 3.3 ps step) did not find one
+cause. In the closed loop the first stop came 8 ps after the first
+reference edge, with no node named. With the TDC outputs taken off the
+logic's input bridge, or with 25 ps reference edges, the first 1.2 ns ran
+through (those decks were not run further). Hysteresis on the bridge of the
+TDC outputs moved the stop to 13.5 ns, and on every bridge (with the logic
+reading the band between as 0) to 3.8 ns; rshunt of 1e8 and reltol of 2e-3
+moved it to 11.9 and 13.6 ns, each on a later edge. gmin of 1e-10, cshunt,
+minbreak, itl4 of 30 and 100, and other bridge delays or thresholds changed
+nothing. The open decks stop on the reference drivers instead. A tt
+closed-loop deck at a 6.6 ps step stopped on its first edge as well, so the
+stops come with a large step on the fastest edges, and the decks keep their
+smaller retry steps.
+
+The transistor runs of the loop bench (preset, Tres search, closed loop) are
+now kept under build/reused_runs, under a key made of everything that ngspice
+reads for them: the deck with its folders written as names, every file that
+the deck, the corner header and the netlist include, the .spiceinit that
+signoff gives with each OSDI library that it loads, the d_cosim program and
+the ngspice version. A run with the same key is taken from there, and the
+bench prints how many runs it took (reused_runs). The copy of the planted
+model fault holds the build of the spec phase, so it takes the transistor
+runs and runs only the model. The model runs are never reused.
+
+
 2. Phase model
 ==============
 

@@ -429,7 +429,14 @@ proc model::run {corner root params lines {name model} {wait_cycles 40000} {nois
         }
         lappend vectors v(wrapped)
     }
-    model::add_samples cycles [spice::read_wrdata $data $vectors]
+    # The run stops at the END line, well before the stop time that the WAIT
+    # bounds give, and linearize fills the vectors out to that stop time, so
+    # the samples are read up to the last logged cycle.
+    set last {}
+    if {[llength [dict get $cycles cycle]] > 0} {
+        set last [expr {([lindex [dict get $cycles cycle] end] + 1) * $period_ps * 1e-12}]
+    }
+    model::add_samples cycles [spice::read_wrdata $data $vectors $last]
     return $cycles
 }
 

@@ -331,13 +331,17 @@ dd29b43). A regulated or compensated ring supply is not built.
 Each bench prints its CPU time, and `make cpu-table`, which `.ci/run` runs
 after the sign-off, adds up the `cpu_s` of every bench and fault of a sign-off
 run and compares each with its budget in `doc/cpu_budget.txt`. The budget rows
-add up to 11,970 s against a limit of 12,000 s, which lets a machine of two
+add up to 10,200 s against a limit of 12,000 s, which lets a machine of two
 cores finish within CI's 120 minutes. The table fails on a log without its CPU
 time, on a bench whose time-out is less than twice the CPU of its slowest
 run, and on a total over the limit, unless `signoff/pending` lists the
 problem. The budget holds the flow and its layout fault at the 600 s asked of
-the flow and the tracking bench at the 720 s a corner asked of it, which
-makes room for the loop runs of the planted model fault. The figures of the
+the flow and the tracking bench at the 720 s a corner asked of it. The loop
+bench keeps its transistor runs under `build/reused_runs`, keyed by every
+input that ngspice reads for them, and takes a run from there when that key
+comes again; the planted model fault changes only the model, so its copy of
+the project takes the transistor runs of the spec phase and runs the model
+alone (budget 60 s a corner; failure note 1.43). The figures of the
 clean-clone run of `.ci/run` on commit 3fdd69e, with eight cores shared by
 all benches and before the phase step of the loop bench and its planted
 model fault, are given in the following table in CPU seconds. The CI run of
@@ -359,9 +363,9 @@ flow; it was stopped before its faults and its CPU table.
 | fault_circuit_model (model bench) | 3 | 230 | 921.2 | 346.9 | 900 |
 | fault_circuit (tdc bench) | 3 | 180 | 831.4 | 292.4 | 600 |
 | fault_layout (flow bench) | 1 | 600 | 1358.6 | 1358.6 | 2400 |
-| fault_model_tres (loop bench) | 3 | 650 | not run | | 2700 |
+| fault_model_tres (loop bench) | 3 | 60 | not run | | 2700 |
 | fault_logic and its clean run | 2 | 120 | 361.2 | 194.4 | |
-| total | | 11,970 | 16,781.7 | | |
+| total | | 10,200 | 16,781.7 | | |
 
 The whole `.ci/run` took 2988 s (50 min) of wall time and about 16,999 s of
 user and system CPU, of which the spec check took 2212 s and the faults 589 s
