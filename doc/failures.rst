@@ -526,8 +526,9 @@ valid now also takes the start trim in use.
 In the CI run of commit 13beb75 the copy of the planted model fault
 (fault_model_tres) had not finished after the 60 minutes that signoff gives
 a fault: its loop bench at ff was still running, so the run ended in SIGNOFF
-FAIL. That fault runs the whole transistor loop again at three corners,
-beside the flow of the layout fault, for a patch that changes only the model.
+FAIL. That fault runs the whole transistor loop again at three corners, one
+after another (signoff runs a fault's benches with -j 1), for a patch that
+changes only the model: about 900, 1000 and 1500 CPU s on an idle machine.
 At ff the closed loop and the open preset runs stop with "timestep too
 small" at a 3.3 ps maximum step and run again at 1.98 ps (failure note
 1.31), which made the ff loop bench the longest bench of the run (1406.8 CPU
@@ -555,7 +556,12 @@ signoff gives with each OSDI library that it loads, the d_cosim program and
 the ngspice version. A run with the same key is taken from there, and the
 bench prints how many runs it took (reused_runs). The copy of the planted
 model fault holds the build of the spec phase, so it takes the transistor
-runs and runs only the model. The model runs are never reused.
+runs and runs only the model. The model runs are never reused. In the first
+clean-clone run with it (commit 15751df) the copy took only the TDC runs:
+the key listed the files by their paths before the folders were written as
+names, and the copy's root sorts in another place, so the decks that include
+the top netlist from the root had another key. The files are now listed by
+their names, and a test runs a copy whose paths sort the other way.
 
 
 2. Phase model

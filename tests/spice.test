@@ -345,6 +345,29 @@ test reuse-moved {the key names the run folder, so a copy elsewhere has the same
     file delete -force $reuse_top
 } -result 1
 
+test reuse-root {a copy of the project elsewhere, whose paths sort in another order, has the same key} -setup {
+    set first  [reuse_corner [file join $reuse_top a]]
+    set second [reuse_corner [file join $reuse_top b]]
+    set saved $spice::root
+    foreach {top name} {z one b two} {
+        file mkdir [file join $reuse_top $top circuits]
+        set handle [open [file join $reuse_top $top circuits top.sp] w]
+        puts $handle "* top"
+        close $handle
+    }
+} -body {
+    set keys {}
+    foreach corner [list $first $second] top {z b} {
+        set spice::root [file join $reuse_top $top]
+        set body ".include \"[file join $reuse_top $top circuits top.sp]\"\n.tran 1p 3n 0 max @step@"
+        lappend keys [spice::reuse_key $corner loop {3e-12} $body {}]
+    }
+    expr {[lindex $keys 0] eq [lindex $keys 1]}
+} -cleanup {
+    set spice::root $saved
+    file delete -force $reuse_top
+} -result 1
+
 test reuse-missing {a file that the deck includes and that is missing fails} -setup {
     set corner [reuse_corner $reuse_top]
 } -body {

@@ -183,9 +183,12 @@ proc spice::reuse_key {corner name steps body before} {
         dict set seen $path [spice::sha256 [spice::reuse_text $corner $bytes]]
         lappend pending {*}[lmap file [spice::included $bytes] {file join [file dirname $path] $file}]
     }
-    foreach path [lsort [dict keys $seen]] {
-        lappend parts "[spice::reuse_text $corner $path] [dict get $seen $path]"
+    # in the order of the names, which is the same in every copy
+    set named {}
+    dict for {path hash} $seen {
+        lappend named "[spice::reuse_text $corner $path] $hash"
     }
+    lappend parts {*}[lsort $named]
     return [spice::sha256 [join $parts \n]]
 }
 
