@@ -335,30 +335,30 @@ goes on with the next N. cal_fail stays set until the next cold start.
 
 The sequences run on the phase-domain model, fitted to transistor runs of
 the blocks at the same corner, in the model bench of the clean-clone CI run
-of b2dcf90, stopped after its spec benches. The model bench injects no noise. A relock case scales the
+of e4b60f2. The model bench injects no noise. A relock case scales the
 ring while it is stopped, against the entries that the table has shifted to
 follow it, and a DVFS case scales it during the stop of the step. Its
 figures without a row are given in the following table.
 
-=========================================================================  ====================================  ====================================  ====================================
-figure (model)                                                             tt                                    ss                                    ff                                  
-=========================================================================  ====================================  ====================================  ====================================
-cold start of all eight N                                                  36.2 µs                               47.3 µs                               31.9 µs                             
-relock, first edge a quarter to one DCO period late                        57.5, 60, 67.5, 110 ns                62.5, 80, 135, 135 ns                 57.5, 57.5, 57.5, 65 ns             
-relock with the ring 1 % fast and 3 % slow of its entries                  267.5, 360 ns                         285, 355 ns                           287.5, 377.5 ns                     
-relock with the ring +3, −6, +6, −9 and +9 % off its entries, no search    347.5, 592.5, 692.5, 462.5, 370 ns    472.5, 170, 610, 242.5, 667.5 ns      300, 475, 342.5, 290, 400 ns        
-DVFS 15 to 8 and back, the ring 1 % slower then 1 % faster                 285, 282.5 ns                         335, 310 ns                           277.5, 300 ns                       
-DVFS 15 to 8 and back, the ring 3 % faster then 3 % slower                 505, 357.5 ns                         705, 362.5 ns                         647.5, 547.5 ns                     
-DVFS steps after the ramp, the ring +6, −9, +9 and −6 % off, no search     535, 530, 617.5, 507.5 ns             1002.5, 315, 297.5, 302.5 ns          547.5, 352.5, 477.5, 582.5 ns       
-ramp of −11 % at N = 15: band restarts, searches, unlocked cycles          3, 0, 305                             5, 0, 452                             3, 0, 376                           
-then DVFS to N = 8: entry error, lock, search                              +0.85 %, 300 ns, 0                    +0.55 %, 162.5 ns, 0                  +0.95 %, 302.5 ns, 0                
-largest \|dt\| over 5 µs in gear 3, N = 8 and 15                           0.58, 0.87 ps                         0.36, 0.42 ps                         18.97, 0.31 ps                      
-1 % step in gear 3: unlocked cycles, within 25 ps after                    0, 940 ns                             154, 427.5 ns                         0, 927.5 ns                         
-2 % slower in gear 3: unlocked cycles, within 25 ps after                  109, 257.5 ns                         98, 232.5 ns                          227, 550 ns                         
-2 % faster in gear 3: unlocked cycles, within 25 ps after                  115, 310 ns                           125, 342.5 ns                         91, 282.5 ns                        
-cycles locked on a ring more than 0.25 % off                               0                                     0                                     0                                   
-bench CPU time (block fit and model)                                       348 s (252 + 80 s)                    378 s (287 + 78 s)                    350 s (257 + 79 s)                  
-=========================================================================  ====================================  ====================================  ====================================
+=========================================================================  ================================  ================================  ================================
+figure (model)                                                             tt                                ss                                ff                              
+=========================================================================  ================================  ================================  ================================
+cold start of all eight N                                                  36.2 µs                           47.3 µs                           31.9 µs                         
+relock, first edge a quarter to one DCO period late                        57.5, 60, 67.5, 107.5 ns          62.5, 80, 135, 142.5 ns           57.5, 57.5, 57.5, 65 ns         
+relock with the ring 1 % fast and 3 % slow of its entries                  280, 357.5 ns                     285, 355 ns                       277.5, 365 ns                   
+relock with the ring +3, −6, +6, −9 and +9 % off its entries, no search    347.5, 545, 695, 480, 375 ns      472.5, 157.5, 610, 250, 670 ns    300, 130, 650, 325, 400 ns      
+DVFS 15 to 8 and back, the ring 1 % slower then 1 % faster                 282.5, 290 ns                     337.5, 310 ns                     277.5, 300 ns                   
+DVFS 15 to 8 and back, the ring 3 % faster then 3 % slower                 500, 362.5 ns                     702.5, 362.5 ns                   647.5, 547.5 ns                 
+DVFS steps after the ramp, the ring +6, −9, +9 and −6 % off, no search     460, 530, 562.5, 517.5 ns         1012.5, 302.5, 300, 302.5 ns      577.5, 352.5, 477.5, 582.5 ns   
+ramp of −11 % at N = 15: band restarts, searches, unlocked cycles          3, 0, 319                         5, 0, 472                         3, 0, 372                       
+then DVFS to N = 8: entry error, lock, search                              +0.84 %, 297.5 ns, 0              +0.55 %, 162.5 ns, 0              +0.96 %, 302.5 ns, 0            
+largest \|dt\| over 5 µs in gear 3, N = 8 and 15                           2.72, 0.63 ps                     0.39, 0.82 ps                     19.70, 0.47 ps                  
+1 % step in gear 3: unlocked cycles, within 25 ps after                    0, 940 ns                         154, 427.5 ns                     0, 925 ns                       
+2 % slower in gear 3: unlocked cycles, within 25 ps after                  105, 265 ns                       98, 232.5 ns                      221, 550 ns                     
+2 % faster in gear 3: unlocked cycles, within 25 ps after                  128, 335 ns                       128, 342.5 ns                     91, 282.5 ns                    
+cycles locked on a ring more than 0.25 % off                               0                                 0                                 0                               
+bench CPU time (block fit and model)                                       335 s (238 + 94 s)                364 s (263 + 97 s)                329 s (233 + 93 s)              
+=========================================================================  ================================  ================================  ================================
 
 The relock, DVFS lock time, DVFS frequency error and overshoot carry rows of
 their own (section 5). Two rows of the project's own hold the sequences as

@@ -563,6 +563,16 @@ names, and the copy's root sorts in another place, so the decks that include
 the top netlist from the root had another key. The files are now listed by
 their names, and a test runs a copy whose paths sort the other way.
 
+In the next clean-clone run (commit e4b60f2) the copy took every transistor
+run at tt and ss (17.7 and 15.8 CPU s for the whole bench) and the fault was
+caught (step_error_pct 35.56 and 32.74 %), but at ff the stored closed loop
+held the spec phase's command.log: the bench had printed its retry line into
+it while the run went on, so it counted as a file that the run had written.
+Taking the run back replaced the fault's own log, which then lacked
+step_error_pct and cpu_s, and make cpu-table stopped on it. The bench's log
+and the decks are no longer kept, a stored run that holds a bench log fails,
+and a test writes both while a run goes on.
+
 
 2. Phase model
 ==============

@@ -306,6 +306,28 @@ test reuse-second {the second identical run is taken from the reuse folder with 
     file delete -force $reuse_top
 } -result {{Doing analysis at TEMP = 25} {} 1 1}
 
+test reuse-own-log {the bench's own log and the deck, written while the run goes on, are not kept} -setup {
+    set corner [reuse_corner $reuse_top]
+    set spice::reuse_dir [file join $reuse_top store]
+    stub_data_run
+    rename spice::run spice::stub_data
+    proc spice::run {corner name body {before {}}} {
+        foreach file {command.log loop.sp} {
+            set handle [open [file join [dict get $corner dir] $file] a]
+            puts $handle "written during the run"
+            close $handle
+        }
+        return [spice::stub_data $corner $name $body $before]
+    }
+} -body {
+    spice::run_tried $corner loop {3e-12} ".tran 1p 3n 0 max @step@"
+    lsort [lmap path [glob -directory $spice::reuse_dir -types f */*] {file tail $path}]
+} -cleanup {
+    rename spice::stub_data {}
+    set spice::reuse_dir {}
+    file delete -force $reuse_top
+} -result {loop.data loop.log}
+
 test reuse-include {a change in a file that the header includes runs the deck again} -setup {
     set corner [reuse_corner $reuse_top]
     set spice::reuse_dir [file join $reuse_top store]

@@ -227,7 +227,13 @@ proc spice::run_reused {corner name steps body before} {
     set store [file join $reuse_dir $key]
     if {[file isdirectory $store]} {
         set files [glob -nocomplain -directory $store -types f *]
+        if {![file isfile [file join $store $name.log]]} {
+            error "$name: the reused run $key holds no $name.log"
+        }
         foreach path $files {
+            if {[string match command.log* [file tail $path]]} {
+                error "$name: the reused run $key holds a bench log, [file tail $path]"
+            }
             file copy -force $path $dir
         }
         variable reused_count
@@ -240,7 +246,9 @@ proc spice::run_reused {corner name steps body before} {
     set result [spice::run_steps $corner $name $steps $body $before]
     # the log, the logs of stopped tries, the wrdata files and whatever else
     # changed (file times count whole seconds, so the named files are taken
-    # whatever their time)
+    # whatever their time), but not the decks, which name this run's
+    # folders, nor the bench's own output, which signoff writes to
+    # command.log in the same folder while the runs go on
     set written [list $name.log {*}[lmap path [glob -nocomplain -directory $dir $name.stopped_*.log] {file tail $path}]]
     foreach {-> path} [regexp -all -inline -nocase -line {^\s*wrdata\s+(\S+)} $body] {
         if {[file dirname [file normalize $path]] eq [file normalize $dir] && [file isfile $path]} {
@@ -252,7 +260,10 @@ proc spice::run_reused {corner name steps body before} {
             lappend written $file
         }
     }
-    set written [lsort -unique $written]
+    set written [lsort -unique [lmap file $written {
+        if {[string match command.log* $file] || [string match *.sp $file]} continue
+        set file
+    }]]
     if {![file isfile [file join $dir $name.log]]} {
         error "$name: the run wrote no $name.log"
     }
