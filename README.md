@@ -29,13 +29,12 @@ synthesisable SystemVerilog clocked by the reference.
 The rows of section 2.1 and the CPU figures of section 2.9 come from a run of
 `.ci/run` on a clean clone of commit 3fdd69e (`make results-table` writes the
 rows into `doc/results_table.rst`). That run ended in SIGNOFF OPEN, with every
-row met but ring_fom_bound, which `signoff/pending` lists. The rows of the
-loop and model benches (model_agreement, dvfs_lock and the rest) and sections
-2.2, 2.3 and 3.3 come from the clean-clone run of `.ci/run` on commit
-b2dcf90. That run was stopped after its spec benches, because its tracking
-bench stopped on an unknown start trim that the drift shift of the code table
-left in an entry that had never been written (failure note 1.42), so its
-tracking and fault figures are not given. The tracking figures of section 2.7
+row met but ring_fom_bound, which `signoff/pending` lists. Sections 2.2,
+2.3 and 2.9 come from the clean-clone run of `.ci/run` on commit e4b60f2,
+which ended in SIGNOFF OPEN with every row met but ring_fom_bound and every
+planted fault caught, while its `make cpu-table` stopped on the cut log of
+the planted model fault at ff (failure note 1.43). Section 3.3 comes from the
+clean-clone run of commit b2dcf90. The tracking figures of section 2.7
 and the routed-logic figures of section 2.10 come from the clean-clone run of
 commit abd51c4. Section 2.4 comes from the CI run of commit 3eca033, section
 2.5 from the CI run of 89a0b63, and sections 2.6 and 2.8 from the runs they
@@ -95,8 +94,9 @@ detector is held over the last 16 of them, |dt| stays within the Tres of code
 run), the code changes sign at least twice among them, and the 16-cycle
 frequency lies within 0.1 % of 6.0 GHz. From the 42nd cycle the reference
 edges come 1.5·Tres later, and the run goes on for ten cycles of the response
-in lock. The runs of the clean-clone run of `.ci/run` on commit b2dcf90 are given in
-the following table.
+in lock. The runs of the clean-clone run of `.ci/run` on commit e4b60f2 are given in
+the following table; the run of b2dcf90 gave the same figures but the CPU
+times.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -111,7 +111,7 @@ the following table.
 | start after the first sign change, rms difference over the first error | 6.61 % | 3.44 % | 3.91 % |
 | step in lock, largest difference over the step | 29.1 ps, 3.63 % | 30.5 ps, 10.33 % | 29.3 ps, 10.80 % |
 | supply power | 5.03 mW | 3.75 mW | 7.04 mW |
-| CPU time, of which a reference cycle | 878 s, 13.2 s | 855 s, 13.4 s | 1407 s, 21.2 s |
+| CPU time, of which a reference cycle | 977 s, 15.2 s | 907 s, 14.7 s | 1454 s, 22.2 s |
 | loop runs stopped and run again at a smaller step | 0 | 0 | 1 |
 
 The power covers the DCO, bias, TDC, divider and output buffer, not the logic.
@@ -342,37 +342,35 @@ input that ngspice reads for them, and takes a run from there when that key
 comes again; the planted model fault changes only the model, so its copy of
 the project takes the transistor runs of the spec phase and runs the model
 alone (budget 60 s a corner; failure note 1.43). The figures of the
-clean-clone run of `.ci/run` on commit 3fdd69e, with eight cores shared by
-all benches and before the phase step of the loop bench and its planted
-model fault, are given in the following table in CPU seconds. The CI run of
-b2dcf90 took 877.5, 854.6 and 1406.8 s in the loop bench, 348.4, 377.9 and
-349.9 s in the model bench, 253.9 s in the logic bench and 3597.6 s in the
-flow; it was stopped before its faults and its CPU table.
+clean-clone run of `.ci/run` on commit e4b60f2, with eight cores shared by
+all benches, are given in the following table in CPU seconds. `make
+cpu-table` stopped in that run on the cut log of the planted model fault at
+ff (failure note 1.43); the table was made after it from the same logs with
+that one run counted as 0 s.
 
 | run | runs | budget a run | CPU, all runs | slowest run | time-out |
 |---|---|---|---|---|---|
-| dco (tt, ss, ff at 0 and 105 °C) | 6 | 140 | 1142.4 | 215.5 | 1200 |
-| tdc | 3 | 180 | 917.5 | 309.5 | 600 |
-| tdc_mismatch (32 seeds) | 3 | 300 | 1112.4 | 384.9 | 720 |
-| jitter | 1 | 150 | 140.4 | 140.4 | 600 |
-| model | 3 | 230 | 889.9 | 311.3 | 900 |
-| tracking | 3 | 720 | 3564.4 | 1295.8 | 2700 |
-| loop | 3 | 650 | 2644.5 | 1345.5 | 2700 |
-| logic | 1 | 120 | 158.5 | 158.5 | 600 |
-| flow (4 threads) | 1 | 600 | 2739.3 | 2739.3 | 2400 |
-| fault_circuit_model (model bench) | 3 | 230 | 921.2 | 346.9 | 900 |
-| fault_circuit (tdc bench) | 3 | 180 | 831.4 | 292.4 | 600 |
-| fault_layout (flow bench) | 1 | 600 | 1358.6 | 1358.6 | 2400 |
-| fault_model_tres (loop bench) | 3 | 60 | not run | | 2700 |
-| fault_logic and its clean run | 2 | 120 | 361.2 | 194.4 | |
-| total | | 10,200 | 16,781.7 | | |
+| dco (tt, ss, ff at 0 and 105 °C) | 6 | 140 | 1385.6 | 239.7 | 1200 |
+| tdc | 3 | 180 | 1070.6 | 368.5 | 600 |
+| tdc_mismatch (32 seeds) | 3 | 300 | 1245.0 | 439.6 | 720 |
+| jitter | 1 | 150 | 160.2 | 160.2 | 600 |
+| model | 3 | 230 | 1028.3 | 363.7 | 900 |
+| tracking | 3 | 720 | 4300.0 | 1556.7 | 2700 |
+| loop | 3 | 650 | 3338.4 | 1454.4 | 2700 |
+| logic | 1 | 120 | 252.6 | 252.6 | 600 |
+| flow (4 threads) | 1 | 600 | 3455.2 | 3455.2 | 2400 |
+| fault_circuit_model (model bench) | 3 | 230 | 1066.2 | 370.5 | 900 |
+| fault_circuit (tdc bench) | 3 | 180 | 973.4 | 341.7 | 600 |
+| fault_model_tres (loop bench) | 3 | 60 | 33.5 | 17.7 | 2700 |
+| fault_layout (flow bench) | 1 | 600 | 1873.5 | 1873.5 | 2400 |
+| fault_logic and its clean run | 2 | 120 | 478.1 | 253.1 |  |
+| total | | 10,200 | 20,660.6 | | |
 
-The whole `.ci/run` took 2988 s (50 min) of wall time and about 16,999 s of
-user and system CPU, of which the spec check took 2212 s and the faults 589 s
-of wall time. Most rows are over their budget, and the limits of 12,000 CPU s
-and 45 minutes are not met (`signoff/pending`, `cpu_budget_total`,
-`cpu_timeout_headroom`). The flow (2739.3 s), tracking (3564.4 s) and loop
-(2644.5 s) benches take most of it (`flow_cpu`, `tracking_cpu`).
+The spec check took 2448 s and the faults 1080 s of wall time. Most rows are
+over their budget, and the limits of 12,000 CPU s and 45 minutes are not met
+(`signoff/pending`, `cpu_budget_total`, `cpu_timeout_headroom`). The
+tracking (4300.0 s), flow (3455.2 s) and loop (3338.4 s) benches take most
+of it (`tracking_cpu`, `flow_cpu`).
 
 ### 2.10 Routed logic
 
