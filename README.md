@@ -29,12 +29,13 @@ synthesisable SystemVerilog clocked by the reference.
 The rows of section 2.1 and the CPU figures of section 2.9 come from a run of
 `.ci/run` on a clean clone of commit 3fdd69e (`make results-table` writes the
 rows into `doc/results_table.rst`). That run ended in SIGNOFF OPEN, with every
-row met but ring_fom_bound, which `signoff/pending` lists. Sections 2.2,
-2.3 and 2.9 come from the clean-clone run of `.ci/run` on commit e4b60f2,
+row met but ring_fom_bound, which `signoff/pending` lists. Sections 2.2
+and 2.3 come from the clean-clone run of `.ci/run` on commit e4b60f2,
 which ended in SIGNOFF OPEN with every row met but ring_fom_bound and every
 planted fault caught, while its `make cpu-table` stopped on the cut log of
-the planted model fault at ff (failure note 1.43). Section 3.3 comes from the
-clean-clone run of commit b2dcf90. The tracking figures of section 2.7
+the planted model fault at ff (failure note 1.43); section 2.9 comes from
+the clean-clone run of commit 38b2789, which ended the same way and made its
+CPU table. Section 3.3 comes from the clean-clone run of commit b2dcf90. The tracking figures of section 2.7
 and the routed-logic figures of section 2.10 come from the clean-clone run of
 commit abd51c4. Section 2.4 comes from the CI run of commit 3eca033, section
 2.5 from the CI run of 89a0b63, and sections 2.6 and 2.8 from the runs they
@@ -342,35 +343,36 @@ input that ngspice reads for them, and takes a run from there when that key
 comes again; the planted model fault changes only the model, so its copy of
 the project takes the transistor runs of the spec phase and runs the model
 alone (budget 60 s a corner; failure note 1.43). The figures of the
-clean-clone run of `.ci/run` on commit e4b60f2, with eight cores shared by
-all benches, are given in the following table in CPU seconds. `make
-cpu-table` stopped in that run on the cut log of the planted model fault at
-ff (failure note 1.43); the table was made after it from the same logs with
-that one run counted as 0 s.
+clean-clone run of `.ci/run` on commit 38b2789, with eight cores shared by
+all benches, are given in the following table in CPU seconds (`make
+cpu-table` in that run).
 
 | run | runs | budget a run | CPU, all runs | slowest run | time-out |
 |---|---|---|---|---|---|
-| dco (tt, ss, ff at 0 and 105 °C) | 6 | 140 | 1385.6 | 239.7 | 1200 |
-| tdc | 3 | 180 | 1070.6 | 368.5 | 600 |
-| tdc_mismatch (32 seeds) | 3 | 300 | 1245.0 | 439.6 | 720 |
-| jitter | 1 | 150 | 160.2 | 160.2 | 600 |
-| model | 3 | 230 | 1028.3 | 363.7 | 900 |
-| tracking | 3 | 720 | 4300.0 | 1556.7 | 2700 |
-| loop | 3 | 650 | 3338.4 | 1454.4 | 2700 |
-| logic | 1 | 120 | 252.6 | 252.6 | 600 |
-| flow (4 threads) | 1 | 600 | 3455.2 | 3455.2 | 2400 |
-| fault_circuit_model (model bench) | 3 | 230 | 1066.2 | 370.5 | 900 |
-| fault_circuit (tdc bench) | 3 | 180 | 973.4 | 341.7 | 600 |
-| fault_model_tres (loop bench) | 3 | 60 | 33.5 | 17.7 | 2700 |
-| fault_layout (flow bench) | 1 | 600 | 1873.5 | 1873.5 | 2400 |
-| fault_logic and its clean run | 2 | 120 | 478.1 | 253.1 |  |
-| total | | 10,200 | 20,660.6 | | |
+| dco (tt, ss, ff at 0 and 105 °C) | 6 | 140 | 1507.6 | 272.1 | 1200 |
+| tdc | 3 | 180 | 1157.0 | 413.0 | 600 |
+| tdc_mismatch (32 seeds) | 3 | 300 | 1516.1 | 513.1 | 720 |
+| jitter | 1 | 150 | 224.9 | 224.9 | 600 |
+| model | 3 | 230 | 1049.7 | 375.2 | 900 |
+| tracking | 3 | 720 | 4863.4 | 1740.8 | 2700 |
+| loop | 3 | 650 | 4159.3 | 1744.9 | 2700 |
+| logic | 1 | 120 | 306.1 | 306.1 | 600 |
+| flow (4 threads) | 1 | 600 | 4559.5 | 4559.5 | 2400 |
+| fault_circuit_model (model bench) | 3 | 230 | 951.3 | 336.1 | 900 |
+| fault_circuit (tdc bench) | 3 | 180 | 935.6 | 362.5 | 600 |
+| fault_model_tres (loop bench) | 3 | 60 | 44.4 | 19.8 | 2700 |
+| fault_layout (flow bench) | 1 | 600 | 1907.3 | 1907.3 | 2400 |
+| fault_logic and its clean run | 2 | 120 | 473.3 | 265.9 |  |
+| total | | 10,200 | 23,655.5 | | |
 
-The spec check took 2448 s and the faults 1080 s of wall time. Most rows are
-over their budget, and the limits of 12,000 CPU s and 45 minutes are not met
-(`signoff/pending`, `cpu_budget_total`, `cpu_timeout_headroom`). The
-tracking (4300.0 s), flow (3455.2 s) and loop (3338.4 s) benches take most
-of it (`tracking_cpu`, `flow_cpu`).
+The whole `.ci/run` took 4255 s (71 min) of wall time and about 24,325 s of
+user and system CPU, of which the spec check took 3023 s and the faults 973 s.
+The same run of e4b60f2 took 20,660.6 CPU s, 2448 s of spec check and 1080 s
+of faults, so these figures move by 15 % from run to run on the same machine.
+Most rows are over their budget, and the limits of 12,000 CPU s and 45
+minutes are not met (`signoff/pending`, `cpu_budget_total`,
+`cpu_timeout_headroom`). The tracking (4863.4 s), flow (4559.5 s) and loop
+(4159.3 s) benches take most of it (`tracking_cpu`, `flow_cpu`).
 
 ### 2.10 Routed logic
 
