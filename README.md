@@ -365,7 +365,7 @@ cpu-table` in that run).
 | fault_logic and its clean run | 2 | 120 | 473.3 | 265.9 |  |
 | total | | 10,200 | 23,655.5 | | |
 
-The whole `.ci/run` took 4255 s (71 min) of wall time and about 24,325 s of
+The whole `.ci/run` took 4255 s (71 min) of wall time and about 23,965 s of
 user and system CPU, of which the spec check took 3023 s and the faults 973 s.
 The same run of e4b60f2 took 20,660.6 CPU s, 2448 s of spec check and 1080 s
 of faults, so these figures move by 15 % from run to run on the same machine.
