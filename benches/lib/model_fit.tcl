@@ -19,8 +19,10 @@ namespace eval fit {
 
     # maximum transient steps, tried in turn. At tt the start delays at 2 ps
     # lie within 0.05 ps of those at 1 ps and the divider delays at 3 ps
-    # within 0.55 ps of those at 2 ps, for 40 % less CPU in each; the bands
-    # at 3.3 ps moved up to 0.1 % and stay at 2.5 ps.
+    # within 0.55 ps of those at 2 ps, for about 40 % less CPU in each; at
+    # ff five of the eight divider runs stop at 3 ps and run again at 2 ps,
+    # which takes that gain back there. The bands at 3.3 ps moved up to
+    # 0.1 % and stay at 2.5 ps.
     variable band_steps    {2.5e-12 2e-12 1.5e-12}
     variable start_steps   {2e-12 1.5e-12 1e-12}
     variable divider_steps {3e-12 2e-12 1.5e-12}
