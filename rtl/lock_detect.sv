@@ -12,7 +12,8 @@ module lock_detect (
   input  logic              loss_enable,
   input  logic [7:0]        lock_threshold,
   input  logic [9:0]        loss_threshold,
-  output logic              locked
+  output logic              locked,
+  output logic              window_good
 );
 
   localparam int LOCK_WINDOW  = 16;
@@ -80,6 +81,9 @@ module lock_detect (
   logic [1:0] lock_found_late;
 
   assign clean = clean_count == 5'(CLEAN_CYCLES);
+
+  // The lock rules met by the window that ends now, whatever locked reads
+  assign window_good = lock_found_late[1] && clean && fb_single;
 
   // ----------------------------------------------------------------------------
   // Loss window

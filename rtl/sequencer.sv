@@ -20,6 +20,7 @@ module sequencer #(
   input  logic [2:0]  trim_preset,
 
   input  logic        locked,
+  input  logic        window_good,
   input  logic [1:0]  gear,
   input  logic [19:0] integrator,
   input  logic        aid_beyond,
@@ -140,6 +141,25 @@ module sequencer #(
   assign ratio_step   = ratio_next != ratio;
 
   // ----------------------------------------------------------------------------
+  // Ratio step readiness
+  // ----------------------------------------------------------------------------
+
+  // The table is shifted by the drift of the codes held in lock, so a ratio
+  // step waits until the loop has stayed locked for a whole code window after
+  // the write and that window still meets the lock rules. A supply step just
+  // before the write shows up in that window as a run of one-sided codes or a
+  // slip, and the step then waits for the relock at the old N. A loop that
+  // never locks again takes the step after the acquisition limit.
+  localparam int STEADY_CYCLES = 16;
+
+  logic [4:0] steady_count;
+  logic [9:0] ratio_wait;
+  logic       ratio_ready;
+
+  assign ratio_ready = !ratio_written
+                    && (steady_count == 5'(STEADY_CYCLES) && window_good || ratio_wait == 10'(ACQUIRE_LIMIT - 1));
+
+  // ----------------------------------------------------------------------------
   // Band step from the frequency aid
   // ----------------------------------------------------------------------------
 
@@ -242,6 +262,12 @@ module sequencer #(
   assign band_moved = $signed({1'b0, band}) - $signed({1'b0, base_band});
   assign band_worth = 16'(band_moved) * $signed({7'd0, band_loads[8:0]});
   assign drift_now  = $signed(16'(integrator[19:10])) - $signed(16'(base_fine)) - band_worth;
+
+  // A band restart keeps the frequency that the aid wants, so its codes carry
+  // the drift of that wanted integrator in the band in use.
+  logic signed [15:0] drift_wanted;
+
+  assign drift_wanted = $signed({{4{wanted[21]}}, wanted[21:10]}) - $signed(16'(base_fine)) - band_worth;
   assign hold       = state == RUN && !acquiring && locked && base_valid;
 
   // A shift waits for the last one to finish, because its drift is taken from
@@ -329,6 +355,8 @@ module sequencer #(
       held_integrator    <= '0;
       drift              <= '0;
       table_shift        <= 1'b0;
+      steady_count       <= '0;
+      ratio_wait         <= '0;
     end else begin
       table_clear_all <= 1'b0;
       table_clear     <= 1'b0;
@@ -343,6 +371,25 @@ module sequencer #(
         drift           <= drift_now;
       end
 
+      // A search of the active N replaces its entry, so the held codes and
+      // the drift move to the search result.
+      if (table_write && mode == RESEARCH && base_valid) begin
+        held_locked     <= 1'b1;
+        held_band       <= band;
+        held_integrator <= table_write_integrator;
+        drift           <= drift_now;
+      end
+
+      if (ratio_written || state != RUN || !locked)
+        steady_count <= '0;
+      else if (steady_count != 5'(STEADY_CYCLES))
+        steady_count <= steady_count + 5'd1;
+
+      if (ratio_written)
+        ratio_wait <= '0;
+      else if (ratio_wait != 10'(ACQUIRE_LIMIT - 1))
+        ratio_wait <= ratio_wait + 10'd1;
+
       if (!enable) begin
         state            <= IDLE;
         mode             <= NORMAL;
@@ -350,6 +397,7 @@ module sequencer #(
         cal_busy         <= 1'b0;
         research_blocked <= 1'b0;
         base_valid       <= 1'b0;
+        restart_pending  <= 1'b0;
         ratio            <= ratio_target;
         start_trim       <= entry_valid ? entry_trim : trim_preset;
 
@@ -366,16 +414,29 @@ module sequencer #(
         search_band      <= '0;
         have_below       <= 1'b0;
         base_valid       <= 1'b0;
+        restart_pending  <= 1'b0;
         table_clear_all  <= 1'b1;
 
       end else if (!acquiring && standby && state != STANDBY) begin
-        state   <= STANDBY;
-        dco_arm <= 1'b0;
+        // A band restart pending here was found for the ring before standby.
+        // Where the aid has one ready on this edge, its codes are held
+        // instead of the codes of the last lock.
+        state           <= STANDBY;
+        dco_arm         <= 1'b0;
+        restart_pending <= 1'b0;
+        if (state == RUN && aid_seen && band_step_fits) begin
+          held_locked     <= 1'b1;
+          held_band       <= restart_band_wide[5:0];
+          held_integrator <= restart_wanted[19:0];
+          drift           <= drift_wanted;
+        end
 
       end else if (!acquiring && ratio_step
-                   && (state == FIRE || state == SETTLE || state == RUN)) begin
+                   && ((state == FIRE || state == SETTLE || state == RUN) && (ratio_ready || !base_valid)
+                       || state == START && base_valid && !restart_pending)) begin
         // Ratio step: shift the table by the drift while the ring still runs
-        // at the old N, then stop and load the new codes with the next arm
+        // at the old N, then stop and load the new codes with the next arm.
+        // A start after a search of the old N shifts from the search result.
         if (base_valid) begin
           if (shift_due) begin
             table_shift <= 1'b1;
@@ -410,10 +471,10 @@ module sequencer #(
             if (!acquiring && !base_valid) begin
               base_valid      <= 1'b1;
               base_index      <= ratio_target;
-              base_band       <= restart_pending ? restart_band : entry_valid ? entry_band : band_preset;
+              base_band       <= entry_valid ? entry_band : band_preset;
               base_fine       <= filter_preset[19:10];
               held_locked     <= 1'b0;
-              held_band       <= restart_pending ? restart_band : entry_valid ? entry_band : band_preset;
+              held_band       <= entry_valid ? entry_band : band_preset;
               held_integrator <= filter_preset;
               drift           <= '0;
             end
@@ -427,9 +488,8 @@ module sequencer #(
               ratio      <= cal_index;
               start_trim <= trim_preset;
             end else if (restart_pending) begin
-              band       <= restart_band;
-              ratio      <= ratio_target;
-              start_trim <= entry_valid ? entry_trim : trim_preset;
+              // Same N and trim, even where RATIO has been written since
+              band <= restart_band;
             end else if (entry_valid) begin
               band       <= entry_band;
               ratio      <= ratio_target;
@@ -464,19 +524,30 @@ module sequencer #(
               saturate_count <= rail ? saturate_count + 5'd1 : '0;
               cycle_count    <= locked ? '0 : cycle_count + 10'd1;
               if (aid_seen && band_step_fits) begin
-                // Stop, and start again in the band that the aid points to
+                // Stop, and start again in the band that the aid points to.
+                // The restart codes are held from here, because lock may
+                // not return before a standby or a ratio step.
                 restart_band       <= restart_band_wide[5:0];
                 restart_integrator <= restart_wanted[19:0];
                 restart_pending    <= 1'b1;
                 dco_arm            <= 1'b0;
                 state              <= START;
+                held_locked        <= 1'b1;
+                held_band          <= restart_band_wide[5:0];
+                held_integrator    <= restart_wanted[19:0];
+                drift              <= drift_wanted;
               end else if (saturate_count == 5'(SATURATE_CYCLES - 1) && rail_step_fits) begin
-                // Integrator held at a rail: one band the same way
+                // Integrator held at a rail: one band the same way, at the
+                // same frequency and so the same drift
                 restart_band       <= rail_band_wide[5:0];
                 restart_integrator <= rail_integrator;
                 restart_pending    <= 1'b1;
                 dco_arm            <= 1'b0;
                 state              <= START;
+                held_locked        <= 1'b1;
+                held_band          <= rail_band_wide[5:0];
+                held_integrator    <= rail_integrator;
+                drift              <= drift_now;
               end else if ((aid_seen || saturate_count == 5'(SATURATE_CYCLES - 1)
                             || cycle_count == 10'(ACQUIRE_LIMIT - 1)) && !research_blocked) begin
                 // Search this ratio again, upward from the band in use where

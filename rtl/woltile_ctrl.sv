@@ -167,6 +167,19 @@ module woltile_ctrl (
   logic        aid_beyond;
   logic [21:0] aid_wanted;
 
+  // ----------------------------------------------------------------------------
+  // Lock at the pins
+  // ----------------------------------------------------------------------------
+
+  // The loops run on the detector's own lock. The pin and STATUS also need
+  // the ratio in use to equal RATIO, so that lock drops on the edge that
+  // takes a ratio write and never reads high for a ratio the ring is not
+  // running.
+  logic loop_locked;
+  logic window_good;
+
+  assign locked = loop_locked && ratio == ratio_target;
+
   sequencer control (
     .clk                    (clk_ref),
     .rst_n                  (rst_ref_n),
@@ -179,7 +192,8 @@ module woltile_ctrl (
     .band_preset            (band_preset),
     .integrator_preset      ({integer_preset, fraction_preset}),
     .trim_preset            (trim_preset),
-    .locked                 (locked),
+    .locked                 (loop_locked),
+    .window_good            (window_good),
     .gear                   (gear),
     .integrator             (integrator),
     .aid_beyond             (aid_beyond),
@@ -299,7 +313,7 @@ module woltile_ctrl (
     .preset      (start_preset),
     .run         (run),
     .code        (code),
-    .locked      (locked),
+    .locked      (loop_locked),
     .track_shift (track_shift),
     .aid_valid   (aid_valid),
     .aid_up      (aid_up),
@@ -323,7 +337,8 @@ module woltile_ctrl (
     .loss_enable    (loss_enable),
     .lock_threshold (lock_threshold),
     .loss_threshold (loss_threshold),
-    .locked         (locked)
+    .locked         (loop_locked),
+    .window_good    (window_good)
   );
 
   resolution_loop resolution (

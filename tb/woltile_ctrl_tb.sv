@@ -504,6 +504,14 @@ module woltile_ctrl_tb;
     end
   end
 
+  // Cycles with locked high while the ratio in use is not the one in RATIO
+  int ratio_lock_cycles = 0;
+
+  always @(posedge clk_ref) begin
+    #2;
+    if (locked && ratio != harness.dut.control_registers.ratio) ratio_lock_cycles++;
+  end
+
   // Runs until lock or the limit, returns the cycles taken or -1
   task automatic wait_lock(input int from_cycle, input int limit, output int taken);
     while (!locked && cycle < from_cycle + limit) step();
@@ -711,9 +719,10 @@ module woltile_ctrl_tb;
     write_register(ADDR_RATIO, 16'(to_index));
     write_cycle = cycle;
 
-    // The ring runs on at the old N until the new entry has been shifted
-    while (dco_arm && cycle < write_cycle + 20) step();
-    while (harness.model.fire_time <= arm_fall && cycle < write_cycle + 30) step();
+    // The ring runs on at the old N for a whole lock window after the write
+    // and until the new entry has been shifted
+    while (dco_arm && cycle < write_cycle + DVFS_LIMIT) step();
+    while (harness.model.fire_time <= arm_fall && cycle < write_cycle + DVFS_LIMIT) step();
     gap             = (harness.model.fire_time - arm_fall) / REF_PERIOD;
     gears_restarted = gear == 2'd0;
     wait_lock(write_cycle, GEAR_TIMEOUT, taken);
@@ -992,13 +1001,237 @@ module woltile_ctrl_tb;
     dvfs_scaled(to_index, stale, STALE_LIMIT, 1'b0, label, "5 us");
   endtask
 
+
+  // ----------------------------------------------------------------------------
+  // (r) standby or disable on a band-restart edge
+  // ----------------------------------------------------------------------------
+
+  localparam real RESTART_STEP  = -0.05;
+  localparam real FIRE_LIMIT    = 0.15;
+  localparam real SEARCH_STEP   = -0.08;
+  localparam real RECOVER_STEP  = 0.045;
+  localparam int  RECOVER_LOCK  = 800;
+  localparam int  RECOVER_HOLD  = 1000;
+
+  // The sequencer decides a band restart on the next rising edge
+  function automatic bit restart_next();
+    return harness.dut.control.state == harness.dut.control.RUN
+        && harness.dut.control.mode == harness.dut.control.NORMAL
+        && harness.dut.control.aid_seen && harness.dut.control.band_step_fits;
+  endfunction
+
+  // The aid asks for a step beyond the fine range, which the sequencer sees
+  // one edge later
+  function automatic bit restart_coming();
+    return harness.dut.control.state == harness.dut.control.RUN
+        && harness.dut.control.mode == harness.dut.control.NORMAL
+        && harness.dut.aid_beyond;
+  endfunction
+
+  // Settles the loop in tracking at the given ratio with the ring at scale
+  task automatic settle_at(input int index, input real scale);
+    if (harness.model.scale != scale) begin
+      harness.model.scale = scale;
+      step_until          = cycle + STEP_SETTLE;
+    end
+    wait_settled();
+    if (ratio != 3'(index)) begin
+      write_register(ADDR_RATIO, 16'(index));
+      repeat (DVFS_LIMIT) step();
+      wait_settled();
+    end
+    repeat (STEP_SETTLE) step();
+  endtask
+
+  // Positions the bench after a rising edge so that a write made now is taken
+  // on the restart edge shifted by offset (-1, 0 or +1). Returns 0 where no
+  // restart came within the limit.
+  task automatic wait_restart_edge(input int offset, output bit found);
+    int limit;
+    limit = cycle + RECOVER_LOCK;
+    if (offset < 0) while (!restart_coming() && cycle < limit) step();
+    else            while (!restart_next() && cycle < limit) step();
+    found = (offset < 0) ? restart_coming() : restart_next();
+    if (found && offset > 0) step();
+  endtask
+
+  task automatic case_restart_edge(input int offset, input bit disable_loop);
+    int    fire_cycle, taken, written;
+    bit    found, pending_seen;
+    real   base, fire_hz, fire_error;
+    string label;
+
+    label = $sformatf("(r) %s %s the restart edge, then N = 8", disable_loop ? "disable" : "HOLD_LOOP",
+                      (offset < 0) ? "one edge before" : (offset > 0) ? "one edge after" : "on");
+    base = harness.model.scale;
+    settle_at(7, base);
+    harness.model.scale = base * (1.0 + RESTART_STEP);
+    step_until          = cycle + STEP_SETTLE;
+    wait_restart_edge(offset, found);
+    written = cycle + 1;
+    write_register(ADDR_CONTROL, disable_loop ? (RUN_LOOP & ~16'h0001) : HOLD_LOOP);
+    pending_seen = harness.dut.control.restart_pending;
+    repeat (20) step();
+    write_register(ADDR_RATIO, 16'd0);
+    repeat (20) step();
+    write_register(ADDR_CONTROL, RUN_LOOP);
+    wait_fire(fire_cycle);
+    while (!harness.model.running && cycle < fire_cycle + 4) step();
+    fire_hz    = harness.model.ring_hz;
+    fire_error = fire_hz / target_hz(0) - 1.0;
+    wait_lock(fire_cycle, DVFS_LIMIT, taken);
+    $display("      %s: write taken at cycle %0d, restart pending after it %0d, N = 8 fired in band %0d at %+.2f %%, lock %0d cycles (%.1f ns) after the ring fired",
+             label, written, pending_seen, band, 100.0 * fire_error, taken, taken * REF_PERIOD * 1.0e-3);
+    check({label, " restart edge reached"}, found, $sformatf("restart seen %0d", found));
+    check({label, " ring fires within 15 % of N = 8"}, abs_real(fire_error) <= FIRE_LIMIT,
+          $sformatf("first cycle %+.2f %% off, band %0d", 100.0 * fire_error, band));
+    check({label, " lock within 240 cycles"}, taken >= 0 && taken <= DVFS_LIMIT && ratio == 3'd0,
+          $sformatf("locked %0d cycles after the ring fired, ratio %0d", taken, ratio));
+
+    settle_at(7, base);
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // (s) standby during a search
+  // ----------------------------------------------------------------------------
+
+  // The ring steps -8 % at N = 15 and a search starts before the band
+  // restarts have relocked. HOLD_LOOP is written into the search, which runs
+  // to its end; the standby shift must then keep the search result.
+  logic [5:0]  search_band_found;
+  logic [19:0] search_integrator_found;
+
+  always @(posedge clk_ref) begin
+    if (harness.dut.control.table_write && harness.dut.control.mode == harness.dut.control.RESEARCH) begin
+      search_band_found       = harness.dut.control.table_write_band;
+      search_integrator_found = harness.dut.control.table_write_integrator;
+    end
+  end
+
+  int search_length = 0;
+
+  task automatic case_standby_search(input string place, input int into);
+    int    limit, search_start, write_cycle, search_end, fire_cycle, taken, shifted_band;
+    bit    during;
+    logic [19:0] shifted_integrator;
+    real   base;
+    string label;
+
+    label = $sformatf("(s) HOLD_LOOP %s in a search of N = 15", place);
+    base  = harness.model.scale;
+    settle_at(7, base);
+    harness.model.scale = base * (1.0 + SEARCH_STEP);
+    step_until          = cycle + STEP_SETTLE;
+
+    // Force the acquisition time-out once the loop is running unlocked
+    limit = cycle + RECOVER_LOCK;
+    while (!cal_busy && cycle < limit) begin
+      step();
+      if (harness.dut.control.state == harness.dut.control.RUN && !harness.dut.loop_locked
+          && harness.dut.control.mode == harness.dut.control.NORMAL)
+        harness.dut.control.cycle_count = 10'(1023);
+    end
+    search_start = cycle;
+    while (cycle < search_start + into - 1 && cal_busy) step();
+    during      = cal_busy;
+    write_cycle = cycle + 1;
+    write_register(ADDR_CONTROL, HOLD_LOOP);
+    while (cal_busy && cycle < search_start + CAL_TIMEOUT) step();
+    search_end = cycle;
+    if (search_length == 0 || search_end - search_start < search_length)
+      search_length = search_end - search_start;
+
+    // Standby shift done
+    limit = cycle + 100;
+    while (!(harness.dut.control.state == harness.dut.control.STANDBY && !harness.dut.table_busy
+             && !harness.dut.table_shift) && cycle < limit) step();
+    shifted_band       = harness.dut.codes.bands[7];
+    shifted_integrator = harness.dut.codes.integrators[7];
+    repeat (20) step();
+    write_register(ADDR_CONTROL, RUN_LOOP);
+    wait_fire(fire_cycle);
+    wait_lock(fire_cycle, GEAR_TIMEOUT, taken);
+    $display("      %s: search of %0d cycles from cycle %0d, write at cycle %0d, search result band %0d and %.2f loads, entry after standby band %0d and %.2f loads, relock %0d cycles (%.1f ns) after the ring fired",
+             label, search_end - search_start, search_start, write_cycle, search_band_found,
+             real'(search_integrator_found) / 16384.0, shifted_band, real'(shifted_integrator) / 16384.0,
+             taken, taken * REF_PERIOD * 1.0e-3);
+    check({label, " write taken during the search"}, during && write_cycle > search_start,
+          $sformatf("write at cycle %0d, search from %0d to %0d", write_cycle, search_start, search_end));
+    check({label, " entry equals the search result"},
+          shifted_band == search_band_found && shifted_integrator == search_integrator_found,
+          $sformatf("band %0d against %0d, integrator %0d against %0d", shifted_band, search_band_found,
+                    shifted_integrator, search_integrator_found));
+    check({label, " relock within 60 cycles"}, taken >= 0 && taken <= RELOCK_LIMIT,
+          $sformatf("locked %0d cycles after the ring fired", taken));
+
+    settle_at(7, base);
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // (t) ratio write while recovering from a supply step
+  // ----------------------------------------------------------------------------
+
+  // N = 8 tracks, the ring steps by a supply step past its fine range, and
+  // RATIO = 15 is written some cycles later or on a band-restart edge.
+  task automatic case_recover_ratio(input real step_size, input int delay);
+    int    write_cycle, taken, early_lock, false_before, drops;
+    bit    found;
+    real   base, higher;
+    string label, when;
+
+    if (delay > 0) when = $sformatf("%0d cycles after the step", delay);
+    else           when = "on a band-restart edge";
+    label = $sformatf("(t) ring %+.1f %% at N = 8, RATIO = 15 %s", 100.0 * step_size, when);
+    base  = harness.model.scale;
+    settle_at(0, base);
+    false_before = false_lock_cycles;
+    harness.model.scale = base * (1.0 + step_size);
+    step_until          = cycle + STEP_SETTLE;
+    found = 1'b1;
+    if (delay > 0) repeat (delay - 1) step();
+    else           wait_restart_edge(0, found);
+
+    highest_hz  = 0.0;
+    watch_hz    = 1'b1;
+    write_cycle = cycle + 1;
+    write_register(ADDR_RATIO, 16'd7);
+    early_lock = 0;
+    while (!(locked && ratio == 3'd7 && !cal_busy) && cycle < write_cycle + CAL_TIMEOUT) begin
+      step();
+      if (locked && ratio != 3'd7) early_lock++;
+    end
+    taken = (locked && ratio == 3'd7) ? cycle - write_cycle : -1;
+    drops = 0;
+    repeat (RECOVER_HOLD) begin
+      step();
+      if (!locked) drops++;
+    end
+    watch_hz = 1'b0;
+    higher   = 1.02 * target_hz(7);
+    $display("      %s: write taken at cycle %0d, lock %0d cycles (%.1f ns) after it, highest ring frequency %.4f GHz, %0d false-lock cycles",
+             label, write_cycle, taken, taken * REF_PERIOD * 1.0e-3, highest_hz * 1e-9, false_lock_cycles - false_before);
+    if (delay == 0)
+      check({label, " restart edge reached"}, found, $sformatf("restart seen %0d", found));
+    check({label, " lock within 2 us of the write"}, taken >= 0 && taken <= RECOVER_LOCK,
+          $sformatf("locked %0d cycles after the write", taken));
+    check({label, " never above 1.02 x 6.0 GHz"}, highest_hz <= higher,
+          $sformatf("highest %.4f GHz", highest_hz * 1e-9));
+    check({label, " locked low from the write until N = 15 locks"}, early_lock == 0,
+          $sformatf("%0d cycles locked before", early_lock));
+    check({label, " no false lock, lock held"}, false_lock_cycles == false_before && drops == 0,
+          $sformatf("%0d false-lock cycles, %0d unlocked cycles after lock", false_lock_cycles - false_before, drops));
+
+    settle_at(7, base);
+  endtask
+
   // ----------------------------------------------------------------------------
   // Run
   // ----------------------------------------------------------------------------
 
   // A list of case letters in +only= runs just those groups; the cases
   // after (f) continue from its calibrated table.
-  string       only = "abcdefghijklmopq";
+  string       only = "abcdefghijklmopqrst";
+  real         recover_steps [2] = '{RECOVER_STEP, -RECOVER_STEP};
   logic [25:0] groups;
 
   function automatic bit selected(input logic [25:0] letters);
@@ -1053,7 +1286,7 @@ module woltile_ctrl_tb;
         case_stale(0.09,  STALE_LIMIT, "5 us");
       end
     end
-    if (selected(group("o") | group("p") | group("q"))) begin
+    if (selected(group("o") | group("p") | group("q") | group("r") | group("s") | group("t"))) begin
       case_ramp(RAMP_CYCLES);
       if (selected(group("p"))) begin
         case_dvfs_stale(0.06);
@@ -1062,6 +1295,25 @@ module woltile_ctrl_tb;
         case_dvfs_stale(0.09);
       end
       if (selected(group("q"))) case_research();
+      if (selected(group("r"))) begin
+        case_restart_edge(-1, 1'b0);
+        case_restart_edge(0,  1'b0);
+        case_restart_edge(1,  1'b0);
+        case_restart_edge(0,  1'b1);
+      end
+      if (selected(group("s"))) begin
+        case_standby_search("early", 300);
+        case_standby_search("midway", search_length / 2);
+        case_standby_search("late", search_length - 300);
+      end
+      if (selected(group("t"))) begin
+        foreach (recover_steps[index]) begin
+          case_recover_ratio(recover_steps[index], 1);
+          case_recover_ratio(recover_steps[index], 40);
+          case_recover_ratio(recover_steps[index], 120);
+          case_recover_ratio(recover_steps[index], 0);
+        end
+      end
 
       // The midpoint case sizes its table from the nominal ring
       harness.model.scale = 1.0;
@@ -1069,6 +1321,9 @@ module woltile_ctrl_tb;
     if (selected(group("g"))) case_midpoint();
     if (selected(group("h") | group("m"))) case_calibration_fails();
     $display("false_lock_cycles %0d", false_lock_cycles);
+    $display("ratio_lock_cycles %0d", ratio_lock_cycles);
+    check("(n) locked never high for a ratio other than the one in RATIO", ratio_lock_cycles == 0,
+          $sformatf("%0d cycles over every case", ratio_lock_cycles));
     check("(n) no cycle locked on a ring more than 0.25 % off", false_lock_cycles == 0,
           $sformatf("%0d false-lock cycles over every case", false_lock_cycles));
     $display("%0d passed, %0d failed", passed, failed);
