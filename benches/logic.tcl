@@ -46,5 +46,6 @@ foreach name [dict get $result failures] {
 puts [format "failures = %d" [dict get $result failed]]
 puts [format "reset_unknown_outputs = %d" [dict get $result reset_unknown]]
 puts [format "false_lock_cycles = %d" [dict get $result false_lock]]
+puts [format "ratio_lock_cycles = %d" [dict get $result ratio_lock]]
 puts [format "cases = %d" [expr {[dict get $result passed] + [dict get $result failed]}]]
 puts [format "cpu_s = %.1f" [expr {[spice::cpu_seconds] - $start_cpu}]]

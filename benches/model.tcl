@@ -697,6 +697,7 @@ foreach name {frequency_step step_slow2 step_fast2} {
     }
 }
 puts [format "false_lock_cycles = %d" [model::false_lock_cycles $records $step_events]]
+puts [format "ratio_lock_cycles = %d" [model::ratio_lock_cycles $records]]
 
 # ------------------------------------------------------------------------------
 # Cost

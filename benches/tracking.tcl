@@ -473,6 +473,7 @@ puts [format "relock_dvfs_locked = %d" $relock_locked]
 puts [format "relock_dvfs_losses = %d" $relock_lost]
 puts [format "relock_dvfs_gear_falls = %d" $relock_falls]
 puts [format "relock_dvfs_false_lock_cycles = %d" $relock_false]
+puts [format "relock_dvfs_ratio_lock_cycles = %d" [model::ratio_lock_cycles $records]]
 puts [format "relock_dvfs_cycles = %d" [expr {$last_cycle - [dict get $records actions [lsearch -exact $relock_names white_end]]}]]
 
 puts [format "sigma_dt_budget_ps = %.3f" [dict get $sizes sigma_dt_ps]]

@@ -140,7 +140,7 @@ ratio           out        3      clk_ref          divider ratio, N − 8
 tres            out        7      clk_ref          Tres code
 dco_arm         out        1      clk_ref          ring arm
 start_trim      out        3      clk_ref          start delay trim
-locked          out        1      clk_ref          lock detector output
+locked          out        1      clk_ref          lock held at the N in RATIO (section 4.4)
 gear            out        2      clk_ref          loop filter gear
 code            out        3      clk_ref (fall)   signed TDC code (−3, −1, +1, +3)
 fine_word       out        20     clk_ref          fine code, 6 integer and 14 fraction bits
@@ -268,16 +268,22 @@ and the ring fires on the next one.
 Setting CONTROL.standby stops the ring low and drops lock. The code table
 and the Tres code are kept. Before the ring stops, the table follows the
 drift of the active N (below). Clearing standby starts the loop again from
-the entry of the N in RATIO. A standby set during a calibration takes effect
-when the calibration ends.
+the entry of the N in RATIO. A standby set during a calibration or a band
+search takes effect when it ends. A band restart that was decided but not yet
+started is dropped at standby and when the loop is disabled, so that the next
+start always comes from the entry of the N in RATIO.
 
 The sequencer keeps the codes that the active N started from after its entry
 was last shifted, and the drift of the codes last held in lock from them, in
 sixteenths of a fine load. A fine load is about the same fraction of
 frequency at every N, and a band counts as about 180 / N loads of the active
 N. Band restarts and band searches of the active N replace its entry but not
-its start codes, so the drift survives them. At standby and at a DVFS step
-the entry of the active N takes the codes last held in lock, the drift is
+its start codes, so the drift survives them. The held codes and the drift
+follow the codes last held in lock, and also the codes of each band restart
+and of each search result of the active N, because lock may not return
+before the next standby. A standby taken on the edge where the frequency aid
+has a band restart ready holds that restart's codes. At standby and at a DVFS
+step the entry of the active N takes the held codes, the drift is
 added to every other valid entry, and each entry is brought back inside 16
 to 48 fine loads one band a cycle with its own band step, the entry of the
 new N first. A write of new codes to an entry voids its shift.
@@ -285,14 +291,33 @@ new N first. A write of new codes to an entry voids its shift.
 4.4 DVFS step
 -------------
 
-A write to RATIO that changes N while the loop runs first shifts the code
-table by the drift (section 4.3) with the ring still running at the old N,
-which takes about four cycles. dco_arm then falls, rises one cycle later with
-the band, integrator, start trim and ratio of the new N, and the ring fires
-on the following edge. The
-output is therefore held low for two reference periods less the stop delay
-of the ring, and never runs above the new frequency. The gears restart from
-gear 0.
+A write to RATIO that changes N is taken once the loop at the old N has held
+lock for 16 cycles after the write and the codes of those 16 cycles meet the
+lock rules (at least two sign changes, a sum within LOCK_THRESHOLD and one
+feedback edge in every cycle). The code table is then shifted by the drift
+(section 4.3) with the ring still running at the old N, which takes about
+four cycles. dco_arm then falls, rises one cycle later with the band,
+integrator, start trim and ratio of the new N, and the ring fires on the
+following edge. The output is therefore held low for two reference periods
+less the stop delay of the ring. The gears restart from gear 0.
+
+The wait keeps the table from being shifted by a drift that no longer holds.
+A supply step just before the write moves the ring past its fine range, and
+the drift of the last lock would then fire the new N several percent off (a
+4.5 % step at N = 8 would put N = 15 at 6.27 GHz). Such a step shows up
+within the 16 cycles as a run of one-sided codes or a slip, and the ratio
+step then waits until the band restarts have brought the old N back to lock.
+A DVFS step in lock therefore takes 16 cycles (40 ns) longer than the shift
+and restart alone, and a write during a recovery waits for the relock, which
+took up to 146 cycles (365 ns) from the write to lock at N = 15 in the logic
+bench's ±4.5 % cases. A loop that does not lock again within 1024 cycles of
+the write takes the step regardless.
+
+The locked pin and STATUS.locked read high only while the ratio in use
+equals RATIO, so lock falls on the edge that takes a write that changes N and
+stays low until the new N has locked. Software can write RATIO and poll
+locked, and the first high read belongs to the new N. A write of the N
+already in use changes nothing.
 
 4.5 Loss of lock and relock
 ---------------------------

@@ -475,3 +475,115 @@ or run that covers it.
      - ``make cpu-table`` adds up the ``cpu_s`` that each bench and fault of a
        sign-off run printed, compares each row and the total with the budget,
        and fails on a missing figure or an unlisted total over 12,000 s.
+
+5. Review of the frequency-verified lock and the CPU budget
+===========================================================
+
+The design with lock by feedback-edge count, relock from drifted codes,
+ride-through and the CPU budget was read again, with sequencing cases run on
+a copy of the logic bench, and a clean-clone run timed alone and pinned to
+two cores. The changes to the plan that followed were reviewed once more.
+The review numbers its findings on from the earlier ones, and the table
+below keeps those numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run
+   * - 15
+     - HOLD_LOOP taken on the edge on which the frequency aid decides a band
+       restart left the restart pending through standby, and RATIO = 8
+       written in standby woke N = 8 in the old band (6.045 GHz against
+       3.2 GHz), first lock after 1025 ns.
+     - product fault
+     - Fixed. Standby entry and disable drop a pending restart, and a
+       restart relaunches the N it was found for even where RATIO has been
+       written since. A standby taken on an edge where the aid has a restart
+       ready holds that restart's codes (failure note 1.44).
+     - Logic bench cases (r): HOLD_LOOP one edge before, on and one edge
+       after the restart edge, and disable on it, each followed by RATIO = 8
+       in standby and a wake, with the ring 5 % slow. Each must fire within
+       15 % of 3.2 GHz and lock within 240 cycles.
+   * - 16
+     - ``locked`` stayed high 7 to 9 cycles after a RATIO write while the
+       ring still ran at the old N, so a "write RATIO, poll locked"
+       handshake returned at once.
+     - interface fault
+     - Fixed. The pin and STATUS.locked read high only while the ratio in
+       use equals RATIO, so lock falls on the write edge; the loops run on
+       the detector's own lock.
+     - ``ratio_lock_cycles``, the cycles with ``locked`` high and the ratio
+       in use unequal to RATIO, over every case of the logic bench (check
+       (n)) and over the whole run of the model bench at each corner (row
+       ``ratio_lock``), both 0.
+   * - 17
+     - HOLD_LOOP written during a re-search of N = 15 after a −8 % step let
+       the search finish, and the standby shift then wrote the pre-search
+       codes back (−8.0 %), so the relock took 425 ns.
+     - misses relock for that sequence
+     - Fixed. A search of the active N sets the held codes and the drift
+       from its result (failure note 1.44).
+     - Logic bench cases (s): the write early, midway and late in the
+       search; the entry after the standby shift must equal the search
+       result and the relock come within 60 cycles of the ring firing.
+   * - 18
+     - The jitter estimate lies 0.96 dB beyond the long-channel bound of a
+       ring, while the kit's devices are noisier than that theory at full
+       gate drive, so noise is missing from the estimate.
+     - margin of the jitter row; noise sizes of tracking
+     - Not fixed yet (pending ``ring_fom_bound``).
+     - The jitter bench's ``ring_fom_margin_db`` (row ``ring_fom_bound``).
+   * - 19
+     - The step half of model agreement passed a model with 30 % too much
+       DCO gain (19.1 %), and its start half scored 5.7 to 8.6 % for every
+       wrong model.
+     - measurement fault
+     - Not fixed yet (pending ``review4_agreement``).
+     - None yet.
+   * - 20
+     - The planted model fault read the transistor runs that the spec phase
+       left in ``build/reused_runs``.
+     - rule of the project
+     - Not fixed yet (pending ``review4_reused_runs``).
+     - None yet.
+   * - 21
+     - The CPU budget closes only through a reused run, and the logic
+       synthesises to 11,142 generic cells, three times a PLL controller.
+     - blocks CI on a two-core machine; area and power
+     - Not fixed yet (pending ``cpu_budget_total``, ``flow_cpu``,
+       ``review4_logic_size``).
+     - ``make cpu-table`` on the CI run.
+   * - 22
+     - A second transistor step in gear 2 would lengthen the transistor run
+       from 51 to 104 to 147 cycles, which the CPU budget cannot carry.
+     - CPU budget
+     - No second step is added; the transistor run stays at 51 cycles.
+     - The loop bench's transistor cycle count.
+   * - 23
+     - A model step matched to the transistor run by pattern meets the step
+       with other integrator and gear counters, and the agreement figure
+       then depends on chance (2.4 to 83 % for gains within 3 %).
+     - measurement fault
+     - Not fixed yet (pending ``review4_agreement``).
+     - None yet.
+   * - 24
+     - A RATIO write while N = 8 recovered from a 4.5 % supply step shifted
+       the table by the drift of the last lock, so N = 15 fired 4.5 % fast
+       and ran 33 cycles above 6.12 GHz; written on the cycle after the step,
+       ``locked`` read high for N = 15 at once.
+     - misses dvfs_overshoot on silicon
+     - Fixed. A ratio step waits until the loop has held lock for a whole
+       16-cycle window after the write that meets the lock rules, and band
+       restarts set the held codes and the drift (failure note 1.44,
+       datasheet section 4.4).
+     - Logic bench cases (t): the ring +4.5 % and −4.5 % at N = 8 and
+       RATIO = 15 written 1, 40 and 120 cycles after the step and on a
+       band-restart edge. Each prints its lock time and highest ring
+       frequency, and must stay below 1.02 × 6.0 GHz, keep ``locked`` low
+       from the write until N = 15 locks, show no false-lock cycle and lock
+       within 2 µs of the write.

@@ -573,6 +573,38 @@ step_error_pct and cpu_s, and make cpu-table stopped on it. The bench's log
 and the decks are no longer kept, a stored run that holds a bench log fails,
 and a test writes both while a run goes on.
 
+1.44 Ratio and standby writes on sequencing edges
+--------------------------------------------------
+
+Four races of the sequencer were shown on the logic bench's phase model. A
+standby or disable taken on the edge that decided a band restart kept the
+restart pending, and the next start then fired the N in RATIO in the old N's
+band. A RATIO write left ``locked`` high for 7 to 9 cycles while the ring
+still ran at the old N. A standby written during a re-search let the standby
+shift write the pre-search codes back over the search result, because the
+held codes and the drift followed only the codes held in lock. A RATIO write
+while the loop recovered from a supply step shifted the table by the drift
+of the last lock and fired the new N as far off as the step.
+
+Standby entry and disable now drop a pending restart, and a restart keeps
+its own N and trim. The held codes and the drift also follow every band
+restart and every search result of the active N, and a standby taken on the
+edge where the aid has a restart ready holds that restart's codes. The pin
+and STATUS.locked need the ratio in use to equal RATIO. A ratio step waits
+for 16 locked cycles after the write whose codes meet the lock rules.
+
+Two faults of the first form of the fix were found by the new cases of the
+logic bench. The readiness of the ratio step was taken from the counters as
+they stood before the write edge, so a write in a long lock was taken on
+that edge and the run with the ring 4.5 % fast put N = 15 at 6.29 GHz. The
+write edge is now never ready. With HOLD_LOOP one edge before the restart
+edge, the standby shift still used the drift of the last lock, and N = 8
+fired 4.96 % slow and did not lock within 240 cycles in the full bench (232
+cycles when the cases ran alone). That standby now holds the aid's restart
+codes, and N = 8 fires 0.29 % slow and locks in 40 cycles. A standby written
+before the aid has decided a restart still shifts by the last lock's drift,
+which the stale-entry relock then corrects.
+
 
 2. Phase model
 ==============

@@ -38,8 +38,9 @@
 // The log (+log+PATH) gets one line a reference cycle, written on the falling
 // edge after rising edge CYCLE:
 //   c CYCLE EDGE_PS CODE FLAG BAND FINE_WORD RATIO TRES TRIM ARM RUN LOCKED
-//     GEAR CAL_BUSY CAL_FAIL SLOT
-// CODE and FLAG are the TDC decisions held from rising edge CYCLE. Every
+//     GEAR CAL_BUSY CAL_FAIL SLOT RATIO_SET
+// CODE and FLAG are the TDC decisions held from rising edge CYCLE. RATIO is
+// the ratio in use and RATIO_SET the value of the RATIO register. Every
 // script line adds "a LINE CYCLE ADDRESS VALUE" when it acts, CYCLE being
 // the rising edge that takes it (for WAIT, the edge from which the next
 // count runs), and a read adds "r LINE CYCLE ADDRESS DATA".
@@ -380,10 +381,10 @@ module woltile_model (
         end
       end
 
-      $fwrite(log_file, "c %0d %0.1f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
+      $fwrite(log_file, "c %0d %0.1f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
               cycle, edge_ps, 2 * (int'(tdc_lo) + int'(tdc_mid) + int'(tdc_hi)) - 3, tdc_flag,
               band, fine_word, ratio, tres, start_trim, dco_arm, run, locked, gear,
-              cal_busy, cal_fail, slot_value);
+              cal_busy, cal_fail, slot_value, ctrl.ratio_target);
       if (noise_enabled)
         $fwrite(log_file, "n %0d %0d %0d %0d\n", cycle, step_ended, input_ended, offset_ended);
     end

@@ -21,14 +21,14 @@ proc read_case {name} {
 test log-clean {a clean log reads no failure} -body {
     set result [read_case logic_clean.log]
     list [dict get $result passed] [dict get $result failed] [dict get $result reset_unknown] \
-        [dict get $result false_lock] [dict get $result failures]
-} -result {3 0 0 0 {}}
+        [dict get $result false_lock] [dict get $result ratio_lock] [dict get $result failures]
+} -result {3 0 0 0 0 {}}
 
 test log-failures {failed checks are counted and named in order} -body {
     set result [read_case logic_two_failures.log]
     list [dict get $result passed] [dict get $result failed] [dict get $result reset_unknown] \
-        [dict get $result false_lock] [dict get $result failures]
-} -result {2 2 3 12 {{(d) known outputs after reset release} {(c) frequency offset +0.03125 LSB lock held in tracking}}}
+        [dict get $result false_lock] [dict get $result ratio_lock] [dict get $result failures]
+} -result {2 2 3 12 5 {{(d) known outputs after reset release} {(c) frequency offset +0.03125 LSB lock held in tracking}}}
 
 # ------------------------------------------------------------------------------
 # Broken logs
@@ -49,6 +49,10 @@ test log-no-reset {a log without the reset line fails} -body {
 test log-no-false-lock {a log without the false-lock line fails} -body {
     read_case logic_no_false_lock.log
 } -returnCodes error -match glob -result {*no false_lock_cycles line}
+
+test log-no-ratio-lock {a log without the ratio-lock line fails} -body {
+    read_case logic_no_ratio_lock.log
+} -returnCodes error -match glob -result {*no ratio_lock_cycles line}
 
 test log-missing {a missing log fails} -body {
     read_case no_such.log

@@ -219,6 +219,45 @@ test false-lock-garbled-step {a step cycle that is not an integer fails} -body {
 } -returnCodes error -match glob -result {step cycle 'early' is not an integer}
 
 # ------------------------------------------------------------------------------
+# Lock for another ratio
+# ------------------------------------------------------------------------------
+
+# Ten cycles at N = 15 with RATIO written to 8 at cycle 4 and the ring stopped
+# and started at N = 8 from cycle 7
+proc ratio_records {locked} {
+    return [dict create cycle {1 2 3 4 5 6 7 8 9 10} locked $locked \
+        ratio {7 7 7 7 7 7 0 0 0 0} ratio_set {7 7 7 0 0 0 0 0 0 0}]
+}
+
+test ratio-lock-known {only locked cycles whose ratio differs from RATIO count} -body {
+    list [model::ratio_lock_cycles [ratio_records {1 1 1 1 1 0 0 1 1 1}]] \
+         [model::ratio_lock_cycles [ratio_records {1 1 1 0 0 0 0 1 1 1}]]
+} -result {2 0}
+
+test ratio-lock-order {the register and the ratio in use are compared both ways} -body {
+    set records [ratio_records {1 1 1 1 1 1 1 1 1 1}]
+    set swapped [dict create cycle [dict get $records cycle] locked [dict get $records locked] \
+        ratio [dict get $records ratio_set] ratio_set [dict get $records ratio]]
+    list [model::ratio_lock_cycles $records] [model::ratio_lock_cycles $swapped]
+} -result {3 3}
+
+test ratio-lock-from-log {the register column of the cycle log} -body {
+    model::ratio_lock_cycles [model::read_log [file join $cases model_log.cycles]]
+} -result 0
+
+test ratio-lock-missing {records without the register column fail} -body {
+    model::ratio_lock_cycles [dict remove [ratio_records {1 1 1 1 1 1 1 1 1 1}] ratio_set]
+} -returnCodes error -match glob -result {records hold no ratio_set}
+
+test ratio-lock-short {a column shorter than the cycles fails} -body {
+    model::ratio_lock_cycles [ratio_records {1 1 1 1 1}]
+} -returnCodes error -match glob -result {records: locked holds 5 values for 10 cycles}
+
+test ratio-lock-garbled {a value that is not an integer fails} -body {
+    model::ratio_lock_cycles [ratio_records {1 1 1 x 1 1 1 1 1 1}]
+} -returnCodes error -match glob -result {records hold 'x' where an integer belongs}
+
+# ------------------------------------------------------------------------------
 # Noise sizes and plusargs
 # ------------------------------------------------------------------------------
 

@@ -4,10 +4,10 @@
 
 namespace eval logic {}
 
-# Returns a dict of passed, failed, failures (check names), reset_unknown
-# and false_lock. A log without its closing count line, its reset line or its
-# false-lock line, or whose FAIL lines disagree with the count, is an error
-# and never a clean bench.
+# Returns a dict of passed, failed, failures (check names), reset_unknown,
+# false_lock and ratio_lock. A log without its closing count line, its reset
+# line, its false-lock or its ratio-lock line, or whose FAIL lines disagree
+# with the count, is an error and never a clean bench.
 proc logic::read_log {path} {
     set handle [open $path r]
     set text [read $handle]
@@ -22,6 +22,9 @@ proc logic::read_log {path} {
     if {![regexp -line {^false_lock_cycles (\d+)$} $text -> false_lock]} {
         error "logic bench log $path has no false_lock_cycles line"
     }
+    if {![regexp -line {^ratio_lock_cycles (\d+)$} $text -> ratio_lock]} {
+        error "logic bench log $path has no ratio_lock_cycles line"
+    }
 
     set failures {}
     foreach line [split $text \n] {
@@ -33,5 +36,5 @@ proc logic::read_log {path} {
         error "logic bench log $path counts $failed failures but prints [llength $failures] FAIL lines"
     }
     return [dict create passed $passed failed $failed failures $failures reset_unknown $reset_unknown \
-        false_lock $false_lock]
+        false_lock $false_lock ratio_lock $ratio_lock]
 }

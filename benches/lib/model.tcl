@@ -38,7 +38,7 @@ namespace eval model {
     for {set bit 15} {$bit >= 0} {incr bit -1} { lappend outputs noise_step$bit }
     for {set bit 15} {$bit >= 0} {incr bit -1} { lappend outputs noise_input$bit }
 
-    variable columns {cycle edge_ps code flag band fine_word ratio tres trim arm run locked gear cal_busy cal_fail slot}
+    variable columns {cycle edge_ps code flag band fine_word ratio tres trim arm run locked gear cal_busy cal_fail slot ratio_set}
 }
 
 # ------------------------------------------------------------------------------
@@ -461,7 +461,7 @@ proc model::read_log {path} {
         set words [regexp -all -inline {\S+} $line]
         set kind [lindex $words 0]
         set values [lrange $words 1 end]
-        if {![dict exists {c 16 a 4 r 4 w 5 n 4} $kind] || [llength $values] != [dict get {c 16 a 4 r 4 w 5 n 4} $kind]} {
+        if {![dict exists {c 17 a 4 r 4 w 5 n 4} $kind] || [llength $values] != [dict get {c 17 a 4 r 4 w 5 n 4} $kind]} {
             close $handle
             error "cycle log line $number is garbled: '$line'"
         }
@@ -813,6 +813,34 @@ proc model::false_lock_cycles {records steps {limit 0.0025} {settle 256} {latenc
         set last_lap $lap
     }
     return $false
+}
+
+# Cycles with locked high while the ratio in use differs from the value of
+# the RATIO register
+proc model::ratio_lock_cycles {records} {
+    foreach column {cycle locked ratio ratio_set} {
+        if {![dict exists $records $column]} {
+            error "records hold no $column"
+        }
+    }
+    set count [llength [dict get $records cycle]]
+    foreach column {locked ratio ratio_set} {
+        if {[llength [dict get $records $column]] != $count} {
+            error "records: $column holds [llength [dict get $records $column]] values for $count cycles"
+        }
+    }
+    set cycles 0
+    foreach locked [dict get $records locked] ratio [dict get $records ratio] set [dict get $records ratio_set] {
+        foreach value [list $locked $ratio $set] {
+            if {![string is integer -strict $value]} {
+                error "records hold '$value' where an integer belongs"
+            }
+        }
+        if {$locked && $ratio != $set} {
+            incr cycles
+        }
+    }
+    return $cycles
 }
 
 # One dict a tracking window of a noise run: end (closing edge), counted,

@@ -497,24 +497,33 @@ rises after a rising clk_ref edge and the ring fires on the next one.
 started from after its entry was last shifted, and the drift of the codes
 last held in lock from them, in sixteenths of a fine load, with a band worth
 about 180 / N loads of the active N. Band restarts and band searches of that
-N replace its entry but not its start codes, so the drift survives them. At
-standby and at a DVFS step the active entry takes the codes last held in
-lock, the drift is added to every other valid entry, and each entry is
+N replace its entry but not its start codes, so the drift survives them. The
+held codes and the drift follow the codes held in lock and also the codes of
+every band restart and search result of that N. At standby and at a DVFS
+step the active entry takes the held codes, the drift is added to every other valid entry, and each entry is
 brought back inside 16 to 48 loads one band a cycle with its own band step,
 the new N's entry first.
 
 **Standby and relock.** Setting CONTROL.standby shifts the table by the
 drift, then stops the ring low and drops lock, while the code table and the
 Tres code are kept. Clearing it starts the loop again from the entry of the
-N in RATIO. A standby set during a calibration takes effect when the
-calibration ends.
+N in RATIO. A standby set during a calibration or a band search takes effect
+when it ends. A band restart that was decided but not started is dropped at
+standby and at disable.
 
-**DVFS step.** A write to RATIO that changes N while the loop runs shifts the
-table by the drift with the ring still at the old N, which takes about four
-cycles, and then lowers dco_arm. dco_arm rises again one cycle later with the
+**DVFS step.** A write to RATIO that changes N is taken once the loop at the
+old N has held lock for 16 cycles after the write and those cycles meet the
+lock rules, so that a supply step just before the write cannot fire the new N
+from a stale drift; a loop that does not lock again within 1024 cycles takes
+the step regardless. The step shifts the table by the drift with the ring
+still at the old N, which takes about four cycles, and then lowers dco_arm. dco_arm rises again one cycle later with the
 band, integrator, start trim and ratio of the new N, and the ring fires on
 the following edge, so the output is held low for two reference periods less
 the stop delay of the ring. The gears restart from gear 0.
+
+**Lock at the pins.** The locked pin and STATUS.locked read high only while
+the ratio in use equals RATIO, so lock falls on the edge that takes a write
+that changes N, and the first high read after it belongs to the new N.
 
 **Lock and loss of lock.** Lock needs two sign changes and a code sum within
 LOCK_THRESHOLD over 16 cycles, and one feedback edge in every one of those
@@ -583,6 +592,22 @@ The run is the logic bench of the clean-clone run of `.ci/run` on commit
 b2dcf90. The stale relock cases restart the ring from an entry that the
 case has made stale by scaling the model ring, and put the scale back in
 standby afterwards. The DVFS cases scale the ring while it is stopped.
+
+The sequencing cases (r) to (t) run standby, disable and RATIO writes on
+edges where the sequencer is busy. Their figures, from a run of the logic
+bench (`vvp` of `make test-rtl`) on commit bc29412, are given in the
+following table; in that run DVFS 15 → 8 and 8 → 15 locked 43 cycles
+(107.5 ns) after the write, the 16-cycle wait of the ratio step included,
+177 checks passed, no cycle was locked for a ratio other than RATIO, and the
+bench took 284.7 CPU s.
+
+| case | result |
+|---|---|
+| ring 5 % slow at N = 15, HOLD_LOOP one edge before, on and one edge after the band-restart edge, RATIO = 8 in standby | N = 8 fires 0.29, 0.23 and 0.23 % slow and locks 40, 31 and 28 cycles after the ring fires |
+| the same with disable on the restart edge | N = 8 fires 5.01 % slow (the table is not shifted at disable) and locks after 193 cycles |
+| ring −8 % at N = 15, HOLD_LOOP early, midway and late in a forced re-search | entry after standby equal to the search result, relock 20 cycles after the ring fires in each |
+| ring +4.5 % at N = 8, RATIO = 15 written 1, 40 and 120 cycles after the step and on a band-restart edge | lock 137, 97, 43 and 87 cycles after the write, highest 6.0225 GHz |
+| ring −4.5 % at N = 8, the same writes | lock 146, 109, 57 and 87 cycles after the write, highest 6.0125 GHz |
 
 The gear sweep (`make gear-sweep`) starts the loop at every N from 8 to 15
 with the fine step at 0.09 and 0.14 % a load, Tres at code 127 of 14 and
