@@ -70,7 +70,7 @@ set CALIBRATING  0xB
 # Segment lengths in reference cycles. A held segment gives 5 us (2000
 # cycles) past the last gear shift, which comes about 200 cycles after a
 # start.
-set tour_cycles    12
+set tour_cycles    60
 set run_cycles     600
 set standby_cycles 40
 set relock_cycles  600
@@ -136,7 +136,8 @@ step status        1  $model::op_read $STATUS
 
 # A short DVFS step to each N starts the ring from its entry, which shows
 # the whole entry (the register holds only its integer part) and its first
-# time error.
+# time error. A ratio step waits for 16 locked cycles after its write, so
+# each N is held long enough to lock before the next write.
 for {set index 0} {$index < 8} {incr index} {
     step tour$index  $tour_cycles     $RATIO $index
 }

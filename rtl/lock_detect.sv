@@ -37,6 +37,8 @@ module lock_detect (
   logic [1:0]             code_index;
   logic [3:0][6:0]        lock_sum_by_code;
   logic [3:0]             lock_found_by_code;
+  logic                   sum_found;
+  logic [3:0]             sum_found_by_code;
 
   // Codes -3, -1, +1 and +3
   assign code_index        = {~code[2], code[1]};
@@ -59,13 +61,13 @@ module lock_detect (
     assign two_changes = |(changes & (changes - 15'd1));
 
     assign lock_sum_by_code[index]   = sum;
-    assign lock_found_by_code[index] = filled_next == 5'(LOCK_WINDOW)
-                                    && two_changes
-                                    && {1'b0, magnitude} <= lock_threshold;
+    assign sum_found_by_code[index]  = filled_next == 5'(LOCK_WINDOW) && {1'b0, magnitude} <= lock_threshold;
+    assign lock_found_by_code[index] = sum_found_by_code[index] && two_changes;
   end
 
   assign lock_sum_next = lock_sum_by_code[code_index];
   assign lock_found    = lock_found_by_code[code_index];
+  assign sum_found     = sum_found_by_code[code_index];
 
   // ----------------------------------------------------------------------------
   // Feedback edge count
@@ -79,11 +81,15 @@ module lock_detect (
   logic [4:0] clean_count;
   logic       clean;
   logic [1:0] lock_found_late;
+  logic [1:0] sum_found_late;
 
   assign clean = clean_count == 5'(CLEAN_CYCLES);
 
-  // The lock rules met by the window that ends now, whatever locked reads
-  assign window_good = lock_found_late[1] && clean && fb_single;
+  // A quiet window: a code sum within the threshold and one fb edge in every
+  // cycle. A supply step past the fine range gives a run of outer codes or a
+  // slip within it. Sign changes are not asked for, because a loop still
+  // settling after a relock can hold one inner code for many cycles.
+  assign window_good = sum_found_late[1] && clean && fb_single;
 
   // ----------------------------------------------------------------------------
   // Loss window
@@ -138,6 +144,7 @@ module lock_detect (
       loss_sum        <= '0;
       clean_count     <= '0;
       lock_found_late <= '0;
+      sum_found_late  <= '0;
     end else if (!run) begin
       history         <= '0;
       lock_sum        <= '0;
@@ -148,8 +155,10 @@ module lock_detect (
       loss_sum        <= '0;
       clean_count     <= '0;
       lock_found_late <= '0;
+      sum_found_late  <= '0;
     end else begin
       lock_found_late <= {lock_found_late[0], lock_found};
+      sum_found_late  <= {sum_found_late[0], sum_found};
 
       if (!fb_single)
         clean_count <= '0;
@@ -167,6 +176,7 @@ module lock_detect (
         filled          <= '0;
         clean_count     <= '0;
         lock_found_late <= '0;
+        sum_found_late  <= '0;
       end
 
       if (!locked) begin

@@ -146,10 +146,11 @@ module sequencer #(
 
   // The table is shifted by the drift of the codes held in lock, so a ratio
   // step waits until the loop has stayed locked for a whole code window after
-  // the write and that window still meets the lock rules. A supply step just
-  // before the write shows up in that window as a run of one-sided codes or a
-  // slip, and the step then waits for the relock at the old N. A loop that
-  // never locks again takes the step after the acquisition limit.
+  // the write, with the code sum of that window within the lock threshold. A
+  // supply step just before the write shows up in that window as a run of
+  // outer codes or a slip, and the step then waits for the relock at the old
+  // N. A loop that never locks again takes the step after the acquisition
+  // limit.
   localparam int STEADY_CYCLES = 16;
 
   logic [4:0] steady_count;
