@@ -292,9 +292,10 @@ new N first. A write of new codes to an entry voids its shift.
 -------------
 
 A write to RATIO that changes N is taken once the loop at the old N has held
-lock for 16 cycles after the write and the codes of those 16 cycles meet the
-lock rules (at least two sign changes, a sum within LOCK_THRESHOLD and one
-feedback edge in every cycle). The code table is then shifted by the drift
+lock for 16 cycles after the write, with a code sum over those 16 cycles
+within LOCK_THRESHOLD and one feedback edge in every cycle. Sign changes are
+not asked for, because a loop still settling after a relock can hold one
+inner code for many cycles. The code table is then shifted by the drift
 (section 4.3) with the ring still running at the old N, which takes about
 four cycles. dco_arm then falls, rises one cycle later with the band,
 integrator, start trim and ratio of the new N, and the ring fires on the
@@ -305,13 +306,15 @@ The wait keeps the table from being shifted by a drift that no longer holds.
 A supply step just before the write moves the ring past its fine range, and
 the drift of the last lock would then fire the new N several percent off (a
 4.5 % step at N = 8 would put N = 15 at 6.27 GHz). Such a step shows up
-within the 16 cycles as a run of one-sided codes or a slip, and the ratio
+within the 16 cycles as a run of outer codes or a slip, and the ratio
 step then waits until the band restarts have brought the old N back to lock.
 A DVFS step in lock therefore takes 16 cycles (40 ns) longer than the shift
-and restart alone, and a write during a recovery waits for the relock, which
-took up to 146 cycles (365 ns) from the write to lock at N = 15 in the logic
-bench's ±4.5 % cases. A loop that does not lock again within 1024 cycles of
-the write takes the step regardless.
+and restart alone: 107.5 ns from the write to lock in both directions
+between N = 15 and 8 in the model bench at tt (``signoff sim`` at commit
+689e6a2), against 65 ns in the CI run of e4b60f2. A write during a recovery waits for the
+relock, which took up to 144 cycles (360 ns) from the write to lock at
+N = 15 in the logic bench's ±4.5 % cases. A loop that does not lock again
+within 1024 cycles of the write takes the step regardless.
 
 The locked pin and STATUS.locked read high only while the ratio in use
 equals RATIO, so lock falls on the edge that takes a write that changes N and

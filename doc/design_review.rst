@@ -578,7 +578,8 @@ below keeps those numbers.
        ``locked`` read high for N = 15 at once.
      - misses dvfs_overshoot on silicon
      - Fixed. A ratio step waits until the loop has held lock for a whole
-       16-cycle window after the write that meets the lock rules, and band
+       16-cycle window after the write with its code sum within the lock
+       threshold and no slip, and band
        restarts set the held codes and the drift (failure note 1.44,
        datasheet section 4.4).
      - Logic bench cases (t): the ring +4.5 % and −4.5 % at N = 8 and

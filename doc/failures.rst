@@ -591,7 +591,8 @@ its own N and trim. The held codes and the drift also follow every band
 restart and every search result of the active N, and a standby taken on the
 edge where the aid has a restart ready holds that restart's codes. The pin
 and STATUS.locked need the ratio in use to equal RATIO. A ratio step waits
-for 16 locked cycles after the write whose codes meet the lock rules.
+for 16 locked cycles after the write whose code sum stays within the lock
+threshold.
 
 Two faults of the first form of the fix were found by the new cases of the
 logic bench. The readiness of the ratio step was taken from the counters as
@@ -601,9 +602,20 @@ write edge is now never ready. With HOLD_LOOP one edge before the restart
 edge, the standby shift still used the drift of the last lock, and N = 8
 fired 4.96 % slow and did not lock within 240 cycles in the full bench (232
 cycles when the cases ran alone). That standby now holds the aid's restart
-codes, and N = 8 fires 0.29 % slow and locks in 40 cycles. A standby written
+codes, and N = 8 fires 0.29 % slow and locks in 40 cycles (logic bench at commit bc29412). A standby written
 before the aid has decided a restart still shifts by the last lock's drift,
 which the stale-entry relock then corrects.
+
+The first form also asked the 16 cycles for two sign changes, as the lock
+rule does. In the model bench at tt the DVFS step with the ring 3 % slower
+then waited 110 cycles after its write, while the loop at N = 15, still
+settling from its relock, held code −1, and locked 747.5 ns after the write
+(``signoff sim`` at commit e1461be; 500 ns in the CI run of e4b60f2). The
+ratio step now asks only for the code sum and one feedback edge a cycle, and
+the same case locked in 582.5 ns (commit 689e6a2). The model
+bench's tour of every N, one RATIO write every 12 cycles, was never taken
+with the wait, so its entry figures were missing; the tour now holds each N
+for 60 cycles.
 
 
 2. Phase model

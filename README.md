@@ -512,8 +512,8 @@ when it ends. A band restart that was decided but not started is dropped at
 standby and at disable.
 
 **DVFS step.** A write to RATIO that changes N is taken once the loop at the
-old N has held lock for 16 cycles after the write and those cycles meet the
-lock rules, so that a supply step just before the write cannot fire the new N
+old N has held lock for 16 cycles after the write with a code sum within
+LOCK_THRESHOLD and no slip over them, so that a supply step just before the write cannot fire the new N
 from a stale drift; a loop that does not lock again within 1024 cycles takes
 the step regardless. The step shifts the table by the drift with the ring
 still at the old N, which takes about four cycles, and then lowers dco_arm. dco_arm rises again one cycle later with the
@@ -595,19 +595,19 @@ standby afterwards. The DVFS cases scale the ring while it is stopped.
 
 The sequencing cases (r) to (t) run standby, disable and RATIO writes on
 edges where the sequencer is busy. Their figures, from a run of the logic
-bench (`vvp` of `make test-rtl`) on commit bc29412, are given in the
-following table; in that run DVFS 15 → 8 and 8 → 15 locked 43 cycles
+bench (`vvp` of `make test-rtl`) on commit 689e6a2, are given in the
+following table. In that run DVFS 15 → 8 and 8 → 15 locked 43 cycles
 (107.5 ns) after the write, the 16-cycle wait of the ratio step included,
 177 checks passed, no cycle was locked for a ratio other than RATIO, and the
-bench took 284.7 CPU s.
+bench took 250.4 CPU s beside one model bench.
 
 | case | result |
 |---|---|
-| ring 5 % slow at N = 15, HOLD_LOOP one edge before, on and one edge after the band-restart edge, RATIO = 8 in standby | N = 8 fires 0.29, 0.23 and 0.23 % slow and locks 40, 31 and 28 cycles after the ring fires |
-| the same with disable on the restart edge | N = 8 fires 5.01 % slow (the table is not shifted at disable) and locks after 193 cycles |
+| ring 5 % slow at N = 15, HOLD_LOOP one edge before, on and one edge after the band-restart edge, RATIO = 8 in standby | N = 8 fires 0.32, 0.25 and 0.23 % slow and locks 36, 32 and 30 cycles after the ring fires |
+| the same with disable on the restart edge | N = 8 fires 4.90 % slow (the table is not shifted at disable) and locks after 202 cycles |
 | ring −8 % at N = 15, HOLD_LOOP early, midway and late in a forced re-search | entry after standby equal to the search result, relock 20 cycles after the ring fires in each |
-| ring +4.5 % at N = 8, RATIO = 15 written 1, 40 and 120 cycles after the step and on a band-restart edge | lock 137, 97, 43 and 87 cycles after the write, highest 6.0225 GHz |
-| ring −4.5 % at N = 8, the same writes | lock 146, 109, 57 and 87 cycles after the write, highest 6.0125 GHz |
+| ring +4.5 % at N = 8, RATIO = 15 written 1, 40 and 120 cycles after the step and on a band-restart edge | lock 143, 101, 43 and 83 cycles after the write, highest 6.0225 GHz |
+| ring −4.5 % at N = 8, the same writes | lock 144, 104, 51 and 87 cycles after the write, highest 6.0175 GHz |
 
 The gear sweep (`make gear-sweep`) starts the loop at every N from 8 to 15
 with the fine step at 0.09 and 0.14 % a load, Tres at code 127 of 14 and
