@@ -600,7 +600,7 @@ they stood before the write edge, so a write in a long lock was taken on
 that edge and the run with the ring 4.5 % fast put N = 15 at 6.29 GHz. The
 write edge is now never ready. With HOLD_LOOP one edge before the restart
 edge, the standby shift still used the drift of the last lock, and N = 8
-fired 4.96 % slow and did not lock within 240 cycles in the full bench (232
+fired 4.96 % slow and did not lock within 240 cycles in the full bench, in runs of the logic bench before commit bc29412 (232
 cycles when the cases ran alone). That standby now holds the aid's restart
 codes, and N = 8 fires 0.29 % slow and locks in 40 cycles (logic bench at commit bc29412). A standby written
 before the aid has decided a restart still shifts by the last lock's drift,

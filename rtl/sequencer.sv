@@ -263,13 +263,13 @@ module sequencer #(
   assign band_moved = $signed({1'b0, band}) - $signed({1'b0, base_band});
   assign band_worth = 16'(band_moved) * $signed({7'd0, band_loads[8:0]});
   assign drift_now  = $signed(16'(integrator[19:10])) - $signed(16'(base_fine)) - band_worth;
+  assign hold       = state == RUN && !acquiring && locked && base_valid;
 
   // A band restart keeps the frequency that the aid wants, so its codes carry
   // the drift of that wanted integrator in the band in use.
   logic signed [15:0] drift_wanted;
 
   assign drift_wanted = $signed({{4{wanted[21]}}, wanted[21:10]}) - $signed(16'(base_fine)) - band_worth;
-  assign hold       = state == RUN && !acquiring && locked && base_valid;
 
   // A shift waits for the last one to finish, because its drift is taken from
   // a new base.
