@@ -330,8 +330,9 @@ or run that covers it.
        that has not come within 1024 cycles starts a search (failure note
        1.32).
      - Logic bench cases (k) stale by ±3, ±6 and ±9 %, and
-       ``false_lock_cycles`` over every case of the logic bench and of the
-       model bench at each corner, which must read 0.
+       ``false_lock_cycles`` over every case of the logic bench (check (n))
+       and of the model bench at each corner (row ``false_lock``), which
+       must read 0.
    * - B2
      - The flag arbiter moves -5.0 to +6.9 ps over 32 seeds against a Tres
        near 0.8 ps, so Tres misses 1.5·σΔt on most mismatched dies.
