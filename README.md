@@ -81,7 +81,11 @@ listed in the following table.
 
 The project's own rows restart_cycle (dco bench) and dvfs_ring_ratio (model
 bench) are met in the same run, and with the frequency aid of section 3.2
-every stale case of the logic bench relocks within 410 ns (section 3.3).
+every stale case of the logic bench relocks within 410 ns (section 3.3). The
+project's own rows false_lock and ratio_lock (model bench, cycles locked on a
+ring more than 0.25 % off and cycles locked for a ratio other than RATIO)
+read 0 at tt in `signoff sim` on commit 689e6a2, and their other corners are
+first judged in CI.
 
 ### 2.2 Transistor loop
 
