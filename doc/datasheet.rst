@@ -304,17 +304,18 @@ less the stop delay of the ring. The gears restart from gear 0.
 
 The wait keeps the table from being shifted by a drift that no longer holds.
 A supply step just before the write moves the ring past its fine range, and
-the drift of the last lock would then fire the new N several percent off (a
-4.5 % step at N = 8 would put N = 15 at 6.27 GHz). Such a step shows up
-within the 16 cycles as a run of outer codes or a slip, and the ratio
-step then waits until the band restarts have brought the old N back to lock.
-A DVFS step in lock therefore takes 16 cycles (40 ns) longer than the shift
-and restart alone: 107.5 ns from the write to lock in both directions
+the drift of the last lock would then fire the new N as far off as the step,
+above 1.02 times its frequency for a 4.5 % step toward N = 15. Such a step
+shows up within the 16 cycles as a run of outer codes or a slip, and the
+ratio step then waits until the band restarts have brought the old N back to
+lock. A DVFS step in lock therefore takes 16 cycles (40 ns) longer than the
+shift and restart alone: 107.5 ns from the write to lock in both directions
 between N = 15 and 8 in the model bench at tt (``signoff sim`` at commit
-689e6a2), against 65 ns in the CI run of e4b60f2. A write during a recovery waits for the
-relock, which took up to 144 cycles (360 ns) from the write to lock at
-N = 15 in the logic bench's ±4.5 % cases. A loop that does not lock again
-within 1024 cycles of the write takes the step regardless.
+689e6a2), against 65 ns in the CI run of e4b60f2. A write during a recovery
+waits for the relock, which took up to 144 cycles (360 ns) from the write to
+lock at N = 15 in the logic bench's ±4.5 % cases (commit 689e6a2). A loop
+that does not lock again within 1024 cycles of the write takes the step
+regardless.
 
 The locked pin and STATUS.locked read high only while the ratio in use
 equals RATIO, so lock falls on the edge that takes a write that changes N and
