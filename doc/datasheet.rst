@@ -367,7 +367,9 @@ the blocks at the same corner, in the model bench of the clean-clone CI run
 of e4b60f2. The model bench injects no noise. A relock case scales the
 ring while it is stopped, against the entries that the table has shifted to
 follow it, and a DVFS case scales it during the stop of the step. Its
-figures without a row are given in the following table.
+figures without a row are given in the following table. They come before
+the quiet window of the ratio step (section 4.4), which adds at least 16
+cycles to each DVFS figure.
 
 =========================================================================  ================================  ================================  ================================
 figure (model)                                                             tt                                ss                                ff                              
