@@ -11,7 +11,7 @@ RTL      := $(wildcard rtl/*.sv)
 BEHAV_VA := $(wildcard model/behavioural/*.va)
 export TMPDIR := /tmp
 
-.PHONY: all build test flow routed-plot results-table cpu-table test-tcl test-rtl test-py budget noise-sizes phase-noise-plot jitter-check gear-sweep loop loop-behavioural loops loops-table model tracking benches signoff clean \
+.PHONY: all build test flow routed-plot results-table cpu-table test-tcl test-rtl test-py budget noise-sizes phase-noise-plot jitter-check gear-sweep loop loop-behavioural agreement-records loops loops-table model tracking benches signoff clean \
         wire-study wire-study-table crossings crossings-table
 
 all: build
@@ -90,6 +90,23 @@ tracking: build
 # The same loop on the behavioural DCO, TDC and divider
 loop-behavioural: build
 	$(SIGNOFF) sim $(CONFIG) loop_behavioural --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Recorded transistor loops of the agreement tests, outside CI
+# ------------------------------------------------------------------------------
+# Three loop bench runs at tt whose start trims aim at first time errors of
+# 65, 80 and 95 ps, about 13 CPU minutes each, meant for make -j. Each run's
+# record goes to tests/cases with a header naming its command and commit.
+AGREEMENT_AIMS := 65 80 95
+
+agreement-records: $(AGREEMENT_AIMS:%=agreement_%)
+
+$(AGREEMENT_AIMS:%=agreement_%): agreement_%: build
+	mkdir -p $(BUILD)/agreement
+	WOLTILE_LOOP_START_PS=$* $(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(BUILD)/agreement/$* \
+	    > $(BUILD)/agreement/$*.out 2>&1
+	tclsh tests/record_loop.tcl $(BUILD)/agreement/$*/spec/loop/tt/loop_record.tcl tests/cases/loop_record_$*.tcl \
+	    "WOLTILE_LOOP_START_PS=$* signoff sim signoff/woltile.toml loop --corner tt"
 
 # ------------------------------------------------------------------------------
 # Loop at N = 8 and 11, outside CI

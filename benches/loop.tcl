@@ -44,12 +44,6 @@ set half   [expr {$vdd / 2.0}]
 set period [expr {1.0 / $loop::reference_hz}]
 set start_cpu [spice::cpu_seconds]
 
-# The transistor runs (preset, Tres search and closed loop) are kept under
-# build/reused_runs and taken from there when every input of ngspice is the
-# same, as in the copy of the planted model fault, which changes only the
-# model. The model runs are never reused.
-set spice::reuse_dir [file join $root build reused_runs]
-
 # d_cosim loads the logic from the folder that ngspice runs in
 cd $dir
 exec iverilog -g2012 -o woltile_cosim.vvp -s woltile_cosim \
@@ -99,8 +93,10 @@ set step_row [expr {$cycles + 2}]
 set total    [expr {$step_row + $step_cycles - 1}]
 set writes   [loop::register_writes [exec vvp {*}[loop::logic_arguments $preset $ratio]]]
 set arm      [expr {$writes + $loop::arm_after_writes}]
-set stop     [expr {$loop::first_edge + $arm * $loop::setup_period + ($total + 2) * $period + $loop::stop_margin}]
+set stop     [loop::stop_time $arm $total $step]
 set edges    [loop::reference_edges $loop::first_edge $arm $stop [list [expr {$step_row + 1}] $step]]
+loop::check_edges $edges $stop $arm $total
+file delete -force [file join $dir $loop::state_trace]
 spice::run_tried $corner loop [loop::steps] \
     [loop::closed_deck $corner $root $behavioural $preset $ratio $stop $edges] [loop::behavioural_blocks $root $behavioural]
 set loop_cpu [expr {[spice::cpu_seconds] - $start_cpu - $preset_cpu - $bound_cpu}]
@@ -203,14 +199,11 @@ puts [format "cycles = %d" [llength $records]]
 # thresholds of the code in use, moved to the centre that the loop's own
 # decisions give from the first sign change to the step. start_ps and
 # divider_ps are only placeholders, because first_error_ps replaces them.
-set dts {}
-set codes {}
-set steps {}
-foreach row $trace {
-    lappend dts [lindex $row 1]
-    lappend codes [lindex $row 2]
-    lappend steps [lrange $row 0 1]
-}
+# The record holds all that the comparison reads, and the agreement tests
+# run the same comparison on recorded copies of it.
+set dts   [lmap row $trace {lindex $row 1}]
+set codes [lmap row $trace {lindex $row 2}]
+set steps [lmap row $trace {lrange $row 0 1}]
 set change [measure::first_sign_change [lrange $dts 0 [expr {$cycles - 1}]]]
 lassign [loop::loop_centre [lrange $dts $change [expr {$cycles - 1}]] [lrange $codes $change [expr {$cycles - 1}]]] \
     centre below above
@@ -232,12 +225,12 @@ set params [dict create \
     start_ps       [lrepeat 8 0.0] \
     divider_ps     0.0 \
     first_error_ps [expr {$first_error * 1e12}]]
-set handle [open [file join $dir model_params.tcl] w]
-puts $handle [list set preset $preset]
-puts $handle [list set params $params]
-close $handle
 
-set response [loop::model_response $corner $root $params $preset $ratio $dts $codes $cycles $step_row $step_cycles $step]
+set states [loop::read_state_trace [file join $dir $loop::state_trace] $total]
+set record [loop::record $preset $params $ratio $cycles $step_row $step_cycles $step $trace $states]
+loop::write_record [file join $dir loop_record.tcl] $record
+
+set response [loop::model_response $corner $root $record]
 set handle [open [file join $dir model_trace.csv] w]
 puts $handle "t_ref_ns,dt_ps,code,dt_stepped_ps,code_stepped"
 foreach row [dict get $response free] stepped [dict get $response stepped] {
@@ -260,12 +253,13 @@ puts [format "quarter_time_model_ns = %.3f" [expr {$quarter_model * 1e9}]]
 puts [format "tdc_centre_search_ps = %.2f" [dict get $thresholds mid]]
 puts [format "tdc_centre_loop_ps = %.2f" [expr {$centre * 1e12}]]
 puts [format "tdc_centre_loop_bracket_ps = %.2f" [expr {($above - $below) * 1e12}]]
-puts [format "start_sign_change_cycle = %d" [dict get $response start_change]]
-puts [format "start_trace_error_pct = %.2f" $start_error]
+puts [format "trace_code_mismatches = %d" [dict get $record code_mismatches]]
+puts [format "start_crossing_cycle = %d" [dict get $response start_crossing]]
+puts [format "start_approach_error_pct = %.2f" $start_error]
 puts [format "lock_step_ps = %.2f" [expr {$step * 1e12}]]
 puts [format "lock_step_cycle = %d" $step_row]
-puts [format "lock_step_model_cycle = %d" [dict get $response model_step_row]]
-puts [format "lock_step_state_ps = %.2f" [expr {[dict get $response state] * 1e12}]]
+puts [format "lock_step_gear = %d" [dict get $response step_gear]]
+puts [format "lock_step_realign_ps = %.2f" [expr {[dict get $response realign] * 1e12}]]
 puts [format "lock_step_rms_error_pct = %.2f" [expr {100.0 * [dict get $response step_rms]}]]
 puts [format "lock_step_peak_error_pct = %.2f" $step_error]
 puts [format "lock_step_quarter_ns = %.3f" [expr {[dict get $response step_quarter] * 1e9}]]
@@ -278,7 +272,7 @@ puts [format "preset_cpu_s = %.1f" $preset_cpu]
 puts [format "loop_cpu_s = %.1f" $loop_cpu]
 puts [format "max_step_ps = %.2f" [expr {$loop::max_step * 1e12}]]
 puts [format "loop_retries = %d" [llength [glob -nocomplain -directory $dir loop.stopped_*ps.log]]]
-puts [format "reused_runs = %d" $spice::reused_count]
+puts [format "transistor_cycles = %d" $total]
 puts [format "fire_ns = %.3f" [expr {$fire * 1e9}]]
 puts [format "cpu_s = %.1f" [expr {[spice::cpu_seconds] - $start_cpu}]]
 puts [format "cpu_per_cycle_s = %.2f" [expr {$loop_cpu * $period / ($stop - $loop::first_edge)}]]

@@ -57,7 +57,12 @@ module phase_dco(freq, ratio, start, shift, run, count, err, wrapped, fb);
 
         // Clipped sine, rising through mid level at whole cycles
         // fb is held low while the phase is pulled back, so the reset sends
-        // no burst of edges to the logic.
-        V(fb) <+ (V(count) > 0.5 && gate > 0.999) * (0.5 + 0.5 * min(max(4.0 * sin(2.0 * `M_PI * V(phase)), -1.0), 1.0));
+        // no burst of edges to the logic. A started ring's phase lies just
+        // past a whole cycle, where the sine is high, so fb is also held low
+        // until the phase has passed 0.75 of its first cycle, where the sine
+        // is low: the divider gives no edge at the firing edge, as the
+        // transistor divider gives none.
+        V(fb) <+ (V(count) > 0.5 && gate > 0.999 && V(phase) > 0.75)
+                 * (0.5 + 0.5 * min(max(4.0 * sin(2.0 * `M_PI * V(phase)), -1.0), 1.0));
     end
 endmodule

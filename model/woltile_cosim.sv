@@ -25,6 +25,15 @@
 //           pin 85..86   gear[1] gear[0]
 //           pin 87..89   code_lo code_mid code_hi     (captured code)
 //
+// With +trace+PATH the wrapper writes one line a reference cycle, on the
+// falling edge after rising edge EDGE (edges counted from reset release):
+//   s EDGE ARM LO MID HI FLAG INTEGRATOR FINE_WORD GEAR GEAR_COUNT LOCKED
+// ARM is dco_arm after that edge, LO to FLAG the TDC decisions of that edge,
+// which the logic captures on this falling edge, and the rest the loop
+// filter's state after the edge's update. The ring fires on the edge after
+// the first line with ARM high. The loop bench starts the model's step run
+// from these lines.
+//
 // Presets come from plusargs in sim_args. The first argument must carry the
 // .vvp suffix, because ivlng opens the file by that exact name:
 //   sim_args=["woltile_cosim.vvp" "+ratio=7" "+band=40" "+integ=32.5"]
@@ -201,6 +210,38 @@ module woltile_cosim (
     end else begin
       reg_write <= 1'b0;
     end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Trace
+  // ----------------------------------------------------------------------------
+
+  int    trace_file;
+  int    edge_count;
+  string trace_path;
+
+  initial begin
+    trace_file = 0;
+    edge_count = 0;
+    if ($value$plusargs("trace+%s", trace_path)) begin
+      trace_file = $fopen(trace_path, "w");
+      if (trace_file == 0)
+        $fatal(1, "woltile_cosim: cannot open trace %s", trace_path);
+    end
+  end
+
+  always @(posedge clk_ref) begin
+    if (rst_n)
+      edge_count <= edge_count + 1;
+  end
+
+  always @(negedge clk_ref) begin
+    if (rst_n && trace_file != 0)
+      $fwrite(trace_file, "s %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", edge_count, dco_arm,
+              tdc_lo, tdc_mid, tdc_hi, tdc_flag, ctrl.filter.integrator, ctrl.fine_word, gear,
+              ctrl.filter.gear_count, locked);
+    if (rst_n && trace_file != 0)
+      $fflush(trace_file);
   end
 
 endmodule

@@ -53,6 +53,15 @@
 // with its fraction bit before the update. The window holds the decisions
 // of edges CYCLE - 2000 to CYCLE - 1.
 //
+// With +replay+PATH, a file of lines "LO MID HI FLAG", the logic takes the
+// TDC decisions of the first comparisons after the ring fires from the file,
+// line k for the comparison one reference edge k after the firing edge, and
+// the model's own decisions after the last line. The loop bench replays a
+// transistor run's decisions this way, so that the logic meets a step in the
+// transistor run's state. A replay run adds to each cycle line
+//   s CYCLE INTEGRATOR GEAR_COUNT
+// with the loop filter's state after rising edge CYCLE.
+//
 // Noise (+noise+on and the plusargs of phase_noise) is drawn on each rising
 // clk_ref edge as two signed 16-bit words in fs, the DCO time error step of
 // the next cycle and the TDC input noise for the next decision, and reaches
@@ -85,11 +94,23 @@ module woltile_model (
 
   wire clk_ref  = pins_in[6];
   wire clk_fb   = pins_in[5];
-  wire tdc_lo   = pins_in[4];
-  wire tdc_mid  = pins_in[3];
-  wire tdc_hi   = pins_in[2];
-  wire tdc_flag = pins_in[1];
   wire rst_n    = pins_in[0];
+
+  // Decisions of the model's comparators, or of the replay file while it
+  // lasts
+  localparam int REPLAY_LINES = 256;
+
+  logic [3:0] replay_bits [1:REPLAY_LINES];
+  int         replay_count;
+  int         compared;
+  logic       replaying;
+
+  assign replaying = compared >= 1 && compared <= replay_count;
+
+  wire tdc_lo   = replaying ? replay_bits[compared][3] : pins_in[4];
+  wire tdc_mid  = replaying ? replay_bits[compared][2] : pins_in[3];
+  wire tdc_hi   = replaying ? replay_bits[compared][1] : pins_in[2];
+  wire tdc_flag = replaying ? replay_bits[compared][0] : pins_in[1];
 
   // ----------------------------------------------------------------------------
   // Logic
@@ -174,6 +195,12 @@ module woltile_model (
     else        fired <= dco_arm;
   end
 
+  // Comparisons since the firing edge: k from edge k after it
+  always @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n)     compared <= 0;
+    else if (fired) compared <= compared + 1;
+  end
+
   // ----------------------------------------------------------------------------
   // Outputs
   // ----------------------------------------------------------------------------
@@ -215,11 +242,12 @@ module woltile_model (
   int    log_file;
   string script_path;
   string log_path;
+  string replay_path;
 
   // A bad script raises done at once, so the run stops with its error line
   // in the log and does not run on to its stop time.
   initial begin : read_script
-    int handle, fields, delay, address, value;
+    int handle, fields, delay, address, value, lo, mid, hi, flag;
 
     line_count   = 0;
     script_error = 1'b0;
@@ -246,6 +274,29 @@ module woltile_model (
     end
     if (handle != 0)
       $fclose(handle);
+
+    replay_count = 0;
+    if ($value$plusargs("replay+%s", replay_path)) begin
+      handle = $fopen(replay_path, "r");
+      if (handle == 0) begin
+        $display("ERROR: woltile_model: cannot open replay file %s", replay_path);
+        script_error = 1'b1;
+      end
+      while (handle != 0 && !$feof(handle) && !script_error) begin
+        fields = $fscanf(handle, "%d %d %d %d\n", lo, mid, hi, flag);
+        if (fields == 4 && replay_count < REPLAY_LINES && (lo == 0 || lo == 1) && (mid == 0 || mid == 1)
+            && (hi == 0 || hi == 1) && (flag == 0 || flag == 1)) begin
+          replay_count++;
+          replay_bits[replay_count] = {lo[0], mid[0], hi[0], flag[0]};
+        end else if (fields != -1) begin
+          $display("ERROR: woltile_model: replay line %0d of %s is not a valid line", replay_count + 1, replay_path);
+          script_error = 1'b1;
+        end
+      end
+      if (handle != 0)
+        $fclose(handle);
+      $display("woltile_model: %0d replayed decisions from %s", replay_count, replay_path);
+    end
 
     log_file = $fopen(log_path, "w");
     if (log_file == 0) begin
@@ -387,6 +438,8 @@ module woltile_model (
               cal_busy, cal_fail, slot_value, ctrl.ratio_target);
       if (noise_enabled)
         $fwrite(log_file, "n %0d %0d %0d %0d\n", cycle, step_ended, input_ended, offset_ended);
+      if (replay_count > 0)
+        $fwrite(log_file, "s %0d %0d %0d\n", cycle, ctrl.filter.integrator, ctrl.filter.gear_count);
     end
   end
 

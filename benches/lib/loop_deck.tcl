@@ -19,6 +19,18 @@ namespace eval loop {
         set max_step [expr {$max_step * 1e-12}]
     }
 
+    # First time error that the start trim aims at. WOLTILE_LOOP_START_PS
+    # sets another aim (60 to 100 ps), as the recorded loop runs of the
+    # agreement tests do.
+    variable start_aim 80e-12
+    if {[info exists ::env(WOLTILE_LOOP_START_PS)]} {
+        set start_aim $::env(WOLTILE_LOOP_START_PS)
+        if {![string is double -strict $start_aim] || $start_aim < 60 || $start_aim > 100} {
+            error "WOLTILE_LOOP_START_PS must be 60 to 100, not '$start_aim'"
+        }
+        set start_aim [expr {$start_aim * 1e-12}]
+    }
+
     # Steps of a retry after "timestep too small". At ff a 0.8 retry of the
     # closed loop stopped again 37.5 ns in, after a quarter of its run, and
     # only 0.6 ran through, so the first retry goes there.
@@ -347,7 +359,8 @@ proc loop::start_error {run} {
 
 # Band whose mid fine code lies nearest the target, the fine code with its
 # fraction from the measured fine gain, and the start trim whose first time
-# error lies nearest 80 ps in size. One run measures bands 32, 48 and 16,
+# error lies nearest the aim (loop::start_aim) in size. One run measures
+# bands 32, 48 and 16,
 # the last over twice the window because it can run at about half the
 # target. Each further run measures the pair of bands around the estimate
 # at fine codes 32 and 16, until two neighbouring bands bracket the target.
@@ -403,8 +416,9 @@ proc loop::choose_preset {corner root behavioural ratio target} {
     set fine [expr {16 + ($f16 - $target) / $gain}]
     set fine [expr {min(max($fine, 4.0), 59.0)}]
 
-    # Start trim from the first time error at both trim ends. The run at
-    # trim 7 stops after three edges of the ring.
+    # Start trim from the first time error at both trim ends, the one whose
+    # error lies nearest the aim in size. The run at trim 7 stops after three
+    # edges of the ring.
     dict set codes fine [expr {int(round($fine))}]
     dict set codes trim 0
     set run0 [loop::open_run $corner $root $behavioural $codes]
@@ -415,7 +429,7 @@ proc loop::choose_preset {corner root behavioural ratio target} {
     set trim 0
     for {set code 1} {$code <= 7} {incr code} {
         set dt [expr {$dt0 + ($dt7 - $dt0) * $code / 7.0}]
-        if {abs(abs($dt) - 80e-12) < abs(abs($dt0 + ($dt7 - $dt0) * $trim / 7.0) - 80e-12)} {
+        if {abs(abs($dt) - $loop::start_aim) < abs(abs($dt0 + ($dt7 - $dt0) * $trim / 7.0) - $loop::start_aim)} {
             set trim $code
         }
     }
@@ -550,6 +564,10 @@ namespace eval loop {
     # writes (edges counted from 0), and the ring fires on the next edge.
     variable arm_after_writes 3
     variable stop_margin      0.1e-9
+
+    # The logic's state trace in the run folder (woltile_cosim.sv), whose
+    # name is lower case because ngspice lowercases sim_args
+    variable state_trace      loop_state.trace
     variable xspice_trtol     7
 }
 
@@ -602,12 +620,98 @@ proc loop::reference_edges {first arm stop {step {}}} {
     return $edges
 }
 
+# Stop time of a closed run whose ring fires on the edge after arm and that
+# needs rows comparisons after it, with a phase step of step seconds on the
+# later edges: two periods past the last row, the step where it delays
+# edges, and the margin
+proc loop::stop_time {arm rows step} {
+    set period [expr {1.0 / $loop::reference_hz}]
+    foreach {what value} [list "arm edge" $arm rows $rows] {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "$what '$value' is not a positive count"
+        }
+    }
+    if {![string is double -strict $step] || abs($step) >= $period / 4} {
+        error "phase step '$step' is not a number under a quarter period"
+    }
+    return [expr {$loop::first_edge + $arm * $loop::setup_period + ($rows + 2) * $period
+                  + max($step, 0.0) + $loop::stop_margin}]
+}
+
+# Refuses a run whose reference edges up to the stop time do not close its
+# rows: the arm edge, the firing edge, rows comparisons and the edge after
+# the last
+proc loop::check_edges {edges stop arm rows} {
+    set needed [expr {$arm + $rows + 3}]
+    set inside 0
+    foreach edge $edges {
+        if {$edge <= $stop} {
+            incr inside
+        }
+    }
+    if {$inside < $needed} {
+        error "$inside reference edges up to the stop at $stop s, $needed needed: the run is refused"
+    }
+}
+
+# The logic's state trace of a closed run (woltile_cosim.sv): one
+# {lo mid hi flag integrator fine_word gear gear_count locked} a comparison
+# from the first after the firing edge, for rows comparisons. The bits are
+# the TDC decisions of that comparison, and the rest the loop filter's state
+# after the edge that compares, before the logic has acted on the decision.
+proc loop::read_state_trace {path rows} {
+    if {![file exists $path]} {
+        error "no state trace $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    set fire  ""
+    set last  ""
+    set result {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 12 || [lindex $words 0] ne "s"} {
+            error "state trace line $number is garbled: '$line'"
+        }
+        foreach word [lrange $words 1 end] {
+            if {![string is integer -strict $word] || $word < 0} {
+                error "state trace line $number holds a value that is not a count: '$line'"
+            }
+        }
+        lassign [lrange $words 1 end] edge arm lo mid hi flag integrator fine_word gear gear_count locked
+        if {$last ne "" && $edge != $last + 1} {
+            error "state trace line $number is edge $edge after edge $last"
+        }
+        set last $edge
+        foreach bit [list $arm $lo $mid $hi $flag $locked] {
+            if {$bit > 1} {
+                error "state trace line $number holds a bit that is not 0 or 1: '$line'"
+            }
+        }
+        if {$fire eq "" && $arm} {
+            set fire [expr {$edge + 1}]
+        } elseif {$fire ne "" && $edge > $fire && [llength $result] < $rows} {
+            lappend result [list $lo $mid $hi $flag $integrator $fine_word $gear $gear_count $locked]
+        }
+    }
+    if {$fire eq ""} {
+        error "the state trace $path never arms the ring"
+    }
+    if {[llength $result] < $rows} {
+        error "the state trace $path holds [llength $result] comparisons after the firing edge, $rows needed"
+    }
+    return $result
+}
+
 # Logic outputs that drive the top netlist, each through 1 kOhm with 15 ps
 # edges as a cell output would; the others only feed probes.
 proc loop::logic {corner preset ratio} {
     set vdd  [dict get $corner vdd]
     set half [expr {$vdd / 2.0}]
-    set arguments [loop::logic_arguments $preset $ratio]
+    set arguments [list {*}[loop::logic_arguments $preset $ratio] "+trace+$loop::state_trace"]
     set quoted [join [lmap word $arguments {string cat \" $word \"}] " "]
 
     set lines [list \
@@ -685,65 +789,224 @@ proc loop::loop_centre {dts codes} {
     return [list [expr {($below + $above) / 2.0}] $below $above]
 }
 
+# ------------------------------------------------------------------------------
+# Record of a closed run for the model comparison
+# ------------------------------------------------------------------------------
+
 namespace eval loop {
-    # The model's step goes to the cycle within this many of the transistor
-    # step at which the model's free run best matches the transistor's last
-    # two time errors and the one the step cycle would have had without the
-    # step, so that both loops meet the step from the same state. Only
-    # cycles whose last two codes equal the transistor's are taken where
-    # there are any, because those codes set the fine code that meets the
-    # step, and a time error within a fraction of a ps of the centre can be
-    # read either way.
-    variable align_cycles 6
+    # columns of a record row: the bench's trace (reference edge after the
+    # firing edge, time error, code and fine loads read from the waveforms)
+    # and the logic's state trace
+    variable record_columns {t_ref_s dt_s code fine lo mid hi flag integrator fine_word gear gear_count locked}
+    variable record_keys    {preset params ratio cycles step_row step_cycles step_s rows}
 }
 
-# Runs the model from the transistor run's preset and compares. dts holds
-# the transistor time errors from cycle 1, whose cycle step_row is the first
-# after a reference step of step seconds. The start is compared from the
-# first sign change to cycle cycles, by the rms difference over the start
-# error, because the two limit cycles drift apart in phase over that many
-# cycles. The step response is compared from the second cycle after the
-# step, the first that the loop has acted on, to the last of the
-# step_cycles, by the largest difference over the step.
-proc loop::model_response {corner root params preset ratio dts codes cycles step_row step_cycles step} {
-    variable align_cycles
-    set period [expr {1.0 / $loop::reference_hz}]
-    set last   [expr {$step_row + $step_cycles - 1}]
-    if {[llength $dts] < $last || $cycles >= $step_row || $step_cycles < 4} {
-        error "[llength $dts] transistor cycles, with the step at $step_row after $cycles, do not cover $last"
+# Record of a closed run: the model's preset and parameters, the cycle
+# counts, the reference step and one row a comparison. code_mismatches counts
+# the rows whose code read from the waveforms differs from the decisions that
+# the logic took.
+proc loop::record {preset params ratio cycles step_row step_cycles step trace states} {
+    if {[llength $trace] != [llength $states]} {
+        error "[llength $trace] trace rows against [llength $states] state rows"
     }
+    set rows {}
+    set mismatches 0
+    foreach row $trace state $states {
+        if {[llength $row] != 4 || [llength $state] != 9} {
+            error "a trace row needs 4 values and a state row 9: '$row', '$state'"
+        }
+        lassign $state lo mid hi
+        if {[lindex $row 2] != 2 * ($lo + $mid + $hi) - 3} {
+            incr mismatches
+        }
+        lappend rows [list {*}$row {*}$state]
+    }
+    set record [dict create preset $preset params $params ratio $ratio cycles $cycles \
+        step_row $step_row step_cycles $step_cycles step_s $step rows $rows]
+    loop::check_record $record
+    dict set record code_mismatches $mismatches
+    return $record
+}
 
-    # free run, for the start and the choice of the step cycle
-    set free [model::run_preset $corner $root $params $preset $ratio [expr {$last + $align_cycles}]]
-    set free_dts [lmap row $free {lindex $row 1}]
-    set change [measure::first_sign_change [lrange $dts 0 [expr {$cycles - 1}]]]
-    set start_error [measure::rms_difference \
-        [lrange $dts $change [expr {$cycles - 1}]] [lrange $free_dts $change [expr {$cycles - 1}]] \
-        [expr {abs([lindex $dts 0])}]]
-
-    # step run
-    set at [expr {$step_row - 1}]
-    set candidates {}
-    set matching {}
-    set before [lrange $codes [expr {$at - 2}] [expr {$at - 1}]]
-    for {set index [expr {$at - $align_cycles}]} {$index <= $at + $align_cycles} {incr index} {
-        lappend candidates $index
-        if {[lmap row [lrange $free [expr {$index - 2}] [expr {$index - 1}]] {lindex $row 2}] eq $before} {
-            lappend matching $index
+proc loop::check_record {record} {
+    variable record_columns
+    variable record_keys
+    if {[catch {dict size $record}]} {
+        error "the record is not a dict"
+    }
+    foreach key $record_keys {
+        if {![dict exists $record $key]} {
+            error "the record has no $key"
         }
     }
-    if {[llength $matching] > 0} {
-        set candidates $matching
+    foreach key {ratio cycles step_row step_cycles} {
+        set value [dict get $record $key]
+        if {![string is integer -strict $value] || $value < 0} {
+            error "record $key '$value' is not a count"
+        }
     }
-    set pattern [list [lindex $dts [expr {$at - 2}]] [lindex $dts [expr {$at - 1}]] [expr {[lindex $dts $at] + $step}]]
-    lassign [measure::nearest_state $pattern $free_dts $candidates $at] model_at state
-    set edge [lindex $free $model_at 3]
-    dict set params reference_steps [list [list [expr {($edge - 0.5) * $period}] [expr {$step * 1e12}]]]
-    set stepped [model::run_preset $corner $root $params $preset $ratio [expr {$model_at + $step_cycles}]]
-    set response       [lrange $dts $at [expr {$at + $step_cycles - 1}]]
-    set model_response [lmap row [lrange $stepped $model_at [expr {$model_at + $step_cycles - 1}]] {lindex $row 1}]
-    set step_rms   [measure::rms_difference [lrange $response 2 end] [lrange $model_response 2 end] $step]
-    set step_error [measure::peak_difference [lrange $response 2 end] [lrange $model_response 2 end] $step]
+    set step [dict get $record step_s]
+    if {![string is double -strict $step] || $step == 0} {
+        error "record step_s '$step' is not a non-zero number"
+    }
+    set cycles [dict get $record cycles]
+    set step_row [dict get $record step_row]
+    set last [expr {$step_row + [dict get $record step_cycles] - 1}]
+    if {$cycles < 2 || $step_row <= $cycles || [dict get $record step_cycles] < 4} {
+        error "record cycles $cycles, step row $step_row and [dict get $record step_cycles] step cycles do not fit"
+    }
+    set rows [dict get $record rows]
+    if {[llength $rows] < $last} {
+        error "the record holds [llength $rows] rows, $last needed"
+    }
+    set number 0
+    foreach row $rows {
+        incr number
+        if {[llength $row] != [llength $record_columns]} {
+            error "record row $number holds [llength $row] values, not [llength $record_columns]: '$row'"
+        }
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "record row $number holds a value that is not a number: '$row'"
+            }
+        }
+        foreach value [lrange $row 4 7] {
+            if {$value ni {0 1}} {
+                error "record row $number holds a decision that is not 0 or 1: '$row'"
+            }
+        }
+    }
+    model::check_params [dict get $record params]
+}
+
+# Column of the record's rows by name
+proc loop::record_column {record name} {
+    set index [lsearch -exact $loop::record_columns $name]
+    if {$index < 0} {
+        error "no record column $name"
+    }
+    return [lmap row [dict get $record rows] {lindex $row $index}]
+}
+
+# One key a line and one row a line, with a header that names the run
+proc loop::write_record {path record {header {}}} {
+    set handle [open $path w]
+    foreach line $header {
+        puts $handle "# $line"
+    }
+    puts $handle "# columns: $loop::record_columns"
+    puts $handle "set record {}"
+    dict for {key value} $record {
+        if {$key eq "rows"} {
+            continue
+        }
+        puts $handle [list dict set record $key $value]
+    }
+    puts $handle "dict set record rows {"
+    foreach row [dict get $record rows] {
+        puts $handle "    [list $row]"
+    }
+    puts $handle "}"
+    close $handle
+}
+
+# The record of a written file, checked; the file sets nothing else
+proc loop::read_record {path} {
+    if {![file exists $path]} {
+        error "no record $path"
+    }
+    set interp [interp create -safe]
+    set status [catch {interp eval $interp [list source $path]} message]
+    if {$status} {
+        interp delete $interp
+        error "record $path does not read: $message"
+    }
+    if {[interp eval $interp {info exists record}] == 0} {
+        interp delete $interp
+        error "record $path sets no record"
+    }
+    set record [interp eval $interp {set record}]
+    interp delete $interp
+    loop::check_record $record
+    return $record
+}
+
+# ------------------------------------------------------------------------------
+# Model against the record
+# ------------------------------------------------------------------------------
+
+# Runs the model against a record and compares the two halves of the
+# response, each as the largest difference of time errors over its own step:
+#
+#   approach  the model's free run from the run's preset and first time
+#             error, against cycles 1 to the first crossing of zero,
+#             normalised by the first time error
+#   step      a model run that takes the transistor logic's decisions up to
+#             the cycle before the reference step, so that its logic meets
+#             the step in the transistor run's state, with its time error set
+#             to the transistor's at the step; compared over the step_cycles
+#             from the step on, normalised by the step. The first of them is
+#             equal by construction and only the later ones count.
+#
+# The model logic's state at the step (integrator, fine word, gear, gear
+# count, lock) must equal the transistor logic's, or the comparison fails.
+proc loop::model_response {corner root record} {
+    loop::check_record $record
+    set period      [expr {1.0 / $loop::reference_hz}]
+    set params      [dict get $record params]
+    set preset      [dict get $record preset]
+    set ratio       [dict get $record ratio]
+    set cycles      [dict get $record cycles]
+    set step_row    [dict get $record step_row]
+    set step_cycles [dict get $record step_cycles]
+    set step        [dict get $record step_s]
+    set dts         [loop::record_column $record dt_s]
+    set last        [expr {$step_row + $step_cycles - 1}]
+    set at          [expr {$step_row - 1}]
+
+    # approach
+    set free [model::run_preset $corner $root $params $preset $ratio $last]
+    set free_dts [lmap row $free {lindex $row 1}]
+    set crossing [measure::first_sign_change [lrange $dts 0 [expr {$cycles - 1}]]]
+    set start_error [measure::peak_difference \
+        [lrange $dts 0 $crossing] [lrange $free_dts 0 $crossing] [expr {abs([lindex $dts 0])}]]
+
+    # step, from the transistor logic's decisions up to the cycle before it
+    set replay {}
+    foreach row [lrange [dict get $record rows] 0 [expr {$at - 1}]] {
+        lappend replay [lrange $row 4 7]
+    }
+    dict set params replay $replay
+    set held [model::run_preset $corner $root $params $preset $ratio $step_row]
+    lassign [lindex $held $at] - held_dt - edge
+    set realign [expr {$held_dt - [lindex $dts $at]}]
+    dict set params reference_steps [list [list [expr {($edge - 0.5) * $period}] [expr {$realign * 1e12}]]]
+    set stepped [model::run_preset $corner $root $params $preset $ratio $last model_records]
+    if {[lindex $stepped $at 3] != $edge} {
+        error "the model's step run compares on edge [lindex $stepped $at 3], its replay run on $edge"
+    }
+
+    # The state after the edge of the step's comparison, before the logic has
+    # acted on it
+    set index [lsearch -exact [dict get $model_records cycle] $edge]
+    if {$index < 0 || ![dict exists $model_records states $edge]} {
+        error "the model's step run logged no state at edge $edge"
+    }
+    lassign [dict get $model_records states $edge] integrator gear_count
+    set model_state [list $integrator [lindex [dict get $model_records fine_word] $index] \
+        [lindex [dict get $model_records gear] $index] $gear_count [lindex [dict get $model_records locked] $index]]
+    set want [lrange [lindex [dict get $record rows] $at] 8 12]
+    if {$model_state ne $want} {
+        error "the model logic meets the step in state {$model_state}, the transistor logic in {$want} (integrator fine_word gear gear_count locked)"
+    }
+    if {abs([lindex $stepped $at 1] - [lindex $dts $at]) > 0.01e-12} {
+        error "the model's step run meets the step at [lindex $stepped $at 1] s, the transistor run at [lindex $dts $at] s"
+    }
+
+    set response       [lrange $dts $at [expr {$last - 1}]]
+    set model_response [lmap row [lrange $stepped $at [expr {$last - 1}]] {lindex $row 1}]
+    set step_rms   [measure::rms_difference [lrange $response 1 end] [lrange $model_response 1 end] [expr {abs($step)}]]
+    set step_error [measure::peak_difference [lrange $response 1 end] [lrange $model_response 1 end] [expr {abs($step)}]]
 
     set samples {}
     set model_samples {}
@@ -752,7 +1015,7 @@ proc loop::model_response {corner root params preset ratio dts codes cycles step
         lappend model_samples [list [expr {$index * $period}] [lindex $model_response $index]]
     }
     return [dict create \
-        free $free stepped $stepped start_change [expr {$change + 1}] start_error $start_error \
-        model_step_row [expr {$model_at + 1}] state $state step_error $step_error step_rms $step_rms \
+        free $free stepped $stepped start_crossing [expr {$crossing + 1}] start_error $start_error \
+        step_gear [lindex $want 2] realign [expr {$realign - $step}] step_error $step_error step_rms $step_rms \
         step_quarter [measure::quarter_time $samples] step_quarter_model [measure::quarter_time $model_samples]]
 }

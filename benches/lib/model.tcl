@@ -133,6 +133,24 @@ proc model::check_params {params} {
         }
         set previous [lindex $pair 0]
     }
+    # TDC decisions {lo mid hi flag} that the logic takes for the first
+    # comparisons after the ring fires, in place of the model's own
+    if {![dict exists $params replay]} {
+        dict set params replay {}
+    }
+    foreach row [dict get $params replay] {
+        if {[llength $row] != 4} {
+            error "replayed decision is not {lo mid hi flag}: '$row'"
+        }
+        foreach bit $row {
+            if {$bit ni {0 1}} {
+                error "replayed decision holds a bit that is not 0 or 1: '$row'"
+            }
+        }
+    }
+    if {[llength [dict get $params replay]] > 256} {
+        error "[llength [dict get $params replay]] replayed decisions, more than the wrapper's 256"
+    }
     # Condition slots of the DCO that a script selects: {scale offset_ps},
     # a frequency scale factor and an offset added to the start delay.
     if {![dict exists $params slots]} {
@@ -204,7 +222,7 @@ proc model::sum {nodes weights} {
 
 # noise holds the wrapper's noise plusargs, or nothing for a noiseless deck,
 # which is then the deck of the model bench line for line.
-proc model::deck {params vvp script log data stop {noise {}}} {
+proc model::deck {params vvp script log data stop {noise {}} {replay {}}} {
     variable period_ps
     set period [expr {$period_ps * 1e-12}]
     set inputs      {fb cmp_lo cmp_mid cmp_hi cmp_flag rst}
@@ -221,6 +239,9 @@ proc model::deck {params vvp script log data stop {noise {}}} {
         lappend analog_out q_$name
     }
     set arguments [list $vvp "+script+$script" "+log+$log" {*}$noise]
+    if {$replay ne ""} {
+        lappend arguments "+replay+$replay"
+    }
     set quoted [join [lmap word $arguments {string cat \" $word \"}] " "]
     set frequency [expr {1.0 / $period}]
     set logic_late [expr {$model::logic_delay + 1e-12}]
@@ -377,7 +398,15 @@ proc model::run {corner root params lines {name model} {wait_cycles 40000} {nois
     set log    [file join $dir $name.cycles]
     set data   [file join $dir $name.data]
     set vvp    [file join $dir woltile_model.vvp]
-    file delete -force $log $data
+    set replay [file join $dir $name.replay]
+    file delete -force $log $data $replay
+    if {[llength [dict get $params replay]] > 0} {
+        set handle [open $replay w]
+        foreach row [dict get $params replay] {
+            puts $handle [join $row " "]
+        }
+        close $handle
+    }
 
     set total 8
     set handle [open $script w]
@@ -409,7 +438,8 @@ proc model::run {corner root params lines {name model} {wait_cycles 40000} {nois
     # folder with a capital letter would hide these files from Icarus. The
     # deck names them bare and ngspice runs inside the folder, which is why
     # the corner's paths were made absolute.
-    set deck [model::deck $params [file tail $vvp] [file tail $script] [file tail $log] [file tail $data] $stop $noise]
+    set deck [model::deck $params [file tail $vvp] [file tail $script] [file tail $log] [file tail $data] $stop $noise \
+        [expr {[file exists $replay] ? [file tail $replay] : ""}]]
     set here [pwd]
     cd $dir
     set start_cpu [spice::cpu_seconds]
@@ -440,7 +470,8 @@ proc model::run {corner root params lines {name model} {wait_cycles 40000} {nois
     return $cycles
 }
 
-# Wrapper log records
+# Wrapper log records: a list of values for each cycle column, and actions,
+# reads, windows and (in a replay run) states {integrator gear_count} by cycle
 proc model::read_log {path} {
     variable columns
     if {![file exists $path]} {
@@ -453,6 +484,7 @@ proc model::read_log {path} {
     dict set result actions {}
     dict set result reads {}
     dict set result windows {}
+    dict set result states {}
     set noise {}
     set handle [open $path r]
     set number 0
@@ -461,7 +493,7 @@ proc model::read_log {path} {
         set words [regexp -all -inline {\S+} $line]
         set kind [lindex $words 0]
         set values [lrange $words 1 end]
-        if {![dict exists {c 17 a 4 r 4 w 5 n 4} $kind] || [llength $values] != [dict get {c 17 a 4 r 4 w 5 n 4} $kind]} {
+        if {![dict exists {c 17 a 4 r 4 w 5 n 4 s 3} $kind] || [llength $values] != [dict get {c 17 a 4 r 4 w 5 n 4 s 3} $kind]} {
             close $handle
             error "cycle log line $number is garbled: '$line'"
         }
@@ -481,6 +513,7 @@ proc model::read_log {path} {
             r { dict set result reads [lindex $values 0] [lindex $values 3] }
             w { dict lappend result windows $values }
             n { lappend noise $values }
+            s { dict set result states [lindex $values 0] [lrange $values 1 end] }
         }
     }
     close $handle
@@ -545,9 +578,13 @@ proc model::add_samples {cycles_name wave} {
 # seconds and edge the model's count of the reference edge that compares.
 # Cycle 1 is the first comparison, one period after the firing edge. The loop
 # bench may pass a params dict with one band row, one TDC row and
-# first_error_ps, which replaces the start and divider delays.
-proc model::run_preset {corner root params preset ratio cycles} {
+# first_error_ps, which replaces the start and divider delays. records_name
+# names a variable that gets the run's whole cycle log.
+proc model::run_preset {corner root params preset ratio cycles {records_name {}}} {
     variable period_ps
+    if {$records_name ne ""} {
+        upvar 1 $records_name records
+    }
     set params [model::check_params $params]
     foreach key {band fine trim} {
         if {![dict exists $preset $key]} {
