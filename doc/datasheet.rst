@@ -507,8 +507,10 @@ A ring oscillator's phase noise cannot beat 7.33·kT/P·(f0/Δf)², a figure of
 merit of −165.20 dB at 25 °C, and the project's row ``ring_fom_bound`` holds
 the margin to 0 dB. The estimate lies 0.96 dB beyond the bound, which is not
 traced (section 12). An injected white current gives the timing-error growth
-that the budget predicts within 0.06 dB, and the kit's devices carry up to
-about 0.3 dB less white noise for their current than long-channel theory.
+that the budget predicts within 0.06 dB, but the kit's devices are noisier
+than long-channel theory at full gate drive (γ of 1.5 to 2.1, design review
+of the woltile plan, section 4, finding 18), so the bound for this kit lies
+higher and the estimate has lost more than the 0.96 dB.
 
 The phase noise by source is plotted in doc/phase_noise.png, made by
 doc/plots/plot_phase_noise.py from the jitter bench at tt of commit ae4d972
@@ -648,15 +650,29 @@ loop's own decisions give between the first sign change and the step, because
 in the loop the centre arbiter decides a few ps early of the crossings at the
 TDC ports, and the model's deck has a breakpoint 4 ps ahead of each reference
 edge, so that its TDC decides on the time error at the edge. Two comparisons
-are made. The start trace from the first sign change to cycle 40 is compared
-by its rms difference over the first time error. The response to the phase
-step is compared from the second cycle after the step, the first that the
-loop has acted on, by its largest difference over the step, with the model's
-step placed at the cycle of its own run whose last two time errors, and the
-one that the step cycle would have had, best match the transistor's.
-model_agreement is the larger of the two. A model with half the Tres (planted
-fault fault_model_tres) is caught by the step response. The start and the
-step at tt are plotted in doc/phase_step.png (make phase-step-plot).
+are made, each as the largest difference of the time errors over its own
+step:
+
+* the approach: the model's free run against the transistor run from the
+  first cycle to the first crossing of zero, over the first time error;
+* the step in lock: a model run whose logic takes the transistor logic's TDC
+  decisions, read from the logic's trace in the transistor run, up to the
+  cycle before the step, and whose time error is set to the transistor's at
+  the step, so that both loops meet the step from the same integrator, gear
+  and gear counters; compared over the ten cycles from the step, over the
+  step. The bench fails unless the model logic's integrator, fine word, gear,
+  gear count and lock at the step equal the transistor logic's.
+
+model_agreement is the larger of the two. Known-answer tests
+(tests/agreement.test) run the same comparison on three recorded transistor
+runs at tt with first time errors of 62 to 99 ps: a model with DCO gain 1.3
+or 0.75 times the fitted one or half the Tres must score over 20 %, and the
+fitted model, gain 0.97 and 1.03 times and the centre 0.5 ps off under it.
+The fitted model scores about 10 % on the step, most of it from the
+sigma-delta's pattern, which the noiseless model replaces by its fraction. A
+model with half the Tres (planted fault fault_model_tres) is caught by the
+step response. The start and the step at tt are plotted in doc/phase_step.png
+(make phase-step-plot).
 
 .. image:: phase_step.png
 
@@ -763,15 +779,15 @@ The area of each analog block is estimated from its devices by
 ``make area`` (*woltile block area*, commit bb4936a): fins and gate
 pitches of the PDK, each capacitor as a MOS capacitor at a measured 0.1513 fF
 a fin, and a factor of 2 for wiring, wells and spacing. It is an estimate
-from the schematic, not a layout. The area of the logic is the cell area of
-the routed block, and its die is given beside it. The power of the transistor
-loop is that of the loop bench locked at 6.0 GHz at tt in the CI run of
-89a0b63 (schematic). The power of the logic is the flow's estimate at
-400 MHz with OpenSTA's default switching activity, at the faster and hungrier
-of the two Liberty corners, because the PDK's flow has no typical corner. The
-flow figures come from the flow bench of the CI run of 18ddfb1, which gave
-the same figures as ``signoff sim signoff/woltile.toml flow`` on the files
-of commit 1d6b0bd. The figures are given in the following table.
+from the schematic, not a layout. The area of the logic is the area of the
+placed cells before fill, and the routed block with its fill cells is given
+beside it. The power of the transistor loop is that of the loop bench locked
+at 6.0 GHz. The power of the logic is the flow's estimate at 400 MHz with
+OpenSTA's default switching activity, at the faster and hungrier of the two
+Liberty corners, because the PDK's flow has no typical corner. The loop and
+flow figures come from the clean-clone run of .ci/run on commit bdb8132,
+pinned to two cores (loop bench at tt, flow bench). The figures are given in
+the following table.
 
 ================================  ==================  ==================
 block                             area (µm²)          power
@@ -781,16 +797,18 @@ dco                               2298                in the loop
 tdc                               20                  in the loop
 divider                           2                   in the loop
 clock_buffer                      2                   in the loop
-analog blocks                     3286                5.034 mW (tt)
-routed logic                      1235 (die 3628)     5.95 mW (fast)
-total                             4521 (with die      10.98 mW
-                                  6914)
+analog blocks                     3286                5.033 mW (tt)
+routed logic                      1749 (4530.8 with   9.13 mW (fast)
+                                  fill)
+total                             5035                14.17 mW
 ================================  ==================  ==================
 
 The 20 pF ring decoupling and the 10 pF bias filter are 88 % of the analog
-estimate. The power of the transistor loop is 3.754 mW at ss and 7.037 mW at
-ff in the same CI run, and the logic draws 3.90 mW at the slow Liberty corner.
-The total stays well inside the 30 mW of the power row, which holds the
+estimate. In the same run the transistor loop draws 3.753 mW at ss and
+7.036 mW at ff, and the logic 6.04 mW at the slow Liberty corner. The logic
+synthesised to 12,727 cells with 1,383 flip-flops (1594.4 µm²) and draws
+three to four and a half times the 2 mW that the plan budgets for it; its
+size is open (``signoff/pending``, ``review4_logic_size``). The total stays well inside the 30 mW of the power row, which holds the
 transistor loop alone.
 
 11. Routed logic
@@ -807,21 +825,23 @@ period of the receiving clock with no hold check. Both corners carry a 5 %
 early and late derate, and the slack is read after extraction. Routing is
 capped at M5, the detailed router reuses the pin access of global routing,
 and every cell is placed with one free site beside it. The results of the
-flow bench in the clean-clone run of .ci/run on commit abd51c4 are given in
-the following table.
+flow bench in the clean-clone run of .ci/run on commit bdb8132, pinned to
+two cores, are given in the following table.
 
 =========================  ==============================
 figure (routed logic)      value
 =========================  ==============================
-setup slack, slow corner   +41.9 ps (SS, 0.63 V, 100 °C)
-setup slack, fast corner   +331.1 ps (FF, 0.77 V, 25 °C)
-hold slack, slow corner    +33.4 ps
-hold slack, fast corner    +3.6 ps
+setup slack, slow corner   +54.7 ps (SS, 0.63 V, 100 °C)
+setup slack, fast corner   +335.0 ps (FF, 0.77 V, 25 °C)
+hold slack, slow corner    +36.1 ps
+hold slack, fast corner    +5.9 ps
 route violations           0
-flip-flops                 1,111
-cell area                  1235 µm² before fill (CI run of 18ddfb1)
-die                        60.2 × 60.2 µm
-CPU time                   3405.7 s on 4 threads
+flip-flops                 1,383
+cell area                  1749 µm² placed before fill
+                           (39 % utilisation), 4530.8 µm²
+                           with fill (42,233 cells)
+power                      6.04 mW slow, 9.13 mW fast
+CPU time                   3025.2 s on 4 threads (2 cores)
 =========================  ==============================
 
 The Liberty corners of the PDK are wider than the specified supply: the slow

@@ -537,41 +537,60 @@ below keeps those numbers.
        ring, while the kit's devices are noisier than that theory at full
        gate drive, so noise is missing from the estimate.
      - margin of the jitter row; noise sizes of tracking
-     - Not fixed yet (pending ``ring_fom_bound``).
-     - The jitter bench's ``ring_fom_margin_db`` (row ``ring_fom_bound``).
+     - Not fixed yet (pending ``ring_fom_bound``); the claim that the kit is
+       about 0.3 dB quieter than long-channel theory is withdrawn (woltile
+       jitter estimate, section 3.3).
+     - The jitter bench's ``ring_fom_margin_db`` (row ``ring_fom_bound``),
+       with the open work on the jitter estimate.
    * - 19
      - The step half of model agreement passed a model with 30 % too much
        DCO gain (19.1 %), and its start half scored 5.7 to 8.6 % for every
        wrong model.
      - measurement fault
-     - Not fixed yet (pending ``review4_agreement``).
-     - None yet.
+     - Fixed. The start half compares the approach from the first cycle to
+       the first crossing, normalised by the first time error, and the step
+       half starts from the transistor run's own logic state (failure note
+       2.9).
+     - tests/agreement.test: recorded transistor runs at tt with first time
+       errors of 62 to 99 ps against models with gain ×1.3, ×0.75 and
+       Tres ×0.5 (must score over 20 %) and the fitted model, gain ×0.97,
+       ×1.03 and the centre 0.5 ps off (must score under it); the planted
+       fault ``fault_model_tres``.
    * - 20
      - The planted model fault read the transistor runs that the spec phase
        left in ``build/reused_runs``.
      - rule of the project
-     - Not fixed yet (pending ``review4_reused_runs``).
-     - None yet.
+     - Fixed. The store and every read of it are removed; the fault's loop
+       bench runs the transistor loop again.
+     - The CPU table of the CI run (``make cpu-table``) shows the fault's
+       loop bench at the cost of the spec phase's.
    * - 21
      - The CPU budget closes only through a reused run, and the logic
        synthesises to 11,142 generic cells, three times a PLL controller.
      - blocks CI on a two-core machine; area and power
      - Not fixed yet (pending ``cpu_budget_total``, ``flow_cpu``,
-       ``review4_logic_size``).
-     - ``make cpu-table`` on the CI run.
+       ``review4_logic_size``); the budget's limit is now 11,000 CPU s.
+     - ``make cpu-table`` on the CI run, with the open work on the CPU
+       budget and the logic's size.
    * - 22
      - A second transistor step in gear 2 would lengthen the transistor run
        from 51 to 104 to 147 cycles, which the CPU budget cannot carry.
      - CPU budget
      - No second step is added; the transistor run stays at 51 cycles.
-     - The loop bench's transistor cycle count.
+     - The loop bench prints ``transistor_cycles`` (51).
    * - 23
      - A model step matched to the transistor run by pattern meets the step
        with other integrator and gear counters, and the agreement figure
        then depends on chance (2.4 to 83 % for gains within 3 %).
      - measurement fault
-     - Not fixed yet (pending ``review4_agreement``).
-     - None yet.
+     - Fixed. The model's step run takes the transistor logic's TDC
+       decisions up to the step from the logic's trace, and its time error
+       is set to the transistor's at the step; the run fails unless the
+       model logic's integrator, fine word, gear, gear count and lock equal
+       the transistor logic's there (failure note 2.9).
+     - tests/agreement.test (as for 19), including a record whose logic
+       state at the step is changed, which the comparison must refuse; the
+       loop bench's ``lock_step_gear`` and ``lock_step_realign_ps``.
    * - 24
      - A RATIO write while N = 8 recovered from a 4.5 % supply step shifted
        the table by the drift of the last lock, so N = 15 fired 4.5 % fast

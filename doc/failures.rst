@@ -573,6 +573,23 @@ step_error_pct and cpu_s, and make cpu-table stopped on it. The bench's log
 and the decks are no longer kept, a stored run that holds a bench log fails,
 and a test writes both while a run goes on.
 
+The store broke a rule of the project: a fault must run what it judges, and
+no run is kept for another. It is removed with every read of it, and the
+copy of the planted model fault runs the transistor loop again at every
+corner, at the cost of the spec phase's loop bench.
+
+1.45 A phase step past the stop time
+------------------------------------
+
+The loop bench accepted a phase step of up to a quarter reference period,
+but its stop time lay only 100 ps past the edge that closes the last row. A
+step that delays the later edges by more than that, such as 150 ps, moved
+that edge past the stop, and the bench stopped with "reference edges needed"
+after the whole transistor run. The stop time now adds the step where it
+delays edges (loop::stop_time), and the bench counts the edges up to the
+stop before the run and refuses a run that they do not close
+(loop::check_edges, tests of a 150 ps step in tests/loop_deck.test).
+
 1.44 Ratio and standby writes on sequencing edges
 --------------------------------------------------
 
@@ -885,6 +902,12 @@ estimate, section 3.2). No lost noise was found, so the estimate and the
 committed noise sizes stand, and the remaining 0.6 dB is not traced. The
 margin row stays missed, and the test of the committed noise sizes against
 the bound stays a listed miss.
+
+A later review ran a ``.noise`` of one saturated device at full gate drive
+and found γ of 1.5 to 2.1, so the kit is noisier than long-channel theory
+where the ring's sensitivity peaks; the 0.3 dB credited to the kit above is
+withdrawn, and the lost noise is larger than 0.96 dB (woltile jitter
+estimate, section 3.3).
 
 The same attempt cut the bench from 288.8 to 157.8 CPU seconds, and from
 334.2 to 172.5 in a second pair, each pair in the same conditions (run folders

@@ -398,6 +398,18 @@ and the remaining 0.6 dB beyond the bound is not traced. The margin row
 stays missed at −0.96 dB, the committed noise sizes stand, and the test of
 the committed noise sizes against the bound stays a listed miss.
 
+The comparison of section 3.2 was made at the ring's own bias points, where
+the devices mostly turn on or off. The design review of the woltile plan
+(section 4, finding 18) ran a ``.noise`` of one saturated device (l = 40 nm,
+10 fins, tt, 25 °C) and found γ of 0.60 to 0.66 near threshold but 1.57 to
+2.06 for nmos_lvt and 1.47 for pmos_lvt at full gate drive, which is where
+the node that crosses mid-supply is driven. The kit is therefore noisier
+than long-channel theory where the sensitivity peaks, and the claim that its
+lower noise per current is worth about 0.3 dB of the 0.96 dB is withdrawn:
+the bound for this kit lies above −165.20 dB, and the lost noise is larger
+than 0.96 dB (the review puts it at 2 to 3 dB). That run was not repeated
+here.
+
 4. Notes on the estimate
 ========================
 

@@ -240,6 +240,30 @@ test edges-step-bad {a step of a quarter period or more fails} -body {
     loop::reference_edges 0.5e-9 3 11.0e-9 {2 700e-12}
 } -returnCodes error -match glob -result {phase step is not*}
 
+test stop-covers-step {the stop time of a run with a 150 ps step closes every row} -body {
+    set stop  [loop::stop_time 12 51 150e-12]
+    set edges [loop::reference_edges $loop::first_edge 12 $stop {43 150e-12}]
+    loop::check_edges $edges $stop 12 51
+} -result {}
+
+test stop-refused {edges that end before the stepped rows are refused before the run} -body {
+    set stop  [expr {[loop::stop_time 12 51 0.0]}]
+    set edges [loop::reference_edges $loop::first_edge 12 $stop {43 150e-12}]
+    loop::check_edges $edges $stop 12 51
+} -returnCodes error -match glob -result {65 reference edges up to the stop at * 66 needed: the run is refused}
+
+test stop-early-step {a step that brings edges earlier adds no time} -body {
+    expr {[loop::stop_time 12 51 -150e-12] == [loop::stop_time 12 51 0.0]}
+} -result 1
+
+test stop-quarter {a step of a quarter period fails} -body {
+    loop::stop_time 12 51 625e-12
+} -returnCodes error -match glob -result {phase step '625e-12' is not a number under a quarter period}
+
+test stop-rows {a row count of zero fails} -body {
+    loop::stop_time 12 0 0.0
+} -returnCodes error -match glob -result {rows '0' is not a positive count}
+
 test reference-pulse {without edges the source is a pulse} -body {
     regexp {vrefsrc\s+refsrc\s+0\s+pulse\(0 \{vdd\} 4.8e-10 20p 20p} [loop::reference 0.5e-9]
 } -result 1
@@ -249,6 +273,65 @@ test reference-pwl {with edges the source is a PWL high for half of each interva
     regexp {pwl\(([^)]*)\)} $text -> points
     set points
 } -result {0 0 4.8e-10 0 5e-10 {vdd} 9.8e-10 {vdd} 1e-09 0 1.48e-09 0 1.5e-09 {vdd} 2.73e-09 {vdd} 2.75e-09 0 3.98e-09 0 4e-09 {vdd} 5.23e-09 {vdd} 5.25e-09 0}
+
+# ------------------------------------------------------------------------------
+# loop::read_state_trace
+# ------------------------------------------------------------------------------
+
+set trace_dir [file join [tcltest::temporaryDirectory] state_traces]
+file mkdir $trace_dir
+
+# Writes a trace of edges 1 to count, armed after edge arm; lines replaces
+# lines by index.
+proc state_trace {name count arm {lines {}}} {
+    set text {}
+    for {set edge 1} {$edge <= $count} {incr edge} {
+        set armed [expr {$edge >= $arm}]
+        set bits [expr {$edge % 2 ? "1 1 0 0" : "0 0 0 0"}]
+        lappend text "s $edge $armed $bits [expr {500000 + $edge}] [expr {500100 + $edge}] 1 [expr {60 - $edge}] 1"
+    }
+    dict for {index line} $lines {
+        lset text $index $line
+    }
+    set path [file join $::trace_dir $name]
+    set handle [open $path w]
+    puts $handle [join $text \n]
+    close $handle
+    return $path
+}
+
+test trace-known {rows start at the comparison one edge after the firing edge} -body {
+    set rows [loop::read_state_trace [state_trace known 20 5] 3]
+    list [llength $rows] [lindex $rows 0]
+} -result {3 {1 1 0 0 500007 500107 1 53 1}}
+
+test trace-short {a trace that ends before the rows needed fails} -body {
+    loop::read_state_trace [state_trace short 10 5] 5
+} -returnCodes error -match glob -result {the state trace * holds 4 comparisons after the firing edge, 5 needed}
+
+test trace-missing {a missing trace fails} -body {
+    loop::read_state_trace [file join $trace_dir none.trace] 3
+} -returnCodes error -match glob -result {no state trace *}
+
+test trace-garbled {a line with a field missing fails} -body {
+    loop::read_state_trace [state_trace garbled 20 5 {7 {s 8 1 0 0 0 0 1 2 1 1}}] 3
+} -returnCodes error -match glob -result {state trace line 8 is garbled*}
+
+test trace-word {a word for a value fails} -body {
+    loop::read_state_trace [state_trace word 20 5 {7 {s 8 1 0 0 0 0 1 x 1 1 1}}] 3
+} -returnCodes error -match glob -result {state trace line 8 holds a value that is not a count*}
+
+test trace-gap {a skipped edge fails} -body {
+    loop::read_state_trace [state_trace gap 20 5 {7 {s 9 1 0 0 0 0 1 2 1 1 1}}] 3
+} -returnCodes error -match glob -result {state trace line 8 is edge 9 after edge 7}
+
+test trace-bit {a decision of 2 fails} -body {
+    loop::read_state_trace [state_trace bit 20 5 {7 {s 8 1 2 0 0 0 1 2 1 1 1}}] 3
+} -returnCodes error -match glob -result {state trace line 8 holds a bit that is not 0 or 1*}
+
+test trace-never-armed {a trace that never arms the ring fails} -body {
+    loop::read_state_trace [state_trace unarmed 20 30] 3
+} -returnCodes error -match glob -result {the state trace * never arms the ring}
 
 # ------------------------------------------------------------------------------
 # loop::static_controls
@@ -288,4 +371,5 @@ test controls-garbled {a change time that is not a number fails} -body {
     loop::static_controls $::codes {soon {band 48}}
 } -returnCodes error -match glob -result {code change at 'soon'*}
 
+file delete -force $trace_dir
 cleanupTests

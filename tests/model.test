@@ -128,6 +128,34 @@ test log-noise-short {a noise line with too few fields fails} -body {
     model::read_log [file join $cases model_noise_short.cycles]
 } -returnCodes error -match glob -result {cycle log line 2 is garbled*}
 
+test log-states {state lines of a replay run give integrator and gear count by cycle} -body {
+    dict get [model::read_log [file join $cases model_states.cycles]] states
+} -result {1 {540672 0} 2 {540928 47}}
+
+test log-states-short {a state line with a field missing fails} -body {
+    model::read_log [file join $cases model_states_short.cycles]
+} -returnCodes error -match glob -result {cycle log line 2 is garbled*}
+
+test log-stateless {a log without state lines has no states} -body {
+    dict get [model::read_log [file join $cases model_log.cycles]] states
+} -result {}
+
+test params-replay {replayed decisions are rows of four bits} -body {
+    dict get [model::check_params [dict replace $params replay {{1 1 0 0} {0 0 0 0}}]] replay
+} -result {{1 1 0 0} {0 0 0 0}}
+
+test params-replay-short {a replayed decision of three bits fails} -body {
+    model::check_params [dict replace $params replay {{1 1 0}}]
+} -returnCodes error -match glob -result {replayed decision is not {lo mid hi flag}*}
+
+test params-replay-bit {a replayed bit of 2 fails} -body {
+    model::check_params [dict replace $params replay {{1 2 0 0}}]
+} -returnCodes error -match glob -result {replayed decision holds a bit that is not 0 or 1*}
+
+test params-replay-long {more replayed decisions than the wrapper holds fail} -body {
+    model::check_params [dict replace $params replay [lrepeat 257 {0 0 0 0}]]
+} -returnCodes error -match glob -result {257 replayed decisions, more than the wrapper's 256}
+
 test log-noiseless {a log without noise lines has no noise columns} -body {
     dict exists [model::read_log [file join $cases model_log.cycles]] noise_step
 } -result 0

@@ -23,7 +23,7 @@ file mkdir $scratch
 # It runs in its own tclsh under a time-out, because ngspice can hang once
 # Icarus fails to open its file.
 set child {
-    lassign $argv root osdi dir base step_row step_ps
+    lassign $argv root osdi dir base step_row step_ps replay
     if {$base ne ""} {
         cd $base
     }
@@ -41,7 +41,8 @@ set child {
         bands      {{32 5.759e9 5.333e9} {40 6.559e9 6.133e9}} \
         tdc        {{0 -0.5 0.0 0.5 1.0} {127 -20.0 0.3 20.0 42.0}} \
         start_ps   {121 130 139 148 157 166 175 184} \
-        divider_ps 97.0]
+        divider_ps 97.0 \
+        replay     $replay]
     set rows [model::run_preset $corner $root $params {band 36 fine 32.0 trim 0} 15 40]
     if {$step_row ne ""} {
         set edge [lindex $rows [expr {$step_row - 1}] 3]
@@ -51,7 +52,7 @@ set child {
     puts $rows
 }
 
-proc preset_run {folder {base {}} {step {}}} {
+proc preset_run {folder {base {}} {step {{} {}}} {replay {}}} {
     if {![file exists $::osdi]} {
         error "no $::osdi: run make build first"
     }
@@ -60,7 +61,7 @@ proc preset_run {folder {base {}} {step {}}} {
     puts $handle $::child
     close $handle
     set dir [expr {$base eq "" ? [file join $::scratch $folder] : $folder}]
-    if {[catch {exec timeout 30 [info nameofexecutable] $script $::root $::osdi $dir $base {*}$step 2>@1} rows]} {
+    if {[catch {exec timeout 30 [info nameofexecutable] $script $::root $::osdi $dir $base {*}$step $replay 2>@1} rows]} {
         if {[lindex $::errorCode 0] eq "CHILDSTATUS" && [lindex $::errorCode 2] == 124} {
             error "the preset run in $dir did not end within 30 s"
         }
@@ -122,6 +123,11 @@ test run-reference-step {a reference step lowers the cycle it reaches by its siz
     set before  [expr {[lrange $free 0 28] eq [lrange $stepped 0 28]}]
     list $before [format %.2f [expr {([lindex $free 29 1] - [lindex $stepped 29 1]) * 1e12}]]
 } -result {1 25.00}
+
+test run-replay {replayed decisions reach the logic for their comparisons, and the model's own after them} -body {
+    set rows [preset_run replay {} {{} {}} [lrepeat 5 {0 0 0 0}]]
+    lmap row [lrange $rows 0 5] {lindex $row 2}
+} -result {-3 -3 -3 -3 -3 3}
 
 test run-tres-copy {the TRES line makes a relock keep the Tres code in use} -body {
     set script [file join $scratch tres_child.tcl]

@@ -257,167 +257,6 @@ test run-tried-message {a message without the log does not make a retry} -setup 
     file delete -force $stub_dir
 } -returnCodes error -result {ngspice run loop failed: Timestep too small}
 
-# ------------------------------------------------------------------------------
-# Reused runs
-# ------------------------------------------------------------------------------
-# A stub ngspice run writes its log and a data file; the second run of the
-# same deck with the same files is taken from the reuse folder.
-
-proc reuse_corner {top} {
-    set dir [file join $top out spec loop tt]
-    file mkdir $dir
-    foreach {file text} {header.spice "* tt\n.include model.pm\n" cells.spice "* cells\n" model.pm "* model\n"} {
-        set handle [open [file join $dir $file] w]
-        puts -nonewline $handle [subst -nocommands -novariables $text]
-        close $handle
-    }
-    return [dict create dir $dir header [file join $dir header.spice] netlist [file join $dir cells.spice]]
-}
-
-proc stub_data_run {} {
-    set ::stub_calls {}
-    proc spice::run {corner name body {before {}}} {
-        regexp {max (\S+)} $body -> step
-        lappend ::stub_calls $step
-        foreach {file text} [list $name.log "Doing analysis at TEMP = 25" $name.data "1 2"] {
-            set handle [open [file join [dict get $corner dir] $file] w]
-            puts $handle $text
-            close $handle
-        }
-        return "ran at $step"
-    }
-}
-
-set reuse_top [file join [tcltest::temporaryDirectory] reuse]
-
-test reuse-second {the second identical run is taken from the reuse folder with its files} -setup {
-    set corner [reuse_corner $reuse_top]
-    set spice::reuse_dir [file join $reuse_top store]
-    set spice::reused_count 0
-    stub_data_run
-} -body {
-    spice::run_tried $corner loop {3e-12} ".tran 1p 3n 0 max @step@"
-    file delete [file join [dict get $corner dir] loop.data]
-    set ::stub_calls {}
-    set text [spice::run_tried $corner loop {3e-12} ".tran 1p 3n 0 max @step@"]
-    list [string trim $text] $::stub_calls $spice::reused_count [file exists [file join [dict get $corner dir] loop.data]]
-} -cleanup {
-    set spice::reuse_dir {}
-    file delete -force $reuse_top
-} -result {{Doing analysis at TEMP = 25} {} 1 1}
-
-test reuse-own-log {the bench's own log and the deck, written while the run goes on, are not kept} -setup {
-    set corner [reuse_corner $reuse_top]
-    set spice::reuse_dir [file join $reuse_top store]
-    stub_data_run
-    rename spice::run spice::stub_data
-    proc spice::run {corner name body {before {}}} {
-        foreach file {command.log loop.sp} {
-            set handle [open [file join [dict get $corner dir] $file] a]
-            puts $handle "written during the run"
-            close $handle
-        }
-        return [spice::stub_data $corner $name $body $before]
-    }
-} -body {
-    spice::run_tried $corner loop {3e-12} ".tran 1p 3n 0 max @step@"
-    lsort [lmap path [glob -directory $spice::reuse_dir -types f */*] {file tail $path}]
-} -cleanup {
-    rename spice::stub_data {}
-    set spice::reuse_dir {}
-    file delete -force $reuse_top
-} -result {loop.data loop.log}
-
-test reuse-include {a change in a file that the header includes runs the deck again} -setup {
-    set corner [reuse_corner $reuse_top]
-    set spice::reuse_dir [file join $reuse_top store]
-    stub_data_run
-} -body {
-    spice::run_tried $corner loop {3e-12} ".tran 1p 3n 0 max @step@"
-    set handle [open [file join [dict get $corner dir] model.pm] a]
-    puts $handle "* changed"
-    close $handle
-    set ::stub_calls {}
-    spice::run_tried $corner loop {3e-12} ".tran 1p 3n 0 max @step@"
-} -cleanup {
-    set spice::reuse_dir {}
-    file delete -force $reuse_top
-} -result {ran at 3e-12}
-
-test reuse-deck {a change in the deck runs it again} -setup {
-    set corner [reuse_corner $reuse_top]
-    set spice::reuse_dir [file join $reuse_top store]
-    stub_data_run
-} -body {
-    spice::run_tried $corner loop {3e-12} ".tran 1p 3n 0 max @step@"
-    spice::run_tried $corner loop {3e-12} ".tran 1p 4n 0 max @step@"
-} -cleanup {
-    set spice::reuse_dir {}
-    file delete -force $reuse_top
-} -result {ran at 3e-12}
-
-test reuse-moved {the key names the run folder, so a copy elsewhere has the same key} -setup {
-    set first  [reuse_corner [file join $reuse_top a]]
-    set second [reuse_corner [file join $reuse_top b]]
-} -body {
-    set body ".tran 1p 3n 0 max @step@\nwrdata [file join [dict get $first dir] loop.data] v(out)"
-    set moved [string map [list [dict get $first dir] [dict get $second dir]] $body]
-    expr {[spice::reuse_key $first loop {3e-12} $body {}] eq [spice::reuse_key $second loop {3e-12} $moved {}]}
-} -cleanup {
-    file delete -force $reuse_top
-} -result 1
-
-test reuse-root {a copy of the project elsewhere, whose paths sort in another order, has the same key} -setup {
-    set first  [reuse_corner [file join $reuse_top a]]
-    set second [reuse_corner [file join $reuse_top b]]
-    set saved $spice::root
-    foreach {top name} {z one b two} {
-        file mkdir [file join $reuse_top $top circuits]
-        set handle [open [file join $reuse_top $top circuits top.sp] w]
-        puts $handle "* top"
-        close $handle
-    }
-} -body {
-    set keys {}
-    foreach corner [list $first $second] top {z b} {
-        set spice::root [file join $reuse_top $top]
-        set body ".include \"[file join $reuse_top $top circuits top.sp]\"\n.tran 1p 3n 0 max @step@"
-        lappend keys [spice::reuse_key $corner loop {3e-12} $body {}]
-    }
-    expr {[lindex $keys 0] eq [lindex $keys 1]}
-} -cleanup {
-    set spice::root $saved
-    file delete -force $reuse_top
-} -result 1
-
-test reuse-missing {a file that the deck includes and that is missing fails} -setup {
-    set corner [reuse_corner $reuse_top]
-} -body {
-    spice::reuse_key $corner loop {3e-12} ".include \"[file join $reuse_top none.sp]\"\n.tran 1p 3n" {}
-} -cleanup {
-    file delete -force $reuse_top
-} -returnCodes error -match glob -result {loop: * is not a file}
-
-test reuse-vvp-labels {addresses are numbered by first use, a short one never inside a longer one} -body {
-    spice::vvp_labels "S_0x12 .scope; L_0x123 .var; v0x12_0 .net; S_0x1234;"
-} -result {S_@1@ .scope; L_@2@ .var; v@1@_0 .net; S_@3@;}
-
-test reuse-vvp-compiles {two compiles of the logic in two folders give the same key text} -setup {
-    set sources [lsort [glob [file join $root rtl *.sv]]]
-    lappend sources [file join $root model woltile_cosim.sv]
-    set texts {}
-    foreach folder {one two} {
-        set dir [file join $reuse_top $folder]
-        file mkdir $dir
-        exec iverilog -g2012 -o [file join $dir woltile_cosim.vvp] -s woltile_cosim {*}$sources
-        lappend texts [spice::vvp_labels [spice::text [file join $dir woltile_cosim.vvp]]]
-    }
-} -body {
-    expr {[lindex $texts 0] eq [lindex $texts 1]}
-} -cleanup {
-    file delete -force $reuse_top
-} -result 1
-
 rename spice::run {}
 rename spice::run_real spice::run
 

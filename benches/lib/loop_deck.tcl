@@ -892,7 +892,7 @@ proc loop::record_column {record name} {
 proc loop::write_record {path record {header {}}} {
     set handle [open $path w]
     foreach line $header {
-        puts $handle "# $line"
+        puts $handle [string trimright "# $line"]
     }
     puts $handle "# columns: $loop::record_columns"
     puts $handle "set record {}"
@@ -915,8 +915,11 @@ proc loop::read_record {path} {
     if {![file exists $path]} {
         error "no record $path"
     }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
     set interp [interp create -safe]
-    set status [catch {interp eval $interp [list source $path]} message]
+    set status [catch {interp eval $interp $text} message]
     if {$status} {
         interp delete $interp
         error "record $path does not read: $message"

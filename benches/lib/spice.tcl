@@ -2,14 +2,7 @@
 # spice.tcl  ngspice runs for the command benches
 # ==============================================================================
 
-namespace eval spice {
-    # Project root, for the keys of reused runs
-    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    # Folder of reused runs; empty while no bench asks for reuse
-    variable reuse_dir {}
-    # Runs taken from it so far
-    variable reused_count 0
-}
+namespace eval spice {}
 
 # ------------------------------------------------------------------------------
 # Corner environment
@@ -69,21 +62,12 @@ proc spice::run {corner name body {before {}}} {
 
 # ASAP7 latches now and then stop a run with "timestep too small" as they
 # resolve, so the deck is run again with @step@ set to the next smaller step.
-# The log of a stopped try is kept under its step. A bench that sets
-# spice::reuse_dir takes a finished sequence of tries from there when every
-# input of ngspice is the same (spice::reuse_key), and stores it otherwise.
+# The log of a stopped try is kept under its step. Every run is run: none
+# is taken from another run or bench.
 proc spice::run_tried {corner name steps body {before {}}} {
     if {[llength $steps] == 0} {
         error "$name has no step to try"
     }
-    variable reuse_dir
-    if {$reuse_dir ne ""} {
-        return [spice::run_reused $corner $name $steps $body $before]
-    }
-    return [spice::run_steps $corner $name $steps $body $before]
-}
-
-proc spice::run_steps {corner name steps body before} {
     set dir [dict get $corner dir]
     foreach try $steps next [lrange $steps 1 end] {
         if {![catch {spice::run $corner $name [string map [list @step@ $try] $body] $before} result]} {
@@ -103,181 +87,6 @@ proc spice::run_steps {corner name steps body before} {
         puts stderr $message
     }
     error "$name stopped with timestep too small at every step down to [expr {$try * 1e12}] ps: $result"
-}
-
-# ------------------------------------------------------------------------------
-# Reused runs
-# ------------------------------------------------------------------------------
-# A run is reused only when ngspice would read the same text: the deck with
-# the run folder, the sign-off folder and the project root written as names,
-# every file that the deck, the corner header and the netlist include (to any
-# depth), the .spiceinit that signoff gives and each OSDI library that it
-# loads, the d_cosim program in the run folder, and the ngspice version. The
-# planted model fault changes none of these for the transistor runs, so its
-# copy of the project takes them from the spec phase.
-
-# Text with the folders of this run written as names
-proc spice::reuse_text {corner text} {
-    variable root
-    set dir [dict get $corner dir]
-    set out [file dirname [file dirname [file dirname $dir]]]
-    set pairs {}
-    foreach {path name} [list $dir @dir@ $out @out@ $root @root@] {
-        lappend pairs [list [string length $path] $path $name]
-    }
-    set map {}
-    foreach pair [lsort -integer -decreasing -index 0 $pairs] {
-        lappend map [lindex $pair 1] [lindex $pair 2]
-    }
-    return [string map $map $text]
-}
-
-# Files that a deck text names in .include, .lib or osdi lines
-proc spice::included {text} {
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(?:\.include|\.inc|\.lib|osdi)\s+(?:"([^"]+)"|'([^']+)'|(\S+))} $line -> a b c]} {
-            lappend found [string cat $a $b $c]
-        }
-    }
-    return $found
-}
-
-proc spice::sha256 {text} {
-    return [lindex [exec sha256sum << $text] 0]
-}
-
-proc spice::reuse_key {corner name steps body before} {
-    set dir [dict get $corner dir]
-    set parts [list "steps $steps" "name $name"]
-    lappend parts [spice::reuse_text $corner "$before\n$body"]
-    lappend parts [exec ngspice --version]
-
-    set pending [list [dict get $corner header] [dict get $corner netlist] {*}[spice::included "$before\n$body"]]
-    if {[info exists ::env(SPICE_USERINIT_DIR)]} {
-        lappend pending [file join $::env(SPICE_USERINIT_DIR) .spiceinit]
-    }
-    if {[regexp {sim_args\s*=\s*\[\s*"?([^" \]]+\.vvp)} $body -> program]} {
-        lappend pending [file join $dir $program]
-    }
-    set seen {}
-    while {[llength $pending] > 0} {
-        set pending [lassign $pending path]
-        set path [file normalize [file join $dir $path]]
-        if {[dict exists $seen $path]} {
-            continue
-        }
-        if {![file isfile $path]} {
-            error "$name: $path, read by ngspice, is not a file"
-        }
-        set handle [open $path rb]
-        set bytes [read $handle]
-        close $handle
-        if {[string match *.osdi $path]} {
-            dict set seen $path [spice::sha256 $bytes]
-            continue
-        }
-        if {[string match *.vvp $path]} {
-            set bytes [spice::vvp_labels $bytes]
-        }
-        dict set seen $path [spice::sha256 [spice::reuse_text $corner $bytes]]
-        lappend pending {*}[lmap file [spice::included $bytes] {file join [file dirname $path] $file}]
-    }
-    # in the order of the names, which is the same in every copy
-    set named {}
-    dict for {path hash} $seen {
-        lappend named "[spice::reuse_text $corner $path] $hash"
-    }
-    lappend parts {*}[lsort $named]
-    return [spice::sha256 [join $parts \n]]
-}
-
-# Icarus names the objects of a compiled program by their memory addresses,
-# which change from one compile to the next, so each address is numbered in
-# the order of its first use.
-proc spice::vvp_labels {text} {
-    set map {}
-    set count 0
-    foreach address [regexp -all -inline {0x[0-9a-f]+} $text] {
-        if {![dict exists $map $address]} {
-            dict set map $address "@[incr count]@"
-        }
-    }
-    # longest first, so that no address is taken for the start of a longer one
-    set ordered {}
-    foreach address [lsort -command {apply {{a b} {expr {[string length $b] - [string length $a]}}}} [dict keys $map]] {
-        lappend ordered $address [dict get $map $address]
-    }
-    return [string map $ordered $text]
-}
-
-# Files of the run folder with their size and time
-proc spice::folder_state {dir} {
-    set state {}
-    foreach path [glob -nocomplain -directory $dir -types f *] {
-        dict set state [file tail $path] [list [file size $path] [file mtime $path]]
-    }
-    return $state
-}
-
-proc spice::run_reused {corner name steps body before} {
-    variable reuse_dir
-    set dir   [dict get $corner dir]
-    set key   [spice::reuse_key $corner $name $steps $body $before]
-    set store [file join $reuse_dir $key]
-    if {[file isdirectory $store]} {
-        set files [glob -nocomplain -directory $store -types f *]
-        if {![file isfile [file join $store $name.log]]} {
-            error "$name: the reused run $key holds no $name.log"
-        }
-        foreach path $files {
-            if {[string match command.log* [file tail $path]]} {
-                error "$name: the reused run $key holds a bench log, [file tail $path]"
-            }
-            file copy -force $path $dir
-        }
-        variable reused_count
-        incr reused_count
-        puts stderr "$name: [llength $files] files of an earlier identical run taken from [file tail $reuse_dir]/$key"
-        return [spice::text [file join $dir $name.log]]
-    }
-
-    set before_state [spice::folder_state $dir]
-    set result [spice::run_steps $corner $name $steps $body $before]
-    # the log, the logs of stopped tries, the wrdata files and whatever else
-    # changed (file times count whole seconds, so the named files are taken
-    # whatever their time), but not the decks, which name this run's
-    # folders, nor the bench's own output, which signoff writes to
-    # command.log in the same folder while the runs go on
-    set written [list $name.log {*}[lmap path [glob -nocomplain -directory $dir $name.stopped_*.log] {file tail $path}]]
-    foreach {-> path} [regexp -all -inline -nocase -line {^\s*wrdata\s+(\S+)} $body] {
-        if {[file dirname [file normalize $path]] eq [file normalize $dir] && [file isfile $path]} {
-            lappend written [file tail $path]
-        }
-    }
-    dict for {file state} [spice::folder_state $dir] {
-        if {![dict exists $before_state $file] || [dict get $before_state $file] ne $state} {
-            lappend written $file
-        }
-    }
-    set written [lsort -unique [lmap file $written {
-        if {[string match command.log* $file] || [string match *.sp $file]} continue
-        set file
-    }]]
-    if {![file isfile [file join $dir $name.log]]} {
-        error "$name: the run wrote no $name.log"
-    }
-    file mkdir $reuse_dir
-    set partial [file join $reuse_dir $key.[pid]]
-    file delete -force $partial
-    file mkdir $partial
-    foreach file $written {
-        file copy [file join $dir $file] $partial
-    }
-    if {[catch {file rename $partial $store}]} {
-        file delete -force $partial
-    }
-    return $result
 }
 
 # Retry steps

@@ -124,13 +124,18 @@ Model agreement runs the phase-domain model from the loop's own preset, first
 time error, band gain and TDC thresholds, the thresholds moved to the centre
 that the loop's own decisions give (the centre arbiter decides a few ps early
 in the loop, `signoff/pending`, `tdc_centre_in_loop`), with a breakpoint ahead
-of each reference edge. It compares the whole start trace from the first sign
-change to cycle 40 (rms difference over the first error), and the response to
-the phase step from the second cycle after it, the first that the loop has
-acted on (largest difference over the step). The model meets the step from
-the cycle of its own run whose time errors best match the transistor's, and
-model_agreement is the larger of the two. A model with half the Tres (planted
-fault `fault_model_tres`) differs by 30 to 36 % on the step. The run ends in
+of each reference edge. It compares the approach from the first cycle to the
+first crossing of zero (largest difference over the first time error) and
+the response to the phase step over the ten cycles from it (largest
+difference over the step). For the step the model's logic takes the
+transistor logic's TDC decisions, read from the logic's own trace in the
+transistor run, up to the cycle before the step, and its time error is set to
+the transistor's there, so both loops meet the step in the same state; the
+bench fails unless the two logics' integrator, fine word, gear, gear count
+and lock are equal there. model_agreement is the larger of the two. The
+known-answer tests of `tests/agreement.test` run the comparison on three
+recorded transistor runs (`make agreement-records`) against models with a
+known fault (the table below). The run ends in
 the second gear, so the gear shifts are judged in the model and the logic
 bench. The same loop at N = 8 and 11 at every corner runs outside CI with
 `make loops`, whose results are in `doc/loops.rst`: all six lock, and the run at
@@ -258,9 +263,11 @@ it has lost noise, and the project's row `ring_fom_bound` holds the margin to
 0 dB. The estimate still lies 0.96 dB below the bound (`signoff/pending`,
 `woltile:spec:ring_fom_bound`). A transient with a seeded white current
 injected into one ring node (`make jitter-check`) gives the timing-error
-growth that the budget predicts for that current within 0.06 dB, and the
-kit's devices carry up to about 0.3 dB less white noise for their current than
-long-channel theory, so the remaining 0.6 dB is not traced. The ring is about
+growth that the budget predicts for that current within 0.06 dB, but the
+kit's devices are noisier than long-channel theory at full gate drive (γ of
+1.5 to 2.1, design review of the woltile plan, section 4, finding 18), so the
+bound for this kit lies higher and the lost noise, which that review puts at
+2 to 3 dB, is not traced. The ring is about
 9 dB quieter than the −88 dBc/Hz it was sized for, so σΔt is near 0.47 ps
 rather than the 2.5 ps of the plan, and Tres settles near codes 2 to 4.
 
@@ -385,20 +392,23 @@ woltile_ctrl goes through the stock ASAP7 OpenROAD flow on the LVT cells
 the slow and fast Liberty corners with a 5 % derate. Routing is capped at M5,
 the detailed router reuses the pin access of global routing, and every cell
 is placed with one free site beside it (`doc/failures.rst`, note 4.3). The
-figures of the flow bench in the clean-clone run of `.ci/run` on commit abd51c4
-are given in the following table.
+figures of the flow bench in the clean-clone run of `.ci/run` on commit bdb8132,
+pinned to two cores, are given in the following table.
 
 | figure | slow corner | fast corner |
 |---|---|---|
-| setup slack | +41.9 ps | +331.1 ps |
-| hold slack | +33.4 ps | +3.6 ps |
-| power at 400 MHz, default activity | 3.96 mW | 6.01 mW |
+| setup slack | +54.7 ps | +335.0 ps |
+| hold slack | +36.1 ps | +5.9 ps |
+| power at 400 MHz, default activity | 6.04 mW | 9.13 mW |
 | route violations | 0 | |
 
-The flow took 3405.7 CPU s on 4 threads, against 600 CPU s asked
-(`signoff/pending`, `flow_cpu`). Its area and cell figures now count the fill
-cells (3138.8 µm², 30,128 cells). `doc/routed_logic.png` is still drawn from
-the flow files of commit 1d6b0bd. The fault `fault_layout` stops the detailed
+The flow took 3025.2 CPU s on 4 threads, against 600 CPU s asked
+(`signoff/pending`, `flow_cpu`). The logic synthesised to 12,727 cells with
+1,383 flip-flops; the placed cells take 1749 µm² before fill, and the routed
+block 4530.8 µm² with its fill cells (42,233 cells). Its power is three to
+four and a half times the 2 mW that the plan budgets for the logic
+(`review4_logic_size`). `doc/routed_logic.png` is still drawn from the flow
+files of commit 1d6b0bd. The fault `fault_layout` stops the detailed
 router after its first pass and leaves 1,358 violations in the pass of the
 padded flow (1,397 before the padding), which the route_violations row
 catches. The analog blocks are estimated at 3286 µm² from their devices
