@@ -209,9 +209,18 @@ lassign [loop::loop_centre [lrange $dts $change [expr {$cycles - 1}]] [lrange $c
     centre below above
 set quarter [measure::quarter_time [lrange $steps 0 [expr {$cycles - 1}]]]
 
+# The model's band line comes from one open run at the step that the closed
+# run ended at. At the 1.98 ps of a retry the ring ran 0.1 % faster than at
+# the 3.3 ps of the preset search's open runs, which took the model's time
+# error 100 ps from the transistor's over 41 replayed cycles (failure note
+# 2.9).
 set model_cpu [spice::cpu_seconds]
-set f16  [dict get $preset frequency_fine16]
-set f32  [dict get $preset frequency_fine32]
+set retries   [llength [glob -nocomplain -directory $dir loop.stopped_*ps.log]]
+set loop_step [lindex [loop::steps] $retries]
+set fit_codes [dict create band [dict get $preset band] fine 32 ratio $ratio trim [dict get $preset trim]]
+lassign [loop::open_segments $corner $root $behavioural $fit_codes {{fine 32} {fine 16}} \
+    [expr {max($loop::segment_window, 4.0 / $target_hz)}] [lrange [loop::steps] $retries end]] f32 f16
+set fit_retries [llength [glob -nocomplain -directory $dir open_*_s[string map {. p} [format %.2f [expr {$loop_step * 1e12}]]].stopped_*ps.log]]
 set gain [expr {($f16 - $f32) / 16.0}]
 if {"tdc" in $behavioural} {
     set half_tres [expr {$tres_bound * 1e12}]
@@ -248,6 +257,9 @@ set model_cpu [expr {[spice::cpu_seconds] - $model_cpu}]
 
 set start_error [expr {100.0 * [dict get $response start_error]}]
 set step_error  [expr {100.0 * [dict get $response step_error]}]
+puts [format "model_band_step_ps = %.2f" [expr {$loop_step * 1e12}]]
+puts [format "model_band_retries = %d" $fit_retries]
+puts [format "model_fine32_shift_pct = %.4f" [expr {100.0 * ($f32 / [dict get $preset frequency_fine32] - 1.0)}]]
 puts [format "quarter_time_ns = %.3f" [expr {$quarter * 1e9}]]
 puts [format "quarter_time_model_ns = %.3f" [expr {$quarter_model * 1e9}]]
 puts [format "tdc_centre_search_ps = %.2f" [dict get $thresholds mid]]

@@ -780,6 +780,46 @@ transistor's, where there is one. On the traces of that run the model then
 reads 6.61, 10.33 and 10.80 % at tt, ss and ff, and the model with half the
 Tres 35.56, 32.75 and 19.29 %.
 
+2.9 Model agreement decided by chance
+-------------------------------------
+
+A review found that the measure of note 2.8 passed a model with 30 % too much
+DCO gain and that its start half could not fail. The start half was
+normalised by the first time error but compared only the limit cycle after
+the first crossing, a few ps against 86 ps, so every model scored 5.7 to
+8.6 %. The step half met the step from a model cycle matched by pattern
+within six cycles, so the model met it with other integrator and gear
+counters, and a gain within 3 % could read anywhere from 2.4 to 83 %.
+
+The start half now compares the approach, from the first cycle to the first
+crossing, over the first time error. For the step, the logic wrapper of the
+transistor run (woltile_cosim.sv) writes a trace of the TDC decisions and of
+the loop filter's state every cycle. The model's step run replays those
+decisions into its logic up to the cycle before the step, and a reference
+step sets its time error to the transistor's at the step, so both loops meet
+the step from the same state. The bench compares the two logics' integrator,
+fine word, gear, gear count and lock there and fails on any difference.
+
+That check failed on its first run, on the behavioural loop: the model's
+gear count was one cycle ahead. The model's divider gave a rising fb edge at
+the firing edge, because a started ring's divided phase lies just past a
+whole cycle, where its clipped sine is high; the transistor divider gives
+none. The logic's edge count saw its first edge a cycle early, so lock and
+the gear step came a cycle early in the model. The model's fb is now held
+low until the divided phase has passed 0.75 of its first cycle, where the
+sine is low, and the two states agree. The model bench at tt gave the same
+relock (57.5 ns) and DVFS (107.5 ns) figures with the change (signoff sim
+signoff/woltile.toml model --corner tt at commit 067f8ba).
+
+On the tt run that the CI run of bdb8132 also made (first time error
+86.11 ps, recorded at commit 067f8ba), the fitted model now reads 3.59 % on
+the approach and 12.59 % on the step, against 6.61 and 3.63 % before. Most
+of the step figure comes from the sigma-delta: the transistor loop's fine
+fraction reaches the ring as a dither pattern that moves a cycle's time
+error by up to about 3 ps, and the noiseless model takes the fraction
+itself. The known-answer tests of tests/agreement.test give each variant's
+figure on three recorded runs.
+
 3. Noise, mismatch and wire loads
 =================================
 

@@ -259,7 +259,7 @@ proc loop::start_shift {edges later} {
 # each further one a segment later. Each segment settles and then holds for
 # its window, one for all or one a setting. Returns the ring frequency of
 # every segment, measured after it has settled.
-proc loop::open_segments {corner root behavioural codes settings windows} {
+proc loop::open_segments {corner root behavioural codes settings windows {steps {}}} {
     set first   200e-12
     set count   [llength $settings]
     if {$count == 0} {
@@ -281,6 +281,12 @@ proc loop::open_segments {corner root behavioural codes settings windows} {
     }
     set codes [dict merge $codes [lindex $settings 0]]
     set name "open_[join $words _]_t[dict get $codes trim]"
+    if {[llength $steps] == 0} {
+        set steps [loop::steps]
+    } else {
+        append name [format "_s%.2f" [expr {[lindex $steps 0] * 1e12}]]
+        set name [string map {. p} $name]
+    }
     set body [join [list \
         ".include \"[file join $root circuits woltile.sp]\"" \
         [loop::reference $first] \
@@ -294,7 +300,7 @@ proc loop::open_segments {corner root behavioural codes settings windows} {
         "run" \
         "wrdata [file join [dict get $corner dir] $name.data] v(clk_out)" \
         ".endc"] \n]
-    spice::run_tried $corner $name [loop::steps] $body [loop::behavioural_blocks $root $behavioural]
+    spice::run_tried $corner $name $steps $body [loop::behavioural_blocks $root $behavioural]
 
     set wave [spice::read_wrdata [file join [dict get $corner dir] $name.data] {v(clk_out)}]
     return [loop::segment_frequencies [dict get $wave time] [dict get $wave v(clk_out)] \
@@ -915,9 +921,7 @@ proc loop::read_record {path} {
     if {![file exists $path]} {
         error "no record $path"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [spice::text $path]
     set interp [interp create -safe]
     set status [catch {interp eval $interp $text} message]
     if {$status} {

@@ -343,17 +343,16 @@ dd29b43). A regulated or compensated ring supply is not built.
 Each bench prints its CPU time, and `make cpu-table`, which `.ci/run` runs
 after the sign-off, adds up the `cpu_s` of every bench and fault of a sign-off
 run and compares each with its budget in `doc/cpu_budget.txt`. The budget rows
-add up to 10,200 s against a limit of 12,000 s, which lets a machine of two
-cores finish within CI's 120 minutes. The table fails on a log without its CPU
+add up to 10,950 s against a limit of 11,000 s, which lets a machine of two
+cores finish the whole `.ci/run` within 100 minutes and so within CI's 120.
+The table fails on a log without its CPU
 time, on a bench whose time-out is less than twice the CPU of its slowest
 run, and on a total over the limit, unless `signoff/pending` lists the
 problem. The budget holds the flow and its layout fault at the 600 s asked of
-the flow and the tracking bench at the 720 s a corner asked of it. The loop
-bench keeps its transistor runs under `build/reused_runs`, keyed by every
-input that ngspice reads for them, and takes a run from there when that key
-comes again; the planted model fault changes only the model, so its copy of
-the project takes the transistor runs of the spec phase and runs the model
-alone (budget 60 s a corner; failure note 1.43). The figures of the
+the flow, the tracking bench at the 720 s a corner asked of it, and the loop
+bench at 480 s a corner, a target it does not meet yet. No run is kept for
+another run or bench: the planted model fault runs the transistor loop again
+in its copy of the project, at the cost of the spec phase's loop bench. The figures of the
 clean-clone run of `.ci/run` on commit 38b2789, with eight cores shared by
 all benches, are given in the following table in CPU seconds (`make
 cpu-table` in that run).
