@@ -209,18 +209,29 @@ lassign [loop::loop_centre [lrange $dts $change [expr {$cycles - 1}]] [lrange $c
     centre below above
 set quarter [measure::quarter_time [lrange $steps 0 [expr {$cycles - 1}]]]
 
-# The model's band line comes from one open run at the step that the closed
+# The model's band line comes from the preset search's frequencies at fine
+# codes 32 and 16 where their open runs ended at the step that the closed
 # run ended at. At the 1.98 ps of a retry the ring ran 0.1 % faster than at
-# the 3.3 ps of the preset search's open runs, which took the model's time
-# error 100 ps from the transistor's over 41 replayed cycles (failure note
-# 2.9).
+# the 3.3 ps of the search's open runs, which took the model's time error
+# 100 ps from the transistor's over 41 replayed cycles, so where the steps
+# differ both are measured again at the closed run's step. The first segment
+# of that run only settles the ring's supply: measured from the start, the
+# ring at ss ran 0.18 % faster than in the search (failure note 2.9).
 set model_cpu [spice::cpu_seconds]
 set retries   [llength [glob -nocomplain -directory $dir loop.stopped_*ps.log]]
 set loop_step [lindex [loop::steps] $retries]
-set fit_codes [dict create band [dict get $preset band] fine 32 ratio $ratio trim [dict get $preset trim]]
-lassign [loop::open_segments $corner $root $behavioural $fit_codes {{fine 32} {fine 16}} \
-    [expr {max($loop::segment_window, 4.0 / $target_hz)}] [lrange [loop::steps] $retries end]] f32 f16
-set fit_retries [llength [glob -nocomplain -directory $dir open_*_s[string map {. p} [format %.2f [expr {$loop_step * 1e12}]]].stopped_*ps.log]]
+set f16 [dict get $preset frequency_fine16]
+set f32 [dict get $preset frequency_fine32]
+set band_measured 0
+if {$loop_step != [dict get $preset step_fine16] || $loop_step != [dict get $preset step_fine32]} {
+    set fit_codes [dict create band [dict get $preset band] fine 32 ratio $ratio trim [dict get $preset trim]]
+    lassign [loop::open_segments $corner $root $behavioural $fit_codes {{fine 32} {fine 32} {fine 16}} \
+        [expr {max($loop::segment_window, 4.0 / $target_hz)}] [lrange [loop::steps] $retries end]] - f32 f16
+    set band_measured 1
+    if {$loop::segments_step != $loop_step} {
+        error "the open run of the model's band stopped at [expr {$loop_step * 1e12}] ps and ended at [expr {$loop::segments_step * 1e12}] ps"
+    }
+}
 set gain [expr {($f16 - $f32) / 16.0}]
 if {"tdc" in $behavioural} {
     set half_tres [expr {$tres_bound * 1e12}]
@@ -258,7 +269,7 @@ set model_cpu [expr {[spice::cpu_seconds] - $model_cpu}]
 set start_error [expr {100.0 * [dict get $response start_error]}]
 set step_error  [expr {100.0 * [dict get $response step_error]}]
 puts [format "model_band_step_ps = %.2f" [expr {$loop_step * 1e12}]]
-puts [format "model_band_retries = %d" $fit_retries]
+puts [format "model_band_measured = %d" $band_measured]
 puts [format "model_fine32_shift_pct = %.4f" [expr {100.0 * ($f32 / [dict get $preset frequency_fine32] - 1.0)}]]
 puts [format "quarter_time_ns = %.3f" [expr {$quarter * 1e9}]]
 puts [format "quarter_time_model_ns = %.3f" [expr {$quarter_model * 1e9}]]
@@ -274,8 +285,6 @@ puts [format "lock_step_gear = %d" [dict get $response step_gear]]
 puts [format "lock_step_realign_ps = %.2f" [expr {[dict get $response realign] * 1e12}]]
 puts [format "lock_step_rms_error_pct = %.2f" [expr {100.0 * [dict get $response step_rms]}]]
 puts [format "lock_step_peak_error_pct = %.2f" $step_error]
-puts [format "lock_step_quarter_ns = %.3f" [expr {[dict get $response step_quarter] * 1e9}]]
-puts [format "lock_step_quarter_model_ns = %.3f" [expr {[dict get $response step_quarter_model] * 1e9}]]
 puts [format "step_error_pct = %.2f" [expr {max($start_error, $step_error)}]]
 puts [format "model_cpu_s = %.1f" $model_cpu]
 

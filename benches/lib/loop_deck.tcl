@@ -23,6 +23,9 @@ namespace eval loop {
     # sets another aim (60 to 100 ps), as the recorded loop runs of the
     # agreement tests do.
     variable start_aim 80e-12
+
+    # Maximum step that the last open run of several codes ended at
+    variable segments_step {}
     if {[info exists ::env(WOLTILE_LOOP_START_PS)]} {
         set start_aim $::env(WOLTILE_LOOP_START_PS)
         if {![string is double -strict $start_aim] || $start_aim < 60 || $start_aim > 100} {
@@ -301,6 +304,8 @@ proc loop::open_segments {corner root behavioural codes settings windows {steps 
         "wrdata [file join [dict get $corner dir] $name.data] v(clk_out)" \
         ".endc"] \n]
     spice::run_tried $corner $name $steps $body [loop::behavioural_blocks $root $behavioural]
+    set stopped [glob -nocomplain -directory [dict get $corner dir] $name.stopped_*ps.log]
+    set loop::segments_step [lindex $steps [llength $stopped]]
 
     set wave [spice::read_wrdata [file join [dict get $corner dir] $name.data] {v(clk_out)}]
     return [loop::segment_frequencies [dict get $wave time] [dict get $wave v(clk_out)] \
@@ -377,8 +382,11 @@ proc loop::choose_preset {corner root behavioural ratio target} {
     set fine16 {}
     set settings [lmap band {32 48 16} {dict create band $band fine 32}]
     set windows  [list $window $window [expr {2 * $window}]]
+    set steps32 {}
+    set steps16 {}
     foreach setting $settings frequency [loop::open_segments $corner $root $behavioural $codes $settings $windows] {
         dict set seen [dict get $setting band] $frequency
+        dict set steps32 [dict get $setting band] $loop::segments_step
     }
 
     for {set try 0} {1} {incr try} {
@@ -402,8 +410,10 @@ proc loop::choose_preset {corner root behavioural ratio target} {
         foreach setting $settings frequency [loop::open_segments $corner $root $behavioural $codes $settings $window] {
             if {[dict get $setting fine] == 32} {
                 dict set seen [dict get $setting band] $frequency
+                dict set steps32 [dict get $setting band] $loop::segments_step
             } else {
                 dict set fine16 [dict get $setting band] $frequency
+                dict set steps16 [dict get $setting band] $loop::segments_step
             }
         }
     }
@@ -442,7 +452,8 @@ proc loop::choose_preset {corner root behavioural ratio target} {
     set dt_start [expr {$dt0 + ($dt7 - $dt0) * $trim / 7.0}]
 
     return [dict create band $best fine $fine trim $trim dt_start $dt_start \
-        kdco_pct [expr {100.0 * $gain / $target}] frequency_fine16 $f16 frequency_fine32 $f32]
+        kdco_pct [expr {100.0 * $gain / $target}] frequency_fine16 $f16 frequency_fine32 $f32 \
+        step_fine16 [dict get $steps16 $best] step_fine32 [dict get $steps32 $best]]
 }
 
 # Highest band below the target and lowest band at or above it among the
@@ -1014,15 +1025,7 @@ proc loop::model_response {corner root record} {
     set model_response [lmap row [lrange $stepped $at [expr {$last - 1}]] {lindex $row 1}]
     set step_rms   [measure::rms_difference [lrange $response 1 end] [lrange $model_response 1 end] [expr {abs($step)}]]
     set step_error [measure::peak_difference [lrange $response 1 end] [lrange $model_response 1 end] [expr {abs($step)}]]
-
-    set samples {}
-    set model_samples {}
-    for {set index 0} {$index < $step_cycles} {incr index} {
-        lappend samples       [list [expr {$index * $period}] [lindex $response $index]]
-        lappend model_samples [list [expr {$index * $period}] [lindex $model_response $index]]
-    }
     return [dict create \
         free $free stepped $stepped start_crossing [expr {$crossing + 1}] start_error $start_error \
-        step_gear [lindex $want 2] realign [expr {$realign - $step}] step_error $step_error step_rms $step_rms \
-        step_quarter [measure::quarter_time $samples] step_quarter_model [measure::quarter_time $model_samples]]
+        step_gear [lindex $want 2] realign [expr {$realign - $step}] step_error $step_error step_rms $step_rms]
 }
