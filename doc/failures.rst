@@ -812,13 +812,36 @@ relock (57.5 ns) and DVFS (107.5 ns) figures with the change (signoff sim
 signoff/woltile.toml model --corner tt at commit 067f8ba).
 
 On the tt run that the CI run of bdb8132 also made (first time error
-86.11 ps, recorded at commit 067f8ba), the fitted model now reads 3.59 % on
+86.11 ps, loop bench at commit 067f8ba), the fitted model now reads 3.59 % on
 the approach and 12.59 % on the step, against 6.61 and 3.63 % before. Most
 of the step figure comes from the sigma-delta: the transistor loop's fine
 fraction reaches the ring as a dither pattern that moves a cycle's time
 error by up to about 3 ps, and the noiseless model takes the fraction
-itself. The known-answer tests of tests/agreement.test give each variant's
-figure on three recorded runs.
+itself.
+
+The same state showed two errors of the model's band line, which the
+pattern match had hidden. A tt run whose start trim aims at 65 ps stopped
+once with "timestep too small" and ran at a 1.98 ps step instead of 3.3 ps.
+The ring then ran 0.085 % faster than in the preset search's open runs at
+3.3 ps (the trapezoidal rule's phase error falls with the step), the model's
+time error drifted 100.66 ps from the transistor's over the 41 replayed
+cycles, and the fitted model read 20.16 % on the approach and 35.05 % on the
+step (loop bench at commit 067f8ba). The first fix measured the band's fine
+codes 32 and 16 again after the closed run, at its own step, in every run.
+At ss that run put the band 0.18 % fast, because its first segment began
+0.2 ns after the ring started, before the ring's supply behind its
+decoupling had settled; the preset search measures each band after another
+segment. The model then drifted 184.88 ps over the replay and read 68.77 %
+on the step (loop bench at ss, commit 2974f27); loop::model_response run
+on that run's record with the preset search's band gave −1.25 ps and
+16.68 %. The bench now takes the
+preset search's band wherever its open runs ended at the closed run's step,
+and otherwise measures it again at that step after a first segment that
+only settles the supply. The model on the 1.98 ps record then drifts 7.99 ps
+and reads 15.22 % (loop bench at commit 2974f27, whose measuring run had no
+settling segment; the case lies under 20 % as recorded). The known-answer
+tests of tests/agreement.test give each variant's figure on three recorded
+runs.
 
 3. Noise, mismatch and wire loads
 =================================

@@ -145,6 +145,33 @@ transient of the tt run is plotted in `doc/lock_transient.png` (`make
 lock-plot`), and its start and phase step against the model in
 `doc/phase_step.png` (`make phase-step-plot`).
 
+The known-answer tests give the scores in the following table, the larger of
+approach and step in percent (`make test-tcl` at commit 3546eaf, on records of
+the loop bench at tt made at commit 2974f27 by `make agreement-records`). A
+wrong model must score over 20 % and a right one under it; the one miss is
+listed in `tests/agreement_misses.txt` and in `signoff/pending`
+(`agreement_tres_half_62ps`).
+
+| model | 62.08 ps first error | 86.11 ps | 98.59 ps | must be |
+|---|---|---|---|---|
+| fitted | 15.22 | 13.11 | 14.43 | under 20 |
+| DCO gain ×0.97 | 19.68 | 4.55 | 11.86 | under 20 |
+| DCO gain ×1.03 | 10.76 | 10.78 | 16.99 | under 20 |
+| centre 0.5 ps off | 15.22 | 13.11 | 14.43 | under 20 |
+| DCO gain ×1.3 | 26.12 | 28.17 | 40.10 | over 20 |
+| DCO gain ×0.75 | 52.39 | 26.04 | 30.11 | over 20 |
+| Tres ×0.5 | 14.15 (listed miss) | 24.61 | 25.61 | over 20 |
+
+The fitted model reads 10 to 15 % on the step because the transistor loop's
+sigma-delta moves a cycle's time error by up to about 3 ps, while the
+noiseless model takes the fine fraction itself, and because the model's band
+line comes from open runs, whose ring runs about 0.01 % off the closed run's
+at the same codes; the step half counts that drift over its ten cycles. The
+run with a
+62.08 ps first error ended at the 1.98 ps retry step, where the ring runs
+0.085 % faster than at 3.3 ps, so the bench measures the model's band again
+at that step (`doc/failures.rst`, note 2.9).
+
 ### 2.3 Phase-domain model
 
 The model (`doc/model.rst`) takes its DCO band table, start and divider delays
