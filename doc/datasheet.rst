@@ -667,9 +667,11 @@ model_agreement is the larger of the two. Known-answer tests
 (tests/agreement.test) run the same comparison on three recorded transistor
 runs at tt with first time errors of 62 to 99 ps: a model with DCO gain 1.3
 or 0.75 times the fitted one or half the Tres must score over 20 %, and the
-fitted model, gain 0.97 and 1.03 times and the centre 0.5 ps off under it.
-The fitted model scores about 10 % on the step, most of it from the
-sigma-delta's pattern, which the noiseless model replaces by its fraction. A
+fitted model, gain 0.97 and 1.03 times and the centre 0.5 ps off under it;
+every case holds but half the Tres on the run with a 62 ps first error,
+which scores 14.15 % (section 12). The fitted model scores 13 to 15 % there,
+mostly from the sigma-delta's pattern, which the noiseless model replaces by
+its fraction. A
 model with half the Tres (planted fault fault_model_tres) is caught by the
 step response. The start and the step at tt are plotted in doc/phase_step.png
 (make phase-step-plot).
@@ -888,9 +890,14 @@ variant_3bit     the 3-bit TDC variant under the same control loop
 The cases below are met by no row, are run outside CI, or are faults found
 and not yet fixed.
 
+* Agreement test with half the Tres (agreement_tres_half_62ps). On the
+  recorded run with a 62.08 ps first time error, a model with half the Tres
+  scores 14.15 % on the agreement measure, under the 20 % that a wrong model
+  must exceed (section 6.6).
 * CPU of the whole run (cpu_budget_total, cpu_timeout_headroom). The run
-  takes more than its limit of 12,000 CPU seconds and 45 minutes, and some
-  time-outs are less than twice the CPU of their slowest run.
+  takes more than its limit of 11,000 CPU seconds and, pinned to two cores,
+  100 minutes, and some time-outs are less than twice the CPU of their
+  slowest run.
 * Bench costs (tracking_cpu, flow_cpu, model_cpu). The tracking, flow and
   model benches take more CPU than asked of them.
 * Fine word at an integer carry (fine_carry_glitch). The integer of the fine
