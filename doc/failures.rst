@@ -843,6 +843,14 @@ settling segment; the case lies under 20 % as recorded). The known-answer
 tests of tests/agreement.test give each variant's figure on three recorded
 runs.
 
+The first form of those tests ran the three records side by side, one child
+tclsh each. In the clean-clone run of .ci/run on commit 3546eaf pinned to two
+cores, none of the three ended within its 600 s time-out, and make test
+stopped the run before the sign-off; alone on six cores the same test took
+about 20 s. Each model run holds ngspice and d_cosim's Icarus thread, which
+wait on each other. The records now run one after another, and the test took
+21.2 s pinned to two cores (commit 3546eaf with that change).
+
 3. Noise, mismatch and wire loads
 =================================
 

@@ -126,20 +126,16 @@ set handle [open $script w]
 puts $handle $child
 close $handle
 
-# The records run side by side, one child each.
-set pipes {}
+# The records run one after another. Side by side, three children pinned to
+# two cores did not end within five minutes, because d_cosim's Icarus thread
+# and ngspice hand over by waiting on each other.
+set scores {}
 set names [dict keys $variants]
 foreach path $records {
     set case [file rootname [file tail $path]]
-    set pipe [open |[list timeout 600 [info nameofexecutable] $script $root $osdi \
-        [file join $scratch $case] $path $names 2>@1] r]
-    dict set pipes $case $pipe
-}
-set scores {}
-dict for {case pipe} $pipes {
-    set output [read $pipe]
-    if {[catch {close $pipe} message]} {
-        dict set scores $case [list error "$output $message"]
+    if {[catch {exec timeout 300 [info nameofexecutable] $script $root $osdi \
+            [file join $scratch $case] $path $names 2>@1} output]} {
+        dict set scores $case [list error $output]
     } else {
         dict set scores $case [list ok [lindex [split [string trim $output] \n] end]]
     }
