@@ -604,8 +604,8 @@ held over the last 16 of them, \|Δt\| stays within the Tres of code 127 on
 each, the code changes sign at least twice among them and the 16-cycle
 frequency lies within 0.1 % of 6.0 GHz. From the 42nd cycle the reference
 edges come 1.5·Tres later, and ten more cycles give the response in lock. The
-figures of the clean-clone CI run of b2dcf90, stopped after its spec
-benches (schematic), are given in the following table.
+figures of the clean-clone run of .ci/run on commit ff134db (schematic, 8
+cores) are given in the following table.
 
 ========================================================================  ===============================================  ===============================================  ===============================================
 figure (schematic)                                                        tt                                               ss                                               ff
@@ -614,14 +614,14 @@ preset band, fine code, start trim                                        37, 36
 first time error                                                          +86.1 ps                                         +92.8 ps                                         +89.1 ps
 lock declared after the ring fires                                        56.25 ns                                         56.25 ns                                         56.25 ns
 lock held over the last cycles                                            19                                               19                                               19
-largest \                                                                 dt\                                              in the last 16 cycles, against the Tres bound    8.73 / 19.38 ps                                  9.77 / 20.36 ps                                  6.19 / 19.51 ps
+largest abs(dt) in the last 16 cycles, against the Tres bound             8.73 / 19.38 ps                                  9.77 / 20.36 ps                                  6.19 / 19.51 ps
 code sign changes in the last 16 cycles                                   4                                                4                                                3
 16-cycle frequency error                                                  0.0235 %                                         0.0041 %                                         0.0078 %
 TDC centre in the loop, and in the threshold search                       -3.11, +0.19 ps                                  -4.65, +0.27 ps                                  -2.29, +0.19 ps
-start after the first sign change, rms difference over the first error    6.61 %                                           3.44 %                                           3.91 %
-step in lock, largest difference over the step                            29.1 ps, 3.63 %                                  30.5 ps, 10.33 %                                 29.3 ps, 10.80 %
+approach to the first crossing, largest difference over first error       cycle 7, 3.59 %                                  cycle 8, 2.67 %                                  cycle 8, 0.96 %
+step in lock, largest difference over the step                            29.1 ps, 12.59 %                                 30.5 ps, 16.68 %                                 29.3 ps, 7.21 %
 supply power                                                              5.03 mW                                          3.75 mW                                          7.04 mW
-CPU time, of which a reference cycle                                      878 s, 13.2 s                                    855 s, 13.4 s                                    1407 s, 21.2 s
+CPU time, of which a reference cycle                                      1015 s, 15.2 s                                   915 s, 13.9 s                                    1358 s, 20.0 s
 loop runs stopped and run again at a smaller step                         0                                                0                                                1
 ========================================================================  ===============================================  ===============================================  ===============================================
 

@@ -41,7 +41,9 @@ commit abd51c4. Section 2.4 comes from the CI run of commit 3eca033, section
 2.5 from the CI run of 89a0b63, and sections 2.6 and 2.8 from the runs they
 name. Each says whether it comes from
 the schematic (transistor netlists with estimated wire loads, no layout) or
-from the phase-domain model. Nothing is drawn on ASAP7, so no figure comes
+from the phase-domain model. The model_agreement row and section 2.2 come
+from the clean-clone run of `.ci/run` on commit ff134db, on 8 cores, which
+ended in SIGNOFF OPEN; section 2.9 gives its CPU. Nothing is drawn on ASAP7, so no figure comes
 from an extracted layout. Rows that are not met or not built yet stand in
 `signoff/pending`, which CI prints.
 
@@ -65,7 +67,7 @@ listed in the following table.
 | power | ≤ 30 mW | 5.03 mW | (3.75 mW) | (7.04 mW) | schematic | loop |
 | lock_typical | locked | locked | | | schematic | loop |
 | lock_corners | locked | locked | locked | locked | schematic | loop |
-| model_agreement | ≤ 20 % | 6.61 | 10.33 | 10.80 | model against schematic | loop |
+| model_agreement | ≤ 20 % | 12.59 | 16.68 | 7.21 | model against schematic | loop |
 | relock | ≤ 150 ns | 57.5 | 57.5 | 57.5 | model | model |
 | relock_stretch | ≤ 100 ns | 57.5 | 57.5 | 57.5 | model | model |
 | dvfs_lock | ≤ 600 ns | 65 | 65 | 65 | model | model |
@@ -99,9 +101,9 @@ detector is held over the last 16 of them, |dt| stays within the Tres of code
 run), the code changes sign at least twice among them, and the 16-cycle
 frequency lies within 0.1 % of 6.0 GHz. From the 42nd cycle the reference
 edges come 1.5·Tres later, and the run goes on for ten cycles of the response
-in lock. The runs of the clean-clone run of `.ci/run` on commit e4b60f2 are given in
-the following table; the run of b2dcf90 gave the same figures but the CPU
-times.
+in lock. The runs of the clean-clone run of `.ci/run` on commit ff134db (on
+8 cores) are given in the following table; the runs of e4b60f2 and b2dcf90
+gave the same figures above the model rows.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -113,10 +115,10 @@ times.
 | code sign changes in the last 16 cycles | 4 | 4 | 3 |
 | 16-cycle frequency error | 0.0235 % | 0.0041 % | 0.0078 % |
 | TDC centre in the loop, and in the threshold search | -3.11, +0.19 ps | -4.65, +0.27 ps | -2.29, +0.19 ps |
-| start after the first sign change, rms difference over the first error | 6.61 % | 3.44 % | 3.91 % |
-| step in lock, largest difference over the step | 29.1 ps, 3.63 % | 30.5 ps, 10.33 % | 29.3 ps, 10.80 % |
+| approach to the first crossing (cycle), largest difference over the first error | 7, 3.59 % | 8, 2.67 % | 8, 0.96 % |
+| step in lock, largest difference over the step | 29.1 ps, 12.59 % | 30.5 ps, 16.68 % | 29.3 ps, 7.21 % |
 | supply power | 5.03 mW | 3.75 mW | 7.04 mW |
-| CPU time, of which a reference cycle | 977 s, 15.2 s | 907 s, 14.7 s | 1454 s, 22.2 s |
+| CPU time, of which a reference cycle | 1015 s, 15.2 s | 915 s, 13.9 s | 1358 s, 20.0 s |
 | loop runs stopped and run again at a smaller step | 0 | 0 | 1 |
 
 The power covers the DCO, bias, TDC, divider and output buffer, not the logic.
