@@ -846,6 +846,9 @@ power                      6.04 mW slow, 9.13 mW fast
 CPU time                   3025.2 s on 4 threads (2 cores)
 =========================  ==============================
 
+The clean-clone run of .ci/run on commit ff134db, on 8 cores, gave the same
+figures in 3294.0 CPU s.
+
 The Liberty corners of the PDK are wider than the specified supply: the slow
 corner is timed at 0.63 V against the 0.665 V of the ss corner. The placement
 of the cells and the clock trees are shown below, from the flow's own

@@ -562,8 +562,11 @@ below keeps those numbers.
      - rule of the project
      - Fixed. The store and every read of it are removed; the fault's loop
        bench runs the transistor loop again.
-     - The CPU table of the CI run (``make cpu-table``) shows the fault's
-       loop bench at the cost of the spec phase's.
+     - The CPU table of the clean-clone run of .ci/run on commit ff134db
+       (``make cpu-table``): the fault's loop bench took 2957.0 CPU s over
+       three corners against 3287.2 s in the spec phase, and 44.4 s in the
+       run of 38b2789 that read the stored runs; the fault was caught at
+       28.37, 23.07 and 26.41 % (tt, ss, ff).
    * - 21
      - The CPU budget closes only through a reused run, and the logic
        synthesises to 11,142 generic cells, three times a PLL controller.

@@ -381,37 +381,38 @@ problem. The budget holds the flow and its layout fault at the 600 s asked of
 the flow, the tracking bench at the 720 s a corner asked of it, and the loop
 bench at 480 s a corner, a target it does not meet yet. No run is kept for
 another run or bench: the planted model fault runs the transistor loop again
-in its copy of the project, at the cost of the spec phase's loop bench. The figures of the
-clean-clone run of `.ci/run` on commit 38b2789, with eight cores shared by
-all benches, are given in the following table in CPU seconds (`make
-cpu-table` in that run).
+in its copy of the project, at the cost of the spec phase's loop bench. The
+figures of the clean-clone run of `.ci/run` on commit ff134db, on 8 cores
+shared by all benches, are given in the following table in CPU seconds
+(`make cpu-table` in that run).
 
 | run | runs | budget a run | CPU, all runs | slowest run | time-out |
 |---|---|---|---|---|---|
-| dco (tt, ss, ff at 0 and 105 °C) | 6 | 140 | 1507.6 | 272.1 | 1200 |
-| tdc | 3 | 180 | 1157.0 | 413.0 | 600 |
-| tdc_mismatch (32 seeds) | 3 | 300 | 1516.1 | 513.1 | 720 |
-| jitter | 1 | 150 | 224.9 | 224.9 | 600 |
-| model | 3 | 230 | 1049.7 | 375.2 | 900 |
-| tracking | 3 | 720 | 4863.4 | 1740.8 | 2700 |
-| loop | 3 | 650 | 4159.3 | 1744.9 | 2700 |
-| logic | 1 | 120 | 306.1 | 306.1 | 600 |
-| flow (4 threads) | 1 | 600 | 4559.5 | 4559.5 | 2400 |
-| fault_circuit_model (model bench) | 3 | 230 | 951.3 | 336.1 | 900 |
-| fault_circuit (tdc bench) | 3 | 180 | 935.6 | 362.5 | 600 |
-| fault_model_tres (loop bench) | 3 | 60 | 44.4 | 19.8 | 2700 |
-| fault_layout (flow bench) | 1 | 600 | 1907.3 | 1907.3 | 2400 |
-| fault_logic and its clean run | 2 | 120 | 473.3 | 265.9 |  |
-| total | | 10,200 | 23,655.5 | | |
+| dco (tt, ss, ff at 0 and 105 °C) | 6 | 140 | 1385.1 | 262.3 | 1200 |
+| tdc | 3 | 180 | 1137.5 | 409.6 | 600 |
+| tdc_mismatch (32 seeds) | 3 | 300 | 1383.6 | 472.8 | 720 |
+| jitter | 1 | 150 | 213.1 | 213.1 | 600 |
+| model | 3 | 230 | 1098.1 | 407.6 | 900 |
+| tracking | 3 | 720 | 4575.0 | 1616.1 | 2700 |
+| loop | 3 | 480 | 3287.2 | 1358.0 | 2700 |
+| logic | 1 | 120 | 320.9 | 320.9 | 900 |
+| flow (4 threads) | 1 | 600 | 3294.0 | 3294.0 | 2400 |
+| fault_circuit_model (model bench) | 3 | 230 | 887.4 | 316.4 | 900 |
+| fault_circuit (tdc bench) | 3 | 180 | 807.6 | 290.2 | 600 |
+| fault_model_tres (loop bench, transistor runs rerun) | 3 | 480 | 2957.0 | 1373.2 | 2700 |
+| fault_layout (flow bench) | 1 | 600 | 1618.4 | 1618.4 | 2400 |
+| fault_logic and its clean run | 2 | 120 | 525.2 | 272.8 |  |
+| total | | 10,950 | 23,490.0 | | |
 
-The whole `.ci/run` took 4255 s (71 min) of wall time and about 23,965 s of
-user and system CPU, of which the spec check took 3023 s and the faults 973 s.
-The same run of e4b60f2 took 20,660.6 CPU s, 2448 s of spec check and 1080 s
-of faults, so these figures move by 15 % from run to run on the same machine.
-Most rows are over their budget, and the limits of 12,000 CPU s and 45
-minutes are not met (`signoff/pending`, `cpu_budget_total`,
-`cpu_timeout_headroom`). The tracking (4863.4 s), flow (4559.5 s) and loop
-(4159.3 s) benches take most of it (`tracking_cpu`, `flow_cpu`).
+The whole `.ci/run` took 5739 s (96 min) of wall time on 8 cores and about
+23,920 s of user and system CPU; the spec check took 2404 s and the faults
+2970 s. The planted model fault now reruns the transistor loop at each
+corner (2957.0 CPU s against 44.4 s in the run of 38b2789, which took the
+spec phase's stored runs). The limits of 11,000 CPU s and, pinned to two
+cores, 100 minutes are not met (`signoff/pending`, `cpu_budget_total`,
+`cpu_timeout_headroom`); no pinned run of this commit was made. The tracking
+(4575.0 s), flow (3294.0 s), loop (3287.2 s) and the model fault's loop
+(2957.0 s) take most of it (`tracking_cpu`, `flow_cpu`).
 
 ### 2.10 Routed logic
 
@@ -431,7 +432,8 @@ pinned to two cores, are given in the following table.
 | route violations | 0 | |
 
 The flow took 3025.2 CPU s on 4 threads, against 600 CPU s asked
-(`signoff/pending`, `flow_cpu`). The logic synthesised to 12,727 cells with
+(`signoff/pending`, `flow_cpu`); the clean-clone run of ff134db on 8 cores
+gave the same figures in 3294.0 CPU s. The logic synthesised to 12,727 cells with
 1,383 flip-flops; the placed cells take 1749 µm² before fill, and the routed
 block 4530.8 µm² with its fill cells (42,233 cells). Its power is three to
 four and a half times the 2 mW that the plan budgets for the logic
