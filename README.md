@@ -26,24 +26,21 @@ synthesisable SystemVerilog clocked by the reference.
 
 ## 2. Results
 
-The rows of section 2.1 and the CPU figures of section 2.9 come from a run of
+The rows of section 2.1 come from a run of
 `.ci/run` on a clean clone of commit 3fdd69e (`make results-table` writes the
 rows into `doc/results_table.rst`). That run ended in SIGNOFF OPEN, with every
-row met but ring_fom_bound, which `signoff/pending` lists. Sections 2.2
-and 2.3 come from the clean-clone run of `.ci/run` on commit e4b60f2,
-which ended in SIGNOFF OPEN with every row met but ring_fom_bound and every
-planted fault caught, while its `make cpu-table` stopped on the cut log of
-the planted model fault at ff (failure note 1.43); section 2.9 comes from
-the clean-clone run of commit 38b2789, which ended the same way and made its
-CPU table. Section 3.3 comes from the clean-clone run of commit b2dcf90. The tracking figures of section 2.7
-and the routed-logic figures of section 2.10 come from the clean-clone run of
-commit abd51c4. Section 2.4 comes from the CI run of commit 3eca033, section
-2.5 from the CI run of 89a0b63, and sections 2.6 and 2.8 from the runs they
-name. Each says whether it comes from
-the schematic (transistor netlists with estimated wire loads, no layout) or
-from the phase-domain model. The model_agreement row and section 2.2 come
-from the clean-clone run of `.ci/run` on commit ff134db, on 8 cores, which
-ended in SIGNOFF OPEN; section 2.9 gives its CPU. Nothing is drawn on ASAP7, so no figure comes
+row met but ring_fom_bound, which `signoff/pending` lists. Section 2.2, the
+model_agreement row and section 2.9 come from the clean-clone run of
+`.ci/run` on commit ff134db, on 8 cores, which ended in SIGNOFF OPEN with
+every row met but ring_fom_bound and every planted fault caught. Section 2.3
+comes from the clean-clone run of commit e4b60f2, section 3.3 from that of
+commit b2dcf90, and the routed-logic figures of section 2.10 from that of
+commit bdb8132. The tracking figures of section 2.7 come from the clean-clone
+run of commit abd51c4. Section 2.4 comes from the CI run of commit 3eca033,
+section 2.5 from the CI run of 89a0b63, and sections 2.6 and 2.8 from the
+runs they name. Each says whether it comes from the schematic (transistor
+netlists with estimated wire loads, no layout) or from the phase-domain
+model. Nothing is drawn on ASAP7, so no figure comes
 from an extracted layout. Rows that are not met or not built yet stand in
 `signoff/pending`, which CI prints.
 
