@@ -229,7 +229,7 @@ if {$loop_step != [dict get $preset step_fine16] || $loop_step != [dict get $pre
         [expr {max($loop::segment_window, 4.0 / $target_hz)}] [lrange [loop::steps] $retries end]] - f32 f16
     set band_measured 1
     if {$loop::segments_step != $loop_step} {
-        error "the open run of the model's band stopped at [expr {$loop_step * 1e12}] ps and ended at [expr {$loop::segments_step * 1e12}] ps"
+        error "the open run of the model's band ended at a [expr {$loop::segments_step * 1e12}] ps step, not at the closed run's [expr {$loop_step * 1e12}] ps"
     }
 }
 set gain [expr {($f16 - $f32) / 16.0}]
@@ -292,7 +292,7 @@ puts [format "tres_search_cpu_s = %.1f" $bound_cpu]
 puts [format "preset_cpu_s = %.1f" $preset_cpu]
 puts [format "loop_cpu_s = %.1f" $loop_cpu]
 puts [format "max_step_ps = %.2f" [expr {$loop::max_step * 1e12}]]
-puts [format "loop_retries = %d" [llength [glob -nocomplain -directory $dir loop.stopped_*ps.log]]]
+puts [format "loop_retries = %d" $retries]
 puts [format "transistor_cycles = %d" $total]
 puts [format "fire_ns = %.3f" [expr {$fire * 1e9}]]
 puts [format "cpu_s = %.1f" [expr {[spice::cpu_seconds] - $start_cpu}]]

@@ -673,8 +673,9 @@ which scores 14.15 % (section 12). The fitted model scores 13 to 15 % there,
 mostly from the sigma-delta's pattern, which the noiseless model replaces by
 its fraction. A
 model with half the Tres (planted fault fault_model_tres) is caught by the
-step response. The start and the step at tt are plotted in doc/phase_step.png
-(make phase-step-plot).
+step response. The approach and the step at tt are plotted in
+doc/phase_step.png (make phase-step-plot, doc/plots/plot_phase_step.py) from
+the loop bench at tt of the clean-clone run of .ci/run on commit ff134db.
 
 .. image:: phase_step.png
 

@@ -61,13 +61,12 @@ def main():
     transistor = trace(read_columns(loop_path, ["dt_ps", "code"]))
     free = trace(read_columns(model_path, ["dt_ps", "code"]))
     stepped = trace([row for row in read_columns(model_path, ["dt_stepped_ps", "code_stepped"])])
-    figures = read_figures(log_path, ["cycles", "start_sign_change_cycle", "start_trace_error_pct",
-                                      "lock_step_ps", "lock_step_cycle", "lock_step_model_cycle",
+    figures = read_figures(log_path, ["cycles", "start_crossing_cycle", "start_approach_error_pct",
+                                      "lock_step_ps", "lock_step_cycle",
                                       "lock_step_peak_error_pct", "step_error_pct"])
     cycles = int(figures["cycles"])
-    change = int(figures["start_sign_change_cycle"])
+    crossing = int(figures["start_crossing_cycle"])
     step_cycle = int(figures["lock_step_cycle"])
-    offset = step_cycle - int(figures["lock_step_model_cycle"])
 
     figure, (start, step) = plt.subplots(1, 2, figsize=(10.5, 4.6), gridspec_kw={"width_ratios": [3, 2]})
 
@@ -77,22 +76,23 @@ def main():
     start.plot([row[0] * PERIOD_NS for row in free if row[0] <= cycles],
                [row[1] for row in free if row[0] <= cycles], marker="s", markersize=3, linestyle="--",
                label="model")
-    start.axvspan(change * PERIOD_NS, cycles * PERIOD_NS, color="0.92", label="compared")
+    start.axvspan(PERIOD_NS, crossing * PERIOD_NS, color="0.92", label="compared")
     start.axhline(0.0, color="grey", linewidth=0.5)
     start.set_xlabel("time after the ring fires (ns)")
     start.set_ylabel("time error (ps)")
-    start.set_title(f"start: rms difference {figures['start_trace_error_pct']:.2f} % of the first error",
+    start.set_title(f"approach: largest difference {figures['start_approach_error_pct']:.2f} % of the first error",
                     fontsize=9)
     start.legend(fontsize=8)
 
-    # phase step in lock, the model's run shifted onto the transistor's step
+    # phase step in lock; the model's step run replays the transistor logic's
+    # decisions up to the step and meets it at the transistor's time error
     first = step_cycle - 4
     step.plot([(row[0] - step_cycle) * PERIOD_NS for row in transistor if row[0] >= first],
               [row[1] for row in transistor if row[0] >= first], marker="o", markersize=3, label="transistor loop")
-    step.plot([(row[0] + offset - step_cycle) * PERIOD_NS for row in stepped if row[0] + offset >= first],
-              [row[1] for row in stepped if row[0] + offset >= first], marker="s", markersize=3, linestyle="--",
-              label=f"model, its step at cycle {int(figures['lock_step_model_cycle'])}")
-    step.axvspan(2 * PERIOD_NS, (transistor[-1][0] - step_cycle) * PERIOD_NS, color="0.92", label="compared")
+    step.plot([(row[0] - step_cycle) * PERIOD_NS for row in stepped if row[0] >= step_cycle],
+              [row[1] for row in stepped if row[0] >= step_cycle], marker="s", markersize=3, linestyle="--",
+              label="model from the transistor logic's state")
+    step.axvspan(PERIOD_NS, (transistor[-1][0] - step_cycle) * PERIOD_NS, color="0.92", label="compared")
     step.axhline(0.0, color="grey", linewidth=0.5)
     step.set_xlabel(f"time after the step at cycle {step_cycle} (ns)")
     step.set_title(f"{figures['lock_step_ps']:.1f} ps step: largest difference "

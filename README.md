@@ -141,8 +141,9 @@ bench. The same loop at N = 8 and 11 at every corner runs outside CI with
 N = 11, ff counts as failed only because its start trim reaches a first time
 error of −47 ps, short of the 60 ps that the bench asks for. The lock
 transient of the tt run is plotted in `doc/lock_transient.png` (`make
-lock-plot`), and its start and phase step against the model in
-`doc/phase_step.png` (`make phase-step-plot`).
+lock-plot`), and its approach and phase step against the model in
+`doc/phase_step.png` (`make phase-step-plot`, from the loop bench at tt of
+the clean-clone run of ff134db).
 
 The known-answer tests give the scores in the following table, the larger of
 approach and step in percent (`make test-tcl` at commit 3546eaf, on records of
