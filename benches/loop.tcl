@@ -218,8 +218,8 @@ set quarter [measure::quarter_time [lrange $steps 0 [expr {$cycles - 1}]]]
 # of that run only settles the ring's supply: measured from the start, the
 # ring at ss ran 0.18 % faster than in the search (failure note 2.9).
 set model_cpu [spice::cpu_seconds]
-set retries   [llength [glob -nocomplain -directory $dir loop.stopped_*ps.log]]
-set loop_step [lindex [loop::steps] $retries]
+set loop_step [loop::ended_step $corner loop [loop::steps]]
+set retries   [lsearch -exact [loop::steps] $loop_step]
 set f16 [dict get $preset frequency_fine16]
 set f32 [dict get $preset frequency_fine32]
 set band_measured 0

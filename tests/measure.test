@@ -664,7 +664,7 @@ test worst-max-word {a value that is not a number fails} -body {
 } -returnCodes error -match glob -result {*not a finite number*}
 
 # ------------------------------------------------------------------------------
-# measure::rms_difference, first_sign_change and nearest_state
+# measure::rms_difference and first_sign_change
 # ------------------------------------------------------------------------------
 
 test rms-known {rms of the differences over the scale} -body {
@@ -694,18 +694,5 @@ test sign-change-known {index of the first value of the other sign} -body {
 test sign-change-never {values of one sign fail} -body {
     measure::first_sign_change {80e-12 40e-12 5e-12}
 } -returnCodes error -match glob -result {*never change sign*}
-
-test nearest-known {the candidate at which the values hold the pattern best, and its distance} -body {
-    lassign [measure::nearest_state {5 -3 1} {1 1 0 0 5 -3 2 0} {2 3 4 5 6} 4] index distance
-    list $index [format %.3f $distance]
-} -result {6 1.000}
-
-test nearest-tie {a tie goes to the candidate nearest to near} -body {
-    lindex [measure::nearest_state {1 2} {1 2 1 2 1 2} {1 3 5} 4] 0
-} -result 3
-
-test nearest-short {a candidate without the pattern's length ahead of it fails} -body {
-    measure::nearest_state {1 2 3} {1 2 3} {1} 1
-} -returnCodes error -match glob -result {candidate index '1' does not hold*}
 
 cleanupTests

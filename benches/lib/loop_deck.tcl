@@ -23,9 +23,6 @@ namespace eval loop {
     # sets another aim (60 to 100 ps), as the recorded loop runs of the
     # agreement tests do.
     variable start_aim 80e-12
-
-    # Maximum step that the last open run of several codes ended at
-    variable segments_step {}
     if {[info exists ::env(WOLTILE_LOOP_START_PS)]} {
         set start_aim $::env(WOLTILE_LOOP_START_PS)
         if {![string is double -strict $start_aim] || $start_aim < 60 || $start_aim > 100} {
@@ -33,6 +30,9 @@ namespace eval loop {
         }
         set start_aim [expr {$start_aim * 1e-12}]
     }
+
+    # Maximum step that the last open run of several codes ended at
+    variable segments_step {}
 
     # Steps of a retry after "timestep too small". At ff a 0.8 retry of the
     # closed loop stopped again 37.5 ns in, after a quarter of its run, and
@@ -65,6 +65,12 @@ namespace eval loop {
 # Maximum steps of a run and its retries
 proc loop::steps {} {
     return [lmap factor $loop::retry_factors {format %.4g [expr {$loop::max_step * $factor}]}]
+}
+
+# Maximum step that run name ended at, from the logs of its stopped tries
+proc loop::ended_step {corner name steps} {
+    set stopped [glob -nocomplain -directory [dict get $corner dir] $name.stopped_*ps.log]
+    return [lindex $steps [llength $stopped]]
 }
 
 # Behavioural subcircuits, which must come ahead of the corner netlist
@@ -304,8 +310,7 @@ proc loop::open_segments {corner root behavioural codes settings windows {steps 
         "wrdata [file join [dict get $corner dir] $name.data] v(clk_out)" \
         ".endc"] \n]
     spice::run_tried $corner $name $steps $body [loop::behavioural_blocks $root $behavioural]
-    set stopped [glob -nocomplain -directory [dict get $corner dir] $name.stopped_*ps.log]
-    set loop::segments_step [lindex $steps [llength $stopped]]
+    set loop::segments_step [loop::ended_step $corner $name $steps]
 
     set wave [spice::read_wrdata [file join [dict get $corner dir] $name.data] {v(clk_out)}]
     return [loop::segment_frequencies [dict get $wave time] [dict get $wave v(clk_out)] \

@@ -329,37 +329,6 @@ proc measure::first_sign_change {values} {
     error "the values never change sign"
 }
 
-# Index among candidates at which values holds the pattern best, in root sum
-# square over the pattern's length up to and including the candidate; the
-# candidate nearest to near wins a tie.
-proc measure::nearest_state {pattern values candidates near} {
-    set length [llength $pattern]
-    if {$length == 0} {
-        error "no pattern"
-    }
-    set best ""
-    foreach candidate $candidates {
-        if {![string is integer -strict $candidate] || $candidate < $length - 1 || $candidate >= [llength $values]} {
-            error "candidate index '$candidate' does not hold the [llength $pattern] values of the pattern"
-        }
-        set distance 0.0
-        foreach want $pattern have [lrange $values [expr {$candidate - $length + 1}] $candidate] {
-            measure::number "time error" $want
-            measure::number "time error" $have
-            set distance [expr {$distance + ($want - $have) ** 2}]
-        }
-        if {$best eq "" || $distance < $best_distance
-                || ($distance == $best_distance && abs($candidate - $near) < abs($best - $near))} {
-            set best $candidate
-            set best_distance $distance
-        }
-    }
-    if {$best eq ""} {
-        error "no candidate"
-    }
-    return [list $best [expr {sqrt($best_distance)}]]
-}
-
 # ------------------------------------------------------------------------------
 # Supply power
 # ------------------------------------------------------------------------------
