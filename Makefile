@@ -57,10 +57,11 @@ test-py:
 	python3 -m pytest -q budget/tests
 
 # Misses listed in tests/logic_misses.txt stay in the bench and do not fail here.
+# LOGIC_GROUPS (letters of the case groups, for example a) runs those alone.
 test-rtl: $(BUILD)/woltile_ctrl_tb.vvp
-	vvp -n $(BUILD)/woltile_ctrl_tb.vvp > $(BUILD)/woltile_ctrl_tb.log
+	vvp -n $(BUILD)/woltile_ctrl_tb.vvp $(if $(LOGIC_GROUPS),+only=$(LOGIC_GROUPS)) > $(BUILD)/woltile_ctrl_tb.log
 	grep -E '^(PASS|FAIL)' $(BUILD)/woltile_ctrl_tb.log
-	tclsh tests/logic_misses.tcl $(BUILD)/woltile_ctrl_tb.log tests/logic_misses.txt
+	tclsh tests/logic_misses.tcl $(BUILD)/woltile_ctrl_tb.log tests/logic_misses.txt $(LOGIC_GROUPS)
 
 # Acquisition of every N over the fine step, Tres and start error limits, at
 # tracking shift SHIFT, about six CPU minutes

@@ -2,7 +2,18 @@
 # logic_misses.tcl  compare the logic bench log with its listed misses
 # ==============================================================================
 
-lassign $argv log_path list_path
+lassign $argv log_path list_path groups
+
+# A run of some groups of cases (make test-rtl LOGIC_GROUPS=...) also makes
+# the reset case (d) and the lock counts (n) that every run makes.
+if {$groups ne ""} {
+    if {![regexp {^[a-z]+$} $groups]} {
+        puts "logic case groups must be lower-case letters, not '$groups'"
+        exit 1
+    }
+    set asked $groups
+    append groups dn
+}
 
 # listed misses
 set handle [open $list_path r]
@@ -23,6 +34,20 @@ if {[catch {logic::read_log $log_path} result]} {
 }
 set passed   [dict get $result passed]
 set failures [dict get $result failures]
+
+# Listed misses of groups that were not run are not expected here, and every
+# group asked for must have run at least one case.
+if {$groups ne ""} {
+    set listed [lmap name $listed {
+        expr {[regexp {^\(([a-z])\)} $name -> letter] && [string first $letter $groups] < 0 ? [continue] : $name}
+    }]
+    foreach letter [split $asked ""] {
+        if {[lsearch -glob [dict get $result names] "($letter) *"] < 0} {
+            puts "logic bench: no case of group ($letter) ran"
+            exit 1
+        }
+    }
+}
 
 set new     [lmap name $failures {expr {$name in $listed ? [continue] : $name}}]
 set mended  [lmap name $listed {expr {$name in $failures ? [continue] : $name}}]

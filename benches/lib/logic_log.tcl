@@ -4,8 +4,8 @@
 
 namespace eval logic {}
 
-# Returns a dict of passed, failed, failures (check names), reset_unknown,
-# false_lock and ratio_lock. A log without its closing count line, its reset
+# Returns a dict of passed, failed, failures (check names), names (every
+# check run, in order), reset_unknown, false_lock and ratio_lock. A log without its closing count line, its reset
 # line, its false-lock or its ratio-lock line, or whose FAIL lines disagree
 # with the count, is an error and never a clean bench.
 proc logic::read_log {path} {
@@ -27,14 +27,18 @@ proc logic::read_log {path} {
     }
 
     set failures {}
+    set names    {}
     foreach line [split $text \n] {
-        if {[regexp {^FAIL\s+(.*?)(\s\s\(.*)?$} $line -> name]} {
-            lappend failures [string trim $name]
+        if {[regexp {^(PASS|FAIL)\s+(.*?)(\s\s\(.*)?$} $line -> verdict name]} {
+            lappend names [string trim $name]
+            if {$verdict eq "FAIL"} {
+                lappend failures [string trim $name]
+            }
         }
     }
     if {[llength $failures] != $failed} {
         error "logic bench log $path counts $failed failures but prints [llength $failures] FAIL lines"
     }
-    return [dict create passed $passed failed $failed failures $failures reset_unknown $reset_unknown \
+    return [dict create passed $passed failed $failed failures $failures names $names reset_unknown $reset_unknown \
         false_lock $false_lock ratio_lock $ratio_lock]
 }
