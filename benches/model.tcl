@@ -96,12 +96,39 @@ cd [dict get $corner dir]
 # Blocks of this corner
 # ------------------------------------------------------------------------------
 
+# The noiseless run holds Tres at its initial code, because no segment stays
+# in the tracking gear for the two resolution windows (4000 cycles) that its
+# first change takes. The TDC is searched at that code alone, and the run is
+# checked to have stayed there.
+set tres_code 127
+set fit::tdc_codes [list $tres_code]
+
 set params [fit::blocks $corner $root]
 dict set params slots $slots
 set fit_cpu [expr {[spice::cpu_seconds] - $start_cpu}]
 puts [format "fit_cpu_s = %.1f" $fit_cpu]
 foreach {part seconds} [dict get $params cpu_parts_s] {
     puts [format "fit_%s_cpu_s = %.1f" $part $seconds]
+}
+
+# fitted figures
+foreach row [dict get $params bands] {
+    lassign $row band fmax fmin
+    puts [format "fit_band%02d_fmax_ghz = %.5f" $band [expr {$fmax / 1e9}]]
+    puts [format "fit_band%02d_fmin_ghz = %.5f" $band [expr {$fmin / 1e9}]]
+}
+set trim 0
+foreach delay [dict get $params start_ps] {
+    puts [format "fit_start_trim%d_ps = %.3f" $trim $delay]
+    incr trim
+}
+foreach n {8 9 10 11 12 13 14 15} delay [dict get $params divider_n_ps] {
+    puts [format "fit_divider_n%02d_ps = %.3f" $n $delay]
+}
+foreach row [dict get $params tdc] {
+    foreach output {lo mid hi flag} value [lrange $row 1 end] {
+        puts [format "fit_tdc_code%d_%s_ps = %.3f" [lindex $row 0] $output $value]
+    }
 }
 puts "model: no noise is injected in this run"
 
@@ -251,6 +278,11 @@ set model_cpu [dict get $records cpu_s]
 set first_cycle [lindex [dict get $records cycle] 0]
 set last_cycle  [lindex [dict get $records cycle] end]
 set actions [dict get $records actions]
+
+set codes [lsort -unique -integer [dict get $records tres]]
+if {$codes ne [list $tres_code]} {
+    error "model: the run left Tres code $tres_code, the only code searched (codes $codes)"
+}
 
 # Cycle of a named step
 proc action {name} {

@@ -147,6 +147,22 @@ test divider-delay-garbled {a word among the clk edges fails} -body {
 } -returnCodes error -match glob -result {*not a finite number*}
 
 # ------------------------------------------------------------------------------
+# fit::parity_delays
+# ------------------------------------------------------------------------------
+
+test parity-delays-every-ratio {each ratio takes the delay of its parity} -body {
+    fit::parity_delays {8 94.6 9 97.4} {8 9 10 11 12 13 14 15}
+} -result {8 94.6 9 97.4 10 94.6 11 97.4 12 94.6 13 97.4 14 94.6 15 97.4}
+
+test parity-delays-missing {a parity without a run fails} -body {
+    fit::parity_delays {8 94.6} {8 9}
+} -returnCodes error -result {no divider run of the parity of N 9}
+
+test parity-delays-twice {two runs of one parity fail} -body {
+    fit::parity_delays {8 94.6 10 94.7} {8 9}
+} -returnCodes error -result {two measured ratios of the parity of N 10}
+
+# ------------------------------------------------------------------------------
 # fit::band_frequency and fit::nearest_band
 # ------------------------------------------------------------------------------
 

@@ -20,12 +20,32 @@ namespace eval fit {
     # maximum transient steps, tried in turn. At tt the start delays at 2 ps
     # lie within 0.05 ps of those at 1 ps and the divider delays at 3 ps
     # within 0.55 ps of those at 2 ps, for about 40 % less CPU in each; at
-    # ff five of the eight divider runs stop at 3 ps and run again at 2 ps,
-    # which takes that gain back there. The bands at 3.3 ps moved up to
-    # 0.1 % and stay at 2.5 ps.
+    # ff most divider runs stop at 3 ps and run again at 2 ps. The bands at
+    # 3.3 ps moved up to 0.1 % and stay at 2.5 ps. The ends only place the
+    # windows of the sweep, so they run at 5 ps.
     variable band_steps    {2.5e-12 2e-12 1.5e-12}
+    variable end_steps     {5e-12 4e-12 3e-12}
     variable start_steps   {2e-12 1.5e-12 1e-12}
     variable divider_steps {3e-12 2e-12 1.5e-12}
+
+    # Ends of the band table {band fine dither settle window}, each window
+    # holding 1.6 periods at 1.45 GHz (band 0) and 4.6 GHz (band 63)
+    variable end_codes {
+        {0  63 1 800e-12 1.1e-9}
+        {0  0  0 150e-12 1.0e-9}
+        {63 0  0 300e-12 0.35e-9}
+        {63 63 1 150e-12 0.35e-9}
+    }
+
+    # The sweep takes whole periods of both edges over 1.75 periods of the
+    # guessed frequency. Against three periods of rising edges alone, the
+    # bands moved by at most 0.03 % at tt, ss and ff.
+    variable sweep_timing  {periods 1.75}
+
+    # The divider delay differs by about 3 ps between odd and even N and by
+    # at most 0.6 ps between ratios of one parity, about the step error of a
+    # 3 ps run, so the two shortest runs give every N.
+    variable divider_runs  {8 9}
 }
 
 # ------------------------------------------------------------------------------
@@ -145,16 +165,19 @@ proc fit::measured_bands {spacing} {
 
 proc fit::bands {corner} {
     variable band_spacing
+    variable end_codes
+    variable end_steps
+    variable sweep_timing
     set vdd [dict get $corner vdd]
 
-    set segments [dco::timed [dco::end_codes]]
-    set wave [fit::code_run $corner fit_ends $segments]
-    set ends [dco::segment_frequencies $wave $vdd $segments]
+    set segments [dco::timed $end_codes]
+    set wave [fit::code_run $corner fit_ends $segments $end_steps]
+    set ends [dco::segment_frequencies $wave $vdd $segments v(osc) any]
 
-    set segments [dco::timed [dco::sweep_codes [fit::measured_bands $band_spacing] $ends]]
+    set segments [dco::timed [dco::sweep_codes [fit::measured_bands $band_spacing] $ends $sweep_timing]]
     set wave [fit::code_run $corner fit_bands $segments]
 
-    foreach segment $segments frequency [dco::segment_frequencies $wave $vdd $segments] {
+    foreach segment $segments frequency [dco::segment_frequencies $wave $vdd $segments v(osc) any] {
         lassign $segment start band fine
         set measured($band,[expr {$fine > 0}]) $frequency
     }
@@ -165,10 +188,13 @@ proc fit::bands {corner} {
     return $result
 }
 
-proc fit::code_run {corner name segments} {
+proc fit::code_run {corner name segments {steps {}}} {
     variable band_steps
+    if {$steps eq ""} {
+        set steps $band_steps
+    }
     set sources [dco::code_sources_armed $corner $segments]
-    spice::run_tried $corner $name $band_steps \
+    spice::run_tried $corner $name $steps \
         [dco::deck $corner $name $sources [lindex $segments end 5] @step@]
     return [dco::waves $corner $name]
 }
@@ -178,17 +204,23 @@ proc fit::code_run {corner name segments} {
 # ------------------------------------------------------------------------------
 
 # The ring is armed from the start, so the first ref edge fires it, with the
-# fine code at mid range and the dither off.
+# fine code at mid range and the dither off. Each run stops at the first
+# step past the first rising osc crossing, which holds the whole delay; a
+# ring that rises ahead of ref stops the run there and fails the measure.
 proc fit::start_delays {corner band} {
     variable start_steps
     set vdd [dict get $corner vdd]
     set segments [dco::timed [list [list $band 32 0 0 600e-12]]]
     set sources  [dco::code_sources_armed $corner $segments]
+    set stop     [format ".control\nstop when v(osc) > %.4f\n" [expr {$vdd / 2.0}]]
     set result {}
     for {set trim 0} {$trim < 8} {incr trim} {
         set name fit_start_trim$trim
-        spice::run_tried $corner $name $start_steps \
-            [dco::deck $corner $name $sources 600e-12 @step@ $trim]
+        set body [dco::deck $corner $name $sources 600e-12 @step@ $trim]
+        if {[string first ".control\n" $body] < 0} {
+            error "start delay deck has no control block"
+        }
+        spice::run_tried $corner $name $start_steps [string map [list ".control\n" $stop] $body]
         set wave [dco::waves $corner $name]
         if {[catch {fit::start_delay [dict get $wave time] [dict get $wave v(ref)] \
                 [dict get $wave v(osc)] [expr {$vdd / 2.0}]} delay]} {
@@ -203,15 +235,16 @@ proc fit::start_delays {corner band} {
 # Divider delay
 # ------------------------------------------------------------------------------
 
-# Divider delay of each ratio
+# Divider delay of each ratio, each taken from the run of its parity
 proc fit::divider_delays {corner} {
     variable ratios
     variable reference_hz
     variable divider_steps
+    variable divider_runs
     set dir [dict get $corner dir]
     set level [expr {[dict get $corner vdd] / 2.0}]
-    set result {}
-    foreach ratio $ratios {
+    set measured {}
+    foreach ratio $divider_runs {
         set frequency [expr {$ratio * $reference_hz / 1e9}]
         set stop_ps [expr {$divider::clock_ps + ($ratio - 1) * 1000.0 / $frequency + 300.0}]
         set name fit_divider_n$ratio
@@ -228,7 +261,27 @@ proc fit::divider_delays {corner} {
                 [measure::crossings $times [dict get $waves fb] $level rise] $ratio} delay]} {
             error "divider N $ratio: $delay"
         }
-        lappend result $ratio [expr {$delay * 1e12}]
+        lappend measured $ratio [expr {$delay * 1e12}]
+    }
+    return [fit::parity_delays $measured $ratios]
+}
+
+# Delay of each ratio from the measured ratio of the same parity
+proc fit::parity_delays {measured ratios} {
+    set by_parity {}
+    foreach {ratio delay} $measured {
+        set parity [expr {$ratio % 2}]
+        if {[dict exists $by_parity $parity]} {
+            error "two measured ratios of the parity of N $ratio"
+        }
+        dict set by_parity $parity $delay
+    }
+    set result {}
+    foreach ratio $ratios {
+        if {![dict exists $by_parity [expr {$ratio % 2}]]} {
+            error "no divider run of the parity of N $ratio"
+        }
+        lappend result $ratio [dict get $by_parity [expr {$ratio % 2}]]
     }
     return $result
 }
