@@ -207,6 +207,9 @@ proc fit::code_run {corner name segments {steps {}}} {
 # fine code at mid range and the dither off. Each run stops at the first
 # step past the first rising osc crossing, which holds the whole delay; a
 # ring that rises ahead of ref stops the run there and fails the measure.
+# Gmin stepping is skipped, because at ss both of its kinds fail on the
+# stopped ring's operating point after about 1400 iterations before source
+# stepping finds it; the delays stay the same to 0.001 ps at tt.
 proc fit::start_delays {corner band} {
     variable start_steps
     set vdd [dict get $corner vdd]
@@ -220,7 +223,8 @@ proc fit::start_delays {corner band} {
         if {[string first ".control\n" $body] < 0} {
             error "start delay deck has no control block"
         }
-        spice::run_tried $corner $name $start_steps [string map [list ".control\n" $stop] $body]
+        spice::run_tried $corner $name $start_steps [string map [list ".control\n" $stop] $body] \
+            ".options gminsteps=0"
         set wave [dco::waves $corner $name]
         if {[catch {fit::start_delay [dict get $wave time] [dict get $wave v(ref)] \
                 [dict get $wave v(osc)] [expr {$vdd / 2.0}]} delay]} {
