@@ -39,7 +39,7 @@ namespace eval fit {
 
     # The sweep takes whole periods of both edges over 1.75 periods of the
     # guessed frequency. Against three periods of rising edges alone, the
-    # bands moved by at most 0.03 % at tt, ss and ff.
+    # bands moved by at most 0.07 % (0.6 fine load, band 63 at ff).
     variable sweep_timing  {periods 1.75}
 
     # The divider delay differs by about 3 ps between odd and even N and by
