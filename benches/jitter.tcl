@@ -18,12 +18,16 @@ set target 6.0e9
 # Check of the chain from current noise to phase noise
 # ------------------------------------------------------------------------------
 # With WOLTILE_JITTER_CHECK naming the jitter_run.txt of an earlier run, the
-# bench only runs that ring at its codes with a white current into one ring
-# node and leaves the comparison to python3 -m budget.noise_check. The
-# current gives about -76 dBc/Hz at 1 MHz, 21 dB above the ring's own noise.
-# It starts after 1 ns and is held for a fiftieth of a period, because ngspice
-# shortens the step at each of its breakpoints. WOLTILE_JITTER_SEED sets
-# its draw.
+# bench only runs that ring at its codes with injected noise and leaves the
+# comparison to python3 -m budget.noise_check. The noise is a white current
+# into one ring node, or with WOLTILE_JITTER_GROUP the white noise of one
+# device group of that run (ring, band), each device with its own draw into
+# the held nodes it reaches, scaled up. Either gives about -76 dBc/Hz at 1
+# MHz, over 20 dB above the ring's own noise. It starts after 1 ns and is
+# held for a fiftieth of a period, because ngspice shortens the step at each
+# of its breakpoints. WOLTILE_JITTER_SEED sets the draw. The group runs take
+# the kicked ring's 100 steps a cycle, so that the ring keeps the period
+# that its noise tables follow.
 
 if {[info exists ::env(WOLTILE_JITTER_CHECK)]} {
     set earlier [dict create]
@@ -41,11 +45,25 @@ if {[info exists ::env(WOLTILE_JITTER_CHECK)]} {
     set sigma   0.18e-3
     set hold    [expr {$period / 50.0}]
     set stop    [expr {1.0e-9 + $cycles * $period}]
-    set data [jitter::noisy_transient $corner jitter_noisy [list [dict get $earlier band] [dict get $earlier fine]] \
-        $stop [expr {$period / 200.0}] $node $sigma $hold 1.0e-9 $seed]
+    set codes   [list [dict get $earlier band] [dict get $earlier fine]]
+    if {[info exists ::env(WOLTILE_JITTER_GROUP)]} {
+        set group $::env(WOLTILE_JITTER_GROUP)
+        set lines [file join $dir jitter_group_$group.inc]
+        cd $root
+        set planned [exec python3 -m budget.noise_check --plan $::env(WOLTILE_JITTER_CHECK) $group $hold 1.0e-9 $lines 2>@stderr]
+        if {![regexp -line {^plan = (\S+)$} $planned -> plan] || ![regexp -line {^vectors = (.+)$} $planned -> vectors]} {
+            error "jitter: no plan for group $group: $planned"
+        }
+        set data [jitter::group_transient $corner jitter_group $codes $stop [expr {$period / 100.0}] $lines $vectors $seed]
+        set fields [list group $group plan $plan]
+    } else {
+        set data [jitter::noisy_transient $corner jitter_noisy $codes $stop [expr {$period / 200.0}] \
+            $node $sigma $hold 1.0e-9 $seed]
+        set fields [list node $node sigma_a $sigma]
+    }
     set handle [open [file join $dir jitter_check.txt] w]
-    foreach {name value} [list earlier_run $::env(WOLTILE_JITTER_CHECK) node $node seed $seed sigma_a $sigma \
-            hold_s $hold settle_s 1.0e-9 cycles $cycles edge_level [expr {$vdd / 2.0}] waves $data] {
+    foreach {name value} [concat [list earlier_run $::env(WOLTILE_JITTER_CHECK) seed $seed] $fields \
+            [list hold_s $hold settle_s 1.0e-9 cycles $cycles edge_level [expr {$vdd / 2.0}] waves $data]] {
         puts $handle "$name $value"
     }
     close $handle
@@ -131,8 +149,9 @@ jitter::write_plan [file join $dir jitter_kicks.txt] $plan
 # Noise at frozen points of the cycle
 # ------------------------------------------------------------------------------
 # 16 even instants over the cycle that starts at the first osc rising edge
-# after the start of the opening cycles. Points beside the ring node edges
-# moved the estimate by 0.02 dB only.
+# after the start of the opening cycles, and two beside every mid-swing
+# crossing of a ring node, a fiftieth of a cycle each side, where the
+# sensitivity and the driving device's noise change fastest.
 
 set times [dict get $kicked time]
 set edge ""
@@ -145,7 +164,7 @@ foreach rise [measure::crossings $times [dict get $kicked v(osc)] [expr {$vdd / 
 if {$edge eq "" || $edge + $period > $first} {
     error "jitter: no whole unkicked cycle in the opening cycles"
 }
-set phases [jitter::frozen_phases $times $kicked $edge $period 16 0]
+set phases [jitter::frozen_phases $times $kicked $edge $period 16 0.02]
 set noise_path [file join $dir jitter_noise.txt]
 set handle [open $noise_path w]
 puts $handle "# phase node device total_a2hz flicker_a2hz (at 1 MHz)"
@@ -190,7 +209,7 @@ close $handle
 set handle [open [file join $dir jitter_run.txt] w]
 puts $handle "corner [dict get $corner corner]"
 foreach {name value} [list band $band fine $fine f_ring_hz $f_ring fine_gain_hz $fine_gain \
-        vdd $vdd edge_level [expr {$vdd / 2.0}] opening_from_s $opening_from \
+        vdd $vdd edge_level [expr {$vdd / 2.0}] opening_from_s $opening_from frozen_edge_s $edge \
         temperature_c [dict get $corner temp] netlist [dict get $corner netlist] \
         kicked [file join $dir jitter_kicked.txt] \
         kicks [file join $dir jitter_kicks.txt] noise $noise_path bias $bias_path] {

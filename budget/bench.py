@@ -79,11 +79,29 @@ def ring_power(kicked, edges, start, stop, vdd):
     return power
 
 
-def dco_noise(run):
+def kicked_ring(run):
+    """Waves, kick plan, osc edges, kicks and reference period of the
+    kicked ring."""
     kicked = isf.read_wrdata(run["kicked"], VECTORS)
     plan = isf.read_plan(run["kicks"])
     edges = isf.rising_edges(kicked["time"], kicked["osc"], run["edge_level"])
     kicks, period = isf.kick_shifts(edges, plan, run["opening_from_s"])
+    return kicked, plan, edges, kicks, period
+
+
+def device_noise(run, sensitivity):
+    """Frozen phases, device tables, terminal signs and the bias sweep,
+    whose devices the budget weights apart."""
+    rows = phase_noise.read_noise(run["noise"])
+    phases, devices = phase_noise.device_tables(rows, [node for node in NODES if node in sensitivity])
+    sweep = phase_noise.read_bias(run["bias"])
+    with open(run["netlist"]) as handle:
+        signs = terminals.device_signs(handle.read())
+    return phases, devices, signs, sweep
+
+
+def dco_noise(run):
+    kicked, plan, edges, kicks, period = kicked_ring(run)
     drift = isf.tail_drift(edges, plan, period)
     sensitivity = isf.by_node(kicks)
     unkicked = (kicked["time"] >= run["opening_from_s"]) & (kicked["time"] < plan[0][0])
@@ -109,11 +127,7 @@ def dco_noise(run):
     largest = max(abs(kick.shift) / period * 2.0 * math.pi for kick in kicks)
     result["largest_kick_phase_rad"] = largest
 
-    rows = phase_noise.read_noise(run["noise"])
-    phases, devices = phase_noise.device_tables(rows, [node for node in NODES if node in sensitivity])
-    sweep = phase_noise.read_bias(run["bias"])
-    with open(run["netlist"]) as handle:
-        signs = terminals.device_signs(handle.read())
+    phases, devices, signs, sweep = device_noise(run, sensitivity)
     groups = phase_noise.by_source(phases, devices, sensitivity, 1.0 / period, signs=signs, skip=sweep)
     result["frozen_phases"] = phases.tolist()
     result["groups"] = {name: {"h2": h2, "h3": h3} for name, (h2, h3) in groups.items()}

@@ -262,3 +262,22 @@ proc jitter::noisy_transient {corner name codes stop step node sigma hold delay 
     spice::run_tried $corner $name [spice::steps_from $step] $body
     return $data
 }
+
+# ------------------------------------------------------------------------------
+# Ring with the noise of one device group
+# ------------------------------------------------------------------------------
+# The sources come from python3 -m budget.noise_check --plan in the file
+# lines, whose unit draws are recorded beside osc.
+
+proc jitter::group_transient {corner name codes stop step lines vectors seed} {
+    lassign $codes band fine
+    set segments [list [list 0.0 $band $fine 0 0 $stop]]
+    set data [file join [dict get $corner dir] $name.txt]
+    set body "[dco::fixture 0]\n[dco::code_sources_armed $corner $segments]\n"
+    append body "[spice::text $lines]\n"
+    append body "[dco::initial_state [dict get $corner vdd]]\n"
+    append body ".options method=trap klu\n.tran @step@ [format %.4e $stop] 0 @step@\n"
+    append body ".control\nsetseed $seed\nrun\nwrdata $data v(osc) [join $vectors]\n.endc\n"
+    spice::run_tried $corner $name [spice::steps_from $step] $body
+    return $data
+}
