@@ -181,8 +181,9 @@ def budget(run):
     rms, parts, sigma = model.jitter()
     h2, h3 = total(dco["groups"])
     white = 10.0 * math.log10(h2 / 1e12)
-    fom = phase_noise.figure_of_merit(white, dco["carrier_hz"], FOM_OFFSET_HZ, dco["ring_power_w"])
-    bound = phase_noise.ring_bound(run["temperature_c"])
+    fom, bound, margin = phase_noise.ring_figures({name: (values["h2"], values["h3"]) for name, values
+                                                   in dco["groups"].items()}, dco["carrier_hz"],
+                                                  dco["ring_power_w"], run["temperature_c"], FOM_OFFSET_HZ)
     result = {
         "run": {key: value for key, value in run.items()},
         "dco": dco,
@@ -196,7 +197,7 @@ def budget(run):
         "temperature_c": run["temperature_c"],
         "ring_fom_db": fom,
         "ring_fom_bound_db": bound,
-        "ring_fom_margin_db": phase_noise.bound_margin(fom, bound),
+        "ring_fom_margin_db": margin,
         "dco_flicker_dbc_1mhz": 10.0 * math.log10(h3 / 1e18) if h3 > 0 else None,
         "dco_flicker_corner_hz": phase_noise.corner(h2, h3),
         "bias_dbc_10khz": 10.0 * math.log10(float(bias_level(dco, np.array([1e4]))[0])),

@@ -42,6 +42,7 @@ GROUP_KEYS = ("group", "plan")
 GROUP_TARGET_DBC = -76.0
 GROUP_SHARE = 0.995
 NODE_FLOOR = 1e-3
+MATCHED_DRAWS = 200
 
 
 def read_check(path):
@@ -241,6 +242,23 @@ def predicted_error(edges, times, charges, phases, values):
     return np.cumsum(total)
 
 
+def matched_mean(edges, middle, sources, period, bias, carrier, draws=MATCHED_DRAWS):
+    """Mean of the matched h2 over fresh unit draws in place of the recorded
+    ones, with the run's own edges. sources are (device, amplitude times
+    hold a hold interval, phases, sensitivities)."""
+    generator = np.random.default_rng(0)
+    devices = sorted({source[0] for source in sources})
+    count = np.arange(edges.size)
+    values = []
+    for _ in range(draws):
+        fresh = {device: generator.standard_normal(middle.size) for device in devices}
+        predicted = np.zeros(edges.size)
+        for device, charge, phases, sensitivities in sources:
+            predicted += predicted_error(edges, middle, fresh[device] * charge, phases, sensitivities)
+        values.append(growth(edges[0] + period * count + predicted)[1] / bias / period * carrier ** 2)
+    return float(np.mean(values))
+
+
 def check_run(check):
     result = earlier_budget(check)
     dco = result["dco"]
@@ -319,10 +337,12 @@ def check_group(check):
     count = np.arange(edges.size)
     predicted = np.zeros(edges.size)
     phases = np.array(plan["phases"])
+    charges = []
     for source in plan["sources"]:
         amplitude = isf.periodic_interpolate(phases, np.array(source["amplitude"]), modulation)
         predicted += predicted_error(edges, middle, draws[source["device"]] * amplitude * hold,
                                      *sensitivity[source["node"]])
+        charges.append((source["device"], amplitude * hold, *sensitivity[source["node"]]))
     predicted_variance = growth(edges[0] + period * count + predicted)[1]
     residual = edges - predicted
     residual = residual - np.polyval(np.polyfit(count, residual, 1), count)
@@ -332,6 +352,8 @@ def check_group(check):
         "measured_h2": measured, "budget_h2": plan["scale"] * plan["kept_h2"],
         "budget_h2_realised": expected_plain, "harmonic_factor": expected_held / expected_plain,
         "matched_h2": predicted_variance / bias / period * carrier ** 2,
+        "matched_mean_h2": matched_mean(edges, middle, charges, period, bias, carrier)
+        * float(np.mean(list(realised.values()))),
         "residual_rms_s": float(np.std(residual)), "relative_error": spread / bias,
         "sigma_realised_a": math.sqrt(float(np.mean(list(realised.values())))), "sigma_nominal_a": 1.0,
         "devices": len(plan["devices"]), "kept_share": plan["kept_h2"] / plan["group_h2"],
@@ -342,8 +364,10 @@ def check_group(check):
 def combine(results):
     weights = np.array([result["edges"] for result in results], dtype=float)
     mean = lambda key: float(np.sum(weights * [result[key] for result in results]) / np.sum(weights))
-    return {key: mean(key) for key in ("measured_h2", "budget_h2", "budget_h2_realised", "matched_h2",
-                                       "harmonic_factor")}, int(np.sum(weights))
+    keys = ["measured_h2", "budget_h2", "budget_h2_realised", "matched_h2", "harmonic_factor"]
+    if all("matched_mean_h2" in result for result in results):
+        keys.append("matched_mean_h2")
+    return {key: mean(key) for key in keys}, int(np.sum(weights))
 
 
 def db(value):
@@ -395,6 +419,11 @@ def report(label, results):
     spread = math.sqrt(sum(result["relative_error"] ** 2 * result["edges"] ** 2 for result in results)) / edges
     print(prefix + "statistical_db = %.2f" % db(1.0 + spread))
     print(prefix + "difference_db = %.2f" % difference)
+    if "matched_mean_h2" in totals:
+        # the matched figure of fresh draws takes the draw's own chance out
+        print(prefix + "matched_mean_dbc_1mhz = %.2f" % db(totals["matched_mean_h2"] / 1e12))
+        print(prefix + "measured_less_matched_db = %.2f" % (db(totals["measured_h2"]) - db(totals["matched_h2"])))
+        print(prefix + "matched_mean_less_expected_db = %.2f" % (db(totals["matched_mean_h2"]) - db(expected)))
     return abs(difference) <= LIMIT_DB
 
 

@@ -183,6 +183,7 @@ def corner(h2, h3):
 
 BOLTZMANN = 1.380649e-23
 RING_BOUND_FACTOR = 7.33
+FOM_OFFSET_HZ = 1e6
 
 
 def figure_of_merit(level_dbc, carrier, offset, power_w):
@@ -218,3 +219,14 @@ def check_bound(fom_db, bound_db):
     if fom_db < bound_db:
         raise ValueError("ring figure of merit %.2f dB beats the ring bound %.2f dB: the estimate has lost noise"
                          % (fom_db, bound_db))
+
+
+def ring_figures(groups, carrier, power_w, temperature_c, offset=FOM_OFFSET_HZ):
+    """Figure of merit of a ring from the 1/f^2 parts of its groups, the
+    bound at its temperature and the margin, dB."""
+    h2 = sum(values[0] for values in groups.values())
+    if not h2 > 0:
+        raise ValueError("the ring has no white noise")
+    fom = figure_of_merit(10.0 * math.log10(h2 / offset ** 2), carrier, offset, power_w)
+    bound = ring_bound(temperature_c)
+    return fom, bound, bound_margin(fom, bound)

@@ -186,3 +186,58 @@ def test_bound_refuses_a_bad_temperature(temperature):
 def test_garbled_noise_fails(cases):
     with pytest.raises(ValueError):
         phase_noise.read_noise(os.path.join(cases, "jitter_garbled.noise"))
+
+
+# ------------------------------------------------------------------------------
+# Computed ring against the bound
+# ------------------------------------------------------------------------------
+# The device between two held nodes above gives h2 = 7.2e3 Hz, so L(1 MHz) =
+# -81.43 dBc/Hz and, at 6 GHz and 0.25 mW, a figure of merit of
+#   -81.427 - 75.563 - 6.021 = -163.01 dB
+# which lies 2.19 dB above the bound at 25 C. Without its signs the same
+# device reads 6.02 dB lower, at -169.03 dB, beyond the bound.
+
+RING_POWER = 0.25e-3
+
+
+def ring_of(signs, temperature=25.0):
+    phases, devices, sensitivity = between()
+    groups = phase_noise.by_source(phases, devices, sensitivity, CARRIER, signs=signs)
+    return phase_noise.ring_figures(groups, CARRIER, RING_POWER, temperature)
+
+
+def test_ring_with_a_device_between_two_nodes_meets_the_bound():
+    fom, bound, margin = ring_of({"n.xdco.ncorep2": BETWEEN})
+    assert fom == pytest.approx(10 * math.log10(7.2e3 / 1e12) - 20 * math.log10(6e3)
+                                + 10 * math.log10(0.25), abs=1e-9)
+    assert fom == pytest.approx(-163.01, abs=0.01)
+    assert margin == pytest.approx(2.19, abs=0.01)
+    phase_noise.check_bound(fom, bound)
+
+
+def test_ring_that_lost_the_difference_fails_the_bound():
+    fom, bound, margin = ring_of({"n.xdco.ncorep2": {}})
+    assert fom == pytest.approx(-169.03, abs=0.01)
+    assert margin < 0
+    with pytest.raises(ValueError, match="beats the ring bound"):
+        phase_noise.check_bound(fom, bound)
+
+
+def test_ring_bound_is_taken_at_the_ring_temperature():
+    # 1.69 dB less noise gives -164.70 dB, above the bound at 25 C (-165.20)
+    # and beyond it at 105 C (-164.17)
+    phases, devices, sensitivity = between()
+    groups = phase_noise.by_source(phases, devices, sensitivity, CARRIER, signs={"n.xdco.ncorep2": BETWEEN})
+    quieter = {name: (h2 * 10 ** (-0.169), h3) for name, (h2, h3) in groups.items()}
+    fom, bound, _ = phase_noise.ring_figures(quieter, CARRIER, RING_POWER, 25.0)
+    assert fom == pytest.approx(-164.70, abs=0.01)
+    phase_noise.check_bound(fom, bound)
+    fom, bound, _ = phase_noise.ring_figures(quieter, CARRIER, RING_POWER, 105.0)
+    assert bound == pytest.approx(-164.17, abs=0.01)
+    with pytest.raises(ValueError, match="beats the ring bound"):
+        phase_noise.check_bound(fom, bound)
+
+
+def test_ring_without_white_noise_fails():
+    with pytest.raises(ValueError):
+        phase_noise.ring_figures({"ring": (0.0, 1.0)}, CARRIER, RING_POWER, 25.0)
