@@ -27,8 +27,11 @@ is moved linearly to the period of the unkicked tail after the last kick,
 which takes out a slow drift of the ring. Two ring1 kicks are repeated at once
 at twice the charge and show the response is linear.
 
-The device noise is found by freezing the ring at 16 even points of one
-unkicked cycle. The ring nodes and vring are held at their transient values through
+The device noise is found by freezing the ring at points of one unkicked
+cycle: 16 even ones, and one a fiftieth of a cycle each side of every
+mid-swing crossing of a ring node, where the sensitivity and the noise of the
+driving device change fastest. A point within a hundredth of a cycle of
+another is left out, which gives 24 points at tt. The ring nodes and vring are held at their transient values through
 1 mΩ resistors without noise, and run_n is held as well, because the operating
 point otherwise settles with the start and stop flops stopped and the stage 1
 pull-ups cut off. .noise at 1 MHz (KLU off) reads each device's noise current
@@ -55,7 +58,8 @@ device adds
 where σ_k is the sign and the mean is taken over the cycle, each frozen point
 weighted by half the phase span to its neighbours. A device between two held
 nodes sends its own current into both, so it counts with s_drain − s_source.
-The filtered bias adds f0² ⟨s_vring⟩² S(f) / (2 f²).
+This holds for a core pull-up between a ring node and vring, and for one
+between two ring nodes. The filtered bias adds f0² ⟨s_vring⟩² S(f) / (2 f²).
 
 The ring's figure of merit is taken from the 1/f² part at 1 MHz, without the
 filtered bias, and the mean power of the DCO supply over whole periods of the
@@ -66,10 +70,13 @@ unkicked opening cycles:
    \mathrm{FoM} = L(\Delta f) - 20 \log_{10}(f_0 / \Delta f) + 10 \log_{10}(P / 1\,\mathrm{mW})
 
 It is compared with the bound of a ring oscillator at the corner's
-temperature, 10 log10(7.33 kT / 1 mW). The bench prints both and their
-difference, ring_fom_margin_db, which must not be negative, because a figure
-of merit below the bound means that the estimate has lost noise. The margin is
-a project row of its own, so the jitter rows stay measured when it is missed.
+temperature, 10 log10(7.33 kT / 1 mW). The bench prints ring_fom_db, the
+bound and their difference, ring_fom_margin_db, which must not be negative,
+because a figure of merit below the bound means that the estimate has lost
+noise. The margin is a project row of its own, so the jitter rows stay
+measured when it is missed. A budget test computes a ring with one device
+between two held nodes whose answer is known, and fails when its figure of
+merit beats the bound at its temperature.
 
 The loop is linearised once a reference cycle. The TDC gain is the Bussgang
 gain of the 2-bit mid-rise quantizer for Gaussian input at Tres = 1.5 σΔt,
@@ -93,10 +100,10 @@ The sources outside the DCO are taken as follows:
 ==========
 
 The figures below come from ``signoff sim signoff/woltile.toml jitter
---corner tt`` at commit 69a2b5e, schematic (bias and DCO with estimated wire
-loads), run folder ``/work/runs/jitter2/final``. The DCO ran at band 37 and
-fine code 37, at 6.006 GHz in the fine run at 1 ps steps. The ring figures are
-given in the following table.
+--corner tt`` at commit 6b55d90, schematic (bias and DCO with estimated wire
+loads), run folder ``/tmp/hjit_run3``. The DCO ran at band 37 and fine code
+37, at 6.005 GHz in the fine run at 1 ps steps. The ring figures are given in
+the following table.
 
 .. list-table::
    :header-rows: 1
@@ -119,39 +126,40 @@ given in the following table.
    * - tail period less opening period
      - 0.77 fs
    * - kicks and frozen points
-     - 54 and 16
+     - 54 and 24
    * - 1/f² part at 1 MHz
-     - −97.26 dBc/Hz
+     - −97.31 dBc/Hz
    * - 1/f³ part at 1 MHz
-     - −102.14 dBc/Hz
+     - −102.19 dBc/Hz
    * - flicker corner
      - 325 kHz
    * - ring inverters, band drivers, header at 1 MHz (1/f²)
-     - −101.0, −99.7, −116.7 dBc/Hz
+     - −101.1, −99.8, −116.7 dBc/Hz
    * - filtered bias at 10 kHz and 1 MHz
      - −42.6, −107.0 dBc/Hz
    * - DCO supply power
      - 4.644 mW
    * - figure of merit, ring bound at 25 °C and margin
-     - −166.16, −165.20 and −0.96 dB
+     - −166.21, −165.20 and −1.01 dB
    * - fine gain at 6.0 GHz
      - 6.69 MHz a load
 
 Γ and the node capacitance read about 5 % higher than at 200 steps a cycle,
 because the 4 ps kick spans fewer steps. The phase noise does not use them.
 The jitter by source is given in the following table, beside the figures of
-the bench at commit d6e24bf, which ran in the same conditions just before.
+the bench at commit 6408dc9 (run folder ``/tmp/hjit_run1``), with 16 even
+frozen points, which gave the same figures as the run of 69a2b5e.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 25 25
 
    * - Source
-     - ps rms, 69a2b5e
-     - ps rms, d6e24bf
+     - ps rms, 6b55d90
+     - ps rms, 6408dc9
    * - DCO in closed loop
+     - 0.262
      - 0.264
-     - 0.263
    * - sigma-delta pattern
      - 0.223
      - 0.223
@@ -171,18 +179,26 @@ the bench at commit d6e24bf, which ran in the same conditions just before.
      - 0.031
      - 0.031
    * - total (rss)
-     - 0.363
+     - 0.362
      - 0.363
 
-The fixed point is σΔt = 0.471 ps, so Tres settles at 0.71 ps, and the loop
-bandwidth is 10.8 MHz. The phase noise by source is plotted in
+The fixed point is σΔt = 0.470 ps, so Tres settles at 0.71 ps, and the loop
+bandwidth is 10.9 MHz. The phase noise by source is plotted in
 ``doc/phase_noise.png``, made by ``doc/plots/plot_phase_noise.py`` from the
-run's ``jitter_budget.json`` (``make phase-noise-plot``), and ``make
-noise-sizes`` writes the model's noise sizes from the same run. Both are still
-those of the run of ae4d972 (−97.28 dBc/Hz), 0.02 dB from the present figure.
+run's ``jitter_budget.json`` (``make phase-noise-plot JITTER_RUN=/tmp/hjit_run3``),
+and ``make noise-sizes JITTER_RUN=/tmp/hjit_run3`` wrote the model's noise
+sizes from the same run. Both name commit 6b55d90.
 
 2.1 Bench time
 --------------
+
+The frozen points beside the ring node crossings add 8 decks. The bench took
+173.8 CPU seconds at 6408dc9 (``/tmp/hjit_run1``, load average about 5 on 8
+cores) and 203.2 at 6b55d90 (``/tmp/hjit_run3``, load average 12 to 14), in
+which the frozen decks took 29.1 and 41.0 seconds of wall time and the kicked
+ring 81.1 and 93.9. Scaled by the kicked ring, the extra decks cost about 6
+seconds.
+
 
 The bench at d6e24bf and at 69a2b5e ran one after the other at a load average
 of 3.9 to 4.8 on 8 cores, and again at 3f9cb12 and d6e24bf at 3.0 to 6.4. The
@@ -224,7 +240,7 @@ met at the same phase.
 3. Figure of merit and the ring bound
 =====================================
 
-The ring's figure of merit lies 0.96 dB below the bound of 10 log10(7.33 kT /
+The ring's figure of merit lies 1.01 dB below the bound of 10 log10(7.33 kT /
 1 mW). The attempts to find the noise that the estimate might lose are given in
 the following table.
 
@@ -248,6 +264,11 @@ the following table.
      - injected noise check, noise per current of the kit's devices
      - −97.26 dBc/Hz
      - −0.96 dB
+   * - 0da7cce
+     - frozen points beside every ring node crossing, injected noise of each
+       device group (sections 3.4 and 3.5)
+     - −97.31 dBc/Hz
+     - −1.01 dB
 
 The checks made at ae4d972 were the following:
 
@@ -334,7 +355,8 @@ run's measured figure within 0.14 dB and its timing error within about 285
 fs rms over a walk of about 4.5 ps, so most of the spread between seeds is the
 draw and not the ring. The check covers the budget's density and cycle
 conventions and the ring2 sensitivity. It does not cover the frozen decks,
-the weighting across device terminals or the other nodes.
+the weighting across device terminals or the other nodes, which the check of
+section 3.4 adds.
 
 A line fitted through the increments of 2 to 20 periods was tried first and
 read −1.22 dB on seed 1. On random walks of 180 steps that fit reads 0.86 of
@@ -409,6 +431,105 @@ lower noise per current is worth about 0.3 dB of the 0.96 dB is withdrawn:
 the bound for this kit lies above −165.20 dB, and the lost noise is larger
 than 0.96 dB (the review puts it at 2 to 3 dB). That run was not repeated
 here.
+
+3.4 Noise of each device group
+------------------------------
+
+The check of section 3.1 was extended to the white noise of the two largest
+device groups, the ring inverters and the band drivers, of the run of
+``signoff sim signoff/woltile.toml jitter --corner tt`` at commit 0da7cce
+(run folder ``/tmp/hjit_run2``). Each device of the group has its own seeded
+unit Gaussian, held for a fiftieth of a period. For every held node that the
+device reaches, a current of the device's sign times the root of its frozen
+density into that node multiplies the draw, so that a device between two
+held nodes drives both with opposite signs, as its channel does. The root
+density is interpolated linearly between the frozen points at the ring's
+phase, which is counted from the frozen cycle's osc edge at the kicked
+ring's period. The densities are scaled to about −76 dBc/Hz at 1 MHz, 21 to
+24 dB above the group's own noise.
+
+The devices are taken in falling order of their share until 99.5 % of the
+group's h2 is covered, and a device leaves out a node where its root density
+stays below a thousandth of its largest. This gives 7 devices and 11 sources
+for the ring group, and 35 devices (99.54 % of the h2) and 61 sources for the
+band group. The transient runs with trap at 100 steps a cycle, as the kicked
+ring, for 180 periods after the first nanosecond. The expected h2 is the
+budget's weighting of the injected tables on 720 phases, device by device,
+with the hold's roll-off at each harmonic (−0.014 and −0.015 dB), and with
+each draw's realised variance.
+
+The results are given in the following table, from ``python3 -m
+budget.noise_check`` at commit 6b55d90 on three runs a group, each
+``WOLTILE_JITTER_CHECK=/tmp/hjit_run2/spec/jitter/tt/jitter_run.txt
+WOLTILE_JITTER_GROUP=ring WOLTILE_JITTER_SEED=1 signoff sim
+signoff/woltile.toml jitter --corner tt`` with the group and seed of the
+row, at commit 0da7cce (run folders ``/tmp/hjit_chk_ring1`` to
+``/tmp/hjit_chk_band3``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 16 16 14 12 12
+
+   * - Group
+     - Measured
+     - Expected
+     - Matched
+     - Measured less expected
+     - Statistical
+     - Measured less matched
+   * - ring
+     - −75.63 dBc/Hz
+     - −76.10 dBc/Hz
+     - −75.47 dBc/Hz
+     - +0.47 dB
+     - 0.35 dB
+     - −0.16 dB
+   * - band
+     - −76.18 dBc/Hz
+     - −76.13 dBc/Hz
+     - −76.19 dBc/Hz
+     - −0.05 dB
+     - 0.35 dB
+     - +0.01 dB
+
+Both groups agree with the budget within the 0.5 dB limit over 540 periods.
+The matched column adds up each recorded draw through the sensitivities of
+the nodes it drives. The same sum over 200 fresh draws with each run's own
+edges gives the expected figure within 0.00 dB for the ring group and 0.16 dB
+for the band group, so the matched sum and the budget's weighting agree. The
+measured figure follows the matched one within 0.16 dB, so the ring responds
+to each group's own noise, across each device's terminals, as its
+sensitivities predict. Most of the +0.47 dB of the ring group is thus the
+draw (seeds 1 and 3 drew about 0.9 dB above their mean). The ring's phase
+moved by 0.05 to 0.08 of a cycle against the tables over a run. The runs
+took 208.4, 262.4 and 290.4 CPU seconds for the ring group and 245.3, 269.6
+and 230.5 for the band group, with other runs on the same 8 cores (about
+1.36 times the time alone).
+
+3.5 Outcome of the third attempt
+--------------------------------
+
+The weighting across each device's terminals (s_drain − s_source) has been in
+the budget since ae4d972. The third attempt placed frozen points beside
+every ring node crossing, which moved L(1 MHz) by −0.05 dB (24 against 16
+points, run folders ``/tmp/hjit_run1`` at 6408dc9 and ``/tmp/hjit_run2`` at
+0da7cce), and 64 even points on the kicked ring of ``/tmp/hjit_run1`` gave
+−97.35 dBc/Hz, −0.09 dB against its 16. It then injected the
+noise of each device group, which the budget follows within 0.47 and 0.05
+dB. No lost noise was found: the sensitivity's scale (section 3), the
+budget's conventions (section 3.1) and the weighting of the frozen densities
+across terminals and over the cycle (section 3.4) hold within their checks,
+and the frozen points are dense enough.
+
+Two parts are not checked. The frozen densities are taken as those of the
+running ring at the same node levels, which holds for noise that depends
+only on the bias, as BSIM-CMG's does, but the internal nodes of the band
+stacks settle to their DC levels there. The frozen decks also short any
+noise into run_n, which they pin. The figure of merit stays 1.01 dB beyond
+the long-channel bound, and the 2 to 3 dB that the design review of the
+woltile plan (section 4, finding 18) expects for this kit is not traced. The
+margin row stays missed, and the test of the committed noise sizes against
+the bound stays a listed miss.
 
 4. Notes on the estimate
 ========================
