@@ -172,7 +172,7 @@ foreach phase $phases {
     set point [lsearch -exact $phases $phase]
     set index [lsearch -sorted -real -bisect $times [expr {$edge + $phase * $period}]]
     set levels {}
-    foreach node [concat $jitter::forced $jitter::held] {
+    foreach node [concat $jitter::forced $jitter::fixed $jitter::held] {
         dict set levels $node [lindex [dict get $kicked v(xdco.$node)] $index]
     }
     dict set levels run [lindex [dict get $kicked v(run)] $index]

@@ -5,7 +5,8 @@
 namespace eval jitter {
     variable forced  {ring1 ring2 ring3 vring}
     variable pinned  {run_n}
-    variable held    {vgate armed_n fire fire_n stop_n run_n}
+    variable fixed   {vgate}
+    variable held    {armed_n fire fire_n stop_n run_n}
     variable vectors {v(osc) v(xdco.ring1) v(xdco.ring2) v(xdco.ring3) v(xdco.vring) v(vbp)
                       v(xdco.vgate) v(xdco.armed_n) v(xdco.fire) v(xdco.fire_n) v(xdco.stop_n)
                       v(xdco.run_n) v(run) i(vdco)}
@@ -89,7 +90,11 @@ proc jitter::transient {corner name codes stop step {plan {}}} {
 # stepping is off because it fails there slowly before source stepping
 # finds the same point. run_n is pinned as well, because source stepping
 # settles the flops stopped, which cuts the stage 1 pull-ups and silences
-# their noise.
+# their noise. vgate lags the stage 1 pull-up current through its own
+# capacitance, so its DC level is up to 40 mV off the running ring's. It is
+# held through 1 H instead, which sets its running level but leaves it free
+# above 1 kHz (over 6 kOhm against a few ohms), so that it passes on the
+# noise of the gate switch as it does in the ring.
 
 proc jitter::frozen_ring {corner codes levels} {
     lassign $codes band fine
@@ -106,6 +111,10 @@ proc jitter::frozen_ring {corner codes levels} {
             continue
         }
         append line [format " v(xdco.%s)=%.6f" $node [dict get $levels $node]]
+    }
+    foreach node $jitter::fixed {
+        append body [format "vhold_%s hold_%s 0 dc %.6f\nlhold_%s xdco.%s hold_%s 1\n" \
+            $node $node [dict get $levels $node] $node $node $node]
     }
     append body [format "%s v(run)=%.6f\n.options gminsteps=0\n.control\n" $line [dict get $levels run]]
     return $body
