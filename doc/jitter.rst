@@ -34,7 +34,11 @@ driving device change fastest. A point within a hundredth of a cycle of
 another is left out, which gives 24 points at tt. The ring nodes and vring are held at their transient values through
 1 mΩ resistors without noise, and run_n is held as well, because the operating
 point otherwise settles with the start and stop flops stopped and the stage 1
-pull-ups cut off. .noise at 1 MHz (KLU off) reads each device's noise current
+pull-ups cut off. vgate, the source of the stage 1 pull-ups behind the gate switch,
+lags their current through its own capacitance, so its DC level lies up to
+44 mV from the running ring's. It is held at the running level through 1 H,
+which leaves it free at the analysis frequencies, so that the noise of the
+gate switch and the feedback of the stage 1 sources act as in the ring. .noise at 1 MHz (KLU off) reads each device's noise current
 into each held node, split into its 1/f part and the rest. BSIM-CMG through
 OSDI gives both parts. The ASAP7 model cards set no noise parameters, so the
 noise comes from the model's defaults. The bias reaches the ring through the
@@ -100,8 +104,8 @@ The sources outside the DCO are taken as follows:
 ==========
 
 The figures below come from ``signoff sim signoff/woltile.toml jitter
---corner tt`` at commit 6b55d90, schematic (bias and DCO with estimated wire
-loads), run folder ``/tmp/hjit_run3``. The DCO ran at band 37 and fine code
+--corner tt`` at commit b191c48, schematic (bias and DCO with estimated wire
+loads), run folder ``/tmp/hjit_run4``. The DCO ran at band 37 and fine code
 37, at 6.005 GHz in the fine run at 1 ps steps. The ring figures are given in
 the following table.
 
@@ -155,7 +159,7 @@ frozen points, which gave the same figures as the run of 69a2b5e.
    :widths: 50 25 25
 
    * - Source
-     - ps rms, 6b55d90
+     - ps rms, b191c48
      - ps rms, 6408dc9
    * - DCO in closed loop
      - 0.262
@@ -185,19 +189,24 @@ frozen points, which gave the same figures as the run of 69a2b5e.
 The fixed point is σΔt = 0.470 ps, so Tres settles at 0.71 ps, and the loop
 bandwidth is 10.9 MHz. The phase noise by source is plotted in
 ``doc/phase_noise.png``, made by ``doc/plots/plot_phase_noise.py`` from the
-run's ``jitter_budget.json`` (``make phase-noise-plot JITTER_RUN=/tmp/hjit_run3``),
-and ``make noise-sizes JITTER_RUN=/tmp/hjit_run3`` wrote the model's noise
-sizes from the same run. Both name commit 6b55d90.
+run's ``jitter_budget.json`` (``make phase-noise-plot
+JITTER_RUN=/tmp/hjit_run4``), and ``make noise-sizes
+JITTER_RUN=/tmp/hjit_run4`` wrote the model's noise sizes from the same run.
+Both name commit b191c48. The run of 6b55d90 (``/tmp/hjit_run3``), with
+vgate at its DC level in the frozen decks, gave the same figures but a
+flicker corner of 325.05 kHz.
 
 2.1 Bench time
 --------------
 
 The frozen points beside the ring node crossings add 8 decks. The bench took
 173.8 CPU seconds at 6408dc9 (``/tmp/hjit_run1``, load average about 5 on 8
-cores) and 203.2 at 6b55d90 (``/tmp/hjit_run3``, load average 12 to 14), in
-which the frozen decks took 29.1 and 41.0 seconds of wall time and the kicked
-ring 81.1 and 93.9. Scaled by the kicked ring, the extra decks cost about 6
-seconds.
+cores), 203.2 at 6b55d90 (``/tmp/hjit_run3``, load average 12 to 14) and
+141.6 at b191c48 (``/tmp/hjit_run4``, load average 10 to 13). In the first
+two the frozen decks took 29.1 and 41.0 seconds of wall time and the kicked
+ring 81.1 and 93.9, so that, scaled by the kicked ring, the extra decks cost
+about 6 seconds. Each figure is inflated by the other runs on the machine,
+by about 1.36 against a run alone.
 
 
 The bench at d6e24bf and at 69a2b5e ran one after the other at a load average
@@ -264,9 +273,9 @@ the following table.
      - injected noise check, noise per current of the kit's devices
      - −97.26 dBc/Hz
      - −0.96 dB
-   * - 0da7cce
-     - frozen points beside every ring node crossing, injected noise of each
-       device group (sections 3.4 and 3.5)
+   * - b191c48
+     - frozen points beside every ring node crossing, vgate at its running
+       level, injected noise of each device group (sections 3.4 and 3.5)
      - −97.31 dBc/Hz
      - −1.01 dB
 
@@ -453,7 +462,9 @@ group's h2 is covered, and a device leaves out a node where its root density
 stays below a thousandth of its largest. This gives 7 devices and 11 sources
 for the ring group, and 35 devices (99.54 % of the h2) and 61 sources for the
 band group. The transient runs with trap at 100 steps a cycle, as the kicked
-ring, for 180 periods after the first nanosecond. The expected h2 is the
+ring, for 180 periods after the first nanosecond. These runs take the
+frozen decks of 0da7cce, in which vgate settles to its DC level (section
+3.5). The expected h2 is the
 budget's weighting of the injected tables on 720 phases, device by device,
 with the hold's roll-off at each harmonic (−0.014 and −0.015 dB), and with
 each draw's realised variance.
@@ -521,12 +532,20 @@ budget's conventions (section 3.1) and the weighting of the frozen densities
 across terminals and over the cycle (section 3.4) hold within their checks,
 and the frozen points are dense enough.
 
-Two parts are not checked. The frozen densities are taken as those of the
-running ring at the same node levels, which holds for noise that depends
-only on the bias, as BSIM-CMG's does, but the internal nodes of the band
-stacks settle to their DC levels there. The frozen decks also short any
-noise into run_n, which they pin. The figure of merit stays 1.01 dB beyond
-the long-channel bound, and the 2 to 3 dB that the design review of the
+The frozen densities are those of the running ring only where the nodes
+that are not held settle to their running levels. These were compared at
+eight phases, a transient at 100 steps a cycle against the DC of each
+frozen deck (run folder ``/tmp/hjit_exp2``, decks of commit 6b55d90). The
+band stack nodes of bit 5 agree within 3 mV, but vgate lay 6 to 44 mV off.
+With vgate held at its running level through 1 H (commit b191c48, run
+folder ``/tmp/hjit_run4``) the estimate stays at −97.31 dBc/Hz. Pinned hard
+instead, on the kicked ring of ``/tmp/hjit_run3`` (run folder
+``/tmp/hjit_exp3``), it reads −97.15 dBc/Hz, but a pin shorts the gate
+switch's noise and the feedback of the stage 1 sources, so that figure is
+not taken. The frozen decks still short any noise into run_n, which they
+pin.
+
+The figure of merit stays 1.01 dB beyond the long-channel bound, and the 2 to 3 dB that the design review of the
 woltile plan (section 4, finding 18) expects for this kit is not traced. The
 margin row stays missed, and the test of the committed noise sizes against
 the bound stays a listed miss.

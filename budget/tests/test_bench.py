@@ -114,7 +114,7 @@ def committed_sizes():
 
 
 @pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="listed miss: the jitter bench at tt gives -97.31 dBc/Hz from 4.644 mW at 6.005 GHz, "
+                   reason="listed miss: the jitter bench at tt (commit b191c48) gives -97.31 dBc/Hz from 4.644 mW at 6.005 GHz, "
                    "a figure of merit of -166.21 dB against the ring bound of -165.20 dB")
 def test_committed_ring_stays_within_the_ring_bound():
     sizes = committed_sizes()
