@@ -91,7 +91,7 @@ proc jitter::transient {corner name codes stop step {plan {}}} {
 # finds the same point. run_n is pinned as well, because source stepping
 # settles the flops stopped, which cuts the stage 1 pull-ups and silences
 # their noise. vgate lags the stage 1 pull-up current through its own
-# capacitance, so its DC level is up to 40 mV off the running ring's. It is
+# capacitance, so its DC level is up to 44 mV off the running ring's. It is
 # held through 1 H instead, which sets its running level but leaves it free
 # above 1 kHz (over 6 kOhm against a few ohms), so that it passes on the
 # noise of the gate switch as it does in the ring.
