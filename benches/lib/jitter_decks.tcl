@@ -5,7 +5,8 @@
 namespace eval jitter {
     variable forced  {ring1 ring2 ring3 vring}
     variable pinned  {run_n}
-    variable held    {vgate armed_n fire fire_n stop_n run_n}
+    variable fixed   {vgate}
+    variable held    {armed_n fire fire_n stop_n run_n}
     variable vectors {v(osc) v(xdco.ring1) v(xdco.ring2) v(xdco.ring3) v(xdco.vring) v(vbp)
                       v(xdco.vgate) v(xdco.armed_n) v(xdco.fire) v(xdco.fire_n) v(xdco.stop_n)
                       v(xdco.run_n) v(run) i(vdco)}
@@ -89,7 +90,11 @@ proc jitter::transient {corner name codes stop step {plan {}}} {
 # stepping is off because it fails there slowly before source stepping
 # finds the same point. run_n is pinned as well, because source stepping
 # settles the flops stopped, which cuts the stage 1 pull-ups and silences
-# their noise.
+# their noise. vgate lags the stage 1 pull-up current through its own
+# capacitance, so its DC level is up to 44 mV off the running ring's. It is
+# held through 1 H instead, which sets its running level but leaves it free
+# above 1 kHz (over 6 kOhm against a few ohms), so that it passes on the
+# noise of the gate switch as it does in the ring.
 
 proc jitter::frozen_ring {corner codes levels} {
     lassign $codes band fine
@@ -106,6 +111,10 @@ proc jitter::frozen_ring {corner codes levels} {
             continue
         }
         append line [format " v(xdco.%s)=%.6f" $node [dict get $levels $node]]
+    }
+    foreach node $jitter::fixed {
+        append body [format "vhold_%s hold_%s 0 dc %.6f\nlhold_%s xdco.%s hold_%s 1\n" \
+            $node $node [dict get $levels $node] $node $node $node]
     }
     append body [format "%s v(run)=%.6f\n.options gminsteps=0\n.control\n" $line [dict get $levels run]]
     return $body
@@ -259,6 +268,25 @@ proc jitter::noisy_transient {corner name codes stop step node sigma hold delay 
     append body "[dco::initial_state [dict get $corner vdd]]\n"
     append body ".options method=trap klu\n.tran @step@ [format %.4e $stop] 0 @step@\n"
     append body ".control\nsetseed $seed\nrun\nwrdata $data v(osc) v(injected)\n.endc\n"
+    spice::run_tried $corner $name [spice::steps_from $step] $body
+    return $data
+}
+
+# ------------------------------------------------------------------------------
+# Ring with the noise of one device group
+# ------------------------------------------------------------------------------
+# The sources come from python3 -m budget.noise_check --plan in the file
+# lines, whose unit draws are recorded beside osc.
+
+proc jitter::group_transient {corner name codes stop step lines vectors seed} {
+    lassign $codes band fine
+    set segments [list [list 0.0 $band $fine 0 0 $stop]]
+    set data [file join [dict get $corner dir] $name.txt]
+    set body "[dco::fixture 0]\n[dco::code_sources_armed $corner $segments]\n"
+    append body "[spice::text $lines]\n"
+    append body "[dco::initial_state [dict get $corner vdd]]\n"
+    append body ".options method=trap klu\n.tran @step@ [format %.4e $stop] 0 @step@\n"
+    append body ".control\nsetseed $seed\nrun\nwrdata $data v(osc) [join $vectors]\n.endc\n"
     spice::run_tried $corner $name [spice::steps_from $step] $body
     return $data
 }
