@@ -11,7 +11,7 @@ RTL      := $(wildcard rtl/*.sv)
 BEHAV_VA := $(wildcard model/behavioural/*.va)
 export TMPDIR := /tmp
 
-.PHONY: all build test flow routed-plot results-table cpu-table test-tcl test-rtl test-py budget noise-sizes phase-noise-plot jitter-check gear-sweep loop loop-behavioural agreement-records loops loops-table model tracking benches signoff clean \
+.PHONY: all build test flow routed-plot results-table cpu-table test-tcl test-rtl test-py budget noise-sizes phase-noise-plot jitter-check jitter-group-check gear-sweep loop loop-behavioural agreement-records loops loops-table model tracking benches signoff clean \
         wire-study wire-study-table crossings crossings-table
 
 all: build
@@ -172,6 +172,23 @@ jitter-check: $(CHECK_RUNS)
 $(CHECK_RUNS): build
 	mkdir -p $(BUILD)/jitter_check
 	WOLTILE_JITTER_CHECK=$(abspath $(JITTER_RUN))/spec/jitter/tt/jitter_run.txt WOLTILE_JITTER_SEED=$(lastword $(subst -, ,$@)) \
+	    $(SIGNOFF) sim $(CONFIG) jitter --corner tt --out $(BUILD)/jitter_check/$@ > $(BUILD)/jitter_check/$@.out 2>&1 || true
+
+# The same with the white noise of every device of one group (ring or band),
+# each device driving the held nodes it reaches; each group's measured h2
+# must agree with the budget's within 0.5 dB.
+CHECK_GROUPS     := ring band
+GROUP_CHECK_RUNS := $(foreach group,$(CHECK_GROUPS),$(foreach seed,$(CHECK_SEEDS),group-$(group)-$(seed)))
+
+.PHONY: jitter-group-check $(GROUP_CHECK_RUNS)
+
+jitter-group-check: $(GROUP_CHECK_RUNS)
+	python3 -m budget.noise_check $(foreach run,$(GROUP_CHECK_RUNS),$(BUILD)/jitter_check/$(run)/spec/jitter/tt/jitter_check.txt)
+
+$(GROUP_CHECK_RUNS): build
+	mkdir -p $(BUILD)/jitter_check
+	WOLTILE_JITTER_CHECK=$(abspath $(JITTER_RUN))/spec/jitter/tt/jitter_run.txt \
+	    WOLTILE_JITTER_GROUP=$(word 2,$(subst -, ,$@)) WOLTILE_JITTER_SEED=$(lastword $(subst -, ,$@)) \
 	    $(SIGNOFF) sim $(CONFIG) jitter --corner tt --out $(BUILD)/jitter_check/$@ > $(BUILD)/jitter_check/$@.out 2>&1 || true
 
 # ------------------------------------------------------------------------------
