@@ -264,6 +264,33 @@ test thresholds-empty {no code fails} -body {
     tdc::thresholds {vdd 0.7 dir /nonexistent} {} {mid}
 } -returnCodes error -result {no code or no output to search}
 
+test counts-per-output {window and halvings may be given for each output} -body {
+    tdc::search_counts {22} {lo mid} {window {lo 1.6e-12 mid 0.8e-12} halvings {lo 2 mid 4}}
+} -result {lo {window 1.6e-12 halvings 2} mid {window 0.8e-12 halvings 4}}
+
+test counts-default {without settings every output takes the default window and halvings} -body {
+    tdc::search_counts {22} {hi} {}
+} -result [list hi [list window $tdc::window halvings $tdc::halvings]]
+
+test counts-missing {an output left out of a window dict fails} -body {
+    tdc::search_counts {22} {lo mid} {window {mid 0.8e-12}}
+} -returnCodes error -result {no window for output lo}
+
+test counts-halvings {halvings that are not a whole number fail} -body {
+    tdc::search_counts {22} {mid} {halvings 2.5}
+} -returnCodes error -result {no halvings for output mid}
+
+test search-windows {each output's search starts on its own window around its prediction} -body {
+    set corner [stand_in_corner search_windows "* no cell"]
+    set predicted {nominal {22 {lo {-3e-12 100e-12} mid {0.0 100e-12}}}}
+    catch {tdc::search_cases $corner {22} {lo mid} {nominal {}} windows \
+        {window {lo 1.6e-12 mid 0.8e-12} halvings {lo 2 mid 4}} $predicted}
+    set deck [spice::text [file join [dict get $corner dir] windows_search.sp]]
+    lmap {line value} [regexp -all -inline -line {^let (?:low|high) = (\S+)$} $deck] {
+        format %.2f [expr {$value * 1e12}]
+    }
+} -result {-4.60 -1.40 -0.80 0.80}
+
 # ------------------------------------------------------------------------------
 # tdc::seeded_thresholds inputs
 # ------------------------------------------------------------------------------

@@ -382,7 +382,7 @@ proc tdc::write_file {path text} {
 
 # Searches of every case, code and output in one deck. The settings may
 # replace the window (half width around the threshold that the tap delays
-# predict), the halvings (a number, or a dict of output to number), the
+# predict) and the halvings, each a number or a dict of output to number, the
 # maximum steps of the searches, the time of the edges and the length of the
 # tap runs, and may give a bias (s) for each output, added to the predicted
 # threshold. With widen = N, a search that does not bracket its threshold is
@@ -392,30 +392,45 @@ proc tdc::write_file {path text} {
 # a third off their time. options are added to the fixture's options line of
 # every deck, the tap runs' included.
 proc tdc::threshold_cases {corner codes outputs cases name settings} {
-    set window   [tdc::setting $settings window   $tdc::window]
-    set halvings [tdc::setting $settings halvings $tdc::halvings]
-    set steps    [tdc::setting $settings steps    $tdc::search_steps]
-    set edge     [tdc::setting $settings edge     $tdc::edge]
-    set tap_stop [tdc::setting $settings tap_stop 400e-12]
-    set bias     [tdc::setting $settings bias     {}]
-    set widen    [tdc::setting $settings widen    0]
-    set coarse   [tdc::setting $settings coarse   {}]
-    set options  [tdc::setting $settings options  {}]
+    tdc::search_counts $codes $outputs $settings
+    set predicted [tdc::tap_cases $corner $codes $cases ${name}_taps \
+        [tdc::setting $settings edge $tdc::edge] [tdc::setting $settings tap_stop 400e-12] \
+        [tdc::setting $settings options {}]]
+    return [tdc::search_cases $corner $codes $outputs $cases $name $settings $predicted]
+}
+
+# Window and halvings of each output
+proc tdc::search_counts {codes outputs settings} {
     if {[llength $codes] == 0 || [llength $outputs] == 0} {
         error "no code or no output to search"
     }
-    foreach output $outputs {
-        tdc::taps $output
-        if {[string is integer -strict $halvings]} {
-            set count($output) $halvings
-        } elseif {[dict exists $halvings $output]} {
-            set count($output) [dict get $halvings $output]
-        } else {
-            error "no number of halvings for output $output"
+    set result {}
+    foreach key {window halvings} default [list $tdc::window $tdc::halvings] type {double integer} {
+        set value [tdc::setting $settings $key $default]
+        foreach output $outputs {
+            tdc::taps $output
+            if {[string is $type -strict $value]} {
+                dict set result $output $key $value
+            } elseif {[dict exists $value $output]} {
+                dict set result $output $key [dict get $value $output]
+            } else {
+                error "no $key for output $output"
+            }
         }
     }
-    set vdd       [dict get $corner vdd]
-    set predicted [tdc::tap_cases $corner $codes $cases ${name}_taps $edge $tap_stop $options]
+    return $result
+}
+
+# Searches around the thresholds of a tap run (tdc::tap_cases)
+proc tdc::search_cases {corner codes outputs cases name settings predicted} {
+    set counts  [tdc::search_counts $codes $outputs $settings]
+    set steps   [tdc::setting $settings steps    $tdc::search_steps]
+    set edge    [tdc::setting $settings edge     $tdc::edge]
+    set bias    [tdc::setting $settings bias     {}]
+    set widen   [tdc::setting $settings widen    0]
+    set coarse  [tdc::setting $settings coarse   {}]
+    set options [tdc::setting $settings options  {}]
+    set vdd     [dict get $corner vdd]
 
     set open {}
     dict for {case lines} $cases {
@@ -443,11 +458,12 @@ proc tdc::threshold_cases {corner codes outputs cases name settings} {
             if {[dict exists $bias $output]} {
                 set centre [expr {$centre + [dict get $bias $output]}]
             }
-            set half_width [expr {$window * $scale}]
+            set half_width [expr {[dict get $counts $output window] * $scale}]
             set step [expr {$output in $coarse ? {$&coarse_step} : {@step@}}]
             lappend control {*}[tdc::search_control ${case}_${output}_$code $output \
                 [expr {$centre - $half_width}] [expr {$centre + $half_width}] \
-                [expr {$count($output) + $try}] [expr {$inputs + $half_width + $tdc::decide}] $step]
+                [expr {[dict get $counts $output halvings] + $try}] \
+                [expr {$inputs + $half_width + $tdc::decide}] $step]
         }
         set deck [expr {$try == 0 ? "${name}_search" : "${name}_search_wider$try"}]
         set log  [tdc::run_tried $corner $deck $steps [join [list \
@@ -477,13 +493,17 @@ proc tdc::threshold_cases {corner codes outputs cases name settings} {
 # Thresholds (ps) of each output at one code without mismatch, and each
 # threshold less its tap prediction (s), the bias for seeded searches
 proc tdc::search_bias {corner code outputs name settings} {
-    set predicted [dict get [tdc::tap_cases $corner [list $code] {nominal {}} ${name}_taps \
+    tdc::search_counts [list $code] $outputs $settings
+    set cases     {nominal {}}
+    set predicted [tdc::tap_cases $corner [list $code] $cases ${name}_taps \
         [tdc::setting $settings edge $tdc::edge] [tdc::setting $settings tap_stop 400e-12] \
-        [tdc::setting $settings options {}]] nominal $code]
-    set found [dict get [tdc::threshold_cases $corner [list $code] $outputs {nominal {}} $name $settings] nominal $code]
+        [tdc::setting $settings options {}]]
+    set found [dict get [tdc::search_cases $corner [list $code] $outputs $cases $name $settings $predicted] \
+        nominal $code]
     set result {}
     foreach output $outputs {
-        dict set result $output [expr {[dict get $found $output] * 1e-12 - [lindex [dict get $predicted $output] 0]}]
+        dict set result $output [expr {[dict get $found $output] * 1e-12 \
+            - [lindex [dict get $predicted nominal $code $output] 0]}]
     }
     return [list $found $result]
 }
