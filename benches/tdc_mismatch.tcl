@@ -25,12 +25,19 @@ for {set index 1} {$index <= 32} {incr index} {
 
 # The centre is searched at the 1 ps step of the nominal searches, because
 # at 2.5 ps a seed's centre threshold moves by up to 0.2 ps. The side
-# arbiters carry no limit and are searched at 2.5 ps with two halvings, and
-# the edges come at 20 ps. Their deviations compare with a nominal search
-# made alike. The nominal search gives each arbiter's threshold less its tap
-# prediction, which centres the seeds' windows. A seed's window of 3.2 ps is
-# bisected to 0.1 ps for the centre and to 0.8 ps for the others, and a
-# search that does not bracket runs again at twice and four times the width.
+# arbiters carry no limit and are searched at 2.5 ps, and the edges come at
+# 20 ps. Their deviations compare with a nominal search made alike. The
+# nominal search gives each arbiter's threshold less its tap prediction,
+# which centres the seeds' windows. Its brackets are 0.075 ps for the centre
+# and 0.15 ps for the others, and those of a seed 0.1 ps for the centre and
+# 0.8 ps for the others. A search that does not bracket runs again at twice
+# the width with one more halving, which keeps its brackets on the same grid
+# and so gives the threshold that the wider window gives. The nominal
+# windows are 1.2 ps wide, because those thresholds lie up to 0.55 ps above
+# the prediction. A seed's centre window is 1.6 ps wide, which holds every
+# centre at tt and ff and all but a few at ss, where they lie up to 0.9 ps
+# off. The side windows stay at 3.2 ps, two probes being the fewest that
+# bracket a threshold.
 #
 # Every probe solves the same operating point, where Newton iteration from
 # zero fails after 100 tries and source stepping then converges. noopiter
@@ -39,10 +46,11 @@ for {set index 1} {$index <= 32} {incr index} {
 # 0.1 nV.
 set common [dict create edge 20e-12 tap_stop 220e-12 coarse {lo hi flag} options noopiter]
 lassign [tdc::search_bias $corner $code {lo mid hi flag} nominal \
-    [dict merge $common {window 2.4e-12 halvings {mid 6 lo 5 hi 5 flag 5}}]] nominal bias
+    [dict merge $common {window 0.6e-12 halvings {mid 4 lo 3 hi 3 flag 3} widen 2}]] nominal bias
 set tres [expr {([dict get $nominal hi] - [dict get $nominal lo]) / 2.0}]
 
-set settings [dict merge $common [dict create window 1.6e-12 halvings {mid 5 lo 2 hi 2 flag 2} bias $bias widen 2]]
+set settings [dict merge $common [dict create window {mid 0.8e-12 lo 1.6e-12 hi 1.6e-12 flag 1.6e-12} \
+    halvings {mid 4 lo 2 hi 2 flag 2} bias $bias widen 3]]
 set found    [tdc::seeded_thresholds $corner [list $code] {lo mid hi flag} $seeds seeds $settings]
 
 # Deviations from the nominal places around each seed's own centre: lo at
