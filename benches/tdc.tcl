@@ -258,14 +258,39 @@ set power      [expr {($energy / $codes - $leakage * $sweep_period) / 2.5e-9 * 1
 # Tres at the arbiters is half the lo to hi spacing. The flag must sit
 # 2.00 +- 0.10 spacings above the centre over the codes that tracking uses
 # (8 to 127), and flag_ratio_worst is the largest miss of 2 among them.
-# The searches are those of tdc::thresholds with noopiter added. Each probe
-# solves the same operating point, on which Newton iteration from zero fails
-# after 100 tries before source stepping converges, and noopiter goes to
-# source stepping at once.
+# The searches are those of tdc::thresholds with noopiter added and the
+# edges at 20 ps, as in the mismatch bench. Each probe solves the same
+# operating point, on which Newton iteration from zero fails after 100 tries
+# before source stepping converges, and noopiter goes to source stepping at
+# once. The cost of a probe is set by its length at the 1 ps step, and the
+# earlier edges take a fifth off it.
 set search_codes   {0 8 22 40 64 127}
 set tracking_codes {8 22 40 64 127}
-set thresholds     [dict get [tdc::threshold_cases $corner $search_codes {lo mid hi flag} \
-    {nominal {}} tdc {options noopiter}] nominal]
+set bias_code      22
+set outputs        {lo mid hi flag}
+set settings       {options noopiter edge 20e-12}
+
+# A full search bisects 2.4 ps around the tap prediction to a 0.075 ps
+# bracket. A window of half the width with one halving less, run again at the
+# full width if it does not bracket, ends on the same brackets, and so finds
+# the same threshold. Code 22 is searched first in the half window, whose
+# thresholds lie 0.1 to 0.3 ps above the prediction at tt, ss and ff. Each
+# threshold less its prediction gives the bias of that output, which differs
+# by up to 0.23 ps at the other codes. Their windows are a quarter of the
+# full width, moved by the bias in whole brackets, and widen up to the full
+# width.
+set bracket [expr {2.0 * $tdc::window / 2 ** $tdc::halvings}]
+set half    [dict merge $settings [dict create window [expr {$tdc::window / 2}] \
+    halvings [expr {$tdc::halvings - 1}] widen 1]]
+lassign [tdc::search_bias $corner $bias_code $outputs tdc_code$bias_code $half] found bias
+dict set thresholds $bias_code $found
+
+set shift   [dict map {output value} $bias {expr {floor($value / $bracket) * $bracket}}]
+set others  [lsearch -all -inline -not -exact $search_codes $bias_code]
+set narrow  [dict merge $settings [dict create window [expr {$tdc::window / 4}] \
+    halvings [expr {$tdc::halvings - 2}] bias $shift widen 2]]
+set thresholds [dict merge $thresholds \
+    [dict get [tdc::threshold_cases $corner $others $outputs {nominal {}} tdc $narrow] nominal]]
 
 set spacing    {}
 set flag_ratio [dict create]
