@@ -30,12 +30,17 @@ set segments [dco::timed $end_codes]
 set wave [dco::code_run $corner dco_ends $segments 5e-12]
 set ends [dco::segment_frequencies $wave $vdd $segments $ring any]
 
-# The sweep runs in four decks of 16 bands, each at 40 steps a period of its
+# The sweep runs in four decks of 16 bands, each at 25 steps a period of its
 # fastest band and at most 5 ps, and each but the last also measures the
 # first band of the next, so that every adjacent pair comes from one deck. A
 # change of band bit 4 or 5 settles in 600 ps, the others in 120 ps. The
-# windows hold 1.75 periods of the guessed frequency.
-set timing [dict create start 600e-12 band 120e-12 fine 120e-12 high 480e-12 periods 1.75]
+# windows hold 1.6 periods of the guessed frequency, 7 % below the straight
+# line through the ends, and every band runs at or above that line, so a
+# window holds at least 1.7 periods against the 1.6 that one whole period of
+# either edge needs. At 25 steps against 40 a band end reads up to 0.3 %
+# lower and an overlap moves by up to 2.4 points at tt, well inside the 18
+# points by which the smallest overlap clears its limit at ss.
+set timing [dict create start 600e-12 band 120e-12 fine 120e-12 high 480e-12 periods 1.6]
 set bands {}
 for {set band 0} {$band < 64} {incr band} {
     lappend bands $band
@@ -46,7 +51,7 @@ set overlaps {}
 set index    0
 foreach run [dco::band_runs $bands 16] {
     set segments [dco::timed [dco::sweep_codes $run $ends $timing]]
-    set wave [dco::code_run $corner dco_sweep$index $segments [dco::run_step $run $ends 40 5e-12]]
+    set wave [dco::code_run $corner dco_sweep$index $segments [dco::run_step $run $ends 25 5e-12]]
     foreach segment $segments frequency [dco::segment_frequencies $wave $vdd $segments $ring any] {
         lassign $segment start band fine
         set measured($band,[expr {$fine > 0}]) $frequency
