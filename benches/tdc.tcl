@@ -277,8 +277,9 @@ set settings       {options noopiter edge 20e-12}
 # thresholds lie 0.1 to 0.3 ps above the prediction at tt, ss and ff. Each
 # threshold less its prediction gives the bias of that output, which differs
 # by up to 0.23 ps at the other codes. Their windows are a quarter of the
-# full width, moved by the bias in whole brackets, and widen up to the full
-# width.
+# full width, moved by the bias in whole brackets. The centre arbiter sees no
+# code, and its threshold repeats to 0.0001 ps at every code, so its window
+# is an eighth. A search that does not bracket widens up to three times.
 set bracket [expr {2.0 * $tdc::window / 2 ** $tdc::halvings}]
 set half    [dict merge $settings [dict create window [expr {$tdc::window / 2}] \
     halvings [expr {$tdc::halvings - 1}] widen 1]]
@@ -287,8 +288,11 @@ dict set thresholds $bias_code $found
 
 set shift   [dict map {output value} $bias {expr {floor($value / $bracket) * $bracket}}]
 set others  [lsearch -all -inline -not -exact $search_codes $bias_code]
-set narrow  [dict merge $settings [dict create window [expr {$tdc::window / 4}] \
-    halvings [expr {$tdc::halvings - 2}] bias $shift widen 2]]
+set window  [dict create lo [expr {$tdc::window / 4}] mid [expr {$tdc::window / 8}] \
+    hi [expr {$tdc::window / 4}] flag [expr {$tdc::window / 4}]]
+set halvings [dict create lo [expr {$tdc::halvings - 2}] mid [expr {$tdc::halvings - 3}] \
+    hi [expr {$tdc::halvings - 2}] flag [expr {$tdc::halvings - 2}]]
+set narrow  [dict merge $settings [dict create window $window halvings $halvings bias $shift widen 3]]
 set thresholds [dict merge $thresholds \
     [dict get [tdc::threshold_cases $corner $others $outputs {nominal {}} tdc $narrow] nominal]]
 
