@@ -66,7 +66,6 @@ module code_table (
   logic                     convert_done;
   logic [9:0]               convert_integer;
   logic [19:0]              next_integrator;
-  logic [19:0]              convert_integrator;
 
   // Fine loads of one band in sixteenths
   band_loads convert_band_loads (.ratio(convert_index), .loads(convert_loads));
@@ -79,7 +78,6 @@ module code_table (
   end
 
   assign next_integrator    = integrators[next_index];
-  assign convert_integrator = integrators[convert_index];
   assign convert_low        = convert_value < WINDOW_LOW && convert_band != 6'd63;
   assign convert_high       = convert_value >= WINDOW_HIGH && convert_band != 6'd0;
   assign convert_done       = converting && !convert_low && !convert_high;
@@ -146,20 +144,40 @@ module code_table (
   // The stored codes have no reset, so they map to plain flops without tie
   // cells. Every reader takes them only with the entry's valid bit, and an
   // entry that a shift makes valid takes the trim of the start in use,
-  // because it may never have been written.
+  // because it may never have been written. A conversion rewrites only the
+  // band and the integer loads, because any other write to its entry stops
+  // it first.
+  logic        store;
+  logic [2:0]  store_index;
+  logic [5:0]  store_band;
+  logic [19:0] store_integrator;
+  logic [2:0]  store_trim;
+  logic        convert_store;
+
+  assign store            = write && !clear_all && !clear || shift && shift_keep && !clear_all;
+  assign store_index      = write && !clear ? write_index : shift_index;
+  assign store_band       = write && !clear ? write_band : shift_band;
+  assign store_integrator = write && !clear ? write_integrator : shift_integrator;
+  assign store_trim       = write && !clear ? write_trim : shift_trim;
+  assign convert_store    = convert_done && !clear_all && !shift && !(write && write_index == convert_index);
+
+  logic [7:0][9:0] integer_kept;
+
+  for (genvar index = 0; index < 8; index++) begin : kept
+    assign integer_kept[index] = integrators[index][9:0];
+  end
+
   always_ff @(posedge clk) begin
-    if (write && !clear_all && !clear) begin
-      bands[write_index]       <= write_band;
-      integrators[write_index] <= write_integrator;
-      trims[write_index]       <= write_trim;
-    end else if (shift && shift_keep && !clear_all) begin
-      bands[shift_index]       <= shift_band;
-      integrators[shift_index] <= shift_integrator;
-      trims[shift_index]       <= shift_trim;
-    end
-    if (convert_done && !clear_all && !shift && !(write && write_index == convert_index)) begin
-      bands[convert_index]       <= convert_band;
-      integrators[convert_index] <= {convert_integer, convert_integrator[9:0]};
+    for (int index = 0; index < 8; index++) begin
+      if (store && store_index == 3'(index)) begin
+        bands[index]       <= store_band;
+        integrators[index] <= store_integrator;
+        trims[index]       <= store_trim;
+      end
+      if (convert_store && convert_index == 3'(index)) begin
+        bands[index]       <= convert_band;
+        integrators[index] <= {convert_integer, integer_kept[index]};
+      end
     end
   end
 

@@ -45,23 +45,33 @@ module lock_detect (
   assign sign_changes_next = {sign_changes, code[2] ^ history[0][2]};
   assign filled_next       = (filled == 5'(LOCK_WINDOW)) ? filled : filled + 5'd1;
 
+  // The sum without the code is compared with both ends of the threshold
+  // once, and each code only moves the ends.
+  logic signed [6:0] lock_base;
+  logic signed [9:0] lock_high;
+  logic signed [9:0] lock_low;
+  logic              window_full;
+  logic              two_before;
+  logic              one_before;
+
+  assign lock_base   = lock_sum - 7'($signed(history[15]));
+  assign lock_high   = 10'(lock_base) - $signed({2'b00, lock_threshold});
+  assign lock_low    = 10'(lock_base) + $signed({2'b00, lock_threshold});
+  assign window_full = filled_next == 5'(LOCK_WINDOW);
+
+  // At least two sign changes, one of them possibly the newest
+  assign one_before = |sign_changes;
+  assign two_before = |(sign_changes & (sign_changes - 14'd1));
+
   for (genvar index = 0; index < 4; index++) begin : lock_by_code
     localparam logic signed [6:0] CODE = 7'(2 * index - 3);
 
-    logic signed [6:0] sum;
-    logic [6:0]        magnitude;
-    logic [14:0]       changes;
-    logic              two_changes;
+    logic two_changes;
 
-    assign sum       = lock_sum + CODE - 7'($signed(history[15]));
-    assign magnitude = sum[6] ? 7'(-sum) : 7'(sum);
-    assign changes   = {sign_changes, CODE[6] ^ history[0][2]};
+    assign two_changes = two_before || one_before && (CODE[6] ^ history[0][2]);
 
-    // At least two bits set
-    assign two_changes = |(changes & (changes - 15'd1));
-
-    assign lock_sum_by_code[index]   = sum;
-    assign sum_found_by_code[index]  = filled_next == 5'(LOCK_WINDOW) && {1'b0, magnitude} <= lock_threshold;
+    assign lock_sum_by_code[index]   = lock_base + CODE;
+    assign sum_found_by_code[index]  = window_full && lock_high <= -10'(CODE) && lock_low >= -10'(CODE);
     assign lock_found_by_code[index] = sum_found_by_code[index] && two_changes;
   end
 
@@ -102,17 +112,17 @@ module lock_detect (
   logic [3:0][10:0]   loss_sum_by_code;
   logic [3:0]         loss_found_by_code;
 
+  logic signed [11:0] loss_high;
+  logic signed [11:0] loss_low;
+
+  assign loss_high = 12'(loss_sum) - $signed({2'b00, loss_threshold});
+  assign loss_low  = 12'(loss_sum) + $signed({2'b00, loss_threshold});
+
   for (genvar index = 0; index < 4; index++) begin : loss_by_code
     localparam logic signed [10:0] CODE = 11'(2 * index - 3);
 
-    logic signed [10:0] sum;
-    logic [10:0]        magnitude;
-
-    assign sum       = loss_sum + CODE;
-    assign magnitude = sum[10] ? 11'(-sum) : 11'(sum);
-
-    assign loss_sum_by_code[index]   = sum;
-    assign loss_found_by_code[index] = loss_enable && magnitude > {1'b0, loss_threshold};
+    assign loss_sum_by_code[index]   = loss_sum + CODE;
+    assign loss_found_by_code[index] = loss_enable && (loss_high > -12'(CODE) || loss_low < -12'(CODE));
   end
 
   assign loss_sum_next = loss_sum_by_code[code_index];

@@ -86,34 +86,38 @@ module loop_filter (
   endfunction
 
   // The code is captured on the falling reference edge, half a period before
-  // these registers load. Every result is worked out for each of the four
-  // codes from the registered state, and the code only selects among them.
-  logic signed [21:0]     integrator_wide;
-  logic [23:0]            history_base;
-  logic [3:0][19:0]       fine_by_code;
-  logic [3:0][19:0]       integrator_by_code;
-  logic [3:0][23:0]       history_sum_by_code;
-  logic [1:0]             code_index;
-  logic [19:0]            fine_next;
-  logic [19:0]            integrator_next;
-  logic [23:0]            history_sum_next;
+  // these registers load. Every sum is worked out for each of the four codes
+  // from the registered state, and the code selects one before saturation.
+  logic signed [21:0]       integrator_wide;
+  logic [3:0]               proportional_above;
+  logic [3:0][21:0]         fine_by_code;
+  logic [3:0][21:0]         integrator_by_code;
+  logic [1:0]               code_index;
+  logic [19:0]              fine_next;
+  logic [19:0]              integrator_next;
 
   assign integrator_wide = $signed({2'b00, integrator});
 
-  for (genvar index = 0; index < 4; index++) begin : by_code
-    localparam logic signed [21:0] CODE = 22'(2 * index - 3);
+  // The proportional shift is never below 6, so the six low bits of the fine
+  // word pass through.
+  assign proportional_above = proportional_shift - 4'd6;
 
-    assign fine_by_code[index]        = saturate(integrator_wide - (CODE <<< proportional_shift));
-    assign integrator_by_code[index]  = integrate ? saturate(integrator_wide - (CODE <<< integral_shift))
-                                                  : integrator;
-    assign history_sum_by_code[index] = history_base + 24'(fine_by_code[index]);
+  for (genvar index = 0; index < 4; index++) begin : by_code
+    localparam logic signed [15:0] FINE_CODE     = 16'(2 * index - 3);
+    localparam logic signed [21:0] INTEGRAL_CODE = 22'(2 * index - 3);
+
+    logic signed [15:0] fine_high;
+
+    assign fine_high = $signed({2'b00, integrator[19:6]}) - (FINE_CODE <<< proportional_above);
+
+    assign fine_by_code[index]       = {fine_high, integrator[5:0]};
+    assign integrator_by_code[index] = integrator_wide - (INTEGRAL_CODE <<< integral_shift);
   end
 
-  // Codes -3, -1, +1 and +3
-  assign code_index       = {~code[2], code[1]};
-  assign fine_next        = fine_by_code[code_index];
-  assign integrator_next  = integrator_by_code[code_index];
-  assign history_sum_next = history_sum_by_code[code_index];
+  // Codes -3, -1, +1 and +3. The selected sum is saturated once.
+  assign code_index      = {~code[2], code[1]};
+  assign fine_next       = saturate(fine_by_code[code_index]);
+  assign integrator_next = integrate ? saturate(integrator_by_code[code_index]) : integrator;
 
   // Frequency aid from the slip rate, in sixteenths of a fine load. A ring
   // that slips fast needs more loads.
@@ -127,14 +131,23 @@ module loop_filter (
 
   // Mean of the last 16 fine words. In the first gear the proportional path
   // carries the frequency error, so the integrator alone lags the ring.
+  // The running sum leaves out the newest word, which is added back from its
+  // register, so no sum waits on the code of the half period.
   logic [15:0][19:0] history;
-  logic [23:0]       history_sum;
-  logic [19:0]       history_mean;
+  logic [23:0]       older_sum;
   logic [23:0]       history_rounded;
+  logic [19:0]       history_mean;
+  logic [23:0]       older_next;
+  logic [19:0]       fill_word;
+  logic [23:0]       fill_sum;
 
-  assign history_rounded = history_sum + 24'd8;
+  assign history_rounded = older_sum + 24'(history[0]);
   assign history_mean    = history_rounded[23:4];
-  assign history_base    = history_sum - 24'(history[15]);
+  assign older_next      = history_rounded - 24'(history[15]);
+
+  // Fifteen copies of the fill word, with the rounding offset
+  assign fill_word = load ? preset : aid_valid ? integrator_aided : integrator;
+  assign fill_sum  = {fill_word, 4'b1000} - 24'(fill_word);
 
   // ----------------------------------------------------------------------------
   // Gear sequence
@@ -207,7 +220,7 @@ module loop_filter (
       integrator  <= '0;
       fine_word   <= '0;
       fine        <= '0;
-      history_sum <= '0;
+      older_sum   <= 24'd8;
       run_count   <= '0;
       run_sign    <= 1'b0;
       riding      <= 1'b0;
@@ -221,7 +234,7 @@ module loop_filter (
       integrator  <= preset;
       fine_word   <= preset;
       fine        <= thermometer(preset[19:14]);
-      history_sum <= {preset, 4'b0000};
+      older_sum   <= fill_sum;
       run_count   <= '0;
       run_sign    <= 1'b0;
       riding      <= 1'b0;
@@ -251,9 +264,8 @@ module loop_filter (
       fine        <= thermometer(fine_next[19:14]);
       // The approach kicks and the aid's steps stay out of the mean, so a
       // gear step soon after lock loads the integrator.
-      if (aid_valid)     history_sum <= {integrator_aided, 4'b0000};
-      else if (approach) history_sum <= {integrator, 4'b0000};
-      else               history_sum <= history_sum_next;
+      if (aid_valid || approach) older_sum <= fill_sum;
+      else                       older_sum <= older_next;
     end else begin
       gear       <= 2'd0;
       gear_count <= 7'd0;
@@ -266,12 +278,8 @@ module loop_filter (
   // It is read only once approach has fallen, and the run cycle that clears
   // approach fills it.
   always_ff @(posedge clk) begin
-    if (load)
-      history <= {16{preset}};
-    else if (run && aid_valid)
-      history <= {16{integrator_aided}};
-    else if (run && approach)
-      history <= {16{integrator}};
+    if (load || run && (aid_valid || approach))
+      history <= {16{fill_word}};
     else if (run)
       history <= {history[14:0], fine_next};
   end
