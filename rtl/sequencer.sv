@@ -103,11 +103,12 @@ module sequencer #(
   // ----------------------------------------------------------------------------
 
   // Counts at ratio 15 over 256 reference cycles are compared as 15 x count
-  // against 256 x N, so the target needs no division.
+  // against 256 x N, so the target needs no division. The band below is
+  // kept as its shortfall, because the target holds through one search.
   logic [2:0]  cal_index;
   logic [5:0]  search_band;
   logic        have_below;
-  logic [13:0] below_scaled;
+  logic [13:0] below_shortfall;
   logic [13:0] count_scaled;
   logic [13:0] target_scaled;
   logic        above;
@@ -120,7 +121,7 @@ module sequencer #(
   assign above         = count_scaled >= target_scaled;
   assign excess        = count_scaled - target_scaled;
   assign shortfall     = target_scaled - count_scaled;
-  assign band_step     = count_scaled - below_scaled;
+  assign band_step     = excess + below_shortfall;
 
   // ----------------------------------------------------------------------------
   // Loop watch
@@ -176,7 +177,8 @@ module sequencer #(
   logic                     aid_seen;
   logic signed [21:0]       wanted;
   logic                     wanted_low;
-  logic [21:0]              beyond_loads;
+  logic [11:0]              beyond_rough;
+  logic                     beyond_carry;
   logic [11:0]              beyond_sixteenths;
   logic [11:0]              band_loads;
   logic [BAND_STEPS_MAX-1:0][11:0] band_multiple;
@@ -187,13 +189,15 @@ module sequencer #(
   logic [21:0]              restart_wanted;
   logic [6:0]               restart_band_wide;
   logic                     band_step_fits;
-  logic [5:0]               restart_band;
-  logic [19:0]              restart_integrator;
   logic                     restart_pending;
 
   assign wanted_low        = wanted < 0;
-  assign beyond_loads      = wanted_low ? 22'(-wanted) : 22'(wanted) - 22'({2'b00, RAIL_HIGH});
-  assign beyond_sixteenths = beyond_loads[21:10];
+
+  // Sixteenths beyond the range, -wanted below it and wanted - RAIL_HIGH
+  // above it, from the upper twelve bits and the carry of the lower ten
+  assign beyond_rough      = wanted_low ? ~wanted[21:10] : wanted[21:10] - 12'h400;
+  assign beyond_carry      = wanted_low ? wanted[9:0] == '0 : &wanted[9:0];
+  assign beyond_sixteenths = beyond_rough + 12'(beyond_carry);
 
   logic [8:0] loads_of_ratio;
 
@@ -256,20 +260,22 @@ module sequencer #(
   logic signed [15:0] drift;
   logic signed [6:0]  band_moved;
   logic signed [15:0] band_worth;
+  logic signed [15:0] drift_base;
   logic signed [15:0] drift_now;
   logic               hold;
   logic               shift_due;
 
   assign band_moved = $signed({1'b0, band}) - $signed({1'b0, base_band});
   assign band_worth = 16'(band_moved) * $signed({7'd0, band_loads[8:0]});
-  assign drift_now  = $signed(16'(integrator[19:10])) - $signed(16'(base_fine)) - band_worth;
+  assign drift_base = $signed(16'(base_fine)) + band_worth;
+  assign drift_now  = $signed(16'(integrator[19:10])) - drift_base;
   assign hold       = state == RUN && !acquiring && locked && base_valid;
 
   // A band restart keeps the frequency that the aid wants, so its codes carry
   // the drift of that wanted integrator in the band in use.
   logic signed [15:0] drift_wanted;
 
-  assign drift_wanted = $signed({{4{wanted[21]}}, wanted[21:10]}) - $signed(16'(base_fine)) - band_worth;
+  assign drift_wanted = $signed({{4{wanted[21]}}, wanted[21:10]}) - drift_base;
 
   // A shift waits for the last one to finish, because its drift is taken from
   // a new base.
@@ -303,7 +309,7 @@ module sequencer #(
     if (state == SEARCH_ARM)      filter_preset = FINE_MID;
     else if (state == TRIM_START) filter_preset = trim_integrator;
     else if (acquiring)           filter_preset = FINE_MID;
-    else if (restart_pending)     filter_preset = restart_integrator;
+    else if (restart_pending)     filter_preset = held_integrator;
     else if (entry_valid)         filter_preset = entry_integrator;
     else                          filter_preset = integrator_preset;
   end
@@ -333,7 +339,7 @@ module sequencer #(
       cal_index        <= '0;
       search_band      <= '0;
       have_below       <= 1'b0;
-      below_scaled     <= '0;
+      below_shortfall  <= '0;
       chosen_band      <= '0;
       saturate_count   <= '0;
       cycle_count      <= '0;
@@ -342,8 +348,6 @@ module sequencer #(
       table_clear      <= 1'b0;
       trim_integrator  <= '0;
       trim_bit         <= '0;
-      restart_band       <= '0;
-      restart_integrator <= '0;
       restart_pending    <= 1'b0;
       aid_seen           <= 1'b0;
       wanted             <= '0;
@@ -490,7 +494,7 @@ module sequencer #(
               start_trim <= trim_preset;
             end else if (restart_pending) begin
               // Same N and trim, even where RATIO has been written since
-              band <= restart_band;
+              band <= held_band;
             end else if (entry_valid) begin
               band       <= entry_band;
               ratio      <= ratio_target;
@@ -526,10 +530,8 @@ module sequencer #(
               cycle_count    <= locked ? '0 : cycle_count + 10'd1;
               if (aid_seen && band_step_fits) begin
                 // Stop, and start again in the band that the aid points to.
-                // The restart codes are held from here, because lock may
-                // not return before a standby or a ratio step.
-                restart_band       <= restart_band_wide[5:0];
-                restart_integrator <= restart_wanted[19:0];
+                // The start takes the held codes, which also serve a
+                // standby or a ratio step that comes before lock returns.
                 restart_pending    <= 1'b1;
                 dco_arm            <= 1'b0;
                 state              <= START;
@@ -540,8 +542,6 @@ module sequencer #(
               end else if (saturate_count == 5'(SATURATE_CYCLES - 1) && rail_step_fits) begin
                 // Integrator held at a rail: one band the same way, at the
                 // same frequency and so the same drift
-                restart_band       <= rail_band_wide[5:0];
-                restart_integrator <= rail_integrator;
                 restart_pending    <= 1'b1;
                 dco_arm            <= 1'b0;
                 state              <= START;
@@ -582,10 +582,10 @@ module sequencer #(
           SEARCH_COUNT: if (count_done) begin
             dco_arm <= 1'b0;
             if (!above && search_band != 6'd63) begin
-              search_band  <= search_band + 6'd1;
-              below_scaled <= count_scaled;
-              have_below   <= 1'b1;
-              state        <= SEARCH_ARM;
+              search_band     <= search_band + 6'd1;
+              below_shortfall <= shortfall;
+              have_below      <= 1'b1;
+              state           <= SEARCH_ARM;
             end else if (!above) begin
               // Top band still short: usable only within one band step
               if (have_below && shortfall <= band_step) begin
@@ -595,7 +595,7 @@ module sequencer #(
                 cal_fail <= 1'b1;
                 state    <= NEXT_RATIO;
               end
-            end else if (!have_below || excess <= target_scaled - below_scaled) begin
+            end else if (!have_below || excess <= below_shortfall) begin
               chosen_band <= search_band;
               state       <= START;
             end else begin
