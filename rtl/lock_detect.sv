@@ -27,6 +27,9 @@ module lock_detect (
   // both windows are worked out for each of the four codes and the code
   // only selects among them.
   logic [15:0][2:0]       history;
+  logic [4:0]             history_count;
+  logic                   newest_early;
+  logic signed [2:0]      oldest;
   logic signed [6:0]      lock_sum;
   logic signed [6:0]      lock_sum_next;
   logic [13:0]            sign_changes;
@@ -42,7 +45,11 @@ module lock_detect (
 
   // Codes -3, -1, +1 and +3
   assign code_index        = {~code[2], code[1]};
-  assign sign_changes_next = {sign_changes, code[2] ^ history[0][2]};
+  // The history shifts on every edge and holds its codes of this run from
+  // the newest end. The rest read as zero.
+  assign newest_early      = history_count != '0 && history[0][2];
+  assign oldest            = history_count == 5'd16 ? history[15] : 3'sd0;
+  assign sign_changes_next = {sign_changes, code[2] ^ newest_early};
   assign filled_next       = (filled == 5'(LOCK_WINDOW)) ? filled : filled + 5'd1;
 
   // The sum without the code is compared with both ends of the threshold
@@ -54,7 +61,7 @@ module lock_detect (
   logic              two_before;
   logic              one_before;
 
-  assign lock_base   = lock_sum - 7'($signed(history[15]));
+  assign lock_base   = lock_sum - 7'(oldest);
   assign lock_high   = 10'(lock_base) - $signed({2'b00, lock_threshold});
   assign lock_low    = 10'(lock_base) + $signed({2'b00, lock_threshold});
   assign window_full = filled_next == 5'(LOCK_WINDOW);
@@ -68,7 +75,7 @@ module lock_detect (
 
     logic two_changes;
 
-    assign two_changes = two_before || one_before && (CODE[6] ^ history[0][2]);
+    assign two_changes = two_before || one_before && (CODE[6] ^ newest_early);
 
     assign lock_sum_by_code[index]   = lock_base + CODE;
     assign sum_found_by_code[index]  = window_full && lock_high <= -10'(CODE) && lock_low >= -10'(CODE);
@@ -145,7 +152,7 @@ module lock_detect (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      history         <= '0;
+      history_count   <= '0;
       lock_sum        <= '0;
       sign_changes    <= '0;
       filled          <= '0;
@@ -156,7 +163,7 @@ module lock_detect (
       lock_found_late <= '0;
       sum_found_late  <= '0;
     end else if (!run) begin
-      history         <= '0;
+      history_count   <= '0;
       lock_sum        <= '0;
       sign_changes    <= '0;
       filled          <= '0;
@@ -175,7 +182,8 @@ module lock_detect (
       else if (!clean)
         clean_count <= clean_count + 5'd1;
 
-      history      <= {history[14:0], code};
+      if (history_count != 5'd16)
+        history_count <= history_count + 5'd1;
       lock_sum     <= lock_sum_next;
       sign_changes <= sign_changes_next[13:0];
       filled       <= filled_next;
@@ -211,5 +219,8 @@ module lock_detect (
       end
     end
   end
+
+  always_ff @(posedge clk)
+    history <= {history[14:0], code};
 
 endmodule

@@ -119,6 +119,11 @@ module loop_filter (
   assign fine_next       = saturate(fine_by_code[code_index]);
   assign integrator_next = integrate ? saturate(integrator_by_code[code_index]) : integrator;
 
+  // The fine loads follow the next fine word through one decoder
+  logic [5:0] fine_loads;
+
+  assign fine_loads = load ? preset[19:14] : run ? fine_next[19:14] : fine_word[19:14];
+
   // Frequency aid from the slip rate, in sixteenths of a fine load. A ring
   // that slips fast needs more loads.
   logic signed [21:0] aid_wide;
@@ -134,18 +139,29 @@ module loop_filter (
   // The running sum leaves out the newest word, which is added back from its
   // register, so no sum waits on the code of the half period.
   logic [15:0][19:0] history;
+  logic [19:0]       fill_held;
+  logic [4:0]        shifted;
+  logic [19:0]       newest;
+  logic [19:0]       oldest;
   logic [23:0]       older_sum;
   logic [23:0]       history_rounded;
   logic [19:0]       history_mean;
   logic [23:0]       older_next;
+  logic              fill;
   logic [19:0]       fill_word;
   logic [23:0]       fill_sum;
 
-  assign history_rounded = older_sum + 24'(history[0]);
+  // A fill is kept as one word, and the words shifted in since then replace
+  // it from the newest end.
+  assign newest = shifted != '0 ? history[0] : fill_held;
+  assign oldest = shifted == 5'd16 ? history[15] : fill_held;
+
+  assign history_rounded = older_sum + 24'(newest);
   assign history_mean    = history_rounded[23:4];
-  assign older_next      = history_rounded - 24'(history[15]);
+  assign older_next      = history_rounded - 24'(oldest);
 
   // Fifteen copies of the fill word, with the rounding offset
+  assign fill      = load || run && (aid_valid || approach);
   assign fill_word = load ? preset : aid_valid ? integrator_aided : integrator;
   assign fill_sum  = {fill_word, 4'b1000} - 24'(fill_word);
 
@@ -219,8 +235,6 @@ module loop_filter (
       gear_count  <= 7'd0;
       integrator  <= '0;
       fine_word   <= '0;
-      fine        <= '0;
-      older_sum   <= 24'd8;
       run_count   <= '0;
       run_sign    <= 1'b0;
       riding      <= 1'b0;
@@ -233,8 +247,6 @@ module loop_filter (
       gear_count  <= 7'd0;
       integrator  <= preset;
       fine_word   <= preset;
-      fine        <= thermometer(preset[19:14]);
-      older_sum   <= fill_sum;
       run_count   <= '0;
       run_sign    <= 1'b0;
       riding      <= 1'b0;
@@ -261,11 +273,6 @@ module loop_filter (
       gear_count  <= gear_count_next;
       integrator  <= aid_valid ? integrator_aided : load_mean ? history_mean : integrator_next;
       fine_word   <= fine_next;
-      fine        <= thermometer(fine_next[19:14]);
-      // The approach kicks and the aid's steps stay out of the mean, so a
-      // gear step soon after lock loads the integrator.
-      if (aid_valid || approach) older_sum <= fill_sum;
-      else                       older_sum <= older_next;
     end else begin
       gear       <= 2'd0;
       gear_count <= 7'd0;
@@ -274,14 +281,29 @@ module loop_filter (
     end
   end
 
-  // The history has no reset, so it maps to plain flops without tie cells.
-  // It is read only once approach has fallen, and the run cycle that clears
-  // approach fills it.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) fine <= '0;
+    else        fine <= thermometer(fine_loads);
+  end
+
+  // The history and its sum have no reset, so they map to plain flops
+  // without tie cells. They are read only in run cycles, and a load fills
+  // them before every run. The history shifts on every edge, because words
+  // shifted in outside the run cycles are never counted. The approach kicks
+  // and the aid's steps stay out of the mean, so a gear step soon after lock
+  // loads the integrator.
+  always_ff @(posedge clk)
+    history <= {history[14:0], fine_next};
+
   always_ff @(posedge clk) begin
-    if (load || run && (aid_valid || approach))
-      history <= {16{fill_word}};
-    else if (run)
-      history <= {history[14:0], fine_next};
+    if (fill) begin
+      fill_held <= fill_word;
+      shifted   <= '0;
+      older_sum <= fill_sum;
+    end else if (run) begin
+      shifted   <= (shifted == 5'd16) ? shifted : shifted + 5'd1;
+      older_sum <= older_next;
+    end
   end
 
 endmodule
