@@ -18,25 +18,32 @@ set ratio          15
 set window         2000
 set mean_windows   32
 set start_cycles   200
-set timing_cycles  {20000 40000}
-set tdc_codes      {0 2 4 8 22 40 64 127}
+set timing_cycles  {10000 20000}
+set tdc_codes      {0 2 4 8 22 127}
 set band_offsets   {-12 -8 -4 0 4 8}
 
-# From code 127 the resolution loop takes about 83 windows to reach the codes
-# of the noise of the jitter bench, so the white case runs 124 windows and
-# the 32-window mean starts after it has converged.
+# The TDC thresholds are searched at the codes that tracking settles on, at
+# code 22 for the flag offset of the worst seed, and at code 127 where the
+# loop starts. Tres is linear in the code to within 1 % between them, and the
+# loop passes the codes above 22 only while the flag is silent.
+#
+# From code 127 the acquisition gear of the resolution loop reaches the
+# codes of the noise of the jitter bench within about 16 windows, so the
+# white case runs 52 windows and the 32-window mean starts after it has
+# converged.
 #
 # The flicker case starts where a restart after calibration would, from the
 # Tres code that the white case left, raised by flicker_start_codes so that
-# the loop still has to come down. It runs 56 windows, which leaves 24 to
-# settle ahead of the mean, to save about 70 windows of noisy cycles.
+# the loop still has to come down. That code is below 127, so the normal
+# loop alone brings it down. It runs 38 windows, which leaves 6 to settle
+# ahead of the mean.
 #
 # The white case runs the budget's spectrum. The flicker case raises its
 # corner fourfold, so that flicker FM sets most of sigma(dt). A tenfold
 # corner puts 1.5 sigma(dt) above the Tres of code 127.
 set flicker_raise       4.0
 set flicker_start_codes 4
-set case_windows        {white 124 flicker 56}
+set case_windows        {white 52 flicker 38}
 
 # After its windows the white case goes on with the same noise: standby and
 # relock at N = 15, a DVFS step to step_ratio and one back. Each segment
@@ -484,6 +491,9 @@ puts [format "tres_error_pct = %.2f" [tcl::mathfunc::max {*}$errors]]
 # ------------------------------------------------------------------------------
 
 # The cost grows the same way at every corner, so the pair runs at tt alone.
+# The start of each run costs about 25 s whatever its length, so the ratio
+# of the pair lies below 2 for a linear cost, and the cost a cycle of the
+# added cycles is printed beside it.
 if {[dict get $corner corner] ne "tt"} {
     set timing_cycles {}
     puts "timing runs: at tt only"
@@ -496,6 +506,8 @@ foreach cycles $timing_cycles {
 }
 if {[llength $times] == 2} {
     puts [format "timing_ratio = %.3f" [expr {[lindex $times 1] / max([lindex $times 0], 0.01)}]]
+    puts [format "timing_added_ms_per_cycle = %.3f" [expr {([lindex $times 1] - [lindex $times 0]) \
+        / ([lindex $timing_cycles 1] - [lindex $timing_cycles 0]) * 1e3}]]
 }
 puts [format "track_shift = %d" $track_shift]
 puts [format "cpu_s = %.1f" [expr {[spice::cpu_seconds] - $start_cpu}]]
