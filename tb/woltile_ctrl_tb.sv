@@ -1225,12 +1225,176 @@ module woltile_ctrl_tb;
   endtask
 
   // ----------------------------------------------------------------------------
+  // (u) acquisition gear of the resolution loop
+  // ----------------------------------------------------------------------------
+
+  // The loop settles near code 15 on the model's phase noise. A phase step
+  // of 150 ps gives a run of outer codes, so the gears fall.
+  localparam int  ACQUIRE_WINDOWS    = 16;
+  localparam int  ACQUIRE_SETTLED    = 4;
+  localparam int  ACQUIRE_STEP_AT    = 2;
+  localparam real ACQUIRE_PHASE_STEP = 150.0;
+
+  // Windows closed since the last run_windows
+  int window_total   = 0;
+  int window_hold    [64];
+  int window_acquire [64];
+  int window_flags   [64];
+  int window_before  [64];
+  int window_after   [64];
+
+  // One reference cycle, recording the window that closed in it
+  task automatic window_step();
+    bit closed;
+    int hold, acquire, previous;
+    closed   = harness.dut.resolution.run && !harness.dut.resolution.load && gear == 2'd3
+               && harness.dut.resolution.gear_seen == 2'd3
+               && harness.dut.resolution.window_count == 11'(WINDOW - 1);
+    hold     = harness.dut.resolution.hold;
+    acquire  = harness.dut.resolution.acquire;
+    previous = harness.dut.resolution.accumulator;
+    step();
+    if (closed && window_total < 64) begin
+      window_hold[window_total]    = hold;
+      window_acquire[window_total] = acquire;
+      window_before[window_total]  = previous;
+      window_flags[window_total]   = harness.dut.resolution.flag_count_last;
+      window_after[window_total]   = harness.dut.resolution.accumulator;
+      window_total++;
+    end
+  endtask
+
+  // Accumulator after a window of the normal loop, in half codes
+  function automatic int normal_step(input int previous, input int flags);
+    int next;
+    next = previous + flags - 3;
+    return (next < 0) ? 0 : (next > 255) ? 255 : next;
+  endfunction
+
+  // Clears the records and runs until count windows have closed
+  task automatic run_windows(input int count);
+    int limit;
+    window_total = 0;
+    limit        = cycle + (count + 2) * WINDOW + CAL_TIMEOUT;
+    while (window_total < count && cycle < limit) window_step();
+  endtask
+
+  function automatic int code_after(input int index);
+    return (index < window_total) ? window_after[index] >> 1 : -1;
+  endfunction
+
+  task automatic case_acquisition();
+    int    fire_cycle, track_cycle, converged, ended, settled_sum, lawful, scaled;
+    int    limit, ring_cycle, gear_low, lowest;
+    real   settled_mean;
+    string codes;
+
+    apply_reset();
+    set_model(START_ERROR, 0.0, 1'b0);
+    start_loop(WORD_CENTRE, TRES_COLD);
+    wait_fire(fire_cycle);
+    wait_tracking(track_cycle);
+    check("(u) acquisition armed at a cold start from code 127",
+          track_cycle >= 0 && harness.dut.resolution.acquire && tres == 7'd127,
+          $sformatf("acquire %b, Tres code %0d", harness.dut.resolution.acquire, tres));
+
+    // Cold start to the settled code
+    run_windows(ACQUIRE_WINDOWS + ACQUIRE_SETTLED);
+    codes       = "";
+    ended       = -1;
+    settled_sum = 0;
+    lawful      = 1;
+    lowest      = 127;
+    for (int index = 0; index < window_total; index++) begin
+      codes = {codes, $sformatf(" %0d", code_after(index))};
+      if (code_after(index) < lowest) lowest = code_after(index);
+      if (ended < 0 && window_acquire[index] && !window_hold[index] && window_flags[index] > 3)
+        ended = index + 1;
+      if (ended >= 0 && index + 1 > ended && !window_acquire[index] && window_after[index]
+          != (window_hold[index] ? window_before[index] : normal_step(window_before[index], window_flags[index])))
+        lawful = 0;
+      if (index >= ACQUIRE_WINDOWS) settled_sum += window_after[index];
+    end
+    settled_mean = real'(settled_sum) / (2.0 * ACQUIRE_SETTLED);
+    converged = -1;
+    for (int index = 0; index < window_total; index++)
+      if (converged < 0 && abs_real(code_after(index) - settled_mean) <= 2.0) converged = index + 1;
+    $display("      (u) cold start, Tres code a window:%s", codes);
+
+    check("(u) held for the first window, then steps of 3, 6 and 12 codes",
+          window_total > 3 && window_after[0] == 254 && window_after[1] == 248
+          && window_after[2] == 236 && window_after[3] == 212,
+          $sformatf("Tres codes %0d %0d %0d %0d", code_after(0), code_after(1), code_after(2), code_after(3)));
+    check("(u) acquisition ends at the first window with more than 3 flags",
+          ended > 0 && !harness.dut.resolution.acquire, $sformatf("ended in window %0d", ended));
+    check("(u) within 2 codes of the settled code in 16 windows from code 127",
+          converged > 0 && converged <= ACQUIRE_WINDOWS && window_total == ACQUIRE_WINDOWS + ACQUIRE_SETTLED,
+          $sformatf("window %0d, mean code %.2f over windows %0d to %0d", converged, settled_mean,
+                    ACQUIRE_WINDOWS + 1, ACQUIRE_WINDOWS + ACQUIRE_SETTLED));
+    check("(u) lowest code within one 12-code step of the settled code",
+          lowest >= settled_mean - 12.0, $sformatf("lowest code %0d", lowest));
+    check("(u) every window after acquisition follows the normal loop", ended > 0 && lawful == 1,
+          "count minus 3 half codes clamped to the code range, or held after a gear change");
+
+    // A phase step during acquisition drops the gears. The first window back
+    // in tracking holds, and the scale carries on after it.
+    apply_reset();
+    set_model(START_ERROR, 0.0, 1'b0);
+    start_loop(WORD_CENTRE, TRES_COLD);
+    wait_fire(fire_cycle);
+    wait_tracking(track_cycle);
+    run_windows(ACQUIRE_STEP_AT);
+    scaled                    = harness.dut.resolution.acquire_shift;
+    harness.model.phase_error = harness.model.phase_error + ACQUIRE_PHASE_STEP;
+    step_until                = cycle + STEP_SETTLE;
+    ring_cycle                = cycle;
+    while (gear == 2'd3 && cycle < ring_cycle + GEAR_TIMEOUT) step();
+    gear_low = gear;
+    limit    = cycle + CAL_TIMEOUT;
+    while (gear != 2'd3 && cycle < limit) begin
+      step();
+      if (gear < gear_low) gear_low = gear;
+    end
+    run_windows(2);
+    check("(u) a gear change in acquisition holds the next window",
+          gear_low < 3 && window_total == 2 && window_hold[0] && window_after[0] == window_before[0],
+          $sformatf("lowest gear %0d, first window hold %0d, code %0d to %0d", gear_low,
+                    window_hold[0], window_before[0] >> 1, code_after(0)));
+    check("(u) acquisition carries on at its scale after the hold",
+          window_total == 2 && window_acquire[1]
+          && (window_flags[1] > 3 || window_before[1] - window_after[1] == ((3 - window_flags[1]) << scaled)),
+          $sformatf("scale %0d, from code %0d to %0d with %0d flags", 1 << scaled,
+                    window_before[1] >> 1, code_after(1), window_flags[1]));
+
+    // A restart from code 127 acquires again, one from a lower code does not
+    write_register(ADDR_CONTROL, HOLD_LOOP);
+    repeat (20) step();
+    write_register(ADDR_TRES_INITIAL, 16'd100);
+    write_register(ADDR_CONTROL, RUN_LOOP);
+    wait_fire(fire_cycle);
+    wait_tracking(track_cycle);
+    check("(u) a restart from code 100 runs the normal loop",
+          track_cycle >= 0 && !harness.dut.resolution.acquire && tres == 7'd100,
+          $sformatf("acquire %b, Tres code %0d", harness.dut.resolution.acquire, tres));
+    write_register(ADDR_CONTROL, HOLD_LOOP);
+    repeat (20) step();
+    write_register(ADDR_TRES_INITIAL, 16'(TRES_COLD));
+    write_register(ADDR_CONTROL, RUN_LOOP);
+    wait_fire(fire_cycle);
+    wait_tracking(track_cycle);
+    run_windows(3);
+    check("(u) a restart from code 127 acquires again from a scale of 2",
+          window_total == 3 && window_after[0] == 254 && window_after[1] == 248 && window_after[2] == 236,
+          $sformatf("Tres codes %0d %0d %0d", code_after(0), code_after(1), code_after(2)));
+  endtask
+
+  // ----------------------------------------------------------------------------
   // Run
   // ----------------------------------------------------------------------------
 
   // A list of case letters in +only= runs just those groups; the cases
   // after (f) continue from its calibrated table.
-  string       only = "abcdefghijklmopqrst";
+  string       only = "abcdefghijklmopqrstu";
   real         recover_steps [2] = '{RECOVER_STEP, -RECOVER_STEP};
   logic [25:0] groups;
 
@@ -1318,6 +1482,7 @@ module woltile_ctrl_tb;
       // The midpoint case sizes its table from the nominal ring
       harness.model.scale = 1.0;
     end
+    if (selected(group("u"))) case_acquisition();
     if (selected(group("g"))) case_midpoint();
     if (selected(group("h") | group("m"))) case_calibration_fails();
     $display("false_lock_cycles %0d", false_lock_cycles);
