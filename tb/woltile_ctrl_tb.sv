@@ -1482,9 +1482,9 @@ module woltile_ctrl_tb;
       // The midpoint case sizes its table from the nominal ring
       harness.model.scale = 1.0;
     end
-    if (selected(group("u"))) case_acquisition();
     if (selected(group("g"))) case_midpoint();
     if (selected(group("h") | group("m"))) case_calibration_fails();
+    if (selected(group("u"))) case_acquisition();
     $display("false_lock_cycles %0d", false_lock_cycles);
     $display("ratio_lock_cycles %0d", ratio_lock_cycles);
     check("(n) locked never high for a ratio other than the one in RATIO", ratio_lock_cycles == 0,
