@@ -17,7 +17,7 @@ module resolution_loop (
 
   localparam int         WINDOW        = 2000;
   localparam logic [1:0] TRACK_GEAR    = 2'd3;
-  localparam int         TARGET_FLAGS  = 3;
+  localparam logic [5:0] TARGET_FLAGS  = 6'd3;
   localparam logic [1:0] ACQUIRE_FIRST = 2'd1;
   localparam logic [1:0] ACQUIRE_LAST  = 2'd3;
 
@@ -28,24 +28,29 @@ module resolution_loop (
   logic [2:0]  flag_total;
   logic [1:0]  gear_seen;
   logic        hold;
-  logic [8:0]  accumulator_sum;
 
   // Acquisition gear
   logic        acquire;
   logic [1:0]  acquire_shift;
-  logic [4:0]  acquire_step;
+  logic        acquiring;
+
+  // Step in half codes and the accumulator after it
+  logic signed [5:0] step;
+  logic signed [9:0] next;
 
   assign tres      = accumulator[7:1];
   assign tres_half = accumulator[0];
 
-  assign flag_total      = (flag && flag_count != 3'd7) ? flag_count + 3'd1 : flag_count;
-  assign accumulator_sum = {1'b0, accumulator} + {6'd0, flag_total};
+  assign flag_total = (flag && flag_count != 3'd7) ? flag_count + 3'd1 : flag_count;
 
-  // The shortfall below 3 flags, scaled by 2, 4, then 8 from one window to the
-  // next. The scale stops at 8 (12 codes a window), so the window that ends
-  // acquisition lands at most 12 codes below the first code that flags, and
-  // the normal loop climbs back at 2 codes a window with a full counter.
-  assign acquire_step = 5'(2'(TARGET_FLAGS) - flag_total[1:0]) << acquire_shift;
+  // Acquisition scales a shortfall below 3 flags by 2, 4, then 8 from one
+  // window to the next. The scale stops at 8 (12 codes a window), so the
+  // window that ends acquisition lands at most 12 codes below the first code
+  // that flags, and the normal loop climbs back at 2 codes a window with a
+  // full counter.
+  assign acquiring = acquire && !flag_total[2];
+  assign step      = $signed({3'b0, flag_total} - TARGET_FLAGS) <<< (acquiring ? acquire_shift : 2'd0);
+  assign next      = $signed({2'b0, accumulator}) + $signed({{4{step[5]}}, step});
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -81,18 +86,17 @@ module resolution_loop (
           flag_count_last <= flag_total;
           if (hold) begin
             hold <= 1'b0;
-          end else if (acquire && !flag_total[2]) begin
-            accumulator <= (accumulator < 8'(acquire_step)) ? 8'd0 : accumulator - 8'(acquire_step);
-            if (acquire_shift != ACQUIRE_LAST)
-              acquire_shift <= acquire_shift + 2'd1;
           end else begin
-            acquire <= 1'b0;
-            if (accumulator_sum < 9'(TARGET_FLAGS))
+            if (next < 0)
               accumulator <= 8'd0;
-            else if (accumulator_sum - 9'(TARGET_FLAGS) > 9'd255)
+            else if (next > 10'sd255)
               accumulator <= 8'd255;
             else
-              accumulator <= 8'(accumulator_sum - 9'(TARGET_FLAGS));
+              accumulator <= next[7:0];
+            if (!acquiring)
+              acquire <= 1'b0;
+            else if (acquire_shift != ACQUIRE_LAST)
+              acquire_shift <= acquire_shift + 2'd1;
           end
         end else begin
           window_count <= window_count + 11'd1;
