@@ -35,7 +35,7 @@ set band_offsets   {-12 -8 -4 0 4 8}
 # The flicker case starts where a restart after calibration would, from the
 # Tres code that the white case left, raised by flicker_start_codes so that
 # the loop still has to come down. That code is below 127, so the normal
-# loop alone brings it down. It runs 38 windows, which leaves 6 to settle
+# loop alone brings it down. It runs 42 windows, which leaves 10 to settle
 # ahead of the mean.
 #
 # The white case runs the budget's spectrum. The flicker case raises its
@@ -43,7 +43,7 @@ set band_offsets   {-12 -8 -4 0 4 8}
 # corner puts 1.5 sigma(dt) above the Tres of code 127.
 set flicker_raise       4.0
 set flicker_start_codes 4
-set case_windows        {white 52 flicker 38}
+set case_windows        {white 52 flicker 42}
 
 # After its windows the white case goes on with the same noise: standby and
 # relock at N = 15, a DVFS step to step_ratio and one back. Each segment
