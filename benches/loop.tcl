@@ -25,7 +25,7 @@ if {![string is integer -strict $divide] || $divide < 8 || $divide > 15} {
 }
 set ratio       [expr {$divide - 8}]
 set target_hz   [expr {$divide * 400e6}]
-set cycles      40
+set cycles      38
 set step_cycles 10
 set step_tres   1.5
 set tolerance   0.001
@@ -81,13 +81,15 @@ set bound_cpu [expr {[spice::cpu_seconds] - $bound_cpu}]
 # ------------------------------------------------------------------------------
 
 # The logic arms the ring a fixed number of reference edges after its last
-# register write, and the ring fires on the next edge. Edges up to the arm
-# edge come at the setup period, and the run stops just after the edge that
-# closes the last cycle.
+# register write, and the ring fires on the next edge. Edges up to the
+# firing edge come at the setup period, and the run stops just after the
+# edge that closes the last cycle.
 #
 # Lock is judged on the first cycles, and power on the last 16 of them. The
 # reference steps later by step_tres times the Tres in use from the second
-# cycle after them, which the step_cycles from there show in lock.
+# cycle after them, which the step_cycles from there show in lock. The logic
+# asserts lock on cycle 22 at every corner and must hold it over 16 cycles,
+# so 38 cycles leave one cycle of margin before the step.
 set step     [expr {round($step_tres * $tres_bound * 1e13) / 1e13}]
 set step_row [expr {$cycles + 2}]
 set total    [expr {$step_row + $step_cycles - 1}]

@@ -218,9 +218,9 @@ test steps-retries {a run starts at the maximum step and retries at 0.6 and 0.45
     loop::steps
 } -result [list [format %.4g $loop::max_step] [format %.4g [expr {$loop::max_step * 0.6}]] [format %.4g [expr {$loop::max_step * 0.45}]]]
 
-test edges-known {setup edges up to the arm edge, then the reference period} -body {
+test edges-known {setup edges up to the firing edge, then the reference period} -body {
     close_list [loop::reference_edges 0.5e-9 3 11.0e-9] \
-        {0.5e-9 1.5e-9 2.5e-9 3.5e-9 6.0e-9 8.5e-9 11.0e-9} 1e-15
+        {0.5e-9 1.0e-9 1.5e-9 2.0e-9 2.5e-9 5.0e-9 7.5e-9 10.0e-9} 1e-15
 } -result ok
 
 test edges-bad-arm {an arm edge that is not a positive number fails} -body {
@@ -233,7 +233,7 @@ test edges-zero-arm {an arm on the first edge fails} -body {
 
 test edges-step {a phase step delays its edge and every later one} -body {
     close_list [loop::reference_edges 0.5e-9 3 11.0e-9 {2 30e-12}] \
-        {0.5e-9 1.5e-9 2.5e-9 3.5e-9 6.0e-9 8.53e-9 11.03e-9} 1e-15
+        {0.5e-9 1.0e-9 1.5e-9 2.0e-9 2.5e-9 5.03e-9 7.53e-9 10.03e-9} 1e-15
 } -result ok
 
 test edges-step-bad {a step of a quarter period or more fails} -body {
@@ -370,6 +370,53 @@ test controls-order {changes out of order fail} -body {
 test controls-garbled {a change time that is not a number fails} -body {
     loop::static_controls $::codes {soon {band 48}}
 } -returnCodes error -match glob -result {code change at 'soon'*}
+
+test controls-named {only the named controls get sources} -body {
+    set text [loop::static_controls $::codes {} {band0 dco_arm}]
+    list [regexp -all {\nvc_} "\n$text"] [regexp {vc_dco_arm c_dco_arm 0 pwl} $text] [regexp {tres|ratio} $text]
+} -result {2 1 0}
+
+# ------------------------------------------------------------------------------
+# Preset decks and initial state
+# ------------------------------------------------------------------------------
+
+test preset-ring {the ring deck holds no divider or TDC and drives no ratio or Tres} -body {
+    set text [loop::open_blocks $::root ring 200e-12 $::codes]
+    list [regexp {\nxdco } $text] [regexp {\nxbuf } $text] [regexp {woltile|xdiv|xtdc} $text] \
+        [regexp {vc_(ratio|tres)} $text] [regexp {Nclock_in_n clock_bar osc 0 0 nmos_slvt l=20n nfin=1} $text]
+} -result {1 1 0 0 1}
+
+test preset-start {the start deck adds the divider and the TDC port loads} -body {
+    set text [loop::open_blocks $::root start 200e-12 $::codes]
+    list [regexp {\nxdiv +vdd +0 +osc +run +ratio0 ratio1 ratio2 clk_fb clk_sd divider} $text] \
+        [regexp {vc_ratio0 c_ratio0 0 \{vdd\}} $text] [regexp {vc_tres} $text] \
+        [regexp -all {\nN(ref|clock|fb|fb_dummy)_in_p } $text]
+} -result {1 1 0 4}
+
+test preset-tile {the tile deck is the top netlist} -body {
+    set text [loop::open_blocks $::root tile 200e-12 $::codes]
+    list [regexp {woltile.sp} $text] [regexp {vc_tres6} $text]
+} -result {1 1}
+
+test preset-unknown {a preset deck of another name fails} -body {
+    loop::preset_blocks whole
+} -returnCodes error -result {no preset deck whole}
+
+test state-tile {the top netlist holds the stopped ring and the TDC decisions of a stopped ring} -body {
+    set text [loop::initial_state 0.7 {}]
+    list [regexp {v\(xtop.xdco.ring2\)=0.7 } $text] [regexp {v\(xtop.run\)=0 } $text] \
+        [regexp {v\(tdc_lo\)=0.0 v\(xtop.xtdc.lo_bar\)=0.7 } $text] [regexp {v\(tdc_flag\)=0.7 v\(xtop.xtdc.flag_bar\)=0.0$} $text]
+} -result {1 1 1 1}
+
+test state-ring {a preset deck holds the ring outside xtop and no TDC} -body {
+    set text [loop::initial_state 0.7 {} ring]
+    list [regexp {v\(xdco.ring2\)=0.7 } $text] [regexp {xtop|tdc} $text]
+} -result {1 0}
+
+test state-behavioural {behavioural blocks hold no node} -body {
+    list [loop::initial_state 0.7 {dco tdc divider}] [regexp {tdc} [loop::initial_state 0.7 {dco}]] \
+        [regexp {xdco} [loop::initial_state 0.7 {tdc}]]
+} -result {{} 1 1}
 
 file delete -force $trace_dir
 cleanupTests

@@ -44,10 +44,11 @@ namespace eval loop {
     variable segment_settle 0.3e-9
     variable segment_window 0.5e-9
 
-    # Reference edges before the arm edge come at this period, because the
+    # Reference edges up to the firing edge come at this period, because the
     # logic only counts them while it writes its registers and the ring is
-    # stopped.
-    variable setup_period   1.0e-9
+    # stopped. The stopped ring costs about as much CPU time a nanosecond as
+    # the running one.
+    variable setup_period   0.5e-9
 
     # control ports of the top netlist, in the order of its port list
     variable controls {}
@@ -119,16 +120,29 @@ proc loop::reference {first {edges {}}} {
 
 # The stopped ring and its start flops have more than one operating point,
 # so the solution starts from the stopped state; the transistor DCO's nodes
-# are only held where that block is not behavioural.
-proc loop::initial_state {vdd behavioural} {
-    if {"dco" in $behavioural} {
-        return ""
-    }
+# are only held where that block is not behavioural. deck is tile for the
+# top netlist, or ring or start for the preset decks, whose blocks are not
+# inside xtop.
+#
+# The TDC's output latches are held at the decisions that they give while
+# the ring is stopped. From the operating point they sat at mid-supply, and
+# at ff their resolution on the first reference edge stopped every whole
+# deck with "timestep too small" at a 3.3 ps step.
+proc loop::initial_state {vdd behavioural {deck tile}} {
+    set top [expr {$deck eq "tile" ? "xtop." : ""}]
     set line ".ic"
-    foreach {node level} {vring 1 vgate 1 ring1 0 ring2 1 ring3 0 armed_n 1 fire 0 fire_n 1 stop_n 1 run_n 1} {
-        append line " v(xtop.xdco.$node)=[expr {$level * $vdd}]"
+    if {"dco" ni $behavioural} {
+        foreach {node level} {vring 1 vgate 1 ring1 0 ring2 1 ring3 0 armed_n 1 fire 0 fire_n 1 stop_n 1 run_n 1} {
+            append line " v(${top}xdco.$node)=[expr {$level * $vdd}]"
+        }
+        append line " v(${top}run)=0"
     }
-    return "$line v(xtop.run)=0"
+    if {$deck eq "tile" && "tdc" ni $behavioural} {
+        foreach {name level} {lo 0 mid 1 hi 1 flag 1} {
+            append line " v(tdc_$name)=[expr {$level * $vdd}] v(xtop.xtdc.${name}_bar)=[expr {(1 - $level) * $vdd}]"
+        }
+    }
+    return [expr {$line eq ".ic" ? "" : $line}]
 }
 
 # Top netlist and clock load
@@ -145,6 +159,72 @@ proc loop::top {} {
         "clogic_mid tdc_mid 0        0.5f" \
         "clogic_hi tdc_hi   0        0.5f" \
         "clogic_flag tdc_flag 0      0.5f"] \n]
+}
+
+# Blocks of a preset deck, wired and loaded as in the top netlist. The ring
+# deck holds the bias, the DCO and the clock buffer, with the divider's clock
+# input inverter and its load as a stand-in on osc, because osc is buffered
+# from the ring and the frequency needs nothing else. The start deck adds
+# the divider for the first feedback edge, with the TDC's input inverters
+# on ref and clk_fb as stand-ins for the port loads.
+proc loop::preset_blocks {deck} {
+    set dco [list vdd 0 vbp ref dco_arm start_trim0 start_trim1 start_trim2]
+    for {set bit 0} {$bit < 6} {incr bit} { lappend dco band$bit }
+    for {set bit 0} {$bit < $loop::fine_loads} {incr bit} { lappend dco fine$bit }
+    lappend dco dither osc run
+    set lines [list \
+        "vdd       vdd      0        {vdd}" \
+        "xbias     vdd      0        vbp      bias" \
+        "xdco      $dco dco" \
+        "xbuf      vdd      0        osc      clk_out  clock_buffer" \
+        "cload     clk_out  0        100f"]
+    set nets [loop::preset_controls $deck]
+    lappend nets vbp osc run
+    foreach net $nets {
+        lappend lines "cw_$net $net 0 {wire_cap}"
+    }
+    lappend lines "cw_tile_ref ref 0 {wire_cap}"
+
+    if {$deck eq "ring"} {
+        set stand_ins {
+            clock_in    osc        clock_bar  slvt 1
+            clock_load  clock_bar  clock      slvt 3
+        }
+    } elseif {$deck eq "start"} {
+        lappend lines \
+            "xdiv      vdd      0        osc      run      ratio0 ratio1 ratio2 clk_fb clk_sd divider" \
+            "cw_clk_fb clk_fb   0        {wire_cap}" \
+            "cw_clk_sd clk_sd   0        {wire_cap}" \
+            "clogic_fb clk_fb   0        1f" \
+            "clogic_sd clk_sd   0        1f"
+        set stand_ins {
+            ref_in      ref        ref_bar       lvt 4
+            clock_in    ref        clock_bar     lvt 2
+            fb_in       clk_fb     fb_bar        lvt 4
+            fb_dummy_in clk_fb     fb_dummy_bar  lvt 2
+        }
+    } else {
+        error "no preset deck $deck"
+    }
+    foreach {name in out flavour fins} $stand_ins {
+        lappend lines \
+            "N${name}_p $out $in vdd vdd pmos_$flavour l=20n nfin=$fins" \
+            "N${name}_n $out $in 0 0 nmos_$flavour l=20n nfin=$fins" \
+            "cw_$out $out 0 {wire_cap}"
+    }
+    return [join $lines \n]
+}
+
+# Control ports that a preset deck drives
+proc loop::preset_controls {deck} {
+    set names {}
+    foreach name $loop::controls {
+        if {[string match tres* $name] || ([string match ratio* $name] && $deck ne "start")} {
+            continue
+        }
+        lappend names $name
+    }
+    return $names
 }
 
 # ------------------------------------------------------------------------------
@@ -168,7 +248,10 @@ proc loop::control_levels {codes} {
 # Control sources for fixed codes, each through 1 kOhm as a logic output.
 # changes is a list of times and code dicts, whose codes replace those in
 # force from that time on with a 10 ps edge.
-proc loop::static_controls {codes {changes {}}} {
+proc loop::static_controls {codes {changes {}} {names {}}} {
+    if {[llength $names] == 0} {
+        set names $loop::controls
+    }
     set segments [list [loop::control_levels $codes]]
     set times {}
     set last -1.0
@@ -184,7 +267,7 @@ proc loop::static_controls {codes {changes {}}} {
 
     # arm rises after the operating point, as the logic raises it
     set lines {}
-    foreach name $loop::controls {
+    foreach name $names {
         set values [lmap levels $segments {dict get $levels $name}]
         set level [expr {[lindex $values 0] ? "{vdd}" : "0"}]
         if {$name eq "dco_arm"} {
@@ -208,17 +291,14 @@ proc loop::static_controls {codes {changes {}}} {
 # One open-loop run from a start: the rising edges of the tile clock and the
 # time error of the first feedback edge at the TDC ports. A run shorter
 # than a reference period gives edges only.
-proc loop::open_run {corner root behavioural codes {length ""}} {
+proc loop::open_run {corner root behavioural codes {length ""} {deck start}} {
     set first   200e-12
     set period  [expr {1.0 / $loop::reference_hz}]
     set stop    [expr {$first + ($length eq "" ? $period + 0.3e-9 : $length)}]
-    set name    [format "open_b%02d_f%02d_t%d" [dict get $codes band] [dict get $codes fine] [dict get $codes trim]]
+    set name    [format "%s_b%02d_f%02d_t%d" [loop::open_prefix $deck] [dict get $codes band] [dict get $codes fine] [dict get $codes trim]]
     set body [join [list \
-        ".include \"[file join $root circuits woltile.sp]\"" \
-        [loop::reference $first] \
-        [loop::top] \
-        [loop::static_controls $codes] \
-        [loop::initial_state [dict get $corner vdd] $behavioural] \
+        [loop::open_blocks $root $deck $first $codes] \
+        [loop::initial_state [dict get $corner vdd] $behavioural $deck] \
         ".options method=trap klu" \
         ".tran 1p $stop 0 @step@" \
         ".control" \
@@ -239,6 +319,26 @@ proc loop::open_run {corner root behavioural codes {length ""}} {
         set dt [expr {[lindex $fb_edges 0] - [lindex $ref_edges 1]}]
     }
     return [dict create edges $edges dt $dt]
+}
+
+# Reference, blocks and control sources of an open deck: the top netlist
+# (tile) or a preset deck (ring, start)
+proc loop::open_blocks {root deck first codes {changes {}}} {
+    if {$deck eq "tile"} {
+        return [join [list \
+            ".include \"[file join $root circuits woltile.sp]\"" \
+            [loop::reference $first] \
+            [loop::top] \
+            [loop::static_controls $codes $changes]] \n]
+    }
+    return [join [list \
+        [loop::reference $first] \
+        [loop::preset_blocks $deck] \
+        [loop::static_controls $codes $changes [loop::preset_controls $deck]]] \n]
+}
+
+proc loop::open_prefix {deck} {
+    return [dict get {tile open ring ring start start} $deck]
 }
 
 # Delay that a second start adds to the first, from the third rising edge of
@@ -268,7 +368,7 @@ proc loop::start_shift {edges later} {
 # each further one a segment later. Each segment settles and then holds for
 # its window, one for all or one a setting. Returns the ring frequency of
 # every segment, measured after it has settled.
-proc loop::open_segments {corner root behavioural codes settings windows {steps {}}} {
+proc loop::open_segments {corner root behavioural codes settings windows {steps {}} {deck ring}} {
     set first   200e-12
     set count   [llength $settings]
     if {$count == 0} {
@@ -289,7 +389,7 @@ proc loop::open_segments {corner root behavioural codes settings windows {steps 
         }
     }
     set codes [dict merge $codes [lindex $settings 0]]
-    set name "open_[join $words _]_t[dict get $codes trim]"
+    set name "[loop::open_prefix $deck]_[join $words _]_t[dict get $codes trim]"
     if {[llength $steps] == 0} {
         set steps [loop::steps]
     } else {
@@ -297,11 +397,8 @@ proc loop::open_segments {corner root behavioural codes settings windows {steps 
         set name [string map {. p} $name]
     }
     set body [join [list \
-        ".include \"[file join $root circuits woltile.sp]\"" \
-        [loop::reference $first] \
-        [loop::top] \
-        [loop::static_controls $codes $changes] \
-        [loop::initial_state [dict get $corner vdd] $behavioural] \
+        [loop::open_blocks $root $deck $first $codes $changes] \
+        [loop::initial_state [dict get $corner vdd] $behavioural $deck] \
         ".options method=trap klu" \
         ".save v(clk_out)" \
         ".tran 1p $stop 0 @step@" \
@@ -610,10 +707,11 @@ proc loop::logic_arguments {preset ratio} {
         "+integ=[format %.6f [dict get $preset fine]]" "+trim=[dict get $preset trim]" "+tres=127"]
 }
 
-# Rising reference edges of the closed loop: edges before the arm edge at the
-# setup period, then the reference period from the arm edge to the stop
-# A phase step {count seconds} delays every edge from the count-th after the
-# arm edge on by that time, as a reference that steps later.
+# Rising reference edges of the closed loop: edges up to the firing edge,
+# the first after the arm edge, at the setup period, then the reference
+# period to the stop. A phase step {count seconds} delays every edge from
+# the count-th after the arm edge on by that time, as a reference that
+# steps later.
 proc loop::reference_edges {first arm stop {step {}}} {
     set period [expr {1.0 / $loop::reference_hz}]
     if {![string is integer -strict $arm] || $arm < 1} {
@@ -629,22 +727,18 @@ proc loop::reference_edges {first arm stop {step {}}} {
         }
     }
     set edges {}
-    for {set index 0} {$index <= $arm} {incr index} {
-        lappend edges [expr {$first + $index * $loop::setup_period}]
-    }
-    set edge  [lindex $edges end]
-    set count 0
-    while {$edge + $period <= $stop} {
-        set edge [expr {$edge + $period}]
-        incr count
-        lappend edges [expr {$count >= $from && $from > 0 ? $edge + $later : $edge}]
+    set edge  $first
+    for {set index 0} {$index <= $arm || $edge <= $stop} {incr index} {
+        set count [expr {$index - $arm}]
+        lappend edges [expr {$from > 0 && $count >= $from ? $edge + $later : $edge}]
+        set edge [expr {$edge + ($index <= $arm ? $loop::setup_period : $period)}]
     }
     return $edges
 }
 
 # Stop time of a closed run whose ring fires on the edge after arm and that
 # needs rows comparisons after it, with a phase step of step seconds on the
-# later edges: two periods past the last row, the step where it delays
+# later edges: one period past the last row, the step where it delays
 # edges, and the margin
 proc loop::stop_time {arm rows step} {
     set period [expr {1.0 / $loop::reference_hz}]
@@ -656,7 +750,7 @@ proc loop::stop_time {arm rows step} {
     if {![string is double -strict $step] || abs($step) >= $period / 4} {
         error "phase step '$step' is not a number under a quarter period"
     }
-    return [expr {$loop::first_edge + $arm * $loop::setup_period + ($rows + 2) * $period
+    return [expr {$loop::first_edge + ($arm + 1) * $loop::setup_period + ($rows + 1) * $period
                   + max($step, 0.0) + $loop::stop_margin}]
 }
 
