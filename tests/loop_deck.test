@@ -214,9 +214,9 @@ test writes-none {a count of zero fails} -body {
 # loop::reference_edges and loop::reference
 # ------------------------------------------------------------------------------
 
-test steps-retries {a run starts at the maximum step and retries at 0.6 and 0.45 of it} -body {
+test steps-retries {a run starts at the maximum step and retries at 0.8, 0.6 and 0.45 of it} -body {
     loop::steps
-} -result [list [format %.4g $loop::max_step] [format %.4g [expr {$loop::max_step * 0.6}]] [format %.4g [expr {$loop::max_step * 0.45}]]]
+} -result [lmap factor {1.0 0.8 0.6 0.45} {format %.4g [expr {$loop::max_step * $factor}]}]
 
 test edges-known {setup edges up to the firing edge, then the reference period} -body {
     close_list [loop::reference_edges 0.5e-9 3 11.0e-9] \

@@ -34,10 +34,10 @@ namespace eval loop {
     # Maximum step that the last open run of several codes ended at
     variable segments_step {}
 
-    # Steps of a retry after "timestep too small". At ff a 0.8 retry of the
-    # closed loop stopped again 37.5 ns in, after a quarter of its run, and
-    # only 0.6 ran through, so the first retry goes there.
-    variable retry_factors {1.0 0.6 0.45}
+    # Steps of a retry after "timestep too small". At ff the preset decks
+    # stop at 3.3 and 2.97 ps within 2.2 ns of their start and run through
+    # at 2.64 ps, so the first retry is at 0.8 of the step.
+    variable retry_factors {1.0 0.8 0.6 0.45}
 
     # open runs of several codes: settling after each change, then a window
     # of at least four target periods
@@ -163,10 +163,11 @@ proc loop::top {} {
 
 # Blocks of a preset deck, wired and loaded as in the top netlist. The ring
 # deck holds the bias, the DCO and the clock buffer, with the divider's clock
-# input inverter and its load as a stand-in on osc, because osc is buffered
-# from the ring and the frequency needs nothing else. The start deck adds
-# the divider for the first feedback edge, with the TDC's input inverters
-# on ref and clk_fb as stand-ins for the port loads.
+# input inverter as a stand-in on osc, because osc is buffered from the ring
+# and the frequency needs nothing else. At tt, band 37, its frequencies at
+# fine codes 32 and 16 lay within 0.006 % of the whole deck's. The start deck adds the divider for
+# the first feedback edge, with the TDC's input inverters on ref and clk_fb
+# as stand-ins for the port loads.
 proc loop::preset_blocks {deck} {
     set dco [list vdd 0 vbp ref dco_arm start_trim0 start_trim1 start_trim2]
     for {set bit 0} {$bit < 6} {incr bit} { lappend dco band$bit }
@@ -188,7 +189,6 @@ proc loop::preset_blocks {deck} {
     if {$deck eq "ring"} {
         set stand_ins {
             clock_in    osc        clock_bar  slvt 1
-            clock_load  clock_bar  clock      slvt 3
         }
     } elseif {$deck eq "start"} {
         lappend lines \
