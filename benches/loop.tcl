@@ -99,7 +99,7 @@ set stop     [loop::stop_time $arm $total $step]
 set edges    [loop::reference_edges $loop::first_edge $arm $stop [list [expr {$step_row + 1}] $step]]
 loop::check_edges $edges $stop $arm $total
 file delete -force [file join $dir $loop::state_trace]
-spice::run_tried $corner loop [loop::steps] \
+spice::run_tried $corner loop [loop::closed_steps] \
     [loop::closed_deck $corner $root $behavioural $preset $ratio $stop $edges] [loop::behavioural_blocks $root $behavioural]
 set loop_cpu [expr {[spice::cpu_seconds] - $start_cpu - $preset_cpu - $bound_cpu}]
 
@@ -220,15 +220,15 @@ set quarter [measure::quarter_time [lrange $steps 0 [expr {$cycles - 1}]]]
 # of that run only settles the ring's supply: measured from the start, the
 # ring at ss ran 0.18 % faster than in the search (failure note 2.9).
 set model_cpu [spice::cpu_seconds]
-set loop_step [loop::ended_step $corner loop [loop::steps]]
-set retries   [lsearch -exact [loop::steps] $loop_step]
+set loop_step [loop::ended_step $corner loop [loop::closed_steps]]
+set retries   [lsearch -exact [loop::closed_steps] $loop_step]
 set f16 [dict get $preset frequency_fine16]
 set f32 [dict get $preset frequency_fine32]
 set band_measured 0
 if {$loop_step != [dict get $preset step_fine16] || $loop_step != [dict get $preset step_fine32]} {
     set fit_codes [dict create band [dict get $preset band] fine 32 ratio $ratio trim [dict get $preset trim]]
     lassign [loop::open_segments $corner $root $behavioural $fit_codes {{fine 32} {fine 32} {fine 16}} \
-        [expr {max($loop::segment_window, 4.0 / $target_hz)}] [lrange [loop::steps] $retries end]] - f32 f16
+        [expr {max($loop::segment_window, 4.0 / $target_hz)}] [lrange [loop::closed_steps] $retries end]] - f32 f16
     set band_measured 1
     if {$loop::segments_step != $loop_step} {
         error "the open run of the model's band ended at a [expr {$loop::segments_step * 1e12}] ps step, not at the closed run's [expr {$loop_step * 1e12}] ps"

@@ -218,6 +218,10 @@ test steps-retries {a run starts at the maximum step and retries at 0.8, 0.6 and
     loop::steps
 } -result [lmap factor {1.0 0.8 0.6 0.45} {format %.4g [expr {$loop::max_step * $factor}]}]
 
+test steps-closed {the closed loop retries at 0.6 and 0.45 of the step} -body {
+    loop::closed_steps
+} -result [lmap factor {1.0 0.6 0.45} {format %.4g [expr {$loop::max_step * $factor}]}]
+
 test edges-known {setup edges up to the firing edge, then the reference period} -body {
     close_list [loop::reference_edges 0.5e-9 3 11.0e-9] \
         {0.5e-9 1.0e-9 1.5e-9 2.0e-9 2.5e-9 5.0e-9 7.5e-9 10.0e-9} 1e-15

@@ -35,9 +35,12 @@ namespace eval loop {
     variable segments_step {}
 
     # Steps of a retry after "timestep too small". At ff the preset decks
-    # stop at 3.3 and 2.97 ps within 2.2 ns of their start and run through
-    # at 2.64 ps, so the first retry is at 0.8 of the step.
-    variable retry_factors {1.0 0.8 0.6 0.45}
+    # stopped at 3.3 and 2.97 ps within 2.2 ns of their start and ran through
+    # at 2.64 ps, so their first retry is at 0.8 of the step. The closed loop
+    # at ff stopped at 2.64 ps 32.5 ns in and ran through at 1.98 ps, so its
+    # first retry goes there.
+    variable retry_factors        {1.0 0.8 0.6 0.45}
+    variable closed_retry_factors {1.0 0.6 0.45}
 
     # open runs of several codes: settling after each change, then a window
     # of at least four target periods
@@ -64,8 +67,15 @@ namespace eval loop {
 # ------------------------------------------------------------------------------
 
 # Maximum steps of a run and its retries
-proc loop::steps {} {
-    return [lmap factor $loop::retry_factors {format %.4g [expr {$loop::max_step * $factor}]}]
+proc loop::steps {{factors {}}} {
+    if {[llength $factors] == 0} {
+        set factors $loop::retry_factors
+    }
+    return [lmap factor $factors {format %.4g [expr {$loop::max_step * $factor}]}]
+}
+
+proc loop::closed_steps {} {
+    return [loop::steps $loop::closed_retry_factors]
 }
 
 # Maximum step that run name ended at, from the logs of its stopped tries
