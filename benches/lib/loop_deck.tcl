@@ -174,10 +174,10 @@ proc loop::top {} {
 # Blocks of a preset deck, wired and loaded as in the top netlist. The ring
 # deck holds the bias, the DCO and the clock buffer, with the divider's clock
 # input inverter as a stand-in on osc, because osc is buffered from the ring
-# and the frequency needs nothing else. At tt, band 37, its frequencies at
-# fine codes 32 and 16 lay within 0.006 % of the whole deck's. The start deck adds the divider for
-# the first feedback edge, with the TDC's input inverters on ref and clk_fb
-# as stand-ins for the port loads.
+# and the frequency needs nothing else. At tt, band 37, fine codes 32 and 16
+# ran within 0.006 % of the whole deck with or without a stand-in. The start
+# deck adds the divider for the first feedback edge, with the TDC's input
+# inverters on ref and clk_fb as stand-ins for the port loads.
 proc loop::preset_blocks {deck} {
     set dco [list vdd 0 vbp ref dco_arm start_trim0 start_trim1 start_trim2]
     for {set bit 0} {$bit < 6} {incr bit} { lappend dco band$bit }
