@@ -24,6 +24,17 @@ export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 
+# Cells whose inputs are short M1 pins on adjacent 54 nm columns are left out.
+# Such pins share only three M2 tracks, and two vias landed on the same track
+# end 26 nm apart, inside the 31 nm end-of-line keep-out of M2. In the first
+# pass of the detailed router these cells had the most such faults per
+# instance. The platform assigns its own list after this file is read, so the
+# whole list is given here.
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
+                                 AO221x1_ASAP7* AO221x2_ASAP7* AO222x2_ASAP7* \
+                                 AO32x1_ASAP7* AO32x2_ASAP7* OA222x2_ASAP7* \
+                                 OA33x2_ASAP7*
+
 # ------------------------------------------------------------------------------
 # Floorplan and placement
 # ------------------------------------------------------------------------------
