@@ -960,6 +960,12 @@ against 0 dB. The recorded attempts are given in the following table, each from
      - injected noise check, noise per current of the kit's devices
      - −97.26 dBc/Hz
      - −0.96 dB
+   * - 3
+     - b191c48
+     - frozen points beside every ring node crossing, vgate at its running
+       level, injected noise of the ring and band device groups
+     - −97.31 dBc/Hz
+     - −1.01 dB
 
 The second attempt looked for lost noise outside the kicks and frozen points.
 A transient of the ring with a seeded white current into ring2 gave the h2
@@ -980,7 +986,21 @@ where the ring's sensitivity peaks; the 0.3 dB credited to the kit above is
 withdrawn, and the lost noise is larger than 0.96 dB (woltile jitter
 estimate, section 3.3).
 
-The same attempt cut the bench from 288.8 to 157.8 CPU seconds, and from
+The third attempt weighted each device by the sensitivity of every held node
+that it reaches, drain less source, and checked the weighting across
+terminals and over the cycle with each group's own white noise. Each device
+drove its held nodes with its own draw, three seeds of 180 periods a group,
+and the measured h2 agreed with the budget within +0.47 dB for the ring
+group and −0.05 dB for the band group. Frozen points beside every ring node
+crossing, and a check with 64 even points (−0.09 dB), showed that the
+sampling of the cycle loses nothing. In the frozen decks vgate sat 6 to
+44 mV off its running level, and holding it there left the figure
+unchanged. The noise into run_n, which the frozen decks short, is not
+traced. No lost noise was found, so the margin row stays missed after three
+recorded attempts with its best figure of −1.01 dB (woltile jitter estimate,
+sections 3.4 and 3.5).
+
+The second attempt cut the bench from 288.8 to 157.8 CPU seconds, and from
 334.2 to 172.5 in a second pair, each pair in the same conditions (run folders
 ``old``, ``final``, ``old2`` and ``head`` under ``/work/runs/jitter2``),
 with kicks every other cycle, 100 steps a cycle in the kicked ring and 16
