@@ -235,7 +235,12 @@ period away from the fb edges of a settled loop, so the verdict comes two
 cycles after the code window. The resolution loop runs only in gear 3. It counts flags in a 3-bit saturating
 counter over windows of 2000 reference cycles, adds the count less 3 to a
 Tres accumulator with one fraction bit, and holds for one window after any
-gear change.
+gear change. From reset, and from any start at code 127 that does not keep
+the code, an acquisition gear multiplies a shortfall below 3 flags by 2, 4
+and then 8 in successive windows (1.5 codes a window grows to 12). The first
+window with more than 3 flags ends it with the normal step, so the loop
+lands at most 12 codes below the first code that flags and climbs back at up
+to 2 codes a window. A start at any other code runs the normal loop alone.
 
 4.2 Cold start and band search
 ------------------------------

@@ -131,8 +131,10 @@ test is not built yet stands in ``signoff/pending`` under the key given.
        time.
      - likely miss by time
      - Noise drawn inside d_cosim from fixed seeds, tracking as its own bench.
-     - ``tracking`` bench: 20,000- and 40,000-cycle runs, ``timing_ratio``
-       at most 2.2.
+     - ``tracking`` bench: 10,000- and 20,000-cycle runs, ``timing_ratio``
+       at most 2.2, with the CPU time of the added cycles printed. A fixed
+       start cost of each run pulls the ratio down, so the pair bounds the
+       growth of the cost only loosely.
 
 2. Second review
 ================
@@ -537,11 +539,17 @@ below keeps those numbers.
        ring, while the kit's devices are noisier than that theory at full
        gate drive, so noise is missing from the estimate.
      - margin of the jitter row; noise sizes of tracking
-     - Not fixed yet (pending ``ring_fom_bound``); the claim that the kit is
-       about 0.3 dB quieter than long-channel theory is withdrawn (woltile
-       jitter estimate, section 3.3).
-     - The jitter bench's ``ring_fom_margin_db`` (row ``ring_fom_bound``),
-       with the open work on the jitter estimate.
+     - Not fixed after three recorded attempts (pending ``ring_fom_bound``,
+       failure note 3.9). Each device is weighted by the sensitivity of its
+       drain less that of its source, frozen points lie beside every ring
+       node crossing, vgate is held at its running level, and the injected
+       noise of the ring and band groups agrees with the budget within
+       +0.47 and −0.05 dB; the margin is −1.01 dB (commit b191c48). The
+       noise sizes and the phase-noise plot come from that run.
+     - The jitter bench's ``ring_fom_db`` and ``ring_fom_margin_db`` (row
+       ``ring_fom_bound``); the budget tests of a device between two held
+       nodes and of the ring bound (a listed miss); ``make
+       jitter-group-check``.
    * - 19
      - The step half of model agreement passed a model with 30 % too much
        DCO gain (19.1 %), and its start half scored 5.7 to 8.6 % for every

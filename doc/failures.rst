@@ -590,6 +590,36 @@ delays edges (loop::stop_time), and the bench counts the edges up to the
 stop before the run and refuses a run that they do not close
 (loop::check_edges, tests of a 150 ps step in tests/loop_deck.test).
 
+1.46 TDC latches at mid-supply stopped the ff loop
+--------------------------------------------------
+
+At ff every open preset run and the closed loop of the loop bench stopped
+with "timestep too small" at a 3.3 ps maximum step, 8.25 ps after the first
+reference edge, and ran again at 1.98 ps. From the operating point the
+TDC's four output latches sat at 0.352 V, near mid-supply, and resolved on
+that edge. The top-level decks now hold them at the decisions of a stopped
+ring (lo low, mid, hi and flag high, each complement opposite), and the
+first open run and the closed loop then pass that edge at 3.3 ps.
+
+A second stop remains. At 3.3 and 2.97 ps the first clock-buffer and
+divider edges after the ring starts stop the run, 0.38 to 2.2 ns into the
+preset runs and 0.6 ns after firing in the closed loop. gmin of 1e-9, itl4
+of 100 and pivrel of 0.1 left the stop time unchanged, while abstol, vntol,
+rshunt, cshunt, chgtol, reltol, gear integration and xmu moved it without
+clearing every run. The preset runs run through at 2.64 ps and now retry
+at 0.8 of the step. The closed loop stopped at 2.64 ps 32.5 ns in, so it
+keeps its retry at 0.6 of the step. This is not fixed, and the ff loop bench
+stays the costliest loop corner (1580.9 CPU s at commit ca04881 with the
+2.64 ps try, on a machine loaded to about 15 jobs).
+
+The same change moved the preset search off the whole deck. The band and
+fine codes are found on the bias, DCO and clock buffer with a copy of the
+divider's clock input inverter on osc, whose frequencies at tt came within
+0.006 % of the whole deck's, and the start trim on the same blocks with the
+divider and copies of the TDC's input inverters as the loads of ref and
+clk_fb. The preset took 32.1 and 23.7 CPU s at tt and ss (commit cfe03bc)
+against 113.0 and 98.5 s in the clean-clone run of ff134db.
+
 1.44 Ratio and standby writes on sequencing edges
 --------------------------------------------------
 
@@ -1333,3 +1363,23 @@ flow files has no slew or capacitance violation at either corner, as run
 pad4 before it. The counts came from report_check_types on the final
 database of each run. A slew margin for placement repair (SLEW_MARGIN)
 could let the buffers go, but it has not been run.
+
+4.6 End-of-line faults between adjacent input pins
+--------------------------------------------------
+
+Pass 0 of the detailed router left 2,418 faults on the logic of ff134db,
+1,044 of them M2 end-of-line keep-out markers at about 350 sites spread
+evenly over the die, not at the ports, the fine bus or the clk_sd domain.
+Nearly every site lies between two input pins of one cell. AO221x1,
+AO32x1, OA211x2 and AO21x1 carry 94 nm M1 input pins on adjacent 54 nm
+columns, which cross only three M2 tracks, and two vias landed on one
+track end 26 nm apart, inside the 31 nm keep-out. Pin access computed again
+by the router gave the same faults, and 50 % utilization gave 2,519. With
+AO221x1/x2, AO222x2, AO32x1/x2, OA222x2 and OA33x2 left out (commit
+baf246d), synthesis gives 12,701 cells against 12,727, and the passes leave
+1,879, 139, 31, 1, 1 and 0 faults against 2,418, 163, 124, 8 and 0. The
+router took 2254 CPU s and the flow 2658.5 (signoff sim
+signoff/woltile.toml flow at e33e3c8, at a load of 4 to 8). The router
+still makes two full passes, so the flow stays far from its 600 CPU s. The
+remaining sites lie on AO21x1 (61 sites on 1,591 instances) and OA211x2
+(43 on 602), which are not left out.

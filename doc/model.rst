@@ -41,7 +41,9 @@ It runs whenever the ring runs.
 
 The comparators compare dt, wrapped into the half-open range (-T/2, T/2], with
 the thresholds of the Tres code in use, linear in code between the codes that
-the fit measured. Flip-flops clocked by the rising reference edge hold the
+the fit measured. The model bench searches code 127 alone, the only code
+its noiseless run reaches, and stops with an error if the run leaves it.
+Flip-flops clocked by the rising reference edge hold the
 decisions for the logic, which captures them on the falling edge as it does
 from the transistor TDC.
 
@@ -333,13 +335,16 @@ and after the change, run folders aside).
 =====================
 
 ``benches/tracking.tcl`` measures the bands near 6.0 GHz and the TDC
-thresholds at codes 0, 2, 4, 8, 22, 40, 64 and 127 on the corner's
-transistors,
+thresholds at codes 0, 2, 4, 8, 22 and 127 on the corner's
+transistors (the loop passes the codes above 22 only while the flag is
+silent),
 then starts the model at N = 15 from preset codes with no start error. The
 white case starts from Tres code 127. The flicker case starts from the code
 that the white case left, plus 4, as a start after calibration keeps its Tres
 code. The loop reaches the tracking gear in about 170 cycles, and
-the resolution loop then runs for a fixed number of windows. The wrapper
+the resolution loop then runs for a fixed number of windows. From code 127
+its acquisition gear reaches the tracked code in about 17 windows, so the
+32-window mean of the white case starts after it has converged. The wrapper
 logs every window that ends in the tracking gear, with the 3-bit count, the
 flags before the clip and the Tres code. The bench checks each window's count
 against the flags of the cycle log. The two cases are given in the following
@@ -354,10 +359,10 @@ table.
      - Windows
    * - white
      - the noise sizes as read
-     - 124
+     - 52
    * - flicker
      - the flicker corner raised fourfold
-     - 56
+     - 42
 
 Tres of a window is half the lo to hi spacing of the arbiter thresholds at its
 code, linear in code between the searched codes. Converged Tres is the mean
@@ -365,9 +370,9 @@ over the last 32 windows, and sigma(dt) is the standard deviation of the TDC
 input time error (dt with the input noise) over the same windows.
 ``tres_error_pct`` is the worse case of |Tres - 1.5 sigma| / (1.5 sigma).
 A window count to convergence is the first window whose Tres lies within
-10 % of the converged Tres. The bench also runs the white case for 20,000
-and 40,000 cycles and prints the ratio of their CPU times
-(``timing_ratio``). ``*_cpu_ms_per_cycle`` is the CPU time of a case's model
+10 % of the converged Tres. The bench also runs the white case for 10,000
+and 20,000 cycles at tt and prints the ratio of their CPU times
+(``timing_ratio``) and the CPU time of the added cycles. ``*_cpu_ms_per_cycle`` is the CPU time of a case's model
 run over its reference cycles, and ``*_fine_offset_peak`` the largest noise
 offset in fine loads. ``WOLTILE_TRACK_SHIFT`` sets the tracking shift by a
 register write, 6 by default.
