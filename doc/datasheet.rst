@@ -792,10 +792,10 @@ placed cells before fill, and the routed block with its fill cells is given
 beside it. The power of the transistor loop is that of the loop bench locked
 at 6.0 GHz. The power of the logic is the flow's estimate at 400 MHz with
 OpenSTA's default switching activity, at the faster and hungrier of the two
-Liberty corners, because the PDK's flow has no typical corner. The loop and
-flow figures come from the clean-clone run of .ci/run on commit bdb8132,
-pinned to two cores (loop bench at tt, flow bench). The figures are given in
-the following table.
+Liberty corners, because the PDK's flow has no typical corner. The loop
+figures come from the clean-clone run of .ci/run on commit bdb8132,
+pinned to two cores (loop bench at tt), and the logic figures from the flow
+bench at commit d4973ab. The figures are given in the following table.
 
 ================================  ==================  ==================
 block                             area (µm²)          power
@@ -806,17 +806,18 @@ tdc                               20                  in the loop
 divider                           2                   in the loop
 clock_buffer                      2                   in the loop
 analog blocks                     3286                5.033 mW (tt)
-routed logic                      1749 (4530.8 with   9.13 mW (fast)
+routed logic                      1452 (3644.8 with   8.09 mW (fast)
                                   fill)
-total                             5035                14.17 mW
+total                             4738                13.13 mW
 ================================  ==================  ==================
 
 The 20 pF ring decoupling and the 10 pF bias filter are 88 % of the analog
 estimate. In the same run the transistor loop draws 3.753 mW at ss and
-7.036 mW at ff, and the logic 6.04 mW at the slow Liberty corner. The logic
-synthesised to 12,727 cells with 1,383 flip-flops (1594.4 µm²) and draws
-three to four and a half times the 2 mW that the plan budgets for it; its
-size is open (``signoff/pending``, ``review4_logic_size``). The total stays well inside the 30 mW of the power row, which holds the
+7.036 mW at ff. The routed logic comes from the flow bench at commit d4973ab
+(``signoff sim signoff/woltile.toml flow``), where it draws 5.33 mW at the
+slow Liberty corner. The logic synthesised to 9,539 cells (1287.0 µm²) with
+about 1,370 flip-flops and draws two and a half to four times the 2 mW that
+the plan budgets for it; its size is open (``signoff/pending``, ``review4_logic_size``). The total stays well inside the 30 mW of the power row, which holds the
 transistor loop alone.
 
 11. Routed logic
@@ -832,36 +833,39 @@ edge into 5 fF. The crossings between the three clocks are bounded to one
 period of the receiving clock with no hold check. Both corners carry a 5 %
 early and late derate, and the slack is read after extraction. Routing is
 capped at M5, the detailed router reuses the pin access of global routing,
-and every cell is placed with one free site beside it. The results of the
-flow bench in the clean-clone run of .ci/run on commit bdb8132, pinned to
-two cores, are given in the following table.
+and every cell is placed with one free site beside it. The AO and OA cells
+whose adjacent input pins share three M2 tracks are left out, because two
+vias on one track there break the M2 end-of-line rule. The results of
+``signoff sim signoff/woltile.toml flow`` at commit d4973ab, on a machine
+running two other benches, are given in the following table.
 
 =========================  ==============================
 figure (routed logic)      value
 =========================  ==============================
-setup slack, slow corner   +54.7 ps (SS, 0.63 V, 100 °C)
-setup slack, fast corner   +335.0 ps (FF, 0.77 V, 25 °C)
-hold slack, slow corner    +36.1 ps
-hold slack, fast corner    +5.9 ps
+setup slack, slow corner   +57.0 ps (SS, 0.63 V, 100 °C)
+setup slack, fast corner   +338.6 ps (FF, 0.77 V, 25 °C)
+hold slack, slow corner    +36.6 ps
+hold slack, fast corner    +7.5 ps
 route violations           0
-flip-flops                 1,383
-cell area                  1749 µm² placed before fill
-                           (39 % utilisation), 4530.8 µm²
-                           with fill (42,233 cells)
-power                      6.04 mW slow, 9.13 mW fast
-CPU time                   3025.2 s on 4 threads (2 cores)
+cells after synthesis      9,539 (1287.0 µm²)
+cell area                  1452 µm² placed before fill
+                           (40 % utilisation), 3644.8 µm²
+                           with fill (33,595 cells)
+power                      5.33 mW slow, 8.09 mW fast
+CPU time                   2430.9 s on 4 threads
 =========================  ==============================
 
-The clean-clone run of .ci/run on commit ff134db, on 8 cores, gave the same
-figures in 3294.0 CPU s.
+The logic was 12,727 cells before, 4530.8 µm² with fill and 6.04 / 9.13 mW
+(clean-clone run of .ci/run on commit bdb8132), with the same logic
+function cycle for cycle.
 
 The Liberty corners of the PDK are wider than the specified supply: the slow
 corner is timed at 0.63 V against the 0.665 V of the ss corner. The placement
 of the cells and the clock trees are shown below, from the flow's own
 pictures of the run on 1d6b0bd (doc/plots/plot_routed.py, make routed-plot),
 before the routing changes. The layout fault of the project stops the
-detailed router after its first pass, and the flow bench then counts 1,358
-route violations.
+detailed router after its first pass, and the flow bench then counted 1,879
+route violations in a run of commit e33e3c8.
 
 .. image:: routed_logic.png
 

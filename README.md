@@ -261,36 +261,41 @@ The jitter is an estimate from simulated sensitivities and device noise,
 because ngspice has no periodic noise analysis and its devices are silent in
 transient. The jitter bench runs the bias and DCO at the codes that give
 6.0 GHz, takes the ring's impulse sensitivity from 54 charge kicks in one
-transient and each device's noise from .noise at 16 frozen points of the
-cycle, and weights each device by the sensitivity of its drain node less that
-of its source node. The noise budget (`budget/`) closes the loop at the
+transient and each device's noise from .noise at 24 frozen points of the
+cycle (among them points beside every ring node crossing), and weights each
+device by the sensitivity of its drain node less that of its source node.
+The noise budget (`budget/`) closes the loop at the
 tracking shift and integrates from 10 kHz to 200 MHz with Tres held at
 1.5·σΔt. The method and its checks are described in `doc/jitter.rst`, and
 `doc/phase_noise.png` plots the phase noise by source (made by
-`doc/plots/plot_phase_noise.py` from the run of commit ae4d972). The figures of
-`signoff sim signoff/woltile.toml jitter --corner tt` at commit 69a2b5e are
+`doc/plots/plot_phase_noise.py` from the run of commit b191c48). The figures of
+`signoff sim signoff/woltile.toml jitter --corner tt` at commit b191c48 are
 given in the following table.
 
 | figure | tt |
 |---|---|
-| DCO phase noise at 1 MHz, 1/f² part | -97.26 dBc/Hz |
+| DCO phase noise at 1 MHz, 1/f² part | -97.31 dBc/Hz |
 | flicker corner | 325 kHz |
-| ring figure of merit, bound of 7.33·kT/P at 25 °C, margin | -166.16, -165.20, -0.96 dB |
-| DCO in closed loop | 0.264 ps |
+| ring figure of merit, bound of 7.33·kT/P at 25 °C, margin | -166.21, -165.20, -1.01 dB |
+| DCO in closed loop | 0.262 ps |
 | sigma-delta pattern | 0.223 ps |
 | reference (−150 dBc/Hz floor) | 0.072 ps |
 | TDC quantization | 0.060 ps |
 | bias and header | 0.038 ps |
 | arbiters, delay cells and divider (kT/C estimate) | 0.035, 0.031 ps |
-| total, rms (rows jitter and jitter_stretch) | 0.363 ps |
-| σΔt and loop bandwidth | 0.471 ps, 10.8 MHz |
+| total, rms (rows jitter and jitter_stretch) | 0.362 ps |
+| σΔt and loop bandwidth | 0.470 ps, 10.9 MHz |
+| bench CPU time (busy machine) | 141.6 s |
 
 A ring's figure of merit cannot beat the 7.33·kT/P bound, so an estimate below
 it has lost noise, and the project's row `ring_fom_bound` holds the margin to
-0 dB. The estimate still lies 0.96 dB below the bound (`signoff/pending`,
-`woltile:spec:ring_fom_bound`). A transient with a seeded white current
-injected into one ring node (`make jitter-check`) gives the timing-error
-growth that the budget predicts for that current within 0.06 dB, but the
+0 dB. The estimate still lies 1.01 dB below the bound after three recorded
+attempts (`signoff/pending`, `woltile:spec:ring_fom_bound`). A transient
+with a seeded white current injected into one ring node (`make
+jitter-check`) gives the timing-error growth that the budget predicts for
+that current within 0.06 dB, and the white noise of each device group
+injected into the nodes it reaches (`make jitter-group-check`) within
++0.47 dB for the ring devices and −0.05 dB for the band devices, but the
 kit's devices are noisier than long-channel theory at full gate drive (γ of
 1.5 to 2.1, design review of the woltile plan, section 4, finding 18), so the
 bound for this kit lies higher and the lost noise, which that review puts at
@@ -307,36 +312,37 @@ noise at the TDC input. The noise reaches the DCO as a per-cycle offset of the
 fine word, which gives the TDC the same time error as noise added at its
 input (`doc/model.rst`, section 5), and the noise decks put an analog
 breakpoint 4 ps ahead of each reference edge, so that the TDC decides on the
-time error at the edge. The TDC thresholds come from searches at eight codes
-in the same run. The white case runs the budget's spectrum for 124 windows of
-2000 reference cycles from code 127. The flicker case raises the flicker
-corner fourfold and starts from the Tres code that the white case left, plus
-4, as a start after calibration keeps its Tres code, and runs 56 windows. The
-figures of the clean-clone run of `.ci/run` on commit abd51c4 (model) are
-given in the following table, white / flicker.
+time error at the edge. The TDC thresholds come from searches at six codes
+(0, 2, 4, 8, 22 and 127) in the same run. The white case runs the budget's
+spectrum for 52 windows of 2000 reference cycles from code 127, where the
+acquisition gear of the resolution loop brings the code down in about 17
+windows. The flicker case raises the flicker corner fourfold and starts from
+the Tres code that the white case left, plus 4, as a start after calibration
+keeps its Tres code, and runs 42 windows. Converged Tres is the mean of the
+last 32 windows. The figures of `signoff sim signoff/woltile.toml tracking`
+at each corner, commit 8e9d1c7 (model), are given in the following table,
+white / flicker.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| σΔt | 0.477 / 0.500 ps | 0.477 / 0.496 ps | 0.478 / 0.500 ps |
-| converged Tres | 0.787 / 0.844 ps | 0.767 / 0.786 ps | 0.833 / 0.890 ps |
-| mean Tres code | 3.59 / 3.97 | 3.78 / 3.91 | 3.66 / 4.03 |
-| Tres error (row tres_tracking) | 10.01 / 12.48 % | 7.20 / 5.70 % | 16.31 / 18.65 % (not met) |
-| start code, windows to converge | 127, 84 / 6, 3 | 127, 84 / 7, 4 | 127, 84 / 7, 4 |
-| windows clipped by the 3-bit counter | 10 / 13 | 9 / 13 | 9 / 13 |
+| σΔt | 0.471 / 0.489 ps | 0.469 / 0.487 ps | 0.471 / 0.492 ps |
+| converged Tres | 0.701 / 0.735 ps | 0.664 / 0.684 ps | 0.743 / 0.781 ps |
+| mean Tres code | 3.03 / 3.25 | 3.12 / 3.25 | 3.06 / 3.31 |
+| Tres error (row tres_tracking) | 0.76 / 0.12 % | 5.63 / 6.31 % | 5.11 / 5.92 % |
+| start code, windows to converge | 127, 17 / 6, 4 | 127, 17 / 8, 9 | 127, 17 / 7, 5 |
+| windows clipped by the 3-bit counter | 13 / 5 | 12 / 7 | 13 / 6 |
 | unlocked cycles in the last 32 windows | 0 / 0 | 0 / 0 | 0 / 0 |
-| CPU a noisy reference cycle | 2.91 / 2.97 ms | 2.92 / 3.00 ms | 2.92 / 2.96 ms |
-| flag offset of the worst mismatch seed | -4.733 ps | 6.957 ps | -3.494 ps |
-| Tres error that offset implies, white | 340.7 % | 81.2 % | 260.1 % |
+| CPU a noisy reference cycle | 2.65 / 2.89 ms | 2.81 / 2.72 ms | 2.39 / 2.82 ms |
+| flag offset of the worst mismatch seed | -4.733 ps | 6.953 ps | -3.486 ps |
+| Tres error that offset implies, white | 334.1 % | 81.0 % | 251.6 % |
+| bench CPU time (busy machine) | 844.4 s | 730.5 s | 662.3 s |
 
-At ff Tres settles 16 to 19 % above 1.5·σΔt, so the row tres_tracking is not
-met there (`signoff/pending`). The flag sits 1.86 to 1.88 arbiter spacings
-from the centre at the codes in use at ff, against 2.00, which alone puts Tres
-about 7 % high. The row was met at 14.40 % in the CI run of 18ddfb1, with the
-noise sizes of the former jitter estimate (σΔt 0.461 ps) and a noise deck
-whose TDC decisions came from the last analog point ahead of each edge
-(`doc/failures.rst`, notes 3.10 and 3.11). The 20,000- and 40,000-cycle runs
-at tt took 75.4 and 138.9 CPU seconds, a ratio of 1.843, and the tracking
-shift stays at its reset value of 6.
+The same bench at ff after the smaller logic and the cheaper block fit were
+merged (commit d4973ab) gave 5.25 / 7.72 % in 771.8 CPU s. The 10,000- and
+20,000-cycle runs at tt took 29.1 and 52.8 CPU seconds, a ratio of 1.814,
+2.37 ms for each added cycle, and the tracking shift stays at its reset
+value of 6. The flag offsets of the mismatch seeds are not trimmed, so the
+last row gives the error that a die with the worst seed would reach.
 Outside CI the former bench at tt gave a white-case error of 81 % at shift 4,
 48 % at shift 5 and 12.7 % at shift 8 (108 windows, so the mean began before
 convergence at shifts 4 to 6); shift 8 as the reset value let a DVFS step to
@@ -419,27 +425,27 @@ woltile_ctrl goes through the stock ASAP7 OpenROAD flow on the LVT cells
 the slow and fast Liberty corners with a 5 % derate. Routing is capped at M5,
 the detailed router reuses the pin access of global routing, and every cell
 is placed with one free site beside it (`doc/failures.rst`, note 4.3). The
-figures of the flow bench in the clean-clone run of `.ci/run` on commit bdb8132,
-pinned to two cores, are given in the following table.
+AO and OA cells whose adjacent input pins share three M2 tracks are left out
+(note 4.6). The figures of `signoff sim signoff/woltile.toml flow` at commit
+d4973ab, on a machine running two other benches, are given in the following
+table.
 
 | figure | slow corner | fast corner |
 |---|---|---|
-| setup slack | +54.7 ps | +335.0 ps |
-| hold slack | +36.1 ps | +5.9 ps |
-| power at 400 MHz, default activity | 6.04 mW | 9.13 mW |
+| setup slack | +57.0 ps | +338.6 ps |
+| hold slack | +36.6 ps | +7.5 ps |
+| power at 400 MHz, default activity | 5.33 mW | 8.09 mW |
 | route violations | 0 | |
 
-The flow took 3025.2 CPU s on 4 threads, against 600 CPU s asked
-(`signoff/pending`, `flow_cpu`); the clean-clone run of ff134db on 8 cores
-gave the same figures in 3294.0 CPU s. The logic synthesised to 12,727 cells with
-1,383 flip-flops; the placed cells take 1749 µm² before fill, and the routed
-block 4530.8 µm² with its fill cells (42,233 cells). Its power is three to
-four and a half times the 2 mW that the plan budgets for the logic
+The flow took 2430.9 CPU s on 4 threads, 1977 s of them in the detailed
+router's passes, against 600 CPU s asked (`signoff/pending`, `flow_cpu`). The
+logic synthesised to 9,539 cells (1287.0 µm²), and the routed block takes
+3644.8 µm² with its fill cells (33,595 cells). Its power is still two and a
+half to four times the 2 mW that the plan budgets for the logic
 (`review4_logic_size`). `doc/routed_logic.png` is still drawn from the flow
 files of commit 1d6b0bd. The fault `fault_layout` stops the detailed
-router after its first pass and leaves 1,358 violations in the pass of the
-padded flow (1,397 before the padding), which the route_violations row
-catches. The analog blocks are estimated at 3286 µm² from their devices
+router after its first pass, which left 1,879 violations in a run of commit
+e33e3c8 that the route_violations row catches. The analog blocks are estimated at 3286 µm² from their devices
 (`doc/area.rst`), and the datasheet (`doc/datasheet.rst`) gives area and power
 together.
 
