@@ -480,47 +480,48 @@ ngspice has no periodic noise analysis and its devices are silent in
 transient, so the jitter is an estimate from simulated sensitivities and
 device noise. The jitter bench runs the bias and DCO at the codes that give
 6.0 GHz, takes the impulse sensitivity of the ring from 54 charge kicks in
-one transient and the noise of each device from .noise at 16 frozen points
-of the cycle, and weights each device by the sensitivity of its drain node
+one transient and the noise of each device from .noise at 24 frozen points
+of the cycle, among them points beside every ring node crossing, and weights each device by the sensitivity of its drain node
 less that of its source node. The noise budget closes the loop at the
 tracking shift and integrates from 10 kHz to 200 MHz with Tres held at
 1.5·σΔt. The method and its checks are described in *woltile jitter
 estimate*. The figures of ``signoff sim signoff/woltile.toml jitter --corner
-tt`` at commit 69a2b5e (estimate from the schematic) are given in the
+tt`` at commit b191c48 (estimate from the schematic) are given in the
 following table.
 
 ==================================================  =======================
 figure (estimate)                                   tt
 ==================================================  =======================
-DCO phase noise at 1 MHz, 1/f² part                 −97.26 dBc/Hz
+DCO phase noise at 1 MHz, 1/f² part                 −97.31 dBc/Hz
 flicker corner                                      325 kHz
 DCO supply power                                    4.644 mW
-ring figure of merit, bound, margin                 −166.16, −165.20,
-                                                    −0.96 dB
-DCO in closed loop                                  0.264 ps
+ring figure of merit, bound, margin                 −166.21, −165.20,
+                                                    −1.01 dB
+DCO in closed loop                                  0.262 ps
 sigma-delta pattern                                 0.223 ps
 reference (−150 dBc/Hz floor)                       0.072 ps
 TDC quantization                                    0.060 ps
 bias and header                                     0.038 ps
 arbiters and delay cells, divider (kT/C estimate)   0.035, 0.031 ps
-total rms, 10 kHz to 200 MHz                        0.363 ps
-σΔt                                                 0.471 ps
-loop bandwidth                                      10.8 MHz
+total rms, 10 kHz to 200 MHz                        0.362 ps
+σΔt                                                 0.470 ps
+loop bandwidth                                      10.9 MHz
 ==================================================  =======================
 
 A ring oscillator's phase noise cannot beat 7.33·kT/P·(f0/Δf)², a figure of
 merit of −165.20 dB at 25 °C, and the project's row ``ring_fom_bound`` holds
-the margin to 0 dB. The estimate lies 0.96 dB beyond the bound, which is not
-traced (section 12). An injected white current gives the timing-error growth
-that the budget predicts within 0.06 dB, but the kit's devices are noisier
+the margin to 0 dB. The estimate lies 1.01 dB beyond the bound after three
+recorded attempts, which is not traced (section 12). An injected white
+current gives the timing-error growth that the budget predicts within
+0.06 dB, and the white noise of the ring and band device groups within
++0.47 and −0.05 dB, but the kit's devices are noisier
 than long-channel theory at full gate drive (γ of 1.5 to 2.1, design review
 of the woltile plan, section 4, finding 18), so the bound for this kit lies
-higher and the estimate has lost more than the 0.96 dB.
+higher and the estimate has lost more than the 1.01 dB.
 
 The phase noise by source is plotted in doc/phase_noise.png, made by
-doc/plots/plot_phase_noise.py from the jitter bench at tt of commit ae4d972
-(−97.28 dBc/Hz, 0.02 dB from the figures above), whose total is printed on
-the plot.
+doc/plots/plot_phase_noise.py from the same jitter run, whose total is
+printed on the plot.
 
 .. image:: phase_noise.png
 
@@ -532,39 +533,36 @@ is near 0.47 ps and Tres settles near codes 2 to 4.
 
 The tracking bench runs the phase-domain model at N = 15 with seeded noise
 drawn from the sizes of the noise budget (DCO white and flicker FM, and white
-noise at the TDC input). The TDC thresholds come from searches at eight codes
-in the same run. The resolution loop starts from code 127 and runs 124
-windows of 2000 reference cycles, once with the spectrum of the budget
-(white) and once with its flicker corner raised fourfold (flicker), which
-starts from the white case's last Tres code raised by 4 and runs 56
-windows. The figures of ``signoff sim signoff/woltile.toml tracking`` at
-each corner, commit a136acc (model), are given in the following table.
+noise at the TDC input). The TDC thresholds come from searches at six codes
+in the same run. The resolution loop starts from code 127, where its
+acquisition gear brings the code down in about 17 windows, and runs 52
+windows of 2000 reference cycles with the spectrum of the budget (white).
+It then runs 42 windows with the flicker corner raised fourfold (flicker),
+from the white case's last Tres code raised by 4. Converged Tres is the mean
+of the last 32 windows. The figures of ``signoff sim signoff/woltile.toml
+tracking`` at each corner, commit 8e9d1c7 (model), are given in the
+following table.
 
 =================================================  ===============  ===============  ===============
 figure (model)                                     tt               ss               ff
 =================================================  ===============  ===============  ===============
-σΔt, white / flicker                               0.470 / 0.488    0.467 / 0.483    0.471 / 0.491
+σΔt, white / flicker                               0.471 / 0.489    0.469 / 0.487    0.471 / 0.492
                                                    ps               ps               ps
-converged Tres, white / flicker                    0.701 / 0.716    0.654 / 0.654    0.743 / 0.791
+converged Tres, white / flicker                    0.701 / 0.735    0.664 / 0.684    0.743 / 0.781
                                                    ps               ps               ps
-mean Tres code, white / flicker                    3.03 / 3.12      3.06 / 3.06      3.06 / 3.38
-flag place at the mean code                        2.11             2.25             1.97
-Tres error, white / flicker                        −0.53 / −2.30 %  −6.56 / −9.76 %  +5.18 / +7.32 %
-windows to converge, white / flicker               87 / 5           87 / 5           87 / 5
-windows clipped by the 3-bit counter               13 / 10          11 / 12          9 / 9
-unlocked cycles, white / flicker                   16 / 32          144 / 64         0 / 0
+mean Tres code, white / flicker                    3.03 / 3.25      3.12 / 3.25      3.06 / 3.31
+Tres error, white / flicker                        0.76 / 0.12 %    5.63 / 6.31 %    5.11 / 5.92 %
+windows to converge, white / flicker               17 / 4           17 / 9           17 / 5
+windows clipped by the 3-bit counter               13 / 5           12 / 7           13 / 6
+unlocked cycles, white / flicker                   0 / 0            0 / 0            0 / 0
 flag offset of the worst mismatch seed             −4.733 ps        6.953 ps         −3.486 ps
-Tres error that offset implies, white              335.0 %          80.9 %           251.8 %
+Tres error that offset implies, white              334.1 %          81.0 %           251.6 %
 =================================================  ===============  ===============  ===============
 
-The tracking shift stays at its reset value of 6. The 20,000- and
-40,000-cycle runs at tt took 32.8 and 64.4 CPU seconds, a ratio of 1.967.
-The bench prints the error as a magnitude, and its sign here comes from the
-converged Tres against 1.5·σΔt. The unlocked cycles of the table came from
-the code-pattern slip rule of gear 3, which input noise met at the tracked
-Tres. With slips taken from the fb edge count alone (section 4.5) the white
-case at commit 6b4b017 lost no lock at any corner and read Tres errors of
-−1.32, −8.36 and +6.43 % at tt, ss and ff (``signoff sim`` at each corner).
+The tracking shift stays at its reset value of 6. The 10,000- and
+20,000-cycle runs at tt took 29.1 and 52.8 CPU seconds, a ratio of 1.814.
+The bench prints the error as a magnitude. The same bench at ff after the
+smaller logic and the cheaper block fit (commit d4973ab) read 5.25 / 7.72 %.
 
 6.4 DCO tuning
 --------------
@@ -882,8 +880,8 @@ in parentheses.
 One row, of the project's own, is not met in the clean-clone run of .ci/run
 on commit 3fdd69e.
 
-* ring_fom_bound. The ring figure of merit of the jitter estimate lies 0.96 dB
-  below the 7.33·kT/P bound (section 6.2).
+* ring_fom_bound. The ring figure of merit of the jitter estimate lies 1.01 dB
+  below the 7.33·kT/P bound after three recorded attempts (section 6.2).
 
 12.2 Parts not built
 --------------------
