@@ -657,6 +657,19 @@ bench took 250.4 CPU s beside one model bench.
 | ring +4.5 % at N = 8, RATIO = 15 written 1, 40 and 120 cycles after the step and on a band-restart edge | lock 143, 101, 43 and 83 cycles after the write, highest 6.0225 GHz |
 | ring −4.5 % at N = 8, the same writes | lock 144, 104, 51 and 87 cycles after the write, highest 6.0175 GHz |
 
+The acquisition cases (u) run the resolution loop from a cold start at code
+127 on a model whose flag rate settles near code 16. Their figures, from
+`make test-rtl` on commit 16966cb (187 checks passed), are given in the
+following table.
+
+| case | result |
+|---|---|
+| steps from code 127 | held for the first window, then 3, 6 and 12 codes (127, 124, 118, 106) |
+| end of acquisition | window 13, the first with more than 3 flags |
+| settled code | within 2 codes in window 14 (limit 16), lowest code 10 against a mean of 16.0 |
+| gear change during acquisition | the next window holds, and acquisition carries on at a scale of 4 |
+| restart from code 100, and from code 127 | the normal loop alone, and acquisition again from a scale of 2 |
+
 The gear sweep (`make gear-sweep`) starts the loop at every N from 8 to 15
 with the fine step at 0.09 and 0.14 % a load, Tres at code 127 of 14 and
 20 ps, and start errors of −100, −60, +60 and +100 ps, with 0.3 ps of jitter
