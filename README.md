@@ -91,32 +91,35 @@ first judged in CI.
 The loop bench runs the whole transistor deck (DCO, bias, TDC, divider and
 output buffer with its 100 fF load) with the logic in d_cosim, at N = 15. It
 starts from preset codes that its own open-loop runs choose at the corner,
-with the start trim that gives a first time error of 60 to 100 ps. Lock is
-judged on the first 40 reference cycles after the ring fires: the lock
-detector is held over the last 16 of them, |dt| stays within the Tres of code
-127 on each (half the lo to hi spacing at the arbiters, found in the same
-run), the code changes sign at least twice among them, and the 16-cycle
-frequency lies within 0.1 % of 6.0 GHz. From the 42nd cycle the reference
-edges come 1.5·Tres later, and the run goes on for ten cycles of the response
-in lock. The runs of the clean-clone run of `.ci/run` on commit ff134db (on
-8 cores) are given in the following table; the runs of e4b60f2 and b2dcf90
-gave the same figures above the model rows.
+with the start trim that gives a first time error of 60 to 100 ps. The band
+and fine codes are found on the bias, DCO and output buffer alone, and the
+start trim with the divider added, each with copies of the input stages of
+the blocks left out as loads. Lock is judged on the first 38 reference
+cycles after the ring fires: the lock detector is held over the last 16 of
+them, |dt| stays within the Tres of code 127 on each (half the lo to hi
+spacing at the arbiters, found in the same run), the code changes sign at
+least twice among them, and the 16-cycle frequency lies within 0.1 % of
+6.0 GHz. From the 40th cycle the reference edges come 1.5·Tres later, and the
+run goes on for ten cycles of the response in lock. The runs of `signoff sim
+signoff/woltile.toml loop` at commit cfe03bc (tt, ss) and ca04881 (ff), on a
+machine loaded to 5 to 15 jobs, are given in the following table.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| preset band, fine code, start trim | 37, 36.76, 4 | 52, 32.73, 0 | 30, 32.13, 7 |
-| first time error | +86.1 ps | +92.8 ps | +89.1 ps |
+| preset band, fine code, start trim | 37, 36.76, 4 | 52, 32.74, 0 | 30, 31.50, 7 |
+| first time error | +85.2 ps | +94.2 ps | +85.5 ps |
 | lock declared after the ring fires | 56.25 ns | 56.25 ns | 56.25 ns |
-| lock held over the last cycles | 19 | 19 | 19 |
-| largest \|dt\| in the last 16 cycles, against the Tres bound | 8.73 / 19.38 ps | 9.77 / 20.36 ps | 6.19 / 19.51 ps |
-| code sign changes in the last 16 cycles | 4 | 4 | 3 |
-| 16-cycle frequency error | 0.0235 % | 0.0041 % | 0.0078 % |
-| TDC centre in the loop, and in the threshold search | -3.11, +0.19 ps | -4.65, +0.27 ps | -2.29, +0.19 ps |
-| approach to the first crossing (cycle), largest difference over the first error | 7, 3.59 % | 8, 2.67 % | 8, 0.96 % |
-| step in lock, largest difference over the step | 29.1 ps, 12.59 % | 30.5 ps, 16.68 % | 29.3 ps, 7.21 % |
+| lock held over the last cycles | 17 | 17 | 17 |
+| largest \|dt\| in the last 16 cycles, against the Tres bound | 11.49 / 19.38 ps | 9.15 / 20.36 ps | 12.19 / 19.51 ps |
+| code sign changes in the last 16 cycles | 4 | 5 | 4 |
+| 16-cycle frequency error | 0.0081 % | 0.0140 % | 0.0318 % |
+| TDC centre in the loop, and in the threshold search | -3.29, +0.19 ps | -4.36, +0.27 ps | -2.10, +0.19 ps |
+| approach to the first crossing (cycle), largest difference over the first error | 7, 3.85 % | 8, 2.70 % | 7, 2.65 % |
+| step in lock, largest difference over the step | 29.1 ps, 14.36 % | 30.5 ps, 3.76 % | 29.3 ps, 5.37 % |
 | supply power | 5.03 mW | 3.75 mW | 7.04 mW |
-| CPU time, of which a reference cycle | 1015 s, 15.2 s | 915 s, 13.9 s | 1358 s, 20.0 s |
-| loop runs stopped and run again at a smaller step | 0 | 0 | 1 |
+| CPU time, of which a reference cycle | 824 s, 14.7 s | 623 s, 11.1 s | 1581 s, 28.0 s |
+| preset search CPU time | 32.1 s | 23.7 s | 72.8 s |
+| loop runs stopped and run again at a smaller step | 0 | 0 | 2 |
 
 The power covers the DCO, bias, TDC, divider and output buffer, not the logic.
 Model agreement runs the phase-domain model from the loop's own preset, first
