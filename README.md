@@ -211,6 +211,15 @@ are given in the following table.
 | cycles locked on a ring more than 0.25 % off | 0 | 0 | 0 |
 | bench CPU time (block fit and model) | 335 s (238 + 94 s) | 364 s (263 + 97 s) | 329 s (233 + 93 s) |
 
+The block fit now searches the TDC at code 127 alone, takes the divider
+delays from N = 8 and 9 and stops each start run at its first edge. With it
+the bench took 176.1, 191.8 and 183.5 CPU s at tt, ss and ff (block fit
+76.2, 87.4 and 79.8 s; `signoff sim signoff/woltile.toml model` at commits
+9fcef60 and 2b083ca, on a machine loaded to about twice its cores), with the
+same relock and DVFS rows. Some figures of the table above moved with the
+fit, among them the stale relocks by up to 47 ns; the table is not
+rebuilt from those runs.
+
 ### 2.4 Block figures without a row
 
 The figures below come from the block benches of the same CI run. They are
