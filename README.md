@@ -217,7 +217,8 @@ the bench took 176.1, 191.8 and 183.5 CPU s at tt, ss and ff (block fit
 76.2, 87.4 and 79.8 s; `signoff sim signoff/woltile.toml model` at commits
 9fcef60 and 2b083ca, on a machine loaded to about twice its cores), with the
 same relock and DVFS rows. Some figures of the table above moved with the
-fit, among them the stale relocks by up to 47 ns; the table is not
+fit, among them the slowest DVFS step with stale entries at tt (605 to
+932.5 ns) and the stale relocks by up to 43 ns; the table is not
 rebuilt from those runs.
 
 ### 2.4 Block figures without a row
