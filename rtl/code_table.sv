@@ -86,35 +86,21 @@ module code_table (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       pending       <= '0;
-      drift         <= '0;
       first         <= '0;
       converting    <= 1'b0;
-      convert_index <= '0;
-      convert_value <= '0;
-      convert_band  <= '0;
     end else begin
       if (clear_all) begin
         pending    <= '0;
         converting <= 1'b0;
       end else if (shift) begin
         pending    <= valid & ~(8'd1 << shift_index);
-        drift      <= shift_drift;
         first      <= shift_first;
         converting <= 1'b0;
       end else if (!converting) begin
         if (pending != '0) begin
-          convert_index <= next_index;
-          convert_value <= 17'(next_integrator[19:10]) + 17'(drift);
-          convert_band  <= bands[next_index];
           converting    <= 1'b1;
         end
-      end else if (convert_low) begin
-        convert_band  <= convert_band + 6'd1;
-        convert_value <= convert_value + 17'(convert_loads);
-      end else if (convert_high) begin
-        convert_band  <= convert_band - 6'd1;
-        convert_value <= convert_value - 17'(convert_loads);
-      end else begin
+      end else if (!convert_low && !convert_high) begin
         pending[convert_index] <= 1'b0;
         converting             <= 1'b0;
       end
@@ -123,6 +109,29 @@ module code_table (
       if (write && !clear_all && !shift) begin
         pending[write_index] <= 1'b0;
         if ((converting ? convert_index : next_index) == write_index) converting <= 1'b0;
+      end
+    end
+  end
+
+  // The drift and the entry under conversion have no reset, because they are
+  // read only while pending or converting is set, and both are set on the
+  // edge that writes them.
+  always_ff @(posedge clk) begin
+    if (!clear_all) begin
+      if (shift) begin
+        drift <= shift_drift;
+      end else if (!converting) begin
+        if (pending != '0) begin
+          convert_index <= next_index;
+          convert_value <= 17'(next_integrator[19:10]) + 17'(drift);
+          convert_band  <= bands[next_index];
+        end
+      end else if (convert_low) begin
+        convert_band  <= convert_band + 6'd1;
+        convert_value <= convert_value + 17'(convert_loads);
+      end else if (convert_high) begin
+        convert_band  <= convert_band - 6'd1;
+        convert_value <= convert_value - 17'(convert_loads);
       end
     end
   end

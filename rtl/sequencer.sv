@@ -320,6 +320,13 @@ module sequencer #(
   assign table_write_trim       = trim_done ? trim_result : start_trim;
   assign table_write            = (state == RUN && acquiring && gear == 2'd3 && !acquire_fail) || trim_done;
 
+  // Ratio step taken ahead of the state cases
+  logic ratio_step_taken;
+
+  assign ratio_step_taken = !acquiring && ratio_step
+                         && ((state == FIRE || state == SETTLE || state == RUN) && (ratio_ready || !base_valid)
+                             || state == START && base_valid && !restart_pending);
+
   // ----------------------------------------------------------------------------
   // State machine
   // ----------------------------------------------------------------------------
@@ -339,26 +346,20 @@ module sequencer #(
       cal_index        <= '0;
       search_band      <= '0;
       have_below       <= 1'b0;
-      below_shortfall  <= '0;
       chosen_band      <= '0;
       saturate_count   <= '0;
       cycle_count      <= '0;
       research_blocked <= 1'b0;
       table_clear_all  <= 1'b0;
       table_clear      <= 1'b0;
-      trim_integrator  <= '0;
       trim_bit         <= '0;
       restart_pending    <= 1'b0;
       aid_seen           <= 1'b0;
-      wanted             <= '0;
       base_valid         <= 1'b0;
       base_index         <= '0;
       base_band          <= '0;
       base_fine          <= '0;
       held_locked        <= 1'b0;
-      held_band          <= '0;
-      held_integrator    <= '0;
-      drift              <= '0;
       table_shift        <= 1'b0;
       steady_count       <= '0;
       ratio_wait         <= '0;
@@ -367,22 +368,15 @@ module sequencer #(
       table_clear     <= 1'b0;
       table_shift     <= 1'b0;
       aid_seen        <= aid_beyond;
-      wanted          <= $signed(aid_wanted);
 
       if (hold) begin
         held_locked     <= 1'b1;
-        held_band       <= band;
-        held_integrator <= integrator;
-        drift           <= drift_now;
       end
 
       // A search of the active N replaces its entry, so the held codes and
       // the drift move to the search result.
       if (table_write && mode == RESEARCH && base_valid) begin
         held_locked     <= 1'b1;
-        held_band       <= band;
-        held_integrator <= table_write_integrator;
-        drift           <= drift_now;
       end
 
       if (ratio_written || state != RUN || !locked)
@@ -431,14 +425,9 @@ module sequencer #(
         restart_pending <= 1'b0;
         if (state == RUN && aid_seen && band_step_fits) begin
           held_locked     <= 1'b1;
-          held_band       <= restart_band_wide[5:0];
-          held_integrator <= restart_wanted[19:0];
-          drift           <= drift_wanted;
         end
 
-      end else if (!acquiring && ratio_step
-                   && ((state == FIRE || state == SETTLE || state == RUN) && (ratio_ready || !base_valid)
-                       || state == START && base_valid && !restart_pending)) begin
+      end else if (ratio_step_taken) begin
         // Ratio step: shift the table by the drift while the ring still runs
         // at the old N, then stop and load the new codes with the next arm.
         // A start after a search of the old N shifts from the search result.
@@ -479,9 +468,6 @@ module sequencer #(
               base_band       <= entry_valid ? entry_band : band_preset;
               base_fine       <= filter_preset[19:10];
               held_locked     <= 1'b0;
-              held_band       <= entry_valid ? entry_band : band_preset;
-              held_integrator <= filter_preset;
-              drift           <= '0;
             end
             dco_arm         <= 1'b1;
             restart_pending <= 1'b0;
@@ -517,7 +503,6 @@ module sequencer #(
                 dco_arm  <= 1'b0;
                 state    <= NEXT_RATIO;
               end else if (gear == 2'd3) begin
-                trim_integrator <= integrator;
                 trim_bit        <= 3'b100;
                 start_trim      <= 3'b100;
                 dco_arm         <= 1'b0;
@@ -536,9 +521,6 @@ module sequencer #(
                 dco_arm            <= 1'b0;
                 state              <= START;
                 held_locked        <= 1'b1;
-                held_band          <= restart_band_wide[5:0];
-                held_integrator    <= restart_wanted[19:0];
-                drift              <= drift_wanted;
               end else if (saturate_count == 5'(SATURATE_CYCLES - 1) && rail_step_fits) begin
                 // Integrator held at a rail: one band the same way, at the
                 // same frequency and so the same drift
@@ -546,9 +528,6 @@ module sequencer #(
                 dco_arm            <= 1'b0;
                 state              <= START;
                 held_locked        <= 1'b1;
-                held_band          <= rail_band_wide[5:0];
-                held_integrator    <= rail_integrator;
-                drift              <= drift_now;
               end else if ((aid_seen || saturate_count == 5'(SATURATE_CYCLES - 1)
                             || cycle_count == 10'(ACQUIRE_LIMIT - 1)) && !research_blocked) begin
                 // Search this ratio again, upward from the band in use where
@@ -583,7 +562,6 @@ module sequencer #(
             dco_arm <= 1'b0;
             if (!above && search_band != 6'd63) begin
               search_band     <= search_band + 6'd1;
-              below_shortfall <= shortfall;
               have_below      <= 1'b1;
               state           <= SEARCH_ARM;
             end else if (!above) begin
@@ -650,6 +628,69 @@ module sequencer #(
           end
 
           default: state <= IDLE;
+        endcase
+      end
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Held codes and search data
+  // ----------------------------------------------------------------------------
+
+  // These registers have no reset, so they map to plain flops without tie
+  // cells. Each is read only behind a reset flag or state that is set on the
+  // edge of its first write (aid_seen, restart_pending, held_locked,
+  // base_valid, have_below, TRIM_START). The branches must follow the state
+  // machine above.
+  always_ff @(posedge clk) begin
+    wanted <= $signed(aid_wanted);
+
+    if (hold) begin
+      held_band       <= band;
+      held_integrator <= integrator;
+      drift           <= drift_now;
+    end
+
+    if (table_write && mode == RESEARCH && base_valid) begin
+      held_band       <= band;
+      held_integrator <= table_write_integrator;
+      drift           <= drift_now;
+    end
+
+    if (enable && !calibrate) begin
+      if (!acquiring && standby && state != STANDBY) begin
+        if (state == RUN && aid_seen && band_step_fits) begin
+          held_band       <= restart_band_wide[5:0];
+          held_integrator <= restart_wanted[19:0];
+          drift           <= drift_wanted;
+        end
+      end else if (!ratio_step_taken) begin
+        case (state)
+          START: if (acquiring || restart_pending || !(entry_pending || table_shift)) begin
+            if (!acquiring && !base_valid) begin
+              held_band       <= entry_valid ? entry_band : band_preset;
+              held_integrator <= filter_preset;
+              drift           <= '0;
+            end
+          end
+
+          RUN: begin
+            if (acquiring) begin
+              if (!acquire_fail && gear == 2'd3) trim_integrator <= integrator;
+            end else if (aid_seen && band_step_fits) begin
+              held_band       <= restart_band_wide[5:0];
+              held_integrator <= restart_wanted[19:0];
+              drift           <= drift_wanted;
+            end else if (saturate_count == 5'(SATURATE_CYCLES - 1) && rail_step_fits) begin
+              held_band       <= rail_band_wide[5:0];
+              held_integrator <= rail_integrator;
+              drift           <= drift_now;
+            end
+          end
+
+          SEARCH_COUNT: if (count_done && !above && search_band != 6'd63) below_shortfall <= shortfall;
+
+          default: ;
         endcase
       end
     end

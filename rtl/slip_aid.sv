@@ -48,9 +48,6 @@ module slip_aid #(
       last_fast  <= 1'b0;
       busy       <= 1'b0;
       bit_count  <= '0;
-      divisor    <= '0;
-      quotient   <= '0;
-      remainder  <= '0;
       step_valid <= 1'b0;
       step_up    <= 1'b0;
       step       <= '0;
@@ -70,22 +67,34 @@ module slip_aid #(
         if ((!have_slip || slip_fast == last_fast) && interval > 10'd1 && !busy) begin
           busy      <= 1'b1;
           bit_count <= 4'd13;
-          divisor   <= have_slip ? interval : (interval[9] ? 10'(COUNT_MAX) : {interval[8:0], 1'b0});
-          quotient  <= 14'(GAIN);
-          remainder <= '0;
           step_up   <= slip_fast;
         end
       end
 
       if (busy) begin
-        remainder <= trial_fits ? trial - {1'b0, divisor} : trial;
-        quotient  <= {quotient[12:0], trial_fits};
         bit_count <= bit_count - 4'd1;
         if (bit_count == 4'd0) begin
           busy       <= 1'b0;
           step_valid <= 1'b1;
           step       <= (quotient[12:9] != 4'd0) ? 10'h3FF : {quotient[8:0], trial_fits};
         end
+      end
+    end
+  end
+
+  // The divider has no reset, because it is read only while busy is set, and
+  // busy is set on the edge that loads it.
+  always_ff @(posedge clk) begin
+    if (run) begin
+      if (slip && (!have_slip || slip_fast == last_fast) && interval > 10'd1 && !busy) begin
+        divisor   <= have_slip ? interval : (interval[9] ? 10'(COUNT_MAX) : {interval[8:0], 1'b0});
+        quotient  <= 14'(GAIN);
+        remainder <= '0;
+      end
+
+      if (busy) begin
+        remainder <= trial_fits ? trial - {1'b0, divisor} : trial;
+        quotient  <= {quotient[12:0], trial_fits};
       end
     end
   end
