@@ -259,15 +259,21 @@ proc jitter::bias_sweep {corner name codes levels devices} {
 # deck cannot change, so setseed picks the draw before the run.
 
 proc jitter::noisy_transient {corner name codes stop step node sigma hold delay seed} {
+    set sources [format "vinjected injected 0 dc 0 trrandom(2 %.6e %.6e %.6e 0)\n" $hold $delay $sigma]
+    append sources "binjected 0 xdco.$node i=v(injected)"
+    return [jitter::ring_transient $corner $name $codes $stop $step $sources {v(injected)} $seed]
+}
+
+# Ring at fixed codes with added noise sources, osc and the vectors written
+proc jitter::ring_transient {corner name codes stop step sources vectors seed} {
     lassign $codes band fine
     set segments [list [list 0.0 $band $fine 0 0 $stop]]
     set data [file join [dict get $corner dir] $name.txt]
     set body "[dco::fixture 0]\n[dco::code_sources_armed $corner $segments]\n"
-    append body [format "vinjected injected 0 dc 0 trrandom(2 %.6e %.6e %.6e 0)\n" $hold $delay $sigma]
-    append body "binjected 0 xdco.$node i=v(injected)\n"
+    append body "$sources\n"
     append body "[dco::initial_state [dict get $corner vdd]]\n"
     append body ".options method=trap klu\n.tran @step@ [format %.4e $stop] 0 @step@\n"
-    append body ".control\nsetseed $seed\nrun\nwrdata $data v(osc) v(injected)\n.endc\n"
+    append body ".control\nsetseed $seed\nrun\nwrdata $data v(osc) [join $vectors]\n.endc\n"
     spice::run_tried $corner $name [spice::steps_from $step] $body
     return $data
 }
@@ -279,14 +285,5 @@ proc jitter::noisy_transient {corner name codes stop step node sigma hold delay 
 # lines, whose unit draws are recorded beside osc.
 
 proc jitter::group_transient {corner name codes stop step lines vectors seed} {
-    lassign $codes band fine
-    set segments [list [list 0.0 $band $fine 0 0 $stop]]
-    set data [file join [dict get $corner dir] $name.txt]
-    set body "[dco::fixture 0]\n[dco::code_sources_armed $corner $segments]\n"
-    append body "[spice::text $lines]\n"
-    append body "[dco::initial_state [dict get $corner vdd]]\n"
-    append body ".options method=trap klu\n.tran @step@ [format %.4e $stop] 0 @step@\n"
-    append body ".control\nsetseed $seed\nrun\nwrdata $data v(osc) [join $vectors]\n.endc\n"
-    spice::run_tried $corner $name [spice::steps_from $step] $body
-    return $data
+    return [jitter::ring_transient $corner $name $codes $stop $step [spice::text $lines] $vectors $seed]
 }
