@@ -38,7 +38,11 @@ namespace eval loop {
     # stopped at 3.3 and 2.97 ps within 2.2 ns of their start and ran through
     # at 2.64 ps, so their first retry is at 0.8 of the step. The closed loop
     # at ff stopped at 2.64 ps 32.5 ns in and ran through at 1.98 ps, so its
-    # first retry goes there.
+    # first retry goes there. In the start decks these stops come on divider
+    # edges, where the step stays at its maximum because the default chgtol
+    # (1e-14 C) keeps the truncation check idle. With a chgtol of 5e-17 the
+    # first 8 ns of the closed loop ran through at 3.3 ps, for about the CPU
+    # time of a fixed 1.98 ps step, so the retries stay.
     variable retry_factors        {1.0 0.8 0.6 0.45}
     variable closed_retry_factors {1.0 0.6 0.45}
 
