@@ -46,6 +46,9 @@ namespace eval loop {
     variable retry_factors        {1.0 0.8 0.6 0.45}
     variable closed_retry_factors {1.0 0.6 0.45}
 
+    # charge tolerance of the truncation check
+    variable chgtol 5e-17
+
     # open runs of several codes: settling after each change, then a window
     # of at least four target periods
     variable segment_settle 0.3e-9
@@ -313,7 +316,7 @@ proc loop::open_run {corner root behavioural codes {length ""} {deck start}} {
     set body [join [list \
         [loop::open_blocks $root $deck $first $codes] \
         [loop::initial_state [dict get $corner vdd] $behavioural $deck] \
-        ".options method=trap klu" \
+        ".options method=trap klu chgtol=$loop::chgtol" \
         ".tran 1p $stop 0 @step@" \
         ".control" \
         "run" \
@@ -413,7 +416,7 @@ proc loop::open_segments {corner root behavioural codes settings windows {steps 
     set body [join [list \
         [loop::open_blocks $root $deck $first $codes $changes] \
         [loop::initial_state [dict get $corner vdd] $behavioural $deck] \
-        ".options method=trap klu" \
+        ".options method=trap klu chgtol=$loop::chgtol" \
         ".save v(clk_out)" \
         ".tran 1p $stop 0 @step@" \
         ".control" \
@@ -882,7 +885,7 @@ proc loop::closed_deck {corner root behavioural preset ratio stop {edges {}}} {
         [loop::top] \
         [loop::logic $corner $preset $ratio] \
         [loop::initial_state [dict get $corner vdd] $behavioural] \
-        ".options method=trap klu" \
+        ".options method=trap klu chgtol=$loop::chgtol" \
         ".save [join $names]" \
         ".tran 1p $stop 0 @step@" \
         ".control" \
