@@ -46,9 +46,6 @@ namespace eval loop {
     variable retry_factors        {1.0 0.8 0.6 0.45}
     variable closed_retry_factors {1.0 0.6 0.45}
 
-    # charge tolerance of the truncation check
-    variable chgtol 5e-17
-
     # open runs of several codes: settling after each change, then a window
     # of at least four target periods
     variable segment_settle 0.3e-9
@@ -316,7 +313,7 @@ proc loop::open_run {corner root behavioural codes {length ""} {deck start}} {
     set body [join [list \
         [loop::open_blocks $root $deck $first $codes] \
         [loop::initial_state [dict get $corner vdd] $behavioural $deck] \
-        ".options method=trap klu chgtol=$loop::chgtol" \
+        ".options method=trap klu" \
         ".tran 1p $stop 0 @step@" \
         ".control" \
         "run" \
@@ -416,7 +413,7 @@ proc loop::open_segments {corner root behavioural codes settings windows {steps 
     set body [join [list \
         [loop::open_blocks $root $deck $first $codes $changes] \
         [loop::initial_state [dict get $corner vdd] $behavioural $deck] \
-        ".options method=trap klu chgtol=$loop::chgtol" \
+        ".options method=trap klu" \
         ".save v(clk_out)" \
         ".tran 1p $stop 0 @step@" \
         ".control" \
@@ -885,7 +882,7 @@ proc loop::closed_deck {corner root behavioural preset ratio stop {edges {}}} {
         [loop::top] \
         [loop::logic $corner $preset $ratio] \
         [loop::initial_state [dict get $corner vdd] $behavioural] \
-        ".options method=trap klu chgtol=$loop::chgtol" \
+        ".options method=trap klu" \
         ".save [join $names]" \
         ".tran 1p $stop 0 @step@" \
         ".control" \
