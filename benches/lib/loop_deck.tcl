@@ -41,8 +41,8 @@ namespace eval loop {
     # first retry goes there. In the start decks these stops come on divider
     # edges, where the step stays at its maximum because the default chgtol
     # (1e-14 C) keeps the truncation check idle. With a chgtol of 5e-17 the
-    # first 8 ns of the closed loop ran through at 3.3 ps, for about the CPU
-    # time of a fixed 1.98 ps step, so the retries stay.
+    # whole ff loop ran through at 3.3 ps, but its phase-step error against
+    # the model rose from 5.4 to 24.6 %, so the retries stay.
     variable retry_factors        {1.0 0.8 0.6 0.45}
     variable closed_retry_factors {1.0 0.6 0.45}
 
