@@ -612,6 +612,20 @@ keeps its retry at 0.6 of the step. This is not fixed, and the ff loop bench
 stays the costliest loop corner (1580.9 CPU s at commit ca04881 with the
 2.64 ps try, on a machine loaded to about 15 jobs).
 
+The stops start on the divider's edges: with the divider taken out, the
+start decks ran 3 ns at 3.3 ps, and with the clock buffer taken out they
+still stopped. No single part of the divider is to blame, since removing
+the divide-by-four, the second toggle or the output logic each moved the
+stop without clearing it. The default charge tolerance (chgtol, 1e-14 C)
+lies far above the charge of the divider's dynamic nodes (about 1e-16 C),
+so the step stays at its maximum through every edge, and after one failed
+solve the retries fail down to the smallest step. A chgtol of 5e-17 ran the
+whole ff loop at 3.3 ps (1330.2 CPU s against 1580.9, commit 1d5e09d) but
+raised the phase-step difference against the model to 24.62 %, over the
+20 % of model_agreement, so it was taken back and the retries stay. Whether
+that difference comes from the tolerance or from the 3.3 ps step was not
+isolated.
+
 The same change moved the preset search off the whole deck. The band and
 fine codes are found on the bias, DCO and clock buffer with a copy of the
 divider's clock input inverter on osc, whose frequencies at tt came within
