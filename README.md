@@ -389,7 +389,7 @@ dd29b43). A regulated or compensated ring supply is not built.
 Each bench prints its CPU time, and `make cpu-table`, which `.ci/run` runs
 after the sign-off, adds up the `cpu_s` of every bench and fault of a sign-off
 run and compares each with its budget in `doc/cpu_budget.txt`. The budget rows
-add up to 10,950 s against a limit of 11,000 s, which lets a machine of two
+add up to 10,530 s against a limit of 11,000 s, which lets a machine of two
 cores finish the whole `.ci/run` within 100 minutes and so within CI's 120.
 The table fails on a log without its CPU
 time, on a bench whose time-out is less than twice the CPU of its slowest
@@ -399,6 +399,8 @@ the flow, the tracking bench at the 720 s a corner asked of it, and the loop
 bench at 480 s a corner, a target it does not meet yet. No run is kept for
 another run or bench: the planted model fault runs the transistor loop again
 in its copy of the project, at the cost of the spec phase's loop bench. The
+logic fault runs the lock cases of the logic bench (`make test-rtl
+LOGIC_GROUPS=a`, about 25 CPU s), which fail on its added cycle of latency. The
 figures of the clean-clone run of `.ci/run` on commit ff134db, on 8 cores
 shared by all benches, are given in the following table in CPU seconds
 (`make cpu-table` in that run).
@@ -430,6 +432,33 @@ cores, 100 minutes are not met (`signoff/pending`, `cpu_budget_total`,
 `cpu_timeout_headroom`); no pinned run of this commit was made. The tracking
 (4575.0 s), flow (3294.0 s), loop (3287.2 s) and the model fault's loop
 (2957.0 s) take most of it (`tracking_cpu`, `flow_cpu`).
+
+In the clean-clone run of `.ci/run` on commit 3c2534a, pinned to two cores
+(`taskset -c 0,1`), with the acquisition gear, the smaller logic and the
+cheaper benches, the spec phase's benches took the CPU seconds of the
+following table (from the `cpu_s` that each printed). Its build and tests
+took about 10 minutes.
+
+| bench | tt | ss | ff | all runs | budget |
+|---|---|---|---|---|---|
+| dco, 0 and 105 °C | 136.7, 150.4 | 153.4, 145.2 | 152.5, 138.7 | 876.9 | 840 |
+| tdc | 183.1 | 173.0 | 194.5 | 550.6 | 540 |
+| tdc_mismatch | 246.4 | 274.4 | 253.0 | 773.8 | 900 |
+| jitter | 119.5 | | | 119.5 | 150 |
+| model | 126.0 | 128.4 | 138.0 | 392.4 | 480 |
+| tracking | 733.3 | 665.6 | 650.9 | 2049.8 | 2160 |
+| loop | 624.3 | 596.3 | 982.5 | 2203.1 | 1440 |
+| logic | 333.8 | | | 333.8 | 300 |
+| flow (4 threads) | 1888.5 | | | 1888.5 | 600 |
+| total | | | | 9188.4 | 7410 |
+
+The faults of that run took 133.7, 138.7 and 117.7 s (model fault), 181.1,
+196.2 and 197.7 s (circuit fault on the tdc bench), 19.0 and 18.8 s (logic
+fault and its clean run), and the model fault's loop bench 698.6 s at ss,
+where it was caught at 22.27 %. With the spec phase alone at 9188.4 s the
+whole run stays over the 11,000 s limit (`cpu_budget_total`); the loop,
+whose ff corner still runs at the 1.98 ps retry step, and the flow take
+most of the excess.
 
 ### 2.10 Routed logic
 
