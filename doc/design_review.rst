@@ -580,7 +580,13 @@ below keeps those numbers.
        synthesises to 11,142 generic cells, three times a PLL controller.
      - blocks CI on a two-core machine; area and power
      - Not fixed yet (pending ``cpu_budget_total``, ``flow_cpu``,
-       ``review4_logic_size``); the budget's limit is now 11,000 CPU s.
+       ``review4_logic_size``); the budget's limit is now 11,000 CPU s. The
+       resolution loop has an acquisition gear (17 windows from code 127),
+       the loop's presets run on the DCO and bias, the logic is 9,539 cells
+       with every output cycle for cycle as before, and the logic fault runs
+       the lock cases alone. Pinned to two cores, the spec phase of the
+       clean-clone run of 3c2534a took 9188.4 CPU s (tracking 2049.8, loop
+       2203.1, flow 1888.5).
      - ``make cpu-table`` on the CI run, with the open work on the CPU
        budget and the logic's size.
    * - 22
