@@ -455,7 +455,8 @@ took about 10 minutes.
 The faults of that run took 133.7, 138.7 and 117.7 s (model fault), 181.1,
 196.2 and 197.7 s (circuit fault on the tdc bench), 19.0 and 18.8 s (logic
 fault and its clean run), and the model fault's loop bench 698.6 s at ss,
-where it was caught at 22.27 %. With the spec phase alone at 9188.4 s the
+where it was caught at 22.27 %, and the layout fault 1122.2 s (1,623 route
+violations). With the spec phase alone at 9188.4 s the
 whole run stays over the 11,000 s limit (`cpu_budget_total`); the loop,
 whose ff corner still runs at the 1.98 ps retry step, and the flow take
 most of the excess.
