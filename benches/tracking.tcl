@@ -43,7 +43,13 @@ set band_offsets   {-12 -8 -4 0 4 8}
 # corner puts 1.5 sigma(dt) above the Tres of code 127.
 set flicker_raise       4.0
 set flicker_start_codes 4
-set case_windows        {white 52 flicker 42}
+
+# The noisy case is the white case from code 127 with the DCO's 1/f^2 noise
+# at 1 MHz raised to noisy_dco_dbc, which is the 7.33 kT/P ring bound at
+# this ring's power scaled by a channel-noise factor of about 2.0 for the
+# kit's devices at full gate drive. Its flicker corner stays the budget's.
+set noisy_dco_dbc       -91.5
+set case_windows        {white 52 flicker 42 noisy 52}
 
 # After its windows the white case goes on with the same noise: standby and
 # relock at N = 15, a DVFS step to step_ratio and one back. Each segment
@@ -57,6 +63,7 @@ set segment_cycles  1800
 set case_seeds {
     white   {white 7301 flicker 7302 input 7303}
     flicker {white 7311 flicker 7312 input 7313}
+    noisy   {white 7321 flicker 7322 input 7323}
 }
 
 # Seed of the worst flag offset at code 22 in the TDC mismatch run, by corner
@@ -242,6 +249,9 @@ proc case_sizes {name} {
     if {$name eq "flicker"} {
         dict set sizes dco_flicker_corner_hz [expr {$::flicker_raise * [dict get $sizes dco_flicker_corner_hz]}]
     }
+    if {$name eq "noisy"} {
+        dict set sizes dco_white_dbc_1mhz $::noisy_dco_dbc
+    }
     return $sizes
 }
 
@@ -283,7 +293,7 @@ proc records_span {records first last} {
 }
 
 set errors {}
-foreach name {white flicker} {
+foreach name {white flicker noisy} {
     set steps [model::noise_steps [case_sizes $name]]
     puts [format "${name}_dco_white_step_ps = %.4f" [dict get $steps white_ps]]
     puts [format "${name}_dco_flicker_step_ps = %.4f" [dict get $steps flicker_ps]]
@@ -344,6 +354,34 @@ foreach name {white flicker} {
     puts [format "${name}_windows_clipped = %d" [dict get $figures windows_clipped]]
     puts [format "${name}_flags_lost = %d" [dict get $figures flags_lost]]
     puts [format "${name}_unlocked_cycles = %d" [measure::count_low $locked]]
+
+    # Lock and gears over the whole case from its first lock. A gear that
+    # falls while lock holds is the loop's answer to a run of outer codes.
+    set all_locked [dict get $records locked]
+    set all_gears  [dict get $records gear]
+    set from [lsearch -exact $all_locked 1]
+    if {$from < 0} {
+        set unlocked_after [llength $all_locked]
+        set steps_back 0
+        set falls 0
+    } else {
+        set unlocked_after [measure::count_low [lrange $all_locked $from end]]
+        set steps_back 0
+        set falls 0
+        set previous [lindex $all_gears $from]
+        foreach gear [lrange $all_gears $from+1 end] locked [lrange $all_locked $from+1 end] {
+            if {$locked && $gear < $previous} {
+                incr steps_back
+                if {$gear == 0} {
+                    incr falls
+                }
+            }
+            set previous $gear
+        }
+    }
+    puts [format "${name}_unlocked_after_lock = %d" $unlocked_after]
+    puts [format "${name}_gear_steps_back = %d" $steps_back]
+    puts [format "${name}_gear_falls_to_0 = %d" $falls]
     puts [format "${name}_dco_wander_ps = %.2f" [expr {[model::deviation $wander] * 1e12}]]
     puts [format "${name}_dco_step_rms_ps = %.4f" [expr {[model::deviation [lrange [dict get $records noise_step] $offset end]] * 1e12}]]
     puts [format "${name}_input_rms_ps = %.4f" [expr {[model::deviation [lrange [dict get $records noise_input] $offset end]] * 1e12}]]
@@ -354,7 +392,9 @@ foreach name {white flicker} {
         [expr {[dict get $records cpu_s] / $run_cycles * 1e3}]]
     puts "$name flags a window: [lmap item $windows {dict get $item flags}]"
     puts "$name Tres codes a window: [lmap item $windows {dict get $item code}]"
-    lappend errors [dict get $figures error_pct]
+    if {$name ne "noisy"} {
+        lappend errors [dict get $figures error_pct]
+    }
     if {$name eq "white"} {
         set white_code [dict get $figures code]
     }
