@@ -283,8 +283,8 @@ proc records_span {records first last} {
     }
     set windows {}
     foreach window [dict get $records windows] {
-        set end [lindex $window 0]
-        if {$end - $::window >= $first && $end - 1 <= $last} {
+        lassign $window end start
+        if {$start >= $first && $end - 1 <= $last} {
             lappend windows $window
         }
     }

@@ -333,25 +333,27 @@ module woltile_model (
   end
 
   // The resolution loop's own conditions for the end of a window are read
-  // ahead of its update on the same edge.
+  // ahead of its update on the same edge. A window runs from the edge after
+  // the last one closed, or after a load, and may hold cycles of lower
+  // gears, which it does not count.
   int flags_raw;
+  int window_first;
 
   always @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      flags_raw <= 0;
+      flags_raw    <= 0;
+      window_first <= 0;
     end else if (ctrl.resolution.load) begin
-      flags_raw <= 0;
-    end else if (ctrl.resolution.run) begin
-      if (ctrl.resolution.gear != ctrl.resolution.gear_seen) begin
-        flags_raw <= 0;
-      end else if (ctrl.resolution.gear == 2'd3) begin
-        if (ctrl.resolution.window_count == 11'(ctrl.resolution.WINDOW - 1)) begin
-          $fwrite(log_file, "w %0d %0d %0d %0d %0d\n", cycle + 1, ctrl.resolution.flag_total,
-                  flags_raw + int'(ctrl.resolution.flag), ctrl.resolution.hold, ctrl.resolution.accumulator);
-          flags_raw <= 0;
-        end else begin
-          flags_raw <= flags_raw + int'(ctrl.resolution.flag);
-        end
+      flags_raw    <= 0;
+      window_first <= cycle + 1;
+    end else if (ctrl.resolution.run && ctrl.resolution.gear == 2'd3) begin
+      if (ctrl.resolution.window_count == 11'(ctrl.resolution.WINDOW - 1)) begin
+        $fwrite(log_file, "w %0d %0d %0d %0d %0d %0d\n", cycle + 1, window_first, ctrl.resolution.flag_total,
+                flags_raw + int'(ctrl.resolution.flag), ctrl.resolution.hold, ctrl.resolution.accumulator);
+        flags_raw    <= 0;
+        window_first <= cycle + 1;
+      end else begin
+        flags_raw <= flags_raw + int'(ctrl.resolution.flag);
       end
     end
   end

@@ -24,6 +24,8 @@ module loop_filter (
   localparam int          GEAR1_CYCLES = 48;
   localparam int          GEAR2_CYCLES = 96;
   localparam int          RIDE_CYCLES  = 16;
+  localparam int          RIDE_TRACK   = 12;
+  localparam int          RIDE_ON      = 8;
   localparam logic [19:0] WORD_MAX     = '1;
 
   // ----------------------------------------------------------------------------
@@ -177,16 +179,24 @@ module loop_filter (
 
   // A frequency step in lock gives a run of outer codes of one sign, which
   // the later gears cannot follow before the phase slips. After RIDE_CYCLES
-  // of them the loop falls back to gear 0 with lock held, and stays there
-  // until the code turns.
+  // of them in gear 1 or 2 the loop falls back to gear 0 with lock held, and
+  // stays there until the code turns.
+  //
+  // Tracking steps back to gear 2 after RIDE_TRACK such codes, and falls on
+  // to gear 0 only if the run goes on for RIDE_ON more. The phase noise of a
+  // ring near the bound makes runs of a dozen outer codes in tracking, which
+  // gear 2 ends within a few cycles, while a frequency step beyond the reach
+  // of gear 2 runs on.
   logic [4:0] run_count;
+  logic [4:0] ride_length;
   logic       run_sign;
   logic       outer;
   logic       ride_back;
   logic       riding;
 
   assign outer     = code == 3'sd3 || code == -3'sd3;
-  assign ride_back = gear != 2'd0 && locked && run_count == 5'(RIDE_CYCLES);
+  assign ride_length = riding ? 5'(RIDE_ON) : gear == 2'd3 ? 5'(RIDE_TRACK) : 5'(RIDE_CYCLES);
+  assign ride_back   = gear != 2'd0 && locked && run_count == ride_length;
 
   // Only the step out of the first gear and a fall back into it load the
   // 16-cycle mean. Later the integrator is nearer the ring frequency than a
@@ -197,9 +207,13 @@ module loop_filter (
     gear_next       = gear;
     gear_count_next = (gear_count == 7'd0) ? 7'd0 : gear_count - 7'd1;
     gear_step       = 1'b0;
-    if (gear != 2'd0 && (!locked || ride_back)) begin
+    if (gear != 2'd0 && !locked || ride_back && gear != 2'd3) begin
       gear_next = 2'd0;
       gear_step = 1'b1;
+    end else if (ride_back) begin
+      gear_next       = 2'd2;
+      gear_count_next = 7'(GEAR2_CYCLES - 1);
+      gear_step       = 1'b1;
     end else begin
       case (gear)
         2'd0: if (locked && !riding) begin

@@ -26,7 +26,6 @@ module resolution_loop (
   logic [10:0] window_count;
   logic [2:0]  flag_count;
   logic [2:0]  flag_total;
-  logic [1:0]  gear_seen;
   logic        hold;
 
   // Acquisition gear
@@ -58,7 +57,6 @@ module resolution_loop (
       window_count    <= '0;
       flag_count      <= '0;
       flag_count_last <= '0;
-      gear_seen       <= '0;
       hold            <= 1'b1;
       acquire         <= 1'b1;
       acquire_shift   <= ACQUIRE_FIRST;
@@ -71,37 +69,33 @@ module resolution_loop (
       end
       window_count <= '0;
       flag_count   <= '0;
-      gear_seen    <= '0;
       hold         <= 1'b1;
-    end else if (run) begin
-      if (gear != gear_seen) begin
-        gear_seen    <= gear;
-        hold         <= 1'b1;
-        window_count <= '0;
-        flag_count   <= '0;
-      end else if (gear == TRACK_GEAR) begin
-        if (window_count == 11'(WINDOW - 1)) begin
-          window_count    <= '0;
-          flag_count      <= '0;
-          flag_count_last <= flag_total;
-          if (hold) begin
-            hold <= 1'b0;
-          end else begin
-            if (next < 0)
-              accumulator <= 8'd0;
-            else if (next > 10'sd255)
-              accumulator <= 8'd255;
-            else
-              accumulator <= next[7:0];
-            if (!acquiring)
-              acquire <= 1'b0;
-            else if (acquire_shift != ACQUIRE_LAST)
-              acquire_shift <= acquire_shift + 2'd1;
-          end
+    end else if (run && gear == TRACK_GEAR) begin
+      // A window counts tracking cycles alone and pauses while the gears
+      // are lower. A window restarted at every gear change would let a
+      // noisy loop, whose gears step back every few thousand cycles, freeze
+      // Tres at a code that saturates the TDC.
+      if (window_count == 11'(WINDOW - 1)) begin
+        window_count    <= '0;
+        flag_count      <= '0;
+        flag_count_last <= flag_total;
+        if (hold) begin
+          hold <= 1'b0;
         end else begin
-          window_count <= window_count + 11'd1;
-          flag_count   <= flag_total;
+          if (next < 0)
+            accumulator <= 8'd0;
+          else if (next > 10'sd255)
+            accumulator <= 8'd255;
+          else
+            accumulator <= next[7:0];
+          if (!acquiring)
+            acquire <= 1'b0;
+          else if (acquire_shift != ACQUIRE_LAST)
+            acquire_shift <= acquire_shift + 2'd1;
         end
+      end else begin
+        window_count <= window_count + 11'd1;
+        flag_count   <= flag_total;
       end
     end
   end

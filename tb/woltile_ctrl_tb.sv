@@ -1235,8 +1235,11 @@ module woltile_ctrl_tb;
   localparam int  ACQUIRE_STEP_AT    = 2;
   localparam real ACQUIRE_PHASE_STEP = 150.0;
 
-  // Windows closed since the last run_windows
+  // Windows closed since the last run_windows, and the cycle of the last
+  // window closed before them
   int window_total   = 0;
+  int window_closed  [64];
+  int closed_before  = 0;
   int window_hold    [64];
   int window_acquire [64];
   int window_flags   [64];
@@ -1248,13 +1251,13 @@ module woltile_ctrl_tb;
     bit closed;
     int hold, acquire, previous;
     closed   = harness.dut.resolution.run && !harness.dut.resolution.load && gear == 2'd3
-               && harness.dut.resolution.gear_seen == 2'd3
                && harness.dut.resolution.window_count == 11'(WINDOW - 1);
     hold     = harness.dut.resolution.hold;
     acquire  = harness.dut.resolution.acquire;
     previous = harness.dut.resolution.accumulator;
     step();
     if (closed && window_total < 64) begin
+      window_closed[window_total]  = cycle;
       window_hold[window_total]    = hold;
       window_acquire[window_total] = acquire;
       window_before[window_total]  = previous;
@@ -1274,6 +1277,7 @@ module woltile_ctrl_tb;
   // Clears the records and runs until count windows have closed
   task automatic run_windows(input int count);
     int limit;
+    if (window_total > 0) closed_before = window_closed[window_total - 1];
     window_total = 0;
     limit        = cycle + (count + 2) * WINDOW + CAL_TIMEOUT;
     while (window_total < count && cycle < limit) window_step();
@@ -1334,10 +1338,10 @@ module woltile_ctrl_tb;
     check("(u) lowest code within one 12-code step of the settled code",
           lowest >= settled_mean - 12.0, $sformatf("lowest code %0d", lowest));
     check("(u) every window after acquisition follows the normal loop", ended > 0 && lawful == 1,
-          "count minus 3 half codes clamped to the code range, or held after a gear change");
+          "count minus 3 half codes clamped to the code range, or held after a start");
 
-    // A phase step during acquisition drops the gears. The first window back
-    // in tracking holds, and the scale carries on after it.
+    // A phase step during acquisition drops the gears. The window open at the
+    // step pauses while they are lower and closes at the scale it had.
     apply_reset();
     set_model(START_ERROR, 0.0, 1'b0);
     start_loop(WORD_CENTRE, TRES_COLD);
@@ -1355,16 +1359,16 @@ module woltile_ctrl_tb;
       step();
       if (gear < gear_low) gear_low = gear;
     end
-    run_windows(2);
-    check("(u) a gear change in acquisition holds the next window",
-          gear_low < 3 && window_total == 2 && window_hold[0] && window_after[0] == window_before[0],
-          $sformatf("lowest gear %0d, first window hold %0d, code %0d to %0d", gear_low,
-                    window_hold[0], window_before[0] >> 1, code_after(0)));
-    check("(u) acquisition carries on at its scale after the hold",
-          window_total == 2 && window_acquire[1]
-          && (window_flags[1] > 3 || window_before[1] - window_after[1] == ((3 - window_flags[1]) << scaled)),
+    run_windows(1);
+    check("(u) a gear fall in acquisition pauses the open window",
+          gear_low < 3 && window_total == 1 && !window_hold[0] && window_closed[0] - closed_before > WINDOW,
+          $sformatf("lowest gear %0d, hold %0d, window closed %0d cycles after the one before", gear_low,
+                    window_hold[0], window_closed[0] - closed_before));
+    check("(u) acquisition carries on at its scale through the fall",
+          window_total == 1 && window_acquire[0]
+          && (window_flags[0] > 3 || window_before[0] - window_after[0] == ((3 - window_flags[0]) << scaled)),
           $sformatf("scale %0d, from code %0d to %0d with %0d flags", 1 << scaled,
-                    window_before[1] >> 1, code_after(1), window_flags[1]));
+                    window_before[0] >> 1, code_after(0), window_flags[0]));
 
     // A restart from code 127 acquires again, one from a lower code does not
     write_register(ADDR_CONTROL, HOLD_LOOP);

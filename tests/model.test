@@ -118,7 +118,7 @@ test log-noise {noise lines give the words in seconds and the fine offset} -body
     set records [model::read_log [file join $cases model_noise.cycles]]
     list [dict get $records noise_step] [dict get $records noise_input] [dict get $records fine_offset] \
          [dict get $records windows]
-} -result {{1.2e-13 -8.5e-14 0.0} {-3.4e-13 4.1e-13 -5e-15} {-27 55 -2} {{3 1 1 0 254}}}
+} -result {{1.2e-13 -8.5e-14 0.0} {-3.4e-13 4.1e-13 -5e-15} {-27 55 -2} {{3 1 1 1 0 254}}}
 
 test log-noise-gap {a cycle without its noise line fails} -body {
     model::read_log [file join $cases model_noise_gap.cycles]
@@ -389,13 +389,15 @@ test flag-place {the flag place is flag - mid over Tres} -body {
 
 test log-windows {window lines of the cycle log} -body {
     dict get [model::read_log [file join $cases model_windows.cycles]] windows
-} -result {{4 2 2 0 254}}
+} -result {{4 1 2 2 0 254}}
 
-# Cycles 1 to 6, windows of 2 cycles ending at edges 3, 5 and 7
+# Cycles 1 to 6 in the tracking gear, windows of 2 cycles ending at edges 3,
+# 5 and 7
 proc window_records {} {
     return [dict create cycle {1 2 3 4 5 6} flag {0 1 1 0 0 1} tres {20 20 20 20 21 21} \
+        gear {3 3 3 3 3 3} run {1 1 1 1 1 1} \
         tdc_in {1e-12 -1e-12 2e-12 -2e-12 3e-12 -3e-12} \
-        windows {{3 1 1 1 40} {5 1 1 0 40} {7 1 1 0 42}}]
+        windows {{3 1 1 1 1 40} {5 3 1 1 0 40} {7 5 1 1 0 42}}]
 }
 
 test windows-known {windows take their decisions from the edges before the closing one} -body {
@@ -406,9 +408,26 @@ test windows-known {windows take their decisions from the edges before the closi
 
 test windows-flag-mismatch {a window count that the cycle log does not hold fails} -body {
     set records [window_records]
-    dict set records windows {{3 2 2 0 40}}
+    dict set records windows {{3 1 2 2 0 40}}
     model::tracking_windows $records $tracking_tdc 2
 } -returnCodes error -match glob -result {*2 flags counted, 1 in the cycle log}
+
+# The gears step back at edge 3, so the second window pauses there and
+# counts edges 4 and 5; the flag of edge 3 is not its own.
+test windows-paused {a window counts its tracking cycles alone} -body {
+    set records [window_records]
+    dict set records gear {3 3 2 3 3 3}
+    dict set records tres {20 20 20 20 20 21}
+    dict set records windows {{3 1 1 1 1 40} {6 3 0 0 0 40}}
+    set windows [model::tracking_windows $records $tracking_tdc 2]
+    lmap window $windows {dict get $window samples}
+} -result {{1e-12 -1e-12} {2e-12 -2e-12 3e-12}}
+
+test windows-short {a window with fewer tracking cycles than its length fails} -body {
+    set records [window_records]
+    dict set records gear {3 3 3 2 3 3}
+    model::tracking_windows $records $tracking_tdc 2
+} -returnCodes error -match glob -result {*1 tracking cycles from edge 3, not 2}
 
 test windows-two-codes {a window that runs at two codes fails} -body {
     set records [window_records]

@@ -493,7 +493,7 @@ proc model::read_log {path} {
         set words [regexp -all -inline {\S+} $line]
         set kind [lindex $words 0]
         set values [lrange $words 1 end]
-        if {![dict exists {c 17 a 4 r 4 w 5 n 4 s 3} $kind] || [llength $values] != [dict get {c 17 a 4 r 4 w 5 n 4 s 3} $kind]} {
+        if {![dict exists {c 17 a 4 r 4 w 6 n 4 s 3} $kind] || [llength $values] != [dict get {c 17 a 4 r 4 w 6 n 4 s 3} $kind]} {
             close $handle
             error "cycle log line $number is garbled: '$line'"
         }
@@ -881,8 +881,10 @@ proc model::ratio_lock_cycles {records} {
 }
 
 # One dict a tracking window of a noise run: end (closing edge), counted,
-# flags, hold, code, tres_ps, and the TDC input samples of its decisions.
-# The flags of the log's cycle lines must add up to the window's own count.
+# flags, hold, code, tres_ps, and the TDC input samples of its decisions from
+# its first edge to the one before the closing edge. A window counts only its
+# cycles in the tracking gear, which must number length, and their flags in
+# the log's cycle lines must add up to the window's own count.
 proc model::tracking_windows {records tdc {length 2000}} {
     if {![dict exists $records tdc_in]} {
         error "the records hold no TDC input time error: not a noise run"
@@ -891,13 +893,26 @@ proc model::tracking_windows {records tdc {length 2000}} {
     set last  [lindex [dict get $records cycle] end]
     set result {}
     foreach window [dict get $records windows] {
-        lassign $window end counted flags hold accumulator
-        set from [expr {$end - $length - $first}]
+        lassign $window end start counted flags hold accumulator
+        set from [expr {$start - $first}]
         set to   [expr {$end - 1 - $first}]
         if {$from < 0 || $end - 1 > $last} {
             error "window ending at edge $end lies outside the logged cycles $first to $last"
         }
-        set logged [tcl::mathop::+ 0 {*}[lrange [dict get $records flag] $from $to]]
+
+        # Only the cycles in the tracking gear count.
+        set tracked 0
+        set logged 0
+        foreach flag [lrange [dict get $records flag] $from $to] gear [lrange [dict get $records gear] $from $to] \
+                run [lrange [dict get $records run] $from $to] {
+            if {$run && $gear == 3} {
+                incr tracked
+                incr logged $flag
+            }
+        }
+        if {$tracked != $length} {
+            error "window ending at edge $end: $tracked tracking cycles from edge $start, not $length"
+        }
         if {$logged != $flags} {
             error "window ending at edge $end: $flags flags counted, $logged in the cycle log"
         }
