@@ -11,7 +11,7 @@ RTL      := $(wildcard rtl/*.sv)
 BEHAV_VA := $(wildcard model/behavioural/*.va)
 export TMPDIR := /tmp
 
-.PHONY: all build test flow routed-plot results-table cpu-table test-tcl test-rtl test-py budget noise-sizes phase-noise-plot jitter-check jitter-group-check gear-sweep loop loop-behavioural agreement-records loops loops-table model tracking benches signoff clean \
+.PHONY: all build test flow routed-plot results-table cpu-table test-tcl test-rtl test-py budget noise-sizes phase-noise-plot jitter-check jitter-group-check gear-sweep loop loop-behavioural agreement-records loops loops-table model tracking tracking-noisy benches signoff clean \
         wire-study wire-study-table crossings crossings-table
 
 all: build
@@ -87,6 +87,16 @@ model: build
 # model/noise_sizes.tcl unless WOLTILE_NOISE_SIZES names another file.
 tracking: build
 	$(SIGNOFF) sim $(CONFIG) tracking --corner $(CORNER)
+
+# The tracking bench with its noisy case at NOISY_DBC, outside CI. CI runs
+# that case at -91.5 dBc/Hz.
+NOISY_DBC ?= -88
+
+tracking-noisy: build
+	mkdir -p $(BUILD)/tracking_noisy
+	git rev-parse --short HEAD > $(BUILD)/tracking_noisy/$(CORNER)_$(NOISY_DBC).commit
+	WOLTILE_NOISY_DBC=$(NOISY_DBC) $(SIGNOFF) sim $(CONFIG) tracking --corner $(CORNER) \
+	    --out $(BUILD)/tracking_noisy/$(CORNER)_$(NOISY_DBC) > $(BUILD)/tracking_noisy/$(CORNER)_$(NOISY_DBC).out 2>&1
 
 # The same loop on the behavioural DCO, TDC and divider
 loop-behavioural: build

@@ -50,6 +50,13 @@ set flicker_start_codes 4
 # kit's devices at full gate drive. Its flicker corner stays the budget's.
 set noisy_dco_dbc       -91.5
 set case_windows        {white 52 flicker 42 noisy 52}
+if {[info exists ::env(WOLTILE_NOISY_DBC)]} {
+    set noisy_dco_dbc $::env(WOLTILE_NOISY_DBC)
+    if {![string is double -strict $noisy_dco_dbc] || $noisy_dco_dbc < -110 || $noisy_dco_dbc > -80} {
+        error "WOLTILE_NOISY_DBC must be a level of -110 to -80 dBc/Hz, not '$noisy_dco_dbc'"
+    }
+}
+puts [format "noisy_dco_dbc = %.2f" $noisy_dco_dbc]
 
 # After its windows the white case goes on with the same noise: standby and
 # relock at N = 15, a DVFS step to step_ratio and one back. Each segment
