@@ -11,7 +11,7 @@ RTL      := $(wildcard rtl/*.sv)
 BEHAV_VA := $(wildcard model/behavioural/*.va)
 export TMPDIR := /tmp
 
-.PHONY: all build test flow routed-plot results-table cpu-table test-tcl test-rtl test-py budget noise-sizes phase-noise-plot jitter-check jitter-group-check gear-sweep loop loop-behavioural agreement-records loops loops-table model tracking tracking-noisy benches signoff clean \
+.PHONY: all build test flow routed-plot results-table cpu-table test-tcl test-rtl test-py budget noise-sizes phase-noise-plot jitter-check jitter-group-check gear-sweep loop loop-behavioural agreement-records loops loops-table model tracking tracking-noisy ring-noise benches signoff clean \
         wire-study wire-study-table crossings crossings-table
 
 all: build
@@ -72,6 +72,21 @@ gear-sweep: $(BUILD)/gear_sweep_tb.vvp
 $(BUILD)/gear_sweep_tb.vvp: $(RTL) $(wildcard tb/*.sv tb/*.svh)
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Itb -o $@ -s gear_sweep_tb $(RTL) $(wildcard tb/*.sv)
+
+# The logic on a ring whose white FM walks WALK ps a reference cycle, with
+# the sigma-delta's edges integrated, from Tres code TRES at tracking shift
+# SHIFT, one line for each 2000 cycles, about 3 CPU s a line
+WALK    ?= 0.22
+TRES    ?= 127
+WINDOWS ?= 52
+SEED    ?= 11
+
+ring-noise: $(BUILD)/ring_noise_tb.vvp
+	vvp -n $< +walk=$(WALK) +tres=$(TRES) +windows=$(WINDOWS) +track_shift=$(SHIFT) +seed=$(SEED)
+
+$(BUILD)/ring_noise_tb.vvp: $(RTL) $(wildcard tb/*.sv tb/*.svh)
+	mkdir -p $(BUILD)
+	iverilog -g2012 -Itb -o $@ -s ring_noise_tb $(RTL) $(wildcard tb/*.sv)
 
 # ------------------------------------------------------------------------------
 # Benches through sign-off

@@ -422,7 +422,7 @@ foreach name {white flicker noisy} {
 # Each segment runs from its write to the cycle before the next named line.
 # An unlocked cycle after the first lock is charged to the gear in which
 # lock was lost, because the gears fall to 0 as soon as it is. A fall to
-# gear 0 with lock held is the loop's answer to a run of 16 outer codes.
+# gear 0 with lock held is the loop's answer to a run of outer codes.
 set period [expr {$model::period_ps * 1e-12}]
 set records $relock_records
 set first_cycle [lindex [dict get $records cycle] 0]

@@ -221,21 +221,28 @@ gear  proportional β                  integral α                       length
 ====  ==============================  ===============================  ==================
 
 The approach lasts from a start until the code first changes sign, for at
-most 8 cycles. A run of 16 outer codes (±3) of one sign in gears 1 to 3
+most 8 cycles. A run of 16 outer codes (±3) of one sign in gear 1 or 2
 returns the loop to gear 0 with lock held, because the later gears cannot
-follow a frequency step of 1 % before the phase slips. The loop stays in
-gear 0 until the code changes sign, then climbs the gears again. The step
-out of gear 0, and every return to it, loads the integrator with the mean
-fine word of the last 16 cycles. The other steps
-keep the integrator. Lock is declared when the code has changed sign at
+follow a frequency step of 1 % before the phase slips. In gear 3 a run of 12
+such codes steps the loop back to gear 2 for its 96 cycles, and only a run
+that goes on for 8 more codes there returns it to gear 0. The phase noise of
+a ring near the ring bound makes runs of a dozen outer codes in gear 3,
+which gear 2 ends within a few cycles, while a frequency step beyond the
+reach of gear 2 runs on. The loop stays in gear 0 until the code changes
+sign, then climbs the gears again. The step out of gear 0, and every return
+to it, loads the integrator with the mean fine word of the last 16 cycles.
+The other steps keep the integrator. Lock is declared when the code has changed sign at
 least twice in 16 cycles, their code sum lies within LOCK_THRESHOLD, and
 every one of those cycles held exactly one feedback edge. The logic counts
 the fb edges of each reference cycle on the falling clk_ref edge, half a
 period away from the fb edges of a settled loop, so the verdict comes two
 cycles after the code window. The resolution loop runs only in gear 3. It counts flags in a 3-bit saturating
-counter over windows of 2000 reference cycles, adds the count less 3 to a
-Tres accumulator with one fraction bit, and holds for one window after any
-gear change. From reset, and from any start at code 127 that does not keep
+counter over windows of 2000 reference cycles in gear 3, adds the count less
+3 to a Tres accumulator with one fraction bit, and holds for the first
+window after a start. A window pauses while the gears are lower and carries
+on when gear 3 returns, so a loop whose gears step back often still moves
+Tres, and a Tres that saturates the TDC rises by 2 codes a window. From
+reset, and from any start at code 127 that does not keep
 the code, an acquisition gear multiplies a shortfall below 3 flags by 2, 4
 and then 8 in successive windows (1.5 codes a window grows to 12). The first
 window with more than 3 flags ends it with the normal step, so the loop
@@ -486,8 +493,9 @@ less that of its source node. The noise budget closes the loop at the
 tracking shift and integrates from 10 kHz to 200 MHz with Tres held at
 1.5·σΔt. The method and its checks are described in *woltile jitter
 estimate*. The figures of ``signoff sim signoff/woltile.toml jitter --corner
-tt`` at commit b191c48 (estimate from the schematic) are given in the
-following table.
+tt`` at commit f44fc29 (estimate from the schematic, 140.9 CPU s), equal to
+those of the run of commit b191c48 from which the model's noise sizes come,
+are given in the following table.
 
 ==================================================  =======================
 figure (estimate)                                   tt
@@ -525,8 +533,12 @@ printed on the plot.
 
 .. image:: phase_noise.png
 
-The ring is about 9 dB quieter than the −88 dBc/Hz it was sized for, so σΔt
-is near 0.47 ps and Tres settles near codes 2 to 4.
+The estimate puts the ring 9.3 dB below the −88 dBc/Hz noise target of the
+plan and 5.8 dB below −91.5 dBc/Hz, the ring bound at its power scaled by a
+channel-noise factor near 2 for the kit's devices, so σΔt is near 0.47 ps
+and Tres settles near codes 2 to 4. The jitter figures hold for this
+estimate alone. Tracking and lock hold with the DCO noise raised to
+−91.5 dBc/Hz at every corner (section 6.3).
 
 6.3 Resolution tracking
 -----------------------
@@ -538,31 +550,54 @@ in the same run. The resolution loop starts from code 127, where its
 acquisition gear brings the code down in about 17 windows, and runs 52
 windows of 2000 reference cycles with the spectrum of the budget (white).
 It then runs 42 windows with the flicker corner raised fourfold (flicker),
-from the white case's last Tres code raised by 4. Converged Tres is the mean
-of the last 32 windows. The figures of ``signoff sim signoff/woltile.toml
-tracking`` at each corner, commit 8e9d1c7 (model), are given in the
-following table.
+from the white case's last Tres code raised by 4, and 52 windows from code
+127 with the DCO's 1/f² noise raised to −91.5 dBc/Hz at 1 MHz (noisy), the
+ring bound at the ring's power scaled by a channel-noise factor near 2.
+Converged Tres is the mean of the last 32 windows. The figures of ``signoff
+sim signoff/woltile.toml tracking`` at each corner, commit e2b910b (model,
+on a machine loaded to 5 to 8 jobs), are given in the following table.
 
 =================================================  ===============  ===============  ===============
 figure (model)                                     tt               ss               ff
 =================================================  ===============  ===============  ===============
-σΔt, white / flicker                               0.471 / 0.489    0.469 / 0.487    0.471 / 0.492
-                                                   ps               ps               ps
-converged Tres, white / flicker                    0.701 / 0.735    0.664 / 0.684    0.743 / 0.781
-                                                   ps               ps               ps
-mean Tres code, white / flicker                    3.03 / 3.25      3.12 / 3.25      3.06 / 3.31
-Tres error, white / flicker                        0.76 / 0.12 %    5.63 / 6.31 %    5.11 / 5.92 %
-windows to converge, white / flicker               17 / 4           17 / 9           17 / 5
-windows clipped by the 3-bit counter               13 / 5           12 / 7           13 / 6
-unlocked cycles, white / flicker                   0 / 0            0 / 0            0 / 0
+σΔt, white / flicker / noisy                       0.469 / 0.489 /  0.467 / 0.485 /  0.472 / 0.491 /
+                                                   0.733 ps         0.728 ps         0.735 ps
+converged Tres, white / flicker / noisy            0.697 / 0.735 /  0.644 / 0.669 /  0.762 / 0.791 /
+                                                   1.086 ps         1.030 ps         1.156 ps
+mean Tres code, white / flicker / noisy            3.00 / 3.25 /    3.00 / 3.16 /    3.19 / 3.38 /
+                                                   5.56             5.50             5.78
+Tres error, white / flicker / noisy                1.06 / 0.26 /    8.16 / 7.94 /    7.58 / 7.26 /
+                                                   1.19 %           5.70 %           4.86 %
+windows to converge, white / flicker / noisy       17 / 4 / 17      17 / 4 / 17      17 / 5 / 19
+windows clipped by the 3-bit counter               13 / 7 / 8       14 / 8 / 5       12 / 5 / 9
+unlocked cycles after the first lock               0 / 0 / 0        0 / 0 / 0        0 / 0 / 0
+gear steps back to gear 2, falls to gear 0, noisy  45, 0            59, 0            33, 0
 flag offset of the worst mismatch seed             −4.733 ps        6.953 ps         −3.486 ps
-Tres error that offset implies, white              334.1 %          81.0 %           251.6 %
+Tres error that offset implies, white              335.0 %          80.9 %           253.6 %
+bench CPU time                                     960.0 s          882.8 s          865.5 s
 =================================================  ===============  ===============  ===============
 
-The tracking shift stays at its reset value of 6. The 10,000- and
-20,000-cycle runs at tt took 29.1 and 52.8 CPU seconds, a ratio of 1.814.
-The bench prints the error as a magnitude. The same bench at ff after the
-smaller logic and the cheaper block fit (commit d4973ab) read 5.25 / 7.72 %.
+The noisy case lands at code 0 when its acquisition gear ends, as the white
+case lands near code 3, and climbs back at 2 codes a window. The tracking
+shift stays at its reset value of 6. The 10,000- and 20,000-cycle runs at
+tt took 27.9 and 51.9 CPU seconds, a ratio of 1.860. The bench prints the
+error as a magnitude.
+
+Tracking and lock therefore hold up to −91.5 dBc/Hz at every corner, which
+the rows tres_tracking_noisy and lock_noisy hold in every sign-off run. The
+noisy case at −88 dBc/Hz, the noise target of the plan, runs outside CI
+(``make tracking-noisy``, commit f44fc29, model). The results are given in
+the following table.
+
+=================================================  ===============  ===============  ===============
+figure (model), noisy case at −88 dBc/Hz           tt               ss               ff
+=================================================  ===============  ===============  ===============
+σΔt                                                1.155 ps         1.128 ps         1.150 ps
+converged Tres, mean Tres code                     1.784 ps, 10.22  1.639 ps, 9.44   1.797 ps, 9.97
+Tres error                                         2.92 %           3.15 %           4.11 %
+unlocked cycles after the first lock               0                0                0
+gear steps back to gear 2, falls to gear 0         128, 0           176, 0           120, 0
+=================================================  ===============  ===============  ===============
 
 6.4 DCO tuning
 --------------
@@ -920,7 +955,7 @@ and not yet fixed.
   lose lock and recover within 2 µs.
 * Gear falls at the tracked Tres (tracked_tres_gear_falls). After a gear step
   the offset of the previous gear's limit cycle gives 16 outer codes in a
-  row, and the gears fall back to gear 0 with lock held.
+  row in gear 1 or 2, and the gears fall back to gear 0 with lock held.
 * Model edges (model_fb_edge, model_edge_lag). The model's bridges see an fb
   edge, and its TDC flip-flops the comparators, at analog steps up to 625 ps
   away from the edge.

@@ -625,3 +625,9 @@ below keeps those numbers.
        frequency, and must stay below 1.02 × 6.0 GHz, keep ``locked`` low
        from the write until N = 15 locks, show no false-lock cycle and lock
        within 2 µs of the write.
+   * - 25
+     - A ring at −91.5 dBc/Hz left Tres at code 0 with 140 falls to gear 0.
+     - misses tres_tracking
+     - Windows pause below gear 3; tracking steps back to gear 2 (failure
+       note 3.13).
+     - Rows tres_tracking_noisy and lock_noisy; logic bench case (v).

@@ -1129,6 +1129,71 @@ from the centre at the codes in use (``signoff sim signoff/woltile.toml
 tracking`` at each corner, commit a136acc). The ss error lies on the low
 side, so the spread across corners is about -10 to +7 %.
 
+3.13 Tres stuck at code 0 on a noisier ring
+-------------------------------------------
+
+The tracking bench injected only the budget's noise (−97.31 dBc/Hz at
+1 MHz), whose ring figure of merit lies beyond the ring bound. With the
+DCO's 1/f² noise at −91.5 dBc/Hz, the bound at the ring's power scaled by a
+channel-noise factor near 2 for the kit's devices, the tracking bench at tt
+completed 18 of its 52 windows and stopped (``signoff sim
+signoff/woltile.toml tracking --corner tt`` at commit f36161b, before the
+fix). The acquisition gear counted no flag at codes 22 and 10, and its last
+step of 12 codes landed at code 0 near cycle 26,200. Tres stayed there to
+the end of the run at cycle 100,000, the gears fell back to gear 0 with lock
+held 140 times, and lock was lost for 954 cycles.
+
+At code 0 (0.24 ps) nearly every code is outer, and the tracking gear's
+largest correction, about 0.13 ps of phase a cycle, lies below the ring's
+walk of 0.22 ps a cycle. Runs of 16 outer codes of one sign therefore set
+off the fall-back to gear 0 every few hundred cycles. A resolution window
+restarted and held for a whole window at every gear change, so no window
+completed to raise Tres, and the limit cycle of gear 0 kept the gears
+falling.
+
+A window now counts 2000 cycles of gear 3 and pauses while the gears are
+lower, and only the first window after a start is held. In gear 3 a run of
+12 outer codes of one sign steps the loop back to gear 2, and only a run
+that goes on for 8 more codes there sends it on to gear 0. Gears 1 and 2
+keep the run of 16. The rules were chosen on a per-cycle ring that
+integrates the sigma-delta's edges and walks 0.22 or 0.33 ps a cycle (the
+model of ``make ring-noise``), with each rule in a copy of the logic, and
+on the logic bench. They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Rule
+     - Result
+   * - windows paused, fall-back from gear 3 to gear 0 after 16 codes
+     - Tres climbs from code 0, but at 0.22 ps a cycle the gears still fall
+       to gear 0 up to 6 times in 2000 cycles, and σΔt of those cycles
+       rises from about 0.7 to 1.5 to 3.4 ps
+   * - gear 3 to gear 2 after 16 codes, on to gear 0 after 16 more
+     - no fall from noise, but the logic bench's −11 % ring ramp reads 6
+       false-lock cycles
+   * - 16, then 8 more
+     - 13 false-lock cycles over the logic bench, 11 of them after the
+       ±1 % frequency steps
+   * - 16, then 4 more
+     - falls to gear 0 from noise at 0.33 ps a cycle
+   * - 12, then 8 more
+     - no fall from noise at 0.22 and 0.33 ps a cycle, the logic bench
+       passes
+
+With the fix the noisy case lands at code 0 as before and climbs back in
+three windows, and at tt, ss and ff reads a Tres error of 1.19, 5.70 and
+4.86 % with no unlocked cycle and no fall to gear 0, while tracking steps
+back to gear 2 45, 59 and 33 times in 104,000 cycles (``signoff sim
+signoff/woltile.toml tracking`` at each corner, commit e2b910b). The logic
+bench's cases (v) start tracking at code 0 on its model with a walk of 0.33
+and 0.5 ps a cycle. On the logic before the fix Tres stayed at code 0 to 2
+and the gears fell to gear 0 9 to 15 and 26 to 40 times in 12,000 cycles
+over six seeds. With the fix the walk of 0.33 ps gives no fall, and the walk
+of 0.5 ps (−84.4 dBc/Hz) still falls to gear 0 once in the bench's full run,
+a listed miss.
+
 4. Routed logic
 ===============
 

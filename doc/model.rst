@@ -341,14 +341,17 @@ silent),
 then starts the model at N = 15 from preset codes with no start error. The
 white case starts from Tres code 127. The flicker case starts from the code
 that the white case left, plus 4, as a start after calibration keeps its Tres
-code. The loop reaches the tracking gear in about 170 cycles, and
-the resolution loop then runs for a fixed number of windows. From code 127
-its acquisition gear reaches the tracked code in about 17 windows, so the
-32-window mean of the white case starts after it has converged. The wrapper
-logs every window that ends in the tracking gear, with the 3-bit count, the
-flags before the clip and the Tres code. The bench checks each window's count
-against the flags of the cycle log. The two cases are given in the following
-table.
+code. The noisy case is the white case with the DCO's 1/f² noise at 1 MHz
+raised to −91.5 dBc/Hz, from code 127 (``WOLTILE_NOISY_DBC`` sets another
+level). The loop reaches the tracking gear in about 170 cycles, and the
+resolution loop then runs for a fixed number of windows. From code 127 its
+acquisition gear reaches the tracked code in about 17 windows, so the
+32-window mean starts after it has converged. A window counts 2000 cycles of
+the tracking gear and pauses while the gears are lower. The wrapper logs
+every window, with its first and closing edges, the 3-bit count, the flags
+before the clip and the Tres code. The bench checks that each window holds
+2000 tracking cycles and that its count matches the flags of those cycles
+in the cycle log. The three cases are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -363,12 +366,20 @@ table.
    * - flicker
      - the flicker corner raised fourfold
      - 42
+   * - noisy
+     - the DCO's 1/f² noise at −91.5 dBc/Hz at 1 MHz
+     - 52
 
 Tres of a window is half the lo to hi spacing of the arbiter thresholds at its
 code, linear in code between the searched codes. Converged Tres is the mean
 over the last 32 windows, and sigma(dt) is the standard deviation of the TDC
-input time error (dt with the input noise) over the same windows.
-``tres_error_pct`` is the worse case of |Tres - 1.5 sigma| / (1.5 sigma).
+input time error (dt with the input noise) over every cycle of the same
+windows. ``tres_error_pct`` is the worse of |Tres - 1.5 sigma| / (1.5 sigma)
+in the white and flicker cases, and ``noisy_tres_error_pct`` the same in the
+noisy case. ``*_unlocked_after_lock`` counts the unlocked cycles of a case
+from its first lock to its end, and ``*_gear_steps_back`` and
+``*_gear_falls_to_0`` the cycles in which the gears step down with lock
+held, and those that land in gear 0.
 A window count to convergence is the first window whose Tres lies within
 10 % of the converged Tres. The bench also runs the white case for 10,000
 and 20,000 cycles at tt and prints the ratio of their CPU times

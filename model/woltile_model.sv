@@ -45,13 +45,14 @@
 // the rising edge that takes it (for WAIT, the edge from which the next
 // count runs), and a read adds "r LINE CYCLE ADDRESS DATA".
 //
-// Each resolution window that ends in the tracking gear adds
-//   w CYCLE COUNTED FLAGS HOLD ACCUMULATOR
-// CYCLE being the rising edge that closes it, COUNTED the 3-bit count that
-// the loop takes, FLAGS the flags of the window without the clip, HOLD high
-// for the window held after a gear change, and ACCUMULATOR the Tres code
-// with its fraction bit before the update. The window holds the decisions
-// of edges CYCLE - 2000 to CYCLE - 1.
+// Each resolution window adds
+//   w CYCLE FIRST COUNTED FLAGS HOLD ACCUMULATOR
+// CYCLE being the rising edge that closes it, FIRST its first edge, COUNTED
+// the 3-bit count that the loop takes, FLAGS the flags of the window without
+// the clip, HOLD high for the window held after a start, and ACCUMULATOR the
+// Tres code with its fraction bit before the update. The window spans the
+// decisions of edges FIRST to CYCLE - 1 and counts the 2000 of them taken in
+// the tracking gear.
 //
 // With +replay+PATH, a file of lines "LO MID HI FLAG", the logic takes the
 // TDC decisions of the first comparisons after the ring fires from the file,

@@ -1396,21 +1396,23 @@ module woltile_ctrl_tb;
   // (v) noisy ring from a saturated TDC
   // ----------------------------------------------------------------------------
 
-  // The ring walks 0.5 ps a cycle and Tres starts at code 0, far below the
-  // time error, so nearly every code is outer and runs of one sign last a
-  // dozen cycles. Tracking may step back to gear 2, but the resolution loop
-  // must raise Tres while the gears step, and lock must hold.
-  localparam real NOISY_JITTER = 0.5;
-  localparam int  NOISY_CYCLES = 12000;
-  localparam int  NOISY_RISE   = 4;
+  // The ring walks 0.33 ps a cycle, as at -88 dBc/Hz, or 0.5 ps, and Tres
+  // starts at code 0, far below the time error, so nearly every code is
+  // outer and runs of one sign last a dozen cycles. Tracking may step back
+  // to gear 2, but the resolution loop must raise Tres while the gears step,
+  // and lock must hold.
+  localparam int NOISY_CYCLES = 12000;
+  localparam int NOISY_RISE   = 4;
 
-  task automatic case_noisy_saturated();
+  task automatic case_noisy_saturated(input real walk);
+    string label;
     int         fire_cycle, track_cycle, end_cycle, unlocked, steps, falls;
     logic [1:0] last_gear;
 
+    label = $sformatf("(v) ring walking %.2f ps a cycle", walk);
     apply_reset();
     set_model(START_ERROR, 0.0, 1'b0);
-    harness.model.jitter_rms = NOISY_JITTER;
+    harness.model.jitter_rms = walk;
     harness.model.seed       = 32'd7517;
     start_loop(WORD_CENTRE, 0);
     wait_fire(fire_cycle);
@@ -1430,11 +1432,11 @@ module woltile_ctrl_tb;
       end
       last_gear = gear;
     end
-    $display("      (v) noisy ring from code 0: Tres code %0d after %0d cycles, %0d gear steps back, %0d to gear 0",
-             tres, NOISY_CYCLES, steps, falls);
-    check("(v) noisy ring raises Tres from code 0", track_cycle >= 0 && tres >= NOISY_RISE,
+    $display("      %s from code 0: Tres code %0d after %0d cycles, %0d gear steps back, %0d to gear 0",
+             label, tres, NOISY_CYCLES, steps, falls);
+    check({label, " raises Tres from code 0"}, track_cycle >= 0 && tres >= NOISY_RISE,
           $sformatf("Tres code %0d after %0d cycles of tracking", tres, NOISY_CYCLES));
-    check("(v) noisy ring holds lock with no fall to gear 0", track_cycle >= 0 && unlocked == 0 && falls == 0,
+    check({label, " holds lock with no fall to gear 0"}, track_cycle >= 0 && unlocked == 0 && falls == 0,
           $sformatf("%0d unlocked cycles, %0d falls to gear 0", unlocked, falls));
     harness.model.jitter_rms = JITTER_RMS;
   endtask
@@ -1536,7 +1538,10 @@ module woltile_ctrl_tb;
     if (selected(group("g"))) case_midpoint();
     if (selected(group("h") | group("m"))) case_calibration_fails();
     if (selected(group("u"))) case_acquisition();
-    if (selected(group("v"))) case_noisy_saturated();
+    if (selected(group("v"))) begin
+      case_noisy_saturated(0.33);
+      case_noisy_saturated(0.5);
+    end
     $display("false_lock_cycles %0d", false_lock_cycles);
     $display("ratio_lock_cycles %0d", ratio_lock_cycles);
     check("(n) locked never high for a ratio other than the one in RATIO", ratio_lock_cycles == 0,

@@ -84,7 +84,10 @@ every stale case of the logic bench relocks within 410 ns (section 3.3). The
 project's own rows false_lock and ratio_lock (model bench, cycles locked on a
 ring more than 0.25 % off and cycles locked for a ratio other than RATIO)
 read 0 at tt in `signoff sim` on commit 689e6a2, and their other corners are
-first judged in CI.
+first judged in CI. The project's own rows tres_tracking_noisy and
+lock_noisy (tracking bench, the noisy case of section 2.7 at −91.5 dBc/Hz)
+read 1.19, 5.70 and 4.86 % and 0 unlocked cycles at tt, ss and ff in
+`signoff sim` on commit e2b910b.
 
 ### 2.2 Transistor loop
 
@@ -282,8 +285,9 @@ tracking shift and integrates from 10 kHz to 200 MHz with Tres held at
 1.5·σΔt. The method and its checks are described in `doc/jitter.rst`, and
 `doc/phase_noise.png` plots the phase noise by source (made by
 `doc/plots/plot_phase_noise.py` from the run of commit b191c48). The figures of
-`signoff sim signoff/woltile.toml jitter --corner tt` at commit b191c48 are
-given in the following table.
+`signoff sim signoff/woltile.toml jitter --corner tt` at commit f44fc29, equal
+to those of the run of commit b191c48 from which the model's noise sizes come,
+are given in the following table.
 
 | figure | tt |
 |---|---|
@@ -298,7 +302,7 @@ given in the following table.
 | arbiters, delay cells and divider (kT/C estimate) | 0.035, 0.031 ps |
 | total, rms (rows jitter and jitter_stretch) | 0.362 ps |
 | σΔt and loop bandwidth | 0.470 ps, 10.9 MHz |
-| bench CPU time (busy machine) | 141.6 s |
+| bench CPU time (busy machine) | 140.9 s |
 
 A ring's figure of merit cannot beat the 7.33·kT/P bound, so an estimate below
 it has lost noise, and the project's row `ring_fom_bound` holds the margin to
@@ -312,9 +316,13 @@ injected into the nodes it reaches (`make jitter-group-check`) within
 kit's devices are noisier than long-channel theory at full gate drive (γ of
 1.5 to 2.1, design review of the woltile plan, section 4, finding 18), so the
 bound for this kit lies higher and the lost noise, which that review puts at
-2 to 3 dB, is not traced. The ring is about
-9 dB quieter than the −88 dBc/Hz it was sized for, so σΔt is near 0.47 ps
-rather than the 2.5 ps of the plan, and Tres settles near codes 2 to 4.
+2 to 3 dB, is not traced. The estimate puts the ring 9.3 dB below the
+−88 dBc/Hz noise target of the plan and 5.8 dB below −91.5 dBc/Hz, the ring
+bound at its power scaled by a channel-noise factor near 2 for the kit's
+devices, so σΔt is near 0.47 ps rather than the 2.5 ps of the plan, and Tres
+settles near codes 2 to 4. The jitter figures hold for this estimate alone.
+Tracking and lock hold with the DCO noise raised to −91.5 dBc/Hz at every
+corner (section 2.7).
 
 ### 2.7 Resolution tracking
 
@@ -331,36 +339,53 @@ spectrum for 52 windows of 2000 reference cycles from code 127, where the
 acquisition gear of the resolution loop brings the code down in about 17
 windows. The flicker case raises the flicker corner fourfold and starts from
 the Tres code that the white case left, plus 4, as a start after calibration
-keeps its Tres code, and runs 42 windows. Converged Tres is the mean of the
-last 32 windows. The figures of `signoff sim signoff/woltile.toml tracking`
-at each corner, commit 8e9d1c7 (model), are given in the following table,
-white / flicker.
+keeps its Tres code, and runs 42 windows. The noisy case is the white case
+with the DCO's 1/f² noise raised to −91.5 dBc/Hz at 1 MHz, from code 127. A
+resolution window counts 2000 cycles of the tracking gear and pauses while
+the gears are lower. Converged Tres is the mean of the last 32 windows. The
+figures of `signoff sim signoff/woltile.toml tracking` at each corner,
+commit e2b910b (model, on a machine loaded to 5 to 8 jobs), are given in the
+following table, white / flicker / noisy.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| σΔt | 0.471 / 0.489 ps | 0.469 / 0.487 ps | 0.471 / 0.492 ps |
-| converged Tres | 0.701 / 0.735 ps | 0.664 / 0.684 ps | 0.743 / 0.781 ps |
-| mean Tres code | 3.03 / 3.25 | 3.12 / 3.25 | 3.06 / 3.31 |
-| Tres error (row tres_tracking) | 0.76 / 0.12 % | 5.63 / 6.31 % | 5.11 / 5.92 % |
-| start code, windows to converge | 127, 17 / 6, 4 | 127, 17 / 8, 9 | 127, 17 / 7, 5 |
-| windows clipped by the 3-bit counter | 13 / 5 | 12 / 7 | 13 / 6 |
-| unlocked cycles in the last 32 windows | 0 / 0 | 0 / 0 | 0 / 0 |
-| CPU a noisy reference cycle | 2.65 / 2.89 ms | 2.81 / 2.72 ms | 2.39 / 2.82 ms |
+| σΔt | 0.469 / 0.489 / 0.733 ps | 0.467 / 0.485 / 0.728 ps | 0.472 / 0.491 / 0.735 ps |
+| converged Tres | 0.697 / 0.735 / 1.086 ps | 0.644 / 0.669 / 1.030 ps | 0.762 / 0.791 / 1.156 ps |
+| mean Tres code | 3.00 / 3.25 / 5.56 | 3.00 / 3.16 / 5.50 | 3.19 / 3.38 / 5.78 |
+| Tres error (rows tres_tracking and tres_tracking_noisy) | 1.06 / 0.26 / 1.19 % | 8.16 / 7.94 / 5.70 % | 7.58 / 7.26 / 4.86 % |
+| start code, windows to converge | 127, 17 / 6, 4 / 127, 17 | 127, 17 / 6, 4 / 127, 17 | 127, 17 / 7, 5 / 127, 19 |
+| windows clipped by the 3-bit counter | 13 / 7 / 8 | 14 / 8 / 5 | 12 / 5 / 9 |
+| unlocked cycles after the first lock (row lock_noisy for noisy) | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| gear steps back to gear 2, and falls to gear 0, noisy | 45, 0 | 59, 0 | 33, 0 |
+| CPU a noisy reference cycle | 2.24 / 2.55 / 2.40 ms | 2.26 / 2.51 / 2.45 ms | 2.19 / 2.57 / 2.40 ms |
 | flag offset of the worst mismatch seed | -4.733 ps | 6.953 ps | -3.486 ps |
-| Tres error that offset implies, white | 334.1 % | 81.0 % | 251.6 % |
-| bench CPU time (busy machine) | 844.4 s | 730.5 s | 662.3 s |
+| Tres error that offset implies, white | 335.0 % | 80.9 % | 253.6 % |
+| bench CPU time (busy machine) | 960.0 s | 882.8 s | 865.5 s |
 
-The same bench at ff after the smaller logic and the cheaper block fit were
-merged (commit d4973ab) gave 5.25 / 7.72 % in 771.8 CPU s. The 10,000- and
-20,000-cycle runs at tt took 29.1 and 52.8 CPU seconds, a ratio of 1.814,
-2.37 ms for each added cycle, and the tracking shift stays at its reset
+The noisy case's acquisition lands at code 0, as the white case's lands near
+code 3, and the loop climbs back at 2 codes a window. The 10,000- and
+20,000-cycle runs at tt took 27.9 and 51.9 CPU seconds, a ratio of 1.860,
+2.40 ms for each added cycle, and the tracking shift stays at its reset
 value of 6. The flag offsets of the mismatch seeds are not trimmed, so the
-last row gives the error that a die with the worst seed would reach.
+last row but one gives the error that a die with the worst seed would reach.
 Outside CI the former bench at tt gave a white-case error of 81 % at shift 4,
 48 % at shift 5 and 12.7 % at shift 8 (108 windows, so the mean began before
 convergence at shifts 4 to 6); shift 8 as the reset value let a DVFS step to
 N = 8 drift into a loss of lock in the model bench (`doc/failures.rst`, note
 2.4).
+
+Tracking and lock hold up to −91.5 dBc/Hz at every corner. `make
+tracking-noisy` runs the noisy case at −88 dBc/Hz, the noise target of the
+plan, outside CI. Its figures at commit f44fc29 (model) are given in the
+following table.
+
+| figure, noisy case at −88 dBc/Hz | tt | ss | ff |
+|---|---|---|---|
+| σΔt | 1.155 ps | 1.128 ps | 1.150 ps |
+| converged Tres, mean Tres code | 1.784 ps, 10.22 | 1.639 ps, 9.44 | 1.797 ps, 9.97 |
+| Tres error | 2.92 % | 3.15 % | 4.11 % |
+| unlocked cycles after the first lock | 0 | 0 | 0 |
+| gear steps back to gear 2, falls to gear 0 | 128, 0 | 176, 0 | 120, 0 |
 
 ### 2.8 Wire loads, crossings and drift at fixed codes
 
@@ -624,10 +649,18 @@ sum over 256 cycles exceeds LOSS_THRESHOLD, a rule ignored while
 CONTROL.loss_enable is clear. The loop returns to gear 0 with the ring
 running.
 
-**Ride-through.** A run of 16 outer codes (±3) of one sign in gears 1 to 3
+**Ride-through.** A run of 16 outer codes (±3) of one sign in gear 1 or 2
 sends the loop back to gear 0 with lock held, and it stays there until the
 code changes sign, so a 1 % frequency step in tracking is pulled in before
-the phase slips.
+the phase slips. In gear 3 a run of 12 such codes steps the loop back to
+gear 2, and only a run that goes on for 8 more codes there sends it to
+gear 0, because the phase noise of a ring near the ring bound makes runs of
+a dozen outer codes in tracking that gear 2 ends within a few cycles.
+
+**Resolution loop.** The flags are counted over windows of 2000 cycles of
+the tracking gear. A window pauses while the gears are lower and carries on
+when tracking returns, and the first window after a start is held, so gears
+that step back often cannot freeze a Tres code that saturates the TDC.
 
 **Frequency aid.** While lock is not held, each slip moves the integrator by
 896 / Δ fine loads toward the target, Δ being the cycles since the last slip
@@ -710,8 +743,18 @@ following table.
 | steps from code 127 | held for the first window, then 3, 6 and 12 codes (127, 124, 118, 106) |
 | end of acquisition | window 13, the first with more than 3 flags |
 | settled code | within 2 codes in window 14 (limit 16), lowest code 10 against a mean of 16.0 |
-| gear change during acquisition | the next window holds, and acquisition carries on at a scale of 4 |
+| gear fall during acquisition | the open window pauses and closes 2288 cycles after the one before, at a scale of 4 (commit f44fc29) |
 | restart from code 100, and from code 127 | the normal loop alone, and acquisition again from a scale of 2 |
+
+Cases (v) start tracking at Tres code 0 on the bench's model with a walk of
+0.33 ps a cycle (−88 dBc/Hz at 1 MHz) and of 0.5 ps (−84.4 dBc/Hz), where
+nearly every code is outer. In the bench's full run Tres reached code 8 and
+6 after 12,000 cycles with no unlocked cycle, and the gears stepped back to
+gear 2 7 and 30 times and fell to gear 0 never and once.
+The fall at 0.5 ps is a listed miss (`signoff/pending`, `logic_walk_0p5`).
+On the logic before the pause of the windows and the step back to gear 2,
+Tres stayed at code 0 to 2 and the gears fell to gear 0 9 to 15 and 26 to
+40 times, over six seeds of the walk in runs of group (v) alone.
 
 The gear sweep (`make gear-sweep`) starts the loop at every N from 8 to 15
 with the fine step at 0.09 and 0.14 % a load, Tres at code 127 of 14 and
@@ -740,7 +783,10 @@ variable WOLTILE_LOOP_N and runs N = 15 when it is not set. `make model`
 and `make tracking` run the phase-domain model bench and the tracking bench at
 one corner. `make test` passes the tests: the Tcl measurement library's
 known-answer tests, the self-checking logic bench in Icarus against its
-listed misses, and the noise budget's pytest cases. `make budget` runs the
+listed misses, and the noise budget's pytest cases. `make tracking-noisy`
+runs the tracking bench with its noisy case at `NOISY_DBC` (−88 dBc/Hz by
+default) and `make ring-noise` the logic on a per-cycle ring with a seeded
+walk of `WALK` ps a reference cycle, both outside CI. `make budget` runs the
 jitter bench at tt, after which `make noise-sizes` regenerates
 `model/noise_sizes.tcl` and `make phase-noise-plot` the phase-noise plot.
 `make -j3 wire-study` and `make -j3 crossings` run the wire-load study and
