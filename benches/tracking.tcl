@@ -364,31 +364,10 @@ foreach name {white flicker noisy} {
 
     # Lock and gears over the whole case from its first lock. A gear that
     # falls while lock holds is the loop's answer to a run of outer codes.
-    set all_locked [dict get $records locked]
-    set all_gears  [dict get $records gear]
-    set from [lsearch -exact $all_locked 1]
-    if {$from < 0} {
-        set unlocked_after [llength $all_locked]
-        set steps_back 0
-        set falls 0
-    } else {
-        set unlocked_after [measure::count_low [lrange $all_locked $from end]]
-        set steps_back 0
-        set falls 0
-        set previous [lindex $all_gears $from]
-        foreach gear [lrange $all_gears $from+1 end] locked [lrange $all_locked $from+1 end] {
-            if {$locked && $gear < $previous} {
-                incr steps_back
-                if {$gear == 0} {
-                    incr falls
-                }
-            }
-            set previous $gear
-        }
-    }
-    puts [format "${name}_unlocked_after_lock = %d" $unlocked_after]
-    puts [format "${name}_gear_steps_back = %d" $steps_back]
-    puts [format "${name}_gear_falls_to_0 = %d" $falls]
+    set after [measure::lock_after_first [dict get $records locked] [dict get $records gear]]
+    puts [format "${name}_unlocked_after_lock = %d" [dict get $after unlocked]]
+    puts [format "${name}_gear_steps_back = %d" [dict get $after steps_back]]
+    puts [format "${name}_gear_falls_to_0 = %d" [dict get $after falls]]
     puts [format "${name}_dco_wander_ps = %.2f" [expr {[model::deviation $wander] * 1e12}]]
     puts [format "${name}_dco_step_rms_ps = %.4f" [expr {[model::deviation [lrange [dict get $records noise_step] $offset end]] * 1e12}]]
     puts [format "${name}_input_rms_ps = %.4f" [expr {[model::deviation [lrange [dict get $records noise_input] $offset end]] * 1e12}]]

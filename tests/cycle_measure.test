@@ -81,6 +81,28 @@ test count-low-garbled {a missing level fails} -body {
     measure::count_low {}
 } -returnCodes error -match glob -result {*at least 1 needed}
 
+# Locked from the third cycle; steps 3 to 2 and 2 to 0 with lock held, a
+# step 3 to 0 without it, and a step down before the first lock
+test lock-after-first {unlocked cycles, steps back and falls after the first lock} -body {
+    measure::lock_after_first {0 0 1 1 1 1 0 0 1 1} {3 2 3 3 2 0 0 1 3 3}
+} -result {unlocked 2 steps_back 2 falls 1}
+
+test lock-after-first-never {a run that never locks counts every cycle} -body {
+    measure::lock_after_first {0 0 0} {0 1 0}
+} -result {unlocked 3 steps_back 0 falls 0}
+
+test lock-after-first-lengths {gears and levels of unequal length fail} -body {
+    measure::lock_after_first {0 1 1} {0 1}
+} -returnCodes error -match glob -result {2 gears but 3 levels}
+
+test lock-after-first-gear {a gear outside 0 to 3 fails} -body {
+    measure::lock_after_first {0 1 1} {0 1 4}
+} -returnCodes error -match glob -result {gear 4 is not 0 to 3}
+
+test lock-after-first-level {a level that is not 0 or 1 fails} -body {
+    measure::lock_after_first {0 2 1} {0 1 1}
+} -returnCodes error -match glob -result {level 2 is neither 0 nor 1}
+
 # ------------------------------------------------------------------------------
 # Frequency over 16 cycles
 # ------------------------------------------------------------------------------

@@ -76,6 +76,40 @@ proc measure::count_low {levels} {
     return $count
 }
 
+# Lock and gears from the first locked cycle on: the unlocked cycles, the
+# cycles whose gear is lower than the cycle before with lock held, and those
+# of them that land in gear 0. A run that never locks counts every cycle
+# unlocked.
+proc measure::lock_after_first {locked gears} {
+    set low [measure::count_low $locked]
+    if {[llength $gears] != [llength $locked]} {
+        error "[llength $gears] gears but [llength $locked] levels"
+    }
+    foreach gear $gears {
+        if {$gear ni {0 1 2 3}} {
+            error "gear $gear is not 0 to 3"
+        }
+    }
+    set from [lsearch -exact $locked 1]
+    if {$from < 0} {
+        return [dict create unlocked $low steps_back 0 falls 0]
+    }
+    set steps_back 0
+    set falls 0
+    set previous [lindex $gears $from]
+    foreach gear [lrange $gears $from+1 end] level [lrange $locked $from+1 end] {
+        if {$level && $gear < $previous} {
+            incr steps_back
+            if {$gear == 0} {
+                incr falls
+            }
+        }
+        set previous $gear
+    }
+    return [dict create unlocked [measure::count_low [lrange $locked $from end]] \
+        steps_back $steps_back falls $falls]
+}
+
 # ------------------------------------------------------------------------------
 # Frequency from the time error
 # ------------------------------------------------------------------------------
