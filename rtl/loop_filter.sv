@@ -25,7 +25,7 @@ module loop_filter (
   localparam int          GEAR2_CYCLES = 96;
   localparam int          RIDE_CYCLES  = 16;
   localparam int          RIDE_TRACK   = 12;
-  localparam int          RIDE_ON      = 8;
+  localparam int          RIDE_ON      = 9;
   localparam logic [19:0] WORD_MAX     = '1;
 
   // ----------------------------------------------------------------------------
