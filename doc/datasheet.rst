@@ -225,7 +225,7 @@ most 8 cycles. A run of 16 outer codes (±3) of one sign in gear 1 or 2
 returns the loop to gear 0 with lock held, because the later gears cannot
 follow a frequency step of 1 % before the phase slips. In gear 3 a run of 12
 such codes steps the loop back to gear 2 for its 96 cycles, and only a run
-that goes on for 8 more codes there returns it to gear 0. The phase noise of
+that goes on for 9 more codes there returns it to gear 0. The phase noise of
 a ring near the ring bound makes runs of a dozen outer codes in gear 3,
 which gear 2 ends within a few cycles, while a frequency step beyond the
 reach of gear 2 runs on. The loop stays in gear 0 until the code changes

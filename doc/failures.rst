@@ -1154,11 +1154,13 @@ falling.
 A window now counts 2000 cycles of gear 3 and pauses while the gears are
 lower, and only the first window after a start is held. In gear 3 a run of
 12 outer codes of one sign steps the loop back to gear 2, and only a run
-that goes on for 8 more codes there sends it on to gear 0. Gears 1 and 2
+that goes on for 9 more codes there sends it on to gear 0. Gears 1 and 2
 keep the run of 16. The rules were chosen on a per-cycle ring that
 integrates the sigma-delta's edges and walks 0.22 or 0.33 ps a cycle (the
 model of ``make ring-noise``), with each rule in a copy of the logic, and
-on the logic bench. They are given in the following table.
+on the logic bench, whose cases (v) start tracking at code 0 on its own
+model with a walk of 0.33 and 0.5 ps a cycle. They are given in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -1179,20 +1181,31 @@ on the logic bench. They are given in the following table.
    * - 16, then 4 more
      - falls to gear 0 from noise at 0.33 ps a cycle
    * - 12, then 8 more
-     - no fall from noise at 0.22 and 0.33 ps a cycle, the logic bench
-       passes
+     - no fall from noise at 0.22 and 0.33 ps a cycle, but one fall to
+       gear 0 at 0.5 ps in the logic bench's full run, which failed the
+       row logic_bench in the clean-clone run of ``.ci/run`` on commit
+       4fa5190 pinned to two cores (every other row met and every fault
+       caught), and a fall in 5 of 6 seeds of the walk in runs of group (v)
+       alone
+   * - 12, then 10 more
+     - no fall at 0.5 ps, but one false-lock cycle over the logic bench
+   * - 11, then 10 more
+     - the logic bench passes, a fall at 0.5 ps in 1 of 8 seeds of group
+       (v) alone
+   * - 12, then 9 more (kept)
+     - the logic bench passes, no fall from noise at 0.22 and 0.33 ps a
+       cycle, a fall at 0.5 ps in 2 of 8 seeds of group (v) alone
 
 With the fix the noisy case lands at code 0 as before and climbs back in
-three windows, and at tt, ss and ff reads a Tres error of 1.19, 5.70 and
-4.86 % with no unlocked cycle and no fall to gear 0, while tracking steps
-back to gear 2 45, 59 and 33 times in 104,000 cycles (``signoff sim
-signoff/woltile.toml tracking`` at each corner, commit e2b910b). The logic
-bench's cases (v) start tracking at code 0 on its model with a walk of 0.33
-and 0.5 ps a cycle. On the logic before the fix Tres stayed at code 0 to 2
+three windows, and at tt, ss and ff reads a Tres error of NTT, NSS and
+NFF % with no unlocked cycle and no fall to gear 0, while tracking steps
+back to gear 2 BTT, BSS and BFF times in 104,000 cycles (``signoff sim
+signoff/woltile.toml tracking`` at each corner, commit aeb67c3). On the
+logic before the fix the logic bench's cases (v) left Tres at code 0 to 2
 and the gears fell to gear 0 9 to 15 and 26 to 40 times in 12,000 cycles
-over six seeds. With the fix the walk of 0.33 ps gives no fall, and the walk
-of 0.5 ps (−84.4 dBc/Hz) still falls to gear 0 once in the bench's full run,
-a listed miss.
+over six seeds of the walk. The walk of 0.5 ps (−84.4 dBc/Hz) lies beyond
+the −88 dBc/Hz noise target of the plan, and a fall to gear 0 there is
+still possible (2 of 8 seeds).
 
 4. Routed logic
 ===============

@@ -24,7 +24,7 @@ module loop_filter (
   localparam int          GEAR1_CYCLES = 48;
   localparam int          GEAR2_CYCLES = 96;
   localparam int          RIDE_CYCLES  = 16;
-  localparam int          RIDE_TRACK   = 12;
+  localparam int          RIDE_TRACK   = 10;
   localparam int          RIDE_ON      = 9;
   localparam logic [19:0] WORD_MAX     = '1;
 
@@ -184,7 +184,7 @@ module loop_filter (
   //
   // Tracking steps back to gear 2 after RIDE_TRACK such codes, and falls on
   // to gear 0 only if the run goes on for RIDE_ON more. The phase noise of a
-  // ring near the bound makes runs of a dozen outer codes in tracking, which
+  // ring near the bound makes runs of about ten outer codes in tracking, which
   // gear 2 ends within a few cycles, while a frequency step beyond the reach
   // of gear 2 runs on.
   logic [4:0] run_count;

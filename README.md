@@ -653,7 +653,7 @@ running.
 sends the loop back to gear 0 with lock held, and it stays there until the
 code changes sign, so a 1 % frequency step in tracking is pulled in before
 the phase slips. In gear 3 a run of 12 such codes steps the loop back to
-gear 2, and only a run that goes on for 8 more codes there sends it to
+gear 2, and only a run that goes on for 9 more codes there sends it to
 gear 0, because the phase noise of a ring near the ring bound makes runs of
 a dozen outer codes in tracking that gear 2 ends within a few cycles.
 
