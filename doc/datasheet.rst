@@ -223,10 +223,10 @@ gear  proportional β                  integral α                       length
 The approach lasts from a start until the code first changes sign, for at
 most 8 cycles. A run of 16 outer codes (±3) of one sign in gear 1 or 2
 returns the loop to gear 0 with lock held, because the later gears cannot
-follow a frequency step of 1 % before the phase slips. In gear 3 a run of 12
+follow a frequency step of 1 % before the phase slips. In gear 3 a run of 10
 such codes steps the loop back to gear 2 for its 96 cycles, and only a run
 that goes on for 9 more codes there returns it to gear 0. The phase noise of
-a ring near the ring bound makes runs of a dozen outer codes in gear 3,
+a ring near the ring bound makes runs of about ten outer codes in gear 3,
 which gear 2 ends within a few cycles, while a frequency step beyond the
 reach of gear 2 runs on. The loop stays in gear 0 until the code changes
 sign, then climbs the gears again. The step out of gear 0, and every return
@@ -554,49 +554,50 @@ from the white case's last Tres code raised by 4, and 52 windows from code
 127 with the DCO's 1/f² noise raised to −91.5 dBc/Hz at 1 MHz (noisy), the
 ring bound at the ring's power scaled by a channel-noise factor near 2.
 Converged Tres is the mean of the last 32 windows. The figures of ``signoff
-sim signoff/woltile.toml tracking`` at each corner, commit e2b910b (model,
-on a machine loaded to 5 to 8 jobs), are given in the following table.
+sim signoff/woltile.toml tracking`` at each corner, commit 3561f5d (model,
+six cores shared by nine jobs), are given in the following table.
 
 =================================================  ===============  ===============  ===============
 figure (model)                                     tt               ss               ff
 =================================================  ===============  ===============  ===============
-σΔt, white / flicker / noisy                       0.469 / 0.489 /  0.467 / 0.485 /  0.472 / 0.491 /
-                                                   0.733 ps         0.728 ps         0.735 ps
-converged Tres, white / flicker / noisy            0.697 / 0.735 /  0.644 / 0.669 /  0.762 / 0.791 /
-                                                   1.086 ps         1.030 ps         1.156 ps
-mean Tres code, white / flicker / noisy            3.00 / 3.25 /    3.00 / 3.16 /    3.19 / 3.38 /
-                                                   5.56             5.50             5.78
-Tres error, white / flicker / noisy                1.06 / 0.26 /    8.16 / 7.94 /    7.58 / 7.26 /
-                                                   1.19 %           5.70 %           4.86 %
-windows to converge, white / flicker / noisy       17 / 4 / 17      17 / 4 / 17      17 / 5 / 19
-windows clipped by the 3-bit counter               13 / 7 / 8       14 / 8 / 5       12 / 5 / 9
+σΔt, white / flicker / noisy                       0.470 / 0.491 /  0.468 / 0.486 /  0.472 / 0.491 /
+                                                   0.733 ps         0.726 ps         0.731 ps
+converged Tres, white / flicker / noisy            0.697 / 0.744 /  0.649 / 0.674 /  0.762 / 0.791 /
+                                                   1.086 ps         1.006 ps         1.128 ps
+mean Tres code, white / flicker / noisy            3.00 / 3.31 /    3.03 / 3.19 /    3.19 / 3.38 /
+                                                   5.56             5.34             5.59
+Tres error, white / flicker / noisy                1.15 / 0.99 /    7.55 / 7.62 /    7.58 / 7.26 /
+                                                   1.19 %           7.66 %           2.92 %
+windows to converge, white / flicker / noisy       17 / 4 / 17      17 / 4 / 17      17 / 5 / 17
+windows clipped by the 3-bit counter               11 / 5 / 9       13 / 7 / 7       12 / 5 / 8
 unlocked cycles after the first lock               0 / 0 / 0        0 / 0 / 0        0 / 0 / 0
-gear steps back to gear 2, falls to gear 0, noisy  45, 0            59, 0            33, 0
+gear steps back to gear 2                          1 / 3 / 74       2 / 2 / 95       0 / 0 / 63
+falls to gear 0 with lock held                     0 / 0 / 0        0 / 0 / 0        0 / 0 / 0
 flag offset of the worst mismatch seed             −4.733 ps        6.953 ps         −3.486 ps
-Tres error that offset implies, white              335.0 %          80.9 %           253.6 %
-bench CPU time                                     960.0 s          882.8 s          865.5 s
+Tres error that offset implies, white              334.6 %          80.9 %           253.6 %
+bench CPU time                                     770.7 s          705.2 s          693.5 s
 =================================================  ===============  ===============  ===============
 
 The noisy case lands at code 0 when its acquisition gear ends, as the white
 case lands near code 3, and climbs back at 2 codes a window. The tracking
 shift stays at its reset value of 6. The 10,000- and 20,000-cycle runs at
-tt took 27.9 and 51.9 CPU seconds, a ratio of 1.860. The bench prints the
+tt took 24.9 and 47.1 CPU seconds, a ratio of 1.888. The bench prints the
 error as a magnitude.
 
 Tracking and lock therefore hold up to −91.5 dBc/Hz at every corner, which
 the rows tres_tracking_noisy and lock_noisy hold in every sign-off run. The
 noisy case at −88 dBc/Hz, the noise target of the plan, runs outside CI
-(``make tracking-noisy``, commit f44fc29, model). The results are given in
+(``make tracking-noisy``, commit 3561f5d, model). The results are given in
 the following table.
 
 =================================================  ===============  ===============  ===============
 figure (model), noisy case at −88 dBc/Hz           tt               ss               ff
 =================================================  ===============  ===============  ===============
-σΔt                                                1.155 ps         1.128 ps         1.150 ps
-converged Tres, mean Tres code                     1.784 ps, 10.22  1.639 ps, 9.44   1.797 ps, 9.97
-Tres error                                         2.92 %           3.15 %           4.11 %
+σΔt                                                1.135 ps         1.128 ps         1.094 ps
+converged Tres, mean Tres code                     1.905 ps, 11.03  1.884 ps, 10.97  1.715 ps, 9.44
+Tres error                                         11.91 %          11.36 %          4.48 %
 unlocked cycles after the first lock               0                0                0
-gear steps back to gear 2, falls to gear 0         128, 0           176, 0           120, 0
+gear steps back to gear 2, falls to gear 0         213, 0           215, 0           163, 0
 =================================================  ===============  ===============  ===============
 
 6.4 DCO tuning

@@ -1153,7 +1153,7 @@ falling.
 
 A window now counts 2000 cycles of gear 3 and pauses while the gears are
 lower, and only the first window after a start is held. In gear 3 a run of
-12 outer codes of one sign steps the loop back to gear 2, and only a run
+10 outer codes of one sign steps the loop back to gear 2, and only a run
 that goes on for 9 more codes there sends it on to gear 0. Gears 1 and 2
 keep the run of 16. The rules were chosen on a per-cycle ring that
 integrates the sigma-delta's edges and walks 0.22 or 0.33 ps a cycle (the
@@ -1192,20 +1192,32 @@ following table.
    * - 11, then 10 more
      - the logic bench passes, a fall at 0.5 ps in 1 of 8 seeds of group
        (v) alone
-   * - 12, then 9 more (kept)
-     - the logic bench passes, no fall from noise at 0.22 and 0.33 ps a
-       cycle, a fall at 0.5 ps in 2 of 8 seeds of group (v) alone
+   * - 12, then 9 more
+     - the logic bench passes, a fall at 0.5 ps in 2 of 8 seeds of group
+       (v) alone, but 2 false-lock cycles in the model bench's −11 % ring
+       ramp at ss (``signoff sim``, commit aeb67c3), because a true
+       frequency step now waits 21 cycles before gear 0
+   * - 8, then 9 more
+     - the logic bench and the model bench at ss pass, a fall at 0.5 ps in
+       1 of 8 seeds, but 134 steps back to gear 2 in the last 64,000
+       cycles at 0.22 ps
+   * - 10, then 9 more (kept)
+     - the logic bench and the model bench at ss pass, no fall from noise
+       at 0.22 and 0.33 ps a cycle (63 and 128 steps back to gear 2 in the
+       last 64,000 cycles), a fall at 0.5 ps in 1 of 8 seeds of group (v)
+       alone; a true frequency step waits 19 cycles before gear 0, against
+       16 before the fix
 
 With the fix the noisy case lands at code 0 as before and climbs back in
-three windows, and at tt, ss and ff reads a Tres error of NTT, NSS and
-NFF % with no unlocked cycle and no fall to gear 0, while tracking steps
-back to gear 2 BTT, BSS and BFF times in 104,000 cycles (``signoff sim
-signoff/woltile.toml tracking`` at each corner, commit aeb67c3). On the
+three windows, and at tt, ss and ff reads a Tres error of 1.19, 7.66 and
+2.92 % with no unlocked cycle and no fall to gear 0, while tracking steps
+back to gear 2 74, 95 and 63 times in 104,000 cycles (``signoff sim
+signoff/woltile.toml tracking`` at each corner, commit 3561f5d). On the
 logic before the fix the logic bench's cases (v) left Tres at code 0 to 2
 and the gears fell to gear 0 9 to 15 and 26 to 40 times in 12,000 cycles
 over six seeds of the walk. The walk of 0.5 ps (−84.4 dBc/Hz) lies beyond
 the −88 dBc/Hz noise target of the plan, and a fall to gear 0 there is
-still possible (2 of 8 seeds).
+still possible (1 of 8 seeds).
 
 4. Routed logic
 ===============

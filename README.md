@@ -86,8 +86,8 @@ ring more than 0.25 % off and cycles locked for a ratio other than RATIO)
 read 0 at tt in `signoff sim` on commit 689e6a2, and their other corners are
 first judged in CI. The project's own rows tres_tracking_noisy and
 lock_noisy (tracking bench, the noisy case of section 2.7 at −91.5 dBc/Hz)
-read 1.19, 5.70 and 4.86 % and 0 unlocked cycles at tt, ss and ff in
-`signoff sim` on commit e2b910b.
+read 1.19, 7.66 and 2.92 % and 0 unlocked cycles at tt, ss and ff in
+`signoff sim` on commit 3561f5d.
 
 ### 2.2 Transistor loop
 
@@ -344,28 +344,29 @@ with the DCO's 1/f² noise raised to −91.5 dBc/Hz at 1 MHz, from code 127. A
 resolution window counts 2000 cycles of the tracking gear and pauses while
 the gears are lower. Converged Tres is the mean of the last 32 windows. The
 figures of `signoff sim signoff/woltile.toml tracking` at each corner,
-commit e2b910b (model, on a machine loaded to 5 to 8 jobs), are given in the
+commit 3561f5d (model, six cores shared by nine jobs), are given in the
 following table, white / flicker / noisy.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| σΔt | 0.469 / 0.489 / 0.733 ps | 0.467 / 0.485 / 0.728 ps | 0.472 / 0.491 / 0.735 ps |
-| converged Tres | 0.697 / 0.735 / 1.086 ps | 0.644 / 0.669 / 1.030 ps | 0.762 / 0.791 / 1.156 ps |
-| mean Tres code | 3.00 / 3.25 / 5.56 | 3.00 / 3.16 / 5.50 | 3.19 / 3.38 / 5.78 |
-| Tres error (rows tres_tracking and tres_tracking_noisy) | 1.06 / 0.26 / 1.19 % | 8.16 / 7.94 / 5.70 % | 7.58 / 7.26 / 4.86 % |
-| start code, windows to converge | 127, 17 / 6, 4 / 127, 17 | 127, 17 / 6, 4 / 127, 17 | 127, 17 / 7, 5 / 127, 19 |
-| windows clipped by the 3-bit counter | 13 / 7 / 8 | 14 / 8 / 5 | 12 / 5 / 9 |
+| σΔt | 0.470 / 0.491 / 0.733 ps | 0.468 / 0.486 / 0.726 ps | 0.472 / 0.491 / 0.731 ps |
+| converged Tres | 0.697 / 0.744 / 1.086 ps | 0.649 / 0.674 / 1.006 ps | 0.762 / 0.791 / 1.128 ps |
+| mean Tres code | 3.00 / 3.31 / 5.56 | 3.03 / 3.19 / 5.34 | 3.19 / 3.38 / 5.59 |
+| Tres error (rows tres_tracking and tres_tracking_noisy) | 1.15 / 0.99 / 1.19 % | 7.55 / 7.62 / 7.66 % | 7.58 / 7.26 / 2.92 % |
+| start code, windows to converge | 127, 17 / 6, 4 / 127, 17 | 127, 17 / 6, 4 / 127, 17 | 127, 17 / 7, 5 / 127, 17 |
+| windows clipped by the 3-bit counter | 11 / 5 / 9 | 13 / 7 / 7 | 12 / 5 / 8 |
 | unlocked cycles after the first lock (row lock_noisy for noisy) | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
-| gear steps back to gear 2, and falls to gear 0, noisy | 45, 0 | 59, 0 | 33, 0 |
-| CPU a noisy reference cycle | 2.24 / 2.55 / 2.40 ms | 2.26 / 2.51 / 2.45 ms | 2.19 / 2.57 / 2.40 ms |
+| gear steps back to gear 2 | 1 / 3 / 74 | 2 / 2 / 95 | 0 / 0 / 63 |
+| falls to gear 0 with lock held | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| CPU a noisy reference cycle | 1.80 / 1.88 / 2.06 ms | 1.84 / 1.88 / 2.03 ms | 1.87 / 1.87 / 1.91 ms |
 | flag offset of the worst mismatch seed | -4.733 ps | 6.953 ps | -3.486 ps |
-| Tres error that offset implies, white | 335.0 % | 80.9 % | 253.6 % |
-| bench CPU time (busy machine) | 960.0 s | 882.8 s | 865.5 s |
+| Tres error that offset implies, white | 334.6 % | 80.9 % | 253.6 % |
+| bench CPU time (busy machine) | 770.7 s | 705.2 s | 693.5 s |
 
 The noisy case's acquisition lands at code 0, as the white case's lands near
 code 3, and the loop climbs back at 2 codes a window. The 10,000- and
-20,000-cycle runs at tt took 27.9 and 51.9 CPU seconds, a ratio of 1.860,
-2.40 ms for each added cycle, and the tracking shift stays at its reset
+20,000-cycle runs at tt took 24.9 and 47.1 CPU seconds, a ratio of 1.888,
+2.22 ms for each added cycle, and the tracking shift stays at its reset
 value of 6. The flag offsets of the mismatch seeds are not trimmed, so the
 last row but one gives the error that a die with the worst seed would reach.
 Outside CI the former bench at tt gave a white-case error of 81 % at shift 4,
@@ -376,16 +377,16 @@ N = 8 drift into a loss of lock in the model bench (`doc/failures.rst`, note
 
 Tracking and lock hold up to −91.5 dBc/Hz at every corner. `make
 tracking-noisy` runs the noisy case at −88 dBc/Hz, the noise target of the
-plan, outside CI. Its figures at commit f44fc29 (model) are given in the
+plan, outside CI. Its figures at commit 3561f5d (model) are given in the
 following table.
 
 | figure, noisy case at −88 dBc/Hz | tt | ss | ff |
 |---|---|---|---|
-| σΔt | 1.155 ps | 1.128 ps | 1.150 ps |
-| converged Tres, mean Tres code | 1.784 ps, 10.22 | 1.639 ps, 9.44 | 1.797 ps, 9.97 |
-| Tres error | 2.92 % | 3.15 % | 4.11 % |
+| σΔt | 1.135 ps | 1.128 ps | 1.094 ps |
+| converged Tres, mean Tres code | 1.905 ps, 11.03 | 1.884 ps, 10.97 | 1.715 ps, 9.44 |
+| Tres error | 11.91 % | 11.36 % | 4.48 % |
 | unlocked cycles after the first lock | 0 | 0 | 0 |
-| gear steps back to gear 2, falls to gear 0 | 128, 0 | 176, 0 | 120, 0 |
+| gear steps back to gear 2, falls to gear 0 | 213, 0 | 215, 0 | 163, 0 |
 
 ### 2.8 Wire loads, crossings and drift at fixed codes
 
@@ -652,10 +653,10 @@ running.
 **Ride-through.** A run of 16 outer codes (±3) of one sign in gear 1 or 2
 sends the loop back to gear 0 with lock held, and it stays there until the
 code changes sign, so a 1 % frequency step in tracking is pulled in before
-the phase slips. In gear 3 a run of 12 such codes steps the loop back to
+the phase slips. In gear 3 a run of 10 such codes steps the loop back to
 gear 2, and only a run that goes on for 9 more codes there sends it to
 gear 0, because the phase noise of a ring near the ring bound makes runs of
-a dozen outer codes in tracking that gear 2 ends within a few cycles.
+about ten outer codes in tracking that gear 2 ends within a few cycles.
 
 **Resolution loop.** The flags are counted over windows of 2000 cycles of
 the tracking gear. A window pauses while the gears are lower and carries on
@@ -743,18 +744,18 @@ following table.
 | steps from code 127 | held for the first window, then 3, 6 and 12 codes (127, 124, 118, 106) |
 | end of acquisition | window 13, the first with more than 3 flags |
 | settled code | within 2 codes in window 14 (limit 16), lowest code 10 against a mean of 16.0 |
-| gear fall during acquisition | the open window pauses and closes 2288 cycles after the one before, at a scale of 4 (commit f44fc29) |
+| gear fall during acquisition | the open window pauses and closes 2290 cycles after the one before, at a scale of 4 (commit 3561f5d) |
 | restart from code 100, and from code 127 | the normal loop alone, and acquisition again from a scale of 2 |
 
 Cases (v) start tracking at Tres code 0 on the bench's model with a walk of
 0.33 ps a cycle (−88 dBc/Hz at 1 MHz) and of 0.5 ps (−84.4 dBc/Hz), where
-nearly every code is outer. In the bench's full run Tres reached code 8 and
-6 after 12,000 cycles with no unlocked cycle, and the gears stepped back to
-gear 2 7 and 30 times and fell to gear 0 never and once.
-The fall at 0.5 ps is a listed miss (`signoff/pending`, `logic_walk_0p5`).
-On the logic before the pause of the windows and the step back to gear 2,
-Tres stayed at code 0 to 2 and the gears fell to gear 0 9 to 15 and 26 to
-40 times, over six seeds of the walk in runs of group (v) alone.
+nearly every code is outer. In the bench's full run on commit 3561f5d Tres
+reached code 8 and 6 after 12,000 cycles with no unlocked cycle, the gears
+stepped back to gear 2 8 and 36 times, and they never fell to gear 0. Over
+eight seeds of the walk in runs of group (v) alone, the walk of 0.5 ps fell
+to gear 0 in one. On the logic before the pause of the windows and the step
+back to gear 2, Tres stayed at code 0 to 2 and the gears fell to gear 0 9 to
+15 and 26 to 40 times, over six seeds.
 
 The gear sweep (`make gear-sweep`) starts the loop at every N from 8 to 15
 with the fine step at 0.09 and 0.14 % a load, Tres at code 127 of 14 and
