@@ -25,8 +25,10 @@ set ref_high    170e-12
 set codes       128
 set chunk       16
 
-# Every code of the sweep sees fb 55 ps late, because Tres moves by about
-# 0.1 ps between a leading and a lagging fb. The fb pulse ends before ref on
+# Every code of the sweep sees the fb source 55 ps late, and fb later still
+# at its port, because the divider's output stage is slower than the
+# reference driver. Tres moves by about 0.1 ps between a leading and a
+# lagging fb. The fb pulse ends before ref on
 # even codes and after it on odd codes. Four check cycles at the end alternate
 # fb between leading and lagging, so that every output switches both ways.
 # Each chunk starts with a cycle that is not measured.
@@ -154,6 +156,20 @@ proc rises {waves net count} {
     return $found
 }
 
+# 20 to 80 % rise time of a port on the cycle with the given index, which
+# gives the edges of the reference driver and the divider's output stage at
+# the ports
+proc rise_time {waves net count index} {
+    set times [dict get $waves time]
+    set values [dict get $waves $net]
+    set low  [measure::crossings $times $values [expr {0.2 * $::vdd}] rise]
+    set high [measure::crossings $times $values [expr {0.8 * $::vdd}] rise]
+    if {[llength $low] != $count || [llength $high] != $count} {
+        error "$net crosses 20 % [llength $low] and 80 % [llength $high] times in $count cycles"
+    }
+    return [expr {([lindex $high $index] - [lindex $low $index]) * 1e12}]
+}
+
 # Tres is taken from the hi pair, the switched cell on ref against the plain
 # cell on fb, each from its own input.
 proc pair {switched switched_in plain plain_in index} {
@@ -187,6 +203,11 @@ foreach chunk $chunks {
     }
 
     if {$kind eq "sweep"} {
+        if {$index_chunk == 0} {
+            foreach port {ref fb} {
+                set port_rise($port) [rise_time $waves $port [llength $cycles] 1]
+            }
+        }
         for {set index 1} {$index < [llength $cycles]} {incr index} {
             set code [lindex $cycles $index 0]
             lappend tres [pair xtdc.ref_hi xtdc.ref_mid xtdc.fb_hi xtdc.fb_mid $index]
@@ -343,6 +364,8 @@ foreach code $search_codes width $spacing {
 figure flag_ratio_worst       [expr {abs([lindex $ratio_worst 1])}]
 figure flag_ratio_worst_code  [lindex $ratio_worst 0]
 figure tau_o_ps               $tau_o
+figure ref_rise_ps            $port_rise(ref)
+figure fb_rise_ps             $port_rise(fb)
 figure settle_ps              [expr {$settle * 1e12}]
 figure hold_ps                [expr {$hold * 1e12}]
 figure decision_errors        $errors

@@ -182,12 +182,7 @@ Narmip     armed    armedb   vdd      vdd  pmos_lvt   l=20n nfin=1
 Narmin     armed    armedb   vss      vss  nmos_lvt   l=20n nfin=1
 
 * output driver
-Nfbap1     fbb      q1_2     vdd      vdd  pmos_lvt   l=20n nfin=1
-Nfbap2     fbb      armed    vdd      vdd  pmos_lvt   l=20n nfin=1
-Nfban1     fbb      q1_2     fban     vss  nmos_lvt   l=20n nfin=1
-Nfban2     fban     armed    vss      vss  nmos_lvt   l=20n nfin=1
-Nfbop      fb       fbb      vdd      vdd  pmos_lvt   l=20n nfin=2     $ sized for the TDC and logic inputs
-Nfbon      fb       fbb      vss      vss  nmos_lvt   l=20n nfin=2
+xfb_out    vdd      vss      q1_2     armed    fb       divider_output
 
 * ------------------------------------------------------------------------------
 * Divide by four
@@ -268,8 +263,6 @@ Cw_db1       db1      vss {wire_cap}
 Cw_db1n      db1n     vss {wire_cap}
 Cw_db2       db2      vss {wire_cap}
 Cw_db2n      db2n     vss {wire_cap}
-Cw_fban      fban     vss {wire_cap}
-Cw_fbb       fbb      vss {wire_cap}
 Cw_m2p       m2p      vss {wire_cap}
 Cw_mc0m      mc0m     vss {wire_cap}
 Cw_mc0n      mc0n     vss {wire_cap}
@@ -306,3 +299,20 @@ Cw_t2        t2       vss {wire_cap}
 Cw_t2n       t2n      vss {wire_cap}
 
 .ends divider
+
+* ------------------------------------------------------------------------------
+* Feedback output driver
+* ------------------------------------------------------------------------------
+* fb = q and armed. A subcircuit of its own, so that the TDC benches drive
+* the TDC's fb port through it.
+
+.subckt divider_output vdd vss q armed fb
+Nfbap1     fbb      q        vdd      vdd  pmos_lvt   l=20n nfin=1
+Nfbap2     fbb      armed    vdd      vdd  pmos_lvt   l=20n nfin=1
+Nfban1     fbb      q        fban     vss  nmos_lvt   l=20n nfin=1
+Nfban2     fban     armed    vss      vss  nmos_lvt   l=20n nfin=1
+Nfbop      fb       fbb      vdd      vdd  pmos_lvt   l=20n nfin=2     $ sized for the TDC and logic inputs
+Nfbon      fb       fbb      vss      vss  nmos_lvt   l=20n nfin=2
+Cw_fban    fban     vss {wire_cap}
+Cw_fbb     fbb      vss {wire_cap}
+.ends divider_output

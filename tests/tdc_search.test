@@ -47,17 +47,19 @@ proc ramp {start times} {
     return $values
 }
 
-# Columns of a tap run: ports rise at 60 ps, each tap at its own delay (ps)
-proc tap_waves {delays {twice {}}} {
+# Columns of a tap run: ports rise at 60 ps, fb later by skew (ps), each
+# tap at its own delay (ps) after its port
+proc tap_waves {delays {twice {}} {skew 0}} {
     set times {}
     for {set step 0} {$step <= 400} {incr step} {
         lappend times [expr {$step * 1e-12}]
     }
     set waves [dict create time $times]
     dict set waves ref [ramp 55e-12 $times]
-    dict set waves fb  [ramp 55e-12 $times]
+    dict set waves fb  [ramp [expr {(55 + $skew) * 1e-12}] $times]
     foreach {tap delay} $delays {
-        set values [ramp [expr {(55 + $delay) * 1e-12}] $times]
+        set start [expr {[string match xtdc.fb_* $tap] ? 55 + $skew : 55}]
+        set values [ramp [expr {($start + $delay) * 1e-12}] $times]
         if {$tap eq $twice} {
             set values [lmap value $values time $times {expr {$time > 300e-12 && $time < 320e-12 ? 0.0 : $value}}]
         }
@@ -169,6 +171,14 @@ test predict-inputs {the later tap of each arbiter sets its input time} -body {
         [close_to [expr {[lindex [dict get $predicted lo] 1] * 1e12}] 110 0.01] \
         [close_to [expr {[lindex [dict get $predicted flag] 1] * 1e12}] 150 0.01]
 } -result {ok ok}
+
+test predict-skew {a later fb port gives the skew and leaves the predictions} -body {
+    set predicted [tdc::predict [tap_waves $tap_delays {} 4] 0.35]
+    list \
+        [close_to [expr {[lindex [dict get $predicted mid] 2] * 1e12}] 4 0.01] \
+        [close_to [expr {[lindex [dict get $predicted flag] 2] * 1e12}] 4 0.01] \
+        [close_to [expr {[lindex [dict get $predicted hi] 0] * 1e12}] 12 0.01]
+} -result {ok ok ok}
 
 test predict-twice {a tap that rises twice fails} -body {
     tdc::predict [tap_waves $tap_delays xtdc.fb_hi] 0.35
@@ -282,7 +292,7 @@ test counts-halvings {halvings that are not a whole number fail} -body {
 
 test search-windows {each output's search starts on its own window around its prediction} -body {
     set corner [stand_in_corner search_windows "* no cell"]
-    set predicted {nominal {22 {lo {-3e-12 100e-12} mid {0.0 100e-12}}}}
+    set predicted {nominal {22 {lo {-3e-12 100e-12 0.0} mid {0.0 100e-12 0.0}}}}
     catch {tdc::search_cases $corner {22} {lo mid} {nominal {}} windows \
         {window {lo 1.6e-12 mid 0.8e-12} halvings {lo 2 mid 4}} $predicted}
     set deck [spice::text [file join [dict get $corner dir] windows_search.sp]]
@@ -290,6 +300,17 @@ test search-windows {each output's search starts on its own window around its pr
         format %.2f [expr {$value * 1e12}]
     }
 } -result {-4.60 -1.40 -0.80 0.80}
+
+test search-windows-skew {a port skew moves the windows of the sources against it} -body {
+    set corner [stand_in_corner search_skew "* no cell"]
+    set predicted {nominal {22 {mid {0.0 100e-12 3e-12}}}}
+    catch {tdc::search_cases $corner {22} {mid} {nominal {}} skewed \
+        {window 0.8e-12 halvings 4} $predicted}
+    set deck [spice::text [file join [dict get $corner dir] skewed_search.sp]]
+    lmap {line value} [regexp -all -inline -line {^let (?:low|high) = (\S+)$} $deck] {
+        format %.2f [expr {$value * 1e12}]
+    }
+} -result {-3.80 -2.20}
 
 # ------------------------------------------------------------------------------
 # tdc::seeded_thresholds inputs

@@ -2,6 +2,8 @@
 # loop_deck.tcl  woltile loop decks and DCO preset search
 # ==============================================================================
 
+source [file join [file dirname [info script]] reference.tcl]
+
 namespace eval loop {
     variable reference_hz 400e6
     variable fine_loads   63
@@ -122,14 +124,7 @@ proc loop::reference {first {edges {}}} {
     return [join [list \
         "vdrv      vdrv     0        {vdd}" \
         "vrefsrc   refsrc   0        $source" \
-        "rref      refsrc   refa     500" \
-        "Nrefp1    refb     refa     vdrv     vdrv  pmos_lvt  l=20n nfin=4" \
-        "Nrefn1    refb     refa     0        0     nmos_lvt  l=20n nfin=4" \
-        "Nrefp2    ref      refb     vdrv     vdrv  pmos_lvt  l=20n nfin=8" \
-        "Nrefn2    ref      refb     0        0     nmos_lvt  l=20n nfin=8" \
-        "cw_refa   refa     0        {wire_cap}" \
-        "cw_refb   refb     0        {wire_cap}" \
-        "cw_ref    ref      0        {wire_cap}"] \n]
+        [reference::driver refsrc ref vdrv 0]] \n]
 }
 
 # The stopped ring and its start flops have more than one operating point,

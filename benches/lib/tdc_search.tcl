@@ -5,6 +5,7 @@
 source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] mismatch.tcl]
+source [file join [file dirname [info script]] reference.tcl]
 
 namespace eval tdc {
     # With trap, ASAP7 stops now and then with "timestep too small" as a
@@ -18,6 +19,14 @@ namespace eval tdc {
     variable steps   {2.5e-12 2e-12 1.5e-12}
     variable ramp    15e-12
     variable edge    60e-12
+
+    # The divider's output stage brings fb to its port 12 to 21 ps after the
+    # reference driver brings ref to its own, so a threshold 20 ps early at
+    # the ports needs the fb source about 40 ps ahead of the ref source. In a
+    # search deck the ref source rises ref_lag after the edge time and the fb
+    # source at the edge time plus dt, which keeps every fb source after the
+    # start of the run.
+    variable ref_lag 25e-12
 
     # Every search bisects a window of 2.4 ps around the threshold that the
     # tap delays predict, five halvings to 0.075 ps. The searches run at a
@@ -63,21 +72,29 @@ proc tdc::wire {net} {
     return [format "Cw_%-12s %-16s 0  {wire_cap}" $net $net]
 }
 
-# ref and fb come through two inverters each, which give edges of about 20 ps
-# at the ports. The code bits come through 1 kOhm, as from a logic output.
+# ref and fb are driven and loaded as in the top netlist. ref comes through
+# the reference driver of the tile's benches and carries the DCO start flop's
+# gates (pmos 4 fins, nmos 5 fins) and two wires, the bench's and the top
+# netlist's. fb comes through the divider's output stage and carries the
+# logic's clk_fb input of 1 fF and the top netlist's wire. The code bits
+# come through 1 kOhm, as from a logic output.
 proc tdc::fixture {vdd ref_source fb_source code_sources} {
     set lines {}
     lappend lines "Vbench vdd 0 {vdd}"
     lappend lines "Vtdc   vdd_tdc 0 {vdd}"
 
-    lappend lines "" "* ref and fb drivers"
+    lappend lines "" "* ref: reference driver, DCO start flop and wires"
     lappend lines "Vref_source ref_source 0 $ref_source"
+    lappend lines [reference::driver ref_source ref vdd 0]
+    lappend lines \
+        "Nstart_ref_p     start_ref        ref              vdd  vdd  pmos_lvt  l=20n  nfin=4" \
+        "Nstart_ref_n     start_ref        ref              0    0    nmos_lvt  l=20n  nfin=5" \
+        [tdc::wire start_ref] "Cw_top_ref       ref              0  {wire_cap}"
+
+    lappend lines "" "* fb: the divider's output stage, the logic's clk_fb input and the wire"
     lappend lines "Vfb_source  fb_source  0 $fb_source"
-    foreach side {ref fb} {
-        lappend lines [tdc::inverter ${side}_first ${side}_driver ${side}_source 2]
-        lappend lines [tdc::inverter ${side}_last $side ${side}_driver 1]
-        lappend lines [tdc::wire ${side}_driver] [tdc::wire $side]
-    }
+    lappend lines "Xfb_out          vdd              0                fb_source        vdd  fb  divider_output"
+    lappend lines "Clogic_fb        fb               0  {1e-15*cap_scale}" [tdc::wire fb]
 
     lappend lines "" "* Tres code"
     foreach bit {0 1 2 3 4 5 6} source $code_sources {
@@ -120,13 +137,14 @@ proc tdc::code_params {vdd code} {
     return $lines
 }
 
-# One edge pair, dt apart
+# One edge pair, the fb source dt after the ref source less ref_lag
 proc tdc::edge_deck {vdd {edge ""}} {
     variable ramp
     if {$edge eq ""} {
         set edge $tdc::edge
     }
-    set ref_edge [tdc::pwl [list 0 0 $edge 0 [expr {$edge + $ramp}] $vdd]]
+    set start    [expr {$edge + $tdc::ref_lag}]
+    set ref_edge [tdc::pwl [list 0 0 $start 0 [expr {$start + $ramp}] $vdd]]
     set fb_edge  "pwl(0 0 {$edge+dt} 0 {$edge+dt+$ramp} $vdd)"
     set bits {}
     for {set bit 0} {$bit < 7} {incr bit} {
@@ -186,8 +204,10 @@ proc tdc::taps {output} {
 }
 
 # Threshold that the tap delays of one edge pair predict for each output (the
-# ref path delay less the fb path delay), and the time by which both inputs
-# of its arbiter have risen, from the columns of a wrdata file.
+# ref path delay less the fb path delay), the time by which both inputs of
+# its arbiter have risen, and the skew of the port crossings (fb less ref),
+# from the columns of a wrdata file. The drivers of ref and fb differ, so the
+# sources are dt apart while the ports are dt plus the skew apart.
 proc tdc::predict {waves half} {
     set times [dict get $waves time]
     foreach port {ref fb} {
@@ -208,7 +228,8 @@ proc tdc::predict {waves half} {
             set tap_rise($side) [lindex $found 0]
         }
         set predicted [expr {($tap_rise(ref) - $port_rise(ref)) - ($tap_rise(fb) - $port_rise(fb))}]
-        dict set result $output [list $predicted [expr {max($tap_rise(ref), $tap_rise(fb))}]]
+        dict set result $output [list $predicted [expr {max($tap_rise(ref), $tap_rise(fb))}] \
+            [expr {$port_rise(fb) - $port_rise(ref)}]]
     }
     return $result
 }
@@ -421,7 +442,10 @@ proc tdc::search_counts {codes outputs settings} {
     return $result
 }
 
-# Searches around the thresholds of a tap run (tdc::tap_cases)
+# Searches around the thresholds of a tap run (tdc::tap_cases). Each search
+# moves the fb source against the ref source, and its threshold is given as
+# the time from the ref port's crossing to the fb port's, which adds the port
+# skew of the tap run at dt = 0.
 proc tdc::search_cases {corner codes outputs cases name settings predicted} {
     set counts  [tdc::search_counts $codes $outputs $settings]
     set steps   [tdc::setting $settings steps    $tdc::search_steps]
@@ -454,10 +478,11 @@ proc tdc::search_cases {corner codes outputs cases name settings predicted} {
                     {*}[tdc::code_params $vdd $code]
                 set last [list $case $code]
             }
-            lassign [dict get $predicted $case $code $output] centre inputs
+            lassign [dict get $predicted $case $code $output] centre inputs skew
             if {[dict exists $bias $output]} {
                 set centre [expr {$centre + [dict get $bias $output]}]
             }
+            set centre [expr {$centre - $skew}]
             set half_width [expr {[dict get $counts $output window] * $scale}]
             set step [expr {$output in $coarse ? {$&coarse_step} : {@step@}}]
             lappend control {*}[tdc::search_control ${case}_${output}_$code $output \
@@ -480,7 +505,8 @@ proc tdc::search_cases {corner codes outputs cases name settings predicted} {
                 }
                 error $value
             }
-            dict set result $case $code $output $value
+            set skew [lindex [dict get $predicted $case $code $output] 2]
+            dict set result $case $code $output [expr {$value + $skew * 1e12}]
         }
         if {[llength $left] > 0} {
             puts stderr "[llength $left] searches of $name did not bracket and run again in a window twice as wide"
