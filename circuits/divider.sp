@@ -303,16 +303,25 @@ Cw_t2n       t2n      vss {wire_cap}
 * ------------------------------------------------------------------------------
 * Feedback output driver
 * ------------------------------------------------------------------------------
-* fb = q and armed. A subcircuit of its own, so that the TDC benches drive
-* the TDC's fb port through it.
+* fb = q and armed. The TDC's centre threshold follows the difference of the
+* edges at its two ports, so fb must reach the TDC with about the edge of the
+* reference (datasheet, section 2.1) while it also drives the logic's clk_fb
+* input. A subcircuit of its own, so that the TDC benches drive the TDC's fb
+* port through it.
 
 .subckt divider_output vdd vss q armed fb
-Nfbap1     fbb      q        vdd      vdd  pmos_lvt   l=20n nfin=1
+Nfbap1     fbb      q        vdd      vdd  pmos_lvt   l=20n nfin=1     $ min: leaves the load on q1_2 as it was
 Nfbap2     fbb      armed    vdd      vdd  pmos_lvt   l=20n nfin=1
 Nfban1     fbb      q        fban     vss  nmos_lvt   l=20n nfin=1
 Nfban2     fban     armed    vss      vss  nmos_lvt   l=20n nfin=1
-Nfbop      fb       fbb      vdd      vdd  pmos_lvt   l=20n nfin=2     $ sized for the TDC and logic inputs
-Nfbon      fb       fbb      vss      vss  nmos_lvt   l=20n nfin=2
+Nfb1p      fb1      fbb      vdd      vdd  pmos_lvt   l=20n nfin=2     $ taper of about 2 a stage up to the last
+Nfb1n      fb1      fbb      vss      vss  nmos_lvt   l=20n nfin=2
+Nfb2p      fb2      fb1      vdd      vdd  pmos_lvt   l=20n nfin=4
+Nfb2n      fb2      fb1      vss      vss  nmos_lvt   l=20n nfin=4
+Nfbop      fb       fb2      vdd      vdd  pmos_lvt   l=20n nfin=8     $ brings the fb edge at the TDC near the reference's
+Nfbon      fb       fb2      vss      vss  nmos_lvt   l=20n nfin=8
 Cw_fban    fban     vss {wire_cap}
 Cw_fbb     fbb      vss {wire_cap}
+Cw_fb1     fb1      vss {wire_cap}
+Cw_fb2     fb2      vss {wire_cap}
 .ends divider_output
