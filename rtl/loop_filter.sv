@@ -18,6 +18,7 @@ module loop_filter (
   output logic [1:0]        gear,
   output logic [19:0]       integrator,
   output logic [19:0]       fine_word,
+  output logic [9:0]        fraction_next,
   output logic [62:0]       fine
 );
 
@@ -121,10 +122,15 @@ module loop_filter (
   assign fine_next       = saturate(fine_by_code[code_index]);
   assign integrator_next = integrate ? saturate(integrator_by_code[code_index]) : integrator;
 
-  // The fine loads follow the next fine word through one decoder
-  logic [5:0] fine_loads;
+  // The fine loads follow the next fine word through one decoder, and the
+  // sigma-delta's holding registers take its fraction on the same edge, so
+  // that integer and fraction leave together.
+  logic [19:0] word_next;
+  logic [5:0]  fine_loads;
 
-  assign fine_loads = load ? preset[19:14] : run ? fine_next[19:14] : fine_word[19:14];
+  assign word_next     = load ? preset : run ? fine_next : fine_word;
+  assign fine_loads    = word_next[19:14];
+  assign fraction_next = word_next[13:4];
 
   // Frequency aid from the slip rate, in sixteenths of a fine load. A ring
   // that slips fast needs more loads.

@@ -143,6 +143,7 @@ module woltile_ctrl (
   logic        run;
   logic        tres_keep;
   logic [19:0] integrator;
+  logic [9:0]  fraction_next;
   logic        count_start;
   logic        count_done;
   logic        table_clear_all;
@@ -322,8 +323,9 @@ module woltile_ctrl (
     .aid_wanted  (aid_wanted),
     .gear        (gear),
     .integrator  (integrator),
-    .fine_word   (fine_word),
-    .fine        (fine)
+    .fine_word     (fine_word),
+    .fraction_next (fraction_next),
+    .fine          (fine)
   );
 
   lock_detect detector (
@@ -358,7 +360,7 @@ module woltile_ctrl (
   sigma_delta modulator (
     .clk_ref   (clk_ref),
     .rst_ref_n (rst_ref_n),
-    .fraction  (fine_word[13:4]),
+    .fraction  (fraction_next),
     .clk_sd    (clk_sd),
     .rst_sd_n  (rst_sd_n),
     .dither    (dither)
