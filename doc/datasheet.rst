@@ -89,7 +89,8 @@ clk_ref unless another domain is named.
 port                        direction  width  clock domain  description
 ==========================  =========  =====  ============  ===================================================
 vdd, vss                    supply     1      none          0.7 V ±5 %
-ref                         in         1      ref           400 MHz reference
+ref                         in         1      ref           400 MHz reference, 50 % duty, with the edges
+                                                            given below the table
 clk_out                     out        1      ring          3.2 to 6.0 GHz tile clock
 band0 to band5              in         6      clk_ref       coarse band, changed only while the ring is stopped
 fine0 to fine62             in         63     clk_ref       fine loads, thermometer code
@@ -107,6 +108,16 @@ clk_ref                     out        1      ref           buffered reference f
 clk_fb                      out        1      ring ÷ N      divided ring clock
 clk_sd                      out        1      ring ÷ 4      sigma-delta clock
 ==========================  =========  =====  ============  ===================================================
+
+ref drives the DCO's start flop and the TDC. The TDC's centre threshold
+(section 6.1) holds for the reference edge of a source through 500 Ω and two
+LVT inverters of 4 and 8 fins on a 0.7 V ±5 % supply, as the loop, tdc and
+tdc_mismatch benches drive it: a 20 to 80 % rise of 3.99, 5.28 and 3.61 ps
+at the pin at tt, ss and ff (tdc bench, ``signoff sim`` at each corner at
+commit a6d8bca). The divider's output stage is sized to bring clk_fb to the
+TDC with about that edge (4.78, 6.97 and 3.25 ps). A slower reference edge
+delays the TDC's ref path in the same way as a slower fb edge delays its fb
+path (section 6.1), and so moves the centre threshold later.
 
 The TDC outputs settle after the later of ref and fb and hold until the next
 rising ref. The logic captures them on the falling edge of clk_ref.
@@ -207,7 +218,9 @@ CONTROL is written with bit 4 set or the block is reset.
 ---------------------
 
 The loop filter is a proportional-integral filter with a 6.14 integrator.
-The top 10 fraction bits go to the sigma-delta modulator. It runs in the four
+The top 10 fraction bits go to the sigma-delta modulator on the edge that
+sets the integer, and reach the dither load three to four clk_sd periods
+later. The loop filter runs in the four
 gears of the following table, with gains in fine loads a code unit.
 
 ====  ==============================  ===============================  ==================
@@ -449,36 +462,47 @@ no analog corner. The source column reads as follows:
 The tdc bench finds the lo, mid, hi and flag thresholds at the arbiters by
 bisection at six codes. Tres is half the lo to hi spacing. The flag place is
 the distance of the flag from the centre in units of Tres. Its base load is
-set for the codes that tracking uses (2 to 4), where it lies at 1.91 to
-2.27, and it stays within 2.00 ± 0.17 over codes 8 to 127, as the flag row
-of the table gives from the tdc bench at commit a136acc (``signoff sim`` at
-each corner). The mismatch bench draws a threshold offset
-for every transistor of the TDC for 32 fixed seeds and searches the
-thresholds at code 22. The figures of the CI run of 89a0b63 (schematic) are
-given in the following table.
+set for the codes that tracking uses (2 to 4). The mismatch bench draws a
+threshold offset for every transistor of the TDC for 32 fixed seeds and
+searches the thresholds at code 22. Both benches drive ref and fb as the top
+level does: ref through the reference driver of section 2.1 with the DCO's
+start flop and two wires on the pin, fb through the divider's output stage
+with the logic's 1 fF clk_fb input and its wire. A threshold is the time
+from the ref port's mid-supply crossing to the fb port's at which the output
+changes. The figures of ``signoff sim`` of both benches at each corner at
+commit a6d8bca (schematic) are given in the following table.
 
 ============================================  ==================  ==================  ==================
 figure (schematic)                            tt                  ss                  ff
 ============================================  ==================  ==================  ==================
-Tres at code 0, 8, 22                         0.239, 1.455,       0.134, 1.408,       0.286, 1.495,
-                                              3.530 ps            3.638 ps            3.641 ps
-Tres at code 40, 64, 127                      6.291, 9.889,       6.528, 10.333,      6.350, 10.053,
-                                              19.376 ps           20.362 ps           19.512 ps
-centre threshold                              0.192 ps            0.269 ps            0.190 ps
-largest \|flag place − 2\|, codes 8 to 127    0.058               0.162               0.020
-base delay τo                                 97.4 ps             117.3 ps            86.6 ps
-worst centre offset, 32 seeds                 1.687 ps            2.263 ps            1.306 ps
-worst lo, hi and flag deviation, 32 seeds     3.21, 4.40,         4.59, 6.07,         2.59, 3.36,
-                                              −5.04 ps            6.91 ps             −3.85 ps
+Tres at code 0, 8, 22                         0.251, 1.435,       0.131, 1.397,       0.269, 1.515,
+                                              3.566 ps            3.623 ps            3.610 ps
+Tres at code 40, 64, 127                      6.292, 9.895,       6.520, 10.325,      6.362, 10.005,
+                                              19.359 ps           20.318 ps           19.543 ps
+centre threshold                              +0.252 ps           −0.071 ps           +0.437 ps
+largest \|flag place − 2\|, codes 8 to 127    0.053 (code 8)      0.202 (code 8)      0.062 (code 8)
+base delay τo                                 94.7 ps             113.3 ps            84.7 ps
+20 to 80 % rise of ref and fb at the ports    3.99, 4.78 ps       5.28, 6.97 ps       3.61, 3.25 ps
+worst centre offset, 32 seeds                 1.238 ps            1.409 ps            1.225 ps
+worst lo, hi and flag deviation, 32 seeds     +3.07, +4.72,       +4.72, +6.36,       +2.29, +3.65,
+                                              +4.82 ps            +7.17 ps            +3.84 ps
 wrong decisions, fb 0.4 to 1.1 ns early       0                   0                   0
 and late
 power at 400 MHz                              0.017 mW            0.015 mW            0.021 mW
 ============================================  ==================  ==================  ==================
 
 The centre offset includes the nominal offset of the centre arbiter. The
-side arbiters move several times further than the centre, and further than
-the Tres that tracking reaches, so the resolution loop needs an arbiter trim
-that the ports do not carry yet (section 12).
+centre threshold follows the difference of the edges at the two ports,
+because the delay of the TDC's input inverters after the mid-supply crossing
+grows with the rise time, by about a quarter of it: with the divider's
+former output stage, whose fb rose in 16 ps at tt and 25 ps at ss, the
+centre lay at −2.92 and −4.87 ps and the worst centre offset reached 4.37
+and 7.05 ps (failure note 3.14). A reference edge slower than that of
+section 2.1 moves the centre the same way. At code 8 a flag place is
+measured to about ±0.09, from search brackets of 0.0375 to 0.075 ps against
+a Tres of 1.4 ps. The side arbiters move several times further than the
+centre, and further than the Tres that tracking reaches, so the resolution
+loop needs an arbiter trim that the ports do not carry yet (section 12).
 
 6.2 Jitter by source
 --------------------
@@ -686,8 +710,8 @@ at tt in the same run.
 The phase-domain model runs from the loop's own preset, first time error,
 band gain and TDC thresholds. The thresholds are moved to the centre that the
 loop's own decisions give between the first sign change and the step, because
-in the loop the centre arbiter decides a few ps early of the crossings at the
-TDC ports, and the model's deck has a breakpoint 4 ps ahead of each reference
+in the loop the centre arbiter decides up to half a ps away from the
+threshold search's centre, and the model's deck has a breakpoint 4 ps ahead of each reference
 edge, so that its TDC decides on the time error at the edge. Two comparisons
 are made, each as the largest difference of the time errors over its own
 step:
@@ -948,9 +972,13 @@ and not yet fixed.
 * Bench costs (tracking_cpu, flow_cpu, model_cpu). The tracking, flow and
   model benches take more CPU than asked of them.
 * Fine word at an integer carry (fine_carry_glitch). The integer of the fine
-  word reaches the ring on the reference edge and its fraction 1.3 to 2.0 ns
-  later through the sigma-delta, so at a carry the ring runs up to one load
-  off for most of a cycle. The phase-domain model does not show it.
+  word reaches the ring on the reference edge and its fraction 0.8 to 1.1 of
+  a cycle later at N = 15 through the sigma-delta, so at a carry the ring
+  runs up to one load off for most of a cycle.
+* Fraction lag in the model (model_fraction_lag). The phase-domain model
+  applies the whole fine word on the edge. With the fraction's lag modelled,
+  the tracking bench's noisy case reads 17.6 to 24.1 % at ss, over the 15 %
+  of tres_tracking_noisy.
 * Supply step (review2_supply_step) and 2 % steps (review_loss_2pct). A 1 %
   step in tracking rides through at tt and ff but not at ss, and 2 % steps
   lose lock and recover within 2 µs.
@@ -961,13 +989,13 @@ and not yet fixed.
   edge, and its TDC flip-flops the comparators, at analog steps up to 625 ps
   away from the edge.
 * Centre arbiter in the loop (tdc_centre_in_loop). In the transistor loop the
-  centre arbiter decides a few ps early of the crossings at the TDC ports.
-  The loop bench moves the model's thresholds to the loop's centre, the model
-  and tracking benches do not.
+  centre arbiter decides 0.35 to 0.63 ps earlier than the threshold search
+  puts it. The loop bench moves the model's thresholds to the loop's centre,
+  the model and tracking benches do not.
 * Arbiter offsets (review2_flag_offset, review3_centre_margin). The side
   arbiters and the flag move several ps over 32 seeds, and the ports carry
-  no arbiter trim. centre_offset holds with 9.5 % margin at ss on the
-  project's seeds only.
+  no arbiter trim. centre_offset holds with 44 % margin at ss on the
+  project's seeds; another set of seeds is not run with the top-level drive.
 * Spacing at code 0 (tdc_code0_spacing). The two side spacings at code 0
   differ by a factor of 2 to 4, between searched codes that the model
   interpolates linearly.

@@ -389,7 +389,9 @@ or run that covers it.
      - The centre offset row holds at 2.263 ps at ss on the project's 32
        seeds, while another set of 32 seeds reached 2.53 ps.
      - likely miss of centre_offset
-     - Not fixed yet (pending ``review3_centre_margin``).
+     - With the top-level drive and the divider's new output stage the
+       project's seeds reach 1.41 ps at ss (failure note 3.14); the other
+       set of seeds is not run again (pending ``review3_centre_margin``).
      - ``tdc_mismatch`` at every corner on the project's 32 seeds.
    * - B7
      - ngspice lowercases the d_cosim file path, so a run folder with a
@@ -631,3 +633,9 @@ below keeps those numbers.
      - Windows pause below gear 3; tracking steps back to gear 2 (failure
        note 3.13).
      - Rows tres_tracking_noisy and lock_noisy; logic bench case (v).
+   * - 26
+     - Driven as at the top level, the TDC centre lay 2.2 to 4.7 ps early.
+     - misses centre_offset
+     - Divider output stage matched to the reference edge (failure note
+       3.14).
+     - tdc and tdc_mismatch benches with the top-level drive.

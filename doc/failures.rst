@@ -260,9 +260,9 @@ In the transistor loop the centre decision flips about 3 ps (tt) to 4 to 5 ps
 the TDC alone puts it at +0.15 ps. The fb edge in the loop comes from the
 divider with its own slope, and the search drives both inputs from the same
 bench inverters. The phase-domain model takes the thresholds of the search,
-so its centre differs from the loop's by that much. This is not fixed. The
-tdc_mismatch bench and the tracking bench, which need the centre to within a
-fraction of Tres, must drive fb as the divider does.
+so its centre differs from the loop's by that much. The TDC benches now drive
+both ports as the top level does, and the divider's output stage brings fb
+to the TDC with about the reference's edge (failure note 3.14).
 
 1.29 No recovery from a 2 % step at ss
 --------------------------------------
@@ -463,8 +463,10 @@ no false-lock cycle.
 The fine word reaches the ring in two parts. The integer drives the
 thermometer loads from the reference domain right after the reference edge,
 and the fraction reaches the dither load through the holding registers and
-the pointer synchroniser of the sigma-delta, two to three clk_sd cycles
-later (1.3 to 2.0 ns at N = 15). When the word crosses an integer, the new
+the pointer synchroniser and accumulator of the sigma-delta. The holding
+registers took the registered fine word, so the fraction arrived on the next
+edge and three to four clk_sd periods after it, 1.8 to 2.1 reference cycles
+after the integer at N = 15 (failure note 2.10). When the word crosses an integer, the new
 integer runs with the old fraction until the modulator takes the new level,
 so the ring runs up to one load off for most of a reference cycle. In the
 transistor loop at tt (loop bench, commit 6ec896e) the integrator sat at an
@@ -475,11 +477,13 @@ time error a reference cycle. Under code −1 in gear 1 the time error rose
 the integrator sat mid-load, and the limit cycle at tt spanned −8.7 to
 +6.3 ps. In tracking the proportional path is a fraction of a load, so a
 carry there is a step of one load for most of a cycle, large against a Tres
-near 0.7 ps. The phase-domain model applies the whole word at once and does
-not show it. This is not fixed (pending ``fine_carry_glitch``). A fix would
-take the integer and the fraction from the same word in the clk_sd domain,
-at the cost of about half a reference cycle of loop latency. It is not built
-or run.
+near 0.7 ps. The holding registers now take the next word's fraction on
+the edge that sets the integer, which leaves 0.8 to 1.1 of a cycle at
+N = 15 (failure note 2.10). The rest is not fixed (pending
+``fine_carry_glitch``): a fix would take the integer and the fraction from
+the same word in the clk_sd domain, at the cost of about half a reference
+cycle of loop latency. It is not built or run. The phase-domain model still
+applies the whole word at once (pending ``model_fraction_lag``).
 
 1.41 Gear falls after a gear step at the tracked Tres
 -----------------------------------------------------
@@ -895,6 +899,46 @@ about 20 s. Each model run holds ngspice and d_cosim's Icarus thread, which
 wait on each other. The records now run one after another, and the test took
 21.2 s pinned to two cores (commit 3546eaf with that change).
 
+2.10 Fine fraction taken at once by the model
+--------------------------------------------
+
+With the divider's new output stage (failure note 3.14) the loop bench's
+model_agreement read 22.60 % at tt against its limit of 20 %, and 5.27 and
+5.91 % at ss and ff (``signoff sim`` at commit a6d8bca); a 2/3-fin NAND into
+a 16-fin inverter had read 8.99, 21.10 and 16.18 %. The step in lock met
+other fine codes in each run. In the transistor run at tt the ring's period
+moved on the edge after each new fine word by its integer part alone.
+
+The fine word reached the ring in two parts: the thermometer loads took the
+integer of the next word on the edge that set it, while the sigma-delta's
+holding registers took the fraction of the registered word, the one before,
+and its synchroniser and accumulator passed it to the dither load three to
+four clk_sd periods after the next edge, 1.8 to 2.1 reference cycles after
+the integer at N = 15. The model took the whole word at once. Taking the
+fraction two edges late in the model alone brought the nine transistor runs
+above and the three recorded runs of the agreement tests to 2.7 to 18.9 %
+(model runs on their records), and every approach from 2.2 to 9.5 % down to
+1.1 to 3.0 %, so the lag is real; but the tracking bench then read 7.0,
+18.7 and 11.1 % at tt, ss and ff (15.3 to 24.9 % in the noisy case). A lag
+of the right length as an intra-assignment delay in the model stopped
+d_cosim with a time reversal, because the Icarus shim takes no event that
+ngspice has not asked for.
+
+The holding registers now take the fraction of the next word on the same
+edge as the thermometer (commit 7518b52), which leaves 0.8 to 1.1 of a
+cycle at N = 15. On the transistor loop of that logic the model, which
+still takes the whole word at once, scores 16.56, 2.98 and 6.44 % at tt, ss
+and ff (model runs on the loop bench's records). Two models of the lag that
+is left were run in scratch copies on that logic: the fraction one edge
+late puts the tracking bench's noisy case at 7.77, 24.08 and 2.01 % at tt,
+ss and ff, and each cycle's time-weighted mean of the fractions that the
+ring sees, with a lag of 2.5 clk_sd periods, at 2.75, 17.60 and 0.81 %
+(white case 7.27, 9.61 and 7.34 %), against the 15 % of
+tres_tracking_noisy; the model in use reads 7.66 % at ss on the logic
+before. The tracking gear works in the fraction, and the lag adds to its
+loop delay. The model is not changed, and the noisy case at ss is not met
+with the lag in the model (pending ``model_fraction_lag``).
+
 3. Noise, mismatch and wire loads
 =================================
 
@@ -1218,6 +1262,35 @@ and the gears fell to gear 0 9 to 15 and 26 to 40 times in 12,000 cycles
 over six seeds of the walk. The walk of 0.5 ps (−84.4 dBc/Hz) lies beyond
 the −88 dBc/Hz noise target of the plan, and a fall to gear 0 there is
 still possible (1 of 8 seeds).
+
+3.14 TDC centre threshold from unequal port edges
+-------------------------------------------------
+
+The tdc and tdc_mismatch benches drove both TDC ports from identical 2- and
+1-fin inverters with nothing else on the ports, where the centre threshold
+read +0.19 to +0.27 ps and the worst centre offset over the 32 seeds 1.69,
+2.26 and 1.31 ps at tt, ss and ff. At the top level ref comes from the
+reference driver with a 20 to 80 % rise of about 4 ps, and fb came from the
+divider's NAND and 2-fin inverter, which also drive the logic's clk_fb
+input, with a rise of 16 ps at tt and 25 ps at ss. The delay of the TDC's
+input inverters after the mid-supply crossing grows with the input's rise
+time, by about a quarter of it, so the transistor loop put the centre at
+−3.11, −4.65 and −2.29 ps. With the ports driven as at the top level the
+nominal centre read −2.92 and −4.87 ps and the worst centre offset 4.37 and
+7.05 ps at tt and ss (``signoff sim``, commit fdc8f2d), against the 2.5 ps
+of centre_offset.
+
+The divider's output stage is now a 1-fin NAND and a taper of 2, 4 and 8
+fins, which brings fb to the TDC in 4.78, 6.97 and 3.25 ps against 3.99,
+5.28 and 3.61 ps for ref at tt, ss and ff. The centre reads +0.25, −0.07
+and +0.44 ps and the worst centre offset 1.24, 1.41 and 1.23 ps, less than
+with the old bench inverters, because faster edges turn the arbiters'
+threshold offsets into less time (``signoff sim`` at commit a6d8bca); the
+transistor loop's own centre lies at −0.10, −0.57 and −0.19 ps (loop bench,
+``signoff sim`` at commit 7518b52). Stages that
+ended in 6, 12 and 16 fins, or an 8-fin inverter after the old NAND, left
+the centre 0.4 to 0.9 ps off at one corner or more, and a 2/3-fin NAND into
+a 16-fin inverter, as good on the centre, puts 5 fins on q1_2.
 
 4. Routed logic
 ===============

@@ -37,8 +37,8 @@ comes from the clean-clone run of commit e4b60f2, section 3.3 from that of
 commit b2dcf90, and the routed-logic figures of section 2.10 from that of
 commit bdb8132. The tracking figures of section 2.7 come from the clean-clone
 run of commit abd51c4. Section 2.4 comes from the CI run of commit 3eca033,
-section 2.5 from the CI run of 89a0b63, and sections 2.6 and 2.8 from the
-runs they name. Each says whether it comes from the schematic (transistor
+and sections 2.5, 2.6 and 2.8 from the runs they name. Each says whether it
+comes from the schematic (transistor
 netlists with estimated wire loads, no layout) or from the phase-domain
 model. Nothing is drawn on ASAP7, so no figure comes
 from an extracted layout. Rows that are not met or not built yet stand in
@@ -127,8 +127,8 @@ machine loaded to 5 to 15 jobs, are given in the following table.
 The power covers the DCO, bias, TDC, divider and output buffer, not the logic.
 Model agreement runs the phase-domain model from the loop's own preset, first
 time error, band gain and TDC thresholds, the thresholds moved to the centre
-that the loop's own decisions give (the centre arbiter decides a few ps early
-in the loop, `signoff/pending`, `tdc_centre_in_loop`), with a breakpoint ahead
+that the loop's own decisions give (the centre arbiter decides up to about
+0.6 ps early in the loop, `signoff/pending`, `tdc_centre_in_loop`), with a breakpoint ahead
 of each reference edge. It compares the approach from the first cycle to the
 first crossing of zero (largest difference over the first time error) and
 the response to the phase step over the ten cycles from it (largest
@@ -249,27 +249,36 @@ a duty cycle of 50.4 % and draws 0.35 mW.
 
 The tdc bench finds the lo, mid, hi and flag thresholds at the arbiters by
 bisection at six codes. Tres is half the lo to hi spacing, and the flag place
-is the flag's distance from the centre in units of Tres, which must lie within
-2.00 ± 0.10 over codes 8 to 127. The mismatch bench draws a threshold offset
-for every transistor of the TDC from vt_sigma_fin/√nfin, for 32 fixed seeds
-(mismatch_01 to mismatch_32), and searches the thresholds at code 22. The
-figures are given in the following table.
+is the flag's distance from the centre in units of Tres, which the design
+aims at 2.00 ± 0.10 over codes 8 to 127. The mismatch bench draws a threshold
+offset for every transistor of the TDC from vt_sigma_fin/√nfin, for 32 fixed
+seeds (mismatch_01 to mismatch_32), and searches the thresholds at code 22.
+Both drive ref through the reference driver with the DCO's start flop on the
+pin and fb through the divider's output stage with the logic's clk_fb input,
+as the top level does, and give each threshold between the ports' crossings.
+The figures of `signoff sim` of both benches at each corner at commit a6d8bca
+are given in the following table.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| Tres at codes 0, 8, 22 | 0.2386, 1.4550, 3.5301 ps | 0.1342, 1.4078, 3.6377 ps | 0.2856, 1.4949, 3.6412 ps |
-| Tres at codes 40, 64, 127 | 6.2907, 9.8891, 19.3764 ps | 6.5278, 10.3327, 20.3621 ps | 6.3501, 10.0532, 19.5122 ps |
-| centre threshold | 0.1915 ps | 0.2691 ps | 0.1904 ps |
-| largest \|flag place − 2\|, codes 8 to 127 | 0.0293 | 0.0668 | 0.0627 |
-| worst centre offset over 32 seeds (row centre_offset) | 1.6868 ps | 2.2633 ps | 1.3057 ps |
-| worst lo, hi and flag deviation from place | 3.2105, 4.3979, -5.0393 ps | 4.5925, 6.0713, 6.9106 ps | 2.5926, 3.3636, -3.8464 ps |
+| Tres at codes 0, 8, 22 | 0.2512, 1.4349, 3.5659 ps | 0.1308, 1.3966, 3.6226 ps | 0.2689, 1.5148, 3.6102 ps |
+| Tres at codes 40, 64, 127 | 6.2919, 9.8949, 19.3586 ps | 6.5200, 10.3246, 20.3178 ps | 6.3622, 10.0045, 19.5432 ps |
+| centre threshold | +0.2523 ps | −0.0709 ps | +0.4365 ps |
+| largest \|flag place − 2\|, codes 8 to 127 | 0.0529 (code 8) | 0.2021 (code 8) | 0.0621 (code 8) |
+| 20 to 80 % rise of ref and fb at the ports | 3.99, 4.78 ps | 5.28, 6.97 ps | 3.61, 3.25 ps |
+| worst centre offset over 32 seeds (row centre_offset) | 1.2382 ps | 1.4090 ps | 1.2252 ps |
+| worst lo, hi and flag deviation from place | 3.0669, 4.7200, 4.8240 ps | 4.7229, 6.3611, 7.1749 ps | 2.2907, 3.6534, 3.8392 ps |
 | wrong decisions, fb 0.4 to 1.1 ns early and late | 0 | 0 | 0 |
 | power at 400 MHz | 0.0173 mW | 0.0149 mW | 0.0212 mW |
 
-The centre offset includes the nominal offset of the centre arbiter. The side
-arbiters move several times further than the centre, and well beyond the Tres
-that tracking reaches, so the resolution loop needs an arbiter trim, which the
-ports do not carry yet (`signoff/pending`, `review2_flag_offset`).
+The centre offset includes the nominal offset of the centre arbiter. The
+centre follows the difference of the edges at the two ports, so the divider's
+output stage brings fb to the TDC with about the reference's edge (datasheet,
+sections 2.1 and 6.1). At code 8 the search measures a flag place to about
+±0.09. The side arbiters move several times further than the centre, and
+well beyond the Tres that tracking reaches, so the resolution loop needs an
+arbiter trim, which the ports do not carry yet (`signoff/pending`,
+`review2_flag_offset`).
 
 ### 2.6 Jitter
 
