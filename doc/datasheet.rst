@@ -667,24 +667,24 @@ held over the last 16 of them, \|Δt\| stays within the Tres of code 127 on
 each, the code changes sign at least twice among them and the 16-cycle
 frequency lies within 0.1 % of 6.0 GHz. From the 42nd cycle the reference
 edges come 1.5·Tres later, and ten more cycles give the response in lock. The
-figures of the clean-clone run of .ci/run on commit ff134db (schematic, 8
-cores) are given in the following table.
+figures of the clean-clone run of .ci/run on commit 7518b52 (schematic,
+pinned to two cores) are given in the following table.
 
 ========================================================================  ===============================================  ===============================================  ===============================================
 figure (schematic)                                                        tt                                               ss                                               ff
 ========================================================================  ===============================================  ===============================================  ===============================================
-preset band, fine code, start trim                                        37, 36.76, 4                                     52, 32.73, 0                                     30, 32.13, 7
-first time error                                                          +86.1 ps                                         +92.8 ps                                         +89.1 ps
+preset band, fine code, start trim                                        37, 36.76, 3                                     52, 32.74, 0                                     30, 31.50, 7
+first time error                                                          +79.0 ps                                         +97.1 ps                                         +88.0 ps
 lock declared after the ring fires                                        56.25 ns                                         56.25 ns                                         56.25 ns
-lock held over the last cycles                                            19                                               19                                               19
-largest abs(dt) in the last 16 cycles, against the Tres bound             8.73 / 19.38 ps                                  9.77 / 20.36 ps                                  6.19 / 19.51 ps
-code sign changes in the last 16 cycles                                   4                                                4                                                3
-16-cycle frequency error                                                  0.0235 %                                         0.0041 %                                         0.0078 %
-TDC centre in the loop, and in the threshold search                       -3.11, +0.19 ps                                  -4.65, +0.27 ps                                  -2.29, +0.19 ps
-approach to the first crossing, largest difference over first error       cycle 7, 3.59 %                                  cycle 8, 2.67 %                                  cycle 8, 0.96 %
-step in lock, largest difference over the step                            29.1 ps, 12.59 %                                 30.5 ps, 16.68 %                                 29.3 ps, 7.21 %
+lock held over the last cycles                                            17                                               17                                               17
+largest abs(dt) in the last 16 cycles, against the Tres bound             7.67 / 19.36 ps                                  4.60 / 20.32 ps                                  8.18 / 19.54 ps
+code sign changes in the last 16 cycles                                   4                                                5                                                3
+16-cycle frequency error                                                  0.0050 %                                         0.0152 %                                         0.0033 %
+TDC centre in the loop, and in the threshold search                       -0.10, +0.25 ps                                  -0.57, -0.07 ps                                  -0.19, +0.44 ps
+approach to the first crossing, largest difference over first error       cycle 7, 4.03 %                                  cycle 8, 2.67 %                                  cycle 7, 2.66 %
+step in lock, largest difference over the step                            29.0 ps, 16.56 %                                 30.5 ps, 2.98 %                                  29.3 ps, 6.44 %
 supply power                                                              5.03 mW                                          3.75 mW                                          7.04 mW
-CPU time, of which a reference cycle                                      1015 s, 15.2 s                                   915 s, 13.9 s                                    1358 s, 20.0 s
+CPU time, of which a reference cycle                                      566 s, 10.1 s                                    517 s, 9.2 s                                     742 s, 13.1 s
 loop runs stopped and run again at a smaller step                         0                                                0                                                1
 ========================================================================  ===============================================  ===============================================  ===============================================
 
@@ -738,7 +738,7 @@ its fraction. A
 model with half the Tres (planted fault fault_model_tres) is caught by the
 step response. The approach and the step at tt are plotted in
 doc/phase_step.png (make phase-step-plot, doc/plots/plot_phase_step.py) from
-the loop bench at tt of the clean-clone run of .ci/run on commit ff134db.
+the loop bench at tt of the clean-clone run of .ci/run on commit 7518b52.
 
 .. image:: phase_step.png
 

@@ -934,8 +934,8 @@ late puts the tracking bench's noisy case at 7.77, 24.08 and 2.01 % at tt,
 ss and ff, and each cycle's time-weighted mean of the fractions that the
 ring sees, with a lag of 2.5 clk_sd periods, at 2.75, 17.60 and 0.81 %
 (white case 7.27, 9.61 and 7.34 %), against the 15 % of
-tres_tracking_noisy; the model in use reads 7.66 % at ss on the logic
-before. The tracking gear works in the fraction, and the lag adds to its
+tres_tracking_noisy; the model in use reads 2.48, 7.76 and 6.97 % (clean-clone
+run of .ci/run on commit 7518b52). The tracking gear works in the fraction, and the lag adds to its
 loop delay. The model is not changed, and the noisy case at ss is not met
 with the lag in the model (pending ``model_fraction_lag``).
 

@@ -26,13 +26,11 @@ synthesisable SystemVerilog clocked by the reference.
 
 ## 2. Results
 
-The rows of section 2.1 come from a run of
-`.ci/run` on a clean clone of commit 3fdd69e (`make results-table` writes the
-rows into `doc/results_table.rst`). That run ended in SIGNOFF OPEN, with every
-row met but ring_fom_bound, which `signoff/pending` lists. Section 2.2, the
-model_agreement row and section 2.9 come from the clean-clone run of
-`.ci/run` on commit ff134db, on 8 cores, which ended in SIGNOFF OPEN with
-every row met but ring_fom_bound and every planted fault caught. Section 2.3
+The rows of section 2.1, section 2.2 and the CPU figures of section 2.9 come
+from a run of `.ci/run` on a clean clone of commit 7518b52 pinned to two
+cores (`make results-table` writes the rows into `doc/results_table.rst`).
+That run ended in SIGNOFF OPEN, with every row met but ring_fom_bound, which
+`signoff/pending` lists, and with every planted fault caught. Section 2.3
 comes from the clean-clone run of commit e4b60f2, section 3.3 from that of
 commit b2dcf90, and the routed-logic figures of section 2.10 from that of
 commit bdb8132. The tracking figures of section 2.7 come from the clean-clone
@@ -56,27 +54,27 @@ listed in the following table.
 | row | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
 | tuning_low | ≤ 3.2 GHz | 2.549 | 2.259 | 2.744 | schematic | dco |
-| tuning_high | ≥ 6.0 GHz | 7.950 | 7.019 | 8.592 | schematic | dco |
-| band_overlap | ≥ 25 % | 47.43 | 43.04 | 51.75 | schematic | dco |
-| tres_low | ≤ 2 ps | 0.239 | 0.134 | 0.286 | schematic | tdc |
-| tres_high | ≥ 12 ps | 19.38 | 20.36 | 19.51 | schematic | tdc |
-| tres_monotonic | ≥ 0 ps | 0.139 | 0.158 | 0.093 | schematic | tdc |
+| tuning_high | ≥ 6.0 GHz | 7.942 | 7.013 | 8.571 | schematic | dco |
+| band_overlap | ≥ 25 % | 47.43 | 42.93 | 51.89 | schematic | dco |
+| tres_low | ≤ 2 ps | 0.251 | 0.131 | 0.269 | schematic | tdc |
+| tres_high | ≥ 12 ps | 19.36 | 20.32 | 19.54 | schematic | tdc |
+| tres_monotonic | ≥ 0 ps | 0.140 | 0.148 | 0.095 | schematic | tdc |
 | power | ≤ 30 mW | 5.03 mW | (3.75 mW) | (7.04 mW) | schematic | loop |
 | lock_typical | locked | locked | | | schematic | loop |
 | lock_corners | locked | locked | locked | locked | schematic | loop |
-| model_agreement | ≤ 20 % | 12.59 | 16.68 | 7.21 | model against schematic | loop |
+| model_agreement | ≤ 20 % | 16.56 | 2.98 | 6.44 | model against schematic | loop |
 | relock | ≤ 150 ns | 57.5 | 57.5 | 57.5 | model | model |
 | relock_stretch | ≤ 100 ns | 57.5 | 57.5 | 57.5 | model | model |
-| dvfs_lock | ≤ 600 ns | 65 | 65 | 65 | model | model |
-| dvfs_frequency | ≤ 0.1 % | 0.0004 | 0.0004 | 0.0064 | model | model |
-| dvfs_overshoot | ≤ 1.02 | 1.0068 | 1.0066 | 1.0024 | model | model |
+| dvfs_lock | ≤ 600 ns | 107.5 | 107.5 | 107.5 | model | model |
+| dvfs_frequency | ≤ 0.1 % | 0.0011 | 0.0004 | 0.0005 | model | model |
+| dvfs_overshoot | ≤ 1.02 | 1.0069 | 1.0066 | 1.0024 | model | model |
 | logic_bench | 0 failures | 0 | | | logic bench | logic |
 | logic_reset | 0 unknown outputs | 0 | | | logic bench | logic |
-| tres_tracking | ≤ 15 % | 1.66 | 8.36 | 7.48 | model | tracking |
-| centre_offset | ≤ 2.5 ps | 1.687 | 2.263 | 1.306 | schematic | tdc_mismatch |
-| jitter, jitter_stretch | ≤ 5 ps, ≤ 4 ps | 0.363 | | | estimate from the schematic | jitter |
-| ring_fom_bound (the project's own) | ≥ 0 dB | -0.96 (not met) | | | estimate from the schematic | jitter |
-| setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | +0.047 ns, +0.006 ns, 0 | | | routed logic | flow |
+| tres_tracking | ≤ 15 % | 5.83 | 9.41 | 8.17 | model | tracking |
+| centre_offset | ≤ 2.5 ps | 1.238 | 1.409 | 1.225 | schematic | tdc_mismatch |
+| jitter, jitter_stretch | ≤ 5 ps, ≤ 4 ps | 0.362 | | | estimate from the schematic | jitter |
+| ring_fom_bound (the project's own) | ≥ 0 dB | -1.01 (not met) | | | estimate from the schematic | jitter |
+| setup_slack, hold_slack, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | +0.057 ns, +0.006 ns, 0 | | | routed logic | flow |
 
 The project's own rows restart_cycle (dco bench) and dvfs_ring_ratio (model
 bench) are met in the same run, and with the frequency aid of section 3.2
@@ -103,26 +101,26 @@ them, |dt| stays within the Tres of code 127 on each (half the lo to hi
 spacing at the arbiters, found in the same run), the code changes sign at
 least twice among them, and the 16-cycle frequency lies within 0.1 % of
 6.0 GHz. From the 40th cycle the reference edges come 1.5·Tres later, and the
-run goes on for ten cycles of the response in lock. The runs of `signoff sim
-signoff/woltile.toml loop` at commit cfe03bc (tt, ss) and ca04881 (ff), on a
-machine loaded to 5 to 15 jobs, are given in the following table.
+run goes on for ten cycles of the response in lock. The loop bench of the
+clean-clone run of `.ci/run` on commit 7518b52, pinned to two cores, gives the
+figures of the following table.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| preset band, fine code, start trim | 37, 36.76, 4 | 52, 32.74, 0 | 30, 31.50, 7 |
-| first time error | +85.2 ps | +94.2 ps | +85.5 ps |
+| preset band, fine code, start trim | 37, 36.76, 3 | 52, 32.74, 0 | 30, 31.50, 7 |
+| first time error | +79.0 ps | +97.1 ps | +88.0 ps |
 | lock declared after the ring fires | 56.25 ns | 56.25 ns | 56.25 ns |
 | lock held over the last cycles | 17 | 17 | 17 |
-| largest \|dt\| in the last 16 cycles, against the Tres bound | 11.49 / 19.38 ps | 9.15 / 20.36 ps | 12.19 / 19.51 ps |
-| code sign changes in the last 16 cycles | 4 | 5 | 4 |
-| 16-cycle frequency error | 0.0081 % | 0.0140 % | 0.0318 % |
-| TDC centre in the loop, and in the threshold search | -3.29, +0.19 ps | -4.36, +0.27 ps | -2.10, +0.19 ps |
-| approach to the first crossing (cycle), largest difference over the first error | 7, 3.85 % | 8, 2.70 % | 7, 2.65 % |
-| step in lock, largest difference over the step | 29.1 ps, 14.36 % | 30.5 ps, 3.76 % | 29.3 ps, 5.37 % |
+| largest \|dt\| in the last 16 cycles, against the Tres bound | 7.67 / 19.36 ps | 4.60 / 20.32 ps | 8.18 / 19.54 ps |
+| code sign changes in the last 16 cycles | 4 | 5 | 3 |
+| 16-cycle frequency error | 0.0050 % | 0.0152 % | 0.0033 % |
+| TDC centre in the loop, and in the threshold search | -0.10, +0.25 ps | -0.57, -0.07 ps | -0.19, +0.44 ps |
+| approach to the first crossing (cycle), largest difference over the first error | 7, 4.03 % | 8, 2.67 % | 7, 2.66 % |
+| step in lock, largest difference over the step | 29.0 ps, 16.56 % | 30.5 ps, 2.98 % | 29.3 ps, 6.44 % |
 | supply power | 5.03 mW | 3.75 mW | 7.04 mW |
-| CPU time, of which a reference cycle | 824 s, 14.7 s | 623 s, 11.1 s | 1581 s, 28.0 s |
-| preset search CPU time | 32.1 s | 23.7 s | 72.8 s |
-| loop runs stopped and run again at a smaller step | 0 | 0 | 2 |
+| CPU time, of which a reference cycle | 566 s, 10.1 s | 517 s, 9.2 s | 742 s, 13.1 s |
+| preset search CPU time | 23.5 s | 18.5 s | 27.7 s |
+| loop runs stopped and run again at a smaller step | 0 | 0 | 1 |
 
 The power covers the DCO, bias, TDC, divider and output buffer, not the logic.
 Model agreement runs the phase-domain model from the loop's own preset, first
@@ -148,8 +146,8 @@ N = 11, ff counts as failed only because its start trim reaches a first time
 error of −47 ps, short of the 60 ps that the bench asks for. The lock
 transient of the tt run is plotted in `doc/lock_transient.png` (`make
 lock-plot`), and its approach and phase step against the model in
-`doc/phase_step.png` (`make phase-step-plot`, from the loop bench at tt of
-the clean-clone run of ff134db).
+`doc/phase_step.png` (`make phase-step-plot`), both from the loop bench at tt
+of the clean-clone run of 7518b52.
 
 The known-answer tests give the scores in the following table, the larger of
 approach and step in percent (`make test-tcl` at commit 3546eaf, on records of
@@ -436,37 +434,34 @@ another run or bench: the planted model fault runs the transistor loop again
 in its copy of the project, at the cost of the spec phase's loop bench. The
 logic fault runs the lock cases of the logic bench (`make test-rtl
 LOGIC_GROUPS=a`, about 25 CPU s), which fail on its added cycle of latency. The
-figures of the clean-clone run of `.ci/run` on commit ff134db, on 8 cores
-shared by all benches, are given in the following table in CPU seconds
+figures of the clean-clone run of `.ci/run` on commit 7518b52, pinned to two
+cores (`taskset -c 0,1`), are given in the following table in CPU seconds
 (`make cpu-table` in that run).
 
 | run | runs | budget a run | CPU, all runs | slowest run | time-out |
 |---|---|---|---|---|---|
-| dco (tt, ss, ff at 0 and 105 °C) | 6 | 140 | 1385.1 | 262.3 | 1200 |
-| tdc | 3 | 180 | 1137.5 | 409.6 | 600 |
-| tdc_mismatch (32 seeds) | 3 | 300 | 1383.6 | 472.8 | 720 |
-| jitter | 1 | 150 | 213.1 | 213.1 | 600 |
-| model | 3 | 230 | 1098.1 | 407.6 | 900 |
-| tracking | 3 | 720 | 4575.0 | 1616.1 | 2700 |
-| loop | 3 | 480 | 3287.2 | 1358.0 | 2700 |
-| logic | 1 | 120 | 320.9 | 320.9 | 900 |
-| flow (4 threads) | 1 | 600 | 3294.0 | 3294.0 | 2400 |
-| fault_circuit_model (model bench) | 3 | 230 | 887.4 | 316.4 | 900 |
-| fault_circuit (tdc bench) | 3 | 180 | 807.6 | 290.2 | 600 |
-| fault_model_tres (loop bench, transistor runs rerun) | 3 | 480 | 2957.0 | 1373.2 | 2700 |
-| fault_layout (flow bench) | 1 | 600 | 1618.4 | 1618.4 | 2400 |
-| fault_logic and its clean run | 2 | 120 | 525.2 | 272.8 |  |
-| total | | 10,950 | 23,490.0 | | |
+| dco (tt, ss, ff at 0 and 105 °C) | 6 | 140 | 653.8 | 116.8 | 1200 |
+| tdc | 3 | 180 | 550.9 | 207.2 | 600 |
+| tdc_mismatch (32 seeds) | 3 | 300 | 747.0 | 262.1 | 720 |
+| jitter | 1 | 150 | 102.1 | 102.1 | 600 |
+| model | 3 | 160 | 315.7 | 111.5 | 900 |
+| tracking | 3 | 720 | 2082.1 | 716.1 | 2700 |
+| loop | 3 | 480 | 1825.1 | 742.4 | 2700 |
+| logic | 1 | 300 | 305.8 | 305.8 | 900 |
+| flow (4 threads) | 1 | 600 | 1408.5 | 1408.5 | 2400 |
+| fault_circuit_model (model bench) | 3 | 160 | 338.6 | 121.7 | 900 |
+| fault_circuit (tdc bench) | 3 | 180 | 504.0 | 177.5 | 600 |
+| fault_model_tres (loop bench, transistor runs rerun) | 3 | 480 | 1884.7 | 755.0 | 2700 |
+| fault_layout (flow bench) | 1 | 600 | 718.2 | 718.2 | 2400 |
+| fault_logic and its clean run | 2 | 30 | 31.5 | 16.4 |  |
+| total | | 10,530 | 11,468.0 | | |
 
-The whole `.ci/run` took 5739 s (96 min) of wall time on 8 cores and about
-23,920 s of user and system CPU; the spec check took 2404 s and the faults
-2970 s. The planted model fault now reruns the transistor loop at each
-corner (2957.0 CPU s against 44.4 s in the run of 38b2789, which took the
-spec phase's stored runs). The limits of 11,000 CPU s and, pinned to two
-cores, 100 minutes are not met (`signoff/pending`, `cpu_budget_total`,
-`cpu_timeout_headroom`); no pinned run of this commit was made. The tracking
-(4575.0 s), flow (3294.0 s), loop (3287.2 s) and the model fault's loop
-(2957.0 s) take most of it (`tracking_cpu`, `flow_cpu`).
+The whole `.ci/run` took 6712 s (112 min) of wall time, over the 100 minutes
+asked and inside CI's 120; the spec check took 4036 s and the faults 2334 s.
+The limit of 11,000 CPU s is not met (`signoff/pending`, `cpu_budget_total`),
+and the flow's time-out is less than twice its CPU (`cpu_timeout_headroom`).
+The tracking (2082.1 s), model fault's loop (1884.7 s), loop (1825.1 s) and
+flow (1408.5 s) take most of it (`tracking_cpu`, `flow_cpu`).
 
 In the clean-clone run of `.ci/run` on commit 3c2534a, pinned to two cores
 (`taskset -c 0,1`), with the acquisition gear, the smaller logic and the
