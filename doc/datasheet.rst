@@ -394,7 +394,9 @@ ring while it is stopped, against the entries that the table has shifted to
 follow it, and a DVFS case scales it during the stop of the step. Its
 figures without a row are given in the following table. They come before
 the quiet window of the ratio step (section 4.4), which adds at least 16
-cycles to each DVFS figure.
+cycles to each DVFS figure. The rows of the 1 % and 2 % steps in gear 3
+come from the model bench of the clean-clone run of .ci/run on commit
+7518b52, on the present tracking rule.
 
 =========================================================================  ================================  ================================  ================================
 figure (model)                                                             tt                                ss                                ff                              
@@ -409,9 +411,9 @@ DVFS steps after the ramp, the ring +6, −9, +9 and −6 % off, no search     4
 ramp of −11 % at N = 15: band restarts, searches, unlocked cycles          3, 0, 319                         5, 0, 472                         3, 0, 372                       
 then DVFS to N = 8: entry error, lock, search                              +0.84 %, 297.5 ns, 0              +0.55 %, 162.5 ns, 0              +0.96 %, 302.5 ns, 0            
 largest \|dt\| over 5 µs in gear 3, N = 8 and 15                           2.72, 0.63 ps                     0.39, 0.82 ps                     19.70, 0.47 ps                  
-1 % step in gear 3: unlocked cycles, within 25 ps after                    0, 940 ns                         154, 427.5 ns                     0, 925 ns                       
-2 % slower in gear 3: unlocked cycles, within 25 ps after                  105, 265 ns                       98, 232.5 ns                      221, 550 ns                     
-2 % faster in gear 3: unlocked cycles, within 25 ps after                  128, 335 ns                       128, 342.5 ns                     91, 282.5 ns                    
+1 % step in gear 3: unlocked cycles, within 25 ps after                    158, 435 ns                       172, 450 ns                       150, 420 ns
+2 % slower in gear 3: unlocked cycles, within 25 ps after                  105, 265 ns                       101, 230 ns                       235, 572.5 ns
+2 % faster in gear 3: unlocked cycles, within 25 ps after                  122, 310 ns                       122, 315 ns                       108, 285 ns
 cycles locked on a ring more than 0.25 % off                               0                                 0                                 0                               
 bench CPU time (block fit and model)                                       335 s (238 + 94 s)                364 s (263 + 97 s)                329 s (233 + 93 s)              
 =========================================================================  ================================  ================================  ================================
@@ -980,8 +982,8 @@ and not yet fixed.
   the tracking bench's noisy case reads 17.6 to 24.1 % at ss, over the 15 %
   of tres_tracking_noisy.
 * Supply step (review2_supply_step) and 2 % steps (review_loss_2pct). A 1 %
-  step in tracking rides through at tt and ff but not at ss, and 2 % steps
-  lose lock and recover within 2 µs.
+  or 2 % frequency step in tracking loses lock at every corner and relocks
+  within 2 µs (section 4.7).
 * Gear falls at the tracked Tres (tracked_tres_gear_falls). After a gear step
   the offset of the previous gear's limit cycle gives 16 outer codes in a
   row in gear 1 or 2, and the gears fall back to gear 0 with lock held.

@@ -1263,6 +1263,14 @@ over six seeds of the walk. The walk of 0.5 ps (−84.4 dBc/Hz) lies beyond
 the −88 dBc/Hz noise target of the plan, and a fall to gear 0 there is
 still possible (1 of 8 seeds).
 
+The rule costs the ride-through of a true frequency step. A 1 % step in
+tracking at N = 15 rode through with no unlocked cycle at tt and ff on the
+rule of 16 codes (model bench, commit 3fff458); it now waits 19 cycles
+before gear 0, the phase slips first, and the step loses lock for 158, 172
+and 150 cycles at tt, ss and ff and is back within 25 ps 435, 450 and
+420 ns after it (model bench of the clean-clone run of .ci/run on commit
+7518b52).
+
 3.14 TDC centre threshold from unequal port edges
 -------------------------------------------------
 

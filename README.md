@@ -191,8 +191,10 @@ restarts followed by a step to N = 8, a 1 % frequency step in tracking, and
 steps of the ring 2 % slower and 2 % faster in tracking. Because the code
 table follows the drift of the active N (section 3.2), a relock case scales
 the ring while it is stopped, and the entries stay where the loop left them.
-The figures without a row of their own, from the CI run named in section 2,
-are given in the following table.
+The figures without a row of their own, from the CI run of e4b60f2 named in
+section 2 but for the rows of the 1 % and 2 % steps in gear 3, which come
+from the model bench of the clean-clone run of `.ci/run` on commit 7518b52
+on the present tracking rule, are given in the following table.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -206,9 +208,9 @@ are given in the following table.
 | ramp of −11 % at N = 15: band restarts, searches, unlocked cycles | 3, 0, 319 | 5, 0, 472 | 3, 0, 372 |
 | then DVFS to N = 8: entry error, lock, search | +0.84 %, 297.5 ns, 0 | +0.55 %, 162.5 ns, 0 | +0.96 %, 302.5 ns, 0 |
 | largest \|dt\| over 5 µs in gear 3, N = 8 and 15 | 2.72, 0.63 ps | 0.39, 0.82 ps | 19.70, 0.47 ps |
-| 1 % step in gear 3: unlocked cycles, within 25 ps after | 0, 940 ns | 154, 427.5 ns | 0, 925 ns |
-| 2 % slower in gear 3: unlocked cycles, within 25 ps after | 105, 265 ns | 98, 232.5 ns | 221, 550 ns |
-| 2 % faster in gear 3: unlocked cycles, within 25 ps after | 128, 335 ns | 128, 342.5 ns | 91, 282.5 ns |
+| 1 % step in gear 3: unlocked cycles, within 25 ps after | 158, 435 ns | 172, 450 ns | 150, 420 ns |
+| 2 % slower in gear 3: unlocked cycles, within 25 ps after | 105, 265 ns | 101, 230 ns | 235, 572.5 ns |
+| 2 % faster in gear 3: unlocked cycles, within 25 ps after | 122, 310 ns | 122, 315 ns | 108, 285 ns |
 | cycles locked on a ring more than 0.25 % off | 0 | 0 | 0 |
 | bench CPU time (block fit and model) | 335 s (238 + 94 s) | 364 s (263 + 97 s) | 329 s (233 + 93 s) |
 
@@ -656,11 +658,15 @@ running.
 
 **Ride-through.** A run of 16 outer codes (±3) of one sign in gear 1 or 2
 sends the loop back to gear 0 with lock held, and it stays there until the
-code changes sign, so a 1 % frequency step in tracking is pulled in before
-the phase slips. In gear 3 a run of 10 such codes steps the loop back to
+code changes sign. In gear 3 a run of 10 such codes steps the loop back to
 gear 2, and only a run that goes on for 9 more codes there sends it to
 gear 0, because the phase noise of a ring near the ring bound makes runs of
-about ten outer codes in tracking that gear 2 ends within a few cycles.
+about ten outer codes in tracking that gear 2 ends within a few cycles. A
+true frequency step in tracking therefore waits 19 cycles before gear 0,
+and the phase slips first: a 1 % step at N = 15 loses lock at every corner
+and relocks, with 158, 172 and 150 unlocked cycles and |dt| back within
+25 ps 435, 450 and 420 ns after the step at tt, ss and ff (model bench of
+the clean-clone run of `.ci/run` on commit 7518b52).
 
 **Resolution loop.** The flags are counted over windows of 2000 cycles of
 the tracking gear. A window pauses while the gears are lower and carries on
