@@ -62,12 +62,6 @@ proc tdc::pwl {points} {
     return "pwl([join $words { }])"
 }
 
-proc tdc::inverter {name out in nfin} {
-    return [join [list \
-        [format "N%-14s %-16s %-16s vdd  vdd  pmos_lvt  l=20n  nfin=%d" ${name}_p $out $in $nfin] \
-        [format "N%-14s %-16s %-16s 0    0    nmos_lvt  l=20n  nfin=%d" ${name}_n $out $in $nfin]] \n]
-}
-
 proc tdc::wire {net} {
     return [format "Cw_%-12s %-16s 0  {wire_cap}" $net $net]
 }
@@ -465,6 +459,7 @@ proc tdc::search_cases {corner codes outputs cases name settings predicted} {
         }
     }
     set result {}
+    set skews  {}
     for {set try 0} {[llength $open] > 0} {incr try} {
         set scale   [expr {2 ** $try}]
         set control [list "save [join [lmap output $outputs {string cat v( $output )}] { }]" \
@@ -483,6 +478,7 @@ proc tdc::search_cases {corner codes outputs cases name settings predicted} {
                 set centre [expr {$centre + [dict get $bias $output]}]
             }
             set centre [expr {$centre - $skew}]
+            dict set skews $search $skew
             set half_width [expr {[dict get $counts $output window] * $scale}]
             set step [expr {$output in $coarse ? {$&coarse_step} : {@step@}}]
             lappend control {*}[tdc::search_control ${case}_${output}_$code $output \
@@ -505,8 +501,7 @@ proc tdc::search_cases {corner codes outputs cases name settings predicted} {
                 }
                 error $value
             }
-            set skew [lindex [dict get $predicted $case $code $output] 2]
-            dict set result $case $code $output [expr {$value + $skew * 1e12}]
+            dict set result $case $code $output [expr {$value + [dict get $skews $search] * 1e12}]
         }
         if {[llength $left] > 0} {
             puts stderr "[llength $left] searches of $name did not bracket and run again in a window twice as wide"
